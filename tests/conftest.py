@@ -1,0 +1,25 @@
+"""Shared session fixtures: the spec, the kit and the default corner; one run folder a session."""
+import pytest
+
+from partivolt import spec as spec_mod
+from partivolt.kit import Kit
+
+
+@pytest.fixture(scope="session")
+def spec():
+    return spec_mod.load()
+
+
+@pytest.fixture(scope="session")
+def kit(spec):
+    return Kit(spec.kit)
+
+
+@pytest.fixture(scope="session")
+def corner(spec):
+    return spec.corner()
+
+
+@pytest.fixture(scope="session")
+def header(kit, corner):
+    return kit.liberty_header(corner.reference_liberty)
