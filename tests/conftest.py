@@ -23,3 +23,11 @@ def corner(spec):
 @pytest.fixture(scope="session")
 def header(kit, corner):
     return kit.liberty_header(corner.reference_liberty)
+
+
+def pytest_sessionstart(session):
+    """A fresh figures record a test session (read by `partivolt report`)."""
+    from partivolt.unmet import figures_file
+    f = figures_file()
+    if f.exists():
+        f.unlink()

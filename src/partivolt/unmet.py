@@ -1,9 +1,19 @@
-"""The one list of figures not yet met (unmet.toml), and the check every figure goes through."""
+"""The one list of figures not yet met (unmet.toml), and the check every figure goes through.
+
+Each check also appends a row to the figures record (out/figures.jsonl), from which
+`partivolt report` writes reports/spine.md.
+"""
+import json
 import tomllib
 
 from . import REPO_DIR
+from .workdirs import out_root
 
 UNMET_FILE = REPO_DIR / "unmet.toml"
+
+
+def figures_file():
+    return out_root() / "figures.jsonl"
 
 
 def load():
@@ -22,10 +32,26 @@ def render():
     return "\n".join(lines)
 
 
+def record(fid, ok, measured, bound, kind="figure"):
+    """Append one row to the figures record (kind: 'figure' or 'past_limit')."""
+    f = figures_file()
+    f.parent.mkdir(parents=True, exist_ok=True)
+    with open(f, "a") as fh:
+        fh.write(json.dumps({"id": fid, "ok": bool(ok), "measured": str(measured),
+                             "bound": str(bound), "kind": kind}) + "\n")
+
+
 def check_figure(fid, ok, measured, bound):
     """Assert a figure. A figure on the unmet list must still be unmet (the list cannot go stale)."""
+    record(fid, ok, measured, bound)
     listed = load()
     if fid in listed:
         assert not ok, f"{fid} is met now ({measured}, bound {bound}): remove it from unmet.toml"
     else:
         assert ok, f"{fid}: measured {measured}, bound {bound}"
+
+
+def check_past_limit(fid, caught, measured, bound):
+    """Assert that a case just past a limit was caught (it must fail its gate)."""
+    record(fid, caught, measured, bound, kind="past_limit")
+    assert caught, f"{fid}: the case just past the limit was not caught ({measured}, bound {bound})"
