@@ -1,0 +1,70 @@
+"""The SDC, SPEF header and Liberty header as written, compared with the spec field by field."""
+import dataclasses
+
+import numpy as np
+import pytest
+
+from partivolt.views import spef
+from partivolt.views.path import PathDesign, write_sdc, write_verilog
+from partivolt.views.speccheck import sdc_fields, sdc_mismatches, spef_mismatches
+from partivolt.wire import WireModel
+
+
+@pytest.fixture
+def sdc_text(spec, corner, tmp_path):
+    return write_sdc(spec, corner, tmp_path / "p.sdc").read_text()
+
+
+def test_sdc_matches_spec(sdc_text, spec):
+    assert sdc_mismatches(sdc_text, spec) == []
+    f = sdc_fields(sdc_text)
+    assert float(f["input_transition"]) == spec.sdc["input_transition"]
+    assert float(f["derate_late"]) == spec.derate["late"]
+
+
+@pytest.mark.parametrize("field", ["input_transition", "output_load", "early", "late",
+                                   "max_transition", "max_capacitance", "clock_period"])
+def test_sdc_with_one_field_off_is_caught(spec, corner, tmp_path, field):
+    """A spec value nudged by 0.1% must show up as a mismatch against the unchanged spec."""
+    def nudge(d):
+        return {**d, field: d[field] * 1.001 + 1e-6}
+    bent = dataclasses.replace(
+        spec,
+        sdc=nudge(spec.sdc) if field in spec.sdc else spec.sdc,
+        derate=nudge(spec.derate) if field in spec.derate else spec.derate,
+        limits=nudge(spec.limits) if field in spec.limits else spec.limits)
+    text = write_sdc(bent, corner, tmp_path / "bent.sdc").read_text()
+    bad = sdc_mismatches(text, spec)
+    assert len(bad) == 1, bad
+
+
+def _model(corner, r=0.9):
+    cc = np.zeros((4, 4))
+    for i in range(3):
+        cc[i, i + 1] = cc[i + 1, i] = 0.113e-15
+    return WireModel.from_caps(300.0, 10, [r] * 4, np.eye(4) * 1e-12,
+                               [0.046e-15, 0.0074e-15, 0.0074e-15, 0.046e-15], cc, corner.temperature)
+
+
+def test_spef_pairs_corner_and_rc_corner(spec, corner, tmp_path):
+    m = _model(corner)
+    text = spef.write(PathDesign(4, 2), m, corner, spec, tmp_path / "b.spef").read_text()
+    assert spef_mismatches(text, corner, m) == []
+
+
+def test_spef_with_wrong_rc_corner_or_temperature_is_caught(spec, corner, tmp_path):
+    m = _model(corner)
+    other = dataclasses.replace(corner, rc_corner="max")
+    text = spef.write(PathDesign(4, 2), m, other, spec, tmp_path / "b.spef").read_text()
+    assert any("rc_corner" in b for b in spef_mismatches(text, corner, m))
+    # R taken at another temperature: 0.3% off, still caught
+    hot = _model(corner, r=0.9 * 1.003)
+    text = spef.write(PathDesign(4, 2), hot, corner, spec, tmp_path / "h.spef").read_text()
+    assert any(" R " in b for b in spef_mismatches(text, corner, m))
+
+
+def test_verilog_has_the_path(tmp_path):
+    v = write_verilog(PathDesign(4, 2), "lib", tmp_path / "p.v").read_text()
+    for inst in ("u_drv2", "u_rcv2", "u_nand", "u_buf"):
+        assert inst in v
+    assert ".A(rx2), .B(en)" in v
