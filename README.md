@@ -1,0 +1,47 @@
+# Partivolt
+
+Partivolt tells a sign-off engineer how a coupled on-chip bus on sky130 and its drivers behave.
+It draws and signs off a met1 bus (Magic, KLayout, Netgen), extracts its per-unit-length R, L and C,
+simulates the coupled bus in ngspice both fully coupled and by **waveform relaxation with transverse
+partitioning** (WR-TP: one single-line subcircuit a line, coupling as PWL sources computed from the
+neighbours' previous-iteration waveforms by waveform scaling), characterises its own cells (INV_X1,
+NAND2_X1, BUF_X1 from `sky130_fd_pr` transistors) into Liberty per named corner, writes the bus's SPEF,
+a Verilog path and its SDC, and checks the views with OpenSTA and Yosys against independent simulations.
+
+Every number comes from the project's own ngspice runs; the kit's Liberty is read at run time only as
+the independent reference and for its header (thresholds, slew derate, units).
+
+## Two commands (a fresh machine with the kit in `$PDK_ROOT/sky130A`)
+
+Install everything and run the main job on the default case (the 4-line met1 bus at `tt_025C_1v80`:
+prints the per-line table, writes the views to `out/tt_025C_1v80/`):
+
+    bash scripts/main.sh
+
+Install everything and run the tests (what CI runs; prints the unmet list first):
+
+    bash scripts/test.sh
+
+Both install what they use (Debian packages for a missing tool, after `apt-get update`; a venv in
+`.venv` with numpy, scipy, pandas, matplotlib, pytest, liberty-parser and spicelib, all served by PyPI)
+and work with an empty `HOME`. A missing kit answers `nokit: <what is missing>` and exits non-zero.
+
+## What is where
+
+| path | what |
+|---|---|
+| `spec.toml` | named corners (kit section, VDD, temperature, RC corner), SDC values, derates, limits, bus and grid |
+| `unmet.toml` | the one list of figures not yet met; CI prints it |
+| `tests/cases/` | our inputs: cell netlists (one a file, also the test decks), the bus case, the LVS schematic |
+| `src/partivolt/kit` | kit discovery, corner sections written out, the reference Liberty's header |
+| `src/partivolt/layout` | Magic Tcl to draw, DRC and extract; KLayout DRC; Netgen LVS |
+| `src/partivolt/wire` | p.u.l. R (kit sheet R and tc), L (partial inductance), C (extraction) and their checks |
+| `src/partivolt/wrtp` | full coupled run and WR-TP relaxation |
+| `src/partivolt/char` | NLDM characterisation of the cells |
+| `src/partivolt/views` | Liberty, SPEF, Verilog, SDC writers and the Liberty lint |
+| `src/partivolt/checks` | OpenSTA Tcl and Yosys scripts, and the thin Python that runs them |
+| `src/partivolt/validate` | held-out points, function and timing sense by simulation, kit reference, planted faults |
+| `src/partivolt/decks` | SPICE deck templates (`*.sp`) and the one function that renders them |
+| `docs/` | the equations implemented (WR-TP, wire model) and what each check compares |
+| `reports/spine.md` | the spine's numbers |
+| `samples/` | a small Liberty sample of the corner |
