@@ -28,6 +28,11 @@ def cmd_kit(args):
           f"slew_derate_from_library {h.slew_derate}")
 
 
+def cmd_report(args):
+    from .report import write
+    print(f"wrote {write(wall_time=args.wall_time)}")
+
+
 def build_parser():
     p = argparse.ArgumentParser(prog="partivolt", description=__doc__)
     p.add_argument("--spec", help="spec file (default: the repo's spec.toml)")
@@ -36,6 +41,9 @@ def build_parser():
     sub = p.add_subparsers(dest="cmd", required=True)
     sub.add_parser("unmet", help="print the list of figures not yet met").set_defaults(func=cmd_unmet)
     sub.add_parser("kit", help="check the kit and show the corner").set_defaults(func=cmd_kit)
+    r = sub.add_parser("report", help="write reports/spine.md from the last test session's figures")
+    r.add_argument("--wall-time", help="CI wall time to state")
+    r.set_defaults(func=cmd_report)
     return p
 
 
