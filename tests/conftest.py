@@ -31,3 +31,10 @@ def pytest_sessionstart(session):
     f = figures_file()
     if f.exists():
         f.unlink()
+
+
+@pytest.fixture(scope="session")
+def liberty(kit, spec, corner, tmp_path_factory):
+    """The corner's Liberty, built (characterised, written, linted) once a session."""
+    from partivolt.char import build_library
+    return build_library(kit, spec, corner, workdir=tmp_path_factory.mktemp("char"))

@@ -1,0 +1,17 @@
+# Worst late (max) and early (min) data arrival of a design's paths, with its SPEF and SDC.
+# Parameters from the preamble: pv_libs, pv_verilog, pv_top, pv_spef ("" for none), pv_sdc.
+
+foreach lib $pv_libs {
+  read_liberty $lib
+}
+read_verilog $pv_verilog
+link_design $pv_top
+if {$pv_spef ne ""} {
+  read_spef $pv_spef
+}
+read_sdc $pv_sdc
+puts "PV_PATH max"
+report_checks -path_delay max -digits 8
+puts "PV_PATH min"
+report_checks -path_delay min -digits 8
+puts "PV_PATH_DELAYS_DONE"

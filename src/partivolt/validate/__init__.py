@@ -1,0 +1,172 @@
+"""Every Liberty entry type against an independent simulation, and against the kit's own cells.
+
+Two steps, so that planted faults reuse one set of simulations:
+
+- `simulate_references(kit, spec, corner, lib)`: everything that does not depend on the Liberty's
+  values: DC truth tables, held-out transients (points drawn inside the Liberty's table range),
+  and pin capacitance by AC small signal at every side state. ngspice only, in parallel.
+- `figures(lib, refs, kit, corner)`: reads a Liberty (the real one or a faulted copy), asks
+  OpenSTA for its delay and transition at the held-out points, and returns one Verdict a figure:
+
+  heldout.<cell>.<pin>-><out>.<entry>   worst error, 5 % or 2 ps          (bounds.worst_timing)
+  kitref.<cell>.<pin>-><out>.<entry>    median |error| vs the kit, 25 %   (bounds.median_relative)
+  pincap.<cell>.<pin>                   Liberty capacitance vs AC, 10 %   (bounds.relative)
+  function.<cell>.<out>                 truth table rows that disagree, 0
+  sense.<cell>.<pin>-><out>             timing_sense vs simulated direction
+
+docs/validation.md says what each compares and why it catches each planted fault.
+"""
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from ..char.cells import CELLS
+from ..errors import PartivoltError
+from ..sim.ngspice import workers
+from ..workdirs import run_dir
+from . import bounds, heldout, kitref, logic, pincap
+from .libread import ENTRIES, read_liberty
+
+
+@dataclass
+class References:
+    """Simulated facts of the cells, independent of any Liberty's values."""
+    points: dict      # cell -> [(slew ns, load pF)]
+    truth: dict       # cell -> [({pin: 0/1}, V)]
+    arcs: dict        # (cell, pin) -> heldout.simulate_arc result
+    pincap: dict      # (cell, pin) -> {side state as tuple of (pin, value): pF}
+
+
+def arc_id(cell_name, pin):
+    return f"{cell_name}.{pin}->{CELLS[cell_name].output}"
+
+
+def _table_indices(cell):
+    """The (index_1, index_2) all of a Liberty cell's tables share."""
+    tables = [t for a in cell.arcs for t in a.tables.values()]
+    if not tables:
+        raise PartivoltError(f"{cell.name}: no NLDM table")
+    i1, i2 = tables[0].index_1, tables[0].index_2
+    for t in tables[1:]:
+        if not (np.array_equal(t.index_1, i1) and np.array_equal(t.index_2, i2)):
+            raise PartivoltError(f"{cell.name}: tables on different indices; held-out points need one grid")
+    return i1, i2
+
+
+def _side_states(spec_cell, pin):
+    """Every combination of the other inputs, as dicts."""
+    others = [p for p in spec_cell.inputs if p != pin]
+    return [dict(zip(others, (k >> np.arange(len(others))[::-1]) & 1)) for k in range(2 ** len(others))]
+
+
+def simulate_references(kit, spec, corner, lib, workdir=None, jobs=None):
+    """Run every validation simulation once (parallel ngspice processes, one folder each).
+
+    Parameters
+    ----------
+    lib : path
+        The written Liberty: only its table indices are read (held-out points lie inside them).
+    """
+    header = kit.liberty_header(corner.reference_liberty)
+    root = Path(workdir) if workdir else Path(tempfile.mkdtemp(prefix="refs-", dir=run_dir("validate", corner.name)))
+    cells = read_liberty(lib)
+    missing = sorted(set(CELLS) - set(cells))
+    if missing:
+        raise PartivoltError(f"{lib} has no cell {', '.join(missing)}")
+    ch = spec.characterisation
+    points = {}
+    for name in CELLS:
+        i1, i2 = _table_indices(cells[name])
+        points[name] = heldout.held_out_points(i1, i2, int(ch["held_out_points"]), int(ch["seed"]), name)
+
+    with ThreadPoolExecutor(max_workers=jobs or workers()) as pool:
+        truth = dict(zip(CELLS, pool.map(lambda n: logic.truth_table(kit, corner, n, root / "dc" / n), CELLS)))
+        tasks = {}
+        for name, c in CELLS.items():
+            for arc in c.arcs:
+                positive = _simulated_positive(truth[name], arc.related_pin, arc.side, corner.vdd)
+                tasks[("arc", name, arc.related_pin)] = pool.submit(
+                    heldout.simulate_arc, kit, corner, header, name, arc.related_pin, dict(arc.side),
+                    positive, points[name], root / "arc" / f"{name}_{arc.related_pin}")
+            for pin in c.inputs:
+                for k, side in enumerate(_side_states(c, pin)):
+                    side = {p: int(v) for p, v in side.items()}
+                    tasks[("cap", name, pin, tuple(side.items()))] = pool.submit(
+                        pincap.pin_capacitance, kit, corner, name, pin, side, root / "cap" / f"{name}_{pin}_{k}")
+        results = {key: f.result() for key, f in tasks.items()}
+    arcs = {(k[1], k[2]): v for k, v in results.items() if k[0] == "arc"}
+    caps = {}
+    for k, v in results.items():
+        if k[0] == "cap":
+            caps.setdefault((k[1], k[2]), {})[k[3]] = v["capacitance"]
+    return References(points=points, truth=truth, arcs=arcs, pincap=caps)
+
+
+def _simulated_positive(table, pin, side, vdd):
+    """True if the simulated output rises with `pin` (the other inputs at `side`)."""
+    def level(v):
+        for inputs, vout in table:
+            if inputs == {**side, pin: v}:
+                return logic.logic_level(vout, vdd)
+        raise PartivoltError(f"truth table has no row {side} {pin}={v}")
+    lo, hi = level(0), level(1)
+    if lo is None or hi is None or lo == hi:
+        raise PartivoltError(f"the simulated output does not follow {pin} with {side}: {lo} -> {hi}")
+    return hi > lo
+
+
+def figures(lib, refs, kit, corner, workdir=None, kit_cells=None):
+    """Every validation figure of one Liberty, {figure id: bounds.Verdict}.
+
+    Parameters
+    ----------
+    lib : path
+        The Liberty to judge (the written one, or a faulted copy).
+    refs : References
+        From simulate_references.
+    kit_cells : dict, optional
+        kitref.kit_cells(kit, corner), to read the kit's cells once for many Liberty files.
+    """
+    cells = read_liberty(lib)
+    kit_cells = kit_cells or kitref.kit_cells(kit, corner)
+    root = Path(workdir) if workdir else Path(tempfile.mkdtemp(prefix="figs-", dir=run_dir("validate", corner.name)))
+    out = {}
+    for name, c in CELLS.items():
+        if name not in cells:
+            raise PartivoltError(f"{lib} has no cell {name}")
+        mine = cells[name]
+        out[f"function.{name}.{c.output}"] = logic.check_function(mine.pins[c.output].function,
+                                                                  refs.truth[name], corner.vdd)
+        for arc in c.arcs:
+            aid = arc_id(name, arc.related_pin)
+            lib_arc = mine.arc(arc.related_pin, c.output)
+            sim = refs.arcs[(name, arc.related_pin)]
+            st = heldout.sta_arc(lib, name, arc.related_pin, c.output, dict(arc.side), refs.points[name],
+                                 workdir=root / f"sta_{name}_{arc.related_pin}")
+            for entry, v in heldout.compare(st, sim, refs.points[name]).items():
+                out[f"heldout.{aid}.{entry}"] = v
+            out[f"sense.{aid}"] = logic.check_sense(lib_arc.timing_sense, sim["dv_for_rising_input"], corner.vdd)
+            for entry, v in kitref.compare_arc(lib_arc, kit_cells[name].arc(arc.related_pin, c.output)).items():
+                out[f"kitref.{aid}.{entry}"] = v
+        for pin in c.inputs:
+            out[f"pincap.{name}.{pin}"] = pin_cap_verdict(mine.pins[pin], refs.pincap[(name, pin)])
+    return out
+
+
+def pin_cap_verdict(lib_pin, by_side_state):
+    """Every capacitance attribute of a Liberty pin against the largest simulated side state.
+
+    The pin's load on its driver is largest when the cell is sensitised (the output swings and
+    Miller feedback adds); the Liberty's one value must cover that case.
+    """
+    ref = max(by_side_state.values())
+    attrs = {a: getattr(lib_pin, a) for a in ("capacitance", "rise_capacitance", "fall_capacitance")
+             if getattr(lib_pin, a) is not None}
+    if "capacitance" not in attrs:
+        return bounds.Verdict(False, f"pin {lib_pin.name} has no capacitance", f"{100 * bounds.CAP_REL:g} %", np.inf)
+    worst = max((bounds.relative(v, ref, bounds.CAP_REL) for v in attrs.values()), key=lambda v: v.value)
+    states = ", ".join(f"{dict(k) or 'no side input'}: {1e3 * v:.4f} fF" for k, v in by_side_state.items())
+    return bounds.Verdict(worst.ok, f"{worst.measured} [AC: {states}]", worst.bound, worst.value)

@@ -1,0 +1,144 @@
+"""Held-out points: the Liberty (through OpenSTA) against direct ngspice runs between table indices.
+
+For each cell, `held_out_points` draws (slew, load) points log-uniformly inside the table range
+and away from every index (fixed seed from the spec). `simulate_arc` runs them all in one
+ngspice process of the val_arc.sp deck (not the characteriser's deck), `sta_arc` asks OpenSTA
+for the same points, and `compare` gives the worst error per Liberty entry type.
+"""
+import zlib
+
+import numpy as np
+
+from ..checks import sta
+from ..decks import render
+from ..errors import PartivoltError, SimulationError
+from ..measure import Thresholds
+from ..sim import ngspice
+from .bounds import worst_timing
+from .common import deck_values, side_sources, side_text
+
+MIN_INDEX_DISTANCE = 0.05   # a held-out coordinate lies at least 5 % (in ratio) from every index
+MAX_DRAWS = 10000           # rejection sampling gives up after this many draws
+
+
+def held_out_points(index_1, index_2, count, seed, cell_name):
+    """`count` (slew ns, load pF) points, log-uniform inside the table, off every index.
+
+    The generator is seeded by (seed, crc32(cell_name)): each cell has its own fixed points,
+    whatever order the cells are drawn in.
+    """
+    rng = np.random.default_rng([int(seed), zlib.crc32(cell_name.encode())])
+    axes = [np.asarray(index_1, float), np.asarray(index_2, float)]
+    points = []
+    for _ in range(MAX_DRAWS):
+        p = [float(np.exp(rng.uniform(np.log(a[0]), np.log(a[-1])))) for a in axes]
+        if all(np.min(np.abs(np.log(v / a))) >= np.log1p(MIN_INDEX_DISTANCE) for v, a in zip(p, axes)):
+            points.append(tuple(p))
+            if len(points) == count:
+                return points
+    raise PartivoltError(f"{cell_name}: only {len(points)} of {count} held-out points in {MAX_DRAWS} draws")
+
+
+def _edge_levels(th, vdd, rising):
+    """(output threshold, lower, upper) levels in V for an output edge."""
+    if rising:
+        return th.output_rise * vdd, th.slew_lower_rise * vdd, th.slew_upper_rise * vdd
+    return th.output_fall * vdd, th.slew_lower_fall * vdd, th.slew_upper_fall * vdd
+
+
+def write_deck(kit, corner, header, cell_name, related_pin, side, positive, points, folder):
+    """Render val_arc.sp for one arc and its points; `positive`: the output follows the input."""
+    th = Thresholds.from_header(header)
+    if (th.slew_lower_rise, th.slew_upper_rise) != (th.slew_lower_fall, th.slew_upper_fall):
+        raise PartivoltError("val_arc.sp uses one ramp for both edges: the header's rise and fall "
+                             "slew thresholds must agree")
+    vdd = corner.vdd
+    edge_a = "rise" if positive else "fall"     # output edge after the input rises
+    edge_b = "fall" if positive else "rise"
+    out_a, lo_a, hi_a = _edge_levels(th, vdd, positive)
+    out_b, lo_b, hi_b = _edge_levels(th, vdd, not positive)
+    values = deck_values(kit, corner, cell_name, folder)
+    values.update(
+        related_pin=related_pin, side_sources=side_sources(side, vdd), side_text=side_text(side),
+        ramp_per_slew=header.slew_derate / (th.slew_upper_rise - th.slew_lower_rise),
+        in_pct=100 * th.input_rise, out_pct=100 * th.output_rise,
+        lower_pct=100 * th.slew_lower_rise, upper_pct=100 * th.slew_upper_rise,
+        slews=" ".join(f"{1e-9 * s:.9g}" for s, _ in points),
+        loads=" ".join(f"{1e-12 * c:.9g}" for _, c in points),
+        vin_r=th.input_rise * vdd, vin_f=th.input_fall * vdd,
+        edge_a=edge_a, vout_a=out_a, vlo_a=lo_a, vhi_a=hi_a,
+        edge_b=edge_b, vout_b=out_b, vlo_b=lo_b, vhi_b=hi_b)
+    deck = folder / f"val_arc_{cell_name}_{related_pin}.sp"
+    deck.write_text(render("val_arc.sp", **values))
+    return deck
+
+
+MEASURES = ("vo0", "vo1", "vo2", "tin_r", "tin_f", "tout_a", "tlo_a", "thi_a", "tout_b", "tlo_b", "thi_b")
+
+
+def read_run(run, npoints, positive, derate, vdd):
+    """Delay and transition (ns) of each output edge, and the output levels, from the log."""
+    got = {m: [] for m in MEASURES}
+    for name, value in run.measures():
+        if name in got:
+            got[name].append(value)
+    for m, vals in got.items():
+        if len(vals) != npoints:
+            raise SimulationError(f"{run.deck}: measure {m} found {len(vals)} times for {npoints} points")
+    g = {m: np.array(v) for m, v in got.items()}
+    a = {"delay": 1e9 * (g["tout_a"] - g["tin_r"]), "slew": 1e9 * np.abs(g["thi_a"] - g["tlo_a"]) / derate}
+    b = {"delay": 1e9 * (g["tout_b"] - g["tin_f"]), "slew": 1e9 * np.abs(g["thi_b"] - g["tlo_b"]) / derate}
+    # the output must rest within 1 % of a rail before each edge and at the end
+    rest = np.concatenate([g["vo0"], g["vo1"], g["vo2"]])
+    if np.any(np.minimum(np.abs(rest), np.abs(rest - vdd)) > 0.01 * vdd):
+        raise SimulationError(f"{run.deck}: the output did not settle at a rail before an edge: {rest}")
+    out = {"rise": a, "fall": b} if positive else {"rise": b, "fall": a}
+    out["rise"]["in_edge"] = "rise" if positive else "fall"
+    out["fall"]["in_edge"] = "fall" if positive else "rise"
+    out["dv_for_rising_input"] = g["vo1"] - g["vo0"]   # V, sign is the simulated unateness
+    return out
+
+
+def simulate_arc(kit, corner, header, cell_name, related_pin, side, positive, points, folder):
+    """Simulate every point of one arc in one ngspice process.
+
+    Returns
+    -------
+    dict
+        'rise'/'fall' (output edge): {'delay': ns array, 'slew': ns array, 'in_edge'},
+        'dv_for_rising_input': output change (V) when the input rises, a point each.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = write_deck(kit, corner, header, cell_name, related_pin, side, positive, points, folder)
+    return read_run(ngspice.run(deck), len(points), positive, header.slew_derate, corner.vdd)
+
+
+def sta_arc(lib, cell_name, related_pin, out_pin, side, points, workdir=None):
+    """OpenSTA's delay and transition at the points (see partivolt.checks.sta.arc_timing)."""
+    return sta.arc_timing(lib, cell_name, related_pin, out_pin, points, side, workdir=workdir)
+
+
+ENTRY_OF = {("rise", "delay"): "cell_rise", ("fall", "delay"): "cell_fall",
+            ("rise", "slew"): "rise_transition", ("fall", "slew"): "fall_transition"}
+
+
+def compare(sta_result, sim_result, points):
+    """Worst error of OpenSTA against simulation, per Liberty entry type.
+
+    Output edges are matched (OpenSTA's output fall against the simulated output fall, ...).
+    A wrong timing_sense pairs them with the other input edge in OpenSTA; at equal input slews
+    the values still match, so that fault is the sense figure's to catch (logic.check_sense).
+    An output edge OpenSTA has no arc for is an error.
+
+    Returns
+    -------
+    dict
+        entry name -> Verdict (bounds.worst_timing).
+    """
+    where = [f"({s:.4g} ns, {c:.4g} pF)" for s, c in points]
+    out = {}
+    for (edge, kind), entry in ENTRY_OF.items():
+        if edge not in sta_result:
+            raise PartivoltError(f"OpenSTA has no arc for an output {edge}")
+        out[entry] = worst_timing(sta_result[edge][kind], sim_result[edge][kind], where=where)
+    return out

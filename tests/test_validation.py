@@ -1,0 +1,201 @@
+"""Every Liberty entry type against an independent simulation, the kit reference, planted faults,
+and each validation limit on both sides.
+
+The simulations run once a session (partivolt.validate.simulate_references); each figure then
+goes through partivolt.unmet.check_figure, each planted fault and just-past case through
+check_past_limit with the value that caught it.
+"""
+import numpy as np
+import pytest
+
+from partivolt import validate
+from partivolt.char.cells import CELLS
+from partivolt.unmet import check_figure, check_past_limit
+from partivolt.validate import bounds, faults, kitref, logic
+from partivolt.validate.libread import ENTRIES, read_liberty
+
+
+def _figure_ids():
+    ids = []
+    for name, c in CELLS.items():
+        ids.append(f"function.{name}.{c.output}")
+        for arc in c.arcs:
+            aid = validate.arc_id(name, arc.related_pin)
+            ids += [f"heldout.{aid}.{e}" for e in ENTRIES] + [f"sense.{aid}"]
+            ids += [f"kitref.{aid}.{e}" for e in ENTRIES]
+        ids += [f"pincap.{name}.{p}" for p in c.inputs]
+    return ids
+
+
+@pytest.fixture(scope="session")
+def refs(kit, spec, corner, liberty, tmp_path_factory):
+    return validate.simulate_references(kit, spec, corner, liberty, workdir=tmp_path_factory.mktemp("refs"))
+
+
+@pytest.fixture(scope="session")
+def kit_cells(kit, corner):
+    return kitref.kit_cells(kit, corner)
+
+
+@pytest.fixture(scope="session")
+def real_figures(liberty, refs, kit, corner, kit_cells, tmp_path_factory):
+    return validate.figures(liberty, refs, kit, corner, workdir=tmp_path_factory.mktemp("figs"),
+                            kit_cells=kit_cells)
+
+
+@pytest.mark.parametrize("fid", _figure_ids())
+def test_figure(fid, real_figures):
+    v = real_figures[fid]
+    check_figure(fid, v.ok, v.measured, v.bound)
+
+
+def test_held_out_points_are_inside_the_tables_and_off_their_indices(refs, liberty, spec):
+    cells = read_liberty(liberty)
+    for name, pts in refs.points.items():
+        assert len(pts) >= spec.characterisation["held_out_points"] >= 10
+        t = cells[name].arcs[0].tables["cell_rise"]
+        for s, c in pts:
+            assert t.index_1[0] < s < t.index_1[-1] and t.index_2[0] < c < t.index_2[-1]
+            assert np.min(np.abs(s / t.index_1 - 1)) >= 0.05 and np.min(np.abs(c / t.index_2 - 1)) >= 0.05
+    # a fixed seed: the same points every run
+    again = validate.heldout.held_out_points(t.index_1, t.index_2, len(pts), spec.characterisation["seed"], name)
+    assert again == pts
+
+
+# --- planted faults: each caught by a value outside its bound on that arc ------------------
+
+def _faulted_figures(tmp_path, liberty, refs, kit, corner, kit_cells, transform, *args):
+    bad = faults.write_faulted(liberty, tmp_path / "faulted.lib", transform, *args)
+    return validate.figures(bad, refs, kit, corner, workdir=tmp_path / "figs", kit_cells=kit_cells)
+
+
+def _caught(name, prefix, faulted, real):
+    """The fault must push a figure of `prefix` (one arc's, or one figure) past its bound.
+
+    The figure that caught it is the one that moved furthest out; it must also be worse than
+    the real Liberty's (the fault, not a standing miss, fails it)."""
+    ids = [f for f in faulted if f == prefix or f.startswith(prefix + ".")]
+    assert ids, prefix
+    fid = max(ids, key=lambda f: faulted[f].value - real[f].value)
+    v = faulted[fid]
+    check_past_limit(f"fault.{name}: {fid}", not v.ok and v.value > real[fid].value, v.measured, v.bound)
+
+
+def test_fault_table_scaled_by_two(tmp_path, liberty, refs, kit, corner, kit_cells, real_figures):
+    f = _faulted_figures(tmp_path, liberty, refs, kit, corner, kit_cells,
+                         faults.scale_table, "NAND2_X1", "A", "cell_fall", 2.0)
+    _caught("cell_fall x2", "heldout.NAND2_X1.A->Y.cell_fall", f, real_figures)
+    _caught("cell_fall x2", "kitref.NAND2_X1.A->Y.cell_fall", f, real_figures)
+
+
+def test_fault_rise_and_fall_swapped(tmp_path, liberty, refs, kit, corner, kit_cells, real_figures):
+    f = _faulted_figures(tmp_path, liberty, refs, kit, corner, kit_cells, faults.swap_rise_fall, "NAND2_X1", "B")
+    _caught("rise/fall swapped", "heldout.NAND2_X1.B->Y", f, real_figures)
+
+
+def test_fault_wrong_timing_sense(tmp_path, liberty, refs, kit, corner, kit_cells, real_figures):
+    f = _faulted_figures(tmp_path, liberty, refs, kit, corner, kit_cells,
+                         faults.set_timing_sense, "BUF_X1", "A", "negative_unate")
+    _caught("wrong timing_sense", "sense.BUF_X1.A->X", f, real_figures)
+
+
+def test_fault_min_for_max_pin_capacitance(tmp_path, liberty, refs, kit, corner, kit_cells, real_figures):
+    """NAND2_X1 A's capacitance as measured with B = 0 (output stuck, no Miller): the smaller
+    side state reported for the larger one."""
+    states = refs.pincap[("NAND2_X1", "A")]
+    ratio = min(states.values()) / max(states.values())
+    written = read_liberty(liberty)["NAND2_X1"].pins["A"].capacitance
+    f = _faulted_figures(tmp_path, liberty, refs, kit, corner, kit_cells,
+                         faults.set_pin_capacitance, "NAND2_X1", "A", written * ratio)
+    _caught("pin capacitance of the non-sensitised side state", "pincap.NAND2_X1.A", f, real_figures)
+
+
+def test_fault_min_for_max_stack_input(tmp_path, liberty, refs, kit, corner, kit_cells, real_figures):
+    """NAND2_X1's tables: the element-wise faster of A and B written for both inputs (a
+    characteriser that simulates one input of the stack and copies it)."""
+    f = _faulted_figures(tmp_path, liberty, refs, kit, corner, kit_cells,
+                         faults.min_over_pins, "NAND2_X1", ["A", "B"])
+    _caught("min over the stack's inputs", "heldout.NAND2_X1.B->Y", f, real_figures)
+
+
+# --- each limit on both sides: just inside passes, just past fails ------------------------
+
+EPS = 1e-3   # fraction of the allowance past (or short of) the limit
+
+
+@pytest.mark.parametrize("cell,pin", [("INV_X1", "A"), ("NAND2_X1", "B")])
+@pytest.mark.parametrize("entry", ENTRIES)
+@pytest.mark.parametrize("direction", [+1, -1], ids=["too_slow", "too_fast"])
+def test_held_out_limit_both_sides(refs, cell, pin, entry, direction):
+    """Simulated values as the reference; a model off by the allowance x (1 -/+ EPS) at one point."""
+    edge = "rise" if "rise" in entry else "fall"
+    sim = refs.arcs[(cell, pin)][edge]["delay" if entry.startswith("cell") else "slew"]
+    # one point in the relative regime (largest value) and one in the 2 ps regime (smallest)
+    for k in (int(np.argmax(sim)), int(np.argmin(sim))):
+        for scale, want in ((1 - EPS, True), (1 + EPS, False)):
+            model = sim.copy()
+            model[k] += direction * scale * bounds.timing_allowance(sim[k])
+            v = bounds.worst_timing(model, sim)
+            if want:
+                assert v.ok, v.measured
+            else:
+                check_past_limit(f"limit.heldout.{cell}.{pin}.{entry}.{'slow' if direction > 0 else 'fast'}"
+                                 f".{'rel' if k == int(np.argmax(sim)) else 'abs'}",
+                                 not v.ok, v.measured, v.bound)
+
+
+def test_held_out_allowance_is_the_larger_of_5_percent_and_2_ps():
+    assert bounds.timing_allowance(1.0) == pytest.approx(0.05)
+    assert bounds.timing_allowance(0.01) == pytest.approx(0.002)
+    assert bounds.timing_allowance(0.04) == pytest.approx(0.002)
+
+
+@pytest.mark.parametrize("direction", [+1, -1], ids=["too_large", "too_small"])
+def test_pin_capacitance_limit_both_sides(refs, direction):
+    ref = max(refs.pincap[("INV_X1", "A")].values())
+    for scale, want in ((1 - EPS, True), (1 + EPS, False)):
+        v = bounds.relative(ref * (1 + direction * scale * bounds.CAP_REL), ref, bounds.CAP_REL)
+        if want:
+            assert v.ok, v.measured
+        else:
+            check_past_limit(f"limit.pincap.{'large' if direction > 0 else 'small'}", not v.ok, v.measured, v.bound)
+
+
+@pytest.mark.parametrize("direction", [+1, -1], ids=["too_slow", "too_fast"])
+def test_kit_median_limit_both_sides(direction):
+    ref = np.geomspace(0.01, 1.0, 9)
+    for scale, want in ((1 - EPS, True), (1 + EPS, False)):
+        v = bounds.median_relative(ref * (1 + direction * scale * bounds.KIT_MEDIAN_REL), ref)
+        if want:
+            assert v.ok, v.measured
+        else:
+            check_past_limit(f"limit.kitref.{'slow' if direction > 0 else 'fast'}", not v.ok, v.measured, v.bound)
+
+
+def test_logic_levels_both_sides(corner):
+    vdd = corner.vdd
+    d = EPS * vdd
+    assert logic.logic_level(logic.HIGH * vdd + d, vdd) == 1
+    assert logic.logic_level(logic.LOW * vdd - d, vdd) == 0
+    low_high = logic.check_function("A", [({"A": 1}, logic.HIGH * vdd - d)], vdd)
+    check_past_limit("limit.function.high", not low_high.ok, low_high.measured, low_high.bound)
+    high_low = logic.check_function("A", [({"A": 0}, logic.LOW * vdd + d)], vdd)
+    check_past_limit("limit.function.low", not high_low.ok, high_low.measured, high_low.bound)
+
+
+def test_sense_swing_both_sides(corner):
+    vdd = corner.vdd
+    d = EPS * vdd
+    assert logic.check_sense("positive_unate", [logic.HIGH * vdd + d], vdd).ok
+    assert logic.check_sense("negative_unate", [-logic.HIGH * vdd - d], vdd).ok
+    v = logic.check_sense("positive_unate", [logic.HIGH * vdd - d], vdd)
+    check_past_limit("limit.sense.swing", not v.ok, v.measured, v.bound)
+
+
+def test_liberty_function_is_evaluated_apart_from_the_writer():
+    """liberty-parser's boolean parser, on the forms Liberty allows."""
+    assert [logic.liberty_value("!(A&B)", {"A": a, "B": b}) for a in (0, 1) for b in (0, 1)] == [1, 1, 1, 0]
+    assert [logic.liberty_value("(!A) | (!B)", {"A": a, "B": b}) for a in (0, 1) for b in (0, 1)] == [1, 1, 1, 0]
+    assert logic.liberty_value("A", {"A": 1}) == 1
+    with pytest.raises(Exception, match="C"):
+        logic.liberty_value("!(A&C)", {"A": 1, "B": 1})
