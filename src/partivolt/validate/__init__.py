@@ -28,7 +28,7 @@ from ..errors import PartivoltError
 from ..sim.ngspice import workers
 from ..workdirs import run_dir
 from . import bounds, heldout, kitref, logic, pincap
-from .libread import ENTRIES, read_liberty
+from .libread import read_liberty
 
 
 @dataclass
