@@ -2,8 +2,13 @@
 * Sizes: NMOS 0.65 um and PMOS 1.00 um, the widths of the kit's inv_1 (so its tables are a
 * fair reference), with pfet_01v8 instead of the kit's pfet_01v8_hvt: the lower-Vt PMOS
 * makes up most of the hole-mobility gap, putting the rise/fall delay ratio near 1 at 1.8 V.
+* Junctions (added for characterisation): the kit's models default AD/AS/PD/PS to 0, i.e. no
+* drain capacitance at all, and then a slow input (1.5 ns) into a tiny load gives a negative
+* cell_fall (-7 ps) that no layout has. Each source/drain is given the contacted diffusion a
+* layout must have: 0.28 um long = contact to gate 0.05 (licon.11) + contact 0.17 (licon.1) +
+* diffusion beyond the contact 0.06 (licon.5c), so AD = W x 0.28 um^2, PD = 2 (W + 0.28) um.
 * Pins as the kit names them: A, Y, VPWR, VGND, VPB, VNB.
 .subckt INV_X1 A Y VPWR VGND VPB VNB
-XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.182 as=0.182 pd=1.86 ps=1.86
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.28 as=0.28 pd=2.56 ps=2.56
 .ends INV_X1

@@ -1,0 +1,26 @@
+"""The library build: characterise every cell, write the Liberty, lint it."""
+from ..errors import ToolError
+from ..views import liberty, liberty_lint
+from ..workdirs import out_dir
+from .nldm import characterise
+
+
+def library_path(corner):
+    """Where the corner's Liberty is written: out/<corner>/partivolt_<corner>.lib."""
+    return out_dir(corner.name) / f"partivolt_{corner.name}.lib"
+
+
+def build_library(kit, spec, corner, workdir=None, out=None):
+    """Characterise the cells at `corner`, write and lint their Liberty; returns its path.
+
+    workdir: folder for the ngspice run folders (default runs/<corner>/char);
+    out: the Liberty file to write (default library_path(corner)).
+    Raises SimulationError (naming the deck) if a measure fails, ToolError listing the lint's problems.
+    """
+    model = characterise(kit, spec, corner, workdir)
+    header = kit.liberty_header(corner.reference_liberty)
+    path = liberty.write(model, header, corner, spec, out or library_path(corner))
+    problems = liberty_lint.lint(path)
+    if problems:
+        raise ToolError(f"liberty lint: {path}: {len(problems)} problem(s):\n  " + "\n  ".join(problems))
+    return path

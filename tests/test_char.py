@@ -1,0 +1,270 @@
+"""Own cells and their characterisation: tables, pin capacitance, windows, failures, the written Liberty.
+
+The library is built once a session (about 8 s on 2 cores). Held-out validation, truth tables,
+timing sense by simulation, OpenSTA/Yosys and the kit comparison are checked elsewhere.
+"""
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from partivolt import REPO_DIR, decks
+from partivolt.char import build_library, cells, library, logic, nldm
+from partivolt.char.model import Cell, LibraryModel, Pin, Table, TimingArc
+from partivolt.errors import SimulationError, ToolError
+from partivolt.measure import Thresholds
+from partivolt.sim.ngspice import Run, run
+from partivolt.views import liberty_lint
+
+SAMPLE = REPO_DIR / "samples" / "partivolt_tt_025C_1v80.lib"
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+@pytest.fixture(scope="session")
+def built(kit, spec, corner, tmp_path_factory):
+    """The corner's Liberty, built once into a tmp folder: (path, parsed library group)."""
+    tmp = tmp_path_factory.mktemp("char")
+    path = build_library(kit, spec, corner, workdir=tmp / "runs", out=tmp / f"partivolt_{corner.name}.lib")
+    return path, parse_liberty(path.read_text())
+
+
+def _arcs(lib):
+    """(cell name, output pin group, timing group) for every timing arc of the library."""
+    for cell in lib.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                yield str(cell.args[0]), pin, timing
+
+
+def _pin(lib, cell, pin):
+    return lib.get_group("cell", cell).get_group("pin", pin)
+
+
+# --- the cells ----------------------------------------------------------------------------------
+
+def test_cell_descriptions_match_their_files():
+    for c in cells.CELLS.values():
+        assert c.check() is c
+        assert set(c.ports) == set(c.inputs) | {c.output} | set(cells.SUPPLY_PINS)
+        assert c.area == pytest.approx(c.sites * 0.46 * 2.72)
+
+
+def test_cells_parse_in_ngspice(kit, corner, tmp_path):
+    """Each cell file loads with the kit's models; at the operating point its output is at the rail
+    its function gives for all inputs high."""
+    models = kit.write_section(corner.section, tmp_path / "models.spice")
+    for c in cells.CELLS.values():
+        folder = tmp_path / c.name
+        folder.mkdir()
+        deck = folder / f"op_{c.name}.sp"
+        deck.write_text(decks.render(
+            "char_op.sp", cell=c.name, input_text="all high", corner=corner.name, models=models,
+            cell_file=c.file, temperature=corner.temperature, vdd=corner.vdd, ports=" ".join(c.ports),
+            input_sources="\n".join(f"V{p} {p} 0 {corner.vdd}" for p in c.inputs), output=c.output))
+        want = corner.vdd * logic.evaluate(c.function, {p: 1 for p in c.inputs})
+        assert run(deck).measure("vout") == pytest.approx(want, abs=0.01 * corner.vdd), c.name
+
+
+def test_arc_side_inputs_must_sensitise():
+    bad = cells.CellSpec("NAND2_X1", ("A", "B"), "Y", "!(A&B)", 3, (cells.ArcSpec("A", {"B": 0}),))
+    with pytest.raises(Exception, match="block arc A"):
+        bad.check()
+
+
+def test_unknown_cell_names_the_known_ones():
+    with pytest.raises(Exception, match="unknown cell 'NOR9_X1'.*INV_X1"):
+        cells.cell("NOR9_X1")
+
+
+# --- the ramp and the thresholds ----------------------------------------------------------------
+
+def test_ramp_from_header(header):
+    th = Thresholds.from_header(header)
+    # the kit: 20/80, derate 1 -> a Liberty slew s is a 0-100 ramp of s / 0.6
+    assert nldm.ramp_per_slew(th, header.slew_derate, True) == pytest.approx(1 / 0.6)
+    # 30/70 and a derate of 0.5: s * 0.5 between thresholds, so s * 0.5 / 0.4 from 0 to 100
+    other = Thresholds(slew_lower_rise=0.3, slew_upper_rise=0.7, slew_lower_fall=0.3, slew_upper_fall=0.7)
+    assert nldm.ramp_per_slew(other, 0.5, False) == pytest.approx(1.25)
+
+
+# --- the tables ------------------------------------------------------------------------------
+
+def test_every_arc_has_four_tables_on_the_spec_grid(built, spec):
+    _, lib = built
+    slews, loads = spec.characterisation["slews"], spec.characterisation["loads"]
+    assert len(slews) >= 5 and len(loads) >= 5
+    arcs = [(c, str(t.get("related_pin")).strip('"')) for c, _, t in _arcs(lib)]
+    assert sorted(arcs) == sorted((c.name, a.related_pin) for c in cells.CELLS.values() for a in c.arcs)
+    for cell, _, timing in _arcs(lib):
+        for name in TABLES:
+            table = timing.get_group(name)
+            values = table.get_array("values")
+            assert values.shape == (len(slews), len(loads)), (cell, name)
+            assert np.allclose(table.get_array("index_1")[0], slews)
+            assert np.allclose(table.get_array("index_2")[0], loads)
+
+
+def test_tables_positive_and_monotone_in_load(built):
+    _, lib = built
+    for cell, _, timing in _arcs(lib):
+        for name in TABLES:
+            v = timing.get_group(name).get_array("values")
+            assert np.all(np.isfinite(v)) and np.all(v > 0), (cell, name, v.min())
+            assert np.all(np.diff(v, axis=1) > 0), (cell, name)
+
+
+def test_timing_sense_follows_the_function(built):
+    _, lib = built
+    for cell, pin, timing in _arcs(lib):
+        function = str(pin.get("function")).strip('"')
+        related = str(timing.get("related_pin")).strip('"')
+        inputs = cells.cell(cell).inputs
+        assert str(timing.get("timing_sense")) == logic.timing_sense(function, related, inputs)
+
+
+def test_pin_capacitance(built):
+    """capacitance is the larger of rise and fall; the buffer's input, with 0.52 + 0.79 um of gate
+    against the inverter's 0.65 + 1.0 um, takes the width ratio (0.79) of its charge within 10%."""
+    _, lib = built
+    caps = {}
+    for c in cells.CELLS.values():
+        for p in c.inputs:
+            g = _pin(lib, c.name, p)
+            rise, fall, cap = (float(g.get(k)) for k in ("rise_capacitance", "fall_capacitance", "capacitance"))
+            assert rise > 0 and fall > 0 and cap == pytest.approx(max(rise, fall), rel=1e-6)
+            caps[(c.name, p)] = cap
+    ratio = caps[("BUF_X1", "A")] / caps[("INV_X1", "A")]
+    assert ratio == pytest.approx((0.52 + 0.79) / (0.65 + 1.0), rel=0.10)
+
+
+def test_limits_from_the_spec(built, spec):
+    _, lib = built
+    for c in cells.CELLS.values():
+        assert float(_pin(lib, c.name, c.output).get("max_capacitance")) == spec.limits["max_capacitance"]
+        for p in c.inputs:
+            assert float(_pin(lib, c.name, p).get("max_transition")) == spec.limits["max_transition"]
+        assert float(lib.get_group("cell", c.name).get("area")) == pytest.approx(c.area)
+
+
+def test_written_library_lints_clean(built, corner):
+    path, lib = built
+    assert liberty_lint.lint(path) == []
+    assert str(lib.args[0]) == f"partivolt_{corner.name}"
+
+
+# --- windows and failures ------------------------------------------------------------------
+
+def _one_point_arc(kit, corner, header, folder, slew, load, **window):
+    """Run INV_X1's arc at one (slew ns, load pF) point; returns its tables or raises."""
+    th = Thresholds.from_header(header)
+    c = cells.cell("INV_X1")
+    deck = nldm.write_arc_deck(kit, corner, c, c.arcs[0], [slew], [load], th, header.slew_derate, folder, **window)
+    return nldm.read_arc(run(deck), c, c.arcs[0], [slew], [load], corner.vdd, header.slew_derate)
+
+
+def test_window_long_enough_at_the_slowest_point(kit, corner, header, spec, tmp_path):
+    slew, load = max(spec.characterisation["slews"]), max(spec.characterisation["loads"])
+    tables, c_rise, c_fall = _one_point_arc(kit, corner, header, tmp_path, slew, load)
+    assert all(np.all(v > 0) for v in tables.values())
+
+
+def test_window_too_short_to_settle_names_the_deck(kit, corner, header, tmp_path):
+    # fast input, largest load, 10 kohm x load instead of 40: the output crosses 80% but is still
+    # about 10% of VDD from its rail when the next edge would start
+    with pytest.raises(SimulationError, match=r"char_INV_X1_A\.sp.*did not settle"):
+        _one_point_arc(kit, corner, header, tmp_path, 0.01, 0.08, settle_base=0.3e-9, settle_r=10e3)
+
+
+def test_failed_measure_names_the_deck(kit, corner, header, tmp_path):
+    # a window far too short: the output never reaches the far slew threshold, the measure fails
+    with pytest.raises(SimulationError, match=r"ngspice failed on .*char_INV_X1_A\.sp: .*measure"):
+        _one_point_arc(kit, corner, header, tmp_path, 0.01, 0.08, settle_base=1e-12, settle_r=100.0)
+
+
+def _fake_run(vend_a, vend_b):
+    log = "\n".join(f"{n} = {v!r}" for n, v in
+                    zip(nldm.MEASURES, (1e-11, 2e-11, 1e-11, 2e-11, vend_a, vend_b, -3.8e-15, 3.8e-15)))
+    return Run(deck=REPO_DIR / "fake_deck.sp", log=log, raw=None)
+
+
+@pytest.mark.parametrize("off, ok", [(0.995, True), (1.005, False)])
+def test_settle_tolerance_both_sides(corner, off, ok):
+    """The settle gate: an output just inside SETTLE_TOL of its rail passes, just past fails."""
+    c = cells.cell("INV_X1")
+    vdd = corner.vdd
+    miss = off * nldm.SETTLE_TOL * vdd
+    fake = _fake_run(vend_a=miss, vend_b=vdd - miss)   # INV: input rise -> output falls to 0 V
+    if ok:
+        tables, _, _ = nldm.read_arc(fake, c, c.arcs[0], [0.1], [0.01], vdd, 1.0)
+        assert tables["cell_fall"][0, 0] == pytest.approx(0.01)
+    else:
+        with pytest.raises(SimulationError, match="fake_deck.sp.*did not settle"):
+            nldm.read_arc(fake, c, c.arcs[0], [0.1], [0.01], vdd, 1.0)
+
+
+def test_missing_measures_name_the_deck(corner):
+    fake = Run(deck=REPO_DIR / "fake_deck.sp", log="dly_a = 1e-11\n", raw=None)
+    c = cells.cell("INV_X1")
+    with pytest.raises(SimulationError, match="fake_deck.sp: expected 8 measures"):
+        nldm.read_arc(fake, c, c.arcs[0], [0.1], [0.01], corner.vdd, 1.0)
+
+
+def test_build_library_refuses_a_library_that_fails_lint(kit, spec, corner, tmp_path, monkeypatch):
+    grid = np.array([0.1, 0.2]), np.array([0.01, 0.02])
+    bad = np.array([[0.01, 0.02], [-0.001, 0.03]])          # one negative delay
+    good = np.array([[0.01, 0.02], [0.02, 0.03]])
+    tables = {n: Table(*grid, bad if n == "cell_rise" else good) for n in TABLES}
+    model = LibraryModel(f"partivolt_{corner.name}", [Cell("INV_X1", 3.7536, [
+        Pin("A", "input", 0.002, 0.002, 0.002, max_transition=1.5),
+        Pin("Y", "output", function="!A", max_capacitance=0.08,
+            timing=[TimingArc("A", "negative_unate", tables)])], dict(cells.PG_PINS))])
+    monkeypatch.setattr(library, "characterise", lambda *a, **k: model)
+    with pytest.raises(ToolError, match="negative value"):
+        build_library(kit, spec, corner, out=tmp_path / "bad.lib")
+
+
+def test_bad_grid_is_a_spec_error(kit, spec, corner, tmp_path):
+    from dataclasses import replace
+    from partivolt.errors import SpecError
+    bad = replace(spec, characterisation={**spec.characterisation, "loads": [0.01, 0.005]})
+    with pytest.raises(SpecError, match="increasing"):
+        nldm.characterise(kit, bad, corner, tmp_path)
+
+
+# --- the committed sample ----------------------------------------------------------------------
+
+def test_sample_is_clean_and_current(built):
+    """samples/ holds this corner's library as built now (refresh: python -m partivolt.char --sample)."""
+    path, lib = built
+    assert liberty_lint.lint(SAMPLE) == []
+    text = SAMPLE.read_text()
+    assert "sky130_fd_sc" not in text
+    sample = parse_liberty(text)
+    assert [str(c.args[0]) for c in sample.get_groups("cell")] == [str(c.args[0]) for c in lib.get_groups("cell")]
+    fresh = {(c, str(t.get("related_pin")), n): t.get_group(n).get_array("values")
+             for c, _, t in _arcs(lib) for n in TABLES}
+    for c, _, t in _arcs(sample):
+        for n in TABLES:
+            old = t.get_group(n).get_array("values")
+            new = fresh[(c, str(t.get("related_pin")), n)]
+            assert np.allclose(old, new, rtol=0.01, atol=1e-4), f"{SAMPLE} is stale at {c} {n}"
+
+
+# --- Liberty function strings ------------------------------------------------------------------
+
+@pytest.mark.parametrize("function, values, want", [
+    ("!A", {"A": 1}, 0), ("A'", {"A": 0}, 1), ("!(A&B)", {"A": 1, "B": 1}, 0),
+    ("A B + !C", {"A": 1, "B": 0, "C": 1}, 0), ("A*B | C", {"A": 0, "B": 1, "C": 1}, 1),
+    ("A^B", {"A": 1, "B": 1}, 0), ("(A+B)'", {"A": 0, "B": 0}, 1),
+])
+def test_function_evaluation(function, values, want):
+    assert logic.evaluate(function, values) == want
+
+
+def test_function_unateness_and_errors():
+    assert logic.timing_sense("!(A&B)", "B", ("A", "B")) == "negative_unate"
+    assert logic.timing_sense("A", "A", ("A",)) == "positive_unate"
+    assert logic.timing_sense("A^B", "A", ("A", "B")) == "non_unate"
+    assert logic.names("!(A & B2) | C") == ["A", "B2", "C"]
+    for bad in ("!(A&B", "A &", "A @ B"):
+        with pytest.raises(ValueError):
+            logic.parse(bad)

@@ -1,0 +1,143 @@
+# Characterisation and the Liberty
+
+How Partivolt turns its own cells into a Liberty library at a named corner, every number from
+its own ngspice runs. Code: `src/partivolt/char/`, deck `src/partivolt/decks/char_arc.sp`,
+writer `src/partivolt/views/liberty.py`, lint `src/partivolt/views/liberty_lint.py`.
+
+```python
+from partivolt.char import build_library, characterise
+path = build_library(kit, spec, corner)            # out/<corner>/partivolt_<corner>.lib, linted
+model = characterise(kit, spec, corner, workdir)   # LibraryModel (plain dataclasses)
+```
+`python -m partivolt.char [corner] [--sample]` builds it from the command line; `--sample`
+also refreshes the committed `samples/partivolt_<corner>.lib` (a test fails if it is stale).
+
+## Cells
+
+One SPICE subcircuit a file in `tests/cases/`, pins named as the kit's hd cells name theirs.
+
+| cell | function | NMOS W (um) | PMOS W (um) | area (um^2) |
+|---|---|---|---|---|
+| INV_X1 | `!A` | 0.65 | 1.00 | 3.7536 |
+| NAND2_X1 | `!(A&B)` | 0.65 + 0.65 in series (A next to Y) | 1.00 // 1.00 | 3.7536 |
+| BUF_X1 | `A` | 0.52, 0.52 | 0.79, 0.79 | 3.7536 |
+
+- Widths are those of the kit's inv_1, nand2_1 and buf_1 (read from its cell netlists), so the
+  kit's tables are a fair reference; L = 0.15 um; `pfet_01v8` instead of the kit's
+  `pfet_01v8_hvt` (the lower threshold closes most of the hole-mobility gap at 1.8 V).
+- Junctions: the kit's transistor models default AD/AS/PD/PS to zero, i.e. no drain
+  capacitance. Without it a 1.5 ns input into a 0.5 fF load gave INV_X1 a negative cell_fall
+  (-7 ps), which no layout has. Every source/drain is given the diffusion its layout must have:
+  a contacted end 0.28 um long (contact to gate 0.05, licon.11; contact 0.17, licon.1;
+  diffusion beyond it 0.06, licon.5c), a contact shared by two gates 0.27 um, the uncontacted
+  node between series gates 0.21 um (poly.2); AD = W x length, PD = 2 (W + length), a shared
+  region split half to each transistor. The same delay is then +9 ps.
+- Area: 3 sites of the kit's hd row, `unithd` 0.46 x 2.72 um (its tech LEF). The kit's inv_1,
+  nand2_1 and buf_1, with the same transistor widths, are 3 sites wide in its LEF.
+- Arcs and side inputs (`partivolt.char.cells`): INV_X1 A->Y; NAND2_X1 A->Y with B = 1 and
+  B->Y with A = 1; BUF_X1 A->X. The description checks that the side values sensitise the arc
+  under the function. The timing sense is derived from the function alone
+  (`partivolt.char.logic.timing_sense`, over every value of the other inputs); a simulation
+  check of it lives elsewhere.
+
+## One deck an arc
+
+`char_arc.sp` is rendered once an arc (4 decks: INV A, NAND2 A, NAND2 B, BUF A), each in its own
+run folder with the kit's process section written out as `models.spice`
+(`Kit.write_section`; never `.lib` of the combined file), `.temp` = the corner's temperature,
+supplies at the corner's VDD. One ngspice process runs the whole 6 x 6 grid of the spec
+(`[characterisation]` slews in ns, loads in pF): two `foreach` loops `alterparam` the ramps,
+the load and the window, `reset`, rerun `tran` and `meas`. Each point has a rising and a
+falling input edge, so one deck gives all four tables of its arc (cell_rise, cell_fall,
+rise_transition, fall_transition) and both input capacitances. The four decks run in parallel
+(`run_many`, `PARTIVOLT_JOBS`), one thread each.
+
+- Drive: an ideal ramp (the kit's header has `driver_model : ramp`). A Liberty slew s
+  (index_1) is a time of s x `slew_derate_from_library` between the header's slew thresholds,
+  so the 0-100 % ramp lasts s x derate / (upper - lower): s / 0.6 with the kit's 20/80 and 1.0.
+  A measured output time between thresholds t is written as t / derate.
+- Thresholds: `Thresholds.from_header(kit.liberty_header(corner.reference_liberty))`:
+  delays input 50 % to output 50 %, transitions 20-80 %, as the kit's header says.
+- Values are read from the `meas` lines of the log (full precision), 8 a point, in loop order.
+  A failed `meas` (ngspice prints `failed`) is a `SimulationError` naming the deck; so is a
+  count that does not match the grid. No default is ever put in.
+
+### Window and settling
+
+Each half window is both ramps + 0.3 ns + 40 kohm x load. At every point `vend_a`/`vend_b`,
+the output 1 ps before the next edge and before the end, must be within 0.5 % of VDD of its rail,
+else `SimulationError: <deck>: Y did not settle ... (window too short)`. Measured margins: at
+the chosen window the worst output is 0.02 % of VDD from its rail (NAND2_X1 B rising,
+fastest input); with 0.1 ns + 20 kohm x load INV_X1 is 1.1 % off and the check fires. The
+slowest point (1.5 ns, 0.08 pF) has 5 ns of ramps in its window and settles fully. Tests:
+the settle gate at 0.995 and 1.005 of its tolerance, a real window too short to settle, and a
+window so short that a `meas` fails.
+
+### Time step
+
+Largest step 2 ps + 0.1 ps a fF of load. It has to follow the output edge, which stays fast at
+small loads even under a slow input: a step a fraction of the input ramp (5 %) gave errors up
+to 100 ps (270 %) in BUF_X1's transitions at slow inputs. Against a reference with a 0.2 ps step
+and reltol 1e-4 (63 s on 4 cores), every table of the three cells agrees within 0.15 ps
+(1.5 % of the smallest transition, 6.6 ps), at a third of the cost of a fixed 1 ps step.
+
+### Pin capacitance
+
+`q_a`, `q_b` integrate the input source's current from one steady state to the next, so the
+charge the pin takes over a full input swing, including the gate-drain (Miller) charge as the
+output swings the other way: C = Q / VDD. By charge conservation this does not depend on slew
+or load; across the 36 points it spreads by 1 to 2 % (numerical integration of a current with
+fast edges, over windows of different lengths), and the median is written. Rising input gives
+`rise_capacitance`, falling `fall_capacitance`, `capacitance` the larger.
+
+## The Liberty
+
+`partivolt.views.liberty.write(model, header, corner, spec, path)`: model in, text out, no
+maths. Library `partivolt_<corner>`; `technology (cmos)`, `delay_model : table_lookup`; units,
+the eight `*_threshold_pct_*` and `slew_derate_from_library` as the kit's header has them;
+`nom_process` the header's, `nom_temperature`/`nom_voltage` and
+`operating_conditions (<corner>)` (+ `default_operating_conditions`) the corner's;
+`default_max_transition` = spec `limits.max_transition`; one `lu_table_template` a grid shape
+(`input_net_transition` x `total_output_net_capacitance`). Cells: `area`, `pg_pin`s VPWR
+(primary_power), VGND (primary_ground), VPB (nwell), VNB (pwell) with their `voltage_map`s
+(OpenSTA 3.1.0 and Yosys 0.69 `read_liberty`/`abc -liberty` read them with no warning); inputs
+with capacitance, rise/fall_capacitance and `max_transition` (spec); outputs with `function`,
+`max_capacitance` (spec) and one `timing ()` an input: related_pin, timing_sense,
+`timing_type : combinational`, the four tables in ns over ns x pF.
+
+### Lint
+
+`partivolt.views.liberty_lint.lint(path) -> list[str]` (empty = clean) runs before any tool,
+because OpenSTA accepts most of these silently or crashes on them:
+every statement ends with `;` (text check); attributes and groups only from the writer's
+vocabulary, by group; parses with liberty-parser; no negative or non-finite value in a delay or
+transition table; table shapes match their indices; indices strictly increasing (templates and
+tables); no duplicate cell or pin; every pin has a direction; every name in a `function` is an
+input pin of the cell; every timing has a `related_pin` that is a pin of the cell; the eight
+thresholds present. `build_library` raises `ToolError` listing the problems. Each rule has a
+planted fault in `tests/test_liberty_lint.py`; negative values and increasing indices are
+also checked just inside and just past the limit.
+
+## Numbers at tt_025C_1v80
+
+Build time of the library (3 cells, 4 decks of 36 points): 7.9 s wall with 2 parallel
+ngspice processes; `tests/test_char.py` 11 s, `tests/test_liberty_lint.py` 1.3 s.
+
+Input capacitance (fF):
+
+| cell | pin | rise | fall |
+|---|---|---|---|
+| INV_X1 | A | 2.142 | 2.144 |
+| NAND2_X1 | A | 2.142 | 2.144 |
+| NAND2_X1 | B | 2.108 | 2.089 |
+| BUF_X1 | A | 1.701 | 1.703 |
+
+Tables at the middle point (slew 0.1 ns, load 0.006 pF), ps, and delays at the slowest point
+(1.5 ns, 0.08 pF):
+
+| cell | arc | sense | cell_rise | cell_fall | rise_tr | fall_tr | cell_rise @slowest | cell_fall @slowest |
+|---|---|---|---|---|---|---|---|---|
+| INV_X1 | A | negative_unate | 83.1 | 61.3 | 65.6 | 42.8 | 1040 | 748 |
+| NAND2_X1 | A | negative_unate | 84.1 | 79.4 | 66.3 | 59.4 | 1040 | 952 |
+| NAND2_X1 | B | negative_unate | 90.9 | 79.2 | 70.3 | 56.2 | 1049 | 871 |
+| BUF_X1 | A | positive_unate | 102.2 | 104.3 | 70.4 | 41.1 | 687 | 588 |
