@@ -246,7 +246,8 @@ def test_sample_is_clean_and_current(built):
         for n in TABLES:
             old = t.get_group(n).get_array("values")
             new = fresh[(c, str(t.get("related_pin")), n)]
-            assert np.allclose(old, new, rtol=0.01, atol=1e-4), f"{SAMPLE} is stale at {c} {n}"
+            stale = f"{SAMPLE} is stale at {c} {n}: python -m partivolt.char --sample"
+            assert old.shape == new.shape and np.allclose(old, new, rtol=0.01, atol=1e-4), stale
 
 
 # --- Liberty function strings ------------------------------------------------------------------

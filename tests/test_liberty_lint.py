@@ -2,18 +2,35 @@
 
 OpenSTA accepts most of these faults without a word (see TOOLS.md), so the lint is the gate.
 """
+import re
+
 import pytest
 
 from partivolt import REPO_DIR
 from partivolt.views.liberty_lint import lint
 
 SAMPLE = REPO_DIR / "samples" / "partivolt_tt_025C_1v80.lib"
-FIRST_ROW = '"0.01638754, 0.02541605,'   # INV_X1 cell_rise, first two values
+TEXT = SAMPLE.read_text()
+# Strings to plant faults in, taken from the sample so that a new grid or new numbers keep the tests:
+FIRST_VALUES = re.search(r'values \("([^,]+), ', TEXT)          # first table, first value
+FIRST_ROW = FIRST_VALUES.group(0)                              # 'values ("0.0163, '
+FIRST_VALUE = FIRST_VALUES.group(1)
+INDEX_1 = re.search(r'index_1 \("([^"]+)"\);', TEXT)              # first index_1 (a template's)
+SLEWS = INDEX_1.group(1).split(", ")
+TEMPLATE = re.search(r"cell_rise \((\w+)\)", TEXT).group(1)
+
+
+def _values(first):
+    return FIRST_ROW.replace(f'"{FIRST_VALUE}, ', f'"{first}, ')
+
+
+def _index_1(values):
+    return 'index_1 ("' + ", ".join(values) + '");'
 
 
 @pytest.fixture(scope="module")
 def text():
-    return SAMPLE.read_text()
+    return TEXT
 
 
 def _planted(tmp_path, text, old, new):
@@ -31,12 +48,12 @@ def test_sample_lints_clean():
     ("semicolon", "area : 3.7536;", "area : 3.7536", "does not end with ';'"),
     ("attribute", "area : 3.7536;", "area : 3.7536;\n    aera : 3.7536;", "unknown attribute 'aera'"),
     ("group", "    pin (A) {", "    bundle (AB) {\n    }\n    pin (A) {", "unknown group 'bundle'"),
-    ("negative", FIRST_ROW, '"-0.01638754, 0.02541605,', "negative value"),
-    ("non-finite", FIRST_ROW, '"nan, 0.02541605,', "non-finite value"),
-    ("infinite", FIRST_ROW, '"inf, 0.02541605,', "non-finite value"),
-    ("shape", FIRST_ROW, '"0.02541605,', "indices want 6 x 6"),
-    ("index order", 'index_1 ("0.01, 0.04, 0.1,', 'index_1 ("0.01, 0.1, 0.04,', "not strictly increasing"),
-    ("index repeat", 'index_1 ("0.01, 0.04, 0.1,', 'index_1 ("0.04, 0.04, 0.1,', "not strictly increasing"),
+    ("negative", FIRST_ROW, _values(f"-{FIRST_VALUE}"), "negative value"),
+    ("non-finite", FIRST_ROW, _values("nan"), "non-finite value"),
+    ("infinite", FIRST_ROW, _values("inf"), "non-finite value"),
+    ("shape", FIRST_ROW, 'values ("', "indices want"),
+    ("index order", INDEX_1.group(0), _index_1([SLEWS[0], SLEWS[2], SLEWS[1]] + SLEWS[3:]), "not strictly increasing"),
+    ("index repeat", INDEX_1.group(0), _index_1([SLEWS[0], SLEWS[0]] + SLEWS[2:]), "not strictly increasing"),
     ("duplicate cell", "  cell (NAND2_X1)", "  cell (INV_X1)", "duplicate cell"),
     ("direction", "      direction : output;\n", "", "no direction"),
     ("function", 'function : "!A";', 'function : "!Z";', "function names 'Z'"),
@@ -44,7 +61,7 @@ def test_sample_lints_clean():
     ("related_pin", 'related_pin : "A";', 'related_pin : "Q";', "related_pin 'Q'"),
     ("no related_pin", '        related_pin : "A";\n', "", "no related_pin"),
     ("threshold", "  slew_upper_threshold_pct_fall : 80;\n", "", "no slew_upper_threshold_pct_fall"),
-    ("template", "cell_rise (delay_6x6)", "cell_rise (delay_7x7)", "template 'delay_7x7' is not defined"),
+    ("template", f"cell_rise ({TEMPLATE})", "cell_rise (delay_99x99)", "template 'delay_99x99' is not defined"),
     ("syntax", "  cell (BUF_X1) {", "  cell (BUF_X1) {{", "does not parse"),
 ])
 def test_each_rule_catches_its_planted_fault(tmp_path, text, rule, old, new, found):
@@ -55,13 +72,13 @@ def test_each_rule_catches_its_planted_fault(tmp_path, text, rule, old, new, fou
 @pytest.mark.parametrize("value, ok", [("0", True), ("1e-9", True), ("-1e-9", False)])
 def test_negative_limit_both_sides(tmp_path, text, value, ok):
     """Zero passes, the least negative value fails."""
-    problems = _planted(tmp_path, text, FIRST_ROW, f'"{value}, 0.02541605,')
+    problems = _planted(tmp_path, text, FIRST_ROW, _values(value))
     assert (problems == []) == ok, problems
 
 
-@pytest.mark.parametrize("second, ok", [("0.010001", True), ("0.01", False)])
-def test_increasing_limit_both_sides(tmp_path, text, second, ok):
+@pytest.mark.parametrize("step, ok", [(1e-6, True), (0.0, False)])
+def test_increasing_limit_both_sides(tmp_path, text, step, ok):
     """An index just above its predecessor passes, an equal one fails."""
-    problems = _planted(tmp_path, text, 'index_1 ("0.01, 0.04, 0.1, 0.25, 0.6, 1.5");',
-                        f'index_1 ("0.01, {second}, 0.1, 0.25, 0.6, 1.5");')
+    second = f"{float(SLEWS[0]) * (1 + step):.9g}"
+    problems = _planted(tmp_path, text, INDEX_1.group(0), _index_1([SLEWS[0], second] + SLEWS[2:]))
     assert (problems == []) == ok, problems
