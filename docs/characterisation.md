@@ -141,3 +141,21 @@ Tables at the middle point (slew 0.1 ns, load 0.006 pF), ps, and delays at the s
 | NAND2_X1 | A | negative_unate | 84.1 | 79.4 | 66.3 | 59.4 | 1040 | 952 |
 | NAND2_X1 | B | negative_unate | 90.9 | 79.2 | 70.3 | 56.2 | 1049 | 871 |
 | BUF_X1 | A | positive_unate | 102.2 | 104.3 | 70.4 | 41.1 | 687 | 588 |
+
+## Grid and interpolation error
+
+The tables are exact to 0.55 ps at their own points (against the validation deck `val_arc.sp`,
+all 36 INV_X1 points: cell_rise 0.55 ps, cell_fall 0.36 ps, transitions 0.21 ps). Between points,
+OpenSTA interpolates bilinearly, and delay is concave in slew at slow inputs. Interpolation error
+alone, from a 22 x 22 characterisation of the same cells (a cubic spline through it taken as the
+truth, 4000 random points a table over the whole range), as a multiple of "5 % or 2 ps":
+
+| grid (slews x loads) | worst, all arcs | where |
+|---|---|---|
+| spec.toml 6 x 6 | 1.83 (9.2 %, 3.7 ps) | INV_X1 cell_fall, 1.02 ns, 0.98 fF |
+| geometric 6 x 6 | 1.63 | INV_X1 cell_fall |
+| geometric 7 x 7 | 1.18 | INV_X1 cell_fall |
+| 7 slews x 6 loads | 1.15 | INV_X1 cell_fall |
+| 8 x 8: slews 0.01 0.02 0.04 0.085 0.175 0.36 0.73 1.5, loads 0.0005 0.001 0.002 0.0045 0.009 0.019 0.039 0.08 | 0.94 (4.7 %, 3.9 ps) | INV_X1 cell_fall, 1.1 ns, 2.8 fF |
+
+The 8 x 8 grid builds in 11 s on 2 cores (6 x 6: 8 s).
