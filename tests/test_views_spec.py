@@ -68,3 +68,31 @@ def test_verilog_has_the_path(tmp_path):
     for inst in ("u_drv2", "u_rcv2", "u_nand", "u_buf"):
         assert inst in v
     assert ".A(rx2), .B(en)" in v
+
+
+def test_liberty_header_matches_kit_header_and_spec(liberty, header, corner, spec):
+    from partivolt.views.speccheck import liberty_header_mismatches
+    assert liberty_header_mismatches(liberty.read_text(), header, corner, spec) == []
+
+
+@pytest.mark.parametrize("attr,new", [
+    ("slew_lower_threshold_pct_rise", "10.0"), ("input_threshold_pct_fall", "40.0"),
+    ("slew_derate_from_library", "0.5"), ("default_max_transition", "1.2"),
+    ("nom_temperature", "26.0"), ("time_unit", '"1ps"'), ("current_unit", '"1uA"')])
+def test_liberty_header_with_one_field_off_is_caught(liberty, header, corner, spec, attr, new):
+    import re
+    from partivolt.views.speccheck import liberty_header_mismatches
+    text = liberty.read_text()
+    bent, n = re.subn(rf"(\n\s*{attr}\s*:\s*)[^;]+;", rf"\g<1>{new};", text, count=1)
+    assert n == 1
+    bad = liberty_header_mismatches(bent, header, corner, spec)
+    assert len(bad) == 1 and attr in bad[0], bad
+
+
+def test_liberty_operating_conditions_off_is_caught(liberty, header, corner, spec):
+    from partivolt.views.speccheck import liberty_header_mismatches
+    text = liberty.read_text()
+    head, rest = text.split("operating_conditions", 1)
+    rest = rest.replace("voltage : 1.8", "voltage : 1.62", 1)
+    bad = liberty_header_mismatches(head + "operating_conditions" + rest, header, corner, spec)
+    assert any("operating_conditions voltage" in b for b in bad), bad
