@@ -3,6 +3,8 @@
 The library is built once a session (about 8 s on 2 cores). Held-out validation, truth tables,
 timing sense by simulation, OpenSTA/Yosys and the kit comparison are checked elsewhere.
 """
+import re
+
 import numpy as np
 import pytest
 from liberty.parser import parse_liberty
@@ -13,6 +15,7 @@ from partivolt.char.model import Cell, LibraryModel, Pin, Table, TimingArc
 from partivolt.errors import SimulationError, ToolError
 from partivolt.measure import Thresholds
 from partivolt.sim.ngspice import Run, run
+from partivolt.unmet import check_past_limit, record
 from partivolt.views import liberty_lint
 
 SAMPLE = REPO_DIR / "samples" / "partivolt_tt_025C_1v80.lib"
@@ -170,14 +173,24 @@ def test_window_long_enough_at_the_slowest_point(kit, corner, header, spec, tmp_
 def test_window_too_short_to_settle_names_the_deck(kit, corner, header, tmp_path):
     # fast input, largest load, 10 kohm x load instead of 40: the output crosses 80% but is still
     # about 10% of VDD from its rail when the next edge would start
-    with pytest.raises(SimulationError, match=r"char_INV_X1_A\.sp.*did not settle"):
+    with pytest.raises(SimulationError, match=r"char_INV_X1_A\.sp.*did not settle") as error:
         _one_point_arc(kit, corner, header, tmp_path, 0.01, 0.08, settle_base=0.3e-9, settle_r=10e3)
+    check_past_limit("char.settle.window_too_short", True, _why(error.value, "did not settle"),
+                     f"within {100 * nldm.SETTLE_TOL:g} % of VDD of the rail before the next edge")
 
 
 def test_failed_measure_names_the_deck(kit, corner, header, tmp_path):
     # a window far too short: the output never reaches the far slew threshold, the measure fails
-    with pytest.raises(SimulationError, match=r"ngspice failed on .*char_INV_X1_A\.sp: .*measure"):
+    with pytest.raises(SimulationError, match=r"ngspice failed on .*char_INV_X1_A\.sp: .*measure") as error:
         _one_point_arc(kit, corner, header, tmp_path, 0.01, 0.08, settle_base=1e-12, settle_r=100.0)
+    check_past_limit("char.measure.window_far_too_short", True, _why(error.value, "measure"),
+                     "every .meas found in the window")
+
+
+def _why(error, word):
+    """The line of an error message that holds `word`, with the folders cut off (for the report)."""
+    line = next(l for l in str(error).splitlines() if word in l)
+    return re.sub(r"/\S*/", "", line).strip()[:160]
 
 
 def _fake_run(vend_a, vend_b):
@@ -193,12 +206,15 @@ def test_settle_tolerance_both_sides(corner, off, ok):
     vdd = corner.vdd
     miss = off * nldm.SETTLE_TOL * vdd
     fake = _fake_run(vend_a=miss, vend_b=vdd - miss)   # INV: input rise -> output falls to 0 V
+    value, bound = f"{1e3 * miss:.3f} mV from the rail", f"{1e3 * nldm.SETTLE_TOL * vdd:.3f} mV"
     if ok:
         tables, _, _ = nldm.read_arc(fake, c, c.arcs[0], [0.1], [0.01], vdd, 1.0)
         assert tables["cell_fall"][0, 0] == pytest.approx(0.01)
+        record("char.settle.tolerance", True, value, bound, kind="inside")
     else:
-        with pytest.raises(SimulationError, match="fake_deck.sp.*did not settle"):
+        with pytest.raises(SimulationError, match="fake_deck.sp.*did not settle") as error:
             nldm.read_arc(fake, c, c.arcs[0], [0.1], [0.01], vdd, 1.0)
+        check_past_limit("char.settle.tolerance", True, f"{value}: {_why(error.value, 'did not settle')}", bound)
 
 
 def test_missing_measures_name_the_deck(corner):
@@ -218,8 +234,10 @@ def test_build_library_refuses_a_library_that_fails_lint(kit, spec, corner, tmp_
         Pin("Y", "output", function="!A", max_capacitance=0.08,
             timing=[TimingArc("A", "negative_unate", tables)])], dict(cells.PG_PINS))])
     monkeypatch.setattr(library, "characterise", lambda *a, **k: model)
-    with pytest.raises(ToolError, match="negative value"):
+    with pytest.raises(ToolError, match="negative value") as error:
         build_library(kit, spec, corner, out=tmp_path / "bad.lib")
+    check_past_limit("char.build.negative_delay", True, _why(error.value, "negative value"),
+                     "every table value >= 0")
 
 
 def test_bad_grid_is_a_spec_error(kit, spec, corner, tmp_path):

@@ -19,7 +19,7 @@ from partivolt.errors import ToolError
 from partivolt.layout import signoff as so
 from partivolt.layout.bus import draw
 from partivolt.layout.rules import manufacturing_grid, metal_rules
-from partivolt.unmet import check_figure
+from partivolt.unmet import check_figure, check_past_limit
 from partivolt.workdirs import run_dir
 
 CASE_SCHEMATIC = REPO_DIR / "tests" / "cases" / "bus4_met1_lvs.spice"
@@ -160,14 +160,21 @@ def test_clean_bus_klayout_drc_is_zero(runs):
 @pytest.mark.parametrize("fault, magic_rule, klayout_rule", [
     ("narrow_width", "(met1.1)", "m1.1"),
     ("narrow_gap", "(met1.2)", "m1.2")])
-def test_one_step_under_minimum_fails_both_drcs(runs, fault, magic_rule, klayout_rule):
+def test_one_step_under_minimum_fails_both_drcs(kit, runs, fault, magic_rule, klayout_rule):
     layout = result(runs, fault, "layout")
-    assert result(runs, fault, "magic_drc") > 0
+    width, spacing = metal_rules(kit, "met1")
+    widths, gaps = widths_and_gaps(kit, layout)
+    drawn, bound = ((f"width {min(widths)} um", f"width >= {width} um, 0 errors") if fault == "narrow_width"
+                    else (f"gap {min(gaps)} um", f"spacing >= {spacing} um, 0 errors"))
+    count = result(runs, fault, "magic_drc")
     why = (layout.mag.parent.parent / "magic_drc" / "drc_why.txt").read_text()
-    assert magic_rule in why
-    assert result(runs, fault, "klayout_drc") > 0
-    report = layout.mag.parent.parent / "klayout_drc" / f"{layout.cell}.lyrdb"
-    assert klayout_rule in so.klayout_categories(report)
+    check_past_limit(f"layout.{fault}.magic_drc", count > 0 and magic_rule in why,
+                     f"{drawn}: {count} error(s), {magic_rule} {'reported' if magic_rule in why else 'NOT reported'}",
+                     bound)
+    count = result(runs, fault, "klayout_drc")
+    categories = so.klayout_categories(layout.mag.parent.parent / "klayout_drc" / f"{layout.cell}.lyrdb")
+    check_past_limit(f"layout.{fault}.klayout_drc", count > 0 and klayout_rule in categories,
+                     f"{drawn}: {count} violation(s) {categories}", bound)
 
 
 # --- LVS ------------------------------------------------------------------------------
@@ -185,8 +192,15 @@ def test_clean_bus_matches_its_schematic(runs):
 @pytest.mark.parametrize("fault", ["short", "open"])
 def test_short_and_open_fail_lvs(runs, fault):
     matched, report = result(runs, fault, "lvs")
-    assert not matched
-    assert "Final result:" in report.read_text()     # Netgen did compare, and said no
+    text = report.read_text()
+    final = re.search(r"^Final result: (.*)$", text, re.M)      # Netgen did compare, and said no
+    nets = re.search(r"Number of nets: (\d+).*?\|Number of nets: (\d+)", text)
+    loose = re.search(r"disconnected node: (\S+)", text)
+    measured = (f"'{final.group(1) if final else 'no final result'}'"
+                + (f", nets {nets.group(1)} (layout) vs {nets.group(2)} (schematic)" if nets else "")
+                + (f", disconnected node {loose.group(1)}" if loose else ""))
+    check_past_limit(f"layout.{fault}.netgen_lvs", not matched and final is not None, measured,
+                     f"'{so.MATCH_LINE}'")
 
 
 # --- extraction -----------------------------------------------------------------------
@@ -242,8 +256,10 @@ def test_signoff_passes_the_clean_spec_bus(kit, spec):
 
 @pytest.mark.parametrize("fault, gate", [("narrow_width", "magic_drc"), ("short", "netgen_lvs")])
 def test_signoff_of_a_faulty_bus_names_the_failing_gate(kit, runs, fault, gate):
-    with pytest.raises(ToolError, match=rf"^{gate}: "):
+    with pytest.raises(ToolError, match=rf"^{gate}: ") as error:
         so.check(kit, result(runs, fault, "layout"), run_dir("layout-tests", f"check-{fault}"))
+    check_past_limit(f"layout.{fault}.signoff", True, str(error.value).splitlines()[0].split(" (report")[0],
+                     "sign-off passes")
 
 
 def test_tool_failures_and_missing_outputs_raise(kit, runs):

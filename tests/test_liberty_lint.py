@@ -7,6 +7,7 @@ import re
 import pytest
 
 from partivolt import REPO_DIR
+from partivolt.unmet import check_past_limit, record
 from partivolt.views.liberty_lint import lint
 
 SAMPLE = REPO_DIR / "samples" / "partivolt_tt_025C_1v80.lib"
@@ -66,14 +67,20 @@ def test_sample_lints_clean():
 ])
 def test_each_rule_catches_its_planted_fault(tmp_path, text, rule, old, new, found):
     problems = _planted(tmp_path, text, old, new)
-    assert any(found in p for p in problems), (rule, problems)
+    hits = [p for p in problems if found in p]
+    check_past_limit(f"lint.{rule.replace(' ', '_')}", bool(hits), hits[0] if hits else f"not found in {problems}",
+                     "lint clean")
 
 
 @pytest.mark.parametrize("value, ok", [("0", True), ("1e-9", True), ("-1e-9", False)])
 def test_negative_limit_both_sides(tmp_path, text, value, ok):
     """Zero passes, the least negative value fails."""
     problems = _planted(tmp_path, text, FIRST_ROW, _values(value))
-    assert (problems == []) == ok, problems
+    if ok:
+        assert problems == [], problems
+        record(f"lint.negative_limit.{value}", True, f"first value {value}: clean", "value >= 0", kind="inside")
+    else:
+        check_past_limit("lint.negative_limit", problems != [], f"first value {value}: {problems}", "value >= 0")
 
 
 @pytest.mark.parametrize("step, ok", [(1e-6, True), (0.0, False)])
@@ -81,4 +88,9 @@ def test_increasing_limit_both_sides(tmp_path, text, step, ok):
     """An index just above its predecessor passes, an equal one fails."""
     second = f"{float(SLEWS[0]) * (1 + step):.9g}"
     problems = _planted(tmp_path, text, INDEX_1.group(0), _index_1([SLEWS[0], second] + SLEWS[2:]))
-    assert (problems == []) == ok, problems
+    value, bound = f"index_1 {SLEWS[0]}, {second}", "strictly increasing"
+    if ok:
+        assert problems == [], problems
+        record("lint.increasing_limit", True, f"{value}: clean", bound, kind="inside")
+    else:
+        check_past_limit("lint.increasing_limit", problems != [], f"{value}: {problems}", bound)

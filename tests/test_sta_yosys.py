@@ -10,6 +10,7 @@ import pytest
 from partivolt.checks import sta
 from partivolt.checks.yosys import map_check
 from partivolt.errors import ToolError
+from partivolt.unmet import check_past_limit
 from partivolt.validate import faults
 from partivolt.validate.libread import read_liberty
 from partivolt.views.liberty_lint import lint
@@ -17,8 +18,14 @@ from partivolt.views.liberty_lint import lint
 DESIGN = __import__("pathlib").Path(__file__).parent / "cases" / "small_design.v"
 
 
+def _why(error, pattern):
+    """The line of a gate's error that matched `pattern`, folders cut off (the value for the report)."""
+    line = next((l for l in str(error).splitlines() if re.search(pattern, l)), str(error).splitlines()[0])
+    return re.sub(r"/\S*/", "", line).strip()[:160]
+
+
 def test_opensta_reads_the_written_liberty(liberty):
-    lint(liberty)
+    assert lint(liberty) == []
     log = sta.read_check([liberty])
     assert "PV_READ_CHECK_DONE" in log
     assert not re.search(r"^\s*(Warning|Error)", log, re.M)
@@ -26,14 +33,17 @@ def test_opensta_reads_the_written_liberty(liberty):
 
 def test_opensta_gate_fails_on_a_function_naming_an_unknown_pin(liberty, tmp_path):
     bad = faults.write_faulted(liberty, tmp_path / "badfn.lib", faults.set_function, "NAND2_X1", "!(A&C)")
-    with pytest.raises(ToolError, match=r"unknown port C|exit (139|-11)"):
+    with pytest.raises(ToolError, match=r"unknown port C|exit (139|-11)") as error:
         sta.read_check([bad])
+    check_past_limit("views.sta.function_unknown_pin", True, _why(error.value, r"unknown port C|exit"),
+                     "no OpenSTA message, exit 0")
 
 
 def test_opensta_gate_fails_on_a_short_table_row(liberty, tmp_path):
     bad = faults.write_faulted(liberty, tmp_path / "short.lib", faults.drop_table_value, "INV_X1", "A", "cell_rise")
-    with pytest.raises(ToolError, match=r"Warning"):
+    with pytest.raises(ToolError, match=r"Warning") as error:
         sta.read_check([bad])
+    check_past_limit("views.sta.short_table_row", True, _why(error.value, "Warning"), "no OpenSTA message")
 
 
 def test_arc_timing_reads_the_tables_at_their_indices(liberty):
@@ -79,8 +89,10 @@ def test_read_check_with_spef_passes_when_every_driver_is_annotated(liberty, spe
 
 def test_read_check_fails_on_one_unannotated_driver(liberty, spec, tmp_path):
     v, sdc, spef = _one_inverter(tmp_path, spec, ["Y"])
-    with pytest.raises(ToolError, match=r"1 unannotated"):
+    with pytest.raises(ToolError, match=r"1 unannotated") as error:
         sta.read_check([liberty], v, "one", spef, sdc)
+    check_past_limit("views.sta.one_unannotated_driver", True, _why(error.value, "unannotated"),
+                     "0 unannotated drivers")
 
 
 def test_path_delays_of_one_cell_are_its_arcs(liberty, spec, tmp_path):
@@ -106,12 +118,15 @@ def test_yosys_gate_fails_on_a_library_with_no_area(liberty, tmp_path):
     bad = tmp_path / "noarea.lib"
     bad.write_text(re.sub(r"^\s*area\s*:[^;]*;\s*$\n", "", liberty.read_text(), flags=re.M))
     assert "area" not in re.findall(r"^\s*(\w+)\s*:", bad.read_text(), re.M)
-    with pytest.raises(ToolError, match="Chip area"):
+    with pytest.raises(ToolError, match="Chip area") as error:
         map_check(bad, DESIGN, tmp_path / "run")
+    check_past_limit("views.yosys.no_area", True, _why(error.value, "Chip area"), "a known chip area")
 
 
 def test_yosys_gate_fails_on_a_library_abc_cannot_use(liberty, tmp_path):
     """INV + NAND2 without a buffer: ABC refuses the library (TOOLS.md)."""
     bad = faults.write_faulted(liberty, tmp_path / "nobuf.lib", faults.drop_cell, "BUF_X1")
-    with pytest.raises(ToolError, match="Current library is not available"):
+    with pytest.raises(ToolError, match="Current library is not available") as error:
         map_check(bad, DESIGN, tmp_path / "run")
+    check_past_limit("views.yosys.no_buffer", True, _why(error.value, "Current library is not available"),
+                     "no ABC library complaint")

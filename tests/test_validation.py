@@ -10,7 +10,7 @@ import pytest
 
 from partivolt import validate
 from partivolt.char.cells import CELLS
-from partivolt.unmet import check_figure, check_past_limit
+from partivolt.unmet import check_figure, check_past_limit, record
 from partivolt.validate import bounds, faults, kitref, logic
 from partivolt.validate.libread import ENTRIES, read_liberty
 
@@ -78,25 +78,25 @@ def _caught(name, prefix, faulted, real):
     assert ids, prefix
     fid = max(ids, key=lambda f: faulted[f].value - real[f].value)
     v = faulted[fid]
-    check_past_limit(f"fault.{name}: {fid}", not v.ok and v.value > real[fid].value, v.measured, v.bound)
+    check_past_limit(f"fault.{name}.{fid}", not v.ok and v.value > real[fid].value, v.measured, v.bound)
 
 
 def test_fault_table_scaled_by_two(tmp_path, liberty, refs, kit, corner, kit_cells, real_figures):
     f = _faulted_figures(tmp_path, liberty, refs, kit, corner, kit_cells,
                          faults.scale_table, "NAND2_X1", "A", "cell_fall", 2.0)
-    _caught("cell_fall x2", "heldout.NAND2_X1.A->Y.cell_fall", f, real_figures)
-    _caught("cell_fall x2", "kitref.NAND2_X1.A->Y.cell_fall", f, real_figures)
+    _caught("cell_fall_x2", "heldout.NAND2_X1.A->Y.cell_fall", f, real_figures)
+    _caught("cell_fall_x2", "kitref.NAND2_X1.A->Y.cell_fall", f, real_figures)
 
 
 def test_fault_rise_and_fall_swapped(tmp_path, liberty, refs, kit, corner, kit_cells, real_figures):
     f = _faulted_figures(tmp_path, liberty, refs, kit, corner, kit_cells, faults.swap_rise_fall, "NAND2_X1", "B")
-    _caught("rise/fall swapped", "heldout.NAND2_X1.B->Y", f, real_figures)
+    _caught("rise_fall_swapped", "heldout.NAND2_X1.B->Y", f, real_figures)
 
 
 def test_fault_wrong_timing_sense(tmp_path, liberty, refs, kit, corner, kit_cells, real_figures):
     f = _faulted_figures(tmp_path, liberty, refs, kit, corner, kit_cells,
                          faults.set_timing_sense, "BUF_X1", "A", "negative_unate")
-    _caught("wrong timing_sense", "sense.BUF_X1.A->X", f, real_figures)
+    _caught("wrong_timing_sense", "sense.BUF_X1.A->X", f, real_figures)
 
 
 def test_fault_min_for_max_pin_capacitance(tmp_path, liberty, refs, kit, corner, kit_cells, real_figures):
@@ -107,7 +107,7 @@ def test_fault_min_for_max_pin_capacitance(tmp_path, liberty, refs, kit, corner,
     written = read_liberty(liberty)["NAND2_X1"].pins["A"].capacitance
     f = _faulted_figures(tmp_path, liberty, refs, kit, corner, kit_cells,
                          faults.set_pin_capacitance, "NAND2_X1", "A", written * ratio)
-    _caught("pin capacitance of the non-sensitised side state", "pincap.NAND2_X1.A", f, real_figures)
+    _caught("pincap_min_for_max", "pincap.NAND2_X1.A", f, real_figures)
 
 
 def test_fault_min_for_max_stack_input(tmp_path, liberty, refs, kit, corner, kit_cells, real_figures):
@@ -115,7 +115,7 @@ def test_fault_min_for_max_stack_input(tmp_path, liberty, refs, kit, corner, kit
     characteriser that simulates one input of the stack and copies it)."""
     f = _faulted_figures(tmp_path, liberty, refs, kit, corner, kit_cells,
                          faults.min_over_pins, "NAND2_X1", ["A", "B"])
-    _caught("min over the stack's inputs", "heldout.NAND2_X1.B->Y", f, real_figures)
+    _caught("stack_min_for_max", "heldout.NAND2_X1.B->Y", f, real_figures)
 
 
 # --- each limit on both sides: just inside passes, just past fails ------------------------
@@ -136,12 +136,13 @@ def test_held_out_limit_both_sides(refs, cell, pin, entry, direction):
             model = sim.copy()
             model[k] += direction * scale * bounds.timing_allowance(sim[k])
             v = bounds.worst_timing(model, sim)
+            fid = (f"limit.heldout.{cell}.{pin}.{entry}.{'slow' if direction > 0 else 'fast'}"
+                   f".{'rel' if k == int(np.argmax(sim)) else 'abs'}")
             if want:
                 assert v.ok, v.measured
+                record(fid, v.ok, v.measured, v.bound, kind="inside")
             else:
-                check_past_limit(f"limit.heldout.{cell}.{pin}.{entry}.{'slow' if direction > 0 else 'fast'}"
-                                 f".{'rel' if k == int(np.argmax(sim)) else 'abs'}",
-                                 not v.ok, v.measured, v.bound)
+                check_past_limit(fid, not v.ok, v.measured, v.bound)
 
 
 def test_held_out_allowance_is_the_larger_of_5_percent_and_2_ps():
@@ -155,10 +156,12 @@ def test_pin_capacitance_limit_both_sides(refs, direction):
     ref = max(refs.pincap[("INV_X1", "A")].values())
     for scale, want in ((1 - EPS, True), (1 + EPS, False)):
         v = bounds.relative(ref * (1 + direction * scale * bounds.CAP_REL), ref, bounds.CAP_REL)
+        fid = f"limit.pincap.{'large' if direction > 0 else 'small'}"
         if want:
             assert v.ok, v.measured
+            record(fid, v.ok, v.measured, v.bound, kind="inside")
         else:
-            check_past_limit(f"limit.pincap.{'large' if direction > 0 else 'small'}", not v.ok, v.measured, v.bound)
+            check_past_limit(fid, not v.ok, v.measured, v.bound)
 
 
 @pytest.mark.parametrize("direction", [+1, -1], ids=["too_slow", "too_fast"])
@@ -166,10 +169,12 @@ def test_kit_median_limit_both_sides(direction):
     ref = np.geomspace(0.01, 1.0, 9)
     for scale, want in ((1 - EPS, True), (1 + EPS, False)):
         v = bounds.median_relative(ref * (1 + direction * scale * bounds.KIT_MEDIAN_REL), ref)
+        fid = f"limit.kitref.{'slow' if direction > 0 else 'fast'}"
         if want:
             assert v.ok, v.measured
+            record(fid, v.ok, v.measured, v.bound, kind="inside")
         else:
-            check_past_limit(f"limit.kitref.{'slow' if direction > 0 else 'fast'}", not v.ok, v.measured, v.bound)
+            check_past_limit(fid, not v.ok, v.measured, v.bound)
 
 
 def test_logic_levels_both_sides(corner):
