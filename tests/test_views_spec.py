@@ -4,6 +4,7 @@ import dataclasses
 import numpy as np
 import pytest
 
+from partivolt.unmet import check_past_limit
 from partivolt.views import spef
 from partivolt.views.path import PathDesign, write_sdc, write_verilog
 from partivolt.views.speccheck import sdc_fields, sdc_mismatches, spef_mismatches
@@ -35,7 +36,7 @@ def test_sdc_with_one_field_off_is_caught(spec, corner, tmp_path, field):
         limits=nudge(spec.limits) if field in spec.limits else spec.limits)
     text = write_sdc(bent, corner, tmp_path / "bent.sdc").read_text()
     bad = sdc_mismatches(text, spec)
-    assert len(bad) == 1, bad
+    check_past_limit(f"views.sdc.{field}_off", len(bad) == 1, "; ".join(bad), "written = spec")
 
 
 def _model(corner, r=0.9):
@@ -56,11 +57,15 @@ def test_spef_with_wrong_rc_corner_or_temperature_is_caught(spec, corner, tmp_pa
     m = _model(corner)
     other = dataclasses.replace(corner, rc_corner="max")
     text = spef.write(PathDesign(4, 2), m, other, spec, tmp_path / "b.spef").read_text()
-    assert any("rc_corner" in b for b in spef_mismatches(text, corner, m))
+    bad = spef_mismatches(text, corner, m)
+    check_past_limit("views.spef.rc_corner_max_for_nom", any("rc_corner" in b for b in bad), "; ".join(bad),
+                     f"{corner.name} pairs with rc_corner {corner.rc_corner}")
     # R taken at another temperature: 0.3% off, still caught
     hot = _model(corner, r=0.9 * 1.003)
     text = spef.write(PathDesign(4, 2), hot, corner, spec, tmp_path / "h.spef").read_text()
-    assert any(" R " in b for b in spef_mismatches(text, corner, m))
+    bad = spef_mismatches(text, corner, m)
+    check_past_limit("views.spef.r_off_0.3pct", any(" R " in b for b in bad), "; ".join(bad),
+                     "R = r(T) length within 0.01 %")
 
 
 def test_verilog_has_the_path(tmp_path):
@@ -86,7 +91,8 @@ def test_liberty_header_with_one_field_off_is_caught(liberty, header, corner, sp
     bent, n = re.subn(rf"(\n\s*{attr}\s*:\s*)[^;]+;", rf"\g<1>{new};", text, count=1)
     assert n == 1
     bad = liberty_header_mismatches(bent, header, corner, spec)
-    assert len(bad) == 1 and attr in bad[0], bad
+    check_past_limit(f"views.liberty_header.{attr}_off", len(bad) == 1 and attr in bad[0], "; ".join(bad),
+                     "written = kit header / spec")
 
 
 def test_liberty_operating_conditions_off_is_caught(liberty, header, corner, spec):
@@ -95,4 +101,5 @@ def test_liberty_operating_conditions_off_is_caught(liberty, header, corner, spe
     head, rest = text.split("operating_conditions", 1)
     rest = rest.replace("voltage : 1.8", "voltage : 1.62", 1)
     bad = liberty_header_mismatches(head + "operating_conditions" + rest, header, corner, spec)
-    assert any("operating_conditions voltage" in b for b in bad), bad
+    check_past_limit("views.liberty_header.operating_voltage_off",
+                     any("operating_conditions voltage" in b for b in bad), "; ".join(bad), f"{corner.vdd} V")

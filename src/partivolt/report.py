@@ -18,6 +18,11 @@ SECTIONS = [
 ]
 
 
+def _cell(text):
+    """A value as one Markdown table cell."""
+    return str(text).replace("|", "\\|").replace("\n", " ")
+
+
 def _rows():
     f = figures_file()
     if not f.exists():
@@ -44,12 +49,13 @@ def write(path=None, wall_time=None):
         out += [f"## {title}", "", "| figure | measured | bound | met |", "|---|---|---|---|"]
         for r in sorted(groups[key], key=lambda r: r["id"]):
             met = "yes" if r["ok"] else ("no (unmet list)" if r["id"] in unmet else "NO")
-            out.append(f"| {r['id']} | {r['measured']} | {r['bound']} | {met} |")
+            out.append(f"| {r['id']} | {_cell(r['measured'])} | {_cell(r['bound'])} | {met} |")
         out.append("")
     past = sorted((r for r in rows if r["kind"] == "past_limit"), key=lambda r: r["id"])
     out += ["## Cases just past a limit (each must fail its gate)", "",
             "| case | value that failed it | bound | caught |", "|---|---|---|---|"]
-    out += [f"| {r['id']} | {r['measured']} | {r['bound']} | {'yes' if r['ok'] else 'NO'} |" for r in past]
+    out += [f"| {r['id']} | {_cell(r['measured'])} | {_cell(r['bound'])} | {'yes' if r['ok'] else 'NO'} |"
+            for r in past]
     out.append("")
     if wall_time:
         out += ["## CI", "", "| figure | value |", "|---|---|", f"| test wall time | {wall_time} |", ""]
