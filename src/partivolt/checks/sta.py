@@ -195,10 +195,11 @@ def _parse_dcalc(log, related_pin, out_pin, npoints):
     return out
 
 
-def path_delays(libs, verilog, top, spef, sdc, workdir=None):
+def path_delays(libs, verilog, top, spef, sdc, workdir=None, from_port=None, to_port=None):
     """Worst max and min data arrival (ns) of the design's paths, with SPEF and SDC.
 
-    `spef` may be None (no parasitics: pin and port loads only).
+    `spef` may be None (no parasitics: pin and port loads only). `from_port`/`to_port`
+    narrow the report to paths from and to those ports.
 
     Returns
     -------
@@ -211,7 +212,8 @@ def path_delays(libs, verilog, top, spef, sdc, workdir=None):
             raise ToolError(f"path_delays: no file {f}")
     log = run_script("path_delays.tcl", {
         "pv_libs": _list(libs), "pv_verilog": _word(verilog), "pv_top": _word(top),
-        "pv_spef": _word(spef or ""), "pv_sdc": _word(sdc)}, workdir)
+        "pv_spef": _word(spef or ""), "pv_sdc": _word(sdc),
+        "pv_from": _word(from_port or ""), "pv_to": _word(to_port or "")}, workdir)
     out = {"log": log}
     for kind, text in re.findall(r"^PV_PATH (max|min)$(.*?)(?=^PV_PATH)", log, re.M | re.S):
         # the arrival is printed twice: in the path (+) and in the slack sum (-)

@@ -20,6 +20,11 @@ def _pin(ref):
     return f"{ref[0]}:{ref[1]}"
 
 
+def _node(ref):
+    """SPEF node name of a port ('in1') or an instance pin ('u_drv1:A')."""
+    return ref[1] if ref[0] == "port" else _pin(ref)
+
+
 def _conn(net):
     out = ["*CONN"]
     refs = [("O", net.driver)] + [("I", l) for l in net.loads]
@@ -65,7 +70,10 @@ def write(design, model, corner, spec, path, date=None):
     for name, net in nets.items():
         k = next((k for k in range(1, n + 1) if design.bus_net(k) == name), None)
         if k is None:
-            out += [f"*D_NET {name} 0", *_conn(net), "*END", ""]
+            # a cell-to-cell connection with no drawn wire: no capacitance, and a 0-ohm
+            # resistor per load so that the net is connected (fully annotated) in STA
+            res = [f"{i + 1} {_node(net.driver)} {_node(l)} 0" for i, l in enumerate(net.loads)]
+            out += [f"*D_NET {name} 0", *_conn(net), "*RES", *res, "*END", ""]
             continue
         caps, res = [], []
         for i in range(seg + 1):

@@ -1,5 +1,6 @@
 # Worst late (max) and early (min) data arrival of a design's paths, with its SPEF and SDC.
-# Parameters from the preamble: pv_libs, pv_verilog, pv_top, pv_spef ("" for none), pv_sdc.
+# Parameters from the preamble: pv_libs, pv_verilog, pv_top, pv_spef ("" for none), pv_sdc,
+# pv_from and pv_to (port names, "" for any).
 
 foreach lib $pv_libs {
   read_liberty $lib
@@ -10,8 +11,11 @@ if {$pv_spef ne ""} {
   read_spef $pv_spef
 }
 read_sdc $pv_sdc
+set ends {}
+if {$pv_from ne ""} { lappend ends -from [get_ports $pv_from] }
+if {$pv_to ne ""} { lappend ends -to [get_ports $pv_to] }
 puts "PV_PATH max"
-report_checks -path_delay max -digits 8
+report_checks -path_delay max -digits 8 -fields {slew cap} {*}$ends
 puts "PV_PATH min"
-report_checks -path_delay min -digits 8
+report_checks -path_delay min -digits 8 -fields {slew cap} {*}$ends
 puts "PV_PATH_DELAYS_DONE"
