@@ -1,0 +1,1 @@
+CC{{i}}_{{j}}_{{n}} l{{i}}_{{n}} l{{j}}_{{n}} {{c}}

@@ -1,0 +1,1 @@
+CG{{k}}_{{n}} l{{k}}_{{n}} 0 {{c}}

@@ -1,0 +1,104 @@
+"""Full run against WR-TP at the far end of every line: delay and slew of switching lines, glitch
+peak of quiet lines, per input edge of the victim ('rise': its input rises, 'fall': it falls).
+
+Delay: the line's driver input crossing its input threshold to the far end crossing its output
+threshold; slew: the far end's lower-to-upper threshold time (thresholds of the kit's Liberty
+header). Glitch: the largest excursion of a quiet far end from its level at t = 0, within the
+edge's window. Acceptance (issue 2): delay and slew within 5 % or 2 ps, the larger; glitch within
+2 % of VDD.
+"""
+import numpy as np
+import pandas as pd
+
+from .. import measure
+from ..errors import SimulationError
+
+TIME_REL = 0.05       # delay and slew: relative bound ...
+TIME_ABS = 2e-12      # ... or this, the larger (s)
+GLITCH_VDD = 0.02     # glitch: bound as a fraction of VDD
+EDGES = ("rise", "fall")
+
+
+def within(quantity, full, wrtp, vdd):
+    """(ok, error, bound) of one WR-TP figure against the full run's (s for delay/slew, V for glitch)."""
+    err = wrtp - full
+    if quantity in ("delay", "slew"):
+        bound = max(TIME_REL * abs(full), TIME_ABS)
+    elif quantity == "glitch":
+        bound = GLITCH_VDD * vdd
+    else:
+        raise ValueError(f"unknown quantity '{quantity}'")
+    return bool(abs(err) <= bound), err, bound
+
+
+def _edge_window(w, edge):
+    st = w.stimulus
+    return (st.t_rise, st.t_fall) if edge == "rise" else (st.t_fall, st.tstop)
+
+
+def measure_line(w, k, edge, vdd, th):
+    """{'delay', 'slew'} (s) or {'glitch'} (V) of line k (1-based) for one victim edge."""
+    sign = w.pattern.signs[k - 1]
+    t0, t1 = _edge_window(w, edge)
+    far = w.far[k - 1]
+    try:
+        if sign == 0:
+            inside = (w.t >= t0) & (w.t < t1)
+            return {"glitch": measure.glitch_peak(far[inside], far[0])}
+        in_rising = (sign > 0) == (edge == "rise")
+        out_rising = not in_rising          # INV_X1 driver
+        d = measure.delay(w.t, w.vin[k - 1], far, vdd, in_rising, out_rising, th, after=t0)
+        s = measure.slew(w.t, far, vdd, out_rising, th, after=t0)
+    except measure.MeasureFailed as e:
+        raise SimulationError(f"pattern '{w.pattern.name}', line {k}, edge {edge}: {e}") from None
+    lin = (th.input_rise if in_rising else th.input_fall) * vdd
+    if measure.crossing(w.t, w.vin[k - 1], lin, in_rising, after=t0) + d > t1:
+        raise SimulationError(f"pattern '{w.pattern.name}', line {k}, edge {edge}: the far end crosses "
+                              f"after the edge's window ends ({t1:.3g} s)")
+    return {"delay": d, "slew": s}
+
+
+def compare(full, relaxed, corner, header):
+    """One row a line and victim edge: full vs WR-TP, error and bound (ps for times, mV for glitch).
+
+    Parameters
+    ----------
+    full : Waveforms of the fully coupled run
+    relaxed : Relaxation or Waveforms of WR-TP (same pattern and stimulus)
+    corner : Corner (its vdd)
+    header : the kit Liberty header (thresholds)
+    """
+    wr = getattr(relaxed, "waveforms", relaxed)
+    if wr.pattern != full.pattern:
+        raise ValueError(f"patterns differ: {full.pattern.name} and {wr.pattern.name}")
+    th = measure.Thresholds.from_header(header)
+    vdd = corner.vdd
+    rows = []
+    for k in range(1, full.far.shape[0] + 1):
+        for edge in EDGES:
+            a, b = measure_line(full, k, edge, vdd, th), measure_line(wr, k, edge, vdd, th)
+            row = {"pattern": full.pattern.name, "line": k, "edge": edge,
+                   "role": "switching" if "delay" in a else "quiet"}
+            for q, scale, unit in (("delay", 1e12, "ps"), ("slew", 1e12, "ps"), ("glitch", 1e3, "mv")):
+                if q in a:
+                    ok, err, bound = within(q, a[q], b[q], vdd)
+                    row.update({f"{q}_full_{unit}": a[q] * scale, f"{q}_wrtp_{unit}": b[q] * scale,
+                                f"{q}_err_{unit}": err * scale, f"{q}_bound_{unit}": bound * scale,
+                                f"{q}_ok": ok})
+            rows.append(row)
+    return pd.DataFrame(rows)
+
+
+def figures(table):
+    """[(figure id, ok, measured, bound)] of a compare() table: 'wrtp.<pattern>.line<k>.<edge>.<q>'."""
+    out = []
+    for _, r in table.iterrows():
+        for q, unit in (("delay", "ps"), ("slew", "ps"), ("glitch", "mv")):
+            if f"{q}_ok" in r and isinstance(r[f"{q}_ok"], (bool, np.bool_)):
+                fid = f"wrtp.{r['pattern']}.line{r['line']}.{r['edge']}.{q}"
+                unit_txt = "mV" if unit == "mv" else unit
+                out.append((fid, bool(r[f"{q}_ok"]),
+                            f"{r[f'{q}_err_{unit}']:+.3f} {unit_txt} (full {r[f'{q}_full_{unit}']:.3f}, "
+                            f"WR-TP {r[f'{q}_wrtp_{unit}']:.3f})",
+                            f"|err| <= {r[f'{q}_bound_{unit}']:.3f} {unit_txt}"))
+    return out

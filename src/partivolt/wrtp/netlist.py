@@ -1,0 +1,175 @@
+"""Decks of the bus from the templates in partivolt/decks: the fully coupled bus (bus_full.sp) and
+one line alone with its relaxation sources (wrtp_line.sp), both as uniform lumped RLC pi sections.
+"""
+import shutil
+from pathlib import Path
+
+import numpy as np
+
+from .. import REPO_DIR
+from ..decks import pwl, render
+
+CELL_FILE = REPO_DIR / "tests" / "cases" / "INV_X1.sp"   # the project's own INV_X1
+KIT_SECTION = "kit_section.spice"
+METHOD = "trap"
+# PWL points of a relaxation source may be dropped where straight lines between the kept ones stay
+# within these of every sample: far below the 1 mV sweep tolerance (a current error of 10 nA into
+# a node held by a driver of a few kohm moves it by tens of uV).
+E_ATOL = 1e-5       # V
+J_ATOL = 1e-8       # A
+
+
+def node_weights(segments):
+    """Share of one section's C held by each of the segments+1 nodes (pi sections)."""
+    w = np.ones(segments + 1)
+    w[0] = w[-1] = 0.5
+    return w
+
+
+def mutual_k(model):
+    """(N, N) coupling coefficients K_ij = L_ij / sqrt(L_ii L_jj); an error unless positive definite."""
+    d = np.sqrt(np.diag(model.l))
+    k = model.l / np.outer(d, d)
+    eig = np.linalg.eigvalsh(k)
+    if eig.min() <= 0:
+        raise ValueError(f"the K matrix is not positive definite (smallest eigenvalue {eig.min():.3g})")
+    return k
+
+
+def prepare_folder(kit, corner, folder):
+    """Run folder with the corner's kit section written out and the cell file beside the deck."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    kit.write_section(corner.section, folder / KIT_SECTION)
+    shutil.copyfile(CELL_FILE, folder / CELL_FILE.name)
+    return folder
+
+
+def _common(spec, corner, model, pattern, stim):
+    return dict(lines=model.lines, layer=model.layer, length=model.length, segments=model.segments,
+                corner=corner.name, section=corner.section, vdd=corner.vdd,
+                temperature=corner.temperature, pattern=pattern.name, kit_section=KIT_SECTION,
+                cell_file=CELL_FILE.name, method=METHOD, tstep=stim.step, tstop=stim.tstop,
+                tmax=stim.step)
+
+
+def _ends(spec, model, pattern, stim, k):
+    return render("bus_ends.sp", k=k, segments=model.segments, ramp=stim.input_pwl(pattern.signs[k - 1]),
+                  c_load=float(spec.sdc["output_load"]) * 1e-12)
+
+
+def full_saves(k, segments):
+    """Vectors the full run saves of line k: node voltages and, for the fixed-point check of the
+    relaxation sources (tests), section inductor currents and terminals and ground-cap currents."""
+    return ([f"v(in{k})", f"v(out{k})"] + [f"v(l{k}_{i})" for i in range(segments + 1)]
+            + [f"v(a{k}_{i})" for i in range(1, segments + 1)]
+            + [f"i(l{k}_{i})" for i in range(1, segments + 1)]
+            + [f"@cg{k}_{i}[i]" for i in range(segments + 1)])
+
+
+def full_deck(spec, corner, model, pattern, stim):
+    """Text of the fully coupled deck."""
+    n, s = model.lines, model.segments
+    dx = model.length / s
+    w = node_weights(s)
+    kmat = mutual_k(model)
+    cc = -model.c
+    ends, sections, grounds, couplings, mutuals, saves = [], [], [], [], [], []
+    for k in range(1, n + 1):
+        ends.append(_ends(spec, model, pattern, stim, k))
+        saves += full_saves(k, s)
+        for i in range(1, s + 1):
+            sections.append(render("bus_section.sp", k=k, s=i, p=i - 1, r=model.r[k - 1] * dx,
+                                   l=model.l[k - 1, k - 1] * dx))
+        cg = model.c_ground()[k - 1]
+        for i in range(s + 1):
+            grounds.append(render("bus_ground_cap.sp", k=k, n=i, c=cg * dx * w[i]))
+    for a in range(1, n + 1):
+        for b in range(a + 1, n + 1):
+            if cc[a - 1, b - 1] > 0:
+                couplings += [render("bus_coupling_cap.sp", i=a, j=b, n=i, c=cc[a - 1, b - 1] * dx * w[i])
+                              for i in range(s + 1)]
+            if kmat[a - 1, b - 1] != 0:
+                mutuals += [render("bus_mutual.sp", i=a, j=b, s=i, kc=kmat[a - 1, b - 1])
+                            for i in range(1, s + 1)]
+    return render("bus_full.sp", **_common(spec, corner, model, pattern, stim),
+                  ends="".join(ends), sections="".join(sections), ground_caps="".join(grounds),
+                  coupling_caps="".join(couplings), mutuals="".join(mutuals), saves=" ".join(saves))
+
+
+def thin(t, y, atol):
+    """Indices of the samples to keep so that linear interpolation between them stays within
+    `atol` of every sample; the first and last are always kept.
+
+    Blocks of 2, 4, 8, ... steps: a block whose two halves are straight (within atol) and whose
+    samples all lie within atol of its chord loses its midpoint (vectorised, O(n log n)).
+    """
+    n = len(t)
+    keep = np.ones(n, bool)
+    straight = np.ones(n - 1, bool)     # one step is a straight line
+    half = 1
+    while 2 * half <= n - 1:
+        starts = np.arange(0, n - 2 * half, 2 * half)
+        ends = starts + 2 * half
+        ok = straight[0::2][:len(starts)] & straight[1::2][:len(starts)]
+        cols = starts[:, None] + np.arange(2 * half + 1)[None, :]
+        frac = (t[cols] - t[starts][:, None]) / (t[ends] - t[starts])[:, None]
+        chord = y[starts][:, None] + frac * (y[ends] - y[starts])[:, None]
+        ok &= np.max(np.abs(y[cols] - chord), axis=1) <= atol
+        keep[starts[ok] + half] = False
+        straight = ok
+        half *= 2
+    return np.nonzero(keep)[0]
+
+
+def source_pwl(t, y, atol):
+    """A relaxation source's value: '0' when it is within atol of zero throughout, else a thinned PWL."""
+    if np.max(np.abs(y)) <= atol:
+        return "0"
+    idx = thin(t, y, atol)
+    return pwl(t[idx], y[idx])
+
+
+def line_saves(k, segments):
+    """Vectors a line run saves: node voltages, inductor terminals and current, capacitor currents."""
+    return ([f"v(in{k})", f"v(out{k})"] + [f"v(l{k}_{i})" for i in range(segments + 1)]
+            + [f"v(b{k}_{i})" for i in range(1, segments + 1)]
+            + [f"v(c{k}_{i})" for i in range(1, segments + 1)]
+            + [f"i(vl{k}_{i})" for i in range(1, segments + 1)]
+            + [f"i(vs{k}_{i})" for i in range(segments + 1)])
+
+
+def line_inductance(model, split):
+    """(N,) H/um of each line's own inductor: L_kk ('voltage') or 1 / (L^-1)_kk ('current')."""
+    if split == "voltage":
+        return np.diag(model.l).copy()
+    if split == "current":
+        return 1.0 / np.diag(np.linalg.inv(model.l))
+    raise ValueError(f"unknown split '{split}' (known: voltage, current)")
+
+
+def line_deck(spec, corner, model, pattern, stim, k, sweep, split, sources=None):
+    """Text of line k (1-based) alone.
+
+    sources : None for the zero initial guess, else a dict of this line's relaxation sources on
+        the stimulus grid: 'e' (S, T) V series, 'i' (S, T) A across the inductor, 'j' (S+1, T) A
+        node to ground; a missing key is a zero source.
+    """
+    s = model.segments
+    dx = model.length / s
+    w = node_weights(s)
+    t = stim.grid()
+    src = sources or {}
+    lk = line_inductance(model, split)[k - 1]
+
+    def value(key, row, atol):
+        return "0" if key not in src else source_pwl(t, src[key][row], atol)
+
+    sections = [render("wrtp_section.sp", k=k, s=i, p=i - 1, r=model.r[k - 1] * dx, l=lk * dx,
+                       e=value("e", i - 1, E_ATOL), i=value("i", i - 1, J_ATOL))
+                for i in range(1, s + 1)]
+    nodes = [render("wrtp_node.sp", k=k, n=i, c=model.c[k - 1, k - 1] * dx * w[i], j=value("j", i, J_ATOL))
+             for i in range(s + 1)]
+    return render("wrtp_line.sp", **_common(spec, corner, model, pattern, stim), k=k, sweep=sweep,
+                  split=split, ends=_ends(spec, model, pattern, stim, k), sections="".join(sections),
+                  nodes="".join(nodes), saves=" ".join(line_saves(k, s)))
