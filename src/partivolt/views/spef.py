@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from ..wire import node_weights
 from ..decks import render
 from .path import TEMPLATES
 
@@ -36,12 +37,6 @@ def _conn(net):
             out.append(f"*I {_pin(ref)} {io} *D {ref[2]}")
     return out
 
-
-def node_weights(segments):
-    """Share of one section's C that each of the segments+1 nodes holds (pi sections)."""
-    w = np.ones(segments + 1)
-    w[0] = w[-1] = 0.5
-    return w
 
 
 def write(design, model, corner, spec, path, date=None):

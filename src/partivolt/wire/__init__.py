@@ -9,6 +9,13 @@ from dataclasses import dataclass
 import numpy as np
 
 
+def node_weights(segments):
+    """Share of one section's C held by each of the segments+1 nodes of a line of pi sections."""
+    w = np.ones(segments + 1)
+    w[0] = w[-1] = 0.5
+    return w
+
+
 @dataclass
 class WireModel:
     length: float          # um

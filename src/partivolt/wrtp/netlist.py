@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import REPO_DIR
+from ..wire import node_weights
 from ..decks import pwl, render
 
 CELL_FILE = REPO_DIR / "tests" / "cases" / "INV_X1.sp"   # the project's own INV_X1
@@ -18,12 +19,6 @@ METHOD = "trap"
 E_ATOL = 1e-5       # V
 J_ATOL = 1e-8       # A
 
-
-def node_weights(segments):
-    """Share of one section's C held by each of the segments+1 nodes (pi sections)."""
-    w = np.ones(segments + 1)
-    w[0] = w[-1] = 0.5
-    return w
 
 
 def mutual_k(model):
@@ -67,34 +62,46 @@ def full_saves(k, segments):
             + [f"@cg{k}_{i}[i]" for i in range(segments + 1)])
 
 
-def full_deck(spec, corner, model, pattern, stim):
-    """Text of the fully coupled deck."""
+def bus_body(model, grounded_coupling=False):
+    """The coupled bus itself as deck text: {'sections', 'ground_caps', 'coupling_caps', 'mutuals'}.
+
+    Line k runs from node l<k>_0 (driver side) to l<k>_<segments> (far end); the decks that use it
+    (bus_full.sp, path_tran.sp) add what drives and loads those nodes. With grounded_coupling each
+    coupling cap goes to ground at both its lines (STA's view of quiet neighbours: each node holds
+    its line's whole Maxwell diagonal C_kk), and the lines couple only through mutual inductance.
+    """
     n, s = model.lines, model.segments
     dx = model.length / s
     w = node_weights(s)
     kmat = mutual_k(model)
     cc = -model.c
-    ends, sections, grounds, couplings, mutuals, saves = [], [], [], [], [], []
+    sections, grounds, couplings, mutuals = [], [], [], []
     for k in range(1, n + 1):
-        ends.append(_ends(spec, model, pattern, stim, k))
-        saves += full_saves(k, s)
         for i in range(1, s + 1):
             sections.append(render("bus_section.sp", k=k, s=i, p=i - 1, r=model.r[k - 1] * dx,
                                    l=model.l[k - 1, k - 1] * dx))
-        cg = model.c_ground()[k - 1]
+        cg = model.c[k - 1, k - 1] if grounded_coupling else model.c_ground()[k - 1]
         for i in range(s + 1):
             grounds.append(render("bus_ground_cap.sp", k=k, n=i, c=cg * dx * w[i]))
     for a in range(1, n + 1):
         for b in range(a + 1, n + 1):
-            if cc[a - 1, b - 1] > 0:
+            if cc[a - 1, b - 1] > 0 and not grounded_coupling:
                 couplings += [render("bus_coupling_cap.sp", i=a, j=b, n=i, c=cc[a - 1, b - 1] * dx * w[i])
                               for i in range(s + 1)]
             if kmat[a - 1, b - 1] != 0:
                 mutuals += [render("bus_mutual.sp", i=a, j=b, s=i, kc=kmat[a - 1, b - 1])
                             for i in range(1, s + 1)]
-    return render("bus_full.sp", **_common(spec, corner, model, pattern, stim),
-                  ends="".join(ends), sections="".join(sections), ground_caps="".join(grounds),
-                  coupling_caps="".join(couplings), mutuals="".join(mutuals), saves=" ".join(saves))
+    return {"sections": "".join(sections), "ground_caps": "".join(grounds),
+            "coupling_caps": "".join(couplings), "mutuals": "".join(mutuals)}
+
+
+def full_deck(spec, corner, model, pattern, stim):
+    """Text of the fully coupled deck."""
+    n, s = model.lines, model.segments
+    ends = "".join(_ends(spec, model, pattern, stim, k) for k in range(1, n + 1))
+    saves = [v for k in range(1, n + 1) for v in full_saves(k, s)]
+    return render("bus_full.sp", **_common(spec, corner, model, pattern, stim), ends=ends,
+                  saves=" ".join(saves), **bus_body(model))
 
 
 def thin(t, y, atol):

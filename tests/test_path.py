@@ -1,0 +1,107 @@
+"""The bus path: OpenSTA reads the Liberty, Verilog, SPEF and SDC written with no message, and its
+max and min delay agree with the path simulated at transistor level on the RLC bus within 10 %."""
+import re
+
+import pytest
+
+from partivolt import REPO_DIR
+from partivolt.checks import sta
+from partivolt.errors import ToolError
+from partivolt.unmet import check_figure, check_past_limit, record
+from partivolt.validate import path
+from partivolt.wire import case
+
+BUS_CASE = REPO_DIR / "tests" / "cases" / "bus4_met1.toml"
+
+
+@pytest.fixture(scope="session")
+def bus_model():
+    return case.read(BUS_CASE)[0]
+
+
+@pytest.fixture(scope="session")
+def views(spec, corner, bus_model, liberty, tmp_path_factory):
+    return path.write_views(spec, corner, bus_model, liberty.stem, tmp_path_factory.mktemp("views"))
+
+
+@pytest.fixture(scope="session")
+def sta_path(liberty, views, spec, tmp_path_factory):
+    return path.sta_delays(liberty, views, spec, workdir=tmp_path_factory.mktemp("sta_path"))
+
+
+@pytest.fixture(scope="session")
+def spice_path(kit, spec, corner, bus_model, tmp_path_factory):
+    return path.simulate(kit, spec, corner, bus_model, tmp_path_factory.mktemp("path_sim"))
+
+
+def test_opensta_reads_every_view_with_no_message(liberty, views, tmp_path):
+    log = sta.read_check([liberty], views.verilog, views.design.top, views.spef, views.sdc, workdir=tmp_path)
+    assert sta.annotation_counts(log) == (0, 0)
+
+
+def test_spef_missing_a_bus_net_is_caught(liberty, views, tmp_path):
+    text = views.spef.read_text()
+    cut = re.sub(r"^\*D_NET bus3 .*?^\*END\n", "", text, flags=re.M | re.S)
+    cut = re.sub(r"^\d+ \S+ bus3:\d+ \S+\n|^\d+ \S+ u_(?:drv|rcv)3:\S+ \S+\n", "", cut, flags=re.M)
+    assert cut != text
+    bad = tmp_path / "cut.spef"
+    bad.write_text(cut)
+    with pytest.raises(ToolError) as e:
+        sta.read_check([liberty], views.verilog, views.design.top, bad, views.sdc, workdir=tmp_path / "s")
+    check_past_limit("path.spef_missing_bus3", "unannotated" in str(e.value) or "Warning" in str(e.value),
+                     str(e.value).splitlines()[0][-120:], "every driver annotated")
+
+
+@pytest.fixture(scope="session")
+def spice_path_grounded(kit, spec, corner, bus_model, tmp_path_factory):
+    return path.simulate(kit, spec, corner, bus_model, tmp_path_factory.mktemp("path_sim_gnd"),
+                         grounded_coupling=True)
+
+
+@pytest.mark.parametrize("kind", ["max", "min"])
+def test_path_delay_against_transistor_level(sta_path, spice_path, kind):
+    """The path as built: quiet neighbours held by their INV_X1 drivers."""
+    model = sta_path[f"{kind}_underated"]
+    ref = spice_path[kind]
+    err = path.relative_error(model, ref)
+    check_figure(f"path.{kind}", path.within(model, ref),
+                 f"OpenSTA {model * 1e3:.1f} ps (reported {sta_path[kind] * 1e3:.1f} ps with derate), "
+                 f"SPICE {ref * 1e3:.1f} ps, {err * 100:+.2f} %; quiet neighbours move "
+                 f"{spice_path['neighbour_excursion'] * 1e3:.0f} mV", "10 %")
+
+
+@pytest.mark.parametrize("kind", ["max", "min"])
+def test_path_delay_with_coupling_grounded(sta_path, spice_path_grounded, kind):
+    """The same path with the coupling caps grounded in SPICE, as OpenSTA takes them: this
+    separates the model's own error from the crosstalk of neighbours that OpenSTA does not see."""
+    model = sta_path[f"{kind}_underated"]
+    ref = spice_path_grounded[kind]
+    err = path.relative_error(model, ref)
+    check_figure(f"path.{kind}.coupling_grounded", path.within(model, ref),
+                 f"OpenSTA {model * 1e3:.1f} ps, SPICE {ref * 1e3:.1f} ps, {err * 100:+.2f} %", "10 %")
+
+
+@pytest.mark.parametrize("wrong,right", [("min", "max"), ("max", "min")])
+def test_path_min_reported_for_max_is_caught(sta_path, spice_path_grounded, wrong, right):
+    """The min arrival written where the max belongs (and the other way) must fail that comparison."""
+    value = sta_path[f"{wrong}_underated"]
+    ref = spice_path_grounded[right]
+    err = path.relative_error(value, ref)
+    check_past_limit(f"path.fault.{wrong}_for_{right}", not path.within(value, ref),
+                     f"{err * 100:+.2f} % against SPICE {right} {ref * 1e3:.1f} ps", "10 %")
+
+
+def test_path_max_is_the_slower_edge(spice_path):
+    assert spice_path["max"] == max(spice_path["in_rise"], spice_path["in_fall"])
+    assert spice_path["max"] > spice_path["min"] > 0
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_path_bound_both_sides(side):
+    """Just inside the 10 % passes, just past fails, for a model too slow (+) and too fast (-)."""
+    ref = 1.0
+    assert path.within(ref * (1 + side * 0.0999), ref)
+    record(f"path.limit.{'slow' if side > 0 else 'fast'}.inside", True, f"{side * 9.99:+.2f} %", "10 %", "inside")
+    past = ref * (1 + side * 0.1001)
+    check_past_limit(f"path.limit.{'slow' if side > 0 else 'fast'}", not path.within(past, ref),
+                     f"{side * 10.01:+.2f} %", "10 %")
