@@ -35,8 +35,8 @@ def _stage(text):
 def cmd_run(args):
     """The main job: layout sign-off, wire model, full run and WR-TP, Liberty, views, checks."""
     import pandas as pd
-
     from . import wrtp
+    from .wrtp.accuracy import long_table
     from .char import build_library
     from .checks import sta, yosys
     from .layout.signoff import signoff
@@ -56,16 +56,21 @@ def cmd_run(args):
     print(f"   R {model.r[0]:.4g} ohm/um at {corner.temperature} C; L self {model.l[0, 0] * 1e12:.4g} pH/um, "
           f"mutual {model.l[0, 1] * 1e12:.4g} pH/um; C ground "
           f"{', '.join(f'{c:.4g}' for c in cap.ground)} fF/um, coupling {cap.coupling[0, 1]:.4g} fF/um")
-    tables = []
+    tables, sweeps = [], {}
     for name in wrtp.PATTERNS:
         _stage(f"full coupled run and WR-TP, pattern '{name}'")
         table, relaxed, _ = wrtp.run_pattern(kit, spec, corner, model, name, runs / "wrtp" / name)
-        table.insert(0, "iterations", relaxed.iterations)
-        tables.append(table)
+        sweeps[name] = relaxed.iterations
+        folder = runs / "wrtp" / name
+        print(f"   plots: {folder / 'far_ends.png'}, {folder / 'wrtp' / 'history.png'}")
+        tables.append(long_table(table))
     per_line = pd.concat(tables, ignore_index=True)
-    with pd.option_context("display.width", 200, "display.max_columns", 30):
-        print(per_line.to_string(index=False))
+    _stage(f"far end of every line, full coupled run against WR-TP (sweeps: "
+           f"{', '.join(f'{k} {v}' for k, v in sweeps.items())})")
+    print(per_line.to_string(index=False, float_format=lambda x: f"{x:.2f}"))
     per_line.to_csv(out / "wrtp_per_line.csv", index=False)
+    if not per_line["ok"].all():
+        print("   WARNING: some WR-TP figures are outside their bound (ok = False)")
 
     _stage("characterise INV_X1, NAND2_X1, BUF_X1 and write the Liberty")
     lib = build_library(kit, spec, corner, workdir=runs / "char")
@@ -77,11 +82,14 @@ def cmd_run(args):
     print(f"   OpenSTA: no warning, every driver annotated; Yosys: {mapped['area']} um^2 mapped")
     _stage("path: OpenSTA against transistor level")
     s = path.sta_delays(lib, views, spec, workdir=runs / "sta_path")
-    sim = path.simulate(kit, spec, corner, model, runs / "path")
+    sims = {"quiet neighbours": path.simulate(kit, spec, corner, model, runs / "path"),
+            "coupling grounded": path.simulate(kit, spec, corner, model, runs / "path_grounded",
+                                               grounded_coupling=True)}
     for kind in ("max", "min"):
-        err = path.relative_error(s[f"{kind}_underated"], sim[kind])
-        print(f"   {kind}: OpenSTA {s[kind]:.4f} ns ({s[f'{kind}_underated']:.4f} without derate), "
-              f"SPICE {sim[kind]:.4f} ns, error {err * 100:+.2f} %")
+        print(f"   {kind}: OpenSTA {s[kind]:.4f} ns ({s[f'{kind}_underated']:.4f} without derate)")
+        for what, sim in sims.items():
+            err = path.relative_error(s[f"{kind}_underated"], sim[kind])
+            print(f"        SPICE, {what}: {sim[kind]:.4f} ns, OpenSTA error {err * 100:+.2f} %")
     for f in (lib, views.verilog, views.sdc, views.spef):
         print(f"wrote {f}")
 

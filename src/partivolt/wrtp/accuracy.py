@@ -102,3 +102,19 @@ def figures(table):
                             f"WR-TP {r[f'{q}_wrtp_{unit}']:.3f})",
                             f"|err| <= {r[f'{q}_bound_{unit}']:.3f} {unit_txt}"))
     return out
+
+
+def long_table(table):
+    """The comparison one row a quantity (pattern, line, edge, quantity, full, WR-TP, error, bound,
+    unit, ok): what the per-line printout shows."""
+    rows = []
+    for _, r in table.iterrows():
+        for q, unit in (("delay", "ps"), ("slew", "ps"), ("glitch", "mv")):
+            full = r.get(f"{q}_full_{unit}")
+            if full is None or pd.isna(full):
+                continue
+            rows.append({"pattern": r["pattern"], "line": r["line"], "edge": r["edge"], "quantity": q,
+                         "full": full, "wrtp": r[f"{q}_wrtp_{unit}"], "error": r[f"{q}_err_{unit}"],
+                         "bound": r[f"{q}_bound_{unit}"], "unit": unit.replace("mv", "mV"),
+                         "ok": bool(r[f"{q}_ok"])})
+    return pd.DataFrame(rows)
