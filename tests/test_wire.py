@@ -53,16 +53,21 @@ def test_r_from_kit_against_ngspice_res_generic_m1(kit, spec, corner, fresh, xs)
                  f"{100 * wire_model.R_BOUND:g} %")
 
 
-def test_r_check_bound_both_sides():
-    ref, b = 365.0, wire_model.R_BOUND
+def _relative_bound_both_sides(quantity, ref, b):
+    """ref scaled just inside and just past the bound b, on both sides, and by 2 and 1/2."""
     for sign in (+1, -1):
         f_in, f_out = 1 + sign * b * (1 - JUST), 1 + sign * b * (1 + JUST)
-        _sides(f"wire.r.bound.{'high' if sign > 0 else 'low'}",
-               wire_model.relative_error(ref * f_in, ref) <= b, f"R x {f_in:.5f}",
-               wire_model.relative_error(ref * f_out, ref) > b, f"R x {f_out:.5f}", f"{100 * b:g} %")
+        _sides(f"wire.{quantity.lower()}.bound.{'high' if sign > 0 else 'low'}",
+               wire_model.relative_error(ref * f_in, ref) <= b, f"{quantity} x {f_in:.5f}",
+               wire_model.relative_error(ref * f_out, ref) > b, f"{quantity} x {f_out:.5f}", f"{100 * b:g} %")
     for factor in (2.0, 0.5):
-        check_past_limit(f"wire.r.factor_{factor:g}", wire_model.relative_error(ref * factor, ref) > b,
-                         f"R x {factor:g}", f"{100 * b:g} %")
+        check_past_limit(f"wire.{quantity.lower()}.factor_{factor:g}",
+                         wire_model.relative_error(ref * factor, ref) > b,
+                         f"{quantity} x {factor:g}", f"{100 * b:g} %")
+
+
+def test_r_check_bound_both_sides():
+    _relative_bound_both_sides("R", 365.0, wire_model.R_BOUND)
 
 
 def test_r_model_reads_the_kit(kit, corner):
@@ -99,16 +104,8 @@ def test_l_against_filament_gmd_formula(kit, spec, corner, fresh):
 
 
 def test_l_check_bound_both_sides(xs):
-    ref = inductance.gmd_matrix(xs.width, xs.thickness, 300.0, xs.pitch, 4)
-    b = wire_model.L_BOUND
-    for sign in (+1, -1):
-        f_in, f_out = 1 + sign * b * (1 - JUST), 1 + sign * b * (1 + JUST)
-        _sides(f"wire.l.bound.{'high' if sign > 0 else 'low'}",
-               wire_model.relative_error(ref * f_in, ref) <= b, f"L x {f_in:.5f}",
-               wire_model.relative_error(ref * f_out, ref) > b, f"L x {f_out:.5f}", f"{100 * b:g} %")
-    for factor in (2.0, 0.5):
-        check_past_limit(f"wire.l.factor_{factor:g}", wire_model.relative_error(ref * factor, ref) > b,
-                         f"L x {factor:g}", f"{100 * b:g} %")
+    _relative_bound_both_sides("L", inductance.gmd_matrix(xs.width, xs.thickness, 300.0, xs.pitch, 4),
+                               wire_model.L_BOUND)
 
 
 def test_l_formulas_known_values():
