@@ -49,7 +49,8 @@ def test_r_from_kit_against_ngspice_res_generic_m1(kit, spec, corner, fresh, xs)
     r_spice = ngspice_r(kit, corner, spec.bus["layer"], xs.width, length, run_dir(corner.name, "wire", "rcheck"))
     err = wire_model.relative_error(r_model, r_spice)
     check_figure("wire.r.ngspice_res_generic_m1", err <= wire_model.R_BOUND,
-                 f"{r_model:.4g} ohm vs ngspice {r_spice:.4g} ohm ({100 * err:.2f} %)",
+                 f"{fresh[0].r[0]:.5g} ohm/um at {corner.temperature:g} C: {r_model:.4g} ohm over "
+                 f"{length:g} um vs ngspice {r_spice:.4g} ohm ({100 * err:.2f} %)",
                  f"{100 * wire_model.R_BOUND:g} %")
 
 
@@ -100,7 +101,11 @@ def test_nokit_is_reported():
 
 def test_l_against_filament_gmd_formula(kit, spec, corner, fresh):
     chk = wire_model.check_l(fresh[0], kit, spec, corner)
-    check_figure("wire.l.filament_gmd", chk.ok, f"{100 * chk.error:.4f} %", f"{100 * chk.bound:g} %")
+    l, ref = chk.model[0] / 1e-12, chk.reference[0] / 1e-12
+    check_figure("wire.l.filament_gmd", chk.ok,
+                 f"line 1 to 1..4: {', '.join(f'{x:.4f}' for x in l)} pH/um; second formula "
+                 f"{', '.join(f'{x:.4f}' for x in ref)} pH/um; worst {100 * chk.error:.4f} %",
+                 f"{100 * chk.bound:g} %")
 
 
 def test_l_check_bound_both_sides(xs):
@@ -138,7 +143,9 @@ def test_c_against_openrcx_rules(kit, spec, corner, fresh):
     chk = wire_model.check_c(cap.ground, cap.coupling, kit, corner, spec.bus["layer"])
     total, coupling = chk.model
     check_figure("wire.c.openrcx", chk.ok,
-                 f"worst {100 * chk.error:.2f} % (total/rules {np.round(total, 3).tolist()}, "
+                 f"ground {', '.join(f'{x:.4f}' for x in cap.ground)} fF/um, coupling "
+                 f"{cap.coupling[0, 1]:.4f} fF/um; worst {100 * chk.error:.2f} % (total/rules "
+                 f"{np.round(total, 3).tolist()}, "
                  f"coupling/rules {np.round(coupling, 3).tolist()})", f"{100 * chk.bound:g} %")
 
 
