@@ -45,3 +45,17 @@ and work with an empty `HOME`. A missing kit answers `nokit: <what is missing>` 
 | `docs/` | the equations implemented (WR-TP, wire model) and what each check compares |
 | `reports/spine.md` | the spine's numbers |
 | `samples/` | a small Liberty sample of the corner |
+
+## Notes for a sign-off engineer
+
+- **WR-TP update.** The paper's series-voltage form of the inductive coupling (Sec. IV-A) diverges on
+  this bus: the partial inductances of parallel 300 um bars are so strongly coupled (K 0.73 to 0.86)
+  that the Jacobi matrix of L has spectral radius 2.4. The default (`split="current"`) applies the same
+  waveform scaling to L^-1, which is diagonally dominant (0.94), as Sec. V-B asks; the paper's form is
+  kept (`split="voltage"`) and a test shows it diverging. Derivation: `docs/wrtp.md`.
+- **Crosstalk that OpenSTA does not see.** OpenSTA grounds the SPEF's coupling caps. On this bus 97 % of
+  an inner line's capacitance is coupling, and quiet neighbours held by INV_X1 dip 0.5 V while the victim
+  switches, so the path at transistor level is 18 % (max) and 30 % (min) faster than OpenSTA says: the
+  min (hold) analysis is optimistic. With the coupling grounded in SPICE the two agree within 1 %. The
+  figure stays on the unmet list (`unmet.toml`).
+- Numbers: `reports/spine.md` (written by `partivolt report` from the last test session).
