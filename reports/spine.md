@@ -4,9 +4,9 @@
 
 | figure | measured | bound | met |
 |---|---|---|---|
-| wire.c.openrcx | worst 6.95 % (total/rules [0.983, 1.013, 1.013, 0.983], coupling/rules [1.069, 1.069, 1.069]) | 15 % | yes |
-| wire.l.filament_gmd | 0.0071 % | 1 % | yes |
-| wire.r.ngspice_res_generic_m1 | 362.5 ohm vs ngspice 366 ohm (0.96 %) | 2 % | yes |
+| wire.c.openrcx | ground 0.0461, 0.0074, 0.0074, 0.0461 fF/um, coupling 0.1128 fF/um; worst 6.95 % (total/rules [0.983, 1.013, 1.013, 0.983], coupling/rules [1.069, 1.069, 1.069]) | 15 % | yes |
+| wire.l.filament_gmd | line 1 to 1..4: 1.5217, 1.3161, 1.1906, 1.1125 pH/um; second formula 1.5218, 1.3161, 1.1906, 1.1125 pH/um; worst 0.0071 % | 1 % | yes |
+| wire.r.ngspice_res_generic_m1 | 1.2082 ohm/um at 25 C: 362.5 ohm over 300 um vs ngspice 366 ohm (0.96 %) | 2 % | yes |
 
 ## Layout sign-off
 
@@ -78,13 +78,22 @@
 | pincap.NAND2_X1.A | +0.05 % (0.00214363 vs 0.00214252) [AC: {'B': 0}: 1.4838 fF, {'B': 1}: 2.1425 fF] | 10 % | yes |
 | pincap.NAND2_X1.B | -0.90 % (0.00208875 vs 0.00210771) [AC: {'A': 0}: 1.9154 fF, {'A': 1}: 2.1077 fF] | 10 % | yes |
 
-## Function and timing sense by simulation
+## Function by simulation (truth table)
 
 | figure | measured | bound | met |
 |---|---|---|---|
 | function.BUF_X1.X | all 2 rows agree | output > 0.9 VDD for 1, < 0.1 VDD for 0, as the function says | yes |
 | function.INV_X1.Y | all 2 rows agree | output > 0.9 VDD for 1, < 0.1 VDD for 0, as the function says | yes |
 | function.NAND2_X1.Y | all 4 rows agree | output > 0.9 VDD for 1, < 0.1 VDD for 0, as the function says | yes |
+
+## Timing sense by simulation
+
+| figure | measured | bound | met |
+|---|---|---|---|
+| sense.BUF_X1.A->X | simulated positive_unate (output moves +1.799 to +1.800 V for a rising input), Liberty positive_unate | Liberty timing_sense = simulated direction | yes |
+| sense.INV_X1.A->Y | simulated negative_unate (output moves -1.800 to -1.800 V for a rising input), Liberty negative_unate | Liberty timing_sense = simulated direction | yes |
+| sense.NAND2_X1.A->Y | simulated negative_unate (output moves -1.800 to -1.800 V for a rising input), Liberty negative_unate | Liberty timing_sense = simulated direction | yes |
+| sense.NAND2_X1.B->Y | simulated negative_unate (output moves -1.800 to -1.800 V for a rising input), Liberty negative_unate | Liberty timing_sense = simulated direction | yes |
 
 ## Median error against the kit's tables
 
@@ -115,15 +124,6 @@
 | path.max.coupling_grounded | OpenSTA 628.8 ps, SPICE 622.6 ps, +0.99 % | 10 % | yes |
 | path.min | OpenSTA 470.0 ps (reported 446.5 ps with derate), SPICE 362.5 ps, +29.66 %; quiet neighbours move 499 mV | 10 % | no (unmet list) |
 | path.min.coupling_grounded | OpenSTA 470.0 ps, SPICE 467.8 ps, +0.48 % | 10 % | yes |
-
-## sense
-
-| figure | measured | bound | met |
-|---|---|---|---|
-| sense.BUF_X1.A->X | simulated positive_unate (output moves +1.799 to +1.800 V for a rising input), Liberty positive_unate | Liberty timing_sense = simulated direction | yes |
-| sense.INV_X1.A->Y | simulated negative_unate (output moves -1.800 to -1.800 V for a rising input), Liberty negative_unate | Liberty timing_sense = simulated direction | yes |
-| sense.NAND2_X1.A->Y | simulated negative_unate (output moves -1.800 to -1.800 V for a rising input), Liberty negative_unate | Liberty timing_sense = simulated direction | yes |
-| sense.NAND2_X1.B->Y | simulated negative_unate (output moves -1.800 to -1.800 V for a rising input), Liberty negative_unate | Liberty timing_sense = simulated direction | yes |
 
 ## Cases just past a limit (each must fail its gate)
 
@@ -210,7 +210,7 @@
 | path.fault.min_for_max | -24.51 % against SPICE max 622.6 ps | 10 % | yes |
 | path.limit.fast | -10.01 % | 10 % | yes |
 | path.limit.slow | +10.01 % | 10 % | yes |
-| path.spef_missing_bus3 | notated and 1 partially unannotated drivers with /tmp/pytest-of-root/pytest-27/test_spef_missing_a_bus_net_is0/cut.spef: | every driver annotated | yes |
+| path.spef_missing_bus3 | notated and 1 partially unannotated drivers with /tmp/pytest-of-root/pytest-30/test_spef_missing_a_bus_net_is0/cut.spef: | every driver annotated | yes |
 | views.liberty_header.current_unit_off | Liberty current_unit: written 1uA, kit header 1mA | written = kit header / spec | yes |
 | views.liberty_header.default_max_transition_off | Liberty default_max_transition: written 1.2, expected 1.5 | written = kit header / spec | yes |
 | views.liberty_header.input_threshold_pct_fall_off | Liberty input_threshold_pct_fall: written 40.0, kit header 50.0 | written = kit header / spec | yes |
@@ -228,11 +228,11 @@
 | views.sdc.output_load_off | SDC output_load: written 0.005006, spec 0.005 | written = spec | yes |
 | views.spef.r_off_0.3pct | SPEF bus1 R 270.81 ohm, model at 25.0 C 270 ohm; SPEF bus2 R 270.81 ohm, model at 25.0 C 270 ohm; SPEF bus3 R 270.81 ohm, model at 25.0 C 270 ohm; SPEF bus4 R 270.81 ohm, model at 25.0 C 270 ohm | R = r(T) length within 0.01 % | yes |
 | views.spef.rc_corner_max_for_nom | SPEF rc_corner max, spec pairs tt_025C_1v80 with nom | tt_025C_1v80 pairs with rc_corner nom | yes |
-| views.sta.function_unknown_pin | OpenSTA read_check.tcl in read_check-okmvxxlc: exit -11: Warning 1130: badfn.lib line 159, function references unknown port C. | no OpenSTA message, exit 0 | yes |
+| views.sta.function_unknown_pin | OpenSTA read_check.tcl in read_check-bv9tfy4p: exit -11: Warning 1130: badfn.lib line 159, function references unknown port C. | no OpenSTA message, exit 0 | yes |
 | views.sta.one_unannotated_driver | OpenSTA: 1 unannotated and 0 partially unannotated drivers with one.spef: | 0 unannotated drivers | yes |
-| views.sta.short_table_row | OpenSTA read_check.tcl in read_check-w01eel5m: exit 0: Warning 1259: short.lib line 77, cell_rise row has 7 columns but axis has 8. | no OpenSTA message | yes |
+| views.sta.short_table_row | OpenSTA read_check.tcl in read_check-slkrxk9l: exit 0: Warning 1259: short.lib line 77, cell_rise row has 7 columns but axis has 8. | no OpenSTA message | yes |
 | views.yosys.no_area | Yosys: no 'Chip area' in stat -liberty: noarea.lib gives its cells no area (yosys.log) | a known chip area | yes |
-| views.yosys.no_buffer | Yosys mapping onto nobuf.lib (yosys.log): exit 1: ABC: Error: Current library is not available.; Warning: ABC: failed to rename yosys_merged_e5ad655d.scl.29464. | no ABC library complaint | yes |
+| views.yosys.no_buffer | Yosys mapping onto nobuf.lib (yosys.log): exit 1: ABC: Error: Current library is not available.; Warning: ABC: failed to rename yosys_merged_bec5c245.scl.1514.t | no ABC library complaint | yes |
 | wire.c.bound.high | C x 1.15015 | 15 % | yes |
 | wire.c.bound.low | C x 0.84985 | 15 % | yes |
 | wire.c.coupling_x2 | coupling x 2 | 15 % | yes |
@@ -271,4 +271,4 @@
 
 | figure | value |
 |---|---|
-| test wall time | 191 s for pytest on 2 cores (taskset -c 0,1), 8-core machine |
+| test wall time | clean clone, empty HOME: 3 min 10 s on 8 cores (pytest 124 s); 4 min 9 s restricted to 2 cores (taskset -c 0,1; pytest 186 s), venv install included |
