@@ -42,3 +42,11 @@ def test_section_written_out_names_only_kit_files(kit, tmp_path):
 def test_missing_section_is_nokit(kit):
     with pytest.raises(NoKit, match="no section 'zz'"):
         kit.section_lines("zz")
+
+
+def test_missing_tool_is_nokit(monkeypatch):
+    from partivolt.tools import executable
+    assert executable("ngspice")
+    monkeypatch.setenv("PATH", "/nonexistent")
+    with pytest.raises(NoKit, match=r"^nokit: ngspice \(not on PATH\)"):
+        executable("ngspice")

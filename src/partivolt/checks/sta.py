@@ -7,23 +7,17 @@ bad `function` (exit 139), so every message is captured and any `Warning`/`Error
 or non-zero exit raises ToolError with the log.
 """
 import re
-import shutil
 import subprocess
 import tempfile
 from pathlib import Path
 
-from ..errors import NoKit, ToolError
+from ..errors import ToolError
+from ..tools import executable
 from ..workdirs import run_dir
 
 TCL_DIR = Path(__file__).resolve().parent / "tcl"
 _FLOAT = r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
 
-
-def sta_exe():
-    exe = shutil.which("sta")
-    if not exe:
-        raise NoKit("sta (OpenSTA is not on PATH)")
-    return exe
 
 
 def _word(value):
@@ -70,7 +64,7 @@ def run_script(script, params, workdir=None):
     run = d / "run.tcl"
     lines = [f"set {k} {v}" for k, v in params.items()]
     run.write_text("\n".join(lines + [f"source {_word(tcl)}", ""]))
-    p = subprocess.run([sta_exe(), "-no_init", "-no_splash", "-exit", str(run)],
+    p = subprocess.run([executable("sta"), "-no_init", "-no_splash", "-exit", str(run)],
                        cwd=d, capture_output=True, text=True)
     log = p.stdout + p.stderr
     (d / "sta.out").write_text(log)

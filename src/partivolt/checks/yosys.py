@@ -13,19 +13,14 @@ import tempfile
 from pathlib import Path
 
 from ..decks import render
-from ..errors import NoKit, ToolError
+from ..errors import ToolError
+from ..tools import executable
 
 YS_DIR = Path(__file__).resolve().parent / "ys"
 # ABC's `scorr` says this of every purely combinational network; it is not about the library.
 _ABC_BENIGN = ('ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep").',)
 _ABC_COMPLAINT = re.compile(r"^ABC:.*(warning|error|cannot|not available|failed|unknown)", re.I)
 
-
-def yosys_exe():
-    exe = shutil.which("yosys")
-    if not exe:
-        raise NoKit("yosys (not on PATH)")
-    return exe
 
 
 def liberty_cells(lib):
@@ -70,7 +65,7 @@ def map_check(lib, design_v, workdir, top=None):
     tmp = tempfile.mkdtemp(prefix="ys", dir="/tmp")
     try:
         env = dict(os.environ, TMPDIR=tmp, TERM=os.environ.get("TERM") or "dumb")
-        p = subprocess.run([yosys_exe(), "-q", "-l", str(logf), "-s", str(script)],
+        p = subprocess.run([executable("yosys"), "-q", "-l", str(logf), "-s", str(script)],
                            cwd=workdir, capture_output=True, text=True, env=env)
     finally:
         shutil.rmtree(tmp, ignore_errors=True)

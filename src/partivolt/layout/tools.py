@@ -10,6 +10,7 @@ import tempfile
 from pathlib import Path
 
 from ..errors import ToolError
+from ..tools import executable
 
 HERE = Path(__file__).resolve().parent
 
@@ -35,7 +36,8 @@ def run(name, argv, workdir, outputs, kit):
         o.unlink(missing_ok=True)
     log = workdir / f"{name}.log"
     with open(log, "w") as f:
-        p = subprocess.run([str(a) for a in argv], cwd=workdir, env=tool_env(kit),
+        argv = [executable(str(argv[0]))] + [str(a) for a in argv[1:]]
+        p = subprocess.run(argv, cwd=workdir, env=tool_env(kit),
                            stdin=subprocess.DEVNULL, stdout=f, stderr=subprocess.STDOUT)
     missing = [o.name for o in outputs if not o.is_file()]
     if p.returncode != 0 or missing:

@@ -5,13 +5,13 @@ unlike `$&x`); any failed measure or error line is a SimulationError naming the 
 """
 import os
 import re
-import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..errors import NoKit, SimulationError
+from ..errors import SimulationError
+from ..tools import executable
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 _MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)(?:\s|$)")
@@ -49,19 +49,13 @@ def workers():
     return max(1, int(os.environ.get("PARTIVOLT_JOBS", os.cpu_count() or 1)))
 
 
-def ngspice_exe():
-    exe = shutil.which("ngspice")
-    if not exe:
-        raise NoKit("ngspice (not on PATH)")
-    return exe
-
 
 def run(deck, raw=None):
     """Run one deck in its own folder (the deck's folder). `raw`: file name to write with -r."""
     deck = Path(deck).resolve()
     folder = deck.parent
     (folder / ".spiceinit").write_text(SPICEINIT)
-    cmd = [ngspice_exe(), "-b", deck.name]
+    cmd = [executable("ngspice"), "-b", deck.name]
     if raw:
         cmd[2:2] = ["-r", raw]
     env = dict(os.environ, OMP_NUM_THREADS="1")
