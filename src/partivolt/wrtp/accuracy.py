@@ -50,7 +50,8 @@ def measure_line(w, k, edge, vdd, th):
         d = measure.delay(w.t, w.vin[k - 1], far, vdd, in_rising, out_rising, th, after=t0)
         s = measure.slew(w.t, far, vdd, out_rising, th, after=t0)
     except measure.MeasureFailed as e:
-        raise SimulationError(f"pattern '{w.pattern.name}', line {k}, edge {edge}: {e}") from None
+        deck = w.decks[k - 1] if len(w.decks) >= k else (w.decks[0] if w.decks else "(no deck)")
+        raise SimulationError(f"{deck}: pattern '{w.pattern.name}', line {k}, edge {edge}: {e}") from None
     lin = (th.input_rise if in_rising else th.input_fall) * vdd
     if measure.crossing(w.t, w.vin[k - 1], lin, in_rising, after=t0) + d > t1:
         raise SimulationError(f"pattern '{w.pattern.name}', line {k}, edge {edge}: the far end crosses "

@@ -34,4 +34,5 @@ def full_run(kit, spec, corner, model, pattern, workdir):
     raw = read_raw(r.raw)
     lines = [read_line(raw, k, model.segments, t, r.raw) for k in range(1, model.lines + 1)]
     return Waveforms(pattern=p, stimulus=stim, t=t, vin=np.array([x["vin"] for x in lines]),
-                     v=np.array([x["v"] for x in lines]), vout=np.array([x["vout"] for x in lines]))
+                     v=np.array([x["v"] for x in lines]), vout=np.array([x["vout"] for x in lines]),
+                     decks=(str(deck),))

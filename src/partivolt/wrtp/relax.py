@@ -137,7 +137,8 @@ def relax(kit, spec, corner, model, pattern, workdir, tol=TOL, max_iter=MAX_SWEE
                 plots.history(history, tol, f"{p.name}, split {split}", workdir / "history.png")
                 print(f"wrtp {p.name} ({split}): converged in {sweep + 1} sweeps (tol {tol * 1e3:g} mV)", flush=True)
                 waves = Waveforms(pattern=p, stimulus=stim, t=t, v=v, vin=np.array([x["vin"] for x in lines]),
-                                  vout=np.array([x["vout"] for x in lines]))
+                                  vout=np.array([x["vout"] for x in lines]),
+                                  decks=tuple(str(r.deck) for r in runs))
                 return Relaxation(waveforms=waves, iterations=sweep + 1, history=np.array(history), split=split)
             if len(history) > GROWING and all(np.diff(history[-GROWING - 1:]) > 0):
                 break

@@ -16,6 +16,7 @@ class Waveforms:
     vin: np.ndarray      # (N, T) driver inputs
     v: np.ndarray        # (N, S+1, T) line nodes, 0 = driver output, S = far end
     vout: np.ndarray     # (N, T) receiver outputs
+    decks: tuple = ()    # the decks that produced them, named when a measure fails
 
     @property
     def far(self):
