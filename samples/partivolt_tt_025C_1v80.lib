@@ -1,6 +1,7 @@
 /* partivolt_tt_025C_1v80: Partivolt's own cells at corner tt_025C_1v80 (kit section tt, 1.8 V, 25 C). */
 /* Every number from the project's own ngspice runs; units and thresholds from the kit's header. */
 library (partivolt_tt_025C_1v80) {
+  comment : "corner tt_025C_1v80 alias nominal section tt vdd 1.8 temperature 25 rc_corner nom reference_liberty sky130_fd_sc_hd__tt_025C_1v80.lib";
   technology (cmos);
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -32,11 +33,11 @@ library (partivolt_tt_025C_1v80) {
   voltage_map (VGND, 0);
   voltage_map (VPB, 1.8);
   voltage_map (VNB, 0);
-  lu_table_template (delay_8x8) {
+  lu_table_template (delay_7x7) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
-    index_2 ("0.0005, 0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
+    index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+    index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
   }
   cell (INV_X1) {
     area : 3.7536;
@@ -58,9 +59,9 @@ library (partivolt_tt_025C_1v80) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.002143697;
+      capacitance : 0.002143678;
       rise_capacitance : 0.002142483;
-      fall_capacitance : 0.002143697;
+      fall_capacitance : 0.002143678;
       max_transition : 1.5;
     }
     pin (Y) {
@@ -71,53 +72,49 @@ library (partivolt_tt_025C_1v80) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_8x8) {
-          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
-          index_2 ("0.0005, 0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.01638754, 0.01945384, 0.02541605, 0.039746, 0.0648742, 0.1201116, 0.2301288, 0.4555252", \
-            "0.02011296, 0.02306247, 0.0288928, 0.04323286, 0.06849335, 0.1238929, 0.2340796, 0.459515", \
-            "0.02690946, 0.03063859, 0.03665794, 0.05074359, 0.07596159, 0.1314886, 0.241849, 0.4674828", \
-            "0.03637287, 0.04195978, 0.05117159, 0.0685726, 0.09355935, 0.1489163, 0.2593535, 0.4851796", \
-            "0.04805315, 0.05609633, 0.06958791, 0.09524176, 0.1285946, 0.1847635, 0.2948218, 0.5206003", \
-            "0.06405906, 0.07491128, 0.09360718, 0.1305165, 0.1795906, 0.2564427, 0.3691685, 0.5941279", \
-            "0.08748122, 0.1015783, 0.1261441, 0.1760436, 0.2453854, 0.3572947, 0.512088, 0.7434381", \
-            "0.1254287, 0.1435378, 0.1754368, 0.2410246, 0.3345293, 0.4926426, 0.7193394, 1.040003");
+        cell_rise (delay_7x7) {
+          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+          index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
+          values ("0.02306112, 0.02889812, 0.04323365, 0.068494, 0.1238938, 0.2340781, 0.4595141", \
+            "0.03063589, 0.03665944, 0.05074261, 0.07596378, 0.1314878, 0.2418498, 0.4674859", \
+            "0.04195933, 0.05117628, 0.0685736, 0.09355983, 0.1489141, 0.2593531, 0.4851844", \
+            "0.05609608, 0.06958983, 0.09523976, 0.128595, 0.1847634, 0.2948223, 0.5206065", \
+            "0.07490903, 0.09360728, 0.1305166, 0.1795889, 0.2564417, 0.3691682, 0.5941326", \
+            "0.1015792, 0.1261442, 0.1760437, 0.2453853, 0.3572948, 0.5120916, 0.7434404", \
+            "0.1435381, 0.1754377, 0.2410247, 0.3345286, 0.4926434, 0.7193406, 1.040008");
         }
-        cell_fall (delay_8x8) {
-          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
-          index_2 ("0.0005, 0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.01216523, 0.01394245, 0.01737865, 0.02564077, 0.04021826, 0.07234091, 0.1365201, 0.2680739", \
-            "0.01555275, 0.01746849, 0.02092961, 0.02927037, 0.04392847, 0.07616151, 0.1403819, 0.2718903", \
-            "0.01998961, 0.02285962, 0.02761699, 0.03668564, 0.05139469, 0.08370925, 0.1480111, 0.2795829", \
-            "0.02552396, 0.02982929, 0.03699437, 0.05060667, 0.06839912, 0.1007815, 0.1651327, 0.2968099", \
-            "0.03082335, 0.03704012, 0.0474591, 0.06743395, 0.09365586, 0.1349057, 0.1995644, 0.3311889", \
-            "0.0343069, 0.0431773, 0.05806762, 0.08683663, 0.1250724, 0.1855639, 0.2695546, 0.4022612", \
-            "0.03172858, 0.04411896, 0.06504188, 0.1056917, 0.1601289, 0.2473728, 0.3692951, 0.5423138", \
-            "0.01391252, 0.0308587, 0.05988002, 0.1169988, 0.194209, 0.3190245, 0.4958015, 0.7483947");
+        cell_fall (delay_7x7) {
+          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+          index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
+          values ("0.0174687, 0.02093005, 0.02926991, 0.04392742, 0.07616229, 0.1403812, 0.271891", \
+            "0.02286076, 0.02761372, 0.03668573, 0.05139427, 0.08370958, 0.1480114, 0.2795781", \
+            "0.02983065, 0.03699549, 0.05060248, 0.06840983, 0.100782, 0.1651326, 0.2968074", \
+            "0.03704192, 0.04746427, 0.06743705, 0.09365601, 0.1349087, 0.1995644, 0.3311897", \
+            "0.04317723, 0.05806872, 0.0868373, 0.1250688, 0.185557, 0.26955, 0.4022619", \
+            "0.04411876, 0.06504418, 0.1056905, 0.1601304, 0.2473712, 0.3692966, 0.5423189", \
+            "0.03085895, 0.05987906, 0.1169989, 0.1942091, 0.3190233, 0.4958034, 0.7484049");
         }
-        rise_transition (delay_8x8) {
-          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
-          index_2 ("0.0005, 0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.01269106, 0.01677984, 0.02491009, 0.04534872, 0.0821107, 0.1637757, 0.3270987, 0.6619371", \
-            "0.01326453, 0.01690202, 0.02493502, 0.04535025, 0.08210008, 0.1637753, 0.3271099, 0.6619125", \
-            "0.01824504, 0.02087108, 0.02718318, 0.04557294, 0.08210713, 0.1637623, 0.3270948, 0.6619265", \
-            "0.02800788, 0.03200504, 0.03867989, 0.0528052, 0.08415761, 0.1637693, 0.3271105, 0.6619286", \
-            "0.0419364, 0.04789495, 0.0576169, 0.07576972, 0.1013659, 0.1691732, 0.3270999, 0.6619318", \
-            "0.06295924, 0.07153305, 0.08603197, 0.1132886, 0.1479418, 0.2058793, 0.3399534, 0.6619267", \
-            "0.09759029, 0.1085534, 0.1280508, 0.1674603, 0.2194994, 0.2987781, 0.4148963, 0.6888185", \
-            "0.163179, 0.1761687, 0.200251, 0.2520173, 0.3264862, 0.4463703, 0.6072643, 0.8462012");
+        rise_transition (delay_7x7) {
+          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+          index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
+          values ("0.01691364, 0.02491046, 0.04535918, 0.08210235, 0.1637756, 0.3271062, 0.6619369", \
+            "0.0208981, 0.02716096, 0.04558595, 0.08209125, 0.1637726, 0.3271016, 0.6619375", \
+            "0.03199461, 0.03870074, 0.05280679, 0.0841402, 0.1637739, 0.3271098, 0.6619373", \
+            "0.04788802, 0.05761436, 0.07575923, 0.1013578, 0.1691708, 0.3271043, 0.6619362", \
+            "0.07153187, 0.08602727, 0.1132858, 0.1479416, 0.2058771, 0.3399442, 0.6619367", \
+            "0.1085535, 0.1280458, 0.1674591, 0.2195024, 0.29877, 0.4148942, 0.6888298", \
+            "0.1761666, 0.2002487, 0.2520152, 0.3264847, 0.4463674, 0.6072692, 0.8462136");
         }
-        fall_transition (delay_8x8) {
-          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
-          index_2 ("0.0005, 0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.006556125, 0.008693374, 0.01285629, 0.02339401, 0.04238744, 0.08462746, 0.1691166, 0.3423114", \
-            "0.007788896, 0.009459575, 0.01316988, 0.02338824, 0.04238488, 0.08462615, 0.1691042, 0.34232", \
-            "0.01172078, 0.01362075, 0.01671226, 0.02495451, 0.04252601, 0.08459369, 0.1691044, 0.3423254", \
-            "0.01857481, 0.02128651, 0.02586568, 0.03473737, 0.04845626, 0.0855834, 0.1691032, 0.3423244", \
-            "0.02950911, 0.03346157, 0.04001967, 0.05254484, 0.06923948, 0.09929607, 0.1719983, 0.3423211", \
-            "0.04851436, 0.05399339, 0.0631487, 0.08090996, 0.104643, 0.1427352, 0.2022458, 0.349336", \
-            "0.08186248, 0.08931458, 0.1019166, 0.1264159, 0.1595459, 0.2133806, 0.2898832, 0.4114886", \
-            "0.145361, 0.1549769, 0.1719522, 0.205846, 0.2518571, 0.3272275, 0.4359743, 0.5940539");
+        fall_transition (delay_7x7) {
+          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+          index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
+          values ("0.009457104, 0.01313659, 0.02336816, 0.04236805, 0.08462566, 0.1691098, 0.3422761", \
+            "0.01359764, 0.01672748, 0.02499139, 0.042515, 0.08460567, 0.1690983, 0.3422954", \
+            "0.02129037, 0.02587974, 0.0347216, 0.04844042, 0.08558486, 0.1691083, 0.3422931", \
+            "0.03345628, 0.04001509, 0.05255741, 0.06924197, 0.09928147, 0.1719961, 0.342287", \
+            "0.05399302, 0.06315652, 0.08090897, 0.104638, 0.1427487, 0.2022423, 0.3493992", \
+            "0.08931305, 0.1019165, 0.1264154, 0.1595483, 0.2133847, 0.2898699, 0.4115149", \
+            "0.1549764, 0.1719545, 0.2058431, 0.2518597, 0.3272327, 0.4359707, 0.594073");
         }
       }
     }
@@ -142,16 +139,16 @@ library (partivolt_tt_025C_1v80) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.002143628;
-      rise_capacitance : 0.002142464;
-      fall_capacitance : 0.002143628;
+      capacitance : 0.0021432;
+      rise_capacitance : 0.002142456;
+      fall_capacitance : 0.0021432;
       max_transition : 1.5;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.002107742;
-      rise_capacitance : 0.002107742;
-      fall_capacitance : 0.00208875;
+      capacitance : 0.00210775;
+      rise_capacitance : 0.00210775;
+      fall_capacitance : 0.002087756;
       max_transition : 1.5;
     }
     pin (Y) {
@@ -162,106 +159,98 @@ library (partivolt_tt_025C_1v80) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_8x8) {
-          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
-          index_2 ("0.0005, 0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.01762839, 0.0207968, 0.02681999, 0.04120603, 0.0663533, 0.1215896, 0.2316497, 0.4571485", \
-            "0.02122622, 0.02426009, 0.03024394, 0.04471113, 0.07002956, 0.1254449, 0.2356232, 0.4610945", \
-            "0.02819092, 0.03182932, 0.037792, 0.05209277, 0.0774734, 0.1330642, 0.2434322, 0.4690607", \
-            "0.03800168, 0.04342617, 0.05246541, 0.06970875, 0.09485201, 0.1504198, 0.2609416, 0.4867803", \
-            "0.04994343, 0.05778506, 0.0710425, 0.09644965, 0.1296842, 0.1859995, 0.2962945, 0.5221826", \
-            "0.0655335, 0.07626482, 0.09480805, 0.1315211, 0.1804973, 0.2573475, 0.3702811, 0.595531", \
-            "0.08667484, 0.1008963, 0.1256548, 0.1757922, 0.2453132, 0.3574827, 0.5125858, 0.7443094", \
-            "0.1175702, 0.1362826, 0.1691334, 0.2362089, 0.330974, 0.4902191, 0.7179763, 1.039622");
+        cell_rise (delay_7x7) {
+          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+          index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
+          values ("0.02426397, 0.03024152, 0.04471321, 0.07002911, 0.1254395, 0.2355989, 0.4610274", \
+            "0.03183076, 0.03779128, 0.05209523, 0.07747116, 0.1330651, 0.2434192, 0.4690138", \
+            "0.04342651, 0.05246288, 0.06970781, 0.09485058, 0.1504182, 0.2609403, 0.4867614", \
+            "0.05778559, 0.07104151, 0.09645132, 0.1296873, 0.1859988, 0.2962956, 0.522178", \
+            "0.07626464, 0.09480709, 0.131522, 0.1804978, 0.2573506, 0.370281, 0.5955337", \
+            "0.1008964, 0.125655, 0.1757927, 0.2453132, 0.3574828, 0.5125883, 0.7443061", \
+            "0.1362825, 0.169134, 0.2362092, 0.3309743, 0.4902188, 0.7179737, 1.039626");
         }
-        cell_fall (delay_8x8) {
-          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
-          index_2 ("0.0005, 0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.01831869, 0.02125581, 0.02693855, 0.04068775, 0.06497214, 0.1185465, 0.2255308, 0.4447491", \
-            "0.0212314, 0.02418908, 0.02995149, 0.04385469, 0.06828822, 0.1220118, 0.2290592, 0.4482938", \
-            "0.02703464, 0.03054225, 0.03649498, 0.05045, 0.07501933, 0.128903, 0.2360871, 0.4554057", \
-            "0.03474465, 0.03988108, 0.04863032, 0.06576636, 0.09057067, 0.1445555, 0.2518804, 0.4713625", \
-            "0.04283103, 0.0501523, 0.06268007, 0.08728708, 0.1204399, 0.1763947, 0.2836656, 0.5032155", \
-            "0.05064605, 0.06079918, 0.07827193, 0.1130511, 0.1604424, 0.2371616, 0.3498671, 0.5690448", \
-            "0.0553633, 0.06923063, 0.0931386, 0.1409364, 0.2069544, 0.3154701, 0.4704863, 0.7021803", \
-            "0.05074792, 0.06949614, 0.1020733, 0.1676112, 0.2585975, 0.4101295, 0.6304236, 0.9518443");
+        cell_fall (delay_7x7) {
+          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+          index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
+          values ("0.02419146, 0.02995121, 0.04385393, 0.06828894, 0.122012, 0.2290587, 0.4482905", \
+            "0.03053732, 0.03649484, 0.05045008, 0.07501854, 0.1289043, 0.2360873, 0.4554051", \
+            "0.03988054, 0.04863009, 0.06576953, 0.090571, 0.1445558, 0.2518798, 0.4713604", \
+            "0.0501502, 0.06268449, 0.08729139, 0.1204407, 0.1763948, 0.2836659, 0.5032118", \
+            "0.06079905, 0.07827204, 0.1130486, 0.1604441, 0.2371618, 0.3498673, 0.5690436", \
+            "0.06922942, 0.09314054, 0.1409371, 0.2069542, 0.3154704, 0.4704916, 0.702181", \
+            "0.0694967, 0.1020733, 0.1676103, 0.2585991, 0.4101299, 0.6304223, 0.9518459");
         }
-        rise_transition (delay_8x8) {
-          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
-          index_2 ("0.0005, 0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.01388889, 0.0179973, 0.02612505, 0.04655014, 0.08330768, 0.164966, 0.3283115, 0.6631328", \
-            "0.01418439, 0.01799758, 0.02614786, 0.04655227, 0.08331405, 0.1649623, 0.3283033, 0.6631345", \
-            "0.01870665, 0.02147497, 0.02795796, 0.04664221, 0.08331313, 0.1649773, 0.3283056, 0.663139", \
-            "0.0291249, 0.03290147, 0.03923133, 0.05342956, 0.0850648, 0.1649794, 0.3282965, 0.6631392", \
-            "0.04407004, 0.04969436, 0.05895814, 0.07656004, 0.1019766, 0.1700577, 0.3283008, 0.6631391", \
-            "0.06709862, 0.07520032, 0.08902694, 0.1153247, 0.1492211, 0.2066424, 0.3408483, 0.663139", \
-            "0.1049091, 0.1154829, 0.1342673, 0.1723279, 0.2229961, 0.300884, 0.416074, 0.6898199", \
-            "0.1752181, 0.1882409, 0.2121066, 0.2628033, 0.3353707, 0.4526589, 0.6111995, 0.8482849");
+        rise_transition (delay_7x7) {
+          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+          index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
+          values ("0.01800428, 0.02612519, 0.04656505, 0.08329823, 0.1649688, 0.3283087, 0.6631354", \
+            "0.02146988, 0.02795351, 0.04664254, 0.08330709, 0.1649716, 0.3282998, 0.6631297", \
+            "0.03288727, 0.03924193, 0.05342532, 0.0850726, 0.1649785, 0.3283034, 0.6631279", \
+            "0.04969538, 0.0589526, 0.07656832, 0.1019752, 0.1700543, 0.3282944, 0.6631204", \
+            "0.07520655, 0.08902117, 0.1153289, 0.1492228, 0.2066515, 0.3408477, 0.6631235", \
+            "0.1154827, 0.1342632, 0.1723293, 0.2229902, 0.3008912, 0.4160729, 0.6898164", \
+            "0.1882398, 0.212107, 0.2628027, 0.3353716, 0.4526577, 0.6111956, 0.8482931");
         }
-        fall_transition (delay_8x8) {
-          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
-          index_2 ("0.0005, 0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.01297527, 0.01658444, 0.02373138, 0.04163994, 0.07382798, 0.1453705, 0.2884297, 0.5817114", \
-            "0.01313234, 0.01657999, 0.02375848, 0.04162985, 0.07384541, 0.1453655, 0.2884313, 0.5817161", \
-            "0.01657391, 0.01925315, 0.02513569, 0.04173253, 0.07383695, 0.1453815, 0.2884449, 0.5817179", \
-            "0.02398325, 0.027722, 0.03428505, 0.04788102, 0.07565258, 0.1453766, 0.2884375, 0.5817089", \
-            "0.03603538, 0.04107853, 0.04971143, 0.06697217, 0.09173403, 0.150894, 0.2884453, 0.5817037", \
-            "0.05660177, 0.06337184, 0.07501875, 0.09834692, 0.1306545, 0.1863431, 0.3023177, 0.5816925", \
-            "0.09223039, 0.1012066, 0.1166834, 0.1477981, 0.1913999, 0.2644915, 0.3756871, 0.611662", \
-            "0.1590085, 0.1706197, 0.1911318, 0.2327935, 0.2912084, 0.3904025, 0.5378891, 0.766639");
+        fall_transition (delay_7x7) {
+          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+          index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
+          values ("0.01656748, 0.02374274, 0.04165123, 0.07384783, 0.1453663, 0.2884227, 0.581713", \
+            "0.01923199, 0.02516359, 0.04175139, 0.07383733, 0.1453824, 0.2884433, 0.581708", \
+            "0.02771821, 0.03429125, 0.04787862, 0.0756676, 0.1453679, 0.2884427, 0.5817178", \
+            "0.04108524, 0.04970118, 0.06698712, 0.09172899, 0.1508822, 0.2884442, 0.5817203", \
+            "0.06336444, 0.07501883, 0.09834566, 0.1306492, 0.1863413, 0.302325, 0.5817209", \
+            "0.1012102, 0.1166858, 0.1477974, 0.191402, 0.2644902, 0.3756842, 0.611674", \
+            "0.1706207, 0.1911302, 0.2327952, 0.2912053, 0.3904012, 0.5379034, 0.7666389");
         }
       }
       timing () {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_8x8) {
-          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
-          index_2 ("0.0005, 0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.02435209, 0.02735559, 0.0332001, 0.04738059, 0.07244198, 0.1276592, 0.2376638, 0.4629981", \
-            "0.02788035, 0.0308978, 0.03678084, 0.05105111, 0.07620463, 0.1315206, 0.241672, 0.4670622", \
-            "0.03560119, 0.03855827, 0.04438489, 0.05864997, 0.08385881, 0.1392739, 0.2495347, 0.4751111", \
-            "0.04987988, 0.05406831, 0.06141406, 0.07646999, 0.1015186, 0.1568961, 0.267214, 0.4929247", \
-            "0.06803939, 0.07411015, 0.08488916, 0.1069106, 0.1373983, 0.1927719, 0.3028476, 0.528508", \
-            "0.09158937, 0.1001531, 0.1155489, 0.1476123, 0.192466, 0.2655665, 0.3771514, 0.6021485", \
-            "0.1230599, 0.1344918, 0.1552967, 0.1996179, 0.2636275, 0.3702219, 0.5211675, 0.7512667", \
-            "0.1697052, 0.1848074, 0.2123693, 0.2715485, 0.358965, 0.51042, 0.7316629, 1.048566");
+        cell_rise (delay_7x7) {
+          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+          index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
+          values ("0.03089647, 0.0367836, 0.05105166, 0.07620589, 0.1315167, 0.2416494, 0.4669845", \
+            "0.03855796, 0.04438544, 0.05865055, 0.08385927, 0.1392724, 0.249523, 0.4750618", \
+            "0.05406019, 0.06141151, 0.07647018, 0.1015193, 0.156896, 0.2672129, 0.4929053", \
+            "0.07410949, 0.08489208, 0.1069139, 0.1373985, 0.1927718, 0.3028465, 0.5285067", \
+            "0.1001469, 0.1155515, 0.1476137, 0.19247, 0.2655698, 0.3771515, 0.60215", \
+            "0.1344947, 0.1552991, 0.1996199, 0.2636271, 0.3702219, 0.5211637, 0.7512683", \
+            "0.1848114, 0.2123706, 0.2715487, 0.3589666, 0.5104189, 0.7316634, 1.048568");
         }
-        cell_fall (delay_8x8) {
-          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
-          index_2 ("0.0005, 0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.02249626, 0.02537423, 0.03098201, 0.04462433, 0.06884513, 0.1223896, 0.2294136, 0.448672", \
-            "0.02548721, 0.02842057, 0.03412175, 0.04792401, 0.07228653, 0.1259838, 0.2331129, 0.4526536", \
-            "0.0308757, 0.03407109, 0.03988668, 0.05380764, 0.07831239, 0.13214, 0.2393172, 0.4587326", \
-            "0.03929716, 0.04344858, 0.05079997, 0.06655647, 0.09151831, 0.1455867, 0.2529396, 0.4724624", \
-            "0.0488645, 0.05490846, 0.06532948, 0.08620572, 0.1161005, 0.1722461, 0.2799678, 0.4997397", \
-            "0.05743646, 0.06637382, 0.08169445, 0.1119236, 0.1530212, 0.222106, 0.3351103, 0.5555377", \
-            "0.06127968, 0.07421973, 0.0963371, 0.1398347, 0.1986619, 0.2940538, 0.4340386, 0.6662336", \
-            "0.05516626, 0.07315967, 0.104199, 0.1658476, 0.2497753, 0.3861694, 0.5809104, 0.8712147");
+        cell_fall (delay_7x7) {
+          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+          index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
+          values ("0.02842276, 0.03412313, 0.04792345, 0.07228303, 0.1259828, 0.2331139, 0.4526399", \
+            "0.034071, 0.03988601, 0.05380602, 0.0783143, 0.1321393, 0.2393163, 0.4587372", \
+            "0.04344952, 0.05080012, 0.06655679, 0.09151743, 0.1455865, 0.2529394, 0.4724609", \
+            "0.05490771, 0.06533157, 0.08620434, 0.1161002, 0.1722458, 0.2799674, 0.4997426", \
+            "0.06637478, 0.081694, 0.1119263, 0.1530213, 0.2221071, 0.3351103, 0.5555387", \
+            "0.07421845, 0.09633721, 0.1398338, 0.1986611, 0.294053, 0.4340385, 0.6662334", \
+            "0.07315846, 0.104199, 0.165848, 0.2497766, 0.386167, 0.5809099, 0.871216");
         }
-        rise_transition (delay_8x8) {
-          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
-          index_2 ("0.0005, 0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.01976619, 0.02384372, 0.03200394, 0.05243175, 0.08922856, 0.1709847, 0.3344462, 0.6694127", \
-            "0.01970651, 0.02383531, 0.03200646, 0.05243623, 0.0892335, 0.1709872, 0.3344385, 0.6693917", \
-            "0.02177527, 0.02526413, 0.03266307, 0.05243758, 0.08922953, 0.1709994, 0.3344537, 0.6694015", \
-            "0.03189958, 0.03541891, 0.04123884, 0.0573174, 0.09035016, 0.1709993, 0.3344462, 0.6694035", \
-            "0.04796966, 0.05301893, 0.06163716, 0.07874949, 0.1052672, 0.1752439, 0.3344537, 0.6694066", \
-            "0.07215723, 0.07982989, 0.09291841, 0.1181507, 0.1514014, 0.209806, 0.3459911, 0.6694038", \
-            "0.1077826, 0.1188175, 0.1379523, 0.175768, 0.2256729, 0.30298, 0.4191837, 0.6950881", \
-            "0.1677463, 0.1828968, 0.2093375, 0.2629585, 0.3369654, 0.4544375, 0.6129609, 0.8513008");
+        rise_transition (delay_7x7) {
+          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+          index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
+          values ("0.02384111, 0.03199575, 0.05243403, 0.08923369, 0.1709903, 0.3344367, 0.6694185", \
+            "0.02527938, 0.03266907, 0.05241975, 0.08923586, 0.1709943, 0.334454, 0.6694164", \
+            "0.0354312, 0.04122708, 0.0573181, 0.09036317, 0.1709972, 0.3344397, 0.6694144", \
+            "0.05303296, 0.06164716, 0.07874993, 0.1052698, 0.1752449, 0.3344538, 0.6694096", \
+            "0.07982524, 0.09290788, 0.1181504, 0.1514051, 0.2098079, 0.3459949, 0.6694095", \
+            "0.1188234, 0.1379573, 0.1757642, 0.2256744, 0.3029758, 0.4191786, 0.6950619", \
+            "0.1828952, 0.2093405, 0.2629583, 0.3369646, 0.4544341, 0.6129563, 0.851293");
         }
-        fall_transition (delay_8x8) {
-          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
-          index_2 ("0.0005, 0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.01299502, 0.01658265, 0.02374732, 0.0416495, 0.07384757, 0.14537, 0.2884442, 0.5817066", \
-            "0.01307892, 0.01662945, 0.02377092, 0.04165181, 0.07384636, 0.145364, 0.2884373, 0.5817141", \
-            "0.01460063, 0.01776365, 0.02438683, 0.04169553, 0.0738269, 0.1453755, 0.2884248, 0.5817171", \
-            "0.02026984, 0.0234798, 0.02969957, 0.04495093, 0.07491744, 0.1453641, 0.2884242, 0.581716", \
-            "0.0309865, 0.03480708, 0.04180719, 0.05758521, 0.08429344, 0.148752, 0.2884413, 0.5817209", \
-            "0.05056373, 0.05532058, 0.06401975, 0.08281528, 0.1118135, 0.170708, 0.2970736, 0.5818765", \
-            "0.08598576, 0.09168663, 0.1024128, 0.1258837, 0.1612145, 0.2266486, 0.3438946, 0.6006011", \
-            "0.1495605, 0.1566867, 0.1705163, 0.2012174, 0.2469053, 0.3283356, 0.4606065, 0.7007649");
+        fall_transition (delay_7x7) {
+          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+          index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
+          values ("0.01661166, 0.02375928, 0.04162783, 0.07382658, 0.1453678, 0.2884429, 0.5817103", \
+            "0.01776036, 0.0243786, 0.04169972, 0.07384447, 0.1453819, 0.2884303, 0.5817062", \
+            "0.02346395, 0.02968435, 0.04495672, 0.07490288, 0.1453743, 0.2884333, 0.581711", \
+            "0.03481186, 0.04180962, 0.05758244, 0.08428328, 0.1487507, 0.288447, 0.5816958", \
+            "0.05532239, 0.06402296, 0.08280973, 0.1118204, 0.1707171, 0.2970647, 0.581868", \
+            "0.09168582, 0.1024135, 0.1258852, 0.161218, 0.2266433, 0.3438757, 0.6006101", \
+            "0.1566881, 0.1705192, 0.2012201, 0.2469056, 0.3283313, 0.460615, 0.7007525");
         }
       }
     }
@@ -286,9 +275,9 @@ library (partivolt_tt_025C_1v80) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.001702197;
-      rise_capacitance : 0.001701211;
-      fall_capacitance : 0.001702197;
+      capacitance : 0.001701544;
+      rise_capacitance : 0.001701233;
+      fall_capacitance : 0.001701544;
       max_transition : 1.5;
     }
     pin (X) {
@@ -299,53 +288,49 @@ library (partivolt_tt_025C_1v80) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_8x8) {
-          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
-          index_2 ("0.0005, 0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.0368295, 0.0407624, 0.04821675, 0.06589632, 0.09687853, 0.1650204, 0.3010078, 0.5797733", \
-            "0.04030971, 0.04424031, 0.05165313, 0.069341, 0.1003822, 0.1686302, 0.3047182, 0.5835618", \
-            "0.04736556, 0.05121199, 0.05856402, 0.07624238, 0.1073434, 0.1756658, 0.3117418, 0.5901243", \
-            "0.05948666, 0.06344362, 0.07085595, 0.08856456, 0.1196918, 0.1881491, 0.3244166, 0.6033784", \
-            "0.07426113, 0.07845318, 0.08602897, 0.1037786, 0.1350617, 0.2036489, 0.3399785, 0.6189634", \
-            "0.09142547, 0.09635148, 0.1046207, 0.1226793, 0.1538279, 0.2225278, 0.3591404, 0.6381575", \
-            "0.1076584, 0.1140669, 0.1243248, 0.1441773, 0.1757696, 0.2445407, 0.3812109, 0.6606029", \
-            "0.1163583, 0.1249108, 0.1386971, 0.164023, 0.1985872, 0.2687945, 0.4067624, 0.6865193");
+        cell_rise (delay_7x7) {
+          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+          index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
+          values ("0.04423189, 0.05165152, 0.06934707, 0.1003816, 0.168631, 0.3047174, 0.5835572", \
+            "0.05122126, 0.058568, 0.07625025, 0.1073513, 0.1756714, 0.3117422, 0.590119", \
+            "0.06344011, 0.07085542, 0.08856173, 0.1196914, 0.1881487, 0.3244179, 0.6033542", \
+            "0.0784525, 0.08603045, 0.1037745, 0.1350611, 0.2036489, 0.3399779, 0.6189842", \
+            "0.09635182, 0.1046194, 0.1226843, 0.1538328, 0.2225231, 0.3591408, 0.6381498", \
+            "0.1140698, 0.1243249, 0.1441762, 0.1757719, 0.2445387, 0.3812093, 0.6606011", \
+            "0.1249131, 0.1387006, 0.1640248, 0.1985878, 0.2687977, 0.4067618, 0.6865196");
         }
-        cell_fall (delay_8x8) {
-          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
-          index_2 ("0.0005, 0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.04367018, 0.04691399, 0.05253206, 0.06452299, 0.08399665, 0.1256968, 0.2084225, 0.3779933", \
-            "0.04719479, 0.05042818, 0.05604409, 0.06804879, 0.08754836, 0.1292997, 0.2122268, 0.3818581", \
-            "0.05491316, 0.05813198, 0.06374626, 0.07578819, 0.09534371, 0.1371627, 0.2201841, 0.3901295", \
-            "0.07120712, 0.07459333, 0.08039317, 0.09264136, 0.112329, 0.1542249, 0.2372954, 0.4072583", \
-            "0.09318105, 0.09699434, 0.1034226, 0.1166561, 0.1372273, 0.1796633, 0.2627456, 0.4328222", \
-            "0.1218498, 0.1265267, 0.134127, 0.1487972, 0.1703903, 0.2135347, 0.2975091, 0.4676356", \
-            "0.1593062, 0.1650672, 0.1744469, 0.1918924, 0.2155427, 0.2599312, 0.3438079, 0.5147047", \
-            "0.2142532, 0.2214174, 0.2331873, 0.2552219, 0.2836844, 0.3318573, 0.4171344, 0.5878228");
+        cell_fall (delay_7x7) {
+          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+          index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
+          values ("0.05043024, 0.05604462, 0.06804733, 0.0875432, 0.1292603, 0.2121027, 0.3815817", \
+            "0.05812991, 0.06374551, 0.07578699, 0.0953422, 0.1371491, 0.2201104, 0.389918", \
+            "0.0745926, 0.08039491, 0.09264088, 0.1123278, 0.1542237, 0.2372737, 0.4071435", \
+            "0.09698955, 0.1034229, 0.1166566, 0.1372271, 0.1796634, 0.2627433, 0.4327837", \
+            "0.1265266, 0.1341244, 0.1487972, 0.1703901, 0.2135351, 0.2975102, 0.4676313", \
+            "0.1650713, 0.1744468, 0.1918926, 0.2155426, 0.2599305, 0.3438102, 0.5147029", \
+            "0.2214169, 0.2331869, 0.2552216, 0.283685, 0.3318568, 0.4171368, 0.5878198");
         }
-        rise_transition (delay_8x8) {
-          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
-          index_2 ("0.0005, 0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.01497965, 0.01978992, 0.02966539, 0.05484346, 0.1005182, 0.2020874, 0.405203, 0.8216165", \
-            "0.01497369, 0.01978395, 0.02967006, 0.05484505, 0.1005232, 0.20209, 0.4052128, 0.8216004", \
-            "0.01507353, 0.01987508, 0.02969531, 0.05485388, 0.1005183, 0.2020841, 0.4052197, 0.8216073", \
-            "0.0162039, 0.0208423, 0.03036744, 0.05511635, 0.1005513, 0.2020899, 0.4052173, 0.8216185", \
-            "0.01842039, 0.02261002, 0.03158861, 0.05585077, 0.1010714, 0.202338, 0.4052156, 0.8216185", \
-            "0.02301379, 0.02686339, 0.03483208, 0.05738035, 0.1016679, 0.2028737, 0.4056745, 0.8216433", \
-            "0.03069976, 0.03499766, 0.04252286, 0.06253897, 0.1041711, 0.2038272, 0.4064024, 0.8222497", \
-            "0.04230297, 0.04810858, 0.05740187, 0.0764503, 0.1136168, 0.20896, 0.4096411, 0.8238946");
+        rise_transition (delay_7x7) {
+          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+          index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
+          values ("0.01980059, 0.02966377, 0.05485521, 0.1005136, 0.2020838, 0.4052046, 0.8216018", \
+            "0.01985982, 0.02970548, 0.05486363, 0.100519, 0.2020903, 0.4052193, 0.8216082", \
+            "0.02084394, 0.03036043, 0.0551175, 0.1005389, 0.2020809, 0.405213, 0.8216148", \
+            "0.02262204, 0.03158631, 0.05584602, 0.1010781, 0.2023367, 0.4052107, 0.821608", \
+            "0.02687889, 0.03484645, 0.0573692, 0.1016616, 0.2028729, 0.405674, 0.8216629", \
+            "0.03498426, 0.04252326, 0.06251698, 0.1041607, 0.2038273, 0.4064047, 0.8222317", \
+            "0.04811213, 0.05740173, 0.07645181, 0.1136287, 0.2089644, 0.4096383, 0.8239021");
         }
-        fall_transition (delay_8x8) {
-          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
-          index_2 ("0.0005, 0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.0114663, 0.01423381, 0.01950102, 0.03248744, 0.05612506, 0.1100708, 0.2194554, 0.4442116", \
-            "0.01146619, 0.01420849, 0.01951899, 0.03249994, 0.05612222, 0.1100742, 0.2194563, 0.4442015", \
-            "0.01149494, 0.0143089, 0.01959162, 0.03253981, 0.0561267, 0.1100657, 0.2194393, 0.4441797", \
-            "0.01269085, 0.01532749, 0.02045786, 0.03301652, 0.05633022, 0.1100968, 0.2194572, 0.4441854", \
-            "0.01537432, 0.01807614, 0.02317825, 0.03563994, 0.05850579, 0.1111193, 0.2195553, 0.444177", \
-            "0.02008858, 0.02300882, 0.02801048, 0.0397581, 0.06152313, 0.1133317, 0.2211376, 0.4447577", \
-            "0.02641684, 0.02991275, 0.03564653, 0.04721746, 0.06740725, 0.1164149, 0.222569, 0.4463438", \
-            "0.03599859, 0.0403059, 0.04737811, 0.06073676, 0.08025804, 0.1252576, 0.2266006, 0.4476006");
+        fall_transition (delay_7x7) {
+          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+          index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
+          values ("0.01425685, 0.01954719, 0.03250278, 0.05613254, 0.110073, 0.2194574, 0.4442188", \
+            "0.01425863, 0.01957907, 0.03250993, 0.05614253, 0.1100728, 0.2194298, 0.4442188", \
+            "0.01532666, 0.02046366, 0.03301994, 0.05635005, 0.1101053, 0.2194598, 0.4442191", \
+            "0.01809227, 0.02315874, 0.0356539, 0.05849916, 0.1111203, 0.2195499, 0.444216", \
+            "0.0230039, 0.02801365, 0.0397489, 0.06151357, 0.113307, 0.221133, 0.4447776", \
+            "0.02992332, 0.03562623, 0.04721725, 0.06740459, 0.1164165, 0.2225903, 0.4463563", \
+            "0.04029955, 0.04736569, 0.06073867, 0.08027686, 0.1252867, 0.2266098, 0.447602");
         }
       }
     }

@@ -1,13 +1,21 @@
-"""Shared session fixtures: the spec, the kit and the default corner; one run folder a session."""
+"""Shared session fixtures: the spec, the kit, the corners; one run folder a session.
+
+`corner` runs a test at every named corner of the spec (ids are the kit names); a test that
+needs one corner only takes `nominal` (the spec's default corner) instead, or narrows `corner`
+with `@pytest.mark.parametrize("corner", [...], indirect=True)`.
+"""
 import pytest
 
 from partivolt import spec as spec_mod
 from partivolt.kit import Kit
 
+SPEC = spec_mod.load()
+CORNERS = list(SPEC.corners)
+
 
 @pytest.fixture(scope="session")
 def spec():
-    return spec_mod.load()
+    return SPEC
 
 
 @pytest.fixture(scope="session")
@@ -15,8 +23,15 @@ def kit(spec):
     return Kit(spec.kit)
 
 
+@pytest.fixture(scope="session", params=CORNERS)
+def corner(request, spec):
+    """Every named corner in turn (one session-wide set of fixtures a corner)."""
+    return spec.corner(request.param)
+
+
 @pytest.fixture(scope="session")
-def corner(spec):
+def nominal(spec):
+    """The spec's default corner, for tests of one comparator or writer that no corner changes."""
     return spec.corner()
 
 
@@ -33,8 +48,47 @@ def pytest_sessionstart(session):
         f.unlink()
 
 
+def is_sampled(spec, corner):
+    """CI characterises the full grid at the default corner, the spec's sample elsewhere."""
+    return corner.name != spec.default_corner
+
+
 @pytest.fixture(scope="session")
 def liberty(kit, spec, corner, tmp_path_factory):
-    """The corner's Liberty, built (characterised, written, linted) once a session."""
+    """The corner's Liberty, built (characterised, written, linted) once a session: the full grid at
+    the default corner, the spec's sample (cells and sub-grid) at every other."""
     from partivolt.char import build_library
-    return build_library(kit, spec, corner, workdir=tmp_path_factory.mktemp("char"))
+    tmp = tmp_path_factory.mktemp(f"char-{corner.name}")
+    return build_library(kit, spec, corner, workdir=tmp / "runs", out=tmp / f"partivolt_{corner.name}.lib",
+                         sample=is_sampled(spec, corner))
+
+
+# a test of one comparator or writer, which no corner changes: run it at the default corner only
+only_nominal = pytest.mark.parametrize("corner", [SPEC.default_corner], indirect=True)
+
+
+@pytest.fixture(scope="session")
+def bus_model(spec, corner):
+    """The corner's WireModel from its committed bus case (checked against a fresh build in test_wire)."""
+    from partivolt.wire import case
+    toml, _ = case.case_paths(spec, corner)[0]
+    return case.read(toml)[0]
+
+
+@pytest.fixture(scope="session")
+def bus_layout(kit, spec):
+    """The spec's bus, drawn once a session (Magic)."""
+    from partivolt.layout.bus import draw
+    from partivolt.workdirs import run_dir
+    bus = spec.bus
+    return draw(kit, run_dir("rc-corners", "draw"), lines=int(bus["lines"]), length=float(bus["length"]),
+                layer=bus["layer"])
+
+
+@pytest.fixture(scope="session")
+def rc_caps(kit, bus_layout):
+    """{rc: RcCaps}: the drawn bus extracted once a session per RC corner and tool (Magic, OpenRCX)."""
+    from partivolt.layout.signoff import extract_rc
+    from partivolt.spec import RC_CORNERS
+    from partivolt.workdirs import run_dir
+    return {rc: extract_rc(kit, bus_layout, rc, run_dir("rc-corners", "extract")) for rc in RC_CORNERS}

@@ -1,7 +1,8 @@
-"""Own cells and their characterisation: tables, pin capacitance, windows, failures, the written Liberty.
+"""Own cells and their characterisation: tables, pin capacitance, windows, failures, the written Liberty,
+at every corner (the full grid at the default corner, the spec's sample at the others).
 
-The library is built once a session (about 8 s on 2 cores). Held-out validation, truth tables,
-timing sense by simulation, OpenSTA/Yosys and the kit comparison are checked elsewhere.
+The library is built once a session a corner (conftest `liberty`). Held-out validation, truth
+tables, timing sense by simulation, OpenSTA/Yosys and the kit comparison are checked elsewhere.
 """
 import re
 
@@ -18,16 +19,25 @@ from partivolt.sim.ngspice import Run, run
 from partivolt.unmet import check_past_limit, record
 from partivolt.views import liberty_lint
 
-SAMPLE = REPO_DIR / "samples" / "partivolt_tt_025C_1v80.lib"
+from partivolt.char.__main__ import sample_path
+
+from conftest import is_sampled, only_nominal
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 @pytest.fixture(scope="session")
-def built(kit, spec, corner, tmp_path_factory):
-    """The corner's Liberty, built once into a tmp folder: (path, parsed library group)."""
-    tmp = tmp_path_factory.mktemp("char")
-    path = build_library(kit, spec, corner, workdir=tmp / "runs", out=tmp / f"partivolt_{corner.name}.lib")
-    return path, parse_liberty(path.read_text())
+def built(liberty):
+    """The corner's Liberty (conftest `liberty`): (path, parsed library group)."""
+    return liberty, parse_liberty(liberty.read_text())
+
+
+def grid_of(spec, corner):
+    """(cells, slews, loads) CI characterises at the corner."""
+    if is_sampled(spec, corner):
+        s = spec.sample
+        return s["cells"], s["slews"], s["loads"]
+    ch = spec.characterisation
+    return list(cells.CELLS), ch["slews"], ch["loads"]
 
 
 def _arcs(lib):
@@ -91,12 +101,12 @@ def test_ramp_from_header(header):
 
 # --- the tables ------------------------------------------------------------------------------
 
-def test_every_arc_has_four_tables_on_the_spec_grid(built, spec):
+def test_every_arc_has_four_tables_on_the_spec_grid(built, spec, corner):
     _, lib = built
-    slews, loads = spec.characterisation["slews"], spec.characterisation["loads"]
+    names, slews, loads = grid_of(spec, corner)
     assert len(slews) >= 5 and len(loads) >= 5
     arcs = [(c, str(t.get("related_pin")).strip('"')) for c, _, t in _arcs(lib)]
-    assert sorted(arcs) == sorted((c.name, a.related_pin) for c in cells.CELLS.values() for a in c.arcs)
+    assert sorted(arcs) == sorted((n, a.related_pin) for n in names for a in cells.cell(n).arcs)
     for cell, _, timing in _arcs(lib):
         for name in TABLES:
             table = timing.get_group(name)
@@ -106,12 +116,16 @@ def test_every_arc_has_four_tables_on_the_spec_grid(built, spec):
             assert np.allclose(table.get_array("index_2")[0], loads)
 
 
-def test_tables_positive_and_monotone_in_load(built):
+def test_tables_finite_and_monotone_in_load(built):
+    """Transitions positive; every table grows with load. A cell delay may be negative (slow input,
+    small load, fast corner: the output crosses 50 % before the input does), never clamped."""
     _, lib = built
     for cell, _, timing in _arcs(lib):
         for name in TABLES:
             v = timing.get_group(name).get_array("values")
-            assert np.all(np.isfinite(v)) and np.all(v > 0), (cell, name, v.min())
+            assert np.all(np.isfinite(v)), (cell, name)
+            if name.endswith("_transition"):
+                assert np.all(v > 0), (cell, name, v.min())
             assert np.all(np.diff(v, axis=1) > 0), (cell, name)
 
 
@@ -124,12 +138,12 @@ def test_timing_sense_follows_the_function(built):
         assert str(timing.get("timing_sense")) == logic.timing_sense(function, related, inputs)
 
 
-def test_pin_capacitance(built):
+def test_pin_capacitance(built, spec, corner):
     """capacitance is the larger of rise and fall; the buffer's input, with 0.52 + 0.79 um of gate
     against the inverter's 0.65 + 1.0 um, takes the width ratio (0.79) of its charge within 10%."""
     _, lib = built
     caps = {}
-    for c in cells.CELLS.values():
+    for c in map(cells.cell, grid_of(spec, corner)[0]):
         for p in c.inputs:
             g = _pin(lib, c.name, p)
             rise, fall, cap = (float(g.get(k)) for k in ("rise_capacitance", "fall_capacitance", "capacitance"))
@@ -139,9 +153,9 @@ def test_pin_capacitance(built):
     assert ratio == pytest.approx((0.52 + 0.79) / (0.65 + 1.0), rel=0.10)
 
 
-def test_limits_from_the_spec(built, spec):
+def test_limits_from_the_spec(built, spec, corner):
     _, lib = built
-    for c in cells.CELLS.values():
+    for c in map(cells.cell, grid_of(spec, corner)[0]):
         assert float(_pin(lib, c.name, c.output).get("max_capacitance")) == spec.limits["max_capacitance"]
         for p in c.inputs:
             assert float(_pin(lib, c.name, p).get("max_transition")) == spec.limits["max_transition"]
@@ -170,6 +184,7 @@ def test_window_long_enough_at_the_slowest_point(kit, corner, header, spec, tmp_
     assert all(np.all(v > 0) for v in tables.values())
 
 
+@only_nominal
 def test_window_too_short_to_settle_names_the_deck(kit, corner, header, tmp_path):
     # fast input, largest load, 10 kohm x load instead of 40: the output crosses 80% but is still
     # about 10% of VDD from its rail when the next edge would start
@@ -179,6 +194,7 @@ def test_window_too_short_to_settle_names_the_deck(kit, corner, header, tmp_path
                      f"within {100 * nldm.SETTLE_TOL:g} % of VDD of the rail before the next edge")
 
 
+@only_nominal
 def test_failed_measure_names_the_deck(kit, corner, header, tmp_path):
     # a window far too short: the output never reaches the far slew threshold, the measure fails
     with pytest.raises(SimulationError, match=r"ngspice failed on .*char_INV_X1_A\.sp: .*measure") as error:
@@ -199,6 +215,7 @@ def _fake_run(vend_a, vend_b):
     return Run(deck=REPO_DIR / "fake_deck.sp", log=log, raw=None)
 
 
+@only_nominal
 @pytest.mark.parametrize("off, ok", [(0.995, True), (1.005, False)])
 def test_settle_tolerance_both_sides(corner, off, ok):
     """The settle gate: an output just inside SETTLE_TOL of its rail passes, just past fails."""
@@ -217,6 +234,7 @@ def test_settle_tolerance_both_sides(corner, off, ok):
         check_past_limit("char.settle.tolerance", True, f"{value}: {_why(error.value, 'did not settle')}", bound)
 
 
+@only_nominal
 def test_missing_measures_name_the_deck(corner):
     fake = Run(deck=REPO_DIR / "fake_deck.sp", log="dly_a = 1e-11\n", raw=None)
     c = cells.cell("INV_X1")
@@ -224,11 +242,12 @@ def test_missing_measures_name_the_deck(corner):
         nldm.read_arc(fake, c, c.arcs[0], [0.1], [0.01], corner.vdd, 1.0)
 
 
+@only_nominal
 def test_build_library_refuses_a_library_that_fails_lint(kit, spec, corner, tmp_path, monkeypatch):
     grid = np.array([0.1, 0.2]), np.array([0.01, 0.02])
-    bad = np.array([[0.01, 0.02], [-0.001, 0.03]])          # one negative delay
+    bad = np.array([[0.01, 0.02], [-0.001, 0.03]])          # one negative transition
     good = np.array([[0.01, 0.02], [0.02, 0.03]])
-    tables = {n: Table(*grid, bad if n == "cell_rise" else good) for n in TABLES}
+    tables = {n: Table(*grid, bad if n == "rise_transition" else good) for n in TABLES}
     model = LibraryModel(f"partivolt_{corner.name}", [Cell("INV_X1", 3.7536, [
         Pin("A", "input", 0.002, 0.002, 0.002, max_transition=1.5),
         Pin("Y", "output", function="!A", max_capacitance=0.08,
@@ -236,10 +255,11 @@ def test_build_library_refuses_a_library_that_fails_lint(kit, spec, corner, tmp_
     monkeypatch.setattr(library, "characterise", lambda *a, **k: model)
     with pytest.raises(ToolError, match="negative value") as error:
         build_library(kit, spec, corner, out=tmp_path / "bad.lib")
-    check_past_limit("char.build.negative_delay", True, _why(error.value, "negative value"),
-                     "every table value >= 0")
+    check_past_limit("char.build.negative_transition", True, _why(error.value, "negative value"),
+                     "every transition >= 0")
 
 
+@only_nominal
 def test_bad_grid_is_a_spec_error(kit, spec, corner, tmp_path):
     from dataclasses import replace
     from partivolt.errors import SpecError
@@ -250,22 +270,31 @@ def test_bad_grid_is_a_spec_error(kit, spec, corner, tmp_path):
 
 # --- the committed sample ----------------------------------------------------------------------
 
-def test_sample_is_clean_and_current(built):
-    """samples/ holds this corner's library as built now (refresh: python -m partivolt.char --sample)."""
+def test_sample_is_clean_and_current(built, spec, corner):
+    """samples/ holds each corner's sample (its cells on its sub-grid) as characterised now: every
+    sampled point against this session's fresh characterisation (the full grid's same points at
+    the default corner). Refresh: python -m partivolt.char all --sample."""
     path, lib = built
-    assert liberty_lint.lint(SAMPLE) == []
-    text = SAMPLE.read_text()
-    assert "sky130_fd_sc" not in text
+    sample_file = sample_path(corner)
+    assert sample_file.is_file(), f"no sample {sample_file}: python -m partivolt.char {corner.name} --sample"
+    assert liberty_lint.lint(sample_file) == []
+    text = sample_file.read_text()
+    assert not re.search(r"\bcell\s*\(\s*\"?sky130", text), "a kit cell in our sample"
     sample = parse_liberty(text)
-    assert [str(c.args[0]) for c in sample.get_groups("cell")] == [str(c.args[0]) for c in lib.get_groups("cell")]
-    fresh = {(c, str(t.get("related_pin")), n): t.get_group(n).get_array("values")
-             for c, _, t in _arcs(lib) for n in TABLES}
+    assert sorted(str(c.args[0]) for c in sample.get_groups("cell")) == sorted(spec.sample["cells"])
+    fresh = {(c, str(t.get("related_pin")), n): t.get_group(n) for c, _, t in _arcs(lib) for n in TABLES}
+    compared = 0
     for c, _, t in _arcs(sample):
         for n in TABLES:
-            old = t.get_group(n).get_array("values")
+            old = t.get_group(n)
             new = fresh[(c, str(t.get("related_pin")), n)]
-            stale = f"{SAMPLE} is stale at {c} {n}: python -m partivolt.char --sample"
-            assert old.shape == new.shape and np.allclose(old, new, rtol=0.01, atol=1e-4), stale
+            rows = [list(new.get_array("index_1")[0]).index(v) for v in old.get_array("index_1")[0]]
+            cols = [list(new.get_array("index_2")[0]).index(v) for v in old.get_array("index_2")[0]]
+            a, b = old.get_array("values"), new.get_array("values")[np.ix_(rows, cols)]
+            stale = f"{sample_file} is stale at {c} {n}: python -m partivolt.char {corner.name} --sample"
+            assert a.shape == b.shape and np.allclose(a, b, rtol=0.01, atol=1e-4), stale
+            compared += a.size
+    assert compared >= len(spec.sample["slews"]) * len(spec.sample["loads"]) * 4
 
 
 # --- Liberty function strings ------------------------------------------------------------------

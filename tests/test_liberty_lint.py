@@ -13,9 +13,12 @@ from partivolt.views.liberty_lint import lint
 SAMPLE = REPO_DIR / "samples" / "partivolt_tt_025C_1v80.lib"
 TEXT = SAMPLE.read_text()
 # Strings to plant faults in, taken from the sample so that a new grid or new numbers keep the tests:
-FIRST_VALUES = re.search(r'values \("([^,]+), ', TEXT)          # first table, first value
-FIRST_ROW = FIRST_VALUES.group(0)                              # 'values ("0.0163, '
+# the first value of the first transition table (a cell delay may be negative, a transition not)
+FIRST_VALUES = re.search(r'rise_transition \(\w+\) \{\s*index_1 \([^;]*;\s*index_2 \([^;]*;\s*'
+                         r'values \("([^,]+), ', TEXT)
+FIRST_ROW = FIRST_VALUES.group(0)[FIRST_VALUES.group(0).index("values"):]   # 'values ("0.0163, '
 FIRST_VALUE = FIRST_VALUES.group(1)
+FIRST_DELAY = re.search(r'cell_rise \(\w+\) \{\s*index_1 \([^;]*;\s*index_2 \([^;]*;\s*values \("([^,]+), ', TEXT)
 INDEX_1 = re.search(r'index_1 \("([^"]+)"\);', TEXT)              # first index_1 (a template's)
 SLEWS = INDEX_1.group(1).split(", ")
 TEMPLATE = re.search(r"cell_rise \((\w+)\)", TEXT).group(1)
@@ -72,9 +75,16 @@ def test_each_rule_catches_its_planted_fault(tmp_path, text, rule, old, new, fou
                      "lint clean")
 
 
+def test_negative_cell_delay_is_not_refused(tmp_path, text):
+    """A measured negative cell delay is physical (TOOLS.md): the lint takes it as it is."""
+    row = FIRST_DELAY.group(0)[FIRST_DELAY.group(0).index("values"):]
+    planted = row.replace(f'"{FIRST_DELAY.group(1)}, ', '"-0.05, ')
+    assert _planted(tmp_path, text, row, planted) == []
+
+
 @pytest.mark.parametrize("value, ok", [("0", True), ("1e-9", True), ("-1e-9", False)])
 def test_negative_limit_both_sides(tmp_path, text, value, ok):
-    """Zero passes, the least negative value fails."""
+    """A transition: zero passes, the least negative value fails."""
     problems = _planted(tmp_path, text, FIRST_ROW, _values(value))
     if ok:
         assert problems == [], problems

@@ -7,31 +7,25 @@ import pytest
 from partivolt import REPO_DIR
 from partivolt.checks import sta
 from partivolt.errors import ToolError
-from partivolt.unmet import check_figure, check_past_limit, record
+from partivolt.unmet import at, check_figure, check_past_limit, record
 from partivolt.validate import path
-from partivolt.wire import case
 
-BUS_CASE = REPO_DIR / "tests" / "cases" / "bus4_met1.toml"
-
-
-@pytest.fixture(scope="session")
-def bus_model():
-    return case.read(BUS_CASE)[0]
+from conftest import only_nominal
 
 
 @pytest.fixture(scope="session")
 def views(spec, corner, bus_model, liberty, tmp_path_factory):
-    return path.write_views(spec, corner, bus_model, liberty.stem, tmp_path_factory.mktemp("views"))
+    return path.write_views(spec, corner, bus_model, liberty.stem, tmp_path_factory.mktemp(f"views-{corner.name}"))
 
 
 @pytest.fixture(scope="session")
-def sta_path(liberty, views, spec, tmp_path_factory):
-    return path.sta_delays(liberty, views, spec, workdir=tmp_path_factory.mktemp("sta_path"))
+def sta_path(liberty, views, spec, corner, tmp_path_factory):
+    return path.sta_delays(liberty, views, spec, workdir=tmp_path_factory.mktemp(f"sta_path-{corner.name}"))
 
 
 @pytest.fixture(scope="session")
 def spice_path(kit, spec, corner, bus_model, tmp_path_factory):
-    return path.simulate(kit, spec, corner, bus_model, tmp_path_factory.mktemp("path_sim"))
+    return path.simulate(kit, spec, corner, bus_model, tmp_path_factory.mktemp(f"path_sim-{corner.name}"))
 
 
 def test_opensta_reads_every_view_with_no_message(liberty, views, tmp_path):
@@ -39,6 +33,7 @@ def test_opensta_reads_every_view_with_no_message(liberty, views, tmp_path):
     assert sta.annotation_counts(log) == (0, 0)
 
 
+@only_nominal
 def test_spef_missing_a_bus_net_is_caught(liberty, views, tmp_path):
     text = views.spef.read_text()
     cut = re.sub(r"^\*D_NET bus3 .*?^\*END\n", "", text, flags=re.M | re.S)
@@ -54,40 +49,40 @@ def test_spef_missing_a_bus_net_is_caught(liberty, views, tmp_path):
 
 @pytest.fixture(scope="session")
 def spice_path_grounded(kit, spec, corner, bus_model, tmp_path_factory):
-    return path.simulate(kit, spec, corner, bus_model, tmp_path_factory.mktemp("path_sim_gnd"),
+    return path.simulate(kit, spec, corner, bus_model, tmp_path_factory.mktemp(f"path_sim_gnd-{corner.name}"),
                          grounded_coupling=True)
 
 
 @pytest.mark.parametrize("kind", ["max", "min"])
-def test_path_delay_against_transistor_level(sta_path, spice_path, kind):
+def test_path_delay_against_transistor_level(sta_path, spice_path, corner, kind):
     """The path as built: quiet neighbours held by their INV_X1 drivers."""
     model = sta_path[f"{kind}_underated"]
     ref = spice_path[kind]
     err = path.relative_error(model, ref)
-    check_figure(f"path.{kind}", path.within(model, ref),
+    check_figure(at(corner, f"path.{kind}"), path.within(model, ref),
                  f"OpenSTA {model * 1e3:.1f} ps (reported {sta_path[kind] * 1e3:.1f} ps with derate), "
                  f"SPICE {ref * 1e3:.1f} ps, {err * 100:+.2f} %; quiet neighbours move "
                  f"{spice_path['neighbour_excursion'] * 1e3:.0f} mV", "10 %")
 
 
 @pytest.mark.parametrize("kind", ["max", "min"])
-def test_path_delay_with_coupling_grounded(sta_path, spice_path_grounded, kind):
+def test_path_delay_with_coupling_grounded(sta_path, spice_path_grounded, corner, kind):
     """The same path with the coupling caps grounded in SPICE, as OpenSTA takes them: this
     separates the model's own error from the crosstalk of neighbours that OpenSTA does not see."""
     model = sta_path[f"{kind}_underated"]
     ref = spice_path_grounded[kind]
     err = path.relative_error(model, ref)
-    check_figure(f"path.{kind}.coupling_grounded", path.within(model, ref),
+    check_figure(at(corner, f"path.{kind}.coupling_grounded"), path.within(model, ref),
                  f"OpenSTA {model * 1e3:.1f} ps, SPICE {ref * 1e3:.1f} ps, {err * 100:+.2f} %", "10 %")
 
 
 @pytest.mark.parametrize("wrong,right", [("min", "max"), ("max", "min")])
-def test_path_min_reported_for_max_is_caught(sta_path, spice_path_grounded, wrong, right):
+def test_path_min_reported_for_max_is_caught(sta_path, spice_path_grounded, corner, wrong, right):
     """The min arrival written where the max belongs (and the other way) must fail that comparison."""
     value = sta_path[f"{wrong}_underated"]
     ref = spice_path_grounded[right]
     err = path.relative_error(value, ref)
-    check_past_limit(f"path.fault.{wrong}_for_{right}", not path.within(value, ref),
+    check_past_limit(at(corner, f"path.fault.{wrong}_for_{right}"), not path.within(value, ref),
                      f"{err * 100:+.2f} % against SPICE {right} {ref * 1e3:.1f} ps", "10 %")
 
 

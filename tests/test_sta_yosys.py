@@ -15,6 +15,8 @@ from partivolt.validate import faults
 from partivolt.validate.libread import read_liberty
 from partivolt.views.liberty_lint import lint
 
+from conftest import only_nominal
+
 DESIGN = __import__("pathlib").Path(__file__).parent / "cases" / "small_design.v"
 
 
@@ -31,6 +33,7 @@ def test_opensta_reads_the_written_liberty(liberty):
     assert not re.search(r"^\s*(Warning|Error)", log, re.M)
 
 
+@only_nominal
 def test_opensta_gate_fails_on_a_function_naming_an_unknown_pin(liberty, tmp_path):
     bad = faults.write_faulted(liberty, tmp_path / "badfn.lib", faults.set_function, "NAND2_X1", "!(A&C)")
     with pytest.raises(ToolError, match=r"unknown port C|exit (139|-11)") as error:
@@ -39,6 +42,7 @@ def test_opensta_gate_fails_on_a_function_naming_an_unknown_pin(liberty, tmp_pat
                      "no OpenSTA message, exit 0")
 
 
+@only_nominal
 def test_opensta_gate_fails_on_a_short_table_row(liberty, tmp_path):
     bad = faults.write_faulted(liberty, tmp_path / "short.lib", faults.drop_table_value, "INV_X1", "A", "cell_rise")
     with pytest.raises(ToolError, match=r"Warning") as error:
@@ -81,12 +85,14 @@ def _one_inverter(tmp_path, spec, nets):
     return v, sdc, spef
 
 
+@only_nominal
 def test_read_check_with_spef_passes_when_every_driver_is_annotated(liberty, spec, tmp_path):
     v, sdc, spef = _one_inverter(tmp_path, spec, ["A", "Y"])
     log = sta.read_check([liberty], v, "one", spef, sdc)
     assert sta.annotation_counts(log) == (0, 0)
 
 
+@only_nominal
 def test_read_check_fails_on_one_unannotated_driver(liberty, spec, tmp_path):
     v, sdc, spef = _one_inverter(tmp_path, spec, ["Y"])
     with pytest.raises(ToolError, match=r"1 unannotated") as error:
@@ -95,6 +101,7 @@ def test_read_check_fails_on_one_unannotated_driver(liberty, spec, tmp_path):
                      "0 unannotated drivers")
 
 
+@only_nominal
 def test_path_delays_of_one_cell_are_its_arcs(liberty, spec, tmp_path):
     """report_checks max/min through one inverter = the larger/smaller of its two arcs."""
     v, sdc, _ = _one_inverter(tmp_path, spec, [])
@@ -114,6 +121,7 @@ def test_yosys_maps_the_small_design(liberty, tmp_path):
     assert got["area"] == pytest.approx(sum(n * cells[c].area for c, n in got["cells"].items()), rel=1e-6)
 
 
+@only_nominal
 def test_yosys_gate_fails_on_a_library_with_no_area(liberty, tmp_path):
     bad = tmp_path / "noarea.lib"
     bad.write_text(re.sub(r"^\s*area\s*:[^;]*;\s*$\n", "", liberty.read_text(), flags=re.M))
@@ -123,6 +131,7 @@ def test_yosys_gate_fails_on_a_library_with_no_area(liberty, tmp_path):
     check_past_limit("views.yosys.no_area", True, _why(error.value, "Chip area"), "a known chip area")
 
 
+@only_nominal
 def test_yosys_gate_fails_on_a_library_abc_cannot_use(liberty, tmp_path):
     """INV + NAND2 without a buffer: ABC refuses the library (TOOLS.md)."""
     bad = faults.write_faulted(liberty, tmp_path / "nobuf.lib", faults.drop_cell, "BUF_X1")

@@ -10,9 +10,11 @@ import pytest
 
 from partivolt import validate
 from partivolt.char.cells import CELLS
-from partivolt.unmet import check_figure, check_past_limit, record
+from partivolt.unmet import at, check_figure, check_past_limit, record
 from partivolt.validate import bounds, faults, kitref, logic
 from partivolt.validate.libread import ENTRIES, read_liberty
+
+from conftest import only_nominal
 
 
 def _figure_ids():
@@ -44,12 +46,12 @@ def real_figures(liberty, refs, kit, corner, kit_cells, tmp_path_factory):
 
 
 @pytest.mark.parametrize("fid", _figure_ids())
-def test_figure(fid, real_figures):
+def test_figure(fid, real_figures, corner):
     v = real_figures[fid]
-    check_figure(fid, v.ok, v.measured, v.bound)
+    check_figure(at(corner, fid), v.ok, v.measured, v.bound, values=v.errors)
 
 
-def test_held_out_points_are_inside_the_tables_and_off_their_indices(refs, liberty, spec):
+def test_held_out_points_are_inside_the_tables_and_off_their_indices(refs, liberty, spec, corner):
     cells = read_liberty(liberty)
     for name, pts in refs.points.items():
         assert len(pts) >= spec.characterisation["held_out_points"] >= 10
@@ -58,7 +60,8 @@ def test_held_out_points_are_inside_the_tables_and_off_their_indices(refs, liber
             assert t.index_1[0] < s < t.index_1[-1] and t.index_2[0] < c < t.index_2[-1]
             assert np.min(np.abs(s / t.index_1 - 1)) >= 0.05 and np.min(np.abs(c / t.index_2 - 1)) >= 0.05
     # a fixed seed: the same points every run
-    again = validate.heldout.held_out_points(t.index_1, t.index_2, len(pts), spec.characterisation["seed"], name)
+    again = validate.heldout.held_out_points(t.index_1, t.index_2, len(pts), spec.characterisation["seed"], name,
+                                             corner.name)
     assert again == pts
 
 
@@ -81,6 +84,7 @@ def _caught(name, prefix, faulted, real):
     check_past_limit(f"fault.{name}.{fid}", not v.ok and v.value > real[fid].value, v.measured, v.bound)
 
 
+@only_nominal
 def test_fault_table_scaled_by_two(tmp_path, liberty, refs, kit, corner, kit_cells, real_figures):
     f = _faulted_figures(tmp_path, liberty, refs, kit, corner, kit_cells,
                          faults.scale_table, "NAND2_X1", "A", "cell_fall", 2.0)
@@ -88,17 +92,20 @@ def test_fault_table_scaled_by_two(tmp_path, liberty, refs, kit, corner, kit_cel
     _caught("cell_fall_x2", "kitref.NAND2_X1.A->Y.cell_fall", f, real_figures)
 
 
+@only_nominal
 def test_fault_rise_and_fall_swapped(tmp_path, liberty, refs, kit, corner, kit_cells, real_figures):
     f = _faulted_figures(tmp_path, liberty, refs, kit, corner, kit_cells, faults.swap_rise_fall, "NAND2_X1", "B")
     _caught("rise_fall_swapped", "heldout.NAND2_X1.B->Y", f, real_figures)
 
 
+@only_nominal
 def test_fault_wrong_timing_sense(tmp_path, liberty, refs, kit, corner, kit_cells, real_figures):
     f = _faulted_figures(tmp_path, liberty, refs, kit, corner, kit_cells,
                          faults.set_timing_sense, "BUF_X1", "A", "negative_unate")
     _caught("wrong_timing_sense", "sense.BUF_X1.A->X", f, real_figures)
 
 
+@only_nominal
 def test_fault_min_for_max_pin_capacitance(tmp_path, liberty, refs, kit, corner, kit_cells, real_figures):
     """NAND2_X1 A's capacitance as measured with B = 0 (output stuck, no Miller): the smaller
     side state reported for the larger one."""
@@ -110,6 +117,7 @@ def test_fault_min_for_max_pin_capacitance(tmp_path, liberty, refs, kit, corner,
     _caught("pincap_min_for_max", "pincap.NAND2_X1.A", f, real_figures)
 
 
+@only_nominal
 def test_fault_min_for_max_stack_input(tmp_path, liberty, refs, kit, corner, kit_cells, real_figures):
     """NAND2_X1's tables: the element-wise faster of A and B written for both inputs (a
     characteriser that simulates one input of the stack and copies it)."""
@@ -123,6 +131,7 @@ def test_fault_min_for_max_stack_input(tmp_path, liberty, refs, kit, corner, kit
 EPS = 1e-3   # fraction of the allowance past (or short of) the limit
 
 
+@only_nominal
 @pytest.mark.parametrize("cell,pin", [("INV_X1", "A"), ("NAND2_X1", "B")])
 @pytest.mark.parametrize("entry", ENTRIES)
 @pytest.mark.parametrize("direction", [+1, -1], ids=["too_slow", "too_fast"])
@@ -151,6 +160,7 @@ def test_held_out_allowance_is_the_larger_of_5_percent_and_2_ps():
     assert bounds.timing_allowance(0.04) == pytest.approx(0.002)
 
 
+@only_nominal
 @pytest.mark.parametrize("direction", [+1, -1], ids=["too_large", "too_small"])
 def test_pin_capacitance_limit_both_sides(refs, direction):
     ref = max(refs.pincap[("INV_X1", "A")].values())
@@ -177,6 +187,7 @@ def test_kit_median_limit_both_sides(direction):
             check_past_limit(fid, not v.ok, v.measured, v.bound)
 
 
+@only_nominal
 def test_logic_levels_both_sides(corner):
     vdd = corner.vdd
     d = EPS * vdd
@@ -188,6 +199,7 @@ def test_logic_levels_both_sides(corner):
     check_past_limit("limit.function.low", not high_low.ok, high_low.measured, high_low.bound)
 
 
+@only_nominal
 def test_sense_swing_both_sides(corner):
     vdd = corner.vdd
     d = EPS * vdd

@@ -1,28 +1,55 @@
-"""The SDC, SPEF header and Liberty header as written, compared with the spec field by field."""
+"""The SDC, SPEF header and Liberty header as written, compared with the spec field by field, at
+every corner; for each kind of field a one-field-off case that must be caught."""
 import dataclasses
+import re
 
 import numpy as np
 import pytest
 
-from partivolt.unmet import check_past_limit
+from partivolt.char.model import Cell, LibraryModel, Pin, Table, TimingArc
+from partivolt.spec import RC_CORNERS
+from partivolt.unmet import at, check_past_limit, record
+from partivolt.views import liberty as liberty_writer
 from partivolt.views import spef
 from partivolt.views.path import PathDesign, write_sdc, write_verilog
-from partivolt.views.speccheck import sdc_fields, sdc_mismatches, spef_mismatches
+from partivolt.views.speccheck import liberty_header_mismatches, sdc_fields, sdc_mismatches, spef_mismatches
 from partivolt.wire import WireModel
 
+from conftest import only_nominal
 
-@pytest.fixture
-def sdc_text(spec, corner, tmp_path):
-    return write_sdc(spec, corner, tmp_path / "p.sdc").read_text()
+# a value of another kind for each field of a corner: what a mix-up of two corners would write
+OTHER = {"section": {"tt": "ss", "ss": "ff", "ff": "tt"},
+         "vdd": lambda v: round(v + 0.15, 2),
+         "temperature": lambda t: t + 75.0 if t < 50 else t - 75.0}
 
 
-def test_sdc_matches_spec(sdc_text, spec):
-    assert sdc_mismatches(sdc_text, spec) == []
-    f = sdc_fields(sdc_text)
+def _other(corner, field, spec):
+    """The corner with one field taken from another corner of the spec (or moved, for numbers)."""
+    if field == "reference_liberty":
+        value = next(c.reference_liberty for c in spec.corners.values()
+                     if c.reference_liberty != corner.reference_liberty)
+    elif field == "rc_corner":
+        value = next(r for r in RC_CORNERS if r != corner.rc_corner)
+    elif field == "section":
+        value = OTHER["section"][corner.section]
+    else:
+        value = OTHER[field](getattr(corner, field))
+    return dataclasses.replace(corner, **{field: value})
+
+
+# --- the SDC --------------------------------------------------------------------------------
+
+def test_sdc_matches_spec(spec, corner, tmp_path):
+    text = write_sdc(spec, corner, tmp_path / "p.sdc").read_text()
+    bad = sdc_mismatches(text, spec)
+    record(at(corner, "views.sdc"), not bad, "; ".join(bad) or "every field as the spec", "written = spec")
+    assert bad == []
+    f = sdc_fields(text)
     assert float(f["input_transition"]) == spec.sdc["input_transition"]
     assert float(f["derate_late"]) == spec.derate["late"]
 
 
+@only_nominal
 @pytest.mark.parametrize("field", ["input_transition", "output_load", "early", "late",
                                    "max_transition", "max_capacitance", "clock_period"])
 def test_sdc_with_one_field_off_is_caught(spec, corner, tmp_path, field):
@@ -39,6 +66,8 @@ def test_sdc_with_one_field_off_is_caught(spec, corner, tmp_path, field):
     check_past_limit(f"views.sdc.{field}_off", len(bad) == 1, "; ".join(bad), "written = spec")
 
 
+# --- the SPEF header: corner, RC corner, temperature ------------------------------------------
+
 def _model(corner, r=0.9):
     cc = np.zeros((4, 4))
     for i in range(3):
@@ -47,25 +76,23 @@ def _model(corner, r=0.9):
                                [0.046e-15, 0.0074e-15, 0.0074e-15, 0.046e-15], cc, corner.temperature)
 
 
-def test_spef_pairs_corner_and_rc_corner(spec, corner, tmp_path):
+def test_spef_header_pairs_corner_and_rc_corner(spec, corner, tmp_path):
     m = _model(corner)
     text = spef.write(PathDesign(4, 2), m, corner, spec, tmp_path / "b.spef").read_text()
-    assert spef_mismatches(text, corner, m) == []
+    bad = spef_mismatches(text, corner, m)
+    record(at(corner, "views.spef_header"), not bad, "; ".join(bad) or f"rc_corner {corner.rc_corner}",
+           "written = spec")
+    assert bad == []
 
 
-def test_spef_with_wrong_rc_corner_or_temperature_is_caught(spec, corner, tmp_path):
+@pytest.mark.parametrize("field", ["rc_corner", "temperature"])
+def test_spef_header_with_one_field_off_is_caught(spec, corner, tmp_path, field):
     m = _model(corner)
-    other = dataclasses.replace(corner, rc_corner="max")
-    text = spef.write(PathDesign(4, 2), m, other, spec, tmp_path / "b.spef").read_text()
+    bent = _other(corner, field, spec)
+    text = spef.write(PathDesign(4, 2), m, bent, spec, tmp_path / "b.spef").read_text()
     bad = spef_mismatches(text, corner, m)
-    check_past_limit("views.spef.rc_corner_max_for_nom", any("rc_corner" in b for b in bad), "; ".join(bad),
-                     f"{corner.name} pairs with rc_corner {corner.rc_corner}")
-    # R taken at another temperature: 0.3% off, still caught
-    hot = _model(corner, r=0.9 * 1.003)
-    text = spef.write(PathDesign(4, 2), hot, corner, spec, tmp_path / "h.spef").read_text()
-    bad = spef_mismatches(text, corner, m)
-    check_past_limit("views.spef.r_off_0.3pct", any(" R " in b for b in bad), "; ".join(bad),
-                     "R = r(T) length within 0.01 %")
+    check_past_limit(at(corner, f"views.spef_header.{field}_off"), any(field in b for b in bad),
+                     "; ".join(bad), f"{field} {getattr(corner, field)}")
 
 
 def test_verilog_has_the_path(tmp_path):
@@ -75,18 +102,46 @@ def test_verilog_has_the_path(tmp_path):
     assert ".A(rx2), .B(en)" in v
 
 
+# --- the Liberty header -------------------------------------------------------------------
+
 def test_liberty_header_matches_kit_header_and_spec(liberty, header, corner, spec):
-    from partivolt.views.speccheck import liberty_header_mismatches
-    assert liberty_header_mismatches(liberty.read_text(), header, corner, spec) == []
+    bad = liberty_header_mismatches(liberty.read_text(), header, corner, spec)
+    record(at(corner, "views.liberty_header"), not bad, "; ".join(bad) or "every field as the kit header and spec",
+           "written = kit header / spec")
+    assert bad == []
 
 
+def _one_cell_model(name):
+    grid = np.array([0.1, 0.2]), np.array([0.01, 0.02])
+    v = np.array([[0.01, 0.02], [0.02, 0.03]])
+    tables = {n: Table(*grid, v) for n in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    return LibraryModel(name, [Cell("INV_X1", 3.7536, [
+        Pin("A", "input", 0.002, 0.002, 0.002, max_transition=1.5),
+        Pin("Y", "output", function="!A", max_capacitance=0.08,
+            timing=[TimingArc("A", "negative_unate", tables)])])])
+
+
+@pytest.mark.parametrize("field", ["section", "vdd", "temperature", "rc_corner", "reference_liberty"])
+def test_liberty_written_for_another_corner_field_is_caught(kit, spec, corner, header, tmp_path, field):
+    """The writer given a corner with one field of another corner: the check against the spec's
+    corner names that field (the Liberty's comment, nom_* and operating_conditions carry them)."""
+    bent = _other(corner, field, spec)
+    path = liberty_writer.write(_one_cell_model(f"partivolt_{corner.name}"), header, bent, spec,
+                                tmp_path / "bent.lib")
+    clean = liberty_writer.write(_one_cell_model(f"partivolt_{corner.name}"), header, corner, spec,
+                                 tmp_path / "clean.lib")
+    assert liberty_header_mismatches(clean.read_text(), header, corner, spec) == []
+    bad = liberty_header_mismatches(path.read_text(), header, corner, spec)
+    check_past_limit(at(corner, f"views.liberty_header.{field}_off"), any(field in b for b in bad),
+                     "; ".join(bad), f"{field} {getattr(corner, field)}")
+
+
+@only_nominal
 @pytest.mark.parametrize("attr,new", [
     ("slew_lower_threshold_pct_rise", "10.0"), ("input_threshold_pct_fall", "40.0"),
     ("slew_derate_from_library", "0.5"), ("default_max_transition", "1.2"),
     ("nom_temperature", "26.0"), ("time_unit", '"1ps"'), ("current_unit", '"1uA"')])
-def test_liberty_header_with_one_field_off_is_caught(liberty, header, corner, spec, attr, new):
-    import re
-    from partivolt.views.speccheck import liberty_header_mismatches
+def test_liberty_header_with_one_attribute_off_is_caught(liberty, header, corner, spec, attr, new):
     text = liberty.read_text()
     bent, n = re.subn(rf"(\n\s*{attr}\s*:\s*)[^;]+;", rf"\g<1>{new};", text, count=1)
     assert n == 1
@@ -96,10 +151,15 @@ def test_liberty_header_with_one_field_off_is_caught(liberty, header, corner, sp
 
 
 def test_liberty_operating_conditions_off_is_caught(liberty, header, corner, spec):
-    from partivolt.views.speccheck import liberty_header_mismatches
     text = liberty.read_text()
     head, rest = text.split("operating_conditions", 1)
-    rest = rest.replace("voltage : 1.8", "voltage : 1.62", 1)
+    rest = re.sub(r"voltage : [^;]+;", "voltage : 1.5;", rest, count=1)
     bad = liberty_header_mismatches(head + "operating_conditions" + rest, header, corner, spec)
-    check_past_limit("views.liberty_header.operating_voltage_off",
+    check_past_limit(at(corner, "views.liberty_header.operating_voltage_off"),
                      any("operating_conditions voltage" in b for b in bad), "; ".join(bad), f"{corner.vdd} V")
+
+
+def test_every_corner_pairs_an_rc_corner_with_a_reason(spec):
+    for c in spec.corners.values():
+        assert c.rc_corner in RC_CORNERS and len(c.rc_reason) > 20 and c.alias, c.name
+        assert c.reference_liberty == f"sky130_fd_sc_hd__{c.name}.lib"

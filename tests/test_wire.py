@@ -1,5 +1,6 @@
-"""The bus's p.u.l. wire model: R, L and C, each against an independent source, each check with a
-case just past its bound; the committed bus case against a fresh extraction; the bus deck."""
+"""The bus's p.u.l. wire model: L against an independent source (R: tests/test_metal_r.py), each check with a
+case just past its bound; the OpenRCX rules tables; the committed bus case of every corner against
+a fresh build; its deck. C and the RC corners: tests/test_rc_corners.py."""
 import dataclasses
 import shutil
 
@@ -13,20 +14,17 @@ from partivolt.sim.ngspice import run
 from partivolt.unmet import check_figure, check_past_limit, record
 from partivolt.wire import case, capacitance, inductance, model as wire_model, spiceparams
 from partivolt.wire.geometry import cross_section
-from partivolt.wire.rcheck import ngspice_r
-from partivolt.wire.resistance import device_for, kit_resistor
 from partivolt.workdirs import run_dir
 from partivolt.wrtp.netlist import mutual_k
 
-CASE_TOML = REPO_DIR / "tests" / "cases" / "bus4_met1.toml"
-CASE_DECK = REPO_DIR / "tests" / "cases" / "bus4_met1.sp"
 JUST = 1e-3     # relative step just inside / just past a bound
 
 
 @pytest.fixture(scope="module")
-def fresh(kit, spec, corner):
-    """(model, BusCap, sources) from a fresh drawing and extraction of the spec's bus."""
-    return case.fresh_model(kit, spec, corner, run_dir(corner.name, "wire", "fresh"))
+def fresh(kit, spec, corner, rc_caps):
+    """(model, RcCaps, sources) of the spec's bus at the corner, from the session's drawing and its
+    extraction at the corner's RC corner."""
+    return case.fresh_model(kit, spec, corner, run_dir(corner.name, "wire", "fresh"), rc_caps[corner.rc_corner])
 
 
 @pytest.fixture(scope="module")
@@ -41,18 +39,7 @@ def _sides(name, ok_inside, inside, caught_past, past, bound):
     check_past_limit(name, caught_past, past, bound)
 
 
-# --- R ---------------------------------------------------------------------------------
-
-def test_r_from_kit_against_ngspice_res_generic_m1(kit, spec, corner, fresh, xs):
-    length = float(spec.bus["length"])
-    r_model = fresh[0].r[0] * length
-    r_spice = ngspice_r(kit, corner, spec.bus["layer"], xs.width, length, run_dir(corner.name, "wire", "rcheck"))
-    err = wire_model.relative_error(r_model, r_spice)
-    check_figure("wire.r.ngspice_res_generic_m1", err <= wire_model.R_BOUND,
-                 f"{fresh[0].r[0]:.5g} ohm/um at {corner.temperature:g} C: {r_model:.4g} ohm over "
-                 f"{length:g} um vs ngspice {r_spice:.4g} ohm ({100 * err:.2f} %)",
-                 f"{100 * wire_model.R_BOUND:g} %")
-
+# --- R: tests/test_metal_r.py (R(T) against the kit's resistor in ngspice, 0.1 %) ----------------
 
 def _relative_bound_both_sides(quantity, ref, b):
     """ref scaled just inside and just past the bound b, on both sides, and by 2 and 1/2."""
@@ -65,22 +52,6 @@ def _relative_bound_both_sides(quantity, ref, b):
         check_past_limit(f"wire.{quantity.lower()}.factor_{factor:g}",
                          wire_model.relative_error(ref * factor, ref) > b,
                          f"{quantity} x {factor:g}", f"{100 * b:g} %")
-
-
-def test_r_check_bound_both_sides():
-    _relative_bound_both_sides("R", 365.0, wire_model.R_BOUND)
-
-
-def test_r_model_reads_the_kit(kit, corner):
-    res = kit_resistor(kit, corner.section, "met1")
-    assert res.device == "sky130_fd_pr__res_generic_m1"
-    assert res.rsh > 0 and res.tc1 > 0 and res.tref > 0 and res.dw != 0
-    # the parameters file follows the corner's section (tt -> nom)
-    assert any("parameters_res_" in f for f in res.files)
-    with pytest.raises(ValueError):
-        res.r_per_um(2 * res.dw, 25.0)
-    with pytest.raises(ValueError):
-        device_for("poly")
 
 
 def test_spice_expressions():
@@ -136,40 +107,7 @@ def test_k_matrix_positive_definite(fresh):
         mutual_k(dataclasses.replace(fresh[0], l=l))
 
 
-# --- C ---------------------------------------------------------------------------------
-
-def test_c_against_openrcx_rules(kit, spec, corner, fresh):
-    cap = fresh[1]
-    chk = wire_model.check_c(cap.ground, cap.coupling, kit, corner, spec.bus["layer"])
-    total, coupling = chk.model
-    check_figure("wire.c.openrcx", chk.ok,
-                 f"ground {', '.join(f'{x:.4f}' for x in cap.ground)} fF/um, coupling "
-                 f"{cap.coupling[0, 1]:.4f} fF/um; worst {100 * chk.error:.2f} % (total/rules "
-                 f"{np.round(total, 3).tolist()}, "
-                 f"coupling/rules {np.round(coupling, 3).tolist()})", f"{100 * chk.bound:g} %")
-
-
-def test_c_check_bound_both_sides(kit, corner, xs):
-    table = capacitance.rules_table(kit, corner.rc_corner, "met1")
-    rules = capacitance.bus_caps(table, 4, xs.spacing)
-    # caps exactly as the rules have them, then scaled
-    cc = np.zeros((4, 4))
-    for i in range(3):
-        cc[i, i + 1] = cc[i + 1, i] = rules.coupling
-    b = wire_model.C_BOUND
-    for sign in (+1, -1):
-        f_in, f_out = 1 + sign * b * (1 - JUST), 1 + sign * b * (1 + JUST)
-        _sides(f"wire.c.bound.{'high' if sign > 0 else 'low'}",
-               capacitance.check_caps(rules.ground * f_in, cc * f_in, rules, b).ok, f"C x {f_in:.5f}",
-               not capacitance.check_caps(rules.ground * f_out, cc * f_out, rules, b).ok, f"C x {f_out:.5f}",
-               f"{100 * b:g} %")
-    for factor in (2.0, 0.5):
-        caught = not capacitance.check_caps(rules.ground * factor, cc * factor, rules, b).ok
-        check_past_limit(f"wire.c.factor_{factor:g}", caught, f"C x {factor:g}", f"{100 * b:g} %")
-    # coupling alone doubled (ground kept) is caught too
-    check_past_limit("wire.c.coupling_x2", not capacitance.check_caps(rules.ground, 2 * cc, rules, b).ok,
-                     "coupling x 2", f"{100 * b:g} %")
-
+# --- C: the OpenRCX rules tables (the C checks: tests/test_rc_corners.py) ----------------
 
 def test_openrcx_rows_used(kit, corner, xs):
     table = capacitance.rules_table(kit, corner.rc_corner, "met1")
@@ -180,26 +118,32 @@ def test_openrcx_rows_used(kit, corner, xs):
         table.at(0.5 * xs.spacing)                                      # below the table: no extrapolation
 
 
-# --- the committed bus case ---------------------------------------------------------------
+# --- the committed bus case of every corner -------------------------------------------------
 
-def test_case_matches_fresh_build(fresh):
-    committed, _ = case.read(CASE_TOML)
+def test_case_matches_fresh_build(spec, corner, fresh):
     m = fresh[0]
-    assert committed.lines == m.lines and committed.segments == m.segments and committed.length == m.length
-    for name, a, b in (("r", committed.r, m.r), ("l", committed.l, m.l), ("c", committed.c, m.c)):
-        nz = np.abs(b) > 0
-        err = float(np.max(np.abs(a[nz] / b[nz] - 1)))
-        assert err < 1e-4, f"bus case {name} differs from a fresh build by {100 * err:.3g} %: rerun wire.case.write_case_files"
-        assert np.all((np.abs(a) > 0) == nz), f"bus case {name}: zero pattern changed"
+    for toml_path, _ in case.case_paths(spec, corner):
+        committed, d = case.read(toml_path)
+        assert d["bus"]["corner"] == corner.name and d["bus"]["rc_corner"] == corner.rc_corner
+        assert committed.lines == m.lines and committed.segments == m.segments and committed.length == m.length
+        assert committed.temperature == corner.temperature
+        for name, a, b in (("r", committed.r, m.r), ("l", committed.l, m.l), ("c", committed.c, m.c)):
+            nz = np.abs(b) > 0
+            err = float(np.max(np.abs(a[nz] / b[nz] - 1)))
+            assert err < 1e-4, (f"{toml_path.name}: {name} differs from a fresh build by {100 * err:.3g} %: "
+                                f"rerun partivolt.wire.case.write_case_files")
+            assert np.all((np.abs(a) > 0) == nz), f"{toml_path.name}: {name}: zero pattern changed"
 
 
 def test_case_deck_is_current_and_runs(kit, spec, corner):
-    committed, _ = case.read(CASE_TOML)
-    assert CASE_DECK.read_text() == case.case_deck(kit, spec, corner, committed), \
-        "tests/cases/bus4_met1.sp is stale: rerun partivolt.wire.case.write_case_files"
+    for toml_path, deck in case.case_paths(spec, corner):
+        committed, _ = case.read(toml_path)
+        assert deck.read_text() == case.case_deck(kit, spec, corner, committed), \
+            f"{deck.name} is stale: rerun partivolt.wire.case.write_case_files"
+    toml_path, deck = case.case_paths(spec, corner)[0]
     folder = run_dir(corner.name, "wire", "case_deck")
     kit.write_section(corner.section, folder / "kit_section.spice")
     shutil.copy(REPO_DIR / "tests" / "cases" / "INV_X1.sp", folder / "INV_X1.sp")
-    shutil.copy(CASE_DECK, folder / CASE_DECK.name)
-    r = run(folder / CASE_DECK.name, raw="bus.raw")
+    shutil.copy(deck, folder / deck.name)
+    r = run(folder / deck.name, raw="bus.raw")
     assert r.raw.stat().st_size > 0

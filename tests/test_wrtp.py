@@ -7,43 +7,43 @@ import pytest
 
 from partivolt import REPO_DIR, wrtp
 from partivolt.errors import ConvergenceError
-from partivolt.unmet import check_figure, check_past_limit, record
-from partivolt.wire import WireModel, case
+from partivolt.unmet import at, check_figure, check_past_limit, record
+from partivolt.wire import WireModel
 from partivolt.workdirs import run_dir
 from partivolt.wrtp import accuracy as cmp
 from partivolt.wrtp.relax import MAX_SWEEPS, TOL, jacobi_radius, split_matrix, update_sources
 
-CASE_TOML = REPO_DIR / "tests" / "cases" / "bus4_met1.toml"
+from conftest import only_nominal
 
 
-@pytest.fixture(scope="module")
-def model():
-    return case.read(CASE_TOML)[0]
+@pytest.fixture(scope="session")
+def model(bus_model):
+    return bus_model
 
 
-@pytest.fixture(scope="module", params=wrtp.PATTERNS)
+@pytest.fixture(scope="session", params=wrtp.PATTERNS)
 def ran(request, kit, spec, corner, model):
-    """(table, Relaxation, full Waveforms, folder) of one pattern."""
+    """(table, Relaxation, full Waveforms, folder) of one pattern at one corner."""
     folder = run_dir(corner.name, "wrtp", request.param)
     table, relaxed, full = wrtp.run_pattern(kit, spec, corner, model, request.param, folder)
     print(f"\n{request.param}: {relaxed.iterations} sweeps\n{table.to_string()}")
     return table, relaxed, full, folder
 
 
-def test_wrtp_matches_full_run(ran):
+def test_wrtp_matches_full_run(ran, corner):
     table, relaxed, full, folder = ran
     figs = wrtp.figures(table)
     # every line, both edges: delay and slew of a switching line, glitch of a quiet one
     assert len(figs) == sum(2 * (2 if sign else 1) for sign in full.pattern.signs)
     for fid, ok, measured, bound in figs:
-        check_figure(fid, ok, measured, bound)
+        check_figure(at(corner, fid), ok, measured, bound)
     assert (folder / "far_ends.png").stat().st_size > 0
     assert (folder / "wrtp" / "history.png").stat().st_size > 0
 
 
-def test_sweep_count(ran):
+def test_sweep_count(ran, corner):
     _, relaxed, full, _ = ran
-    check_figure(f"wrtp.{full.pattern.name}.sweeps", relaxed.iterations <= MAX_SWEEPS,
+    check_figure(at(corner, f"wrtp.{full.pattern.name}.sweeps"), relaxed.iterations <= MAX_SWEEPS,
                  f"{relaxed.iterations} sweeps (last change {relaxed.history[-1] * 1e3:.3f} mV)",
                  f"<= {MAX_SWEEPS} sweeps to {TOL * 1e3:g} mV")
     assert relaxed.history[-1] < TOL and len(relaxed.history) == relaxed.iterations - 1
@@ -68,12 +68,17 @@ def test_limit_both_sides(quantity, full, vdd):
 
 
 def _shifted(w, k, dt=0.0, dv=0.0):
-    """Waveforms with line k's far end delayed by dt (s), and offset by dv (V) from the first edge on."""
+    """Waveforms with line k's far end delayed by dt (s), and offset by dv (V) over the first half of
+    the first edge's window (where its glitch peaks; a line still offset at the window's end would
+    fail the settle proof first)."""
+    st = w.stimulus
     v = w.v.copy()
-    v[k - 1, -1] = np.interp(w.t - dt, w.t, w.v[k - 1, -1]) + dv * (w.t >= w.stimulus.t_rise)
+    pulse = (w.t >= st.t_rise) & (w.t < st.t_rise + st.window / 2)
+    v[k - 1, -1] = np.interp(w.t - dt, w.t, w.v[k - 1, -1]) + dv * pulse
     return dataclasses.replace(w, v=v)
 
 
+@only_nominal
 def test_compare_catches_offsets(ran, corner, header):
     """The whole measurement chain on the full run against a copy of itself just inside and just past."""
     table, _, full, _ = ran
@@ -106,6 +111,7 @@ def test_compare_catches_offsets(ran, corner, header):
 
 # --- the iteration limit and the divergent split ----------------------------------------------
 
+@only_nominal
 def test_iteration_limit_raises(kit, spec, corner, model):
     with pytest.raises(ConvergenceError, match=r"'single'.*2 sweeps.*last change"):
         wrtp.relax(kit, spec, corner, model, "single", run_dir(corner.name, "wrtp", "limit"), max_iter=2)
@@ -113,6 +119,7 @@ def test_iteration_limit_raises(kit, spec, corner, model):
         wrtp.relax(kit, spec, corner, model, "single", run_dir(corner.name, "wrtp", "limit"), max_iter=1)
 
 
+@only_nominal
 def test_voltage_split_diverges(kit, spec, corner, model):
     """The Sec. IV form on the partial L: D^-1 (L - D) has a spectral radius above 1, so the plain
     sweep grows once the capacitive error has decayed; the inverse-inductance split contracts."""
@@ -162,6 +169,7 @@ FIXED_POINT_L_SCALE = 10.0   # mutual L made to move the nodes ~10 mV instead of
 FIXED_POINT_BOUND = 3e-3     # V: exact sources give 0.6 (current) and 1.7 (voltage) mV
 
 
+@only_nominal
 def test_sources_at_fixed_point(kit, spec, corner, model):
     """One sweep fed with the full run's own branch waveforms reproduces the full run; the same
     sweep with the inductive sources flipped or dropped does not (a sign or scaling error in the
@@ -169,7 +177,7 @@ def test_sources_at_fixed_point(kit, spec, corner, model):
     from partivolt.wrtp.fixedpoint import one_sweep
     from partivolt.wrtp.full import setup
     m = dataclasses.replace(model, l=model.l * FIXED_POINT_L_SCALE)
-    p, stim = setup(kit, spec, corner, "single")
+    p, stim = setup(kit, spec, corner, m, "single")
     folder = run_dir(corner.name, "wrtp", "fixedpoint")
     full = wrtp.full_run(kit, spec, corner, m, p, folder / "full")
     raw = folder / "full" / "bus_full.raw"

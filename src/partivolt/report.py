@@ -1,21 +1,31 @@
-"""reports/spine.md from the figures record the test session writes (tables only)."""
+"""reports/corners.md and its histograms, from the figures record the test session writes.
+
+Every figure id at a corner is '<kit name>/<family>.<...>' (partivolt.unmet.at); figures of no
+corner (comparators, limits, layout) have no prefix. For each corner the report gives a summary
+row, the per-arc held-out and kit-median table, and two histograms (PNG, small): the held-out
+errors of every arc and table, and the errors against the kit's tables, a point each.
+"""
 import json
+import re
 from collections import defaultdict
+
+import numpy as np
 
 from . import REPO_DIR
 from .unmet import figures_file, load
 
-SECTIONS = [
-    ("wire", "Bus p.u.l. R, L, C and their independent checks"),
-    ("layout", "Layout sign-off"),
+REPORT = REPO_DIR / "reports" / "corners.md"
+PLOTS = REPO_DIR / "reports" / "corners"
+FAMILIES = [
+    ("wire", "Bus p.u.l. R and C and their independent checks"),
     ("wrtp", "WR-TP against the full coupled run (far end of each line)"),
-    ("heldout", "Liberty against held-out simulations (worst error a arc and table)"),
+    ("heldout", "Liberty against held-out simulations (worst error an arc and table)"),
+    ("kitref", "Median error against the kit's tables"),
     ("pincap", "Pin capacitance, second method"),
     ("function", "Function by simulation (truth table)"),
     ("sense", "Timing sense by simulation"),
-    ("kitref", "Median error against the kit's tables"),
     ("path", "Path: OpenSTA against transistor level"),
-    ("views", "Views read by OpenSTA and Yosys"),
+    ("views", "Views against the spec, read by OpenSTA and Yosys"),
 ]
 
 
@@ -24,42 +34,163 @@ def _cell(text):
     return str(text).replace("|", "\\|").replace("\n", " ")
 
 
-def _rows():
+def rows():
+    """The last record of every (kind, id) of the figures record."""
     f = figures_file()
     if not f.exists():
         raise FileNotFoundError(f"no figures record at {f}: run the tests first")
-    rows = {}
+    out = {}
     for line in f.read_text().splitlines():
         r = json.loads(line)
-        rows[(r["kind"], r["id"])] = r          # the last run of a figure wins
-    return list(rows.values())
+        out[(r["kind"], r["id"])] = r
+    return list(out.values())
 
 
-def write(path=None, wall_time=None):
-    path = path or REPO_DIR / "reports" / "spine.md"
-    rows = _rows()
-    unmet = load()
-    groups = defaultdict(list)
-    for r in rows:
-        if r["kind"] == "figure":
-            groups[r["id"].split(".")[0]].append(r)
-    out = ["# Spine: 4-line met1 bus and three cells at tt_025C_1v80", ""]
-    for key, title in SECTIONS + [(k, k) for k in sorted(groups) if k not in dict(SECTIONS)]:
-        if key not in groups:
-            continue
-        out += [f"## {title}", "", "| figure | measured | bound | met |", "|---|---|---|---|"]
-        for r in sorted(groups[key], key=lambda r: r["id"]):
-            met = "yes" if r["ok"] else ("no (unmet list)" if r["id"] in unmet else "NO")
-            out.append(f"| {r['id']} | {_cell(r['measured'])} | {_cell(r['bound'])} | {met} |")
+def split_id(fid):
+    """('ss_n40C_1v60', 'path.max') or (None, 'limit....')."""
+    corner, sep, rest = fid.partition("/")
+    return (corner, rest) if sep else (None, fid)
+
+
+def _met(r, unmet):
+    return "yes" if r["ok"] else ("no (unmet list)" if r["id"] in unmet else "NO")
+
+
+def histogram(values, title, xlabel, path, bound=None):
+    """A small PNG histogram of signed errors (%), the bound marked."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    v = np.asarray(values, float)
+    fig, ax = plt.subplots(figsize=(5, 3))
+    lim = max(np.max(np.abs(v)) if v.size else 1.0, bound or 0.0) * 1.05
+    ax.hist(v, bins=np.linspace(-lim, lim, 41), color="tab:blue", edgecolor="k", lw=0.3)
+    if bound:
+        for b in (-bound, bound):
+            ax.axvline(b, color="tab:red", ls="--", lw=1)
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel("points")
+    ax.set_title(f"{title}\n{v.size} points, median {np.median(v):+.2f} %, worst {v[np.argmax(np.abs(v))]:+.2f} %",
+                 fontsize=9)
+    fig.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path, dpi=80)
+    plt.close(fig)
+    return path
+
+
+def _worst(values):
+    v = np.asarray(values, float)
+    return v[np.argmax(np.abs(v))] if v.size else np.nan
+
+
+def corner_section(corner, figs, unmet, spec):
+    """Markdown lines for one corner, and its histograms written to PLOTS."""
+    c = spec.corners.get(corner)
+    head = f"## {corner}" + (f" ({c.alias}): section {c.section}, {c.vdd:g} V, {c.temperature:g} C, "
+                             f"RC corner {c.rc_corner}" if c else "")
+    out = [head, ""]
+    if c:
+        out += [f"RC pairing: {c.rc_reason}.", ""]
+    by_family = defaultdict(list)
+    for r in figs:
+        by_family[split_id(r["id"])[1].split(".")[0]].append(r)
+    held = [x for r in by_family.get("heldout", []) for x in r.get("values", [])]
+    kit = [x for r in by_family.get("kitref", []) for x in r.get("values", [])]
+    if held or kit:
+        out += ["| errors | points | median | worst | histogram |", "|---|---|---|---|---|"]
+        if held:
+            p = histogram(held, f"{corner}: held-out, every arc and table", "Liberty (OpenSTA) vs ngspice (%)",
+                          PLOTS / f"{corner}-heldout.png", bound=5.0)
+            out.append(f"| held-out (every arc and table) | {len(held)} | {np.median(held):+.2f} % | "
+                       f"{_worst(held):+.2f} % | [{p.name}](corners/{p.name}) |")
+        if kit:
+            p = histogram(kit, f"{corner}: against the kit's tables", "ours vs kit (%)",
+                          PLOTS / f"{corner}-kitref.png", bound=25.0)
+            out.append(f"| against the kit's tables | {len(kit)} | {np.median(kit):+.2f} % "
+                       f"(median \\|error\\| {np.median(np.abs(kit)):.2f} %) | {_worst(kit):+.2f} % | "
+                       f"[{p.name}](corners/{p.name}) |")
         out.append("")
-    past = sorted((r for r in rows if r["kind"] == "past_limit"), key=lambda r: r["id"])
+    for key, title in FAMILIES + [(k, k) for k in sorted(by_family) if k not in dict(FAMILIES)]:
+        if key not in by_family:
+            continue
+        out += [f"### {title}", "", "| figure | measured | bound | met |", "|---|---|---|---|"]
+        for r in sorted(by_family[key], key=lambda r: r["id"]):
+            out.append(f"| {split_id(r['id'])[1]} | {_cell(r['measured'])} | {_cell(r['bound'])} | "
+                       f"{_met(r, unmet)} |")
+        out.append("")
+    return out
+
+
+def summary(per_corner, unmet, spec):
+    """One row a corner: worst held-out, kit median, WR-TP sweeps, path figures."""
+    out = ["| corner | RC | worst held-out (of allowance) | worst kit median | WR-TP sweeps (single / opposite) "
+           "| path max | path min |", "|---|---|---|---|---|---|---|"]
+    for corner, figs in per_corner.items():
+        ids = {split_id(r["id"])[1]: r for r in figs}
+        held = [r for k, r in ids.items() if k.startswith("heldout.")]
+        kit = [r for k, r in ids.items() if k.startswith("kitref.")]
+        worst_h = max(held, key=lambda r: _ratio(r["measured"]), default=None)
+        worst_k = max(kit, key=lambda r: _pct(r["measured"]), default=None)
+        sweeps = " / ".join(re.match(r"(\d+)", ids[f"wrtp.{p}.sweeps"]["measured"]).group(1)
+                            if f"wrtp.{p}.sweeps" in ids else "-" for p in ("single", "opposite"))
+        path = [(_cell(ids[f"path.{k}"]["measured"].split(";")[0]) + f" ({_met(ids[f'path.{k}'], unmet)})")
+                if f"path.{k}" in ids else "-" for k in ("max", "min")]
+        c = spec.corners.get(corner)
+        out.append(f"| {corner} | {c.rc_corner if c else '-'} | "
+                   f"{_short(worst_h, ids)} | {_short(worst_k, ids)} | {sweeps} | {path[0]} | {path[1]} |")
+    return out + [""]
+
+
+def _ratio(measured):
+    m = re.search(r"([\d.]+) of the allowance", measured)
+    return float(m.group(1)) if m else 0.0
+
+
+def _pct(measured):
+    m = re.match(r"\s*([\d.]+) %", measured)
+    return float(m.group(1)) if m else 0.0
+
+
+def _short(r, ids):
+    if r is None:
+        return "-"
+    name = next(k for k, v in ids.items() if v is r)
+    return _cell(f"{name.split('.', 1)[1]}: {r['measured'].split(' at ')[0].split(' (signed')[0]}")
+
+
+def write(path=None, wall_time=None, spec=None):
+    """Write reports/corners.md (and reports/corners/*.png) from the figures record."""
+    from . import spec as spec_mod
+    spec = spec or spec_mod.load()
+    path = path or REPORT
+    unmet = load()
+    per_corner, general = defaultdict(list), []
+    for r in rows():
+        corner, _ = split_id(r["id"])
+        if r["kind"] == "figure":
+            (per_corner[corner] if corner else general).append(r)
+    order = [c for c in spec.corners if c in per_corner] + sorted(set(per_corner) - set(spec.corners))
+    per_corner = {c: per_corner[c] for c in order}
+    out = ["# Six named corners: the bus, its SPEF and the cells' Liberty at every corner", "",
+           "Written by `partivolt report` from the figures record of the last test session "
+           "(`bash scripts/test.sh`). Ids are `<corner>/<figure>`; the unmet list is `unmet.toml`.", "",
+           "## Summary", ""] + summary(per_corner, unmet, spec)
+    for corner in per_corner:
+        out += corner_section(corner, per_corner[corner], unmet, spec)
+    if general:
+        out += ["## Figures of no one corner", "", "| figure | measured | bound | met |", "|---|---|---|---|"]
+        out += [f"| {r['id']} | {_cell(r['measured'])} | {_cell(r['bound'])} | {_met(r, unmet)} |"
+                for r in sorted(general, key=lambda r: r["id"])]
+        out.append("")
+    past = sorted((r for r in rows() if r["kind"] == "past_limit"), key=lambda r: r["id"])
     out += ["## Cases just past a limit (each must fail its gate)", "",
             "| case | value that failed it | bound | caught |", "|---|---|---|---|"]
     out += [f"| {r['id']} | {_cell(r['measured'])} | {_cell(r['bound'])} | {'yes' if r['ok'] else 'NO'} |"
             for r in past]
     out.append("")
     if wall_time:
-        out += ["## CI", "", "| figure | value |", "|---|---|", f"| test wall time | {wall_time} |", ""]
+        out += ["## CI", "", "| run | wall time |", "|---|---|"] + [f"| {w} |" for w in wall_time] + [""]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(out))
     return path

@@ -32,18 +32,24 @@ def render():
     return "\n".join(lines)
 
 
-def record(fid, ok, measured, bound, kind="figure"):
-    """Append one row to the figures record (kind: 'figure' or 'past_limit')."""
+def at(corner, fid):
+    """A figure's id at a corner: '<kit name>/<id>', e.g. 'ss_n40C_1v60/path.max'."""
+    return f"{corner.name}/{fid}"
+
+
+def record(fid, ok, measured, bound, kind="figure", values=()):
+    """Append one row to the figures record (kind: 'figure', 'inside' or 'past_limit'); `values`:
+    the figure's per-point errors (%), for the report's histograms."""
     f = figures_file()
     f.parent.mkdir(parents=True, exist_ok=True)
     with open(f, "a") as fh:
         fh.write(json.dumps({"id": fid, "ok": bool(ok), "measured": str(measured),
-                             "bound": str(bound), "kind": kind}) + "\n")
+                             "bound": str(bound), "kind": kind, "values": list(values)}) + "\n")
 
 
-def check_figure(fid, ok, measured, bound):
+def check_figure(fid, ok, measured, bound, values=()):
     """Assert a figure. A figure on the unmet list must still be unmet (the list cannot go stale)."""
-    record(fid, ok, measured, bound)
+    record(fid, ok, measured, bound, values=values)
     listed = load()
     if fid in listed:
         assert not ok, f"{fid} is met now ({measured}, bound {bound}): remove it from unmet.toml"

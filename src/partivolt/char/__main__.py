@@ -1,15 +1,21 @@
-"""python -m partivolt.char [corner] [--sample]: build the corner's Liberty; --sample also copies
-it to samples/ (the committed sample, to be refreshed whenever a cell or the method changes)."""
-import shutil
+"""python -m partivolt.char [corner|all] [--sample]: build the corner's Liberty (full grid) into
+out/<corner>/; with --sample, build the spec's sample (its cells on its sub-grid) at the corner(s)
+and write it to samples/partivolt_<corner>.lib (the committed sample a corner, to be refreshed
+whenever a cell or the method changes: a test compares each with a fresh characterisation)."""
 import sys
 
 from .. import REPO_DIR
 from .. import spec as spec_mod
 from ..errors import PartivoltError
 from ..kit import Kit
+from ..workdirs import run_dir
 from .library import build_library
 
 SAMPLE_DIR = REPO_DIR / "samples"
+
+
+def sample_path(corner):
+    return SAMPLE_DIR / f"partivolt_{corner.name}.lib"
 
 
 def main(argv=None):
@@ -18,14 +24,17 @@ def main(argv=None):
     names = [a for a in args if a != "--sample"]
     try:
         spec = spec_mod.load()
-        corner = spec.corner(names[0] if names else None)
-        path = build_library(Kit(spec.kit), spec, corner)
+        kit = Kit(spec.kit)
+        for corner in spec.select(names[0] if names else None):
+            if sample:
+                path = build_library(kit, spec, corner, workdir=run_dir(corner.name, "char-sample"),
+                                     out=sample_path(corner), sample=True)
+            else:
+                path = build_library(kit, spec, corner)
+            print(path, flush=True)
     except PartivoltError as e:
         print(e, file=sys.stderr)
         return e.exit_code
-    print(path)
-    if sample:
-        print(shutil.copy(path, SAMPLE_DIR / path.name))
     return 0
 
 

@@ -10,14 +10,19 @@ def library_path(corner):
     return out_dir(corner.name) / f"partivolt_{corner.name}.lib"
 
 
-def build_library(kit, spec, corner, workdir=None, out=None):
+def build_library(kit, spec, corner, workdir=None, out=None, sample=False):
     """Characterise the cells at `corner`, write and lint their Liberty; returns its path.
 
     workdir: folder for the ngspice run folders (default runs/<corner>/char);
-    out: the Liberty file to write (default library_path(corner)).
+    out: the Liberty file to write (default library_path(corner));
+    sample: only the spec's sampled cells on its sampled grid (spec.sample), as CI builds them
+        at every corner but the default.
     Raises SimulationError (naming the deck) if a measure fails, ToolError listing the lint's problems.
     """
-    model = characterise(kit, spec, corner, workdir)
+    if sample:
+        model = characterise(kit, spec, corner, workdir, cells=spec.sample["cells"], grid=spec.sample)
+    else:
+        model = characterise(kit, spec, corner, workdir)
     header = kit.liberty_header(corner.reference_liberty)
     path = liberty.write(model, header, corner, spec, out or library_path(corner))
     problems = liberty_lint.lint(path)

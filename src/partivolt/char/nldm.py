@@ -19,6 +19,7 @@ from ..measure import Thresholds
 from ..sim.ngspice import run_many
 from ..workdirs import run_dir
 from . import cells as cell_lib
+from . import drive
 from .model import Cell, LibraryModel, Pin, Table, TimingArc
 
 # Per point, in loop order, as char_arc.sp prints them.
@@ -26,19 +27,39 @@ MEASURES = ("dly_a", "tr_a", "dly_b", "tr_b", "vend_a", "vend_b", "q_a", "q_b")
 
 T_START = 50e-12      # s, first edge: after the operating point, before anything moves
 T_GUARD = 1e-12       # s, settled values are read this long before the next edge / the end
-# Half window = ramps + SETTLE_BASE + SETTLE_R * load. SETTLE_R is a bound on the pull-up or
-# pull-down resistance of an X1 cell times the number of time constants to settle; the settle
-# check (SETTLE_TOL) proves it at every point, so a window too short is an error, not a guess.
-SETTLE_BASE = 0.3e-9  # s
-SETTLE_R = 40e3       # ohm
+# Windows and steps follow the cell's drive at the corner (partivolt.char.drive: settling time
+# t_s(C) = t0 + r_settle ln(1/tol) C and output edge t_r(C) = tr0 + k C, measured in ngspice):
+#   half window = both ramps + SETTLE_MARGIN (t0 + r_settle ln(1/SETTLE_TOL) load), the slower edge
+# of the arc. A slow input only delays the start of the settling: once the ramp ends, the output
+# finishes from a state nearer its rail than a step's. The settle check (SETTLE_TOL) proves it at
+# every point, so a window too short is an error, not a guess.
 SETTLE_TOL = 0.005    # of VDD: the output must be this close to its rail before the next edge
-# Largest time step: 2 ps plus 0.1 ps a fF of load. It must follow the OUTPUT edge, which stays
-# fast at small loads even under a slow input (a step a fraction of the input ramp gave 100 ps
-# errors in BUF_X1's transitions). Against a 0.2 ps step with reltol 1e-4, every table of the
-# three cells agrees within 0.15 ps (1.5% of the smallest transition), at a third of the cost of
-# a fixed 1 ps step.
-STEP_BASE = 2e-12     # s
-STEP_PER_LOAD = 100.0  # s/F
+# With this margin the worst output over every point of the three cells ends 0.08 to 0.13 % of VDD
+# from its rail at the six corners (docs/windows.md).
+SETTLE_MARGIN = 1.25
+# Largest time step: STEP_BASE_FRACTION of the fastest cell output edge's unloaded part plus
+# STEP_LOAD_FRACTION of its load-dependent part, the fastest arc of any cell at the corner. At
+# tt_025C_1v80 this is 2.0 ps + 0.10 ps a fF, the rule validated there: it must follow the OUTPUT
+# edge, which stays fast at small loads even under a slow input (a step a fraction of the input ramp
+# gave 100 ps errors in BUF_X1's transitions); against a 0.2 ps step with reltol 1e-4, every table
+# of the three cells agreed within 0.15 ps (1.5% of the smallest transition).
+STEP_BASE_FRACTION = 0.45
+STEP_LOAD_FRACTION = 0.024
+
+
+def window_rule(drv, cell, arc):
+    """(settle_base s, settle_r ohm): the half window's settling part is settle_base + settle_r x load
+    for an arc, from the Drive `drv` at the corner."""
+    e = drv.slowest(cell.name, arc.related_pin)
+    return SETTLE_MARGIN * e.t0, SETTLE_MARGIN * e.r_settle * np.log(1.0 / SETTLE_TOL)
+
+
+def step_rule(drv):
+    """(step_base s, step_per_load s/F): the largest step is step_base + step_per_load x load, from
+    the Drive `drv` at the corner."""
+    edges = [e for pair in drv.edges.values() for e in pair.values()]
+    return (STEP_BASE_FRACTION * min(e.tr0 for e in edges),
+            STEP_LOAD_FRACTION * min(e.tr_per_f for e in edges))
 
 
 def ramp_per_slew(th, derate, rising):
@@ -64,10 +85,14 @@ def write_arc_deck(kit, corner, cell, arc, slews, loads, th, derate, folder,
                    settle_base=None, settle_r=None):
     """Write models.spice and the arc's deck into `folder`; return the deck path.
 
-    slews in ns (Liberty, 20-80 by the header), loads in pF; settle_* set the window (s, ohm).
+    slews in ns (Liberty, 20-80 by the header), loads in pF; settle_base (s) and settle_r (ohm) set
+    the window's settling part, settle_base + settle_r x load (default: window_rule at the corner).
     """
-    settle_base = SETTLE_BASE if settle_base is None else settle_base
-    settle_r = SETTLE_R if settle_r is None else settle_r
+    drv = drive.measure(kit, corner)
+    rule = window_rule(drv, cell, arc)
+    settle_base = rule[0] if settle_base is None else settle_base
+    settle_r = rule[1] if settle_r is None else settle_r
+    step_base, step_per_load = step_rule(drv)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     models = kit.write_section(corner.section, folder / "models.spice")
@@ -93,7 +118,7 @@ def write_arc_deck(kit, corner, cell, arc, slews, loads, th, derate, folder,
         ramp_per_slew_rise=ramp_per_slew(th, derate, True),
         ramp_per_slew_fall=ramp_per_slew(th, derate, False),
         settle_base=float(settle_base), settle_r=float(settle_r),
-        t_start=T_START, t_guard=T_GUARD, step_base=STEP_BASE, step_per_load=STEP_PER_LOAD,
+        t_start=T_START, t_guard=T_GUARD, step_base=float(step_base), step_per_load=float(step_per_load),
         out_a=out_a, out_b=out_b,
         vin_rise=th.input_rise * vdd, vin_fall=th.input_fall * vdd,
         vout_a=(th.output_rise if out_a == "rise" else th.output_fall) * vdd,
@@ -138,12 +163,14 @@ def read_arc(run, cell, arc, slews, loads, vdd, derate):
     return tables, c_rise, c_fall
 
 
-def characterise(kit, spec, corner, workdir=None, cells=None):
+def characterise(kit, spec, corner, workdir=None, cells=None, grid=None):
     """Characterise cells (names; default all) at a corner; returns a LibraryModel.
 
     workdir: folder for the run folders (one an arc); default runs/<corner>/char.
+    grid: a dict with 'slews' (ns) and 'loads' (pF); default the spec's full grid
+        (spec.characterisation; spec.sample is the sampled one).
     """
-    grid = spec.characterisation
+    grid = grid or spec.characterisation
     slews = np.array(grid["slews"], dtype=float)
     loads = np.array(grid["loads"], dtype=float)
     if slews.ndim != 1 or loads.ndim != 1 or np.any(np.diff(slews) <= 0) or np.any(np.diff(loads) <= 0) \

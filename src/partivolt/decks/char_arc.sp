@@ -8,10 +8,14 @@
 * The input is an ideal ramp (the kit's header has driver_model ramp); its 0-100% duration is the
 * Liberty slew times {{ramp_per_slew_rise}} (rise) / {{ramp_per_slew_fall}} (fall), from the header's slew
 * thresholds and slew_derate_from_library. Each half window lasts both ramps plus a settling time
-* {{settle_base}} s + {{settle_r}} ohm x load; vend_a / vend_b (the output just before the next edge
-* and at the end) prove that the output settled. q_a / q_b integrate the input source's current
-* over each half: the charge the pin takes, steady state to steady state, for its capacitance.
-* Largest time step {{step_base}} s + {{step_per_load}} s/F x load, to follow the output edge.
+* {{settle_base}} s + {{settle_r}} ohm x load: the arc's settling time into a lumped load, measured at
+* this corner (partivolt.char.drive, decks/drive.sp), with a margin (partivolt.char.nldm.window_rule).
+* vend_a / vend_b (the output just before the next edge and at the end) prove that the output
+* settled: partivolt.char.nldm.read_arc fails, naming this deck, unless each is within SETTLE_TOL
+* of VDD of its rail. q_a / q_b integrate the input source's current over each half: the charge the
+* pin takes, steady state to steady state, for its capacitance.
+* Largest time step {{step_base}} s + {{step_per_load}} s/F x load: fractions of the fastest cell
+* output edge measured at this corner (partivolt.char.nldm.step_rule), to follow the output edge.
 * Measures print with full precision: partivolt.char reads them from the log in loop order.
 
 .include "{{models}}"

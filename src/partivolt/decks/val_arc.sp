@@ -9,7 +9,13 @@
 * the point's slew x {{ramp_per_slew}}, so that its {{lower_pct}}-{{upper_pct}} % time is the Liberty slew
 * times slew_derate_from_library.
 * vo0, vo1, vo2 sample the output at rest before t1, before t2 and at the end: they give the
-* output's direction for a rising input (timing_sense) and prove the output settled.
+* output's direction for a rising input (timing_sense) and prove the output settled (within
+* {{settle_pct}} % of VDD of a rail, else partivolt.validate.heldout fails naming this deck).
+* Window after each edge: the ramp plus {{settle_base}} s + {{settle_r}} ohm x load, the arc's settling
+* time to {{settle_pct}} % into a lumped load measured at this corner (partivolt.char.drive), with a
+* margin (partivolt.validate.heldout.window_rule). Largest step: 1/60 of the input ramp, and
+* 1/{{steps_per_edge}} of the fastest output edge of the arc at the point's load, {{edge_base}} s +
+* {{edge_per_load}} s/F x load (measured with the drive), whichever is smaller.
 * All points run in this one process (.control loop, alterparam + reset).
 
 .include "{{models}}"
@@ -37,8 +43,8 @@ let k = 0
 while k < length(pslew)
   let tramp = pslew[k] * {{ramp_per_slew}}
   let cl = pload[k]
-  * window after each edge: the ramp, four rough output time constants (10 kohm x load), 150 ps
-  let twin = tramp + 4 * (10e3 * cl) + 150e-12
+  * window after each edge: the ramp and the arc's settling time at this load, with a margin
+  let twin = tramp + {{settle_base}} + {{settle_r}} * cl
   alterparam tramp = $&tramp
   alterparam cl = $&cl
   alterparam twin = $&twin
@@ -47,12 +53,10 @@ while k < length(pslew)
   let tstop = t2 + tramp + twin
   let tq1 = t2 - 5e-12
   let tq2 = tstop - 5e-12
-  * largest step: 1/60 of the input ramp, and 1/20 of a lower bound on the output edge
-  * (20 ps + 5 kohm x load): with a slow input and a small load the output edge is fast.
-  * Against a step 4x smaller, no delay or transition of any arc on the 6x6 grid moved by
-  * more than 0.023 of its allowance (5 % or 2 ps).
+  * largest step: 1/60 of the input ramp, and 1/{{steps_per_edge}} of the output edge: with a slow
+  * input and a small load the output edge is fast.
   let tmax = tramp / 60
-  let tedge = (20e-12 + 5e3 * cl) / 20
+  let tedge = ({{edge_base}} + {{edge_per_load}} * cl) / {{steps_per_edge}}
   if tedge < tmax
     let tmax = tedge
   end

@@ -10,6 +10,8 @@
 * Node n: VS<k>_<n> (0 V) senses the current into C<k>_<n> = C_kk dx w_n, and
 *   IJ<k>_<n> from the node to ground carries sum_j (C_kj/C_jj) iC_j,n.
 * Saved for the other lines' next sweep: vL = v(b)-v(c), iL = i(VL), iC = i(VS).
+* Stimulus, window ({{window}} s) and step ({{tstep}} s) are the fully coupled run's (bus_full.sp):
+* the relaxation sources are PWL on that same grid, and the same settle proof applies.
 
 .include "{{kit_section}}"
 .include "{{cell_file}}"

@@ -1,6 +1,7 @@
 """Sign-off gates of a bus layout, each read from the tool's own output (they all exit 0
-on failure): Magic DRC, KLayout DRC with the kit's deck, capacitance extraction (Magic)
-and LVS (Netgen) against the bus schematic.
+on failure): Magic DRC, KLayout DRC with the kit's deck, LVS (Netgen) against the bus schematic,
+and the capacitance extractions of each RC corner asked for: Magic in the kit's extraction style
+chosen for that corner and OpenRCX with the kit's rules of that corner (docs/wire-model.md).
 """
 import re
 import shutil
@@ -18,6 +19,7 @@ from .bus import draw
 from .rules import marker_device
 
 MATCH_LINE = "Final result: Circuits match uniquely."
+DEFAULT_STYLE = "ngspice()"     # the Magic tech file's nominal extraction style
 _UNIT = {"a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6, "": 1e15}   # SPICE suffix -> fF
 
 
@@ -28,10 +30,12 @@ class BusCap:
     ground : (N,) fF/um, each line to ground (substrate)
     coupling : (N, N) fF/um, symmetric, zero diagonal: between lines i and j
     length : um, the length the totals were divided by
+    source : the tool and its style or rules, e.g. 'Magic ngspice(hrhc)'
     """
     ground: np.ndarray
     coupling: np.ndarray
     length: float
+    source: str = ""
 
 
 def magic_drc(kit, layout, workdir):
@@ -71,16 +75,51 @@ def klayout_categories(report):
     return counts
 
 
-def extract(kit, layout, workdir):
+def magic_styles(kit):
+    """The extraction styles the Magic tech file declares: ['ngspice()', 'ngspice(orig)', ...]."""
+    m = re.search(r"^\s*style\s+(\S+)\s+variants\s+(\S+)", _extract_section(kit), re.M)
+    if not m:
+        raise ToolError(f"no 'style ... variants' in the extract section of {kit.magic_tech}")
+    return [f"{m.group(1)}({v})" for v in re.findall(r"\(([^)]*)\)", m.group(2))]
+
+
+def _extract_section(kit):
+    text = kit.magic_tech.read_text()
+    m = re.search(r"^extract\s*$(.*?)^end\s*$", text, re.M | re.S)
+    if not m:
+        raise ToolError(f"no extract section in {kit.magic_tech}")
+    return m.group(1)
+
+
+def ext_style(ext):
+    """The extraction style a Magic .ext file was written in (its header line 'style ...')."""
+    for line in Path(ext).read_text(errors="replace").splitlines()[:20]:
+        if line.startswith("style "):
+            return line.split(None, 1)[1].strip()
+    raise ToolError(f"magic_extract: no style line in the header of {ext}")
+
+
+def extract(kit, layout, workdir, style=DEFAULT_STYLE):
     """Ground and coupling capacitance per um of each line, from the plain metal (no markers).
+
+    Parameters
+    ----------
+    style : a Magic extraction style of the kit's tech file, e.g. 'ngspice(hrhc)'. Magic falls
+        back to its current style, silently, for a name it does not know, and `extract style`
+        returns nothing in batch: the style that ran is read from the .ext header and must be
+        the one asked for.
 
     Magic's coupling is its tech file's sidewall table, not a field solver: a line couples
     only to its nearest neighbour on each side.
     """
     workdir = _fresh(workdir, layout.plain_mag)
-    (netlist,) = tools.magic("magic_extract", kit, "extract.tcl", workdir,
-                             [f"{layout.plain_cell}.spice"],
-                             {"ext_cell": layout.plain_cell, "ext_caps": 1})
+    (netlist, ext) = tools.magic("magic_extract", kit, "extract.tcl", workdir,
+                                 [f"{layout.plain_cell}.spice", f"{layout.plain_cell}.ext"],
+                                 {"ext_cell": layout.plain_cell, "ext_caps": 1, "ext_style": style})
+    ran = ext_style(ext)
+    if ran != style:
+        raise ToolError(f"magic_extract: asked for style {style}, {ext} was extracted in {ran} "
+                        f"(styles of the tech file: {', '.join(magic_styles(kit))})")
     ground = np.zeros(layout.lines)
     coupling = np.zeros((layout.lines, layout.lines))
     found = 0
@@ -102,7 +141,8 @@ def extract(kit, layout, workdir):
             coupling[ib, ia] += value
     if found == 0:
         raise ToolError(f"magic_extract: no capacitor in {netlist} (cthresh not applied?)")
-    return BusCap(ground=ground / layout.length, coupling=coupling / layout.length, length=layout.length)
+    return BusCap(ground=ground / layout.length, coupling=coupling / layout.length, length=layout.length,
+                  source=f"Magic {ran}")
 
 
 def _farad_suffix_to_ff(text, netlist):
@@ -147,7 +187,7 @@ def lvs(kit, layout, workdir, reference=None):
     """
     workdir = _fresh(workdir, layout.mag)
     (ext,) = tools.magic("magic_extract", kit, "extract.tcl", workdir, [f"{layout.cell}.spice"],
-                         {"ext_cell": layout.cell, "ext_caps": 0})
+                         {"ext_cell": layout.cell, "ext_caps": 0, "ext_style": DEFAULT_STYLE})
     if reference is None:
         reference = write_schematic(kit, layout, workdir / f"{layout.cell}_ref.spice")
     reference = Path(reference).resolve()
@@ -161,25 +201,43 @@ def lvs(kit, layout, workdir, reference=None):
     return any(line.strip() == MATCH_LINE for line in text.splitlines()), report
 
 
-def signoff(kit, spec, workdir):
-    """Draw the spec's bus (its lines, length, layer) and run all four gates on it (see check)."""
+def signoff(kit, spec, workdir, rc_corners=("nom",)):
+    """Draw the spec's bus (its lines, length, layer) and run all gates on it (see check)."""
     workdir = Path(workdir)
     bus = spec.bus
     layout = draw(kit, workdir / "draw", lines=bus["lines"], length=float(bus["length"]),
                   layer=bus["layer"])
-    return check(kit, layout, workdir)
+    return check(kit, layout, workdir, rc_corners)
 
 
-def check(kit, layout, workdir):
-    """Run the four gates on a layout, two tools at a time, each in its own folder under workdir.
+def extract_rc(kit, layout, rc_corner, workdir):
+    """The bus capacitance of one RC corner: Magic in the style chosen for it and OpenRCX with its
+    rules, each in its own folder <workdir>/<rc>/{magic,openrcx} (partivolt.wire.capacitance.RcCaps)."""
+    from ..wire.capacitance import MAGIC_STYLE, RcCaps
+    from ..wire.openrcx import extract as openrcx_extract
+    if rc_corner not in MAGIC_STYLE:
+        raise ValueError(f"RC corner '{rc_corner}' is not one of {', '.join(MAGIC_STYLE)}")
+    workdir = Path(workdir) / rc_corner
+    return RcCaps(rc_corner=rc_corner,
+                  magic=extract(kit, layout, workdir / "magic", MAGIC_STYLE[rc_corner]),
+                  openrcx=openrcx_extract(kit, layout, rc_corner, workdir / "openrcx"))
 
-    Returns {'layout', 'magic_drc', 'klayout_drc', 'lvs_report', 'cap'}; raises ToolError
-    naming the gate and the tool's report if any gate fails.
+
+def check(kit, layout, workdir, rc_corners=("nom",)):
+    """Run the gates on a layout, two tools at a time, each in its own folder under workdir:
+    Magic DRC, KLayout DRC and LVS once, the extractions once per RC corner.
+
+    Returns {'layout', 'magic_drc', 'klayout_drc', 'lvs_report', 'caps': {rc: RcCaps}, 'cap': the
+    RcCaps of the first RC corner}; raises ToolError naming the gate and the tool's report if any
+    gate fails.
     """
     workdir = Path(workdir)
-    gates = {"magic_drc": magic_drc, "klayout_drc": klayout_drc, "extract": extract, "lvs": lvs}
+    rc_corners = [rc_corners] if isinstance(rc_corners, str) else list(rc_corners)
+    gates = {"magic_drc": magic_drc, "klayout_drc": klayout_drc, "lvs": lvs}
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = {name: pool.submit(f, kit, layout, workdir / name) for name, f in gates.items()}
+        futures.update({rc: pool.submit(extract_rc, kit, layout, rc, workdir / "extract")
+                        for rc in rc_corners})
         results = {name: fut.result() for name, fut in futures.items()}
     if results["magic_drc"] != 0:
         why = workdir / "magic_drc" / "drc_why.txt"
@@ -192,12 +250,13 @@ def check(kit, layout, workdir):
     if not matched:
         raise ToolError(f"netgen_lvs: the layout does not match its schematic (report {report}):\n"
                         + tools.tail(report))
-    cap = results["extract"]
-    if not (np.all(cap.ground > 0) and np.all(np.diag(cap.coupling, 1) > 0)):
-        raise ToolError(f"magic_extract: a line without ground or neighbour capacitance "
-                        f"({workdir / 'extract'}): {cap}")
+    caps = {rc: results[rc] for rc in rc_corners}
+    for rc, cap in caps.items():
+        if not (np.all(cap.ground > 0) and np.all(np.diag(cap.coupling, 1) > 0)):
+            raise ToolError(f"extract: a line without ground or neighbour capacitance at RC corner {rc} "
+                            f"({workdir / 'extract'}): {cap}")
     return {"layout": layout, "magic_drc": results["magic_drc"], "klayout_drc": results["klayout_drc"],
-            "lvs_report": report, "cap": cap}
+            "lvs_report": report, "caps": caps, "cap": caps[rc_corners[0]]}
 
 
 def _fresh(workdir, mag):

@@ -80,7 +80,8 @@ def simulate_references(kit, spec, corner, lib, workdir=None, jobs=None):
     points = {}
     for name in CELLS:
         i1, i2 = _table_indices(cells[name])
-        points[name] = heldout.held_out_points(i1, i2, int(ch["held_out_points"]), int(ch["seed"]), name)
+        points[name] = heldout.held_out_points(i1, i2, int(ch["held_out_points"]), int(ch["seed"]), name,
+                                               corner.name)
 
     with ThreadPoolExecutor(max_workers=jobs or workers()) as pool:
         truth = dict(zip(CELLS, pool.map(lambda n: logic.truth_table(kit, corner, n, root / "dc" / n), CELLS)))

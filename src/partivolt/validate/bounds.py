@@ -20,6 +20,7 @@ class Verdict:
     measured: str
     bound: str
     value: float         # the figure in its own unit (fraction, or error / allowed)
+    errors: tuple = ()   # % a point, signed (model / reference - 1): what the report's histograms show
 
     def __bool__(self):
         return self.ok
@@ -52,7 +53,9 @@ def worst_timing(model, reference, rel=TIMING_REL, abs_ns=TIMING_ABS, where=None
     rel_err = err[k] / abs(reference[k]) if reference[k] else np.inf
     measured = (f"{100 * rel_err:+.2f} % ({1e3 * err[k]:+.2f} ps of {1e3 * reference[k]:.2f} ps){at}, "
                 f"{ratio[k]:.2f} of the allowance")
-    return Verdict(bool(ratio[k] <= 1.0), measured, f"{100 * rel:g} % or {1e3 * abs_ns:g} ps", float(ratio[k]))
+    errors = tuple(float(x) for x in 100 * err / np.abs(reference))
+    return Verdict(bool(ratio[k] <= 1.0), measured, f"{100 * rel:g} % or {1e3 * abs_ns:g} ps", float(ratio[k]),
+                   errors)
 
 
 def relative(model, reference, rel):
@@ -68,4 +71,4 @@ def median_relative(model, reference, rel=KIT_MEDIAN_REL):
     med = float(np.median(np.abs(e)))
     signed = float(np.median(e))
     return Verdict(bool(med <= rel), f"{100 * med:.2f} % (signed median {100 * signed:+.2f} %, "
-                   f"{e.size} points)", f"{100 * rel:g} %", med)
+                   f"{e.size} points)", f"{100 * rel:g} %", med, tuple(float(x) for x in 100 * e))

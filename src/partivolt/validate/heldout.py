@@ -9,6 +9,7 @@ import zlib
 
 import numpy as np
 
+from ..char import drive
 from ..checks import sta
 from ..decks import render
 from ..errors import PartivoltError, SimulationError
@@ -18,16 +19,27 @@ from .bounds import worst_timing
 from .common import deck_values, side_sources, side_text
 
 MIN_INDEX_DISTANCE = 0.05   # a held-out coordinate lies at least 5 % (in ratio) from every index
+# The output must rest within this fraction of VDD of a rail before each edge and at the end.
+SETTLE_TOL = 0.01
+# Window after each edge: the ramp + SETTLE_MARGIN x the arc's settling time to SETTLE_TOL into a
+# lumped load, the slower edge, measured at the corner (partivolt.char.drive):
+# t0 + r_settle ln(1/SETTLE_TOL) load.
+SETTLE_MARGIN = 1.25
+# Largest step: at most 1/STEPS_PER_EDGE of the arc's fastest output edge at the point's load,
+# tr0 + k load (partivolt.char.drive). At tt_025C_1v80 that is finer than the rule validated there
+# (1/20 of 20 ps + 5 kohm x load: against a step 4x smaller no delay or transition of any arc moved
+# by more than 0.023 of its allowance, 5 % or 2 ps).
+STEPS_PER_EDGE = 20
 MAX_DRAWS = 10000           # rejection sampling gives up after this many draws
 
 
-def held_out_points(index_1, index_2, count, seed, cell_name):
+def held_out_points(index_1, index_2, count, seed, cell_name, corner_name=""):
     """`count` (slew ns, load pF) points, log-uniform inside the table, off every index.
 
-    The generator is seeded by (seed, crc32(cell_name)): each cell has its own fixed points,
-    whatever order the cells are drawn in.
+    The generator is seeded by (seed, crc32(corner_name), crc32(cell_name)): each corner and
+    cell has its own fixed points, whatever order they are drawn in.
     """
-    rng = np.random.default_rng([int(seed), zlib.crc32(cell_name.encode())])
+    rng = np.random.default_rng([int(seed), zlib.crc32(corner_name.encode()), zlib.crc32(cell_name.encode())])
     axes = [np.asarray(index_1, float), np.asarray(index_2, float)]
     points = []
     for _ in range(MAX_DRAWS):
@@ -46,6 +58,16 @@ def _edge_levels(th, vdd, rising):
     return th.output_fall * vdd, th.slew_lower_fall * vdd, th.slew_upper_fall * vdd
 
 
+def window_rule(drv, cell_name, related_pin):
+    """Deck values of the window and step rules (module constants) for one arc from the Drive `drv`."""
+    slow = drv.slowest(cell_name, related_pin)
+    edges = drv.arc(cell_name, related_pin).values()
+    return dict(settle_base=SETTLE_MARGIN * slow.t0,
+                settle_r=SETTLE_MARGIN * slow.r_settle * float(np.log(1.0 / SETTLE_TOL)),
+                edge_base=min(e.tr0 for e in edges), edge_per_load=min(e.tr_per_f for e in edges),
+                steps_per_edge=STEPS_PER_EDGE, settle_pct=100 * SETTLE_TOL)
+
+
 def write_deck(kit, corner, header, cell_name, related_pin, side, positive, points, folder):
     """Render val_arc.sp for one arc and its points; `positive`: the output follows the input."""
     th = Thresholds.from_header(header)
@@ -58,6 +80,7 @@ def write_deck(kit, corner, header, cell_name, related_pin, side, positive, poin
     out_a, lo_a, hi_a = _edge_levels(th, vdd, positive)
     out_b, lo_b, hi_b = _edge_levels(th, vdd, not positive)
     values = deck_values(kit, corner, cell_name, folder)
+    values.update(window_rule(drive.measure(kit, corner), cell_name, related_pin))
     values.update(
         related_pin=related_pin, side_sources=side_sources(side, vdd), side_text=side_text(side),
         ramp_per_slew=header.slew_derate / (th.slew_upper_rise - th.slew_lower_rise),
@@ -88,9 +111,9 @@ def read_run(run, npoints, positive, derate, vdd):
     g = {m: np.array(v) for m, v in got.items()}
     a = {"delay": 1e9 * (g["tout_a"] - g["tin_r"]), "slew": 1e9 * np.abs(g["thi_a"] - g["tlo_a"]) / derate}
     b = {"delay": 1e9 * (g["tout_b"] - g["tin_f"]), "slew": 1e9 * np.abs(g["thi_b"] - g["tlo_b"]) / derate}
-    # the output must rest within 1 % of a rail before each edge and at the end
+    # the output must rest within SETTLE_TOL of a rail before each edge and at the end
     rest = np.concatenate([g["vo0"], g["vo1"], g["vo2"]])
-    if np.any(np.minimum(np.abs(rest), np.abs(rest - vdd)) > 0.01 * vdd):
+    if np.any(np.minimum(np.abs(rest), np.abs(rest - vdd)) > SETTLE_TOL * vdd):
         raise SimulationError(f"{run.deck}: the output did not settle at a rail before an edge: {rest}")
     out = {"rise": a, "fall": b} if positive else {"rise": b, "fall": a}
     out["rise"]["in_edge"] = "rise" if positive else "fall"

@@ -3,20 +3,30 @@ simulated at transistor level on the fully coupled RLC bus (decks/path_tran.sp).
 
 OpenSTA's arrivals carry the SDC's timing derates (late on max, early on min); the model's own
 accuracy is what is compared, so each is divided by its derate before the comparison.
+
+Stimulus: the bus's (partivolt.wrtp.patterns: ramps from the SDC, window and step from the circuit
+at the corner) with a tail for the stages after the victim's receiver, NAND2_X1 into BUF_X1's input
+and BUF_X1 into the SDC load, each its measured settling time (partivolt.char.drive). The settle
+proof (`settle_proof`): the receiver, NAND2_X1 and path outputs are within SETTLE_TOL of VDD of a
+rail before the falling input edge and at the end, else a SimulationError names the deck.
 """
 import shutil
 from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 from .. import REPO_DIR
 from ..checks import sta
 from ..decks import render
 from ..errors import SimulationError
 from ..measure import MeasureFailed, Thresholds, delay, glitch_peak
+from ..char import drive
 from ..sim.ngspice import read_raw, run
 from ..views import spef
 from ..views.path import PathDesign, write_sdc, write_verilog
 from ..wrtp import netlist
+from ..wrtp.accuracy import SETTLE_TOL
 from ..wrtp.patterns import pattern, stimulus
 
 CELLS = ("INV_X1", "NAND2_X1", "BUF_X1")
@@ -61,13 +71,12 @@ def path_deck(kit, spec, corner, model, folder, grounded_coupling=False):
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    header = kit.liberty_header(corner.reference_liberty)
     p = pattern(spec, "single")
-    stim = stimulus(spec, corner, header)
+    c_load = float(spec.sdc["output_load"]) * 1e-12
+    stim = stimulus(kit, spec, corner, model, tail=path_tail(kit, corner, c_load))
     kit.write_section(corner.section, folder / netlist.KIT_SECTION)
     for c in CELLS:
         shutil.copyfile(REPO_DIR / "tests" / "cases" / f"{c}.sp", folder / f"{c}.sp")
-    c_load = float(spec.sdc["output_load"]) * 1e-12
     ends = []
     for k in range(1, model.lines + 1):
         load = "" if k == p.victim else f"CLOAD{k} rx{k} 0 {c_load:.9g}"
@@ -79,9 +88,31 @@ def path_deck(kit, spec, corner, model, folder, grounded_coupling=False):
                            segments=model.segments, corner=corner.name, section=corner.section,
                            vdd=corner.vdd, temperature=corner.temperature,
                            kit_section=netlist.KIT_SECTION, ends="".join(ends), c_load=c_load,
-                           tstep=stim.step, tstop=stim.tstop, tmax=stim.step,
-                           neighbour_saves=" ".join(neighbour_nodes(model, p.victim)), **body))
+                           tstep=stim.step, tstop=stim.tstop, tmax=stim.step, window=stim.window,
+                           settle_pct=100 * SETTLE_TOL, neighbour_saves=" ".join(neighbour_nodes(model, p.victim)), **body))
     return deck, stim
+
+
+def path_tail(kit, corner, c_load):
+    """s, settling of the stages after the victim's receiver: NAND2_X1 (A) into BUF_X1's input, and
+    BUF_X1 into the SDC load c_load (F), each the slower of its edges (partivolt.char.drive)."""
+    d = drive.measure(kit, corner)
+    return (d.slowest("NAND2_X1", "A").settle(d.c_in[("BUF_X1", "A")], SETTLE_TOL)
+            + d.slowest("BUF_X1", "A").settle(c_load, SETTLE_TOL))
+
+
+def settle_proof(deck, w, nodes, stim, vdd, tol=SETTLE_TOL):
+    """Raise SimulationError naming the deck unless every node is within `tol` of VDD of a rail one
+    grid step before the falling input edge and at the end of the run."""
+    t = w["time"]
+    for when in (stim.t_fall - stim.step, stim.tstop):
+        for n in nodes:
+            v = float(np.interp(when, t, w[n]))
+            off = min(abs(v), abs(v - vdd))
+            if off > tol * vdd:
+                raise SimulationError(f"{deck}: {n} did not settle: {v:.4f} V at {when:.4g} s, "
+                                      f"{1e3 * off:.1f} mV from a rail (tolerance {1e3 * tol * vdd:.1f} mV): "
+                                      f"window {stim.window:.4g} s too short")
 
 
 def neighbour_nodes(model, victim):
@@ -99,6 +130,7 @@ def simulate(kit, spec, corner, model, workdir, grounded_coupling=False):
     t, vin, vout = w["time"], w[f"v(in{victim})"], w["v(out)"]
     th = Thresholds.from_header(kit.liberty_header(corner.reference_liberty))
     vdd = corner.vdd
+    settle_proof(deck, w, (f"v(rx{victim})", "v(n_nand)", "v(out)"), stim, vdd)
     # the path is inverting or not: read it off the settled output before each edge
     inverting = vout[t < stim.t_rise].mean() > vdd / 2
     out = {}

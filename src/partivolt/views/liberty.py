@@ -91,6 +91,13 @@ def _pin_lines(pin):
     return out
 
 
+def corner_comment(corner):
+    """The library's `comment`: the spec corner it was built at, every field named (speccheck reads it)."""
+    return (f"corner {corner.name} alias {corner.alias or '-'} section {corner.section} vdd {_num(corner.vdd)} "
+            f"temperature {_num(corner.temperature)} rc_corner {corner.rc_corner} "
+            f"reference_liberty {corner.reference_liberty}")
+
+
 def render(model, header, corner, spec):
     """The Liberty text of `model` (see write)."""
     h = header
@@ -99,6 +106,7 @@ def render(model, header, corner, spec):
              f"{_num(corner.vdd)} V, {_num(corner.temperature)} C). */",
              "/* Every number from the project's own ngspice runs; units and thresholds from the kit's header. */",
              f"library ({model.name}) {{",
+             f'  comment : "{corner_comment(corner)}";',
              "  technology (cmos);",
              "  delay_model : table_lookup;"]
     for attr in UNIT_ATTRIBUTES:

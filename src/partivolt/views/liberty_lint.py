@@ -15,7 +15,7 @@ from ..char import logic
 
 # Attributes the writer uses, by the group they sit in.
 KNOWN_ATTRIBUTES = {
-    "library": {"technology", "delay_model", "time_unit", "voltage_unit", "current_unit",
+    "library": {"comment", "technology", "delay_model", "time_unit", "voltage_unit", "current_unit",
                 "pulling_resistance_unit", "leakage_power_unit", "capacitive_load_unit",
                 "input_threshold_pct_rise", "input_threshold_pct_fall",
                 "output_threshold_pct_rise", "output_threshold_pct_fall",
@@ -204,6 +204,8 @@ def _table(table, where, templates):
     flat = [x for r in values for x in r]
     if any(not math.isfinite(x) for x in flat):
         out.append(f"{where}: non-finite value")
-    if any(x < 0 for x in flat):
+    # a cell delay may be negative (a weak pull-up switches before the input reaches 50 % at slow
+    # slews and small loads: measured, physical, and read by OpenSTA); a transition may not
+    if table.group_name.endswith("_transition") and any(x < 0 for x in flat):
         out.append(f"{where}: negative value {min(flat)}")
     return out

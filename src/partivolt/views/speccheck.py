@@ -6,6 +6,8 @@ parsed independently of the writers (plain regular expressions, liberty-parser).
 import math
 import re
 
+import numpy as np
+
 _NUM = r"([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)"
 
 
@@ -94,6 +96,20 @@ def liberty_header_mismatches(lib_text, kit_header, corner, spec):
     name = str(lib.args[0]).strip('"')
     if corner.name not in name:
         bad.append(f"Liberty library name {name} does not carry the corner {corner.name}")
+    bad += _corner_comment_mismatches(attr("comment") or "", corner)
+    return bad
+
+
+def _corner_comment_mismatches(comment, corner):
+    """The library's `comment` names every field of the corner it was built at (views.liberty)."""
+    found = dict(re.findall(r"(\w+) (\S+)", comment))
+    bad = []
+    for field in ("corner", "section", "vdd", "temperature", "rc_corner", "reference_liberty"):
+        want = corner.name if field == "corner" else getattr(corner, field)
+        got = found.get(field)
+        same = got is not None and (_close(got, want) if isinstance(want, float) else got == str(want))
+        if not same:
+            bad.append(f"Liberty comment {field}: written {got}, spec {want}")
     return bad
 
 
@@ -112,15 +128,116 @@ def spef_mismatches(text, corner, model):
     units = dict(re.findall(r"^\*([TCRL])_UNIT\s+1\s+(\S+)", text, re.M))
     if units != {"T": "NS", "C": "FF", "R": "OHM", "L": "HENRY"}:
         bad.append(f"SPEF units {units}")
-    # every bus net's total R equals r(T) * length
-    for k in range(model.lines):
-        block = re.search(rf"^\*D_NET bus{k + 1} .*?^\*END", text, re.M | re.S)
-        if not block:
+    # the writer's own consistency: every bus net's total R is the model's r(T) * length
+    bad += spef_r_mismatches(text, [r * model.length for r in model.r], 1e-4,
+                             f"model at {corner.temperature} C")
+    return bad
+
+
+def spef_r_totals(text, lines):
+    """{k: total R (ohm) of the SPEF's net bus<k>} for k = 1..lines, summed over its *RES entries;
+    a missing net is left out."""
+    out = {}
+    for k in range(1, lines + 1):
+        block = re.search(rf"^\*D_NET bus{k} .*?^\*END", text, re.M | re.S)
+        if block and "*RES" in block.group(0):
+            res = block.group(0).split("*RES")[1]
+            out[k] = sum(float(x) for x in re.findall(rf"^\d+ \S+ \S+ {_NUM}$", res, re.M))
+    return out
+
+
+def spef_r_mismatches(text, reference, rel, what):
+    """Each bus net's total R in the SPEF against reference[k - 1] (ohm), within `rel` (relative).
+
+    `what` names the reference in the messages (e.g. "ngspice kit resistor at 100 C, rc max").
+    """
+    bad = []
+    totals = spef_r_totals(text, len(reference))
+    for k, want in enumerate(reference, start=1):
+        if k not in totals:
+            bad.append(f"SPEF: no D_NET bus{k} with *RES")
+        elif abs(totals[k] / want - 1.0) > rel:
+            bad.append(f"SPEF bus{k} R {totals[k]:.6g} ohm, {what} {want:.6g} ohm "
+                       f"({100 * (totals[k] / want - 1):+.3f} %, bound {100 * rel:g} %)")
+    return bad
+
+
+SPEF_C_BOUND = 1e-3     # relative: a line's C in the SPEF against its wire model (rounding of 6 digits)
+
+
+def _spef_nets(text):
+    """{net: (conn pins, cap entries)} of every D_NET, and {node: net} of every node named in them."""
+    nets, owner = {}, {}
+    for block in re.findall(r"^\*D_NET\s.*?^\*END", text, re.M | re.S):
+        net = block.split()[1]
+        conn = block.split("*CONN")[1].split("*CAP")[0] if "*CONN" in block else ""
+        pins = [f[1] for f in (line.split() for line in conn.splitlines()) if len(f) >= 2 and f[0] in ("*I", "*P")]
+        caps = block.split("*CAP")[1].split("*RES")[0].split("*END")[0] if "*CAP" in block else ""
+        nets[net] = (pins, [line.split() for line in caps.strip().splitlines() if line.strip()])
+        for p in pins:
+            owner[p] = net
+    return nets, owner
+
+
+def spef_capacitance_mismatches(path, corner, model, bound=SPEF_C_BOUND):
+    """The SPEF's name, header and capacitance against the corner, its RC corner and its wire model.
+
+    The file is named ..._<corner>_<rc_corner>.spef; its header line gives the same corner and RC
+    corner; for every bus line k the ground C of its nodes summed, and its coupling to each other
+    line summed, equal the wire model's (per um times length) within `bound` (relative).
+    Parsed on its own from the text: D_NET blocks, *CONN pins, *CAP entries ('i node C' is to
+    ground, 'i node node C' a coupling); a node is on the net whose *CONN lists it, or on <net>
+    of a '<net>:<n>' name.
+    """
+    from pathlib import Path
+    path = Path(path)
+    text = path.read_text()
+    bad = []
+    tag = f"_{corner.name}_{corner.rc_corner}.spef"
+    if not path.name.endswith(tag):
+        bad.append(f"SPEF file {path.name}: not named for corner {corner.name} and RC corner {corner.rc_corner} "
+                   f"(...{tag})")
+    m = re.search(r"^// corner (\S+) rc_corner (\S+)", text, re.M)
+    if not m:
+        bad.append("SPEF: no corner/rc_corner line")
+    elif (m.group(1), m.group(2)) != (corner.name, corner.rc_corner):
+        bad.append(f"SPEF header corner {m.group(1)} rc_corner {m.group(2)}, spec pairs {corner.name} "
+                   f"with {corner.rc_corner}")
+    unit = re.search(r"^\*C_UNIT\s+1\s+(\S+)", text, re.M)
+    if not unit or unit.group(1).upper() != "FF":
+        return bad + [f"SPEF *C_UNIT {unit.group(1) if unit else 'missing'}, expected 1 FF"]
+    nets, owner = _spef_nets(text)
+
+    def line_of(node):
+        net = owner.get(node, node.split(":")[0])
+        k = re.fullmatch(r"bus(\d+)", net)
+        return int(k.group(1)) - 1 if k else None
+
+    n = model.lines
+    ground, coupling = np.zeros(n), np.zeros((n, n))
+    for k in range(n):
+        if f"bus{k + 1}" not in nets:
             bad.append(f"SPEF: no D_NET bus{k + 1}")
             continue
-        res = block.group(0).split("*RES")[1]
-        total = sum(float(x) for x in re.findall(rf"^\d+ \S+ \S+ {_NUM}$", res, re.M))
-        want = model.r[k] * model.length
-        if not _close(total, want, rel=1e-4):
-            bad.append(f"SPEF bus{k + 1} R {total:.6g} ohm, model at {corner.temperature} C {want:.6g} ohm")
+        for f in nets[f"bus{k + 1}"][1]:
+            if len(f) == 3 and line_of(f[1]) == k:
+                ground[k] += float(f[2])
+            elif len(f) == 4 and k in (line_of(f[1]), line_of(f[2])):
+                other = line_of(f[2]) if line_of(f[1]) == k else line_of(f[1])
+                if other is None or other == k:
+                    bad.append(f"SPEF bus{k + 1}: coupling {' '.join(f)} to no other bus line")
+                    continue
+                coupling[k, other] += float(f[3])
+            else:
+                bad.append(f"SPEF bus{k + 1}: *CAP entry '{' '.join(f)}' is not on the net")
+    want_ground = model.c_ground() * model.length * 1e15
+    for k in range(n):
+        if not math.isclose(ground[k], want_ground[k], rel_tol=bound):
+            bad.append(f"SPEF bus{k + 1} ground C {ground[k]:.6g} fF, wire model ({corner.rc_corner}) "
+                       f"{want_ground[k]:.6g} fF")
+        for j in range(n):
+            want = model.c_coupling(k, j) * model.length * 1e15 if j != k else 0.0
+            if j != k and not math.isclose(coupling[k, j], want, rel_tol=bound, abs_tol=1e-9):
+                bad.append(f"SPEF bus{k + 1}-bus{j + 1} coupling {coupling[k, j]:.6g} fF, wire model "
+                           f"({corner.rc_corner}) {want:.6g} fF")
     return bad

@@ -1,5 +1,19 @@
-"""The kit's own RC rules (OpenRCX, libs.tech/openlane/rules.openrcx.<kit>.<rc>.<flavour>) as the
-independent check of the extracted bus capacitance.
+"""The bus capacitance of each RC corner: which extraction gives which component, its checks, and
+the kit's OpenRCX rules tables.
+
+Adopted (docs/wire-model.md, "C"): a line's ground C from OpenRCX's extraction of the RC corner
+(its rules shield a side's fringe as a 2-D field solve does; Magic's sidewall model leaves an
+inner line 2.6 x too little), the coupling from Magic's extraction in the style chosen for the RC
+corner (MAGIC_STYLE). Checks, each component on its own, none sharing what it checks:
+
+    coupling (k, j):  Magic / OpenRCX of the same RC corner - 1              within C_BOUND
+    ground k:         (g_k / g_iso) / (g_k / g_iso)_field - 1                within C_BOUND
+
+where g_iso is the isolated line's ground C of the same source (OpenRCX: both sides' no-neighbour
+fringe of the rules; field solve: one line alone): the field solve has no permittivity from the
+kit, and the ratio does not depend on a homogeneous one.
+
+The rules files (libs.tech/openlane/rules.openrcx.<kit>.<rc>.<flavour>):
 
 The rules file holds, per routing layer (`Metal <n>`, numbered as the tech LEF's routing layers:
 li1 = 1, met1 = 2) and context (`OVER 0` = over the substrate with nothing under), tables of rows
@@ -101,29 +115,104 @@ def bus_caps(table, lines, spacing):
     return RulesCaps(total=ground + cc * neighbours, coupling=cc, ground=ground)
 
 
+# The Magic extraction style whose coupling each RC corner takes (chosen by measurement,
+# docs/wire-model.md): the tech file's high-C variant for max; for min the nominal style, because
+# its low-C variants (hrlc, lrlc) give every line MORE total C than nominal at minimum pitch.
+MAGIC_STYLE = {"min": "ngspice()", "nom": "ngspice()", "max": "ngspice(hrhc)"}
+C_BOUND = 0.10          # each extracted component against its independent reference (brief: 10 %)
+
+
 @dataclass(frozen=True)
-class CapCheck:
-    """Extracted against the rules: each line's total and each neighbour pair's coupling."""
-    total_ratio: np.ndarray      # (N,) extracted / rules
-    coupling_ratio: np.ndarray   # (N-1,) adjacent pairs, extracted / rules
-    bound: float                 # relative
+class RcCaps:
+    """The two extractions of one RC corner and the capacitance the wire model adopts from them.
+
+    magic, openrcx : partivolt.layout.signoff.BusCap (fF/um)
+    ground : (N,) fF/um, OpenRCX's; coupling : (N, N) fF/um, Magic's
+    """
+    rc_corner: str
+    magic: object
+    openrcx: object
+
+    def __post_init__(self):
+        if abs(self.magic.length - self.openrcx.length) > 1e-6 * self.magic.length:
+            raise ValueError(f"RC corner {self.rc_corner}: Magic extracted {self.magic.length} um, "
+                             f"OpenRCX {self.openrcx.length} um")
 
     @property
-    def worst(self):
-        r = np.concatenate([self.total_ratio, self.coupling_ratio])
-        return float(np.max(np.abs(r - 1.0)))
+    def ground(self):
+        return np.asarray(self.openrcx.ground, float)
 
     @property
-    def ok(self):
-        return self.worst <= self.bound
+    def coupling(self):
+        return np.asarray(self.magic.coupling, float)
+
+    @property
+    def length(self):
+        return self.magic.length
+
+    @property
+    def source(self):
+        return f"ground from {self.openrcx.source}, coupling from {self.magic.source}"
 
 
-def check_caps(ground, coupling, rules, bound):
-    """Compare extracted ground (N,) and coupling (N, N) caps (fF/um) with the rules' values."""
-    ground = np.asarray(ground, float)
-    coupling = np.array(coupling, float)
-    np.fill_diagonal(coupling, 0.0)
-    total = ground + coupling.sum(axis=1)
-    adjacent = np.array([coupling[i, i + 1] for i in range(len(ground) - 1)])
-    return CapCheck(total_ratio=total / rules.total, coupling_ratio=adjacent / rules.coupling,
-                    bound=bound)
+def totals(ground, coupling):
+    """(N,) each line's total C: its ground plus every coupling (the Maxwell diagonal)."""
+    cc = np.array(coupling, float)
+    np.fill_diagonal(cc, 0.0)
+    return np.asarray(ground, float) + cc.sum(axis=1)
+
+
+@dataclass(frozen=True)
+class Component:
+    """One component of the bus C against its reference: fid, value, reference (same units)."""
+    fid: str
+    value: float
+    reference: float
+    what: str
+
+    @property
+    def error(self):
+        """Relative error; a value against a zero reference (or the reverse) is infinitely off."""
+        if self.reference == 0:
+            return 0.0 if self.value == 0 else np.inf
+        return abs(self.value / self.reference - 1.0)
+
+    def ok(self, bound=C_BOUND):
+        return self.error <= bound
+
+
+def coupling_components(rc, coupling, reference):
+    """Each pair's coupling (fF/um) against the reference extraction's, `wire.c.<rc>.line<k>-<j>.coupling`.
+
+    Every pair that either side couples is a component (a coupling one side misses is infinitely off).
+    """
+    n = len(coupling)
+    return [Component(f"wire.c.{rc}.line{i + 1}-{j + 1}.coupling", float(coupling[i][j]), float(reference[i][j]),
+                      "coupling fF/um")
+            for i in range(n) for j in range(i + 1, n) if coupling[i][j] or reference[i][j]]
+
+
+def ground_components(rc, ground, isolated, field_ground, field_isolated):
+    """Each line's ground C relative to an isolated line's, against the field solve's same ratio:
+    `wire.c.<rc>.line<k>.ground`."""
+    return [Component(f"wire.c.{rc}.line{k + 1}.ground", float(ground[k] / isolated),
+                      float(field_ground[k] / field_isolated), "ground / isolated line's ground")
+            for k in range(len(ground))]
+
+
+def isolated_ground(kit, rc_corner, layer="met1", flavour="calibre"):
+    """fF/um to ground of a line alone by the rules: both sides' no-neighbour fringe (what OpenRCX
+    extracts for a wire with no neighbour)."""
+    return 2.0 * rules_table(kit, rc_corner, layer, flavour=flavour).isolated_fringe()
+
+
+def worse_than_nominal(rc_corner, value, nominal):
+    """The sign-off RC corner comparator: max must be >= nominal, min <= nominal (nom: equal)."""
+    value, nominal = np.asarray(value, float), np.asarray(nominal, float)
+    if rc_corner == "max":
+        return value >= nominal
+    if rc_corner == "min":
+        return value <= nominal
+    if rc_corner == "nom":
+        return value == nominal
+    raise ValueError(f"RC corner '{rc_corner}' is not one of min, nom, max")

@@ -1,6 +1,7 @@
-"""The bus case file (tests/cases/bus4_met1.toml): the p.u.l. matrices of a WireModel as TOML.
+"""The bus case files: the p.u.l. matrices of a WireModel as TOML, and its fully coupled deck.
 
-Written by partivolt (`write`), read back with `read`; units as the keys say (ohm/um, pH/um,
+One pair a corner, tests/cases/bus4_met1_<corner>.toml and .sp. Written by partivolt
+(`write`, `write_case_files`), read back with `read`; units as the keys say (ohm/um, pH/um,
 fF/um): round numbers a reader can check against docs/wire-model.md.
 """
 import tomllib
@@ -8,9 +9,16 @@ from pathlib import Path
 
 import numpy as np
 
+from .. import REPO_DIR
 from . import WireModel
 
 PH, FF = 1e-12, 1e-15
+CASES = REPO_DIR / "tests" / "cases"
+
+
+def case_paths(spec, corner):
+    """[(toml, deck)] of a corner's committed bus case."""
+    return [(CASES / f"bus4_met1_{corner.name}.toml", CASES / f"bus4_met1_{corner.name}.sp")]
 
 
 def _row(values, fmt="{:.6g}"):
@@ -37,6 +45,7 @@ def write(model, path, corner, sources):
         f"length = {model.length:g}            # um",
         f"segments = {model.segments}",
         f'corner = "{corner.name}"',
+        f'rc_corner = "{corner.rc_corner}"',
         f"temperature = {model.temperature:g}        # C, of r",
         "",
         "[sources]",
@@ -71,45 +80,54 @@ def read(path):
     return model, d
 
 
-def fresh_model(kit, spec, corner, workdir):
-    """(WireModel, BusCap, sources) of the spec's bus: draw it, extract it (partivolt.layout), build."""
+def fresh_model(kit, spec, corner, workdir, caps=None):
+    """(WireModel, RcCaps, sources) of the spec's bus at `corner`.
+
+    caps : capacitance.RcCaps of corner.rc_corner, or None to draw the bus and extract it at that
+        RC corner (partivolt.layout) in `workdir`.
+    """
     from ..layout.bus import draw
-    from ..layout.signoff import extract
+    from ..layout.signoff import extract_rc
     from .geometry import cross_section, techlef
     from .model import build
     from .resistance import kit_resistor
     bus = spec.bus
     workdir = Path(workdir)
-    layout = draw(kit, workdir / "draw", lines=int(bus["lines"]), length=float(bus["length"]),
-                  layer=bus["layer"])
-    cap = extract(kit, layout, workdir / "extract")
-    model = build(kit, spec, corner, cap)
+    if caps is None:
+        layout = draw(kit, workdir / "draw", lines=int(bus["lines"]), length=float(bus["length"]),
+                      layer=bus["layer"])
+        caps = extract_rc(kit, layout, corner.rc_corner, workdir / "extract")
+    model = build(kit, spec, corner, caps)
     xs = cross_section(kit, corner.rc_corner, bus["layer"])
-    res = kit_resistor(kit, corner.section, bus["layer"])
+    res = kit_resistor(kit, corner.section, bus["layer"], rc_corner=corner.rc_corner)
     sources = {
         "r": f"{res.device} of the kit ({', '.join(Path(f).name for f in res.files)}): rsh {res.rsh:g} "
              f"ohm/sq, dw {res.dw:g} um, tc1 {res.tc1:g}, tc2 {res.tc2:g}, tref {res.tref:g} C; "
-             f"W {xs.width:g} um (Magic tech met1.1)",
+             f"W {xs.width:g} um (Magic tech met1.1); RC corner {corner.rc_corner}",
         "l": f"Hoer-Love exact partial inductance of {xs.width:g} x {xs.thickness:g} um bars "
              f"(THICKNESS of {techlef(kit, corner.rc_corner).name}), pitch {xs.pitch:g} um, length "
              f"{model.length:g} um",
-        "c": "Magic extraction of the drawn bus, plain metal (partivolt.layout.signoff.extract)",
+        "c": f"RC corner {corner.rc_corner}: {caps.source} (partivolt.layout.signoff.extract_rc), "
+             f"both of the drawn bus, plain metal",
     }
-    return model, cap, sources
+    return model, caps, sources
 
 
 def case_deck(kit, spec, corner, model):
     """The bus case's deck text: the fully coupled bus, pattern 'single', the default stimulus."""
     from ..wrtp.netlist import full_deck
     from ..wrtp.patterns import pattern, stimulus
-    stim = stimulus(spec, corner, kit.liberty_header(corner.reference_liberty))
-    return full_deck(spec, corner, model, pattern(spec, "single"), stim)
+    p = pattern(spec, "single")
+    return full_deck(spec, corner, model, p, stimulus(kit, spec, corner, model))
 
 
-def write_case_files(kit, spec, corner, workdir, toml_path, deck_path):
-    """Regenerate the committed bus case: the p.u.l. matrices (TOML) and the full bus deck."""
-    model, _, sources = fresh_model(kit, spec, corner, workdir)
-    write(model, toml_path, corner, sources)
-    model, _ = read(toml_path)          # the deck is rendered from the rounded values the file holds
-    Path(deck_path).write_text(case_deck(kit, spec, corner, model))
-    return Path(toml_path), Path(deck_path)
+def write_case_files(kit, spec, corner, workdir, caps=None):
+    """Regenerate a corner's committed bus case(s): the p.u.l. matrices (TOML) and the full bus deck."""
+    model, _, sources = fresh_model(kit, spec, corner, workdir, caps)
+    written = []
+    for toml_path, deck_path in case_paths(spec, corner):
+        write(model, toml_path, corner, sources)
+        committed, _ = read(toml_path)      # the deck is rendered from the rounded values the file holds
+        Path(deck_path).write_text(case_deck(kit, spec, corner, committed))
+        written += [Path(toml_path), Path(deck_path)]
+    return written

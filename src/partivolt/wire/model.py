@@ -1,12 +1,14 @@
-"""Build the bus's WireModel: R from the kit's resistor model, L from the bar formula, C from the
-layout extraction; and the independent checks of each (docs/wire-model.md).
+"""Build the bus's WireModel at a corner: R from the kit's resistor model of the corner's RC corner
+at its temperature, L from the bar formula, C from the extractions of the corner's RC corner
+(ground from OpenRCX, coupling from Magic: capacitance.RcCaps); and the independent checks of
+each (docs/wire-model.md).
 """
 from dataclasses import dataclass
 
 import numpy as np
 
 from . import WireModel
-from .capacitance import bus_caps, check_caps, rules_table
+from .capacitance import coupling_components, ground_components, isolated_ground
 from .geometry import cross_section
 from .inductance import gmd_matrix, partial_matrix
 from .resistance import kit_resistor
@@ -14,9 +16,7 @@ from .resistance import kit_resistor
 FF = 1e-15
 
 # Bounds of the independent checks, each tight enough to catch a factor of 2 (docs/wire-model.md)
-R_BOUND = 0.02      # ngspice's own res_generic_m1 (which uses TNOM 27 C, not tref: 0.97 % at 25 C)
 L_BOUND = 0.01      # second formula (filament at the GMD); measured agreement is about 1e-4
-C_BOUND = 0.15      # OpenRCX rules: each line's total and each neighbour coupling
 
 
 def build(kit, spec, corner, buscap):
@@ -25,12 +25,18 @@ def build(kit, spec, corner, buscap):
     Parameters
     ----------
     kit, spec, corner : the kit, spec and named corner
-    buscap : partivolt.layout.signoff.BusCap (ground (N,) and coupling (N, N) fF/um, length um)
+    buscap : capacitance.RcCaps of corner.rc_corner (ground (N,) and coupling (N, N) fF/um,
+        length um); capacitance of another RC corner, or of none, is refused
 
     Returns
     -------
-    WireModel with r (N,) ohm/um at corner.temperature, l (N, N) H/um, c (N, N) F/um.
+    WireModel with r (N,) ohm/um at corner.temperature and corner.rc_corner, l (N, N) H/um,
+    c (N, N) F/um.
     """
+    rc = getattr(buscap, "rc_corner", None)
+    if rc != corner.rc_corner:
+        raise ValueError(f"corner {corner.name} pairs RC corner {corner.rc_corner}, the capacitance "
+                         f"given is of RC corner {rc}")
     bus = spec.bus
     n, length, layer = int(bus["lines"]), float(bus["length"]), bus["layer"]
     ground = np.asarray(buscap.ground, float)
@@ -40,7 +46,7 @@ def build(kit, spec, corner, buscap):
     if abs(buscap.length - length) > 1e-3 * length:
         raise ValueError(f"extraction is of a {buscap.length} um bus, the spec's is {length} um")
     xs = cross_section(kit, corner.rc_corner, layer)
-    r = kit_resistor(kit, corner.section, layer).r_per_um(xs.width, corner.temperature)
+    r = kit_resistor(kit, corner.section, layer, rc_corner=corner.rc_corner).r_per_um(xs.width, corner.temperature)
     l = partial_matrix(xs.width, xs.thickness, length, xs.pitch, n) / length
     return WireModel.from_caps(length=length, segments=int(bus["segments"]), r=np.full(n, r), l=l,
                                c_ground=ground * FF, c_coupling=coupling * FF,
@@ -74,9 +80,21 @@ def check_l(model, kit, spec, corner):
     return Check("L vs filament-GMD formula", model.l, ref, relative_error(model.l, ref), L_BOUND)
 
 
-def check_c(ground, coupling, kit, corner, layer="met1", bound=C_BOUND):
-    """Extracted caps (fF/um) against the kit's OpenRCX rules at the bus's spacing."""
-    xs = cross_section(kit, corner.rc_corner, layer)
-    rules = bus_caps(rules_table(kit, corner.rc_corner, layer), len(ground), xs.spacing)
-    c = check_caps(ground, coupling, rules, bound)
-    return Check("C vs OpenRCX rules", (c.total_ratio, c.coupling_ratio), rules, c.worst, bound)
+def field_reference(kit, lines, layer="met1"):
+    """(ground (N,), isolated) fF/um of the bus cross-section by the 2-D field solve (homogeneous
+    oxide: only ratios are compared)."""
+    from .fieldsolve import bus_cross_section, bus_ground_c
+    solved = bus_ground_c(bus_cross_section(kit, layer), lines=lines)
+    return np.asarray(solved.bus.ground_ff, float), solved.isolated_ground
+
+
+def check_c(caps, kit, field, layer="met1"):
+    """[capacitance.Component] of the adopted C of an RC corner, each against its reference.
+
+    caps : capacitance.RcCaps; field : (ground (N,), isolated) of field_reference.
+    Coupling (Magic's) against OpenRCX's extraction of the same RC corner; ground (OpenRCX's)
+    against the field solve, each relative to an isolated line's.
+    """
+    rc = caps.rc_corner
+    return (ground_components(rc, caps.ground, isolated_ground(kit, rc, layer), *field)
+            + coupling_components(rc, caps.coupling, caps.openrcx.coupling))

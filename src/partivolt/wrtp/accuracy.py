@@ -6,6 +6,12 @@ threshold; slew: the far end's lower-to-upper threshold time (thresholds of the 
 header). Glitch: the largest excursion of a quiet far end from its level at t = 0, within the
 edge's window. Acceptance (issue 2): delay and slew within 5 % or 2 ps, the larger; glitch within
 2 % of VDD.
+
+Settle proof: every measure first proves that its line settled inside the edge's window. At the
+end of the window (one grid step before the next input edge, or the end of the run) the line's far
+end must be within SETTLE_TOL of VDD of the rail its input calls for (a quiet line: its rest level,
+VDD) and its receiver's output within SETTLE_TOL of the other rail; else a SimulationError names
+the deck. The windows are designed for this tolerance (partivolt.wrtp.patterns).
 """
 import numpy as np
 import pandas as pd
@@ -16,6 +22,10 @@ from ..errors import SimulationError
 TIME_REL = 0.05       # delay and slew: relative bound ...
 TIME_ABS = 2e-12      # ... or this, the larger (s)
 GLITCH_VDD = 0.02     # glitch: bound as a fraction of VDD
+# Settled: within this fraction of VDD of the rail (the characterisation's SETTLE_TOL). A line
+# that starts an edge this far from its rail shifts that edge's 50 % crossing by about
+# 1.4 x 0.5 % of its delay, well inside the 5 % bound.
+SETTLE_TOL = 0.005
 EDGES = ("rise", "fall")
 
 
@@ -36,11 +46,50 @@ def _edge_window(w, edge):
     return (st.t_rise, st.t_fall) if edge == "rise" else (st.t_fall, st.tstop)
 
 
+def _deck(w, k):
+    """The deck that produced line k's waveforms (one a line for WR-TP, one for the full run)."""
+    return w.decks[k - 1] if len(w.decks) >= k else (w.decks[0] if w.decks else "(no deck)")
+
+
+def settle_check_time(w, edge):
+    """s, when an edge's settling is checked: one grid step before the next input edge, or the end."""
+    st = w.stimulus
+    return st.t_fall - st.step if edge == "rise" else st.tstop
+
+
+def settle_residuals(w, k, edge, vdd):
+    """{'far': V, 'out': V}: how far line k's far end and receiver output are from the rails their
+    input calls for, at the end of the edge's window (signed, measured minus rail)."""
+    t = settle_check_time(w, edge)
+    vin = float(np.interp(t, w.t, w.vin[k - 1]))
+    far_rail = 0.0 if vin > vdd / 2 else vdd        # INV_X1 driver, INV_X1 receiver
+    return {"far": float(np.interp(t, w.t, w.far[k - 1])) - far_rail,
+            "out": float(np.interp(t, w.t, w.vout[k - 1])) - (vdd - far_rail)}
+
+
+def settle_proof(w, k, edge, vdd, tol=SETTLE_TOL):
+    """Raise SimulationError naming the deck unless line k settled within `tol` of VDD inside the
+    edge's window (far end and receiver output); returns the residuals (V)."""
+    res = settle_residuals(w, k, edge, vdd)
+    bad = {node: v for node, v in res.items() if abs(v) > tol * vdd}
+    if bad:
+        role = "quiet line back to its rest level" if w.pattern.signs[k - 1] == 0 else "switching line"
+        what = ", ".join(f"{'far end' if n == 'far' else 'receiver output'} {1e3 * v:+.1f} mV from its rail"
+                         for n, v in bad.items())
+        raise SimulationError(
+            f"{_deck(w, k)}: pattern '{w.pattern.name}', line {k} ({role}), edge {edge}: not settled at "
+            f"{settle_check_time(w, edge):.4g} s: {what} (tolerance {1e3 * tol * vdd:.1f} mV, "
+            f"{100 * tol:g} % of VDD): window {w.stimulus.window:.4g} s too short")
+    return res
+
+
 def measure_line(w, k, edge, vdd, th):
-    """{'delay', 'slew'} (s) or {'glitch'} (V) of line k (1-based) for one victim edge."""
+    """{'delay', 'slew'} (s) or {'glitch'} (V) of line k (1-based) for one victim edge, after its
+    settle proof (settle_proof)."""
     sign = w.pattern.signs[k - 1]
     t0, t1 = _edge_window(w, edge)
     far = w.far[k - 1]
+    settle_proof(w, k, edge, vdd)
     try:
         if sign == 0:
             inside = (w.t >= t0) & (w.t < t1)
@@ -50,11 +99,10 @@ def measure_line(w, k, edge, vdd, th):
         d = measure.delay(w.t, w.vin[k - 1], far, vdd, in_rising, out_rising, th, after=t0)
         s = measure.slew(w.t, far, vdd, out_rising, th, after=t0)
     except measure.MeasureFailed as e:
-        deck = w.decks[k - 1] if len(w.decks) >= k else (w.decks[0] if w.decks else "(no deck)")
-        raise SimulationError(f"{deck}: pattern '{w.pattern.name}', line {k}, edge {edge}: {e}") from None
+        raise SimulationError(f"{_deck(w, k)}: pattern '{w.pattern.name}', line {k}, edge {edge}: {e}") from None
     lin = (th.input_rise if in_rising else th.input_fall) * vdd
     if measure.crossing(w.t, w.vin[k - 1], lin, in_rising, after=t0) + d > t1:
-        raise SimulationError(f"pattern '{w.pattern.name}', line {k}, edge {edge}: the far end crosses "
+        raise SimulationError(f"{_deck(w, k)}: pattern '{w.pattern.name}', line {k}, edge {edge}: the far end crosses "
                               f"after the edge's window ends ({t1:.3g} s)")
     return {"delay": d, "slew": s}
 

@@ -9,10 +9,11 @@ from .patterns import pattern as named_pattern, stimulus
 from .waveforms import Waveforms, read_line
 
 
-def setup(kit, spec, corner, pattern):
-    """(Pattern, Stimulus) of a pattern name or Pattern at the corner."""
+def setup(kit, spec, corner, model, pattern):
+    """(Pattern, Stimulus) of a pattern name or Pattern on the WireModel at the corner: the window
+    and the step follow the circuit there, the same for every pattern (partivolt.wrtp.patterns)."""
     p = named_pattern(spec, pattern) if isinstance(pattern, str) else pattern
-    return p, stimulus(spec, corner, kit.liberty_header(corner.reference_liberty))
+    return p, stimulus(kit, spec, corner, model)
 
 
 def full_run(kit, spec, corner, model, pattern, workdir):
@@ -25,7 +26,7 @@ def full_run(kit, spec, corner, model, pattern, workdir):
     pattern : str ('single', 'opposite') or Pattern
     workdir : path, the run folder (the deck bus_full.sp and bus_full.raw go there)
     """
-    p, stim = setup(kit, spec, corner, pattern)
+    p, stim = setup(kit, spec, corner, model, pattern)
     folder = netlist.prepare_folder(kit, corner, workdir)
     deck = Path(folder) / "bus_full.sp"
     deck.write_text(netlist.full_deck(spec, corner, model, p, stim))

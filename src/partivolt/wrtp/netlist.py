@@ -9,6 +9,7 @@ import numpy as np
 from .. import REPO_DIR
 from ..wire import node_weights
 from ..decks import pwl, render
+from .accuracy import SETTLE_TOL
 
 CELL_FILE = REPO_DIR / "tests" / "cases" / "INV_X1.sp"   # the project's own INV_X1
 KIT_SECTION = "kit_section.spice"
@@ -45,7 +46,7 @@ def _common(spec, corner, model, pattern, stim):
                 corner=corner.name, section=corner.section, vdd=corner.vdd,
                 temperature=corner.temperature, pattern=pattern.name, kit_section=KIT_SECTION,
                 cell_file=CELL_FILE.name, method=METHOD, tstep=stim.step, tstop=stim.tstop,
-                tmax=stim.step)
+                tmax=stim.step, window=stim.window, settle_pct=100 * SETTLE_TOL)
 
 
 def _ends(spec, model, pattern, stim, k):

@@ -1,21 +1,49 @@
-"""Switching patterns of the bus and the stimulus: input ramps and the simulated time window.
+"""Switching patterns of the bus and the stimulus: input ramps, the edge window and the time grid.
 
 Pattern names (spec.bus.victim is the 1-based victim line v):
   'single'   : line v switches, every other line is quiet;
   'opposite' : lines v-1 and v+1 switch opposite to line v, the others are quiet.
 Line v's input rises at t_rise and falls at t_fall (two edges per run). A quiet line's input
 stays low, so its driver holds the line high.
+
+The window from one input edge to the next follows the circuit at the corner (docs/windows.md):
+
+    window = WINDOW_MARGIN * (ramp + t0 + ln(1 / SETTLE_TOL) * tau_max + tail)
+
+tau_max is the slowest time constant of the bus linearised: each line one node holding its whole
+capacitance (Maxwell C x length, plus the receiver's input capacitance C_in) behind R_d + R_k / 2,
+its driver's settling resistance plus half the line's own resistance (so that a lone line has its
+far-end Elmore time constant), i.e. 1 / the smallest eigenvalue lambda of  G v = lambda C v. R_d,
+t0 (the slower of INV_X1's two edges) and C_in are measured at the corner (partivolt.char.drive);
+R_k and C come from the WireModel. Every pattern's step response is a sum of these modes, none
+slower than tau_max, and an edge moves a node by at most VDD: so ln(1/SETTLE_TOL) tau_max bounds
+the settling of every line and pattern alike, one window for the bus at the corner. Quiet lines
+matter: a neighbour held only by its driver turns even a single switching line's tail into the
+slow (differential) mode. `tail` covers stages after the receivers (the path deck). The time step
+is the fastest edge at the corner over STEPS_PER_EDGE: the input ramp's slew-threshold time or the
+receiver's output edge into the SDC load, whichever is shorter. partivolt.wrtp.accuracy's
+settle_proof checks every window afterwards.
 """
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.linalg import eigh
 
+from ..char import drive as drive_mod
 from ..decks import pwl
+from .accuracy import SETTLE_TOL
 
 PATTERNS = ("single", "opposite")
 T_FIRST = 50e-12        # s, start of the first input ramp
-EDGE_WINDOW = 2.0e-9    # s, from one input edge to the next: every line settles within it
-GRID_STEP = 2e-12       # s, the common time grid (and the runs' largest step)
+# Without it the bound already lies 15 to 21 % above the last settling measured ('opposite', six
+# corners) and 34 to 39 % above it ('single'); 10 % more covers what the linearised drivers miss
+# (docs/windows.md). A window left too short fails settle_proof, naming the deck.
+WINDOW_MARGIN = 1.1
+# Grid steps across the fastest edge: 12 gives 2.1 ps at tt_025C_1v80 (near the 2 ps the WR-TP
+# figures were first validated with). Against a step 4 x finer no far-end delay, slew or glitch of
+# either pattern moved by more than 0.003 of its WR-TP bound (tt_025C_1v80, ff_n40C_1v95).
+STEPS_PER_EDGE = 12
+DRIVER = "INV_X1"       # the bus's drivers and receivers
 
 
 @dataclass(frozen=True)
@@ -55,9 +83,9 @@ class Stimulus:
     """Input ramps of one run and its time grid (s, V)."""
     vdd: float
     ramp: float                 # s, 0-100 % duration of an input ramp
+    window: float               # s, from one input edge to the next (and from the last to the end)
+    step: float                 # s, the common time grid and the runs' largest step
     t_rise: float = T_FIRST     # s, victim input starts rising
-    window: float = EDGE_WINDOW
-    step: float = GRID_STEP
 
     @property
     def t_fall(self):
@@ -69,9 +97,9 @@ class Stimulus:
         return self.t_fall + self.window
 
     def grid(self):
-        """The common time grid, 0 .. tstop by `step`."""
-        n = int(round(self.tstop / self.step))
-        return np.arange(n + 1) * self.step
+        """The common time grid: 0 .. tstop in equal steps of at most `step`."""
+        n = int(np.ceil(self.tstop / self.step - 1e-9))
+        return np.linspace(0.0, self.tstop, n + 1)
 
     def input_wave(self, sign):
         """(times, volts) of a line's input: +1 like the victim, -1 opposite, 0 quiet (low)."""
@@ -85,14 +113,50 @@ class Stimulus:
         return pwl(*self.input_wave(sign))
 
 
-def stimulus(spec, corner, header):
-    """Stimulus whose ramps have the spec's SDC input transition (ns) between the header's slew
-    thresholds, after its slew_derate_from_library; one ramp serves both edges."""
+def input_ramp(spec, header):
+    """s, the 0-100 % duration of an input ramp whose time between the header's slew thresholds,
+    after its slew_derate_from_library, is the spec's SDC input transition (ns); one ramp serves
+    both edges."""
     th = header.thresholds
     spans = [0.01 * (th[f"slew_upper_threshold_pct_{e}"] - th[f"slew_lower_threshold_pct_{e}"])
              for e in ("rise", "fall")]
     if abs(spans[0] - spans[1]) > 1e-12:
         raise ValueError(f"rise and fall slew thresholds span {spans[0]:g} and {spans[1]:g} of VDD: "
                          "one ramp cannot serve both")
-    ramp = float(spec.sdc["input_transition"]) * 1e-9 * header.slew_derate / spans[0]
-    return Stimulus(vdd=corner.vdd, ramp=ramp)
+    return float(spec.sdc["input_transition"]) * 1e-9 * header.slew_derate / spans[0]
+
+
+def slowest_time_constant(model, drive):
+    """s, tau_max of the linearised bus (module docstring), driven and received by DRIVER."""
+    c = model.c * model.length + np.eye(model.lines) * drive.c_in[(DRIVER, "A")]
+    r = drive.slowest(DRIVER).r_settle + 0.5 * np.asarray(model.r, float) * model.length
+    lam = eigh(np.diag(1.0 / r), c, eigvals_only=True)     # G v = lambda C v, C positive definite
+    return 1.0 / float(lam.min())
+
+
+def edge_window(model, drive, ramp, tail=0.0):
+    """s, the window after an input edge (module docstring)."""
+    tau = slowest_time_constant(model, drive)
+    return WINDOW_MARGIN * (ramp + drive.slowest(DRIVER).t0 + np.log(1.0 / SETTLE_TOL) * tau + tail)
+
+
+def time_step(drive, spec, header, ramp):
+    """s, the grid step: the fastest edge (input ramp's slew-threshold time or the receiver's output
+    into the SDC load) over STEPS_PER_EDGE."""
+    th = header.thresholds
+    span = 0.01 * (th["slew_upper_threshold_pct_rise"] - th["slew_lower_threshold_pct_rise"])
+    c_load = float(spec.sdc["output_load"]) * 1e-12
+    fastest = min(ramp * span, drive.fastest_transition(c_load, cells=(DRIVER,)))
+    return fastest / STEPS_PER_EDGE
+
+
+def stimulus(kit, spec, corner, model, tail=0.0):
+    """The Stimulus of the bus (a WireModel) at a corner: ramps from the SDC, window and step from
+    the circuit (module docstring), the same for every pattern; `tail` (s) adds stages after the
+    receivers."""
+    header = kit.liberty_header(corner.reference_liberty)
+    drive = drive_mod.measure(kit, corner)
+    ramp = input_ramp(spec, header)
+    # whole femtoseconds: the decks print times to 9 digits, and the run must reach the grid's end
+    return Stimulus(vdd=corner.vdd, ramp=ramp, window=round(float(edge_window(model, drive, ramp, tail)), 15),
+                    step=round(float(time_step(drive, spec, header, ramp)), 15))

@@ -114,7 +114,7 @@ def relax(kit, spec, corner, model, pattern, workdir, tol=TOL, max_iter=MAX_SWEE
     if int(max_iter) < 2:
         raise ValueError(f"max_iter must be at least 2 (two sweeps give one change), not {max_iter}")
     split_matrix(model, split)
-    p, stim = setup(kit, spec, corner, pattern)
+    p, stim = setup(kit, spec, corner, model, pattern)
     n, s = model.lines, model.segments
     t = stim.grid()
     workdir = Path(workdir)

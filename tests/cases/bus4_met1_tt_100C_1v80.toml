@@ -1,4 +1,4 @@
-# Bus case: 4 lines of met1, 300 um, p.u.l. matrices at corner tt_025C_1v80.
+# Bus case: 4 lines of met1, 300 um, p.u.l. matrices at corner tt_100C_1v80.
 # Written by partivolt.wire.case.write from partivolt.wire.model.build; docs/wire-model.md.
 
 [bus]
@@ -6,16 +6,17 @@ layer = "met1"
 lines = 4
 length = 300            # um
 segments = 10
-corner = "tt_025C_1v80"
-temperature = 25        # C, of r
+corner = "tt_100C_1v80"
+rc_corner = "nom"
+temperature = 100        # C, of r
 
 [sources]
-r = "sky130_fd_pr__res_generic_m1 of the kit (parameters_res_nom.spice, models_resistors.spice): rsh 0.124 ohm/sq, dw 0.0195 um, tc1 0.003179, tc2 3.094e-07, tref 30 C; W 0.14 um (Magic tech met1.1)"
+r = "sky130_fd_pr__res_generic_m1 of the kit (sky130.lib.spice, parameters_res_nom.spice, models_resistors.spice): rsh 0.124 ohm/sq, dw 0.0195 um, tc1 0.003179, tc2 3.094e-07, tref 30 C; W 0.14 um (Magic tech met1.1); RC corner nom"
 l = "Hoer-Love exact partial inductance of 0.14 x 0.35 um bars (THICKNESS of sky130_fd_sc_hd__nom.tlef), pitch 0.28 um, length 300 um"
-c = "Magic extraction of the drawn bus, plain metal (partivolt.layout.signoff.extract)"
+c = "RC corner nom: ground from OpenRCX rules.openrcx.sky130A.nom.calibre, coupling from Magic ngspice() (partivolt.layout.signoff.extract_rc), both of the drawn bus, plain metal"
 
 [r]
-ohm_per_um = [1.20822, 1.20822, 1.20822, 1.20822]
+ohm_per_um = [1.50279, 1.50279, 1.50279, 1.50279]
 
 [l]                      # partial inductance, self on the diagonal
 ph_per_um = [
@@ -26,7 +27,7 @@ ph_per_um = [
 ]
 
 [c]
-ground_ff_per_um = [0.046078, 0.00736917, 0.00736917, 0.046078]
+ground_ff_per_um = [0.0561605, 0.0190483, 0.0190483, 0.0561605]
 coupling_ff_per_um = [
   [0, 0.112821, 0, 0],
   [0.112821, 0, 0.112821, 0],

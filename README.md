@@ -1,7 +1,9 @@
 # Partivolt
 
-Partivolt tells a sign-off engineer how a coupled on-chip bus on sky130 and its drivers behave.
-It draws and signs off a met1 bus (Magic, KLayout, Netgen), extracts its per-unit-length R, L and C,
+Partivolt tells a sign-off engineer how a coupled on-chip bus on sky130 and its drivers behave,
+at six named corners of supply, temperature and process (docs/corners.md).
+It draws and signs off a met1 bus (Magic, KLayout, Netgen), extracts its per-unit-length R, L and C
+(Magic and OpenRCX at the corner's RC corner, metal R(T) from the kit's resistor model),
 simulates the coupled bus in ngspice both fully coupled and by **waveform relaxation with transverse
 partitioning** (WR-TP: one single-line subcircuit a line, coupling as PWL sources computed from the
 neighbours' previous-iteration waveforms by waveform scaling), characterises its own cells (INV_X1,
@@ -18,6 +20,12 @@ prints the per-line table, writes the views to `out/tt_025C_1v80/`):
 
     bash scripts/main.sh
 
+The same at another corner, by kit name or engineer's name, or at every corner (each into its own
+`out/<corner>/`):
+
+    bash scripts/main.sh --corner cold-low-supply
+    bash scripts/main.sh --corner all
+
 Install everything and run the tests (what CI runs; prints the unmet list first):
 
     bash scripts/test.sh
@@ -30,12 +38,12 @@ and work with an empty `HOME`. A missing kit answers `nokit: <what is missing>` 
 
 | path | what |
 |---|---|
-| `spec.toml` | named corners (kit section, VDD, temperature, RC corner), SDC values, derates, limits, bus and grid |
+| `spec.toml` | the six named corners (kit name and alias, kit section, VDD, temperature, RC corner and why, kit Liberty), SDC values, derates, limits, bus, grid and the CI sample grid |
 | `unmet.toml` | the one list of figures not yet met; CI prints it |
-| `tests/cases/` | our inputs: cell netlists (one a file, also the test decks), the bus case, the LVS schematic |
+| `tests/cases/` | our inputs: cell netlists (one a file, also the test decks), the bus case of each corner (`bus4_met1_<corner>.toml` and its deck), the LVS schematic |
 | `src/partivolt/kit` | kit discovery, corner sections written out, the reference Liberty's header |
 | `src/partivolt/layout` | Magic Tcl to draw, DRC and extract; KLayout DRC; Netgen LVS |
-| `src/partivolt/wire` | p.u.l. R (kit sheet R and tc), L (partial inductance), C (extraction) and their checks |
+| `src/partivolt/wire` | p.u.l. R (kit resistor per RC corner, R(T)), L (partial inductance), C (Magic coupling, OpenRCX ground, a 2-D field solve as check) and their checks |
 | `src/partivolt/wrtp` | full coupled run and WR-TP relaxation |
 | `src/partivolt/char` | NLDM characterisation of the cells |
 | `src/partivolt/views` | Liberty, SPEF, Verilog, SDC writers and the Liberty lint |
@@ -43,8 +51,10 @@ and work with an empty `HOME`. A missing kit answers `nokit: <what is missing>` 
 | `src/partivolt/validate` | held-out points, function and timing sense by simulation, kit reference, planted faults |
 | `src/partivolt/decks` | SPICE deck templates (`*.sp`) and the one function that renders them |
 | `docs/` | the equations implemented (WR-TP, wire model) and what each check compares |
-| `reports/spine.md` | the spine's numbers |
-| `samples/` | a small Liberty sample of the corner |
+| `src/partivolt/job.py` | the main job at one corner or every corner |
+| `reports/corners.md` | every figure at every corner, with error histograms (`reports/corners/*.png`), written by `partivolt report` |
+| `reports/spine.md` | the spine's numbers (issue 2, one corner) |
+| `samples/` | one small Liberty sample a corner (the CI sample grid); a test compares each with a fresh characterisation |
 
 ## Notes for a sign-off engineer
 

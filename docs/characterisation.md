@@ -64,12 +64,12 @@ rise_transition, fall_transition) and both input capacitances. The four decks ru
 
 ### Window and settling
 
-Each half window is both ramps + 0.3 ns + 40 kohm x load. At every point `vend_a`/`vend_b`,
+Each half window is both ramps plus 1.25 times the arc's settling time predicted from the cell's
+drive measured at the corner (`char/drive.py`; the rule and its margins are in docs/windows.md,
+so that a slow corner gets the window it needs). At every point `vend_a`/`vend_b`,
 the output 1 ps before the next edge and before the end, must be within 0.5 % of VDD of its rail,
-else `SimulationError: <deck>: Y did not settle ... (window too short)`. Measured margins: at
-the chosen window the worst output is 0.02 % of VDD from its rail (NAND2_X1 B rising,
-fastest input); with 0.1 ns + 20 kohm x load INV_X1 is 1.1 % off and the check fires. The
-slowest point (1.5 ns, 0.08 pF) has 5 ns of ramps in its window and settles fully. Tests:
+else `SimulationError: <deck>: Y did not settle ... (window too short)`. Measured over the full
+grid at all six corners, the worst output is 0.08 to 0.13 % of VDD from its rail. Tests:
 the settle gate at 0.995 and 1.005 of its tolerance, a real window too short to settle, and a
 window so short that a `meas` fails.
 

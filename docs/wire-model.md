@@ -1,22 +1,28 @@
 # The bus wire model
 
-The per-unit-length (p.u.l.) R, L and C of the N-line bus, each from the kit or the layout at run
-time, each checked against an independent source with a bound that a factor of 2 fails, and the
-SPICE deck of the bus built from them. Code: `src/partivolt/wire/` (`model.build`,
-`resistance`, `inductance`, `capacitance`, `geometry`, `rcheck`, `case`); decks
-`src/partivolt/decks/bus_*.sp`; tests `tests/test_wire.py`.
+The per-unit-length (p.u.l.) R, L and C of the N-line bus at a named corner, each from the kit or
+the layout at run time, each checked against an independent source with a bound that a factor of 2
+fails, and the SPICE deck of the bus built from them. Code: `src/partivolt/wire/` (`model.build`,
+`resistance`, `inductance`, `capacitance`, `openrcx`, `geometry`, `rcheck`, `case`);
+`src/partivolt/layout/signoff.py` (`extract`, `extract_rc`); decks `src/partivolt/decks/bus_*.sp`;
+DEF and OpenROAD Tcl `src/partivolt/wire/templates/`; tests `tests/test_wire.py`,
+`tests/test_rc_corners.py`.
 
 ```python
+from partivolt.layout.signoff import signoff
 from partivolt.wire import case, model
-wm, buscap, sources = case.fresh_model(kit, spec, corner, workdir)   # draw, extract, build
-wm = model.build(kit, spec, corner, buscap)                          # -> WireModel (SI per um)
-case.write_case_files(kit, spec, corner, workdir, "tests/cases/bus4_met1.toml",
-                      "tests/cases/bus4_met1.sp")                    # refresh the bus case
+signed = signoff(kit, spec, workdir, rc_corners=[corner.rc_corner])  # DRC, LVS once; C per RC corner
+wm = model.build(kit, spec, corner, signed["caps"][corner.rc_corner]) # -> WireModel (SI per um)
+wm, caps, sources = case.fresh_model(kit, spec, corner, workdir)      # draw, extract at the RC corner, build
+case.write_case_files(kit, spec, corner, workdir)                     # refresh the corner's bus case
 ```
 
-The committed bus case is `tests/cases/bus4_met1.toml` (the matrices) and
-`tests/cases/bus4_met1.sp` (the fully coupled deck, pattern `single`). A test rebuilds both from a
-fresh drawing and extraction and fails if either is stale.
+`model.build` refuses capacitance of another RC corner than the one the spec pairs with the corner
+(a `_max` SPEF with nominal C cannot come back). The committed bus case of each corner is
+`tests/cases/bus4_met1_<corner>.toml` (the matrices) and `tests/cases/bus4_met1_<corner>.sp` (the
+fully coupled deck, pattern `single`). A test rebuilds each from a fresh drawing and extraction and
+fails if one is stale. The decks take their window and step from `wrtp.patterns.stimulus`: when that
+changes, rerun `write_case_files` for every corner.
 
 ## Cross-section
 
@@ -93,37 +99,137 @@ written (`wrtp.netlist.mutual_k`; a K12 of 1.001 is refused, tested).
 
 ## C
 
-From the layout: `partivolt.layout.signoff.extract` of the drawn bus (Magic, plain metal),
-ground (N,) and coupling (N, N) in fF/um; `WireModel.from_caps` forms the Maxwell matrix
-(diagonal = ground + all couplings, off-diagonal = - coupling).
+Two extractions of the same drawn bus (plain metal, minimum width and spacing, 300 um) for each RC
+corner, both run once a session:
 
-| fF/um | ground | coupling to each neighbour | total (Maxwell diagonal) |
+- **Magic** (`layout.signoff.extract`, `layout/extract.tcl`) in one of the tech file's extraction
+  styles, `style ngspice variants (),(orig),(si),(hrhc),(lrhc),(hrlc),(lrlc)` (read from the tech
+  file by `signoff.magic_styles`), selected with `extract style ngspice(hrhc)` etc. Magic answers an
+  unknown style by keeping its current one, silently, and `[extract style]` returns nothing in
+  batch: the style that ran is read from the `.ext` header (`style ngspice(hrhc)`) and must be the
+  one asked for (a test asks for `ngspice(nokit)` and is refused).
+- **OpenRCX** (`wire.openrcx`, OpenROAD 26Q2): the bus written as a DEF from
+  `wire/templates/bus.def` (`bus_pin.def`, `bus_net.def`: each line a `ROUTED met1` path at its
+  drawn centre line with extension 0, a pin at each end), `read_lef` of the kit's
+  `sky130_fd_sc_hd__<rc>.tlef`, `read_def`, `extract_parasitics -ext_model_file
+  rules.openrcx.sky130A.<rc>.calibre -coupling_threshold 0`, `write_spef` (`templates/rcx.tcl`,
+  0.2 s). The threshold flag is the one that keeps every coupling: the tool logs `Coupling
+  threshhold is 0.0000 fF` with it and `0.1000 fF` without; the log is read and a run fails unless
+  it says 0, and on any `[ERROR]`/`[WARNING]` line (none is known to be harmless; a test routes
+  line 4 on met2, OpenROAD exits 0 with `[WARNING RCX-0114]`, the gate refuses it). From the SPEF:
+  ground C of a line = its 2-field `*CAP` entries (half at each end node), coupling = its 3-node
+  entries; each D_NET's total must be their sum. OpenRCX's values are exactly its rules rows at
+  0.14 um over exactly 300 um (to 1e-4, tested; a default DEF extension would add 0.05 %).
+  OpenRCX's R (its own table, 39 % above the kit's sheet resistance) is not used.
+
+### Every Magic style and OpenRCX rules file at minimum pitch (fF/um, 4-line bus)
+
+| extraction | ground outer | ground inner | coupling (each neighbour) | total outer | total inner |
+|---|---|---|---|---|---|
+| Magic ngspice() (nominal) | 0.04608 | 0.00737 | 0.11282 | 0.15890 | 0.23301 |
+| Magic ngspice(orig) | 0.04608 | 0.00737 | 0.11282 | 0.15890 | 0.23301 |
+| Magic ngspice(si) | 0.04608 | 0.00737 | 0.11282 | 0.15890 | 0.23301 |
+| Magic ngspice(hrhc) | 0.05778 | 0.01133 | 0.13429 | 0.19206 | 0.27991 |
+| Magic ngspice(lrhc) | 0.05778 | 0.01133 | 0.13429 | 0.19206 | 0.27991 |
+| Magic ngspice(hrlc) | 0.03851 | 0.00534 | 0.12714 | 0.16565 | 0.25962 |
+| Magic ngspice(lrlc) | 0.03851 | 0.00534 | 0.12714 | 0.16565 | 0.25962 |
+| OpenRCX min rules | 0.05215 | 0.01759 | 0.09126 | 0.14341 | 0.20011 |
+| OpenRCX nom rules | 0.05616 | 0.01905 | 0.10549 | 0.16165 | 0.23003 |
+| OpenRCX max rules | 0.05903 | 0.02022 | 0.09880 | 0.15784 | 0.21783 |
+| 2-D field solve (`wire.fieldsolve`, homogeneous eps_r 3.9) | 0.03668 | 0.01505 | 0.1256 (outer pair), 0.1201 (inner) | | |
+
+(Measured with `signoff.extract` for each of `signoff.magic_styles(kit)` and `openrcx.extract` for
+each RC corner on one drawing.) The variants only change C in pairs: `hr`/`lr` change Magic's own
+resistance (not used: R is the kit's) and `orig`/`si` are the nominal C. Neither tool couples a line
+to the one behind its neighbour (the field solve gives 0.009 fF/um, 7 % of the nearest coupling):
+a limit of both extractors, not checked by either. Neither tool's corners are monotone at
+minimum pitch: Magic's low-C variants give **more** coupling than nominal (+12.7 %; their sidewall
+law k / (s + offset) has a smaller offset) and more total C on every line; OpenRCX's max rules give
+less coupling than nominal (-6.3 %) and less total C on every line.
+
+### Which ground C: OpenRCX's
+
+The ground C sets the delay when the neighbours switch the same way (no current flows in the
+coupling): the wire's own term is r c_g L^2 / 2. Magic's inner ground C is 0.00737 fF/um against
+OpenRCX's 0.01905: that term would come out **61 % low** with Magic's value. Magic keeps
+(2/pi) atan(m s) of a side's fringe next to a neighbour at spacing s (4.6 % at 0.14 um); the 2-D
+field solve of the same cross-section (helper fieldsolve, docs/field-solve.md) sides with OpenRCX.
+Each line's ground C relative to an isolated line's (a ratio the unknown permittivity drops out of):
+
+| | outer / isolated | inner / isolated | inner / outer |
 |---|---|---|---|
-| outer lines 1, 4 | 0.046078 | 0.112821 | 0.158899 |
-| inner lines 2, 3 | 0.00736917 | 0.112821 | 0.233011 |
+| Magic ngspice() | | | 0.160 |
+| OpenRCX nom | 0.602 | 0.204 | 0.339 |
+| 2-D field solve | 0.517 | 0.212 | 0.410 |
 
-Magic couples a line only to its nearest neighbour (TOOLS.md), so lines 1-3 and 1-4 have none.
+So the wire model takes each line's **ground C from OpenRCX** (the rules of the corner's RC corner)
+and the **coupling from Magic** (the style chosen for the RC corner), `capacitance.RcCaps`.
 
-**Check** against the kit's own RC rules, `libs.tech/openlane/rules.openrcx.sky130A.<rc>.calibre`,
-read at run time (`wire.capacitance`). The rules number routing layers as the tech LEF lists them
-(li1 = 1, met1 = 2, read from the LEF, not typed); each `DIST` row is `dist cc fringe res`: for
-one wire edge whose nearest same-layer neighbour is `dist` um away, the coupling to it (cc) and
-that side's capacitance to ground (fringe), in pF/um. Rows used, table `Metal 2 OVER 0` (met1
-over the substrate, width 0.14):
+### The checks (each component of every line on its own; none shares what it checks)
 
-| row | dist (um) | cc (pF/um) | fringe (pF/um) | used for |
-|---|---|---|---|---|
-| 1 | 0.14 | 1.05491e-4 | 9.52417e-6 | an edge with a neighbour at minimum spacing (exact row; linear interpolation between rows otherwise, no extrapolation below the first) |
-| 12 | 1.68 | 0 | 4.66363e-5 | an edge with no neighbour (the row without coupling) |
+- **Coupling** (Magic's) against OpenRCX's extraction of the same RC corner, every pair either
+  couples: `wire.c.<rc>.line<k>-<j>.coupling`.
+- **Ground** (OpenRCX's) against the 2-D field solve, which has no permittivity from the kit (the
+  kit ships none: docs/field-solve.md) and so is compared as a ratio: (g_k / g_iso)_OpenRCX against
+  (g_k / g_iso)_field, g_iso the isolated line's ground C of the same source (OpenRCX: both sides'
+  no-neighbour fringe of the rules; field solve: one line alone): `wire.c.<rc>.line<k>.ground`.
+  The absolute scale of the ground C is therefore not checked independently.
 
-A line's total is its two edges' fringe plus cc per neighbour: outer 0.16165, inner 0.23003 fF/um;
-coupling 0.105491 fF/um. Extracted / rules: totals **0.983** (outer) and **1.013** (inner),
-coupling **1.069**; worst 6.95 %. Bound 15 % on each total and each neighbour coupling (a factor
-of 2 on all caps, or on the coupling alone, fails; tested).
+Bound **10 %** (`capacitance.C_BOUND`, the brief's); x2 and x0.5 of every component, at every RC
+corner, are caught (planted in the extraction, through `model.check_c`), and x(1 +- 0.1 (1 +- 1e-3))
+on each side of the bound. Measured:
 
-The split of an inner line's small ground capacitance is not compared: Magic gives 0.0074 fF/um,
-the rules 2 x 0.0095 = 0.019 fF/um (Magic's sidewall coupling shields more of the fringe); the
-totals, which set the delays, agree to 1.3 %.
+| RC corner | component | model | reference | error | |
+|---|---|---|---|---|---|
+| nom | coupling, each pair | 0.11282 (Magic ngspice()) | 0.10549 (OpenRCX nom) | +6.9 % | met |
+| nom | ground, lines 2, 3 | 0.2042 of isolated | 0.2123 | -3.8 % | met |
+| nom | ground, lines 1, 4 | 0.6021 of isolated | 0.5172 | +16.4 % | **unmet** |
+| max | coupling, each pair | 0.13429 (Magic ngspice(hrhc)) | 0.09880 (OpenRCX max) | +35.9 % | **unmet** |
+| max | ground, lines 2, 3 | 0.2066 | 0.2123 | -2.7 % | met |
+| max | ground, lines 1, 4 | 0.6033 | 0.5172 | +16.6 % | **unmet** |
+| min | coupling, each pair | 0.11282 (Magic ngspice()) | 0.09126 (OpenRCX min) | +23.6 % | **unmet** |
+| min | ground, lines 2, 3 | 0.2029 | 0.2123 | -4.4 % | met |
+| min | ground, lines 1, 4 | 0.6015 | 0.5172 | +16.3 % | **unmet** |
+
+The outer lines' ground: OpenRCX gives the free side of an outer line the full no-neighbour fringe;
+the field solve says the neighbour on the other side takes part of it too (16 % of the ratio). The
+min and max couplings: the two tools' RC corners move the coupling in opposite directions (above),
+so no Magic style lies within 10 % of OpenRCX's min or max coupling (the nearest, ngspice(), is
++14 % from OpenRCX max). These twelve figures are on the unmet list with their values; no bound was
+widened.
+
+### RC corners for sign-off
+
+Each RC corner is defined by what the analysis sees: **max** (setup) has the larger total C and R
+on every line, **min** (hold) the smaller; a test holds each line's total C and R of max to >=
+nominal and of min to <= (`capacitance.worse_than_nominal`, figures
+`wire.rc_corner.<rc>.line<k>.total_c` / `.r`), and catches Magic's plain lrlc taken as min (inner
+lines 0.2596 > 0.2447 fF/um), OpenRCX's plain max taken as max (every line below nominal) and a
+value a hair past nominal. Chosen by the measurements above (`capacitance.MAGIC_STYLE`):
+
+| RC corner | ground C | coupling | R (kit) | total outer | total inner | R at 25 C |
+|---|---|---|---|---|---|---|
+| min | OpenRCX min rules | Magic ngspice() | parameters_res_low (rsh 0.105) | 0.16497 (-2.4 %) | 0.24323 (-0.6 %) | 0.82009 ohm/um (-32.1 %) |
+| nom | OpenRCX nom rules | Magic ngspice() | parameters_res_nom (rsh 0.124) | 0.16898 | 0.24469 | 1.20822 ohm/um |
+| max | OpenRCX max rules | Magic ngspice(hrhc) | parameters_res_high (rsh 0.143) | 0.19332 (+14.4 %) | 0.28880 (+18.0 %) | 1.85169 ohm/um (+53.3 %) |
+
+Max takes Magic's high-C style, the largest coupling and total of every style on every line.
+Min cannot take Magic's low-C styles (more C than nominal): it keeps the nominal coupling, and its
+C is lower only by OpenRCX's min ground; its coupling stays 23.6 % above OpenRCX's min (unmet,
+above), so the min (hold) analysis is less optimistic than OpenRCX's min rules would make it. R
+follows the kit's own pairing (`ll`/`tt`/`hh` sections: `parameters_res_low/nom/high`,
+`wire.resistance.kit_resistor(..., rc_corner=)`): R's order does not depend on temperature (same
+tc1, tc2), so the R figures are taken at the default corner's 25 C.
+
+### The SPEF of each corner
+
+`views.speccheck.spef_capacitance_mismatches` reads the SPEF that `validate.path.write_views`
+writes for a corner (`bus_path_<corner>_<rc>.spef`) apart from the writer: its name and its header
+line (`// corner ... rc_corner ...`) must carry the corner and the RC corner the spec pairs, and
+each line's ground C (its nodes' 2-field entries summed) and its coupling to every other line
+(its D_NET's 3-field entries summed) must equal the corner's wire model times the length within
+**0.1 %** (`SPEF_C_BOUND`). Tested at every corner, with the same corner's SPEF written with another
+RC corner's C caught, and a file renamed and re-headed for another RC corner caught.
 
 ## The bus deck
 

@@ -157,7 +157,7 @@ issue.
   bus.
 - `max_iter=2` raises ConvergenceError; the voltage split raises it after its change grows.
 
-## Results at tt_025C_1v80 (split current, bus case tests/cases/bus4_met1.toml)
+## Results at tt_025C_1v80 (split current, bus case tests/cases/bus4_met1_tt_025C_1v80.toml)
 
 | pattern | line | edge | quantity | full | WR-TP | error | bound |
 |---|---|---|---|---|---|---|---|
