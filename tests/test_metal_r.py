@@ -14,7 +14,7 @@ from partivolt import REPO_DIR
 from partivolt.errors import SimulationError
 from partivolt.layout.signoff import BusCap
 from partivolt.sim import ngspice
-from partivolt.unmet import check_figure, check_past_limit, record
+from partivolt.unmet import at, check_figure, check_past_limit, record
 from partivolt.views import spef
 from partivolt.views.path import PathDesign
 from partivolt.wire import case, model as wire_model, rcheck
@@ -200,12 +200,12 @@ def test_spef_r_at_the_corner(kit, spec, corner, caps, kit_r, tmp_path):
     lines = int(spec.bus["lines"])
     m = wire_model.build(kit, spec, corner, caps[corner.rc_corner])
     err = max(rcheck.relative_error(r * m.length, ref.ohm[t]) for r in m.r)
-    check_figure(f"wire.r_t.corner.{corner.name}", rcheck.within(err),
+    check_figure(at(corner, "wire.r_t"), rcheck.within(err),
                  f"{m.r[0] * m.length:.6f} ohm vs ngspice {ref.ohm[t]:.6f} ohm at {t:g} C, rc "
                  f"{corner.rc_corner} ({100 * err:.2e} %)", "0.1 %")
     what = f"ngspice kit resistor at {t:g} C, rc {corner.rc_corner}"
     bad = rcheck.spef_r_mismatches(_spef_text(spec, corner, m, tmp_path / "c.spef"), ref.ohm[t], lines, what)
-    check_figure(f"views.spef.r.{corner.name}", bad == [], "; ".join(bad) or
+    check_figure(at(corner, "views.spef.r"), bad == [], "; ".join(bad) or
                  f"{lines} bus nets at {ref.ohm[t]:.6f} ohm within 0.1 %", "0.1 %")
 
     others = sorted({c.temperature for c in spec.corners.values()} - {t})
@@ -216,7 +216,7 @@ def test_spef_r_at_the_corner(kit, spec, corner, caps, kit_r, tmp_path):
         wm = wire_model.build(kit, spec, wrong, caps[wrong.rc_corner])
         text = _spef_text(spec, corner, wm, tmp_path / f"{name}.spef")
         bad = rcheck.spef_r_mismatches(text, ref.ohm[t], lines, what)
-        check_past_limit(f"views.spef.r.{corner.name}.{name}", len(bad) == lines, "; ".join(bad[:1]), "0.1 %")
+        check_past_limit(at(corner, f"views.spef.r.{name}"), len(bad) == lines, "; ".join(bad[:1]), "0.1 %")
 
 
 # --- planted faults ----------------------------------------------------------------------

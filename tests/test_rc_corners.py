@@ -16,7 +16,7 @@ import pytest
 from partivolt.errors import ToolError
 from partivolt.layout import signoff as so
 from partivolt.spec import RC_CORNERS
-from partivolt.unmet import check_figure, check_past_limit, record
+from partivolt.unmet import at, check_figure, check_past_limit, record
 from partivolt.validate.path import write_views
 from partivolt.views.speccheck import SPEF_C_BOUND, spef_capacitance_mismatches
 from partivolt.wire import capacitance as cap
@@ -256,7 +256,7 @@ def test_spef_belongs_to_the_corner_and_its_rc_corner(kit, spec, corner, rc_caps
     model = wire_model.build(kit, spec, corner, rc_caps[corner.rc_corner])
     views = write_views(spec, corner, model, "partivolt_lib", tmp_path / "right")
     bad = spef_capacitance_mismatches(views.spef, corner, model)
-    check_figure(f"views.spef.{corner.name}.rc_corner", not bad,
+    check_figure(at(corner, "views.spef.c"), not bad,
                  f"{views.spef.name}: {'; '.join(bad) or 'name, header and C of every line as the model'}",
                  f"RC corner {corner.rc_corner}, C within {100 * SPEF_C_BOUND:g} %")
     # the same corner's SPEF written with another RC corner's C (and R) must fail
@@ -264,7 +264,7 @@ def test_spef_belongs_to_the_corner_and_its_rc_corner(kit, spec, corner, rc_caps
     wrong = wire_model.build(kit, spec, dataclasses.replace(corner, rc_corner=other), rc_caps[other])
     views = write_views(spec, corner, wrong, "partivolt_lib", tmp_path / "wrong")
     bad = spef_capacitance_mismatches(views.spef, corner, model)
-    check_past_limit(f"views.spef.{corner.name}.other_rc_c", any("ground C" in b for b in bad),
+    check_past_limit(at(corner, "views.spef.c.other_rc"), any("ground C" in b for b in bad),
                      f"C of RC corner {other}: {bad[0] if bad else 'passed'}", f"C of RC corner {corner.rc_corner}")
     # and a SPEF named or headed for another corner fails on its name and header
     moved = views.spef.with_name(views.spef.name.replace(f"_{corner.rc_corner}.spef", f"_{other}.spef"))

@@ -11,7 +11,7 @@ from partivolt import REPO_DIR
 from partivolt.errors import NoKit
 from partivolt.kit import Kit
 from partivolt.sim.ngspice import run
-from partivolt.unmet import check_figure, check_past_limit, record
+from partivolt.unmet import at, check_figure, check_past_limit, record
 from partivolt.wire import case, capacitance, inductance, model as wire_model, spiceparams
 from partivolt.wire.geometry import cross_section
 from partivolt.workdirs import run_dir
@@ -73,7 +73,7 @@ def test_nokit_is_reported():
 def test_l_against_filament_gmd_formula(kit, spec, corner, fresh):
     chk = wire_model.check_l(fresh[0], kit, spec, corner)
     l, ref = chk.model[0] / 1e-12, chk.reference[0] / 1e-12
-    check_figure("wire.l.filament_gmd", chk.ok,
+    check_figure(at(corner, "wire.l.filament_gmd"), chk.ok,
                  f"line 1 to 1..4: {', '.join(f'{x:.4f}' for x in l)} pH/um; second formula "
                  f"{', '.join(f'{x:.4f}' for x in ref)} pH/um; worst {100 * chk.error:.4f} %",
                  f"{100 * chk.bound:g} %")

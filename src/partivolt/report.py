@@ -84,14 +84,39 @@ def _worst(values):
     return v[np.argmax(np.abs(v))] if v.size else np.nan
 
 
-def corner_section(corner, figs, unmet, spec):
+def bus_table(c, spec, general, unmet):
+    """The corner's bus per line (its committed case: the wire model at the corner) and the checks of
+    its RC corner's C (figures of no one corner, ids wire.c.<rc>.* and wire.rc_corner.<rc>.*)."""
+    from .wire import case
+    toml, _ = case.case_paths(spec, c)[0]
+    if not toml.is_file():
+        return []
+    model, _ = case.read(toml)
+    cc = -model.c * 1e15
+    g = model.c_ground() * 1e15
+    out = [f"Bus at this corner (wire model, `{toml.relative_to(REPO_DIR)}`): R at {c.temperature:g} C and RC "
+           f"corner {c.rc_corner}; C ground from OpenRCX, coupling from Magic (docs/wire-model.md).", "",
+           "| line | R (ohm/um) | C ground (fF/um) | C to next line (fF/um) | C total (fF/um) |",
+           "|---|---|---|---|---|"]
+    for k in range(model.lines):
+        nxt = f"{cc[k, k + 1]:.5f}" if k + 1 < model.lines else "-"
+        out.append(f"| {k + 1} | {model.r[k]:.5f} | {g[k]:.5f} | {nxt} | {model.c[k, k] * 1e15:.5f} |")
+    checks = [r for r in general if r["id"].startswith((f"wire.c.{c.rc_corner}.", f"wire.rc_corner.{c.rc_corner}."))]
+    if checks:
+        out += ["", "| check of the C (RC corner) | measured | bound | met |", "|---|---|---|---|"]
+        out += [f"| {r['id']} | {_cell(r['measured'])} | {_cell(r['bound'])} | {_met(r, unmet)} |"
+                for r in sorted(checks, key=lambda r: r["id"])]
+    return out + [""]
+
+
+def corner_section(corner, figs, unmet, spec, general=()):
     """Markdown lines for one corner, and its histograms written to PLOTS."""
     c = spec.corners.get(corner)
     head = f"## {corner}" + (f" ({c.alias}): section {c.section}, {c.vdd:g} V, {c.temperature:g} C, "
                              f"RC corner {c.rc_corner}" if c else "")
     out = [head, ""]
     if c:
-        out += [f"RC pairing: {c.rc_reason}.", ""]
+        out += [f"RC pairing: {c.rc_reason}.", ""] + bus_table(c, spec, general, unmet)
     by_family = defaultdict(list)
     for r in figs:
         by_family[split_id(r["id"])[1].split(".")[0]].append(r)
@@ -159,6 +184,23 @@ def _short(r, ids):
     return _cell(f"{name.split('.', 1)[1]}: {r['measured'].split(' at ')[0].split(' (signed')[0]}")
 
 
+def r_t_section(general, all_rows):
+    """R(T) of the kit's metal resistor: the model against ngspice, and the planted tc cases."""
+    rt = sorted((r for r in general if re.match(r"wire\.r_t\.(min|nom|max)\.", r["id"])), key=lambda r: r["id"])
+    faults = sorted((r for r in all_rows if r["id"].startswith("wire.r_t.fault.")), key=lambda r: r["id"])
+    if not rt and not faults:
+        return []
+    out = ["## Metal R(T) against the kit's resistor in ngspice (docs/metal-r.md)", "",
+           "| figure | measured | bound | met |", "|---|---|---|---|"]
+    out += [f"| {r['id']} | {_cell(r['measured'])} | {_cell(r['bound'])} | {'yes' if r['ok'] else 'NO'} |" for r in rt]
+    out += ["", "Planted in the wire model's resistor (the R(T) the model and the SPEF take), each must fail "
+            "the R(T) figure:", "", "| case | value | bound | caught |", "|---|---|---|---|"]
+    for r in faults:
+        caught = "clean (must pass)" if r["kind"] == "figure" else ("yes" if r["ok"] else "NO")
+        out.append(f"| {r['id']} | {_cell(r['measured'])} | {_cell(r['bound'])} | {caught} |")
+    return out + [""]
+
+
 def write(path=None, wall_time=None, spec=None):
     """Write reports/corners.md (and reports/corners/*.png) from the figures record."""
     from . import spec as spec_mod
@@ -177,7 +219,8 @@ def write(path=None, wall_time=None, spec=None):
            "(`bash scripts/test.sh`). Ids are `<corner>/<figure>`; the unmet list is `unmet.toml`.", "",
            "## Summary", ""] + summary(per_corner, unmet, spec)
     for corner in per_corner:
-        out += corner_section(corner, per_corner[corner], unmet, spec)
+        out += corner_section(corner, per_corner[corner], unmet, spec, general)
+    out += r_t_section(general, rows())
     if general:
         out += ["## Figures of no one corner", "", "| figure | measured | bound | met |", "|---|---|---|---|"]
         out += [f"| {r['id']} | {_cell(r['measured'])} | {_cell(r['bound'])} | {_met(r, unmet)} |"

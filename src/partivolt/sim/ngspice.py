@@ -45,8 +45,9 @@ class Run:
 
 
 def workers():
-    """Parallel ngspice processes: PARTIVOLT_JOBS or the core count."""
-    return max(1, int(os.environ.get("PARTIVOLT_JOBS", os.cpu_count() or 1)))
+    """Parallel ngspice processes: PARTIVOLT_JOBS or the cores this process may run on."""
+    cores = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 1)
+    return max(1, int(os.environ.get("PARTIVOLT_JOBS", cores)))
 
 
 

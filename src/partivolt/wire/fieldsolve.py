@@ -43,7 +43,7 @@ GROWTH = 1.08       # cell size grows by (GROWTH - 1) x the distance from them
 BOX = 40.0          # um, margin from the conductors' bounding box to the far walls
 
 # Bounds (relative), each a figure in tests/test_fieldsolve.py; reasons in docs/field-solve.md.
-CONVERGENCE_BOUND = 0.01    # inner ground C and coupling on mesh refinement and box growth (brief)
+CONVERGENCE_BOUND = 0.01    # inner ground C and coupling on mesh refinement and box growth
 STRIP_BOUND = 0.005         # thin strip over a plane vs Hammerstad-Jensen (0.03 %) + mesh (0.05 %)
 THICK_LINE_BOUND = 0.07     # thick line over a plane vs Sakurai-Tamaru (their 6 %) + mesh
 COAX_BOUND = 0.02           # staircase circle in circle vs 2 pi eps / ln(b/a) (measured 0.8 %)

@@ -66,7 +66,7 @@ to the top wall, grounded walls.
 
 For the 4-line met1 bus that is 296 x 156 = 46,176 nodes; the bus takes **0.3 s** (0.28 to 0.32 s
 over runs) and the isolated line 0.17 s (mesh, assembly, factorisation and N solves; 2 BLAS threads, measured on this
-machine). The brief's limit was about 20 s.
+machine).
 
 ### Convergence (4-line met1 bus, eps_r 3.9, fF/um)
 

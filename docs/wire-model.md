@@ -54,14 +54,17 @@ GAUSS/AGAUSS at their mean since MC_PR_SWITCH = 0):
 The narrowing `dw` is per side, as ngspice applies it (W - 2 dw; checked: its `show` of the device
 gives exactly rsh L / (W - 2 dw)). R is diagonal: no mutual resistance (R_ij = 0).
 
-**Check** (`wire.rcheck.ngspice_r`, deck `bus_res_m1.sp`): ngspice runs the kit's own
-`sky130_fd_pr__res_generic_m1` with W = 0.14, L = 300 (um: the kit sets `.option scale=1.0u`) at
-the corner temperature; R = 1 V / I at 1 V DC. Measured 365.98 ohm, **+0.97 %** from the formula.
-Bound 2 % (a factor of 2 is 100 % / 50 %). The 0.97 % is ngspice's, not the formula's: ngspice 45
-warns `unrecognized parameter (tref) - ignored` on this model line and takes TNOM = 27 C as the
-reference, so at 25 C its factor is 1 - 2 tc1 + 4 tc2 = 0.99364 against the model's
-1 - 5 tc1 + 25 tc2 = 0.98411 (ratio 1.0097). The model's tref is used here because it is what the
-kit states.
+The parameters file follows the RC corner (min -> `parameters_res_low`, nom -> `_nom`, max ->
+`_high`: `kit_resistor(kit, section, layer, rc_corner)`), so R at the max corner is 53 % above
+nominal and at min 32 % below, before R(T).
+
+**Check**: R(T) against the kit's own `sky130_fd_pr__res_generic_m1` run by ngspice at -40, 25, 100
+and 125 C and at every corner's temperature and RC corner, one process a check (deck
+`bus_res_m1.sp`), held to **0.1 %**. ngspice ignores the card's `tref = 30` and would use its TNOM
+of 27 C (1.2 % off at -40 C); the check deck sets `.options tnom` to the card's tref, which is the
+kit's intent (its ngspice-specific model file writes the same device with `tnom = 30.0`). Measured:
+model and ngspice agree to 1e-13. Planted tc faults (dropped, x 1.5, x 1000) fail by 28 %, 14 % and
+2.8e4 % at -40 C. Everything about R(T): docs/metal-r.md.
 
 ## L
 
@@ -153,7 +156,7 @@ The ground C sets the delay when the neighbours switch the same way (no current 
 coupling): the wire's own term is r c_g L^2 / 2. Magic's inner ground C is 0.00737 fF/um against
 OpenRCX's 0.01905: that term would come out **61 % low** with Magic's value. Magic keeps
 (2/pi) atan(m s) of a side's fringe next to a neighbour at spacing s (4.6 % at 0.14 um); the 2-D
-field solve of the same cross-section (helper fieldsolve, docs/field-solve.md) sides with OpenRCX.
+field solve of the same cross-section (`wire.fieldsolve`, docs/field-solve.md) sides with OpenRCX.
 Each line's ground C relative to an isolated line's (a ratio the unknown permittivity drops out of):
 
 | | outer / isolated | inner / isolated | inner / outer |
