@@ -4,7 +4,6 @@ import re
 
 import pytest
 
-from partivolt import REPO_DIR
 from partivolt.checks import sta
 from partivolt.errors import ToolError
 from partivolt.unmet import at, check_figure, check_past_limit, record

@@ -17,14 +17,13 @@ from partivolt import REPO_DIR, wrtp
 from partivolt.char import cells, drive, nldm
 from partivolt.errors import SimulationError
 from partivolt.measure import Thresholds
-from partivolt.sim.ngspice import Run, read_raw, run
+from partivolt.sim.ngspice import Run, run
 from partivolt.unmet import at, check_figure, check_past_limit, record
 from partivolt.validate import heldout, path
 from partivolt.wire import case
 from partivolt.workdirs import run_dir
-from partivolt.wrtp import accuracy, netlist, patterns
-from partivolt.wrtp.full import setup
-from partivolt.wrtp.waveforms import Waveforms, read_line
+from partivolt.wrtp import accuracy, patterns
+from partivolt.wrtp.full import full_run, setup
 
 SLOWEST = "ss_n40C_1v60"
 FAST = ("ff_n40C_1v95", "ff_100C_1v95")
@@ -100,18 +99,7 @@ def test_bus_full_run_settles(kit, spec, name, pattern):
 
 def _full_with_window(kit, spec, corner, model, pattern, window, folder):
     """A full run of `pattern` with the corner's stimulus but the given window (s)."""
-    p, stim = setup(kit, spec, corner, model, pattern)
-    stim = dataclasses.replace(stim, window=round(window, 15))
-    folder = netlist.prepare_folder(kit, corner, folder)
-    deck = folder / "bus_full.sp"
-    deck.write_text(netlist.full_deck(spec, corner, model, p, stim))
-    r = run(deck, raw="bus_full.raw")
-    t = stim.grid()
-    raw = read_raw(r.raw)
-    lines = [read_line(raw, k, model.segments, t, r.raw) for k in range(1, model.lines + 1)]
-    return Waveforms(pattern=p, stimulus=stim, t=t, vin=np.array([x["vin"] for x in lines]),
-                     v=np.array([x["v"] for x in lines]), vout=np.array([x["vout"] for x in lines]),
-                     decks=(str(deck),))
+    return full_run(kit, spec, corner, model, pattern, folder, window=window)
 
 
 def _last_unsettled(w, vdd):

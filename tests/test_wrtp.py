@@ -5,7 +5,7 @@ import dataclasses
 import numpy as np
 import pytest
 
-from partivolt import REPO_DIR, wrtp
+from partivolt import wrtp
 from partivolt.errors import ConvergenceError
 from partivolt.unmet import at, check_figure, check_past_limit, record
 from partivolt.wire import WireModel

@@ -8,8 +8,6 @@ each adjacent section's coupling C. Units written: ns, fF, ohm.
 import datetime
 from pathlib import Path
 
-import numpy as np
-
 from ..wire import node_weights
 from ..decks import render
 from .path import TEMPLATES

@@ -42,7 +42,6 @@ class DistTable:
 
     def at(self, dist):
         """(cc, fringe) in fF/um at edge spacing `dist` um, linear between rows (no extrapolation)."""
-        d = self.rows[:, 0]
         coupled = self.rows[self.rows[:, 1] > 0]
         if not coupled[0, 0] <= dist <= coupled[-1, 0]:
             raise ValueError(f"Metal {self.metal} {self.context}: spacing {dist} um is outside the "

@@ -1,4 +1,5 @@
 """The reference: one fully coupled ngspice run of the bus deck."""
+import dataclasses
 from pathlib import Path
 
 import numpy as np
@@ -16,7 +17,7 @@ def setup(kit, spec, corner, model, pattern):
     return p, stimulus(kit, spec, corner, model)
 
 
-def full_run(kit, spec, corner, model, pattern, workdir):
+def full_run(kit, spec, corner, model, pattern, workdir, window=None):
     """Simulate the fully coupled bus once; returns its Waveforms.
 
     Parameters
@@ -25,8 +26,11 @@ def full_run(kit, spec, corner, model, pattern, workdir):
     model : partivolt.wire.WireModel
     pattern : str ('single', 'opposite') or Pattern
     workdir : path, the run folder (the deck bus_full.sp and bus_full.raw go there)
+    window : s, an edge window other than the corner's (tests of the settle proof), or None
     """
     p, stim = setup(kit, spec, corner, model, pattern)
+    if window is not None:
+        stim = dataclasses.replace(stim, window=round(float(window), 15))
     folder = netlist.prepare_folder(kit, corner, workdir)
     deck = Path(folder) / "bus_full.sp"
     deck.write_text(netlist.full_deck(spec, corner, model, p, stim))
