@@ -63,9 +63,21 @@ and work with an empty `HOME`. A missing kit answers `nokit: <what is missing>` 
   that the Jacobi matrix of L has spectral radius 2.4. The default (`split="current"`) applies the same
   waveform scaling to L^-1, which is diagonally dominant (0.94), as Sec. V-B asks; the paper's form is
   kept (`split="voltage"`) and a test shows it diverging. Derivation: `docs/wrtp.md`.
-- **Crosstalk that OpenSTA does not see.** OpenSTA grounds the SPEF's coupling caps. On this bus 97 % of
-  an inner line's capacitance is coupling, and quiet neighbours held by INV_X1 dip 0.5 V while the victim
-  switches, so the path at transistor level is 18 % (max) and 30 % (min) faster than OpenSTA says: the
-  min (hold) analysis is optimistic. With the coupling grounded in SPICE the two agree within 1 %. The
-  figure stays on the unmet list (`unmet.toml`).
-- Numbers: `reports/spine.md` (written by `partivolt report` from the last test session).
+- **Crosstalk that OpenSTA does not see.** OpenSTA grounds the SPEF's coupling caps. On this bus 92 % of
+  an inner line's capacitance is coupling, and quiet neighbours held by INV_X1 move 0.37 to 0.60 V while
+  the victim switches, so at every corner the path at transistor level is faster than OpenSTA says: +12 to
+  +18 % (max) and +25 to +30 % (min); the min (hold) analysis is optimistic. With the coupling grounded in
+  SPICE the two agree within 1.1 % at every corner. The figures stay on the unmet list (`unmet.toml`), a
+  row a corner and analysis.
+- **Which capacitance.** The wire model takes each line's ground C from OpenRCX (the kit's rules of the RC
+  corner) and the coupling from Magic (the tech file's style for the RC corner): Magic's inner ground C is
+  2.6 x below OpenRCX's, and the project's own 2-D field solve sides with OpenRCX (docs/wire-model.md,
+  docs/field-solve.md). The sign-off RC corners are defined by what the analysis sees: max has the larger
+  total C and R on every line, min the smaller; neither tool's own corner names are monotone at minimum
+  pitch. Where the two extractions disagree by more than 10 % (min and max coupling, outer-line ground) the
+  figure is on the unmet list.
+- **The kit's tables at ss.** Against the kit's ss tables, rising outputs of NAND2_X1 and BUF_X1 come out
+  25 to 35 % fast (median): our cells use `pfet_01v8` where the kit's use `pfet_01v8_hvt`, and from tt to ss
+  the kit's tables slow down more than its own models do in ngspice (measured; on the unmet list).
+- Numbers: `reports/corners.md` (written by `partivolt report` from the last test session), with a
+  histogram of the held-out errors and of the errors against the kit's tables at every corner.
