@@ -92,3 +92,19 @@ def rc_caps(kit, bus_layout):
     from partivolt.spec import RC_CORNERS
     from partivolt.workdirs import run_dir
     return {rc: extract_rc(kit, bus_layout, rc, run_dir("rc-corners", "extract")) for rc in RC_CORNERS}
+
+
+def pytest_sessionfinish(session, exitstatus):
+    """After a whole-suite run, every row of the unmet list must have been checked this session:
+    a row whose figure no test records any more (renamed, removed) would stay on the list unseen."""
+    import json
+    from partivolt.unmet import figures_file, unchecked
+    cfg = session.config
+    whole = not cfg.getoption("keyword") and not cfg.getoption("markexpr") and not cfg.getoption("lf") \
+        and all(a.rstrip("/") in ("tests", str(cfg.rootpath / "tests")) for a in cfg.args)
+    if not whole or exitstatus != 0 or not figures_file().exists():
+        return
+    stale = unchecked(json.loads(line)["id"] for line in figures_file().read_text().splitlines())
+    if stale:
+        print(f"\nunmet.toml rows that no test checked this session: {', '.join(stale)}")
+        session.exitstatus = 1

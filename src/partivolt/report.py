@@ -109,6 +109,64 @@ def bus_table(c, spec, general, unmet):
     return out + [""]
 
 
+def _ratio_of_bound(r):
+    """|error| / bound of a WR-TP figure ('+0.040 ps (full ...)', '|err| <= 6.002 ps')."""
+    err = float(re.match(r"\s*([-+\d.]+)", r["measured"]).group(1))
+    bound = float(re.search(r"([\d.]+)", r["bound"]).group(1))
+    return abs(err) / bound
+
+
+def wrtp_table(ids):
+    """One row a pattern: sweeps and the worst delay, slew and glitch error (of its bound)."""
+    out = ["| pattern | sweeps | worst delay error | worst slew error | worst glitch error |", "|---|---|---|---|---|"]
+    for p in ("single", "opposite"):
+        sweeps = ids.get(f"wrtp.{p}.sweeps")
+        if sweeps is None:
+            continue
+        cells = []
+        for q in ("delay", "slew", "glitch"):
+            rs = [r for k, r in ids.items() if k.startswith(f"wrtp.{p}.line") and k.endswith(f".{q}")]
+            if not rs:
+                cells.append("-")
+                continue
+            w = max(rs, key=_ratio_of_bound)
+            where = ".".join(split_id(w["id"])[1].split(".")[2:4])
+            met = "" if all(r["ok"] for r in rs) else " (NOT MET)"
+            cells.append(f"{w['measured'].split(' (')[0]} at {where}, {_ratio_of_bound(w):.3f} of the bound{met}")
+        out.append(f"| {p} | {sweeps['measured'].split(' (')[0]} | " + " | ".join(cells) + " |")
+    return out + [""]
+
+
+def arc_table(ids, unmet):
+    """Per arc and Liberty entry: the worst held-out error and the median against the kit."""
+    out = ["| arc | entry | worst held-out (5 % or 2 ps) | median against the kit (25 %) |", "|---|---|---|---|"]
+    for k in sorted(i for i in ids if i.startswith("heldout.")):
+        _, cell, arc, entry = k.split(".", 3) if k.count(".") == 3 else (None, *k.split(".")[1:3], k.split(".")[-1])
+        h, m = ids[k], ids.get(f"kitref.{cell}.{arc}.{entry}")
+        held = f"{h['measured'].split(' at ')[0]}, {_ratio(h['measured']):.2f} of the allowance" + (
+            "" if h["ok"] else f" ({_met(h, unmet)})")
+        kit = "-" if m is None else f"{m['measured'].split(' (signed')[0]}" + ("" if m["ok"] else f" ({_met(m, unmet)})")
+        out.append(f"| {cell}.{arc} | {entry} | {_cell(held)} | {_cell(kit)} |")
+    return out + [""]
+
+
+def _gate_line(ids, family, title, unmet):
+    rs = [r for k, r in ids.items() if k.startswith(family + ".")]
+    if not rs:
+        return []
+    bad = [r for r in rs if not r["ok"]]
+    text = f"- {title}: {len(rs) - len(bad)} of {len(rs)} met"
+    return [text + ("" if not bad else "; not met: " + ", ".join(
+        f"{split_id(r['id'])[1]} ({_cell(r['measured'])}, {_met(r, unmet)})" for r in bad))]
+
+
+def _rows_table(rs, unmet):
+    out = ["| figure | measured | bound | met |", "|---|---|---|---|"]
+    out += [f"| {split_id(r['id'])[1]} | {_cell(r['measured'])} | {_cell(r['bound'])} | {_met(r, unmet)} |"
+            for r in sorted(rs, key=lambda r: r["id"])]
+    return out + [""]
+
+
 def corner_section(corner, figs, unmet, spec, general=()):
     """Markdown lines for one corner, and its histograms written to PLOTS."""
     c = spec.corners.get(corner)
@@ -117,13 +175,17 @@ def corner_section(corner, figs, unmet, spec, general=()):
     out = [head, ""]
     if c:
         out += [f"RC pairing: {c.rc_reason}.", ""] + bus_table(c, spec, general, unmet)
-    by_family = defaultdict(list)
-    for r in figs:
-        by_family[split_id(r["id"])[1].split(".")[0]].append(r)
-    held = [x for r in by_family.get("heldout", []) for x in r.get("values", [])]
-    kit = [x for r in by_family.get("kitref", []) for x in r.get("values", [])]
+    ids = {split_id(r["id"])[1]: r for r in figs}
+    wire = [r for k, r in ids.items() if k.startswith("wire.")]
+    if wire:
+        out += ["### Wire R(T) and L at this corner", ""] + _rows_table(wire, unmet)
+    if any(k.startswith("wrtp.") for k in ids):
+        out += ["### WR-TP against the full coupled run (far end of every line, both edges)", ""] + wrtp_table(ids)
+    held = [x for k, r in ids.items() if k.startswith("heldout.") for x in r.get("values", [])]
+    kit = [x for k, r in ids.items() if k.startswith("kitref.") for x in r.get("values", [])]
     if held or kit:
-        out += ["| errors | points | median | worst | histogram |", "|---|---|---|---|---|"]
+        out += ["### Liberty: held-out points and the kit's tables", "",
+                "| errors (signed, %) | points | median | worst | histogram |", "|---|---|---|---|---|"]
         if held:
             p = histogram(held, f"{corner}: held-out, every arc and table", "Liberty (OpenSTA) vs ngspice (%)",
                           PLOTS / f"{corner}-heldout.png", bound=5.0)
@@ -135,15 +197,16 @@ def corner_section(corner, figs, unmet, spec, general=()):
             out.append(f"| against the kit's tables | {len(kit)} | {np.median(kit):+.2f} % "
                        f"(median \\|error\\| {np.median(np.abs(kit)):.2f} %) | {_worst(kit):+.2f} % | "
                        f"[{p.name}](corners/{p.name}) |")
+        out += [""] + arc_table(ids, unmet)
+        out += _gate_line(ids, "pincap", "pin capacitance against AC (10 %)", unmet)
+        out += _gate_line(ids, "function", "function by simulation (truth table)", unmet)
+        out += _gate_line(ids, "sense", "timing sense by simulation", unmet)
+        out += _gate_line(ids, "views", "views against the spec and read by OpenSTA", unmet)
+        out += _gate_line(ids, "windows", "windows settled", unmet)
         out.append("")
-    for key, title in FAMILIES + [(k, k) for k in sorted(by_family) if k not in dict(FAMILIES)]:
-        if key not in by_family:
-            continue
-        out += [f"### {title}", "", "| figure | measured | bound | met |", "|---|---|---|---|"]
-        for r in sorted(by_family[key], key=lambda r: r["id"]):
-            out.append(f"| {split_id(r['id'])[1]} | {_cell(r['measured'])} | {_cell(r['bound'])} | "
-                       f"{_met(r, unmet)} |")
-        out.append("")
+    path = [r for k, r in ids.items() if k.startswith("path.")]
+    if path:
+        out += ["### Path: OpenSTA against transistor level", ""] + _rows_table(path, unmet)
     return out
 
 
@@ -159,7 +222,9 @@ def summary(per_corner, unmet, spec):
         worst_k = max(kit, key=lambda r: _pct(r["measured"]), default=None)
         sweeps = " / ".join(re.match(r"(\d+)", ids[f"wrtp.{p}.sweeps"]["measured"]).group(1)
                             if f"wrtp.{p}.sweeps" in ids else "-" for p in ("single", "opposite"))
-        path = [(_cell(ids[f"path.{k}"]["measured"].split(";")[0]) + f" ({_met(ids[f'path.{k}'], unmet)})")
+        path = [(re.search(r"([-+][\d.]+ %)", ids[f"path.{k}"]["measured"]).group(1)
+                 + ("" if ids[f"path.{k}"]["ok"] else (" (unmet list)" if ids[f"path.{k}"]["id"] in unmet
+                                                       else " (NOT MET)")))
                 if f"path.{k}" in ids else "-" for k in ("max", "min")]
         c = spec.corners.get(corner)
         out.append(f"| {corner} | {c.rc_corner if c else '-'} | "
@@ -181,7 +246,8 @@ def _short(r, ids):
     if r is None:
         return "-"
     name = next(k for k, v in ids.items() if v is r)
-    return _cell(f"{name.split('.', 1)[1]}: {r['measured'].split(' at ')[0].split(' (signed')[0]}")
+    of = f", {_ratio(r['measured']):.2f} of the allowance" if "allowance" in r["measured"] else ""
+    return _cell(f"{name.split('.', 1)[1]}: {r['measured'].split(' at ')[0].split(' (signed')[0]}{of}")
 
 
 def r_t_section(general, all_rows):
@@ -221,17 +287,20 @@ def write(path=None, wall_time=None, spec=None):
     for corner in per_corner:
         out += corner_section(corner, per_corner[corner], unmet, spec, general)
     out += r_t_section(general, rows())
-    if general:
-        out += ["## Figures of no one corner", "", "| figure | measured | bound | met |", "|---|---|---|---|"]
-        out += [f"| {r['id']} | {_cell(r['measured'])} | {_cell(r['bound'])} | {_met(r, unmet)} |"
-                for r in sorted(general, key=lambda r: r["id"])]
-        out.append("")
+    shown = re.compile(r"wire\.(c|rc_corner)\.|wire\.r_t\.(min|nom|max|fault)\.")
+    rest = [r for r in general if not shown.match(r["id"])]
+    if rest:
+        out += ["## Other figures of no one corner", ""] + _rows_table(rest, unmet)
     past = sorted((r for r in rows() if r["kind"] == "past_limit"), key=lambda r: r["id"])
+    caught = sum(r["ok"] for r in past)
     out += ["## Cases just past a limit (each must fail its gate)", "",
+            f"{caught} of {len(past)} caught. Planted faults (in the Liberty text, the pipeline or the "
+            "extraction) are among them (`fault.*`, `wire.r_t.fault.*`, `*.x2`, `*.half`).", "",
+            "<details><summary>every case, with the value that failed it</summary>", "",
             "| case | value that failed it | bound | caught |", "|---|---|---|---|"]
     out += [f"| {r['id']} | {_cell(r['measured'])} | {_cell(r['bound'])} | {'yes' if r['ok'] else 'NO'} |"
             for r in past]
-    out.append("")
+    out += ["", "</details>", ""]
     if wall_time:
         out += ["## CI", "", "| run | wall time |", "|---|---|"] + [f"| {w} |" for w in wall_time] + [""]
     path.parent.mkdir(parents=True, exist_ok=True)

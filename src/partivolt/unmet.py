@@ -22,6 +22,12 @@ def load():
     return {r["id"]: r for r in rows}
 
 
+def unchecked(recorded_ids):
+    """Rows of the unmet list whose figure is not among `recorded_ids` (a session's figures record):
+    after a whole-suite run there must be none, or the list has gone stale."""
+    return sorted(set(load()) - set(recorded_ids))
+
+
 def render():
     rows = load()
     if not rows:
