@@ -35,9 +35,9 @@ from .accuracy import SETTLE_TOL
 
 PATTERNS = ("single", "opposite")
 T_FIRST = 50e-12        # s, start of the first input ramp
-# Without it the bound already lies 15 to 21 % above the last settling measured ('opposite', six
-# corners) and 34 to 39 % above it ('single'); 10 % more covers what the linearised drivers miss
-# (docs/windows.md). A window left too short fails settle_proof, naming the deck.
+# Without it the bound already lies 19 to 24 % above the last settling measured ('opposite', six
+# corners, their committed bus cases) and 62 to 87 % above it ('single'); 10 % more covers what the
+# linearised drivers miss (docs/windows.md). A window left too short fails settle_proof, naming the deck.
 WINDOW_MARGIN = 1.1
 # Grid steps across the fastest edge: 12 gives 2.1 ps at tt_025C_1v80 (near the 2 ps the WR-TP
 # figures were first validated with). Against a step 4 x finer no far-end delay, slew or glitch of

@@ -55,23 +55,22 @@ largest step are the fastest edge at the corner, the input ramp's 20-80 time or 
 output into the SDC load (tr0 + k x 5 fF, INV_X1's falling output), over 12 steps.
 
 Measured against the last time any far end or receiver output was more than 0.5 % of VDD from its
-final rail (runs three windows long; nominal bus case scaled by 1.3 for RC max and 0.8 for RC min,
-before the per-corner cases existed):
+final rail after the first edge (full runs with three times the window, the committed per-corner bus
+cases `tests/cases/bus4_met1_<corner>.toml`):
 
-| corner | bound / last settled, 'opposite' | 'single' | step (ps) |
-|---|---|---|---|
-| tt_025C_1v80 | 1.18 | 1.35 | 2.12 |
-| tt_100C_1v80 | 1.16 | 1.34 | 2.40 |
-| ss_n40C_1v60 | 1.19 | 1.39 | 2.65 |
-| ss_100C_1v60 | 1.15 | 1.35 | 3.32 |
-| ff_n40C_1v95 | 1.21 | 1.36 | 1.48 |
-| ff_100C_1v95 | 1.17 | 1.34 | 1.85 |
+| corner | window (ns) | last settled, 'opposite' (ns) | window / last | 'single' (ns) | window / last | step (ps) |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 3.610 | 2.691 | 1.34 | 1.923 | 1.88 | 2.12 |
+| tt_100C_1v80 | 3.543 | 2.703 | 1.31 | 1.991 | 1.78 | 2.40 |
+| ss_n40C_1v60 | 6.119 | 4.477 | 1.37 | 2.978 | 2.05 | 2.65 |
+| ss_100C_1v60 | 5.512 | 4.205 | 1.31 | 3.080 | 1.79 | 3.32 |
+| ff_n40C_1v95 | 3.087 | 2.263 | 1.36 | 1.547 | 2.00 | 1.48 |
+| ff_100C_1v95 | 2.957 | 2.233 | 1.32 | 1.629 | 1.82 | 1.85 |
 
-With the margin 1.1 the window is 1.26 to 1.33 x the last settling ('opposite'). With the committed
-per-corner bus cases (`tests/cases/bus4_met1_<corner>.toml`) the windows are 3.61 ns at
-tt_025C_1v80 (last settling 2.69 ns, 1.34 x), 6.12 ns at ss_n40C_1v60 (RC max), 3.09 ns at
-ff_n40C_1v95 and 2.96 ns at ff_100C_1v95 (RC min); the worst far end or receiver at the end of a
-window is 0.44 to 1.09 mV from its rail against 8.0 to 9.8 mV allowed.
+Without the margin 1.1 the bound is 1.19 to 1.24 times the last settling of 'opposite', the slower
+pattern; 'single' settles well inside it (one window serves both). The worst far end or receiver at
+the end of a window is 0.44 to 1.09 mV from its rail against 8.0 to 9.8 mV allowed (the windows
+tests at ss_n40C_1v60, ff_n40C_1v95 and ff_100C_1v95).
 
 Fastest corner: ff_100C_1v95 settles first (shortest window) and has the faster worst-case edge
 (victim far-end delay with its input falling 237 ps against 279 ps at ff_n40C_1v95, 'single', same
