@@ -57,21 +57,25 @@ def _met(r, unmet):
 
 
 def histogram(values, title, xlabel, path, bound=None):
-    """A small PNG histogram of signed errors (%), the bound marked."""
+    """A small PNG histogram of signed errors (%), the bound marked. The axis spans the 98th
+    percentile of |error| (at least twice the bound); points beyond it are piled into the edge bins
+    and counted in the title (a near-zero reference delay gives errors of thousands of %)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     v = np.asarray(values, float)
-    fig, ax = plt.subplots(figsize=(5, 3))
-    lim = max(np.max(np.abs(v)) if v.size else 1.0, bound or 0.0) * 1.05
-    ax.hist(v, bins=np.linspace(-lim, lim, 41), color="tab:blue", edgecolor="k", lw=0.3)
+    lim = max(np.percentile(np.abs(v), 98) if v.size else 1.0, 2 * (bound or 0.0)) * 1.05
+    beyond = int(np.sum(np.abs(v) > lim))
+    fig, ax = plt.subplots(figsize=(5.6, 3))
+    ax.hist(np.clip(v, -lim, lim), bins=np.linspace(-lim, lim, 41), color="tab:blue", edgecolor="k", lw=0.3)
     if bound:
         for b in (-bound, bound):
             ax.axvline(b, color="tab:red", ls="--", lw=1)
     ax.set_xlabel(xlabel)
     ax.set_ylabel("points")
-    ax.set_title(f"{title}\n{v.size} points, median {np.median(v):+.2f} %, worst {v[np.argmax(np.abs(v))]:+.2f} %",
-                 fontsize=9)
+    note = f", {beyond} past +-{lim:.0f} % (edge bins)" if beyond else ""
+    ax.set_title(f"{title}\n{v.size} points, median {np.median(v):+.2f} %, worst {v[np.argmax(np.abs(v))]:+.2f} %"
+                 f"{note}", fontsize=8)
     fig.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(path, dpi=80)
@@ -187,12 +191,14 @@ def corner_section(corner, figs, unmet, spec, general=()):
         out += ["### Liberty: held-out points and the kit's tables", "",
                 "| errors (signed, %) | points | median | worst | histogram |", "|---|---|---|---|---|"]
         if held:
-            p = histogram(held, f"{corner}: held-out, every arc and table", "Liberty (OpenSTA) vs ngspice (%)",
+            p = histogram(held, f"{corner}: held-out, every arc and table",
+                          "Liberty (OpenSTA) vs ngspice (%); dashed: 5 % (or 2 ps, the larger)",
                           PLOTS / f"{corner}-heldout.png", bound=5.0)
             out.append(f"| held-out (every arc and table) | {len(held)} | {np.median(held):+.2f} % | "
                        f"{_worst(held):+.2f} % | [{p.name}](corners/{p.name}) |")
         if kit:
-            p = histogram(kit, f"{corner}: against the kit's tables", "ours vs kit (%)",
+            p = histogram(kit, f"{corner}: against the kit's tables",
+                          "ours vs kit (%); dashed: 25 %, the bound on the median",
                           PLOTS / f"{corner}-kitref.png", bound=25.0)
             out.append(f"| against the kit's tables | {len(kit)} | {np.median(kit):+.2f} % "
                        f"(median \\|error\\| {np.median(np.abs(kit)):.2f} %) | {_worst(kit):+.2f} % | "
