@@ -71,7 +71,7 @@ only_nominal = pytest.mark.parametrize("corner", [SPEC.default_corner], indirect
 def bus_model(spec, corner):
     """The corner's WireModel from its committed bus case (checked against a fresh build in test_wire)."""
     from partivolt.wire import case
-    toml, _ = case.case_paths(spec, corner)[0]
+    toml, _ = case.case_paths(corner)
     return case.read(toml)[0]
 
 

@@ -13,9 +13,10 @@ import re
 import numpy as np
 import pytest
 
-from partivolt import REPO_DIR, wrtp
+from partivolt import wrtp
 from partivolt.char import cells, drive, nldm
 from partivolt.errors import SimulationError
+from partivolt import measure
 from partivolt.measure import Thresholds
 from partivolt.sim.ngspice import Run, run
 from partivolt.unmet import at, check_figure, check_past_limit, record
@@ -31,7 +32,7 @@ NOMINAL = "tt_025C_1v80"
 
 
 def _model(corner):
-    return case.read(REPO_DIR / "tests" / "cases" / f"bus4_met1_{corner.name}.toml")[0]
+    return case.read(case.case_paths(corner)[0])[0]
 
 
 def _why(error):
@@ -45,7 +46,7 @@ def test_bounds_pinned():
     assert accuracy.SETTLE_TOL == 0.005          # bus: far ends and receivers within 0.5 % of VDD
     assert nldm.SETTLE_TOL == 0.005              # characterisation (vend_a / vend_b)
     assert heldout.SETTLE_TOL == 0.01            # held-out validation (vo0..vo2, 1 %)
-    assert drive.DRIVE_TOL == nldm.SETTLE_TOL == accuracy.SETTLE_TOL
+    assert drive.DRIVE_TOL is nldm.SETTLE_TOL is accuracy.SETTLE_TOL is measure.SETTLE_TOL   # one bound
     assert patterns.WINDOW_MARGIN == 1.1 and nldm.SETTLE_MARGIN == 1.25 and heldout.SETTLE_MARGIN == 1.25
     assert patterns.STEPS_PER_EDGE == 12 and heldout.STEPS_PER_EDGE == 20
 

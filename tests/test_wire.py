@@ -122,25 +122,24 @@ def test_openrcx_rows_used(kit, corner, xs):
 
 def test_case_matches_fresh_build(spec, corner, fresh):
     m = fresh[0]
-    for toml_path, _ in case.case_paths(spec, corner):
-        committed, d = case.read(toml_path)
-        assert d["bus"]["corner"] == corner.name and d["bus"]["rc_corner"] == corner.rc_corner
-        assert committed.lines == m.lines and committed.segments == m.segments and committed.length == m.length
-        assert committed.temperature == corner.temperature
-        for name, a, b in (("r", committed.r, m.r), ("l", committed.l, m.l), ("c", committed.c, m.c)):
-            nz = np.abs(b) > 0
-            err = float(np.max(np.abs(a[nz] / b[nz] - 1)))
-            assert err < 1e-4, (f"{toml_path.name}: {name} differs from a fresh build by {100 * err:.3g} %: "
-                                f"rerun partivolt.wire.case.write_case_files")
-            assert np.all((np.abs(a) > 0) == nz), f"{toml_path.name}: {name}: zero pattern changed"
+    toml_path, _ = case.case_paths(corner)
+    committed, d = case.read(toml_path)
+    assert d["bus"]["corner"] == corner.name and d["bus"]["rc_corner"] == corner.rc_corner
+    assert committed.lines == m.lines and committed.segments == m.segments and committed.length == m.length
+    assert committed.temperature == corner.temperature
+    for name, a, b in (("r", committed.r, m.r), ("l", committed.l, m.l), ("c", committed.c, m.c)):
+        nz = np.abs(b) > 0
+        err = float(np.max(np.abs(a[nz] / b[nz] - 1)))
+        assert err < 1e-4, (f"{toml_path.name}: {name} differs from a fresh build by {100 * err:.3g} %: "
+                            f"rerun partivolt.wire.case.write_case_files")
+        assert np.all((np.abs(a) > 0) == nz), f"{toml_path.name}: {name}: zero pattern changed"
 
 
 def test_case_deck_is_current_and_runs(kit, spec, corner):
-    for toml_path, deck in case.case_paths(spec, corner):
-        committed, _ = case.read(toml_path)
-        assert deck.read_text() == case.case_deck(kit, spec, corner, committed), \
-            f"{deck.name} is stale: rerun partivolt.wire.case.write_case_files"
-    toml_path, deck = case.case_paths(spec, corner)[0]
+    toml_path, deck = case.case_paths(corner)
+    committed, _ = case.read(toml_path)
+    assert deck.read_text() == case.case_deck(kit, spec, corner, committed), \
+        f"{deck.name} is stale: rerun partivolt.wire.case.write_case_files"
     folder = run_dir(corner.name, "wire", "case_deck")
     kit.write_section(corner.section, folder / "kit_section.spice")
     shutil.copy(REPO_DIR / "tests" / "cases" / "INV_X1.sp", folder / "INV_X1.sp")

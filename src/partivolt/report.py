@@ -92,7 +92,7 @@ def bus_table(c, spec, general, unmet):
     """The corner's bus per line (its committed case: the wire model at the corner) and the checks of
     its RC corner's C (figures of no one corner, ids wire.c.<rc>.* and wire.rc_corner.<rc>.*)."""
     from .wire import case
-    toml, _ = case.case_paths(spec, c)[0]
+    toml, _ = case.case_paths(c)
     if not toml.is_file():
         return []
     model, _ = case.read(toml)

@@ -28,12 +28,11 @@ import numpy as np
 
 from .. import decks
 from ..errors import SimulationError
-from ..measure import Thresholds
+from ..measure import SETTLE_TOL as DRIVE_TOL, Thresholds  # "settled": this close (of VDD) to the final rail
 from ..sim.ngspice import run
 from ..workdirs import run_dir
 from . import cells as cell_lib
 
-DRIVE_TOL = 0.005         # of VDD: "settled" is this close to the final rail (as char SETTLE_TOL)
 DRIVE_LOADS = (2e-15, 40e-15)   # F, the two loads of the linear fit
 DRIVE_RAMP = 10e-12       # s, 0-100 % input ramp: a near step
 DRIVE_START = 50e-12      # s, first input edge (after the operating point)

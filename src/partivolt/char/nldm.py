@@ -15,7 +15,7 @@ import numpy as np
 
 from .. import decks
 from ..errors import PartivoltError, SimulationError, SpecError
-from ..measure import Thresholds
+from ..measure import SETTLE_TOL, Thresholds  # SETTLE_TOL: settled, of VDD (one bound)
 from ..sim.ngspice import run_many
 from ..workdirs import run_dir
 from . import cells as cell_lib
@@ -33,7 +33,6 @@ T_GUARD = 1e-12       # s, settled values are read this long before the next edg
 # of the arc. A slow input only delays the start of the settling: once the ramp ends, the output
 # finishes from a state nearer its rail than a step's. The settle check (SETTLE_TOL) proves it at
 # every point, so a window too short is an error, not a guess.
-SETTLE_TOL = 0.005    # of VDD: the output must be this close to its rail before the next edge
 # With this margin the worst output over every point of the three cells ends 0.08 to 0.13 % of VDD
 # from its rail at the six corners (docs/windows.md).
 SETTLE_MARGIN = 1.25

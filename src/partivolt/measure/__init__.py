@@ -7,6 +7,13 @@ from dataclasses import dataclass
 import numpy as np
 
 
+# Settled: an output within this fraction of VDD of its rail. One value for the bus runs and WR-TP
+# (wrtp.accuracy), characterisation (char.nldm) and the drive the windows are sized from
+# (char.drive): a line that starts an edge this far from its rail shifts that edge's 50 % crossing
+# by about 1.4 x 0.5 % of its delay, well inside the 5 % bound.
+SETTLE_TOL = 0.005
+
+
 class MeasureFailed(ValueError):
     """A waveform never crossed the level asked for."""
 

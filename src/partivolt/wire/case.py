@@ -16,9 +16,9 @@ PH, FF = 1e-12, 1e-15
 CASES = REPO_DIR / "tests" / "cases"
 
 
-def case_paths(spec, corner):
-    """[(toml, deck)] of a corner's committed bus case."""
-    return [(CASES / f"bus4_met1_{corner.name}.toml", CASES / f"bus4_met1_{corner.name}.sp")]
+def case_paths(corner):
+    """(toml, deck) of a corner's committed bus case."""
+    return CASES / f"bus4_met1_{corner.name}.toml", CASES / f"bus4_met1_{corner.name}.sp"
 
 
 def _row(values, fmt="{:.6g}"):
@@ -122,12 +122,10 @@ def case_deck(kit, spec, corner, model):
 
 
 def write_case_files(kit, spec, corner, workdir, caps=None):
-    """Regenerate a corner's committed bus case(s): the p.u.l. matrices (TOML) and the full bus deck."""
+    """Regenerate a corner's committed bus case: the p.u.l. matrices (TOML) and the full bus deck."""
     model, _, sources = fresh_model(kit, spec, corner, workdir, caps)
-    written = []
-    for toml_path, deck_path in case_paths(spec, corner):
-        write(model, toml_path, corner, sources)
-        committed, _ = read(toml_path)      # the deck is rendered from the rounded values the file holds
-        Path(deck_path).write_text(case_deck(kit, spec, corner, committed))
-        written += [Path(toml_path), Path(deck_path)]
-    return written
+    toml_path, deck_path = case_paths(corner)
+    write(model, toml_path, corner, sources)
+    committed, _ = read(toml_path)      # the deck is rendered from the rounded values the file holds
+    deck_path.write_text(case_deck(kit, spec, corner, committed))
+    return toml_path, deck_path

@@ -111,12 +111,6 @@ def read_run(deck, log, measures, temperatures, tnom):
     return dict(zip(ts, rs))
 
 
-def ngspice_r(kit, corner, layer, width, length, workdir):
-    """Resistance (ohm) of the kit's `layer` resistor W x L um at corner.temperature and RC corner."""
-    t = float(corner.temperature)
-    return ngspice_r_t(kit, corner.rc_corner, layer, width, length, [t], workdir).ohm[t]
-
-
 def relative_error(model, reference):
     """|model / reference - 1|."""
     return abs(float(model) / float(reference) - 1.0)

@@ -22,10 +22,7 @@ from ..errors import SimulationError
 TIME_REL = 0.05       # delay and slew: relative bound ...
 TIME_ABS = 2e-12      # ... or this, the larger (s)
 GLITCH_VDD = 0.02     # glitch: bound as a fraction of VDD
-# Settled: within this fraction of VDD of the rail (the characterisation's SETTLE_TOL). A line
-# that starts an edge this far from its rail shifts that edge's 50 % crossing by about
-# 1.4 x 0.5 % of its delay, well inside the 5 % bound.
-SETTLE_TOL = 0.005
+SETTLE_TOL = measure.SETTLE_TOL    # of VDD, settled (partivolt.measure)
 EDGES = ("rise", "fall")
 
 
