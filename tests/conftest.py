@@ -100,7 +100,7 @@ def pytest_sessionfinish(session, exitstatus):
     import json
     from partivolt.unmet import figures_file, unchecked
     cfg = session.config
-    whole = not cfg.getoption("keyword") and not cfg.getoption("markexpr") and not cfg.getoption("lf") \
+    whole = not cfg.getoption("keyword") and not cfg.getoption("markexpr") and not cfg.getoption("lf", False) \
         and all(a.rstrip("/") in ("tests", str(cfg.rootpath / "tests")) for a in cfg.args)
     if not whole or exitstatus != 0 or not figures_file().exists():
         return
