@@ -39,7 +39,7 @@ def test_bounds_pinned_to_the_brief():
     assert fs.COAX_BOUND == 0.02
     assert fs.LAYERED_BOUND == 1e-6
     assert fs.SYMMETRY_BOUND == 1e-9
-    assert fs.RULES_RATIO_BOUND == 0.15
+    assert fs.RULES_RATIO_BOUND == 0.10 == capacitance.C_BOUND   # brief: 10 % on extracted values
     for b in (fs.STRIP_BOUND, fs.THICK_LINE_BOUND, fs.COAX_BOUND, fs.LAYERED_BOUND,
               fs.RULES_RATIO_BOUND):
         assert b < 0.5                           # brief: each check catches a factor of 2

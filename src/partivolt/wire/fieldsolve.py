@@ -49,8 +49,10 @@ THICK_LINE_BOUND = 0.07     # thick line over a plane vs Sakurai-Tamaru (their 6
 COAX_BOUND = 0.02           # staircase circle in circle vs 2 pi eps / ln(b/a) (measured 0.8 %)
 LAYERED_BOUND = 1e-6        # series / parallel plates: exact on a mesh with interfaces on lines
 SYMMETRY_BOUND = 1e-9       # C - C^T and line 1 - line N, relative to the largest entry
-RULES_RATIO_BOUND = 0.15    # inner/isolated ground C vs the OpenRCX rules: the stack is unknown,
-                            # two-layer stacks move the solved ratio by -10.5 % .. +13.1 %
+# inner/isolated ground C vs the OpenRCX rules: the brief's bound on extracted values, the same as
+# wire.capacitance.C_BOUND (measured +2.7 to +4.6 %; the unknown stack could move the ratio by up to
+# -10.5 % .. +13.1 %, docs/field-solve.md, but no wider bound is needed)
+RULES_RATIO_BOUND = 0.10
 
 
 def within(value, reference, bound):
