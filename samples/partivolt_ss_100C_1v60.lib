@@ -33,10 +33,10 @@ library (partivolt_ss_100C_1v60) {
   voltage_map (VGND, 0);
   voltage_map (VPB, 1.6);
   voltage_map (VNB, 0);
-  lu_table_template (delay_7x7) {
+  lu_table_template (delay_8x7) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+    index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
     index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
   }
   cell (INV_X1) {
@@ -59,9 +59,9 @@ library (partivolt_ss_100C_1v60) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.002104456;
-      rise_capacitance : 0.002101931;
-      fall_capacitance : 0.002104456;
+      capacitance : 0.002102353;
+      rise_capacitance : 0.002101941;
+      fall_capacitance : 0.002102353;
       max_transition : 1.5;
     }
     pin (Y) {
@@ -72,49 +72,53 @@ library (partivolt_ss_100C_1v60) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_7x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+        cell_rise (delay_8x7) {
+          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.02892783, 0.03644653, 0.05469016, 0.08680516, 0.1573948, 0.2980492, 0.5862942", \
-            "0.0369103, 0.04427557, 0.06245409, 0.09468647, 0.1654969, 0.3063855, 0.5946081", \
-            "0.05148435, 0.06158616, 0.08072852, 0.1128238, 0.1837282, 0.3248309, 0.6133697", \
-            "0.06884315, 0.08433385, 0.1132365, 0.1501408, 0.2207079, 0.3617926, 0.6505273", \
-            "0.08849154, 0.111678, 0.1556764, 0.2120457, 0.2980225, 0.4385214, 0.7270214", \
-            "0.1085779, 0.1411942, 0.2051896, 0.2896326, 0.4196101, 0.5935613, 0.8811751", \
-            "0.1271539, 0.1714301, 0.2605021, 0.3827253, 0.5778227, 0.8426175, 1.204008");
+          values ("0.02895361, 0.0364857, 0.05474207, 0.0868809, 0.1575733, 0.298456, 0.5869704", \
+            "0.03690115, 0.04426497, 0.06246955, 0.09471578, 0.1655735, 0.3065857, 0.5952003", \
+            "0.05149096, 0.06159555, 0.0807348, 0.112827, 0.1837538, 0.3249152, 0.6136605", \
+            "0.06884492, 0.08434655, 0.1132478, 0.1501381, 0.2207094, 0.3618219, 0.6506473", \
+            "0.08849664, 0.1116837, 0.1556776, 0.2120501, 0.2980256, 0.4385262, 0.727063", \
+            "0.1085808, 0.1411976, 0.205189, 0.289638, 0.4196151, 0.5935684, 0.8811849", \
+            "0.1185054, 0.1566953, 0.2327386, 0.3351783, 0.4953703, 0.7104084, 1.015483", \
+            "0.1271537, 0.1714301, 0.2605035, 0.3827285, 0.5778274, 0.842627, 1.204012");
         }
-        cell_fall (delay_7x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+        cell_fall (delay_8x7) {
+          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.02418202, 0.02942826, 0.04207848, 0.06431842, 0.1132452, 0.2107354, 0.4104899", \
-            "0.03218075, 0.03756598, 0.05031208, 0.07269095, 0.121795, 0.2194973, 0.4193168", \
-            "0.04553155, 0.05370058, 0.06918302, 0.09169417, 0.1409432, 0.2388236, 0.4389749", \
-            "0.06330009, 0.07552314, 0.09875918, 0.1289715, 0.1794967, 0.2774339, 0.4777518", \
-            "0.08744135, 0.1055534, 0.1401501, 0.1852902, 0.2555988, 0.3572548, 0.557443", \
-            "0.1190894, 0.1454148, 0.1959944, 0.2624592, 0.3663806, 0.5087018, 0.7176477", \
-            "0.1618266, 0.1997115, 0.2731809, 0.3706517, 0.5244277, 0.7359949, 1.031596");
+          values ("0.02419293, 0.02946295, 0.04213238, 0.06440048, 0.1134179, 0.2111582, 0.4113553", \
+            "0.03220963, 0.03757034, 0.05032981, 0.07273052, 0.1218732, 0.2196974, 0.4199614", \
+            "0.04555816, 0.05372101, 0.06920492, 0.09170863, 0.1409737, 0.2389097, 0.4392572", \
+            "0.06331983, 0.07553882, 0.09876454, 0.128986, 0.1795081, 0.2774666, 0.4778738", \
+            "0.08745464, 0.1055658, 0.1401587, 0.1852994, 0.2556196, 0.3572628, 0.5574959", \
+            "0.119097, 0.1454224, 0.1960015, 0.2624699, 0.3663951, 0.5087222, 0.7176587", \
+            "0.1391602, 0.1708739, 0.2320596, 0.312826, 0.4396321, 0.613521, 0.8567384", \
+            "0.1618259, 0.1997162, 0.2731865, 0.3706577, 0.5244366, 0.7360115, 1.031617");
         }
-        rise_transition (delay_7x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+        rise_transition (delay_8x7) {
+          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.02256032, 0.03302944, 0.05901237, 0.1058259, 0.20985, 0.4178889, 0.8444014", \
-            "0.02456544, 0.03355999, 0.05902281, 0.1058158, 0.2098276, 0.4178956, 0.8443386", \
-            "0.0363839, 0.04281287, 0.0629404, 0.1060464, 0.2098182, 0.4178939, 0.8443729", \
-            "0.05575595, 0.06573936, 0.08454118, 0.1182663, 0.2111124, 0.4178906, 0.844397", \
-            "0.08573233, 0.101354, 0.1297512, 0.1660322, 0.2389187, 0.4218698, 0.8444017", \
-            "0.129427, 0.1532466, 0.1975607, 0.2525002, 0.3354125, 0.4803865, 0.8534033", \
-            "0.1995251, 0.2332422, 0.2997065, 0.3859994, 0.513995, 0.6822511, 0.9779885");
+          values ("0.02257381, 0.03296847, 0.0589757, 0.1057907, 0.2098112, 0.4178572, 0.8443392", \
+            "0.02444052, 0.03353008, 0.05897275, 0.1057919, 0.2098141, 0.4178566, 0.8443389", \
+            "0.03629592, 0.04270767, 0.06285772, 0.1059951, 0.2098116, 0.417856, 0.8443421", \
+            "0.05565385, 0.06568432, 0.08446455, 0.1181964, 0.2110903, 0.4178571, 0.8443418", \
+            "0.08571072, 0.101317, 0.1297084, 0.1659846, 0.2388546, 0.4218357, 0.844342", \
+            "0.1293932, 0.1532126, 0.1975432, 0.2524643, 0.3353592, 0.4803186, 0.8532993", \
+            "0.1604019, 0.1890938, 0.2440497, 0.3132895, 0.4156235, 0.5584809, 0.8920395", \
+            "0.1995137, 0.2332335, 0.2996883, 0.3859802, 0.5139617, 0.6821977, 0.9779017");
         }
-        fall_transition (delay_7x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+        fall_transition (delay_8x7) {
+          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.01389737, 0.02039689, 0.03662055, 0.0659337, 0.1310391, 0.2612762, 0.5283046", \
-            "0.01616856, 0.02149334, 0.03665326, 0.06594103, 0.1309972, 0.2612869, 0.528228", \
-            "0.02494207, 0.03015028, 0.04178769, 0.06721204, 0.1310084, 0.261288, 0.5282364", \
-            "0.03902021, 0.04646475, 0.06096381, 0.08137905, 0.135175, 0.2612867, 0.5282976", \
-            "0.06234984, 0.07322997, 0.0939266, 0.1213599, 0.1671656, 0.2721005, 0.5282452", \
-            "0.1007734, 0.116439, 0.1461811, 0.1852455, 0.2475937, 0.3389733, 0.5519403", \
-            "0.1678888, 0.1906768, 0.2339379, 0.2905142, 0.3800635, 0.5061602, 0.6940663");
+          values ("0.01383037, 0.02029936, 0.03656825, 0.06587143, 0.1309739, 0.2612051, 0.528189", \
+            "0.01597557, 0.02132677, 0.03658428, 0.06587146, 0.1309808, 0.26121, 0.5281886", \
+            "0.02477105, 0.03004524, 0.04171595, 0.06708559, 0.130981, 0.2612066, 0.528188", \
+            "0.03893037, 0.0464295, 0.06087199, 0.0813041, 0.1350795, 0.2612091, 0.5281858", \
+            "0.06231758, 0.07319194, 0.09386429, 0.1212713, 0.1670603, 0.2719769, 0.5281885", \
+            "0.1007491, 0.116423, 0.146146, 0.1852073, 0.2475439, 0.3388988, 0.5517431", \
+            "0.1300081, 0.1489439, 0.1848298, 0.2318873, 0.30658, 0.4127246, 0.6009036", \
+            "0.1678776, 0.1906697, 0.233923, 0.290502, 0.3800269, 0.5060921, 0.693927");
         }
       }
     }
@@ -139,16 +143,16 @@ library (partivolt_ss_100C_1v60) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00210445;
-      rise_capacitance : 0.002101744;
-      fall_capacitance : 0.00210445;
+      capacitance : 0.002102337;
+      rise_capacitance : 0.002101912;
+      fall_capacitance : 0.002102337;
       max_transition : 1.5;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.00207095;
-      rise_capacitance : 0.00207095;
-      fall_capacitance : 0.002046156;
+      capacitance : 0.0020709;
+      rise_capacitance : 0.0020709;
+      fall_capacitance : 0.002044972;
       max_transition : 1.5;
     }
     pin (Y) {
@@ -159,98 +163,106 @@ library (partivolt_ss_100C_1v60) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_7x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+        cell_rise (delay_8x7) {
+          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.03062877, 0.03822956, 0.05651704, 0.08860384, 0.1591473, 0.2996445, 0.5875171", \
-            "0.03837901, 0.04589315, 0.06427412, 0.09655784, 0.1673514, 0.3081089, 0.5959751", \
-            "0.05337591, 0.06328276, 0.08234719, 0.1146272, 0.1856345, 0.3267023, 0.6149742", \
-            "0.07127665, 0.08643722, 0.1149972, 0.151664, 0.2224988, 0.3636992, 0.652356", \
-            "0.09136648, 0.1141348, 0.1576446, 0.2137291, 0.2994881, 0.4402627, 0.7288936", \
-            "0.1108782, 0.1432214, 0.2068622, 0.2910858, 0.420962, 0.5948682, 0.8827955", \
-            "0.125649, 0.1702332, 0.2597932, 0.3824156, 0.5779562, 0.8432184, 1.204932");
+          values ("0.03062535, 0.03824122, 0.0565537, 0.08868405, 0.1593048, 0.3000059, 0.5881078", \
+            "0.03839127, 0.04590968, 0.06428414, 0.09659922, 0.1674359, 0.3083092, 0.5965459", \
+            "0.05338765, 0.06328605, 0.08233736, 0.1146371, 0.1856664, 0.3267896, 0.6152677", \
+            "0.07128535, 0.08644618, 0.1150005, 0.151661, 0.222505, 0.3637315, 0.6524756", \
+            "0.09137241, 0.1141361, 0.1576524, 0.2137356, 0.29949, 0.4402642, 0.7289375", \
+            "0.1108788, 0.1432205, 0.2068667, 0.2910914, 0.4209699, 0.5948713, 0.882811", \
+            "0.1195119, 0.157654, 0.2336463, 0.336067, 0.4963408, 0.7115229, 1.016813", \
+            "0.1256506, 0.1702349, 0.2597933, 0.3824182, 0.5779612, 0.8432224, 1.204939");
         }
-        cell_fall (delay_7x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+        cell_fall (delay_8x7) {
+          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.03745098, 0.04692819, 0.06984906, 0.1102086, 0.1990822, 0.3762425, 0.7391675", \
-            "0.04421447, 0.0537681, 0.07692753, 0.1175726, 0.2067287, 0.3841534, 0.7472081", \
-            "0.05997703, 0.07057084, 0.09365296, 0.1344914, 0.2239782, 0.4017171, 0.7651684", \
-            "0.08193335, 0.09721341, 0.1272949, 0.1693473, 0.2588899, 0.4368706, 0.8006058", \
-            "0.1118338, 0.1338485, 0.1772478, 0.2358281, 0.331961, 0.5096922, 0.8735141", \
-            "0.152062, 0.183062, 0.2446211, 0.3282716, 0.4633971, 0.6572598, 1.020219", \
-            "0.2095076, 0.2528211, 0.3393703, 0.4581373, 0.6519215, 0.9273709, 1.328797");
+          values ("0.03746591, 0.04696228, 0.06989554, 0.1102852, 0.1992382, 0.3766269, 0.739982", \
+            "0.04421539, 0.05377491, 0.07694322, 0.1176041, 0.2068009, 0.384343, 0.7478031", \
+            "0.05999631, 0.07057628, 0.09365629, 0.134505, 0.2240104, 0.401798, 0.7654195", \
+            "0.08194292, 0.09722414, 0.1273015, 0.1693485, 0.2589, 0.4369031, 0.8007216", \
+            "0.1118445, 0.133858, 0.1772581, 0.2358311, 0.3319623, 0.5097064, 0.8735642", \
+            "0.1520643, 0.1830656, 0.2446237, 0.3282793, 0.4634038, 0.6572619, 1.020235", \
+            "0.1785328, 0.2152931, 0.2885277, 0.3885731, 0.5508465, 0.7810983, 1.147987", \
+            "0.2095094, 0.2528252, 0.3393717, 0.4581426, 0.6519253, 0.9273775, 1.328798");
         }
-        rise_transition (delay_7x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+        rise_transition (delay_8x7) {
+          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.02419499, 0.03458976, 0.0605992, 0.1073905, 0.2113956, 0.4194661, 0.8459643", \
-            "0.02558336, 0.03492766, 0.06059102, 0.1073978, 0.2114191, 0.4194639, 0.8459359", \
-            "0.0369869, 0.04343233, 0.06392419, 0.1074953, 0.21142, 0.4194644, 0.8459145", \
-            "0.05723068, 0.06677544, 0.08499414, 0.1190357, 0.2125069, 0.419466, 0.84597", \
-            "0.08891877, 0.103718, 0.1311937, 0.1667611, 0.2396889, 0.4232295, 0.845965", \
-            "0.1358745, 0.1585605, 0.2012403, 0.2548133, 0.3365225, 0.4812757, 0.8546913", \
-            "0.211838, 0.2443492, 0.3085662, 0.3924611, 0.5179664, 0.6843022, 0.9792213");
+          values ("0.02414409, 0.03455742, 0.06055966, 0.1073662, 0.2113887, 0.41943, 0.8459116", \
+            "0.02549644, 0.03483316, 0.06056022, 0.1073649, 0.2113903, 0.4194301, 0.8459119", \
+            "0.03693301, 0.04333811, 0.0638567, 0.1074439, 0.2113884, 0.4194285, 0.845909", \
+            "0.05713603, 0.06672321, 0.08494817, 0.1190137, 0.2124552, 0.4194294, 0.8459107", \
+            "0.08887397, 0.1037007, 0.1311424, 0.1667201, 0.2396534, 0.4231508, 0.8459089", \
+            "0.1358534, 0.1585313, 0.201221, 0.2547805, 0.3364896, 0.481231, 0.8546188", \
+            "0.1694533, 0.196897, 0.2498482, 0.3172338, 0.4178177, 0.5595971, 0.8931734", \
+            "0.2118272, 0.244332, 0.3085498, 0.3924478, 0.5179407, 0.6842557, 0.9791377");
         }
-        fall_transition (delay_7x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+        fall_transition (delay_8x7) {
+          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.02867357, 0.040555, 0.07024701, 0.1236336, 0.2423147, 0.4796661, 0.9662155", \
-            "0.02878335, 0.0405401, 0.0702416, 0.1236354, 0.2423413, 0.4796604, 0.9661973", \
-            "0.03556833, 0.04475028, 0.07109978, 0.1236606, 0.2423349, 0.4796715, 0.9661917", \
-            "0.05113153, 0.06217776, 0.08481169, 0.1289565, 0.2423217, 0.4796815, 0.9662211", \
-            "0.07697304, 0.09170589, 0.12123, 0.1632155, 0.2571084, 0.4798636, 0.9662116", \
-            "0.1189455, 0.1392, 0.1792664, 0.2345271, 0.3290055, 0.5138963, 0.9669442", \
-            "0.1910348, 0.2192679, 0.2749961, 0.3511618, 0.4772777, 0.6671856, 1.04225");
+          values ("0.02859658, 0.04050654, 0.07020676, 0.1236257, 0.2423035, 0.4796376, 0.96616", \
+            "0.02866507, 0.04046622, 0.0702044, 0.123626, 0.2423027, 0.4796378, 0.9661603", \
+            "0.03545593, 0.04468495, 0.07106108, 0.1236247, 0.242303, 0.4796357, 0.9661572", \
+            "0.05103942, 0.06212162, 0.08480486, 0.1289288, 0.2422995, 0.479639, 0.9661599", \
+            "0.07692451, 0.09165471, 0.121198, 0.1631702, 0.2570653, 0.4798023, 0.96616", \
+            "0.1189263, 0.1391774, 0.1792364, 0.2344835, 0.3289714, 0.5138279, 0.9668966", \
+            "0.1504877, 0.1744231, 0.2216886, 0.2864701, 0.3949622, 0.5702327, 0.9859731", \
+            "0.1910223, 0.2192613, 0.2749825, 0.3511381, 0.4772468, 0.667128, 1.042174");
         }
       }
       timing () {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_7x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+        cell_rise (delay_8x7) {
+          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.03860442, 0.04611045, 0.06431533, 0.09642633, 0.1670483, 0.3076057, 0.5955209", \
-            "0.04642825, 0.05397441, 0.07226961, 0.1044978, 0.1752884, 0.3160948, 0.6040276", \
-            "0.06432692, 0.07238852, 0.09058472, 0.1228383, 0.1937487, 0.334775, 0.6230698", \
-            "0.08911276, 0.1013615, 0.1260644, 0.1601502, 0.230914, 0.3719816, 0.6605409", \
-            "0.1193615, 0.1379159, 0.1755421, 0.2267166, 0.3082351, 0.4488685, 0.7373119", \
-            "0.1523218, 0.1791897, 0.2347367, 0.31173, 0.4348777, 0.6040378, 0.8915627", \
-            "0.1856617, 0.2231163, 0.302107, 0.4148443, 0.6003819, 0.8580288, 1.214475");
+          values ("0.03864611, 0.04615856, 0.06437736, 0.09651995, 0.1672359, 0.308058, 0.5962734", \
+            "0.04644457, 0.05399076, 0.07229389, 0.1045388, 0.1753748, 0.3163084, 0.6046256", \
+            "0.06433627, 0.07239129, 0.09058996, 0.1228507, 0.1937828, 0.3348655, 0.6233573", \
+            "0.08911556, 0.1013851, 0.126075, 0.1601493, 0.2309253, 0.3720147, 0.6606742", \
+            "0.1193784, 0.1379344, 0.1755441, 0.226718, 0.308235, 0.4488743, 0.7373614", \
+            "0.1523299, 0.1791968, 0.2347461, 0.3117323, 0.4348889, 0.604042, 0.8915688", \
+            "0.1695195, 0.2014424, 0.2681878, 0.3620664, 0.5140576, 0.7231835, 1.025768", \
+            "0.1856621, 0.223119, 0.3021124, 0.4148476, 0.6003898, 0.8580403, 1.214488");
         }
-        cell_fall (delay_7x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+        cell_fall (delay_8x7) {
+          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.04472934, 0.05409127, 0.07684186, 0.1170587, 0.2058485, 0.3828057, 0.7457555", \
-            "0.05158186, 0.0610478, 0.0840264, 0.1245168, 0.2136028, 0.3911116, 0.7542579", \
-            "0.0658082, 0.07577089, 0.09889761, 0.139646, 0.2290174, 0.4067041, 0.7702632", \
-            "0.0877255, 0.1003034, 0.1273712, 0.1694568, 0.25918, 0.4372016, 0.8009822", \
-            "0.1194777, 0.1374044, 0.1735389, 0.225511, 0.3211313, 0.4996953, 0.8639129", \
-            "0.1606222, 0.1874228, 0.240105, 0.3114915, 0.4316129, 0.6244701, 0.9895974", \
-            "0.2163378, 0.2561269, 0.3341283, 0.4386492, 0.606459, 0.8517663, 1.250283");
+          values ("0.04476071, 0.05411923, 0.07686555, 0.1171306, 0.2060042, 0.3833469, 0.7466408", \
+            "0.05156546, 0.06103147, 0.08401297, 0.1245103, 0.21358, 0.3910618, 0.754508", \
+            "0.0658003, 0.07576697, 0.09888964, 0.1396412, 0.2290153, 0.4067082, 0.7702809", \
+            "0.08773153, 0.1003041, 0.1273706, 0.1694526, 0.2591788, 0.4372046, 0.8010089", \
+            "0.1194845, 0.137413, 0.1735462, 0.2255133, 0.3211292, 0.4996955, 0.8639226", \
+            "0.1606266, 0.1874285, 0.2401111, 0.3114932, 0.4316141, 0.6244667, 0.9895969", \
+            "0.1864736, 0.2193651, 0.2837544, 0.370169, 0.5108833, 0.7259245, 1.098109", \
+            "0.2163398, 0.2561308, 0.3341335, 0.4386551, 0.6064644, 0.8517698, 1.250283");
         }
-        rise_transition (delay_7x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+        rise_transition (delay_8x7) {
+          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.03126736, 0.04159464, 0.06762604, 0.1145094, 0.2186712, 0.4269072, 0.8536167", \
-            "0.03140877, 0.04163261, 0.06764423, 0.1145185, 0.2186576, 0.4268974, 0.853607", \
-            "0.03885311, 0.04693309, 0.0694783, 0.1145232, 0.218654, 0.4268982, 0.8536198", \
-            "0.05934606, 0.06864228, 0.08716406, 0.1238535, 0.2193563, 0.4269013, 0.8536123", \
-            "0.09219842, 0.1061653, 0.1328352, 0.1682528, 0.2442349, 0.4300984, 0.853619", \
-            "0.1405388, 0.1623052, 0.2036943, 0.2564618, 0.3380849, 0.4857856, 0.8617113", \
-            "0.2135238, 0.2466183, 0.31105, 0.3944633, 0.5194202, 0.6858502, 0.9838159");
+          values ("0.03120506, 0.04158316, 0.06760859, 0.1144746, 0.2186406, 0.4268694, 0.8535708", \
+            "0.03130972, 0.04155709, 0.06760233, 0.1144777, 0.21864, 0.4268679, 0.8535702", \
+            "0.03873708, 0.04684293, 0.0694573, 0.1144829, 0.2186409, 0.4268707, 0.8535712", \
+            "0.05930125, 0.06855078, 0.08709126, 0.123785, 0.2193114, 0.4268698, 0.8535718", \
+            "0.09215781, 0.1061113, 0.1327966, 0.1682289, 0.2441789, 0.4300127, 0.8535716", \
+            "0.1405156, 0.1622882, 0.2036572, 0.2564208, 0.33803, 0.4857339, 0.8616342", \
+            "0.1735784, 0.2006727, 0.2526935, 0.3191357, 0.4193005, 0.5623516, 0.8991487", \
+            "0.2135033, 0.2466012, 0.3110322, 0.39444, 0.5193962, 0.6858105, 0.9836984");
         }
-        fall_transition (delay_7x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+        fall_transition (delay_8x7) {
+          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.02868956, 0.0405589, 0.0702514, 0.1236654, 0.2423168, 0.4796814, 0.9661917", \
-            "0.0287227, 0.04057155, 0.070216, 0.1236655, 0.2423398, 0.4796787, 0.9662209", \
-            "0.03160709, 0.04243667, 0.07067902, 0.1236567, 0.2423199, 0.479677, 0.9662093", \
-            "0.04200325, 0.05280273, 0.07818989, 0.1268692, 0.2423425, 0.4796811, 0.9662219", \
-            "0.06266171, 0.07492285, 0.1023442, 0.1477793, 0.2519009, 0.4802278, 0.9662188", \
-            "0.1006161, 0.1156653, 0.1479487, 0.1978378, 0.2978767, 0.502574, 0.9678649", \
-            "0.1704517, 0.1897328, 0.2308508, 0.2916091, 0.4038024, 0.6028613, 1.017845");
+          values ("0.02860716, 0.04050758, 0.07020486, 0.1236251, 0.2423043, 0.4796368, 0.9661599", \
+            "0.0286505, 0.04050651, 0.07020124, 0.123626, 0.2423036, 0.4796364, 0.9661595", \
+            "0.0315991, 0.04237949, 0.07062502, 0.123627, 0.2423045, 0.4796386, 0.9661588", \
+            "0.04194497, 0.05274691, 0.0781504, 0.1268395, 0.2423208, 0.4796388, 0.9661595", \
+            "0.06261332, 0.07485689, 0.1023096, 0.1477474, 0.2518686, 0.4801771, 0.9661605", \
+            "0.1005885, 0.1156305, 0.1479083, 0.1977886, 0.2978173, 0.5025141, 0.9678228", \
+            "0.1309234, 0.1478609, 0.1840098, 0.2384231, 0.3429823, 0.5384126, 0.9816941", \
+            "0.1704411, 0.189713, 0.2308255, 0.2915762, 0.4037637, 0.602799, 1.017781");
         }
       }
     }
@@ -275,9 +287,9 @@ library (partivolt_ss_100C_1v60) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.001666619;
-      rise_capacitance : 0.0016656;
-      fall_capacitance : 0.001666619;
+      capacitance : 0.001666066;
+      rise_capacitance : 0.001665616;
+      fall_capacitance : 0.001666066;
       max_transition : 1.5;
     }
     pin (X) {
@@ -288,49 +300,53 @@ library (partivolt_ss_100C_1v60) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_7x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+        cell_rise (delay_8x7) {
+          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.0638835, 0.07370822, 0.09689643, 0.1375218, 0.2270199, 0.4056331, 0.7717472", \
-            "0.07190246, 0.08167073, 0.1049, 0.1456243, 0.235264, 0.4140275, 0.7800598", \
-            "0.08981227, 0.09956393, 0.1227651, 0.1635798, 0.2533539, 0.4321116, 0.7979618", \
-            "0.1174477, 0.1274733, 0.150973, 0.1918561, 0.2817363, 0.4607424, 0.8272162", \
-            "0.1569198, 0.1675638, 0.1913786, 0.232488, 0.3228106, 0.5018594, 0.868416", \
-            "0.2111838, 0.2235487, 0.2487814, 0.2901275, 0.3803594, 0.5599835, 0.9266551", \
-            "0.2869389, 0.3032479, 0.3331991, 0.3765498, 0.4674116, 0.6473032, 1.014533");
+          values ("0.06387424, 0.07371001, 0.09692268, 0.1375799, 0.2271305, 0.4058404, 0.7720418", \
+            "0.0718735, 0.08166088, 0.1048832, 0.1456092, 0.235238, 0.413996, 0.7802488", \
+            "0.08979279, 0.09952915, 0.1227439, 0.1635702, 0.2533552, 0.4322198, 0.7985206", \
+            "0.1174145, 0.1274407, 0.150951, 0.1918296, 0.2817023, 0.460683, 0.8270725", \
+            "0.1569085, 0.1675446, 0.1913611, 0.2324634, 0.3227836, 0.5018102, 0.8682639", \
+            "0.2111918, 0.2235449, 0.2487663, 0.2901026, 0.3803358, 0.5599425, 0.9265524", \
+            "0.2464884, 0.260553, 0.2875267, 0.3294914, 0.4198411, 0.5994421, 0.9664836", \
+            "0.2869514, 0.3032589, 0.3331941, 0.3765363, 0.4673879, 0.6472753, 1.014461");
         }
-        cell_fall (delay_7x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+        cell_fall (delay_8x7) {
+          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.07202636, 0.08038699, 0.0985359, 0.1285167, 0.1932469, 0.3219259, 0.5858143", \
-            "0.0797399, 0.08809248, 0.1062859, 0.1363346, 0.2011935, 0.3301482, 0.5942005", \
-            "0.09776654, 0.1061472, 0.1244471, 0.1546315, 0.2196464, 0.3487657, 0.6128921", \
-            "0.1265745, 0.1356244, 0.1549161, 0.1855546, 0.2507428, 0.3800668, 0.6446458", \
-            "0.1633555, 0.1734002, 0.194123, 0.2262407, 0.2928613, 0.4225153, 0.6871658", \
-            "0.205409, 0.2173001, 0.2404547, 0.2744591, 0.3419114, 0.4725594, 0.7382759", \
-            "0.2502977, 0.2652674, 0.2931191, 0.3308785, 0.4009841, 0.5319678, 0.7978707");
+          values ("0.072055, 0.08041658, 0.09858387, 0.1285898, 0.1934029, 0.3223479, 0.5864076", \
+            "0.07974433, 0.08809821, 0.1062992, 0.1363603, 0.2012459, 0.3302661, 0.5944039", \
+            "0.09775673, 0.1061344, 0.1244404, 0.154628, 0.2196552, 0.3488275, 0.613121", \
+            "0.1265652, 0.1356118, 0.154902, 0.1855387, 0.2507177, 0.3800192, 0.6445279", \
+            "0.1633683, 0.1734014, 0.1941133, 0.2262248, 0.2928354, 0.422469, 0.6870561", \
+            "0.2054224, 0.2173091, 0.2404505, 0.2744475, 0.3418905, 0.4725242, 0.7381877", \
+            "0.2281133, 0.2414233, 0.2665799, 0.3021292, 0.3705835, 0.501211, 0.76733", \
+            "0.2503059, 0.2652713, 0.2931286, 0.3308746, 0.4009693, 0.5319372, 0.7977992");
         }
-        rise_transition (delay_7x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+        rise_transition (delay_8x7) {
+          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.02765595, 0.04037838, 0.07299151, 0.1323327, 0.2645605, 0.5290411, 1.071206", \
-            "0.02774721, 0.0404445, 0.07298466, 0.1323193, 0.2645712, 0.529032, 1.071185", \
-            "0.02806409, 0.04057911, 0.07303829, 0.1323388, 0.264568, 0.5290377, 1.071192", \
-            "0.03004733, 0.04222784, 0.0739167, 0.1326529, 0.2645608, 0.5290339, 1.071176", \
-            "0.03411012, 0.04525159, 0.07560236, 0.1337892, 0.265282, 0.5292284, 1.071197", \
-            "0.04268835, 0.05254471, 0.07991579, 0.1355593, 0.266224, 0.5301591, 1.071632", \
-            "0.05807695, 0.06819074, 0.09221738, 0.1426005, 0.2691579, 0.5318984, 1.072939");
+          values ("0.02761443, 0.04036455, 0.07295767, 0.1323133, 0.2645421, 0.5290163, 1.071164", \
+            "0.02764416, 0.04038882, 0.07296908, 0.1323161, 0.2645432, 0.5290156, 1.071164", \
+            "0.02796888, 0.04055255, 0.07301422, 0.1323217, 0.2645431, 0.5290166, 1.071168", \
+            "0.02996598, 0.0421799, 0.07387708, 0.1326358, 0.2645502, 0.5290168, 1.071167", \
+            "0.03403356, 0.04517374, 0.07556375, 0.1337607, 0.2652616, 0.5292063, 1.071167", \
+            "0.04259599, 0.05245843, 0.07988004, 0.1355452, 0.2661978, 0.5301532, 1.071622", \
+            "0.04947364, 0.0590989, 0.08464661, 0.1380122, 0.2670916, 0.5308526, 1.072158", \
+            "0.05800758, 0.06810763, 0.09217395, 0.1425405, 0.2691254, 0.531874, 1.07292");
         }
-        fall_transition (delay_7x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+        fall_transition (delay_8x7) {
+          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.02186276, 0.0301077, 0.05044905, 0.08782286, 0.1727888, 0.3443998, 0.696745", \
-            "0.021948, 0.0300891, 0.05049073, 0.0878282, 0.1727896, 0.3443874, 0.6967071", \
-            "0.02219283, 0.03034462, 0.05058953, 0.08786629, 0.1727911, 0.3443847, 0.6967348", \
-            "0.02491929, 0.03303478, 0.05268624, 0.08886991, 0.1729755, 0.3444343, 0.6966931", \
-            "0.02954372, 0.03751648, 0.05693276, 0.09275653, 0.1756531, 0.3454137, 0.6967128", \
-            "0.03776047, 0.0455831, 0.06403902, 0.09804374, 0.1787379, 0.3481861, 0.6986587", \
-            "0.05030073, 0.05905048, 0.07718594, 0.1088619, 0.1851614, 0.3505224, 0.7011163");
+          values ("0.02175032, 0.02999572, 0.05038445, 0.08776534, 0.1727476, 0.3443734, 0.6966607", \
+            "0.02180002, 0.03003314, 0.05040805, 0.08776368, 0.1727492, 0.3443729, 0.6966608", \
+            "0.02205306, 0.03022904, 0.05051441, 0.08780458, 0.1727514, 0.3443746, 0.6966586", \
+            "0.02477128, 0.0329313, 0.05258118, 0.08884519, 0.1729344, 0.3443824, 0.6966568", \
+            "0.02940916, 0.03740411, 0.05685129, 0.09269028, 0.1755986, 0.3453557, 0.6966633", \
+            "0.0376283, 0.04546742, 0.06392688, 0.09795464, 0.1786908, 0.3481669, 0.698575", \
+            "0.04344242, 0.0515566, 0.06960971, 0.1024555, 0.1811739, 0.3489878, 0.6999557", \
+            "0.05023261, 0.05898164, 0.07711087, 0.1087799, 0.1850822, 0.3504577, 0.7010482");
         }
       }
     }

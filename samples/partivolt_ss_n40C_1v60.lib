@@ -33,10 +33,10 @@ library (partivolt_ss_n40C_1v60) {
   voltage_map (VGND, 0);
   voltage_map (VPB, 1.6);
   voltage_map (VNB, 0);
-  lu_table_template (delay_7x7) {
+  lu_table_template (delay_8x7) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+    index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
     index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
   }
   cell (INV_X1) {
@@ -59,9 +59,9 @@ library (partivolt_ss_n40C_1v60) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.001963337;
-      rise_capacitance : 0.001961912;
-      fall_capacitance : 0.001963337;
+      capacitance : 0.001962453;
+      rise_capacitance : 0.001962031;
+      fall_capacitance : 0.001962453;
       max_transition : 1.5;
     }
     pin (Y) {
@@ -72,49 +72,53 @@ library (partivolt_ss_n40C_1v60) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_7x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+        cell_rise (delay_8x7) {
+          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.03576452, 0.0454224, 0.06893852, 0.1104577, 0.2018632, 0.3839841, 0.7568011", \
-            "0.04577423, 0.05531342, 0.07878564, 0.1204409, 0.2120836, 0.394481, 0.7676681", \
-            "0.06920521, 0.07865427, 0.1018274, 0.1433812, 0.2351555, 0.4178183, 0.79138", \
-            "0.1079193, 0.1224706, 0.1491943, 0.1902931, 0.2818334, 0.4645799, 0.8384084", \
-            "0.1700777, 0.1932164, 0.235225, 0.2877026, 0.3790303, 0.5613376, 0.9351492", \
-            "0.2673027, 0.3041379, 0.370466, 0.4522297, 0.5737497, 0.7564753, 1.129448", \
-            "0.4249486, 0.4845701, 0.5912077, 0.7214542, 0.9124688, 1.160673, 1.536313");
+          values ("0.03578797, 0.04545687, 0.06898672, 0.110536, 0.2020183, 0.3843624, 0.7577943", \
+            "0.04578229, 0.05532377, 0.07880999, 0.1204775, 0.2121591, 0.3946691, 0.7682219", \
+            "0.0692105, 0.07865315, 0.1018346, 0.1433946, 0.2351888, 0.4179051, 0.7916392", \
+            "0.1079279, 0.1224787, 0.149193, 0.1902956, 0.2818484, 0.4646174, 0.8385289", \
+            "0.1700832, 0.19322, 0.2352313, 0.2877087, 0.3790318, 0.5613514, 0.9352072", \
+            "0.2673058, 0.3041403, 0.370468, 0.4522304, 0.573754, 0.7564772, 1.129471", \
+            "0.3377169, 0.3846436, 0.4688466, 0.572128, 0.7244936, 0.9263633, 1.298193", \
+            "0.4249501, 0.4845716, 0.5912101, 0.7214566, 0.9124709, 1.160679, 1.536317");
         }
-        cell_fall (delay_7x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+        cell_fall (delay_8x7) {
+          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.02162775, 0.02587504, 0.03617207, 0.05440912, 0.094705, 0.1751247, 0.3399172", \
-            "0.030382, 0.03499245, 0.04536537, 0.06367747, 0.1040556, 0.1845761, 0.3494085", \
-            "0.04537198, 0.05248791, 0.0659179, 0.08459915, 0.1250306, 0.2056357, 0.3706618", \
-            "0.0671547, 0.07804366, 0.09840906, 0.1246477, 0.1671462, 0.2477173, 0.4128063", \
-            "0.09944631, 0.1163973, 0.1476376, 0.1873837, 0.2485658, 0.3345832, 0.4994588", \
-            "0.1440642, 0.1710337, 0.2196979, 0.2803756, 0.3722413, 0.4962613, 0.6734732", \
-            "0.2018343, 0.2466506, 0.3255696, 0.4213726, 0.5630293, 0.750535, 1.008375");
+          values ("0.02163672, 0.02589747, 0.0362079, 0.05446848, 0.09482235, 0.1753959, 0.3404937", \
+            "0.03041249, 0.0350035, 0.04537573, 0.06370322, 0.1041107, 0.1847197, 0.34985", \
+            "0.04537623, 0.05250815, 0.0659395, 0.08460631, 0.1250512, 0.2056968, 0.3708577", \
+            "0.06716579, 0.07805814, 0.09841296, 0.1246554, 0.1671545, 0.2477437, 0.4128947", \
+            "0.09944986, 0.1164073, 0.1476481, 0.1873891, 0.2485802, 0.3345928, 0.4994941", \
+            "0.144068, 0.1710373, 0.2197038, 0.2803817, 0.3722511, 0.4962742, 0.6734833", \
+            "0.1720733, 0.206767, 0.2686121, 0.3447369, 0.4587216, 0.6111852, 0.8226475", \
+            "0.2018349, 0.2466548, 0.325571, 0.4213757, 0.5630326, 0.7505449, 1.008396");
         }
-        rise_transition (delay_7x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+        rise_transition (delay_8x7) {
+          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.0268535, 0.0398324, 0.07237386, 0.1309035, 0.2610311, 0.5212561, 1.05473", \
-            "0.02683127, 0.03985511, 0.0723693, 0.1309141, 0.2610231, 0.5212616, 1.054738", \
-            "0.0320714, 0.04244007, 0.07243622, 0.130921, 0.2610337, 0.5212635, 1.054741", \
-            "0.05034469, 0.05892224, 0.08152499, 0.1326491, 0.2610302, 0.5212639, 1.054739", \
-            "0.08367091, 0.09578503, 0.1191193, 0.1567046, 0.2662835, 0.5212561, 1.054727", \
-            "0.1420644, 0.1595517, 0.1922792, 0.2354987, 0.3174955, 0.5338089, 1.054732", \
-            "0.2488463, 0.2752663, 0.3235648, 0.3853964, 0.4833733, 0.6448895, 1.083319");
+          values ("0.02681061, 0.03981886, 0.07234912, 0.1309029, 0.2610162, 0.5212454, 1.054712", \
+            "0.02681442, 0.03982036, 0.07234721, 0.1309016, 0.261018, 0.5212463, 1.054712", \
+            "0.03199112, 0.0423848, 0.07241477, 0.1309029, 0.2610175, 0.5212461, 1.054712", \
+            "0.05032459, 0.05888316, 0.08148124, 0.1326205, 0.2610178, 0.521245, 1.054711", \
+            "0.08364978, 0.095762, 0.1190823, 0.1566802, 0.2662604, 0.5212452, 1.054712", \
+            "0.1420522, 0.159536, 0.1922682, 0.2354864, 0.317469, 0.5337672, 1.054712", \
+            "0.1881043, 0.2095317, 0.2491747, 0.3006576, 0.3838713, 0.5700419, 1.056644", \
+            "0.2488451, 0.2752616, 0.3235613, 0.3853862, 0.483349, 0.6448523, 1.083268");
         }
-        fall_transition (delay_7x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+        fall_transition (delay_8x7) {
+          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.01107513, 0.01617993, 0.02925385, 0.05280941, 0.1051476, 0.209846, 0.4244525", \
-            "0.01345722, 0.01758058, 0.02946927, 0.05280928, 0.1051469, 0.2098439, 0.4245056", \
-            "0.02114674, 0.02559286, 0.03488031, 0.05458484, 0.1051394, 0.2098533, 0.4244725", \
-            "0.03369628, 0.03999434, 0.05215299, 0.06867652, 0.1102562, 0.2098285, 0.4245083", \
-            "0.05567964, 0.06462924, 0.08173935, 0.1045481, 0.1417571, 0.2225505, 0.4244907", \
-            "0.0944595, 0.1070114, 0.130938, 0.1627601, 0.2141402, 0.2881491, 0.4518453", \
-            "0.1679203, 0.1857493, 0.2192124, 0.2636826, 0.3356635, 0.4388782, 0.5910045");
+          values ("0.01093882, 0.01613355, 0.02921087, 0.05275918, 0.1051032, 0.209799, 0.4244265", \
+            "0.01333738, 0.01747535, 0.02937018, 0.05275706, 0.1051038, 0.2097973, 0.4244245", \
+            "0.02102506, 0.0254873, 0.03478672, 0.0545011, 0.1051027, 0.209799, 0.4244251", \
+            "0.03366115, 0.03995251, 0.05209266, 0.0686323, 0.1102134, 0.2097987, 0.424427", \
+            "0.05566354, 0.06460859, 0.08170964, 0.1045167, 0.1416812, 0.2224913, 0.4244317", \
+            "0.09444827, 0.107004, 0.1309217, 0.1627434, 0.2141073, 0.2880906, 0.4517139", \
+            "0.125734, 0.1406798, 0.1690189, 0.2067383, 0.267657, 0.3550098, 0.5006633", \
+            "0.1679129, 0.1857465, 0.2192089, 0.263671, 0.3356485, 0.4388357, 0.5909184");
         }
       }
     }
@@ -139,16 +143,16 @@ library (partivolt_ss_n40C_1v60) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.001963706;
-      rise_capacitance : 0.001961813;
-      fall_capacitance : 0.001963706;
+      capacitance : 0.001962134;
+      rise_capacitance : 0.001962003;
+      fall_capacitance : 0.001962134;
       max_transition : 1.5;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.001911412;
-      rise_capacitance : 0.001911412;
-      fall_capacitance : 0.001893919;
+      capacitance : 0.001911469;
+      rise_capacitance : 0.001911469;
+      fall_capacitance : 0.001893619;
       max_transition : 1.5;
     }
     pin (Y) {
@@ -159,98 +163,106 @@ library (partivolt_ss_n40C_1v60) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_7x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+        cell_rise (delay_8x7) {
+          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.03770113, 0.04751568, 0.07116194, 0.11274, 0.2041613, 0.3862826, 0.7591163", \
-            "0.04744214, 0.05716505, 0.0809176, 0.1227265, 0.2144313, 0.3968435, 0.7700229", \
-            "0.07073873, 0.08016695, 0.1036396, 0.1454859, 0.237471, 0.4202046, 0.7937691", \
-            "0.1101377, 0.124309, 0.1506553, 0.1920417, 0.2839465, 0.4669069, 0.8408072", \
-            "0.1734899, 0.1959398, 0.2372234, 0.2892541, 0.3807675, 0.5634389, 0.9374821", \
-            "0.2726671, 0.3083437, 0.37342, 0.4543687, 0.5753237, 0.7582083, 1.131552", \
-            "0.4336037, 0.4912818, 0.5958078, 0.7246629, 0.9146561, 1.162272, 1.538039");
+          values ("0.03772352, 0.04754472, 0.07121304, 0.1128115, 0.2043058, 0.3866511, 0.7600813", \
+            "0.0474491, 0.05718411, 0.08093893, 0.122762, 0.2145053, 0.397023, 0.7705717", \
+            "0.07074253, 0.08016918, 0.1036441, 0.1455004, 0.2375026, 0.420287, 0.7940292", \
+            "0.110145, 0.1243128, 0.1506571, 0.1920476, 0.2839579, 0.4669436, 0.8409277", \
+            "0.1734938, 0.1959436, 0.2372273, 0.2892588, 0.3807717, 0.5634555, 0.937539", \
+            "0.2726702, 0.3083463, 0.3734215, 0.4543734, 0.57533, 0.7582105, 1.131578", \
+            "0.3445349, 0.3899562, 0.4725258, 0.574738, 0.7263324, 0.9279093, 1.300116", \
+            "0.4336049, 0.4912824, 0.595809, 0.7246659, 0.9146605, 1.16228, 1.538042");
         }
-        cell_fall (delay_7x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+        cell_fall (delay_8x7) {
+          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.03094161, 0.03820014, 0.05584309, 0.08715073, 0.1563538, 0.2945213, 0.5776373", \
-            "0.03914102, 0.04647511, 0.06428396, 0.09573569, 0.1650726, 0.303356, 0.5865302", \
-            "0.056474, 0.06537431, 0.08358342, 0.1151637, 0.1846621, 0.3230909, 0.6064753", \
-            "0.08158975, 0.09475585, 0.120233, 0.154501, 0.2240112, 0.3625349, 0.6460533", \
-            "0.1182628, 0.1381641, 0.1761029, 0.2260137, 0.3056397, 0.443914, 0.7274029", \
-            "0.168423, 0.1991058, 0.2565323, 0.330618, 0.4463256, 0.6079358, 0.8906461", \
-            "0.233551, 0.2827472, 0.3729098, 0.4865195, 0.6599623, 0.8965695, 1.232619");
+          values ("0.03095998, 0.03822263, 0.05587908, 0.08720618, 0.1564654, 0.294768, 0.5781645", \
+            "0.0391445, 0.04648381, 0.06429714, 0.09575959, 0.1651233, 0.3034879, 0.5869322", \
+            "0.05648396, 0.06538629, 0.08358966, 0.1151749, 0.1846832, 0.3231476, 0.6066563", \
+            "0.0816014, 0.0947683, 0.1202363, 0.1545045, 0.2240195, 0.3625591, 0.6461342", \
+            "0.118266, 0.1381701, 0.1761116, 0.2260228, 0.3056423, 0.4439243, 0.7274373", \
+            "0.1684278, 0.1991095, 0.2565379, 0.3306208, 0.4463335, 0.6079418, 0.8906623", \
+            "0.1998836, 0.2386651, 0.3104994, 0.4021101, 0.5436215, 0.7388949, 1.032466", \
+            "0.2335528, 0.2827509, 0.3729124, 0.4865218, 0.6599679, 0.8965767, 1.232638");
         }
-        rise_transition (delay_7x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+        rise_transition (delay_8x7) {
+          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.02884482, 0.04181269, 0.07435785, 0.1328885, 0.2630199, 0.5232484, 1.056722", \
-            "0.02880677, 0.04184023, 0.07435425, 0.1329007, 0.2630159, 0.5232427, 1.056702", \
-            "0.03345996, 0.04403046, 0.07435181, 0.1329044, 0.263016, 0.5232382, 1.056707", \
-            "0.05182981, 0.06000955, 0.08291613, 0.1343953, 0.2630197, 0.5232347, 1.056719", \
-            "0.08587316, 0.0975015, 0.120266, 0.1579577, 0.2679547, 0.5232494, 1.056711", \
-            "0.1454929, 0.1622012, 0.1940706, 0.2367058, 0.3186968, 0.5354333, 1.056706", \
-            "0.2543701, 0.2795046, 0.326416, 0.3873193, 0.4845633, 0.6460391, 1.084936");
+          values ("0.02879264, 0.04180894, 0.07433501, 0.1328866, 0.2630003, 0.5232298, 1.056696", \
+            "0.02880034, 0.04180256, 0.07433572, 0.1328886, 0.2630022, 0.5232285, 1.056696", \
+            "0.03338884, 0.04397021, 0.07433885, 0.1328875, 0.2630016, 0.5232293, 1.056696", \
+            "0.05178455, 0.05994882, 0.08288502, 0.1343612, 0.2630014, 0.5232299, 1.056694", \
+            "0.08585801, 0.09747365, 0.1202312, 0.157934, 0.2679322, 0.5232298, 1.056695", \
+            "0.1454832, 0.1621864, 0.1940574, 0.2366822, 0.3186738, 0.5354028, 1.056696", \
+            "0.1924478, 0.2128786, 0.2514315, 0.3021757, 0.3848497, 0.5714369, 1.058517", \
+            "0.2543658, 0.2794987, 0.3264122, 0.3873083, 0.484548, 0.6460207, 1.084879");
         }
-        fall_transition (delay_7x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+        fall_transition (delay_8x7) {
+          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.02093821, 0.02991698, 0.05242228, 0.09286598, 0.1827264, 0.3624158, 0.7307619", \
-            "0.02138911, 0.02991903, 0.05243765, 0.0928503, 0.1827266, 0.3624173, 0.7307715", \
-            "0.02840409, 0.0350317, 0.05405674, 0.09286761, 0.1827236, 0.3624125, 0.7307633", \
-            "0.0422656, 0.05084693, 0.06834366, 0.09988903, 0.1830069, 0.3624194, 0.7307481", \
-            "0.06679671, 0.07838848, 0.1013683, 0.1338161, 0.2008751, 0.3639189, 0.7307724", \
-            "0.1090161, 0.1250669, 0.1563265, 0.199075, 0.2715942, 0.4033028, 0.7345594", \
-            "0.1864999, 0.209174, 0.2526729, 0.311353, 0.4082451, 0.5534564, 0.8203133");
+          values ("0.02089399, 0.029912, 0.05239879, 0.09284382, 0.1826947, 0.3623811, 0.730725", \
+            "0.02136794, 0.02991581, 0.05239778, 0.0928416, 0.1826949, 0.3623808, 0.7307272", \
+            "0.02835082, 0.03495116, 0.05403238, 0.09283347, 0.1826943, 0.3623814, 0.7307274", \
+            "0.04221046, 0.05078068, 0.06830536, 0.09983452, 0.1829819, 0.3623792, 0.7307268", \
+            "0.06678173, 0.07836198, 0.1013398, 0.1337694, 0.200827, 0.3638583, 0.7307247", \
+            "0.1090044, 0.1250552, 0.1563129, 0.1990626, 0.2715505, 0.403243, 0.7345086", \
+            "0.1422883, 0.1613544, 0.1982403, 0.2482886, 0.3317407, 0.4609356, 0.7595679", \
+            "0.1864946, 0.2091724, 0.2526707, 0.3113448, 0.4082317, 0.5534221, 0.8202586");
         }
       }
       timing () {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_7x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+        cell_rise (delay_8x7) {
+          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.04806996, 0.05763867, 0.08102367, 0.1224938, 0.2139508, 0.3961974, 0.7691872", \
-            "0.05802202, 0.06763218, 0.09112128, 0.132719, 0.2243257, 0.406779, 0.7800778", \
-            "0.08125228, 0.09079778, 0.1142593, 0.1559205, 0.2476795, 0.4303099, 0.8039025", \
-            "0.1262503, 0.1376871, 0.1614386, 0.2028984, 0.2946182, 0.4773483, 0.8511353", \
-            "0.1998103, 0.2177009, 0.2531732, 0.3007625, 0.3918823, 0.5743709, 0.9481638", \
-            "0.3153104, 0.3434778, 0.3990318, 0.4727253, 0.5876248, 0.7695792, 1.142721", \
-            "0.5034553, 0.5486615, 0.6374421, 0.7543414, 0.9343872, 1.175302, 1.549663");
+          values ("0.04810598, 0.05767953, 0.08107921, 0.122577, 0.2141133, 0.3965963, 0.770207", \
+            "0.05804008, 0.06765115, 0.0911468, 0.1327573, 0.2244059, 0.4069708, 0.7806481", \
+            "0.0812575, 0.09080363, 0.1142684, 0.1559378, 0.247713, 0.4303979, 0.804168", \
+            "0.126262, 0.137692, 0.1614389, 0.2029044, 0.2946313, 0.47739, 0.8512582", \
+            "0.1998186, 0.2176991, 0.25318, 0.3007638, 0.3918868, 0.5743853, 0.9482232", \
+            "0.3153139, 0.3434809, 0.3990356, 0.4727307, 0.5876266, 0.7695838, 1.142746", \
+            "0.3992205, 0.4349453, 0.5052448, 0.5981195, 0.7419324, 0.939405, 1.311537", \
+            "0.5034557, 0.5486639, 0.6374452, 0.754348, 0.9343959, 1.17531, 1.549667");
         }
-        cell_fall (delay_7x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+        cell_fall (delay_8x7) {
+          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.03620348, 0.04334514, 0.06089586, 0.09210411, 0.1612392, 0.2993749, 0.582368", \
-            "0.04437861, 0.05160712, 0.06928394, 0.1006527, 0.1699655, 0.3082895, 0.5915656", \
-            "0.06124454, 0.06925709, 0.08725928, 0.1187961, 0.1882502, 0.3266715, 0.6101332", \
-            "0.08858598, 0.09911908, 0.1211436, 0.1546624, 0.2244388, 0.3630801, 0.646686", \
-            "0.1316346, 0.1472755, 0.1782638, 0.2213298, 0.2982796, 0.4375859, 0.7215688", \
-            "0.19492, 0.2193412, 0.2664046, 0.3286111, 0.4293528, 0.5852293, 0.870773", \
-            "0.2865442, 0.3267022, 0.402094, 0.4985745, 0.6472089, 0.8546538, 1.177793");
+          values ("0.03620844, 0.04336762, 0.06091563, 0.0921817, 0.1614061, 0.2996979, 0.5830663", \
+            "0.04436918, 0.05160348, 0.06927902, 0.1006495, 0.1699538, 0.3082914, 0.5917354", \
+            "0.06124443, 0.0692579, 0.0872574, 0.1187956, 0.1882516, 0.3266823, 0.6101782", \
+            "0.0885957, 0.09912417, 0.1211471, 0.1546618, 0.2244379, 0.3630841, 0.6467059", \
+            "0.1316396, 0.1472868, 0.1782711, 0.2213351, 0.2982811, 0.4375886, 0.7215791", \
+            "0.194926, 0.2193487, 0.2664117, 0.3286192, 0.4293566, 0.5852315, 0.8707736", \
+            "0.2375575, 0.2687771, 0.3281631, 0.4053583, 0.5267412, 0.7037287, 0.9992144", \
+            "0.286548, 0.3267062, 0.4020995, 0.4985787, 0.6472144, 0.8546605, 1.177797");
         }
-        rise_transition (delay_7x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+        rise_transition (delay_8x7) {
+          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.03614118, 0.04922496, 0.08184556, 0.1405211, 0.2708466, 0.5312894, 1.065006", \
-            "0.03618447, 0.04922196, 0.08183576, 0.140536, 0.2708379, 0.5313004, 1.064985", \
-            "0.03759831, 0.04972781, 0.08184908, 0.1405317, 0.2708488, 0.5313042, 1.064993", \
-            "0.05153848, 0.06074184, 0.08716707, 0.1411669, 0.2708416, 0.5313006, 1.065006", \
-            "0.08350348, 0.0957181, 0.1193329, 0.1608802, 0.2745011, 0.5312852, 1.064988", \
-            "0.1391441, 0.1571874, 0.1909743, 0.23518, 0.3212516, 0.5419592, 1.064985", \
-            "0.240563, 0.2684251, 0.3191785, 0.383103, 0.4827918, 0.6483714, 1.091526");
+          values ("0.03612951, 0.04919487, 0.08183079, 0.1405187, 0.2708328, 0.5312825, 1.064978", \
+            "0.03612444, 0.04919442, 0.08183184, 0.1405176, 0.2708326, 0.5312816, 1.064977", \
+            "0.0375523, 0.04967148, 0.08183131, 0.14052, 0.2708325, 0.5312824, 1.064978", \
+            "0.05151183, 0.06070323, 0.08712592, 0.1411323, 0.2708314, 0.5312832, 1.064978", \
+            "0.08346621, 0.0956804, 0.1193033, 0.1608515, 0.2744647, 0.531283, 1.064978", \
+            "0.1391361, 0.1571723, 0.1909578, 0.2351531, 0.3212227, 0.5419218, 1.064978", \
+            "0.1828926, 0.2052679, 0.2465579, 0.299488, 0.3844086, 0.5761384, 1.06642", \
+            "0.2405569, 0.2684198, 0.3191716, 0.3830928, 0.4827785, 0.6483328, 1.091468");
         }
-        fall_transition (delay_7x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+        fall_transition (delay_8x7) {
+          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.02093836, 0.02994255, 0.05242758, 0.09287634, 0.1827265, 0.3624165, 0.7307706", \
-            "0.0210302, 0.0299595, 0.05241824, 0.09287416, 0.1827265, 0.362415, 0.7307787", \
-            "0.02439303, 0.03224436, 0.05321903, 0.09288385, 0.1827069, 0.3624128, 0.7307614", \
-            "0.03357382, 0.04182449, 0.06102462, 0.0967548, 0.1830029, 0.3624193, 0.730755", \
-            "0.05169157, 0.06166676, 0.08294343, 0.1171667, 0.1934746, 0.3636969, 0.7307688", \
-            "0.08378389, 0.09715703, 0.1240161, 0.1628586, 0.2379054, 0.3875627, 0.7340233", \
-            "0.1433839, 0.1620296, 0.1986379, 0.2487732, 0.3355966, 0.4840827, 0.7869276");
+          values ("0.02090157, 0.02991506, 0.05239187, 0.0928427, 0.1826956, 0.3623814, 0.7307275", \
+            "0.02101062, 0.02992801, 0.05239471, 0.09284349, 0.1826924, 0.3623812, 0.7307258", \
+            "0.02432451, 0.03220229, 0.05318107, 0.09285041, 0.1826944, 0.362379, 0.7307275", \
+            "0.03350791, 0.04175527, 0.06097614, 0.09669867, 0.1829751, 0.3623805, 0.7307255", \
+            "0.05166439, 0.06162397, 0.08290091, 0.1171176, 0.1934378, 0.3636591, 0.7307269", \
+            "0.08377148, 0.09713581, 0.1239898, 0.1628381, 0.2378747, 0.3875003, 0.733961", \
+            "0.1092554, 0.1250461, 0.1563116, 0.1999997, 0.2793294, 0.4238572, 0.7494209", \
+            "0.1433757, 0.1620197, 0.1986258, 0.2487605, 0.3355617, 0.4840518, 0.7868349");
         }
       }
     }
@@ -275,9 +287,9 @@ library (partivolt_ss_n40C_1v60) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.001557675;
-      rise_capacitance : 0.001556556;
-      fall_capacitance : 0.001557675;
+      capacitance : 0.001556719;
+      rise_capacitance : 0.001556603;
+      fall_capacitance : 0.001556719;
       max_transition : 1.5;
     }
     pin (X) {
@@ -288,49 +300,53 @@ library (partivolt_ss_n40C_1v60) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_7x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+        cell_rise (delay_8x7) {
+          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.06568799, 0.07824937, 0.108602, 0.162153, 0.2802389, 0.5160856, 0.9993741", \
-            "0.07466533, 0.0871674, 0.1175531, 0.1712412, 0.2895504, 0.5255163, 1.00886", \
-            "0.09468437, 0.1071071, 0.1374586, 0.191255, 0.3097358, 0.5458243, 1.028986", \
-            "0.126934, 0.1394341, 0.169824, 0.2236066, 0.342219, 0.578501, 1.062204", \
-            "0.1771386, 0.1896689, 0.2200142, 0.2740051, 0.3927671, 0.6291449, 1.113004", \
-            "0.2528865, 0.2658742, 0.2962035, 0.3499291, 0.4687985, 0.7055434, 1.189444", \
-            "0.3673253, 0.3824282, 0.4138753, 0.467318, 0.5857572, 0.8223955, 1.306817");
+          values ("0.0657048, 0.07826989, 0.1086415, 0.1622138, 0.2803578, 0.5162303, 0.999658", \
+            "0.07465566, 0.087152, 0.1175316, 0.171223, 0.2895044, 0.5254453, 1.008921", \
+            "0.0946677, 0.1070934, 0.1374475, 0.1912439, 0.3097261, 0.5458179, 1.029359", \
+            "0.126914, 0.1394171, 0.169812, 0.2235926, 0.3421956, 0.5784545, 1.062114", \
+            "0.177124, 0.1896539, 0.2200022, 0.2739925, 0.3927489, 0.6291093, 1.112896", \
+            "0.2528795, 0.2658646, 0.2961928, 0.3499195, 0.4687854, 0.7055163, 1.189368", \
+            "0.3053985, 0.3190919, 0.3496896, 0.4032554, 0.5219396, 0.7587399, 1.242797", \
+            "0.3673248, 0.382426, 0.4138658, 0.4673083, 0.5857457, 0.8223764, 1.30677");
         }
-        cell_fall (delay_7x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+        cell_fall (delay_8x7) {
+          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.07954336, 0.0868345, 0.102403, 0.1276282, 0.1814176, 0.2881348, 0.5066175", \
-            "0.08941236, 0.09671034, 0.1123043, 0.1375681, 0.1914297, 0.298285, 0.5169005", \
-            "0.1125961, 0.1199002, 0.1355584, 0.1609007, 0.2148621, 0.3218926, 0.5410207", \
-            "0.1594276, 0.1668344, 0.1826483, 0.2081203, 0.2621793, 0.3692953, 0.5884495", \
-            "0.2402616, 0.2485629, 0.2656879, 0.2922749, 0.3469273, 0.4540721, 0.6734603", \
-            "0.3673611, 0.3775195, 0.3969915, 0.4253276, 0.4812593, 0.5894388, 0.808935", \
-            "0.5727009, 0.5864974, 0.6117639, 0.6448162, 0.703764, 0.8121954, 1.032342");
+          values ("0.07957462, 0.08687357, 0.1024524, 0.127702, 0.1815652, 0.2884796, 0.5074565", \
+            "0.08942908, 0.09672584, 0.1123258, 0.1376024, 0.1915029, 0.2984585, 0.5174842", \
+            "0.1125966, 0.1199006, 0.1355609, 0.1609065, 0.214879, 0.3219201, 0.5410434", \
+            "0.1594299, 0.1668294, 0.1826433, 0.2081154, 0.2621834, 0.369318, 0.5885869", \
+            "0.2402683, 0.2485648, 0.2656833, 0.292265, 0.3469155, 0.4540481, 0.6733945", \
+            "0.3673709, 0.377519, 0.3969935, 0.4253226, 0.481247, 0.589418, 0.8088836", \
+            "0.4592157, 0.4709865, 0.4928495, 0.5229331, 0.5799293, 0.6880773, 0.9084589", \
+            "0.5727042, 0.5865058, 0.6117651, 0.6448156, 0.7037573, 0.8121784, 1.032308");
         }
-        rise_transition (delay_7x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+        rise_transition (delay_8x7) {
+          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.03216418, 0.04884194, 0.09079592, 0.1664234, 0.3344815, 0.6706194, 1.359657", \
-            "0.03216387, 0.04884556, 0.09077658, 0.1664237, 0.3344809, 0.6706196, 1.359695", \
-            "0.03223074, 0.04886796, 0.09079564, 0.1664133, 0.3344818, 0.6706215, 1.359681", \
-            "0.03308101, 0.04950872, 0.09110089, 0.1664488, 0.3344912, 0.6706196, 1.359692", \
-            "0.03457408, 0.05045263, 0.09174202, 0.1671346, 0.3348422, 0.6706225, 1.359695", \
-            "0.0387436, 0.0531948, 0.09277103, 0.1675522, 0.3355623, 0.6712326, 1.359746", \
-            "0.05003173, 0.06215446, 0.09721235, 0.1689276, 0.3358774, 0.6719905, 1.360569");
+          values ("0.03213106, 0.04881053, 0.09077762, 0.1664093, 0.3344793, 0.6706113, 1.359674", \
+            "0.03213942, 0.04881761, 0.09077835, 0.1664093, 0.334479, 0.6706105, 1.359673", \
+            "0.03220496, 0.0488389, 0.0907798, 0.166407, 0.3344795, 0.6706114, 1.359673", \
+            "0.03306444, 0.04949697, 0.0910814, 0.1664413, 0.3344798, 0.6706101, 1.359674", \
+            "0.0345364, 0.05041127, 0.09172762, 0.1671291, 0.3348282, 0.6706107, 1.359674", \
+            "0.0386724, 0.05315242, 0.09275968, 0.1675395, 0.3355487, 0.6712293, 1.359736", \
+            "0.04312123, 0.05643695, 0.09422584, 0.1679549, 0.3356799, 0.6716301, 1.360139", \
+            "0.04999122, 0.06212302, 0.09718626, 0.1689096, 0.3358692, 0.6719728, 1.360543");
         }
-        fall_transition (delay_7x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.5");
+        fall_transition (delay_8x7) {
+          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.01925571, 0.02604592, 0.04253511, 0.07239685, 0.1405496, 0.2791448, 0.5641853", \
-            "0.01921345, 0.02607447, 0.04255711, 0.07239631, 0.1405481, 0.2791336, 0.5642172", \
-            "0.01936081, 0.02616133, 0.04261541, 0.07242555, 0.1405624, 0.2791282, 0.5642174", \
-            "0.01993672, 0.02661304, 0.04288588, 0.07254227, 0.1405793, 0.2791549, 0.5642111", \
-            "0.02395749, 0.03053389, 0.04645152, 0.07528349, 0.1417631, 0.2792538, 0.5642013", \
-            "0.03218811, 0.03854462, 0.05337601, 0.08061483, 0.1454403, 0.2815625, 0.5650208", \
-            "0.04750315, 0.05489322, 0.06975045, 0.0941747, 0.1531942, 0.284913, 0.5676402");
+          values ("0.01916089, 0.02599063, 0.04251104, 0.0723737, 0.1405346, 0.2791148, 0.5641558", \
+            "0.01918371, 0.02600945, 0.04251492, 0.07237628, 0.1405313, 0.2791164, 0.564156", \
+            "0.01927508, 0.02608996, 0.04256047, 0.07238964, 0.1405331, 0.2791158, 0.5641558", \
+            "0.01984917, 0.02653722, 0.04282193, 0.072504, 0.1405624, 0.2791174, 0.5641575", \
+            "0.0239328, 0.03048337, 0.04638085, 0.07523949, 0.141751, 0.2792407, 0.5641559", \
+            "0.03214734, 0.03848782, 0.05331401, 0.0805489, 0.1453967, 0.2815326, 0.5649885", \
+            "0.0388551, 0.04553821, 0.0599773, 0.08577224, 0.148208, 0.2831162, 0.5661889", \
+            "0.04749038, 0.05486272, 0.06971353, 0.09413088, 0.1531566, 0.2848589, 0.5676233");
         }
       }
     }

@@ -53,6 +53,12 @@ def is_sampled(spec, corner):
     return corner.name != spec.default_corner
 
 
+def cells_at(corner_name):
+    """The cells CI characterises at a corner: every cell at the default corner, the sample's elsewhere."""
+    from partivolt.char.cells import CELLS
+    return list(CELLS) if corner_name == SPEC.default_corner else list(SPEC.sample["cells"])
+
+
 @pytest.fixture(scope="session")
 def liberty(kit, spec, corner, tmp_path_factory):
     """The corner's Liberty, built (characterised, written, linted) once a session: the full grid at
@@ -61,6 +67,28 @@ def liberty(kit, spec, corner, tmp_path_factory):
     tmp = tmp_path_factory.mktemp(f"char-{corner.name}")
     return build_library(kit, spec, corner, workdir=tmp / "runs", out=tmp / f"partivolt_{corner.name}.lib",
                          sample=is_sampled(spec, corner))
+
+
+@pytest.fixture(scope="session")
+def refs(kit, spec, corner, liberty, tmp_path_factory):
+    """The validation simulations of the corner's Liberty, once a session (the real Liberty and every
+    planted fault are judged against them)."""
+    from partivolt import validate
+    return validate.simulate_references(kit, spec, corner, liberty, workdir=tmp_path_factory.mktemp("refs"))
+
+
+@pytest.fixture(scope="session")
+def kit_cells(kit, corner):
+    from partivolt.validate import kitref
+    return kitref.kit_cells(kit, corner)
+
+
+@pytest.fixture(scope="session")
+def real_figures(liberty, refs, kit, corner, kit_cells, tmp_path_factory):
+    """Every validation figure of the corner's real Liberty: the clean run planted faults are held against."""
+    from partivolt import validate
+    return validate.figures(liberty, refs, kit, corner, workdir=tmp_path_factory.mktemp("figs"),
+                            kit_cells=kit_cells)
 
 
 # a test of one comparator or writer, which no corner changes: run it at the default corner only

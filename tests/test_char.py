@@ -13,10 +13,11 @@ from liberty.parser import parse_liberty
 from partivolt import REPO_DIR, decks
 from partivolt.char import build_library, cells, library, logic, nldm
 from partivolt.char.model import Cell, LibraryModel, Pin, Table, TimingArc
-from partivolt.errors import SimulationError, ToolError
+from partivolt.errors import PartivoltError, SimulationError, ToolError
 from partivolt.measure import Thresholds
 from partivolt.sim.ngspice import Run, run
 from partivolt.unmet import check_past_limit, record
+from partivolt.validate.libread import read_liberty
 from partivolt.views import liberty_lint
 
 from partivolt.char.__main__ import sample_path
@@ -154,9 +155,20 @@ def test_pin_capacitance(built, spec, corner):
 
 
 def test_limits_from_the_spec(built, spec, corner):
-    _, lib = built
+    """max_transition as the spec says; max_capacitance the spec's, or less where an output transition
+    would pass max_transition within it (and at that load it reaches max_transition)."""
+    path, lib = built
+    tables = read_liberty(path)
+    mt = spec.limits["max_transition"]
     for c in map(cells.cell, grid_of(spec, corner)[0]):
-        assert float(_pin(lib, c.name, c.output).get("max_capacitance")) == spec.limits["max_capacitance"]
+        cap = float(_pin(lib, c.name, c.output).get("max_capacitance"))
+        assert 0 < cap <= spec.limits["max_capacitance"]
+        arcs = tables[c.name].arcs
+        worst = max(np.interp(cap, t.index_2, row) for a in arcs for e in ("rise_transition", "fall_transition")
+                    for t in [a.tables[e]] for row in t.values[t.index_1 <= mt])
+        assert worst <= mt * (1 + 1e-5)
+        if cap < spec.limits["max_capacitance"]:
+            assert worst == pytest.approx(mt, rel=1e-4)
         for p in c.inputs:
             assert float(_pin(lib, c.name, p).get("max_transition")) == spec.limits["max_transition"]
         assert float(lib.get_group("cell", c.name).get("area")) == pytest.approx(c.area)
@@ -316,3 +328,21 @@ def test_function_unateness_and_errors():
     for bad in ("!(A&B", "A &", "A @ B"):
         with pytest.raises(ValueError):
             logic.parse(bad)
+
+
+def test_max_capacitance_follows_max_transition():
+    """Where an output transition passes max_transition inside the spec's limit, max_capacitance is
+    the load where it reaches it; a table that stays below leaves the limit; one already above at the
+    smallest load is an error."""
+    i1, i2 = np.array([0.1, 1.5]), np.array([0.01, 0.05, 0.09])
+    slow = TimingArc("A", "negative_unate", {
+        "rise_transition": Table(i1, i2, np.array([[0.2, 0.9, 1.6], [0.4, 1.1, 1.9]])),
+        "fall_transition": Table(i1, i2, np.array([[0.1, 0.5, 0.9], [0.2, 0.6, 1.0]]))})
+    # row 1.5 ns: 1.1 at 0.05 pF, 1.9 at 0.09 pF -> 1.5 at 0.07 pF
+    assert nldm.max_capacitance([slow], 0.08, 1.5) == pytest.approx(0.07)
+    assert nldm.max_capacitance([slow], 0.06, 1.5) == pytest.approx(0.06)
+    fast = TimingArc("A", "negative_unate", {k: Table(i1, i2, v.values / 4) for k, v in slow.tables.items()})
+    assert nldm.max_capacitance([fast], 0.08, 1.5) == pytest.approx(0.08)
+    bad = TimingArc("A", "negative_unate", {k: Table(i1, i2, v.values + 2) for k, v in slow.tables.items()})
+    with pytest.raises(PartivoltError, match="smallest load"):
+        nldm.max_capacitance([bad], 0.08, 1.5)

@@ -2,7 +2,7 @@
 
 The wire model's r(T), as model.build gives it and as the SPEF carries it, against ngspice's run of
 the kit's own sky130_fd_pr__res_generic_m1 at -40, 25, 100 and 125 C and at every corner, held to
-rcheck.RT_BOUND (0.1 %); the bound's two sides; ngspice's TNOM accounted for; three tc faults planted
+acceptance.RT_REL (0.1 %); the bound's two sides; ngspice's TNOM accounted for; three tc faults planted
 where they would arise (the WireResistor the model uses), each caught with the error that failed it.
 """
 import dataclasses
@@ -10,7 +10,7 @@ import dataclasses
 import numpy as np
 import pytest
 
-from partivolt import REPO_DIR
+from partivolt import REPO_DIR, acceptance
 from partivolt.errors import SimulationError
 from partivolt.layout.signoff import BusCap
 from partivolt.sim import ngspice
@@ -79,13 +79,12 @@ def _spef_text(spec, corner, m, path):
 
 # --- the bound -------------------------------------------------------------------------
 
-def test_bound_and_temperatures_are_the_briefs():
-    assert rcheck.RT_BOUND == 0.001
+def test_check_temperatures_are_the_briefs():      # the bound: tests/test_acceptance.py
     assert rcheck.CHECK_TEMPERATURES == (-40.0, 25.0, 100.0, 125.0)
 
 
 def test_bound_both_sides():
-    ref, b = 362.465, rcheck.RT_BOUND
+    ref, b = 362.465, acceptance.RT_REL
     for sign, side in ((+1, "high"), (-1, "low")):
         inside, past = ref * (1 + sign * b * (1 - JUST)), ref * (1 + sign * b * (1 + JUST))
         ok = rcheck.within(rcheck.relative_error(inside, ref))
@@ -96,12 +95,12 @@ def test_bound_both_sides():
 
 
 def test_spef_bound_both_sides(kit, spec, nominal, caps, kit_r, tmp_path):
-    """The SPEF comparator (views.speccheck.spef_r_mismatches at RT_BOUND) on SPEFs written with R
+    """The SPEF comparator (views.speccheck.spef_r_mismatches at RT_REL) on SPEFs written with R
     just inside and just past 0.1 % of ngspice's, on each side. The step is 1 % of the bound here
     (not JUST): the SPEF's 6-digit numbers move a net's total by up to 1.4e-6."""
     ref = kit_r[nominal.rc_corner].ohm[nominal.temperature]
     m = wire_model.build(kit, spec, nominal, caps[nominal.rc_corner])
-    b, step, lines = rcheck.RT_BOUND, 1e-2, m.lines
+    b, step, lines = acceptance.RT_REL, 1e-2, m.lines
 
     def bad(f, name):
         scaled = dataclasses.replace(m, r=np.full(lines, ref / m.length * f))
@@ -262,7 +261,9 @@ def test_planted_tc_faults_are_caught(kit, spec, nominal, caps, kit_r, fault, mo
     if fault is None:
         check_figure("wire.r_t.fault.none", rcheck.within(err), measured, "0.1 %")
         return
-    check_past_limit(f"wire.r_t.fault.{fault}", not rcheck.within(err), measured, "0.1 %")
+    # recorded as every planted fault is (tests/test_planted.py): fault.<name>.<the figure that caught it>
+    fid = f"wire.r_t.{nominal.rc_corner}.{rcheck.temperature_tag(t)}"
+    check_past_limit(f"fault.{fault}.{fid}", not rcheck.within(err), measured, "0.1 %")
     if fault != "tc_x1000":
         # the claim of the issue: these two passed the old bound
         assert old <= OLD_BOUND, measured

@@ -13,17 +13,20 @@ import dataclasses
 import numpy as np
 import pytest
 
+from partivolt import acceptance
 from partivolt.errors import ToolError
 from partivolt.layout import signoff as so
 from partivolt.spec import RC_CORNERS
 from partivolt.unmet import at, check_figure, check_past_limit, record
 from partivolt.validate.path import write_views
-from partivolt.views.speccheck import SPEF_C_BOUND, spef_capacitance_mismatches
+from partivolt.views.speccheck import spef_capacitance_mismatches
 from partivolt.wire import capacitance as cap
 from partivolt.wire import model as wire_model
 from partivolt.wire import openrcx
 from partivolt.wire.resistance import kit_resistor
 from partivolt.workdirs import run_dir
+
+from conftest import only_nominal
 
 JUST = 1e-3                       # relative step just inside / just past a bound
 SIGNOFF = ("min", "max")          # the RC corners judged against nominal
@@ -31,9 +34,7 @@ LINES = 4
 PAIRS = [(k, k + 1) for k in range(LINES - 1)]       # adjacent lines, 0-based
 
 
-def test_bounds_are_the_briefs():
-    assert cap.C_BOUND == 0.10
-    assert SPEF_C_BOUND == 1e-3
+def test_coupling_threshold_keeps_every_coupling():    # the bounds: tests/test_acceptance.py
     assert openrcx.COUPLING_THRESHOLD == 0.0
 
 
@@ -119,7 +120,7 @@ def test_ground_c_against_field_solve(kit, rc_caps, field, rc, k):
     c = _component(wire_model.check_c(rc_caps[rc], kit, field), f"wire.c.{rc}.line{k + 1}.ground")
     check_figure(c.fid, c.ok(), f"OpenRCX {rc_caps[rc].ground[k]:.5f} fF/um, {c.value:.4f} of an isolated "
                  f"line's; field solve {c.reference:.4f} ({100 * (c.value / c.reference - 1):+.1f} %)",
-                 f"{100 * cap.C_BOUND:g} %")
+                 f"{100 * acceptance.EXTRACTED_C_REL:g} %")
 
 
 @pytest.mark.parametrize("rc", RC_CORNERS)
@@ -128,7 +129,7 @@ def test_coupling_c_against_openrcx(kit, rc_caps, field, rc, pair):
     i, j = pair
     c = _component(wire_model.check_c(rc_caps[rc], kit, field), f"wire.c.{rc}.line{i + 1}-{j + 1}.coupling")
     check_figure(c.fid, c.ok(), f"{rc_caps[rc].magic.source} {c.value:.5f} fF/um, OpenRCX {c.reference:.5f} "
-                 f"({100 * (c.value / c.reference - 1):+.1f} %)", f"{100 * cap.C_BOUND:g} %")
+                 f"({100 * (c.value / c.reference - 1):+.1f} %)", f"{100 * acceptance.EXTRACTED_C_REL:g} %")
 
 
 def test_components_are_every_line_and_every_coupled_pair(kit, rc_caps, field):
@@ -167,17 +168,36 @@ def test_each_component_x2_and_half_is_caught(kit, rc_caps, field, rc):
                 c = _component(wire_model.check_c(_planted(caps, which, k, factor), kit, field), fid)
                 check_past_limit(f"{fid}.x{factor:g}", not c.ok(),
                                  f"{which} x {factor:g}: {100 * (c.value / c.reference - 1):+.1f} %",
-                                 f"{100 * cap.C_BOUND:g} %")
+                                 f"{100 * acceptance.EXTRACTED_C_REL:g} %")
 
 
 def test_c_bound_both_sides():
-    b = cap.C_BOUND
+    """Just inside and just past the bound, each side, through the gate's comparator (Component.ok)."""
+    b = acceptance.EXTRACTED_C_REL
     for sign, side in ((+1, "high"), (-1, "low")):
         inside = cap.Component("c", 1 + sign * b * (1 - JUST), 1.0, "")
         past = cap.Component("c", 1 + sign * b * (1 + JUST), 1.0, "")
         record(f"wire.c.bound.{side}.inside", inside.ok(), f"x {inside.value:.5f}", f"{100 * b:g} %", kind="inside")
         assert inside.ok()
         check_past_limit(f"wire.c.bound.{side}", not past.ok(), f"x {past.value:.5f}", f"{100 * b:g} %")
+
+
+@only_nominal
+def test_spef_c_bound_both_sides(spec, corner, bus_model, tmp_path):
+    """The SPEF C comparator (spef_capacitance_mismatches at SPEF_C_REL) on SPEFs written from the
+    wire model with every C scaled just inside and just past the bound, on each side. The step is 1 %
+    of the bound (not JUST): the SPEF's 6-digit numbers move a line's sum by about 1e-6."""
+    b, step = acceptance.SPEF_C_REL, 1e-2
+    for sign, side in ((+1, "high"), (-1, "low")):
+        f_in, f_out = 1 + sign * b * (1 - step), 1 + sign * b * (1 + step)
+        spefs = {f: write_views(spec, corner, dataclasses.replace(bus_model, c=bus_model.c * f), "partivolt_lib",
+                                tmp_path / f"{side}_{f:.6f}").spef for f in (f_in, f_out)}
+        inside = spef_capacitance_mismatches(spefs[f_in], corner, bus_model)
+        record(f"views.spef.c.bound.{side}.inside", inside == [], f"C x {f_in:.6f}", f"{100 * b:g} %", kind="inside")
+        assert inside == [], inside
+        past = [m for m in spef_capacitance_mismatches(spefs[f_out], corner, bus_model) if "ground C" in m]
+        check_past_limit(f"views.spef.c.bound.{side}", len(past) == LINES, f"C x {f_out:.6f}: {past[:1]}",
+                         f"{100 * b:g} %")
 
 
 # --- the ground C decision: Magic's shielding against the field solve's ------------------------
@@ -189,9 +209,10 @@ def test_magic_inner_ground_is_what_the_field_solve_refutes(rc_caps, field):
     solved = fg[1] / fg[0]
     magic = rc_caps["nom"].magic.ground[1] / rc_caps["nom"].magic.ground[0]
     rcx = rc_caps["nom"].openrcx.ground[1] / rc_caps["nom"].openrcx.ground[0]
-    caught = abs(magic / solved - 1) > cap.C_BOUND
+    caught = not cap.Component("magic_ground_inner_over_outer", magic, solved, "inner / outer ground").ok()
     check_past_limit("wire.c.nom.magic_ground_inner_over_outer", caught,
-                     f"Magic {magic:.3f}, OpenRCX {rcx:.3f}, field solve {solved:.3f}", f"{100 * cap.C_BOUND:g} %")
+                     f"Magic {magic:.3f}, OpenRCX {rcx:.3f}, field solve {solved:.3f}",
+                     f"{100 * acceptance.EXTRACTED_C_REL:g} %")
     assert abs(rcx / solved - 1) < abs(magic / solved - 1) / 2
 
 
@@ -258,7 +279,7 @@ def test_spef_belongs_to_the_corner_and_its_rc_corner(kit, spec, corner, rc_caps
     bad = spef_capacitance_mismatches(views.spef, corner, model)
     check_figure(at(corner, "views.spef.c"), not bad,
                  f"{views.spef.name}: {'; '.join(bad) or 'name, header and C of every line as the model'}",
-                 f"RC corner {corner.rc_corner}, C within {100 * SPEF_C_BOUND:g} %")
+                 f"RC corner {corner.rc_corner}, C within {100 * acceptance.SPEF_C_REL:g} %")
     # the same corner's SPEF written with another RC corner's C (and R) must fail
     other = "nom" if corner.rc_corner != "nom" else "max"
     wrong = wire_model.build(kit, spec, dataclasses.replace(corner, rc_corner=other), rc_caps[other])

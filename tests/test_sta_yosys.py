@@ -10,7 +10,7 @@ import pytest
 from partivolt.checks import sta
 from partivolt.checks.yosys import map_check
 from partivolt.errors import ToolError
-from partivolt.unmet import check_past_limit
+from partivolt.unmet import at, check_figure, check_past_limit
 from partivolt.validate import faults
 from partivolt.validate.libread import read_liberty
 from partivolt.views.liberty_lint import lint
@@ -27,10 +27,13 @@ def _why(error, pattern):
 
 
 def test_opensta_reads_the_written_liberty(liberty):
+    """Every cell of the file read, each with one timing arc set an input, and no message."""
     assert lint(liberty) == []
     log = sta.read_check([liberty])
     assert "PV_READ_CHECK_DONE" in log
     assert not re.search(r"^\s*(Warning|Error)", log, re.M)
+    written = read_liberty(liberty)
+    assert sta.cells_read(log) == {name: len(c.arcs) for name, c in written.items()}
 
 
 @only_nominal
@@ -113,10 +116,16 @@ def test_path_delays_of_one_cell_are_its_arcs(liberty, spec, tmp_path):
     assert got["min"] == pytest.approx(min(delays), abs=1e-7)
 
 
-def test_yosys_maps_the_small_design(liberty, tmp_path):
+def test_yosys_maps_the_small_design(liberty, tmp_path, corner):
     got = map_check(liberty, DESIGN, tmp_path)
     cells = read_liberty(liberty)
     assert set(got["cells"]) <= set(cells)
+    counts = ", ".join(f"{c} {n}" for c, n in sorted(got["cells"].items()))
+    if "NOR2_X1" in cells:
+        # where the library has them, ABC takes the new cells where they fit: the NOR2 for an OR of
+        # inverted inputs (the comparator), the 4x inverter where a net needs the drive
+        check_figure(at(corner, "yosys.new_cells_used"), bool({"NOR2_X1", "INV_X4"} & set(got["cells"])),
+                     f"mapped: {counts}, area {got['area']:.2f} um^2", "NOR2_X1 or INV_X4 mapped")
     # the area Yosys reports is the sum of the mapped cells' Liberty areas
     assert got["area"] == pytest.approx(sum(n * cells[c].area for c, n in got["cells"].items()), rel=1e-6)
 
@@ -133,9 +142,14 @@ def test_yosys_gate_fails_on_a_library_with_no_area(liberty, tmp_path):
 
 @only_nominal
 def test_yosys_gate_fails_on_a_library_abc_cannot_use(liberty, tmp_path):
-    """INV + NAND2 without a buffer: ABC refuses the library (TOOLS.md)."""
+    """INV + NAND2 without a buffer: ABC refuses the library (TOOLS.md). Every buffer is dropped
+    (BUF_X1, and BUF_X1_LVT where the Liberty has it)."""
     bad = faults.write_faulted(liberty, tmp_path / "nobuf.lib", faults.drop_cell, "BUF_X1")
-    with pytest.raises(ToolError, match="Current library is not available") as error:
+    if "BUF_X1_LVT" in read_liberty(liberty):
+        bad = faults.write_faulted(bad, tmp_path / "nobuf2.lib", faults.drop_cell, "BUF_X1_LVT")
+    # ABC says so with the three sampled cells; with the NOR2 and the lvt cells it stops with
+    # "ABC failed with status B" and no other message: the gate fails either way
+    with pytest.raises(ToolError, match="Current library is not available|ABC failed") as error:
         map_check(bad, DESIGN, tmp_path / "run")
-    check_past_limit("views.yosys.no_buffer", True, _why(error.value, "Current library is not available"),
+    check_past_limit("views.yosys.no_buffer", True, _why(error.value, "Current library is not available|ABC failed"),
                      "no ABC library complaint")

@@ -11,41 +11,48 @@ import pytest
 from partivolt import validate
 from partivolt.char.cells import CELLS
 from partivolt.unmet import at, check_figure, check_past_limit, record
-from partivolt.validate import bounds, faults, kitref, logic
+from partivolt.validate import bounds, faults, logic
 from partivolt.validate.libread import ENTRIES, read_liberty
 
-from conftest import only_nominal
+from conftest import SPEC, cells_at, only_nominal
 
 
-def _figure_ids():
+def _figure_ids(names):
     ids = []
-    for name, c in CELLS.items():
+    for name in names:
+        c = CELLS[name]
         ids.append(f"function.{name}.{c.output}")
         for arc in c.arcs:
             aid = validate.arc_id(name, arc.related_pin)
             ids += [f"heldout.{aid}.{e}" for e in ENTRIES] + [f"sense.{aid}"]
-            ids += [f"kitref.{aid}.{e}" for e in ENTRIES]
+            # the kit's cell for a standard-Vt cell, the standard-Vt twin for an lvt cell
+            ids += [f"{'kitref' if c.kit_cell else 'lvtref'}.{aid}.{e}" for e in ENTRIES]
         ids += [f"pincap.{name}.{p}" for p in c.inputs]
     return ids
 
 
-@pytest.fixture(scope="session")
-def refs(kit, spec, corner, liberty, tmp_path_factory):
-    return validate.simulate_references(kit, spec, corner, liberty, workdir=tmp_path_factory.mktemp("refs"))
+SAMPLED = [n for n in CELLS if n in SPEC.sample["cells"]]      # characterised at every corner
+DEFAULT_ONLY = [n for n in CELLS if n not in SAMPLED]           # at the default corner alone
 
 
-@pytest.fixture(scope="session")
-def kit_cells(kit, corner):
-    return kitref.kit_cells(kit, corner)
+def test_the_figures_are_every_cells(real_figures, corner):
+    """The Liberty is judged on exactly the figures listed for its cells: none missing, none unlisted."""
+    assert set(real_figures) == set(_figure_ids(cells_at(corner.name)))
+    assert set(cells_at(corner.name)) == set(SAMPLED) | (set(DEFAULT_ONLY) if corner.name == SPEC.default_corner
+                                                          else set())
 
 
-@pytest.fixture(scope="session")
-def real_figures(liberty, refs, kit, corner, kit_cells, tmp_path_factory):
-    return validate.figures(liberty, refs, kit, corner, workdir=tmp_path_factory.mktemp("figs"),
-                            kit_cells=kit_cells)
+@only_nominal
+@pytest.mark.parametrize("fid", _figure_ids(DEFAULT_ONLY))
+def test_figure_of_a_default_corner_cell(fid, real_figures, corner):
+    """The cells characterised at the default corner only (conftest.cells_at)."""
+    v = real_figures[fid]
+    check_figure(at(corner, fid), v.ok, v.measured, v.bound, values=v.errors)
 
 
-@pytest.mark.parametrize("fid", _figure_ids())
+# (two tests, not one over (corner, figure) pairs: an indirect parametrisation of the session-wide
+# corner fixture per pair defeats pytest's grouping by corner and rebuilds the corner's library)
+@pytest.mark.parametrize("fid", _figure_ids(SAMPLED))
 def test_figure(fid, real_figures, corner):
     v = real_figures[fid]
     check_figure(at(corner, fid), v.ok, v.measured, v.bound, values=v.errors)
@@ -58,7 +65,9 @@ def test_held_out_points_are_inside_the_tables_and_off_their_indices(refs, liber
         t = cells[name].arcs[0].tables["cell_rise"]
         for s, c in pts:
             assert t.index_1[0] < s < t.index_1[-1] and t.index_2[0] < c < t.index_2[-1]
-            assert np.min(np.abs(s / t.index_1 - 1)) >= 0.05 and np.min(np.abs(c / t.index_2 - 1)) >= 0.05
+            # at least 5 % (in ratio, either way) from every index, as held_out_points draws them
+            off = np.log1p(validate.heldout.MIN_INDEX_DISTANCE)
+            assert np.min(np.abs(np.log(s / t.index_1))) >= off and np.min(np.abs(np.log(c / t.index_2))) >= off
     # a fixed seed: the same points every run
     again = validate.heldout.held_out_points(t.index_1, t.index_2, len(pts), spec.characterisation["seed"], name,
                                              corner.name)
@@ -136,17 +145,23 @@ EPS = 1e-3   # fraction of the allowance past (or short of) the limit
 @pytest.mark.parametrize("entry", ENTRIES)
 @pytest.mark.parametrize("direction", [+1, -1], ids=["too_slow", "too_fast"])
 def test_held_out_limit_both_sides(refs, cell, pin, entry, direction):
-    """Simulated values as the reference; a model off by the allowance x (1 -/+ EPS) at one point."""
+    """Simulated values as the reference; a model off by the allowance x (1 -/+ EPS) at one point,
+    judged by the gate's comparator (bounds.worst_timing)."""
     edge = "rise" if "rise" in entry else "fall"
     sim = refs.arcs[(cell, pin)][edge]["delay" if entry.startswith("cell") else "slew"]
-    # one point in the relative regime (largest value) and one in the 2 ps regime (smallest)
-    for k in (int(np.argmax(sim)), int(np.argmin(sim))):
+    # one point in the relative regime (largest |value|) and one in the 2 ps regime (smallest): each
+    # must lie where its bound is the larger (5 % of |value| vs 2 ps: 40 ps apart), or it tests the other
+    rel_k, abs_k = int(np.argmax(np.abs(sim))), int(np.argmin(np.abs(sim)))
+    five, two = bounds.TIMING_REL, bounds.TIMING_ABS_NS
+    assert five * abs(sim[rel_k]) > two, f"largest {entry} {sim[rel_k]:.4f} ns: 2 ps is the larger there"
+    assert five * abs(sim[abs_k]) < two, f"smallest {entry} {sim[abs_k]:.4f} ns: 5 % is the larger there"
+    for k in (rel_k, abs_k):
         for scale, want in ((1 - EPS, True), (1 + EPS, False)):
             model = sim.copy()
             model[k] += direction * scale * bounds.timing_allowance(sim[k])
             v = bounds.worst_timing(model, sim)
             fid = (f"limit.heldout.{cell}.{pin}.{entry}.{'slow' if direction > 0 else 'fast'}"
-                   f".{'rel' if k == int(np.argmax(sim)) else 'abs'}")
+                   f".{'rel' if k == rel_k else 'abs'}")
             if want:
                 assert v.ok, v.measured
                 record(fid, v.ok, v.measured, v.bound, kind="inside")
@@ -163,9 +178,15 @@ def test_held_out_allowance_is_the_larger_of_5_percent_and_2_ps():
 @only_nominal
 @pytest.mark.parametrize("direction", [+1, -1], ids=["too_large", "too_small"])
 def test_pin_capacitance_limit_both_sides(refs, direction):
-    ref = max(refs.pincap[("INV_X1", "A")].values())
+    """A Liberty pin's capacitance off the AC value by the bound x (1 -/+ EPS), through the gate
+    (validate.pin_cap_verdict)."""
+    from types import SimpleNamespace
+    by_state = refs.pincap[("INV_X1", "A")]
+    ref = max(by_state.values())
     for scale, want in ((1 - EPS, True), (1 + EPS, False)):
-        v = bounds.relative(ref * (1 + direction * scale * bounds.CAP_REL), ref, bounds.CAP_REL)
+        c = ref * (1 + direction * scale * bounds.CAP_REL)
+        pin = SimpleNamespace(name="A", capacitance=c, rise_capacitance=None, fall_capacitance=None)
+        v = validate.pin_cap_verdict(pin, by_state)
         fid = f"limit.pincap.{'large' if direction > 0 else 'small'}"
         if want:
             assert v.ok, v.measured
@@ -180,6 +201,32 @@ def test_kit_median_limit_both_sides(direction):
     for scale, want in ((1 - EPS, True), (1 + EPS, False)):
         v = bounds.median_relative(ref * (1 + direction * scale * bounds.KIT_MEDIAN_REL), ref)
         fid = f"limit.kitref.{'slow' if direction > 0 else 'fast'}"
+        if want:
+            assert v.ok, v.measured
+            record(fid, v.ok, v.measured, v.bound, kind="inside")
+        else:
+            check_past_limit(fid, not v.ok, v.measured, v.bound)
+
+
+@pytest.mark.parametrize("entry", ENTRIES)
+@pytest.mark.parametrize("end", ["low", "high"])
+def test_lvt_twin_limit_both_sides(entry, end):
+    """An lvt table whose median ratio to its twin lies just inside and just past each end of its
+    entry's range, through the gate's comparator (lvtref.compare)."""
+    from partivolt.validate import lvtref
+    lo, hi = lvtref.RATIO_RANGE[entry]
+    edge, kind = {"cell_rise": ("rise", "delay"), "cell_fall": ("fall", "delay"),
+                  "rise_transition": ("rise", "slew"), "fall_transition": ("fall", "slew")}[entry]
+    twin = np.geomspace(0.02, 1.0, 9)
+    edge_value = lo if end == "low" else hi
+    for scale, want in ((1 - EPS, True), (1 + EPS, False)):
+        # the ratio moved from the range's middle toward (and past) its end
+        mid = (lo + hi) / 2
+        ratio = mid + scale * (edge_value - mid)
+        result = {e: {"delay": twin, "slew": twin} for e in ("rise", "fall")}
+        lib = {e: {"delay": twin * ratio, "slew": twin * ratio} for e in ("rise", "fall")}
+        v = lvtref.compare(lib, result)[entry]
+        fid = f"limit.lvtref.{entry}.{end}"
         if want:
             assert v.ok, v.measured
             record(fid, v.ok, v.measured, v.bound, kind="inside")

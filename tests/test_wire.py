@@ -7,7 +7,7 @@ import shutil
 import numpy as np
 import pytest
 
-from partivolt import REPO_DIR
+from partivolt import REPO_DIR, acceptance
 from partivolt.errors import NoKit
 from partivolt.kit import Kit
 from partivolt.sim.ngspice import run
@@ -42,15 +42,17 @@ def _sides(name, ok_inside, inside, caught_past, past, bound):
 # --- R: tests/test_metal_r.py (R(T) against the kit's resistor in ngspice, 0.1 %) ----------------
 
 def _relative_bound_both_sides(quantity, ref, b):
-    """ref scaled just inside and just past the bound b, on both sides, and by 2 and 1/2."""
+    """ref scaled just inside and just past the bound b, on both sides, and by 2 and 1/2, each
+    judged by the gate's own comparator (wire.model.within)."""
+    def passes(f):
+        return wire_model.within(wire_model.relative_error(ref * f, ref), b)
     for sign in (+1, -1):
         f_in, f_out = 1 + sign * b * (1 - JUST), 1 + sign * b * (1 + JUST)
         _sides(f"wire.{quantity.lower()}.bound.{'high' if sign > 0 else 'low'}",
-               wire_model.relative_error(ref * f_in, ref) <= b, f"{quantity} x {f_in:.5f}",
-               wire_model.relative_error(ref * f_out, ref) > b, f"{quantity} x {f_out:.5f}", f"{100 * b:g} %")
+               passes(f_in), f"{quantity} x {f_in:.5f}", not passes(f_out), f"{quantity} x {f_out:.5f}",
+               f"{100 * b:g} %")
     for factor in (2.0, 0.5):
-        check_past_limit(f"wire.{quantity.lower()}.factor_{factor:g}",
-                         wire_model.relative_error(ref * factor, ref) > b,
+        check_past_limit(f"wire.{quantity.lower()}.factor_{factor:g}", not passes(factor),
                          f"{quantity} x {factor:g}", f"{100 * b:g} %")
 
 
@@ -81,7 +83,7 @@ def test_l_against_filament_gmd_formula(kit, spec, corner, fresh):
 
 def test_l_check_bound_both_sides(xs):
     _relative_bound_both_sides("L", inductance.gmd_matrix(xs.width, xs.thickness, 300.0, xs.pitch, 4),
-                               wire_model.L_BOUND)
+                               acceptance.L_REL)
 
 
 def test_l_formulas_known_values():

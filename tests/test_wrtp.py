@@ -5,7 +5,7 @@ import dataclasses
 import numpy as np
 import pytest
 
-from partivolt import wrtp
+from partivolt import acceptance, wrtp
 from partivolt.errors import ConvergenceError
 from partivolt.unmet import at, check_figure, check_past_limit, record
 from partivolt.wire import WireModel
@@ -51,10 +51,19 @@ def test_sweep_count(ran, corner):
 
 # --- each limit on both sides -----------------------------------------------------------------
 
-@pytest.mark.parametrize("quantity,full,vdd", [("delay", 400e-12, 1.8), ("delay", 20e-12, 1.8),
-                                               ("slew", 300e-12, 1.8), ("slew", 10e-12, 1.8),
-                                               ("glitch", 0.5, 1.8), ("glitch", -0.3, 1.8)])
-def test_limit_both_sides(quantity, full, vdd):
+@pytest.mark.parametrize("quantity,full,vdd,branch", [
+    ("delay", 400e-12, 1.8, "rel"), ("delay", 20e-12, 1.8, "abs"),
+    ("slew", 300e-12, 1.8, "rel"), ("slew", 10e-12, 1.8, "abs"),
+    ("glitch", 0.5, 1.8, "vdd"), ("glitch", -0.3, 1.8, "vdd")])
+def test_limit_both_sides(quantity, full, vdd, branch):
+    """Just inside and just past the bound, each side, through the gate's comparator
+    (accuracy.within); a delay or slew case tests the branch it names: 'abs' lies below 40 ps, where
+    2 ps is the larger, 'rel' above it, where 5 % is."""
+    rel, abs_s = acceptance.TIMING_REL * abs(full), acceptance.TIMING_ABS_PS * 1e-12
+    if branch == "abs":
+        assert rel < abs_s, f"{full:g} s is in the 5 % regime: it does not test the 2 ps bound"
+    elif branch == "rel":
+        assert rel > abs_s, f"{full:g} s is in the 2 ps regime: it does not test the 5 % bound"
     bound = cmp.within(quantity, full, full, vdd)[2]
     expected = max(0.05 * abs(full), 2e-12) if quantity != "glitch" else 0.02 * vdd
     assert bound == pytest.approx(expected)

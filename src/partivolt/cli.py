@@ -39,9 +39,15 @@ def cmd_run(args):
 
 
 def cmd_report(args):
+    """reports/corners.md and reports/cells.md; --only writes one of them (a partial record must not
+    overwrite the other)."""
+    from . import report, report_cells
     from . import spec as spec_mod
-    from .report import write
-    print(f"wrote {write(wall_time=args.wall_time, spec=spec_mod.load(args.spec, kit=args.kit))}")
+    spec = spec_mod.load(args.spec, kit=args.kit)
+    if args.only in (None, "corners"):
+        print(f"wrote {report.write(wall_time=args.wall_time, spec=spec)}")
+    if args.only in (None, "cells"):
+        print(f"wrote {report_cells.write(spec=spec)}")
 
 
 def _common_options(parser, default):
@@ -71,6 +77,8 @@ def build_parser():
     r = add("report", cmd_report, "write the reports from the last test session's figures")
     r.add_argument("--wall-time", action="append", default=[],
                    help="a CI wall time to state, as 'run | time' (repeatable)")
+    r.add_argument("--only", choices=("corners", "cells"), default=None,
+                   help="write only reports/corners.md or only reports/cells.md (default: both)")
     return p
 
 

@@ -76,6 +76,12 @@ def histogram(values, title, xlabel, path, bound=None):
     note = f", {beyond} past +-{lim:.0f} % (edge bins)" if beyond else ""
     ax.set_title(f"{title}\n{v.size} points, median {np.median(v):+.2f} %, worst {v[np.argmax(np.abs(v))]:+.2f} %"
                  f"{note}", fontsize=8)
+    return save_png(fig, path)
+
+
+def save_png(fig, path):
+    """Write a figure as a small PNG (the reports' plots) and close it; returns path."""
+    import matplotlib.pyplot as plt
     fig.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(path, dpi=80)
@@ -259,7 +265,9 @@ def _short(r, ids):
 def r_t_section(general, all_rows):
     """R(T) of the kit's metal resistor: the model against ngspice, and the planted tc cases."""
     rt = sorted((r for r in general if re.match(r"wire\.r_t\.(min|nom|max)\.", r["id"])), key=lambda r: r["id"])
-    faults = sorted((r for r in all_rows if r["id"].startswith("wire.r_t.fault.")), key=lambda r: r["id"])
+    # the clean case is wire.r_t.fault.none; a planted one fault.<name>.wire.r_t.<rc>.<temperature>
+    faults = sorted((r for r in all_rows if r["id"].startswith("wire.r_t.fault.")
+                     or re.match(r"fault\.[^.]+\.wire\.r_t\.", r["id"])), key=lambda r: r["id"])
     if not rt and not faults:
         return []
     out = ["## Metal R(T) against the kit's resistor in ngspice (docs/metal-r.md)", "",
@@ -293,7 +301,7 @@ def write(path=None, wall_time=None, spec=None):
     for corner in per_corner:
         out += corner_section(corner, per_corner[corner], unmet, spec, general)
     out += r_t_section(general, rows())
-    shown = re.compile(r"wire\.(c|rc_corner)\.|wire\.r_t\.(min|nom|max|fault)\.")
+    shown = re.compile(r"wire\.(c|rc_corner)\.|wire\.r_t\.(min|nom|max|fault)\.|fault\.[^.]+\.wire\.r_t\.")
     rest = [r for r in general if not shown.match(r["id"])]
     if rest:
         out += ["## Other figures of no one corner", ""] + _rows_table(rest, unmet)

@@ -1,7 +1,8 @@
 """The library build: characterise every cell, write the Liberty, lint it."""
-from ..errors import ToolError
+from ..errors import PartivoltError, ToolError
 from ..views import liberty, liberty_lint
 from ..workdirs import out_dir
+from . import cells as cell_lib
 from .nldm import characterise
 
 
@@ -17,8 +18,14 @@ def build_library(kit, spec, corner, workdir=None, out=None, sample=False):
     out: the Liberty file to write (default library_path(corner));
     sample: only the spec's sampled cells on its sampled grid (spec.sample), as CI builds them
         at every corner but the default.
-    Raises SimulationError (naming the deck) if a measure fails, ToolError listing the lint's problems.
+    Raises PartivoltError if a committed netlist disagrees with its device table (cells.toml: checked
+    before any simulation, as LVS before characterisation), SimulationError (naming the deck) if a
+    measure fails, ToolError listing the lint's problems.
     """
+    names = spec.sample["cells"] if sample else list(cell_lib.CELLS)
+    problems = [f"{n}: {p}" for n in names for p in cell_lib.check_netlist(cell_lib.cell(n))]
+    if problems:
+        raise PartivoltError("netlist against device table (cells.toml): " + "; ".join(problems))
     if sample:
         model = characterise(kit, spec, corner, workdir, cells=spec.sample["cells"], grid=spec.sample)
     else:

@@ -199,10 +199,30 @@ def characterise(kit, spec, corner, workdir=None, cells=None, grid=None):
         arcs = [TimingArc(a.related_pin, c.timing_sense(a.related_pin),
                           {k: Table(slews.copy(), loads.copy(), v) for k, v in results[(c.name, a.related_pin)][0].items()})
                 for a in c.arcs]
-        pins.append(Pin(c.output, "output", function=c.function,
-                        max_capacitance=float(spec.limits["max_capacitance"]), timing=arcs))
+        pins.append(Pin(c.output, "output", function=c.function, timing=arcs,
+                        max_capacitance=max_capacitance(arcs, float(spec.limits["max_capacitance"]),
+                                                        float(spec.limits["max_transition"]))))
         lib_cells.append(Cell(c.name, c.area, pins, pg_pins=dict(cell_lib.PG_PINS)))
     return LibraryModel(f"partivolt_{corner.name}", lib_cells)
+
+
+def max_capacitance(arcs, limit, max_transition):
+    """An output's max_capacitance (pF): the spec's limit, or less where the output transition of any
+    arc, at any input slew of the table up to max_transition, would pass max_transition (the load
+    found linearly between the table's columns, as a timer interpolates). A load the pin may drive
+    must not give a transition the library itself forbids."""
+    cap = limit
+    for arc in arcs:
+        for name in ("rise_transition", "fall_transition"):
+            t = arc.tables[name]
+            for row in t.values[t.index_1 <= max_transition]:
+                over = np.nonzero(row > max_transition)[0]
+                if over.size and over[0] > 0:
+                    j = over[0]
+                    cap = min(cap, float(np.interp(max_transition, row[j - 1:j + 1], t.index_2[j - 1:j + 1])))
+                elif over.size:
+                    raise PartivoltError(f"{name} passes max_transition {max_transition} ns at the smallest load")
+    return round(cap, 6)
 
 
 def _pin_cap(grid_values):

@@ -108,6 +108,11 @@ def read_check(libs, verilog=None, top=None, spef=None, sdc=None, workdir=None):
     return log
 
 
+def cells_read(log):
+    """{cell name: timing arc sets} that OpenSTA read, from read_check's PV_CELL lines."""
+    return {m.group(1).split("/")[-1]: int(m.group(2)) for m in re.finditer(r"^PV_CELL (\S+) (\d+)$", log, re.M)}
+
+
 def annotation_counts(log):
     """(unannotated, partially unannotated) driver counts from report_parasitic_annotation."""
     full = re.search(r"Found (\d+) unannotated drivers", log)

@@ -10,6 +10,9 @@ Two steps, so that planted faults reuse one set of simulations:
 
   heldout.<cell>.<pin>-><out>.<entry>   worst error, 5 % or 2 ps          (bounds.worst_timing)
   kitref.<cell>.<pin>-><out>.<entry>    median |error| vs the kit, 25 %   (bounds.median_relative)
+                                        (standard-Vt cells: the kit cell cells.toml names)
+  lvtref.<cell>.<pin>-><out>.<entry>    median lvt / standard-Vt twin in its range (lvtref)
+                                        (lvt cells: the kit has none)
   pincap.<cell>.<pin>                   Liberty capacitance vs AC, 10 %   (bounds.relative)
   function.<cell>.<out>                 truth table rows that disagree, 0
   sense.<cell>.<pin>-><out>             timing_sense vs simulated direction
@@ -27,7 +30,7 @@ from ..char.cells import CELLS
 from ..errors import PartivoltError
 from ..sim.ngspice import workers
 from ..workdirs import run_dir
-from . import bounds, heldout, kitref, logic, pincap
+from . import bounds, heldout, kitref, logic, lvtref, pincap
 from .libread import read_liberty
 
 
@@ -38,6 +41,7 @@ class References:
     truth: dict       # cell -> [({pin: 0/1}, V)]
     arcs: dict        # (cell, pin) -> heldout.simulate_arc result
     pincap: dict      # (cell, pin) -> {side state as tuple of (pin, value): pF}
+    twin: dict        # (lvt cell, pin) -> heldout.simulate_arc result of its standard-Vt twin
 
 
 def arc_id(cell_name, pin):
@@ -62,36 +66,54 @@ def _side_states(spec_cell, pin):
     return [dict(zip(others, (k >> np.arange(len(others))[::-1]) & 1)) for k in range(2 ** len(others))]
 
 
-def simulate_references(kit, spec, corner, lib, workdir=None, jobs=None):
+def judged_cells(lib_cells, lib, cells=None):
+    """The names of our cells to judge in a Liberty: `cells`, or every one of ours it holds (a sampled
+    corner's Liberty holds the sample's cells). A named cell it lacks, or a cell of its not ours, is an error."""
+    unknown = sorted(set(lib_cells) - set(CELLS))
+    if unknown:
+        raise PartivoltError(f"{lib} has cells that are not ours: {', '.join(unknown)}")
+    names = list(cells) if cells is not None else [n for n in CELLS if n in lib_cells]
+    missing = [n for n in names if n not in lib_cells]
+    if missing or not names:
+        raise PartivoltError(f"{lib} has no cell {', '.join(missing or ['of ours'])}")
+    return names
+
+
+def simulate_references(kit, spec, corner, lib, workdir=None, jobs=None, cells=None):
     """Run every validation simulation once (parallel ngspice processes, one folder each).
 
     Parameters
     ----------
     lib : path
         The written Liberty: only its table indices are read (held-out points lie inside them).
+    cells : names, optional
+        The cells to simulate (default every one of ours the Liberty holds).
     """
     header = kit.liberty_header(corner.reference_liberty)
     root = Path(workdir) if workdir else Path(tempfile.mkdtemp(prefix="refs-", dir=run_dir("validate", corner.name)))
-    cells = read_liberty(lib)
-    missing = sorted(set(CELLS) - set(cells))
-    if missing:
-        raise PartivoltError(f"{lib} has no cell {', '.join(missing)}")
+    lib_cells = read_liberty(lib)
+    names = judged_cells(lib_cells, lib, cells)
     ch = spec.characterisation
     points = {}
-    for name in CELLS:
-        i1, i2 = _table_indices(cells[name])
+    for name in names:
+        i1, i2 = _table_indices(lib_cells[name])
         points[name] = heldout.held_out_points(i1, i2, int(ch["held_out_points"]), int(ch["seed"]), name,
                                                corner.name)
 
     with ThreadPoolExecutor(max_workers=jobs or workers()) as pool:
-        truth = dict(zip(CELLS, pool.map(lambda n: logic.truth_table(kit, corner, n, root / "dc" / n), CELLS)))
+        truth = dict(zip(names, pool.map(lambda n: logic.truth_table(kit, corner, n, root / "dc" / n), names)))
         tasks = {}
-        for name, c in CELLS.items():
+        for name in names:
+            c = CELLS[name]
             for arc in c.arcs:
                 positive = _simulated_positive(truth[name], arc.related_pin, arc.side, corner.vdd)
                 tasks[("arc", name, arc.related_pin)] = pool.submit(
                     heldout.simulate_arc, kit, corner, header, name, arc.related_pin, dict(arc.side),
                     positive, points[name], root / "arc" / f"{name}_{arc.related_pin}")
+                if c.svt_twin:
+                    tasks[("twin", name, arc.related_pin)] = pool.submit(
+                        heldout.simulate_arc, kit, corner, header, name, arc.related_pin, dict(arc.side),
+                        positive, points[name], root / "twin" / f"{name}_{arc.related_pin}", True)
             for pin in c.inputs:
                 for k, side in enumerate(_side_states(c, pin)):
                     side = {p: int(v) for p, v in side.items()}
@@ -99,11 +121,12 @@ def simulate_references(kit, spec, corner, lib, workdir=None, jobs=None):
                         pincap.pin_capacitance, kit, corner, name, pin, side, root / "cap" / f"{name}_{pin}_{k}")
         results = {key: f.result() for key, f in tasks.items()}
     arcs = {(k[1], k[2]): v for k, v in results.items() if k[0] == "arc"}
+    twin = {(k[1], k[2]): v for k, v in results.items() if k[0] == "twin"}
     caps = {}
     for k, v in results.items():
         if k[0] == "cap":
             caps.setdefault((k[1], k[2]), {})[k[3]] = v["capacitance"]
-    return References(points=points, truth=truth, arcs=arcs, pincap=caps)
+    return References(points=points, truth=truth, arcs=arcs, pincap=caps, twin=twin)
 
 
 def _simulated_positive(table, pin, side, vdd):
@@ -119,7 +142,7 @@ def _simulated_positive(table, pin, side, vdd):
     return hi > lo
 
 
-def figures(lib, refs, kit, corner, workdir=None, kit_cells=None):
+def figures(lib, refs, kit, corner, workdir=None, kit_cells=None, cells=None):
     """Every validation figure of one Liberty, {figure id: bounds.Verdict}.
 
     Parameters
@@ -130,15 +153,17 @@ def figures(lib, refs, kit, corner, workdir=None, kit_cells=None):
         From simulate_references.
     kit_cells : dict, optional
         kitref.kit_cells(kit, corner), to read the kit's cells once for many Liberty files.
+    cells : names, optional
+        The cells to judge (default every one of ours the Liberty holds); refs must cover them.
     """
-    cells = read_liberty(lib)
+    lib_cells = read_liberty(lib)
+    names = judged_cells(lib_cells, lib, cells)
     kit_cells = kit_cells or kitref.kit_cells(kit, corner)
     root = Path(workdir) if workdir else Path(tempfile.mkdtemp(prefix="figs-", dir=run_dir("validate", corner.name)))
     out = {}
-    for name, c in CELLS.items():
-        if name not in cells:
-            raise PartivoltError(f"{lib} has no cell {name}")
-        mine = cells[name]
+    for name in names:
+        c = CELLS[name]
+        mine = lib_cells[name]
         out[f"function.{name}.{c.output}"] = logic.check_function(mine.pins[c.output].function,
                                                                   refs.truth[name], corner.vdd)
         for arc in c.arcs:
@@ -150,8 +175,12 @@ def figures(lib, refs, kit, corner, workdir=None, kit_cells=None):
             for entry, v in heldout.compare(st, sim, refs.points[name]).items():
                 out[f"heldout.{aid}.{entry}"] = v
             out[f"sense.{aid}"] = logic.check_sense(lib_arc.timing_sense, sim["dv_for_rising_input"], corner.vdd)
-            for entry, v in kitref.compare_arc(lib_arc, kit_cells[name].arc(arc.related_pin, c.output)).items():
-                out[f"kitref.{aid}.{entry}"] = v
+            if c.kit_cell:
+                for entry, v in kitref.compare_arc(lib_arc, kit_cells[name].arc(arc.related_pin, c.output)).items():
+                    out[f"kitref.{aid}.{entry}"] = v
+            else:
+                for entry, v in lvtref.compare(st, refs.twin[(name, arc.related_pin)]).items():
+                    out[f"lvtref.{aid}.{entry}"] = v
         for pin in c.inputs:
             out[f"pincap.{name}.{pin}"] = pin_cap_verdict(mine.pins[pin], refs.pincap[(name, pin)])
     return out

@@ -7,11 +7,11 @@ from dataclasses import dataclass
 
 import numpy as np
 
-# the brief's bounds (docs/validation.md says why each is what it is)
-TIMING_REL = 0.05      # held-out delay and transition: 5 % ...
-TIMING_ABS = 0.002     # ... or 2 ps (ns), the larger
-CAP_REL = 0.10         # pin capacitance, second method
-KIT_MEDIAN_REL = 0.25  # median |error| against the kit's own tables
+# the bounds live in partivolt.acceptance (docs/validation.md says why each is what it is)
+from ..acceptance import KIT_MEDIAN_REL, TIMING_ABS_PS, TIMING_REL
+from ..acceptance import PIN_CAP_REL as CAP_REL   # the name validate.pin_cap_verdict reads
+
+TIMING_ABS_NS = TIMING_ABS_PS * 1e-3   # Liberty times are in ns
 
 
 @dataclass(frozen=True)
@@ -26,12 +26,12 @@ class Verdict:
         return self.ok
 
 
-def timing_allowance(reference, rel=TIMING_REL, abs_ns=TIMING_ABS):
+def timing_allowance(reference, rel=TIMING_REL, abs_ns=TIMING_ABS_NS):
     """The allowed |error| (ns) at a reference value: rel x |reference| or abs_ns, the larger."""
     return np.maximum(rel * np.abs(np.asarray(reference, float)), abs_ns)
 
 
-def worst_timing(model, reference, rel=TIMING_REL, abs_ns=TIMING_ABS, where=None):
+def worst_timing(model, reference, rel=TIMING_REL, abs_ns=TIMING_ABS_NS, where=None):
     """Worst error of model values (Liberty via OpenSTA) against reference values (simulation).
 
     The figure is the largest |model - reference| / allowance over the points: 1.0 is the bound,

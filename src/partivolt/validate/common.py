@@ -1,7 +1,10 @@
-"""What every validation deck needs: the kit's section written out, the cell's ports, supplies."""
+"""What every validation deck needs: the kit's section written out, the cell's ports, supplies,
+and the cell's netlist written from its device table (cells.toml), never the committed netlist the
+characteriser reads: the reference must not share what it checks."""
 from pathlib import Path
 
 from ..char.cells import cell as cell_spec
+from ..char.cells import reference_netlist
 from ..errors import PartivoltError
 
 
@@ -12,10 +15,15 @@ def models_file(kit, corner, folder):
     return kit.write_section(corner.section, folder / f"section_{corner.section}.spice")
 
 
-def deck_values(kit, corner, cell_name, folder):
-    """Placeholders shared by the val_*.sp decks."""
+def deck_values(kit, corner, cell_name, folder, svt_twin=False):
+    """Placeholders shared by the val_*.sp decks; writes the cell's reference netlist into `folder`
+    (svt_twin: an lvt cell's standard-Vt twin, its independent reference)."""
     c = cell_spec(cell_name)
-    return {"cell": c.name, "cell_file": c.file, "ports": " ".join(c.ports), "output": c.output,
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / f"ref_{c.name}{'_svt_twin' if svt_twin else ''}.sp"
+    netlist.write_text(reference_netlist(c, svt_twin))
+    return {"cell": c.name, "cell_file": netlist.resolve(), "ports": " ".join(c.ports), "output": c.output,
             "models": models_file(kit, corner, folder), "corner": corner.name,
             "section": corner.section, "vdd": corner.vdd, "temperature": corner.temperature}
 

@@ -31,6 +31,10 @@ SETTLE_MARGIN = 1.25
 # by more than 0.023 of its allowance, 5 % or 2 ps).
 STEPS_PER_EDGE = 20
 MAX_DRAWS = 10000           # rejection sampling gives up after this many draws
+# An lvt cell's standard-Vt twin (its second reference) runs in windows this many times the lvt
+# cell's settling: the twin's PMOS (pfet_01v8 at L = 0.35 um) carries 1/2.4 of the lvt PMOS's
+# current (measured at tt, 25 C); the settle check (SETTLE_TOL) proves each window at every point.
+TWIN_WINDOW = 3.0
 
 
 def held_out_points(index_1, index_2, count, seed, cell_name, corner_name=""):
@@ -68,8 +72,9 @@ def window_rule(drv, cell_name, related_pin):
                 steps_per_edge=STEPS_PER_EDGE, settle_pct=100 * SETTLE_TOL)
 
 
-def write_deck(kit, corner, header, cell_name, related_pin, side, positive, points, folder):
-    """Render val_arc.sp for one arc and its points; `positive`: the output follows the input."""
+def write_deck(kit, corner, header, cell_name, related_pin, side, positive, points, folder, svt_twin=False):
+    """Render val_arc.sp for one arc and its points; `positive`: the output follows the input;
+    svt_twin: simulate an lvt cell's standard-Vt twin (in TWIN_WINDOW times the windows)."""
     th = Thresholds.from_header(header)
     if (th.slew_lower_rise, th.slew_upper_rise) != (th.slew_lower_fall, th.slew_upper_fall):
         raise PartivoltError("val_arc.sp uses one ramp for both edges: the header's rise and fall "
@@ -79,8 +84,11 @@ def write_deck(kit, corner, header, cell_name, related_pin, side, positive, poin
     edge_b = "fall" if positive else "rise"
     out_a, lo_a, hi_a = _edge_levels(th, vdd, positive)
     out_b, lo_b, hi_b = _edge_levels(th, vdd, not positive)
-    values = deck_values(kit, corner, cell_name, folder)
-    values.update(window_rule(drive.measure(kit, corner), cell_name, related_pin))
+    values = deck_values(kit, corner, cell_name, folder, svt_twin)
+    rule = window_rule(drive.measure(kit, corner), cell_name, related_pin)
+    if svt_twin:
+        rule.update(settle_base=TWIN_WINDOW * rule["settle_base"], settle_r=TWIN_WINDOW * rule["settle_r"])
+    values.update(rule)
     values.update(
         related_pin=related_pin, side_sources=side_sources(side, vdd), side_text=side_text(side),
         ramp_per_slew=header.slew_derate / (th.slew_upper_rise - th.slew_lower_rise),
@@ -91,7 +99,7 @@ def write_deck(kit, corner, header, cell_name, related_pin, side, positive, poin
         vin_r=th.input_rise * vdd, vin_f=th.input_fall * vdd,
         edge_a=edge_a, vout_a=out_a, vlo_a=lo_a, vhi_a=hi_a,
         edge_b=edge_b, vout_b=out_b, vlo_b=lo_b, vhi_b=hi_b)
-    deck = folder / f"val_arc_{cell_name}_{related_pin}.sp"
+    deck = folder / f"val_arc_{cell_name}_{related_pin}{'_svt_twin' if svt_twin else ''}.sp"
     deck.write_text(render("val_arc.sp", **values))
     return deck
 
@@ -122,8 +130,8 @@ def read_run(run, npoints, positive, derate, vdd):
     return out
 
 
-def simulate_arc(kit, corner, header, cell_name, related_pin, side, positive, points, folder):
-    """Simulate every point of one arc in one ngspice process.
+def simulate_arc(kit, corner, header, cell_name, related_pin, side, positive, points, folder, svt_twin=False):
+    """Simulate every point of one arc in one ngspice process (svt_twin: the lvt cell's twin).
 
     Returns
     -------
@@ -132,7 +140,7 @@ def simulate_arc(kit, corner, header, cell_name, related_pin, side, positive, po
         'dv_for_rising_input': output change (V) when the input rises, a point each.
     """
     folder.mkdir(parents=True, exist_ok=True)
-    deck = write_deck(kit, corner, header, cell_name, related_pin, side, positive, points, folder)
+    deck = write_deck(kit, corner, header, cell_name, related_pin, side, positive, points, folder, svt_twin)
     return read_run(ngspice.run(deck), len(points), positive, header.slew_derate, corner.vdd)
 
 

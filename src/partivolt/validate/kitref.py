@@ -1,17 +1,19 @@
 """Our tables against the kit's own cell of the same function and size, read at run time.
 
-The kit's Liberty is 12 MB: only the three reference cells are cut out of its text and parsed.
+Each standard-Vt cell names its kit cell in cells.toml (`reference`); lvt cells have none (the kit
+ships no lvt cells: partivolt.validate.lvtref is their second reference).
+The kit's Liberty is 12 MB: only the reference cells are cut out of its text and parsed.
 Its tables are interpolated (bilinear, as an STA tool does) at our table points that lie inside
 the kit's range, and the median |error| a table is the figure. Nothing of these tables is written
 anywhere: they stay in memory for the comparison.
 """
 import numpy as np
 
+from ..char.cells import CELLS
 from .bounds import median_relative
 from .libread import ENTRIES, read_cells
 
-KIT_CELL = {"INV_X1": "sky130_fd_sc_hd__inv_1", "NAND2_X1": "sky130_fd_sc_hd__nand2_1",
-            "BUF_X1": "sky130_fd_sc_hd__buf_1"}
+KIT_CELL = {name: c.kit_cell for name, c in CELLS.items() if c.kit_cell}
 
 
 def kit_cells(kit, corner, names=None):

@@ -9,6 +9,7 @@ import itertools
 
 import sympy
 
+from ..acceptance import LOGIC_MARGIN_VDD
 from ..char.cells import cell as cell_spec
 from ..decks import render
 from ..errors import PartivoltError, SimulationError
@@ -16,7 +17,7 @@ from ..sim import ngspice
 from .bounds import Verdict
 from .common import deck_values
 
-HIGH, LOW = 0.9, 0.1   # fractions of VDD for a logic 1 and 0
+HIGH, LOW = 1.0 - LOGIC_MARGIN_VDD, LOGIC_MARGIN_VDD   # fractions of VDD for a logic 1 and 0
 
 
 def truth_table(kit, corner, cell_name, folder):

@@ -17,6 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import REPO_DIR
+from ..acceptance import PATH_REL
 from ..checks import sta
 from ..decks import render
 from ..errors import SimulationError
@@ -30,7 +31,6 @@ from ..wrtp.accuracy import SETTLE_TOL
 from ..wrtp.patterns import pattern, stimulus
 
 CELLS = ("INV_X1", "NAND2_X1", "BUF_X1")
-PATH_BOUND = 0.10       # the issue's bound: OpenSTA within 10 % of transistor level, max and min
 
 
 @dataclass
@@ -151,5 +151,6 @@ def relative_error(model_value, reference):
     return model_value / reference - 1.0
 
 
-def within(model_value, reference, bound=PATH_BOUND):
+def within(model_value, reference, bound=PATH_REL):
+    """The path comparator: OpenSTA within `bound` (relative) of transistor level."""
     return abs(relative_error(model_value, reference)) <= bound

@@ -8,6 +8,8 @@ import re
 
 import numpy as np
 
+from ..acceptance import SPEF_C_REL
+
 _NUM = r"([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)"
 
 
@@ -162,9 +164,6 @@ def spef_r_mismatches(text, reference, rel, what):
     return bad
 
 
-SPEF_C_BOUND = 1e-3     # relative: a line's C in the SPEF against its wire model (rounding of 6 digits)
-
-
 def _spef_nets(text):
     """{net: (conn pins, cap entries)} of every D_NET, and {node: net} of every node named in them."""
     nets, owner = {}, {}
@@ -179,7 +178,7 @@ def _spef_nets(text):
     return nets, owner
 
 
-def spef_capacitance_mismatches(path, corner, model, bound=SPEF_C_BOUND):
+def spef_capacitance_mismatches(path, corner, model, bound=SPEF_C_REL):
     """The SPEF's name, header and capacitance against the corner, its RC corner and its wire model.
 
     The file is named ..._<corner>_<rc_corner>.spef; its header line gives the same corner and RC

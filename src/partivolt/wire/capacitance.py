@@ -6,8 +6,8 @@ Adopted (docs/wire-model.md, "C"): a line's ground C from OpenRCX's extraction o
 inner line 2.6 x too little), the coupling from Magic's extraction in the style chosen for the RC
 corner (MAGIC_STYLE). Checks, each component on its own, none sharing what it checks:
 
-    coupling (k, j):  Magic / OpenRCX of the same RC corner - 1              within C_BOUND
-    ground k:         (g_k / g_iso) / (g_k / g_iso)_field - 1                within C_BOUND
+    coupling (k, j):  Magic / OpenRCX of the same RC corner - 1              within EXTRACTED_C_REL
+    ground k:         (g_k / g_iso) / (g_k / g_iso)_field - 1                within EXTRACTED_C_REL
 
 where g_iso is the isolated line's ground C of the same source (OpenRCX: both sides' no-neighbour
 fringe of the rules; field solve: one line alone): the field solve has no permittivity from the
@@ -27,6 +27,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from ..acceptance import EXTRACTED_C_REL
+from ..acceptance import EXTRACTED_C_REL as C_BOUND  # noqa: F401  the old name, read by tests/test_fieldsolve.py
 from ..errors import NoKit
 from .geometry import routing_index
 
@@ -118,7 +120,6 @@ def bus_caps(table, lines, spacing):
 # docs/wire-model.md): the tech file's high-C variant for max; for min the nominal style, because
 # its low-C variants (hrlc, lrlc) give every line MORE total C than nominal at minimum pitch.
 MAGIC_STYLE = {"min": "ngspice()", "nom": "ngspice()", "max": "ngspice(hrhc)"}
-C_BOUND = 0.10          # each extracted component against its independent reference (brief: 10 %)
 
 
 @dataclass(frozen=True)
@@ -176,7 +177,7 @@ class Component:
             return 0.0 if self.value == 0 else np.inf
         return abs(self.value / self.reference - 1.0)
 
-    def ok(self, bound=C_BOUND):
+    def ok(self, bound=EXTRACTED_C_REL):
         return self.error <= bound
 
 

@@ -27,6 +27,18 @@ import numpy as np
 import scipy.sparse as sp
 from scipy.sparse.linalg import splu
 
+# The bounds of the checks (relative), each a figure in tests/test_fieldsolve.py, live in
+# partivolt.acceptance; their old names stay here as plain imports, read by that test. Reasons in
+# docs/field-solve.md. Inner/isolated ground C vs the OpenRCX rules is held to the brief's bound on
+# extracted values (measured +2.7 to +4.6 %; the unknown stack could move the ratio by -10.5 % ..
+# +13.1 %, docs/field-solve.md, but no wider bound is needed).
+from ..acceptance import EXTRACTED_C_REL as RULES_RATIO_BOUND  # noqa: F401
+from ..acceptance import FIELD_COAX_REL as COAX_BOUND  # noqa: F401
+from ..acceptance import FIELD_CONVERGENCE_REL as CONVERGENCE_BOUND  # noqa: F401
+from ..acceptance import FIELD_LAYERED_REL as LAYERED_BOUND  # noqa: F401
+from ..acceptance import FIELD_STRIP_REL as STRIP_BOUND  # noqa: F401
+from ..acceptance import FIELD_SYMMETRY_REL as SYMMETRY_BOUND  # noqa: F401
+from ..acceptance import FIELD_THICK_LINE_REL as THICK_LINE_BOUND  # noqa: F401
 from ..errors import NoKit
 
 EPS0 = 8.8541878128e-18     # F/um, vacuum permittivity
@@ -42,21 +54,9 @@ FINE = 0.005        # um, cell size at conductor edges and faces
 GROWTH = 1.08       # cell size grows by (GROWTH - 1) x the distance from them
 BOX = 40.0          # um, margin from the conductors' bounding box to the far walls
 
-# Bounds (relative), each a figure in tests/test_fieldsolve.py; reasons in docs/field-solve.md.
-CONVERGENCE_BOUND = 0.01    # inner ground C and coupling on mesh refinement and box growth
-STRIP_BOUND = 0.005         # thin strip over a plane vs Hammerstad-Jensen (0.03 %) + mesh (0.05 %)
-THICK_LINE_BOUND = 0.07     # thick line over a plane vs Sakurai-Tamaru (their 6 %) + mesh
-COAX_BOUND = 0.02           # staircase circle in circle vs 2 pi eps / ln(b/a) (measured 0.8 %)
-LAYERED_BOUND = 1e-6        # series / parallel plates: exact on a mesh with interfaces on lines
-SYMMETRY_BOUND = 1e-9       # C - C^T and line 1 - line N, relative to the largest entry
-# inner/isolated ground C vs the OpenRCX rules: the brief's bound on extracted values, the same as
-# wire.capacitance.C_BOUND (measured +2.7 to +4.6 %; the unknown stack could move the ratio by up to
-# -10.5 % .. +13.1 %, docs/field-solve.md, but no wider bound is needed)
-RULES_RATIO_BOUND = 0.10
-
 
 def within(value, reference, bound):
-    """True when |value / reference - 1| <= bound (the comparator of every bound above)."""
+    """True when |value / reference - 1| <= bound (the comparator of every bound imported above)."""
     return abs(value / reference - 1.0) <= bound
 
 

@@ -8,15 +8,13 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import WireModel
+from ..acceptance import L_REL
 from .capacitance import coupling_components, ground_components, isolated_ground
 from .geometry import cross_section
 from .inductance import gmd_matrix, partial_matrix
 from .resistance import kit_resistor
 
 FF = 1e-15
-
-# Bounds of the independent checks, each tight enough to catch a factor of 2 (docs/wire-model.md)
-L_BOUND = 0.01      # second formula (filament at the GMD); measured agreement is about 1e-4
 
 
 def build(kit, spec, corner, buscap):
@@ -64,7 +62,7 @@ class Check:
 
     @property
     def ok(self):
-        return self.error <= self.bound
+        return within(self.error, self.bound)
 
 
 def relative_error(model, reference):
@@ -73,11 +71,17 @@ def relative_error(model, reference):
     return float(np.max(np.abs(m / ref - 1.0)))
 
 
+def within(error, bound=L_REL):
+    """The comparator of the wire model's checks (L: acceptance.L_REL): a worst relative error
+    passes at or below the bound."""
+    return error <= bound
+
+
 def check_l(model, kit, spec, corner):
     """The model's L (H/um) against the filament formula at the GMD."""
     xs = cross_section(kit, corner.rc_corner, model.layer)
     ref = gmd_matrix(xs.width, xs.thickness, model.length, xs.pitch, model.lines) / model.length
-    return Check("L vs filament-GMD formula", model.l, ref, relative_error(model.l, ref), L_BOUND)
+    return Check("L vs filament-GMD formula", model.l, ref, relative_error(model.l, ref), L_REL)
 
 
 def field_reference(kit, lines, layer="met1"):

@@ -8,14 +8,15 @@ tc1 and tc2 itself; the reference temperature is read from the card's text by a 
 here, not through `wire.spiceparams`. The kit states tref = 30 C; ngspice ignores `tref` and would
 take TNOM = 27 C, so the deck sets `.options tnom` to the card's tref (docs/metal-r.md).
 
-A model value is held to RT_BOUND (0.1 %) of ngspice's at each temperature, relative:
-|r_model / r_ngspice - 1| <= RT_BOUND.
+A model value is held to acceptance.RT_REL (0.1 %) of ngspice's at each temperature, relative:
+|r_model / r_ngspice - 1| <= RT_REL (the comparator `within`).
 """
 import dataclasses
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..acceptance import RT_REL
 from ..decks import render
 from ..errors import NoKit, SimulationError
 from ..sim.ngspice import run
@@ -23,7 +24,6 @@ from ..views import speccheck
 from .model import build
 from .resistance import device_for, parameters_file
 
-RT_BOUND = 0.001                                  # relative, model r(T) against ngspice, every T
 CHECK_TEMPERATURES = (-40.0, 25.0, 100.0, 125.0)  # C, beside every corner's own temperature
 # the kit's sections whose resistor parameters are those of each RC corner
 KIT_SECTION = {"min": "ll", "nom": "tt", "max": "hh"}
@@ -117,13 +117,13 @@ def relative_error(model, reference):
 
 
 def within(error):
-    """The R(T) comparator: an error (relative) passes at or below RT_BOUND."""
-    return error <= RT_BOUND
+    """The R(T) comparator: an error (relative) passes at or below RT_REL."""
+    return error <= RT_REL
 
 
 def spef_r_mismatches(text, reference_ohm, lines, what):
-    """Each of the SPEF's `lines` bus nets' total R against one reference (ohm), within RT_BOUND."""
-    return speccheck.spef_r_mismatches(text, [float(reference_ohm)] * int(lines), RT_BOUND, what)
+    """Each of the SPEF's `lines` bus nets' total R against one reference (ohm), within RT_REL."""
+    return speccheck.spef_r_mismatches(text, [float(reference_ohm)] * int(lines), RT_REL, what)
 
 
 def pipeline_r(kit, spec, corner, caps, temperatures):

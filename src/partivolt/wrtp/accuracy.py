@@ -17,11 +17,9 @@ import numpy as np
 import pandas as pd
 
 from .. import measure
+from ..acceptance import GLITCH_VDD, TIMING_ABS_PS, TIMING_REL
 from ..errors import SimulationError
 
-TIME_REL = 0.05       # delay and slew: relative bound ...
-TIME_ABS = 2e-12      # ... or this, the larger (s)
-GLITCH_VDD = 0.02     # glitch: bound as a fraction of VDD
 SETTLE_TOL = measure.SETTLE_TOL    # of VDD, settled (partivolt.measure)
 EDGES = ("rise", "fall")
 
@@ -30,7 +28,7 @@ def within(quantity, full, wrtp, vdd):
     """(ok, error, bound) of one WR-TP figure against the full run's (s for delay/slew, V for glitch)."""
     err = wrtp - full
     if quantity in ("delay", "slew"):
-        bound = max(TIME_REL * abs(full), TIME_ABS)
+        bound = max(TIMING_REL * abs(full), TIMING_ABS_PS * 1e-12)
     elif quantity == "glitch":
         bound = GLITCH_VDD * vdd
     else:

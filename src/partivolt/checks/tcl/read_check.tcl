@@ -9,6 +9,10 @@
 foreach lib $pv_libs {
   read_liberty $lib
 }
+# every cell OpenSTA now knows, with its timing arcs: the caller compares them with the files'
+foreach cell [get_lib_cells */*] {
+  puts "PV_CELL [get_full_name $cell] [llength [$cell timing_arc_sets]]"
+}
 if {$pv_verilog ne ""} {
   read_verilog $pv_verilog
   link_design $pv_top

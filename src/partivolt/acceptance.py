@@ -1,0 +1,60 @@
+"""Every acceptance bound of Partivolt, once: what a figure must meet to pass its gate.
+
+The brief's bounds come first, each at the brief's value; tests/test_acceptance.py writes the
+brief's figures down on its own and compares each constant here with them, so that widening one
+fails CI. The project-set bounds follow: each is tighter than the brief's figures (at most twice
+one of its kind, where one exists), with the measured reason it is what it is.
+
+Relative bounds are fractions (0.05 is 5 %): a figure passes at |model / reference - 1| <= bound.
+Method settings (settle tolerances, the WR-TP stop tolerance and sweep limit, mesh and step sizes)
+are not here: they say how a run is made, not what its result must meet.
+"""
+
+# --- the brief's bounds ---------------------------------------------------------------------
+
+# delay and slew, Liberty (OpenSTA) vs ngspice at held-out points and WR-TP vs the full run: brief, 5 % ...
+TIMING_REL = 0.05
+# ... or 2 ps, the larger (below 40 ps, where 5 % is under 2 ps): brief
+TIMING_ABS_PS = 2.0
+# WR-TP glitch peak of a quiet line vs the full run, a fraction of VDD: brief, 2 % of VDD
+GLITCH_VDD = 0.02
+# OpenSTA path delay (max and min) vs the path simulated at transistor level: brief, 10 %
+PATH_REL = 0.10
+# median |error| of our tables vs the kit's (plain netlists, no layout parasitics): brief, 25 %
+KIT_MEDIAN_REL = 0.25
+# each extracted C component vs its independent reference (and field-solve ratio vs the rules): brief, 10 %
+EXTRACTED_C_REL = 0.10
+# Liberty pin capacitance vs the second method (AC small signal over the swing): brief, 10 %
+PIN_CAP_REL = 0.10
+
+# --- project-set bounds: tighter than the brief's, each with its measured reason --------------
+
+# wire R(T), model and SPEF, vs ngspice's kit resistor: measured 1.6e-13; a TNOM left at 27 C is 0.74 % off
+RT_REL = 0.001
+# wire L vs the filament formula at the GMD: measured about 1e-4; a factor of 2 is 100 x past it
+L_REL = 0.01
+# a line's C in the SPEF vs its wire model: the same numbers, apart only by the SPEF's 6-digit rounding
+SPEF_C_REL = 1e-3
+# function and sense: a logic level within 10 % of VDD of its rail; DC outputs measured within 2.4e-4 VDD
+LOGIC_MARGIN_VDD = 0.10
+# field solve, inner ground C and coupling on mesh refinement and box growth: measured 0.16 % and 0.11 %
+FIELD_CONVERGENCE_REL = 0.01
+# field solve, thin strip over a plane vs Hammerstad-Jensen (their 0.03 %): measured +0.05 %
+FIELD_STRIP_REL = 0.005
+# field solve, thick line over a plane vs Sakurai-Tamaru (a fit, their 6 %, + 1 % mesh): measured +0.46 %
+FIELD_THICK_LINE_REL = 0.07
+# field solve, staircase coax vs 2 pi eps / ln(b/a): measured -0.78 % at 401 points a side (first order)
+FIELD_COAX_REL = 0.02
+# field solve, dielectrics in series and side by side, exact on the mesh: measured 2e-16 (rounding)
+FIELD_LAYERED_REL = 1e-6
+# field solve, C - C^T and line i vs line N+1-i, of the largest entry: measured 5e-15 (rounding)
+FIELD_SYMMETRY_REL = 1e-9
+
+# an lvt cell's table vs its standard-Vt twin simulated (the kit has no lvt cells): the median of
+# lvt / twin an entry type must lie in (low, high). The lvt PMOS 1.0/0.35 carries 2.4x the twin's
+# current (rising outputs much faster), the lvt NMOS 1.17x (falling outputs a little); measured
+# medians at tt_025C_1v80: cell_rise 0.40-0.48, rise_transition 0.49-0.73, cell_fall 0.58-0.86,
+# fall_transition 0.82-1.01 (partivolt.validate.lvtref). Each low end lies above half the largest
+# measured median and each high end below twice the smallest: a table x 2 or / 2 leaves its range.
+LVT_TWIN_RATIO = {"cell_rise": (0.30, 0.60), "rise_transition": (0.40, 0.85),
+                  "cell_fall": (0.45, 1.00), "fall_transition": (0.70, 1.30)}

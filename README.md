@@ -7,7 +7,8 @@ It draws and signs off a met1 bus (Magic, KLayout, Netgen), extracts its per-uni
 simulates the coupled bus in ngspice both fully coupled and by **waveform relaxation with transverse
 partitioning** (WR-TP: one single-line subcircuit a line, coupling as PWL sources computed from the
 neighbours' previous-iteration waveforms by waveform scaling), characterises its own cells (INV_X1,
-NAND2_X1, BUF_X1 from `sky130_fd_pr` transistors) into Liberty per named corner, writes the bus's SPEF,
+INV_X4, NAND2_X1, NOR2_X1, BUF_X1 from `sky130_fd_pr` nfet_01v8 / pfet_01v8, and each again in lvt;
+docs/cells.md) into Liberty per named corner, writes the bus's SPEF,
 a Verilog path and its SDC, and checks the views with OpenSTA and Yosys against independent simulations.
 
 Every number comes from the project's own ngspice runs; the kit's Liberty is read at run time only as
@@ -39,8 +40,10 @@ and work with an empty `HOME`. A missing kit answers `nokit: <what is missing>` 
 | path | what |
 |---|---|
 | `spec.toml` | the six named corners (kit name and alias, kit section, VDD, temperature, RC corner and why, kit Liberty), SDC values, derates, limits, bus, grid and the CI sample grid |
+| `cells.toml` | the cell set: each cell's function, arcs, footprint, reference and device table (every transistor's model, terminals, W, L, fingers, junctions), declared once |
+| `src/partivolt/acceptance.py` | every acceptance bound, once (a test pins each to the brief's value) |
 | `unmet.toml` | the one list of figures not yet met; CI prints it |
-| `tests/cases/` | our inputs: cell netlists (one a file, also the test decks), the bus case of each corner (`bus4_met1_<corner>.toml` and its deck), the LVS schematic |
+| `tests/cases/` | our inputs: cell netlists (one a file, checked against cells.toml device by device), the bus case of each corner (`bus4_met1_<corner>.toml` and its deck), the LVS schematic |
 | `src/partivolt/kit` | kit discovery, corner sections written out, the reference Liberty's header |
 | `src/partivolt/layout` | Magic Tcl to draw, DRC and extract; KLayout DRC; Netgen LVS |
 | `src/partivolt/wire` | p.u.l. R (kit resistor per RC corner, R(T)), L (partial inductance), C (Magic coupling, OpenRCX ground, a 2-D field solve as check) and their checks |
@@ -53,6 +56,7 @@ and work with an empty `HOME`. A missing kit answers `nokit: <what is missing>` 
 | `docs/` | the equations implemented (WR-TP, wire model) and what each check compares |
 | `src/partivolt/job.py` | the main job at one corner or every corner |
 | `reports/corners.md` | every figure at every corner, with error histograms (`reports/corners/*.png`), written by `partivolt report` |
+| `reports/cells.md` | the cell set: device tables, per cell and arc the worst held-out error, the kit median or the lvt reference, and each planted fault with the figure that caught it (`partivolt report`) |
 | `reports/spine.md` | the spine's numbers (issue 2, one corner) |
 | `samples/` | one small Liberty sample a corner (the CI sample grid); a test compares each with a fresh characterisation |
 

@@ -14,42 +14,30 @@ also refreshes the committed `samples/partivolt_<corner>.lib` (a test fails if i
 
 ## Cells
 
-One SPICE subcircuit a file in `tests/cases/`, pins named as the kit's hd cells name theirs.
+Ten cells, each declared once in `cells.toml` (function, arcs with their side inputs, footprint,
+reference and device table) and committed as one SPICE subcircuit a file in `tests/cases/`, pins
+named as the kit's hd cells name theirs: INV_X1, INV_X4, NAND2_X1, NOR2_X1, BUF_X1 from
+`nfet_01v8` / `pfet_01v8`, and the same five in lvt (`*_LVT`). docs/cells.md gives the sizes and
+why, the junctions, the device check against the table, and each cell's references.
 
-| cell | function | NMOS W (um) | PMOS W (um) | area (um^2) |
-|---|---|---|---|---|
-| INV_X1 | `!A` | 0.65 | 1.00 | 3.7536 |
-| NAND2_X1 | `!(A&B)` | 0.65 + 0.65 in series (A next to Y) | 1.00 // 1.00 | 3.7536 |
-| BUF_X1 | `A` | 0.52, 0.52 | 0.79, 0.79 | 3.7536 |
-
-- Widths are those of the kit's inv_1, nand2_1 and buf_1 (read from its cell netlists), so the
-  kit's tables are a fair reference; L = 0.15 um; `pfet_01v8` instead of the kit's
-  `pfet_01v8_hvt` (the lower threshold closes most of the hole-mobility gap at 1.8 V).
-- Junctions: the kit's transistor models default AD/AS/PD/PS to zero, i.e. no drain
-  capacitance. Without it a 1.5 ns input into a 0.5 fF load gave INV_X1 a negative cell_fall
-  (-7 ps), which no layout has. Every source/drain is given the diffusion its layout must have:
-  a contacted end 0.28 um long (contact to gate 0.05, licon.11; contact 0.17, licon.1;
-  diffusion beyond it 0.06, licon.5c), a contact shared by two gates 0.27 um, the uncontacted
-  node between series gates 0.21 um (poly.2); AD = W x length, PD = 2 (W + length), a shared
-  region split half to each transistor. The same delay is then +9 ps.
-- Area: 3 sites of the kit's hd row, `unithd` 0.46 x 2.72 um (its tech LEF). The kit's inv_1,
-  nand2_1 and buf_1, with the same transistor widths, are 3 sites wide in its LEF.
-- Arcs and side inputs (`partivolt.char.cells`): INV_X1 A->Y; NAND2_X1 A->Y with B = 1 and
-  B->Y with A = 1; BUF_X1 A->X. The description checks that the side values sensitise the arc
-  under the function. The timing sense is derived from the function alone
-  (`partivolt.char.logic.timing_sense`, over every value of the other inputs); a simulation
-  check of it lives elsewhere.
+- Arcs and side inputs (`partivolt.char.cells`): one arc an input, the other inputs at the value
+  that lets it through (NAND2: the other input at 1; NOR2: at 0). The description checks that the
+  side values sensitise the arc under the function. The timing sense is derived from the function
+  alone (`partivolt.char.logic.timing_sense`, over every value of the other inputs); a simulation
+  check of it lives elsewhere (`sense.*` figures).
+- The library build checks every committed netlist against its device table before it simulates
+  anything, and refuses one that disagrees (`build_library`).
 
 ## One deck an arc
 
-`char_arc.sp` is rendered once an arc (4 decks: INV A, NAND2 A, NAND2 B, BUF A), each in its own
+`char_arc.sp` is rendered once an arc (14 decks for the ten cells), each in its own
 run folder with the kit's process section written out as `models.spice`
 (`Kit.write_section`; never `.lib` of the combined file), `.temp` = the corner's temperature,
-supplies at the corner's VDD. One ngspice process runs the whole 6 x 6 grid of the spec
+supplies at the corner's VDD. One ngspice process runs the whole grid of the spec
 (`[characterisation]` slews in ns, loads in pF): two `foreach` loops `alterparam` the ramps,
 the load and the window, `reset`, rerun `tran` and `meas`. Each point has a rising and a
 falling input edge, so one deck gives all four tables of its arc (cell_rise, cell_fall,
-rise_transition, fall_transition) and both input capacitances. The four decks run in parallel
+rise_transition, fall_transition) and both input capacitances. The decks run in parallel
 (`run_many`, `PARTIVOLT_JOBS`), one thread each.
 
 - Drive: an ideal ramp (the kit's header has `driver_model : ramp`). A Liberty slew s
@@ -158,4 +146,11 @@ truth, 4000 random points a table over the whole range), as a multiple of "5 % o
 | 7 slews x 6 loads | 1.15 | INV_X1 cell_fall |
 | 8 x 8: slews 0.01 0.02 0.04 0.085 0.175 0.36 0.73 1.5, loads 0.0005 0.001 0.002 0.0045 0.009 0.019 0.039 0.08 | 0.94 (4.7 %, 3.9 ps) | INV_X1 cell_fall, 1.1 ns, 2.8 fF |
 
-The 8 x 8 grid builds in 11 s on 2 cores (6 x 6: 8 s).
+The 8 x 8 grid builds in 11 s on 2 cores (6 x 6: 8 s) for the three cells of that time.
+
+With the lvt cells (issue 6), 8 x 8 was not enough: NOR2_X1_LVT's B->Y cell_fall, pulled up by a
+weak lvt PMOS stack, crosses zero between the slews 0.73 and 1.5 ns at small loads (+4 ps at 0.73 ns,
+-53 ps at 1.5 ns, 1 fF) and a held-out point at 1.01 ns, 2.9 fF came out 3.1 ps off (1.55 of the
+allowance). One slew more at the slow end, 1.05 ns (the geometric mean of the two), gives 9 x 8;
+the worst held-out figure of all ten cells is then 0.71 of the allowance. All ten cells build in
+35 s on 3 cores.

@@ -59,8 +59,9 @@ the corner and the cell), pin capacitance by AC, function and timing sense by si
 median against that corner's kit tables, and the path check. The test ids carry the corner
 (`test_figure[ss_n40C_1v60-heldout...]`), and so do the figure ids (`ss_n40C_1v60/heldout...`).
 
-CI characterises the full 8 x 8 grid at the default corner and the spec's sample at the other five
-(`[characterisation.sample]`: all three cells on the contiguous 7 x 7 box 0.02-1.5 ns x 0.001-0.08
+CI characterises the full 9 x 8 grid (all ten cells) at the default corner and the spec's sample at
+the other five (`[characterisation.sample]`: INV_X1, NAND2_X1 and BUF_X1 on the contiguous 8 x 7 box
+0.02-1.5 ns x 0.001-0.08
 pF of the full grid; a coarser grid would fail its own held-out gate, the spec says why). The main
 job builds the full grid at every corner. `samples/partivolt_<corner>.lib` holds each corner's
 sample; a test compares it with the fresh characterisation of its points (`python -m

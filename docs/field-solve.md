@@ -103,7 +103,8 @@ The two boundary conditions bracket the open-space value and meet (to 4 digits) 
 
 ## Checks (tests/test_fieldsolve.py)
 
-Each reference is coded in the test, apart from the solver. Each bound is a module constant; the
+Each reference is coded in the test, apart from the solver. Each bound is a constant of
+`partivolt.acceptance` (`FIELD_*`, kept in `fieldsolve` under the names below); the
 test also shows a value just inside the bound passing, just past it on either side failing, and a
 factor 2 and 1/2 failing, through the same comparator `fieldsolve.within`.
 

@@ -101,7 +101,7 @@ digits. One process an RC corner: three processes of 0.2 s for the whole table.
 
 The model side is the pipeline: `rcheck.pipeline_r` builds the wire model (`wire.model.build`) at
 each temperature and takes `model.r * length`; the SPEF side writes the SPEF from that model and
-sums each bus net's `*RES` (`views.speccheck.spef_r_totals`). Bound: `rcheck.RT_BOUND` = 0.1 %
+sums each bus net's `*RES` (`views.speccheck.spef_r_totals`). Bound: `acceptance.RT_REL` = 0.1 %
 relative at every temperature (`|r_model / r_ngspice - 1|`, comparator `rcheck.within`); a test pins
 it to 0.001 and shows R x 1.000999 / 0.999001 passing and R x 1.001001 / 0.998999 failing; the
 SPEF's comparator (`speccheck.spef_r_mismatches`, same bound) is shown the same way on written SPEFs
@@ -151,7 +151,8 @@ figure on every bus net (tests `views.spef.r.<corner>.*`): at another corner's t
 Planted where they would arise: in the `WireResistor` the wire model uses (`wire.model.kit_resistor`
 returns the kit's resistor with tc1 and tc2 scaled), run through the pipeline (model.build at each
 of -40, 25, 100, 125 C at the nominal corner, then the SPEF written from it and read back), and
-judged by the R(T) figure against ngspice (nom, TNOM 30 C). Ids `wire.r_t.fault.<name>`:
+judged by the R(T) figure against ngspice (nom, TNOM 30 C). Ids `fault.<name>.wire.r_t.nom.<worst
+temperature>` (the clean case `wire.r_t.fault.none`), as every planted fault is recorded:
 
 | fault | -40 C | 25 C | 100 C | 125 C | caught by | the old check (25 C only, 2 %) |
 |---|---|---|---|---|---|---|

@@ -75,9 +75,16 @@ in OpenSTA: it must be caught by a value past its bound, on that arc.
 
 ## Each limit on both sides
 
+Every bound above is a constant of `partivolt.acceptance` (`TIMING_REL`, `TIMING_ABS_PS`,
+`PIN_CAP_REL`, `KIT_MEDIAN_REL`, `LOGIC_MARGIN_VDD`); `tests/test_acceptance.py` compares each
+with the brief's value, so widening one fails CI.
+
 `tests/test_validation.py` moves a value to the bound times (1 - 1e-3), which must pass, and
-times (1 + 1e-3), which must fail, too fast and too slow: held-out delay and transition of INV_X1
-and NAND2_X1 B at their largest simulated value (the 5 % regime) and smallest (the 2 ps regime),
+times (1 + 1e-3), which must fail, too fast and too slow, each through the gate's own comparator
+(`bounds.worst_timing`, `validate.pin_cap_verdict`, `bounds.median_relative`, `logic.check_function`,
+`logic.check_sense`): held-out delay and transition of INV_X1 and NAND2_X1 B at their largest
+|simulated value| (the 5 % regime; the test asserts it lies above 40 ps, where 5 % is the larger:
+320 to 733 ps at tt_025C_1v80) and smallest (the 2 ps regime; asserted below 40 ps: 12.6 to 32.7 ps),
 pin capacitance (+/- 10 %), the kit median (+/- 25 %), the logic levels (0.9 and 0.1 VDD) and
 the sense swing (0.9 VDD). Each just-past case goes through `unmet.check_past_limit` and appears
 in the report with the value that failed it.

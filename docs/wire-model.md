@@ -178,7 +178,7 @@ and the **coupling from Magic** (the style chosen for the RC corner), `capacitan
   no-neighbour fringe of the rules; field solve: one line alone): `wire.c.<rc>.line<k>.ground`.
   The absolute scale of the ground C is therefore not checked independently.
 
-Bound **10 %** (`capacitance.C_BOUND`, the brief's); x2 and x0.5 of every component, at every RC
+Bound **10 %** (`acceptance.EXTRACTED_C_REL`, the brief's); x2 and x0.5 of every component, at every RC
 corner, are caught (planted in the extraction, through `model.check_c`), and x(1 +- 0.1 (1 +- 1e-3))
 on each side of the bound. Measured:
 
@@ -231,8 +231,9 @@ writes for a corner (`bus_path_<corner>_<rc>.spef`) apart from the writer: its n
 line (`// corner ... rc_corner ...`) must carry the corner and the RC corner the spec pairs, and
 each line's ground C (its nodes' 2-field entries summed) and its coupling to every other line
 (its D_NET's 3-field entries summed) must equal the corner's wire model times the length within
-**0.1 %** (`SPEF_C_BOUND`). Tested at every corner, with the same corner's SPEF written with another
-RC corner's C caught, and a file renamed and re-headed for another RC corner caught.
+**0.1 %** (`acceptance.SPEF_C_REL`; every C scaled by 1 +- 0.99 x 0.1 % passes, by 1 +- 1.01 x 0.1 %
+fails on every line: `views.spef.c.bound.*`). Tested at every corner, with the same corner's SPEF
+written with another RC corner's C caught, and a file renamed and re-headed for another RC corner caught.
 
 ## The bus deck
 
