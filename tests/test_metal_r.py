@@ -28,7 +28,7 @@ JUST = 1e-3                  # relative step just inside / just past the bound
 OLD_BOUND = 0.02             # the bound of the check before issue 5 (one temperature, the corner's)
 FAULTS = {                   # planted in the WireResistor the wire model uses: (tc1, tc2) factors
     "tc_dropped": 0.0,
-    "tc_x1.5": 1.5,
+    "tc_x1_5": 1.5,
     "tc_x1000": 1000.0,
 }
 

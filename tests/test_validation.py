@@ -97,21 +97,21 @@ def _caught(name, prefix, faulted, real):
 def test_fault_table_scaled_by_two(tmp_path, liberty, refs, kit, corner, kit_cells, real_figures):
     f = _faulted_figures(tmp_path, liberty, refs, kit, corner, kit_cells,
                          faults.scale_table, "NAND2_X1", "A", "cell_fall", 2.0)
-    _caught("cell_fall_x2", "heldout.NAND2_X1.A->Y.cell_fall", f, real_figures)
-    _caught("cell_fall_x2", "kitref.NAND2_X1.A->Y.cell_fall", f, real_figures)
+    _caught("liberty_text_cell_fall_x2", "heldout.NAND2_X1.A->Y.cell_fall", f, real_figures)
+    _caught("liberty_text_cell_fall_x2", "kitref.NAND2_X1.A->Y.cell_fall", f, real_figures)
 
 
 @only_nominal
 def test_fault_rise_and_fall_swapped(tmp_path, liberty, refs, kit, corner, kit_cells, real_figures):
     f = _faulted_figures(tmp_path, liberty, refs, kit, corner, kit_cells, faults.swap_rise_fall, "NAND2_X1", "B")
-    _caught("rise_fall_swapped", "heldout.NAND2_X1.B->Y", f, real_figures)
+    _caught("liberty_text_rise_fall_swapped", "heldout.NAND2_X1.B->Y", f, real_figures)
 
 
 @only_nominal
 def test_fault_wrong_timing_sense(tmp_path, liberty, refs, kit, corner, kit_cells, real_figures):
     f = _faulted_figures(tmp_path, liberty, refs, kit, corner, kit_cells,
                          faults.set_timing_sense, "BUF_X1", "A", "negative_unate")
-    _caught("wrong_timing_sense", "sense.BUF_X1.A->X", f, real_figures)
+    _caught("liberty_text_wrong_timing_sense", "sense.BUF_X1.A->X", f, real_figures)
 
 
 @only_nominal
@@ -123,7 +123,7 @@ def test_fault_min_for_max_pin_capacitance(tmp_path, liberty, refs, kit, corner,
     written = read_liberty(liberty)["NAND2_X1"].pins["A"].capacitance
     f = _faulted_figures(tmp_path, liberty, refs, kit, corner, kit_cells,
                          faults.set_pin_capacitance, "NAND2_X1", "A", written * ratio)
-    _caught("pincap_min_for_max", "pincap.NAND2_X1.A", f, real_figures)
+    _caught("liberty_text_pincap_min_for_max", "pincap.NAND2_X1.A", f, real_figures)
 
 
 @only_nominal
@@ -132,7 +132,7 @@ def test_fault_min_for_max_stack_input(tmp_path, liberty, refs, kit, corner, kit
     characteriser that simulates one input of the stack and copies it)."""
     f = _faulted_figures(tmp_path, liberty, refs, kit, corner, kit_cells,
                          faults.min_over_pins, "NAND2_X1", ["A", "B"])
-    _caught("stack_min_for_max", "heldout.NAND2_X1.B->Y", f, real_figures)
+    _caught("liberty_text_stack_min_for_max", "heldout.NAND2_X1.B->Y", f, real_figures)
 
 
 # --- each limit on both sides: just inside passes, just past fails ------------------------

@@ -11,6 +11,7 @@ at transistor level.
 import time
 
 from .workdirs import out_dir, run_dir
+from .char.cells import CELLS
 
 SMALL_DESIGN = "small_design.v"
 
@@ -70,13 +71,14 @@ def run_corner(kit, spec, corner, rc_caps):
     if not per_line["ok"].all():
         print("   WARNING: some WR-TP figures are outside their bound (ok = False)")
 
-    _stage(f"{corner.name}: characterise INV_X1, NAND2_X1, BUF_X1 (full grid) and write the Liberty")
+    _stage(f"{corner.name}: characterise {', '.join(CELLS)} (full grid) and write the Liberty")
     lib = build_library(kit, spec, corner, workdir=runs / "char")
     _stage(f"{corner.name}: views of the bus path: Verilog, SDC, SPEF; OpenSTA and Yosys read them")
     views = path.write_views(spec, corner, model, lib.stem, out)
     sta.read_check([lib], views.verilog, views.design.top, views.spef, views.sdc, workdir=runs / "sta_read")
     mapped = yosys.map_check(lib, REPO_DIR / "tests" / "cases" / SMALL_DESIGN, runs / "yosys")
-    print(f"   OpenSTA: no warning, every driver annotated; Yosys: {mapped['area']} um^2 mapped")
+    counts = ", ".join(f"{n} {name}" for name, n in sorted(mapped["cells"].items()))
+    print(f"   OpenSTA: no warning, every driver annotated; Yosys: {mapped['area']} um^2 mapped ({counts})")
     _stage(f"{corner.name}: path: OpenSTA against transistor level")
     s = path.sta_delays(lib, views, spec, workdir=runs / "sta_path")
     sims = {"quiet neighbours": path.simulate(kit, spec, corner, model, runs / "path"),

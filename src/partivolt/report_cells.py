@@ -175,8 +175,12 @@ def other_corners(per_corner, default, unmet):
             "|---|---|---|---|---|"] + out + [""]
 
 
+TEXT_FAULT = "liberty_text_"   # a fault written into a finished Liberty: it tests a comparator
+
+
 def fault_section(all_rows):
-    """Every planted fault (past_limit 'fault.<name>.<figure id>'), grouped by fault name."""
+    """Every planted fault (past_limit 'fault.<name>.<figure id>'), grouped by fault name: those
+    planted in the pipeline first, then the edits of a finished Liberty (names liberty_text_*)."""
     faults = sorted((r for r in all_rows if r["kind"] == "past_limit" and r["id"].startswith("fault.")),
                     key=lambda r: r["id"])
     out = ["## Planted faults", ""]
@@ -187,14 +191,20 @@ def fault_section(all_rows):
         _, name, fid = r["id"].split(".", 2)
         by_name[name].append((fid, r))
     caught = sum(all(r["ok"] for _, r in v) for v in by_name.values())
-    out += [f"{caught} of {len(by_name)} faults caught (every figure recorded for it outside its bound). "
-            "Each was planted where it would arise and run through the pipeline; the figure is the one "
-            "that caught it, the value what it measured with the fault.", "",
-            "| fault | figure that caught it | value | bound | caught |", "|---|---|---|---|---|"]
-    for name, figs in by_name.items():
-        out += [f"| {name} | {_cell(fid)} | {_cell(r['measured'])} | {_cell(r['bound'])} | "
-                f"{'yes' if r['ok'] else 'NO'} |" for fid, r in figs]
-    return out + [""]
+    out += [f"{caught} of {len(by_name)} faults caught (every figure recorded for it outside its bound); "
+            "the figure is the one that caught it, the value what it measured with the fault.", ""]
+    for title, text in (("Planted where the fault would arise (a netlist, the characteriser, the WR-TP "
+                         "update, the wire model, a writer) and run through the pipeline:", False),
+                        ("Edits of a finished Liberty: they test the comparators, not the pipeline:", True)):
+        names = [n for n in by_name if n.startswith(TEXT_FAULT) == text]
+        if not names:
+            continue
+        out += [title, "", "| fault | figure that caught it | value | bound | caught |", "|---|---|---|---|---|"]
+        for name in names:
+            out += [f"| {name} | {_cell(fid)} | {_cell(r['measured'])} | {_cell(r['bound'])} | "
+                    f"{'yes' if r['ok'] else 'NO'} |" for fid, r in by_name[name]]
+        out.append("")
+    return out
 
 
 def write(path=None, spec=None):

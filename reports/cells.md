@@ -73,7 +73,7 @@ Every transistor as declared; w is the total over the fingers (um), l in um. The
 | NOR2_X1_LVT.B->Y | cell_fall: -3.13 % (-2.39 ps of 76.55 ps) at (0.2233 ns, 0.00716 pF), 0.63 of the allowance | svt twin, median lvt / twin (ranges below) | 0.400 (0.379 to 0.468) | 0.818 (0.157 to 0.911) | 0.544 (0.457 to 0.719) | 0.907 (0.840 to 0.966) | ok |
 | BUF_X1_LVT.A->X | cell_fall: -0.82 % (-1.30 ps of 157.31 ps) at (0.3069 ns, 0.00704 pF), 0.16 of the allowance | svt twin, median lvt / twin (ranges below) | 0.480 (0.437 to 0.518) | 0.579 (0.381 to 0.739) | 0.486 (0.481 to 0.821) | 0.824 (0.736 to 0.850) | ok |
 
-The lvt cells' bound, a range of the median lvt / twin an entry type: cell_rise 0.3 to 0.8; cell_fall 0.45 to 1.15; rise_transition 0.3 to 0.8; fall_transition 0.45 to 1.15 (docs/cells.md).
+The lvt cells' bound, a range of the median lvt / twin an entry type: cell_rise 0.3 to 0.6; cell_fall 0.45 to 1; rise_transition 0.4 to 0.85; fall_transition 0.7 to 1.3 (docs/cells.md).
 
 | cell | function (truth table) | pin capacitance against AC (10 %) |
 |---|---|---|
@@ -90,9 +90,19 @@ The lvt cells' bound, a range of the median lvt / twin an entry type: cell_rise 
 
 Held-out errors a cell: [tt_025C_1v80-heldout.png](cells/tt_025C_1v80-heldout.png)
 
+## The sampled cells at the other corners
+
+| corner | cells | worst held-out (of the allowance) | worst kit median (25 %) | cell figures not met |
+|---|---|---|---|---|
+| tt_100C_1v80 | BUF_X1, INV_X1, NAND2_X1 | NAND2_X1.A->Y.rise_transition: +2.19 % (+2.68 ps of 122.39 ps) at (0.1468 ns, 0.01334 pF), 0.44 of the allowance | BUF_X1.A->X.cell_fall: 23.23 % (signed median -23.23 %, 56 points) | 0 |
+| ss_n40C_1v60 | BUF_X1, INV_X1, NAND2_X1 | INV_X1.A->Y.fall_transition: +2.38 % (+6.57 ps of 276.30 ps) at (0.5712 ns, 0.04422 pF), 0.48 of the allowance | BUF_X1.A->X.cell_rise: 34.75 % (signed median -34.75 %, 56 points) (unmet list) | 7 |
+| ss_100C_1v60 | BUF_X1, INV_X1, NAND2_X1 | NAND2_X1.A->Y.cell_rise: -3.09 % (-4.95 ps of 159.95 ps) at (0.2601 ns, 0.006511 pF), 0.62 of the allowance | BUF_X1.A->X.cell_fall: 33.66 % (signed median -33.66 %, 56 points) (unmet list) | 5 |
+| ff_n40C_1v95 | BUF_X1, INV_X1, NAND2_X1 | INV_X1.A->Y.cell_fall: -4.82 % (-1.47 ps of 30.50 ps) at (0.2445 ns, 0.002766 pF), 0.73 of the allowance | NAND2_X1.A->Y.cell_fall: 25.85 % (signed median +16.47 %, 56 points) (unmet list) | 1 |
+| ff_100C_1v95 | BUF_X1, INV_X1, NAND2_X1 | INV_X1.A->Y.cell_fall: -3.47 % (-4.70 ps of 135.48 ps) at (0.5172 ns, 0.01457 pF), 0.69 of the allowance | NAND2_X1.A->Y.cell_fall: 23.26 % (signed median +18.99 %, 56 points) | 0 |
+
 ## Planted faults
 
-10 of 10 faults caught (every figure recorded for it outside its bound). Each was planted where it would arise and run through the pipeline; the figure is the one that caught it, the value what it measured with the fault.
+13 of 13 faults caught (every figure recorded for it outside its bound). Each was planted where it would arise and run through the pipeline; the figure is the one that caught it, the value what it measured with the fault.
 
 | fault | figure that caught it | value | bound | caught |
 |---|---|---|---|---|
@@ -108,6 +118,9 @@ Held-out errors a cell: [tt_025C_1v80-heldout.png](cells/tt_025C_1v80-heldout.pn
 | pincap_min_for_max | pincap.NAND2_X1.A | -30.74 % (0.00148381 vs 0.00214252) [AC: {'B': 0}: 1.4838 fF, {'B': 1}: 2.1425 fF] | 10 % | yes |
 | rise_fall_swapped | heldout.NAND2_X1.B->Y.cell_fall | +47.02 % (+36.72 ps of 78.10 ps) at (0.4214 ns, 0.00155 pF), 9.40 of the allowance | 5 % or 2 ps | yes |
 | stack_min_for_max | heldout.NAND2_X1.B->Y.cell_rise | -25.32 % (-14.76 ps of 58.30 ps) at (0.116 ns, 0.0006139 pF), 5.06 of the allowance | 5 % or 2 ps | yes |
+| tc_dropped | wire.r_t.nom.n40C | worst 28.4 % at -40 C (line 4: 368.317 ohm vs ngspice 286.914 ohm); by temperature 28.4 % at -40 C, 1.61 % at 25 C, 18.3 % at 100 C, 23.4 % at 125 C; at 25 C alone, the old check's one temperature and 2 % bound: 1.61 % | 0.1 % | yes |
+| tc_x1 | 5.wire.r_t.nom.n40C | worst 14.2 % at -40 C (line 4: 246.212 ohm vs ngspice 286.914 ohm); by temperature 14.2 % at -40 C, 0.807 % at 25 C, 9.15 % at 100 C, 11.7 % at 125 C; at 25 C alone, the old check's one temperature and 2 % bound: 0.807 % | 0.1 % | yes |
+| tc_x1000 | wire.r_t.nom.n40C | worst 2.83e+04 % at -40 C (line 4: -81034.8 ohm vs ngspice 286.914 ohm); by temperature 2.83e+04 % at -40 C, 1.61e+03 % at 25 C, 1.83e+04 % at 100 C, 2.33e+04 % at 125 C; at 25 C alone, the old check's one temperature and 2 % bound: 1.61e+03 % | 0.1 % | yes |
 | writer_pincap_in_ff | pincap.NAND2_X1.A | +99899.42 % (2.14251 vs 0.00214252) [AC: {'B': 0}: 1.4838 fF, {'B': 1}: 2.1425 fF]; clean run: -0.00 % (0.0021425 vs 0.00214252) [AC: {'B': 0}: 1.4838 fF, {'B': 1}: 2.1425 fF]; also failing: pincap.NAND2_X1.B | 10 % | yes |
 | wrong_timing_sense | sense.BUF_X1.A->X | simulated positive_unate (output moves +1.796 to +1.800 V for a rising input), Liberty negative_unate | Liberty timing_sense = simulated direction | yes |
 | wrtp_coupling_sign_flipped | wrtp.single.line1.rise.glitch | +820.480 mV (full -465.985, WR-TP 354.495); clean run: +0.108 mV (full -465.985, WR-TP -465.876); also failing: wrtp.single.line1.fall.glitch, wrtp.single.line2.fall.delay, wrtp.single.line2.rise.delay, wrtp.single.line2.rise.slew, wrtp.single.line3.rise.glitch, wrtp.single.line4.rise.glitch | \|err\| <= 36.000 mV | yes |

@@ -6,12 +6,12 @@ Written by `partivolt report` from the figures record of the last test session (
 
 | corner | RC | worst held-out (of allowance) | worst kit median | WR-TP sweeps (single / opposite) | path max | path min |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | nom | INV_X1.A->Y.cell_fall: -3.56 % (-18.67 ps of 524.15 ps), 0.71 of the allowance | BUF_X1.A->X.cell_fall: 20.98 % | 18 / 24 | +16.12 % (unmet list) | +26.04 % (unmet list) |
-| tt_100C_1v80 | nom | NAND2_X1.A->Y.cell_rise: -2.49 % (-2.10 ps of 84.11 ps), 0.50 of the allowance | BUF_X1.A->X.cell_fall: 22.00 % | 18 / 23 | +16.55 % (unmet list) | +25.30 % (unmet list) |
-| ss_n40C_1v60 | max | INV_X1.A->Y.fall_transition: +2.40 % (+6.64 ps of 276.30 ps), 0.48 of the allowance | BUF_X1.A->X.cell_rise: 34.82 % | 20 / 26 | +12.13 % (unmet list) | +28.17 % (unmet list) |
-| ss_100C_1v60 | max | INV_X1.A->Y.cell_rise: -3.65 % (-13.76 ps of 377.51 ps), 0.73 of the allowance | BUF_X1.A->X.cell_fall: 32.88 % | 18 / 25 | +15.27 % (unmet list) | +25.38 % (unmet list) |
-| ff_n40C_1v95 | min | BUF_X1.A->X.cell_rise: -5.11 % (-1.74 ps of 34.10 ps), 0.87 of the allowance | NAND2_X1.A->Y.cell_fall: 22.77 % | 20 / 25 | +16.82 % (unmet list) | +30.20 % (unmet list) |
-| ff_100C_1v95 | min | INV_X1.A->Y.cell_fall: -4.79 % (-2.12 ps of 44.29 ps), 0.96 of the allowance | NAND2_X1.A->Y.cell_fall: 18.93 % | 19 / 24 | +18.24 % (unmet list) | +27.69 % (unmet list) |
+| tt_025C_1v80 | nom | NAND2_X1_LVT.B->Y.rise_transition: -3.56 % (-1.88 ps of 52.87 ps), 0.71 of the allowance | INV_X4.A->Y.cell_rise: 33.14 % | 18 / 24 | +16.15 % (unmet list) | +26.08 % (unmet list) |
+| tt_100C_1v80 | nom | NAND2_X1.A->Y.rise_transition: +2.19 % (+2.68 ps of 122.39 ps), 0.44 of the allowance | BUF_X1.A->X.cell_fall: 23.23 % | 18 / 24 | +16.58 % (unmet list) | +25.34 % (unmet list) |
+| ss_n40C_1v60 | max | INV_X1.A->Y.fall_transition: +2.38 % (+6.57 ps of 276.30 ps), 0.48 of the allowance | BUF_X1.A->X.cell_rise: 34.75 % | 20 / 26 | +12.48 % (unmet list) | +28.24 % (unmet list) |
+| ss_100C_1v60 | max | NAND2_X1.A->Y.cell_rise: -3.09 % (-4.95 ps of 159.95 ps), 0.62 of the allowance | BUF_X1.A->X.cell_fall: 33.66 % | 18 / 25 | +15.56 % (unmet list) | +25.48 % (unmet list) |
+| ff_n40C_1v95 | min | INV_X1.A->Y.cell_fall: -4.82 % (-1.47 ps of 30.50 ps), 0.73 of the allowance | NAND2_X1.A->Y.cell_fall: 25.85 % | 20 / 25 | +16.83 % (unmet list) | +30.22 % (unmet list) |
+| ff_100C_1v95 | min | INV_X1.A->Y.cell_fall: -3.47 % (-4.70 ps of 135.48 ps), 0.69 of the allowance | NAND2_X1.A->Y.cell_fall: 23.26 % | 19 / 24 | +18.26 % (unmet list) | +27.71 % (unmet list) |
 
 ## tt_025C_1v80 (nominal): section tt, 1.8 V, 25 C, RC corner nom
 
@@ -47,48 +47,88 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_tt_025C_1v80.toml`): R at
 
 | pattern | sweeps | worst delay error | worst slew error | worst glitch error |
 |---|---|---|---|---|
-| single | 18 sweeps | -0.359 ps at line2.rise, 0.039 of the bound | +0.265 ps at line2.rise, 0.019 of the bound | -1.029 mV at line4.rise, 0.029 of the bound |
-| opposite | 24 sweeps | +0.028 ps at line1.fall, 0.004 of the bound | -0.267 ps at line1.fall, 0.030 of the bound | -0.393 mV at line4.fall, 0.011 of the bound |
+| single | 18 sweeps | -0.358 ps at line2.rise, 0.039 of the bound | +0.266 ps at line2.rise, 0.019 of the bound | -1.015 mV at line4.rise, 0.028 of the bound |
+| opposite | 24 sweeps | +0.028 ps at line1.fall, 0.004 of the bound | -0.267 ps at line1.fall, 0.030 of the bound | -0.388 mV at line4.fall, 0.011 of the bound |
 
 ### Liberty: held-out points and the kit's tables
 
 | errors (signed, %) | points | median | worst | histogram |
 |---|---|---|---|---|
-| held-out (every arc and table) | 160 | -0.09 % | -3.56 % | [tt_025C_1v80-heldout.png](corners/tt_025C_1v80-heldout.png) |
-| against the kit's tables | 1024 | -7.11 % (median \|error\| 7.30 %) | -56.18 % | [tt_025C_1v80-kitref.png](corners/tt_025C_1v80-kitref.png) |
+| held-out (every arc and table) | 560 | -0.05 % | -15.45 % | [tt_025C_1v80-heldout.png](corners/tt_025C_1v80-heldout.png) |
+| against the kit's tables | 2016 | -6.37 % (median \|error\| 6.76 %) | -1850.00 % | [tt_025C_1v80-kitref.png](corners/tt_025C_1v80-kitref.png) |
 
 | arc | entry | worst held-out (5 % or 2 ps) | median against the kit (25 %) |
 |---|---|---|---|
-| BUF_X1.A->X | cell_fall | -1.62 % (-1.86 ps of 114.63 ps), 0.32 of the allowance | 20.98 % |
-| BUF_X1.A->X | cell_rise | -1.53 % (-1.40 ps of 91.24 ps), 0.31 of the allowance | 14.86 % |
-| BUF_X1.A->X | fall_transition | +2.06 % (+0.29 ps of 14.29 ps), 0.15 of the allowance | 7.51 % |
-| BUF_X1.A->X | rise_transition | +0.83 % (+0.24 ps of 28.41 ps), 0.12 of the allowance | 12.63 % |
-| INV_X1.A->Y | cell_fall | -3.56 % (-18.67 ps of 524.15 ps), 0.71 of the allowance | 6.90 % |
-| INV_X1.A->Y | cell_rise | -3.01 % (-22.09 ps of 733.23 ps), 0.60 of the allowance | 10.13 % |
-| INV_X1.A->Y | fall_transition | -2.23 % (-9.38 ps of 421.48 ps), 0.45 of the allowance | 4.98 % |
-| INV_X1.A->Y | rise_transition | -1.92 % (-3.41 ps of 177.42 ps), 0.38 of the allowance | 2.09 % |
-| NAND2_X1.A->Y | cell_fall | -3.34 % (-13.67 ps of 408.67 ps), 0.67 of the allowance | 4.49 % |
-| NAND2_X1.A->Y | cell_rise | -3.27 % (-15.22 ps of 465.05 ps), 0.65 of the allowance | 17.37 % |
-| NAND2_X1.A->Y | fall_transition | -2.23 % (-7.73 ps of 346.80 ps), 0.45 of the allowance | 3.08 % |
-| NAND2_X1.A->Y | rise_transition | -2.37 % (-9.34 ps of 394.80 ps), 0.47 of the allowance | 7.24 % |
-| NAND2_X1.B->Y | cell_fall | -3.04 % (-11.53 ps of 379.14 ps), 0.61 of the allowance | 3.23 % |
-| NAND2_X1.B->Y | cell_rise | -3.10 % (-14.81 ps of 478.37 ps), 0.62 of the allowance | 16.05 % |
-| NAND2_X1.B->Y | fall_transition | -1.14 % (-3.38 ps of 296.69 ps), 0.23 of the allowance | 2.91 % |
-| NAND2_X1.B->Y | rise_transition | -2.31 % (-9.17 ps of 396.80 ps), 0.46 of the allowance | 6.45 % |
+| BUF_X1.A->X | cell_fall | -1.62 % (-1.86 ps of 114.63 ps), 0.32 of the allowance | 22.15 % |
+| BUF_X1.A->X | cell_rise | -1.54 % (-1.41 ps of 91.24 ps), 0.31 of the allowance | 14.65 % |
+| BUF_X1.A->X | fall_transition | +1.79 % (+0.26 ps of 14.29 ps), 0.13 of the allowance | 7.62 % |
+| BUF_X1.A->X | rise_transition | +0.65 % (+0.18 ps of 28.41 ps), 0.09 of the allowance | 12.42 % |
+| BUF_X1_LVT.A->X | cell_fall | -0.82 % (-1.30 ps of 157.31 ps), 0.16 of the allowance | - |
+| BUF_X1_LVT.A->X | cell_rise | -0.72 % (-1.22 ps of 169.44 ps), 0.14 of the allowance | - |
+| BUF_X1_LVT.A->X | fall_transition | +0.33 % (+0.22 ps of 66.18 ps), 0.07 of the allowance | - |
+| BUF_X1_LVT.A->X | rise_transition | -0.52 % (-0.20 ps of 38.97 ps), 0.10 of the allowance | - |
+| INV_X1.A->Y | cell_fall | -2.79 % (-4.11 ps of 147.73 ps), 0.56 of the allowance | 6.96 % |
+| INV_X1.A->Y | cell_rise | -2.53 % (-5.40 ps of 213.31 ps), 0.51 of the allowance | 10.44 % |
+| INV_X1.A->Y | fall_transition | -1.93 % (-2.43 ps of 126.01 ps), 0.39 of the allowance | 4.54 % |
+| INV_X1.A->Y | rise_transition | -1.93 % (-3.43 ps of 177.42 ps), 0.39 of the allowance | 2.57 % |
+| INV_X1_LVT.A->Y | cell_fall | -2.88 % (-1.36 ps of 47.29 ps), 0.58 of the allowance | - |
+| INV_X1_LVT.A->Y | cell_rise | -1.73 % (-1.43 ps of 82.58 ps), 0.35 of the allowance | - |
+| INV_X1_LVT.A->Y | fall_transition | -1.82 % (-0.87 ps of 47.87 ps), 0.36 of the allowance | - |
+| INV_X1_LVT.A->Y | rise_transition | -2.13 % (-1.62 ps of 76.35 ps), 0.43 of the allowance | - |
+| INV_X4.A->Y | cell_fall | -2.53 % (-1.43 ps of 56.57 ps), 0.51 of the allowance | 11.07 % |
+| INV_X4.A->Y | cell_rise | -2.34 % (-0.95 ps of 40.78 ps), 0.47 of the allowance | 33.14 % (no (unmet list)) |
+| INV_X4.A->Y | fall_transition | -1.84 % (-0.80 ps of 43.51 ps), 0.37 of the allowance | 7.17 % |
+| INV_X4.A->Y | rise_transition | +1.88 % (+2.28 ps of 121.44 ps), 0.38 of the allowance | 8.25 % |
+| INV_X4_LVT.A->Y | cell_fall | -3.39 % (-4.02 ps of 118.61 ps), 0.68 of the allowance | - |
+| INV_X4_LVT.A->Y | cell_rise | -2.26 % (-4.31 ps of 190.94 ps), 0.45 of the allowance | - |
+| INV_X4_LVT.A->Y | fall_transition | -2.01 % (-2.01 ps of 100.02 ps), 0.40 of the allowance | - |
+| INV_X4_LVT.A->Y | rise_transition | -3.03 % (-1.63 ps of 53.66 ps), 0.61 of the allowance | - |
+| NAND2_X1.A->Y | cell_fall | -2.09 % (-6.22 ps of 298.36 ps), 0.42 of the allowance | 4.81 % |
+| NAND2_X1.A->Y | cell_rise | -2.02 % (-6.71 ps of 331.85 ps), 0.40 of the allowance | 18.00 % |
+| NAND2_X1.A->Y | fall_transition | +1.84 % (+1.14 ps of 61.60 ps), 0.37 of the allowance | 2.94 % |
+| NAND2_X1.A->Y | rise_transition | +1.85 % (+1.28 ps of 69.18 ps), 0.37 of the allowance | 5.85 % |
+| NAND2_X1.B->Y | cell_fall | -1.87 % (-0.83 ps of 44.52 ps), 0.37 of the allowance | 2.95 % |
+| NAND2_X1.B->Y | cell_rise | -1.94 % (-6.65 ps of 342.48 ps), 0.39 of the allowance | 16.33 % |
+| NAND2_X1.B->Y | fall_transition | +0.94 % (+0.58 ps of 61.18 ps), 0.19 of the allowance | 2.65 % |
+| NAND2_X1.B->Y | rise_transition | +1.44 % (+1.07 ps of 74.58 ps), 0.29 of the allowance | 6.09 % |
+| NAND2_X1_LVT.A->Y | cell_fall | -2.43 % (-4.50 ps of 185.17 ps), 0.49 of the allowance | - |
+| NAND2_X1_LVT.A->Y | cell_rise | -2.23 % (-5.22 ps of 234.06 ps), 0.45 of the allowance | - |
+| NAND2_X1_LVT.A->Y | fall_transition | +1.71 % (+4.96 ps of 290.17 ps), 0.34 of the allowance | - |
+| NAND2_X1_LVT.A->Y | rise_transition | -2.61 % (-1.26 ps of 48.29 ps), 0.52 of the allowance | - |
+| NAND2_X1_LVT.B->Y | cell_fall | -2.32 % (-3.86 ps of 166.20 ps), 0.46 of the allowance | - |
+| NAND2_X1_LVT.B->Y | cell_rise | -2.02 % (-4.93 ps of 244.05 ps), 0.40 of the allowance | - |
+| NAND2_X1_LVT.B->Y | fall_transition | +1.57 % (+0.48 ps of 30.69 ps), 0.24 of the allowance | - |
+| NAND2_X1_LVT.B->Y | rise_transition | -3.56 % (-1.88 ps of 52.87 ps), 0.71 of the allowance | - |
+| NOR2_X1.A->Y | cell_fall | -1.88 % (-0.67 ps of 35.63 ps), 0.33 of the allowance | 1.84 % |
+| NOR2_X1.A->Y | cell_rise | -0.85 % (-0.53 ps of 62.09 ps), 0.17 of the allowance | 14.42 % |
+| NOR2_X1.A->Y | fall_transition | -1.24 % (-0.70 ps of 56.34 ps), 0.25 of the allowance | 1.98 % |
+| NOR2_X1.A->Y | rise_transition | +1.30 % (+0.52 ps of 39.76 ps), 0.26 of the allowance | 2.95 % |
+| NOR2_X1.B->Y | cell_fall | -1.88 % (-1.28 ps of 67.88 ps), 0.38 of the allowance | 2.65 % |
+| NOR2_X1.B->Y | cell_rise | -1.54 % (-0.79 ps of 51.45 ps), 0.31 of the allowance | 12.88 % |
+| NOR2_X1.B->Y | fall_transition | -1.31 % (-0.70 ps of 53.37 ps), 0.26 of the allowance | 2.10 % |
+| NOR2_X1.B->Y | rise_transition | -3.15 % (-1.56 ps of 49.69 ps), 0.63 of the allowance | 3.31 % |
+| NOR2_X1_LVT.A->Y | cell_fall | -2.63 % (-1.29 ps of 48.97 ps), 0.53 of the allowance | - |
+| NOR2_X1_LVT.A->Y | cell_rise | -1.02 % (-1.80 ps of 176.55 ps), 0.20 of the allowance | - |
+| NOR2_X1_LVT.A->Y | fall_transition | +1.89 % (+3.93 ps of 207.33 ps), 0.38 of the allowance | - |
+| NOR2_X1_LVT.A->Y | rise_transition | +0.69 % (+4.50 ps of 657.29 ps), 0.14 of the allowance | - |
+| NOR2_X1_LVT.B->Y | cell_fall | -3.13 % (-2.39 ps of 76.55 ps), 0.63 of the allowance | - |
+| NOR2_X1_LVT.B->Y | cell_rise | -1.84 % (-3.24 ps of 176.48 ps), 0.37 of the allowance | - |
+| NOR2_X1_LVT.B->Y | fall_transition | +2.02 % (+4.01 ps of 198.00 ps), 0.40 of the allowance | - |
+| NOR2_X1_LVT.B->Y | rise_transition | -1.83 % (-1.72 ps of 94.08 ps), 0.37 of the allowance | - |
 
-- pin capacitance against AC (10 %): 4 of 4 met
-- function by simulation (truth table): 3 of 3 met
-- timing sense by simulation: 4 of 4 met
+- pin capacitance against AC (10 %): 14 of 14 met
+- function by simulation (truth table): 10 of 10 met
+- timing sense by simulation: 14 of 14 met
 - views against the spec and read by OpenSTA: 5 of 5 met
 
 ### Path: OpenSTA against transistor level
 
 | figure | measured | bound | met |
 |---|---|---|---|
-| path.max | OpenSTA 649.8 ps (reported 682.3 ps with derate), SPICE 559.6 ps, +16.12 %; quiet neighbours move 465 mV | 10 % | no (unmet list) |
-| path.max.coupling_grounded | OpenSTA 649.8 ps, SPICE 643.4 ps, +0.99 % | 10 % | yes |
-| path.min | OpenSTA 484.1 ps (reported 459.9 ps with derate), SPICE 384.1 ps, +26.04 %; quiet neighbours move 465 mV | 10 % | no (unmet list) |
-| path.min.coupling_grounded | OpenSTA 484.1 ps, SPICE 481.5 ps, +0.56 % | 10 % | yes |
+| path.max | OpenSTA 649.9 ps (reported 682.4 ps with derate), SPICE 559.6 ps, +16.15 %; quiet neighbours move 465 mV | 10 % | no (unmet list) |
+| path.max.coupling_grounded | OpenSTA 649.9 ps, SPICE 643.4 ps, +1.01 % | 10 % | yes |
+| path.min | OpenSTA 484.3 ps (reported 460.1 ps with derate), SPICE 384.1 ps, +26.08 %; quiet neighbours move 465 mV | 10 % | no (unmet list) |
+| path.min.coupling_grounded | OpenSTA 484.3 ps, SPICE 481.5 ps, +0.59 % | 10 % | yes |
 
 ## tt_100C_1v80 (hot-nominal): section tt, 1.8 V, 100 C, RC corner nom
 
@@ -124,34 +164,34 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_tt_100C_1v80.toml`): R at
 
 | pattern | sweeps | worst delay error | worst slew error | worst glitch error |
 |---|---|---|---|---|
-| single | 18 sweeps | -0.353 ps at line2.rise, 0.034 of the bound | +0.445 ps at line2.rise, 0.026 of the bound | -0.887 mV at line4.rise, 0.025 of the bound |
-| opposite | 23 sweeps | -0.109 ps at line3.fall, 0.011 of the bound | -0.156 ps at line1.fall, 0.014 of the bound | -0.883 mV at line4.fall, 0.025 of the bound |
+| single | 18 sweeps | -0.354 ps at line2.rise, 0.034 of the bound | +0.444 ps at line2.rise, 0.026 of the bound | -0.888 mV at line4.rise, 0.025 of the bound |
+| opposite | 24 sweeps | -0.107 ps at line3.fall, 0.011 of the bound | -0.287 ps at line1.fall, 0.025 of the bound | -0.301 mV at line4.fall, 0.008 of the bound |
 
 ### Liberty: held-out points and the kit's tables
 
 | errors (signed, %) | points | median | worst | histogram |
 |---|---|---|---|---|
-| held-out (every arc and table) | 160 | -0.03 % | -2.49 % | [tt_100C_1v80-heldout.png](corners/tt_100C_1v80-heldout.png) |
-| against the kit's tables | 784 | -6.23 % (median \|error\| 6.88 %) | -64.71 % | [tt_100C_1v80-kitref.png](corners/tt_100C_1v80-kitref.png) |
+| held-out (every arc and table) | 160 | +0.00 % | +2.19 % | [tt_100C_1v80-heldout.png](corners/tt_100C_1v80-heldout.png) |
+| against the kit's tables | 896 | -5.86 % (median \|error\| 6.61 %) | -64.71 % | [tt_100C_1v80-kitref.png](corners/tt_100C_1v80-kitref.png) |
 
 | arc | entry | worst held-out (5 % or 2 ps) | median against the kit (25 %) |
 |---|---|---|---|
-| BUF_X1.A->X | cell_fall | -1.53 % (-2.67 ps of 173.92 ps), 0.31 of the allowance | 22.00 % |
-| BUF_X1.A->X | cell_rise | -1.89 % (-3.07 ps of 162.77 ps), 0.38 of the allowance | 16.51 % |
-| BUF_X1.A->X | fall_transition | -0.93 % (-0.48 ps of 51.64 ps), 0.19 of the allowance | 6.18 % |
-| BUF_X1.A->X | rise_transition | -0.92 % (-0.60 ps of 64.88 ps), 0.18 of the allowance | 16.10 % |
-| INV_X1.A->Y | cell_fall | -2.35 % (-1.85 ps of 79.08 ps), 0.47 of the allowance | 5.29 % |
-| INV_X1.A->Y | cell_rise | -1.91 % (-1.82 ps of 95.34 ps), 0.38 of the allowance | 10.50 % |
-| INV_X1.A->Y | fall_transition | +1.54 % (+2.83 ps of 184.01 ps), 0.31 of the allowance | 5.74 % |
-| INV_X1.A->Y | rise_transition | +1.68 % (+4.57 ps of 272.37 ps), 0.34 of the allowance | 1.98 % |
-| NAND2_X1.A->Y | cell_fall | -1.72 % (-0.74 ps of 43.08 ps), 0.34 of the allowance | 3.54 % |
-| NAND2_X1.A->Y | cell_rise | -2.49 % (-2.10 ps of 84.11 ps), 0.50 of the allowance | 17.88 % |
-| NAND2_X1.A->Y | fall_transition | +1.97 % (+2.51 ps of 127.13 ps), 0.39 of the allowance | 2.45 % |
-| NAND2_X1.A->Y | rise_transition | +2.22 % (+2.71 ps of 122.39 ps), 0.44 of the allowance | 6.48 % |
-| NAND2_X1.B->Y | cell_fall | -1.67 % (-1.94 ps of 116.07 ps), 0.33 of the allowance | 2.71 % |
-| NAND2_X1.B->Y | cell_rise | -1.77 % (-1.06 ps of 60.11 ps), 0.35 of the allowance | 16.85 % |
-| NAND2_X1.B->Y | fall_transition | -1.21 % (-1.77 ps of 146.98 ps), 0.24 of the allowance | 2.41 % |
-| NAND2_X1.B->Y | rise_transition | +1.98 % (+2.52 ps of 127.07 ps), 0.40 of the allowance | 5.83 % |
+| BUF_X1.A->X | cell_fall | -1.15 % (-1.35 ps of 117.49 ps), 0.23 of the allowance | 23.23 % |
+| BUF_X1.A->X | cell_rise | -1.41 % (-1.55 ps of 109.67 ps), 0.28 of the allowance | 16.21 % |
+| BUF_X1.A->X | fall_transition | -0.73 % (-0.38 ps of 51.64 ps), 0.15 of the allowance | 6.29 % |
+| BUF_X1.A->X | rise_transition | -0.64 % (-0.42 ps of 64.88 ps), 0.13 of the allowance | 15.94 % |
+| INV_X1.A->Y | cell_fall | -1.98 % (-1.15 ps of 58.00 ps), 0.40 of the allowance | 5.17 % |
+| INV_X1.A->Y | cell_rise | -2.08 % (-1.42 ps of 68.15 ps), 0.42 of the allowance | 10.99 % |
+| INV_X1.A->Y | fall_transition | -1.52 % (-0.65 ps of 43.11 ps), 0.30 of the allowance | 5.36 % |
+| INV_X1.A->Y | rise_transition | -1.73 % (-1.05 ps of 60.63 ps), 0.35 of the allowance | 2.06 % |
+| NAND2_X1.A->Y | cell_fall | -1.71 % (-0.74 ps of 43.08 ps), 0.34 of the allowance | 4.41 % |
+| NAND2_X1.A->Y | cell_rise | -2.05 % (-0.78 ps of 37.91 ps), 0.39 of the allowance | 18.56 % |
+| NAND2_X1.A->Y | fall_transition | +1.95 % (+2.48 ps of 127.13 ps), 0.39 of the allowance | 2.57 % |
+| NAND2_X1.A->Y | rise_transition | +2.19 % (+2.68 ps of 122.39 ps), 0.44 of the allowance | 5.21 % |
+| NAND2_X1.B->Y | cell_fall | -1.43 % (-0.81 ps of 56.47 ps), 0.29 of the allowance | 3.07 % |
+| NAND2_X1.B->Y | cell_rise | -1.76 % (-1.06 ps of 60.11 ps), 0.35 of the allowance | 17.66 % |
+| NAND2_X1.B->Y | fall_transition | +1.14 % (+1.43 ps of 125.29 ps), 0.23 of the allowance | 2.43 % |
+| NAND2_X1.B->Y | rise_transition | +1.96 % (+2.49 ps of 127.07 ps), 0.39 of the allowance | 4.02 % |
 
 - pin capacitance against AC (10 %): 4 of 4 met
 - function by simulation (truth table): 3 of 3 met
@@ -162,10 +202,10 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_tt_100C_1v80.toml`): R at
 
 | figure | measured | bound | met |
 |---|---|---|---|
-| path.max | OpenSTA 621.1 ps (reported 652.1 ps with derate), SPICE 532.9 ps, +16.55 %; quiet neighbours move 415 mV | 10 % | no (unmet list) |
-| path.max.coupling_grounded | OpenSTA 621.1 ps, SPICE 615.8 ps, +0.86 % | 10 % | yes |
-| path.min | OpenSTA 502.8 ps (reported 477.7 ps with derate), SPICE 401.3 ps, +25.30 %; quiet neighbours move 415 mV | 10 % | no (unmet list) |
-| path.min.coupling_grounded | OpenSTA 502.8 ps, SPICE 498.6 ps, +0.85 % | 10 % | yes |
+| path.max | OpenSTA 621.2 ps (reported 652.3 ps with derate), SPICE 532.9 ps, +16.58 %; quiet neighbours move 415 mV | 10 % | no (unmet list) |
+| path.max.coupling_grounded | OpenSTA 621.2 ps, SPICE 615.8 ps, +0.88 % | 10 % | yes |
+| path.min | OpenSTA 503.0 ps (reported 477.8 ps with derate), SPICE 401.3 ps, +25.34 %; quiet neighbours move 415 mV | 10 % | no (unmet list) |
+| path.min.coupling_grounded | OpenSTA 503.0 ps, SPICE 498.6 ps, +0.88 % | 10 % | yes |
 
 ## ss_n40C_1v60 (cold-low-supply): section ss, 1.6 V, -40 C, RC corner max
 
@@ -209,34 +249,34 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_ss_n40C_1v60.toml`): R at
 
 | pattern | sweeps | worst delay error | worst slew error | worst glitch error |
 |---|---|---|---|---|
-| single | 20 sweeps | -0.503 ps at line2.rise, 0.041 of the bound | -0.347 ps at line2.rise, 0.019 of the bound | -1.131 mV at line4.rise, 0.035 of the bound |
-| opposite | 26 sweeps | +0.140 ps at line1.fall, 0.017 of the bound | -0.441 ps at line1.fall, 0.043 of the bound | -0.700 mV at line4.fall, 0.022 of the bound |
+| single | 20 sweeps | -0.504 ps at line2.rise, 0.041 of the bound | -0.347 ps at line2.rise, 0.019 of the bound | -1.132 mV at line4.rise, 0.035 of the bound |
+| opposite | 26 sweeps | +0.141 ps at line1.fall, 0.017 of the bound | -0.441 ps at line1.fall, 0.043 of the bound | -0.697 mV at line4.fall, 0.022 of the bound |
 
 ### Liberty: held-out points and the kit's tables
 
 | errors (signed, %) | points | median | worst | histogram |
 |---|---|---|---|---|
-| held-out (every arc and table) | 160 | +0.00 % | +3.12 % | [ss_n40C_1v60-heldout.png](corners/ss_n40C_1v60-heldout.png) |
-| against the kit's tables | 784 | -20.82 % (median \|error\| 20.82 %) | -46.13 % | [ss_n40C_1v60-kitref.png](corners/ss_n40C_1v60-kitref.png) |
+| held-out (every arc and table) | 160 | +0.00 % | +2.58 % | [ss_n40C_1v60-heldout.png](corners/ss_n40C_1v60-heldout.png) |
+| against the kit's tables | 896 | -20.49 % (median \|error\| 20.49 %) | -46.13 % | [ss_n40C_1v60-kitref.png](corners/ss_n40C_1v60-kitref.png) |
 
 | arc | entry | worst held-out (5 % or 2 ps) | median against the kit (25 %) |
 |---|---|---|---|
-| BUF_X1.A->X | cell_fall | -1.18 % (-2.19 ps of 185.99 ps), 0.24 of the allowance | 28.99 % (no (unmet list)) |
-| BUF_X1.A->X | cell_rise | -0.97 % (-1.43 ps of 147.00 ps), 0.19 of the allowance | 34.82 % (no (unmet list)) |
-| BUF_X1.A->X | fall_transition | +0.86 % (+0.89 ps of 103.33 ps), 0.17 of the allowance | 19.23 % |
-| BUF_X1.A->X | rise_transition | +0.29 % (+0.37 ps of 130.88 ps), 0.06 of the allowance | 34.02 % (no (unmet list)) |
-| INV_X1.A->Y | cell_fall | -2.16 % (-2.97 ps of 137.97 ps), 0.43 of the allowance | 16.27 % |
-| INV_X1.A->Y | cell_rise | -1.66 % (-4.02 ps of 242.64 ps), 0.33 of the allowance | 17.94 % |
-| INV_X1.A->Y | fall_transition | +2.40 % (+6.64 ps of 276.30 ps), 0.48 of the allowance | 11.15 % |
-| INV_X1.A->Y | rise_transition | +2.08 % (+7.45 ps of 358.18 ps), 0.42 of the allowance | 15.93 % |
-| NAND2_X1.A->Y | cell_fall | -1.53 % (-5.81 ps of 378.43 ps), 0.31 of the allowance | 18.12 % |
-| NAND2_X1.A->Y | cell_rise | -0.87 % (-1.80 ps of 207.40 ps), 0.17 of the allowance | 28.09 % (no (unmet list)) |
-| NAND2_X1.A->Y | fall_transition | +2.22 % (+1.69 ps of 75.81 ps), 0.44 of the allowance | 17.85 % |
-| NAND2_X1.A->Y | rise_transition | +2.19 % (+6.83 ps of 312.37 ps), 0.44 of the allowance | 29.20 % (no (unmet list)) |
-| NAND2_X1.B->Y | cell_fall | -0.99 % (-3.61 ps of 365.55 ps), 0.20 of the allowance | 18.29 % |
-| NAND2_X1.B->Y | cell_rise | -0.80 % (-1.85 ps of 231.34 ps), 0.16 of the allowance | 26.85 % (no (unmet list)) |
-| NAND2_X1.B->Y | fall_transition | +1.53 % (+3.49 ps of 227.87 ps), 0.31 of the allowance | 17.89 % |
-| NAND2_X1.B->Y | rise_transition | +2.07 % (+6.60 ps of 318.16 ps), 0.41 of the allowance | 28.53 % (no (unmet list)) |
+| BUF_X1.A->X | cell_fall | -1.18 % (-2.19 ps of 185.99 ps), 0.24 of the allowance | 28.87 % (no (unmet list)) |
+| BUF_X1.A->X | cell_rise | -0.98 % (-1.44 ps of 147.00 ps), 0.20 of the allowance | 34.75 % (no (unmet list)) |
+| BUF_X1.A->X | fall_transition | +0.61 % (+0.63 ps of 103.33 ps), 0.12 of the allowance | 17.97 % |
+| BUF_X1.A->X | rise_transition | +0.22 % (+0.29 ps of 130.88 ps), 0.04 of the allowance | 33.83 % (no (unmet list)) |
+| INV_X1.A->Y | cell_fall | -2.15 % (-2.97 ps of 137.97 ps), 0.43 of the allowance | 16.64 % |
+| INV_X1.A->Y | cell_rise | -1.65 % (-4.02 ps of 242.64 ps), 0.33 of the allowance | 17.93 % |
+| INV_X1.A->Y | fall_transition | +2.38 % (+6.57 ps of 276.30 ps), 0.48 of the allowance | 6.92 % |
+| INV_X1.A->Y | rise_transition | +2.07 % (+7.43 ps of 358.18 ps), 0.41 of the allowance | 15.83 % |
+| NAND2_X1.A->Y | cell_fall | -1.53 % (-5.80 ps of 378.43 ps), 0.31 of the allowance | 18.12 % |
+| NAND2_X1.A->Y | cell_rise | -0.87 % (-1.80 ps of 207.40 ps), 0.17 of the allowance | 26.94 % (no (unmet list)) |
+| NAND2_X1.A->Y | fall_transition | +2.17 % (+1.65 ps of 75.81 ps), 0.43 of the allowance | 16.98 % |
+| NAND2_X1.A->Y | rise_transition | +2.18 % (+6.81 ps of 312.37 ps), 0.44 of the allowance | 29.06 % (no (unmet list)) |
+| NAND2_X1.B->Y | cell_fall | -0.99 % (-3.61 ps of 365.55 ps), 0.20 of the allowance | 18.48 % |
+| NAND2_X1.B->Y | cell_rise | -0.80 % (-1.85 ps of 231.34 ps), 0.16 of the allowance | 26.37 % (no (unmet list)) |
+| NAND2_X1.B->Y | fall_transition | +1.51 % (+3.45 ps of 227.87 ps), 0.30 of the allowance | 17.72 % |
+| NAND2_X1.B->Y | rise_transition | +2.06 % (+6.57 ps of 318.16 ps), 0.41 of the allowance | 28.42 % (no (unmet list)) |
 
 - pin capacitance against AC (10 %): 4 of 4 met
 - function by simulation (truth table): 3 of 3 met
@@ -248,10 +288,10 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_ss_n40C_1v60.toml`): R at
 
 | figure | measured | bound | met |
 |---|---|---|---|
-| path.max | OpenSTA 1308.8 ps (reported 1374.2 ps with derate), SPICE 1167.2 ps, +12.13 %; quiet neighbours move 498 mV | 10 % | no (unmet list) |
-| path.max.coupling_grounded | OpenSTA 1308.8 ps, SPICE 1294.5 ps, +1.10 % | 10 % | yes |
-| path.min | OpenSTA 805.4 ps (reported 765.1 ps with derate), SPICE 628.4 ps, +28.17 %; quiet neighbours move 498 mV | 10 % | no (unmet list) |
-| path.min.coupling_grounded | OpenSTA 805.4 ps, SPICE 807.4 ps, -0.25 % | 10 % | yes |
+| path.max | OpenSTA 1312.8 ps (reported 1378.5 ps with derate), SPICE 1167.2 ps, +12.48 %; quiet neighbours move 498 mV | 10 % | no (unmet list) |
+| path.max.coupling_grounded | OpenSTA 1312.8 ps, SPICE 1294.5 ps, +1.42 % | 10 % | yes |
+| path.min | OpenSTA 805.9 ps (reported 765.6 ps with derate), SPICE 628.4 ps, +28.24 %; quiet neighbours move 498 mV | 10 % | no (unmet list) |
+| path.min.coupling_grounded | OpenSTA 805.9 ps, SPICE 807.4 ps, -0.19 % | 10 % | yes |
 
 ## ss_100C_1v60 (hot-low-supply): section ss, 1.6 V, 100 C, RC corner max
 
@@ -295,34 +335,34 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_ss_100C_1v60.toml`): R at
 
 | pattern | sweeps | worst delay error | worst slew error | worst glitch error |
 |---|---|---|---|---|
-| single | 18 sweeps | -0.861 ps at line2.rise, 0.053 of the bound | +0.970 ps at line2.rise, 0.035 of the bound | -1.262 mV at line4.rise, 0.039 of the bound |
-| opposite | 25 sweeps | -0.233 ps at line3.fall, 0.016 of the bound | -0.984 ps at line3.fall, 0.030 of the bound | -0.915 mV at line4.fall, 0.029 of the bound |
+| single | 18 sweeps | -0.862 ps at line2.rise, 0.053 of the bound | +0.970 ps at line2.rise, 0.035 of the bound | -1.263 mV at line4.rise, 0.039 of the bound |
+| opposite | 25 sweeps | -0.232 ps at line3.fall, 0.016 of the bound | -0.983 ps at line3.fall, 0.030 of the bound | -0.914 mV at line4.fall, 0.029 of the bound |
 
 ### Liberty: held-out points and the kit's tables
 
 | errors (signed, %) | points | median | worst | histogram |
 |---|---|---|---|---|
-| held-out (every arc and table) | 160 | -0.03 % | -3.65 % | [ss_100C_1v60-heldout.png](corners/ss_100C_1v60-heldout.png) |
-| against the kit's tables | 784 | -24.42 % (median \|error\| 24.42 %) | -59.62 % | [ss_100C_1v60-kitref.png](corners/ss_100C_1v60-kitref.png) |
+| held-out (every arc and table) | 160 | -0.02 % | -3.09 % | [ss_100C_1v60-heldout.png](corners/ss_100C_1v60-heldout.png) |
+| against the kit's tables | 896 | -24.07 % (median \|error\| 24.07 %) | -59.62 % | [ss_100C_1v60-kitref.png](corners/ss_100C_1v60-kitref.png) |
 
 | arc | entry | worst held-out (5 % or 2 ps) | median against the kit (25 %) |
 |---|---|---|---|
-| BUF_X1.A->X | cell_fall | -1.33 % (-3.45 ps of 259.93 ps), 0.27 of the allowance | 32.88 % (no (unmet list)) |
-| BUF_X1.A->X | cell_rise | -0.86 % (-2.34 ps of 272.79 ps), 0.17 of the allowance | 31.57 % (no (unmet list)) |
-| BUF_X1.A->X | fall_transition | +0.99 % (+0.53 ps of 53.98 ps), 0.20 of the allowance | 22.11 % |
-| BUF_X1.A->X | rise_transition | +0.30 % (+0.15 ps of 49.95 ps), 0.06 of the allowance | 28.32 % (no (unmet list)) |
-| INV_X1.A->Y | cell_fall | -3.07 % (-10.58 ps of 344.70 ps), 0.61 of the allowance | 21.94 % |
-| INV_X1.A->Y | cell_rise | -3.65 % (-13.76 ps of 377.51 ps), 0.73 of the allowance | 18.99 % |
-| INV_X1.A->Y | fall_transition | -2.31 % (-5.75 ps of 248.81 ps), 0.46 of the allowance | 20.14 % |
-| INV_X1.A->Y | rise_transition | -2.88 % (-9.73 ps of 337.53 ps), 0.58 of the allowance | 14.01 % |
-| NAND2_X1.A->Y | cell_fall | -2.40 % (-4.23 ps of 176.71 ps), 0.48 of the allowance | 23.64 % |
-| NAND2_X1.A->Y | cell_rise | -3.09 % (-4.95 ps of 159.95 ps), 0.62 of the allowance | 29.38 % (no (unmet list)) |
-| NAND2_X1.A->Y | fall_transition | -1.72 % (-6.81 ps of 396.52 ps), 0.34 of the allowance | 23.49 % |
-| NAND2_X1.A->Y | rise_transition | -2.20 % (-9.55 ps of 434.57 ps), 0.44 of the allowance | 25.43 % (no (unmet list)) |
-| NAND2_X1.B->Y | cell_fall | -2.02 % (-10.23 ps of 505.37 ps), 0.40 of the allowance | 24.35 % |
-| NAND2_X1.B->Y | cell_rise | -2.67 % (-4.60 ps of 172.18 ps), 0.53 of the allowance | 28.32 % (no (unmet list)) |
-| NAND2_X1.B->Y | fall_transition | -1.11 % (-1.53 ps of 136.90 ps), 0.22 of the allowance | 23.54 % |
-| NAND2_X1.B->Y | rise_transition | -2.17 % (-9.46 ps of 436.17 ps), 0.43 of the allowance | 25.04 % (no (unmet list)) |
+| BUF_X1.A->X | cell_fall | -1.34 % (-3.47 ps of 259.93 ps), 0.27 of the allowance | 33.66 % (no (unmet list)) |
+| BUF_X1.A->X | cell_rise | -0.87 % (-2.37 ps of 272.79 ps), 0.17 of the allowance | 31.52 % (no (unmet list)) |
+| BUF_X1.A->X | fall_transition | +0.82 % (+0.44 ps of 53.98 ps), 0.16 of the allowance | 21.93 % |
+| BUF_X1.A->X | rise_transition | +0.17 % (+0.27 ps of 157.42 ps), 0.03 of the allowance | 28.16 % (no (unmet list)) |
+| INV_X1.A->Y | cell_fall | -2.52 % (-1.85 ps of 73.55 ps), 0.50 of the allowance | 21.89 % |
+| INV_X1.A->Y | cell_rise | -2.67 % (-2.27 ps of 84.74 ps), 0.53 of the allowance | 19.14 % |
+| INV_X1.A->Y | fall_transition | +2.14 % (+7.43 ps of 346.72 ps), 0.43 of the allowance | 16.28 % |
+| INV_X1.A->Y | rise_transition | +1.85 % (+9.53 ps of 514.62 ps), 0.37 of the allowance | 13.00 % |
+| NAND2_X1.A->Y | cell_fall | -2.39 % (-4.23 ps of 176.71 ps), 0.48 of the allowance | 23.57 % |
+| NAND2_X1.A->Y | cell_rise | -3.09 % (-4.95 ps of 159.95 ps), 0.62 of the allowance | 29.34 % (no (unmet list)) |
+| NAND2_X1.A->Y | fall_transition | -1.63 % (-2.41 ps of 148.02 ps), 0.33 of the allowance | 23.41 % |
+| NAND2_X1.A->Y | rise_transition | -2.14 % (-3.56 ps of 166.37 ps), 0.43 of the allowance | 20.99 % |
+| NAND2_X1.B->Y | cell_fall | -1.94 % (-3.95 ps of 203.83 ps), 0.39 of the allowance | 24.22 % |
+| NAND2_X1.B->Y | cell_rise | -2.67 % (-4.59 ps of 172.18 ps), 0.53 of the allowance | 28.54 % (no (unmet list)) |
+| NAND2_X1.B->Y | fall_transition | -0.86 % (-1.05 ps of 121.85 ps), 0.17 of the allowance | 23.37 % |
+| NAND2_X1.B->Y | rise_transition | -2.06 % (-3.48 ps of 168.80 ps), 0.41 of the allowance | 22.25 % |
 
 - pin capacitance against AC (10 %): 4 of 4 met
 - function by simulation (truth table): 3 of 3 met
@@ -333,10 +373,10 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_ss_100C_1v60.toml`): R at
 
 | figure | measured | bound | met |
 |---|---|---|---|
-| path.max | OpenSTA 1025.1 ps (reported 1076.4 ps with derate), SPICE 889.3 ps, +15.27 %; quiet neighbours move 372 mV | 10 % | no (unmet list) |
-| path.max.coupling_grounded | OpenSTA 1025.1 ps, SPICE 1016.1 ps, +0.88 % | 10 % | yes |
-| path.min | OpenSTA 802.8 ps (reported 762.6 ps with derate), SPICE 640.3 ps, +25.38 %; quiet neighbours move 372 mV | 10 % | no (unmet list) |
-| path.min.coupling_grounded | OpenSTA 802.8 ps, SPICE 800.0 ps, +0.34 % | 10 % | yes |
+| path.max | OpenSTA 1027.7 ps (reported 1079.1 ps with derate), SPICE 889.3 ps, +15.56 %; quiet neighbours move 372 mV | 10 % | no (unmet list) |
+| path.max.coupling_grounded | OpenSTA 1027.7 ps, SPICE 1016.1 ps, +1.14 % | 10 % | yes |
+| path.min | OpenSTA 803.4 ps (reported 763.2 ps with derate), SPICE 640.3 ps, +25.48 %; quiet neighbours move 372 mV | 10 % | no (unmet list) |
+| path.min.coupling_grounded | OpenSTA 803.4 ps, SPICE 800.0 ps, +0.42 % | 10 % | yes |
 
 ## ff_n40C_1v95 (cold-high-supply): section ff, 1.95 V, -40 C, RC corner min
 
@@ -380,34 +420,34 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_ff_n40C_1v95.toml`): R at
 
 | pattern | sweeps | worst delay error | worst slew error | worst glitch error |
 |---|---|---|---|---|
-| single | 20 sweeps | -0.162 ps at line2.rise, 0.026 of the bound | -0.071 ps at line2.rise, 0.008 of the bound | -0.948 mV at line4.rise, 0.024 of the bound |
-| opposite | 25 sweeps | +0.022 ps at line1.fall, 0.005 of the bound | +0.123 ps at line3.fall, 0.016 of the bound | -0.646 mV at line4.fall, 0.017 of the bound |
+| single | 20 sweeps | -0.161 ps at line2.rise, 0.026 of the bound | -0.070 ps at line2.rise, 0.008 of the bound | -0.947 mV at line4.rise, 0.024 of the bound |
+| opposite | 25 sweeps | +0.022 ps at line1.fall, 0.005 of the bound | +0.123 ps at line3.fall, 0.016 of the bound | -0.648 mV at line4.fall, 0.017 of the bound |
 
 ### Liberty: held-out points and the kit's tables
 
 | errors (signed, %) | points | median | worst | histogram |
 |---|---|---|---|---|
-| held-out (every arc and table) | 160 | -0.23 % | -6.45 % | [ff_n40C_1v95-heldout.png](corners/ff_n40C_1v95-heldout.png) |
-| against the kit's tables | 784 | +3.40 % (median \|error\| 9.17 %) | +2205.94 % | [ff_n40C_1v95-kitref.png](corners/ff_n40C_1v95-kitref.png) |
+| held-out (every arc and table) | 160 | -0.14 % | -4.82 % | [ff_n40C_1v95-heldout.png](corners/ff_n40C_1v95-heldout.png) |
+| against the kit's tables | 896 | +3.43 % (median \|error\| 9.59 %) | +2205.97 % | [ff_n40C_1v95-kitref.png](corners/ff_n40C_1v95-kitref.png) |
 
 | arc | entry | worst held-out (5 % or 2 ps) | median against the kit (25 %) |
 |---|---|---|---|
-| BUF_X1.A->X | cell_fall | -1.07 % (-0.74 ps of 68.73 ps), 0.21 of the allowance | 14.21 % |
-| BUF_X1.A->X | cell_rise | -5.11 % (-1.74 ps of 34.10 ps), 0.87 of the allowance | 6.52 % |
-| BUF_X1.A->X | fall_transition | +0.69 % (+1.65 ps of 240.02 ps), 0.14 of the allowance | 2.84 % |
-| BUF_X1.A->X | rise_transition | -1.35 % (-0.52 ps of 38.17 ps), 0.26 of the allowance | 2.28 % |
-| INV_X1.A->Y | cell_fall | -3.71 % (-6.53 ps of 175.96 ps), 0.74 of the allowance | 11.75 % |
-| INV_X1.A->Y | cell_rise | -2.44 % (-2.02 ps of 82.97 ps), 0.49 of the allowance | 7.64 % |
-| INV_X1.A->Y | fall_transition | -2.26 % (-0.98 ps of 43.54 ps), 0.45 of the allowance | 2.78 % |
-| INV_X1.A->Y | rise_transition | -2.49 % (-1.74 ps of 69.85 ps), 0.50 of the allowance | 16.23 % |
-| NAND2_X1.A->Y | cell_fall | -2.80 % (-13.14 ps of 469.51 ps), 0.56 of the allowance | 22.77 % |
-| NAND2_X1.A->Y | cell_rise | -2.18 % (-1.50 ps of 68.82 ps), 0.44 of the allowance | 7.87 % |
-| NAND2_X1.A->Y | fall_transition | -1.64 % (-0.72 ps of 43.96 ps), 0.33 of the allowance | 8.15 % |
-| NAND2_X1.A->Y | rise_transition | -1.88 % (-1.07 ps of 57.14 ps), 0.38 of the allowance | 10.39 % |
-| NAND2_X1.B->Y | cell_fall | -2.49 % (-1.23 ps of 49.38 ps), 0.50 of the allowance | 14.53 % |
-| NAND2_X1.B->Y | cell_rise | -1.97 % (-12.69 ps of 644.34 ps), 0.39 of the allowance | 7.35 % |
-| NAND2_X1.B->Y | fall_transition | -0.81 % (-0.31 ps of 38.08 ps), 0.15 of the allowance | 4.92 % |
-| NAND2_X1.B->Y | rise_transition | -1.46 % (-1.00 ps of 68.13 ps), 0.29 of the allowance | 10.73 % |
+| BUF_X1.A->X | cell_fall | -1.07 % (-0.74 ps of 68.73 ps), 0.21 of the allowance | 15.19 % |
+| BUF_X1.A->X | cell_rise | -0.80 % (-0.43 ps of 54.26 ps), 0.16 of the allowance | 9.22 % |
+| BUF_X1.A->X | fall_transition | +0.49 % (+1.18 ps of 240.02 ps), 0.10 of the allowance | 2.62 % |
+| BUF_X1.A->X | rise_transition | +0.46 % (+0.13 ps of 28.12 ps), 0.07 of the allowance | 2.23 % |
+| INV_X1.A->Y | cell_fall | -4.82 % (-1.47 ps of 30.50 ps), 0.73 of the allowance | 14.42 % |
+| INV_X1.A->Y | cell_rise | -2.43 % (-2.02 ps of 82.97 ps), 0.49 of the allowance | 8.00 % |
+| INV_X1.A->Y | fall_transition | -2.29 % (-1.00 ps of 43.54 ps), 0.46 of the allowance | 3.10 % |
+| INV_X1.A->Y | rise_transition | -2.50 % (-1.75 ps of 69.85 ps), 0.50 of the allowance | 16.59 % |
+| NAND2_X1.A->Y | cell_fall | -2.73 % (-1.31 ps of 48.25 ps), 0.55 of the allowance | 25.85 % (no (unmet list)) |
+| NAND2_X1.A->Y | cell_rise | -2.18 % (-1.50 ps of 68.82 ps), 0.44 of the allowance | 8.03 % |
+| NAND2_X1.A->Y | fall_transition | -1.68 % (-0.74 ps of 43.96 ps), 0.34 of the allowance | 8.38 % |
+| NAND2_X1.A->Y | rise_transition | -1.89 % (-1.08 ps of 57.14 ps), 0.38 of the allowance | 10.76 % |
+| NAND2_X1.B->Y | cell_fall | -2.49 % (-1.23 ps of 49.38 ps), 0.50 of the allowance | 17.82 % |
+| NAND2_X1.B->Y | cell_rise | -1.94 % (-1.51 ps of 77.43 ps), 0.39 of the allowance | 7.69 % |
+| NAND2_X1.B->Y | fall_transition | -0.85 % (-0.33 ps of 38.08 ps), 0.16 of the allowance | 5.10 % |
+| NAND2_X1.B->Y | rise_transition | -1.47 % (-1.00 ps of 68.13 ps), 0.29 of the allowance | 11.18 % |
 
 - pin capacitance against AC (10 %): 4 of 4 met
 - function by simulation (truth table): 3 of 3 met
@@ -419,10 +459,10 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_ff_n40C_1v95.toml`): R at
 
 | figure | measured | bound | met |
 |---|---|---|---|
-| path.max | OpenSTA 523.7 ps (reported 549.9 ps with derate), SPICE 448.3 ps, +16.82 %; quiet neighbours move 603 mV | 10 % | no (unmet list) |
+| path.max | OpenSTA 523.7 ps (reported 549.9 ps with derate), SPICE 448.3 ps, +16.83 %; quiet neighbours move 603 mV | 10 % | no (unmet list) |
 | path.max.coupling_grounded | OpenSTA 523.7 ps, SPICE 522.2 ps, +0.30 % | 10 % | yes |
-| path.min | OpenSTA 344.1 ps (reported 326.9 ps with derate), SPICE 264.3 ps, +30.20 %; quiet neighbours move 603 mV | 10 % | no (unmet list) |
-| path.min.coupling_grounded | OpenSTA 344.1 ps, SPICE 343.4 ps, +0.20 % | 10 % | yes |
+| path.min | OpenSTA 344.1 ps (reported 326.9 ps with derate), SPICE 264.3 ps, +30.22 %; quiet neighbours move 603 mV | 10 % | no (unmet list) |
+| path.min.coupling_grounded | OpenSTA 344.1 ps, SPICE 343.4 ps, +0.22 % | 10 % | yes |
 
 ## ff_100C_1v95 (hot-high-supply): section ff, 1.95 V, 100 C, RC corner min
 
@@ -466,34 +506,34 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_ff_100C_1v95.toml`): R at
 
 | pattern | sweeps | worst delay error | worst slew error | worst glitch error |
 |---|---|---|---|---|
-| single | 19 sweeps | -0.195 ps at line2.rise, 0.025 of the bound | +0.309 ps at line2.rise, 0.024 of the bound | -0.720 mV at line4.rise, 0.018 of the bound |
-| opposite | 24 sweeps | -0.056 ps at line3.fall, 0.008 of the bound | +0.547 ps at line3.fall, 0.038 of the bound | -0.523 mV at line4.fall, 0.013 of the bound |
+| single | 19 sweeps | -0.195 ps at line2.rise, 0.025 of the bound | +0.308 ps at line2.rise, 0.024 of the bound | -0.719 mV at line4.rise, 0.018 of the bound |
+| opposite | 24 sweeps | -0.056 ps at line3.fall, 0.008 of the bound | +0.547 ps at line3.fall, 0.038 of the bound | -0.525 mV at line4.fall, 0.013 of the bound |
 
 ### Liberty: held-out points and the kit's tables
 
 | errors (signed, %) | points | median | worst | histogram |
 |---|---|---|---|---|
-| held-out (every arc and table) | 160 | -0.03 % | -4.79 % | [ff_100C_1v95-heldout.png](corners/ff_100C_1v95-heldout.png) |
-| against the kit's tables | 784 | +4.16 % (median \|error\| 8.06 %) | -2816.94 % | [ff_100C_1v95-kitref.png](corners/ff_100C_1v95-kitref.png) |
+| held-out (every arc and table) | 160 | -0.02 % | -3.47 % | [ff_100C_1v95-heldout.png](corners/ff_100C_1v95-heldout.png) |
+| against the kit's tables | 896 | +4.62 % (median \|error\| 8.56 %) | -3619.13 % | [ff_100C_1v95-kitref.png](corners/ff_100C_1v95-kitref.png) |
 
 | arc | entry | worst held-out (5 % or 2 ps) | median against the kit (25 %) |
 |---|---|---|---|
-| BUF_X1.A->X | cell_fall | -1.34 % (-2.25 ps of 167.67 ps), 0.27 of the allowance | 13.40 % |
-| BUF_X1.A->X | cell_rise | -2.18 % (-2.48 ps of 113.33 ps), 0.44 of the allowance | 6.84 % |
-| BUF_X1.A->X | fall_transition | +0.55 % (+0.35 ps of 64.32 ps), 0.11 of the allowance | 5.35 % |
-| BUF_X1.A->X | rise_transition | +0.81 % (+0.29 ps of 35.77 ps), 0.14 of the allowance | 3.41 % |
-| INV_X1.A->Y | cell_fall | -4.79 % (-2.12 ps of 44.29 ps), 0.96 of the allowance | 8.92 % |
-| INV_X1.A->Y | cell_rise | -2.73 % (-16.37 ps of 599.31 ps), 0.55 of the allowance | 7.54 % |
-| INV_X1.A->Y | fall_transition | +2.45 % (+1.43 ps of 58.43 ps), 0.49 of the allowance | 3.09 % |
-| INV_X1.A->Y | rise_transition | -2.16 % (-4.26 ps of 197.44 ps), 0.43 of the allowance | 10.53 % |
-| NAND2_X1.A->Y | cell_fall | -2.46 % (-7.55 ps of 306.56 ps), 0.49 of the allowance | 18.93 % |
-| NAND2_X1.A->Y | cell_rise | -2.42 % (-6.93 ps of 286.98 ps), 0.48 of the allowance | 7.96 % |
-| NAND2_X1.A->Y | fall_transition | +1.40 % (+4.36 ps of 311.89 ps), 0.28 of the allowance | 8.13 % |
-| NAND2_X1.A->Y | rise_transition | -1.95 % (-0.96 ps of 49.01 ps), 0.39 of the allowance | 7.44 % |
-| NAND2_X1.B->Y | cell_fall | -2.61 % (-7.05 ps of 270.04 ps), 0.52 of the allowance | 14.45 % |
-| NAND2_X1.B->Y | cell_rise | -1.99 % (-6.04 ps of 303.19 ps), 0.40 of the allowance | 7.21 % |
-| NAND2_X1.B->Y | fall_transition | +1.33 % (+0.33 ps of 24.99 ps), 0.17 of the allowance | 6.14 % |
-| NAND2_X1.B->Y | rise_transition | -2.36 % (-0.75 ps of 31.93 ps), 0.38 of the allowance | 7.76 % |
+| BUF_X1.A->X | cell_fall | -1.08 % (-0.82 ps of 75.35 ps), 0.22 of the allowance | 14.00 % |
+| BUF_X1.A->X | cell_rise | -1.66 % (-1.02 ps of 61.47 ps), 0.33 of the allowance | 9.57 % |
+| BUF_X1.A->X | fall_transition | +0.52 % (+0.33 ps of 64.32 ps), 0.10 of the allowance | 5.44 % |
+| BUF_X1.A->X | rise_transition | +0.71 % (+0.26 ps of 35.77 ps), 0.13 of the allowance | 3.33 % |
+| INV_X1.A->Y | cell_fall | -3.47 % (-4.70 ps of 135.48 ps), 0.69 of the allowance | 12.48 % |
+| INV_X1.A->Y | cell_rise | -2.76 % (-3.43 ps of 124.36 ps), 0.55 of the allowance | 7.75 % |
+| INV_X1.A->Y | fall_transition | +2.39 % (+1.40 ps of 58.43 ps), 0.48 of the allowance | 3.24 % |
+| INV_X1.A->Y | rise_transition | -2.16 % (-4.27 ps of 197.44 ps), 0.43 of the allowance | 10.60 % |
+| NAND2_X1.A->Y | cell_fall | -1.60 % (-0.82 ps of 51.29 ps), 0.32 of the allowance | 23.26 % |
+| NAND2_X1.A->Y | cell_rise | -1.77 % (-0.85 ps of 48.29 ps), 0.35 of the allowance | 10.01 % |
+| NAND2_X1.A->Y | fall_transition | -1.39 % (-0.62 ps of 44.83 ps), 0.28 of the allowance | 8.34 % |
+| NAND2_X1.A->Y | rise_transition | -2.01 % (-0.98 ps of 49.01 ps), 0.40 of the allowance | 7.82 % |
+| NAND2_X1.B->Y | cell_fall | -1.58 % (-4.27 ps of 270.04 ps), 0.32 of the allowance | 17.34 % |
+| NAND2_X1.B->Y | cell_rise | -1.74 % (-0.62 ps of 35.76 ps), 0.31 of the allowance | 7.98 % |
+| NAND2_X1.B->Y | fall_transition | +0.80 % (+2.50 ps of 311.28 ps), 0.16 of the allowance | 6.36 % |
+| NAND2_X1.B->Y | rise_transition | -2.43 % (-0.78 ps of 31.93 ps), 0.39 of the allowance | 8.26 % |
 
 - pin capacitance against AC (10 %): 4 of 4 met
 - function by simulation (truth table): 3 of 3 met
@@ -505,10 +545,10 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_ff_100C_1v95.toml`): R at
 
 | figure | measured | bound | met |
 |---|---|---|---|
-| path.max | OpenSTA 490.4 ps (reported 514.9 ps with derate), SPICE 414.7 ps, +18.24 %; quiet neighbours move 480 mV | 10 % | no (unmet list) |
-| path.max.coupling_grounded | OpenSTA 490.4 ps, SPICE 487.2 ps, +0.66 % | 10 % | yes |
-| path.min | OpenSTA 383.0 ps (reported 363.9 ps with derate), SPICE 300.0 ps, +27.69 %; quiet neighbours move 480 mV | 10 % | no (unmet list) |
-| path.min.coupling_grounded | OpenSTA 383.0 ps, SPICE 380.3 ps, +0.72 % | 10 % | yes |
+| path.max | OpenSTA 490.4 ps (reported 514.9 ps with derate), SPICE 414.7 ps, +18.26 %; quiet neighbours move 480 mV | 10 % | no (unmet list) |
+| path.max.coupling_grounded | OpenSTA 490.4 ps, SPICE 487.2 ps, +0.67 % | 10 % | yes |
+| path.min | OpenSTA 383.1 ps (reported 363.9 ps with derate), SPICE 300.0 ps, +27.71 %; quiet neighbours move 480 mV | 10 % | no (unmet list) |
+| path.min.coupling_grounded | OpenSTA 383.1 ps, SPICE 380.3 ps, +0.74 % | 10 % | yes |
 
 ## Metal R(T) against the kit's resistor in ngspice (docs/metal-r.md)
 
@@ -531,27 +571,36 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 
 | case | value | bound | caught |
 |---|---|---|---|
+| fault.tc_dropped.wire.r_t.nom.n40C | worst 28.4 % at -40 C (line 4: 368.317 ohm vs ngspice 286.914 ohm); by temperature 28.4 % at -40 C, 1.61 % at 25 C, 18.3 % at 100 C, 23.4 % at 125 C; at 25 C alone, the old check's one temperature and 2 % bound: 1.61 % | 0.1 % | yes |
+| fault.tc_x1000.wire.r_t.nom.n40C | worst 2.83e+04 % at -40 C (line 4: -81034.8 ohm vs ngspice 286.914 ohm); by temperature 2.83e+04 % at -40 C, 1.61e+03 % at 25 C, 1.83e+04 % at 100 C, 2.33e+04 % at 125 C; at 25 C alone, the old check's one temperature and 2 % bound: 1.61e+03 % | 0.1 % | yes |
 | wire.r_t.fault.none | worst 0.000112 % at -40 C (line 4: 286.914 ohm vs ngspice 286.914 ohm); by temperature 0.000112 % at -40 C, 7.85e-05 % at 25 C, 5.18e-05 % at 100 C, 3.74e-05 % at 125 C; at 25 C alone, the old check's one temperature and 2 % bound: 7.85e-05 % | 0.1 % | clean (must pass) |
-| wire.r_t.fault.tc_dropped | worst 28.4 % at -40 C (line 4: 368.317 ohm vs ngspice 286.914 ohm); by temperature 28.4 % at -40 C, 1.61 % at 25 C, 18.3 % at 100 C, 23.4 % at 125 C; at 25 C alone, the old check's one temperature and 2 % bound: 1.61 % | 0.1 % | yes |
-| wire.r_t.fault.tc_x1.5 | worst 14.2 % at -40 C (line 4: 246.212 ohm vs ngspice 286.914 ohm); by temperature 14.2 % at -40 C, 0.807 % at 25 C, 9.15 % at 100 C, 11.7 % at 125 C; at 25 C alone, the old check's one temperature and 2 % bound: 0.807 % | 0.1 % | yes |
-| wire.r_t.fault.tc_x1000 | worst 2.83e+04 % at -40 C (line 4: -81034.8 ohm vs ngspice 286.914 ohm); by temperature 2.83e+04 % at -40 C, 1.61e+03 % at 25 C, 1.83e+04 % at 100 C, 2.33e+04 % at 125 C; at 25 C alone, the old check's one temperature and 2 % bound: 1.61e+03 % | 0.1 % | yes |
 
 ## Other figures of no one corner
 
 | figure | measured | bound | met |
 |---|---|---|---|
+| devices.BUF_X1 | every device agrees | no mismatch | yes |
+| devices.BUF_X1_LVT | every device agrees | no mismatch | yes |
+| devices.INV_X1 | every device agrees | no mismatch | yes |
+| devices.INV_X1_LVT | every device agrees | no mismatch | yes |
+| devices.INV_X4 | every device agrees | no mismatch | yes |
+| devices.INV_X4_LVT | every device agrees | no mismatch | yes |
+| devices.NAND2_X1 | every device agrees | no mismatch | yes |
+| devices.NAND2_X1_LVT | every device agrees | no mismatch | yes |
+| devices.NOR2_X1 | every device agrees | no mismatch | yes |
+| devices.NOR2_X1_LVT | every device agrees | no mismatch | yes |
 | layout.cap.coupling_bounds | [0.1128, 0.1128, 0.1128] fF/um | (0.0888, 0.2049) fF/um | yes |
 | layout.cap.ground_bounds | [0.0461, 0.0074, 0.0074, 0.0461] fF/um | (0.0035, 0.0875) fF/um | yes |
 | wire.r_t.tnom27.100C | formula with tref 27 C 454.398292 ohm vs ngspice at TNOM 27 C 454.398292 ohm (4.57e-12 %) | 0.1 % | yes |
 | wire.r_t.tnom27.125C | formula with tref 27 C 484.157439 ohm vs ngspice at TNOM 27 C 484.157439 ohm (9.20e-12 %) | 0.1 % | yes |
 | wire.r_t.tnom27.25C | formula with tref 27 C 365.975529 ohm vs ngspice at TNOM 27 C 365.975529 ohm (1.03e-11 %) | 0.1 % | yes |
 | wire.r_t.tnom27.n40C | formula with tref 27 C 290.379479 ohm vs ngspice at TNOM 27 C 290.379479 ohm (7.86e-12 %) | 0.1 % | yes |
-| wrtp.fixedpoint.current | 0.505 mV | 3 mV | yes |
-| wrtp.fixedpoint.voltage | 1.095 mV | 3 mV | yes |
+| wrtp.fixedpoint.current | 0.504 mV | 3 mV | yes |
+| wrtp.fixedpoint.voltage | 1.097 mV | 3 mV | yes |
 
 ## Cases just past a limit (each must fail its gate)
 
-308 of 308 caught. Planted faults (in the Liberty text, the pipeline or the extraction) are among them (`fault.*`, `wire.r_t.fault.*`, `*.x2`, `*.half`).
+332 of 332 caught. Planted faults (in the Liberty text, the pipeline or the extraction) are among them (`fault.*`, `wire.r_t.fault.*`, `*.x2`, `*.half`).
 
 <details><summary>every case, with the value that failed it</summary>
 
@@ -560,15 +609,27 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | char.build.negative_transition | cell INV_X1 pin Y timing 0 rise_transition: negative value -0.001 | every transition >= 0 | yes |
 | char.measure.window_far_too_short | ngspice failed on char_INV_X1_A.sp: Error: measure  dly_a  trig(TARG) : out of interval; Error: measure  tr_a  trig(TRIG) : out of interval; Error: measure  dly | every .meas found in the window | yes |
 | char.settle.tolerance | 9.045 mV from the rail: fake_deck.sp: Y did not settle (fall) at slew 0.1 ns, load 0.01 pF: 0.0090 V at the end of the window, rail 0.0 V (window too short) | 9.000 mV | yes |
-| char.settle.window_too_short | char_INV_X1_A.sp: Y did not settle (rise) at slew 0.01 ns, load 0.08 pF: 1.6544 V at the end of the window, rail 1.8 V (window too short) | within 0.5 % of VDD of the rail before the next edge | yes |
-| fault.cell_fall_x2.heldout.NAND2_X1.A->Y.cell_fall | +99.95 % (+154.57 ps of 154.66 ps) at (0.05051 ns, 0.02311 pF), 19.99 of the allowance | 5 % or 2 ps | yes |
-| fault.cell_fall_x2.kitref.NAND2_X1.A->Y.cell_fall | 106.18 % (signed median +106.18 %, 64 points) | 25 % | yes |
-| fault.pincap_min_for_max.pincap.NAND2_X1.A | -30.71 % (0.00148462 vs 0.00214252) [AC: {'B': 0}: 1.4838 fF, {'B': 1}: 2.1425 fF] | 10 % | yes |
-| fault.rise_fall_swapped.heldout.NAND2_X1.B->Y.cell_fall | +47.01 % (+36.71 ps of 78.10 ps) at (0.4214 ns, 0.00155 pF), 9.40 of the allowance | 5 % or 2 ps | yes |
+| char.settle.window_too_short | char_INV_X1_A.sp: Y did not settle (rise) at slew 0.01 ns, load 0.08 pF: 1.6542 V at the end of the window, rail 1.8 V (window too short) | within 0.5 % of VDD of the rail before the next edge | yes |
+| fault.cell_fall_x2.heldout.NAND2_X1.A->Y.cell_fall | +99.98 % (+250.67 ps of 250.72 ps) at (0.01391 ns, 0.04342 pF), 20.00 of the allowance | 5 % or 2 ps | yes |
+| fault.cell_fall_x2.kitref.NAND2_X1.A->Y.cell_fall | 107.05 % (signed median +107.05 %, 72 points) | 25 % | yes |
+| fault.char_rise_fall_swapped.heldout.NAND2_X1.A->Y.cell_rise | -21.64 % (-19.99 ps of 92.40 ps) at (0.4214 ns, 0.00155 pF), 4.33 of the allowance; clean run: -2.02 % (-6.71 ps of 331.85 ps) at (0.5772 ns, 0.02031 pF), 0.40 of the allowance; also failing: heldout.NAND2_X1.A->Y.cell_fall, heldout.NAND2_X1.A->Y.fall_transition, heldout.NAND2_X1.A->Y.rise_transition | 5 % or 2 ps | yes |
+| fault.char_wrong_timing_sense.sense.NAND2_X1.A->Y | simulated negative_unate (output moves -1.800 to -1.799 V for a rising input), Liberty positive_unate; clean run: simulated negative_unate (output moves -1.800 to -1.799 V for a rising input), Liberty negative_unate | Liberty timing_sense = simulated direction | yes |
+| fault.nand2_pulldown_l_doubled.devices.NAND2_X1 | XMNB: l = 0.3, declared 0.15 | no mismatch | yes |
+| fault.nand2_pulldown_l_doubled.heldout.NAND2_X1.A->Y.cell_fall | +24.94 % (+62.52 ps of 250.72 ps) at (0.01391 ns, 0.04342 pF), 4.99 of the allowance | 5 % or 2 ps | yes |
+| fault.nand2_pulldown_l_doubled.heldout.NAND2_X1.A->Y.fall_transition | +28.12 % (+19.76 ps of 70.27 ps) at (0.01479 ns, 0.008504 pF), 5.62 of the allowance | 5 % or 2 ps | yes |
+| fault.nand2_pulldown_l_doubled.heldout.NAND2_X1.B->Y.cell_fall | +26.90 % (+18.27 ps of 67.93 ps) at (0.01479 ns, 0.008504 pF), 5.38 of the allowance | 5 % or 2 ps | yes |
+| fault.nand2_pulldown_l_doubled.heldout.NAND2_X1.B->Y.fall_transition | +28.25 % (+17.28 ps of 61.18 ps) at (0.06666 ns, 0.007148 pF), 5.65 of the allowance | 5 % or 2 ps | yes |
+| fault.pincap_min_for_max.pincap.NAND2_X1.A | -30.74 % (0.00148381 vs 0.00214252) [AC: {'B': 0}: 1.4838 fF, {'B': 1}: 2.1425 fF] | 10 % | yes |
+| fault.rise_fall_swapped.heldout.NAND2_X1.B->Y.cell_fall | +47.02 % (+36.72 ps of 78.10 ps) at (0.4214 ns, 0.00155 pF), 9.40 of the allowance | 5 % or 2 ps | yes |
 | fault.stack_min_for_max.heldout.NAND2_X1.B->Y.cell_rise | -25.32 % (-14.76 ps of 58.30 ps) at (0.116 ns, 0.0006139 pF), 5.06 of the allowance | 5 % or 2 ps | yes |
+| fault.tc_dropped.wire.r_t.nom.n40C | worst 28.4 % at -40 C (line 4: 368.317 ohm vs ngspice 286.914 ohm); by temperature 28.4 % at -40 C, 1.61 % at 25 C, 18.3 % at 100 C, 23.4 % at 125 C; at 25 C alone, the old check's one temperature and 2 % bound: 1.61 % | 0.1 % | yes |
+| fault.tc_x1.5.wire.r_t.nom.n40C | worst 14.2 % at -40 C (line 4: 246.212 ohm vs ngspice 286.914 ohm); by temperature 14.2 % at -40 C, 0.807 % at 25 C, 9.15 % at 100 C, 11.7 % at 125 C; at 25 C alone, the old check's one temperature and 2 % bound: 0.807 % | 0.1 % | yes |
+| fault.tc_x1000.wire.r_t.nom.n40C | worst 2.83e+04 % at -40 C (line 4: -81034.8 ohm vs ngspice 286.914 ohm); by temperature 2.83e+04 % at -40 C, 1.61e+03 % at 25 C, 1.83e+04 % at 100 C, 2.33e+04 % at 125 C; at 25 C alone, the old check's one temperature and 2 % bound: 1.61e+03 % | 0.1 % | yes |
+| fault.writer_pincap_in_ff.pincap.NAND2_X1.A | +99899.42 % (2.14251 vs 0.00214252) [AC: {'B': 0}: 1.4838 fF, {'B': 1}: 2.1425 fF]; clean run: -0.00 % (0.0021425 vs 0.00214252) [AC: {'B': 0}: 1.4838 fF, {'B': 1}: 2.1425 fF]; also failing: pincap.NAND2_X1.B | 10 % | yes |
 | fault.wrong_timing_sense.sense.BUF_X1.A->X | simulated positive_unate (output moves +1.796 to +1.800 V for a rising input), Liberty negative_unate | Liberty timing_sense = simulated direction | yes |
-| ff_100C_1v95/path.fault.max_for_min | +28.95 % against SPICE min 380.3 ps | 10 % | yes |
-| ff_100C_1v95/path.fault.min_for_max | -21.38 % against SPICE max 487.2 ps | 10 % | yes |
+| fault.wrtp_coupling_sign_flipped.wrtp.single.line1.rise.glitch | +820.480 mV (full -465.985, WR-TP 354.495); clean run: +0.108 mV (full -465.985, WR-TP -465.876); also failing: wrtp.single.line1.fall.glitch, wrtp.single.line2.fall.delay, wrtp.single.line2.rise.delay, wrtp.single.line2.rise.slew, wrtp.single.line3.rise.glitch, wrtp.single.line4.rise.glitch | \|err\| <= 36.000 mV | yes |
+| ff_100C_1v95/path.fault.max_for_min | +28.96 % against SPICE min 380.3 ps | 10 % | yes |
+| ff_100C_1v95/path.fault.min_for_max | -21.37 % against SPICE max 487.2 ps | 10 % | yes |
 | ff_100C_1v95/views.liberty_header.operating_voltage_off | Liberty operating_conditions voltage: written 1.5, corner 1.95 | 1.95 V | yes |
 | ff_100C_1v95/views.liberty_header.rc_corner_off | Liberty comment rc_corner: written nom, spec min | rc_corner min | yes |
 | ff_100C_1v95/views.liberty_header.reference_liberty_off | Liberty comment reference_liberty: written sky130_fd_sc_hd__tt_025C_1v80.lib, spec sky130_fd_sc_hd__ff_100C_1v95.lib | reference_liberty sky130_fd_sc_hd__ff_100C_1v95.lib | yes |
@@ -581,8 +642,8 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | ff_100C_1v95/views.spef.r.temperature_plus_1C | SPEF bus1 R 306.817 ohm, ngspice kit resistor at 100 C, rc min 306.012 ohm (+0.263 %, bound 0.1 %) | 0.1 % | yes |
 | ff_100C_1v95/views.spef_header.rc_corner_off | SPEF rc_corner nom, spec pairs ff_100C_1v95 with min | rc_corner min | yes |
 | ff_100C_1v95/views.spef_header.temperature_off | SPEF temperature 25, corner 100.0 | temperature 100.0 | yes |
-| ff_n40C_1v95/path.fault.max_for_min | +52.52 % against SPICE min 343.4 ps | 10 % | yes |
-| ff_n40C_1v95/path.fault.min_for_max | -34.11 % against SPICE max 522.2 ps | 10 % | yes |
+| ff_n40C_1v95/path.fault.max_for_min | +52.53 % against SPICE min 343.4 ps | 10 % | yes |
+| ff_n40C_1v95/path.fault.min_for_max | -34.10 % against SPICE max 522.2 ps | 10 % | yes |
 | ff_n40C_1v95/views.liberty_header.operating_voltage_off | Liberty operating_conditions voltage: written 1.5, corner 1.95 | 1.95 V | yes |
 | ff_n40C_1v95/views.liberty_header.rc_corner_off | Liberty comment rc_corner: written nom, spec min | rc_corner min | yes |
 | ff_n40C_1v95/views.liberty_header.reference_liberty_off | Liberty comment reference_liberty: written sky130_fd_sc_hd__tt_025C_1v80.lib, spec sky130_fd_sc_hd__ff_n40C_1v95.lib | reference_liberty sky130_fd_sc_hd__ff_n40C_1v95.lib | yes |
@@ -603,6 +664,11 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | layout.open.netgen_lvs | 'Top level cell failed pin matching.', nets 8 (layout) vs 8 (schematic), disconnected node in2 | 'Final result: Circuits match uniquely.' | yes |
 | layout.short.netgen_lvs | 'Top level cell failed pin matching.', nets 7 (layout) vs 8 (schematic) | 'Final result: Circuits match uniquely.' | yes |
 | layout.short.signoff | netgen_lvs: the layout does not match its schematic | sign-off passes | yes |
+| limit.devices.NAND2_X1.XMNA | XMNA: gate/bulk B/VNB, declared A/VNB | no mismatch | yes |
+| limit.devices.NAND2_X1.XMNB | XMNB: missing | no mismatch | yes |
+| limit.devices.NAND2_X1.XMNC | XMNC: not in the device table | no mismatch | yes |
+| limit.devices.NAND2_X1.XMPA | XMPA: model sky130_fd_pr__pfet_01v8_lvt, declared sky130_fd_pr__pfet_01v8 | no mismatch | yes |
+| limit.devices.NAND2_X1.ports B A Y | ports B A Y VPWR VGND VPB VNB, declared A B Y VPWR VGND VPB VNB | no mismatch | yes |
 | limit.function.high | {'A': 1}: simulated 1.618 V, Liberty says 1 | output > 0.9 VDD for 1, < 0.1 VDD for 0, as the function says | yes |
 | limit.function.low | {'A': 0}: simulated 0.182 V, Liberty says 0 | output > 0.9 VDD for 1, < 0.1 VDD for 0, as the function says | yes |
 | limit.heldout.INV_X1.A.cell_fall.fast.abs | -9.44 % (-2.00 ps of 21.22 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
@@ -639,8 +705,16 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | limit.heldout.NAND2_X1.B.rise_transition.slow.rel | +5.00 % (+19.86 ps of 396.80 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
 | limit.kitref.fast | 25.02 % (signed median -25.02 %, 9 points) | 25 % | yes |
 | limit.kitref.slow | 25.02 % (signed median +25.02 %, 9 points) | 25 % | yes |
-| limit.pincap.large | +10.01 % (0.00235699 vs 0.00214252) | 10 % | yes |
-| limit.pincap.small | -10.01 % (0.00192805 vs 0.00214252) | 10 % | yes |
+| limit.lvtref.cell_fall.high | median lvt / svt twin 1.000 (9 points, 1.000 to 1.000) | 0.45 to 1 | yes |
+| limit.lvtref.cell_fall.low | median lvt / svt twin 0.450 (9 points, 0.450 to 0.450) | 0.45 to 1 | yes |
+| limit.lvtref.cell_rise.high | median lvt / svt twin 0.600 (9 points, 0.600 to 0.600) | 0.3 to 0.6 | yes |
+| limit.lvtref.cell_rise.low | median lvt / svt twin 0.300 (9 points, 0.300 to 0.300) | 0.3 to 0.6 | yes |
+| limit.lvtref.fall_transition.high | median lvt / svt twin 1.300 (9 points, 1.300 to 1.300) | 0.7 to 1.3 | yes |
+| limit.lvtref.fall_transition.low | median lvt / svt twin 0.700 (9 points, 0.700 to 0.700) | 0.7 to 1.3 | yes |
+| limit.lvtref.rise_transition.high | median lvt / svt twin 0.850 (9 points, 0.850 to 0.850) | 0.4 to 0.85 | yes |
+| limit.lvtref.rise_transition.low | median lvt / svt twin 0.400 (9 points, 0.400 to 0.400) | 0.4 to 0.85 | yes |
+| limit.pincap.large | +10.01 % (0.00235699 vs 0.00214252) [AC: no side input: 2.1425 fF] | 10 % | yes |
+| limit.pincap.small | -10.01 % (0.00192805 vs 0.00214252) [AC: no side input: 2.1425 fF] | 10 % | yes |
 | limit.sense.swing | simulated non_unate (output moves +1.618 to +1.618 V for a rising input), Liberty positive_unate | Liberty timing_sense = simulated direction | yes |
 | lint.attribute | cell INV_X1: unknown attribute 'aera' | lint clean | yes |
 | lint.direction | cell INV_X1 pin Y: no direction | lint clean | yes |
@@ -648,25 +722,25 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | lint.function | cell INV_X1 pin Y: function names 'Z', not an input pin of the cell | lint clean | yes |
 | lint.function_on_output | cell NAND2_X1 pin Y: function names 'Y', not an input pin of the cell | lint clean | yes |
 | lint.group | cell INV_X1: unknown group 'bundle' | lint clean | yes |
-| lint.increasing_limit | index_1 0.02, 0.02: ['lu_table_template delay_7x7 index_1: indices not strictly increasing: [0.02, 0.02, 0.085, 0.175, 0.36, 0.73, 1.5]'] | strictly increasing | yes |
-| lint.index_order | lu_table_template delay_7x7 index_1: indices not strictly increasing: [0.02, 0.085, 0.04, 0.175, 0.36, 0.73, 1.5] | lint clean | yes |
-| lint.index_repeat | lu_table_template delay_7x7 index_1: indices not strictly increasing: [0.02, 0.02, 0.085, 0.175, 0.36, 0.73, 1.5] | lint clean | yes |
+| lint.increasing_limit | index_1 0.02, 0.02: ['lu_table_template delay_8x7 index_1: indices not strictly increasing: [0.02, 0.02, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5]'] | strictly increasing | yes |
+| lint.index_order | lu_table_template delay_8x7 index_1: indices not strictly increasing: [0.02, 0.085, 0.04, 0.175, 0.36, 0.73, 1.05, 1.5] | lint clean | yes |
+| lint.index_repeat | lu_table_template delay_8x7 index_1: indices not strictly increasing: [0.02, 0.02, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5] | lint clean | yes |
 | lint.infinite | cell INV_X1 pin Y timing 0 rise_transition: non-finite value | lint clean | yes |
-| lint.negative | cell INV_X1 pin Y timing 0 rise_transition: negative value -0.01691364 | lint clean | yes |
+| lint.negative | cell INV_X1 pin Y timing 0 rise_transition: negative value -0.0168697 | lint clean | yes |
 | lint.negative_limit | first value -1e-9: ['cell INV_X1 pin Y timing 0 rise_transition: negative value -1e-09'] | value >= 0 | yes |
 | lint.no_related_pin | cell INV_X1 pin Y timing 0: no related_pin | lint clean | yes |
 | lint.non-finite | cell INV_X1 pin Y timing 0 rise_transition: non-finite value | lint clean | yes |
 | lint.related_pin | cell INV_X1 pin Y timing 0: related_pin 'Q' is not a pin of the cell | lint clean | yes |
 | lint.semicolon | line 43: statement does not end with ';': area : 3.7536 | lint clean | yes |
-| lint.shape | cell INV_X1 pin Y timing 0 rise_transition: values are 7 rows of [6, 7], indices want 7 x 7 | lint clean | yes |
-| lint.syntax | does not parse: Error on line 258, position 9: UnexpectedToken("'(' \| ':'", 'area') | lint clean | yes |
+| lint.shape | cell INV_X1 pin Y timing 0 rise_transition: values are 8 rows of [6, 7], indices want 8 x 7 | lint clean | yes |
+| lint.syntax | does not parse: Error on line 270, position 9: UnexpectedToken("'(' \| ':'", 'area') | lint clean | yes |
 | lint.template | cell INV_X1 pin Y timing 0 cell_rise: template 'delay_99x99' is not defined | lint clean | yes |
 | lint.threshold | library: no slew_upper_threshold_pct_fall | lint clean | yes |
 | path.limit.fast | -10.01 % | 10 % | yes |
 | path.limit.slow | +10.01 % | 10 % | yes |
-| path.spef_missing_bus3 | notated and 1 partially unannotated drivers with /tmp/pytest-of-root/pytest-33/test_spef_missing_a_bus_net_is0/cut.spef: | every driver annotated | yes |
-| ss_100C_1v60/path.fault.max_for_min | +28.13 % against SPICE min 800.0 ps | 10 % | yes |
-| ss_100C_1v60/path.fault.min_for_max | -21.00 % against SPICE max 1016.1 ps | 10 % | yes |
+| path.spef_missing_bus3 | notated and 1 partially unannotated drivers with /tmp/pytest-of-root/pytest-26/test_spef_missing_a_bus_net_is0/cut.spef: | every driver annotated | yes |
+| ss_100C_1v60/path.fault.max_for_min | +28.46 % against SPICE min 800.0 ps | 10 % | yes |
+| ss_100C_1v60/path.fault.min_for_max | -20.94 % against SPICE max 1016.1 ps | 10 % | yes |
 | ss_100C_1v60/views.liberty_header.operating_voltage_off | Liberty operating_conditions voltage: written 1.5, corner 1.6 | 1.6 V | yes |
 | ss_100C_1v60/views.liberty_header.rc_corner_off | Liberty comment rc_corner: written min, spec max | rc_corner max | yes |
 | ss_100C_1v60/views.liberty_header.reference_liberty_off | Liberty comment reference_liberty: written sky130_fd_sc_hd__tt_025C_1v80.lib, spec sky130_fd_sc_hd__ss_100C_1v60.lib | reference_liberty sky130_fd_sc_hd__ss_100C_1v60.lib | yes |
@@ -679,8 +753,8 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | ss_100C_1v60/views.spef.r.temperature_plus_1C | SPEF bus1 R 692.761 ohm, ngspice kit resistor at 100 C, rc max 690.942 ohm (+0.263 %, bound 0.1 %) | 0.1 % | yes |
 | ss_100C_1v60/views.spef_header.rc_corner_off | SPEF rc_corner min, spec pairs ss_100C_1v60 with max | rc_corner max | yes |
 | ss_100C_1v60/views.spef_header.temperature_off | SPEF temperature 25, corner 100.0 | temperature 100.0 | yes |
-| ss_n40C_1v60/path.fault.max_for_min | +62.10 % against SPICE min 807.4 ps | 10 % | yes |
-| ss_n40C_1v60/path.fault.min_for_max | -37.78 % against SPICE max 1294.5 ps | 10 % | yes |
+| ss_n40C_1v60/path.fault.max_for_min | +62.61 % against SPICE min 807.4 ps | 10 % | yes |
+| ss_n40C_1v60/path.fault.min_for_max | -37.74 % against SPICE max 1294.5 ps | 10 % | yes |
 | ss_n40C_1v60/views.liberty_header.operating_voltage_off | Liberty operating_conditions voltage: written 1.5, corner 1.6 | 1.6 V | yes |
 | ss_n40C_1v60/views.liberty_header.rc_corner_off | Liberty comment rc_corner: written min, spec max | rc_corner max | yes |
 | ss_n40C_1v60/views.liberty_header.reference_liberty_off | Liberty comment reference_liberty: written sky130_fd_sc_hd__tt_025C_1v80.lib, spec sky130_fd_sc_hd__ss_n40C_1v60.lib | reference_liberty sky130_fd_sc_hd__ss_n40C_1v60.lib | yes |
@@ -693,8 +767,8 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | ss_n40C_1v60/views.spef.r.temperature_plus_1C | SPEF bus1 R 441.487 ohm, ngspice kit resistor at -40 C, rc max 439.717 ohm (+0.403 %, bound 0.1 %) | 0.1 % | yes |
 | ss_n40C_1v60/views.spef_header.rc_corner_off | SPEF rc_corner min, spec pairs ss_n40C_1v60 with max | rc_corner max | yes |
 | ss_n40C_1v60/views.spef_header.temperature_off | SPEF temperature 35, corner -40.0 | temperature -40.0 | yes |
-| tt_025C_1v80/path.fault.max_for_min | +34.96 % against SPICE min 481.5 ps | 10 % | yes |
-| tt_025C_1v80/path.fault.min_for_max | -24.76 % against SPICE max 643.4 ps | 10 % | yes |
+| tt_025C_1v80/path.fault.max_for_min | +35.00 % against SPICE min 481.5 ps | 10 % | yes |
+| tt_025C_1v80/path.fault.min_for_max | -24.74 % against SPICE max 643.4 ps | 10 % | yes |
 | tt_025C_1v80/views.liberty_header.operating_voltage_off | Liberty operating_conditions voltage: written 1.5, corner 1.8 | 1.8 V | yes |
 | tt_025C_1v80/views.liberty_header.rc_corner_off | Liberty comment rc_corner: written min, spec nom | rc_corner nom | yes |
 | tt_025C_1v80/views.liberty_header.reference_liberty_off | Liberty comment reference_liberty: written sky130_fd_sc_hd__tt_100C_1v80.lib, spec sky130_fd_sc_hd__tt_025C_1v80.lib | reference_liberty sky130_fd_sc_hd__tt_025C_1v80.lib | yes |
@@ -707,8 +781,8 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | tt_025C_1v80/views.spef.r.temperature_plus_1C | SPEF bus1 R 363.635 ohm, ngspice kit resistor at 25 C, rc nom 362.465 ohm (+0.323 %, bound 0.1 %) | 0.1 % | yes |
 | tt_025C_1v80/views.spef_header.rc_corner_off | SPEF rc_corner min, spec pairs tt_025C_1v80 with nom | rc_corner nom | yes |
 | tt_025C_1v80/views.spef_header.temperature_off | SPEF temperature 100, corner 25.0 | temperature 25.0 | yes |
-| tt_100C_1v80/path.fault.max_for_min | +24.56 % against SPICE min 498.6 ps | 10 % | yes |
-| tt_100C_1v80/path.fault.min_for_max | -18.35 % against SPICE max 615.8 ps | 10 % | yes |
+| tt_100C_1v80/path.fault.max_for_min | +24.60 % against SPICE min 498.6 ps | 10 % | yes |
+| tt_100C_1v80/path.fault.min_for_max | -18.32 % against SPICE max 615.8 ps | 10 % | yes |
 | tt_100C_1v80/views.liberty_header.operating_voltage_off | Liberty operating_conditions voltage: written 1.5, corner 1.8 | 1.8 V | yes |
 | tt_100C_1v80/views.liberty_header.rc_corner_off | Liberty comment rc_corner: written min, spec nom | rc_corner nom | yes |
 | tt_100C_1v80/views.liberty_header.reference_liberty_off | Liberty comment reference_liberty: written sky130_fd_sc_hd__tt_025C_1v80.lib, spec sky130_fd_sc_hd__tt_100C_1v80.lib | reference_liberty sky130_fd_sc_hd__tt_100C_1v80.lib | yes |
@@ -735,13 +809,15 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | views.sdc.max_capacitance_off | SDC max_capacitance: written 0.080081, spec 0.08 | written = spec | yes |
 | views.sdc.max_transition_off | SDC max_transition: written 1.501501, spec 1.5 | written = spec | yes |
 | views.sdc.output_load_off | SDC output_load: written 0.005006, spec 0.005 | written = spec | yes |
+| views.spef.c.bound.high | C x 1.001010: ['SPEF bus1 ground C 16.8652 fF, wire model (nom) 16.8481 fF'] | 0.1 % | yes |
+| views.spef.c.bound.low | C x 0.998990: ['SPEF bus1 ground C 16.8311 fF, wire model (nom) 16.8481 fF'] | 0.1 % | yes |
 | views.spef.r.bound.high | R x 1.001010: ['SPEF bus1 R 362.831 ohm, ngspice 362.465 ohm (+0.101 %, bound 0.1 %)'] | 0.1 % | yes |
 | views.spef.r.bound.low | R x 0.998990: ['SPEF bus1 R 362.099 ohm, ngspice 362.465 ohm (-0.101 %, bound 0.1 %)'] | 0.1 % | yes |
-| views.sta.function_unknown_pin | OpenSTA read_check.tcl in read_check-t_e97g5q: exit -11: Warning 1130: badfn.lib line 160, function references unknown port C. | no OpenSTA message, exit 0 | yes |
+| views.sta.function_unknown_pin | OpenSTA read_check.tcl in read_check-lklyoo1i: exit -11: Warning 1130: badfn.lib line 252, function references unknown port C. | no OpenSTA message, exit 0 | yes |
 | views.sta.one_unannotated_driver | OpenSTA: 1 unannotated and 0 partially unannotated drivers with one.spef: | 0 unannotated drivers | yes |
-| views.sta.short_table_row | OpenSTA read_check.tcl in read_check-slh2lllt: exit 0: Warning 1259: short.lib line 78, cell_rise row has 7 columns but axis has 8. | no OpenSTA message | yes |
+| views.sta.short_table_row | OpenSTA read_check.tcl in read_check-66v3ylmq: exit 0: Warning 1259: short.lib line 78, cell_rise row has 7 columns but axis has 8. | no OpenSTA message | yes |
 | views.yosys.no_area | Yosys: no 'Chip area' in stat -liberty: noarea.lib gives its cells no area (yosys.log) | a known chip area | yes |
-| views.yosys.no_buffer | Yosys mapping onto nobuf.lib (yosys.log): exit 1: ABC: Error: Current library is not available.; Warning: ABC: failed to rename yosys_merged_39e8cde2.scl.663.tm | no ABC library complaint | yes |
+| views.yosys.no_buffer | Yosys mapping onto nobuf2.lib (yosys.log): exit 1: ERROR: ABC failed with status B | no ABC library complaint | yes |
 | windows.bus.settle_tolerance | 9.045 mV below the rest level: bus_full.sp: pattern 'single', line 4 (quiet line back to its rest level), edge rise: not settled at 3.658e-09 s: far end -9.0 mV from its rail (tolerance 9.0 mV, 0.5 % of VDD): window 3.61e-09 s too  | 9.000 mV | yes |
 | windows.bus.window_too_short | bus_full.sp: pattern 'opposite', line 3 (switching line), edge rise: not settled at 2.739e-09 s: far end -9.1 mV from its rail (tolerance 9.0 mV, 0.5 % of VDD): window 2.692e-09 s too short | within 0.5 % of VDD at the end of a 2.692 ns window | yes |
 | windows.char.window_at_prediction | 0.9 x the predicted 2.908 ns: char_INV_X1_A.sp: Y did not settle (rise) at slew 0.01 ns, load 0.08 pF: 1.5850 V at the end of the window, rail 1.6 V (window too short) | within 0.5 % of VDD of the rail before the next edge | yes |
@@ -765,18 +841,18 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | wire.c.fieldsolve.line_w1t1h1.sakurai_tamaru.factor_0.5 | x 0.5 | 0.07 | yes |
 | wire.c.fieldsolve.line_w1t1h1.sakurai_tamaru.factor_2 | x 2 | 0.07 | yes |
 | wire.c.fieldsolve.met1.convergence.bound | 0.010010000000000206 | 0.01 | yes |
-| wire.c.fieldsolve.met1.inner_over_isolated.openrcx_max.bound.high | 0.23771123986639792 | 0.15 | yes |
-| wire.c.fieldsolve.met1.inner_over_isolated.openrcx_max.bound.low | 0.17564569595310026 | 0.15 | yes |
-| wire.c.fieldsolve.met1.inner_over_isolated.openrcx_max.factor_0.5 | x 0.5 | 0.15 | yes |
-| wire.c.fieldsolve.met1.inner_over_isolated.openrcx_max.factor_2 | x 2 | 0.15 | yes |
-| wire.c.fieldsolve.met1.inner_over_isolated.openrcx_min.bound.high | 0.23337690190615024 | 0.15 | yes |
-| wire.c.fieldsolve.met1.inner_over_isolated.openrcx_min.bound.low | 0.17244303793847915 | 0.15 | yes |
-| wire.c.fieldsolve.met1.inner_over_isolated.openrcx_min.factor_0.5 | x 0.5 | 0.15 | yes |
-| wire.c.fieldsolve.met1.inner_over_isolated.openrcx_min.factor_2 | x 2 | 0.15 | yes |
-| wire.c.fieldsolve.met1.inner_over_isolated.openrcx_nom.bound.high | 0.23488621793538508 | 0.15 | yes |
-| wire.c.fieldsolve.met1.inner_over_isolated.openrcx_nom.bound.low | 0.1735582770181168 | 0.15 | yes |
-| wire.c.fieldsolve.met1.inner_over_isolated.openrcx_nom.factor_0.5 | x 0.5 | 0.15 | yes |
-| wire.c.fieldsolve.met1.inner_over_isolated.openrcx_nom.factor_2 | x 2 | 0.15 | yes |
+| wire.c.fieldsolve.met1.inner_over_isolated.openrcx_max.bound.high | 0.22736698254751497 | 0.1 | yes |
+| wire.c.fieldsolve.met1.inner_over_isolated.openrcx_max.bound.low | 0.1859899532719832 | 0.1 | yes |
+| wire.c.fieldsolve.met1.inner_over_isolated.openrcx_max.factor_0.5 | x 0.5 | 0.1 | yes |
+| wire.c.fieldsolve.met1.inner_over_isolated.openrcx_max.factor_2 | x 2 | 0.1 | yes |
+| wire.c.fieldsolve.met1.inner_over_isolated.openrcx_min.bound.high | 0.2232212579115384 | 0.1 | yes |
+| wire.c.fieldsolve.met1.inner_over_isolated.openrcx_min.bound.low | 0.182598681933091 | 0.1 | yes |
+| wire.c.fieldsolve.met1.inner_over_isolated.openrcx_min.factor_0.5 | x 0.5 | 0.1 | yes |
+| wire.c.fieldsolve.met1.inner_over_isolated.openrcx_min.factor_2 | x 2 | 0.1 | yes |
+| wire.c.fieldsolve.met1.inner_over_isolated.openrcx_nom.bound.high | 0.22466489444917373 | 0.1 | yes |
+| wire.c.fieldsolve.met1.inner_over_isolated.openrcx_nom.bound.low | 0.18377960050432818 | 0.1 | yes |
+| wire.c.fieldsolve.met1.inner_over_isolated.openrcx_nom.factor_0.5 | x 0.5 | 0.1 | yes |
+| wire.c.fieldsolve.met1.inner_over_isolated.openrcx_nom.factor_2 | x 2 | 0.1 | yes |
 | wire.c.fieldsolve.met1.sign_rules.diagonal_negative | C[1,1] = -2.7e-16 | Maxwell signs | yes |
 | wire.c.fieldsolve.met1.sign_rules.off_diagonal_positive | C[0,3] = 1e-30 | Maxwell signs | yes |
 | wire.c.fieldsolve.met1.sign_rules.row_sum_negative | C[1,1] = 2.55e-16 | Maxwell signs | yes |
@@ -785,7 +861,7 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | wire.c.fieldsolve.strip_w10h.hammerstad_jensen.bound.low | 4.460221094346913e-16 | 0.005 | yes |
 | wire.c.fieldsolve.strip_w10h.hammerstad_jensen.factor_0.5 | x 0.5 | 0.005 | yes |
 | wire.c.fieldsolve.strip_w10h.hammerstad_jensen.factor_2 | x 2 | 0.005 | yes |
-| wire.c.magic_style_gate | magic_extract: asked for style ngspice(nokit), /tmp/ci8/runs/rc-corners/bad-style/bus4_plain.ext was extracted in ngspic | the .ext header names the style asked for | yes |
+| wire.c.magic_style_gate | magic_extract: asked for style ngspice(nokit), /tmp/ci6/runs/rc-corners/bad-style/bus4_plain.ext was extracted in ngspic | the .ext header names the style asked for | yes |
 | wire.c.max.line1-2.coupling.x0.5 | coupling x 0.5: -32.0 % | 10 % | yes |
 | wire.c.max.line1-2.coupling.x2 | coupling x 2: +171.8 % | 10 % | yes |
 | wire.c.max.line1.ground.x0.5 | ground x 0.5: -41.7 % | 10 % | yes |
@@ -837,18 +913,15 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | wire.l.factor_2 | L x 2 | 1 % | yes |
 | wire.r_t.bound.high | R x 1.0010010 | 0.1 % | yes |
 | wire.r_t.bound.low | R x 0.9989990 | 0.1 % | yes |
-| wire.r_t.fault.tc_dropped | worst 28.4 % at -40 C (line 4: 368.317 ohm vs ngspice 286.914 ohm); by temperature 28.4 % at -40 C, 1.61 % at 25 C, 18.3 % at 100 C, 23.4 % at 125 C; at 25 C alone, the old check's one temperature and 2 % bound: 1.61 % | 0.1 % | yes |
-| wire.r_t.fault.tc_x1.5 | worst 14.2 % at -40 C (line 4: 246.212 ohm vs ngspice 286.914 ohm); by temperature 14.2 % at -40 C, 0.807 % at 25 C, 9.15 % at 100 C, 11.7 % at 125 C; at 25 C alone, the old check's one temperature and 2 % bound: 0.807 % | 0.1 % | yes |
-| wire.r_t.fault.tc_x1000 | worst 2.83e+04 % at -40 C (line 4: -81034.8 ohm vs ngspice 286.914 ohm); by temperature 2.83e+04 % at -40 C, 1.61e+03 % at 25 C, 1.83e+04 % at 100 C, 2.33e+04 % at 125 C; at 25 C alone, the old check's one temperature and 2 % bound: 1.61e+03 % | 0.1 % | yes |
 | wire.r_t.tnom_unaccounted | model (tref 30 C) vs ngspice at TNOM 27 C: 1.194 % at -40 C, 0.959 % at 25 C, 0.784 % at 100 C, 0.739 % at 125 C | 0.1 % | yes |
 | wire.rc_corner.max.just_past | nominal x 0.999 | >= nominal | yes |
 | wire.rc_corner.max.openrcx_max | OpenRCX max totals [0.1578, 0.2178, 0.2178, 0.1578] fF/um, nominal [0.169, 0.2447, 0.2447, 0.169] | >= nominal on every line | yes |
 | wire.rc_corner.min.just_past | nominal x 1.001 | <= nominal | yes |
 | wire.rc_corner.min.magic_lrlc | Magic ngspice(lrlc) totals [0.1657, 0.2596, 0.2596, 0.1657] fF/um, nominal [0.169, 0.2447, 0.2447, 0.169] | <= nominal on every line | yes |
-| wrtp.fixedpoint.current.inductive_x-1 | 19.093 mV | 3 mV | yes |
+| wrtp.fixedpoint.current.inductive_x-1 | 19.083 mV | 3 mV | yes |
 | wrtp.fixedpoint.current.inductive_x0 | 9.625 mV | 3 mV | yes |
-| wrtp.fixedpoint.voltage.inductive_x-1 | 22.271 mV | 3 mV | yes |
-| wrtp.fixedpoint.voltage.inductive_x0 | 11.290 mV | 3 mV | yes |
+| wrtp.fixedpoint.voltage.inductive_x-1 | 22.273 mV | 3 mV | yes |
+| wrtp.fixedpoint.voltage.inductive_x0 | 11.289 mV | 3 mV | yes |
 | wrtp.limit.delay.2e-11.+ | error +2.002e-12 | bound 2e-12 | yes |
 | wrtp.limit.delay.2e-11.- | error -2.002e-12 | bound 2e-12 | yes |
 | wrtp.limit.delay.4e-10.+ | error +2.002e-11 | bound 2e-11 | yes |
@@ -872,6 +945,5 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 
 | run | wall time |
 |---|---|
-| clean clone, 8 cores, empty HOME: .ci/run (install + tests) | 6 min 20 s (pytest 338 s, 767 tests) |
-| clean clone, 2 cores (taskset -c 0,1), empty HOME: .ci/run | 8 min 8 s (pytest 450 s, 767 tests) |
-| main job, 8 cores: bash scripts/main.sh --corner all (full grid at every corner) | 3 min 42 s |
+| clean clone, 2 cores (taskset -c 0,1), empty HOME: .ci/run (install + tests) | 11 min 17 s (pytest 633 s, 958 tests) |
+| main job, 6 cores: bash scripts/main.sh --corner all (ten cells, full grid at every corner) | 6 min 43 s |
