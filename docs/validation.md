@@ -37,7 +37,13 @@ inverter are the larger and smaller of its two arcs at the SDC's slew and load.
 | `sense.<cell>.<pin>-><out>` | the Liberty's `timing_sense` against the simulated output change when the input rises (from the same transients) | equal; a swing of at least 90 % VDD in the same direction at every point, else `non_unate` | a direction is right or wrong |
 | `function.<cell>.<out>` | DC operating point at every input combination (`val_dc.sp`) against the Liberty `function` evaluated in Python | every row: output > 0.9 VDD for 1, < 0.1 VDD for 0 | a row between the levels is not a logic value |
 | `pincap.<cell>.<pin>` | every capacitance attribute of the pin (`capacitance`, `rise_capacitance`, `fall_capacitance`) against the AC value of the largest side state | within 10 % | the brief's; the two methods agree to 0.1 to 0.9 % |
-| `kitref.<cell>.<pin>-><out>.<entry>` | our table values against the kit's `inv_1`, `nand2_1`, `buf_1` tables (bilinear, at our points inside the kit's range) | median \|error\| within 25 % | TOOLS.md: the kit's own netlists reach 9 to 14 % median against its tables |
+| `kitref.<cell>.<pin>-><out>.<entry>` | a standard-Vt cell's table values against the kit cell cells.toml names (`inv_1`, `inv_4`, `nand2_1`, `nor2_1`, `buf_1`; bilinear, at our points inside the kit's range) | median \|error\| within 25 % | TOOLS.md: the kit's own netlists reach 9 to 14 % median against its tables |
+| `lvtref.<cell>.<pin>-><out>.<entry>` | an lvt cell's table (OpenSTA at its held-out points) against its standard-Vt twin simulated there (the same devices with standard-Vt models; the kit has no lvt cells) | median lvt / twin inside its entry type's range (`acceptance.LVT_TWIN_RATIO`) | the measured speed-up's direction and range (docs/cells.md); each range leaves out a table x 2 or / 2 |
+| `devices.<cell>` | the committed netlist the characteriser reads against the cell's device table (cells.toml), device by device as LVS compares properties | no mismatch | a netlist is the declared one or it is not |
+
+Every reference simulation (held-out, truth table, pin capacitance, twin) runs a netlist written
+from the device table into its run folder (`char.cells.reference_netlist`), never the committed
+netlist the characteriser reads: a fault in that netlist shows as a figure past its bound.
 
 ### Held-out points
 
@@ -62,8 +68,26 @@ state, where the output swings). NAND2_X1 A: 2.14 fF with B = 1, 1.48 fF with B 
 
 ## Planted faults
 
+### In the pipeline (issue 6)
+
+Each is planted where the bug would live (pytest's monkeypatch of that one function, or a faulted
+copy of the netlist), the real pipeline runs on from there to its end with no error, and a named
+figure fails while the same figure passes in the clean run (`tests/test_planted.py`,
+`tests/test_cells.py`, `tests/test_metal_r.py`; reports/cells.md has the values):
+
+| fault | planted in | caught by |
+|---|---|---|
+| (a) one neighbour's coupling term with its sign flipped | the WR-TP update (`wrtp.relax.coupling_ratios`) | `wrtp.single.line1.rise.glitch`: the quiet line's glitch changes polarity (+820 mV against 36 mV) |
+| (b) metal tc x 1000 | the wire model's resistor (`wire.model.kit_resistor`) | `wire.r_t.nom.n40C` (2.8e4 % against 0.1 %) |
+| (c) one NAND2 pull-down L doubled | the committed netlist the characteriser reads (XMNB l 0.15 -> 0.3) | `devices.NAND2_X1`, and past that gate `heldout.NAND2_X1.{A,B}->Y.{cell_fall,fall_transition}` (up to 5.65 of the allowance); the kit median stays under 25 % |
+| (d) rise and fall swapped | the characteriser's reading of the NAND2 A arc (`char.nldm.read_arc`) | `heldout.NAND2_X1.A->Y.*` (cell_rise 4.33 of the allowance) |
+| (e) pin capacitance in fF under the pF unit | the Liberty writer | `pincap.NAND2_X1.A` (+99899 %); the header comparison alone passes |
+| (f) a wrong timing sense | the characteriser's TimingArc of NAND2 A | `sense.NAND2_X1.A->Y` |
+
+### Edits of the finished Liberty (they test the comparators)
+
 Each is a text transform of the real Liberty (`validate.faults`), so it parses, lints and reads
-in OpenSTA: it must be caught by a value past its bound, on that arc.
+in OpenSTA: it must be caught by a value past its bound, on that arc. Ids `fault.liberty_text_*`.
 
 | fault | transform | caught by | why it is caught |
 |---|---|---|---|
