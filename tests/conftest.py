@@ -122,6 +122,15 @@ def rc_caps(kit, bus_layout):
     return {rc: extract_rc(kit, bus_layout, rc, run_dir("rc-corners", "extract")) for rc in RC_CORNERS}
 
 
+@pytest.fixture(scope="session")
+def sweep_sample_runs(kit, spec, tmp_path_factory):
+    """[SweepRun] of the spec's sweep paths over CI's sample box (spec [sweep.sample]), once a
+    session: the sweep tests and the model tests judge the same runs."""
+    from partivolt.sweep import path, run
+    vdds, temps = spec.sweep_grid(sample=True)
+    return run.sweep_runs(kit, spec, path.paths(spec), vdds, temps, tmp_path_factory.mktemp("sweep") / "sweep")
+
+
 def pytest_sessionfinish(session, exitstatus):
     """After a whole-suite run, every row of the unmet list must have been checked this session:
     a row whose figure no test records any more (renamed, removed) would stay on the list unseen."""

@@ -13,6 +13,7 @@ BRIEF = {
     "KIT_MEDIAN_REL": 0.25,    # median against the kit's tables with plain netlists: 25 %
     "EXTRACTED_C_REL": 0.10,   # extracted C: 10 %
     "PIN_CAP_REL": 0.10,       # pin capacitance, second method: 10 %
+    "SWEEP_MEASURE_REL": 0.005,  # (V, T) sweep deck against the direct deck at a grid point: 0.5 %
 }
 
 # The project-set bounds: name -> (value, the brief figure of its kind or None where the brief has

@@ -26,6 +26,8 @@ KIT_MEDIAN_REL = 0.25
 EXTRACTED_C_REL = 0.10
 # Liberty pin capacitance vs the second method (AC small signal over the swing): brief, 10 %
 PIN_CAP_REL = 0.10
+# the (V, T) sweep deck's delay and slew vs the direct-run deck at a grid point: issue 7, 0.5 %
+SWEEP_MEASURE_REL = 0.005
 
 # --- project-set bounds: tighter than the brief's, each with its measured reason --------------
 

@@ -50,6 +50,35 @@ def cmd_report(args):
         print(f"wrote {report_cells.write(spec=spec)}")
 
 
+def _point(text):
+    """'1.8,25' -> (1.8, 25.0): a (V, T) point of --at."""
+    from .errors import SpecError
+    try:
+        v, t = (float(x) for x in text.split(","))
+    except ValueError:
+        raise SpecError(f"--at '{text}' is not a point V,T (e.g. --at 1.8,25)") from None
+    if not v > 0:
+        raise SpecError(f"--at '{text}': the supply {v:g} V is not positive")
+    return v, t
+
+
+def cmd_sweep(args):
+    """The supply x temperature study of the spec's driver-plus-wire paths (partivolt.sweep.job,
+    docs/sweep.md) into out/sweep/<section>/; --report also writes reports/supply-temperature.md.
+    Every input is checked before any simulation."""
+    from . import spec as spec_mod
+    from .kit import Kit
+    from .sweep import job, path as sweep_path, report
+    spec = spec_mod.load(args.spec, kit=args.kit)
+    points = [_point(a) for a in args.at]
+    section = sweep_path.paths(spec, args.section, args.driver)[0].section   # refuses a bad name first
+    kit = Kit(spec.kit)
+    kit.section_lines(section)
+    out = job.study(kit, spec, section, args.driver, args.sample, points, log=lambda s: print(s, flush=True))
+    if args.report:
+        print(f"wrote {report.write(out)}")
+
+
 def _common_options(parser, default):
     """--spec, --kit, --corner: taken before or after the subcommand (the later one wins)."""
     d = (lambda v: v) if default else (lambda v: argparse.SUPPRESS)
@@ -74,6 +103,17 @@ def build_parser():
     add("unmet", cmd_unmet, "print the list of figures not yet met")
     add("kit", cmd_kit, "check the kit and show the corner(s)")
     add("run", cmd_run, "the main job on the spec's bus at the corner (or at every corner: --corner all)")
+    w = add("sweep", cmd_sweep, "the (V, T) sweep of the driver-plus-wire paths (docs/sweep.md)")
+    w.add_argument("--section", default=None,
+                   help="process section (default: the spec's [sweep] section; one of its sections)")
+    w.add_argument("--driver", action="append", default=None,
+                   help="a one-input cell as the driver (repeatable; default: the spec's [sweep] drivers)")
+    w.add_argument("--at", action="append", default=[], metavar="V,T",
+                   help="answer the model at this (V, T) point, flagging extrapolated answers (repeatable)")
+    w.add_argument("--sample", action="store_true",
+                   help="sweep the spec's [sweep.sample] supplies and temperatures only (CI's sample)")
+    w.add_argument("--report", action="store_true",
+                   help="also write reports/supply-temperature.md (and its plots) from this sweep")
     r = add("report", cmd_report, "write the reports from the last test session's figures")
     r.add_argument("--wall-time", action="append", default=[],
                    help="a CI wall time to state, as 'run | time' (repeatable)")

@@ -104,8 +104,9 @@ def measure(kit, corner, workdir=None):
         return _CACHE[key]
 
 
-def _arcs():
-    return [(c, a) for c in cell_lib.CELLS.values() for a in c.arcs]
+def _arcs(cells=None):
+    """Every arc of every cell, or of the named `cells` only."""
+    return [(c, a) for c in cell_lib.CELLS.values() if cells is None or c.name in cells for a in c.arcs]
 
 
 def _out_edges(cell, arc):
@@ -113,15 +114,16 @@ def _out_edges(cell, arc):
     return ("rise", "fall") if cell.timing_sense(arc.related_pin) == "positive_unate" else ("fall", "rise")
 
 
-def write_deck(kit, corner, folder):
-    """Render drive.sp into `folder` (with the kit's section written out); returns the deck path."""
+def write_deck(kit, corner, folder, cells=None):
+    """Render drive.sp into `folder` (with the kit's section written out); returns the deck path.
+    `cells`: these cells only (default all)."""
     folder.mkdir(parents=True, exist_ok=True)
     models = kit.write_section(corner.section, folder / "models.spice")
     th = Thresholds.from_header(kit.liberty_header(corner.reference_liberty))
     vdd = corner.vdd
     t2 = DRIVE_START + DRIVE_RAMP + DRIVE_HALF_WINDOW
     instances, measures = [], []
-    for i, (c, a) in enumerate(_arcs(), start=1):
+    for i, (c, a) in enumerate(_arcs(cells), start=1):
         nets = {a.related_pin: f"in{i}", c.output: f"out{i}"}
         nets.update({p: ("VPWR" if v else "VGND") for p, v in a.side.items()})
         instances.append(decks.render(
@@ -139,7 +141,7 @@ def write_deck(kit, corner, folder):
                            f"settle_{tag}": (1 - DRIVE_TOL if rising else DRIVE_TOL) * vdd})
         measures.append(decks.render("drive_meas.sp", i=i, vmid=0.5 * vdd, t_second=t2,
                                      q_from=DRIVE_START - 1e-12, q_to=t2 - 1e-12, **values))
-    includes = sorted({f'.include "{c.file.resolve()}"' for c, _ in _arcs()})
+    includes = sorted({f'.include "{c.file.resolve()}"' for c, _ in _arcs(cells)})
     deck = folder / "drive.sp"
     deck.write_text(decks.render(
         "drive.sp", corner=corner.name, section=corner.section, vdd=float(vdd),
@@ -151,9 +153,9 @@ def write_deck(kit, corner, folder):
     return deck
 
 
-def read_run(r, corner):
-    """Drive from a finished run of drive.sp (its log's measures, in loop order)."""
-    arcs = _arcs()
+def read_run(r, corner, cells=None):
+    """Drive from a finished run of drive.sp (its log's measures, in loop order); `cells` as written."""
+    arcs = _arcs(cells)
     names = [f"{m}{i}" for i in range(1, len(arcs) + 1) for m in MEASURES]
     got = {}
     for name, value in r.measures():

@@ -27,6 +27,11 @@ The same at another corner, by kit name or engineer's name, or at every corner (
     bash scripts/main.sh --corner cold-low-supply
     bash scripts/main.sh --corner all
 
+The supply x temperature study of a driver-plus-wire path (issue 7: sweep, interpolation with
+extrapolated answers flagged, crossovers confirmed by direct runs; docs/sweep.md), after the install:
+
+    .venv/bin/partivolt sweep --report                 # tt; --section ss|ff, --at 1.63,17 ...
+
 Install everything and run the tests (what CI runs; prints the unmet list first):
 
     bash scripts/test.sh
@@ -49,6 +54,7 @@ and work with an empty `HOME`. A missing kit answers `nokit: <what is missing>` 
 | `src/partivolt/wire` | p.u.l. R (kit resistor per RC corner, R(T)), L (partial inductance), C (Magic coupling, OpenRCX ground, a 2-D field solve as check) and their checks |
 | `src/partivolt/wrtp` | full coupled run and WR-TP relaxation |
 | `src/partivolt/char` | NLDM characterisation of the cells |
+| `src/partivolt/sweep` | the supply x temperature study: path, sweep and direct decks, (V, T) model, crossovers, plots, report |
 | `src/partivolt/views` | Liberty, SPEF, Verilog, SDC writers and the Liberty lint |
 | `src/partivolt/checks` | OpenSTA Tcl and Yosys scripts, and the thin Python that runs them |
 | `src/partivolt/validate` | held-out points, function and timing sense by simulation, kit reference, planted faults |
@@ -57,6 +63,7 @@ and work with an empty `HOME`. A missing kit answers `nokit: <what is missing>` 
 | `src/partivolt/job.py` | the main job at one corner or every corner |
 | `reports/corners.md` | every figure at every corner, with error histograms (`reports/corners/*.png`), written by `partivolt report` |
 | `reports/cells.md` | the cell set: device tables, per cell and arc the worst held-out error, the kit median or the lvt reference, and each planted fault with the figure that caught it (`partivolt report`) |
+| `reports/supply-temperature.md` | the supply x temperature study at tt: lengths and wire shares, crossovers, the temperature-insensitive supply, held-out errors, plots (`partivolt sweep --report`) |
 | `reports/spine.md` | the spine's numbers (issue 2, one corner) |
 | `samples/` | one small Liberty sample a corner (the CI sample grid); a test compares each with a fresh characterisation |
 
