@@ -14,6 +14,8 @@ BRIEF = {
     "EXTRACTED_C_REL": 0.10,   # extracted C: 10 %
     "PIN_CAP_REL": 0.10,       # pin capacitance, second method: 10 %
     "SWEEP_MEASURE_REL": 0.005,  # (V, T) sweep deck against the direct deck at a grid point: 0.5 %
+    "TWO_LEVEL_SWEEPS": 6,        # two-level WR-TP: at most 6 sweeps to 1 mV (issue 8)
+    "TWO_LEVEL_SPEEDUP": {24: 1.0, 48: 10.0},   # full run / two-level: faster from 24 lines, 10 x at 48
 }
 
 # The project-set bounds: name -> (value, the brief figure of its kind or None where the brief has
@@ -34,7 +36,7 @@ PROJECT = {
 }
 
 # Bounds that are not relative errors (a factor of 2 is not theirs to catch).
-NOT_RELATIVE = {"TIMING_ABS_PS", "GLITCH_VDD", "LOGIC_MARGIN_VDD", "LVT_TWIN_RATIO"}
+NOT_RELATIVE = {"TIMING_ABS_PS", "GLITCH_VDD", "LOGIC_MARGIN_VDD", "LVT_TWIN_RATIO", "TWO_LEVEL_SWEEPS", "TWO_LEVEL_SPEEDUP"}
 
 # Medians of lvt / standard-Vt twin an entry type, measured over the five lvt cells' held-out
 # points at tt_025C_1v80 (smallest, largest): each LVT_TWIN_RATIO range must hold them and leave

@@ -32,28 +32,33 @@ GATES = {None: ("magic_drc", "klayout_drc", "extract", "lvs"),
          "open": ("lvs",)}
 
 
-@pytest.fixture(scope="session")
-def runs(kit, spec):
-    """{fault: {'layout': Future, gate: Future}} for the clean bus (None) and each fault."""
-    root = run_dir("layout-tests")
-    length = float(spec.bus["length"])
-
+def run_gates(kit, root, schematic, gate_of=None, **draw_args):
+    """{fault: {'layout': Future, gate: Future}}: each layout of GATES drawn (draw_args: lines, length,
+    layer, fault_line) and its gates run on it, two at a time. `gate_of(name, layout, folder)` may
+    run a gate itself (default: the sign-off's, LVS against `schematic`)."""
     def gate(name, layout, folder):
         if name == "lvs":
-            return so.lvs(kit, layout, folder, reference=CASE_SCHEMATIC)
+            return so.lvs(kit, layout, folder, reference=schematic)
         return getattr(so, name)(kit, layout, folder)
 
+    gate_of = gate_of or gate
     with ThreadPoolExecutor(max_workers=2) as pool:
-        out = {f: {"layout": pool.submit(draw, kit, root / str(f) / "draw", lines=4, length=length,
-                                         layer="met1", fault=f)} for f in GATES}
+        out = {f: {"layout": pool.submit(draw, kit, root / str(f) / "draw", fault=f, **draw_args)} for f in GATES}
         for f, gates in GATES.items():
             try:
                 layout = out[f]["layout"].result()
             except Exception:
                 continue    # the test that needs this layout re-raises it
             for g in gates:
-                out[f][g] = pool.submit(gate, g, layout, root / str(f) / g)
+                out[f][g] = pool.submit(gate_of, g, layout, root / str(f) / g)
     return out
+
+
+@pytest.fixture(scope="session")
+def runs(kit, spec):
+    """{fault: {'layout': Future, gate: Future}} for the clean bus (None) and each fault."""
+    return run_gates(kit, run_dir("layout-tests"), CASE_SCHEMATIC, lines=4, length=float(spec.bus["length"]),
+                     layer="met1")
 
 
 def result(runs, fault, gate):

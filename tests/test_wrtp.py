@@ -42,10 +42,13 @@ def test_wrtp_matches_full_run(ran, corner):
 
 
 def test_sweep_count(ran, corner):
+    """The default update (two-level) within issue 8's target at every corner."""
     _, relaxed, full, _ = ran
-    check_figure(at(corner, f"wrtp.{full.pattern.name}.sweeps"), relaxed.iterations <= MAX_SWEEPS,
-                 f"{relaxed.iterations} sweeps (last change {relaxed.history[-1] * 1e3:.3f} mV)",
-                 f"<= {MAX_SWEEPS} sweeps to {TOL * 1e3:g} mV")
+    target = acceptance.TWO_LEVEL_SWEEPS
+    true = f", true error {relaxed.true_error[-1] * 1e3:.3f} mV" if len(getattr(relaxed, "true_error", ())) else ""
+    check_figure(at(corner, f"wrtp.{full.pattern.name}.sweeps"), relaxed.iterations <= target,
+                 f"{relaxed.iterations} sweeps (last change {relaxed.history[-1] * 1e3:.3f} mV{true})",
+                 f"<= {target} sweeps to {TOL * 1e3:g} mV")
     assert relaxed.history[-1] < TOL and len(relaxed.history) == relaxed.iterations - 1
 
 

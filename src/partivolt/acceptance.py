@@ -29,6 +29,12 @@ PIN_CAP_REL = 0.10
 # the (V, T) sweep deck's delay and slew vs the direct-run deck at a grid point: issue 7, 0.5 %
 SWEEP_MEASURE_REL = 0.005
 
+# two-level WR-TP: sweeps to a 1 mV change, N = 4 and 12, both patterns: issue 8, at most 6
+TWO_LEVEL_SWEEPS = 6
+# two-level WR-TP's whole relaxation against the full run, wall time (scripts/bench_wrtp.py): issue 8,
+# faster from N = 24 lines, at least 10 x faster at N = 48
+TWO_LEVEL_SPEEDUP = {24: 1.0, 48: 10.0}
+
 # --- project-set bounds: tighter than the brief's, each with its measured reason --------------
 
 # wire R(T), model and SPEF, vs ngspice's kit resistor: measured 1.6e-13; a TNOM left at 27 C is 0.74 % off

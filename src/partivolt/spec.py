@@ -4,6 +4,7 @@ A corner is named two ways: by its kit name (the table key, e.g. `ss_n40C_1v60`,
 Liberty files are named) and by the name an engineer says (its alias, e.g. `cold-low-supply`).
 `Spec.corner` and `Spec.select` take either; `select('all')` gives every corner in spec order.
 """
+import dataclasses
 import tomllib
 from dataclasses import dataclass
 
@@ -45,6 +46,7 @@ class Spec:
     bus: dict
     characterisation: dict
     sweep: dict = None       # [sweep], checked by _check_sweep (partivolt.sweep)
+    buses: dict = None       # {name: table like [bus]}: [buses.<name>], further buses (with_bus)
 
     def corner(self, name=None):
         """The corner named by kit name or alias, or the default one; an unknown name is an
@@ -63,6 +65,14 @@ class Spec:
         if name == ALL:
             return list(self.corners.values())
         return [self.corner(name)]
+
+    def with_bus(self, name):
+        """This spec with [buses.<name>] as its [bus]: every step of the bus chain (layout, wire
+        model, case files, patterns, WR-TP) reads spec.bus, so a second bus goes through it unchanged."""
+        buses = self.buses or {}
+        if name not in buses:
+            raise SpecError(f"unknown bus '{name}' (the spec {self.path} names: {', '.join(buses) or 'none'})")
+        return dataclasses.replace(self, bus=buses[name])
 
     @property
     def sample(self):
@@ -124,13 +134,32 @@ def load(path=None, kit=None):
             raise SpecError(f"{path}: corner name(s) used twice or reserved: {', '.join(dup)}")
         spec = Spec(path=path, kit=kit or raw["kit"], default_corner=raw["default_corner"],
                     corners=corners, sdc=raw["sdc"], derate=raw["derate"], limits=raw["limits"],
-                    bus=raw["bus"], characterisation=raw["characterisation"], sweep=raw["sweep"])
+                    bus=raw["bus"], characterisation=raw["characterisation"], sweep=raw["sweep"],
+                    buses=raw.get("buses", {}))
+        _check_bus(f"{path}: [bus]", spec.bus)
+        for name, bus in spec.buses.items():
+            _check_bus(f"{path}: [buses.{name}]", bus)
         _check_sample(path, spec.characterisation)
         _check_sweep(path, spec.sweep)
     except KeyError as e:
         raise SpecError(f"{path}: missing key {e}") from None
     spec.corner()  # the default corner must exist
     return spec
+
+
+BUS_FIELDS = ("lines", "layer", "length", "segments", "victim")
+
+
+def _check_bus(where, bus):
+    """A bus table: its fields, whole numbers of lines and sections, the victim one of its lines."""
+    _check_fields(where, bus, BUS_FIELDS)
+    for key in ("lines", "segments", "victim"):
+        if not (isinstance(bus[key], int) and bus[key] >= 1):
+            raise SpecError(f"{where}: {key} must be a whole number >= 1")
+    if not 1 <= bus["victim"] <= bus["lines"]:
+        raise SpecError(f"{where}: victim line {bus['victim']} is not one of 1..{bus['lines']}")
+    if not (isinstance(bus["length"], (int, float)) and bus["length"] > 0):
+        raise SpecError(f"{where}: length must be a positive length in um")
 
 
 def _check_sample(path, ch):

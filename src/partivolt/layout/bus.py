@@ -1,9 +1,9 @@
 """Draw an N-line metal bus at the kit's minimum width and spacing (bus.tcl, batch Magic).
 
 Faults, each one manufacturing-grid step past a limit or a wiring error, for the gates'
-must-fail cases: 'narrow_width' (line 2 one step under minimum width), 'narrow_gap'
-(the gap between lines 1 and 2 one step under minimum spacing), 'short' (a bridge
-between lines 1 and 2), 'open' (line 2 cut).
+must-fail cases, at an inner line f (FAULT_LINE = 2 unless given): 'narrow_width' (line f one
+step under minimum width), 'narrow_gap' (the gap between lines f-1 and f one step under minimum
+spacing), 'short' (a bridge between lines f-1 and f), 'open' (line f cut).
 """
 from dataclasses import dataclass
 from pathlib import Path
@@ -37,7 +37,7 @@ class Layout:
         return self.plain_mag.stem
 
 
-def draw(kit, workdir, lines=4, length=300.0, layer="met1", fault=None):
+def draw(kit, workdir, lines=4, length=300.0, layer="met1", fault=None, fault_line=FAULT_LINE):
     """Draw the bus in `workdir` with Magic; returns its Layout.
 
     Parameters
@@ -48,11 +48,14 @@ def draw(kit, workdir, lines=4, length=300.0, layer="met1", fault=None):
     length : float, um, at least MIN_LENGTH
     layer : 'met1' .. 'met5'
     fault : None or one of FAULTS
+    fault_line : int, the 1-based inner line the fault is drawn at (a short bridges it to the line below)
     """
     if fault is not None and fault not in FAULTS:
         raise ValueError(f"fault '{fault}' is not one of {', '.join(FAULTS)}")
     if int(lines) != lines or lines < 2:
         raise ValueError(f"a bus has at least 2 lines, not {lines}")
+    if fault is not None and not 2 <= fault_line <= lines - 1:
+        raise ValueError(f"fault line {fault_line} is not an inner line of 2..{lines - 1}")
     if not length >= MIN_LENGTH:
         raise ValueError(f"bus length {length} um is under {MIN_LENGTH} um")
     width, spacing = metal_rules(kit, layer)
@@ -62,7 +65,7 @@ def draw(kit, workdir, lines=4, length=300.0, layer="met1", fault=None):
     params = dict(bus_cell=cell, bus_lines=int(lines), bus_width=width, bus_spacing=spacing,
                   bus_length=float(length), bus_grid=grid, bus_metal=f"metal{n}",
                   bus_marker=f"rmetal{n}", bus_marker_length=MARKER_LENGTH,
-                  bus_fault=fault or "none", bus_fault_line=FAULT_LINE, bus_delta=grid)
+                  bus_fault=fault or "none", bus_fault_line=int(fault_line), bus_delta=grid)
     mag, plain, gds = tools.magic("magic_draw", kit, "bus.tcl", workdir,
                                   [f"{cell}.mag", f"{cell}_plain.mag", f"{cell}.gds"], params)
     return Layout(cell=cell, mag=mag, gds=gds, plain_mag=plain, lines=int(lines),

@@ -1,6 +1,7 @@
 """The bus case files: the p.u.l. matrices of a WireModel as TOML, and its fully coupled deck.
 
-One pair a corner, tests/cases/bus4_met1_<corner>.toml and .sp. Written by partivolt
+One pair a bus and corner, tests/cases/bus<lines>_<layer>_<corner>.toml and .sp (bus4_met1_* the
+spec's [bus] at every corner, bus12_met1_* its [buses.bus12] at the default corner). Written by partivolt
 (`write`, `write_case_files`), read back with `read`; units as the keys say (ohm/um, pH/um,
 fF/um): round numbers a reader can check against docs/wire-model.md.
 """
@@ -16,9 +17,10 @@ PH, FF = 1e-12, 1e-15
 CASES = REPO_DIR / "tests" / "cases"
 
 
-def case_paths(corner):
-    """(toml, deck) of a corner's committed bus case."""
-    return CASES / f"bus4_met1_{corner.name}.toml", CASES / f"bus4_met1_{corner.name}.sp"
+def case_paths(corner, bus=None):
+    """(toml, deck) of a corner's committed bus case; bus: a spec bus table (default the 4-line one)."""
+    stem = f"bus{int(bus['lines'])}_{bus['layer']}" if bus else "bus4_met1"
+    return CASES / f"{stem}_{corner.name}.toml", CASES / f"{stem}_{corner.name}.sp"
 
 
 def _row(values, fmt="{:.6g}"):
@@ -124,7 +126,7 @@ def case_deck(kit, spec, corner, model):
 def write_case_files(kit, spec, corner, workdir, caps=None):
     """Regenerate a corner's committed bus case: the p.u.l. matrices (TOML) and the full bus deck."""
     model, _, sources = fresh_model(kit, spec, corner, workdir, caps)
-    toml_path, deck_path = case_paths(corner)
+    toml_path, deck_path = case_paths(corner, spec.bus)
     write(model, toml_path, corner, sources)
     committed, _ = read(toml_path)      # the deck is rendered from the rounded values the file holds
     deck_path.write_text(case_deck(kit, spec, corner, committed))

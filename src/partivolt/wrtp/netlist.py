@@ -156,12 +156,28 @@ def line_inductance(model, split):
     raise ValueError(f"unknown split '{split}' (known: voltage, current)")
 
 
-def line_deck(spec, corner, model, pattern, stim, k, sweep, split, sources=None):
+CAP_FORMS = ("plain", "rewrite")
+
+
+def line_shunt(model, cap_form):
+    """(ground, coupled) (N,) F/um of each line's node capacitors: C_kk and 0 ('plain'), or the
+    ground capacitance Cg_k and the sum of its couplings, the latter to the replayed neighbours
+    ('rewrite'); the two add up to C_kk either way."""
+    if cap_form == "plain":
+        return np.diag(model.c).copy(), np.zeros(model.lines)
+    if cap_form == "rewrite":
+        return model.c_ground(), np.diag(model.c) - model.c_ground()
+    raise ValueError(f"unknown capacitive form '{cap_form}' (known: {', '.join(CAP_FORMS)})")
+
+
+def line_deck(spec, corner, model, pattern, stim, k, sweep, split, sources=None, cap_form="plain"):
     """Text of line k (1-based) alone.
 
     sources : None for the zero initial guess, else a dict of this line's relaxation sources on
         the stimulus grid: 'e' (S, T) V series, 'i' (S, T) A across the inductor, 'j' (S+1, T) A
-        node to ground; a missing key is a zero source.
+        node to ground ('plain'), 'u' (S+1, T) V behind the coupling capacitor ('rewrite'); a
+        missing key is a zero source.
+    cap_form : 'plain' or 'rewrite', the node capacitors and their source (line_shunt)
     """
     s = model.segments
     dx = model.length / s
@@ -176,8 +192,14 @@ def line_deck(spec, corner, model, pattern, stim, k, sweep, split, sources=None)
     sections = [render("wrtp_section.sp", k=k, s=i, p=i - 1, r=model.r[k - 1] * dx, l=lk * dx,
                        e=value("e", i - 1, E_ATOL), i=value("i", i - 1, J_ATOL))
                 for i in range(1, s + 1)]
-    nodes = [render("wrtp_node.sp", k=k, n=i, c=model.c[k - 1, k - 1] * dx * w[i], j=value("j", i, J_ATOL))
-             for i in range(s + 1)]
+    ground, coupled = (x[k - 1] for x in line_shunt(model, cap_form))
+    if cap_form == "plain":
+        nodes = [render("wrtp_node.sp", k=k, n=i, c=ground * dx * w[i], j=value("j", i, J_ATOL))
+                 for i in range(s + 1)]
+    else:
+        nodes = [render("wrtp_node_rewrite.sp", k=k, n=i, c=ground * dx * w[i], cc=coupled * dx * w[i],
+                        u=value("u", i, E_ATOL))
+                 for i in range(s + 1)]
     return render("wrtp_line.sp", **_common(spec, corner, model, pattern, stim), k=k, sweep=sweep,
-                  split=split, ends=_ends(spec, model, pattern, stim, k), sections="".join(sections),
+                  split=split, cap_form=cap_form, ends=_ends(spec, model, pattern, stim, k), sections="".join(sections),
                   nodes="".join(nodes), saves=" ".join(line_saves(k, s)))

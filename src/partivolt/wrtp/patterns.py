@@ -2,7 +2,9 @@
 
 Pattern names (spec.bus.victim is the 1-based victim line v):
   'single'   : line v switches, every other line is quiet;
-  'opposite' : lines v-1 and v+1 switch opposite to line v, the others are quiet.
+  'opposite' : lines v-1 and v+1 switch opposite to line v, the others are quiet;
+  'alternating' : every line switches, those at odd distance from v opposite to it, those at even
+                  distance with it (the worst case of the inner lines' coupling; the 12-line bus).
 Line v's input rises at t_rise and falls at t_fall (two edges per run). A quiet line's input
 stays low, so its driver holds the line high.
 
@@ -33,7 +35,8 @@ from ..char import drive as drive_mod
 from ..decks import pwl
 from .accuracy import SETTLE_TOL
 
-PATTERNS = ("single", "opposite")
+PATTERNS = ("single", "opposite")              # what the 4-line bus runs at every corner
+ALL_PATTERNS = PATTERNS + ("alternating",)      # what pattern() knows (the 12-line bus runs all)
 T_FIRST = 50e-12        # s, start of the first input ramp
 # Without it the bound already lies 19 to 24 % above the last settling measured ('opposite', six
 # corners, their committed bus cases) and 62 to 87 % above it ('single'); 10 % more covers what the
@@ -73,8 +76,10 @@ def pattern(spec, name):
         signs = [1 if k == v else 0 for k in range(1, n + 1)]
     elif name == "opposite":
         signs = [1 if k == v else -1 if abs(k - v) == 1 else 0 for k in range(1, n + 1)]
+    elif name == "alternating":
+        signs = [-1 if abs(k - v) % 2 else 1 for k in range(1, n + 1)]
     else:
-        raise ValueError(f"unknown pattern '{name}' (known: {', '.join(PATTERNS)})")
+        raise ValueError(f"unknown pattern '{name}' (known: {', '.join(ALL_PATTERNS)})")
     return Pattern(name=name, signs=tuple(signs), victim=v)
 
 

@@ -1,0 +1,1 @@
+CC{{g}}_{{n}} u{{g}}_{{n}} u{{h}}_{{n}} {{c}}

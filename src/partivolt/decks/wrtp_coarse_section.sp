@@ -1,0 +1,1 @@
+R{{g}}_{{s}} u{{g}}_{{p}} u{{g}}_{{s}} {{r}}

@@ -52,7 +52,7 @@ and work with an empty `HOME`. A missing kit answers `nokit: <what is missing>` 
 | `src/partivolt/kit` | kit discovery, corner sections written out, the reference Liberty's header |
 | `src/partivolt/layout` | Magic Tcl to draw, DRC and extract; KLayout DRC; Netgen LVS |
 | `src/partivolt/wire` | p.u.l. R (kit resistor per RC corner, R(T)), L (partial inductance), C (Magic coupling, OpenRCX ground, a 2-D field solve as check) and their checks |
-| `src/partivolt/wrtp` | full coupled run and WR-TP relaxation |
+| `src/partivolt/wrtp` | full coupled run and WR-TP relaxation (two-level by default; the paper's plain update and its Sec. V-B rewrite) |
 | `src/partivolt/char` | NLDM characterisation of the cells |
 | `src/partivolt/sweep` | the supply x temperature study: path, sweep and direct decks, (V, T) model, crossovers, plots, report |
 | `src/partivolt/views` | Liberty, SPEF, Verilog, SDC writers and the Liberty lint |
@@ -72,8 +72,12 @@ and work with an empty `HOME`. A missing kit answers `nokit: <what is missing>` 
 - **WR-TP update.** The paper's series-voltage form of the inductive coupling (Sec. IV-A) diverges on
   this bus: the partial inductances of parallel 300 um bars are so strongly coupled (K 0.73 to 0.86)
   that the Jacobi matrix of L has spectral radius 2.4. The default (`split="current"`) applies the same
-  waveform scaling to L^-1, which is diagonally dominant (0.94), as Sec. V-B asks; the paper's form is
-  kept (`split="voltage"`) and a test shows it diverging. Derivation: `docs/wrtp.md`.
+  waveform scaling to L^-1, whose Jacobi radius is 0.94: the project's own extension, not the paper's
+  (its Sec. V-B rewrite changes the shunt admittance and the current source, `cap_form="rewrite"`); the
+  paper's form is kept (`split="voltage"`) and a test shows it diverging. The default sweep is
+  two-level (red-black line runs and one coarse circuit a sweep that corrects each group of lines):
+  6 sweeps at 4 and 12 lines where the paper's plain Jacobi sweep takes 18 to 26 (`run_pattern(...,
+  update="jacobi")` keeps it). Derivation: `docs/wrtp.md`; counts and cost: `reports/wrtp.md`.
 - **Crosstalk that OpenSTA does not see.** OpenSTA grounds the SPEF's coupling caps. On this bus 92 % of
   an inner line's capacitance is coupling, and quiet neighbours held by INV_X1 move 0.37 to 0.60 V while
   the victim switches, so at every corner the path at transistor level is faster than OpenSTA says: +12 to
