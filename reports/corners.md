@@ -6,12 +6,12 @@ Written by `partivolt report` from the figures record of the last test session (
 
 | corner | RC | worst held-out (of allowance) | worst kit median | WR-TP sweeps (single / opposite) | path max | path min |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | nom | NAND2_X1_LVT.B->Y.rise_transition: -3.56 % (-1.88 ps of 52.87 ps), 0.71 of the allowance | INV_X4.A->Y.cell_rise: 33.14 % | 18 / 24 | +16.15 % (unmet list) | +26.08 % (unmet list) |
-| tt_100C_1v80 | nom | NAND2_X1.A->Y.rise_transition: +2.19 % (+2.68 ps of 122.39 ps), 0.44 of the allowance | BUF_X1.A->X.cell_fall: 23.23 % | 18 / 24 | +16.58 % (unmet list) | +25.34 % (unmet list) |
-| ss_n40C_1v60 | max | INV_X1.A->Y.fall_transition: +2.38 % (+6.57 ps of 276.30 ps), 0.48 of the allowance | BUF_X1.A->X.cell_rise: 34.75 % | 20 / 26 | +12.48 % (unmet list) | +28.24 % (unmet list) |
-| ss_100C_1v60 | max | NAND2_X1.A->Y.cell_rise: -3.09 % (-4.95 ps of 159.95 ps), 0.62 of the allowance | BUF_X1.A->X.cell_fall: 33.66 % | 18 / 25 | +15.56 % (unmet list) | +25.48 % (unmet list) |
-| ff_n40C_1v95 | min | INV_X1.A->Y.cell_fall: -4.82 % (-1.47 ps of 30.50 ps), 0.73 of the allowance | NAND2_X1.A->Y.cell_fall: 25.85 % | 20 / 25 | +16.83 % (unmet list) | +30.22 % (unmet list) |
-| ff_100C_1v95 | min | INV_X1.A->Y.cell_fall: -3.47 % (-4.70 ps of 135.48 ps), 0.69 of the allowance | NAND2_X1.A->Y.cell_fall: 23.26 % | 19 / 24 | +18.26 % (unmet list) | +27.71 % (unmet list) |
+| tt_025C_1v80 | nom | NAND2_X1_LVT.B->Y.rise_transition: -3.56 % (-1.88 ps of 52.87 ps), 0.71 of the allowance | INV_X4.A->Y.cell_rise: 33.14 % | 6 / 6 | +16.15 % (unmet list) | +26.08 % (unmet list) |
+| tt_100C_1v80 | nom | NAND2_X1.A->Y.rise_transition: +2.19 % (+2.68 ps of 122.39 ps), 0.44 of the allowance | BUF_X1.A->X.cell_fall: 23.23 % | 6 / 6 | +16.58 % (unmet list) | +25.34 % (unmet list) |
+| ss_n40C_1v60 | max | INV_X1.A->Y.fall_transition: +2.38 % (+6.57 ps of 276.30 ps), 0.48 of the allowance | BUF_X1.A->X.cell_rise: 34.75 % | 6 / 6 | +12.48 % (unmet list) | +28.24 % (unmet list) |
+| ss_100C_1v60 | max | NAND2_X1.A->Y.cell_rise: -3.09 % (-4.95 ps of 159.95 ps), 0.62 of the allowance | BUF_X1.A->X.cell_fall: 33.66 % | 6 / 6 | +15.56 % (unmet list) | +25.48 % (unmet list) |
+| ff_n40C_1v95 | min | INV_X1.A->Y.cell_fall: -4.82 % (-1.47 ps of 30.50 ps), 0.73 of the allowance | NAND2_X1.A->Y.cell_fall: 25.85 % | 6 / 6 | +16.83 % (unmet list) | +30.22 % (unmet list) |
+| ff_100C_1v95 | min | INV_X1.A->Y.cell_fall: -3.47 % (-4.70 ps of 135.48 ps), 0.69 of the allowance | NAND2_X1.A->Y.cell_fall: 23.26 % | 6 / 6 | +18.26 % (unmet list) | +27.71 % (unmet list) |
 
 ## tt_025C_1v80 (nominal): section tt, 1.8 V, 25 C, RC corner nom
 
@@ -47,8 +47,8 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_tt_025C_1v80.toml`): R at
 
 | pattern | sweeps | worst delay error | worst slew error | worst glitch error |
 |---|---|---|---|---|
-| single | 18 sweeps | -0.358 ps at line2.rise, 0.039 of the bound | +0.266 ps at line2.rise, 0.019 of the bound | -1.015 mV at line4.rise, 0.028 of the bound |
-| opposite | 24 sweeps | +0.028 ps at line1.fall, 0.004 of the bound | -0.267 ps at line1.fall, 0.030 of the bound | -0.388 mV at line4.fall, 0.011 of the bound |
+| single | 6 sweeps | -0.098 ps at line2.fall, 0.005 of the bound | -0.196 ps at line2.fall, 0.006 of the bound | +0.080 mV at line1.rise, 0.002 of the bound |
+| opposite | 6 sweeps | -0.140 ps at line1.rise, 0.005 of the bound | +0.039 ps at line1.fall, 0.004 of the bound | +0.182 mV at line4.fall, 0.005 of the bound |
 
 ### Liberty: held-out points and the kit's tables
 
@@ -164,8 +164,8 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_tt_100C_1v80.toml`): R at
 
 | pattern | sweeps | worst delay error | worst slew error | worst glitch error |
 |---|---|---|---|---|
-| single | 18 sweeps | -0.354 ps at line2.rise, 0.034 of the bound | +0.444 ps at line2.rise, 0.026 of the bound | -0.888 mV at line4.rise, 0.025 of the bound |
-| opposite | 24 sweeps | -0.107 ps at line3.fall, 0.011 of the bound | -0.287 ps at line1.fall, 0.025 of the bound | -0.301 mV at line4.fall, 0.008 of the bound |
+| single | 6 sweeps | -0.074 ps at line2.fall, 0.004 of the bound | -0.117 ps at line2.fall, 0.004 of the bound | +0.085 mV at line1.rise, 0.002 of the bound |
+| opposite | 6 sweeps | -0.207 ps at line3.rise, 0.007 of the bound | -0.094 ps at line3.fall, 0.005 of the bound | +0.087 mV at line4.fall, 0.002 of the bound |
 
 ### Liberty: held-out points and the kit's tables
 
@@ -249,8 +249,8 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_ss_n40C_1v60.toml`): R at
 
 | pattern | sweeps | worst delay error | worst slew error | worst glitch error |
 |---|---|---|---|---|
-| single | 20 sweeps | -0.504 ps at line2.rise, 0.041 of the bound | -0.347 ps at line2.rise, 0.019 of the bound | -1.132 mV at line4.rise, 0.035 of the bound |
-| opposite | 26 sweeps | +0.141 ps at line1.fall, 0.017 of the bound | -0.441 ps at line1.fall, 0.043 of the bound | -0.697 mV at line4.fall, 0.022 of the bound |
+| single | 6 sweeps | -0.255 ps at line2.fall, 0.007 of the bound | -0.588 ps at line2.fall, 0.010 of the bound | +0.103 mV at line1.rise, 0.003 of the bound |
+| opposite | 6 sweeps | +0.489 ps at line2.fall, 0.005 of the bound | +0.182 ps at line1.rise, 0.004 of the bound | +0.086 mV at line4.fall, 0.003 of the bound |
 
 ### Liberty: held-out points and the kit's tables
 
@@ -335,8 +335,8 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_ss_100C_1v60.toml`): R at
 
 | pattern | sweeps | worst delay error | worst slew error | worst glitch error |
 |---|---|---|---|---|
-| single | 18 sweeps | -0.862 ps at line2.rise, 0.053 of the bound | +0.970 ps at line2.rise, 0.035 of the bound | -1.263 mV at line4.rise, 0.039 of the bound |
-| opposite | 25 sweeps | -0.232 ps at line3.fall, 0.016 of the bound | -0.983 ps at line3.fall, 0.030 of the bound | -0.914 mV at line4.fall, 0.029 of the bound |
+| single | 6 sweeps | -0.180 ps at line2.fall, 0.007 of the bound | -0.330 ps at line2.fall, 0.007 of the bound | +0.066 mV at line1.fall, 0.002 of the bound |
+| opposite | 6 sweeps | -0.438 ps at line3.rise, 0.009 of the bound | -0.337 ps at line3.fall, 0.010 of the bound | +0.101 mV at line4.fall, 0.003 of the bound |
 
 ### Liberty: held-out points and the kit's tables
 
@@ -420,8 +420,8 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_ff_n40C_1v95.toml`): R at
 
 | pattern | sweeps | worst delay error | worst slew error | worst glitch error |
 |---|---|---|---|---|
-| single | 20 sweeps | -0.161 ps at line2.rise, 0.026 of the bound | -0.070 ps at line2.rise, 0.008 of the bound | -0.947 mV at line4.rise, 0.024 of the bound |
-| opposite | 25 sweeps | +0.022 ps at line1.fall, 0.005 of the bound | +0.123 ps at line3.fall, 0.016 of the bound | -0.648 mV at line4.fall, 0.017 of the bound |
+| single | 6 sweeps | -0.049 ps at line2.fall, 0.003 of the bound | +0.063 ps at line2.rise, 0.007 of the bound | +0.197 mV at line1.rise, 0.005 of the bound |
+| opposite | 6 sweeps | -0.008 ps at line3.fall, 0.002 of the bound | +0.087 ps at line1.fall, 0.016 of the bound | +0.298 mV at line4.fall, 0.008 of the bound |
 
 ### Liberty: held-out points and the kit's tables
 
@@ -506,8 +506,8 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_ff_100C_1v95.toml`): R at
 
 | pattern | sweeps | worst delay error | worst slew error | worst glitch error |
 |---|---|---|---|---|
-| single | 19 sweeps | -0.195 ps at line2.rise, 0.025 of the bound | +0.308 ps at line2.rise, 0.024 of the bound | -0.719 mV at line4.rise, 0.018 of the bound |
-| opposite | 24 sweeps | -0.056 ps at line3.fall, 0.008 of the bound | +0.547 ps at line3.fall, 0.038 of the bound | -0.525 mV at line4.fall, 0.013 of the bound |
+| single | 6 sweeps | -0.041 ps at line2.fall, 0.003 of the bound | -0.119 ps at line2.fall, 0.004 of the bound | +0.084 mV at line1.rise, 0.002 of the bound |
+| opposite | 6 sweeps | -0.068 ps at line1.rise, 0.003 of the bound | +0.059 ps at line1.fall, 0.007 of the bound | +0.164 mV at line4.fall, 0.004 of the bound |
 
 ### Liberty: held-out points and the kit's tables
 
@@ -592,21 +592,111 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | devices.NOR2_X1_LVT | every device agrees | no mismatch | yes |
 | layout.cap.coupling_bounds | [0.1128, 0.1128, 0.1128] fF/um | (0.0888, 0.2049) fF/um | yes |
 | layout.cap.ground_bounds | [0.0461, 0.0074, 0.0074, 0.0461] fF/um | (0.0035, 0.0875) fF/um | yes |
+| sweep.INV_X1.cell.fall.crossover.1v40 | none in -40..125 C (rising); direct: +13.1782 ps over -40.0..42.5 C (+0.1597 ps/C), +11.8265 ps over 42.5..125.0 C (+0.1434 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X1.cell.fall.crossover.1v60 | none in -40..125 C (rising); direct: +12.2129 ps over -40.0..42.5 C (+0.1480 ps/C), +11.7570 ps over 42.5..125.0 C (+0.1425 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X1.cell.fall.crossover.1v80 | none in -40..125 C (rising); direct: +11.2361 ps over -40.0..42.5 C (+0.1362 ps/C), +11.3181 ps over 42.5..125.0 C (+0.1372 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X1.cell.fall.crossover.1v95 | none in -40..125 C (rising); direct: +10.6727 ps over -40.0..42.5 C (+0.1294 ps/C), +11.0132 ps over 42.5..125.0 C (+0.1335 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X1.cell.fall.heldout.delay | +0.15 % (+0.23 ps of 152.31 ps) at 1.504 V, 106.2 C, 0.03 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X1.cell.fall.heldout.slew | +0.18 % (+0.30 ps of 168.83 ps) at 1.504 V, 106.2 C, 0.04 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X1.cell.fall.wire_share | 0.007 at 100 um (delay 0.1119 ns, 0.1112 ns with the line's R x 1e-4) | < 0.15 | yes |
+| sweep.INV_X1.cell.rise.crossover.1v40 | none in -40..125 C (falling); direct: -67.1719 ps over -40.0..42.5 C (-0.8142 ps/C), -40.8621 ps over 42.5..125.0 C (-0.4953 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X1.cell.rise.crossover.1v60 | none in -40..125 C (falling); direct: -30.9304 ps over -40.0..42.5 C (-0.3749 ps/C), -22.0006 ps over 42.5..125.0 C (-0.2667 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X1.cell.rise.crossover.1v80 | none in -40..125 C (falling); direct: -16.9688 ps over -40.0..42.5 C (-0.2057 ps/C), -13.3448 ps over 42.5..125.0 C (-0.1618 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X1.cell.rise.crossover.1v95 | none in -40..125 C (falling); direct: -11.7034 ps over -40.0..42.5 C (-0.1419 ps/C), -9.7077 ps over 42.5..125.0 C (-0.1177 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X1.cell.rise.heldout.delay | +0.21 % (+0.35 ps of 172.73 ps) at 1.891 V, -11.9 C, 0.04 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X1.cell.rise.heldout.slew | +0.23 % (+0.50 ps of 219.99 ps) at 1.891 V, -11.9 C, 0.05 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X1.cell.rise.wire_share | 0.005 at 100 um (delay 0.1779 ns, 0.1770 ns with the line's R x 1e-4) | < 0.15 | yes |
+| sweep.INV_X1.wire.fall.crossover.1v40 | none in -40..125 C (rising); direct: +1009.1094 ps over -40.0..42.5 C (+12.2316 ps/C), +981.7607 ps over 42.5..125.0 C (+11.9001 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X1.wire.fall.crossover.1v60 | none in -40..125 C (rising); direct: +993.0389 ps over -40.0..42.5 C (+12.0368 ps/C), +1028.7475 ps over 42.5..125.0 C (+12.4697 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X1.wire.fall.crossover.1v80 | none in -40..125 C (rising); direct: +976.3005 ps over -40.0..42.5 C (+11.8339 ps/C), +1043.7023 ps over 42.5..125.0 C (+12.6509 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X1.wire.fall.crossover.1v95 | none in -40..125 C (rising); direct: +969.0075 ps over -40.0..42.5 C (+11.7455 ps/C), +1048.2812 ps over 42.5..125.0 C (+12.7064 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X1.wire.fall.heldout.delay | +0.13 % (+10.14 ps of 7663.60 ps) at 1.504 V, 106.2 C, 0.03 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X1.wire.fall.heldout.slew | +0.13 % (+13.00 ps of 9955.14 ps) at 1.504 V, 106.2 C, 0.03 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X1.wire.fall.wire_share | 0.292 at 5000 um (delay 5.5931 ns, 3.9619 ns with the line's R x 1e-4) | > 0.5 | no (unmet list) |
+| sweep.INV_X1.wire.rise.crossover.1v40 | none in -40..125 C (falling); direct: -2436.9020 ps over -40.0..42.5 C (-29.5382 ps/C), -1087.8148 ps over 42.5..125.0 C (-13.1856 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X1.wire.rise.crossover.1v60 | none in -40..125 C (falling); direct: -767.1586 ps over -40.0..42.5 C (-9.2989 ps/C), -228.7140 ps over 42.5..125.0 C (-2.7723 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X1.wire.rise.crossover.1v80 | 34.3 C (min); direct: -4.5940 ps over 19.3..34.3 C (-0.3063 ps/C), +4.6923 ps over 34.3..49.3 C (+0.3128 ps/C); model's signs - + | each side's slope of the model's sign, \|move\| > 0.05 ps (opposite signs) | yes |
+| sweep.INV_X1.wire.rise.crossover.1v95 | none in -40..125 C (rising); direct: +138.4072 ps over -40.0..42.5 C (+1.6777 ps/C), +317.5501 ps over 42.5..125.0 C (+3.8491 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X1.wire.rise.heldout.delay | +0.18 % (+15.18 ps of 8251.92 ps) at 1.891 V, -11.9 C, 0.04 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X1.wire.rise.heldout.slew | +0.20 % (+22.96 ps of 11591.48 ps) at 1.891 V, -11.9 C, 0.04 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X1.wire.rise.wire_share | 0.222 at 5000 um (delay 8.7120 ns, 6.7759 ns with the line's R x 1e-4) | > 0.5 | no (unmet list) |
+| sweep.INV_X4.cell.fall.crossover.1v40 | none in -40..125 C (rising); direct: +3.3432 ps over -40.0..42.5 C (+0.0405 ps/C), +2.9971 ps over 42.5..125.0 C (+0.0363 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X4.cell.fall.crossover.1v60 | none in -40..125 C (rising); direct: +3.1468 ps over -40.0..42.5 C (+0.0381 ps/C), +3.0750 ps over 42.5..125.0 C (+0.0373 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X4.cell.fall.crossover.1v80 | none in -40..125 C (rising); direct: +2.9887 ps over -40.0..42.5 C (+0.0362 ps/C), +3.0689 ps over 42.5..125.0 C (+0.0372 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X4.cell.fall.crossover.1v95 | none in -40..125 C (rising); direct: +2.9719 ps over -40.0..42.5 C (+0.0360 ps/C), +3.0682 ps over 42.5..125.0 C (+0.0372 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X4.cell.fall.heldout.delay | +0.11 % (+0.07 ps of 60.93 ps) at 1.504 V, 106.2 C, 0.02 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X4.cell.fall.heldout.slew | +0.27 % (+0.12 ps of 45.29 ps) at 1.504 V, 106.2 C, 0.05 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X4.cell.fall.wire_share | 0.016 at 100 um (delay 0.0470 ns, 0.0462 ns with the line's R x 1e-4) | < 0.15 | yes |
+| sweep.INV_X4.cell.rise.crossover.1v40 | none in -40..125 C (falling); direct: -21.2072 ps over -40.0..42.5 C (-0.2571 ps/C), -13.7121 ps over 42.5..125.0 C (-0.1662 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X4.cell.rise.crossover.1v60 | none in -40..125 C (falling); direct: -10.5785 ps over -40.0..42.5 C (-0.1282 ps/C), -7.8675 ps over 42.5..125.0 C (-0.0954 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X4.cell.rise.crossover.1v80 | none in -40..125 C (falling); direct: -6.2381 ps over -40.0..42.5 C (-0.0756 ps/C), -5.0182 ps over 42.5..125.0 C (-0.0608 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X4.cell.rise.crossover.1v95 | none in -40..125 C (falling); direct: -4.4834 ps over -40.0..42.5 C (-0.0543 ps/C), -3.7618 ps over 42.5..125.0 C (-0.0456 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X4.cell.rise.heldout.delay | +0.16 % (+0.10 ps of 64.05 ps) at 1.891 V, -11.9 C, 0.03 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X4.cell.rise.heldout.slew | +0.13 % (+0.08 ps of 59.83 ps) at 1.891 V, -11.9 C, 0.03 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X4.cell.rise.wire_share | 0.014 at 100 um (delay 0.0656 ns, 0.0647 ns with the line's R x 1e-4) | < 0.15 | yes |
+| sweep.INV_X4.wire.fall.crossover.1v40 | none in -40..125 C (rising); direct: +818.8710 ps over -40.0..42.5 C (+9.9257 ps/C), +838.2611 ps over 42.5..125.0 C (+10.1607 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X4.wire.fall.crossover.1v60 | none in -40..125 C (rising); direct: +824.8641 ps over -40.0..42.5 C (+9.9984 ps/C), +843.2376 ps over 42.5..125.0 C (+10.2211 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X4.wire.fall.crossover.1v80 | none in -40..125 C (rising); direct: +821.5751 ps over -40.0..42.5 C (+9.9585 ps/C), +841.2062 ps over 42.5..125.0 C (+10.1964 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X4.wire.fall.crossover.1v95 | none in -40..125 C (rising); direct: +818.7253 ps over -40.0..42.5 C (+9.9239 ps/C), +839.2092 ps over 42.5..125.0 C (+10.1722 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X4.wire.fall.heldout.delay | +0.04 % (+1.82 ps of 4264.43 ps) at 1.504 V, 106.2 C, 0.01 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X4.wire.fall.heldout.slew | +0.03 % (+1.55 ps of 6125.75 ps) at 1.504 V, 106.2 C, 0.01 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X4.wire.fall.wire_share | 0.692 at 5000 um (delay 3.2817 ns, 1.0096 ns with the line's R x 1e-4) | > 0.5 | yes |
+| sweep.INV_X4.wire.rise.crossover.1v40 | 6.9 C (min); direct: -11.5673 ps over -8.1..6.9 C (-0.7712 ps/C), +10.6283 ps over 6.9..21.9 C (+0.7086 ps/C); model's signs - + | each side's slope of the model's sign, \|move\| > 0.05 ps (opposite signs) | yes |
+| sweep.INV_X4.wire.rise.crossover.1v60 | none in -40..125 C (rising); direct: +414.4380 ps over -40.0..42.5 C (+5.0235 ps/C), +593.8621 ps over 42.5..125.0 C (+7.1983 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X4.wire.rise.crossover.1v80 | none in -40..125 C (rising); direct: +583.7788 ps over -40.0..42.5 C (+7.0761 ps/C), +667.0231 ps over 42.5..125.0 C (+8.0851 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X4.wire.rise.crossover.1v95 | none in -40..125 C (rising); direct: +640.6672 ps over -40.0..42.5 C (+7.7657 ps/C), +693.7599 ps over 42.5..125.0 C (+8.4092 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X4.wire.rise.heldout.delay | +0.13 % (+4.54 ps of 3632.51 ps) at 1.891 V, -11.9 C, 0.03 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X4.wire.rise.heldout.slew | +0.11 % (+5.93 ps of 5166.80 ps) at 1.891 V, -11.9 C, 0.02 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X4.wire.rise.wire_share | 0.570 at 5000 um (delay 3.9926 ns, 1.7161 ns with the line's R x 1e-4) | > 0.5 | yes |
+| sweep.measure.INV_X1-cell.fall.delay | -0.00003 % at 1.4 V, -40 C | 0.5 % | yes |
+| sweep.measure.INV_X1-cell.fall.slew | -0.00004 % at 1.95 V, 125 C | 0.5 % | yes |
+| sweep.measure.INV_X1-cell.rise.delay | -0.00002 % at 1.95 V, 125 C | 0.5 % | yes |
+| sweep.measure.INV_X1-cell.rise.slew | -0.00002 % at 1.95 V, 125 C | 0.5 % | yes |
+| sweep.measure.INV_X1-wire.fall.delay | +0.00000 % at 1.95 V, 125 C | 0.5 % | yes |
+| sweep.measure.INV_X1-wire.fall.slew | -0.00001 % at 1.4 V, -40 C | 0.5 % | yes |
+| sweep.measure.INV_X1-wire.rise.delay | +0.00002 % at 1.4 V, -40 C | 0.5 % | yes |
+| sweep.measure.INV_X1-wire.rise.slew | +0.00001 % at 1.95 V, 125 C | 0.5 % | yes |
+| sweep.measure.INV_X4-cell.fall.delay | -0.00000 % at 1.4 V, -40 C | 0.5 % | yes |
+| sweep.measure.INV_X4-cell.fall.slew | -0.00001 % at 1.95 V, 125 C | 0.5 % | yes |
+| sweep.measure.INV_X4-cell.rise.delay | +0.00001 % at 1.4 V, -40 C | 0.5 % | yes |
+| sweep.measure.INV_X4-cell.rise.slew | -0.00002 % at 1.4 V, -40 C | 0.5 % | yes |
+| sweep.measure.INV_X4-wire.fall.delay | +0.00001 % at 1.4 V, -40 C | 0.5 % | yes |
+| sweep.measure.INV_X4-wire.fall.slew | +0.00001 % at 1.4 V, -40 C | 0.5 % | yes |
+| sweep.measure.INV_X4-wire.rise.delay | -0.00001 % at 1.95 V, 125 C | 0.5 % | yes |
+| sweep.measure.INV_X4-wire.rise.slew | +0.00001 % at 1.4 V, -40 C | 0.5 % | yes |
+| sweep.r_t.INV_X1-cell.125C | 160.192949 ohm in the sweep deck, 160.192940 ohm the kit's resistor (5.66e-06 %) | 0.1 % | yes |
+| sweep.r_t.INV_X1-cell.n40C | 95.637861 ohm in the sweep deck, 95.637893 ohm the kit's resistor (3.24e-05 %) | 0.1 % | yes |
+| sweep.r_t.INV_X1-wire.125C | 8009.650026 ohm in the sweep deck, 8009.647007 ohm the kit's resistor (3.77e-05 %) | 0.1 % | yes |
+| sweep.r_t.INV_X1-wire.n40C | 4781.895362 ohm in the sweep deck, 4781.894626 ohm the kit's resistor (1.54e-05 %) | 0.1 % | yes |
+| sweep.r_t.INV_X4-cell.125C | 160.192949 ohm in the sweep deck, 160.192940 ohm the kit's resistor (5.66e-06 %) | 0.1 % | yes |
+| sweep.r_t.INV_X4-cell.n40C | 95.637861 ohm in the sweep deck, 95.637893 ohm the kit's resistor (3.24e-05 %) | 0.1 % | yes |
+| sweep.r_t.INV_X4-wire.125C | 8009.650026 ohm in the sweep deck, 8009.647007 ohm the kit's resistor (3.77e-05 %) | 0.1 % | yes |
+| sweep.r_t.INV_X4-wire.n40C | 4781.895362 ohm in the sweep deck, 4781.894626 ohm the kit's resistor (1.54e-05 %) | 0.1 % | yes |
 | wire.r_t.tnom27.100C | formula with tref 27 C 454.398292 ohm vs ngspice at TNOM 27 C 454.398292 ohm (4.57e-12 %) | 0.1 % | yes |
 | wire.r_t.tnom27.125C | formula with tref 27 C 484.157439 ohm vs ngspice at TNOM 27 C 484.157439 ohm (9.20e-12 %) | 0.1 % | yes |
 | wire.r_t.tnom27.25C | formula with tref 27 C 365.975529 ohm vs ngspice at TNOM 27 C 365.975529 ohm (1.03e-11 %) | 0.1 % | yes |
 | wire.r_t.tnom27.n40C | formula with tref 27 C 290.379479 ohm vs ngspice at TNOM 27 C 290.379479 ohm (7.86e-12 %) | 0.1 % | yes |
+| wrtp.cost.n24.opposite.speedup | full run 37.7 s / two-level 21.2 s = 1.78 (measured by scripts/bench_wrtp.py, reports/wrtp-cost.csv) | > 1 | yes |
+| wrtp.cost.n24.single.speedup | full run 34.8 s / two-level 19.9 s = 1.75 (measured by scripts/bench_wrtp.py, reports/wrtp-cost.csv) | > 1 | yes |
+| wrtp.cost.n48.opposite.speedup | full run 342.6 s / two-level 34.5 s = 9.92 (measured by scripts/bench_wrtp.py, reports/wrtp-cost.csv) | >= 10 | no (unmet list) |
+| wrtp.cost.n48.single.speedup | full run 338.2 s / two-level 35.0 s = 9.67 (measured by scripts/bench_wrtp.py, reports/wrtp-cost.csv) | >= 10 | no (unmet list) |
 | wrtp.fixedpoint.current | 0.504 mV | 3 mV | yes |
 | wrtp.fixedpoint.voltage | 1.097 mV | 3 mV | yes |
 
 ## Cases just past a limit (each must fail its gate)
 
-332 of 332 caught. Planted faults (in the Liberty text, the pipeline or the extraction) are among them (`fault.*`, `wire.r_t.fault.*`, `*.x2`, `*.half`).
+432 of 432 caught. Planted faults (in the Liberty text, the pipeline or the extraction) are among them (`fault.*`, `wire.r_t.fault.*`, `*.x2`, `*.half`).
 
 <details><summary>every case, with the value that failed it</summary>
 
 | case | value that failed it | bound | caught |
 |---|---|---|---|
+| bus12.layout.narrow_gap.klayout_drc | 1 violation(s) {'m1.2': 1} | 0 violations | yes |
+| bus12.layout.narrow_gap.magic_drc | 2 error(s), (met1.2) reported | 0 errors | yes |
+| bus12.layout.narrow_width.klayout_drc | 1 violation(s) {'m1.1': 1} | 0 violations | yes |
+| bus12.layout.narrow_width.magic_drc | 1 error(s), (met1.1) reported | 0 errors | yes |
+| bus12.layout.open.netgen_lvs | Final result: Top level cell failed pin matching. | 'Final result: Circuits match uniquely.' | yes |
+| bus12.layout.short.netgen_lvs | Final result: Top level cell failed pin matching. | 'Final result: Circuits match uniquely.' | yes |
 | char.build.negative_transition | cell INV_X1 pin Y timing 0 rise_transition: negative value -0.001 | every transition >= 0 | yes |
 | char.measure.window_far_too_short | ngspice failed on char_INV_X1_A.sp: Error: measure  dly_a  trig(TARG) : out of interval; Error: measure  tr_a  trig(TRIG) : out of interval; Error: measure  dly | every .meas found in the window | yes |
 | char.settle.tolerance | 9.045 mV from the rail: fake_deck.sp: Y did not settle (fall) at slew 0.1 ns, load 0.01 pF: 0.0090 V at the end of the window, rail 0.0 V (window too short) | 9.000 mV | yes |
@@ -624,11 +714,43 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | fault.nand2_pulldown_l_doubled.heldout.NAND2_X1.A->Y.fall_transition | +28.12 % (+19.76 ps of 70.27 ps) at (0.01479 ns, 0.008504 pF), 5.62 of the allowance | 5 % or 2 ps | yes |
 | fault.nand2_pulldown_l_doubled.heldout.NAND2_X1.B->Y.cell_fall | +26.90 % (+18.27 ps of 67.93 ps) at (0.01479 ns, 0.008504 pF), 5.38 of the allowance | 5 % or 2 ps | yes |
 | fault.nand2_pulldown_l_doubled.heldout.NAND2_X1.B->Y.fall_transition | +28.25 % (+17.28 ps of 61.18 ps) at (0.06666 ns, 0.007148 pF), 5.65 of the allowance | 5 % or 2 ps | yes |
+| fault.sweep_t_reversed.INV_X1.cell.fall.crossover.1v40 | none in -40..125 C (falling); direct: +13.1782 ps over -40.0..42.5 C (+0.1597 ps/C), +11.8265 ps over 42.5..125.0 C (+0.1434 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X1.cell.fall.crossover.1v60 | none in -40..125 C (falling); direct: +12.2129 ps over -40.0..42.5 C (+0.1480 ps/C), +11.7570 ps over 42.5..125.0 C (+0.1425 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X1.cell.fall.crossover.1v80 | none in -40..125 C (falling); direct: +11.2361 ps over -40.0..42.5 C (+0.1362 ps/C), +11.3181 ps over 42.5..125.0 C (+0.1372 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X1.cell.fall.crossover.1v95 | none in -40..125 C (falling); direct: +10.6727 ps over -40.0..42.5 C (+0.1294 ps/C), +11.0132 ps over 42.5..125.0 C (+0.1335 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X1.cell.rise.crossover.1v40 | none in -40..125 C (rising); direct: -67.1719 ps over -40.0..42.5 C (-0.8142 ps/C), -40.8621 ps over 42.5..125.0 C (-0.4953 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X1.cell.rise.crossover.1v60 | none in -40..125 C (rising); direct: -30.9304 ps over -40.0..42.5 C (-0.3749 ps/C), -22.0006 ps over 42.5..125.0 C (-0.2667 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X1.cell.rise.crossover.1v80 | none in -40..125 C (rising); direct: -16.9688 ps over -40.0..42.5 C (-0.2057 ps/C), -13.3448 ps over 42.5..125.0 C (-0.1618 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X1.cell.rise.crossover.1v95 | none in -40..125 C (rising); direct: -11.7034 ps over -40.0..42.5 C (-0.1419 ps/C), -9.7077 ps over 42.5..125.0 C (-0.1177 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X1.wire.fall.crossover.1v40 | none in -40..125 C (falling); direct: +1009.1094 ps over -40.0..42.5 C (+12.2316 ps/C), +981.7607 ps over 42.5..125.0 C (+11.9001 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X1.wire.fall.crossover.1v60 | none in -40..125 C (falling); direct: +993.0389 ps over -40.0..42.5 C (+12.0368 ps/C), +1028.7475 ps over 42.5..125.0 C (+12.4697 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X1.wire.fall.crossover.1v80 | none in -40..125 C (falling); direct: +976.3005 ps over -40.0..42.5 C (+11.8339 ps/C), +1043.7023 ps over 42.5..125.0 C (+12.6509 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X1.wire.fall.crossover.1v95 | none in -40..125 C (falling); direct: +969.0075 ps over -40.0..42.5 C (+11.7455 ps/C), +1048.2812 ps over 42.5..125.0 C (+12.7064 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X1.wire.rise.crossover.1v40 | none in -40..125 C (rising); direct: -2436.9020 ps over -40.0..42.5 C (-29.5382 ps/C), -1087.8148 ps over 42.5..125.0 C (-13.1856 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X1.wire.rise.crossover.1v60 | none in -40..125 C (rising); direct: -767.1586 ps over -40.0..42.5 C (-9.2989 ps/C), -228.7140 ps over 42.5..125.0 C (-2.7723 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X1.wire.rise.crossover.1v80 | 50.7 C (min); direct: +5.6130 ps over 35.7..50.7 C (+0.3742 ps/C), +14.7041 ps over 50.7..65.7 C (+0.9803 ps/C); model's signs - + | each side's slope of the model's sign, \|move\| > 0.05 ps (opposite signs) | yes |
+| fault.sweep_t_reversed.INV_X1.wire.rise.crossover.1v95 | none in -40..125 C (falling); direct: +138.4072 ps over -40.0..42.5 C (+1.6777 ps/C), +317.5501 ps over 42.5..125.0 C (+3.8491 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X4.cell.fall.crossover.1v40 | none in -40..125 C (falling); direct: +3.3432 ps over -40.0..42.5 C (+0.0405 ps/C), +2.9971 ps over 42.5..125.0 C (+0.0363 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X4.cell.fall.crossover.1v60 | none in -40..125 C (falling); direct: +3.1468 ps over -40.0..42.5 C (+0.0381 ps/C), +3.0750 ps over 42.5..125.0 C (+0.0373 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X4.cell.fall.crossover.1v80 | none in -40..125 C (falling); direct: +2.9887 ps over -40.0..42.5 C (+0.0362 ps/C), +3.0689 ps over 42.5..125.0 C (+0.0372 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X4.cell.fall.crossover.1v95 | none in -40..125 C (falling); direct: +2.9719 ps over -40.0..42.5 C (+0.0360 ps/C), +3.0682 ps over 42.5..125.0 C (+0.0372 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X4.cell.rise.crossover.1v40 | none in -40..125 C (rising); direct: -21.2072 ps over -40.0..42.5 C (-0.2571 ps/C), -13.7121 ps over 42.5..125.0 C (-0.1662 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X4.cell.rise.crossover.1v60 | none in -40..125 C (rising); direct: -10.5785 ps over -40.0..42.5 C (-0.1282 ps/C), -7.8675 ps over 42.5..125.0 C (-0.0954 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X4.cell.rise.crossover.1v80 | none in -40..125 C (rising); direct: -6.2381 ps over -40.0..42.5 C (-0.0756 ps/C), -5.0182 ps over 42.5..125.0 C (-0.0608 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X4.cell.rise.crossover.1v95 | none in -40..125 C (rising); direct: -4.4834 ps over -40.0..42.5 C (-0.0543 ps/C), -3.7618 ps over 42.5..125.0 C (-0.0456 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X4.wire.fall.crossover.1v40 | none in -40..125 C (falling); direct: +818.8710 ps over -40.0..42.5 C (+9.9257 ps/C), +838.2611 ps over 42.5..125.0 C (+10.1607 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X4.wire.fall.crossover.1v60 | none in -40..125 C (falling); direct: +824.8641 ps over -40.0..42.5 C (+9.9984 ps/C), +843.2376 ps over 42.5..125.0 C (+10.2211 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X4.wire.fall.crossover.1v80 | none in -40..125 C (falling); direct: +821.5751 ps over -40.0..42.5 C (+9.9585 ps/C), +841.2062 ps over 42.5..125.0 C (+10.1964 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X4.wire.fall.crossover.1v95 | none in -40..125 C (falling); direct: +818.7253 ps over -40.0..42.5 C (+9.9239 ps/C), +839.2092 ps over 42.5..125.0 C (+10.1722 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X4.wire.rise.crossover.1v40 | 78.1 C (min); direct: +67.6841 ps over 63.1..78.1 C (+4.5123 ps/C), +77.5120 ps over 78.1..93.1 C (+5.1675 ps/C); model's signs - + | each side's slope of the model's sign, \|move\| > 0.05 ps (opposite signs) | yes |
+| fault.sweep_t_reversed.INV_X4.wire.rise.crossover.1v60 | none in -40..125 C (falling); direct: +414.4380 ps over -40.0..42.5 C (+5.0235 ps/C), +593.8621 ps over 42.5..125.0 C (+7.1983 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X4.wire.rise.crossover.1v80 | none in -40..125 C (falling); direct: +583.7788 ps over -40.0..42.5 C (+7.0761 ps/C), +667.0231 ps over 42.5..125.0 C (+8.0851 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X4.wire.rise.crossover.1v95 | none in -40..125 C (falling); direct: +640.6672 ps over -40.0..42.5 C (+7.7657 ps/C), +693.7599 ps over 42.5..125.0 C (+8.4092 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
 | fault.tc_dropped.wire.r_t.nom.n40C | worst 28.4 % at -40 C (line 4: 368.317 ohm vs ngspice 286.914 ohm); by temperature 28.4 % at -40 C, 1.61 % at 25 C, 18.3 % at 100 C, 23.4 % at 125 C; at 25 C alone, the old check's one temperature and 2 % bound: 1.61 % | 0.1 % | yes |
 | fault.tc_x1000.wire.r_t.nom.n40C | worst 2.83e+04 % at -40 C (line 4: -81034.8 ohm vs ngspice 286.914 ohm); by temperature 2.83e+04 % at -40 C, 1.61e+03 % at 25 C, 1.83e+04 % at 100 C, 2.33e+04 % at 125 C; at 25 C alone, the old check's one temperature and 2 % bound: 1.61e+03 % | 0.1 % | yes |
 | fault.tc_x1_5.wire.r_t.nom.n40C | worst 14.2 % at -40 C (line 4: 246.212 ohm vs ngspice 286.914 ohm); by temperature 14.2 % at -40 C, 0.807 % at 25 C, 9.15 % at 100 C, 11.7 % at 125 C; at 25 C alone, the old check's one temperature and 2 % bound: 0.807 % | 0.1 % | yes |
 | fault.writer_pincap_in_ff.pincap.NAND2_X1.A | +99899.42 % (2.14251 vs 0.00214252) [AC: {'B': 0}: 1.4838 fF, {'B': 1}: 2.1425 fF]; clean run: -0.00 % (0.0021425 vs 0.00214252) [AC: {'B': 0}: 1.4838 fF, {'B': 1}: 2.1425 fF]; also failing: pincap.NAND2_X1.B | 10 % | yes |
-| fault.wrtp_coupling_sign_flipped.wrtp.single.line1.rise.glitch | +820.480 mV (full -465.985, WR-TP 354.495); clean run: +0.108 mV (full -465.985, WR-TP -465.876); also failing: wrtp.single.line1.fall.glitch, wrtp.single.line2.fall.delay, wrtp.single.line2.rise.delay, wrtp.single.line2.rise.slew, wrtp.single.line3.rise.glitch, wrtp.single.line4.rise.glitch | \|err\| <= 36.000 mV | yes |
+| fault.wrtp_coupling_sign_flipped.wrtp.single.line1.rise.glitch | +820.210 mV (full -465.985, WR-TP 354.225); clean run: +0.080 mV (full -465.985, WR-TP -465.905); also failing: wrtp.single.line1.fall.glitch, wrtp.single.line2.fall.delay, wrtp.single.line2.rise.delay, wrtp.single.line2.rise.slew, wrtp.single.line3.rise.glitch, wrtp.single.line4.rise.glitch | \|err\| <= 36.000 mV | yes |
 | ff_100C_1v95/path.fault.max_for_min | +28.96 % against SPICE min 380.3 ps | 10 % | yes |
 | ff_100C_1v95/path.fault.min_for_max | -21.37 % against SPICE max 487.2 ps | 10 % | yes |
 | ff_100C_1v95/views.liberty_header.operating_voltage_off | Liberty operating_conditions voltage: written 1.5, corner 1.95 | 1.95 V | yes |
@@ -739,7 +861,7 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | lint.threshold | library: no slew_upper_threshold_pct_fall | lint clean | yes |
 | path.limit.fast | -10.01 % | 10 % | yes |
 | path.limit.slow | +10.01 % | 10 % | yes |
-| path.spef_missing_bus3 | notated and 1 partially unannotated drivers with /tmp/pytest-of-root/pytest-30/test_spef_missing_a_bus_net_is0/cut.spef: | every driver annotated | yes |
+| path.spef_missing_bus3 | notated and 1 partially unannotated drivers with /tmp/pytest-of-root/pytest-54/test_spef_missing_a_bus_net_is0/cut.spef: | every driver annotated | yes |
 | ss_100C_1v60/path.fault.max_for_min | +28.46 % against SPICE min 800.0 ps | 10 % | yes |
 | ss_100C_1v60/path.fault.min_for_max | -20.94 % against SPICE max 1016.1 ps | 10 % | yes |
 | ss_100C_1v60/views.liberty_header.operating_voltage_off | Liberty operating_conditions voltage: written 1.5, corner 1.6 | 1.6 V | yes |
@@ -768,6 +890,58 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | ss_n40C_1v60/views.spef.r.temperature_plus_1C | SPEF bus1 R 441.487 ohm, ngspice kit resistor at -40 C, rc max 439.717 ohm (+0.403 %, bound 0.1 %) | 0.1 % | yes |
 | ss_n40C_1v60/views.spef_header.rc_corner_off | SPEF rc_corner min, spec pairs ss_n40C_1v60 with max | rc_corner max | yes |
 | ss_n40C_1v60/views.spef_header.temperature_off | SPEF temperature 35, corner -40.0 | temperature -40.0 | yes |
+| sweep.INV_X1.cell.fall.heldout.delay.bound.too_fast | -5.00 % (-7.62 ps of 152.31 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X1.cell.fall.heldout.delay.bound.too_slow | +5.00 % (+7.62 ps of 152.31 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X1.cell.fall.heldout.slew.bound.too_fast | -5.01 % (-8.45 ps of 168.83 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X1.cell.fall.heldout.slew.bound.too_slow | +5.01 % (+8.45 ps of 168.83 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X1.cell.rise.heldout.delay.bound.too_fast | -5.01 % (-10.39 ps of 207.67 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X1.cell.rise.heldout.delay.bound.too_slow | +5.01 % (+10.39 ps of 207.67 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X1.cell.rise.heldout.slew.bound.too_fast | -5.00 % (-13.74 ps of 274.55 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X1.cell.rise.heldout.slew.bound.too_slow | +5.00 % (+13.74 ps of 274.55 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X1.wire.fall.heldout.delay.bound.too_fast | -5.00 % (-383.56 ps of 7663.60 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X1.wire.fall.heldout.delay.bound.too_slow | +5.01 % (+383.56 ps of 7663.60 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X1.wire.fall.heldout.slew.bound.too_fast | -5.00 % (-498.25 ps of 9955.14 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X1.wire.fall.heldout.slew.bound.too_slow | +5.00 % (+498.25 ps of 9955.14 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X1.wire.rise.heldout.delay.bound.too_fast | -5.00 % (-526.72 ps of 10523.97 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X1.wire.rise.heldout.delay.bound.too_slow | +5.00 % (+526.72 ps of 10523.97 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X1.wire.rise.heldout.slew.bound.too_fast | -5.00 % (-748.42 ps of 14953.47 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X1.wire.rise.heldout.slew.bound.too_slow | +5.00 % (+748.42 ps of 14953.47 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X4.cell.fall.heldout.delay.bound.too_fast | -5.01 % (-3.05 ps of 60.93 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X4.cell.fall.heldout.delay.bound.too_slow | +5.01 % (+3.05 ps of 60.93 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X4.cell.fall.heldout.slew.bound.too_fast | -5.00 % (-2.27 ps of 45.29 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X4.cell.fall.heldout.slew.bound.too_slow | +5.00 % (+2.27 ps of 45.29 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X4.cell.rise.heldout.delay.bound.too_fast | -5.00 % (-3.74 ps of 74.63 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X4.cell.rise.heldout.delay.bound.too_slow | +5.00 % (+3.74 ps of 74.63 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X4.cell.rise.heldout.slew.bound.too_fast | -5.00 % (-3.74 ps of 74.82 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X4.cell.rise.heldout.slew.bound.too_slow | +5.00 % (+3.74 ps of 74.82 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X4.wire.fall.heldout.delay.bound.too_fast | -5.01 % (-213.43 ps of 4264.43 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X4.wire.fall.heldout.delay.bound.too_slow | +5.01 % (+213.43 ps of 4264.43 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X4.wire.fall.heldout.slew.bound.too_fast | -5.01 % (-306.59 ps of 6125.75 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X4.wire.fall.heldout.slew.bound.too_slow | +5.01 % (+306.59 ps of 6125.75 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X4.wire.rise.heldout.delay.bound.too_fast | -5.01 % (-248.34 ps of 4961.80 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X4.wire.rise.heldout.delay.bound.too_slow | +5.01 % (+248.34 ps of 4961.80 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X4.wire.rise.heldout.slew.bound.too_fast | -5.00 % (-357.46 ps of 7142.12 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X4.wire.rise.heldout.slew.bound.too_slow | +5.00 % (+357.46 ps of 7142.12 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.crossover.confirm.min.below_resolution.left | direct: -0.0499 ps over 35.0..50.0 C (-0.0033 ps/C), +0.0501 ps over 50.0..65.0 C (+0.0033 ps/C); model's signs - + | each side's slope of the model's sign, \|move\| > 0.05 ps (opposite signs) | yes |
+| sweep.crossover.confirm.min.below_resolution.right | direct: -0.0501 ps over 35.0..50.0 C (-0.0033 ps/C), +0.0499 ps over 50.0..65.0 C (+0.0033 ps/C); model's signs - + | each side's slope of the model's sign, \|move\| > 0.05 ps (opposite signs) | yes |
+| sweep.crossover.confirm.min.wrong_sign.left | direct: +0.0501 ps over 35.0..50.0 C (+0.0033 ps/C), +0.0501 ps over 50.0..65.0 C (+0.0033 ps/C); model's signs - + | each side's slope of the model's sign, \|move\| > 0.05 ps (opposite signs) | yes |
+| sweep.crossover.confirm.min.wrong_sign.right | direct: -0.0501 ps over 35.0..50.0 C (-0.0033 ps/C), -0.0501 ps over 50.0..65.0 C (-0.0033 ps/C); model's signs - + | each side's slope of the model's sign, \|move\| > 0.05 ps (opposite signs) | yes |
+| sweep.crossover.confirm.none.below_resolution.left | direct: -0.0499 ps over -40.0..42.5 C (-0.0006 ps/C), -0.0501 ps over 42.5..125.0 C (-0.0006 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.crossover.confirm.none.below_resolution.right | direct: -0.0501 ps over -40.0..42.5 C (-0.0006 ps/C), -0.0499 ps over 42.5..125.0 C (-0.0006 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.crossover.confirm.none.wrong_sign.left | direct: +0.0501 ps over -40.0..42.5 C (+0.0006 ps/C), -0.0501 ps over 42.5..125.0 C (-0.0006 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.crossover.confirm.none.wrong_sign.right | direct: -0.0501 ps over -40.0..42.5 C (-0.0006 ps/C), +0.0501 ps over 42.5..125.0 C (+0.0006 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.extrapolated.1v39.25C | 1.39 V, 25.0 C: Answer(delay_ns=0.1592023532941225, slew_ns=0.1726783260600313, extrapolated=True) | inside 1.4..1.95 V and -40..125 C | yes |
+| sweep.extrapolated.1v67.-41C | 1.6749999999999998 V, -41.0 C: Answer(delay_ns=0.1119565266271042, slew_ns=0.1141800286595143, extrapolated=True) | inside 1.4..1.95 V and -40..125 C | yes |
+| sweep.extrapolated.1v67.126C | 1.6749999999999998 V, 126.0 C: Answer(delay_ns=0.13568173923995808, slew_ns=0.15031500011013377, extrapolated=True) | inside 1.4..1.95 V and -40..125 C | yes |
+| sweep.extrapolated.1v96.25C | 1.96 V, 25.0 C: Answer(delay_ns=0.10271493944572692, slew_ns=0.10810555310105663, extrapolated=True) | inside 1.4..1.95 V and -40..125 C | yes |
+| sweep.measure.bound.high | +0.50050 % | 0.5 % | yes |
+| sweep.measure.bound.low | -0.50050 % | 0.5 % | yes |
+| sweep.measure.fault.delay_at_40pct | INV_X1-cell delay 19.75 %; INV_X1-wire delay 21.02 %; INV_X4-cell delay 15.21 %; INV_X4-wire delay 21.90 % | 0.5 % | yes |
+| sweep.measure.fault.slew_10_90 | INV_X1-cell slew 43.41 %; INV_X1-wire slew 51.25 %; INV_X4-cell slew 44.87 %; INV_X4-wire slew 59.23 % | 0.5 % | yes |
+| sweep.measure.fault.swapped_edge | INV_X1-cell slew 181.84 %; INV_X1-wire slew 158.36 %; INV_X4-cell slew 181.59 %; INV_X4-wire delay 70.29 % | 0.5 % | yes |
+| sweep.r_t.fault.tc_dropped | 28.37 % at -40 C, 23.36 % at 125 C | 0.1 % | yes |
+| sweep.settle.bound.fall | 0.009009 V | 0.005 VDD | yes |
+| sweep.settle.bound.rise | 1.790991 V | 0.005 VDD | yes |
 | tt_025C_1v80/path.fault.max_for_min | +35.00 % against SPICE min 481.5 ps | 10 % | yes |
 | tt_025C_1v80/path.fault.min_for_max | -24.74 % against SPICE max 643.4 ps | 10 % | yes |
 | tt_025C_1v80/views.liberty_header.operating_voltage_off | Liberty operating_conditions voltage: written 1.5, corner 1.8 | 1.8 V | yes |
@@ -782,6 +956,10 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | tt_025C_1v80/views.spef.r.temperature_plus_1C | SPEF bus1 R 363.635 ohm, ngspice kit resistor at 25 C, rc nom 362.465 ohm (+0.323 %, bound 0.1 %) | 0.1 % | yes |
 | tt_025C_1v80/views.spef_header.rc_corner_off | SPEF rc_corner min, spec pairs tt_025C_1v80 with nom | rc_corner nom | yes |
 | tt_025C_1v80/views.spef_header.temperature_off | SPEF temperature 100, corner 25.0 | temperature 25.0 | yes |
+| tt_025C_1v80/wrtp.fixedpoint.rewrite.replay_x-1 | 863.508 mV | 3 mV | yes |
+| tt_025C_1v80/wrtp.fixedpoint.rewrite.replay_x0 | 465.927 mV | 3 mV | yes |
+| tt_025C_1v80/wrtp.twolevel.fault.dudt_dropped | 7 sweeps, last change 5.76 mV | <= 6 sweeps | yes |
+| tt_025C_1v80/wrtp.twolevel.fault.sign_flipped | 7 sweeps, last change 192 mV | <= 6 sweeps | yes |
 | tt_100C_1v80/path.fault.max_for_min | +24.60 % against SPICE min 498.6 ps | 10 % | yes |
 | tt_100C_1v80/path.fault.min_for_max | -18.32 % against SPICE max 615.8 ps | 10 % | yes |
 | tt_100C_1v80/views.liberty_header.operating_voltage_off | Liberty operating_conditions voltage: written 1.5, corner 1.8 | 1.8 V | yes |
@@ -814,9 +992,9 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | views.spef.c.bound.low | C x 0.998990: ['SPEF bus1 ground C 16.8311 fF, wire model (nom) 16.8481 fF'] | 0.1 % | yes |
 | views.spef.r.bound.high | R x 1.001010: ['SPEF bus1 R 362.831 ohm, ngspice 362.465 ohm (+0.101 %, bound 0.1 %)'] | 0.1 % | yes |
 | views.spef.r.bound.low | R x 0.998990: ['SPEF bus1 R 362.099 ohm, ngspice 362.465 ohm (-0.101 %, bound 0.1 %)'] | 0.1 % | yes |
-| views.sta.function_unknown_pin | OpenSTA read_check.tcl in read_check-_u0omqqe: exit -11: Warning 1130: badfn.lib line 252, function references unknown port C. | no OpenSTA message, exit 0 | yes |
+| views.sta.function_unknown_pin | OpenSTA read_check.tcl in read_check-6dka4kw_: exit -11: Warning 1130: badfn.lib line 252, function references unknown port C. | no OpenSTA message, exit 0 | yes |
 | views.sta.one_unannotated_driver | OpenSTA: 1 unannotated and 0 partially unannotated drivers with one.spef: | 0 unannotated drivers | yes |
-| views.sta.short_table_row | OpenSTA read_check.tcl in read_check-nly6j4gh: exit 0: Warning 1259: short.lib line 78, cell_rise row has 7 columns but axis has 8. | no OpenSTA message | yes |
+| views.sta.short_table_row | OpenSTA read_check.tcl in read_check-8d4rfzt5: exit 0: Warning 1259: short.lib line 78, cell_rise row has 7 columns but axis has 8. | no OpenSTA message | yes |
 | views.yosys.no_area | Yosys: no 'Chip area' in stat -liberty: noarea.lib gives its cells no area (yosys.log) | a known chip area | yes |
 | views.yosys.no_buffer | Yosys mapping onto nobuf2.lib (yosys.log): exit 1: ERROR: ABC failed with status B | no ABC library complaint | yes |
 | windows.bus.settle_tolerance | 9.045 mV below the rest level: bus_full.sp: pattern 'single', line 4 (quiet line back to its rest level), edge rise: not settled at 3.658e-09 s: far end -9.0 mV from its rail (tolerance 9.0 mV, 0.5 % of VDD): window 3.61e-09 s too  | 9.000 mV | yes |
@@ -862,7 +1040,7 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | wire.c.fieldsolve.strip_w10h.hammerstad_jensen.bound.low | 4.460221094346913e-16 | 0.005 | yes |
 | wire.c.fieldsolve.strip_w10h.hammerstad_jensen.factor_0.5 | x 0.5 | 0.005 | yes |
 | wire.c.fieldsolve.strip_w10h.hammerstad_jensen.factor_2 | x 2 | 0.005 | yes |
-| wire.c.magic_style_gate | magic_extract: asked for style ngspice(nokit), /tmp/ci6b/runs/rc-corners/bad-style/bus4_plain.ext was extracted in ngspi | the .ext header names the style asked for | yes |
+| wire.c.magic_style_gate | magic_extract: asked for style ngspice(nokit), /tmp/ci8/runs/rc-corners/bad-style/bus4_plain.ext was extracted in ngspic | the .ext header names the style asked for | yes |
 | wire.c.max.line1-2.coupling.x0.5 | coupling x 0.5: -32.0 % | 10 % | yes |
 | wire.c.max.line1-2.coupling.x2 | coupling x 2: +171.8 % | 10 % | yes |
 | wire.c.max.line1.ground.x0.5 | ground x 0.5: -41.7 % | 10 % | yes |
@@ -937,8 +1115,14 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | wrtp.limit.slew.3e-10.- | error -1.501e-11 | bound 1.5e-11 | yes |
 | wrtp.opposite.compare.delay_shift | shift 22.951 ps | 20.865 ps | yes |
 | wrtp.opposite.compare.glitch_offset | offset -39.60 mV | 36.00 mV | yes |
+| wrtp.same_point.x-1.1 | 3.300 mV | 3 mV | yes |
+| wrtp.same_point.x1.1 | 3.300 mV | 3 mV | yes |
 | wrtp.single.compare.delay_shift | shift 10.098 ps | 9.179 ps | yes |
 | wrtp.single.compare.glitch_offset | offset -39.60 mV | 36.00 mV | yes |
+| wrtp.stop.growing.4 | 4 growing sweeps | 4 in a row | yes |
+| wrtp.stop.runaway.x1.01 | 1.8180 V | 1.8000 V | yes |
+| wrtp.twolevel.sweeps.n6.c1.01 | 6 sweeps, last change 1.01 mV | <= 6 sweeps | yes |
+| wrtp.twolevel.sweeps.n7.c0.99 | 7 sweeps, last change 0.99 mV | <= 6 sweeps | yes |
 
 </details>
 
@@ -946,5 +1130,6 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 
 | run | wall time |
 |---|---|
-| clean clone, 2 cores (taskset -c 0,1), empty HOME: .ci/run (install + tests) | 10 min 21 s (pytest 590 s, 958 tests) |
-| main job, 6 cores: bash scripts/main.sh --corner all (ten cells, full grid at every corner) | 6 min 43 s |
+| clean clone, 2 cores (taskset -c 0,1), empty HOME: .ci/run (install + tests) | 10 min 17 s (pytest 586 s, 1164 tests) |
+| main job, 6 cores: bash scripts/main.sh --corner all (ten cells, full grid at every corner; WR-TP Jacobi then) | 6 min 43 s |
+| main job, 6 cores: bash scripts/main.sh (default corner, two-level WR-TP) | 37 s |
