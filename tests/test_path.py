@@ -52,16 +52,8 @@ def spice_path_grounded(kit, spec, corner, bus_model, tmp_path_factory):
                          grounded_coupling=True)
 
 
-@pytest.mark.parametrize("kind", ["max", "min"])
-def test_path_delay_against_transistor_level(sta_path, spice_path, corner, kind):
-    """The path as built: quiet neighbours held by their INV_X1 drivers."""
-    model = sta_path[f"{kind}_underated"]
-    ref = spice_path[kind]
-    err = path.relative_error(model, ref)
-    check_figure(at(corner, f"path.{kind}"), path.within(model, ref),
-                 f"OpenSTA {model * 1e3:.1f} ps (reported {sta_path[kind] * 1e3:.1f} ps with derate), "
-                 f"SPICE {ref * 1e3:.1f} ps, {err * 100:+.2f} %; quiet neighbours move "
-                 f"{spice_path['neighbour_excursion'] * 1e3:.0f} mV", "10 %")
+# The gate, OpenSTA max and min against SPICE max and min over the neighbours' states, with the
+# factored min and max SPEFs: tests/test_xtalk.py (issue 9). The grounded run below is a diagnostic.
 
 
 @pytest.mark.parametrize("kind", ["max", "min"])

@@ -40,6 +40,47 @@ def run(kit, spec, corners):
     return written
 
 
+EDGE_OF_INPUT = {"in_rise": "falling", "in_fall": "rising"}   # the victim line's own edge (an inverting driver)
+
+
+def crosstalk(kit, spec, corner, model, lib, out, runs):
+    """The victim's path under its neighbours (partivolt.validate.xtalk): its delay with quiet,
+    helping and harming neighbours and the crosstalk deltas, a line an edge of the victim line; the
+    coupling factors from the calibration buses, the two SPEFs, and OpenSTA's max and min against
+    SPICE's with their errors. Returns the SPEFs written."""
+    from .validate import noise, path, xtalk
+    ref = xtalk.reference(kit, spec, corner, model, runs / "xtalk", window=False)
+    victim = int(spec.bus["victim"])
+    c = ref.cases
+    for e, line_edge in EDGE_OF_INPUT.items():
+        q_hi, q_lo, help_, harm = (1e3 * getattr(c[k], e) for k in ("quiet_high", "quiet_low", "same", "opposite"))
+        print(f"   victim line {victim}, {line_edge}: path delay quiet (held high / low) {q_hi:.1f} / {q_lo:.1f} ps, "
+              f"helping {help_:.1f} ps, harming {harm:.1f} ps; crosstalk delta: harming {harm - q_hi:+.1f} / "
+              f"{harm - q_lo:+.1f} ps, helping {help_ - q_hi:+.1f} / {help_ - q_lo:+.1f} ps")
+    k = xtalk.factors(kit, lib, spec, corner, model, runs / "xtalk_calibration")
+    timer, spefs = xtalk.checked_spefs(lib, spec, corner, model, k, runs / "xtalk_checked")
+    got = timer.arrivals(spefs["max"], spefs["min"])
+    written = []
+    for kind in ("max", "min"):
+        dest = out / spefs[kind].name
+        dest.write_text(spefs[kind].read_text())
+        written.append(dest)
+        spice, (case, e) = getattr(ref, kind), getattr(ref, f"{kind}_at").split("/")
+        at = f"{case.replace('_', ' ')} neighbours, line {victim} {EDGE_OF_INPUT[e]}"
+        err = path.relative_error(got[kind], spice)
+        print(f"   OpenSTA {kind} analysis (SPEF coupling x {k[kind]:.3f}, from the "
+              f"{' and '.join(f'{x:g}' for x in xtalk.CALIBRATION_LENGTHS)} um buses): {1e3 * got[kind]:.1f} ps; "
+              f"SPICE {kind} {1e3 * spice:.1f} ps ({at}); error {100 * err:+.2f} % "
+              f"({'within' if path.within(got[kind], spice) else 'OUTSIDE'} 10 %)")
+    m = noise.margins(kit, corner, runs / "noise_vtc")
+    rows = [g for v in noise.study(kit, spec, corner, model, m, runs / "noise")[0].values() for g in v]
+    worst = max(rows, key=lambda g: g.glitch - g.margin_in)
+    print(f"   noise (receiver {noise.RECEIVER}: NML {1e3 * m.nml:.0f} mV, NMH {1e3 * m.nmh:.0f} mV): "
+          f"{noise.verdict(rows)}; worst glitch {1e3 * worst.glitch:.0f} mV on line {worst.line} held {worst.level} "
+          f"({worst.case} neighbours), receiver output moves {1e3 * worst.out:.0f} mV")
+    return written
+
+
 def run_corner(kit, spec, corner, rc_caps):
     """Everything at one corner; returns the files written to out/<corner>/."""
     import pandas as pd
@@ -79,17 +120,9 @@ def run_corner(kit, spec, corner, rc_caps):
     mapped = yosys.map_check(lib, REPO_DIR / "tests" / "cases" / SMALL_DESIGN, runs / "yosys")
     counts = ", ".join(f"{n} {name}" for name, n in sorted(mapped["cells"].items()))
     print(f"   OpenSTA: no warning, every driver annotated; Yosys: {mapped['area']} um^2 mapped ({counts})")
-    _stage(f"{corner.name}: path: OpenSTA against transistor level")
-    s = path.sta_delays(lib, views, spec, workdir=runs / "sta_path")
-    sims = {"quiet neighbours": path.simulate(kit, spec, corner, model, runs / "path"),
-            "coupling grounded": path.simulate(kit, spec, corner, model, runs / "path_grounded",
-                                               grounded_coupling=True)}
-    for kind in ("max", "min"):
-        print(f"   {kind}: OpenSTA {s[kind]:.4f} ns ({s[f'{kind}_underated']:.4f} without derate)")
-        for what, sim in sims.items():
-            err = path.relative_error(s[f"{kind}_underated"], sim[kind])
-            print(f"        SPICE, {what}: {sim[kind]:.4f} ns, OpenSTA error {err * 100:+.2f} %")
-    files = [lib, views.verilog, views.sdc, views.spef, csv]
+    _stage(f"{corner.name}: path with crosstalk: OpenSTA (factored max / min SPEFs) against transistor level")
+    spefs = crosstalk(kit, spec, corner, model, lib, out, runs)
+    files = [lib, views.verilog, views.sdc, views.spef, *spefs, csv]
     for f in files:
         print(f"wrote {f}")
     return files

@@ -194,11 +194,12 @@ def _parse_dcalc(log, related_pin, out_pin, npoints):
     return out
 
 
-def path_delays(libs, verilog, top, spef, sdc, workdir=None, from_port=None, to_port=None):
+def path_delays(libs, verilog, top, spef, sdc, workdir=None, from_port=None, to_port=None, spef_min=None):
     """Worst max and min data arrival (ns) of the design's paths, with SPEF and SDC.
 
     `spef` may be None (no parasitics: pin and port loads only). `from_port`/`to_port`
-    narrow the report to paths from and to those ports.
+    narrow the report to paths from and to those ports. With `spef_min`, `spef` is read with
+    `read_spef -max` (max analysis) and `spef_min` with `-min` (min analysis).
 
     Returns
     -------
@@ -206,13 +207,16 @@ def path_delays(libs, verilog, top, spef, sdc, workdir=None, from_port=None, to_
         {'max': ns, 'min': ns, 'log': OpenSTA output}.
     """
     libs = [Path(l) for l in ([libs] if isinstance(libs, (str, Path)) else libs)]
-    for f in libs + [Path(x) for x in (verilog, spef, sdc) if x is not None]:
+    for f in libs + [Path(x) for x in (verilog, spef, sdc, spef_min) if x is not None]:
         if not f.is_file():
             raise ToolError(f"path_delays: no file {f}")
+    if spef_min is not None and spef is None:
+        raise ToolError("path_delays: a min SPEF needs its max SPEF")
     log = run_script("path_delays.tcl", {
         "pv_libs": _list(libs), "pv_verilog": _word(verilog), "pv_top": _word(top),
         "pv_spef": _word(spef or ""), "pv_sdc": _word(sdc),
-        "pv_from": _word(from_port or ""), "pv_to": _word(to_port or "")}, workdir)
+        "pv_from": _word(from_port or ""), "pv_to": _word(to_port or ""),
+        "pv_spef_min": _word(spef_min or "")}, workdir)
     out = {"log": log}
     for kind, text in re.findall(r"^PV_PATH (max|min)$(.*?)(?=^PV_PATH)", log, re.M | re.S):
         # the arrival is printed twice: in the path (+) and in the slack sum (-)

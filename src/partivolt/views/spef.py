@@ -37,8 +37,11 @@ def _conn(net):
 
 
 
-def write(design, model, corner, spec, path, date=None):
-    """Write the SPEF. `model` is a WireModel (SI per um); `design` a views.path.PathDesign."""
+def write(design, model, corner, spec, path, date=None, coupling_scale=None, scale_note=""):
+    """Write the SPEF. `model` is a WireModel (SI per um); `design` a views.path.PathDesign.
+
+    coupling_scale: every coupling cap multiplied by this factor k (a grounded-coupling timer's
+    min or max view of crosstalk, partivolt.validate.xtalk); k and `scale_note` go in the header."""
     n, seg = model.lines, model.segments
     dx = model.length / seg
     w = node_weights(seg)
@@ -56,6 +59,9 @@ def write(design, model, corner, spec, path, date=None):
                   date=date or datetime.date.today().isoformat(), version=VERSION,
                   corner=corner.name, rc_corner=corner.rc_corner, temperature=corner.temperature,
                   lines=n, layer=model.layer, length=model.length, segments=seg)
+    k_cc = 1.0 if coupling_scale is None else float(coupling_scale)
+    if coupling_scale is not None:
+        head += f"// coupling caps scaled by k = {k_cc:.6g} {scale_note}".rstrip() + "\n"
     out = [head.rstrip("\n"), "", "*PORTS"]
     out += [f"{p} I" for p in design.inputs] + [f"{p} O" for p in design.outputs]
     out.append("")
@@ -73,11 +79,11 @@ def write(design, model, corner, spec, path, date=None):
             caps.append(f"{node(k, i)} {cg[k - 1] * w[i]:.6g}")
             for j in range(1, n + 1):
                 if j != k and model.c_coupling(k - 1, j - 1) > 0:
-                    cc = model.c_coupling(k - 1, j - 1) * dx * 1e15 * w[i]
+                    cc = k_cc * model.c_coupling(k - 1, j - 1) * dx * 1e15 * w[i]
                     caps.append(f"{node(k, i)} {node(j, i)} {cc:.6g}")
         for i in range(seg):
             res.append(f"{node(k, i)} {node(k, i + 1)} {model.r[k - 1] * dx:.6g}")
-        total = cg[k - 1] * w.sum() + sum(model.c_coupling(k - 1, j) * dx * 1e15 * w.sum()
+        total = cg[k - 1] * w.sum() + k_cc * sum(model.c_coupling(k - 1, j) * dx * 1e15 * w.sum()
                                           for j in range(n) if j != k - 1)
         out += [f"*D_NET {name} {total:.6g}", *_conn(net), "*CAP"]
         out += [f"{i + 1} {c}" for i, c in enumerate(caps)]

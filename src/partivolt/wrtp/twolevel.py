@@ -217,7 +217,7 @@ def _zero_line(s, m):
 
 
 def relax(kit, spec, corner, model, pattern, workdir, tol=TOL, max_iter=MAX_SWEEPS, split=SPLIT,
-          groups=None, jobs=None, full=None):
+          groups=None, jobs=None, full=None, stimulus=None):
     """Two-level WR-TP until no line node changes more than `tol` between sweeps.
 
     Parameters
@@ -227,6 +227,7 @@ def relax(kit, spec, corner, model, pattern, workdir, tol=TOL, max_iter=MAX_SWEE
     groups : sequence of runs of adjacent 1-based lines (default_groups when None)
     full : Waveforms of the fully coupled run, or None; when given, the true error after each sweep
         (max |v - v_full| over lines, nodes and grid) is printed and kept
+    stimulus : a Stimulus other than the corner's (the noise study's quiet lines held low), or None
 
     Returns
     -------
@@ -240,6 +241,7 @@ def relax(kit, spec, corner, model, pattern, workdir, tol=TOL, max_iter=MAX_SWEE
         raise ValueError(f"max_iter must be at least 2 (two sweeps give one change), not {max_iter}")
     split_matrix(model, split)
     p, stim = setup(kit, spec, corner, model, pattern)
+    stim = stimulus or stim
     n, s = model.lines, model.segments
     groups = check_groups(groups or default_groups(n), n)
     t = stim.grid()

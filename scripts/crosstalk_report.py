@@ -1,0 +1,96 @@
+"""reports/crosstalk.md from a test session's figures record (issue 9).
+
+    python scripts/crosstalk_report.py RECORD [--report reports/crosstalk.md]
+
+RECORD is the figures.jsonl a whole test session writes ($PARTIVOLT_OUT/figures.jsonl). Per corner:
+SPICE max / min with the case that set them and OpenSTA's with the factored SPEFs
+(path.xtalk.*), the aligned cases, the window study, the noise margins and verdict (noise.*); then the
+driver / length study of the noise, and the cases just past each limit with their values.
+"""
+import argparse
+import json
+import re
+from collections import defaultdict
+from pathlib import Path
+
+
+def load(record):
+    """{corner or '': {figure id without the corner: the last record}}."""
+    out = defaultdict(dict)
+    for line in Path(record).read_text().splitlines():
+        r = json.loads(line)
+        corner, sep, fid = r["id"].partition("/")
+        out[corner if sep else ""][fid if sep else r["id"]] = r
+    return out
+
+
+def _cell(text):
+    return str(text).replace("|", "\\|")
+
+
+def family(rows, corners, pattern):
+    """A table row '| corner | what the pattern's group names | measured |' of each matching figure."""
+    out = []
+    for c in corners:
+        for fid, r in sorted(rows[c].items()):
+            m = re.fullmatch(pattern, fid)
+            if m:
+                out.append(f"| {c} | {m.group(1)} | {_cell(r['measured'])} |")
+    return out
+
+
+def write(rows, dest):
+    corners = [c for c in rows if c and "path.xtalk.max" in rows[c]]
+    out = ["# Crosstalk-aware timing of the bus path, and the noise verdict", "",
+           "Written by `scripts/crosstalk_report.py` from the figures record of a whole test session "
+           "(`tests/test_xtalk.py`, `tests/test_noise.py`); the method is in docs/crosstalk.md.", "",
+           "## OpenSTA with the factored SPEFs against SPICE, every corner", "",
+           "SPICE max / min: the largest / smallest path delay over the neighbours' states (quiet held high, "
+           "quiet held low, switching the same way, switching opposite; all inputs arriving together) and both "
+           "edges. OpenSTA reads the max SPEF with `read_spef -max` and the min SPEF with `-min`, their coupling "
+           "caps scaled by the factors found on the 150 and 600 um calibration buses. Bound 10 %.", "",
+           "| corner | analysis | OpenSTA against SPICE (factors) | met |", "|---|---|---|---|"]
+    for c in corners:
+        for kind in ("max", "min"):
+            r = rows[c][f"path.xtalk.{kind}"]
+            out.append(f"| {c} | {kind} | {_cell(r['measured'])} | {'yes' if r['ok'] else 'NO'} |")
+    out += ["", "## The aligned cases (path delay a case and input edge)", "",
+            "| corner | case | delay |", "|---|---|---|"]
+    out += family(rows, corners, r"path\.xtalk\.case\.(.+)")
+    out += ["", "## The window study (aggressor edges offset from the victim's)", "",
+            "| corner | case, offset | delays (a false pulse marks an unbounded delay) |", "|---|---|---|"]
+    out += family(rows, corners, r"path\.xtalk\.window\.(.+)")
+    out += ["", "## Noise: the glitch at each quiet line's receiver against its margins", "",
+            "The receiver (INV_X1) margins from its DC transfer curve at the unity-gain points; the verdict is a "
+            "result of the design under test (INV_X1 drivers, 300 um), not a gate.", "",
+            "| corner | margins | verdict | WR-TP against full (glitch) |", "|---|---|---|---|"]
+    for c in rows:
+        if c and "noise.verdict" in rows[c]:
+            m, v = rows[c].get("noise.margins", {}), rows[c]["noise.verdict"]
+            w = rows[c].get("noise.wrtp_glitch")
+            out.append(f"| {c} | {_cell(m.get('measured', ''))} | {_cell(v['measured'])} | "
+                       f"{_cell(w['measured'] + ' (bound ' + w['bound'] + ')') if w else 'not run at this corner'} |")
+    out += ["", "### Where it starts to pass (quiet lines held by INV_X1 or INV_X4, bus length)", "",
+            "| corner | driver, length | verdict |", "|---|---|---|"]
+    out += family(rows, [c for c in rows if c], r"noise\.start\.(\w+\.\S+)")
+    out += ["", "## Cases just past each limit, and the planted faults", "",
+            "| figure | value | bound | caught |", "|---|---|---|---|"]
+    for c, figs in rows.items():
+        for fid, r in sorted(figs.items()):
+            if r["kind"] == "past_limit" and (fid.startswith("path.xtalk") or fid.startswith("noise")):
+                out.append(f"| {c + '/' if c else ''}{fid} | {_cell(r['measured'])} | {_cell(r['bound'])} | "
+                           f"{'yes' if r['ok'] else 'NO'} |")
+    dest.write_text("\n".join(out) + "\n")
+    return dest
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("record")
+    ap.add_argument("--report", default=str(Path(__file__).resolve().parents[1] / "reports" / "crosstalk.md"))
+    a = ap.parse_args()
+    print(f"wrote {write(load(a.record), Path(a.report))}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,155 @@
+"""Crosstalk-aware timing of the bus path (issue 9, items 1-3; docs/crosstalk.md).
+
+The reference: the path at transistor level with every other line quiet high, quiet low, switching
+the same way or opposite, aligned as the SDC implies; SPICE max / min over those cases and both
+edges. OpenSTA reads a max and a min SPEF whose coupling caps are scaled by factors solved on
+calibration buses of other lengths, and its max and min must lie within 10 % of SPICE's.
+"""
+import re
+
+import numpy as np
+import pytest
+
+from partivolt.acceptance import PATH_REL
+from partivolt.checks import sta
+from partivolt.unmet import at, check_figure, check_past_limit, record
+from partivolt.validate import path, xtalk
+
+from conftest import only_nominal
+
+KINDS = ("max", "min")
+
+
+@pytest.fixture(scope="session")
+def xt_ref(kit, spec, corner, bus_model, tmp_path_factory):
+    return xtalk.reference(kit, spec, corner, bus_model, tmp_path_factory.mktemp(f"xtalk_ref-{corner.name}"))
+
+
+@pytest.fixture(scope="session")
+def xt_factors(kit, liberty, spec, corner, bus_model, tmp_path_factory):
+    return xtalk.factors(kit, liberty, spec, corner, bus_model, tmp_path_factory.mktemp(f"xtalk_cal-{corner.name}"))
+
+
+@pytest.fixture(scope="session")
+def xt_checked(liberty, spec, corner, bus_model, xt_factors, tmp_path_factory):
+    """(Timer, {'max': spef, 'min': spef}, OpenSTA's arrivals with -max and -min SPEFs)."""
+    timer, spefs = xtalk.checked_spefs(liberty, spec, corner, bus_model, xt_factors,
+                                       tmp_path_factory.mktemp(f"xtalk_chk-{corner.name}"))
+    return timer, spefs, timer.arrivals(spefs["max"], spefs["min"])
+
+
+def _calibration(f):
+    return "; ".join(f"{length:g} um: k_max {c['max']:.3f}, k_min {c['min']:.3f}"
+                     for length, c in f["calibration"].items())
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_opensta_within_spice_with_crosstalk(xt_ref, xt_factors, xt_checked, corner, kind):
+    """The gate: OpenSTA's max (min) with the factored max (min) SPEF against SPICE max (min)."""
+    model = xt_checked[2][kind]
+    ref = getattr(xt_ref, kind)
+    err = path.relative_error(model, ref)
+    check_figure(at(corner, f"path.xtalk.{kind}"), path.within(model, ref),
+                 f"OpenSTA {model * 1e3:.1f} ps (k_{kind} {xt_factors[kind]:.3f}), SPICE {ref * 1e3:.1f} ps "
+                 f"({getattr(xt_ref, kind + '_at')}), {err * 100:+.2f} %; calibration {_calibration(xt_factors)}",
+                 "10 %")
+
+
+@pytest.mark.parametrize("kind", KINDS)
+@pytest.mark.parametrize("side", [1, -1])
+def test_gate_just_past_both_sides(xt_ref, corner, kind, side):
+    """At the measured SPICE value: 9.99 % off passes and 10.01 % off fails, too slow and too fast."""
+    ref = getattr(xt_ref, kind)
+    name = f"path.xtalk.{kind}.limit.{'slow' if side > 0 else 'fast'}"
+    inside = ref * (1 + side * (PATH_REL - 1e-4))
+    assert path.within(inside, ref)
+    record(at(corner, name + ".inside"), True, f"{side * 9.99:+.2f} % of {ref * 1e3:.1f} ps", "10 %", "inside")
+    check_past_limit(at(corner, name), not path.within(ref * (1 + side * (PATH_REL + 1e-4)), ref),
+                     f"{side * 10.01:+.2f} % of {ref * 1e3:.1f} ps", "10 %")
+
+
+def test_min_spef_for_max_analysis_fails(xt_ref, xt_checked, corner):
+    """The min SPEF handed to the max analysis (read with -max) must fail the max gate."""
+    timer, spefs, _ = xt_checked
+    wrong = timer.arrivals(spefs["min"], spefs["min"])["max"]
+    err = path.relative_error(wrong, xt_ref.max)
+    check_past_limit(at(corner, "path.xtalk.fault.min_spef_for_max"), not path.within(wrong, xt_ref.max),
+                     f"OpenSTA max {wrong * 1e3:.1f} ps with the min SPEF, SPICE max {xt_ref.max * 1e3:.1f} ps, "
+                     f"{err * 100:+.2f} %", "10 %")
+
+
+def test_opensta_delay_moves_with_the_factor(xt_ref, xt_factors, xt_checked):
+    """A factor the timer ignores (as -coupling_reduction_factor is for k > 0) must show: the max
+    arrival at k_max and at k = 1 differ by more than the gate's 10 %, and grow with k."""
+    timer = xt_checked[0]
+    got = [timer.arrivals(timer.spef(k, f"move_{i}.spef"))["max"] for i, k in enumerate((0.0, 1.0, xt_factors["max"]))]
+    assert got[0] < got[1] < got[2]
+    assert not path.within(got[2], got[1])
+
+
+def test_each_spef_annotates_every_driver(liberty, xt_checked, tmp_path):
+    timer, spefs, _ = xt_checked
+    v = timer.views
+    for kind, f in spefs.items():
+        log = sta.read_check([liberty], v.verilog, v.design.top, f, v.sdc, workdir=tmp_path / kind)
+        assert sta.annotation_counts(log) == (0, 0)
+
+
+def test_spef_header_names_its_factor(xt_factors, xt_checked):
+    for kind, f in xt_checked[1].items():
+        m = re.search(r"^// coupling caps scaled by k = (\S+) for the (max|min) analysis", f.read_text(), re.M)
+        assert m and m.group(2) == kind
+        assert float(m.group(1)) == pytest.approx(xt_factors[kind], rel=1e-5)
+
+
+def test_calibration_buses_are_not_the_checked_path(xt_factors, bus_model):
+    assert bus_model.length not in xt_factors["calibration"]
+    assert sorted(xt_factors["calibration"]) == sorted(xtalk.CALIBRATION_LENGTHS)
+
+
+def test_reference_cases_and_extremes(xt_ref, corner):
+    """SPICE max / min are the extremes over the four cases and both edges; the grounded run is a
+    diagnostic elsewhere (tests/test_path.py). Records every case as a figure of the report."""
+    delays = {f"{c}/{e}": getattr(d, e) for c, d in xt_ref.cases.items() for e in ("in_rise", "in_fall")}
+    assert set(xt_ref.cases) == set(xtalk.CASES)
+    assert xt_ref.max == max(delays.values()) and delays[xt_ref.max_at] == xt_ref.max
+    assert xt_ref.min == min(delays.values()) and delays[xt_ref.min_at] == xt_ref.min
+    for name, d in delays.items():
+        record(at(corner, f"path.xtalk.case.{name}"), True, f"{d * 1e3:.1f} ps", "reference", "inside")
+
+
+def test_window_study(xt_ref, corner):
+    """Every offset of the window is run for both switching cases, the aligned run agrees with the
+    offset-0 run of the same deck, and a helping aggressor helps less the later it comes."""
+    assert len(xt_ref.window) == len(xtalk.WINDOW_CASES) * xtalk.WINDOW_COUNT
+    for case in xtalk.WINDOW_CASES:
+        runs = sorted((d for d in xt_ref.window if d.case == case), key=lambda d: d.offset)
+        zero = min(runs, key=lambda d: abs(d.offset))
+        assert abs(zero.offset) < 1e-15
+        assert zero.in_rise == pytest.approx(xt_ref.cases[case].in_rise, rel=1e-9)
+        for d in runs:
+            edges = ", ".join(f"{e} {getattr(d, e) * 1e3:.1f} ps" + (" FALSE PULSE" if d.false_pulse[e] else "")
+                              for e in ("in_rise", "in_fall"))
+            record(at(corner, f"path.xtalk.window.{case}.{d.offset * 1e12:+.0f}ps"), True, edges,
+                   "bounded unless a false pulse", "inside")
+    same = sorted((d for d in xt_ref.window if d.case == "same" and d.bounded), key=lambda d: d.offset)
+    assert np.all(np.diff([d.in_rise for d in same]) > 0)
+
+
+@only_nominal
+def test_false_pulse_detector(corner):
+    """One clean edge crosses the 50 % level once; an edge with a pulse after it, three times."""
+    t = np.linspace(0, 1, 1001)
+    clean = np.clip((t - 0.2) * 10, 0, 1)
+    pulsed = clean - ((t > 0.5) & (t < 0.6)) * 0.9
+    assert xtalk.crossings(t, clean, 0.5, 0.0, 1.0) == 1
+    assert xtalk.crossings(t, pulsed, 0.5, 0.0, 1.0) == 3
+
+
+@only_nominal
+def test_bisection_by_count(corner):
+    """The solver finds a known root of an increasing function and refuses a target outside."""
+    k = xtalk.bisect(lambda x: 2 * x + 1, 4.0)
+    assert abs(k - 1.5) < (xtalk.FACTOR_BRACKET[1] - xtalk.FACTOR_BRACKET[0]) / 2 ** xtalk.FACTOR_STEPS
+    with pytest.raises(ValueError):
+        xtalk.bisect(lambda x: 2 * x + 1, 100.0)

@@ -78,12 +78,13 @@ and work with an empty `HOME`. A missing kit answers `nokit: <what is missing>` 
   two-level (red-black line runs and one coarse circuit a sweep that corrects each group of lines):
   6 sweeps at 4 and 12 lines where the paper's plain Jacobi sweep takes 18 to 26 (`run_pattern(...,
   update="jacobi")` keeps it). Derivation: `docs/wrtp.md`; counts and cost: `reports/wrtp.md`.
-- **Crosstalk that OpenSTA does not see.** OpenSTA grounds the SPEF's coupling caps. On this bus 92 % of
-  an inner line's capacitance is coupling, and quiet neighbours held by INV_X1 move 0.37 to 0.60 V while
-  the victim switches, so at every corner the path at transistor level is faster than OpenSTA says: +12 to
-  +18 % (max) and +25 to +30 % (min); the min (hold) analysis is optimistic. With the coupling grounded in
-  SPICE the two agree within 1.1 % at every corner. The figures stay on the unmet list (`unmet.toml`), a
-  row a corner and analysis.
+- **Crosstalk in OpenSTA.** OpenSTA grounds the SPEF's coupling caps (and the installed one ignores
+  `read_spef -coupling_reduction_factor`). On this bus 92 % of an inner line's capacitance is coupling:
+  the path at transistor level ranges from the neighbours switching with the victim (the min) to against
+  it (the max), 214.8 to 1193.5 ps at tt. Partivolt writes two SPEFs with every coupling cap scaled by a
+  factor found on calibration buses of other lengths (150 and 600 um), read with `read_spef -max` /
+  `-min`: OpenSTA's max and min then agree with SPICE's within 0.6 % at every corner (docs/crosstalk.md,
+  `partivolt run` prints the victim's delays, the crosstalk deltas and both analyses' errors).
 - **Which capacitance.** The wire model takes each line's ground C from OpenRCX (the kit's rules of the RC
   corner) and the coupling from Magic (the tech file's style for the RC corner): Magic's inner ground C is
   2.6 x below OpenRCX's, and the project's own 2-D field solve sides with OpenRCX (docs/wire-model.md,
