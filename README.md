@@ -64,6 +64,8 @@ and work with an empty `HOME`. A missing kit answers `nokit: <what is missing>` 
 | `reports/corners.md` | every figure at every corner, with error histograms (`reports/corners/*.png`), written by `partivolt report` |
 | `reports/cells.md` | the cell set: device tables, per cell and arc the worst held-out error, the kit median or the lvt reference, and each planted fault with the figure that caught it (`partivolt report`) |
 | `reports/supply-temperature.md` | the supply x temperature study at tt: lengths and wire shares, crossovers, the temperature-insensitive supply, held-out errors, plots (`partivolt sweep --report`) |
+| `reports/wrtp.md` | WR-TP: sweep counts of every update form at 4 and 12 lines, two-level sweeps and true errors, the 12-line bus line by line, cost against the full run (`reports/wrtp-cost.csv`) |
+| `reports/crosstalk.md` | OpenSTA with the factored min/max SPEFs against SPICE at every corner, the aggressor cases and window study, the noise verdict (`scripts/crosstalk_report.py`) |
 | `reports/spine.md` | the spine's numbers (issue 2, one corner) |
 | `samples/` | one small Liberty sample a corner (the CI sample grid); a test compares each with a fresh characterisation |
 

@@ -6,12 +6,12 @@ Written by `partivolt report` from the figures record of the last test session (
 
 | corner | RC | worst held-out (of allowance) | worst kit median | WR-TP sweeps (single / opposite) | path max | path min |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | nom | NAND2_X1_LVT.B->Y.rise_transition: -3.56 % (-1.88 ps of 52.87 ps), 0.71 of the allowance | INV_X4.A->Y.cell_rise: 33.14 % | 6 / 6 | +16.15 % (unmet list) | +26.08 % (unmet list) |
-| tt_100C_1v80 | nom | NAND2_X1.A->Y.rise_transition: +2.19 % (+2.68 ps of 122.39 ps), 0.44 of the allowance | BUF_X1.A->X.cell_fall: 23.23 % | 6 / 6 | +16.58 % (unmet list) | +25.34 % (unmet list) |
-| ss_n40C_1v60 | max | INV_X1.A->Y.fall_transition: +2.38 % (+6.57 ps of 276.30 ps), 0.48 of the allowance | BUF_X1.A->X.cell_rise: 34.75 % | 6 / 6 | +12.48 % (unmet list) | +28.24 % (unmet list) |
-| ss_100C_1v60 | max | NAND2_X1.A->Y.cell_rise: -3.09 % (-4.95 ps of 159.95 ps), 0.62 of the allowance | BUF_X1.A->X.cell_fall: 33.66 % | 6 / 6 | +15.56 % (unmet list) | +25.48 % (unmet list) |
-| ff_n40C_1v95 | min | INV_X1.A->Y.cell_fall: -4.82 % (-1.47 ps of 30.50 ps), 0.73 of the allowance | NAND2_X1.A->Y.cell_fall: 25.85 % | 6 / 6 | +16.83 % (unmet list) | +30.22 % (unmet list) |
-| ff_100C_1v95 | min | INV_X1.A->Y.cell_fall: -3.47 % (-4.70 ps of 135.48 ps), 0.69 of the allowance | NAND2_X1.A->Y.cell_fall: 23.26 % | 6 / 6 | +18.26 % (unmet list) | +27.71 % (unmet list) |
+| tt_025C_1v80 | nom | NAND2_X1_LVT.B->Y.rise_transition: -3.56 % (-1.88 ps of 52.87 ps), 0.71 of the allowance | INV_X4.A->Y.cell_rise: 33.14 % | 6 / 6 | - | - |
+| tt_100C_1v80 | nom | NAND2_X1.A->Y.rise_transition: +2.19 % (+2.68 ps of 122.39 ps), 0.44 of the allowance | BUF_X1.A->X.cell_fall: 23.23 % | 6 / 6 | - | - |
+| ss_n40C_1v60 | max | INV_X1.A->Y.fall_transition: +2.38 % (+6.57 ps of 276.30 ps), 0.48 of the allowance | BUF_X1.A->X.cell_rise: 34.75 % | 6 / 6 | - | - |
+| ss_100C_1v60 | max | NAND2_X1.A->Y.cell_rise: -3.09 % (-4.95 ps of 159.95 ps), 0.62 of the allowance | BUF_X1.A->X.cell_fall: 33.66 % | 6 / 6 | - | - |
+| ff_n40C_1v95 | min | INV_X1.A->Y.cell_fall: -4.82 % (-1.47 ps of 30.50 ps), 0.73 of the allowance | NAND2_X1.A->Y.cell_fall: 25.85 % | 6 / 6 | - | - |
+| ff_100C_1v95 | min | INV_X1.A->Y.cell_fall: -3.47 % (-4.70 ps of 135.48 ps), 0.69 of the allowance | NAND2_X1.A->Y.cell_fall: 23.26 % | 6 / 6 | - | - |
 
 ## tt_025C_1v80 (nominal): section tt, 1.8 V, 25 C, RC corner nom
 
@@ -125,10 +125,10 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_tt_025C_1v80.toml`): R at
 
 | figure | measured | bound | met |
 |---|---|---|---|
-| path.max | OpenSTA 649.9 ps (reported 682.4 ps with derate), SPICE 559.6 ps, +16.15 %; quiet neighbours move 465 mV | 10 % | no (unmet list) |
 | path.max.coupling_grounded | OpenSTA 649.9 ps, SPICE 643.4 ps, +1.01 % | 10 % | yes |
-| path.min | OpenSTA 484.3 ps (reported 460.1 ps with derate), SPICE 384.1 ps, +26.08 %; quiet neighbours move 465 mV | 10 % | no (unmet list) |
 | path.min.coupling_grounded | OpenSTA 484.3 ps, SPICE 481.5 ps, +0.59 % | 10 % | yes |
+| path.xtalk.max | OpenSTA 1189.9 ps (k_max 2.378), SPICE 1193.5 ps (opposite/in_fall), -0.30 %; calibration 150 um: k_max 2.363, k_min 0.073; 600 um: k_max 2.393, k_min 0.063 | 10 % | yes |
+| path.xtalk.min | OpenSTA 214.7 ps (k_min 0.068), SPICE 214.8 ps (same/in_rise), -0.04 %; calibration 150 um: k_max 2.363, k_min 0.073; 600 um: k_max 2.393, k_min 0.063 | 10 % | yes |
 
 ## tt_100C_1v80 (hot-nominal): section tt, 1.8 V, 100 C, RC corner nom
 
@@ -202,10 +202,10 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_tt_100C_1v80.toml`): R at
 
 | figure | measured | bound | met |
 |---|---|---|---|
-| path.max | OpenSTA 621.2 ps (reported 652.3 ps with derate), SPICE 532.9 ps, +16.58 %; quiet neighbours move 415 mV | 10 % | no (unmet list) |
 | path.max.coupling_grounded | OpenSTA 621.2 ps, SPICE 615.8 ps, +0.88 % | 10 % | yes |
-| path.min | OpenSTA 503.0 ps (reported 477.8 ps with derate), SPICE 401.3 ps, +25.34 %; quiet neighbours move 415 mV | 10 % | no (unmet list) |
 | path.min.coupling_grounded | OpenSTA 503.0 ps, SPICE 498.6 ps, +0.88 % | 10 % | yes |
+| path.xtalk.max | OpenSTA 1138.7 ps (k_max 2.376), SPICE 1141.3 ps (opposite/in_fall), -0.23 %; calibration 150 um: k_max 2.374, k_min 0.070; 600 um: k_max 2.377, k_min 0.063 | 10 % | yes |
+| path.xtalk.min | OpenSTA 223.7 ps (k_min 0.066), SPICE 223.2 ps (same/in_rise), +0.20 %; calibration 150 um: k_max 2.374, k_min 0.070; 600 um: k_max 2.377, k_min 0.063 | 10 % | yes |
 
 ## ss_n40C_1v60 (cold-low-supply): section ss, 1.6 V, -40 C, RC corner max
 
@@ -288,10 +288,10 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_ss_n40C_1v60.toml`): R at
 
 | figure | measured | bound | met |
 |---|---|---|---|
-| path.max | OpenSTA 1312.8 ps (reported 1378.5 ps with derate), SPICE 1167.2 ps, +12.48 %; quiet neighbours move 498 mV | 10 % | no (unmet list) |
 | path.max.coupling_grounded | OpenSTA 1312.8 ps, SPICE 1294.5 ps, +1.42 % | 10 % | yes |
-| path.min | OpenSTA 805.9 ps (reported 765.6 ps with derate), SPICE 628.4 ps, +28.24 %; quiet neighbours move 498 mV | 10 % | no (unmet list) |
 | path.min.coupling_grounded | OpenSTA 805.9 ps, SPICE 807.4 ps, -0.19 % | 10 % | yes |
+| path.xtalk.max | OpenSTA 2320.2 ps (k_max 2.139), SPICE 2329.2 ps (opposite/in_fall), -0.39 %; calibration 150 um: k_max 2.141, k_min 0.079; 600 um: k_max 2.137, k_min 0.064 | 10 % | yes |
+| path.xtalk.min | OpenSTA 316.7 ps (k_min 0.072), SPICE 316.7 ps (same/in_rise), +0.02 %; calibration 150 um: k_max 2.141, k_min 0.079; 600 um: k_max 2.137, k_min 0.064 | 10 % | yes |
 
 ## ss_100C_1v60 (hot-low-supply): section ss, 1.6 V, 100 C, RC corner max
 
@@ -373,10 +373,10 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_ss_100C_1v60.toml`): R at
 
 | figure | measured | bound | met |
 |---|---|---|---|
-| path.max | OpenSTA 1027.7 ps (reported 1079.1 ps with derate), SPICE 889.3 ps, +15.56 %; quiet neighbours move 372 mV | 10 % | no (unmet list) |
 | path.max.coupling_grounded | OpenSTA 1027.7 ps, SPICE 1016.1 ps, +1.14 % | 10 % | yes |
-| path.min | OpenSTA 803.4 ps (reported 763.2 ps with derate), SPICE 640.3 ps, +25.48 %; quiet neighbours move 372 mV | 10 % | no (unmet list) |
 | path.min.coupling_grounded | OpenSTA 803.4 ps, SPICE 800.0 ps, +0.42 % | 10 % | yes |
+| path.xtalk.max | OpenSTA 1871.4 ps (k_max 2.283), SPICE 1882.0 ps (opposite/in_fall), -0.56 %; calibration 150 um: k_max 2.286, k_min 0.076; 600 um: k_max 2.281, k_min 0.058 | 10 % | yes |
+| path.xtalk.min | OpenSTA 328.8 ps (k_min 0.067), SPICE 327.2 ps (same/in_rise), +0.49 %; calibration 150 um: k_max 2.286, k_min 0.076; 600 um: k_max 2.281, k_min 0.058 | 10 % | yes |
 
 ## ff_n40C_1v95 (cold-high-supply): section ff, 1.95 V, -40 C, RC corner min
 
@@ -459,10 +459,10 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_ff_n40C_1v95.toml`): R at
 
 | figure | measured | bound | met |
 |---|---|---|---|
-| path.max | OpenSTA 523.7 ps (reported 549.9 ps with derate), SPICE 448.3 ps, +16.83 %; quiet neighbours move 603 mV | 10 % | no (unmet list) |
 | path.max.coupling_grounded | OpenSTA 523.7 ps, SPICE 522.2 ps, +0.30 % | 10 % | yes |
-| path.min | OpenSTA 344.1 ps (reported 326.9 ps with derate), SPICE 264.3 ps, +30.22 %; quiet neighbours move 603 mV | 10 % | no (unmet list) |
 | path.min.coupling_grounded | OpenSTA 344.1 ps, SPICE 343.4 ps, +0.22 % | 10 % | yes |
+| path.xtalk.max | OpenSTA 976.1 ps (k_max 2.398), SPICE 977.6 ps (opposite/in_fall), -0.15 %; calibration 150 um: k_max 2.386, k_min 0.058; 600 um: k_max 2.409, k_min 0.058 | 10 % | yes |
+| path.xtalk.min | OpenSTA 153.5 ps (k_min 0.058), SPICE 153.3 ps (same/in_rise), +0.14 %; calibration 150 um: k_max 2.386, k_min 0.058; 600 um: k_max 2.409, k_min 0.058 | 10 % | yes |
 
 ## ff_100C_1v95 (hot-high-supply): section ff, 1.95 V, 100 C, RC corner min
 
@@ -545,10 +545,10 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_ff_100C_1v95.toml`): R at
 
 | figure | measured | bound | met |
 |---|---|---|---|
-| path.max | OpenSTA 490.4 ps (reported 514.9 ps with derate), SPICE 414.7 ps, +18.26 %; quiet neighbours move 480 mV | 10 % | no (unmet list) |
 | path.max.coupling_grounded | OpenSTA 490.4 ps, SPICE 487.2 ps, +0.67 % | 10 % | yes |
-| path.min | OpenSTA 383.1 ps (reported 363.9 ps with derate), SPICE 300.0 ps, +27.71 %; quiet neighbours move 480 mV | 10 % | no (unmet list) |
 | path.min.coupling_grounded | OpenSTA 383.1 ps, SPICE 380.3 ps, +0.74 % | 10 % | yes |
+| path.xtalk.max | OpenSTA 916.6 ps (k_max 2.408), SPICE 914.9 ps (opposite/in_fall), +0.19 %; calibration 150 um: k_max 2.420, k_min 0.057; 600 um: k_max 2.396, k_min 0.055 | 10 % | yes |
+| path.xtalk.min | OpenSTA 167.5 ps (k_min 0.056), SPICE 167.7 ps (same/in_rise), -0.09 %; calibration 150 um: k_max 2.420, k_min 0.057; 600 um: k_max 2.396, k_min 0.055 | 10 % | yes |
 
 ## Metal R(T) against the kit's resistor in ngspice (docs/metal-r.md)
 
@@ -685,7 +685,7 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 
 ## Cases just past a limit (each must fail its gate)
 
-432 of 432 caught. Planted faults (in the Liberty text, the pipeline or the extraction) are among them (`fault.*`, `wire.r_t.fault.*`, `*.x2`, `*.half`).
+476 of 476 caught. Planted faults (in the Liberty text, the pipeline or the extraction) are among them (`fault.*`, `wire.r_t.fault.*`, `*.x2`, `*.half`).
 
 <details><summary>every case, with the value that failed it</summary>
 
@@ -751,8 +751,15 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | fault.tc_x1_5.wire.r_t.nom.n40C | worst 14.2 % at -40 C (line 4: 246.212 ohm vs ngspice 286.914 ohm); by temperature 14.2 % at -40 C, 0.807 % at 25 C, 9.15 % at 100 C, 11.7 % at 125 C; at 25 C alone, the old check's one temperature and 2 % bound: 0.807 % | 0.1 % | yes |
 | fault.writer_pincap_in_ff.pincap.NAND2_X1.A | +99899.42 % (2.14251 vs 0.00214252) [AC: {'B': 0}: 1.4838 fF, {'B': 1}: 2.1425 fF]; clean run: -0.00 % (0.0021425 vs 0.00214252) [AC: {'B': 0}: 1.4838 fF, {'B': 1}: 2.1425 fF]; also failing: pincap.NAND2_X1.B | 10 % | yes |
 | fault.wrtp_coupling_sign_flipped.wrtp.single.line1.rise.glitch | +820.210 mV (full -465.985, WR-TP 354.225); clean run: +0.080 mV (full -465.985, WR-TP -465.905); also failing: wrtp.single.line1.fall.glitch, wrtp.single.line2.fall.delay, wrtp.single.line2.rise.delay, wrtp.single.line2.rise.slew, wrtp.single.line3.rise.glitch, wrtp.single.line4.rise.glitch | \|err\| <= 36.000 mV | yes |
+| ff_100C_1v95/noise.glitch_past_margin | 0.7685 V | 0.7677 V | yes |
+| ff_100C_1v95/noise.output_past_margin | 0.5781 V | 0.5775 V | yes |
 | ff_100C_1v95/path.fault.max_for_min | +28.96 % against SPICE min 380.3 ps | 10 % | yes |
 | ff_100C_1v95/path.fault.min_for_max | -21.37 % against SPICE max 487.2 ps | 10 % | yes |
+| ff_100C_1v95/path.xtalk.fault.min_spef_for_max | OpenSTA max 185.4 ps with the min SPEF, SPICE max 914.9 ps, -79.74 % | 10 % | yes |
+| ff_100C_1v95/path.xtalk.max.limit.fast | -10.01 % of 914.9 ps | 10 % | yes |
+| ff_100C_1v95/path.xtalk.max.limit.slow | +10.01 % of 914.9 ps | 10 % | yes |
+| ff_100C_1v95/path.xtalk.min.limit.fast | -10.01 % of 167.7 ps | 10 % | yes |
+| ff_100C_1v95/path.xtalk.min.limit.slow | +10.01 % of 167.7 ps | 10 % | yes |
 | ff_100C_1v95/views.liberty_header.operating_voltage_off | Liberty operating_conditions voltage: written 1.5, corner 1.95 | 1.95 V | yes |
 | ff_100C_1v95/views.liberty_header.rc_corner_off | Liberty comment rc_corner: written nom, spec min | rc_corner min | yes |
 | ff_100C_1v95/views.liberty_header.reference_liberty_off | Liberty comment reference_liberty: written sky130_fd_sc_hd__tt_025C_1v80.lib, spec sky130_fd_sc_hd__ff_100C_1v95.lib | reference_liberty sky130_fd_sc_hd__ff_100C_1v95.lib | yes |
@@ -765,8 +772,15 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | ff_100C_1v95/views.spef.r.temperature_plus_1C | SPEF bus1 R 306.817 ohm, ngspice kit resistor at 100 C, rc min 306.012 ohm (+0.263 %, bound 0.1 %) | 0.1 % | yes |
 | ff_100C_1v95/views.spef_header.rc_corner_off | SPEF rc_corner nom, spec pairs ff_100C_1v95 with min | rc_corner min | yes |
 | ff_100C_1v95/views.spef_header.temperature_off | SPEF temperature 25, corner 100.0 | temperature 100.0 | yes |
+| ff_n40C_1v95/noise.glitch_past_margin | 0.8807 V | 0.8798 V | yes |
+| ff_n40C_1v95/noise.output_past_margin | 0.6415 V | 0.6409 V | yes |
 | ff_n40C_1v95/path.fault.max_for_min | +52.53 % against SPICE min 343.4 ps | 10 % | yes |
 | ff_n40C_1v95/path.fault.min_for_max | -34.10 % against SPICE max 522.2 ps | 10 % | yes |
+| ff_n40C_1v95/path.xtalk.fault.min_spef_for_max | OpenSTA max 195.0 ps with the min SPEF, SPICE max 977.6 ps, -80.05 % | 10 % | yes |
+| ff_n40C_1v95/path.xtalk.max.limit.fast | -10.01 % of 977.6 ps | 10 % | yes |
+| ff_n40C_1v95/path.xtalk.max.limit.slow | +10.01 % of 977.6 ps | 10 % | yes |
+| ff_n40C_1v95/path.xtalk.min.limit.fast | -10.01 % of 153.3 ps | 10 % | yes |
+| ff_n40C_1v95/path.xtalk.min.limit.slow | +10.01 % of 153.3 ps | 10 % | yes |
 | ff_n40C_1v95/views.liberty_header.operating_voltage_off | Liberty operating_conditions voltage: written 1.5, corner 1.95 | 1.95 V | yes |
 | ff_n40C_1v95/views.liberty_header.rc_corner_off | Liberty comment rc_corner: written nom, spec min | rc_corner min | yes |
 | ff_n40C_1v95/views.liberty_header.reference_liberty_off | Liberty comment reference_liberty: written sky130_fd_sc_hd__tt_025C_1v80.lib, spec sky130_fd_sc_hd__ff_n40C_1v95.lib | reference_liberty sky130_fd_sc_hd__ff_n40C_1v95.lib | yes |
@@ -859,11 +873,20 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | lint.syntax | does not parse: Error on line 270, position 9: UnexpectedToken("'(' \| ':'", 'area') | lint clean | yes |
 | lint.template | cell INV_X1 pin Y timing 0 cell_rise: template 'delay_99x99' is not defined | lint clean | yes |
 | lint.threshold | library: no slew_upper_threshold_pct_fall | lint clean | yes |
+| noise.planted_grounded_coupling | 1011.5 mV | 36.0 mV | yes |
+| noise.wrtp_glitch_past_bound | 36.04 mV | 36.0 mV | yes |
 | path.limit.fast | -10.01 % | 10 % | yes |
 | path.limit.slow | +10.01 % | 10 % | yes |
-| path.spef_missing_bus3 | notated and 1 partially unannotated drivers with /tmp/pytest-of-root/pytest-54/test_spef_missing_a_bus_net_is0/cut.spef: | every driver annotated | yes |
+| path.spef_missing_bus3 | notated and 1 partially unannotated drivers with /tmp/pytest-of-root/pytest-62/test_spef_missing_a_bus_net_is0/cut.spef: | every driver annotated | yes |
+| ss_100C_1v60/noise.glitch_past_margin | 0.6394 V | 0.6388 V | yes |
+| ss_100C_1v60/noise.output_past_margin | 0.6425 V | 0.6419 V | yes |
 | ss_100C_1v60/path.fault.max_for_min | +28.46 % against SPICE min 800.0 ps | 10 % | yes |
 | ss_100C_1v60/path.fault.min_for_max | -20.94 % against SPICE max 1016.1 ps | 10 % | yes |
+| ss_100C_1v60/path.xtalk.fault.min_spef_for_max | OpenSTA max 358.2 ps with the min SPEF, SPICE max 1882.0 ps, -80.97 % | 10 % | yes |
+| ss_100C_1v60/path.xtalk.max.limit.fast | -10.01 % of 1882.0 ps | 10 % | yes |
+| ss_100C_1v60/path.xtalk.max.limit.slow | +10.01 % of 1882.0 ps | 10 % | yes |
+| ss_100C_1v60/path.xtalk.min.limit.fast | -10.01 % of 327.2 ps | 10 % | yes |
+| ss_100C_1v60/path.xtalk.min.limit.slow | +10.01 % of 327.2 ps | 10 % | yes |
 | ss_100C_1v60/views.liberty_header.operating_voltage_off | Liberty operating_conditions voltage: written 1.5, corner 1.6 | 1.6 V | yes |
 | ss_100C_1v60/views.liberty_header.rc_corner_off | Liberty comment rc_corner: written min, spec max | rc_corner max | yes |
 | ss_100C_1v60/views.liberty_header.reference_liberty_off | Liberty comment reference_liberty: written sky130_fd_sc_hd__tt_025C_1v80.lib, spec sky130_fd_sc_hd__ss_100C_1v60.lib | reference_liberty sky130_fd_sc_hd__ss_100C_1v60.lib | yes |
@@ -876,8 +899,15 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | ss_100C_1v60/views.spef.r.temperature_plus_1C | SPEF bus1 R 692.761 ohm, ngspice kit resistor at 100 C, rc max 690.942 ohm (+0.263 %, bound 0.1 %) | 0.1 % | yes |
 | ss_100C_1v60/views.spef_header.rc_corner_off | SPEF rc_corner min, spec pairs ss_100C_1v60 with max | rc_corner max | yes |
 | ss_100C_1v60/views.spef_header.temperature_off | SPEF temperature 25, corner 100.0 | temperature 100.0 | yes |
+| ss_n40C_1v60/noise.glitch_past_margin | 0.7662 V | 0.7654 V | yes |
+| ss_n40C_1v60/noise.output_past_margin | 0.6456 V | 0.6450 V | yes |
 | ss_n40C_1v60/path.fault.max_for_min | +62.61 % against SPICE min 807.4 ps | 10 % | yes |
 | ss_n40C_1v60/path.fault.min_for_max | -37.74 % against SPICE max 1294.5 ps | 10 % | yes |
+| ss_n40C_1v60/path.xtalk.fault.min_spef_for_max | OpenSTA max 431.1 ps with the min SPEF, SPICE max 2329.2 ps, -81.49 % | 10 % | yes |
+| ss_n40C_1v60/path.xtalk.max.limit.fast | -10.01 % of 2329.2 ps | 10 % | yes |
+| ss_n40C_1v60/path.xtalk.max.limit.slow | +10.01 % of 2329.2 ps | 10 % | yes |
+| ss_n40C_1v60/path.xtalk.min.limit.fast | -10.01 % of 316.7 ps | 10 % | yes |
+| ss_n40C_1v60/path.xtalk.min.limit.slow | +10.01 % of 316.7 ps | 10 % | yes |
 | ss_n40C_1v60/views.liberty_header.operating_voltage_off | Liberty operating_conditions voltage: written 1.5, corner 1.6 | 1.6 V | yes |
 | ss_n40C_1v60/views.liberty_header.rc_corner_off | Liberty comment rc_corner: written min, spec max | rc_corner max | yes |
 | ss_n40C_1v60/views.liberty_header.reference_liberty_off | Liberty comment reference_liberty: written sky130_fd_sc_hd__tt_025C_1v80.lib, spec sky130_fd_sc_hd__ss_n40C_1v60.lib | reference_liberty sky130_fd_sc_hd__ss_n40C_1v60.lib | yes |
@@ -942,8 +972,15 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | sweep.r_t.fault.tc_dropped | 28.37 % at -40 C, 23.36 % at 125 C | 0.1 % | yes |
 | sweep.settle.bound.fall | 0.009009 V | 0.005 VDD | yes |
 | sweep.settle.bound.rise | 1.790991 V | 0.005 VDD | yes |
+| tt_025C_1v80/noise.glitch_past_margin | 0.7731 V | 0.7723 V | yes |
+| tt_025C_1v80/noise.output_past_margin | 0.6547 V | 0.6541 V | yes |
 | tt_025C_1v80/path.fault.max_for_min | +35.00 % against SPICE min 481.5 ps | 10 % | yes |
 | tt_025C_1v80/path.fault.min_for_max | -24.74 % against SPICE max 643.4 ps | 10 % | yes |
+| tt_025C_1v80/path.xtalk.fault.min_spef_for_max | OpenSTA max 250.4 ps with the min SPEF, SPICE max 1193.5 ps, -79.02 % | 10 % | yes |
+| tt_025C_1v80/path.xtalk.max.limit.fast | -10.01 % of 1193.5 ps | 10 % | yes |
+| tt_025C_1v80/path.xtalk.max.limit.slow | +10.01 % of 1193.5 ps | 10 % | yes |
+| tt_025C_1v80/path.xtalk.min.limit.fast | -10.01 % of 214.8 ps | 10 % | yes |
+| tt_025C_1v80/path.xtalk.min.limit.slow | +10.01 % of 214.8 ps | 10 % | yes |
 | tt_025C_1v80/views.liberty_header.operating_voltage_off | Liberty operating_conditions voltage: written 1.5, corner 1.8 | 1.8 V | yes |
 | tt_025C_1v80/views.liberty_header.rc_corner_off | Liberty comment rc_corner: written min, spec nom | rc_corner nom | yes |
 | tt_025C_1v80/views.liberty_header.reference_liberty_off | Liberty comment reference_liberty: written sky130_fd_sc_hd__tt_100C_1v80.lib, spec sky130_fd_sc_hd__tt_025C_1v80.lib | reference_liberty sky130_fd_sc_hd__tt_025C_1v80.lib | yes |
@@ -960,8 +997,15 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | tt_025C_1v80/wrtp.fixedpoint.rewrite.replay_x0 | 465.927 mV | 3 mV | yes |
 | tt_025C_1v80/wrtp.twolevel.fault.dudt_dropped | 7 sweeps, last change 5.76 mV | <= 6 sweeps | yes |
 | tt_025C_1v80/wrtp.twolevel.fault.sign_flipped | 7 sweeps, last change 192 mV | <= 6 sweeps | yes |
+| tt_100C_1v80/noise.glitch_past_margin | 0.7088 V | 0.7081 V | yes |
+| tt_100C_1v80/noise.output_past_margin | 0.6289 V | 0.6283 V | yes |
 | tt_100C_1v80/path.fault.max_for_min | +24.60 % against SPICE min 498.6 ps | 10 % | yes |
 | tt_100C_1v80/path.fault.min_for_max | -18.32 % against SPICE max 615.8 ps | 10 % | yes |
+| tt_100C_1v80/path.xtalk.fault.min_spef_for_max | OpenSTA max 241.3 ps with the min SPEF, SPICE max 1141.3 ps, -78.86 % | 10 % | yes |
+| tt_100C_1v80/path.xtalk.max.limit.fast | -10.01 % of 1141.3 ps | 10 % | yes |
+| tt_100C_1v80/path.xtalk.max.limit.slow | +10.01 % of 1141.3 ps | 10 % | yes |
+| tt_100C_1v80/path.xtalk.min.limit.fast | -10.01 % of 223.2 ps | 10 % | yes |
+| tt_100C_1v80/path.xtalk.min.limit.slow | +10.01 % of 223.2 ps | 10 % | yes |
 | tt_100C_1v80/views.liberty_header.operating_voltage_off | Liberty operating_conditions voltage: written 1.5, corner 1.8 | 1.8 V | yes |
 | tt_100C_1v80/views.liberty_header.rc_corner_off | Liberty comment rc_corner: written min, spec nom | rc_corner nom | yes |
 | tt_100C_1v80/views.liberty_header.reference_liberty_off | Liberty comment reference_liberty: written sky130_fd_sc_hd__tt_025C_1v80.lib, spec sky130_fd_sc_hd__tt_100C_1v80.lib | reference_liberty sky130_fd_sc_hd__tt_100C_1v80.lib | yes |
@@ -992,9 +1036,9 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | views.spef.c.bound.low | C x 0.998990: ['SPEF bus1 ground C 16.8311 fF, wire model (nom) 16.8481 fF'] | 0.1 % | yes |
 | views.spef.r.bound.high | R x 1.001010: ['SPEF bus1 R 362.831 ohm, ngspice 362.465 ohm (+0.101 %, bound 0.1 %)'] | 0.1 % | yes |
 | views.spef.r.bound.low | R x 0.998990: ['SPEF bus1 R 362.099 ohm, ngspice 362.465 ohm (-0.101 %, bound 0.1 %)'] | 0.1 % | yes |
-| views.sta.function_unknown_pin | OpenSTA read_check.tcl in read_check-6dka4kw_: exit -11: Warning 1130: badfn.lib line 252, function references unknown port C. | no OpenSTA message, exit 0 | yes |
+| views.sta.function_unknown_pin | OpenSTA read_check.tcl in read_check-mutvm3vr: exit -11: Warning 1130: badfn.lib line 252, function references unknown port C. | no OpenSTA message, exit 0 | yes |
 | views.sta.one_unannotated_driver | OpenSTA: 1 unannotated and 0 partially unannotated drivers with one.spef: | 0 unannotated drivers | yes |
-| views.sta.short_table_row | OpenSTA read_check.tcl in read_check-8d4rfzt5: exit 0: Warning 1259: short.lib line 78, cell_rise row has 7 columns but axis has 8. | no OpenSTA message | yes |
+| views.sta.short_table_row | OpenSTA read_check.tcl in read_check-stkwrz2x: exit 0: Warning 1259: short.lib line 78, cell_rise row has 7 columns but axis has 8. | no OpenSTA message | yes |
 | views.yosys.no_area | Yosys: no 'Chip area' in stat -liberty: noarea.lib gives its cells no area (yosys.log) | a known chip area | yes |
 | views.yosys.no_buffer | Yosys mapping onto nobuf2.lib (yosys.log): exit 1: ERROR: ABC failed with status B | no ABC library complaint | yes |
 | windows.bus.settle_tolerance | 9.045 mV below the rest level: bus_full.sp: pattern 'single', line 4 (quiet line back to its rest level), edge rise: not settled at 3.658e-09 s: far end -9.0 mV from its rail (tolerance 9.0 mV, 0.5 % of VDD): window 3.61e-09 s too  | 9.000 mV | yes |
@@ -1040,7 +1084,7 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | wire.c.fieldsolve.strip_w10h.hammerstad_jensen.bound.low | 4.460221094346913e-16 | 0.005 | yes |
 | wire.c.fieldsolve.strip_w10h.hammerstad_jensen.factor_0.5 | x 0.5 | 0.005 | yes |
 | wire.c.fieldsolve.strip_w10h.hammerstad_jensen.factor_2 | x 2 | 0.005 | yes |
-| wire.c.magic_style_gate | magic_extract: asked for style ngspice(nokit), /tmp/ci8/runs/rc-corners/bad-style/bus4_plain.ext was extracted in ngspic | the .ext header names the style asked for | yes |
+| wire.c.magic_style_gate | magic_extract: asked for style ngspice(nokit), /tmp/ci9/runs/rc-corners/bad-style/bus4_plain.ext was extracted in ngspic | the .ext header names the style asked for | yes |
 | wire.c.max.line1-2.coupling.x0.5 | coupling x 0.5: -32.0 % | 10 % | yes |
 | wire.c.max.line1-2.coupling.x2 | coupling x 2: +171.8 % | 10 % | yes |
 | wire.c.max.line1.ground.x0.5 | ground x 0.5: -41.7 % | 10 % | yes |
@@ -1130,6 +1174,6 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 
 | run | wall time |
 |---|---|
-| clean clone, 2 cores (taskset -c 0,1), empty HOME: .ci/run (install + tests) | 10 min 17 s (pytest 586 s, 1164 tests) |
-| main job, 6 cores: bash scripts/main.sh --corner all (ten cells, full grid at every corner; WR-TP Jacobi then) | 6 min 43 s |
-| main job, 6 cores: bash scripts/main.sh (default corner, two-level WR-TP) | 37 s |
+| clean clone, 2 cores (taskset -c 0,1), empty HOME: .ci/run (install + tests) | 14 min 45 s (pytest 851 s, 1257 tests) |
+| main job, 4 cores: bash scripts/main.sh (default corner: ten cells, two-level WR-TP, crosstalk factors, noise) | 42 s (corner) |
+| main job, 6 cores: bash scripts/main.sh --corner all (issue 6 state, before two-level and crosstalk) | 6 min 43 s |
