@@ -2,7 +2,7 @@
 
     python scripts/crosstalk_report.py RECORD [--report reports/crosstalk.md]
 
-RECORD is the figures.jsonl a whole test session writes ($PARTIVOLT_OUT/figures.jsonl). Per corner:
+RECORD is the figures.jsonl a whole test session writes (out/tests/latest/figures.jsonl). Per corner:
 SPICE max / min with the case that set them and OpenSTA's with the factored SPEFs
 (path.xtalk.*), the aligned cases, the window study, the noise margins and verdict (noise.*); then the
 driver / length study of the noise, and the cases just past each limit with their values.

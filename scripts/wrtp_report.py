@@ -5,7 +5,7 @@
 
     python scripts/wrtp_report.py RECORD [--report reports/wrtp.md]
 
-RECORD is the figures.jsonl a test session writes ($PARTIVOLT_OUT/figures.jsonl). Each section
+RECORD is the figures.jsonl a test session writes (out/tests/latest/figures.jsonl). Each section
 replaces its namesake in the report (or is appended); the other sections are left as they are.
 """
 import argparse

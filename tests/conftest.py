@@ -1,4 +1,5 @@
-"""Shared session fixtures: the spec, the kit, the corners; one run folder a session.
+"""Shared session fixtures: the spec, the kit, the corners; one run folder a session
+(partivolt.workdirs: runs/<run id>/, never shared with another session or a CLI run).
 
 `corner` runs a test at every named corner of the spec (ids are the kit names); a test that
 needs one corner only takes `nominal` (the spec's default corner) instead, or narrows `corner`
@@ -41,11 +42,11 @@ def header(kit, corner):
 
 
 def pytest_sessionstart(session):
-    """A fresh figures record a test session (read by `partivolt report`)."""
-    from partivolt.unmet import figures_file
-    f = figures_file()
-    if f.exists():
-        f.unlink()
+    """The session's own run folder: its decks, logs and figures record (read by `partivolt report`
+    once published)."""
+    import os
+    from partivolt import workdirs
+    os.environ[workdirs.RUN_ENV] = str(workdirs.new_run_folder("tests"))
 
 
 def is_sampled(spec, corner):
@@ -133,9 +134,11 @@ def sweep_sample_runs(kit, spec, tmp_path_factory):
 
 def pytest_sessionfinish(session, exitstatus):
     """After a whole-suite run, every row of the unmet list must have been checked this session:
-    a row whose figure no test records any more (renamed, removed) would stay on the list unseen."""
+    a row whose figure no test records any more (renamed, removed) would stay on the list unseen.
+    A whole session that passes publishes its figures record (out/tests/latest/figures.jsonl)."""
     import json
-    from partivolt.unmet import figures_file, unchecked
+    from partivolt.unmet import FIGURES_CASE, figures_file, unchecked
+    from partivolt.workdirs import publish
     cfg = session.config
     whole = not cfg.getoption("keyword") and not cfg.getoption("markexpr") and not cfg.getoption("lf", False) \
         and all(a.rstrip("/") in ("tests", str(cfg.rootpath / "tests")) for a in cfg.args)
@@ -145,3 +148,5 @@ def pytest_sessionfinish(session, exitstatus):
     if stale:
         print(f"\nunmet.toml rows that no test checked this session: {', '.join(stale)}")
         session.exitstatus = 1
+    elif figures_file().parent.name == FIGURES_CASE:
+        print(f"\nfigures record published: {publish(FIGURES_CASE)}")

@@ -62,7 +62,7 @@ def test_spec_victim_must_be_a_line_of_its_bus(tmp_path, victim, ok):
     if ok:
         assert spec_mod.load(f).with_bus(BUS).bus["victim"] == victim
     else:
-        with pytest.raises(SpecError, match=r"\[buses.bus12\]: victim"):
+        with pytest.raises(SpecError, match=r"\[buses.bus12\] victim = "):
             spec_mod.load(f)
 
 

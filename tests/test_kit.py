@@ -44,12 +44,14 @@ def test_missing_section_is_nokit(kit):
         kit.section_lines("zz")
 
 
-def test_missing_tool_is_nokit(monkeypatch):
+def test_missing_tool_is_named(monkeypatch):
+    from partivolt.errors import MissingTool
     from partivolt.tools import executable
     assert executable("ngspice")
     monkeypatch.setenv("PATH", "/nonexistent")
-    with pytest.raises(NoKit, match=r"^nokit: ngspice \(not on PATH\)"):
+    with pytest.raises(MissingTool, match=r"^missing tool: ngspice not on PATH") as e:
         executable("ngspice")
+    assert e.value.exit_code == 7
 
 
 def test_every_corner_is_in_the_kit(spec, kit):
@@ -89,9 +91,9 @@ def test_cli_corner_all_and_unknown():
 def test_spec_corner_field_missing_or_bad_is_refused(tmp_path):
     from partivolt.spec import DEFAULT_SPEC
     text = DEFAULT_SPEC.read_text()
-    for old, new, why in (('rc_corner = "max"', 'rc_corner = "maximum"', "rc_corner 'maximum'"),
+    for old, new, why in (('rc_corner = "max"', 'rc_corner = "maximum"', "rc_corner = 'maximum'"),
                           ('alias = "hot-nominal"\n', '', "missing alias"),
-                          ('vdd = 1.60', 'vdd = -1.60', "not positive"),
+                          ('vdd = 1.60', 'vdd = -1.60', "vdd = -1.6: must be above 0 V"),
                           ('alias = "hot-nominal"', 'alias = "nominal"', "used twice")):
         bad = tmp_path / "spec.toml"
         bad.write_text(text.replace(old, new, 1))

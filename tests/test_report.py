@@ -16,7 +16,7 @@ REF_NS = [0.10, 0.20, 0.40]
 @pytest.fixture
 def record(tmp_path, monkeypatch):
     """A figures record and an unmet list in tmp; returns the unmet figure's id."""
-    monkeypatch.setenv("PARTIVOLT_OUT", str(tmp_path / "out"))
+    monkeypatch.setenv("PARTIVOLT_FIGURES", str(tmp_path / "out" / "figures.jsonl"))
     listed = f"{CORNER}/kitref.INV_X4.A->Y.cell_rise"
     (tmp_path / "unmet.toml").write_text(f'[[unmet]]\nid = "{listed}"\nmeasured = "33 %"\nbound = "25 %"\n'
                                          'why = "synthetic"\n')
@@ -102,6 +102,6 @@ def test_report_only_cells_leaves_corners_alone(record, tmp_path, monkeypatch):
 
 
 def test_cells_report_needs_a_record(tmp_path, monkeypatch):
-    monkeypatch.setenv("PARTIVOLT_OUT", str(tmp_path / "none"))
+    monkeypatch.setenv("PARTIVOLT_FIGURES", str(tmp_path / "none" / "figures.jsonl"))
     with pytest.raises(FileNotFoundError, match="no figures record"):
         report_cells.write(path=tmp_path / "cells.md")

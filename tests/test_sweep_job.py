@@ -57,7 +57,7 @@ def test_command_on_the_sample_writes_everything(spec, tmp_path, monkeypatch, ca
                    "--at", "1.8,-41", "--at", "1.8,-40", "--at", "1.8,125", "--at", "1.8,126",
                    "--at", "1.39,25", "--at", "1.96,25"])
     assert rc in (0, None)
-    out = job.out_dir(spec.sweep["section"], sample=True)
+    out = job.latest_dir(spec, spec.sweep["section"], sample=True)
     for name in ("sweep.csv", "wire_share.csv", "heldout.csv", "heldout_direct.csv", "crossovers.csv",
                  "flattest.csv", "at.csv", "study.json"):
         assert (out / name).is_file(), name
@@ -68,7 +68,8 @@ def test_command_on_the_sample_writes_everything(spec, tmp_path, monkeypatch, ca
                        (1.39, 25.0): True, (1.96, 25.0): True}
     printed = capsys.readouterr().out
     # a line a path as it ends, every extrapolated answer marked, the crossovers printed
-    assert len(re.findall(r"^  INV_X4-(cell|wire) \(\d+ um\): \d+ rows in", printed, re.M)) == 2, printed
+    assert re.findall(r"^  path (\d) of 2 done: INV_X4-(?:cell|wire) \(\d+ um\), \d+ rows in", printed, re.M) \
+        == ["1", "2"], printed
     assert printed.count("  extrapolated") == int(at.extrapolated.sum()) and "crossover temperature" in printed
     held = pd.read_csv(out / "heldout.csv")
     assert len(held) == 2 * 2 * 2 and held.ok.all()        # 2 lengths x 2 edges x delay, slew

@@ -1,17 +1,45 @@
-"""partivolt: one command, a subcommand a job."""
+"""partivolt: one command, a subcommand a job.
+
+Every input a job needs is checked before it starts (prepare): the options and PARTIVOLT_JOBS, the
+spec (syntax, every field's type and range), the kit and the names the spec gives it, every tool the
+job runs, and that the run and output folders can be written. A refusal is one line and an exit
+code per kind (partivolt.errors). Ctrl-C stops every child process and exits 130.
+"""
 import argparse
+import signal
 import sys
 
-from .errors import PartivoltError
+from . import procs, workdirs
+from .errors import PartivoltError, UsageError
 
 
-def _kit_and_corners(args):
-    """(spec, kit, [Corner]): the corner named by --corner (kit name, alias or 'all')."""
+class Parser(argparse.ArgumentParser):
+    """argparse, with a bad option refused in one line (UsageError) instead of usage text and exit 2."""
+
+    def error(self, message):
+        raise UsageError(f"{self.prog}: {message} (see {self.prog} --help)")
+
+
+def prepare(args, job):
+    """(spec, kit, [Corner]) after every check a job needs before any work, in this order: options
+    and environment, spec, kit, the spec's names in the kit, tools on PATH, writable folders."""
     from . import spec as spec_mod
+    from .errors import MissingTool
     from .kit import Kit
+    from .sim.ngspice import workers
+    from .tools import NEEDED, missing
+    workers()                                     # PARTIVOLT_JOBS
     spec = spec_mod.load(args.spec, kit=args.kit)
     corners = spec.select(args.corner)
-    return spec, Kit(spec.kit), corners
+    kit = Kit(spec.kit)
+    spec_mod.check_kit(spec, kit)
+    lacking = missing(NEEDED.get(job, ()))
+    if lacking:
+        raise MissingTool(lacking, job=f"partivolt {job}")
+    if job in ("run", "sweep"):
+        workdirs.check_writable(workdirs.runs_root(), "run folder")
+        workdirs.check_writable(workdirs.out_root(), "output folder")
+    return spec, kit, corners
 
 
 def cmd_unmet(args):
@@ -20,8 +48,10 @@ def cmd_unmet(args):
 
 
 def cmd_kit(args):
-    spec, kit, corners = _kit_and_corners(args)
+    from .tools import NEEDED, executable
+    spec, kit, corners = prepare(args, "kit")
     print(f"kit {kit.name} at {kit.root}")
+    print("tools: " + ", ".join(f"{t} {executable(t)}" for t in NEEDED["kit"]))
     for corner in corners:
         print(f"corner {corner.label}: section {corner.section}, {corner.vdd} V, {corner.temperature} C, "
               f"RC corner {corner.rc_corner} ({corner.rc_reason})")
@@ -34,8 +64,10 @@ def cmd_kit(args):
 def cmd_run(args):
     """The main job at the corner (or at every corner): see partivolt.job."""
     from . import job
-    spec, kit, corners = _kit_and_corners(args)
-    job.run(kit, spec, corners)
+    spec, kit, corners = prepare(args, "run")
+    with workdirs.run("run") as folder:
+        print(f"run folder {folder}", flush=True)
+        job.run(kit, spec, corners, sample=args.sample)
 
 
 def cmd_report(args):
@@ -64,17 +96,16 @@ def _point(text):
 
 def cmd_sweep(args):
     """The supply x temperature study of the spec's driver-plus-wire paths (partivolt.sweep.job,
-    docs/sweep.md) into out/sweep/<section>/; --report also writes reports/supply-temperature.md.
-    Every input is checked before any simulation."""
-    from . import spec as spec_mod
-    from .kit import Kit
+    docs/sweep.md), published to out/<spec>/sweep/<section>/; --report also writes
+    reports/supply-temperature.md. Every input is checked before any simulation."""
     from .sweep import job, path as sweep_path, report
-    spec = spec_mod.load(args.spec, kit=args.kit)
     points = [_point(a) for a in args.at]
+    spec, kit, _ = prepare(args, "sweep")
     section = sweep_path.paths(spec, args.section, args.driver)[0].section   # refuses a bad name first
-    kit = Kit(spec.kit)
     kit.section_lines(section)
-    out = job.study(kit, spec, section, args.driver, args.sample, points, log=lambda s: print(s, flush=True))
+    with workdirs.run("sweep") as folder:
+        print(f"run folder {folder}", flush=True)
+        out = job.study(kit, spec, section, args.driver, args.sample, points, log=lambda s: print(s, flush=True))
     if args.report:
         print(f"wrote {report.write(out)}")
 
@@ -90,7 +121,11 @@ def _common_options(parser, default):
 
 
 def build_parser():
-    p = argparse.ArgumentParser(prog="partivolt", description=__doc__)
+    p = Parser(prog="partivolt", description=__doc__.split("\n")[0],
+               epilog="exit codes: 0 done; 1 other refusal; 2 spec; 3 kit (nokit); 4 ngspice or a measure; "
+                      "5 WR-TP not converged; 6 an EDA tool failed or warned; 7 a tool missing from PATH; "
+                      "8 a folder not writable; 9 a bad option or environment value; 10 a figure not met "
+                      "and not on the unmet list; 130 interrupted")
     _common_options(p, default=True)
     sub = p.add_subparsers(dest="cmd", required=True)
 
@@ -101,8 +136,11 @@ def build_parser():
         return s
 
     add("unmet", cmd_unmet, "print the list of figures not yet met")
-    add("kit", cmd_kit, "check the kit and show the corner(s)")
-    add("run", cmd_run, "the main job on the spec's bus at the corner (or at every corner: --corner all)")
+    add("kit", cmd_kit, "check the kit, the tools and show the corner(s)")
+    r = add("run", cmd_run, "the main job on the spec's bus at the corner (or at every corner: --corner all)")
+    r.add_argument("--sample", action="store_true",
+                   help="characterise the spec's [characterisation.sample] (3 cells, a sub-grid) instead of "
+                        "every cell on the full grid (CI's sample; published apart, as <corner>-sample)")
     w = add("sweep", cmd_sweep, "the (V, T) sweep of the driver-plus-wire paths (docs/sweep.md)")
     w.add_argument("--section", default=None,
                    help="process section (default: the spec's [sweep] section; one of its sections)")
@@ -122,13 +160,56 @@ def build_parser():
     return p
 
 
+class _Stop:
+    """SIGINT / SIGTERM: kill every child process (procs.stop_all), start no new one, and unwind
+    through KeyboardInterrupt; a second signal during the unwinding is ignored."""
+
+    def __init__(self, begun=None):
+        self.signum, self.stopped, self.begun = None, {}, begun
+
+    def __call__(self, signum, frame):
+        for s in (signal.SIGINT, signal.SIGTERM):
+            signal.signal(s, signal.SIG_IGN)
+        self.signum = signum
+        self.stopped = procs.stop_all()
+        raise KeyboardInterrupt
+
+    def message(self):
+        what = ", ".join(f"{n} {tool}" for tool, n in sorted(self.stopped.items())) or "no child process"
+        name = signal.Signals(self.signum or signal.SIGINT).name
+        folder = workdirs.last_run()
+        where = f"; the partial run folder is {folder}" if folder != self.begun else ""
+        return f"interrupted ({name}): stopped {what}; nothing published{where}"
+
+    def exit_code(self):
+        return 128 + int(self.signum or signal.SIGINT)
+
+
 def main(argv=None):
-    args = build_parser().parse_args(argv)
+    procs.reset()
+    begun = workdirs.last_run()
+    stop = _Stop(begun)
+    handlers = None
     try:
+        handlers = {s: signal.signal(s, stop) for s in (signal.SIGINT, signal.SIGTERM)}
+    except ValueError:          # not the main thread: no signal handling
+        pass
+    try:
+        args = build_parser().parse_args(argv)
         args.func(args)
     except PartivoltError as e:
         print(str(e), file=sys.stderr)
+        if workdirs.last_run() != begun:      # the run had begun: say where its partial work is
+            print(f"nothing published; the partial run folder is {workdirs.last_run()}", file=sys.stderr)
         return e.exit_code
+    except KeyboardInterrupt:
+        if stop.signum is None:             # raised without our handler (e.g. no handler installed)
+            stop.stopped = procs.stop_all()
+        print(stop.message(), file=sys.stderr)
+        return stop.exit_code()
+    finally:
+        for s, h in (handlers or {}).items():
+            signal.signal(s, h)
     return 0
 
 

@@ -2,42 +2,123 @@
 
 Per run: the bus is drawn once and signed off once (Magic and KLayout DRC, Netgen LVS), and
 extracted once per RC corner the corners ask for (Magic in that corner's style, OpenRCX with its
-rules). Then per corner, into out/<corner>/ (a corner's files never overwrite another's):
-the wire model at the corner's RC corner and temperature, the full coupled run and WR-TP of both
-patterns, the cells' Liberty on the full grid (header from that corner's kit Liberty), the path's
-Verilog, SDC and SPEF read by OpenSTA, Yosys's mapping, and OpenSTA's path delay against the path
-at transistor level.
+rules). Then per corner: the wire model at the corner's RC corner and temperature, the full coupled
+run and WR-TP of both patterns, the cells' Liberty (header from that corner's kit Liberty), the
+path's Verilog, SDC and SPEF read by OpenSTA, Yosys's mapping, and OpenSTA's path delay against the
+path at transistor level.
+
+Everything is written in the run's own folder (partivolt.workdirs): the views, plots and CSV of a
+corner are staged there and published to out/<spec>/<bus>/<corner>/<run id>/ (latest pointing at
+it) only when every corner has ended well. Each corner ends with one verdict line.
 """
+import contextlib
+import shutil
 import time
 
-from .workdirs import out_dir, run_dir
+from . import unmet
 from .char.cells import CELLS
+from .errors import PartivoltError
+from .workdirs import bus_tag, case_name, publish, run_dir, stage_dir
 
 SMALL_DESIGN = "small_design.v"
 
 
-def _stage(text):
-    print(f"== {text}", flush=True)
+class FigureNotMet(PartivoltError):
+    """A figure of the run is outside its bound and not on the unmet list: nothing is published."""
+    exit_code = 10
 
 
-def run(kit, spec, corners):
-    """Run the main job at each corner in turn; returns {corner name: [files written]}."""
-    from .layout.signoff import signoff
-    rcs = list(dict.fromkeys(c.rc_corner for c in corners))
-    _stage(f"bus layout and sign-off: draw, Magic DRC, KLayout DRC, Netgen LVS; extraction at RC "
-           f"corner(s) {', '.join(rcs)} ({spec.bus['lines']} lines of {spec.bus['layer']}, "
-           f"{spec.bus['length']} um)")
-    signed = signoff(kit, spec, run_dir("layout"), rc_corners=rcs)
-    print(f"   Magic DRC {signed['magic_drc']}, KLayout DRC {signed['klayout_drc']}, "
-          f"LVS: circuits match uniquely", flush=True)
-    written = {}
-    for k, corner in enumerate(corners, start=1):
+class Steps:
+    """Each step's wall time, for the closing summary."""
+
+    def __init__(self):
+        self.rows = []
+
+    @contextlib.contextmanager
+    def step(self, name, text):
+        """A step called `name` in the summary; `text` says what it does as it starts."""
+        print(f"== {text}", flush=True)
         start = time.monotonic()
-        _stage(f"corner {k} of {len(corners)}: {corner.label}, section {corner.section}, {corner.vdd:g} V, "
-               f"{corner.temperature:g} C, RC corner {corner.rc_corner}")
-        written[corner.name] = run_corner(kit, spec, corner, signed["caps"][corner.rc_corner])
-        print(f"   corner {corner.name} done in {time.monotonic() - start:.0f} s", flush=True)
-    return written
+        yield
+        self.rows.append((name, time.monotonic() - start))
+
+    def summary(self):
+        width = max(len(t) for t, _ in self.rows)
+        return ["wall time of each step:"] + [f"  {t:<{width}}  {s:7.1f} s" for t, s in self.rows] + \
+               [f"  {'total':<{width}}  {sum(s for _, s in self.rows):7.1f} s"]
+
+
+def corner_case(spec, corner, sample=False):
+    """The case folder of a corner's outputs (partivolt.workdirs.case_name)."""
+    return case_name(spec, bus_tag(spec.bus), corner.name + ("-sample" if sample else ""))
+
+
+def run(kit, spec, corners, sample=False):
+    """Run the main job at each corner in turn; returns {corner name: published folder}. sample:
+    characterise the spec's sample (cells and sub-grid) instead of the full grid."""
+    from .layout.signoff import signoff
+    steps = Steps()
+    rcs = list(dict.fromkeys(c.rc_corner for c in corners))
+    b = spec.bus
+    with steps.step("layout, sign-off, extraction",
+                    f"bus layout and sign-off: draw, Magic DRC, KLayout DRC, Netgen LVS; extraction at RC "
+                    f"corner(s) {', '.join(rcs)} ({b['lines']} lines of {b['layer']}, {b['length']:g} um)"):
+        signed = signoff(kit, spec, run_dir("layout"), rc_corners=rcs)
+    layout = f"Magic DRC {signed['magic_drc']}, KLayout DRC {signed['klayout_drc']}, LVS match"
+    print(f"   {layout}", flush=True)
+    verdicts, failed = [], []
+    for k, corner in enumerate(corners, start=1):
+        print(f"== corner {k} of {len(corners)}: {corner.label}, section {corner.section}, {corner.vdd:g} V, "
+              f"{corner.temperature:g} C, RC corner {corner.rc_corner}", flush=True)
+        v = run_corner(kit, spec, corner, signed["caps"][corner.rc_corner], steps, sample=sample)
+        v["met"].insert(0, f"layout ({layout})")
+        verdicts.append((corner, v))
+        failed += [f"{corner.name}: {x}" for x in v["not_met"]]
+    print("\n".join(steps.summary()))
+    if failed:
+        for corner, v in verdicts:
+            print(verdict_line(corner, v))
+        raise FigureNotMet(f"not met and not on the unmet list: {'; '.join(failed)}; nothing published "
+                           f"(the outputs stay in {run_dir()})")
+    published = {}
+    for corner, v in verdicts:
+        published[corner.name] = folder = publish(corner_case(spec, corner, sample))
+        for f in v["files"]:
+            print(f"wrote {folder / f}")
+    for corner, v in verdicts:
+        print(verdict_line(corner, v))
+    return published
+
+
+def verdict_line(corner, v):
+    """One line: the figures met, the unmet list's rows for the corner, the design's noise verdict."""
+    rows = v["unmet"]
+    listed = (f"{len(rows)} row(s) of the unmet list (unmet.toml) apply: "
+              + "; ".join(f"{fid} measured {r['measured']}, bound {r['bound']}" for fid, r in rows.items())
+              if rows else "no row of the unmet list applies")
+    bad = f" NOT MET: {'; '.join(v['not_met'])}." if v["not_met"] else ""
+    return (f"verdict {corner.name}: met: {'; '.join(v['met'])}.{bad} Unmet: {listed}. "
+            f"Design: noise {v['noise']}.")
+
+
+def unmet_rows(corner, cells):
+    """The unmet list's rows that a run at this corner touches: the corner's own figures (the 4-line
+    bus's; bus12's are another bus) of the cells it characterised, and the extracted C at its RC corner."""
+    def touched(fid):
+        if fid.startswith(f"wire.c.{corner.rc_corner}."):
+            return True
+        head, _, rest = fid.partition("/")
+        if head != corner.name or rest.startswith("bus12."):
+            return False
+        parts = rest.split(".")
+        return not (len(parts) > 1 and parts[1] in CELLS and parts[1] not in cells)
+    return {fid: r for fid, r in unmet.load().items() if touched(fid)}
+
+
+def _stage_file(out, src, name):
+    dest = out / name
+    shutil.copyfile(src, dest)
+    return dest
 
 
 EDGE_OF_INPUT = {"in_rise": "falling", "in_fall": "rising"}   # the victim line's own edge (an inverting driver)
@@ -45,84 +126,140 @@ EDGE_OF_INPUT = {"in_rise": "falling", "in_fall": "rising"}   # the victim line'
 
 def crosstalk(kit, spec, corner, model, lib, out, runs):
     """The victim's path under its neighbours (partivolt.validate.xtalk): its delay with quiet,
-    helping and harming neighbours and the crosstalk deltas, a line an edge of the victim line; the
-    coupling factors from the calibration buses, the two SPEFs, and OpenSTA's max and min against
-    SPICE's with their errors. Returns the SPEFs written."""
+    helping and harming neighbours and the crosstalk push-out and pull-in, a line an edge of the
+    victim line; the coupling factors from the calibration buses, the two SPEFs, and OpenSTA's max
+    and min against SPICE's with their errors. Returns (SPEFs written, figures met, figures not
+    met, noise verdict)."""
     from .validate import noise, path, xtalk
     ref = xtalk.reference(kit, spec, corner, model, runs / "xtalk", window=False)
     victim = int(spec.bus["victim"])
     c = ref.cases
     for e, line_edge in EDGE_OF_INPUT.items():
         q_hi, q_lo, help_, harm = (1e3 * getattr(c[k], e) for k in ("quiet_high", "quiet_low", "same", "opposite"))
-        print(f"   victim line {victim}, {line_edge}: path delay quiet (held high / low) {q_hi:.1f} / {q_lo:.1f} ps, "
-              f"helping {help_:.1f} ps, harming {harm:.1f} ps; crosstalk delta: harming {harm - q_hi:+.1f} / "
-              f"{harm - q_lo:+.1f} ps, helping {help_ - q_hi:+.1f} / {help_ - q_lo:+.1f} ps")
+        print(f"   path, victim line {victim} {line_edge}: delay {q_hi:.1f} ps with its neighbours quiet high, "
+              f"{q_lo:.1f} ps quiet low; switching against it {harm:.1f} ps (push-out {harm - q_hi:+.1f} / "
+              f"{harm - q_lo:+.1f} ps), with it {help_:.1f} ps (pull-in {help_ - q_hi:+.1f} / {help_ - q_lo:+.1f} ps)")
     k = xtalk.factors(kit, lib, spec, corner, model, runs / "xtalk_calibration")
     timer, spefs = xtalk.checked_spefs(lib, spec, corner, model, k, runs / "xtalk_checked")
     got = timer.arrivals(spefs["max"], spefs["min"])
-    written = []
+    written, met, not_met = [], [], []
     for kind in ("max", "min"):
-        dest = out / spefs[kind].name
-        dest.write_text(spefs[kind].read_text())
-        written.append(dest)
+        written.append(_stage_file(out, spefs[kind], spefs[kind].name))
         spice, (case, e) = getattr(ref, kind), getattr(ref, f"{kind}_at").split("/")
         at = f"{case.replace('_', ' ')} neighbours, line {victim} {EDGE_OF_INPUT[e]}"
         err = path.relative_error(got[kind], spice)
+        ok = path.within(got[kind], spice)
         print(f"   OpenSTA {kind} analysis (SPEF coupling x {k[kind]:.3f}, from the "
               f"{' and '.join(f'{x:g}' for x in xtalk.CALIBRATION_LENGTHS)} um buses): {1e3 * got[kind]:.1f} ps; "
               f"SPICE {kind} {1e3 * spice:.1f} ps ({at}); error {100 * err:+.2f} % "
-              f"({'within' if path.within(got[kind], spice) else 'OUTSIDE'} 10 %)")
+              f"({'within' if ok else 'OUTSIDE'} {100 * path.PATH_REL:g} %)")
+        (met if ok else not_met).append(f"OpenSTA path {kind} {100 * err:+.2f} % of SPICE (bound "
+                                        f"{100 * path.PATH_REL:g} %)")
     m = noise.margins(kit, corner, runs / "noise_vtc")
     rows = [g for v in noise.study(kit, spec, corner, model, m, runs / "noise")[0].values() for g in v]
     worst = max(rows, key=lambda g: g.glitch - g.margin_in)
+    verdict = noise.verdict(rows)
     print(f"   noise (receiver {noise.RECEIVER}: NML {1e3 * m.nml:.0f} mV, NMH {1e3 * m.nmh:.0f} mV): "
-          f"{noise.verdict(rows)}; worst glitch {1e3 * worst.glitch:.0f} mV on line {worst.line} held {worst.level} "
+          f"{verdict}; worst glitch {1e3 * worst.glitch:.0f} mV on line {worst.line} held {worst.level} "
           f"({worst.case} neighbours), receiver output moves {1e3 * worst.out:.0f} mV")
-    return written
+    noise_text = (f"{verdict.split(':')[0]} (worst glitch {1e3 * worst.glitch:.0f} mV on line {worst.line} "
+                  f"held {worst.level}, margin {1e3 * worst.margin_in:.0f} mV)")
+    return written, met, not_met, noise_text
 
 
-def run_corner(kit, spec, corner, rc_caps):
-    """Everything at one corner; returns the files written to out/<corner>/."""
-    import pandas as pd
+def run_corner(kit, spec, corner, rc_caps, steps, sample=False):
+    """Everything at one corner, its outputs staged for publishing. Returns its verdict:
+    {'files': [names], 'met': [...], 'not_met': [...], 'unmet': {id: row}, 'noise': text}."""
     from . import REPO_DIR, wrtp
     from .char import build_library
     from .checks import sta, yosys
     from .validate import path
     from .wire.model import build
-    from .wrtp.accuracy import long_table
 
-    out = out_dir(corner.name)
+    out = stage_dir(corner_case(spec, corner, sample))
     runs = run_dir(corner.name)
     model = build(kit, spec, corner, rc_caps)
     print(f"   R {model.r[0]:.4g} ohm/um at {corner.temperature:g} C (RC {corner.rc_corner}); C ground "
           f"{', '.join(f'{c:.4g}' for c in rc_caps.ground)} fF/um ({rc_caps.openrcx.source}), coupling "
           f"{rc_caps.coupling[0, 1]:.4g} fF/um ({rc_caps.magic.source})", flush=True)
-    tables, sweeps = [], {}
-    for name in wrtp.PATTERNS:
-        _stage(f"{corner.name}: full coupled run and WR-TP, pattern '{name}'")
-        table, relaxed, _ = wrtp.run_pattern(kit, spec, corner, model, name, runs / "wrtp" / name)
-        sweeps[name] = relaxed.iterations
-        tables.append(long_table(table))
-    per_line = pd.concat(tables, ignore_index=True)
-    _stage(f"{corner.name}: far end of every line, full coupled run against WR-TP (sweeps: "
-           f"{', '.join(f'{k} {v}' for k, v in sweeps.items())})")
-    print(per_line.to_string(index=False, float_format=lambda x: f"{x:.2f}"))
-    csv = out / "wrtp_per_line.csv"
-    per_line.to_csv(csv, index=False)
-    if not per_line["ok"].all():
-        print("   WARNING: some WR-TP figures are outside their bound (ok = False)")
+    per_line, patterns, files = _wrtp(kit, spec, corner, model, out, runs, steps)
+    met, not_met = [], []
+    n_ok = int(per_line["ok"].sum())
+    (met if n_ok == len(per_line) else not_met).append(f"WR-TP against the full run {n_ok} of {len(per_line)} "
+                                                       f"figures within bound")
 
-    _stage(f"{corner.name}: characterise {', '.join(CELLS)} (full grid) and write the Liberty")
-    lib = build_library(kit, spec, corner, workdir=runs / "char")
-    _stage(f"{corner.name}: views of the bus path: Verilog, SDC, SPEF; OpenSTA and Yosys read them")
-    views = path.write_views(spec, corner, model, lib.stem, out)
-    sta.read_check([lib], views.verilog, views.design.top, views.spef, views.sdc, workdir=runs / "sta_read")
-    mapped = yosys.map_check(lib, REPO_DIR / "tests" / "cases" / SMALL_DESIGN, runs / "yosys")
+    names = list(spec.sample["cells"]) if sample else list(CELLS)
+    lib_name = f"partivolt_{corner.name}.lib"
+    with steps.step(f"{corner.name}: characterisation",
+                    f"{corner.name}: characterise {len(names)} cells ({', '.join(names)}) on the "
+                    f"{'sample' if sample else 'full'} grid and write the Liberty"):
+        lib = build_library(kit, spec, corner, workdir=runs / "char", out=out / lib_name, sample=sample,
+                            progress=_progress("characterise", "arcs"))
+    files.append(lib_name)
+    with steps.step(f"{corner.name}: views, OpenSTA, Yosys",
+                    f"{corner.name}: views of the bus path: Verilog, SDC, SPEF; OpenSTA and Yosys read them"):
+        views = path.write_views(spec, corner, model, lib.stem, out)
+        sta.read_check([lib], views.verilog, views.design.top, views.spef, views.sdc, workdir=runs / "sta_read")
+        mapped = yosys.map_check(lib, REPO_DIR / "tests" / "cases" / SMALL_DESIGN, runs / "yosys")
+    files += [views.verilog.name, views.sdc.name, views.spef.name]
     counts = ", ".join(f"{n} {name}" for name, n in sorted(mapped["cells"].items()))
     print(f"   OpenSTA: no warning, every driver annotated; Yosys: {mapped['area']} um^2 mapped ({counts})")
-    _stage(f"{corner.name}: path with crosstalk: OpenSTA (factored max / min SPEFs) against transistor level")
-    spefs = crosstalk(kit, spec, corner, model, lib, out, runs)
-    files = [lib, views.verilog, views.sdc, views.spef, *spefs, csv]
-    for f in files:
-        print(f"wrote {f}")
-    return files
+    met.append("views read by OpenSTA and mapped by Yosys with no warning")
+    with steps.step(f"{corner.name}: crosstalk and noise",
+                    f"{corner.name}: path with crosstalk: OpenSTA (factored max / min SPEFs) against "
+                    f"transistor level, and the noise check"):
+        spefs, m2, n2, noise_text = crosstalk(kit, spec, corner, model, lib, out, runs)
+    files += [f.name for f in spefs]
+    return {"files": files, "met": met + m2, "not_met": not_met + n2, "unmet": unmet_rows(corner, names),
+            "noise": noise_text}
+
+
+def _progress(what, unit):
+    def show(done, total):
+        if done == total or done % max(1, total // 10) == 0:
+            print(f"   {what}: {done} of {total} {unit} done", flush=True)
+    return show
+
+
+def _wrtp(kit, spec, corner, model, out, runs, steps):
+    """Full run and WR-TP of every pattern; prints the timing table; returns (per-line table,
+    patterns, staged file names)."""
+    import pandas as pd
+    from . import wrtp
+    from .measure import Thresholds
+    from .wrtp import printout
+    from .wrtp.accuracy import long_table
+
+    tables, sweeps, files = [], {}, []
+    patterns = [wrtp.pattern(spec, name) for name in wrtp.PATTERNS]
+    for k, p in enumerate(patterns, start=1):
+        with steps.step(f"{corner.name}: full run and WR-TP '{p.name}'",
+                        f"{corner.name}: full coupled run and WR-TP, pattern {k} of {len(patterns)} '{p.name}'"):
+            plot = f"far_ends_{p.name}.png"
+            table, relaxed, _ = wrtp.run_pattern(kit, spec, corner, model, p.name, runs / "wrtp" / p.name,
+                                                 plot=out / plot)
+        files.append(plot)
+        history = runs / "wrtp" / p.name / "wrtp" / "history.png"
+        if history.is_file():
+            files.append(_stage_file(out, history, f"wrtp_convergence_{p.name}.png").name)
+        sweeps[p.name] = relaxed.iterations
+        tables.append(long_table(table))
+    per_line = pd.concat(tables, ignore_index=True)
+    th = Thresholds.from_header(kit.liberty_header(corner.reference_liberty))
+    print(f"== {corner.name}: far end of every line, full coupled run against WR-TP "
+          f"({', '.join(f'{k} {v} sweeps' for k, v in sweeps.items())})")
+    print("   patterns (every driver and receiver INV_X1):")
+    for line in printout.definitions(patterns):
+        print(f"     {line}")
+    print(f"   delay: driver input at {100 * th.input_rise:g} % of VDD to far end at {100 * th.output_rise:g} %; "
+          f"slew: far end {100 * th.slew_lower_rise:g} % to {100 * th.slew_upper_rise:g} % "
+          f"(thresholds of {corner.reference_liberty}); glitch: a quiet far end's largest excursion from its "
+          f"level. Times in ps, glitch in mV; agree: WR-TP within its bound of the full run.")
+    shown = printout.timing_table(per_line, patterns)
+    print(shown.to_string(index=False, float_format=lambda x: f"{x:.2f}"))
+    for edge, quiet, harm, push in printout.pushout(per_line, int(spec.bus["victim"])):
+        print(f"   crosstalk, victim line {spec.bus['victim']} far end {edge}: {quiet:.2f} ps with its neighbours "
+              f"quiet, {harm:.2f} ps with both switching against it: push-out {push:+.2f} ps")
+    shown.to_csv(out / "wrtp_per_line.csv", index=False)
+    files.append("wrtp_per_line.csv")
+    return per_line, patterns, files

@@ -12,7 +12,8 @@ from collections import defaultdict
 import numpy as np
 
 from . import REPO_DIR
-from .unmet import figures_file, load
+from .errors import PartivoltError
+from .unmet import last_record, load
 
 REPORT = REPO_DIR / "reports" / "corners.md"
 PLOTS = REPO_DIR / "reports" / "corners"
@@ -34,11 +35,15 @@ def _cell(text):
     return str(text).replace("|", "\\|").replace("\n", " ")
 
 
+class NoRecord(PartivoltError, FileNotFoundError):
+    """No figures record to write the reports from."""
+
+
 def rows():
     """The last record of every (kind, id) of the figures record."""
-    f = figures_file()
-    if not f.exists():
-        raise FileNotFoundError(f"no figures record at {f}: run the tests first")
+    f = last_record()
+    if f is None or not f.exists():
+        raise NoRecord(f"no figures record ({f or 'no whole test session has passed yet'}): run the tests first")
     out = {}
     for line in f.read_text().splitlines():
         r = json.loads(line)

@@ -88,87 +88,216 @@ class Spec:
         return sweep_range(self.sweep["vdd"]), sweep_range(self.sweep["temperature"])
 
 
-def _check_fields(where, table, fields):
-    """A spec table holds every one of `fields` and nothing else (one SpecError line)."""
+def _check_fields(where, table, fields, optional=()):
+    """A spec table holds every one of `fields`, maybe some of `optional`, and nothing else."""
+    if not isinstance(table, dict):
+        raise SpecError(f"{where}: must be a table")
     missing = [k for k in fields if k not in table]
     if missing:
         raise SpecError(f"{where}: missing {', '.join(missing)}")
-    unknown = sorted(set(table) - set(fields))
+    unknown = sorted(set(table) - set(fields) - set(optional))
     if unknown:
         raise SpecError(f"{where}: unknown field {', '.join(unknown)}")
+
+
+def _is_number(v):
+    return isinstance(v, (int, float)) and not isinstance(v, bool)
+
+
+def _number(where, table, key, above=None, at_least=None, unit=""):
+    """table[key] as a float: a number, > above, >= at_least (one SpecError line naming the field)."""
+    v = table[key]
+    shown = f"{where} {key} = {v!r}"
+    if not _is_number(v):
+        raise SpecError(f"{shown}: must be a number{f' in {unit}' if unit else ''}")
+    if above is not None and not v > above:
+        raise SpecError(f"{shown}: must be above {above:g}{f' {unit}' if unit else ''}")
+    if at_least is not None and not v >= at_least:
+        raise SpecError(f"{shown}: must be at least {at_least:g}{f' {unit}' if unit else ''}")
+    return float(v)
+
+
+def _whole(where, table, key, at_least):
+    v = table[key]
+    if not (isinstance(v, int) and not isinstance(v, bool) and v >= at_least):
+        raise SpecError(f"{where} {key} = {v!r}: must be a whole number >= {at_least}")
+    return v
+
+
+def _grid(where, table, key, unit):
+    """A characterisation axis: a list of positive numbers, strictly increasing."""
+    v = table[key]
+    if not (isinstance(v, list) and v and all(_is_number(x) for x in v)):
+        raise SpecError(f"{where} {key}: must be a list of numbers in {unit}")
+    if not v[0] > 0:
+        raise SpecError(f"{where} {key}: {v[0]!r} is not positive")
+    bad = [f"{a!r} then {b!r}" for a, b in zip(v, v[1:]) if not b > a]
+    if bad:
+        raise SpecError(f"{where} {key}: must be strictly increasing ({bad[0]})")
+
+
+ABSOLUTE_ZERO = -273.15     # C
 
 
 def _corner(path, name, c):
     where = f"{path}: [corners.{name}]"
     _check_fields(where, c, CORNER_FIELDS)
     if c["rc_corner"] not in RC_CORNERS:
-        raise SpecError(f"{where}: rc_corner '{c['rc_corner']}' is not one of {', '.join(RC_CORNERS)}")
+        raise SpecError(f"{where} rc_corner = {c['rc_corner']!r}: not one of {', '.join(RC_CORNERS)}")
+    for key in ("alias", "section", "rc_reason", "reference_liberty"):
+        if not isinstance(c[key], str) or (key != "rc_reason" and not c[key]):
+            raise SpecError(f"{where} {key} = {c[key]!r}: must be a name (a string)")
+    vdd = _number(where, c, "vdd", above=0, unit="V")
+    temperature = _number(where, c, "temperature", above=ABSOLUTE_ZERO, unit="C")
+    return Corner(name=name, alias=c["alias"], section=c["section"], vdd=vdd,
+                  temperature=temperature, rc_corner=c["rc_corner"], rc_reason=c["rc_reason"],
+                  reference_liberty=c["reference_liberty"])
+
+
+TOP_FIELDS = ("kit", "default_corner", "corners", "sdc", "derate", "limits", "bus", "characterisation", "sweep")
+SDC_FIELDS = ("clock", "clock_period", "input_delay", "output_delay", "input_transition", "output_load")
+CHAR_FIELDS = ("slews", "loads", "held_out_points", "seed", "sample")
+SAMPLE_FIELDS = ("cells", "slews", "loads")
+
+
+def _toml(path):
+    """The spec's TOML; a syntax error is one line naming the file, line and column."""
+    import re
     try:
-        vdd, temperature = float(c["vdd"]), float(c["temperature"])
-    except (TypeError, ValueError):
-        raise SpecError(f"{where}: vdd and temperature must be numbers") from None
-    if not vdd > 0:
-        raise SpecError(f"{where}: vdd {vdd} V is not positive")
-    return Corner(name=name, alias=str(c["alias"]), section=str(c["section"]), vdd=vdd,
-                  temperature=temperature, rc_corner=c["rc_corner"], rc_reason=str(c["rc_reason"]),
-                  reference_liberty=str(c["reference_liberty"]))
+        with open(path, "rb") as f:
+            return tomllib.load(f)
+    except tomllib.TOMLDecodeError as e:
+        m = re.search(r"\(at line (\d+), column (\d+)\)", str(e))
+        where = f"line {m.group(1)}, column {m.group(2)}" if m else "?"
+        msg = re.sub(r"\s*\(at line \d+, column \d+\)", "", str(e)) or "invalid"
+        raise SpecError(f"{path}: {where}: TOML syntax error: {msg}") from None
+    except UnicodeDecodeError:
+        raise SpecError(f"{path}: not a text file (UTF-8)") from None
 
 
 def load(path=None, kit=None):
-    """Read and check the spec. `kit` overrides the kit named in the file."""
-    path = path or DEFAULT_SPEC
+    """Read and check the spec: every table's fields, each field's type and range. `kit` overrides
+    the kit named in the file. Names the kit must have (sections, Liberty files) are checked by
+    check_kit, once the kit is found."""
     from pathlib import Path
-    path = Path(path)
+    path = Path(path or DEFAULT_SPEC)
     if not path.is_file():
         raise SpecError(f"no spec file at {path}")
+    raw = _toml(path)
+    _check_fields(f"{path}:", raw, TOP_FIELDS, optional=("buses",))
+    for key in ("kit", "default_corner"):
+        if not (isinstance(raw[key], str) and raw[key]):
+            raise SpecError(f"{path}: {key} = {raw[key]!r}: must be a name (a string)")
+    if not isinstance(raw["corners"], dict) or not raw["corners"]:
+        raise SpecError(f"{path}: [corners]: give at least one corner")
+    corners = {name: _corner(path, name, c) for name, c in raw["corners"].items()}
+    names = [c.alias for c in corners.values()] + list(corners)
+    dup = sorted({n for n in names if names.count(n) > 1 or n == ALL})
+    if dup:
+        raise SpecError(f"{path}: corner name(s) used twice or reserved: {', '.join(dup)}")
+    _check_sdc(path, raw["sdc"], raw["derate"], raw["limits"])
+    spec = Spec(path=path, kit=kit or raw["kit"], default_corner=raw["default_corner"],
+                corners=corners, sdc=raw["sdc"], derate=raw["derate"], limits=raw["limits"],
+                bus=raw["bus"], characterisation=raw["characterisation"], sweep=raw["sweep"],
+                buses=raw.get("buses", {}))
+    _check_bus(f"{path}: [bus]", spec.bus)
+    if not isinstance(spec.buses, dict):
+        raise SpecError(f"{path}: [buses]: must be a table of bus tables")
+    for name, bus in spec.buses.items():
+        _check_bus(f"{path}: [buses.{name}]", bus)
+    _check_characterisation(path, spec.characterisation)
     try:
-        with open(path, "rb") as f:
-            raw = tomllib.load(f)
-    except tomllib.TOMLDecodeError as e:
-        raise SpecError(f"{path}: {e}") from None
-    try:
-        corners = {name: _corner(path, name, c) for name, c in raw["corners"].items()}
-        names = [c.alias for c in corners.values()] + list(corners)
-        dup = sorted({n for n in names if names.count(n) > 1 or n == ALL})
-        if dup:
-            raise SpecError(f"{path}: corner name(s) used twice or reserved: {', '.join(dup)}")
-        spec = Spec(path=path, kit=kit or raw["kit"], default_corner=raw["default_corner"],
-                    corners=corners, sdc=raw["sdc"], derate=raw["derate"], limits=raw["limits"],
-                    bus=raw["bus"], characterisation=raw["characterisation"], sweep=raw["sweep"],
-                    buses=raw.get("buses", {}))
-        _check_bus(f"{path}: [bus]", spec.bus)
-        for name, bus in spec.buses.items():
-            _check_bus(f"{path}: [buses.{name}]", bus)
-        _check_sample(path, spec.characterisation)
         _check_sweep(path, spec.sweep)
     except KeyError as e:
-        raise SpecError(f"{path}: missing key {e}") from None
-    spec.corner()  # the default corner must exist
+        raise SpecError(f"{path}: [sweep]: missing key {e}") from None
+    try:
+        spec.corner()
+    except SpecError:
+        raise SpecError(f"{path}: default_corner = {spec.default_corner!r}: not a corner of [corners] "
+                        f"({', '.join(corners)})") from None
     return spec
+
+
+def check_kit(spec, kit):
+    """The names the spec gives that the kit must have: every corner's section in the kit's combined
+    library and its reference Liberty, the sweep's sections. One SpecError line naming the field."""
+    sections = kit.sections()
+    for c in spec.corners.values():
+        where = f"{spec.path}: [corners.{c.name}]"
+        if c.section not in sections:
+            raise SpecError(f"{where} section = {c.section!r}: not a section of {kit.name}'s "
+                            f"{kit.combined_lib.name} (it has {', '.join(sections)})")
+        if not (kit.root / "libs.ref/sky130_fd_sc_hd/lib" / c.reference_liberty).is_file():
+            raise SpecError(f"{where} reference_liberty = {c.reference_liberty!r}: no such Liberty in "
+                            f"{kit.root / 'libs.ref/sky130_fd_sc_hd/lib'}")
+    for s in spec.sweep["sections"]:
+        if s not in sections:
+            raise SpecError(f"{spec.path}: [sweep] sections: {s!r} is not a section of {kit.name}'s "
+                            f"{kit.combined_lib.name} (it has {', '.join(sections)})")
+
+
+def _check_sdc(path, sdc, derate, limits):
+    where = f"{path}: [sdc]"
+    _check_fields(where, sdc, SDC_FIELDS)
+    if not (isinstance(sdc["clock"], str) and sdc["clock"].isidentifier()):
+        raise SpecError(f"{where} clock = {sdc['clock']!r}: must be a name (letters, digits, _)")
+    _number(where, sdc, "clock_period", above=0, unit="ns")
+    for key in ("input_delay", "output_delay"):
+        _number(where, sdc, key, unit="ns")
+    _number(where, sdc, "input_transition", above=0, unit="ns")
+    _number(where, sdc, "output_load", at_least=0, unit="pF")
+    where = f"{path}: [derate]"
+    _check_fields(where, derate, ("early", "late"))
+    early = _number(where, derate, "early", above=0)
+    late = _number(where, derate, "late", above=0)
+    if not early <= 1 <= late:
+        raise SpecError(f"{where}: early {early:g} and late {late:g} must satisfy early <= 1 <= late")
+    where = f"{path}: [limits]"
+    _check_fields(where, limits, ("max_transition", "max_capacitance"))
+    _number(where, limits, "max_transition", above=0, unit="ns")
+    _number(where, limits, "max_capacitance", above=0, unit="pF")
 
 
 BUS_FIELDS = ("lines", "layer", "length", "segments", "victim")
 
 
 def _check_bus(where, bus):
-    """A bus table: its fields, whole numbers of lines and sections, the victim one of its lines."""
+    """A bus table: its fields, at least two lines (a bus couples), whole sections, a positive
+    length, a metal layer, the victim one of its lines."""
+    from .layout.rules import LAYERS
     _check_fields(where, bus, BUS_FIELDS)
-    for key in ("lines", "segments", "victim"):
-        if not (isinstance(bus[key], int) and bus[key] >= 1):
-            raise SpecError(f"{where}: {key} must be a whole number >= 1")
+    _whole(where, bus, "lines", 2)
+    _whole(where, bus, "segments", 1)
+    _whole(where, bus, "victim", 1)
     if not 1 <= bus["victim"] <= bus["lines"]:
-        raise SpecError(f"{where}: victim line {bus['victim']} is not one of 1..{bus['lines']}")
-    if not (isinstance(bus["length"], (int, float)) and bus["length"] > 0):
-        raise SpecError(f"{where}: length must be a positive length in um")
+        raise SpecError(f"{where} victim = {bus['victim']}: not one of the lines 1..{bus['lines']}")
+    _number(where, bus, "length", above=0, unit="um")
+    if bus["layer"] not in LAYERS:
+        raise SpecError(f"{where} layer = {bus['layer']!r}: not one of {', '.join(LAYERS)}")
 
 
-def _check_sample(path, ch):
-    """The sample grid is a sub-grid of the full one (so the full Liberty holds every sample point)."""
+def _check_characterisation(path, ch):
+    """The grids (positive, strictly increasing), the held-out count and seed, and a sample that is
+    a sub-grid of the full one (so the full Liberty holds every sample point) of known cells."""
+    from .char.cells import CELLS
+    where = f"{path}: [characterisation]"
+    _check_fields(where, ch, CHAR_FIELDS)
+    _grid(where, ch, "slews", "ns")
+    _grid(where, ch, "loads", "pF")
+    _whole(where, ch, "held_out_points", 1)
+    _whole(where, ch, "seed", 0)
     s = ch["sample"]
+    where = f"{path}: [characterisation.sample]"
+    _check_fields(where, s, SAMPLE_FIELDS)
+    _grid(where, s, "slews", "ns")
+    _grid(where, s, "loads", "pF")
+    unknown = [c for c in s["cells"] if c not in CELLS] if isinstance(s["cells"], list) else [s["cells"]]
+    if unknown or not s["cells"]:
+        raise SpecError(f"{where} cells: {unknown or 'none'} not cells of cells.toml ({', '.join(CELLS)})")
     for axis in ("slews", "loads"):
         off = [v for v in s[axis] if v not in ch[axis]]
         if off:
-            raise SpecError(f"{path}: [characterisation.sample] {axis} {off} are not points of the full grid")
+            raise SpecError(f"{where} {axis} {off} are not points of the full grid")
 
 
 SWEEP_FIELDS = ("drivers", "receiver", "section", "sections", "bus_case", "line", "vdd", "temperature",

@@ -1,19 +1,36 @@
 """The one list of figures not yet met (unmet.toml), and the check every figure goes through.
 
-Each check also appends a row to the figures record (out/figures.jsonl), from which
-`partivolt report` writes reports/spine.md.
+Each check also appends a row to the figures record of the test session (its run folder's
+out/tests/figures.jsonl), which a whole session that passes publishes to out/tests/<run id>/ with
+out/tests/latest pointing at it; `partivolt report` writes the reports from the latest one.
+PARTIVOLT_FIGURES names another record, for writing and reading alike.
 """
 import json
+import os
 import tomllib
+from pathlib import Path
 
 from . import REPO_DIR
-from .workdirs import out_root
+from .workdirs import current_run, latest
 
 UNMET_FILE = REPO_DIR / "unmet.toml"
+FIGURES_CASE = "tests"          # the case folder of the tests' figures records (partivolt.workdirs)
+FIGURES = "figures.jsonl"
 
 
 def figures_file():
-    return out_root() / "figures.jsonl"
+    """The record this process appends to."""
+    named = os.environ.get("PARTIVOLT_FIGURES")
+    return Path(named) if named else current_run() / "out" / FIGURES_CASE / FIGURES
+
+
+def last_record():
+    """The record the reports are written from: the last whole test session that passed."""
+    named = os.environ.get("PARTIVOLT_FIGURES")
+    if named:
+        return Path(named)
+    folder = latest(FIGURES_CASE)
+    return folder / FIGURES if folder else None
 
 
 def load():

@@ -1,5 +1,5 @@
 """python -m partivolt.char [corner|all] [--sample]: build the corner's Liberty (full grid) into
-out/<corner>/; with --sample, build the spec's sample (its cells on its sub-grid) at the corner(s)
+out/<spec>/liberty/<corner>/latest/ (partivolt.workdirs); with --sample, build the spec's sample (its cells on its sub-grid) at the corner(s)
 and write it to samples/partivolt_<corner>.lib (the committed sample a corner, to be refreshed
 whenever a cell or the method changes: a test compares each with a fresh characterisation)."""
 import sys
@@ -8,7 +8,7 @@ from .. import REPO_DIR
 from .. import spec as spec_mod
 from ..errors import PartivoltError
 from ..kit import Kit
-from ..workdirs import run_dir
+from ..workdirs import case_name, publish, run, run_dir, stage_dir
 from .library import build_library
 
 SAMPLE_DIR = REPO_DIR / "samples"
@@ -25,13 +25,17 @@ def main(argv=None):
     try:
         spec = spec_mod.load()
         kit = Kit(spec.kit)
-        for corner in spec.select(names[0] if names else None):
-            if sample:
-                path = build_library(kit, spec, corner, workdir=run_dir(corner.name, "char-sample"),
-                                     out=sample_path(corner), sample=True)
-            else:
-                path = build_library(kit, spec, corner)
-            print(path, flush=True)
+        with run("char"):
+            for corner in spec.select(names[0] if names else None):
+                if sample:
+                    path = build_library(kit, spec, corner, workdir=run_dir(corner.name, "char-sample"),
+                                         out=sample_path(corner), sample=True)
+                else:
+                    case = case_name(spec, "liberty", corner.name)
+                    build_library(kit, spec, corner, workdir=run_dir(corner.name, "char"),
+                                  out=stage_dir(case) / f"partivolt_{corner.name}.lib")
+                    path = publish(case) / f"partivolt_{corner.name}.lib"
+                print(path, flush=True)
     except PartivoltError as e:
         print(e, file=sys.stderr)
         return e.exit_code

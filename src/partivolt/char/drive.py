@@ -90,7 +90,7 @@ _LOCK = threading.Lock()
 def measure(kit, corner, workdir=None):
     """The Drive of every cell at `corner` (measured once a process; callers in threads share it).
 
-    workdir: run folder (default runs/<corner>/drive).
+    workdir: run folder (default <run folder>/<corner>/drive).
 
     Raises
     ------

@@ -1,23 +1,24 @@
 """The library build: characterise every cell, write the Liberty, lint it."""
 from ..errors import PartivoltError, ToolError
 from ..views import liberty, liberty_lint
-from ..workdirs import out_dir
+from ..workdirs import run_dir
 from . import cells as cell_lib
 from .nldm import characterise
 
 
 def library_path(corner):
-    """Where the corner's Liberty is written: out/<corner>/partivolt_<corner>.lib."""
-    return out_dir(corner.name) / f"partivolt_{corner.name}.lib"
+    """Where the corner's Liberty is written unless told: the current run folder's <corner>/."""
+    return run_dir(corner.name) / f"partivolt_{corner.name}.lib"
 
 
-def build_library(kit, spec, corner, workdir=None, out=None, sample=False):
+def build_library(kit, spec, corner, workdir=None, out=None, sample=False, progress=None):
     """Characterise the cells at `corner`, write and lint their Liberty; returns its path.
 
-    workdir: folder for the ngspice run folders (default runs/<corner>/char);
+    workdir: folder for the ngspice run folders (default <run folder>/<corner>/char);
     out: the Liberty file to write (default library_path(corner));
     sample: only the spec's sampled cells on its sampled grid (spec.sample), as CI builds them
-        at every corner but the default.
+        at every corner but the default;
+    progress(done, total): called as each arc's ngspice run ends.
     Raises PartivoltError if a committed netlist disagrees with its device table (cells.toml: checked
     before any simulation, as LVS before characterisation), SimulationError (naming the deck) if a
     measure fails, ToolError listing the lint's problems.
@@ -27,9 +28,10 @@ def build_library(kit, spec, corner, workdir=None, out=None, sample=False):
     if problems:
         raise PartivoltError("netlist against device table (cells.toml): " + "; ".join(problems))
     if sample:
-        model = characterise(kit, spec, corner, workdir, cells=spec.sample["cells"], grid=spec.sample)
+        model = characterise(kit, spec, corner, workdir, cells=spec.sample["cells"], grid=spec.sample,
+                             progress=progress)
     else:
-        model = characterise(kit, spec, corner, workdir)
+        model = characterise(kit, spec, corner, workdir, progress=progress)
     header = kit.liberty_header(corner.reference_liberty)
     path = liberty.write(model, header, corner, spec, out or library_path(corner))
     problems = liberty_lint.lint(path)

@@ -162,12 +162,13 @@ def read_arc(run, cell, arc, slews, loads, vdd, derate):
     return tables, c_rise, c_fall
 
 
-def characterise(kit, spec, corner, workdir=None, cells=None, grid=None):
+def characterise(kit, spec, corner, workdir=None, cells=None, grid=None, progress=None):
     """Characterise cells (names; default all) at a corner; returns a LibraryModel.
 
-    workdir: folder for the run folders (one an arc); default runs/<corner>/char.
+    workdir: folder for the run folders (one an arc); default <run folder>/<corner>/char.
     grid: a dict with 'slews' (ns) and 'loads' (pF); default the spec's full grid
         (spec.characterisation; spec.sample is the sampled one).
+    progress(done, total): called as each arc's run ends.
     """
     grid = grid or spec.characterisation
     slews = np.array(grid["slews"], dtype=float)
@@ -184,7 +185,7 @@ def characterise(kit, spec, corner, workdir=None, cells=None, grid=None):
     jobs = [(c, a) for c in chosen for a in c.arcs]
     deck_files = [write_arc_deck(kit, corner, c, a, slews, loads, th, derate, workdir / f"{c.name}_{a.related_pin}")
                   for c, a in jobs]
-    runs = run_many(deck_files)
+    runs = run_many(deck_files, progress=progress)
     results = {(c.name, a.related_pin): read_arc(r, c, a, slews, loads, corner.vdd, derate)
                for (c, a), r in zip(jobs, runs)}
 

@@ -7,10 +7,10 @@ bad `function` (exit 139), so every message is captured and any `Warning`/`Error
 or non-zero exit raises ToolError with the log.
 """
 import re
-import subprocess
 import tempfile
 from pathlib import Path
 
+from .. import procs
 from ..errors import ToolError
 from ..tools import executable
 from ..workdirs import run_dir
@@ -64,7 +64,7 @@ def run_script(script, params, workdir=None):
     run = d / "run.tcl"
     lines = [f"set {k} {v}" for k, v in params.items()]
     run.write_text("\n".join(lines + [f"source {_word(tcl)}", ""]))
-    p = subprocess.run([executable("sta"), "-no_init", "-no_splash", "-exit", str(run)],
+    p = procs.run([executable("sta"), "-no_init", "-no_splash", "-exit", str(run)],
                        cwd=d, capture_output=True, text=True)
     log = p.stdout + p.stderr
     (d / "sta.out").write_text(log)

@@ -8,10 +8,10 @@ import json
 import os
 import re
 import shutil
-import subprocess
 import tempfile
 from pathlib import Path
 
+from .. import procs
 from ..decks import render
 from ..errors import ToolError
 from ..tools import executable
@@ -65,7 +65,7 @@ def map_check(lib, design_v, workdir, top=None):
     tmp = tempfile.mkdtemp(prefix="ys", dir="/tmp")
     try:
         env = dict(os.environ, TMPDIR=tmp, TERM=os.environ.get("TERM") or "dumb")
-        p = subprocess.run([executable("yosys"), "-q", "-l", str(logf), "-s", str(script)],
+        p = procs.run([executable("yosys"), "-q", "-l", str(logf), "-s", str(script)],
                            cwd=workdir, capture_output=True, text=True, env=env)
     finally:
         shutil.rmtree(tmp, ignore_errors=True)

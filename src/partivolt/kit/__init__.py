@@ -59,6 +59,11 @@ class Kit:
         return self.path("libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
     # --- corner sections -----------------------------------------------------
+    def sections(self):
+        """The names of the combined library's `.lib` sections, in file order (tt, ss, ff, ...)."""
+        names = re.findall(r"^\s*\.lib\s+(\S+)\s*$", self.combined_lib.read_text(), re.I | re.M)
+        return list(dict.fromkeys(names))
+
     def section_lines(self, section):
         """The lines of one `.lib <section>` of the combined library, includes made absolute."""
         text = self.combined_lib.read_text().splitlines()

@@ -9,6 +9,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
+from .. import procs
 from ..errors import ToolError
 from ..tools import executable
 
@@ -37,7 +38,7 @@ def run(name, argv, workdir, outputs, kit):
     log = workdir / f"{name}.log"
     with open(log, "w") as f:
         argv = [executable(str(argv[0]))] + [str(a) for a in argv[1:]]
-        p = subprocess.run(argv, cwd=workdir, env=tool_env(kit),
+        p = procs.run(argv, cwd=workdir, env=tool_env(kit),
                            stdin=subprocess.DEVNULL, stdout=f, stderr=subprocess.STDOUT)
     missing = [o.name for o in outputs if not o.is_file()]
     if p.returncode != 0 or missing:

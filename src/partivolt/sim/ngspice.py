@@ -5,12 +5,12 @@ unlike `$&x`); any failed measure or error line is a SimulationError naming the 
 """
 import os
 import re
-import subprocess
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..errors import SimulationError
+from .. import procs
+from ..errors import SimulationError, UsageError
 from ..tools import executable
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
@@ -45,10 +45,14 @@ class Run:
 
 
 def workers():
-    """Parallel ngspice processes: PARTIVOLT_JOBS or the cores this process may run on."""
-    cores = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 1)
-    return max(1, int(os.environ.get("PARTIVOLT_JOBS", cores)))
-
+    """Parallel ngspice processes: PARTIVOLT_JOBS (a positive whole number) or the cores this process
+    may run on."""
+    text = os.environ.get("PARTIVOLT_JOBS", "").strip()
+    if text:
+        if not (text.isdigit() and int(text) >= 1):
+            raise UsageError(f"PARTIVOLT_JOBS='{text}' is not a positive whole number (parallel ngspice runs)")
+        return int(text)
+    return len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 1)
 
 
 def run(deck, raw=None):
@@ -60,7 +64,7 @@ def run(deck, raw=None):
     if raw:
         cmd[2:2] = ["-r", raw]
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    p = subprocess.run(cmd, cwd=folder, capture_output=True, text=True, env=env)
+    p = procs.run(cmd, cwd=folder, capture_output=True, text=True, env=env)
     log = p.stdout + p.stderr
     (folder / (deck.stem + ".log")).write_text(log)
     bad = [l for l in log.splitlines() if _FAIL.search(l) and not _BENIGN.search(l)]
@@ -73,11 +77,16 @@ def run(deck, raw=None):
     return Run(deck=deck, log=log, raw=rawpath)
 
 
-def run_many(decks, raw=None, jobs=None):
-    """Run decks in parallel (each in its own folder); results in the order given."""
+def run_many(decks, raw=None, jobs=None, progress=None):
+    """Run decks in parallel (each in its own folder); results in the order given.
+    progress(done, total): called as each run ends (a long batch shows its count)."""
     decks = list(decks)
     with ThreadPoolExecutor(max_workers=jobs or workers()) as pool:
-        return list(pool.map(lambda d: run(d, raw=raw), decks))
+        futures = [pool.submit(run, d, raw=raw) for d in decks]
+        if progress:
+            for done, _ in enumerate(as_completed(futures), start=1):
+                progress(done, len(futures))
+        return [f.result() for f in futures]
 
 
 def read_raw(path, names=None):

@@ -3,40 +3,50 @@
 Sweep (run.sweep) -> the wire's share of each path at the nominal point (run.wire_shares) -> the
 (V, T) model (model.fit) -> held-out points simulated directly against it (model.heldout_verdicts)
 -> crossovers confirmed by direct runs and the temperature-insensitive supply (crossover) -> plots.
-Everything lands in out/sweep/<section>/ (<name>.csv, plots/); report.write turns a folder into
-reports/supply-temperature.md.
+Everything is staged in the run folder and published, when the study ends well, to
+out/<spec>/sweep/<section>/<run id>/ (<name>.csv, plots/; latest points at it, partivolt.workdirs);
+report.write turns such a folder into reports/supply-temperature.md.
 """
 import json
 import time
 
 import pandas as pd
 
-from ..workdirs import out_root, run_dir
+from ..workdirs import case_name, latest, publish, run_dir, stage_dir
 from . import crossover, model as sweep_model, path as sweep_path, plots, run
 
 
-def out_dir(section, sample=False):
-    """out/sweep/<section>/ (out/sweep/<section>-sample/ for CI's sample)."""
-    return out_root() / "sweep" / (f"{section}-sample" if sample else section)
+def case(spec, section, sample=False):
+    """The study's case folder under out/: <spec>/sweep/<section> (<section>-sample for CI's sample)."""
+    return case_name(spec, "sweep", f"{section}-sample" if sample else section)
+
+
+def latest_dir(spec, section, sample=False):
+    """The folder of the last study of this case that ended well (None if none)."""
+    return latest(case(spec, section, sample))
 
 
 def study(kit, spec, section=None, drivers=None, sample=False, points=(), log=print):
-    """Run the study; returns the folder its files are in. `points`: (V, T) to answer from the model
+    """Run the study; returns the folder its files were published to. `points`: (V, T) to answer from the model
     (at.csv, extrapolated ones flagged). `log(text)`: progress, a line a step."""
     start = time.monotonic()
     paths = sweep_path.paths(spec, section, drivers)
     section = paths[0].section
     vdds, temps = spec.sweep_grid(sample=sample)
     work = run_dir("sweep", section + ("-sample" if sample else ""))
-    out = out_dir(section, sample)
-    out.mkdir(parents=True, exist_ok=True)
+    out = stage_dir(case(spec, section, sample))
     names = {float(um): n for n, um in spec.sweep["lengths"].items()}
     by = {(p.driver, p.length_um): p for p in paths}
     log(f"sweep, section {section}: {len(paths)} paths x {len(vdds)} supplies ({vdds[0]:g} .. {vdds[-1]:g} V) "
         f"x {len(temps)} temperatures ({temps[0]:g} .. {temps[-1]:g} C)")
 
-    table = run.sweep(kit, spec, paths, vdds, temps, work / "grid", progress=lambda r: log(
-        f"  {r.path.name} ({r.path.length_um:g} um): {len(r.table)} rows in {r.seconds:.1f} s"))
+    done = []
+
+    def path_done(r):
+        done.append(r)
+        log(f"  path {len(done)} of {len(paths)} done: {r.path.name} ({r.path.length_um:g} um), "
+            f"{len(r.table)} rows in {r.seconds:.1f} s")
+    table = run.sweep(kit, spec, paths, vdds, temps, work / "grid", progress=path_done)
     table.to_csv(out / "sweep.csv", index=False)
     log(run.summary(table))
 
@@ -83,5 +93,6 @@ def study(kit, spec, section=None, drivers=None, sample=False, points=(), log=pr
         "held_out_points": count, "seed": spec.sweep["seed"], "model": m.method,
         "nominal": {"vdd": nominal.vdd, "temperature": nominal.temperature},
         "wall_s": round(time.monotonic() - start, 1)}, indent=1))
-    log(f"wrote {out} ({time.monotonic() - start:.0f} s)")
-    return out
+    published = publish(case(spec, section, sample))
+    log(f"wrote {published} ({time.monotonic() - start:.0f} s)")
+    return published

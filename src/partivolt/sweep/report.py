@@ -1,4 +1,4 @@
-"""reports/supply-temperature.md from one study's folder (partivolt.sweep.job: out/sweep/<section>/).
+"""reports/supply-temperature.md from one study's folder (partivolt.sweep.job: out/<spec>/sweep/<section>/latest/).
 
 Everything in it is read from that folder's files (study.json and the CSVs the study wrote); the
 plots are copied next to the report (reports/supply-temperature/).

@@ -143,7 +143,7 @@ def drive_cells(path):
 
 def drives(kit, jobs):
     """{(Corner, cells): partivolt.char.drive.Drive} of [(Corner, cells)], each measured once a process
-    (decks/drive.sp with these cells only, run folder runs/<corner>/drive-<cells>), the missing ones in
+    (decks/drive.sp with these cells only, run folder <run folder>/<corner>/drive-<cells>), the missing ones in
     parallel."""
     key = lambda job: (str(kit.root), job[0], job[1])
     with _DRIVES_LOCK:

@@ -23,9 +23,10 @@ UPDATES = {"two-level": twolevel.relax, "jacobi": relax}
 DEFAULT_UPDATE = "two-level"
 
 
-def run_pattern(kit, spec, corner, model, pattern, workdir, update=DEFAULT_UPDATE, **relax_args):
-    """Full run and WR-TP of one pattern in workdir/{full,wrtp}, the far-end plot, the comparison.
-    update: 'two-level' (default) or 'jacobi' (UPDATES); relax_args go to that update's relax."""
+def run_pattern(kit, spec, corner, model, pattern, workdir, update=DEFAULT_UPDATE, plot=None, **relax_args):
+    """Full run and WR-TP of one pattern in workdir/{full,wrtp}, the comparison, and the far-end plot
+    (to `plot`, default workdir/far_ends.png). update: 'two-level' (default) or 'jacobi' (UPDATES);
+    relax_args go to that update's relax."""
     if update not in UPDATES:
         raise ValueError(f"unknown WR-TP update '{update}' (known: {', '.join(UPDATES)})")
     workdir = Path(workdir)
@@ -33,6 +34,11 @@ def run_pattern(kit, spec, corner, model, pattern, workdir, update=DEFAULT_UPDAT
     if update == "two-level":
         relax_args.setdefault("full", full)       # its true error against the full run, a sweep
     relaxed = UPDATES[update](kit, spec, corner, model, pattern, workdir / "wrtp", **relax_args)
-    plots.far_ends(full, relaxed.waveforms, workdir / "far_ends.png")
-    table = compare(full, relaxed, corner, kit.liberty_header(corner.reference_liberty))
+    header = kit.liberty_header(corner.reference_liberty)
+    th = header.thresholds
+    plots.far_ends(full, relaxed.waveforms, plot or workdir / "far_ends.png", vdd=corner.vdd,
+                   thresholds=[(th["slew_lower_threshold_pct_rise"] / 100, "slew"),
+                               (th["output_threshold_pct_rise"] / 100, "delay"),
+                               (th["slew_upper_threshold_pct_rise"] / 100, "slew")])
+    table = compare(full, relaxed, corner, header)
     return table, relaxed, full

@@ -1,4 +1,4 @@
-"""Plots of a relaxation into its run folder (matplotlib, Agg backend: no display needed)."""
+"""Plots of a relaxation (matplotlib, Agg backend: no display needed)."""
 import matplotlib
 
 matplotlib.use("Agg")
@@ -21,16 +21,27 @@ def history(changes, tol, title, path):
     return path
 
 
-def far_ends(full, relaxed, path):
-    """Far-end voltage of every line, full run against WR-TP."""
-    fig, ax = plt.subplots(figsize=(8, 4.5))
+def far_ends(full, relaxed, path, vdd=None, thresholds=None):
+    """Far-end voltage of every line, full coupled run (solid) against WR-TP (dashed, dots), time in
+    ps; the victim drawn thick; the delay and slew thresholds (fractions of VDD) as dotted levels."""
+    victim = full.pattern.victim
+    fig, ax = plt.subplots(figsize=(9, 5))
     for k in range(full.far.shape[0]):
-        line, = ax.plot(full.t * 1e9, full.far[k], lw=1.5, label=f"line {k + 1} full")
-        ax.plot(relaxed.t * 1e9, relaxed.far[k], "--", lw=1, color=line.get_color(), label=f"line {k + 1} WR-TP")
-    ax.set_xlabel("time (ns)")
+        is_victim = k + 1 == victim
+        name = f"line {k + 1}" + (" (victim)" if is_victim else "")
+        line, = ax.plot(full.t * 1e12, full.far[k], lw=2.6 if is_victim else 1.3, label=f"{name}, full run")
+        ax.plot(relaxed.t * 1e12, relaxed.far[k], "--", lw=1.2, color=line.get_color(), marker=".",
+                markevery=max(1, len(relaxed.t) // 40), ms=4, label=f"{name}, WR-TP")
+    if vdd and thresholds:
+        for frac, what in thresholds:
+            ax.axhline(frac * vdd, color="0.4", ls=":", lw=0.9)
+            ax.annotate(f"{what} {100 * frac:g} %", (ax.get_xlim()[1], frac * vdd), fontsize=7,
+                        color="0.3", ha="right", va="bottom")
+    ax.set_xlabel("time (ps)")
     ax.set_ylabel("far end (V)")
-    ax.set_title(f"Far ends, pattern '{full.pattern.name}': full run (solid) and WR-TP (dashed)")
-    ax.legend(ncol=2, fontsize=7)
+    ax.set_title(f"Far ends, pattern '{full.pattern.name}' (victim line {victim}): "
+                 f"full coupled run solid, WR-TP dashed")
+    ax.legend(ncol=2, fontsize=7, loc="center right")
     fig.tight_layout()
     fig.savefig(path, dpi=100)
     plt.close(fig)

@@ -197,7 +197,7 @@ def relax(kit, spec, corner, model, pattern, workdir, tol=TOL, max_iter=MAX_SWEE
         v = np.array([x["v"] for x in lines])
         if prev is not None:
             history.append(float(np.max(np.abs(v - prev))))
-            print(f"wrtp {label}: sweep {sweep + 1}: max change {history[-1] * 1e3:.4g} mV", flush=True)
+            print(f"wrtp {label}: sweep {sweep + 1} (at most {max_iter}): max change {history[-1] * 1e3:.4g} mV", flush=True)
             if history[-1] < tol:
                 plots.history(history, tol, f"{p.name}, split {split}, {cap_form}", workdir / "history.png")
                 print(f"wrtp {label}: converged in {sweep + 1} sweeps (tol {tol * 1e3:g} mV)", flush=True)

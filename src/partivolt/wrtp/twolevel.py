@@ -277,7 +277,7 @@ def relax(kit, spec, corner, model, pattern, workdir, tol=TOL, max_iter=MAX_SWEE
         if prev is not None:
             history.append(float(np.max(np.abs(v - prev))))
         change = f"max change {history[-1] * 1e3:.4g} mV" if history else "from zero sources"
-        print(f"wrtp {label}: sweep {sweep}: {change}"
+        print(f"wrtp {label}: sweep {sweep} (at most {max_iter}): {change}"
               + (f", true error {true_err[-1] * 1e3:.4g} mV" if true_err else ""), flush=True)
         if history and history[-1] < tol:
             print(f"wrtp {label}: converged in {sweep} sweeps (tol {tol * 1e3:g} mV)", flush=True)

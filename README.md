@@ -17,12 +17,13 @@ the independent reference and for its header (thresholds, slew derate, units).
 ## Two commands (a fresh machine with the kit in `$PDK_ROOT/sky130A`)
 
 Install everything and run the main job on the default case (the 4-line met1 bus at `tt_025C_1v80`:
-prints the per-line table, writes the views to `out/tt_025C_1v80/`):
+prints the per-line timing table, the crosstalk push-out, each step's wall time and a verdict line,
+and publishes the views, plots and CSV to `out/<spec>/bus4_met1_300um/tt_025C_1v80/latest/`):
 
     bash scripts/main.sh
 
 The same at another corner, by kit name or engineer's name, or at every corner (each into its own
-`out/<corner>/`):
+case folder); `--sample` characterises CI's sample of the cells instead of the full grid:
 
     bash scripts/main.sh --corner cold-low-supply
     bash scripts/main.sh --corner all
@@ -37,8 +38,50 @@ Install everything and run the tests (what CI runs; prints the unmet list first)
     bash scripts/test.sh
 
 Both install what they use (Debian packages for a missing tool, after `apt-get update`; a venv in
-`.venv` with numpy, scipy, pandas, matplotlib, pytest, liberty-parser and spicelib, all served by PyPI)
-and work with an empty `HOME`. A missing kit answers `nokit: <what is missing>` and exits non-zero.
+`.venv` with numpy, scipy, pandas, matplotlib, pytest, liberty-parser and spicelib, all served by PyPI),
+say what they install as they go, and work with an empty `HOME`. A missing kit answers
+`nokit: <what is missing>` and exits non-zero.
+
+## Runs, outputs and refusals (docs/runs.md)
+
+- **A folder a run.** Every run (a `partivolt run` or `sweep`, a test session) works in its own
+  `runs/<start time>-<job>-<pid>-<random>/` and stages its outputs there. Only when it ends well are
+  they copied to `out/<spec>-<digest>/<bus>/<corner>/<run id>/`, and `latest` beside them moves to it
+  (an atomic rename). Two runs at once never share a file; a run that fails or is interrupted
+  publishes nothing and earlier results stay as they were; a 12-line bus (`bus12_met1_300um`), an
+  edited spec (another digest) or a `--sample` run (`<corner>-sample`) never replaces another's
+  results. `PARTIVOLT_RUNS` and `PARTIVOLT_OUT` move the two roots. Nothing is deleted: clear `runs/`
+  when no run is alive.
+- **Refused before any work.** The options, `PARTIVOLT_JOBS`, the spec (TOML syntax with its line,
+  every field's type and range), the kit and the names the spec gives it, every tool the job runs
+  (all missing ones named at once) and the run and output folders are checked before the first step.
+  A refusal is one line naming the file and field, with the exit code of its kind:
+
+| code | kind | example |
+|---|---|---|
+| 0 | done | |
+| 1 | any other error | |
+| 2 | the spec: file, TOML syntax, a field's type or range, a name the kit lacks | `spec.toml: [bus] segments = 0: must be a whole number >= 1` |
+| 3 | the kit is missing | `nokit: nokit (no folder /opt/pdk/nokit)` |
+| 4 | ngspice failed or a measure did not come out (names the deck) | `ngspice failed on .../drive.sp: ...` |
+| 5 | WR-TP did not converge within its sweep limit | |
+| 6 | an EDA tool (Magic, KLayout, Netgen, OpenRCX, OpenSTA, Yosys) failed or warned | |
+| 7 | tools the job runs are not on PATH | `missing tool: magic, netgen not on PATH (partivolt run needs them)` |
+| 8 | a run or output folder cannot be written | `output folder /x/out is not writable (Read-only file system): give a writable one with PARTIVOLT_OUT` |
+| 9 | a bad option or environment value | `PARTIVOLT_JOBS='abc' is not a positive whole number (parallel ngspice runs)` |
+| 10 | a figure of the run is outside its bound and not on the unmet list (nothing published) | |
+| 130 | interrupted (Ctrl-C; 143 for SIGTERM): every child stopped, nothing published | `interrupted (SIGINT): stopped 2 ngspice; nothing published; the partial run folder is runs/...` |
+
+  An error after the run has begun (codes 4 to 6, 10) adds a second line naming the partial run
+  folder. `tests/test_runs.py` tries every bad input of issue 10 and asserts the line, the code, that
+  no run folder was made and that the earlier results did not change.
+- **What a run prints.** Progress with counts (corner k of n, WR-TP sweep k of at most N,
+  characterisation arcs done of all), the per-line table (each line's own far-end edge and role, the
+  patterns defined, thresholds from the kit's Liberty header, times in ps and glitches in mV, `agree`
+  = WR-TP within its bound of the full run), the victim's crosstalk push-out and the path's push-out
+  and pull-in, OpenSTA's max and min against SPICE, the noise check, every file written, each step's
+  wall time, and last one verdict line a corner: the figures met, the unmet list's rows for the
+  corner, the design's noise verdict.
 
 ## What is where
 
@@ -60,7 +103,8 @@ and work with an empty `HOME`. A missing kit answers `nokit: <what is missing>` 
 | `src/partivolt/validate` | held-out points, function and timing sense by simulation, kit reference, planted faults |
 | `src/partivolt/decks` | SPICE deck templates (`*.sp`) and the one function that renders them |
 | `docs/` | the equations implemented (WR-TP, wire model) and what each check compares |
-| `src/partivolt/job.py` | the main job at one corner or every corner |
+| `src/partivolt/job.py` | the main job at one corner or every corner: steps, timing table, verdict |
+| `src/partivolt/workdirs.py`, `procs.py` | run folders, staging and publishing of outputs; every child process (stopped together on Ctrl-C) |
 | `reports/corners.md` | every figure at every corner, with error histograms (`reports/corners/*.png`), written by `partivolt report` |
 | `reports/cells.md` | the cell set: device tables, per cell and arc the worst held-out error, the kit median or the lvt reference, and each planted fault with the figure that caught it (`partivolt report`) |
 | `reports/supply-temperature.md` | the supply x temperature study at tt: lengths and wire shares, crossovers, the temperature-insensitive supply, held-out errors, plots (`partivolt sweep --report`) |

@@ -6,7 +6,7 @@ writer `src/partivolt/views/liberty.py`, lint `src/partivolt/views/liberty_lint.
 
 ```python
 from partivolt.char import build_library, characterise
-path = build_library(kit, spec, corner)            # out/<corner>/partivolt_<corner>.lib, linted
+path = build_library(kit, spec, corner)            # <run folder>/<corner>/partivolt_<corner>.lib, linted
 model = characterise(kit, spec, corner, workdir)   # LibraryModel (plain dataclasses)
 ```
 `python -m partivolt.char [corner] [--sample]` builds it from the command line; `--sample`

@@ -16,7 +16,7 @@ takes either, before or after the subcommand, or `all`.
 ```
 partivolt kit --corner all                 # each corner, its section and the kit Liberty header
 bash scripts/main.sh --corner cold-low-supply
-bash scripts/main.sh --corner all          # every corner in turn, out/<corner>/ each
+bash scripts/main.sh --corner all          # every corner in turn, each into out/<spec>/<bus>/<corner>/latest/
 ```
 
 ## Why each RC corner
@@ -47,7 +47,7 @@ R on every line, min the smaller, tested line by line (`wire.rc_corner.<rc>.line
 | Liberty header | units, thresholds and slew derate of the corner's kit Liberty; `nom_*` and `operating_conditions` the corner's; the library `comment` names every corner field |
 | kit reference | the tables of the corner's kit Liberty (`kitref.*`) |
 | SPEF | named `bus_path_<corner>_<rc>.spef`, header `corner`/`rc_corner`/`temperature`; its R checked against ngspice's kit resistor at the corner, its C against the RC corner's wire model |
-| outputs | `out/<corner>/` (Liberty, Verilog, SDC, SPEF, per-line CSV); run folders `runs/<corner>/` |
+| outputs | `out/<spec>/<bus>/<corner>/<run id>/` (Liberty, Verilog, SDC, SPEFs, per-line CSV, plots; `latest` beside it); the run folder `runs/<run id>/<corner>/` (docs/runs.md) |
 
 ## What CI runs at each corner
 

@@ -209,7 +209,7 @@ point off the grid, an unknown or missing field.
 `partivolt sweep [--section tt|ss|ff] [--driver CELL ...] [--at V,T ...] [--sample] [--report]` checks
 every input before it simulates (unknown section, a driver that is not a one-input cell, a malformed
 `--at`, the spec's ranges), then runs the whole study (`partivolt.sweep.job.study`), printing a line a
-step (a line a path as each finishes) and writing into `out/sweep/<section>/` (`<section>-sample/`
+step (a line a path as each finishes) and writing into `out/<spec>/sweep/<section>/<run id>/` (`<section>-sample/`
 with `--sample`):
 
 | file | what |
