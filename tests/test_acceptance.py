@@ -16,11 +16,25 @@ BRIEF = {
     "SWEEP_MEASURE_REL": 0.005,  # (V, T) sweep deck against the direct deck at a grid point: 0.5 %
     "TWO_LEVEL_SWEEPS": 6,        # two-level WR-TP: at most 6 sweeps to 1 mV (issue 8)
     "TWO_LEVEL_SPEEDUP": {24: 1.0, 48: 10.0},   # full run / two-level: faster from 24 lines, 10 x at 48
+    "FD_STEP_REL": 0.05,          # Foster network's step response vs the tabulated one: 5 % (issue 11)
+    "FD_MESH_REL": 0.001,         # skin-effect ladder: mesh refined until R and L move < 0.1 % (issue 11)
 }
 
 # The project-set bounds: name -> (value, the brief figure of its kind or None where the brief has
 # none). Each is tighter than the brief's; none may be wider than twice its kind's figure.
 PROJECT = {
+    "FD_FIT_REL": (0.01, "FD_STEP_REL"),                  # Foster fit of R and L over the table
+    "FD_STEP_REF_REL": (0.005, "FD_STEP_REL"),            # FFT step response vs the exact one (lsim)
+    "FD_MUTUAL_REL": (0.02, "FD_STEP_REL"),               # mutual on the self poles (Lemma 2)
+    "FD_READ_BACK_REL": (0.01, "FD_STEP_REL"),            # a Foster subcircuit in ngspice vs its table
+    "FD_RDC_REL": (1e-3, "FD_MESH_REL"),                  # ladder R at DC vs the kit
+    "FD_L_LF_REL": (1e-4, "FD_MESH_REL"),                 # ladder L at 1 kHz vs the bar formulas
+    "FD_R_HF_REL": (0.1, None),                           # ladder R at 1 THz vs the skin-effect limit
+    "FD_HF_MESH_REL": (0.01, None),                       # ladder mesh at 1 THz for that check
+    "FD_NO_EFFECT_RISE": (0.10, None),                    # minimum met1: R below + 10 % in the band
+    "FD_RC_RDC_REL": (1e-6, "FD_MESH_REL"),               # kit RC line R_dc vs the kit resistor
+    "FD_RC_CLF_REL": (1e-4, "FD_MESH_REL"),               # kit RC line low-f C vs the kit's caps
+    "FD_RC_UM_REL": (1e-3, "FD_MESH_REL"),                # kit RC line: lengths in um
     "RT_REL": (0.001, None),                              # R(T) against ngspice's kit resistor
     "L_REL": (0.01, None),                                # L against the filament formula at the GMD
     "SPEF_C_REL": (1e-3, "EXTRACTED_C_REL"),              # SPEF C against the wire model

@@ -34,8 +34,48 @@ TWO_LEVEL_SWEEPS = 6
 # two-level WR-TP's whole relaxation against the full run, wall time (scripts/bench_wrtp.py): issue 8,
 # faster from N = 24 lines, at least 10 x faster at N = 48
 TWO_LEVEL_SPEEDUP = {24: 1.0, 48: 10.0}
+# a wire's Foster network, step response against the one from its tabulated Z(f), of the final value:
+# issue 11, 5 %
+FD_STEP_REL = 0.05
+# the skin-effect ladder's mesh: refined until R and L move less than this up to the fit band: issue 11, 0.1 %
+FD_MESH_REL = 0.001
 
 # --- project-set bounds: tighter than the brief's, each with its measured reason --------------
+
+# a Foster fit's max relative error of R and of L over the table (the pole count is the smallest that
+# meets it): the issue's scratch study met 1 % with 0 to 3 poles; a fit 5 % off would move the step
+# response by as much as the bound it is checked against
+FD_FIT_REL = 0.01
+# the FFT step response from a table against the exact (lsim) ramp response of the same rational Z:
+# the machinery's own error, a tenth of the step bound it serves (measured below 0.1 %, docs/fd-step.md)
+FD_STEP_REF_REL = 0.005
+# the Foster mutual of coupled lines on the self poles (Lemma 2), of |Z_ij|: twice the fit bound.
+# |Z_ij| / sqrt(|Z_ii| |Z_jj|) is at most 0.49 over the band, so 2 % of |Z_ij| is under 1 % of the
+# selfs' scale; measured at most 0.91 %; the self poles dropped give 7.5 to 18 %, a foreign pole 3.4 %
+FD_MUTUAL_REL = 0.02
+# a Foster subcircuit in ngspice AC against the table it was fitted to, of |Z|: the fit bound (ngspice
+# matches the network to 3e-12; what is left is the fit's own error, 6.8e-4 on the kit's RC line)
+FD_READ_BACK_REL = 0.01
+# the ladder's R at DC vs rsh / (W - 2 dw) and vs the kit's resistor in ngspice: measured 2e-15, 1e-12
+FD_RDC_REL = 1e-3
+# the ladder's L at 1 kHz vs the bar formulas (wire.inductance) extrapolated to infinite length:
+# measured 8e-9 to 4.5e-6; one bar length of 90 spans is 1.2e-3 off, the drawn width for met5 10 um 0.83 %
+FD_L_LF_REL = 1e-4
+# the ladder's R at 1 THz vs the skin-effect limit R_s / P_eff: first expected 8 % (the corners and
+# the rounded surface-current singularity); measured -1.5 % (met5 2 um), -5.5 % (met5 10 um), -6.7 %
+# (met4 2 um); -17 % for met1 2 um, where delta / t = 0.3 (the case past the limit)
+FD_R_HF_REL = 0.1
+# the ladder's mesh at 1 THz, for the check above: converged to a tenth of FD_R_HF_REL
+FD_HF_MESH_REL = 0.01
+# minimum-width met1 below R + 10 % up to the band: the brief's "no skin effect worth modelling"
+FD_NO_EFFECT_RISE = 0.10
+# the kit's RC line: its R_dc vs the kit's one resistor (the same elements summed; ngspice's 12 digits
+# part them, measured 4e-12; a head left out or doubled is 3e-5); its low-frequency C vs the kit
+# resistor's caps (C (1 - (2/15)(w R C)^2), 1.3e-7 at f_rc / 1000; one segment's caps are 1 / N off);
+# R(2 l) / 2 R(l) - 1 with l in um (4e-7 measured; l in metres breaks the kit's formulas)
+FD_RC_RDC_REL = 1e-6
+FD_RC_CLF_REL = 1e-4
+FD_RC_UM_REL = 1e-3
 
 # wire R(T), model and SPEF, vs ngspice's kit resistor: measured 1.6e-13; a TNOM left at 27 C is 0.74 % off
 RT_REL = 0.001

@@ -110,6 +110,57 @@ def cmd_sweep(args):
         print(f"wrote {report.write(out)}")
 
 
+def cmd_fd(args):
+    """The frequency-dependent wire study of each --geometry (partivolt.fd.study, docs/fd-step.md),
+    each published to out/<spec>/fd/<geometry>/; --report adds the kit's RC network and the coupled
+    lines and writes reports/fd-wires.md."""
+    from .fd import ladder, study
+    names = list(ladder.GEOMETRIES) if args.geometry == ["all"] else args.geometry or ["met5_10um"]
+    parsed = [study.parse_geometry(g) for g in names]          # refuses a bad one before any work
+    spec, kit, _ = prepare(args, "fd")
+    for name, layer, width in parsed:                          # a width below the layer's minimum, too
+        ladder.geometry(kit, layer, width, name=name)
+    with workdirs.run("fd") as folder:
+        print(f"run folder {folder}", flush=True)
+        results, cases = [], []
+        for k, (text, (name, _, _)) in enumerate(zip(names, parsed), start=1):
+            print(f"== geometry {k} of {len(parsed)}: {name}", flush=True)
+            case = workdirs.case_name(spec, "fd", name)
+            results.append(study.analyse(kit, text, workdirs.stage_dir(case), log=lambda s: print(s, flush=True)))
+            cases.append(case)
+        extra = _fd_extra(kit, workdirs.run_dir("fd-extra")) if args.report else ()
+        folders = {}
+        for res, case in zip(results, cases):
+            folders[res.name] = workdirs.publish(case)
+            for f in sorted(folders[res.name].rglob("*")):
+                if f.is_file() and f.parent == folders[res.name]:
+                    print(f"wrote {f}")
+    for res in results:
+        bad = [k for k, (ok, _, _) in res.verdicts().items() if not ok]
+        print(f"verdict {res.name}: {len(res.net.sections)} Foster section(s), fit {100 * res.fit.error:.3f} %, "
+              f"Lemma 1 {'passes' if res.lemma1[0] else 'FAILS'}, passive {'yes' if res.passive.ok else 'NO'}, "
+              f"step line {100 * res.steps['line']['network']:.3f} % (no skin effect "
+              f"{100 * res.steps['line']['no_skin']:.2f} %); " + (f"NOT MET: {', '.join(bad)}" if bad else "every figure met"))
+    if args.report:
+        from .fd import report
+        print(f"wrote {report.write(results, folders, extra)}")
+
+
+def _fd_extra(kit, folder):
+    """The report's sections on the kit's RC network and on two and three coupled lines."""
+    from .fd import coupled, rc
+    print("== the kit's RC network (xhigh poly resistor), AC in ngspice, RC Foster fit", flush=True)
+    r = rc.study(kit, folder / "rc")
+    out = [["## An RC network of the kit: the xhigh poly resistor with its own capacitance", "",
+            *[f"    {x}" for x in r.summary()]]]
+    lines = ["## Coupled lines: self impedances and mutuals on their poles (Lemma 2)", ""]
+    for name, n in (("met5_2um", 2), ("met5_2um", 3), ("met1_2um", 2), ("met1_2um", 3)):
+        print(f"== coupled lines: {name}, {n} signals", flush=True)
+        c = coupled.study(kit, name, n)
+        lines += [f"    {x}" for x in c.summary()] + [""]
+    return out + [lines]
+
+
 def _common_options(parser, default):
     """--spec, --kit, --corner: taken before or after the subcommand (the later one wins)."""
     d = (lambda v: v) if default else (lambda v: argparse.SUPPRESS)
@@ -152,6 +203,12 @@ def build_parser():
                    help="sweep the spec's [sweep.sample] supplies and temperatures only (CI's sample)")
     w.add_argument("--report", action="store_true",
                    help="also write reports/supply-temperature.md (and its plots) from this sweep")
+    d = add("fd", cmd_fd, "frequency-dependent wires: skin-effect table, Foster fit, Lemma 1, step response")
+    d.add_argument("--geometry", action="append", default=None,
+                   help="met1_min, met1_2um, met4_2um, met5_2um, met5_10um, LAYER:WIDTH (um), or all "
+                        "(repeatable; default met5_10um)")
+    d.add_argument("--report", action="store_true",
+                   help="also the kit's RC network and the coupled lines, and write reports/fd-wires.md")
     r = add("report", cmd_report, "write the reports from the last test session's figures")
     r.add_argument("--wall-time", action="append", default=[],
                    help="a CI wall time to state, as 'run | time' (repeatable)")

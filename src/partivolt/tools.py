@@ -7,6 +7,7 @@ from .errors import MissingTool
 NEEDED = {
     "run": ("ngspice", "magic", "klayout", "netgen", "openroad", "sta", "yosys"),
     "sweep": ("ngspice",),
+    "fd": ("ngspice",),
     "kit": ("ngspice", "magic", "klayout", "netgen", "openroad", "sta", "yosys"),
 }
 

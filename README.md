@@ -33,6 +33,13 @@ extrapolated answers flagged, crossovers confirmed by direct runs; docs/sweep.md
 
     .venv/bin/partivolt sweep --report                 # tt; --section ss|ff, --at 1.63,17 ...
 
+Frequency-dependent wires (issue 11: the skin-effect ladder's R(f), L(f) from the kit's sheet
+resistance and thickness, vector fitting into RL Foster networks, Lemma 1 and passivity, the step
+response of the network in ngspice against the table's; docs/fd-*.md), after the install:
+
+    .venv/bin/partivolt fd --geometry met5_10um        # or met4:3.5 (LAYER:WIDTH um), or all
+    .venv/bin/partivolt fd --geometry all --report     # + the kit's RC network, coupled lines: reports/fd-wires.md
+
 Install everything and run the tests (what CI runs; prints the unmet list first):
 
     bash scripts/test.sh
@@ -97,6 +104,7 @@ say what they install as they go, and work with an empty `HOME`. A missing kit a
 | `src/partivolt/wire` | p.u.l. R (kit resistor per RC corner, R(T)), L (partial inductance), C (Magic coupling, OpenRCX ground, a 2-D field solve as check) and their checks |
 | `src/partivolt/wrtp` | full coupled run and WR-TP relaxation (two-level by default; the paper's plain update and its Sec. V-B rewrite) |
 | `src/partivolt/char` | NLDM characterisation of the cells |
+| `src/partivolt/fd` | frequency-dependent wires: skin-effect ladder, vector fitting, RL / RC Foster networks, Lemma 1 and 2, passivity, step responses (`partivolt fd`) |
 | `src/partivolt/sweep` | the supply x temperature study: path, sweep and direct decks, (V, T) model, crossovers, plots, report |
 | `src/partivolt/views` | Liberty, SPEF, Verilog, SDC writers and the Liberty lint |
 | `src/partivolt/checks` | OpenSTA Tcl and Yosys scripts, and the thin Python that runs them |
@@ -110,6 +118,7 @@ say what they install as they go, and work with an empty `HOME`. A missing kit a
 | `reports/supply-temperature.md` | the supply x temperature study at tt: lengths and wire shares, crossovers, the temperature-insensitive supply, held-out errors, plots (`partivolt sweep --report`) |
 | `reports/wrtp.md` | WR-TP: sweep counts of every update form at 4 and 12 lines, two-level sweeps and true errors, the 12-line bus line by line, cost against the full run (`reports/wrtp-cost.csv`) |
 | `reports/crosstalk.md` | OpenSTA with the factored min/max SPEFs against SPICE at every corner, the aggressor cases and window study, the noise verdict (`scripts/crosstalk_report.py`) |
+| `reports/fd-wires.md` | issue 11: per geometry R and L at DC to 100 GHz, pole counts against fit error, poles and zeros with Lemma 1, passivity, step-response errors beside the no-skin model's, the kit's RC network, coupled lines (`partivolt fd --geometry all --report`) |
 | `reports/spine.md` | the spine's numbers (issue 2, one corner) |
 | `samples/` | one small Liberty sample a corner (the CI sample grid); a test compares each with a fresh characterisation |
 
