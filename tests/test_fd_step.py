@@ -149,3 +149,16 @@ def test_cli_fd_writes_everything_and_refuses_a_bad_geometry(tmp_path, monkeypat
     assert {"table.csv", "met1_min.sub", "fit.json", "fit.png", "step.png"} <= names, names
     assert all(w.is_file() for w in wrote)
     assert json.loads(next(w for w in wrote if w.name == "fit.json").read_text())["lemma1"] is True
+
+
+def test_report_states_each_geometry(results, tmp_path):
+    from partivolt.fd import report
+    text = report.write(list(results.values()), {}, path=tmp_path / "fd-wires.md").read_text()
+    row = next(x for x in text.splitlines() if x.startswith("| met5_10um | line |"))
+    e = results["met5_10um"].steps["line"]
+    assert f"| {100 * e['network']:.3f} % | {100 * e['no_skin']:.2f} % (fails) |" in row
+    fit_row = next(x for x in text.splitlines() if x.startswith("| met5_10um | 0: "))
+    assert "| passes |" in fit_row and "| all >= 0 |" in fit_row
+    assert "- met1_min: no skin effect worth modelling: R rises +0.0" in text
+    shunt = next(x for x in text.splitlines() if x.startswith("| met1_min | ") and x.count("|") == 5)
+    assert shunt.split("|")[3].strip() == "0"        # the constant C comes back with no pole

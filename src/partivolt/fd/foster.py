@@ -36,8 +36,18 @@ def _sections(sections):
     return tuple((float(x), float(y)) for x, y in sections)
 
 
+class _Rational:
+    """poles() and zeros() of a network from its rational() form (d, e, a, c)."""
+
+    def poles(self):
+        return _by_magnitude(self.rational()[2])
+
+    def zeros(self):
+        return _zeros(*self.rational())
+
+
 @dataclass(frozen=True)
-class RLFoster:
+class RLFoster(_Rational):
     """Z(s) = r0 + s l0 + sum_k R_k || s L_k  (ohm, H; per unit length when fitted to p.u.l. tables)."""
     r0: float
     l0: float
@@ -62,12 +72,6 @@ class RLFoster:
         amp = np.array([r for r, _ in live])
         return self.r0 + sum(r for r, _ in live), self.l0, -p, -amp * p
 
-    def poles(self):
-        return _by_magnitude(self.rational()[2])
-
-    def zeros(self):
-        return _zeros(*self.rational())
-
     def scaled(self, length):
         """The impedance of `length` of line (a per-unit-length network times length): same poles."""
         return RLFoster(self.r0 * length, self.l0 * length, [(r * length, l * length) for r, l in self.sections])
@@ -80,7 +84,7 @@ class RLFoster:
 
 
 @dataclass(frozen=True)
-class RCFoster:
+class RCFoster(_Rational):
     """Z(s) = r_inf + 1/(s c0) + sum_k R_k || 1/(s C_k); c0 None: no series capacitor (a short)."""
     r_inf: float
     c0: float | None
@@ -112,12 +116,6 @@ class RCFoster:
                 res.append(1.0 / c)
         return self.r_inf, 0.0, np.array(a), np.array(res)
 
-    def poles(self):
-        return _by_magnitude(self.rational()[2])
-
-    def zeros(self):
-        return _zeros(*self.rational())
-
     def elements(self):
         out = [("Rinf", self.r_inf), ("C0", self.c0)]
         for k, (r, c) in enumerate(self.sections, 1):
@@ -126,7 +124,7 @@ class RCFoster:
 
 
 @dataclass(frozen=True)
-class RCShunt:
+class RCShunt(_Rational):
     """Y(s) = g + s c + sum_k (R_k in series with C_k): the shunt admittance of a line, S and F."""
     g: float
     c: float
@@ -150,12 +148,6 @@ class RCShunt:
         q = np.array([1.0 / (r * c) for r, c in live])
         gk = np.array([1.0 / r for r, _ in live])
         return self.g + gk.sum(), self.c, -q, -gk * q
-
-    def poles(self):
-        return _by_magnitude(self.rational()[2])
-
-    def zeros(self):
-        return _zeros(*self.rational())
 
     def elements(self):
         out = [("G", self.g), ("C", self.c)]

@@ -63,6 +63,36 @@ def step_rows(results):
     return out
 
 
+def shunt_rows(results):
+    """The line's own shunt admittance: j w C of the field solve (the kit gives its interconnect one
+    permittivity and no loss), tabulated over the geometry's band and fitted by fit_shunt."""
+    import numpy as np
+    from .foster import fit_shunt
+    out = ["| geometry | C (pF/mm) | fit_shunt sections | fitted C / C - 1 |", "|---|---|---|---|"]
+    for r in results:
+        f = r.table.f
+        fit = fit_shunt(f, np.full(f.shape, r.c_per_m))
+        out.append(f"| {r.name} | {r.c_per_m * 1e9:.4g} | {len(fit.net.sections)} | {fit.net.c / r.c_per_m - 1:.2g} |")
+    return out
+
+
+def findings(results):
+    """Lines that say what the tables show, in numbers."""
+    out = []
+    for r in results:
+        t = r.table
+        r100, r1t = (float(t.at(f)[0] / t.at(0.0)[0] - 1) for f in (1e11, 1e12))
+        if r.f_rise10 is None:
+            out.append(f"- {r.name}: no skin effect worth modelling: R rises {100 * r100:+.3f} % by 100 GHz and "
+                       f"{100 * r1t:+.2f} % by 1 THz; the model with no skin effect is within "
+                       f"{100 * max(e['no_skin'] for e in r.steps.values()):.2f} % of the table's step response.")
+        else:
+            out.append(f"- {r.name}: R reaches +10 % at {r.f_rise10 / 1e9:.3g} GHz ({100 * r100:+.1f} % by 100 GHz); "
+                       f"{len(r.net.sections)} Foster section(s); without skin effect the line's far end is "
+                       f"{100 * r.steps['line']['no_skin']:.1f} % off (bound {100 * FD_STEP_REL:g} %).")
+    return out
+
+
 def time_rows(results):
     out = ["| geometry | ladder (s) | fit (s) | step responses (s) |", "|---|---|---|---|"]
     for r in results:
@@ -87,7 +117,7 @@ def write(results, folders, extra=(), path=None):
              "docs/fd-rc.md). Every number is the project's own: the ladder's R(f), L(f) from the kit's sheet "
              "resistance and metal thickness, fits, ngspice runs.", "",
              "## R(f), L(f) of each geometry (a signal between two returns of its layer at minimum spacing)", "",
-             *geometry_rows(results), "",
+             *geometry_rows(results), "", *findings(results), "",
              f"## Foster networks: pole count against fit error (bound {100 * FD_FIT_REL:g} %), Lemma 1, passivity", "",
              *fit_rows(results), "",
              f"## Step response, far end, within {100 * FD_STEP_REL:g} % of the final value", "",
@@ -95,6 +125,12 @@ def write(results, folders, extra=(), path=None):
              "network's and the no-skin-effect model's (R_dc + s L_dc) are ngspice transients of the same circuit, "
              "source edge and sections. 'FFT vs exact': the FFT way on the network's own rational Z against lsim.", "",
              *step_rows(results), "",
+             "## The line's own shunt admittance", "",
+             "The kit describes its interconnect by capacitances alone: no permittivity, loss tangent or "
+             "dispersion (partivolt.fd.rc.dielectric_mentions reads its tech LEFs, Magic tech file and OpenRCX "
+             "rules). The project's field solve takes one homogeneous oxide (eps_r 3.9, partivolt.wire.fieldsolve), "
+             "so the line's shunt admittance is j w C with a constant C, and fit_shunt returns it with no pole.",
+             "", *shunt_rows(results), "",
              "## Times", "", *time_rows(results), ""]
     for section in extra:
         lines += list(section) + [""]

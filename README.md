@@ -119,6 +119,7 @@ say what they install as they go, and work with an empty `HOME`. A missing kit a
 | `reports/wrtp.md` | WR-TP: sweep counts of every update form at 4 and 12 lines, two-level sweeps and true errors, the 12-line bus line by line, cost against the full run (`reports/wrtp-cost.csv`) |
 | `reports/crosstalk.md` | OpenSTA with the factored min/max SPEFs against SPICE at every corner, the aggressor cases and window study, the noise verdict (`scripts/crosstalk_report.py`) |
 | `reports/fd-wires.md` | issue 11: per geometry R and L at DC to 100 GHz, pole counts against fit error, poles and zeros with Lemma 1, passivity, step-response errors beside the no-skin model's, the kit's RC network, coupled lines (`partivolt fd --geometry all --report`) |
+| `reports/runs.md` | issue 10: every bad input with its line and exit code, two runs at once, Ctrl-C, what a run prints |
 | `reports/spine.md` | the spine's numbers (issue 2, one corner) |
 | `samples/` | one small Liberty sample a corner (the CI sample grid); a test compares each with a fresh characterisation |
 

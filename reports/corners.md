@@ -590,6 +590,120 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | devices.NAND2_X1_LVT | every device agrees | no mismatch | yes |
 | devices.NOR2_X1 | every device agrees | no mismatch | yes |
 | devices.NOR2_X1_LVT | every device agrees | no mismatch | yes |
+| fd.coupled.met1_2um.n2.positive_real | min eigenvalue 6.324e+04 ohm/m at 100 Hz | >= 0 on 100 .. 1e+12 Hz | yes |
+| fd.coupled.met1_2um.n2.verdicts | {'self_fits': True, 'lemma1': True, 'mutuals': True, 'positive_real': True} | all ok | yes |
+| fd.coupled.met1_2um.n2.z11.fit | 0.00328 with 2 sections | 0.01 | yes |
+| fd.coupled.met1_2um.n2.z11.lemma1 | zero first, alternating | RL pattern | yes |
+| fd.coupled.met1_2um.n2.z12.mutual | 0.00914 of \|Zij\| at 1e+11 Hz on 2 poles | 0.02 | yes |
+| fd.coupled.met1_2um.n2.z12.mutual.foreign_pole_given | 0.00795 | 0.02 | yes |
+| fd.coupled.met1_2um.n2.z12.mutual_scale | 0.426 | 0.5 | yes |
+| fd.coupled.met1_2um.n2.z22.fit | 0.00328 with 2 sections | 0.01 | yes |
+| fd.coupled.met1_2um.n2.z22.lemma1 | zero first, alternating | RL pattern | yes |
+| fd.coupled.met1_2um.n3.positive_real | min eigenvalue 6.323e+04 ohm/m at 2.21e+03 Hz | >= 0 on 100 .. 1e+12 Hz | yes |
+| fd.coupled.met1_2um.n3.verdicts | {'self_fits': True, 'lemma1': True, 'mutuals': True, 'positive_real': True} | all ok | yes |
+| fd.coupled.met1_2um.n3.z11.fit | 0.00356 with 2 sections | 0.01 | yes |
+| fd.coupled.met1_2um.n3.z11.lemma1 | zero first, alternating | RL pattern | yes |
+| fd.coupled.met1_2um.n3.z12.mutual | 0.00351 of \|Zij\| at 1e+11 Hz on 3 poles | 0.02 | yes |
+| fd.coupled.met1_2um.n3.z12.mutual.foreign_pole_given | 0.00338 | 0.02 | yes |
+| fd.coupled.met1_2um.n3.z12.mutual_scale | 0.486 | 0.5 | yes |
+| fd.coupled.met1_2um.n3.z13.mutual | 0.00445 of \|Zij\| at 1e+11 Hz on 2 poles | 0.02 | yes |
+| fd.coupled.met1_2um.n3.z13.mutual.foreign_pole_given | 0.00449 | 0.02 | yes |
+| fd.coupled.met1_2um.n3.z13.mutual_scale | 0.333 | 0.5 | yes |
+| fd.coupled.met1_2um.n3.z22.fit | 0.00748 with 1 sections | 0.01 | yes |
+| fd.coupled.met1_2um.n3.z22.lemma1 | zero first, alternating | RL pattern | yes |
+| fd.coupled.met1_2um.n3.z23.mutual | 0.00351 of \|Zij\| at 1e+11 Hz on 3 poles | 0.02 | yes |
+| fd.coupled.met1_2um.n3.z23.mutual.foreign_pole_given | 0.00338 | 0.02 | yes |
+| fd.coupled.met1_2um.n3.z23.mutual_scale | 0.486 | 0.5 | yes |
+| fd.coupled.met1_2um.n3.z33.fit | 0.00356 with 2 sections | 0.01 | yes |
+| fd.coupled.met1_2um.n3.z33.lemma1 | zero first, alternating | RL pattern | yes |
+| fd.coupled.met5_2um.n2.positive_real | min eigenvalue 1.44e+04 ohm/m at 100 Hz | >= 0 on 100 .. 1e+12 Hz | yes |
+| fd.coupled.met5_2um.n2.verdicts | {'self_fits': True, 'lemma1': True, 'mutuals': True, 'positive_real': True} | all ok | yes |
+| fd.coupled.met5_2um.n2.z11.fit | 0.00181 with 3 sections | 0.01 | yes |
+| fd.coupled.met5_2um.n2.z11.lemma1 | zero first, alternating | RL pattern | yes |
+| fd.coupled.met5_2um.n2.z12.mutual | 0.00327 of \|Zij\| at 1e+11 Hz on 3 poles | 0.02 | yes |
+| fd.coupled.met5_2um.n2.z12.mutual.foreign_pole_given | 0.00302 | 0.02 | yes |
+| fd.coupled.met5_2um.n2.z12.mutual_scale | 0.416 | 0.5 | yes |
+| fd.coupled.met5_2um.n2.z22.fit | 0.00181 with 3 sections | 0.01 | yes |
+| fd.coupled.met5_2um.n2.z22.lemma1 | zero first, alternating | RL pattern | yes |
+| fd.coupled.met5_2um.n3.positive_real | min eigenvalue 1.44e+04 ohm/m at 275 Hz | >= 0 on 100 .. 1e+12 Hz | yes |
+| fd.coupled.met5_2um.n3.verdicts | {'self_fits': True, 'lemma1': True, 'mutuals': True, 'positive_real': True} | all ok | yes |
+| fd.coupled.met5_2um.n3.z11.fit | 0.00178 with 3 sections | 0.01 | yes |
+| fd.coupled.met5_2um.n3.z11.lemma1 | zero first, alternating | RL pattern | yes |
+| fd.coupled.met5_2um.n3.z12.mutual | 0.000638 of \|Zij\| at 1e+11 Hz on 5 poles | 0.02 | yes |
+| fd.coupled.met5_2um.n3.z12.mutual.foreign_pole_given | 0.000621 | 0.02 | yes |
+| fd.coupled.met5_2um.n3.z12.mutual_scale | 0.472 | 0.5 | yes |
+| fd.coupled.met5_2um.n3.z13.mutual | 0.00104 of \|Zij\| at 1e+11 Hz on 3 poles | 0.02 | yes |
+| fd.coupled.met5_2um.n3.z13.mutual.foreign_pole_given | 0.00107 | 0.02 | yes |
+| fd.coupled.met5_2um.n3.z13.mutual_scale | 0.333 | 0.5 | yes |
+| fd.coupled.met5_2um.n3.z22.fit | 0.00184 with 2 sections | 0.01 | yes |
+| fd.coupled.met5_2um.n3.z22.lemma1 | zero first, alternating | RL pattern | yes |
+| fd.coupled.met5_2um.n3.z23.mutual | 0.000638 of \|Zij\| at 1e+11 Hz on 5 poles | 0.02 | yes |
+| fd.coupled.met5_2um.n3.z23.mutual.foreign_pole_given | 0.000621 | 0.02 | yes |
+| fd.coupled.met5_2um.n3.z23.mutual_scale | 0.472 | 0.5 | yes |
+| fd.coupled.met5_2um.n3.z33.fit | 0.00178 with 3 sections | 0.01 | yes |
+| fd.coupled.met5_2um.n3.z33.lemma1 | zero first, alternating | RL pattern | yes |
+| fd.ladder.l_lf.n1.met1_2um | 6.4e-08 | 0.0001 | yes |
+| fd.ladder.l_lf.n1.met1_min | 1.4e-08 | 0.0001 | yes |
+| fd.ladder.l_lf.n1.met4_2um | 3.3e-08 | 0.0001 | yes |
+| fd.ladder.l_lf.n1.met5_10um | 2.3e-08 | 0.0001 | yes |
+| fd.ladder.l_lf.n1.met5_2um | 7.9e-09 | 0.0001 | yes |
+| fd.ladder.l_lf.n3.met1_2um | 3.1e-06 | 0.0001 | yes |
+| fd.ladder.l_lf.n3.met1_min | 4.5e-06 | 0.0001 | yes |
+| fd.ladder.l_lf.n3.met4_2um | 3.4e-06 | 0.0001 | yes |
+| fd.ladder.l_lf.n3.met5_10um | 3e-06 | 0.0001 | yes |
+| fd.ladder.l_lf.n3.met5_2um | 3.1e-06 | 0.0001 | yes |
+| fd.ladder.mesh.converged | 0.00058 | 0.001 | yes |
+| fd.ladder.mesh.one_more | 0.00031 | 0.001 | yes |
+| fd.ladder.met1_min.rise_100ghz | +0.0203 % (R + 10 % at none to 1 THz) | +10 % | yes |
+| fd.ladder.r_dc.formula.met1_2um | 4.6e-16 | 0.001 | yes |
+| fd.ladder.r_dc.formula.met1_min | 1.3e-16 | 0.001 | yes |
+| fd.ladder.r_dc.formula.met4_2um | 1.2e-15 | 0.001 | yes |
+| fd.ladder.r_dc.formula.met5_10um | 7e-14 | 0.001 | yes |
+| fd.ladder.r_dc.formula.met5_2um | 1.9e-15 | 0.001 | yes |
+| fd.ladder.r_dc.ngspice.met1_2um | 2.9e-15 | 0.001 | yes |
+| fd.ladder.r_dc.ngspice.met1_min | 8.6e-14 | 0.001 | yes |
+| fd.ladder.r_dc.ngspice.met4_2um | 9e-14 | 0.001 | yes |
+| fd.ladder.r_dc.ngspice.met5_10um | 5e-14 | 0.001 | yes |
+| fd.ladder.r_dc.ngspice.met5_2um | 1.6e-13 | 0.001 | yes |
+| fd.ladder.r_hf.met4_2um | 0.0668 | 0.1 | yes |
+| fd.ladder.r_hf.met5_10um | 0.055 | 0.1 | yes |
+| fd.ladder.r_hf.met5_2um | 0.0148 | 0.1 | yes |
+| fd.met1_min.committed_network | 0.000 % | 1 % | yes |
+| fd.met1_min.elements | all >= 0 | every element >= 0 | yes |
+| fd.met1_min.fit | 0.002 % | 1 % | yes |
+| fd.met1_min.lemma1 | real, simple, non-positive, alternating, first a zero | Lemma 1 (RL) | yes |
+| fd.met1_min.passive | min Re Z 1.842e+06 ohm/m at 10 Hz | Re Z >= 0 to 10 x 1e+12 Hz | yes |
+| fd.met1_min.step.line.network | 0.041 % | 5 % | yes |
+| fd.met1_min.step.line.no_skin | 0.038 % | 5 % | yes |
+| fd.met1_min.step.lumped.network | 0.112 % | 5 % | yes |
+| fd.met1_min.step.lumped.no_skin | 0.117 % | 5 % | yes |
+| fd.met1_min.step.lumped.reference | 0.1099 % | 0.5 % | yes |
+| fd.met5_10um.committed_network | 0.000 % | 1 % | yes |
+| fd.met5_10um.elements | all >= 0 | every element >= 0 | yes |
+| fd.met5_10um.fit | 0.421 % | 1 % | yes |
+| fd.met5_10um.lemma1 | real, simple, non-positive, alternating, first a zero | Lemma 1 (RL) | yes |
+| fd.met5_10um.passive | min Re Z 4162 ohm/m at 10 Hz | Re Z >= 0 to 10 x 1e+12 Hz | yes |
+| fd.met5_10um.step.line.network | 0.090 % | 5 % | yes |
+| fd.met5_10um.step.lumped.network | 0.022 % | 5 % | yes |
+| fd.met5_10um.step.lumped.reference | 0.0152 % | 0.5 % | yes |
+| fd.rc.c_lf | 1.3e-07 | 0.0001 | yes |
+| fd.rc.elements_positive | all >= 0 | >= 0 | yes |
+| fd.rc.fit | 0.000675 with 3 poles | 0.01 | yes |
+| fd.rc.fit.fewest_poles | 0.02 at best with fewer than 3 | 0.01 | yes |
+| fd.rc.kit.length_um | 4.1e-07 | 0.001 | yes |
+| fd.rc.lemma1 | first a pole at 0.0, alternating | RC pattern, a pole at the origin first | yes |
+| fd.rc.n_convergence | 0.00058 at N = 256 | 0.001 | yes |
+| fd.rc.passive | min Re Z 8.306e+04 ohm at 7.49e+08 Hz | Re Z >= 0 on 74.9 .. 7.49e+08 Hz | yes |
+| fd.rc.r_dc | 3.8e-12 | 1e-06 | yes |
+| fd.rc.read_back | 0.000675 | 0.01 | yes |
+| fd.rc.shunt.c.met1_2um | 2.2e-16 | 0.01 | yes |
+| fd.rc.shunt.c.met5_2um | 2.2e-16 | 0.01 | yes |
+| fd.rc.shunt.kit_dielectric | 0 line(s) in 16 files | none | yes |
+| fd.rc.shunt.mesh.met1_2um | 0.00096 | 0.01 | yes |
+| fd.rc.shunt.mesh.met5_2um | 0.00037 | 0.01 | yes |
+| fd.rc.shunt.sections.met1_2um | 0 | 0 | yes |
+| fd.rc.shunt.sections.met5_2um | 0 | 0 | yes |
+| fd.step.fft_vs_exact | 0.3270 % | 0.5 % | yes |
 | layout.cap.coupling_bounds | [0.1128, 0.1128, 0.1128] fF/um | (0.0888, 0.2049) fF/um | yes |
 | layout.cap.ground_bounds | [0.0461, 0.0074, 0.0074, 0.0461] fF/um | (0.0035, 0.0875) fF/um | yes |
 | sweep.INV_X1.cell.fall.crossover.1v40 | none in -40..125 C (rising); direct: +13.1782 ps over -40.0..42.5 C (+0.1597 ps/C), +11.8265 ps over 42.5..125.0 C (+0.1434 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
@@ -685,7 +799,7 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 
 ## Cases just past a limit (each must fail its gate)
 
-476 of 476 caught. Planted faults (in the Liberty text, the pipeline or the extraction) are among them (`fault.*`, `wire.r_t.fault.*`, `*.x2`, `*.half`).
+550 of 550 caught. Planted faults (in the Liberty text, the pipeline or the extraction) are among them (`fault.*`, `wire.r_t.fault.*`, `*.x2`, `*.half`).
 
 <details><summary>every case, with the value that failed it</summary>
 
@@ -751,6 +865,54 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | fault.tc_x1_5.wire.r_t.nom.n40C | worst 14.2 % at -40 C (line 4: 246.212 ohm vs ngspice 286.914 ohm); by temperature 14.2 % at -40 C, 0.807 % at 25 C, 9.15 % at 100 C, 11.7 % at 125 C; at 25 C alone, the old check's one temperature and 2 % bound: 0.807 % | 0.1 % | yes |
 | fault.writer_pincap_in_ff.pincap.NAND2_X1.A | +99899.42 % (2.14251 vs 0.00214252) [AC: {'B': 0}: 1.4838 fF, {'B': 1}: 2.1425 fF]; clean run: -0.00 % (0.0021425 vs 0.00214252) [AC: {'B': 0}: 1.4838 fF, {'B': 1}: 2.1425 fF]; also failing: pincap.NAND2_X1.B | 10 % | yes |
 | fault.wrtp_coupling_sign_flipped.wrtp.single.line1.rise.glitch | +820.210 mV (full -465.985, WR-TP 354.225); clean run: +0.080 mV (full -465.985, WR-TP -465.905); also failing: wrtp.single.line1.fall.glitch, wrtp.single.line2.fall.delay, wrtp.single.line2.rise.delay, wrtp.single.line2.rise.slew, wrtp.single.line3.rise.glitch, wrtp.single.line4.rise.glitch | \|err\| <= 36.000 mV | yes |
+| fd.coupled.met1_2um.n2.positive_real.coupling_1.1 | min eigenvalue -2.075e+04 ohm/m at 1e+12 Hz | >= 0 | yes |
+| fd.coupled.met1_2um.n2.z12.mutual.foreign_pole | 0.0684 | 0.02 | yes |
+| fd.coupled.met1_2um.n2.z12.mutual.no_self_poles | 0.157 | 0.02 | yes |
+| fd.coupled.met1_2um.n3.positive_real.coupling_1.1 | min eigenvalue -2.514e+04 ohm/m at 1e+12 Hz | >= 0 | yes |
+| fd.coupled.met1_2um.n3.z12.mutual.foreign_pole | 0.0666 | 0.02 | yes |
+| fd.coupled.met1_2um.n3.z12.mutual.no_self_poles | 0.182 | 0.02 | yes |
+| fd.coupled.met1_2um.n3.z13.mutual.foreign_pole | 0.0683 | 0.02 | yes |
+| fd.coupled.met1_2um.n3.z13.mutual.no_self_poles | 0.0851 | 0.02 | yes |
+| fd.coupled.met1_2um.n3.z23.mutual.foreign_pole | 0.0666 | 0.02 | yes |
+| fd.coupled.met1_2um.n3.z23.mutual.no_self_poles | 0.182 | 0.02 | yes |
+| fd.coupled.met5_2um.n2.positive_real.coupling_1.1 | min eigenvalue -7111 ohm/m at 1e+12 Hz | >= 0 | yes |
+| fd.coupled.met5_2um.n2.z12.mutual.foreign_pole | 0.0415 | 0.02 | yes |
+| fd.coupled.met5_2um.n2.z12.mutual.no_self_poles | 0.1 | 0.02 | yes |
+| fd.coupled.met5_2um.n3.positive_real.coupling_1.1 | min eigenvalue -6708 ohm/m at 1e+12 Hz | >= 0 | yes |
+| fd.coupled.met5_2um.n3.z12.mutual.foreign_pole | 0.034 | 0.02 | yes |
+| fd.coupled.met5_2um.n3.z12.mutual.no_self_poles | 0.105 | 0.02 | yes |
+| fd.coupled.met5_2um.n3.z13.mutual.foreign_pole | 0.0416 | 0.02 | yes |
+| fd.coupled.met5_2um.n3.z13.mutual.no_self_poles | 0.0745 | 0.02 | yes |
+| fd.coupled.met5_2um.n3.z23.mutual.foreign_pole | 0.034 | 0.02 | yes |
+| fd.coupled.met5_2um.n3.z23.mutual.no_self_poles | 0.105 | 0.02 | yes |
+| fd.ladder.l_lf.drawn_width | 0.0083 | 0.0001 | yes |
+| fd.ladder.l_lf.one_length.n1.met1_2um | 0.0012 | 0.0001 | yes |
+| fd.ladder.l_lf.one_length.n1.met1_min | 0.0017 | 0.0001 | yes |
+| fd.ladder.l_lf.one_length.n1.met4_2um | 0.0014 | 0.0001 | yes |
+| fd.ladder.l_lf.one_length.n1.met5_10um | 0.0012 | 0.0001 | yes |
+| fd.ladder.l_lf.one_length.n1.met5_2um | 0.0014 | 0.0001 | yes |
+| fd.ladder.l_lf.one_length.n3.met1_2um | 0.0014 | 0.0001 | yes |
+| fd.ladder.l_lf.one_length.n3.met1_min | 0.0018 | 0.0001 | yes |
+| fd.ladder.l_lf.one_length.n3.met4_2um | 0.0015 | 0.0001 | yes |
+| fd.ladder.l_lf.one_length.n3.met5_10um | 0.0014 | 0.0001 | yes |
+| fd.ladder.l_lf.one_length.n3.met5_2um | 0.0014 | 0.0001 | yes |
+| fd.ladder.mesh.two_back | 0.0019 | 0.001 | yes |
+| fd.ladder.met1_2um.rise_100ghz | +30.6 % | +10 % | yes |
+| fd.ladder.r_dc.rho_x1.1 | 0.1 | 0.001 | yes |
+| fd.ladder.r_hf.met1_2um | 0.169 at delta / t = 0.30 | 0.1 | yes |
+| fd.met5_10um.step.line.network.writer_nh | 116.11 % | 5 % | yes |
+| fd.met5_10um.step.line.no_skin | 50.95 % | 5 % | yes |
+| fd.rc.c_lf.chained | 0.031 | 0.0001 | yes |
+| fd.rc.elements_positive.pole_flipped | C3 = -8.245621922724936e-15 | >= 0 | yes |
+| fd.rc.kit.length_um.metres | ngspice refused the deck (the kit's leff < 0) | 0.001 | yes |
+| fd.rc.lemma1.pole_flipped | pole 8.68433e+08 is in the right half plane; zero 1.87498e+09 is in the right half plane | RC pattern | yes |
+| fd.rc.n_convergence.chained | 0.039 from 16 to 32 instances | 0.001 | yes |
+| fd.rc.passive.r_inf_negative | min Re Z -830.6 ohm at 7.49e+08 Hz | Re Z >= 0 | yes |
+| fd.rc.r_dc.chained | 1.3e-05 | 1e-06 | yes |
+| fd.rc.read_back.section_left_out | 0.389 | 0.01 | yes |
+| fd.rc.shunt.kit_dielectric.planted | 1 line(s) | none | yes |
+| fd.rc.shunt.sections.debye_pole | 1 section(s), 0 poles off by 1 | 0 | yes |
+| fd.step.fft_vs_exact.window_short | 49.92 % | 0.5 % | yes |
 | ff_100C_1v95/noise.glitch_past_margin | 0.7685 V | 0.7677 V | yes |
 | ff_100C_1v95/noise.output_past_margin | 0.5781 V | 0.5775 V | yes |
 | ff_100C_1v95/path.fault.max_for_min | +28.96 % against SPICE min 380.3 ps | 10 % | yes |
@@ -793,6 +955,32 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | ff_n40C_1v95/views.spef.r.temperature_plus_1C | SPEF bus1 R 195.531 ohm, ngspice kit resistor at -40 C, rc min 194.747 ohm (+0.403 %, bound 0.1 %) | 0.1 % | yes |
 | ff_n40C_1v95/views.spef_header.rc_corner_off | SPEF rc_corner nom, spec pairs ff_n40C_1v95 with min | rc_corner min | yes |
 | ff_n40C_1v95/views.spef_header.temperature_off | SPEF temperature 35, corner -40.0 | temperature -40.0 | yes |
+| input.bus12_segments_0 | exit 2: '/tmp/pytest-of-root/pytest-34/test_bad_input_is_refused_befo0/spec.toml: [buses.bus12] segments = 0: must be a whole number >= 1' | exit 2, one line matching 'spec\\.toml: \\[buses\\.bus12\\] segments = 0: must be a whole number >= 1' | yes |
+| input.corner_unknown | exit 2: "unknown corner 'warm' (the spec /tmp/ci11/spec.toml names: tt_025C_1v80 (nominal), tt_100C_1v80 (hot-nominal), ss_n40C_1v60 (cold-low-supply), ss_100C_1v60 (hot-low-supply), ff_n40C_1v95 (cold-high-supply), ff_100C_1v95 (hot-high-supply); or 'all')" | exit 2, one line matching "unknown corner 'warm'" | yes |
+| input.derate_swapped | exit 2: '/tmp/pytest-of-root/pytest-34/test_bad_input_is_refused_befo2/spec.toml: [derate]: early 1.05 and late 0.95 must satisfy early <= 1 <= late' | exit 2, one line matching '\\[derate\\]: early 1\\.05 and late 0\\.95 must satisfy early <= 1 <= late' | yes |
+| input.jobs_0 | exit 9: "PARTIVOLT_JOBS='0' is not a positive whole number (parallel ngspice runs)" | exit 9, one line matching "PARTIVOLT_JOBS='0' is not a positive whole number" | yes |
+| input.jobs_abc | exit 9: "PARTIVOLT_JOBS='abc' is not a positive whole number (parallel ngspice runs)" | exit 9, one line matching "PARTIVOLT_JOBS='abc' is not a positive whole number" | yes |
+| input.kit_no_tools | exit 7: 'missing tool: ngspice, magic, klayout, netgen, openroad, sta, yosys not on PATH (partivolt kit needs them)' | exit 7, one line matching 'missing tool: ngspice, magic, klayout, netgen, openroad, sta, yosys not on PATH' | yes |
+| input.kit_unknown | exit 3: 'nokit: nokit (no folder /opt/pdk/nokit)' | exit 3, one line matching 'nokit: nokit \\(no folder .*\\)' | yes |
+| input.length_negative | exit 2: '/tmp/pytest-of-root/pytest-34/test_bad_input_is_refused_befo7/spec.toml: [bus] length = -5: must be above 0 um' | exit 2, one line matching 'spec\\.toml: \\[bus\\] length = -5: must be above 0 um' | yes |
+| input.liberty_unknown | exit 2: "/tmp/pytest-of-root/pytest-34/test_bad_input_is_refused_befo8/spec.toml: [corners.tt_025C_1v80] reference_liberty = 'sky130_fd_sc_hd__tt_999C.lib': no such Liberty in /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib" | exit 2, one line matching "reference_liberty = 'sky130_fd_sc_hd__tt_999C\\.lib': no such Liberty in" | yes |
+| input.lines_0 | exit 2: '/tmp/pytest-of-root/pytest-34/test_bad_input_is_refused_befo9/spec.toml: [bus] lines = 0: must be a whole number >= 2' | exit 2, one line matching 'spec\\.toml: \\[bus\\] lines = 0: must be a whole number >= 2' | yes |
+| input.lines_1 | exit 2: '/tmp/pytest-of-root/pytest-34/test_bad_input_is_refused_befo10/spec.toml: [bus] lines = 1: must be a whole number >= 2' | exit 2, one line matching 'spec\\.toml: \\[bus\\] lines = 1: must be a whole number >= 2' | yes |
+| input.option_unknown | exit 9: 'partivolt: unrecognized arguments: --bogus (see partivolt --help)' | exit 9, one line matching 'partivolt: unrecognized arguments: --bogus \\(see partivolt --help\\)' | yes |
+| input.out_not_writable | exit 8: 'output folder /tmp/pytest-of-root/pytest-34/test_bad_input_is_refused_befo12/plain_file/sub is not writable (a file stands in its path): give a writable one with PARTIVOLT_OUT' | exit 8, one line matching 'output folder .*plain_file/sub is not writable \\(a file stands in its path\\): give a writable one with PARTIVOLT_OUT' | yes |
+| input.out_read_only_fs | exit 8: 'output folder /proc/partivolt-out is not writable (No such file or directory): give a writable one with PARTIVOLT_OUT' | exit 8, one line matching 'output folder /proc/partivolt-out is not writable' | yes |
+| input.rc_corner_unknown | exit 2: "/tmp/pytest-of-root/pytest-34/test_bad_input_is_refused_befo14/spec.toml: [corners.tt_025C_1v80] rc_corner = 'typ': not one of min, nom, max" | exit 2, one line matching "\\[corners\\.tt_025C_1v80\\] rc_corner = 'typ': not one of min, nom, max" | yes |
+| input.runs_not_writable | exit 8: 'run folder /tmp/pytest-of-root/pytest-34/test_bad_input_is_refused_befo15/plain_file/sub is not writable (a file stands in its path): give a writable one with PARTIVOLT_RUNS' | exit 8, one line matching 'run folder .*plain_file/sub is not writable' | yes |
+| input.section_unknown | exit 2: "/tmp/pytest-of-root/pytest-34/test_bad_input_is_refused_befo16/spec.toml: [corners.tt_025C_1v80] section = 'zz': not a section of sky130A's sky130.lib.spice (it has tt, sf, ff, ss, fs, ll, hh, hl, lh, tt_mm, sf_mm, ff_mm, ss_mm, fs_mm, ll_mm, hh_mm, hl_mm, lh_mm, mc)" | exit 2, one line matching "spec\\.toml: \\[corners\\.tt_025C_1v80\\] section = 'zz': not a section of sky130A's sky130\\.lib\\.spice \\(it has tt, sf, ff, ss, fs" | yes |
+| input.segments_0 | exit 2: '/tmp/pytest-of-root/pytest-34/test_bad_input_is_refused_befo17/spec.toml: [bus] segments = 0: must be a whole number >= 1' | exit 2, one line matching 'spec\\.toml: \\[bus\\] segments = 0: must be a whole number >= 1' | yes |
+| input.slews_not_increasing | exit 2: '/tmp/pytest-of-root/pytest-34/test_bad_input_is_refused_befo18/spec.toml: [characterisation] slews: must be strictly increasing (0.02 then 0.01)' | exit 2, one line matching '\\[characterisation\\] slews: must be strictly increasing \\(0\\.02 then 0\\.01\\)' | yes |
+| input.spec_missing | exit 2: 'no spec file at /tmp/pytest-of-root/pytest-34/test_bad_input_is_refused_befo19/none.toml' | exit 2, one line matching 'no spec file at .*none\\.toml' | yes |
+| input.sweep_no_ngspice | exit 7: 'missing tool: ngspice not on PATH (partivolt sweep needs them)' | exit 7, one line matching 'missing tool: ngspice not on PATH' | yes |
+| input.temperature_missing | exit 2: '/tmp/pytest-of-root/pytest-34/test_bad_input_is_refused_befo21/spec.toml: [corners.tt_025C_1v80]: missing temperature' | exit 2, one line matching 'spec\\.toml: \\[corners\\.tt_025C_1v80\\]: missing temperature' | yes |
+| input.temperature_text | exit 2: "/tmp/pytest-of-root/pytest-34/test_bad_input_is_refused_befo22/spec.toml: [corners.tt_025C_1v80] temperature = 'warm': must be a number in C" | exit 2, one line matching "spec\\.toml: \\[corners\\.tt_025C_1v80\\] temperature = 'warm': must be a number in C" | yes |
+| input.toml_syntax | exit 2: '/tmp/pytest-of-root/pytest-34/test_bad_input_is_refused_befo23/spec.toml: line 85, column 9: TOML syntax error: Invalid value' | exit 2, one line matching 'spec\\.toml: line \\d+, column \\d+: TOML syntax error: Invalid value' | yes |
+| input.tools_missing | exit 7: 'missing tool: magic, klayout, netgen, openroad, yosys not on PATH (partivolt run needs them)' | exit 7, one line matching 'missing tool: magic, klayout, netgen, openroad, yosys not on PATH \\(partivolt run needs them\\)' | yes |
+| input.vdd_negative | exit 2: '/tmp/pytest-of-root/pytest-34/test_bad_input_is_refused_befo25/spec.toml: [corners.tt_025C_1v80] vdd = -1.8: must be above 0 V' | exit 2, one line matching 'spec\\.toml: \\[corners\\.tt_025C_1v80\\] vdd = -1\\.8: must be above 0 V' | yes |
 | layout.narrow_gap.klayout_drc | gap 0.135 um: 1 violation(s) {'m1.2': 1} | spacing >= 0.14 um, 0 errors | yes |
 | layout.narrow_gap.magic_drc | gap 0.135 um: 2 error(s), (met1.2) reported | spacing >= 0.14 um, 0 errors | yes |
 | layout.narrow_width.klayout_drc | width 0.135 um: 1 violation(s) {'m1.1': 1} | width >= 0.14 um, 0 errors | yes |
@@ -877,7 +1065,7 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | noise.wrtp_glitch_past_bound | 36.04 mV | 36.0 mV | yes |
 | path.limit.fast | -10.01 % | 10 % | yes |
 | path.limit.slow | +10.01 % | 10 % | yes |
-| path.spef_missing_bus3 | notated and 1 partially unannotated drivers with /tmp/pytest-of-root/pytest-62/test_spef_missing_a_bus_net_is0/cut.spef: | every driver annotated | yes |
+| path.spef_missing_bus3 | notated and 1 partially unannotated drivers with /tmp/pytest-of-root/pytest-34/test_spef_missing_a_bus_net_is0/cut.spef: | every driver annotated | yes |
 | ss_100C_1v60/noise.glitch_past_margin | 0.6394 V | 0.6388 V | yes |
 | ss_100C_1v60/noise.output_past_margin | 0.6425 V | 0.6419 V | yes |
 | ss_100C_1v60/path.fault.max_for_min | +28.46 % against SPICE min 800.0 ps | 10 % | yes |
@@ -1036,9 +1224,9 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | views.spef.c.bound.low | C x 0.998990: ['SPEF bus1 ground C 16.8311 fF, wire model (nom) 16.8481 fF'] | 0.1 % | yes |
 | views.spef.r.bound.high | R x 1.001010: ['SPEF bus1 R 362.831 ohm, ngspice 362.465 ohm (+0.101 %, bound 0.1 %)'] | 0.1 % | yes |
 | views.spef.r.bound.low | R x 0.998990: ['SPEF bus1 R 362.099 ohm, ngspice 362.465 ohm (-0.101 %, bound 0.1 %)'] | 0.1 % | yes |
-| views.sta.function_unknown_pin | OpenSTA read_check.tcl in read_check-mutvm3vr: exit -11: Warning 1130: badfn.lib line 252, function references unknown port C. | no OpenSTA message, exit 0 | yes |
+| views.sta.function_unknown_pin | OpenSTA read_check.tcl in read_check-zeknk95x: exit -11: Warning 1130: badfn.lib line 252, function references unknown port C. | no OpenSTA message, exit 0 | yes |
 | views.sta.one_unannotated_driver | OpenSTA: 1 unannotated and 0 partially unannotated drivers with one.spef: | 0 unannotated drivers | yes |
-| views.sta.short_table_row | OpenSTA read_check.tcl in read_check-stkwrz2x: exit 0: Warning 1259: short.lib line 78, cell_rise row has 7 columns but axis has 8. | no OpenSTA message | yes |
+| views.sta.short_table_row | OpenSTA read_check.tcl in read_check-mv6j_8z3: exit 0: Warning 1259: short.lib line 78, cell_rise row has 7 columns but axis has 8. | no OpenSTA message | yes |
 | views.yosys.no_area | Yosys: no 'Chip area' in stat -liberty: noarea.lib gives its cells no area (yosys.log) | a known chip area | yes |
 | views.yosys.no_buffer | Yosys mapping onto nobuf2.lib (yosys.log): exit 1: ERROR: ABC failed with status B | no ABC library complaint | yes |
 | windows.bus.settle_tolerance | 9.045 mV below the rest level: bus_full.sp: pattern 'single', line 4 (quiet line back to its rest level), edge rise: not settled at 3.658e-09 s: far end -9.0 mV from its rail (tolerance 9.0 mV, 0.5 % of VDD): window 3.61e-09 s too  | 9.000 mV | yes |
@@ -1063,7 +1251,7 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | wire.c.fieldsolve.line_w1t1h1.sakurai_tamaru.bound.low | 3.252341074739056e-17 | 0.07 | yes |
 | wire.c.fieldsolve.line_w1t1h1.sakurai_tamaru.factor_0.5 | x 0.5 | 0.07 | yes |
 | wire.c.fieldsolve.line_w1t1h1.sakurai_tamaru.factor_2 | x 2 | 0.07 | yes |
-| wire.c.fieldsolve.met1.convergence.bound | 0.010010000000000206 | 0.01 | yes |
+| wire.c.fieldsolve.met1.convergence.bound | 0.010010000000000286 | 0.01 | yes |
 | wire.c.fieldsolve.met1.inner_over_isolated.openrcx_max.bound.high | 0.22736698254751497 | 0.1 | yes |
 | wire.c.fieldsolve.met1.inner_over_isolated.openrcx_max.bound.low | 0.1859899532719832 | 0.1 | yes |
 | wire.c.fieldsolve.met1.inner_over_isolated.openrcx_max.factor_0.5 | x 0.5 | 0.1 | yes |
@@ -1079,12 +1267,12 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | wire.c.fieldsolve.met1.sign_rules.diagonal_negative | C[1,1] = -2.7e-16 | Maxwell signs | yes |
 | wire.c.fieldsolve.met1.sign_rules.off_diagonal_positive | C[0,3] = 1e-30 | Maxwell signs | yes |
 | wire.c.fieldsolve.met1.sign_rules.row_sum_negative | C[1,1] = 2.55e-16 | Maxwell signs | yes |
-| wire.c.fieldsolve.met1.symmetry.bound | 1.0009996748292487e-09 | 1e-09 | yes |
+| wire.c.fieldsolve.met1.symmetry.bound | 1.0009998573732865e-09 | 1e-09 | yes |
 | wire.c.fieldsolve.strip_w10h.hammerstad_jensen.bound.high | 4.505092488830717e-16 | 0.005 | yes |
 | wire.c.fieldsolve.strip_w10h.hammerstad_jensen.bound.low | 4.460221094346913e-16 | 0.005 | yes |
 | wire.c.fieldsolve.strip_w10h.hammerstad_jensen.factor_0.5 | x 0.5 | 0.005 | yes |
 | wire.c.fieldsolve.strip_w10h.hammerstad_jensen.factor_2 | x 2 | 0.005 | yes |
-| wire.c.magic_style_gate | magic_extract: asked for style ngspice(nokit), /tmp/ci9/runs/rc-corners/bad-style/bus4_plain.ext was extracted in ngspic | the .ext header names the style asked for | yes |
+| wire.c.magic_style_gate | magic_extract: asked for style ngspice(nokit), /tmp/ci11/runs/20261217-044029-tests-1914-cfs5hemc/rc-corners/bad-style/b | the .ext header names the style asked for | yes |
 | wire.c.max.line1-2.coupling.x0.5 | coupling x 0.5: -32.0 % | 10 % | yes |
 | wire.c.max.line1-2.coupling.x2 | coupling x 2: +171.8 % | 10 % | yes |
 | wire.c.max.line1.ground.x0.5 | ground x 0.5: -41.7 % | 10 % | yes |
@@ -1174,6 +1362,7 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 
 | run | wall time |
 |---|---|
-| clean clone, 2 cores (taskset -c 0,1), empty HOME: .ci/run (install + tests) | 14 min 45 s (pytest 851 s, 1257 tests) |
-| main job, 4 cores: bash scripts/main.sh (default corner: ten cells, two-level WR-TP, crosstalk factors, noise) | 42 s (corner) |
-| main job, 6 cores: bash scripts/main.sh --corner all (issue 6 state, before two-level and crosstalk) | 6 min 43 s |
+| clean clone, 2 cores (taskset -c 0,1), empty HOME: .ci/run (install + tests) | 21 min 05 s (setup 31 s, pytest 1232 s, 1362 tests) |
+| main job, 6 cores: partivolt run (default corner: ten cells, two-level WR-TP, crosstalk factors, noise) | 51.6 s |
+| main job, 6 cores: partivolt run --corner all | 5 min 44 s (344 s) |
+| partivolt fd --geometry all --report, 6 cores (five geometries, the kit's RC line, four coupled cases) | 20 s |

@@ -12,6 +12,12 @@ Written by `partivolt fd --geometry all --report` (docs/fd-ladder.md, docs/fd-fi
 | met5_2um | 21.6 / 21.6 / 22.31 / 42.87 | 0.4186 / 0.4186 / 0.4162 / 0.374 | 18.2 GHz | 1080, 2, 0.097 % | 0.1476 |
 | met5_10um | 4.162 / 4.255 / 6.795 / 18.88 | 0.3658 / 0.3628 / 0.3083 / 0.2572 | 2.3 GHz | 1728, 2, 0.092 % | 0.2302 |
 
+- met1_min: no skin effect worth modelling: R rises +0.022 % by 100 GHz and +2.08 % by 1 THz; the model with no skin effect is within 0.12 % of the table's step response.
+- met1_2um: R reaches +10 % at 48.2 GHz (+30.6 % by 100 GHz); 3 Foster section(s); without skin effect the line's far end is 10.3 % off (bound 5 %).
+- met4_2um: R reaches +10 % at 20.2 GHz (+90.4 % by 100 GHz); 3 Foster section(s); without skin effect the line's far end is 28.9 % off (bound 5 %).
+- met5_2um: R reaches +10 % at 18.2 GHz (+98.5 % by 100 GHz); 3 Foster section(s); without skin effect the line's far end is 24.6 % off (bound 5 %).
+- met5_10um: R reaches +10 % at 2.3 GHz (+353.6 % by 100 GHz); 5 Foster section(s); without skin effect the line's far end is 51.0 % off (bound 5 %).
+
 ## Foster networks: pole count against fit error (bound 1 %), Lemma 1, passivity
 
 | geometry | fit error by pole count | sections | poles (rad/s) | zeros (rad/s) | Lemma 1 | elements | passive (min Re Z, ohm/m) |
@@ -39,15 +45,27 @@ The table's response is the FFT of the tabulated Z(f) (extrapolated past 1 THz b
 | met5_10um | lumped | 7.69 | 16 | 1.77e+03 | 0.022 % | 1.80 % (passes) | 0.0152 % |
 | met5_10um | line | 7.69 | 16 | 10 | 0.090 % | 50.95 % (fails) | - |
 
+## The line's own shunt admittance
+
+The kit describes its interconnect by capacitances alone: no permittivity, loss tangent or dispersion (partivolt.fd.rc.dielectric_mentions reads its tech LEFs, Magic tech file and OpenRCX rules). The project's field solve takes one homogeneous oxide (eps_r 3.9, partivolt.wire.fieldsolve), so the line's shunt admittance is j w C with a constant C, and fit_shunt returns it with no pole.
+
+| geometry | C (pF/mm) | fit_shunt sections | fitted C / C - 1 |
+|---|---|---|---|
+| met1_min | 0.2145 | 0 | 4.4e-16 |
+| met1_2um | 0.3268 | 0 | 6.7e-16 |
+| met4_2um | 0.3223 | 0 | 4.4e-16 |
+| met5_2um | 0.1476 | 0 | 4.4e-16 |
+| met5_10um | 0.2302 | 0 | 6.7e-16 |
+
 ## Times
 
 | geometry | ladder (s) | fit (s) | step responses (s) |
 |---|---|---|---|
-| met1_min | 0.04 | 0.23 | 0.60 |
-| met1_2um | 0.07 | 0.29 | 0.18 |
-| met4_2um | 0.12 | 0.40 | 0.23 |
-| met5_2um | 0.17 | 0.43 | 0.45 |
-| met5_10um | 0.43 | 0.52 | 1.70 |
+| met1_min | 0.03 | 0.18 | 0.52 |
+| met1_2um | 0.06 | 0.26 | 0.16 |
+| met4_2um | 0.11 | 0.31 | 0.25 |
+| met5_2um | 0.20 | 0.50 | 0.48 |
+| met5_10um | 0.42 | 0.48 | 1.65 |
 
 ## An RC network of the kit: the xhigh poly resistor with its own capacitance
 
