@@ -29,16 +29,9 @@ NET = RLFoster(2000.0, 3.0e-7, [(3000.0, 2.0e-7), (9000.0, 6.0e-8)])     # ohm/m
 F_TABLE = np.concatenate([[0.0], np.logspace(3, 12, 91)])
 
 
-def _table_of(net, f):
-    z = net.z(2j * np.pi * f)
-    l = np.full_like(f, net.l0 + sum(x for _, x in net.sections))
-    l[f > 0] = z.imag[f > 0] / (2 * np.pi * f[f > 0])
-    return z.real, l
-
-
 def test_fft_step_matches_the_exact_ramp_response():
     c = step.Circuit(kind="lumped", length_m=2e-3, rs=25.0, c_load=0.3e-12, rise=step.EDGE, window=200e-12)
-    r, l = _table_of(NET, F_TABLE)
+    r, l = step.tabulate(NET, F_TABLE)
     t, v = step.response_from_table(c, step.table_z(F_TABLE, r, l))
     err = float(np.max(np.abs(v - step.exact_lumped(c, NET, t))))
     check_figure("fd.step.fft_vs_exact", err <= FD_STEP_REF_REL, f"{100 * err:.4f} %", f"{100 * FD_STEP_REF_REL:g} %")
@@ -51,7 +44,7 @@ def test_fft_step_matches_the_exact_ramp_response():
 
 
 def test_table_extrapolation_follows_the_skin_asymptote():
-    r, l = _table_of(NET, F_TABLE)
+    r, l = step.tabulate(NET, F_TABLE)
     z = step.table_z(F_TABLE, r, l)
     top = F_TABLE[-1]
     assert z(4 * top).real == pytest.approx(2 * r[-1], rel=1e-12)      # R ~ sqrt(f) past the table
@@ -95,7 +88,7 @@ def test_planted_writer_fault_is_caught(results, monkeypatch, tmp_path):
         path.write_text("\n".join(lines) + "\n")
         return path
     monkeypatch.setattr(step, "write_subckt", nano_henry)
-    c = step.circuits(r.table.f, r.table.r, r.table.l, r.c_per_m)["line"]
+    c = r.circuits["line"]
     t, v = step.response_from_table(c, step.table_z(r.table.f, r.table.r, r.table.l))
     tn, vn = step.response_from_network(c, r.net, tmp_path / "planted")
     err, _ = step.compare(t, v, tn, vn)

@@ -132,9 +132,8 @@ def cmd_fd(args):
         folders = {}
         for res, case in zip(results, cases):
             folders[res.name] = workdirs.publish(case)
-            for f in sorted(folders[res.name].rglob("*")):
-                if f.is_file() and f.parent == folders[res.name]:
-                    print(f"wrote {f}")
+            for f in sorted(p for p in folders[res.name].iterdir() if p.is_file()):
+                print(f"wrote {f}")
     for res in results:
         bad = [k for k, (ok, _, _) in res.verdicts().items() if not ok]
         print(f"verdict {res.name}: {len(res.net.sections)} Foster section(s), fit {100 * res.fit.error:.3f} %, "

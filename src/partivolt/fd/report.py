@@ -51,11 +51,9 @@ def fit_rows(results):
 def step_rows(results):
     out = ["| geometry | circuit | length (mm) | Rs (ohm) | load (fF) | network vs table | no skin effect vs table | "
            "FFT vs exact |", "|---|---|---|---|---|---|---|---|"]
-    from .step import circuits
     for r in results:
-        cs = circuits(r.table.f, r.table.r, r.table.l, r.c_per_m)
         for kind, e in r.steps.items():
-            c = cs[kind]
+            c = r.circuits[kind]
             ref = f"{100 * e['reference']:.4f} %" if "reference" in e else "-"
             bad = " (fails)" if e["no_skin"] > FD_STEP_REL else " (passes)"
             out.append(f"| {r.name} | {kind} | {1e3 * c.length_m:.3g} | {c.rs:.3g} | {1e15 * c.c_load:.3g} | "

@@ -68,6 +68,17 @@ def table_z(f_table, r, l):
     return z
 
 
+def tabulate(net, f):
+    """(R, L) of an RLFoster `net` on the frequencies f (Hz, maybe a 0 Hz row): a table in the
+    ladder's form, so that the FFT way can be run on a network whose exact response is known."""
+    f = np.asarray(f, float)
+    w = 2 * np.pi * f
+    z = net.z(1j * w)
+    l = np.full_like(f, net.l0 + sum(x for _, x in net.sections))     # L(0) of the network
+    l[w > 0] = z.imag[w > 0] / w[w > 0]
+    return z.real, l
+
+
 def transfer(circuit, z_per_m, f):
     """H(j 2 pi f) = v(far end) / v(source) of the circuit, with z_per_m(f) the p.u.l. impedance."""
     f = np.asarray(f, float)

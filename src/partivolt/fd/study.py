@@ -38,6 +38,7 @@ class Result:
     passive: object                    # foster.Passivity
     f_rise10: float                    # Hz or None
     steps: dict = field(default_factory=dict)   # circuit kind -> {'network', 'no_skin', 'reference'} errors
+    circuits: dict = field(default_factory=dict)  # circuit kind -> step.Circuit
     seconds: dict = field(default_factory=dict)
 
     @property
@@ -112,6 +113,7 @@ def analyse(kit, text, folder, log=print):
         if kind == "lumped":
             e["reference"] = reference_check(circuit, net, table.f)
         res.steps[kind] = e
+        res.circuits[kind] = circuit
         waves[kind] = (circuit, t, v, tn, vn, tq, vq)
         log(f"  {name}: step, {kind} ({1e3 * circuit.length_m:.3g} mm, Rs {circuit.rs:.3g} ohm, edge "
             f"{1e12 * circuit.rise:g} ps): network {100 * e['network']:.3f} %, no skin effect "
@@ -125,12 +127,7 @@ def analyse(kit, text, folder, log=print):
 def reference_check(circuit, net, f_table):
     """The FFT way against the exact ramp response (lsim) of the lumped circuit with the fitted
     network's own rational Z, tabulated on the ladder's frequencies: max error of the final value."""
-    f = np.asarray(f_table, float)
-    w = 2 * np.pi * f
-    z = net.z(1j * w)
-    l = np.full_like(f, net.l0 + sum(x for _, x in net.sections))     # L(0) of the network
-    l[w > 0] = z.imag[w > 0] / w[w > 0]
-    zt = step.table_z(f, z.real, l)
+    zt = step.table_z(f_table, *step.tabulate(net, f_table))
     t, v = step.response_from_table(circuit, zt)
     return float(np.max(np.abs(v - step.exact_lumped(circuit, net, t))))
 
