@@ -33,11 +33,17 @@ library (partivolt_ff_100C_1v95) {
   voltage_map (VGND, 0);
   voltage_map (VPB, 1.95);
   voltage_map (VNB, 0);
-  lu_table_template (delay_8x7) {
+  lu_table_template (delay_9x7_80ff) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+    index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
     index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
+  }
+  lu_table_template (delay_9x7_320ff) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+    index_2 ("0.004, 0.008, 0.018, 0.036, 0.076, 0.156, 0.32");
   }
   cell (INV_X1) {
     area : 3.7536;
@@ -59,9 +65,9 @@ library (partivolt_ff_100C_1v95) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.002279195;
-      rise_capacitance : 0.002279195;
-      fall_capacitance : 0.002279144;
+      capacitance : 0.001916482;
+      rise_capacitance : 0.001916482;
+      fall_capacitance : 0.001916431;
       max_transition : 1.5;
     }
     pin (Y) {
@@ -72,53 +78,145 @@ library (partivolt_ff_100C_1v95) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        cell_rise (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.0180217, 0.0225135, 0.03376746, 0.05381899, 0.09788227, 0.1855143, 0.3648115", \
-            "0.02207451, 0.02802688, 0.03966351, 0.05940134, 0.103336, 0.1909668, 0.3702967", \
-            "0.02751483, 0.03537299, 0.05131352, 0.07333451, 0.1165363, 0.2037491, 0.3828872", \
-            "0.03523428, 0.04503928, 0.06544342, 0.094964, 0.1449429, 0.2308191, 0.4089672", \
-            "0.04673368, 0.05927204, 0.08497938, 0.1225132, 0.1890291, 0.2895866, 0.4652595", \
-            "0.06364581, 0.07971201, 0.1127204, 0.1601375, 0.2442294, 0.3771777, 0.5832706", \
-            "0.07588382, 0.09393655, 0.131495, 0.1854727, 0.2802012, 0.4306966, 0.6699433", \
-            "0.09163765, 0.1115793, 0.153938, 0.2153551, 0.3225239, 0.4913862, 0.7650588");
+          values ("0.0169618, 0.02287382, 0.03720269, 0.06235003, 0.1175589, 0.2275036, 0.4526145", \
+            "0.01994884, 0.02562589, 0.03978647, 0.0649596, 0.1202813, 0.2303264, 0.4555105", \
+            "0.0251573, 0.03195751, 0.0458357, 0.0707378, 0.1259873, 0.2360772, 0.4613254", \
+            "0.03238219, 0.04149671, 0.05965888, 0.08510418, 0.1397133, 0.249485, 0.474621", \
+            "0.0430529, 0.05445927, 0.0781201, 0.1117684, 0.1691082, 0.2776831, 0.5020053", \
+            "0.06051109, 0.07487802, 0.1044724, 0.1479094, 0.2237939, 0.3387757, 0.5606915", \
+            "0.08902324, 0.1073722, 0.1448648, 0.1990999, 0.2962133, 0.4478611, 0.6834767", \
+            "0.1110235, 0.1317306, 0.1743179, 0.235574, 0.3444343, 0.5176374, 0.7884437", \
+            "0.1402365, 0.1632996, 0.2114471, 0.2808329, 0.4029518, 0.5977564, 0.9100079");
         }
-        cell_fall (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        cell_fall (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.01458265, 0.01781023, 0.02499004, 0.03768547, 0.06559686, 0.1211785, 0.2349701", \
-            "0.01748309, 0.02207274, 0.03101979, 0.04377989, 0.07166367, 0.1272544, 0.2410637", \
-            "0.02076388, 0.02711932, 0.03965935, 0.0568185, 0.08575947, 0.1411499, 0.2548713", \
-            "0.02323486, 0.03187357, 0.04897345, 0.07249126, 0.1115693, 0.1697519, 0.2829147", \
-            "0.02311624, 0.03468887, 0.05783489, 0.08990776, 0.1433665, 0.2222016, 0.3421152", \
-            "0.01684839, 0.03186641, 0.0624689, 0.1055143, 0.1779777, 0.2851294, 0.4468803", \
-            "0.009182838, 0.02611848, 0.06110752, 0.1108484, 0.195256, 0.3206731, 0.5100597", \
-            "-0.003014492, 0.01580854, 0.05538566, 0.1123845, 0.2100281, 0.3561284, 0.577244");
+          values ("0.01102123, 0.01395286, 0.02106757, 0.03366259, 0.06147523, 0.1169929, 0.23074", \
+            "0.01358203, 0.01696553, 0.02405676, 0.03666438, 0.06449889, 0.1200344, 0.2338007", \
+            "0.01614894, 0.02092525, 0.03006374, 0.04283648, 0.07062313, 0.1261452, 0.2399125", \
+            "0.01852069, 0.02523812, 0.03822728, 0.0556916, 0.0847605, 0.140078, 0.2537429", \
+            "0.01892207, 0.02814703, 0.04611205, 0.07040732, 0.1101503, 0.1686208, 0.2817654", \
+            "0.01423385, 0.02669894, 0.05128277, 0.08486151, 0.1400097, 0.220157, 0.3407021", \
+            "-0.001615697, 0.01470872, 0.04751808, 0.09308983, 0.1688066, 0.279215, 0.4436183", \
+            "-0.01778987, 0.0007379876, 0.03843744, 0.09136678, 0.1801019, 0.310191, 0.5039895", \
+            "-0.04216203, -0.02138724, 0.02150578, 0.08245139, 0.1856696, 0.3381724, 0.5659336");
         }
-        rise_transition (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        rise_transition (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.01495461, 0.02055481, 0.03641202, 0.06600264, 0.1317483, 0.2632302, 0.5327636", \
-            "0.02093577, 0.02534595, 0.03864354, 0.06611319, 0.1317471, 0.2632284, 0.532764", \
-            "0.02846794, 0.03571194, 0.04973755, 0.07296485, 0.1326288, 0.2632303, 0.5327641", \
-            "0.04086502, 0.04965766, 0.06854294, 0.09538223, 0.1471431, 0.2656873, 0.5327628", \
-            "0.06459116, 0.07465242, 0.09704322, 0.1316764, 0.1923477, 0.2964981, 0.5385199", \
-            "0.1094971, 0.1210013, 0.1469573, 0.1876798, 0.2649601, 0.3863247, 0.6006429", \
-            "0.1476986, 0.1595751, 0.1875518, 0.231619, 0.3160688, 0.4549622, 0.6753431", \
-            "0.2016246, 0.2132089, 0.2427028, 0.2904835, 0.3817363, 0.5366508, 0.7866966");
+          values ("0.01601014, 0.02452607, 0.04580278, 0.08409452, 0.1691797, 0.3393448, 0.6881824", \
+            "0.01698124, 0.02467589, 0.04580353, 0.08409419, 0.1691784, 0.3393448, 0.6881829", \
+            "0.02212587, 0.02846925, 0.04691808, 0.08409385, 0.1691783, 0.3393441, 0.6881828", \
+            "0.03049182, 0.03917807, 0.05601588, 0.08828885, 0.1691807, 0.3393445, 0.6881821", \
+            "0.04219387, 0.05305938, 0.07577265, 0.107474, 0.1787164, 0.3395411, 0.6881829", \
+            "0.0640692, 0.076393, 0.1039705, 0.1457606, 0.2179664, 0.3603774, 0.6888396", \
+            "0.1054497, 0.1193698, 0.1507432, 0.2006769, 0.2940529, 0.4388159, 0.7311912", \
+            "0.1405064, 0.155004, 0.1885823, 0.2420369, 0.3453124, 0.5109423, 0.7933119", \
+            "0.189918, 0.2043234, 0.2398556, 0.2971186, 0.4085867, 0.5958734, 0.8941539");
         }
-        fall_transition (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        fall_transition (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.009126694, 0.01205586, 0.02050378, 0.03718986, 0.07455593, 0.1492972, 0.3025119", \
-            "0.01351406, 0.01688223, 0.02379043, 0.03819882, 0.07455572, 0.1492973, 0.3025138", \
-            "0.02146217, 0.02588075, 0.03472909, 0.04736664, 0.07794448, 0.1492973, 0.3025153", \
-            "0.03542965, 0.04132383, 0.05284671, 0.06903505, 0.0974867, 0.1576049, 0.3025357", \
-            "0.06115537, 0.06907983, 0.08457099, 0.1057959, 0.1420898, 0.1990968, 0.3210752", \
-            "0.1089046, 0.1191271, 0.1398769, 0.1684014, 0.2159272, 0.2882688, 0.404959", \
-            "0.1490315, 0.1602609, 0.1840314, 0.2173179, 0.2726211, 0.3553594, 0.4869593", \
-            "0.2050804, 0.2168991, 0.2434681, 0.2819721, 0.3464066, 0.4417758, 0.5904909");
+          values ("0.006953433, 0.01060996, 0.01993724, 0.03674873, 0.07411252, 0.1488523, 0.3020648", \
+            "0.009073006, 0.01189642, 0.0201652, 0.03674442, 0.07411595, 0.1488533, 0.3020669", \
+            "0.01336748, 0.01679133, 0.02370719, 0.03794923, 0.07411213, 0.1488505, 0.3020671", \
+            "0.02129383, 0.02579521, 0.03475383, 0.0474306, 0.07775398, 0.1488535, 0.3020678", \
+            "0.03508413, 0.04113211, 0.05286105, 0.0692463, 0.09775624, 0.1574958, 0.3021025", \
+            "0.06028102, 0.06851815, 0.08437194, 0.1059554, 0.1426947, 0.199776, 0.3211049", \
+            "0.1064531, 0.1174343, 0.1389936, 0.1681239, 0.2164272, 0.2896522, 0.4064269", \
+            "0.1447834, 0.1572199, 0.1823364, 0.2165306, 0.2728027, 0.3567772, 0.4893332", \
+            "0.1978498, 0.211488, 0.2402894, 0.2802892, 0.3460235, 0.4429209, 0.5934747");
+        }
+      }
+    }
+  }
+  cell (INV_X4) {
+    area : 6.256;
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00764159;
+      rise_capacitance : 0.007641487;
+      fall_capacitance : 0.00764159;
+      max_transition : 1.5;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      max_capacitance : 0.32;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_9x7_320ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+          index_2 ("0.004, 0.008, 0.018, 0.036, 0.076, 0.156, 0.32");
+          values ("0.01566758, 0.02166609, 0.03615702, 0.06153461, 0.117212, 0.2280764, 0.4550977", \
+            "0.0187283, 0.0244509, 0.03875487, 0.06416296, 0.1199705, 0.2309521, 0.4580231", \
+            "0.02342568, 0.03062046, 0.04481208, 0.06995329, 0.1257043, 0.2367613, 0.4639417", \
+            "0.02983246, 0.03950306, 0.05836692, 0.08428929, 0.1394348, 0.250215, 0.4773427", \
+            "0.0391922, 0.05130924, 0.07598906, 0.1105461, 0.1687329, 0.278393, 0.5047958", \
+            "0.05424721, 0.06952977, 0.1004772, 0.145365, 0.2228641, 0.3392585, 0.5634174", \
+            "0.07843842, 0.0979123, 0.1370999, 0.1932569, 0.2931213, 0.4475183, 0.6857255", \
+            "0.09695882, 0.1188748, 0.1633469, 0.2267388, 0.3388561, 0.5159293, 0.7902637", \
+            "0.1214926, 0.1458068, 0.1960232, 0.2677718, 0.3935359, 0.5933504, 0.9108333");
+        }
+        cell_fall (delay_9x7_320ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+          index_2 ("0.004, 0.008, 0.018, 0.036, 0.076, 0.156, 0.32");
+          values ("0.0105037, 0.01352705, 0.02081511, 0.03368851, 0.0620946, 0.118779, 0.2348936", \
+            "0.01298713, 0.0166018, 0.02387767, 0.03677038, 0.06521053, 0.1219315, 0.2380691", \
+            "0.01546381, 0.0205388, 0.03001661, 0.04308899, 0.07149472, 0.1282252, 0.2444241", \
+            "0.0178789, 0.02501046, 0.03849707, 0.05636089, 0.08595933, 0.1425118, 0.2586575", \
+            "0.01866797, 0.02846546, 0.04712908, 0.07200877, 0.1123616, 0.1717057, 0.2873836", \
+            "0.01515725, 0.02840428, 0.05397506, 0.08839753, 0.1444623, 0.225529, 0.3476524", \
+            "0.002147058, 0.01949332, 0.05368076, 0.100492, 0.1775659, 0.2893699, 0.4553483", \
+            "-0.01137197, 0.008302937, 0.04762407, 0.102068, 0.1924974, 0.3243068, 0.520103", \
+            "-0.03186049, -0.009829005, 0.0349468, 0.09773078, 0.2030676, 0.3577282, 0.5879314");
+        }
+        rise_transition (delay_9x7_320ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+          index_2 ("0.004, 0.008, 0.018, 0.036, 0.076, 0.156, 0.32");
+          values ("0.01419753, 0.02279421, 0.04424473, 0.082854, 0.1686382, 0.3402068, 0.6919228", \
+            "0.0154616, 0.02305302, 0.04424327, 0.08285056, 0.1686404, 0.3402092, 0.6919208", \
+            "0.02102465, 0.02713678, 0.04549047, 0.08285045, 0.1686388, 0.3402035, 0.6919201", \
+            "0.02860423, 0.03772754, 0.05491706, 0.0871994, 0.1686422, 0.3402041, 0.6919151", \
+            "0.03989023, 0.0512973, 0.07473606, 0.1068202, 0.1782992, 0.340392, 0.6919195", \
+            "0.06120311, 0.0741703, 0.1028106, 0.1455287, 0.218235, 0.3612866, 0.6925124", \
+            "0.1016936, 0.1163011, 0.1490037, 0.2005747, 0.2955907, 0.4409472, 0.7348128", \
+            "0.1361505, 0.1512852, 0.1862753, 0.2416245, 0.3474286, 0.5144797, 0.7976392", \
+            "0.1848451, 0.1997668, 0.236762, 0.2960902, 0.4108747, 0.601023, 0.9001739");
+        }
+        fall_transition (delay_9x7_320ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+          index_2 ("0.004, 0.008, 0.018, 0.036, 0.076, 0.156, 0.32");
+          values ("0.006285678, 0.0099499, 0.01949622, 0.03668619, 0.07487918, 0.1512814, 0.3078962", \
+            "0.008523632, 0.01129763, 0.01973601, 0.03668382, 0.07488328, 0.1512697, 0.3078817", \
+            "0.01251893, 0.01613349, 0.02323871, 0.03781685, 0.07487701, 0.1512802, 0.3078964", \
+            "0.02008623, 0.02485888, 0.03413837, 0.04708321, 0.07826163, 0.151278, 0.3078845", \
+            "0.03330868, 0.03973464, 0.05191017, 0.06869193, 0.09767672, 0.1592262, 0.3078965", \
+            "0.05757049, 0.06631437, 0.082784, 0.1049062, 0.1423332, 0.2002162, 0.325373", \
+            "0.1022784, 0.1138538, 0.1362304, 0.1660881, 0.2152857, 0.289658, 0.4079363", \
+            "0.1395648, 0.1525808, 0.1786133, 0.2136561, 0.2709504, 0.3562298, 0.4905674", \
+            "0.1913581, 0.2054849, 0.2352662, 0.2762496, 0.3431598, 0.4415188, 0.5942167");
         }
       }
     }
@@ -143,16 +241,16 @@ library (partivolt_ff_100C_1v95) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.002279046;
-      rise_capacitance : 0.002279046;
-      fall_capacitance : 0.002279031;
+      capacitance : 0.001916405;
+      rise_capacitance : 0.001916405;
+      fall_capacitance : 0.001916385;
       max_transition : 1.5;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.002253026;
-      rise_capacitance : 0.002253026;
-      fall_capacitance : 0.002233351;
+      capacitance : 0.001890328;
+      rise_capacitance : 0.001890328;
+      fall_capacitance : 0.001870605;
       max_transition : 1.5;
     }
     pin (Y) {
@@ -163,106 +261,114 @@ library (partivolt_ff_100C_1v95) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        cell_rise (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.0189286, 0.0235558, 0.03495842, 0.05506121, 0.09909597, 0.1866131, 0.365648", \
-            "0.02300043, 0.02893723, 0.04060785, 0.06052433, 0.1045394, 0.1921212, 0.3712377", \
-            "0.02781527, 0.03574885, 0.05182792, 0.07396665, 0.11745, 0.204796, 0.3838697", \
-            "0.03354128, 0.04369007, 0.06456603, 0.09453771, 0.1450066, 0.2312853, 0.4096686", \
-            "0.03976454, 0.0531219, 0.08017049, 0.1189026, 0.1866624, 0.2884052, 0.4647897", \
-            "0.04450832, 0.06207632, 0.09775402, 0.1481117, 0.235297, 0.3709162, 0.5796174", \
-            "0.04546327, 0.06550956, 0.1066335, 0.1647669, 0.2644412, 0.4190446, 0.6622579", \
-            "0.04472853, 0.06727593, 0.1142926, 0.1812782, 0.2957197, 0.4712121, 0.7506217");
+          values ("0.01814934, 0.02417168, 0.03857248, 0.06372497, 0.1189121, 0.2288169, 0.4538568", \
+            "0.02092671, 0.02677233, 0.04112704, 0.06637918, 0.1217022, 0.2317076, 0.4568146", \
+            "0.0260555, 0.03285897, 0.04690622, 0.07202977, 0.1273904, 0.2374813, 0.4626625", \
+            "0.03279709, 0.04196149, 0.0602468, 0.08589657, 0.1408336, 0.2507713, 0.4759244", \
+            "0.04191063, 0.05358896, 0.07759912, 0.1116194, 0.169409, 0.2784303, 0.5030233", \
+            "0.05506228, 0.07021739, 0.1009266, 0.1452431, 0.2221315, 0.3380377, 0.5606575", \
+            "0.07332263, 0.09322896, 0.1332917, 0.189995, 0.2893726, 0.4431596, 0.6806839", \
+            "0.08568705, 0.1084955, 0.1546526, 0.2196887, 0.3323736, 0.5086591, 0.7826855", \
+            "0.1007154, 0.1265559, 0.1794758, 0.254208, 0.3824705, 0.582107, 0.8989255");
         }
-        cell_fall (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        cell_fall (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.02053598, 0.02545379, 0.03744492, 0.05855162, 0.1048771, 0.197079, 0.3858159", \
-            "0.024997, 0.03082906, 0.04286073, 0.06393912, 0.1103272, 0.2026012, 0.3913941", \
-            "0.03081718, 0.03862689, 0.05456806, 0.07703417, 0.1231092, 0.215291, 0.4040692", \
-            "0.03803117, 0.04831942, 0.0692347, 0.09904099, 0.1502173, 0.2415381, 0.4298734", \
-            "0.04686654, 0.06044332, 0.08807696, 0.1272765, 0.194862, 0.2981891, 0.4845112", \
-            "0.05717201, 0.07476057, 0.1109195, 0.1624707, 0.2510799, 0.386546, 0.5986296", \
-            "0.06319936, 0.0831074, 0.1244089, 0.1836401, 0.2857034, 0.4413333, 0.6854109", \
-            "0.06975844, 0.09203113, 0.1388289, 0.2065099, 0.3236619, 0.5023858, 0.7817289");
+          values ("0.01640433, 0.02127657, 0.03309026, 0.05398915, 0.1001256, 0.1922069, 0.380866", \
+            "0.01896328, 0.02381927, 0.03567673, 0.05664254, 0.1028419, 0.1949653, 0.3836567", \
+            "0.02302321, 0.02909099, 0.04124137, 0.06217646, 0.1083987, 0.2005523, 0.3892696", \
+            "0.02781342, 0.03606905, 0.05254856, 0.07534654, 0.12129, 0.2133283, 0.4019978", \
+            "0.03256104, 0.04358953, 0.06560691, 0.09636231, 0.1482691, 0.2395586, 0.4278154", \
+            "0.03596374, 0.05063573, 0.08007438, 0.121203, 0.1908915, 0.2956231, 0.4821794", \
+            "0.03503093, 0.05415495, 0.0929627, 0.1476446, 0.2404188, 0.3799647, 0.5948621", \
+            "0.03115675, 0.05289845, 0.09737638, 0.1604575, 0.2679596, 0.4295962, 0.6788527", \
+            "0.0236052, 0.04808888, 0.09869311, 0.1710188, 0.2950028, 0.4819103, 0.7696205");
         }
-        rise_transition (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        rise_transition (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.01538743, 0.02115953, 0.03727961, 0.0668639, 0.1326021, 0.2640739, 0.5335874", \
-            "0.02131455, 0.02571729, 0.0391638, 0.06688693, 0.1326022, 0.2640723, 0.5335861", \
-            "0.03006592, 0.03696836, 0.0504468, 0.07356508, 0.1333723, 0.2640735, 0.5335858", \
-            "0.04443649, 0.0529425, 0.07108433, 0.09706896, 0.1481296, 0.2664874, 0.5335878", \
-            "0.07124214, 0.08155977, 0.1036223, 0.1370726, 0.1959161, 0.2983868, 0.5394953", \
-            "0.1201934, 0.1329928, 0.1603255, 0.2009534, 0.2758433, 0.3936942, 0.6043241", \
-            "0.1608237, 0.1747577, 0.2054498, 0.250928, 0.3337913, 0.4682676, 0.6832928", \
-            "0.2173539, 0.2318746, 0.2657362, 0.316944, 0.408782, 0.5591594, 0.802072");
+          values ("0.01684903, 0.02536046, 0.04663422, 0.08492251, 0.170001, 0.3401573, 0.6889746", \
+            "0.01747489, 0.02537265, 0.04663591, 0.08492212, 0.170002, 0.3401562, 0.6889744", \
+            "0.02243621, 0.02885817, 0.0474922, 0.08492165, 0.170002, 0.340157, 0.6889738", \
+            "0.03175495, 0.04012594, 0.05659975, 0.0888573, 0.1700016, 0.340157, 0.6889738", \
+            "0.04512002, 0.05564383, 0.07766385, 0.1086953, 0.1795008, 0.3403267, 0.6889732", \
+            "0.06976138, 0.08216306, 0.109134, 0.1497782, 0.2205243, 0.3616962, 0.6896477", \
+            "0.1147457, 0.1298039, 0.1620113, 0.2111568, 0.3021315, 0.4440627, 0.7335885", \
+            "0.1518662, 0.1683173, 0.2040843, 0.2579297, 0.358816, 0.5206573, 0.7986518", \
+            "0.2033368, 0.2206805, 0.2601307, 0.3197009, 0.4299517, 0.6125776, 0.9050801");
         }
-        fall_transition (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        fall_transition (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.01479364, 0.02077571, 0.03669488, 0.0653195, 0.1289198, 0.2561159, 0.5168665", \
-            "0.01917663, 0.02394605, 0.03767305, 0.06531735, 0.1289197, 0.2561167, 0.5168672", \
-            "0.02699248, 0.03338802, 0.04675475, 0.0699251, 0.1291472, 0.2561168, 0.5168672", \
-            "0.04180408, 0.04943034, 0.06537297, 0.08990068, 0.140401, 0.2572105, 0.5168657", \
-            "0.06952671, 0.07936732, 0.09918894, 0.127934, 0.1818807, 0.2823777, 0.519905", \
-            "0.1202351, 0.1329878, 0.1589036, 0.1953149, 0.2591957, 0.3660349, 0.5717279", \
-            "0.1622838, 0.1765363, 0.2062687, 0.2482064, 0.3201697, 0.4358888, 0.6407133", \
-            "0.2205643, 0.2359636, 0.2695294, 0.31782, 0.40002, 0.5277482, 0.7462684");
+          values ("0.01345476, 0.01983021, 0.03574179, 0.06436536, 0.1279607, 0.2551464, 0.5158722", \
+            "0.0141612, 0.01997703, 0.03574111, 0.06436521, 0.127961, 0.2551448, 0.5158731", \
+            "0.01886646, 0.02355665, 0.03701839, 0.06435888, 0.1279611, 0.2551454, 0.5158729", \
+            "0.02649197, 0.03297994, 0.0465681, 0.06943672, 0.1282926, 0.2551458, 0.5158725", \
+            "0.04127611, 0.04911221, 0.06529068, 0.08990167, 0.1400855, 0.2563989, 0.5158731", \
+            "0.06861004, 0.07886607, 0.0991816, 0.1283692, 0.1825551, 0.2824112, 0.5191427", \
+            "0.1179481, 0.1316252, 0.1585968, 0.1958271, 0.2606704, 0.3680226, 0.5724133", \
+            "0.1583238, 0.1740031, 0.2054178, 0.2485727, 0.3218134, 0.4388385, 0.6432135", \
+            "0.2137021, 0.2312534, 0.2675085, 0.3177346, 0.4016856, 0.5313024, 0.7509743");
         }
       }
       timing () {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        cell_rise (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.02385923, 0.02848838, 0.03977247, 0.05972108, 0.1036248, 0.1910669, 0.3700614", \
-            "0.02949864, 0.03443022, 0.04549815, 0.06531809, 0.1091683, 0.1966228, 0.3756581", \
-            "0.03726727, 0.04397647, 0.05822767, 0.07891953, 0.122267, 0.2094327, 0.3883659", \
-            "0.04704973, 0.05555296, 0.07410666, 0.10186, 0.1501225, 0.2361572, 0.4143223", \
-            "0.06082498, 0.07161727, 0.0949711, 0.1304509, 0.1948644, 0.293934, 0.4697668", \
-            "0.07966706, 0.09366463, 0.1236366, 0.1683319, 0.249667, 0.3805182, 0.5856594", \
-            "0.09215443, 0.1081804, 0.142503, 0.1933926, 0.2848817, 0.4326886, 0.6706488", \
-            "0.1069853, 0.1252146, 0.1644106, 0.2224905, 0.3259404, 0.4914311, 0.763002");
+          values ("0.02465002, 0.03045563, 0.0445676, 0.06953851, 0.1246143, 0.2344677, 0.4594819", \
+            "0.02734068, 0.03313056, 0.04726678, 0.0722896, 0.1274242, 0.2373222, 0.4623732", \
+            "0.03360705, 0.03924859, 0.05321053, 0.0781453, 0.1332558, 0.2431637, 0.468234", \
+            "0.04371865, 0.05138143, 0.06754475, 0.09225691, 0.1469626, 0.2566412, 0.4815976", \
+            "0.05707025, 0.06693012, 0.08828829, 0.1197913, 0.1758737, 0.2845986, 0.5089012", \
+            "0.07739449, 0.08976263, 0.1166859, 0.1576689, 0.2309984, 0.3447006, 0.5668998", \
+            "0.1089056, 0.124753, 0.1587659, 0.2099528, 0.3038742, 0.4530294, 0.6876895", \
+            "0.1320446, 0.1501603, 0.1889158, 0.2466931, 0.3518924, 0.5220101, 0.7911979", \
+            "0.1615408, 0.1821747, 0.2263599, 0.2918976, 0.4098329, 0.6008233, 0.9107206");
         }
-        cell_fall (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        cell_fall (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.02357108, 0.02852648, 0.04052622, 0.06161044, 0.1079039, 0.200086, 0.3888192", \
-            "0.027035, 0.03255904, 0.04472433, 0.06590823, 0.1123395, 0.2046239, 0.3934216", \
-            "0.03178373, 0.0387017, 0.05326935, 0.07575953, 0.1222921, 0.214699, 0.4035882", \
-            "0.03683524, 0.04618287, 0.06507833, 0.09218188, 0.1425753, 0.2350662, 0.4239879", \
-            "0.04131943, 0.05385906, 0.07931565, 0.1150706, 0.176561, 0.2773219, 0.4664109", \
-            "0.04355083, 0.05992662, 0.09357373, 0.1412727, 0.2223212, 0.3455729, 0.5516835", \
-            "0.04234032, 0.06108461, 0.09983195, 0.1550159, 0.2490764, 0.3906633, 0.6165422", \
-            "0.03823734, 0.05954135, 0.1039549, 0.1675568, 0.2763651, 0.4400139, 0.694059");
+          values ("0.01980892, 0.02464652, 0.03640127, 0.05725474, 0.1033607, 0.1954276, 0.3840825", \
+            "0.02200712, 0.02689067, 0.03874043, 0.05967962, 0.1058521, 0.197961, 0.3866534", \
+            "0.02535384, 0.03092985, 0.0431064, 0.06413336, 0.1103959, 0.2025634, 0.3912895", \
+            "0.02951534, 0.03670576, 0.05151783, 0.07408945, 0.120475, 0.2127322, 0.4015115", \
+            "0.03261432, 0.04253797, 0.06222903, 0.08992894, 0.140626, 0.2331066, 0.4219377", \
+            "0.03224021, 0.04579068, 0.07282405, 0.1101191, 0.1731383, 0.2747676, 0.4641115", \
+            "0.02438425, 0.0421446, 0.07824735, 0.1287649, 0.2132901, 0.3397037, 0.5478698", \
+            "0.01444439, 0.03479268, 0.07642561, 0.1351283, 0.2339332, 0.3804014, 0.610292", \
+            "-0.002062639, 0.02113705, 0.06895335, 0.1367824, 0.25169, 0.422242, 0.6829694");
         }
-        rise_transition (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        rise_transition (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.01994108, 0.02618881, 0.04262899, 0.07225215, 0.1380688, 0.2696433, 0.5392735", \
-            "0.02427209, 0.02950723, 0.04388354, 0.07225922, 0.1380676, 0.2696428, 0.5392745", \
-            "0.03445153, 0.04086297, 0.05380361, 0.07798293, 0.1386582, 0.2696428, 0.5392746", \
-            "0.04854373, 0.05700835, 0.0747752, 0.1002208, 0.1524809, 0.2718121, 0.5392737", \
-            "0.07283836, 0.0835109, 0.1061802, 0.1398948, 0.1987459, 0.302619, 0.5448852", \
-            "0.1159056, 0.1297391, 0.1582213, 0.2002121, 0.27656, 0.3954637, 0.6083188", \
-            "0.1506551, 0.1666237, 0.1991825, 0.2462262, 0.3315009, 0.4680476, 0.6855377", \
-            "0.1978327, 0.2160959, 0.2534161, 0.3066677, 0.4013448, 0.5552091, 0.8014089");
+          values ("0.02367022, 0.03218237, 0.05348461, 0.09183986, 0.1770339, 0.3473294, 0.6962991", \
+            "0.02366768, 0.03218316, 0.05348477, 0.09183992, 0.1770338, 0.3473286, 0.6963002", \
+            "0.02692113, 0.03422532, 0.05389009, 0.09184003, 0.1770341, 0.3473294, 0.6963006", \
+            "0.03712138, 0.04472657, 0.06152178, 0.09495265, 0.1770349, 0.3473295, 0.6963005", \
+            "0.05089899, 0.06111287, 0.08234802, 0.1132973, 0.1855725, 0.3474348, 0.6963005", \
+            "0.07333815, 0.08615595, 0.1135573, 0.1539915, 0.2248625, 0.3677501, 0.696871", \
+            "0.1126062, 0.1286841, 0.1623341, 0.2130142, 0.3048819, 0.4477855, 0.7396073", \
+            "0.1441406, 0.1624904, 0.200245, 0.2562165, 0.3594372, 0.5226911, 0.8033319", \
+            "0.186734, 0.2076587, 0.250365, 0.3124649, 0.4263538, 0.6119529, 0.9073109");
         }
-        fall_transition (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        fall_transition (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.01455405, 0.02081951, 0.03669689, 0.06531758, 0.1289179, 0.2561168, 0.516865", \
-            "0.0171142, 0.02250706, 0.03727249, 0.06532478, 0.1289195, 0.2561169, 0.5168665", \
-            "0.02416819, 0.02961771, 0.04292542, 0.06810791, 0.1291977, 0.2561165, 0.5168671", \
-            "0.03833019, 0.04416681, 0.05776213, 0.08142584, 0.1359863, 0.257135, 0.5168668", \
-            "0.06474849, 0.07173512, 0.08743973, 0.1124612, 0.1645344, 0.2724183, 0.5194179", \
-            "0.1102198, 0.1192832, 0.1394557, 0.1699574, 0.2269625, 0.3308205, 0.5510506", \
-            "0.1462969, 0.1565207, 0.1797463, 0.2147386, 0.2779128, 0.3855097, 0.5973396", \
-            "0.1950276, 0.2062397, 0.2326342, 0.2729721, 0.3445916, 0.4606003, 0.6736481");
+          values ("0.01347481, 0.01983427, 0.03574238, 0.06436515, 0.1279595, 0.2551464, 0.5158723", \
+            "0.0137384, 0.01989804, 0.03574319, 0.06436511, 0.12796, 0.2551457, 0.5158724", \
+            "0.0165669, 0.02182621, 0.03646371, 0.06437966, 0.1279604, 0.2551463, 0.5158723", \
+            "0.02357377, 0.02903902, 0.042376, 0.06735988, 0.1283045, 0.2551464, 0.5158731", \
+            "0.03752125, 0.04346926, 0.05723787, 0.08095818, 0.1353166, 0.2562416, 0.5158715", \
+            "0.06374179, 0.07076544, 0.08665097, 0.1119839, 0.164369, 0.2719319, 0.5185298", \
+            "0.1088568, 0.1180965, 0.1384268, 0.1691283, 0.2266987, 0.3312556, 0.550913", \
+            "0.1439809, 0.1547065, 0.178466, 0.2137298, 0.2773746, 0.3860038, 0.5982044", \
+            "0.1908165, 0.2029949, 0.2306077, 0.2716381, 0.3437522, 0.4607778, 0.6753341");
         }
       }
     }
@@ -287,9 +393,9 @@ library (partivolt_ff_100C_1v95) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.001813392;
-      rise_capacitance : 0.001813392;
-      fall_capacitance : 0.001813369;
+      capacitance : 0.001547646;
+      rise_capacitance : 0.001547646;
+      fall_capacitance : 0.001547621;
       max_transition : 1.5;
     }
     pin (X) {
@@ -300,53 +406,57 @@ library (partivolt_ff_100C_1v95) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        cell_rise (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.03488056, 0.04052865, 0.05385291, 0.07714642, 0.1283052, 0.230231, 0.4389828", \
-            "0.03992877, 0.04551513, 0.05876105, 0.08206446, 0.1332831, 0.235259, 0.4440369", \
-            "0.04687941, 0.05266517, 0.06604651, 0.08940597, 0.1406159, 0.24263, 0.4514424", \
-            "0.0547007, 0.06104736, 0.07482281, 0.09830213, 0.1497747, 0.251768, 0.4605808", \
-            "0.06186386, 0.06956837, 0.08494211, 0.1092302, 0.1614154, 0.2639753, 0.4728204", \
-            "0.06537273, 0.07465183, 0.09352676, 0.1205331, 0.1748277, 0.2799707, 0.4902823", \
-            "0.0642341, 0.07439952, 0.09542764, 0.1254286, 0.1818278, 0.2892971, 0.502396", \
-            "0.05971509, 0.0709161, 0.0941698, 0.127971, 0.1882744, 0.2987022, 0.5160544");
+          values ("0.03244435, 0.03953634, 0.05641453, 0.08601153, 0.1511585, 0.2811067, 0.5473408", \
+            "0.03514391, 0.0421765, 0.05905422, 0.08871069, 0.153921, 0.2839061, 0.5501566", \
+            "0.03976537, 0.04672014, 0.06352682, 0.09322225, 0.1585194, 0.2885687, 0.5548598", \
+            "0.0455919, 0.05263276, 0.06949956, 0.09922095, 0.1645544, 0.294671, 0.5610107", \
+            "0.0513393, 0.05873735, 0.07569681, 0.1054621, 0.1709819, 0.3011093, 0.5674843", \
+            "0.05431517, 0.06294857, 0.08090923, 0.1111427, 0.1771003, 0.3075812, 0.5739307", \
+            "0.04874602, 0.05932603, 0.08046458, 0.1123526, 0.1800855, 0.3123571, 0.5794111", \
+            "0.03953258, 0.05111959, 0.07479951, 0.1088995, 0.1781545, 0.3125691, 0.5813487", \
+            "0.02355873, 0.03619691, 0.0625381, 0.1003595, 0.172084, 0.3092802, 0.5816362");
         }
-        cell_fall (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        cell_fall (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.03820856, 0.04302825, 0.05337918, 0.07023112, 0.1063844, 0.1782357, 0.3253612", \
-            "0.04394745, 0.04878047, 0.05917719, 0.07607877, 0.1122858, 0.1841983, 0.3313766", \
-            "0.05263335, 0.05783363, 0.06883778, 0.08616683, 0.1224264, 0.1943662, 0.3416307", \
-            "0.0640189, 0.06959105, 0.08117495, 0.09904292, 0.135959, 0.2081245, 0.3554124", \
-            "0.08066936, 0.08704784, 0.09988104, 0.1189126, 0.1563612, 0.2287936, 0.3765538", \
-            "0.1039735, 0.1117461, 0.127151, 0.1490793, 0.1898461, 0.2638326, 0.4116296", \
-            "0.1196387, 0.1283678, 0.1456921, 0.170013, 0.2139814, 0.2911893, 0.4402267", \
-            "0.1384377, 0.1482778, 0.1679017, 0.195319, 0.2435328, 0.3257178, 0.4789981");
+          values ("0.03625083, 0.04127137, 0.05185877, 0.06884962, 0.1049983, 0.1767759, 0.3238233", \
+            "0.03910484, 0.04412201, 0.05472428, 0.07173745, 0.1079141, 0.1797191, 0.3268001", \
+            "0.04526621, 0.05029991, 0.06095123, 0.07801066, 0.1142346, 0.1860845, 0.3332016", \
+            "0.05531215, 0.06072041, 0.07199507, 0.08942935, 0.1257156, 0.1975914, 0.3447728", \
+            "0.06909923, 0.07489894, 0.08677287, 0.1048703, 0.1418977, 0.213955, 0.3611626", \
+            "0.09079644, 0.09739122, 0.110471, 0.1296643, 0.1672207, 0.2396663, 0.3873353", \
+            "0.1246719, 0.132674, 0.1482943, 0.1702696, 0.2108928, 0.2846558, 0.4324209", \
+            "0.1495851, 0.1585636, 0.1761174, 0.2004435, 0.244172, 0.3209059, 0.4696483", \
+            "0.1813879, 0.1915093, 0.2113998, 0.238798, 0.2866853, 0.3682395, 0.5207354");
         }
-        rise_transition (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        rise_transition (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.01566215, 0.02310419, 0.04229239, 0.07737971, 0.1556094, 0.3120862, 0.6328493", \
-            "0.01615499, 0.02337311, 0.04236922, 0.07738923, 0.1556085, 0.3120857, 0.63285", \
-            "0.01776616, 0.02468543, 0.04319492, 0.0777468, 0.1556324, 0.3120847, 0.63285", \
-            "0.0210817, 0.02757445, 0.04501367, 0.07888655, 0.1563066, 0.3122779, 0.63285", \
-            "0.0266674, 0.03362021, 0.05018606, 0.08249467, 0.158757, 0.3136732, 0.6332298", \
-            "0.03486584, 0.04333363, 0.06106253, 0.09194275, 0.1660354, 0.319789, 0.636562", \
-            "0.04120816, 0.0502468, 0.0697553, 0.1007998, 0.1733088, 0.3264025, 0.6419955", \
-            "0.04982787, 0.05922486, 0.08060305, 0.1132897, 0.1846628, 0.3359667, 0.6514756");
+          values ("0.01832966, 0.02824352, 0.05348466, 0.09917422, 0.200766, 0.4039452, 0.8204583", \
+            "0.01836995, 0.02826718, 0.05348768, 0.09917432, 0.2007669, 0.403946, 0.8204578", \
+            "0.01879838, 0.02846771, 0.05352176, 0.09917509, 0.2007669, 0.4039455, 0.8204583", \
+            "0.01998295, 0.02940345, 0.05408005, 0.09941746, 0.2007693, 0.4039459, 0.8204581", \
+            "0.02275724, 0.0314911, 0.0552343, 0.1001815, 0.2012326, 0.4040222, 0.8204572", \
+            "0.02810421, 0.03666241, 0.05895371, 0.1025902, 0.2028754, 0.4048514, 0.8206398", \
+            "0.03596797, 0.04599979, 0.06798288, 0.1095193, 0.2083382, 0.4090233, 0.8223544", \
+            "0.04158742, 0.05259829, 0.07585843, 0.1165652, 0.2137635, 0.4142116, 0.8258073", \
+            "0.04906299, 0.06071901, 0.08623596, 0.1270868, 0.2222568, 0.422099, 0.8326638");
         }
-        fall_transition (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        fall_transition (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.01234146, 0.01707794, 0.02864857, 0.04985436, 0.09841189, 0.196837, 0.3990113", \
-            "0.01270536, 0.01737781, 0.0288152, 0.04993112, 0.09842567, 0.1968371, 0.3990111", \
-            "0.01454811, 0.01926715, 0.03055363, 0.05098645, 0.09868213, 0.1968511, 0.3990114", \
-            "0.01703871, 0.02166628, 0.03271267, 0.05291237, 0.1001749, 0.1974762, 0.3990188", \
-            "0.02188479, 0.02658996, 0.03737619, 0.05661926, 0.1021365, 0.1987946, 0.3999173", \
-            "0.03074467, 0.03607462, 0.04741695, 0.06661006, 0.1102624, 0.202877, 0.4016498", \
-            "0.03769246, 0.04360521, 0.05576847, 0.07542886, 0.1191486, 0.2100387, 0.4047817", \
-            "0.04682276, 0.05349324, 0.06692915, 0.08750891, 0.1318404, 0.2224675, 0.4131499");
+          values ("0.01261188, 0.0174567, 0.0290558, 0.05010982, 0.09838379, 0.1966567, 0.3988065", \
+            "0.01265089, 0.0174862, 0.02907139, 0.05011078, 0.09838289, 0.1966557, 0.3988078", \
+            "0.01294002, 0.01771154, 0.02920248, 0.05017401, 0.09839601, 0.1966564, 0.3988092", \
+            "0.01476961, 0.0195704, 0.03085003, 0.05116772, 0.0986474, 0.1966763, 0.3988074", \
+            "0.01725904, 0.02194042, 0.03306627, 0.05324192, 0.1002168, 0.1972833, 0.3988175", \
+            "0.02184864, 0.02655118, 0.03737273, 0.05665903, 0.1021566, 0.198677, 0.3996998", \
+            "0.03027407, 0.03551989, 0.04675214, 0.06585729, 0.1094656, 0.2022672, 0.4013356", \
+            "0.03686107, 0.04265435, 0.0546071, 0.07412085, 0.1177206, 0.2086943, 0.4040037", \
+            "0.04548162, 0.05199343, 0.06509437, 0.08542077, 0.1296274, 0.2202212, 0.4113951");
         }
       }
     }

@@ -33,11 +33,17 @@ library (partivolt_ff_n40C_1v95) {
   voltage_map (VGND, 0);
   voltage_map (VPB, 1.95);
   voltage_map (VNB, 0);
-  lu_table_template (delay_8x7) {
+  lu_table_template (delay_9x7_80ff) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+    index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
     index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
+  }
+  lu_table_template (delay_9x7_320ff) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+    index_2 ("0.004, 0.008, 0.018, 0.036, 0.076, 0.156, 0.32");
   }
   cell (INV_X1) {
     area : 3.7536;
@@ -59,9 +65,9 @@ library (partivolt_ff_n40C_1v95) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.002178649;
-      rise_capacitance : 0.002178649;
-      fall_capacitance : 0.002178623;
+      capacitance : 0.001841354;
+      rise_capacitance : 0.001841354;
+      fall_capacitance : 0.001841338;
       max_transition : 1.5;
     }
     pin (Y) {
@@ -72,53 +78,145 @@ library (partivolt_ff_n40C_1v95) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        cell_rise (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.02026698, 0.02547984, 0.038484, 0.06159101, 0.1122883, 0.2129915, 0.4189292", \
-            "0.02669526, 0.03286941, 0.04551175, 0.06837799, 0.1190488, 0.2198571, 0.4259087", \
-            "0.0359493, 0.04473694, 0.0616328, 0.0848582, 0.1350179, 0.2356643, 0.4417518", \
-            "0.0486689, 0.0605615, 0.08418178, 0.1159975, 0.1685585, 0.2683063, 0.4739545", \
-            "0.06929147, 0.08430673, 0.1155312, 0.1597131, 0.2322138, 0.33784, 0.5417355", \
-            "0.1046457, 0.1231999, 0.1622453, 0.2197015, 0.3192547, 0.4646401, 0.6813278", \
-            "0.1329088, 0.1534644, 0.1970797, 0.2616221, 0.3761846, 0.548192, 0.8015808", \
-            "0.1712331, 0.1936929, 0.2421444, 0.3142482, 0.4437295, 0.6442038, 0.9444358");
+          values ("0.01838309, 0.02490905, 0.04074994, 0.06856044, 0.1295558, 0.2509502, 0.4994514", \
+            "0.02196582, 0.02828033, 0.0439688, 0.07183087, 0.1329919, 0.2545358, 0.5031419", \
+            "0.02926441, 0.03595824, 0.05126489, 0.07892394, 0.1401016, 0.2617874, 0.5105316", \
+            "0.04039804, 0.05020616, 0.06881453, 0.09606026, 0.1568322, 0.2784376, 0.5272788", \
+            "0.05581703, 0.06947325, 0.09586173, 0.1307924, 0.1917434, 0.3126651, 0.5612211", \
+            "0.08053585, 0.0981717, 0.1341606, 0.1835851, 0.2631042, 0.3850649, 0.6323238", \
+            "0.1231699, 0.145023, 0.1906809, 0.2569494, 0.3684056, 0.5277237, 0.7777069", \
+            "0.1573745, 0.1816791, 0.2327243, 0.3077888, 0.4381607, 0.6282275, 0.9053764", \
+            "0.2037075, 0.2304937, 0.287317, 0.3713629, 0.5207125, 0.7452196, 1.074162");
         }
-        cell_fall (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        cell_fall (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.01269773, 0.01567101, 0.02163127, 0.03200826, 0.05485254, 0.1003809, 0.1936185", \
-            "0.0151868, 0.01946782, 0.0275978, 0.0385255, 0.0613549, 0.1068925, 0.2001432", \
-            "0.01698222, 0.02319009, 0.03514751, 0.05094632, 0.0762706, 0.1216744, 0.2148749", \
-            "0.0161387, 0.02475758, 0.04152679, 0.06414132, 0.1004282, 0.1517735, 0.2445947", \
-            "0.008474323, 0.02045899, 0.04375876, 0.07529186, 0.1268601, 0.2003586, 0.3067317", \
-            "-0.01452139, 0.001815027, 0.03392293, 0.07749391, 0.1488474, 0.2522823, 0.4033221", \
-            "-0.0374729, -0.01856099, 0.01907445, 0.07048567, 0.154758, 0.2770791, 0.4574633", \
-            "-0.07175274, -0.05022435, -0.006576118, 0.05370937, 0.1529405, 0.2969105, 0.5105105");
+          values ("0.009546249, 0.01193814, 0.01774852, 0.02805199, 0.05083107, 0.09631885, 0.1895288", \
+            "0.01194678, 0.01500466, 0.02097617, 0.03128786, 0.05408064, 0.09957963, 0.1928014", \
+            "0.01423039, 0.018644, 0.02690588, 0.03787872, 0.06063054, 0.1061185, 0.1993404", \
+            "0.01568538, 0.02210508, 0.03427949, 0.05021345, 0.07562761, 0.120953, 0.2141016", \
+            "0.01406593, 0.0230881, 0.04031983, 0.0632076, 0.09967183, 0.1511277, 0.2438706", \
+            "0.004547689, 0.01724317, 0.04149007, 0.07376658, 0.1258333, 0.199562, 0.3060744", \
+            "-0.02262814, -0.005076254, 0.02875459, 0.07391162, 0.1467865, 0.2510669, 0.4024565", \
+            "-0.04950579, -0.02897409, 0.01098439, 0.06461182, 0.1512367, 0.2752339, 0.4563552", \
+            "-0.08965118, -0.06594415, -0.01916659, 0.04415408, 0.1467966, 0.2936562, 0.5088918");
         }
-        rise_transition (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        rise_transition (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.01504329, 0.02168932, 0.04007618, 0.0732679, 0.1470128, 0.2944945, 0.5968267", \
-            "0.02000388, 0.02524325, 0.04102059, 0.07326768, 0.1470128, 0.2944939, 0.5968264", \
-            "0.02951151, 0.03647561, 0.04987538, 0.07704193, 0.1470123, 0.2944937, 0.5968273", \
-            "0.04256247, 0.05247816, 0.07133225, 0.09642945, 0.1557237, 0.2946067, 0.5968264", \
-            "0.06339358, 0.07628827, 0.1029518, 0.1386413, 0.1959743, 0.3138745, 0.5972737", \
-            "0.1017033, 0.1161615, 0.1493003, 0.1988932, 0.2799195, 0.3949634, 0.6365691", \
-            "0.1343897, 0.1491807, 0.1843986, 0.2403105, 0.3370807, 0.4735424, 0.6986369", \
-            "0.1804473, 0.1951647, 0.2317032, 0.2923393, 0.4045399, 0.5683203, 0.8057272");
+          values ("0.01657416, 0.02574084, 0.04865081, 0.08987843, 0.1814879, 0.3647022, 0.7402883", \
+            "0.01697024, 0.02574236, 0.04865076, 0.08987874, 0.181488, 0.3647017, 0.7402892", \
+            "0.0211006, 0.02824329, 0.0489404, 0.08987875, 0.181488, 0.3647023, 0.7402887", \
+            "0.03098461, 0.03901069, 0.05584185, 0.09177037, 0.1814873, 0.3647021, 0.7402882", \
+            "0.04428121, 0.05559632, 0.07688764, 0.1075082, 0.1860919, 0.3647022, 0.7402882", \
+            "0.06419156, 0.07960415, 0.1100613, 0.1499621, 0.2190716, 0.3753129, 0.7402892", \
+            "0.09888931, 0.1168918, 0.1567204, 0.213417, 0.3036868, 0.4421515, 0.7621287", \
+            "0.1280545, 0.146804, 0.1900258, 0.2557368, 0.3643173, 0.5173625, 0.810703", \
+            "0.168909, 0.1880055, 0.2336099, 0.3067049, 0.4352446, 0.6173415, 0.9019786");
         }
-        fall_transition (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        fall_transition (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.008094028, 0.01025236, 0.01665621, 0.02967266, 0.05952806, 0.1192403, 0.2416535", \
-            "0.01197045, 0.01487371, 0.02049812, 0.03135784, 0.05952807, 0.1192403, 0.2416536", \
-            "0.01875336, 0.02291839, 0.03090462, 0.0416059, 0.06441798, 0.11948, 0.2416526", \
-            "0.02992153, 0.03549855, 0.04654235, 0.06160224, 0.0859475, 0.1307254, 0.2424318", \
-            "0.05006731, 0.057452, 0.07212089, 0.09259031, 0.126859, 0.1759926, 0.2668439", \
-            "0.08723122, 0.0965216, 0.1157521, 0.1427583, 0.1887149, 0.2573937, 0.3582261", \
-            "0.1186224, 0.1285682, 0.1502845, 0.1814125, 0.2343742, 0.3146042, 0.4346645", \
-            "0.162889, 0.1728551, 0.1966375, 0.2321652, 0.2931257, 0.3854831, 0.5272065");
+          values ("0.005751951, 0.008471238, 0.01587705, 0.02931256, 0.05916794, 0.1188796, 0.2412939", \
+            "0.007980109, 0.01013297, 0.01641985, 0.02931271, 0.05916807, 0.1188798, 0.2412941", \
+            "0.01179009, 0.01475436, 0.0204566, 0.0311776, 0.05918458, 0.1188802, 0.2412944", \
+            "0.01850178, 0.02272241, 0.0307981, 0.04158686, 0.06427836, 0.1191623, 0.2412943", \
+            "0.0294908, 0.03522829, 0.04640195, 0.06151666, 0.0859561, 0.1306083, 0.2421253", \
+            "0.04896351, 0.05673639, 0.07184427, 0.09256367, 0.1268575, 0.1760334, 0.2667451", \
+            "0.08397512, 0.0942471, 0.1145867, 0.1424106, 0.1889409, 0.257567, 0.3583354", \
+            "0.1128486, 0.1243962, 0.1479479, 0.1804057, 0.2345027, 0.3150718, 0.4348801", \
+            "0.1528513, 0.1653232, 0.1921484, 0.2298544, 0.2927027, 0.3862209, 0.5277531");
+        }
+      }
+    }
+  }
+  cell (INV_X4) {
+    area : 6.256;
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.007338974;
+      rise_capacitance : 0.007338974;
+      fall_capacitance : 0.007338923;
+      max_transition : 1.5;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      max_capacitance : 0.32;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_9x7_320ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+          index_2 ("0.004, 0.008, 0.018, 0.036, 0.076, 0.156, 0.32");
+          values ("0.01707399, 0.02371073, 0.03977956, 0.06793525, 0.1296589, 0.2524776, 0.5038442", \
+            "0.02072841, 0.02712536, 0.04302519, 0.07123545, 0.1331343, 0.2561293, 0.5076664", \
+            "0.02772254, 0.03485586, 0.05035342, 0.07836427, 0.1402935, 0.263448, 0.5151764", \
+            "0.03809362, 0.04854832, 0.06786284, 0.09553994, 0.1570873, 0.2801933, 0.5320535", \
+            "0.05225206, 0.0668822, 0.09443527, 0.1302267, 0.1920542, 0.3145294, 0.5661635", \
+            "0.07473086, 0.09370112, 0.1315876, 0.182569, 0.263487, 0.3870276, 0.6374771", \
+            "0.113274, 0.1367882, 0.1851673, 0.254263, 0.3685135, 0.5300111, 0.7830446", \
+            "0.1441456, 0.1702501, 0.2243826, 0.3030265, 0.4374666, 0.6307511, 0.9107809", \
+            "0.1859732, 0.2146575, 0.2748905, 0.3631676, 0.5181507, 0.7475337, 1.080378");
+        }
+        cell_fall (delay_9x7_320ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+          index_2 ("0.004, 0.008, 0.018, 0.036, 0.076, 0.156, 0.32");
+          values ("0.009164306, 0.01162097, 0.01755947, 0.02807178, 0.0512998, 0.09765609, 0.1926453", \
+            "0.01147704, 0.01471749, 0.02086485, 0.03139104, 0.05464021, 0.1010403, 0.1960772", \
+            "0.01372282, 0.01840324, 0.0269477, 0.03814097, 0.06135789, 0.1077591, 0.2028272", \
+            "0.01529369, 0.02211984, 0.03473848, 0.05097994, 0.07671037, 0.1229644, 0.2179896", \
+            "0.01412802, 0.02375104, 0.04168247, 0.06509105, 0.1019803, 0.1538453, 0.248498", \
+            "0.005823123, 0.01941133, 0.04471877, 0.07786286, 0.1307447, 0.2050423, 0.3121493", \
+            "-0.01856562, 0.0002838215, 0.03572833, 0.08223209, 0.1565275, 0.2620379, 0.4143024", \
+            "-0.04287159, -0.02079524, 0.02116416, 0.07650087, 0.1649355, 0.2906791, 0.4731728", \
+            "-0.07926952, -0.05376614, -0.004533388, 0.06095978, 0.1659181, 0.3150692, 0.5324582");
+        }
+        rise_transition (delay_9x7_320ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+          index_2 ("0.004, 0.008, 0.018, 0.036, 0.076, 0.156, 0.32");
+          values ("0.01474558, 0.02402988, 0.04721159, 0.08892802, 0.1816211, 0.3669993, 0.7470313", \
+            "0.01534299, 0.02402834, 0.04720874, 0.0889282, 0.1816191, 0.3670044, 0.747036", \
+            "0.01984869, 0.02682124, 0.04755761, 0.08892743, 0.1816178, 0.3670044, 0.747035", \
+            "0.02932566, 0.03771271, 0.05469395, 0.09086909, 0.1816194, 0.3670012, 0.7470316", \
+            "0.04228151, 0.05420331, 0.07599863, 0.1068157, 0.1861739, 0.3670012, 0.7470289", \
+            "0.06182704, 0.07820048, 0.1096467, 0.1499177, 0.219311, 0.3773415, 0.7470378", \
+            "0.0960917, 0.1153289, 0.1571236, 0.214998, 0.3054189, 0.4442573, 0.7681547", \
+            "0.1249718, 0.1450033, 0.1907015, 0.2585188, 0.3677965, 0.5203883, 0.8163831", \
+            "0.1654979, 0.1858544, 0.2342857, 0.310595, 0.4411395, 0.6227906, 0.9079212");
+        }
+        fall_transition (delay_9x7_320ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+          index_2 ("0.004, 0.008, 0.018, 0.036, 0.076, 0.156, 0.32");
+          values ("0.005241122, 0.007976479, 0.0155304, 0.02924982, 0.05973144, 0.1206988, 0.2456751", \
+            "0.007442662, 0.009688007, 0.01606694, 0.0292491, 0.05972422, 0.1206846, 0.2456736", \
+            "0.01106456, 0.01418647, 0.02005981, 0.03102465, 0.05973396, 0.1206923, 0.2456631", \
+            "0.01747422, 0.02193882, 0.03025544, 0.04122547, 0.06452731, 0.120897, 0.245655", \
+            "0.02801755, 0.03410223, 0.04567964, 0.06105527, 0.08569538, 0.1316375, 0.2462663", \
+            "0.04681167, 0.05504054, 0.070723, 0.09194792, 0.1266101, 0.1760094, 0.2693486", \
+            "0.08083266, 0.09164454, 0.1127302, 0.1412524, 0.1886297, 0.2577604, 0.3587634", \
+            "0.1090531, 0.1211238, 0.145513, 0.1787695, 0.2338892, 0.3154209, 0.4355689", \
+            "0.1483322, 0.1612149, 0.1889436, 0.2275635, 0.2915748, 0.3865007, 0.5288545");
         }
       }
     }
@@ -143,16 +241,16 @@ library (partivolt_ff_n40C_1v95) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.002178649;
-      rise_capacitance : 0.002178649;
-      fall_capacitance : 0.002178626;
+      capacitance : 0.001841354;
+      rise_capacitance : 0.001841354;
+      fall_capacitance : 0.001841328;
       max_transition : 1.5;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.002140069;
-      rise_capacitance : 0.002140069;
-      fall_capacitance : 0.002122708;
+      capacitance : 0.001802779;
+      rise_capacitance : 0.001802779;
+      fall_capacitance : 0.001785303;
       max_transition : 1.5;
     }
     pin (Y) {
@@ -163,106 +261,114 @@ library (partivolt_ff_n40C_1v95) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        cell_rise (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.02122505, 0.02659595, 0.03981824, 0.06305367, 0.1137943, 0.2144931, 0.4204188", \
-            "0.02771929, 0.03378087, 0.04660089, 0.06970408, 0.1205326, 0.2213824, 0.4274292", \
-            "0.03709607, 0.04573745, 0.06251827, 0.08583152, 0.1362957, 0.2371272, 0.4432739", \
-            "0.04965597, 0.06142531, 0.08490665, 0.1166829, 0.1693821, 0.2694802, 0.475361", \
-            "0.06914212, 0.08426223, 0.1155461, 0.1597723, 0.2324324, 0.3383475, 0.5426921", \
-            "0.1008151, 0.1200224, 0.1599195, 0.2179093, 0.3179329, 0.463905, 0.6812208", \
-            "0.1251877, 0.1468196, 0.1920168, 0.2577733, 0.3732296, 0.5461167, 0.8005142", \
-            "0.1574809, 0.1815346, 0.2325024, 0.3068758, 0.4381529, 0.6399597, 0.9416899");
+          values ("0.01953516, 0.026231, 0.04223533, 0.07010319, 0.1311084, 0.2524981, 0.5009941", \
+            "0.02288948, 0.02939085, 0.0453506, 0.07337323, 0.1345936, 0.2561394, 0.5047359", \
+            "0.03013684, 0.03677818, 0.05236437, 0.08030272, 0.141673, 0.263414, 0.5121587", \
+            "0.04137439, 0.05105987, 0.06959378, 0.09705433, 0.1581744, 0.2799956, 0.5289084", \
+            "0.05672274, 0.07024855, 0.09651144, 0.1314233, 0.1926203, 0.313928, 0.5627385", \
+            "0.0806479, 0.0983228, 0.1342985, 0.1837413, 0.263396, 0.3856901, 0.6334198", \
+            "0.120465, 0.1428799, 0.1891395, 0.25573, 0.3675371, 0.5273232, 0.7778469", \
+            "0.1515644, 0.1768705, 0.2291987, 0.3050691, 0.4360613, 0.6268222, 0.9047472", \
+            "0.1929721, 0.2213176, 0.280367, 0.366105, 0.5166442, 0.742181, 1.0723");
         }
-        cell_fall (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        cell_fall (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.01713959, 0.02091118, 0.03009443, 0.04626497, 0.08181054, 0.1526251, 0.2976339", \
-            "0.02091002, 0.02603523, 0.03606592, 0.05223871, 0.08784151, 0.1587085, 0.303754", \
-            "0.02454833, 0.03195357, 0.04643792, 0.06600994, 0.1016782, 0.1725194, 0.3175771", \
-            "0.02621437, 0.0363343, 0.05656269, 0.08424128, 0.1293394, 0.200593, 0.3454367", \
-            "0.0228966, 0.03663806, 0.06406731, 0.1022575, 0.1657173, 0.2572727, 0.4035461", \
-            "0.007405648, 0.02589649, 0.06294737, 0.1144085, 0.2009792, 0.3286316, 0.5170367", \
-            "-0.009617836, 0.01173283, 0.0548707, 0.1149549, 0.2158616, 0.3660025, 0.5897014", \
-            "-0.03600327, -0.01168522, 0.0381267, 0.1080093, 0.2254144, 0.4002711, 0.6642063");
+          values ("0.01318117, 0.01691072, 0.02595511, 0.04198376, 0.07741266, 0.1481576, 0.2931239", \
+            "0.0160224, 0.01980425, 0.02888668, 0.04496325, 0.08043277, 0.1512034, 0.296189", \
+            "0.01945755, 0.02477652, 0.03499242, 0.05104961, 0.08653723, 0.157329, 0.3023311", \
+            "0.02259639, 0.03029182, 0.0451056, 0.06488695, 0.1004981, 0.1712206, 0.3161995", \
+            "0.02336338, 0.03398069, 0.0547685, 0.08282031, 0.1281883, 0.1994112, 0.3441355", \
+            "0.01787878, 0.03251048, 0.06111746, 0.1001619, 0.1642004, 0.2560758, 0.4023505", \
+            "-0.002421441, 0.01752869, 0.05670972, 0.1101328, 0.1984115, 0.32693, 0.515766", \
+            "-0.02388484, -0.0006488031, 0.04529217, 0.1081181, 0.2118383, 0.3636774, 0.5881449", \
+            "-0.05683122, -0.03005455, 0.02342833, 0.09700182, 0.2185924, 0.3966442, 0.6621141");
         }
-        rise_transition (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        rise_transition (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.01581736, 0.02269122, 0.04112966, 0.07431692, 0.1480597, 0.2955402, 0.5978722", \
-            "0.02051365, 0.02587207, 0.04184777, 0.0743165, 0.1480594, 0.2955407, 0.5978723", \
-            "0.03064756, 0.03733348, 0.0505024, 0.07779731, 0.148059, 0.2955407, 0.5978729", \
-            "0.04478009, 0.05425707, 0.0725448, 0.09724175, 0.1565254, 0.2956186, 0.597872", \
-            "0.06757774, 0.08000002, 0.1057937, 0.1406754, 0.1972587, 0.3148323, 0.5982869", \
-            "0.1088752, 0.1232345, 0.1555844, 0.2039069, 0.283451, 0.397211, 0.6378678", \
-            "0.1435472, 0.1586296, 0.1935172, 0.2481145, 0.3428885, 0.4775215, 0.7008966", \
-            "0.1919466, 0.2074034, 0.2443986, 0.3041004, 0.4138692, 0.575044, 0.8100195");
+          values ("0.01752679, 0.02669251, 0.04959766, 0.09082402, 0.1824317, 0.3656462, 0.7412326", \
+            "0.01772603, 0.02669012, 0.049597, 0.09082284, 0.1824319, 0.3656463, 0.7412325", \
+            "0.0216106, 0.02885856, 0.0497576, 0.0908233, 0.1824319, 0.3656462, 0.7412321", \
+            "0.03185792, 0.03967114, 0.05642904, 0.0925088, 0.1824316, 0.3656456, 0.7412326", \
+            "0.04597423, 0.05692064, 0.07777845, 0.1081974, 0.1868406, 0.3656462, 0.7412325", \
+            "0.06746205, 0.08240285, 0.1121295, 0.1514316, 0.2200546, 0.3761352, 0.7412328", \
+            "0.1046711, 0.1224352, 0.1613873, 0.2170261, 0.3062222, 0.4437523, 0.7631285", \
+            "0.1354916, 0.1543671, 0.1969632, 0.2614003, 0.3684738, 0.5201966, 0.8122698", \
+            "0.1782007, 0.1979238, 0.2435472, 0.3154079, 0.4419078, 0.6221592, 0.904899");
         }
-        fall_transition (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        fall_transition (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.01140547, 0.01555776, 0.0269736, 0.04820814, 0.09538696, 0.1897387, 0.3831572", \
-            "0.01559752, 0.01953708, 0.02891231, 0.04844289, 0.09538767, 0.1897392, 0.3831574", \
-            "0.02292653, 0.02825141, 0.03895581, 0.0550799, 0.09669043, 0.1897373, 0.3831574", \
-            "0.03491859, 0.04189042, 0.05609122, 0.07590024, 0.1117149, 0.1934338, 0.3831565", \
-            "0.05650351, 0.06542807, 0.0836788, 0.1100505, 0.1549374, 0.2262578, 0.3919325", \
-            "0.09578494, 0.1070526, 0.1304133, 0.1639846, 0.223173, 0.3130809, 0.4590315", \
-            "0.1285655, 0.1408542, 0.1672311, 0.2053952, 0.2724109, 0.3766083, 0.5375472", \
-            "0.1744679, 0.1872101, 0.2163557, 0.2596357, 0.3353808, 0.4543268, 0.6397546");
+          values ("0.009685175, 0.01442034, 0.02622591, 0.04745859, 0.09463966, 0.1889922, 0.3824088", \
+            "0.01097919, 0.01501212, 0.02622105, 0.04746086, 0.09463981, 0.1889921, 0.3824102", \
+            "0.01512467, 0.01928069, 0.02846018, 0.04779516, 0.09463987, 0.188991, 0.3824101", \
+            "0.02235853, 0.02777994, 0.03861325, 0.05473507, 0.09609872, 0.1889922, 0.3824107", \
+            "0.03422597, 0.04136689, 0.05568129, 0.07559043, 0.1114147, 0.1928694, 0.3824106", \
+            "0.05513264, 0.0645359, 0.08328994, 0.1098102, 0.154711, 0.2260059, 0.3913893", \
+            "0.09216262, 0.1045424, 0.1292465, 0.1637813, 0.2232961, 0.313017, 0.4588396", \
+            "0.1223076, 0.1363452, 0.1648637, 0.20466, 0.2728221, 0.3768567, 0.5375458", \
+            "0.1637058, 0.1791532, 0.2117215, 0.2576285, 0.3356234, 0.4552228, 0.6400379");
         }
       }
       timing () {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        cell_rise (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.02738977, 0.0327083, 0.04570013, 0.06866213, 0.1191646, 0.2197268, 0.4255808", \
-            "0.03466335, 0.03982501, 0.05265975, 0.07557402, 0.1261124, 0.2267359, 0.4326427", \
-            "0.04753173, 0.05461813, 0.06933769, 0.09192609, 0.1421906, 0.2427309, 0.4486381", \
-            "0.06450467, 0.07434055, 0.09495682, 0.1242756, 0.175531, 0.2754067, 0.4809792", \
-            "0.08927249, 0.1022005, 0.1301625, 0.171088, 0.2404538, 0.3445749, 0.5486546", \
-            "0.1286356, 0.1449272, 0.1805677, 0.2345806, 0.3301213, 0.472339, 0.6875565", \
-            "0.1587293, 0.1770719, 0.2171731, 0.2781941, 0.3885224, 0.5567713, 0.8076539", \
-            "0.1982448, 0.218813, 0.2638465, 0.3323429, 0.4574527, 0.6536336, 0.9507563");
+          values ("0.02710285, 0.03350312, 0.04908664, 0.07666951, 0.1374956, 0.2588013, 0.5072593", \
+            "0.03045228, 0.03684983, 0.05248936, 0.08016476, 0.1410913, 0.2624683, 0.5109759", \
+            "0.03796831, 0.04424489, 0.05976886, 0.08743345, 0.1484294, 0.2698883, 0.5184603", \
+            "0.05310276, 0.06093861, 0.07716347, 0.1045124, 0.1653339, 0.2867787, 0.5353926", \
+            "0.07370787, 0.08476101, 0.1075962, 0.1397519, 0.2001291, 0.3211182, 0.5695351", \
+            "0.1037993, 0.1187597, 0.1505699, 0.1960968, 0.2721102, 0.3932652, 0.6406404", \
+            "0.1515599, 0.1705662, 0.2119985, 0.27392, 0.3805847, 0.5363573, 0.7854982", \
+            "0.1883634, 0.2097349, 0.2564121, 0.32711, 0.4522786, 0.6380524, 0.9126325", \
+            "0.2369279, 0.2608995, 0.3132494, 0.3928434, 0.5368089, 0.7563099, 1.081769");
         }
-        cell_fall (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        cell_fall (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.01968364, 0.0234778, 0.03263306, 0.04876162, 0.08426958, 0.1550635, 0.3000662", \
-            "0.02352925, 0.02808482, 0.03782937, 0.05409871, 0.08973405, 0.1606071, 0.3056548", \
-            "0.0279752, 0.03437305, 0.04716824, 0.06562631, 0.1017964, 0.1728964, 0.3180778", \
-            "0.03029081, 0.03940779, 0.0575398, 0.08237774, 0.1246652, 0.1971079, 0.3426993", \
-            "0.02703779, 0.0399261, 0.06541814, 0.1003953, 0.1580024, 0.243808, 0.3925892", \
-            "0.01088731, 0.02875027, 0.06420057, 0.1126976, 0.1927195, 0.309198, 0.4859305", \
-            "-0.006769976, 0.01410187, 0.05583816, 0.1131555, 0.2076312, 0.3454671, 0.5506013", \
-            "-0.03436193, -0.01017416, 0.03858837, 0.1059591, 0.2171747, 0.3793527, 0.6207179");
+          values ("0.01592253, 0.01960548, 0.02859037, 0.04458193, 0.0799884, 0.1507232, 0.2956937", \
+            "0.01857028, 0.02232627, 0.03138431, 0.04742913, 0.08287429, 0.1536315, 0.2986141", \
+            "0.02225515, 0.02690222, 0.03669148, 0.05286084, 0.08839832, 0.1592094, 0.3042221", \
+            "0.02632582, 0.0329293, 0.04593691, 0.06446563, 0.1005639, 0.1715652, 0.316682", \
+            "0.02801301, 0.03747564, 0.05599612, 0.08108898, 0.1234963, 0.195876, 0.341368", \
+            "0.0230945, 0.03668984, 0.06306974, 0.09865701, 0.1566584, 0.2426206, 0.391351", \
+            "0.002775692, 0.02195147, 0.05924331, 0.1093246, 0.1906429, 0.3077357, 0.484698", \
+            "-0.01879165, 0.003783794, 0.04804085, 0.1077057, 0.2044372, 0.3435659, 0.5492229", \
+            "-0.05200747, -0.02568499, 0.02635932, 0.09699915, 0.211731, 0.3764569, 0.6189786");
         }
-        rise_transition (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        rise_transition (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.02077163, 0.02817744, 0.04665535, 0.07990003, 0.15373, 0.3013114, 0.6037471", \
-            "0.02357155, 0.02985746, 0.04690685, 0.07990011, 0.1537311, 0.3013117, 0.6037474", \
-            "0.03390239, 0.04007342, 0.05389291, 0.0825098, 0.1537302, 0.3013114, 0.6037467", \
-            "0.04913025, 0.05795657, 0.07541542, 0.1002178, 0.1611787, 0.3013393, 0.6037474", \
-            "0.07159766, 0.08415563, 0.1094059, 0.1435495, 0.2001046, 0.3194672, 0.6040725", \
-            "0.1076407, 0.1239517, 0.1581307, 0.2067534, 0.2859185, 0.3998815, 0.6425348", \
-            "0.136478, 0.1547188, 0.1932574, 0.2497675, 0.3449373, 0.4795807, 0.7045513", \
-            "0.175915, 0.196141, 0.2388896, 0.3026774, 0.4145641, 0.576429, 0.8122513");
+          values ("0.02420921, 0.03340413, 0.05637151, 0.09767592, 0.1893979, 0.3727329, 0.7484436", \
+            "0.0242112, 0.03340625, 0.05637188, 0.0976761, 0.1893977, 0.3727336, 0.7484432", \
+            "0.02601172, 0.03427115, 0.05637354, 0.09767662, 0.189397, 0.372733, 0.7484435", \
+            "0.03568753, 0.04266645, 0.06122575, 0.09872276, 0.189398, 0.3727331, 0.7484435", \
+            "0.05128572, 0.06125493, 0.08113926, 0.1125594, 0.1930155, 0.3727328, 0.7484434", \
+            "0.07384614, 0.08823369, 0.1166155, 0.1548618, 0.2243321, 0.3823184, 0.7484434", \
+            "0.1077205, 0.1268906, 0.1664463, 0.2212767, 0.3094647, 0.4479665, 0.7693894", \
+            "0.1338683, 0.1554325, 0.2006462, 0.2655252, 0.3718166, 0.5230653, 0.8175635", \
+            "0.1690986, 0.1931056, 0.2436086, 0.3181061, 0.4449064, 0.624822, 0.908919");
         }
-        fall_transition (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        fall_transition (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.01088424, 0.01532273, 0.02698158, 0.04820925, 0.09538622, 0.1897393, 0.3831562", \
-            "0.01366765, 0.01754763, 0.02800212, 0.04833788, 0.09538747, 0.1897383, 0.3831573", \
-            "0.02022935, 0.02453123, 0.03443728, 0.0521849, 0.09615608, 0.1897389, 0.3831563", \
-            "0.03140338, 0.03674973, 0.04841758, 0.06658427, 0.1052763, 0.1919232, 0.3831568", \
-            "0.05171414, 0.05815458, 0.07250109, 0.09453088, 0.1357546, 0.2124188, 0.3883684", \
-            "0.08803573, 0.09570751, 0.1134731, 0.1407893, 0.190997, 0.2741079, 0.4308115", \
-            "0.1167885, 0.1251962, 0.1452314, 0.1762184, 0.2324725, 0.3241624, 0.4842896", \
-            "0.155182, 0.1641512, 0.1866497, 0.2220353, 0.2857101, 0.3878016, 0.55957");
+          values ("0.00971888, 0.01443024, 0.02622497, 0.0474606, 0.09463848, 0.1889922, 0.3824104", \
+            "0.01030453, 0.01468563, 0.02623834, 0.04746107, 0.09463968, 0.1889918, 0.3824107", \
+            "0.0132144, 0.01710309, 0.02741639, 0.04764819, 0.09464, 0.1889922, 0.3824102", \
+            "0.0197719, 0.02411391, 0.03402907, 0.05168688, 0.09549081, 0.1889914, 0.3824103", \
+            "0.03080816, 0.03625454, 0.04801032, 0.0662136, 0.1048198, 0.1912735, 0.3824091", \
+            "0.05056256, 0.05727612, 0.07198838, 0.09418108, 0.1354224, 0.2119968, 0.3877312", \
+            "0.08550536, 0.0936843, 0.112249, 0.1402671, 0.1908387, 0.2738624, 0.4304211", \
+            "0.1128125, 0.1219974, 0.1431872, 0.1752286, 0.2323773, 0.3241098, 0.4840429", \
+            "0.1485088, 0.1588389, 0.1832017, 0.2201535, 0.2853481, 0.3881013, 0.5595334");
         }
       }
     }
@@ -287,9 +393,9 @@ library (partivolt_ff_n40C_1v95) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.001732718;
-      rise_capacitance : 0.001732718;
-      fall_capacitance : 0.001732697;
+      capacitance : 0.001485185;
+      rise_capacitance : 0.001485185;
+      fall_capacitance : 0.001485164;
       max_transition : 1.5;
     }
     pin (X) {
@@ -300,53 +406,57 @@ library (partivolt_ff_n40C_1v95) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        cell_rise (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.03295249, 0.0390843, 0.05386566, 0.07982467, 0.1368118, 0.2503178, 0.4827734", \
-            "0.03801438, 0.04407506, 0.05879304, 0.08478957, 0.1418701, 0.2554495, 0.4879501", \
-            "0.04426833, 0.05036899, 0.06510324, 0.09114483, 0.1482719, 0.2619322, 0.4944912", \
-            "0.05002066, 0.05636888, 0.07104156, 0.097019, 0.1543424, 0.2680413, 0.5006556", \
-            "0.05243953, 0.05993896, 0.07532941, 0.1013422, 0.1585774, 0.2725048, 0.5052012", \
-            "0.04390315, 0.05365756, 0.07219966, 0.09944648, 0.1574333, 0.2717053, 0.5045827", \
-            "0.03084481, 0.04208685, 0.06348384, 0.0929753, 0.1519599, 0.2672976, 0.5004616", \
-            "0.00852785, 0.02134357, 0.04619339, 0.07974027, 0.1409447, 0.258004, 0.4926207");
+          values ("0.03083845, 0.03858417, 0.05716163, 0.0897613, 0.1615123, 0.3046416, 0.5979009", \
+            "0.03374691, 0.04142857, 0.06001788, 0.09270957, 0.1645561, 0.307737, 0.6010075", \
+            "0.03837042, 0.04596952, 0.06451123, 0.09726623, 0.1692315, 0.3125001, 0.6058283", \
+            "0.04382302, 0.05140309, 0.06997513, 0.1027576, 0.1748043, 0.3181774, 0.6115763", \
+            "0.04846792, 0.05608746, 0.07446575, 0.1072529, 0.1794717, 0.3229159, 0.6163933", \
+            "0.04902165, 0.05737557, 0.07593348, 0.1086002, 0.180754, 0.3244518, 0.617986", \
+            "0.03658893, 0.04716567, 0.06771467, 0.1008597, 0.1734041, 0.3171312, 0.6109507", \
+            "0.01979729, 0.03203073, 0.05517838, 0.08937441, 0.1626046, 0.3069317, 0.6007421", \
+            "-0.008236585, 0.005905144, 0.03264285, 0.0695588, 0.1439458, 0.2896161, 0.5839947");
         }
-        cell_fall (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        cell_fall (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.03809992, 0.04218536, 0.05079123, 0.06453058, 0.09360555, 0.1512117, 0.2691719", \
-            "0.04547247, 0.04956652, 0.05820935, 0.07199228, 0.1011152, 0.1587714, 0.2767773", \
-            "0.058738, 0.06319641, 0.07236845, 0.08646053, 0.1156569, 0.1733443, 0.2914213", \
-            "0.0761625, 0.08133861, 0.09132774, 0.1061248, 0.1359811, 0.1939021, 0.3119735", \
-            "0.1009016, 0.1071565, 0.1188829, 0.1348944, 0.1653235, 0.2234685, 0.3420881", \
-            "0.1397009, 0.1472576, 0.1616623, 0.1804921, 0.2128502, 0.2712596, 0.3896343", \
-            "0.1691839, 0.1776228, 0.193859, 0.2151965, 0.2500272, 0.3094798, 0.427773", \
-            "0.2076808, 0.2171871, 0.2355794, 0.2600808, 0.299085, 0.3610246, 0.4800296");
+          values ("0.03574548, 0.04002634, 0.04887706, 0.06280519, 0.09195619, 0.1495282, 0.2674393", \
+            "0.03927514, 0.04355206, 0.05241125, 0.06635408, 0.09552374, 0.1531135, 0.2710427", \
+            "0.0470158, 0.05130382, 0.06019667, 0.07417391, 0.1033818, 0.1610095, 0.2789721", \
+            "0.06166153, 0.06630108, 0.0756874, 0.08991, 0.119193, 0.1768541, 0.2948724", \
+            "0.08154298, 0.08688061, 0.09710155, 0.1121113, 0.1421201, 0.1999629, 0.3179809", \
+            "0.1104165, 0.116812, 0.1286994, 0.1448865, 0.175508, 0.2337009, 0.3522416", \
+            "0.1565812, 0.1642236, 0.1785886, 0.197258, 0.2295682, 0.2880091, 0.4063774", \
+            "0.1923161, 0.2008049, 0.2168701, 0.2377515, 0.2720841, 0.3313686, 0.4496249", \
+            "0.2395285, 0.2490481, 0.2671538, 0.2909016, 0.3286819, 0.389987, 0.5087782");
         }
-        rise_transition (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        rise_transition (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.01550652, 0.02384929, 0.04502813, 0.08330663, 0.1683818, 0.3385134, 0.6872735", \
-            "0.01583752, 0.02400863, 0.04505003, 0.08330833, 0.1683822, 0.3385134, 0.6872734", \
-            "0.01678611, 0.02466564, 0.04544945, 0.08349954, 0.1683863, 0.3385131, 0.687273", \
-            "0.01908179, 0.02617772, 0.04602307, 0.08385107, 0.168722, 0.3386173, 0.6872728", \
-            "0.02410077, 0.03060436, 0.04857116, 0.08486638, 0.1692134, 0.3390039, 0.6874601", \
-            "0.03222958, 0.03977815, 0.05646036, 0.08982913, 0.1717454, 0.3403664, 0.687993", \
-            "0.0379138, 0.04666233, 0.06422238, 0.09593536, 0.1753491, 0.3427688, 0.6891257", \
-            "0.04483339, 0.05509555, 0.07499177, 0.1060611, 0.1821909, 0.3473661, 0.6919942");
+          values ("0.01851552, 0.02932741, 0.05650292, 0.1054483, 0.2142062, 0.4317121, 0.8775938", \
+            "0.01853023, 0.02933231, 0.05650255, 0.1054482, 0.2142055, 0.431712, 0.8775945", \
+            "0.01878868, 0.02944094, 0.05650833, 0.1054478, 0.2142063, 0.4317114, 0.8775942", \
+            "0.01938962, 0.0298767, 0.05681735, 0.1055961, 0.2142061, 0.4317115, 0.8775943", \
+            "0.02096221, 0.03073269, 0.0571135, 0.1059167, 0.2144827, 0.4317379, 0.8775944", \
+            "0.02514912, 0.03384778, 0.05847787, 0.1063797, 0.2148669, 0.4320978, 0.8776931", \
+            "0.03295632, 0.04165698, 0.06384655, 0.1091782, 0.2162807, 0.4328304, 0.878073", \
+            "0.03850484, 0.04822062, 0.06983245, 0.1130809, 0.2185076, 0.43421, 0.8785557", \
+            "0.04519131, 0.0564026, 0.07905814, 0.1201912, 0.2226091, 0.4372379, 0.8800609");
         }
-        fall_transition (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        fall_transition (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.01042272, 0.01420502, 0.02327916, 0.03971718, 0.07739707, 0.1542099, 0.3123158", \
-            "0.01058013, 0.01433009, 0.0233524, 0.03974689, 0.07740461, 0.1542105, 0.3123173", \
-            "0.01232685, 0.01598066, 0.02471445, 0.04055772, 0.0776179, 0.1542285, 0.3123151", \
-            "0.01540273, 0.01899535, 0.02729601, 0.0427084, 0.07917733, 0.1548614, 0.3123348", \
-            "0.01968348, 0.02382142, 0.03206509, 0.04632861, 0.08105818, 0.156222, 0.3132866", \
-            "0.02595389, 0.03087337, 0.04032045, 0.05401502, 0.08579198, 0.1577369, 0.3142023", \
-            "0.03083484, 0.03622915, 0.04680632, 0.06114684, 0.09148249, 0.1604853, 0.3147671", \
-            "0.03729787, 0.04324446, 0.05513774, 0.0711322, 0.1009178, 0.166506, 0.3170162");
+          values ("0.01072157, 0.01459432, 0.02374629, 0.04009568, 0.07752059, 0.1541509, 0.312221", \
+            "0.01074513, 0.01461339, 0.02375427, 0.04009723, 0.07751995, 0.1541512, 0.3122196", \
+            "0.01085599, 0.01470061, 0.02380096, 0.04011721, 0.07752473, 0.1541513, 0.312221", \
+            "0.01251066, 0.01626418, 0.0250021, 0.04081008, 0.07772091, 0.1541745, 0.3122205", \
+            "0.0155709, 0.019229, 0.02765649, 0.04311016, 0.07933094, 0.1547848, 0.3122381", \
+            "0.01988955, 0.02401069, 0.03231083, 0.04668312, 0.08138254, 0.1563111, 0.3131877", \
+            "0.02587655, 0.0307108, 0.03993845, 0.05363947, 0.08567391, 0.157772, 0.3142256", \
+            "0.03041626, 0.03569505, 0.0458834, 0.05991153, 0.09051832, 0.1600936, 0.3146814", \
+            "0.03638398, 0.04218679, 0.05357041, 0.06878488, 0.09854923, 0.165092, 0.3165395");
         }
       }
     }

@@ -33,11 +33,17 @@ library (partivolt_ss_100C_1v60) {
   voltage_map (VGND, 0);
   voltage_map (VPB, 1.6);
   voltage_map (VNB, 0);
-  lu_table_template (delay_8x7) {
+  lu_table_template (delay_9x7_80ff) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+    index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
     index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
+  }
+  lu_table_template (delay_9x7_320ff) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+    index_2 ("0.004, 0.008, 0.018, 0.036, 0.076, 0.156, 0.32");
   }
   cell (INV_X1) {
     area : 3.7536;
@@ -59,9 +65,9 @@ library (partivolt_ss_100C_1v60) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.002102353;
-      rise_capacitance : 0.002101941;
-      fall_capacitance : 0.002102353;
+      capacitance : 0.001762775;
+      rise_capacitance : 0.0017623;
+      fall_capacitance : 0.001762775;
       max_transition : 1.5;
     }
     pin (Y) {
@@ -72,53 +78,145 @@ library (partivolt_ss_100C_1v60) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        cell_rise (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.02895361, 0.0364857, 0.05474207, 0.0868809, 0.1575733, 0.298456, 0.5869704", \
-            "0.03690115, 0.04426497, 0.06246955, 0.09471578, 0.1655735, 0.3065857, 0.5952003", \
-            "0.05149096, 0.06159555, 0.0807348, 0.112827, 0.1837538, 0.3249152, 0.6136605", \
-            "0.06884492, 0.08434655, 0.1132478, 0.1501381, 0.2207094, 0.3618219, 0.6506473", \
-            "0.08849664, 0.1116837, 0.1556776, 0.2120501, 0.2980256, 0.4385262, 0.727063", \
-            "0.1085808, 0.1411976, 0.205189, 0.289638, 0.4196151, 0.5935684, 0.8811849", \
-            "0.1185054, 0.1566953, 0.2327386, 0.3351783, 0.4953703, 0.7104084, 1.015483", \
-            "0.1271537, 0.1714301, 0.2605035, 0.3827285, 0.5778274, 0.842627, 1.204012");
+          values ("0.03182324, 0.04249497, 0.06823447, 0.1137263, 0.2141577, 0.4146197, 0.8253383", \
+            "0.03518704, 0.04588647, 0.07182502, 0.1175329, 0.2181491, 0.4187303, 0.8295457", \
+            "0.04296761, 0.05349496, 0.07941846, 0.1253027, 0.2261562, 0.4269139, 0.8378537", \
+            "0.06014985, 0.07206352, 0.09757639, 0.143361, 0.2443801, 0.4453708, 0.8564972", \
+            "0.08257808, 0.100807, 0.134537, 0.1807367, 0.2814841, 0.4825441, 0.8938499", \
+            "0.1104943, 0.138009, 0.1893178, 0.2545156, 0.3592765, 0.559798, 0.9709921", \
+            "0.1435856, 0.1828818, 0.2585072, 0.3565035, 0.5061585, 0.716331, 1.126455", \
+            "0.1633986, 0.2096227, 0.3002136, 0.4199246, 0.6045317, 0.8521985, 1.261836", \
+            "0.1851175, 0.2388046, 0.3455305, 0.4895564, 0.7154414, 1.019597, 1.453181");
         }
-        cell_fall (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        cell_fall (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.02419293, 0.02946295, 0.04213238, 0.06440048, 0.1134179, 0.2111582, 0.4113553", \
-            "0.03220963, 0.03757034, 0.05032981, 0.07273052, 0.1218732, 0.2196974, 0.4199614", \
-            "0.04555816, 0.05372101, 0.06920492, 0.09170863, 0.1409737, 0.2389097, 0.4392572", \
-            "0.06331983, 0.07553882, 0.09876454, 0.128986, 0.1795081, 0.2774666, 0.4778738", \
-            "0.08745464, 0.1055658, 0.1401587, 0.1852994, 0.2556196, 0.3572628, 0.5574959", \
-            "0.119097, 0.1454224, 0.1960015, 0.2624699, 0.3663951, 0.5087222, 0.7176587", \
-            "0.1391602, 0.1708739, 0.2320596, 0.312826, 0.4396321, 0.613521, 0.8567384", \
-            "0.1618259, 0.1997162, 0.2731865, 0.3706577, 0.5244366, 0.7360115, 1.031617");
+          values ("0.01869649, 0.02379972, 0.03621296, 0.05829335, 0.1071764, 0.2048321, 0.4049559", \
+            "0.02267656, 0.02784727, 0.04036062, 0.06251439, 0.1114509, 0.2091489, 0.4093259", \
+            "0.03067067, 0.03614733, 0.04873342, 0.07097114, 0.1199792, 0.2177252, 0.4179481", \
+            "0.043397, 0.05189545, 0.06772001, 0.09014731, 0.1392158, 0.2370163, 0.437285", \
+            "0.06005075, 0.07287167, 0.09675357, 0.1273748, 0.1779313, 0.2757013, 0.4759756", \
+            "0.0819026, 0.1011035, 0.1369765, 0.1829827, 0.2538921, 0.3556513, 0.5557083", \
+            "0.108454, 0.13677, 0.1898964, 0.2582849, 0.3636752, 0.5068084, 0.7159644", \
+            "0.12368, 0.1580829, 0.2228826, 0.3065583, 0.4357465, 0.6110193, 0.8549806", \
+            "0.1391209, 0.1805732, 0.2590586, 0.3608485, 0.5184483, 0.7324251, 1.02933");
         }
-        rise_transition (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        rise_transition (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.02257381, 0.03296847, 0.0589757, 0.1057907, 0.2098112, 0.4178572, 0.8443392", \
-            "0.02444052, 0.03353008, 0.05897275, 0.1057919, 0.2098141, 0.4178566, 0.8443389", \
-            "0.03629592, 0.04270767, 0.06285772, 0.1059951, 0.2098116, 0.417856, 0.8443421", \
-            "0.05565385, 0.06568432, 0.08446455, 0.1181964, 0.2110903, 0.4178571, 0.8443418", \
-            "0.08571072, 0.101317, 0.1297084, 0.1659846, 0.2388546, 0.4218357, 0.844342", \
-            "0.1293932, 0.1532126, 0.1975432, 0.2524643, 0.3353592, 0.4803186, 0.8532993", \
-            "0.1604019, 0.1890938, 0.2440497, 0.3132895, 0.4156235, 0.5584809, 0.8920395", \
-            "0.1995137, 0.2332335, 0.2996883, 0.3859802, 0.5139617, 0.6821977, 0.9779017");
+          values ("0.02970148, 0.04452863, 0.08160448, 0.14834, 0.2966396, 0.5932352, 1.201252", \
+            "0.02969773, 0.04452497, 0.08160515, 0.1483411, 0.2966393, 0.5932341, 1.201252", \
+            "0.03029208, 0.04452891, 0.08160313, 0.1483411, 0.2966382, 0.5932346, 1.201252", \
+            "0.03963233, 0.05041799, 0.08272215, 0.1483406, 0.2966388, 0.5932342, 1.201254", \
+            "0.06080232, 0.07317293, 0.0984701, 0.1536453, 0.296639, 0.593234, 1.201253", \
+            "0.09270616, 0.1113473, 0.1453021, 0.1910685, 0.3100393, 0.593234, 1.201253", \
+            "0.1381985, 0.1669066, 0.2190566, 0.2835685, 0.3870319, 0.6229792, 1.201253", \
+            "0.1694795, 0.2044407, 0.2695475, 0.3501445, 0.4713096, 0.6807938, 1.213758", \
+            "0.2080496, 0.24951, 0.3291302, 0.4298223, 0.5787497, 0.7865552, 1.266308");
         }
-        fall_transition (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        fall_transition (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.01383037, 0.02029936, 0.03656825, 0.06587143, 0.1309739, 0.2612051, 0.528189", \
-            "0.01597557, 0.02132677, 0.03658428, 0.06587146, 0.1309808, 0.26121, 0.5281886", \
-            "0.02477105, 0.03004524, 0.04171595, 0.06708559, 0.130981, 0.2612066, 0.528188", \
-            "0.03893037, 0.0464295, 0.06087199, 0.0813041, 0.1350795, 0.2612091, 0.5281858", \
-            "0.06231758, 0.07319194, 0.09386429, 0.1212713, 0.1670603, 0.2719769, 0.5281885", \
-            "0.1007491, 0.116423, 0.146146, 0.1852073, 0.2475439, 0.3388988, 0.5517431", \
-            "0.1300081, 0.1489439, 0.1848298, 0.2318873, 0.30658, 0.4127246, 0.6009036", \
-            "0.1678776, 0.1906697, 0.233923, 0.290502, 0.3800269, 0.5060921, 0.693927");
+          values ("0.01286767, 0.01938132, 0.03564482, 0.06493726, 0.1300435, 0.2602783, 0.5272523", \
+            "0.01287621, 0.01938707, 0.03563957, 0.06492946, 0.1300438, 0.2602788, 0.5272555", \
+            "0.01557494, 0.02075064, 0.03572739, 0.06493834, 0.1300463, 0.2602779, 0.5272524", \
+            "0.02436748, 0.02976271, 0.04134813, 0.0664193, 0.130049, 0.2602779, 0.5272581", \
+            "0.03850184, 0.04610186, 0.06068283, 0.0811152, 0.1344897, 0.260275, 0.5272577", \
+            "0.06212281, 0.07312515, 0.09383805, 0.1212638, 0.1670124, 0.2714562, 0.5272573", \
+            "0.1011401, 0.1171546, 0.1469741, 0.1858317, 0.2478856, 0.3390331, 0.5512761", \
+            "0.1307772, 0.1503314, 0.1865315, 0.2333553, 0.3074887, 0.4132182, 0.6008176", \
+            "0.1689516, 0.1928215, 0.2368382, 0.2933083, 0.3820286, 0.5072045, 0.694402");
+        }
+      }
+    }
+  }
+  cell (INV_X4) {
+    area : 6.256;
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.0070835;
+      rise_capacitance : 0.007081187;
+      fall_capacitance : 0.0070835;
+      max_transition : 1.5;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      max_capacitance : 0.32;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_9x7_320ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+          index_2 ("0.004, 0.008, 0.018, 0.036, 0.076, 0.156, 0.32");
+          values ("0.02803756, 0.03871163, 0.06420958, 0.1090757, 0.2080022, 0.4053531, 0.8099304", \
+            "0.03140968, 0.0420456, 0.06773442, 0.1128437, 0.211998, 0.4095508, 0.8140163", \
+            "0.0392822, 0.0496576, 0.07525834, 0.1205372, 0.2199574, 0.4177593, 0.8224778", \
+            "0.05512815, 0.06797851, 0.09335985, 0.1384726, 0.2380477, 0.4361198, 0.8411656", \
+            "0.07493784, 0.0944421, 0.1295121, 0.1757005, 0.2749346, 0.473055, 0.8783347", \
+            "0.09965313, 0.1285973, 0.1815644, 0.2479046, 0.3523814, 0.5498747, 0.9550055", \
+            "0.1304494, 0.1707624, 0.2474868, 0.3463706, 0.4967879, 0.7056975, 1.109619", \
+            "0.1500113, 0.1969547, 0.2878891, 0.407783, 0.5926759, 0.8404725, 1.244349", \
+            "0.1724984, 0.2266554, 0.3328118, 0.4758009, 0.700847, 1.004523, 1.434844");
+        }
+        cell_fall (delay_9x7_320ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+          index_2 ("0.004, 0.008, 0.018, 0.036, 0.076, 0.156, 0.32");
+          values ("0.0166137, 0.02160153, 0.03362956, 0.05496556, 0.1021556, 0.1964455, 0.3899202", \
+            "0.02049718, 0.02555443, 0.03769416, 0.059119, 0.1064048, 0.2007549, 0.3940354", \
+            "0.02779548, 0.03369256, 0.04589621, 0.06740797, 0.1147837, 0.2092402, 0.4026114", \
+            "0.03855418, 0.04767048, 0.06413673, 0.086205, 0.1336427, 0.2281806, 0.421718", \
+            "0.05203074, 0.06571388, 0.09051541, 0.1217224, 0.1715901, 0.2660932, 0.4596845", \
+            "0.06863642, 0.08897184, 0.1260088, 0.1727737, 0.2442009, 0.3444641, 0.5378323", \
+            "0.08671071, 0.1164136, 0.1708377, 0.2399504, 0.3458037, 0.4890897, 0.694908", \
+            "0.09563104, 0.1315139, 0.1975865, 0.2818315, 0.4112446, 0.5864873, 0.8301072", \
+            "0.1030656, 0.1460434, 0.2256807, 0.3277432, 0.4851102, 0.6986487, 0.9949235");
+        }
+        rise_transition (delay_9x7_320ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+          index_2 ("0.004, 0.008, 0.018, 0.036, 0.076, 0.156, 0.32");
+          values ("0.02501836, 0.03967026, 0.07625638, 0.1421256, 0.2884832, 0.5811918, 1.181253", \
+            "0.02502204, 0.03967107, 0.07626244, 0.1421188, 0.2884845, 0.5811974, 1.181237", \
+            "0.02626629, 0.03968322, 0.07626268, 0.142128, 0.2884851, 0.581193, 1.181253", \
+            "0.03705725, 0.04692351, 0.07789678, 0.142125, 0.2884851, 0.5811948, 1.181252", \
+            "0.05619479, 0.06958858, 0.09491023, 0.1483457, 0.2884816, 0.581197, 1.181255", \
+            "0.08460548, 0.1050941, 0.1410423, 0.1872516, 0.3033015, 0.5811986, 1.181241", \
+            "0.1249429, 0.1556334, 0.2108099, 0.2778582, 0.3821448, 0.6132493, 1.181244", \
+            "0.153343, 0.1899285, 0.2579148, 0.3416778, 0.4657726, 0.6725957, 1.195581", \
+            "0.1891166, 0.2316804, 0.3134271, 0.4173263, 0.5703797, 0.7795405, 1.250439");
+        }
+        fall_transition (delay_9x7_320ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+          index_2 ("0.004, 0.008, 0.018, 0.036, 0.076, 0.156, 0.32");
+          values ("0.01061288, 0.01689435, 0.03263805, 0.06098709, 0.1239899, 0.2499976, 0.5083331", \
+            "0.0108139, 0.01688736, 0.03263519, 0.06096734, 0.1239892, 0.2500061, 0.5083228", \
+            "0.01423075, 0.01885967, 0.03290935, 0.06097845, 0.1239839, 0.2499964, 0.5082982", \
+            "0.02251008, 0.02823289, 0.03950327, 0.06306672, 0.123993, 0.2500052, 0.5083344", \
+            "0.03575949, 0.04389079, 0.05898271, 0.07923494, 0.1295912, 0.2500013, 0.5083313", \
+            "0.0580151, 0.06978532, 0.09129771, 0.1192291, 0.1646431, 0.2634894, 0.5083019", \
+            "0.09503591, 0.1121435, 0.1430557, 0.1826424, 0.2452665, 0.3355747, 0.5368649", \
+            "0.1232975, 0.1441625, 0.1816496, 0.2292947, 0.3041089, 0.4101618, 0.5903037", \
+            "0.1598575, 0.185258, 0.2307918, 0.2881774, 0.3776446, 0.5033284, 0.6888436");
         }
       }
     }
@@ -143,16 +241,16 @@ library (partivolt_ss_100C_1v60) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.002102337;
-      rise_capacitance : 0.002101912;
-      fall_capacitance : 0.002102337;
+      capacitance : 0.0017626;
+      rise_capacitance : 0.001762287;
+      fall_capacitance : 0.0017626;
       max_transition : 1.5;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.0020709;
-      rise_capacitance : 0.0020709;
-      fall_capacitance : 0.002044972;
+      capacitance : 0.001731306;
+      rise_capacitance : 0.001731306;
+      fall_capacitance : 0.001706387;
       max_transition : 1.5;
     }
     pin (Y) {
@@ -163,106 +261,114 @@ library (partivolt_ss_100C_1v60) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        cell_rise (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.03062535, 0.03824122, 0.0565537, 0.08868405, 0.1593048, 0.3000059, 0.5881078", \
-            "0.03839127, 0.04590968, 0.06428414, 0.09659922, 0.1674359, 0.3083092, 0.5965459", \
-            "0.05338765, 0.06328605, 0.08233736, 0.1146371, 0.1856664, 0.3267896, 0.6152677", \
-            "0.07128535, 0.08644618, 0.1150005, 0.151661, 0.222505, 0.3637315, 0.6524756", \
-            "0.09137241, 0.1141361, 0.1576524, 0.2137356, 0.29949, 0.4402642, 0.7289375", \
-            "0.1108788, 0.1432205, 0.2068667, 0.2910914, 0.4209699, 0.5948713, 0.882811", \
-            "0.1195119, 0.157654, 0.2336463, 0.336067, 0.4963408, 0.7115229, 1.016813", \
-            "0.1256506, 0.1702349, 0.2597933, 0.3824182, 0.5779612, 0.8432224, 1.204939");
+          values ("0.03380912, 0.04452481, 0.07028174, 0.1157751, 0.2162062, 0.4166577, 0.8273504", \
+            "0.03715488, 0.04800043, 0.07404202, 0.1197673, 0.2203781, 0.420944, 0.8317281", \
+            "0.04468057, 0.05543836, 0.08162193, 0.1276221, 0.2284959, 0.429238, 0.8401417", \
+            "0.06188337, 0.07359193, 0.09947949, 0.1455671, 0.2467467, 0.4477629, 0.8588612", \
+            "0.08474543, 0.1026864, 0.1361663, 0.1825527, 0.2836827, 0.4849176, 0.8962521", \
+            "0.1131134, 0.140217, 0.1911051, 0.2560906, 0.3610108, 0.5619473, 0.9733409", \
+            "0.145991, 0.1849413, 0.2601562, 0.3579142, 0.507492, 0.7179053, 1.128505", \
+            "0.1649738, 0.2110216, 0.3013821, 0.4209574, 0.6055789, 0.8533714, 1.263553", \
+            "0.1849427, 0.2387537, 0.3456304, 0.4897786, 0.7158917, 1.020375, 1.454414");
         }
-        cell_fall (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        cell_fall (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.03746591, 0.04696228, 0.06989554, 0.1102852, 0.1992382, 0.3766269, 0.739982", \
-            "0.04421539, 0.05377491, 0.07694322, 0.1176041, 0.2068009, 0.384343, 0.7478031", \
-            "0.05999631, 0.07057628, 0.09365629, 0.134505, 0.2240104, 0.401798, 0.7654195", \
-            "0.08194292, 0.09722414, 0.1273015, 0.1693485, 0.2589, 0.4369031, 0.8007216", \
-            "0.1118445, 0.133858, 0.1772581, 0.2358311, 0.3319623, 0.5097064, 0.8735642", \
-            "0.1520643, 0.1830656, 0.2446237, 0.3282793, 0.4634038, 0.6572619, 1.020235", \
-            "0.1785328, 0.2152931, 0.2885277, 0.3885731, 0.5508465, 0.7810983, 1.147987", \
-            "0.2095094, 0.2528252, 0.3393717, 0.4581426, 0.6519253, 0.9273775, 1.328798");
+          values ("0.03091798, 0.04012711, 0.0626247, 0.1026883, 0.1914058, 0.3686575, 0.7319174", \
+            "0.03413122, 0.04348756, 0.0661782, 0.1063745, 0.195187, 0.3725, 0.735819", \
+            "0.04121915, 0.05065227, 0.07354215, 0.1139245, 0.2028842, 0.3802872, 0.7436715", \
+            "0.05655331, 0.06759296, 0.09064601, 0.1311873, 0.2203463, 0.39789, 0.7613662", \
+            "0.07698613, 0.09307079, 0.1240554, 0.1663778, 0.2555733, 0.4332325, 0.7968068", \
+            "0.104015, 0.127379, 0.1724373, 0.232182, 0.3289174, 0.5063343, 0.8698633", \
+            "0.1381826, 0.1715339, 0.2361919, 0.3222519, 0.4592742, 0.6540186, 1.016738", \
+            "0.1590362, 0.1989067, 0.2764373, 0.3800249, 0.5452628, 0.7772954, 1.144491", \
+            "0.1817354, 0.2290909, 0.3214746, 0.4453979, 0.6438076, 0.9222265, 1.325114");
         }
-        rise_transition (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        rise_transition (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.02414409, 0.03455742, 0.06055966, 0.1073662, 0.2113887, 0.41943, 0.8459116", \
-            "0.02549644, 0.03483316, 0.06056022, 0.1073649, 0.2113903, 0.4194301, 0.8459119", \
-            "0.03693301, 0.04333811, 0.0638567, 0.1074439, 0.2113884, 0.4194285, 0.845909", \
-            "0.05713603, 0.06672321, 0.08494817, 0.1190137, 0.2124552, 0.4194294, 0.8459107", \
-            "0.08887397, 0.1037007, 0.1311424, 0.1667201, 0.2396534, 0.4231508, 0.8459089", \
-            "0.1358534, 0.1585313, 0.201221, 0.2547805, 0.3364896, 0.481231, 0.8546188", \
-            "0.1694533, 0.196897, 0.2498482, 0.3172338, 0.4178177, 0.5595971, 0.8931734", \
-            "0.2118272, 0.244332, 0.3085498, 0.3924478, 0.5179407, 0.6842557, 0.9791377");
+          values ("0.03131286, 0.04613585, 0.0832078, 0.1499412, 0.2982403, 0.5948337, 1.202846", \
+            "0.03130727, 0.04613347, 0.08320965, 0.1499439, 0.2982403, 0.5948316, 1.202847", \
+            "0.03158072, 0.046135, 0.08320833, 0.1499438, 0.2982404, 0.5948312, 1.202847", \
+            "0.04027318, 0.0512762, 0.08401143, 0.1499438, 0.2982405, 0.5948319, 1.202847", \
+            "0.06201014, 0.07398253, 0.09916671, 0.1547308, 0.2982403, 0.5948332, 1.202845", \
+            "0.0951968, 0.1131777, 0.1463522, 0.191766, 0.3110743, 0.5948328, 1.202846", \
+            "0.1432977, 0.1709673, 0.2217624, 0.2852233, 0.3879577, 0.6240541, 1.202848", \
+            "0.1766738, 0.2104381, 0.2738238, 0.3529777, 0.4728322, 0.6818537, 1.215085", \
+            "0.2179263, 0.2581348, 0.3357064, 0.4344789, 0.5815498, 0.7880604, 1.267528");
         }
-        fall_transition (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        fall_transition (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.02859658, 0.04050654, 0.07020676, 0.1236257, 0.2423035, 0.4796376, 0.96616", \
-            "0.02866507, 0.04046622, 0.0702044, 0.123626, 0.2423027, 0.4796378, 0.9661603", \
-            "0.03545593, 0.04468495, 0.07106108, 0.1236247, 0.242303, 0.4796357, 0.9661572", \
-            "0.05103942, 0.06212162, 0.08480486, 0.1289288, 0.2422995, 0.479639, 0.9661599", \
-            "0.07692451, 0.09165471, 0.121198, 0.1631702, 0.2570653, 0.4798023, 0.96616", \
-            "0.1189263, 0.1391774, 0.1792364, 0.2344835, 0.3289714, 0.5138279, 0.9668966", \
-            "0.1504877, 0.1744231, 0.2216886, 0.2864701, 0.3949622, 0.5702327, 0.9859731", \
-            "0.1910223, 0.2192613, 0.2749825, 0.3511381, 0.4772468, 0.667128, 1.042174");
+          values ("0.02641666, 0.03831106, 0.06801985, 0.1214445, 0.2401247, 0.4774596, 0.9639793", \
+            "0.0263942, 0.03831543, 0.06801781, 0.121447, 0.2401229, 0.4774573, 0.9639792", \
+            "0.0267715, 0.03825994, 0.06802067, 0.121447, 0.2401255, 0.4774592, 0.9639785", \
+            "0.03448982, 0.04337699, 0.06925565, 0.1214388, 0.2401251, 0.4774596, 0.9639791", \
+            "0.04968937, 0.06094914, 0.08382793, 0.127388, 0.2401143, 0.477457, 0.9639791", \
+            "0.07574652, 0.09071219, 0.1204049, 0.1625409, 0.2556924, 0.4777056, 0.9639788", \
+            "0.1182208, 0.1390116, 0.1793456, 0.2344473, 0.3287317, 0.5126195, 0.9648315", \
+            "0.1500599, 0.1748884, 0.2227631, 0.2873861, 0.3952825, 0.5697634, 0.984381", \
+            "0.190748, 0.220414, 0.2773634, 0.3536065, 0.4788157, 0.6676771, 1.041251");
         }
       }
       timing () {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        cell_rise (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.03864611, 0.04615856, 0.06437736, 0.09651995, 0.1672359, 0.308058, 0.5962734", \
-            "0.04644457, 0.05399076, 0.07229389, 0.1045388, 0.1753748, 0.3163084, 0.6046256", \
-            "0.06433627, 0.07239129, 0.09058996, 0.1228507, 0.1937828, 0.3348655, 0.6233573", \
-            "0.08911556, 0.1013851, 0.126075, 0.1601493, 0.2309253, 0.3720147, 0.6606742", \
-            "0.1193784, 0.1379344, 0.1755441, 0.226718, 0.308235, 0.4488743, 0.7373614", \
-            "0.1523299, 0.1791968, 0.2347461, 0.3117323, 0.4348889, 0.604042, 0.8915688", \
-            "0.1695195, 0.2014424, 0.2681878, 0.3620664, 0.5140576, 0.7231835, 1.025768", \
-            "0.1856621, 0.223119, 0.3021124, 0.4148476, 0.6003898, 0.8580403, 1.214488");
+          values ("0.04542134, 0.05595214, 0.08165684, 0.1272503, 0.2278623, 0.4284987, 0.8393395", \
+            "0.04901148, 0.0596286, 0.0854539, 0.1311409, 0.2318298, 0.4325214, 0.8434265", \
+            "0.05670331, 0.06737913, 0.09333397, 0.1391537, 0.2399657, 0.4407429, 0.8517194", \
+            "0.07511068, 0.08569336, 0.1116263, 0.1575262, 0.2584794, 0.4593814, 0.8704542", \
+            "0.1060913, 0.1204466, 0.149277, 0.194989, 0.2958833, 0.4968461, 0.9080071", \
+            "0.146706, 0.1684122, 0.2120615, 0.2712823, 0.3737323, 0.5743723, 0.9854312", \
+            "0.1959643, 0.2277754, 0.2927776, 0.3818212, 0.5236312, 0.7308724, 1.141098", \
+            "0.2250962, 0.2631468, 0.3418304, 0.450996, 0.6259633, 0.8669223, 1.276443", \
+            "0.2564965, 0.3013284, 0.3950764, 0.5271545, 0.7415224, 1.037397, 1.467594");
         }
-        cell_fall (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        cell_fall (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.04476071, 0.05411923, 0.07686555, 0.1171306, 0.2060042, 0.3833469, 0.7466408", \
-            "0.05156546, 0.06103147, 0.08401297, 0.1245103, 0.21358, 0.3910618, 0.754508", \
-            "0.0658003, 0.07576697, 0.09888964, 0.1396412, 0.2290153, 0.4067082, 0.7702809", \
-            "0.08773153, 0.1003041, 0.1273706, 0.1694526, 0.2591788, 0.4372046, 0.8010089", \
-            "0.1194845, 0.137413, 0.1735462, 0.2255133, 0.3211292, 0.4996955, 0.8639226", \
-            "0.1606266, 0.1874285, 0.2401111, 0.3114932, 0.4316141, 0.6244667, 0.9895969", \
-            "0.1864736, 0.2193651, 0.2837544, 0.370169, 0.5108833, 0.7259245, 1.098109", \
-            "0.2163398, 0.2561308, 0.3341335, 0.4386551, 0.6064644, 0.8517698, 1.250283");
+          values ("0.03745113, 0.04654478, 0.06892824, 0.1089322, 0.1976189, 0.374867, 0.7381548", \
+            "0.04133943, 0.05055133, 0.07307779, 0.1131759, 0.201924, 0.3792014, 0.7425192", \
+            "0.04849283, 0.05780759, 0.0805118, 0.120755, 0.2096184, 0.3869787, 0.7503602", \
+            "0.06270464, 0.07284046, 0.09577769, 0.1362242, 0.2252799, 0.4027581, 0.7662046", \
+            "0.08403227, 0.09693655, 0.124291, 0.1663979, 0.2557664, 0.433472, 0.797057", \
+            "0.1140894, 0.132784, 0.1697992, 0.2222552, 0.3180385, 0.4962645, 0.8601755", \
+            "0.1511447, 0.179526, 0.2341933, 0.3070064, 0.4280585, 0.6212434, 0.9860828", \
+            "0.1726454, 0.2079001, 0.275347, 0.3640867, 0.5065424, 0.7223854, 1.094648", \
+            "0.1953881, 0.2386765, 0.3213737, 0.4296543, 0.6005274, 0.8474998, 1.246707");
         }
-        rise_transition (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        rise_transition (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.03120506, 0.04158316, 0.06760859, 0.1144746, 0.2186406, 0.4268694, 0.8535708", \
-            "0.03130972, 0.04155709, 0.06760233, 0.1144777, 0.21864, 0.4268679, 0.8535702", \
-            "0.03873708, 0.04684293, 0.0694573, 0.1144829, 0.2186409, 0.4268707, 0.8535712", \
-            "0.05930125, 0.06855078, 0.08709126, 0.123785, 0.2193114, 0.4268698, 0.8535718", \
-            "0.09215781, 0.1061113, 0.1327966, 0.1682289, 0.2441789, 0.4300127, 0.8535716", \
-            "0.1405156, 0.1622882, 0.2036572, 0.2564208, 0.33803, 0.4857339, 0.8616342", \
-            "0.1735784, 0.2006727, 0.2526935, 0.3191357, 0.4193005, 0.5623516, 0.8991487", \
-            "0.2135033, 0.2466012, 0.3110322, 0.39444, 0.5193962, 0.6858105, 0.9836984");
+          values ("0.04117462, 0.05606637, 0.09324714, 0.1601411, 0.3086883, 0.6055758, 1.213913", \
+            "0.04117999, 0.05606654, 0.09324441, 0.1601407, 0.3086881, 0.6055758, 1.213913", \
+            "0.04116577, 0.05606519, 0.09324784, 0.1601415, 0.3086878, 0.6055753, 1.213913", \
+            "0.04522523, 0.05824064, 0.09336073, 0.1601416, 0.3086877, 0.6055762, 1.213912", \
+            "0.065078, 0.07633673, 0.1046187, 0.1632667, 0.3086882, 0.6055766, 1.213913", \
+            "0.09969312, 0.1164449, 0.1487185, 0.1960188, 0.319415, 0.6055762, 1.213912", \
+            "0.1508605, 0.1766344, 0.2251989, 0.2876052, 0.392034, 0.6324558, 1.213912", \
+            "0.1853321, 0.2174722, 0.2783733, 0.3558343, 0.4751234, 0.6882236, 1.225165", \
+            "0.226132, 0.2655681, 0.3412662, 0.4380632, 0.5839604, 0.7920252, 1.276084");
         }
-        fall_transition (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        fall_transition (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.02860716, 0.04050758, 0.07020486, 0.1236251, 0.2423043, 0.4796368, 0.9661599", \
-            "0.0286505, 0.04050651, 0.07020124, 0.123626, 0.2423036, 0.4796364, 0.9661595", \
-            "0.0315991, 0.04237949, 0.07062502, 0.123627, 0.2423045, 0.4796386, 0.9661588", \
-            "0.04194497, 0.05274691, 0.0781504, 0.1268395, 0.2423208, 0.4796388, 0.9661595", \
-            "0.06261332, 0.07485689, 0.1023096, 0.1477474, 0.2518686, 0.4801771, 0.9661605", \
-            "0.1005885, 0.1156305, 0.1479083, 0.1977886, 0.2978173, 0.5025141, 0.9678228", \
-            "0.1309234, 0.1478609, 0.1840098, 0.2384231, 0.3429823, 0.5384126, 0.9816941", \
-            "0.1704411, 0.189713, 0.2308255, 0.2915762, 0.4037637, 0.602799, 1.017781");
+          values ("0.02642659, 0.03831071, 0.06802252, 0.1214467, 0.2401242, 0.4774584, 0.9639766", \
+            "0.02642708, 0.03831852, 0.06802064, 0.1214467, 0.2401251, 0.4774594, 0.9639785", \
+            "0.02650195, 0.03833265, 0.06802455, 0.1214459, 0.2401237, 0.4774581, 0.9639775", \
+            "0.02992339, 0.04055173, 0.068632, 0.1214467, 0.2401262, 0.4774588, 0.9639793", \
+            "0.0402742, 0.0511353, 0.07655644, 0.1249744, 0.2401717, 0.4774579, 0.9639788", \
+            "0.06089413, 0.07332807, 0.1009038, 0.1463338, 0.2500956, 0.478084, 0.963979", \
+            "0.09870132, 0.114152, 0.1468057, 0.1967452, 0.2966159, 0.5008321, 0.9657482", \
+            "0.1290757, 0.1465487, 0.1832491, 0.2378023, 0.3421259, 0.5371172, 0.9798291", \
+            "0.1690962, 0.1889535, 0.2307405, 0.2917124, 0.4035789, 0.6020266, 1.016237");
         }
       }
     }
@@ -287,66 +393,70 @@ library (partivolt_ss_100C_1v60) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.001666066;
-      rise_capacitance : 0.001665616;
-      fall_capacitance : 0.001666066;
+      capacitance : 0.001418444;
+      rise_capacitance : 0.001418444;
+      fall_capacitance : 0.001418437;
       max_transition : 1.5;
     }
     pin (X) {
       direction : output;
       function : "A";
-      max_capacitance : 0.08;
+      max_capacitance : 0.079279;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        cell_rise (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.06387424, 0.07371001, 0.09692268, 0.1375799, 0.2271305, 0.4058404, 0.7720418", \
-            "0.0718735, 0.08166088, 0.1048832, 0.1456092, 0.235238, 0.413996, 0.7802488", \
-            "0.08979279, 0.09952915, 0.1227439, 0.1635702, 0.2533552, 0.4322198, 0.7985206", \
-            "0.1174145, 0.1274407, 0.150951, 0.1918296, 0.2817023, 0.460683, 0.8270725", \
-            "0.1569085, 0.1675446, 0.1913611, 0.2324634, 0.3227836, 0.5018102, 0.8682639", \
-            "0.2111918, 0.2235449, 0.2487663, 0.2901026, 0.3803358, 0.5599425, 0.9265524", \
-            "0.2464884, 0.260553, 0.2875267, 0.3294914, 0.4198411, 0.5994421, 0.9664836", \
-            "0.2869514, 0.3032589, 0.3331941, 0.3765363, 0.4673879, 0.6472753, 1.014461");
+          values ("0.06339596, 0.07702725, 0.1096613, 0.1671682, 0.2941316, 0.5476721, 1.067274", \
+            "0.06736697, 0.08098744, 0.1136604, 0.1712141, 0.2982016, 0.5517554, 1.071389", \
+            "0.07539742, 0.08895891, 0.1216756, 0.1793563, 0.3064614, 0.5600803, 1.079772", \
+            "0.09271774, 0.1062007, 0.1389307, 0.1967739, 0.3240968, 0.5778564, 1.09761", \
+            "0.1184542, 0.132084, 0.1649803, 0.2228438, 0.3503233, 0.6042507, 1.124117", \
+            "0.1549659, 0.1688234, 0.201677, 0.2598163, 0.3875885, 0.6416283, 1.161613", \
+            "0.2042292, 0.2191378, 0.2524155, 0.3103658, 0.4382644, 0.6928191, 1.212863", \
+            "0.2353006, 0.251522, 0.2856704, 0.3437009, 0.4715477, 0.7261887, 1.246522", \
+            "0.2694329, 0.2878017, 0.3237626, 0.38223, 0.5102368, 0.7649181, 1.285666");
         }
-        cell_fall (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        cell_fall (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.072055, 0.08041658, 0.09858387, 0.1285898, 0.1934029, 0.3223479, 0.5864076", \
-            "0.07974433, 0.08809821, 0.1062992, 0.1363603, 0.2012459, 0.3302661, 0.5944039", \
-            "0.09775673, 0.1061344, 0.1244404, 0.154628, 0.2196552, 0.3488275, 0.613121", \
-            "0.1265652, 0.1356118, 0.154902, 0.1855387, 0.2507177, 0.3800192, 0.6445279", \
-            "0.1633683, 0.1734014, 0.1941133, 0.2262248, 0.2928354, 0.422469, 0.6870561", \
-            "0.2054224, 0.2173091, 0.2404505, 0.2744475, 0.3418905, 0.4725242, 0.7381877", \
-            "0.2281133, 0.2414233, 0.2665799, 0.3021292, 0.3705835, 0.501211, 0.76733", \
-            "0.2503059, 0.2652713, 0.2931286, 0.3308746, 0.4009693, 0.5319372, 0.7977992");
+          values ("0.07528278, 0.08413152, 0.1029029, 0.1332868, 0.1981967, 0.3271009, 0.5911095", \
+            "0.07869886, 0.08755146, 0.1063385, 0.1367416, 0.2016767, 0.3306086, 0.5946559", \
+            "0.08637987, 0.09523045, 0.1140439, 0.1444854, 0.2094696, 0.3384498, 0.6025485", \
+            "0.1048997, 0.1137716, 0.1326677, 0.1631989, 0.2282856, 0.3573767, 0.6215848", \
+            "0.1375624, 0.1470629, 0.1666685, 0.1975247, 0.2627482, 0.3919604, 0.6563394", \
+            "0.1817881, 0.1923941, 0.213811, 0.2463956, 0.3131339, 0.4424565, 0.7069304", \
+            "0.2364966, 0.2491055, 0.2731817, 0.3079063, 0.3757791, 0.5064143, 0.7717743", \
+            "0.268971, 0.2830732, 0.309265, 0.3456634, 0.4147074, 0.5453917, 0.8114585", \
+            "0.3040814, 0.3199, 0.3488417, 0.3875064, 0.4582999, 0.5893772, 0.8551473");
         }
-        rise_transition (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        rise_transition (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.02761443, 0.04036455, 0.07295767, 0.1323133, 0.2645421, 0.5290163, 1.071164", \
-            "0.02764416, 0.04038882, 0.07296908, 0.1323161, 0.2645432, 0.5290156, 1.071164", \
-            "0.02796888, 0.04055255, 0.07301422, 0.1323217, 0.2645431, 0.5290166, 1.071168", \
-            "0.02996598, 0.0421799, 0.07387708, 0.1326358, 0.2645502, 0.5290168, 1.071167", \
-            "0.03403356, 0.04517374, 0.07556375, 0.1337607, 0.2652616, 0.5292063, 1.071167", \
-            "0.04259599, 0.05245843, 0.07988004, 0.1355452, 0.2661978, 0.5301532, 1.071622", \
-            "0.04947364, 0.0590989, 0.08464661, 0.1380122, 0.2670916, 0.5308526, 1.072158", \
-            "0.05800758, 0.06810763, 0.09217395, 0.1425405, 0.2691254, 0.531874, 1.07292");
+          values ("0.03525527, 0.05370715, 0.1003207, 0.184467, 0.3714941, 0.7455307, 1.512293", \
+            "0.03526349, 0.05370803, 0.1003226, 0.1844686, 0.3714941, 0.7455306, 1.512299", \
+            "0.03528774, 0.05372593, 0.100323, 0.1844687, 0.3714941, 0.7455304, 1.512299", \
+            "0.0355059, 0.05381695, 0.1003334, 0.1844688, 0.3714935, 0.7455297, 1.512299", \
+            "0.03694707, 0.05493616, 0.1008602, 0.1846004, 0.3714924, 0.7455311, 1.512299", \
+            "0.0397136, 0.05669157, 0.1018532, 0.1854563, 0.3719933, 0.7455318, 1.512297", \
+            "0.04651544, 0.06161784, 0.1040883, 0.1863055, 0.3728956, 0.7463519, 1.512419", \
+            "0.05272604, 0.06680686, 0.1069218, 0.1874837, 0.3733415, 0.7468951, 1.51291", \
+            "0.06108154, 0.07456844, 0.1119534, 0.1898926, 0.3743987, 0.7476603, 1.513463");
         }
-        fall_transition (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        fall_transition (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.02175032, 0.02999572, 0.05038445, 0.08776534, 0.1727476, 0.3443734, 0.6966607", \
-            "0.02180002, 0.03003314, 0.05040805, 0.08776368, 0.1727492, 0.3443729, 0.6966608", \
-            "0.02205306, 0.03022904, 0.05051441, 0.08780458, 0.1727514, 0.3443746, 0.6966586", \
-            "0.02477128, 0.0329313, 0.05258118, 0.08884519, 0.1729344, 0.3443824, 0.6966568", \
-            "0.02940916, 0.03740411, 0.05685129, 0.09269028, 0.1755986, 0.3453557, 0.6966633", \
-            "0.0376283, 0.04546742, 0.06392688, 0.09795464, 0.1786908, 0.3481669, 0.698575", \
-            "0.04344242, 0.0515566, 0.06960971, 0.1024555, 0.1811739, 0.3489878, 0.6999557", \
-            "0.05023261, 0.05898164, 0.07711087, 0.1087799, 0.1850822, 0.3504577, 0.7010482");
+          values ("0.02261102, 0.0309983, 0.05132368, 0.08825818, 0.1726433, 0.344003, 0.6962635", \
+            "0.02263506, 0.03099577, 0.05132402, 0.08826054, 0.1726464, 0.344005, 0.6962638", \
+            "0.0226663, 0.03103661, 0.05133235, 0.08826294, 0.1726464, 0.3440032, 0.6962654", \
+            "0.02282519, 0.03115519, 0.05140362, 0.08828465, 0.1726484, 0.3440049, 0.6962652", \
+            "0.02527695, 0.03340706, 0.05294022, 0.08896894, 0.1727988, 0.3440147, 0.696266", \
+            "0.03021808, 0.038319, 0.05780628, 0.09338554, 0.1754311, 0.3447778, 0.6962688", \
+            "0.03883343, 0.04679974, 0.06538144, 0.09924311, 0.1793095, 0.3479486, 0.6980444", \
+            "0.04486212, 0.05309152, 0.07128973, 0.104044, 0.1821085, 0.34914, 0.6995417", \
+            "0.05184411, 0.06067028, 0.07890254, 0.1105354, 0.1862571, 0.3507617, 0.700936");
         }
       }
     }

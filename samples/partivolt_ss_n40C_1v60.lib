@@ -33,11 +33,17 @@ library (partivolt_ss_n40C_1v60) {
   voltage_map (VGND, 0);
   voltage_map (VPB, 1.6);
   voltage_map (VNB, 0);
-  lu_table_template (delay_8x7) {
+  lu_table_template (delay_9x7_80ff) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+    index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
     index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
+  }
+  lu_table_template (delay_9x7_320ff) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+    index_2 ("0.004, 0.008, 0.018, 0.036, 0.076, 0.156, 0.32");
   }
   cell (INV_X1) {
     area : 3.7536;
@@ -59,66 +65,158 @@ library (partivolt_ss_n40C_1v60) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.001962453;
-      rise_capacitance : 0.001962031;
-      fall_capacitance : 0.001962453;
+      capacitance : 0.001659619;
+      rise_capacitance : 0.001659606;
+      fall_capacitance : 0.001659619;
       max_transition : 1.5;
     }
     pin (Y) {
       direction : output;
       function : "!A";
-      max_capacitance : 0.08;
+      max_capacitance : 0.077513;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        cell_rise (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.03578797, 0.04545687, 0.06898672, 0.110536, 0.2020183, 0.3843624, 0.7577943", \
-            "0.04578229, 0.05532377, 0.07880999, 0.1204775, 0.2121591, 0.3946691, 0.7682219", \
-            "0.0692105, 0.07865315, 0.1018346, 0.1433946, 0.2351888, 0.4179051, 0.7916392", \
-            "0.1079279, 0.1224787, 0.149193, 0.1902956, 0.2818484, 0.4646174, 0.8385289", \
-            "0.1700832, 0.19322, 0.2352313, 0.2877087, 0.3790318, 0.5613514, 0.9352072", \
-            "0.2673058, 0.3041403, 0.370468, 0.4522304, 0.573754, 0.7564772, 1.129471", \
-            "0.3377169, 0.3846436, 0.4688466, 0.572128, 0.7244936, 0.9263633, 1.298193", \
-            "0.4249501, 0.4845716, 0.5912101, 0.7214566, 0.9124709, 1.160679, 1.536317");
+          values ("0.04044467, 0.05462487, 0.08899821, 0.1498365, 0.2841744, 0.5523104, 1.10168", \
+            "0.04476139, 0.05894516, 0.09351021, 0.1546043, 0.2891806, 0.5574741, 1.106962", \
+            "0.05456173, 0.06858506, 0.1031087, 0.1643826, 0.2992506, 0.5677788, 1.117431", \
+            "0.07798892, 0.09174188, 0.1259499, 0.1871331, 0.322198, 0.5910361, 1.14095", \
+            "0.1215684, 0.1388898, 0.1731892, 0.2339796, 0.3688631, 0.6378564, 1.18806", \
+            "0.1918078, 0.2191633, 0.268472, 0.3320177, 0.4662329, 0.7349303, 1.285231", \
+            "0.3021476, 0.3455754, 0.4229849, 0.518047, 0.6630793, 0.9307146, 1.480496", \
+            "0.3823508, 0.4376252, 0.5357284, 0.655432, 0.8323094, 1.100934, 1.649997", \
+            "0.4820224, 0.5521934, 0.6762759, 0.8268949, 1.047746, 1.341194, 1.889001");
         }
-        cell_fall (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        cell_fall (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.02163672, 0.02589747, 0.0362079, 0.05446848, 0.09482235, 0.1753959, 0.3404937", \
-            "0.03041249, 0.0350035, 0.04537573, 0.06370322, 0.1041107, 0.1847197, 0.34985", \
-            "0.04537623, 0.05250815, 0.0659395, 0.08460631, 0.1250512, 0.2056968, 0.3708577", \
-            "0.06716579, 0.07805814, 0.09841296, 0.1246554, 0.1671545, 0.2477437, 0.4128947", \
-            "0.09944986, 0.1164073, 0.1476481, 0.1873891, 0.2485802, 0.3345928, 0.4994941", \
-            "0.144068, 0.1710373, 0.2197038, 0.2803817, 0.3722511, 0.4962742, 0.6734833", \
-            "0.1720733, 0.206767, 0.2686121, 0.3447369, 0.4587216, 0.6111852, 0.8226475", \
-            "0.2018349, 0.2466548, 0.325571, 0.4213757, 0.5630326, 0.7505449, 1.008396");
+          values ("0.01600349, 0.02015647, 0.03032994, 0.04850492, 0.08880016, 0.1693344, 0.334385", \
+            "0.02052386, 0.02471783, 0.03494226, 0.05314811, 0.09346653, 0.1740226, 0.3391126", \
+            "0.02920369, 0.03394537, 0.04420375, 0.06244276, 0.1027866, 0.1833614, 0.3484758", \
+            "0.04371377, 0.05109317, 0.06477053, 0.08345516, 0.123794, 0.2043749, 0.369501", \
+            "0.06475847, 0.07609364, 0.09689153, 0.1234083, 0.1660044, 0.2464875, 0.411573", \
+            "0.09579303, 0.1134997, 0.1455314, 0.1857634, 0.2473013, 0.3334454, 0.4982389", \
+            "0.1383539, 0.166589, 0.2165813, 0.2781197, 0.3705999, 0.4949769, 0.672336", \
+            "0.1647633, 0.2011437, 0.2647324, 0.3419788, 0.4567854, 0.6097175, 0.8214861", \
+            "0.1924157, 0.2394939, 0.3207197, 0.4179856, 0.560719, 0.7488645, 1.007088");
         }
-        rise_transition (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        rise_transition (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.02681061, 0.03981886, 0.07234912, 0.1309029, 0.2610162, 0.5212454, 1.054712", \
-            "0.02681442, 0.03982036, 0.07234721, 0.1309016, 0.261018, 0.5212463, 1.054712", \
-            "0.03199112, 0.0423848, 0.07241477, 0.1309029, 0.2610175, 0.5212461, 1.054712", \
-            "0.05032459, 0.05888316, 0.08148124, 0.1326205, 0.2610178, 0.521245, 1.054711", \
-            "0.08364978, 0.095762, 0.1190823, 0.1566802, 0.2662604, 0.5212452, 1.054712", \
-            "0.1420522, 0.159536, 0.1922682, 0.2354864, 0.317469, 0.5337672, 1.054712", \
-            "0.1881043, 0.2095317, 0.2491747, 0.3006576, 0.3838713, 0.5700419, 1.056644", \
-            "0.2488451, 0.2752616, 0.3235613, 0.3853862, 0.483349, 0.6448523, 1.083268");
+          values ("0.03664188, 0.05569729, 0.103349, 0.189119, 0.3797115, 0.7608951, 1.542319", \
+            "0.03663638, 0.05570041, 0.1033492, 0.1891183, 0.3797114, 0.7608943, 1.542319", \
+            "0.03663885, 0.05569841, 0.1033509, 0.1891181, 0.3797113, 0.7608943, 1.542319", \
+            "0.03907848, 0.05622167, 0.1033503, 0.1891183, 0.3797117, 0.7608947, 1.542319", \
+            "0.05536665, 0.06770186, 0.1068555, 0.1891181, 0.3797107, 0.7608947, 1.542319", \
+            "0.08959054, 0.1049552, 0.1353865, 0.2013895, 0.3797338, 0.760894, 1.54232", \
+            "0.1487717, 0.1706078, 0.2113332, 0.2659125, 0.4075485, 0.7612482, 1.542319", \
+            "0.1949305, 0.221575, 0.2704832, 0.3343798, 0.4563661, 0.77639, 1.542319", \
+            "0.25529, 0.2880324, 0.3472585, 0.4232043, 0.5458241, 0.8238852, 1.543657");
         }
-        fall_transition (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        fall_transition (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.01093882, 0.01613355, 0.02921087, 0.05275918, 0.1051032, 0.209799, 0.4244265", \
-            "0.01333738, 0.01747535, 0.02937018, 0.05275706, 0.1051038, 0.2097973, 0.4244245", \
-            "0.02102506, 0.0254873, 0.03478672, 0.0545011, 0.1051027, 0.209799, 0.4244251", \
-            "0.03366115, 0.03995251, 0.05209266, 0.0686323, 0.1102134, 0.2097987, 0.424427", \
-            "0.05566354, 0.06460859, 0.08170964, 0.1045167, 0.1416812, 0.2224913, 0.4244317", \
-            "0.09444827, 0.107004, 0.1309217, 0.1627434, 0.2141073, 0.2880906, 0.4517139", \
-            "0.125734, 0.1406798, 0.1690189, 0.2067383, 0.267657, 0.3550098, 0.5006633", \
-            "0.1679129, 0.1857465, 0.2192089, 0.263671, 0.3356485, 0.4388357, 0.5909184");
+          values ("0.01018399, 0.01539573, 0.02847491, 0.05202896, 0.1043726, 0.2090701, 0.4236978", \
+            "0.01031942, 0.01538923, 0.02847321, 0.05202683, 0.1043706, 0.2090689, 0.4236988", \
+            "0.01307059, 0.01706369, 0.02874836, 0.05202898, 0.1043743, 0.20907, 0.4236995", \
+            "0.02065653, 0.02524177, 0.03454575, 0.05402452, 0.1043742, 0.2090693, 0.4236991", \
+            "0.03314601, 0.03956556, 0.05189113, 0.06852857, 0.1097922, 0.2090703, 0.4236968", \
+            "0.05503139, 0.06411125, 0.08137976, 0.1043455, 0.1416427, 0.2221102, 0.4237107", \
+            "0.09379097, 0.106464, 0.1305148, 0.1624533, 0.2139747, 0.2880876, 0.4513464", \
+            "0.1251336, 0.1401756, 0.1686071, 0.2064114, 0.2674543, 0.3549644, 0.5004894", \
+            "0.1674334, 0.1853403, 0.2188348, 0.2633375, 0.3353953, 0.4387195, 0.5909314");
+        }
+      }
+    }
+  }
+  cell (INV_X4) {
+    area : 6.256;
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.006672125;
+      rise_capacitance : 0.006670688;
+      fall_capacitance : 0.006672125;
+      max_transition : 1.5;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      max_capacitance : 0.318373;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_9x7_320ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+          index_2 ("0.004, 0.008, 0.018, 0.036, 0.076, 0.156, 0.32");
+          values ("0.03546714, 0.04951652, 0.083292, 0.1428591, 0.2742325, 0.5363296, 1.073301", \
+            "0.03979493, 0.05378368, 0.08773265, 0.1475767, 0.2792398, 0.5415894, 1.078601", \
+            "0.04963188, 0.06340465, 0.09724961, 0.1572607, 0.2892414, 0.5518961, 1.089363", \
+            "0.07305473, 0.0864998, 0.1199775, 0.1798547, 0.3120211, 0.5750206, 1.11287", \
+            "0.1137205, 0.1324362, 0.1669878, 0.2264372, 0.358386, 0.6215365, 1.15973", \
+            "0.1786637, 0.2083277, 0.2599409, 0.3239316, 0.4551787, 0.7180033, 1.256299", \
+            "0.2799964, 0.3271216, 0.408265, 0.5056412, 0.6508804, 0.9126076, 1.450356", \
+            "0.3532761, 0.4132212, 0.5160505, 0.6387233, 0.8176295, 1.081814, 1.618824", \
+            "0.4440472, 0.520028, 0.6500057, 0.8043636, 1.027856, 1.320656, 1.856383");
+        }
+        cell_fall (delay_9x7_320ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+          index_2 ("0.004, 0.008, 0.018, 0.036, 0.076, 0.156, 0.32");
+          values ("0.01438064, 0.01842089, 0.02826552, 0.0458208, 0.08471344, 0.1624007, 0.3219217", \
+            "0.01879474, 0.0228853, 0.03278885, 0.05038418, 0.08932982, 0.1671101, 0.3262882", \
+            "0.02669982, 0.03180702, 0.04186727, 0.05949855, 0.09848552, 0.1763234, 0.3357568", \
+            "0.03935613, 0.0472999, 0.06154478, 0.08010658, 0.1190871, 0.1969524, 0.3564812", \
+            "0.05716884, 0.06939694, 0.09109362, 0.1181657, 0.1604896, 0.2382553, 0.3977783", \
+            "0.08218025, 0.1013552, 0.134832, 0.1759524, 0.2380964, 0.3235435, 0.482766", \
+            "0.1135159, 0.1442446, 0.1966255, 0.2595893, 0.3530349, 0.477889, 0.6535248", \
+            "0.1306268, 0.1703057, 0.2370197, 0.3161033, 0.4321405, 0.5856832, 0.7976087", \
+            "0.1455946, 0.1970039, 0.2823053, 0.3819428, 0.5262459, 0.7151727, 0.9736077");
+        }
+        rise_transition (delay_9x7_320ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+          index_2 ("0.004, 0.008, 0.018, 0.036, 0.076, 0.156, 0.32");
+          values ("0.03061049, 0.0492788, 0.09592219, 0.1798748, 0.3664375, 0.7395556, 1.504455", \
+            "0.03061675, 0.04927865, 0.09591829, 0.1798736, 0.3664369, 0.7395615, 1.504462", \
+            "0.03062097, 0.04927549, 0.09592245, 0.1798759, 0.3664349, 0.7395593, 1.504455", \
+            "0.03438734, 0.05040969, 0.09592234, 0.1798774, 0.3664379, 0.7395614, 1.504462", \
+            "0.0519338, 0.0638116, 0.1005786, 0.1798745, 0.3664356, 0.7395581, 1.504462", \
+            "0.08476588, 0.1011125, 0.131663, 0.1942232, 0.3666608, 0.7395604, 1.50446", \
+            "0.1415133, 0.1650955, 0.2073638, 0.2623357, 0.3976537, 0.7404127, 1.504454", \
+            "0.1855334, 0.2145998, 0.2656813, 0.3306701, 0.4491016, 0.7579056, 1.504455", \
+            "0.2426904, 0.2788632, 0.3412177, 0.4188075, 0.5417548, 0.8086759, 1.506928");
+        }
+        fall_transition (delay_9x7_320ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+          index_2 ("0.004, 0.008, 0.018, 0.036, 0.076, 0.156, 0.32");
+          values ("0.008393302, 0.01345703, 0.02609981, 0.04884375, 0.09942821, 0.2006007, 0.407988", \
+            "0.008776101, 0.01347196, 0.0260884, 0.04885323, 0.09943533, 0.2006027, 0.4080153", \
+            "0.01208365, 0.01571771, 0.02662322, 0.04885924, 0.09944123, 0.2006079, 0.4080054", \
+            "0.01917124, 0.02403313, 0.0332724, 0.0514901, 0.09942878, 0.2006116, 0.4079855", \
+            "0.03107556, 0.03789216, 0.0506146, 0.0673963, 0.1060819, 0.2006631, 0.4080101", \
+            "0.05212589, 0.06177834, 0.07961717, 0.102934, 0.140395, 0.21609, 0.4082696", \
+            "0.08967637, 0.1032089, 0.1280681, 0.1605031, 0.2123542, 0.2865357, 0.4404316", \
+            "0.1200879, 0.1362537, 0.1656953, 0.2040952, 0.2655347, 0.3532067, 0.493446", \
+            "0.1610402, 0.1805074, 0.2153326, 0.2605781, 0.3331226, 0.4366413, 0.5887529");
         }
       }
     }
@@ -143,126 +241,134 @@ library (partivolt_ss_n40C_1v60) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.001962134;
-      rise_capacitance : 0.001962003;
-      fall_capacitance : 0.001962134;
+      capacitance : 0.001659737;
+      rise_capacitance : 0.001659587;
+      fall_capacitance : 0.001659737;
       max_transition : 1.5;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.001911469;
-      rise_capacitance : 0.001911469;
-      fall_capacitance : 0.001893619;
+      capacitance : 0.001609031;
+      rise_capacitance : 0.001609031;
+      fall_capacitance : 0.001590462;
       max_transition : 1.5;
     }
     pin (Y) {
       direction : output;
       function : "!(A&B)";
-      max_capacitance : 0.08;
+      max_capacitance : 0.076744;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        cell_rise (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.03772352, 0.04754472, 0.07121304, 0.1128115, 0.2043058, 0.3866511, 0.7600813", \
-            "0.0474491, 0.05718411, 0.08093893, 0.122762, 0.2145053, 0.397023, 0.7705717", \
-            "0.07074253, 0.08016918, 0.1036441, 0.1455004, 0.2375026, 0.420287, 0.7940292", \
-            "0.110145, 0.1243128, 0.1506571, 0.1920476, 0.2839579, 0.4669436, 0.8409277", \
-            "0.1734938, 0.1959436, 0.2372273, 0.2892588, 0.3807717, 0.5634555, 0.937539", \
-            "0.2726702, 0.3083463, 0.3734215, 0.4543734, 0.57533, 0.7582105, 1.131578", \
-            "0.3445349, 0.3899562, 0.4725258, 0.574738, 0.7263324, 0.9279093, 1.300116", \
-            "0.4336049, 0.4912824, 0.595809, 0.7246659, 0.9146605, 1.16228, 1.538042");
+          values ("0.04292977, 0.05723514, 0.09168368, 0.1525474, 0.2868978, 0.5550413, 1.10442", \
+            "0.0470726, 0.06150579, 0.09629671, 0.1574693, 0.2920679, 0.5603644, 1.109853", \
+            "0.05648313, 0.07080712, 0.1057434, 0.167256, 0.3022187, 0.5707625, 1.120412", \
+            "0.07951844, 0.09347827, 0.1281177, 0.1897393, 0.3251149, 0.5940567, 1.143986", \
+            "0.1234958, 0.1404997, 0.1748708, 0.2360727, 0.3714782, 0.6407912, 1.191105", \
+            "0.194712, 0.2214792, 0.270199, 0.3336366, 0.4683135, 0.7375397, 1.288174", \
+            "0.3066754, 0.3490949, 0.4254616, 0.5198795, 0.6646929, 0.932788, 1.483109", \
+            "0.3880899, 0.4420499, 0.5387841, 0.657626, 0.8339101, 1.102741, 1.652344", \
+            "0.4892942, 0.5577665, 0.680073, 0.8295608, 1.04961, 1.342793, 1.891063");
         }
-        cell_fall (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        cell_fall (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.03095998, 0.03822263, 0.05587908, 0.08720618, 0.1564654, 0.294768, 0.5781645", \
-            "0.0391445, 0.04648381, 0.06429714, 0.09575959, 0.1651233, 0.3034879, 0.5869322", \
-            "0.05648396, 0.06538629, 0.08358966, 0.1151749, 0.1846832, 0.3231476, 0.6066563", \
-            "0.0816014, 0.0947683, 0.1202363, 0.1545045, 0.2240195, 0.3625591, 0.6461342", \
-            "0.118266, 0.1381701, 0.1761116, 0.2260228, 0.3056423, 0.4439243, 0.7274373", \
-            "0.1684278, 0.1991095, 0.2565379, 0.3306208, 0.4463335, 0.6079418, 0.8906623", \
-            "0.1998836, 0.2386651, 0.3104994, 0.4021101, 0.5436215, 0.7388949, 1.032466", \
-            "0.2335528, 0.2827509, 0.3729124, 0.4865218, 0.6599679, 0.8965767, 1.232638");
+          values ("0.02456681, 0.03165449, 0.04909395, 0.08028015, 0.1494435, 0.2876881, 0.5710272", \
+            "0.02861441, 0.03578803, 0.05332057, 0.08456323, 0.1537652, 0.2920385, 0.575422", \
+            "0.03700644, 0.0442445, 0.06188921, 0.09321536, 0.162477, 0.3007858, 0.5842009", \
+            "0.05385041, 0.06309674, 0.08141589, 0.1128119, 0.1821484, 0.3205064, 0.6039558", \
+            "0.07789305, 0.09167027, 0.1177842, 0.1523826, 0.2216651, 0.3600288, 0.6434942", \
+            "0.1127901, 0.1337011, 0.172768, 0.2234106, 0.3035349, 0.441578, 0.7249092", \
+            "0.1601196, 0.1924537, 0.2517154, 0.3270468, 0.4436788, 0.6058282, 0.888316", \
+            "0.1894409, 0.2303823, 0.304586, 0.3978015, 0.5405326, 0.7365226, 1.03024", \
+            "0.2203447, 0.27238, 0.3656205, 0.481287, 0.6563091, 0.8938775, 1.230507");
         }
-        rise_transition (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        rise_transition (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.02879264, 0.04180894, 0.07433501, 0.1328866, 0.2630003, 0.5232298, 1.056696", \
-            "0.02880034, 0.04180256, 0.07433572, 0.1328886, 0.2630022, 0.5232285, 1.056696", \
-            "0.03338884, 0.04397021, 0.07433885, 0.1328875, 0.2630016, 0.5232293, 1.056696", \
-            "0.05178455, 0.05994882, 0.08288502, 0.1343612, 0.2630014, 0.5232299, 1.056694", \
-            "0.08585801, 0.09747365, 0.1202312, 0.157934, 0.2679322, 0.5232298, 1.056695", \
-            "0.1454832, 0.1621864, 0.1940574, 0.2366822, 0.3186738, 0.5354028, 1.056696", \
-            "0.1924478, 0.2128786, 0.2514315, 0.3021757, 0.3848497, 0.5714369, 1.058517", \
-            "0.2543658, 0.2794987, 0.3264122, 0.3873083, 0.484548, 0.6460207, 1.084879");
+          values ("0.03870897, 0.05776467, 0.1054105, 0.1911791, 0.3817712, 0.7629541, 1.544379", \
+            "0.03870217, 0.05776312, 0.1054114, 0.1911786, 0.381771, 0.7629533, 1.544379", \
+            "0.03870651, 0.05776442, 0.1054128, 0.1911784, 0.3817709, 0.7629533, 1.544378", \
+            "0.04075802, 0.05810144, 0.1054129, 0.1911776, 0.3817705, 0.7629537, 1.544377", \
+            "0.05650658, 0.06908139, 0.1085618, 0.1911792, 0.3817712, 0.7629537, 1.544377", \
+            "0.09152104, 0.1064328, 0.1366091, 0.2029597, 0.3817719, 0.7629535, 1.544378", \
+            "0.1517289, 0.172861, 0.2128387, 0.2670246, 0.4090749, 0.7632476, 1.544378", \
+            "0.1986619, 0.2244046, 0.2723717, 0.3356486, 0.4576614, 0.7781163, 1.544377", \
+            "0.2600102, 0.2915946, 0.3496282, 0.4247999, 0.5469013, 0.8253786, 1.545632");
         }
-        fall_transition (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        fall_transition (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.02089399, 0.029912, 0.05239879, 0.09284382, 0.1826947, 0.3623811, 0.730725", \
-            "0.02136794, 0.02991581, 0.05239778, 0.0928416, 0.1826949, 0.3623808, 0.7307272", \
-            "0.02835082, 0.03495116, 0.05403238, 0.09283347, 0.1826943, 0.3623814, 0.7307274", \
-            "0.04221046, 0.05078068, 0.06830536, 0.09983452, 0.1829819, 0.3623792, 0.7307268", \
-            "0.06678173, 0.07836198, 0.1013398, 0.1337694, 0.200827, 0.3638583, 0.7307247", \
-            "0.1090044, 0.1250552, 0.1563129, 0.1990626, 0.2715505, 0.403243, 0.7345086", \
-            "0.1422883, 0.1613544, 0.1982403, 0.2482886, 0.3317407, 0.4609356, 0.7595679", \
-            "0.1864946, 0.2091724, 0.2526707, 0.3113448, 0.4082317, 0.5534221, 0.8202586");
+          values ("0.01926478, 0.02827231, 0.05076072, 0.09120871, 0.1810627, 0.360748, 0.7290958", \
+            "0.01925473, 0.02826767, 0.05075684, 0.09120803, 0.1810615, 0.360749, 0.7290951", \
+            "0.02006415, 0.02841331, 0.05075993, 0.09120701, 0.1810603, 0.3607494, 0.7290951", \
+            "0.02736414, 0.03409133, 0.05279706, 0.09120464, 0.1810617, 0.3607494, 0.7290952", \
+            "0.04106574, 0.04983982, 0.06768166, 0.09880253, 0.1814621, 0.360748, 0.7290949", \
+            "0.06537792, 0.07721658, 0.1004794, 0.133139, 0.1998898, 0.3623936, 0.7290958", \
+            "0.1073084, 0.1236625, 0.1552553, 0.1982484, 0.2709775, 0.402358, 0.733061", \
+            "0.1404659, 0.1598536, 0.1970806, 0.2473799, 0.3310706, 0.4603589, 0.7584158", \
+            "0.1845918, 0.2076065, 0.251431, 0.310348, 0.407468, 0.5528752, 0.819407");
         }
       }
       timing () {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        cell_rise (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.04810598, 0.05767953, 0.08107921, 0.122577, 0.2141133, 0.3965963, 0.770207", \
-            "0.05804008, 0.06765115, 0.0911468, 0.1327573, 0.2244059, 0.4069708, 0.7806481", \
-            "0.0812575, 0.09080363, 0.1142684, 0.1559378, 0.247713, 0.4303979, 0.804168", \
-            "0.126262, 0.137692, 0.1614389, 0.2029044, 0.2946313, 0.47739, 0.8512582", \
-            "0.1998186, 0.2176991, 0.25318, 0.3007638, 0.3918868, 0.5743853, 0.9482232", \
-            "0.3153139, 0.3434809, 0.3990356, 0.4727307, 0.5876266, 0.7695838, 1.142746", \
-            "0.3992205, 0.4349453, 0.5052448, 0.5981195, 0.7419324, 0.939405, 1.311537", \
-            "0.5034557, 0.5486639, 0.6374452, 0.754348, 0.9343959, 1.17531, 1.549667");
+          values ("0.0581522, 0.07208277, 0.1062813, 0.1671513, 0.3016829, 0.570086, 1.119748", \
+            "0.06272769, 0.07675611, 0.1111022, 0.1720942, 0.306725, 0.5752004, 1.124936", \
+            "0.07248455, 0.0865723, 0.1210638, 0.1822212, 0.317013, 0.5856012, 1.135418", \
+            "0.0955607, 0.1095959, 0.1440933, 0.2053711, 0.3403676, 0.6091365, 1.159084", \
+            "0.1430007, 0.1569678, 0.1912229, 0.2523774, 0.3874283, 0.6563684, 1.206485", \
+            "0.2263592, 0.2474314, 0.2891357, 0.3503055, 0.4849726, 0.7538437, 1.304078", \
+            "0.3578469, 0.3908501, 0.4556423, 0.541466, 0.681733, 0.9498054, 1.499741", \
+            "0.4537008, 0.4954816, 0.5772667, 0.6850227, 0.8522384, 1.120015, 1.669369", \
+            "0.5731026, 0.6259007, 0.7289967, 0.8642579, 1.072684, 1.360208, 1.908428");
         }
-        cell_fall (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        cell_fall (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.03620844, 0.04336762, 0.06091563, 0.0921817, 0.1614061, 0.2996979, 0.5830663", \
-            "0.04436918, 0.05160348, 0.06927902, 0.1006495, 0.1699538, 0.3082914, 0.5917354", \
-            "0.06124443, 0.0692579, 0.0872574, 0.1187956, 0.1882516, 0.3266823, 0.6101782", \
-            "0.0885957, 0.09912417, 0.1211471, 0.1546618, 0.2244379, 0.3630841, 0.6467059", \
-            "0.1316396, 0.1472868, 0.1782711, 0.2213351, 0.2982811, 0.4375886, 0.7215791", \
-            "0.194926, 0.2193487, 0.2664117, 0.3286192, 0.4293566, 0.5852315, 0.8707736", \
-            "0.2375575, 0.2687771, 0.3281631, 0.4053583, 0.5267412, 0.7037287, 0.9992144", \
-            "0.286548, 0.3267062, 0.4020995, 0.4985787, 0.6472144, 0.8546605, 1.177797");
+          values ("0.02928996, 0.03631352, 0.05369624, 0.08485624, 0.1540081, 0.2922558, 0.5756096", \
+            "0.03379459, 0.04087651, 0.05832098, 0.08951675, 0.1586933, 0.2969613, 0.5803408", \
+            "0.04213295, 0.04927796, 0.0668087, 0.09806566, 0.1672844, 0.305577, 0.5889959", \
+            "0.0588621, 0.06697863, 0.08497578, 0.1163578, 0.185673, 0.3240175, 0.607465", \
+            "0.0855586, 0.09643499, 0.1187776, 0.1524095, 0.222002, 0.360507, 0.6440411", \
+            "0.1272257, 0.1435416, 0.1753189, 0.218855, 0.2960018, 0.4351565, 0.7190027", \
+            "0.1881938, 0.2137655, 0.262216, 0.3254149, 0.4268287, 0.5829391, 0.8683404", \
+            "0.2290462, 0.2617976, 0.3230108, 0.4015195, 0.5238987, 0.7013439, 0.9968743", \
+            "0.2757069, 0.3179191, 0.3957251, 0.4939177, 0.6438938, 0.8520911, 1.175496");
         }
-        rise_transition (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        rise_transition (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.03612951, 0.04919487, 0.08183079, 0.1405187, 0.2708328, 0.5312825, 1.064978", \
-            "0.03612444, 0.04919442, 0.08183184, 0.1405176, 0.2708326, 0.5312816, 1.064977", \
-            "0.0375523, 0.04967148, 0.08183131, 0.14052, 0.2708325, 0.5312824, 1.064978", \
-            "0.05151183, 0.06070323, 0.08712592, 0.1411323, 0.2708314, 0.5312832, 1.064978", \
-            "0.08346621, 0.0956804, 0.1193033, 0.1608515, 0.2744647, 0.531283, 1.064978", \
-            "0.1391361, 0.1571723, 0.1909578, 0.2351531, 0.3212227, 0.5419218, 1.064978", \
-            "0.1828926, 0.2052679, 0.2465579, 0.299488, 0.3844086, 0.5761384, 1.06642", \
-            "0.2405569, 0.2684198, 0.3191716, 0.3830928, 0.4827785, 0.6483328, 1.091468");
+          values ("0.04941131, 0.06861602, 0.1164922, 0.2025149, 0.3934315, 0.774951, 1.556708", \
+            "0.04940819, 0.06861575, 0.1164935, 0.2025145, 0.3934316, 0.7749495, 1.556708", \
+            "0.04941057, 0.06861624, 0.1164917, 0.202514, 0.393431, 0.7749507, 1.556708", \
+            "0.04943415, 0.06861598, 0.1164935, 0.2025149, 0.3934319, 0.7749523, 1.556712", \
+            "0.05820958, 0.07407365, 0.117566, 0.2025153, 0.3934319, 0.7749526, 1.556711", \
+            "0.09019447, 0.1055162, 0.1391658, 0.2106427, 0.393432, 0.7749521, 1.556711", \
+            "0.1468459, 0.1689655, 0.210589, 0.2675878, 0.4164819, 0.7750261, 1.556711", \
+            "0.190941, 0.2181499, 0.2684651, 0.3337536, 0.461704, 0.7879572, 1.556711", \
+            "0.2485532, 0.2822317, 0.3435509, 0.4214786, 0.5468099, 0.8326316, 1.557577");
         }
-        fall_transition (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        fall_transition (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.02090157, 0.02991506, 0.05239187, 0.0928427, 0.1826956, 0.3623814, 0.7307275", \
-            "0.02101062, 0.02992801, 0.05239471, 0.09284349, 0.1826924, 0.3623812, 0.7307258", \
-            "0.02432451, 0.03220229, 0.05318107, 0.09285041, 0.1826944, 0.362379, 0.7307275", \
-            "0.03350791, 0.04175527, 0.06097614, 0.09669867, 0.1829751, 0.3623805, 0.7307255", \
-            "0.05166439, 0.06162397, 0.08290091, 0.1171176, 0.1934378, 0.3636591, 0.7307269", \
-            "0.08377148, 0.09713581, 0.1239898, 0.1628381, 0.2378747, 0.3875003, 0.733961", \
-            "0.1092554, 0.1250461, 0.1563116, 0.1999997, 0.2793294, 0.4238572, 0.7494209", \
-            "0.1433757, 0.1620197, 0.1986258, 0.2487605, 0.3355617, 0.4840518, 0.7868349");
+          values ("0.01927131, 0.02827503, 0.05075945, 0.09120733, 0.1810611, 0.3607489, 0.7290944", \
+            "0.01926464, 0.02827545, 0.0507581, 0.09120986, 0.1810615, 0.3607495, 0.7290952", \
+            "0.01946804, 0.02831414, 0.05076331, 0.09120985, 0.1810608, 0.3607485, 0.7290953", \
+            "0.02314998, 0.03093437, 0.05173678, 0.09122654, 0.1810627, 0.3607473, 0.7290956", \
+            "0.03235146, 0.04067373, 0.0599521, 0.09539474, 0.1814149, 0.360748, 0.7290957", \
+            "0.05036171, 0.06053177, 0.08196788, 0.1161872, 0.192217, 0.3621284, 0.7290955", \
+            "0.0821516, 0.09584858, 0.1230386, 0.1620253, 0.2370361, 0.3863343, 0.732442", \
+            "0.1074459, 0.1236224, 0.1552992, 0.1991984, 0.2785657, 0.422958, 0.7480689", \
+            "0.1413871, 0.1604653, 0.1975364, 0.247937, 0.3348443, 0.4832666, 0.7857066");
         }
       }
     }
@@ -287,66 +393,70 @@ library (partivolt_ss_n40C_1v60) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.001556719;
-      rise_capacitance : 0.001556603;
-      fall_capacitance : 0.001556719;
+      capacitance : 0.001336194;
+      rise_capacitance : 0.001336162;
+      fall_capacitance : 0.001336194;
       max_transition : 1.5;
     }
     pin (X) {
       direction : output;
       function : "A";
-      max_capacitance : 0.08;
+      max_capacitance : 0.059589;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        cell_rise (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.0657048, 0.07826989, 0.1086415, 0.1622138, 0.2803578, 0.5162303, 0.999658", \
-            "0.07465566, 0.087152, 0.1175316, 0.171223, 0.2895044, 0.5254453, 1.008921", \
-            "0.0946677, 0.1070934, 0.1374475, 0.1912439, 0.3097261, 0.5458179, 1.029359", \
-            "0.126914, 0.1394171, 0.169812, 0.2235926, 0.3421956, 0.5784545, 1.062114", \
-            "0.177124, 0.1896539, 0.2200022, 0.2739925, 0.3927489, 0.6291093, 1.112896", \
-            "0.2528795, 0.2658646, 0.2961928, 0.3499195, 0.4687854, 0.7055163, 1.189368", \
-            "0.3053985, 0.3190919, 0.3496896, 0.4032554, 0.5219396, 0.7587399, 1.242797", \
-            "0.3673248, 0.382426, 0.4138658, 0.4673083, 0.5857457, 0.8223764, 1.30677");
+          values ("0.06956692, 0.08821867, 0.1332857, 0.2129401, 0.3889711, 0.7406486, 1.46147", \
+            "0.07403846, 0.09265859, 0.1377931, 0.2175538, 0.3936401, 0.7453218, 1.466163", \
+            "0.0828879, 0.1014218, 0.1466156, 0.2265875, 0.4028852, 0.7546675, 1.475571", \
+            "0.1022493, 0.1206888, 0.1658668, 0.246009, 0.4226064, 0.7745968, 1.495579", \
+            "0.1327373, 0.1512517, 0.1963085, 0.2764639, 0.4532636, 0.8055062, 1.526657", \
+            "0.1802001, 0.1985525, 0.2436905, 0.3240556, 0.5008854, 0.8533215, 1.57468", \
+            "0.2521112, 0.2704543, 0.3152949, 0.3954262, 0.5726404, 0.925221, 1.646745", \
+            "0.3021769, 0.3207347, 0.3654363, 0.4453696, 0.6223937, 0.9753085, 1.696867", \
+            "0.3614832, 0.3807069, 0.4253992, 0.5050762, 0.6818649, 1.034754, 1.756569");
         }
-        cell_fall (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        cell_fall (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.07957462, 0.08687357, 0.1024524, 0.127702, 0.1815652, 0.2884796, 0.5074565", \
-            "0.08942908, 0.09672584, 0.1123258, 0.1376024, 0.1915029, 0.2984585, 0.5174842", \
-            "0.1125966, 0.1199006, 0.1355609, 0.1609065, 0.214879, 0.3219201, 0.5410434", \
-            "0.1594299, 0.1668294, 0.1826433, 0.2081154, 0.2621834, 0.369318, 0.5885869", \
-            "0.2402683, 0.2485648, 0.2656833, 0.292265, 0.3469155, 0.4540481, 0.6733945", \
-            "0.3673709, 0.377519, 0.3969935, 0.4253226, 0.481247, 0.589418, 0.8088836", \
-            "0.4592157, 0.4709865, 0.4928495, 0.5229331, 0.5799293, 0.6880773, 0.9084589", \
-            "0.5727042, 0.5865058, 0.6117651, 0.6448156, 0.7037573, 0.8121784, 1.032308");
+          values ("0.08745656, 0.095406, 0.1119199, 0.1379295, 0.1922007, 0.2991544, 0.5180913", \
+            "0.09179334, 0.09974532, 0.1162691, 0.1422889, 0.1965723, 0.3035472, 0.5225296", \
+            "0.101539, 0.1094894, 0.1260244, 0.1520612, 0.2063683, 0.3133698, 0.5323865", \
+            "0.1248501, 0.1328093, 0.1493853, 0.1754636, 0.2298217, 0.3368828, 0.5559632", \
+            "0.1727063, 0.1807075, 0.1973793, 0.2235389, 0.2779661, 0.3851142, 0.6043104", \
+            "0.2611353, 0.2699746, 0.2878345, 0.314944, 0.3696846, 0.4768561, 0.6961575", \
+            "0.4014636, 0.4121783, 0.4324688, 0.4615696, 0.518107, 0.6263939, 0.8455893", \
+            "0.5036187, 0.5159648, 0.5385839, 0.5694558, 0.6272129, 0.7356175, 0.9557825", \
+            "0.6305845, 0.6449763, 0.6709134, 0.7046123, 0.7643837, 0.8732099, 1.093398");
         }
-        rise_transition (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        rise_transition (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.03213106, 0.04881053, 0.09077762, 0.1664093, 0.3344793, 0.6706113, 1.359674", \
-            "0.03213942, 0.04881761, 0.09077835, 0.1664093, 0.334479, 0.6706105, 1.359673", \
-            "0.03220496, 0.0488389, 0.0907798, 0.166407, 0.3344795, 0.6706114, 1.359673", \
-            "0.03306444, 0.04949697, 0.0910814, 0.1664413, 0.3344798, 0.6706101, 1.359674", \
-            "0.0345364, 0.05041127, 0.09172762, 0.1671291, 0.3348282, 0.6706107, 1.359674", \
-            "0.0386724, 0.05315242, 0.09275968, 0.1675395, 0.3355487, 0.6712293, 1.359736", \
-            "0.04312123, 0.05643695, 0.09422584, 0.1679549, 0.3356799, 0.6716301, 1.360139", \
-            "0.04999122, 0.06212302, 0.09718626, 0.1689096, 0.3358692, 0.6719728, 1.360543");
+          values ("0.04439197, 0.06919942, 0.1312765, 0.2430191, 0.491323, 0.9879237, 2.005954", \
+            "0.04439263, 0.0691998, 0.1312766, 0.2430187, 0.4913229, 0.9879248, 2.005954", \
+            "0.04439461, 0.06920242, 0.131278, 0.2430187, 0.4913226, 0.987925, 2.005954", \
+            "0.04441785, 0.06920502, 0.1312786, 0.2430185, 0.4913222, 0.9879253, 2.005954", \
+            "0.04508353, 0.06964808, 0.1314474, 0.243018, 0.4913223, 0.9879256, 2.005954", \
+            "0.04577364, 0.07017378, 0.1321407, 0.2435682, 0.4914461, 0.987925, 2.005955", \
+            "0.04812944, 0.07143019, 0.1324716, 0.244095, 0.4921743, 0.9882675, 2.005955", \
+            "0.05105903, 0.07315995, 0.1330176, 0.2442392, 0.492563, 0.9886616, 2.006081", \
+            "0.05627467, 0.07660133, 0.1342416, 0.2445585, 0.4926729, 0.9890761, 2.00649");
         }
-        fall_transition (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        fall_transition (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.01916089, 0.02599063, 0.04251104, 0.0723737, 0.1405346, 0.2791148, 0.5641558", \
-            "0.01918371, 0.02600945, 0.04251492, 0.07237628, 0.1405313, 0.2791164, 0.564156", \
-            "0.01927508, 0.02608996, 0.04256047, 0.07238964, 0.1405331, 0.2791158, 0.5641558", \
-            "0.01984917, 0.02653722, 0.04282193, 0.072504, 0.1405624, 0.2791174, 0.5641575", \
-            "0.0239328, 0.03048337, 0.04638085, 0.07523949, 0.141751, 0.2792407, 0.5641559", \
-            "0.03214734, 0.03848782, 0.05331401, 0.0805489, 0.1453967, 0.2815326, 0.5649885", \
-            "0.0388551, 0.04553821, 0.0599773, 0.08577224, 0.148208, 0.2831162, 0.5661889", \
-            "0.04749038, 0.05486272, 0.06971353, 0.09413088, 0.1531566, 0.2848589, 0.5676233");
+          values ("0.02073087, 0.02777546, 0.04440046, 0.07388669, 0.1412173, 0.2792304, 0.5641584", \
+            "0.02073022, 0.0277805, 0.04439759, 0.07388334, 0.1412152, 0.2792294, 0.5641568", \
+            "0.02074193, 0.0277844, 0.0443928, 0.07388144, 0.1412114, 0.2792297, 0.5641581", \
+            "0.02080648, 0.02784602, 0.04442208, 0.07388807, 0.1412132, 0.2792305, 0.5641595", \
+            "0.02101771, 0.02801758, 0.04452118, 0.07392359, 0.1412193, 0.2792287, 0.5641586", \
+            "0.02480109, 0.03158045, 0.04764401, 0.07606484, 0.1420064, 0.2793246, 0.5641602", \
+            "0.03306639, 0.03959723, 0.05475917, 0.08210182, 0.1464687, 0.2816115, 0.5647453", \
+            "0.0397967, 0.04659119, 0.06132338, 0.08739615, 0.1495571, 0.2837498, 0.5660812", \
+            "0.04844842, 0.05584139, 0.07079914, 0.09554713, 0.1546724, 0.2857409, 0.5677017");
         }
       }
     }

@@ -33,11 +33,17 @@ library (partivolt_tt_025C_1v80) {
   voltage_map (VGND, 0);
   voltage_map (VPB, 1.8);
   voltage_map (VNB, 0);
-  lu_table_template (delay_8x7) {
+  lu_table_template (delay_9x7_80ff) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+    index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
     index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
+  }
+  lu_table_template (delay_9x7_320ff) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+    index_2 ("0.004, 0.008, 0.018, 0.036, 0.076, 0.156, 0.32");
   }
   cell (INV_X1) {
     area : 3.7536;
@@ -59,9 +65,9 @@ library (partivolt_tt_025C_1v80) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.002142511;
-      rise_capacitance : 0.0021425;
-      fall_capacitance : 0.002142511;
+      capacitance : 0.001803694;
+      rise_capacitance : 0.001803694;
+      fall_capacitance : 0.001803667;
       max_transition : 1.5;
     }
     pin (Y) {
@@ -72,53 +78,145 @@ library (partivolt_tt_025C_1v80) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        cell_rise (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.0230538, 0.02890261, 0.04324152, 0.06851523, 0.1239508, 0.2342275, 0.459916", \
-            "0.03063852, 0.03666213, 0.05074244, 0.07596958, 0.1315112, 0.2419191, 0.4677102", \
-            "0.0419624, 0.05117684, 0.06857449, 0.09355748, 0.1489212, 0.2593782, 0.4852808", \
-            "0.05609976, 0.06959182, 0.09524273, 0.1285957, 0.1847605, 0.2948293, 0.5206452", \
-            "0.07491059, 0.0936087, 0.1305178, 0.1795919, 0.2564447, 0.3691669, 0.5941425", \
-            "0.101579, 0.1261448, 0.1760447, 0.2453858, 0.3572957, 0.5120919, 0.7434421", \
-            "0.1203161, 0.1483931, 0.2057994, 0.2868838, 0.4210334, 0.6091547, 0.8741349", \
-            "0.1435376, 0.1754373, 0.2410243, 0.3345293, 0.4926441, 0.7193424, 1.040009");
+          values ("0.02347808, 0.03161178, 0.05119881, 0.08561415, 0.1613221, 0.3122345, 0.6213182", \
+            "0.02697445, 0.0349855, 0.0545985, 0.08917921, 0.165083, 0.3161333, 0.6253136", \
+            "0.03497077, 0.042709, 0.06207459, 0.09664824, 0.172719, 0.3239511, 0.6332653", \
+            "0.04895243, 0.05973923, 0.0801735, 0.1143713, 0.1903379, 0.3417017, 0.6511911", \
+            "0.06707971, 0.08298117, 0.112755, 0.1513124, 0.2266405, 0.3777376, 0.6872529", \
+            "0.0920183, 0.1145141, 0.1579495, 0.2146601, 0.3031619, 0.4532103, 0.7621185", \
+            "0.1287406, 0.1585217, 0.218346, 0.2998355, 0.4289039, 0.6068179, 0.9138712", \
+            "0.1555444, 0.1895575, 0.2586189, 0.3549099, 0.5108466, 0.7267732, 1.046495", \
+            "0.1896598, 0.2283033, 0.3072071, 0.4189691, 0.6047029, 0.8658659, 1.233981");
         }
-        cell_fall (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        cell_fall (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.01747255, 0.02093072, 0.02928094, 0.04395305, 0.07621575, 0.1405121, 0.2721895", \
-            "0.02287324, 0.02762805, 0.03669045, 0.05140301, 0.08373182, 0.1480788, 0.2797943", \
-            "0.02983944, 0.03700638, 0.0506101, 0.06841159, 0.1007897, 0.1651577, 0.2969039", \
-            "0.03704683, 0.04746573, 0.06744216, 0.0936593, 0.1349195, 0.1995721, 0.3312314", \
-            "0.0431786, 0.05807068, 0.08684136, 0.1250748, 0.1855657, 0.2695598, 0.4022732", \
-            "0.0441199, 0.06504478, 0.1056927, 0.1601326, 0.2473755, 0.3693031, 0.5423359", \
-            "0.04008634, 0.0648475, 0.1132065, 0.1782248, 0.2829143, 0.4302565, 0.6397109", \
-            "0.03085959, 0.05987998, 0.1170003, 0.1942115, 0.3190268, 0.495808, 0.7484092");
+          values ("0.01296332, 0.01634483, 0.02453891, 0.03908016, 0.07124215, 0.1354795, 0.2671127", \
+            "0.01658856, 0.01999438, 0.02823937, 0.042825, 0.07502231, 0.1392838, 0.2709442", \
+            "0.0216644, 0.02657993, 0.03576978, 0.05037026, 0.08259685, 0.1468824, 0.278564", \
+            "0.02813526, 0.03558558, 0.04947881, 0.06745716, 0.09975806, 0.1640251, 0.2957076", \
+            "0.03443852, 0.04535024, 0.06587301, 0.09243088, 0.1339263, 0.1985339, 0.3300942", \
+            "0.03850587, 0.05431304, 0.08419848, 0.1232063, 0.1842294, 0.2685155, 0.4012176", \
+            "0.03467062, 0.0572354, 0.1001079, 0.1563617, 0.2450533, 0.3677671, 0.5412105", \
+            "0.0261129, 0.05305375, 0.1044996, 0.1722313, 0.2793388, 0.4281179, 0.6382964", \
+            "0.01015139, 0.0420339, 0.1033402, 0.1844557, 0.3131135, 0.4924865, 0.746457");
         }
-        rise_transition (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        rise_transition (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.0168697, 0.02491701, 0.04533731, 0.08209321, 0.1637595, 0.3270899, 0.6619091", \
-            "0.02084071, 0.02713563, 0.0455451, 0.082093, 0.1637607, 0.3270902, 0.66191", \
-            "0.03195432, 0.03865326, 0.05277025, 0.08412957, 0.1637613, 0.3270891, 0.6619104", \
-            "0.04786695, 0.05758216, 0.07573706, 0.1013349, 0.1691491, 0.3270902, 0.6619107", \
-            "0.07150925, 0.08601717, 0.1132773, 0.1479256, 0.2058491, 0.3399163, 0.6619106", \
-            "0.108545, 0.1280397, 0.1674468, 0.2194905, 0.2987613, 0.4148585, 0.6887867", \
-            "0.1373986, 0.1592856, 0.2050504, 0.2682265, 0.3660681, 0.4984777, 0.7438014", \
-            "0.1761629, 0.2002449, 0.2520104, 0.3264794, 0.4463585, 0.6072455, 0.8461584");
+          values ("0.02147964, 0.03275779, 0.06096082, 0.1117157, 0.2245008, 0.4500646, 0.9124694", \
+            "0.02147952, 0.03275835, 0.06096168, 0.1117155, 0.224501, 0.4500652, 0.9124699", \
+            "0.02400761, 0.03368411, 0.06096155, 0.1117162, 0.2245009, 0.4500651, 0.9124688", \
+            "0.03509653, 0.04285218, 0.06503085, 0.1119581, 0.2245001, 0.4500652, 0.9124697", \
+            "0.05177219, 0.06341153, 0.08517528, 0.1234211, 0.2255726, 0.4500651, 0.9124687", \
+            "0.07613004, 0.09360973, 0.1257201, 0.1670252, 0.2507083, 0.4531703, 0.9124687", \
+            "0.1119997, 0.136266, 0.1836856, 0.2444901, 0.3380966, 0.5053065, 0.9191983", \
+            "0.1389571, 0.166492, 0.2225439, 0.297174, 0.4110406, 0.5755193, 0.9529309", \
+            "0.1745658, 0.2051327, 0.2693662, 0.3589183, 0.4985794, 0.6876191, 1.029497");
         }
-        fall_transition (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        fall_transition (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.009380564, 0.01307812, 0.02333819, 0.04234333, 0.08458424, 0.1690664, 0.3422545", \
-            "0.01353166, 0.01666477, 0.02493832, 0.04247108, 0.08458162, 0.1690652, 0.3422521", \
-            "0.02126367, 0.02583532, 0.03467011, 0.04839076, 0.08553371, 0.169063, 0.342253", \
-            "0.03343039, 0.03999512, 0.05252201, 0.06919105, 0.09923003, 0.17195, 0.3422538", \
-            "0.05397824, 0.06314274, 0.0808919, 0.1046193, 0.1427062, 0.2021966, 0.3492997", \
-            "0.0893064, 0.1019072, 0.1264063, 0.1595369, 0.2133614, 0.2898283, 0.4113929", \
-            "0.1173267, 0.1320762, 0.1609757, 0.2000677, 0.2640385, 0.3553953, 0.4888549", \
-            "0.1549701, 0.17195, 0.2058393, 0.2518524, 0.3272211, 0.4359477, 0.5939956");
+          values ("0.008021112, 0.01224067, 0.02278268, 0.04179038, 0.08402895, 0.1685103, 0.3416974", \
+            "0.009070908, 0.01268317, 0.02278874, 0.04178999, 0.08402502, 0.1685079, 0.3416961", \
+            "0.01328897, 0.01656722, 0.02465923, 0.04199061, 0.08402846, 0.1685089, 0.3416963", \
+            "0.02095258, 0.02560855, 0.03457159, 0.04822366, 0.08511626, 0.1685101, 0.3416992", \
+            "0.03311609, 0.03976549, 0.05237219, 0.06913836, 0.09912444, 0.1715656, 0.3416992", \
+            "0.05363049, 0.06303295, 0.08093168, 0.1046508, 0.1427508, 0.2021461, 0.3489345", \
+            "0.08846327, 0.1017187, 0.1268163, 0.1601307, 0.2137752, 0.2900587, 0.4114174", \
+            "0.1156727, 0.1315087, 0.1614927, 0.2011002, 0.2650079, 0.35594, 0.489152", \
+            "0.1516774, 0.1704317, 0.2062085, 0.2532909, 0.328997, 0.4371871, 0.5946125");
+        }
+      }
+    }
+  }
+  cell (INV_X4) {
+    area : 6.256;
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.007215111;
+      rise_capacitance : 0.007214778;
+      fall_capacitance : 0.007215111;
+      max_transition : 1.5;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      max_capacitance : 0.32;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_9x7_320ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+          index_2 ("0.004, 0.008, 0.018, 0.036, 0.076, 0.156, 0.32");
+          values ("0.02124745, 0.02946251, 0.04912402, 0.08356412, 0.1592526, 0.3100739, 0.6188888", \
+            "0.02482479, 0.03285834, 0.0525207, 0.08713063, 0.1630371, 0.3140402, 0.6230346", \
+            "0.03284804, 0.0406437, 0.0600115, 0.0946007, 0.1706819, 0.3218968, 0.6311142", \
+            "0.04560339, 0.05710422, 0.07814989, 0.1123392, 0.1883068, 0.3396649, 0.649115", \
+            "0.06219202, 0.07911215, 0.1100109, 0.1493083, 0.2246212, 0.3757116, 0.6852119", \
+            "0.08529246, 0.109, 0.1539344, 0.2117602, 0.3011622, 0.4511992, 0.7600953", \
+            "0.1200004, 0.1511765, 0.2127198, 0.2956421, 0.4260018, 0.6047979, 0.911863", \
+            "0.1456076, 0.1811676, 0.2520818, 0.3499098, 0.5073315, 0.7243402, 1.044497", \
+            "0.1784202, 0.2187755, 0.2997181, 0.4131161, 0.600483, 0.8629317, 1.231949");
+        }
+        cell_fall (delay_9x7_320ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+          index_2 ("0.004, 0.008, 0.018, 0.036, 0.076, 0.156, 0.32");
+          values ("0.0120338, 0.01544632, 0.02365968, 0.03819692, 0.07033282, 0.1344807, 0.2659507", \
+            "0.01553981, 0.01909586, 0.02735968, 0.04194884, 0.07413469, 0.1383487, 0.2698087", \
+            "0.02012399, 0.02537474, 0.03489288, 0.04949643, 0.08172097, 0.1459841, 0.277577", \
+            "0.02581315, 0.03376205, 0.04819131, 0.06652036, 0.0988893, 0.1631438, 0.2947861", \
+            "0.03106367, 0.04268102, 0.06397229, 0.09106154, 0.1329741, 0.1976658, 0.3292038", \
+            "0.03363878, 0.05045517, 0.08143068, 0.1212015, 0.1828455, 0.2675456, 0.4003469", \
+            "0.02777599, 0.05173737, 0.0961439, 0.153471, 0.2430468, 0.3663739, 0.5402374", \
+            "0.01792904, 0.04649022, 0.09974372, 0.1687542, 0.2769148, 0.426433, 0.6371246", \
+            "0.0005360663, 0.03426215, 0.09766835, 0.1802939, 0.310205, 0.4904555, 0.7450501");
+        }
+        rise_transition (delay_9x7_320ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+          index_2 ("0.004, 0.008, 0.018, 0.036, 0.076, 0.156, 0.32");
+          values ("0.0185966, 0.02988927, 0.05808768, 0.1088496, 0.2216324, 0.4471985, 0.9096095", \
+            "0.01860775, 0.02988267, 0.05809008, 0.108849, 0.2216341, 0.4471981, 0.90961", \
+            "0.02179172, 0.03113337, 0.0580912, 0.1088484, 0.2216316, 0.4471985, 0.9095994", \
+            "0.03269399, 0.04096024, 0.06261426, 0.1091819, 0.2216325, 0.4472006, 0.9096031", \
+            "0.04826504, 0.0607208, 0.08333447, 0.121098, 0.2228222, 0.4472006, 0.9096021", \
+            "0.07089043, 0.08952304, 0.122934, 0.1650067, 0.2484061, 0.4504411, 0.9096058", \
+            "0.1050416, 0.130425, 0.1794653, 0.2415603, 0.3360886, 0.5030182, 0.9164828", \
+            "0.1312006, 0.1597912, 0.217434, 0.293538, 0.408634, 0.5734813, 0.9504164", \
+            "0.1660786, 0.1976395, 0.2633861, 0.3544628, 0.4956282, 0.6856014, 1.027228");
+        }
+        fall_transition (delay_9x7_320ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+          index_2 ("0.004, 0.008, 0.018, 0.036, 0.076, 0.156, 0.32");
+          values ("0.006928335, 0.01114759, 0.02168958, 0.0407096, 0.08294855, 0.1674418, 0.3406499", \
+            "0.008256402, 0.01171561, 0.02170241, 0.04069875, 0.08293909, 0.1674427, 0.3406238", \
+            "0.01232834, 0.01584142, 0.02376741, 0.04096793, 0.08295325, 0.1674359, 0.3406533", \
+            "0.01957735, 0.0245258, 0.03377874, 0.04739968, 0.08411839, 0.1674379, 0.340648", \
+            "0.03115145, 0.03821863, 0.05126445, 0.06831613, 0.09831771, 0.1706046, 0.3406338", \
+            "0.05086147, 0.06084743, 0.07935096, 0.1034918, 0.1419338, 0.2013758, 0.3480104", \
+            "0.08456713, 0.09864713, 0.1246054, 0.1584961, 0.2126226, 0.2892561, 0.4106966", \
+            "0.111045, 0.1278354, 0.1588602, 0.19916, 0.2636297, 0.3549736, 0.4884935", \
+            "0.1462658, 0.1660643, 0.2030705, 0.2509907, 0.3273609, 0.4360297, 0.5938256");
         }
       }
     }
@@ -143,16 +241,16 @@ library (partivolt_tt_025C_1v80) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.002142506;
-      rise_capacitance : 0.002142494;
-      fall_capacitance : 0.002142506;
+      capacitance : 0.001803689;
+      rise_capacitance : 0.001803683;
+      fall_capacitance : 0.001803689;
       max_transition : 1.5;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.002107767;
-      rise_capacitance : 0.002107767;
-      fall_capacitance : 0.002086678;
+      capacitance : 0.001768944;
+      rise_capacitance : 0.001768944;
+      fall_capacitance : 0.001746917;
       max_transition : 1.5;
     }
     pin (Y) {
@@ -163,106 +261,114 @@ library (partivolt_tt_025C_1v80) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        cell_rise (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.02426148, 0.03024337, 0.04472602, 0.07005427, 0.1254914, 0.2357432, 0.4613779", \
-            "0.03182907, 0.03778268, 0.05209484, 0.07748038, 0.1330889, 0.2434917, 0.4692366", \
-            "0.04342795, 0.05246807, 0.06970905, 0.09485167, 0.1504287, 0.2609656, 0.4868609", \
-            "0.05778781, 0.07104326, 0.09645303, 0.1296875, 0.1859991, 0.2963069, 0.5222208", \
-            "0.07626639, 0.09480758, 0.1315232, 0.1804994, 0.2573507, 0.3702778, 0.5955472", \
-            "0.1008969, 0.1256548, 0.1757936, 0.245314, 0.3574842, 0.5125901, 0.7443107", \
-            "0.1171548, 0.1457497, 0.2039016, 0.2855538, 0.4202775, 0.6090022, 0.8745048", \
-            "0.1362829, 0.1691338, 0.2362089, 0.330975, 0.4902207, 0.7179772, 1.039628");
+          values ("0.02500643, 0.03326427, 0.05294027, 0.08737487, 0.1630873, 0.3139991, 0.6230849", \
+            "0.02832604, 0.03653271, 0.05635655, 0.09102179, 0.1669426, 0.3179891, 0.6271618", \
+            "0.03602749, 0.04396571, 0.06364808, 0.09844385, 0.1746163, 0.3258612, 0.6351674", \
+            "0.05025414, 0.06090634, 0.08135075, 0.1158822, 0.1921385, 0.3436169, 0.6531248", \
+            "0.06860456, 0.08428274, 0.1138606, 0.1523717, 0.2281053, 0.3795151, 0.6891642", \
+            "0.0934041, 0.1157052, 0.1589236, 0.2155412, 0.3040673, 0.4545638, 0.7638357", \
+            "0.1287243, 0.1585865, 0.218467, 0.3000154, 0.4292561, 0.6074243, 0.9150179", \
+            "0.1536962, 0.1880923, 0.2575987, 0.3541921, 0.5105037, 0.7268834, 1.047132", \
+            "0.1846842, 0.2241376, 0.3041316, 0.416674, 0.6031395, 0.8650735, 1.233942");
         }
-        cell_fall (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        cell_fall (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.02419388, 0.02995522, 0.04386503, 0.06830951, 0.12206, 0.2291806, 0.4485628", \
-            "0.03054621, 0.03649828, 0.05045206, 0.07502935, 0.1289271, 0.2361484, 0.4555959", \
-            "0.03988645, 0.04863533, 0.06577155, 0.09057203, 0.144563, 0.2519059, 0.471445", \
-            "0.05015531, 0.06268466, 0.0872929, 0.1204456, 0.176396, 0.2836759, 0.5032517", \
-            "0.06080258, 0.07827553, 0.1130523, 0.1604467, 0.2371668, 0.3498711, 0.5690576", \
-            "0.06923131, 0.09314088, 0.1409389, 0.2069572, 0.3154747, 0.4704936, 0.702185", \
-            "0.07103285, 0.09903529, 0.1551419, 0.2328468, 0.36164, 0.5470357, 0.8168354", \
-            "0.06949638, 0.1020733, 0.1676116, 0.2585991, 0.4101315, 0.6304276, 0.9518544");
+          values ("0.0192912, 0.02490598, 0.03854463, 0.06276506, 0.1163474, 0.2233716, 0.4426896", \
+            "0.02240968, 0.02808592, 0.04183973, 0.06614955, 0.1197976, 0.2268618, 0.4462154", \
+            "0.02866624, 0.03483225, 0.04862718, 0.07302767, 0.1267631, 0.2338831, 0.4532746", \
+            "0.03729443, 0.04643833, 0.06398967, 0.08879432, 0.1425707, 0.2497473, 0.4691821", \
+            "0.04638574, 0.05954193, 0.08488979, 0.1185312, 0.1746091, 0.2816777, 0.501088", \
+            "0.0546107, 0.07317999, 0.1093123, 0.1576846, 0.235125, 0.3480469, 0.5670359", \
+            "0.0575666, 0.08339497, 0.1338348, 0.2019959, 0.3122231, 0.4682286, 0.7002635", \
+            "0.05425769, 0.08476385, 0.1444907, 0.2253971, 0.3569782, 0.5440489, 0.8147481", \
+            "0.04519483, 0.08099037, 0.1513517, 0.2469191, 0.4029044, 0.6261057, 0.9491271");
         }
-        rise_transition (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        rise_transition (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.01796867, 0.02612862, 0.04654467, 0.08329497, 0.1649639, 0.3282916, 0.6631107", \
-            "0.0214481, 0.02791408, 0.04661051, 0.08329811, 0.1649641, 0.3282913, 0.6631114", \
-            "0.03285456, 0.03921491, 0.0533965, 0.08504348, 0.1649628, 0.3282912, 0.6631117", \
-            "0.04966002, 0.05892427, 0.07654603, 0.1019498, 0.1700241, 0.3282917, 0.6631118", \
-            "0.07519057, 0.08901051, 0.1153177, 0.1491987, 0.206631, 0.3408065, 0.6631119", \
-            "0.115475, 0.1342576, 0.1723195, 0.2229797, 0.3008733, 0.4160424, 0.6897748", \
-            "0.1466734, 0.1680139, 0.212429, 0.2738865, 0.3697884, 0.5005951, 0.7450216", \
-            "0.1882365, 0.2121016, 0.2627996, 0.3353638, 0.4526457, 0.6111792, 0.8482329");
+          values ("0.02267059, 0.03395544, 0.06215287, 0.1129067, 0.2256897, 0.4512534, 0.913657", \
+            "0.02267585, 0.03395367, 0.06215091, 0.1129061, 0.2256895, 0.4512527, 0.9136572", \
+            "0.02474314, 0.03459385, 0.06215142, 0.1129051, 0.2256897, 0.4512529, 0.9136566", \
+            "0.0358499, 0.04340161, 0.06579285, 0.1130401, 0.2256893, 0.4512526, 0.9136573", \
+            "0.053186, 0.06445108, 0.08576355, 0.1241278, 0.2266068, 0.4512527, 0.9136567", \
+            "0.07901802, 0.09588738, 0.12723, 0.1679509, 0.2514905, 0.4541887, 0.9136564", \
+            "0.1175286, 0.1410524, 0.1872712, 0.2470065, 0.3395958, 0.5063155, 0.9202441", \
+            "0.1464478, 0.1733178, 0.228024, 0.3012475, 0.4136897, 0.5770625, 0.9539983", \
+            "0.1844235, 0.2145756, 0.2775232, 0.3653431, 0.5030463, 0.690387, 1.031018");
         }
-        fall_transition (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        fall_transition (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.0165228, 0.02372271, 0.04162676, 0.07382424, 0.1453581, 0.2884159, 0.581679", \
-            "0.0192009, 0.02512811, 0.04171572, 0.07382465, 0.1453587, 0.2884162, 0.581678", \
-            "0.02766806, 0.03423857, 0.04786218, 0.07562547, 0.1453574, 0.2884165, 0.5816777", \
-            "0.04104144, 0.04967254, 0.06695509, 0.09169323, 0.1508612, 0.2884161, 0.5816791", \
-            "0.06335719, 0.0750055, 0.09832357, 0.130633, 0.1863079, 0.3022843, 0.5816765", \
-            "0.1012009, 0.1166779, 0.1477924, 0.1913871, 0.2644703, 0.3756599, 0.6116121", \
-            "0.1309452, 0.1488525, 0.1848947, 0.2354659, 0.3208552, 0.4480056, 0.6669184", \
-            "0.170615, 0.1911277, 0.2327897, 0.2912019, 0.3903892, 0.5378721, 0.7665741");
+          values ("0.01531971, 0.02249843, 0.04040098, 0.07260188, 0.1441366, 0.2871948, 0.5804574", \
+            "0.01539322, 0.0224806, 0.04040168, 0.07260168, 0.1441369, 0.287196, 0.5804582", \
+            "0.01859252, 0.02430387, 0.04062298, 0.07260159, 0.1441357, 0.2871941, 0.5804585", \
+            "0.02686203, 0.03356376, 0.0472544, 0.07470964, 0.1441353, 0.2871951, 0.5804587", \
+            "0.04018639, 0.04895907, 0.06639224, 0.09124279, 0.1500183, 0.2871957, 0.5804587", \
+            "0.06248042, 0.07443201, 0.0979268, 0.1302674, 0.185975, 0.3015075, 0.5804579", \
+            "0.09979752, 0.1160894, 0.1479578, 0.1916964, 0.2645248, 0.3755166, 0.6108947", \
+            "0.1286631, 0.1478625, 0.185279, 0.2364387, 0.3215578, 0.4482048, 0.6665854", \
+            "0.1665857, 0.1891085, 0.2330782, 0.2928462, 0.3922026, 0.538823, 0.7668234");
         }
       }
       timing () {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        cell_rise (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.03091285, 0.03679754, 0.05107081, 0.07623571, 0.1315806, 0.2418057, 0.4674418", \
-            "0.03855955, 0.044393, 0.05865737, 0.08387184, 0.1392993, 0.2495994, 0.4752977", \
-            "0.05406599, 0.06142655, 0.07647104, 0.1015223, 0.1569042, 0.2672417, 0.493005", \
-            "0.07411991, 0.0849005, 0.1069179, 0.1374016, 0.1927717, 0.3028585, 0.5285458", \
-            "0.1001541, 0.1155574, 0.147616, 0.1924704, 0.2655713, 0.3771494, 0.6021599", \
-            "0.1344959, 0.1553018, 0.1996208, 0.2636299, 0.3702263, 0.5211686, 0.7512655", \
-            "0.1574195, 0.1814277, 0.2328648, 0.3082278, 0.4363206, 0.619809, 0.881645", \
-            "0.1848103, 0.212372, 0.2715506, 0.358968, 0.5104254, 0.7316678, 1.048572");
+          values ("0.03423086, 0.04217759, 0.06153243, 0.09582676, 0.1714957, 0.3224192, 0.6315225", \
+            "0.03770687, 0.04571296, 0.06518175, 0.09958461, 0.1753475, 0.3263345, 0.6354941", \
+            "0.04534833, 0.05332239, 0.07281885, 0.107312, 0.1831932, 0.3342709, 0.6434947", \
+            "0.06292681, 0.07151889, 0.09079299, 0.1251851, 0.2010953, 0.3522617, 0.6615675", \
+            "0.08803573, 0.1005887, 0.1260825, 0.161966, 0.2375166, 0.3885549, 0.6978592", \
+            "0.1220802, 0.1402684, 0.177633, 0.2293607, 0.3138253, 0.4640795, 0.7729395", \
+            "0.1686434, 0.1935865, 0.2462181, 0.3210158, 0.4437843, 0.6173425, 0.924611", \
+            "0.2008085, 0.229629, 0.2910928, 0.3800926, 0.5286317, 0.7391669, 1.056968", \
+            "0.2404327, 0.2734672, 0.3442887, 0.4483235, 0.625724, 0.8803984, 1.244143");
         }
-        cell_fall (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        cell_fall (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.02841453, 0.03411367, 0.0479178, 0.07227803, 0.1259701, 0.2330641, 0.4524444", \
-            "0.03406804, 0.03987851, 0.0538038, 0.0783118, 0.1321395, 0.2393187, 0.4587484", \
-            "0.04345139, 0.05080169, 0.06655574, 0.09151491, 0.1455849, 0.2529407, 0.472479", \
-            "0.05490986, 0.06533519, 0.08620937, 0.1161011, 0.1722437, 0.2799669, 0.4997473", \
-            "0.06637479, 0.08169521, 0.1119285, 0.153026, 0.222108, 0.3351068, 0.5555393", \
-            "0.07421818, 0.0963381, 0.1398365, 0.1986652, 0.2940569, 0.4340405, 0.6662298", \
-            "0.07532386, 0.1017065, 0.1537684, 0.2243029, 0.3386344, 0.5026297, 0.7581658", \
-            "0.0731586, 0.1041997, 0.1658495, 0.2497781, 0.3861711, 0.5809153, 0.8712195");
+          values ("0.02337728, 0.02891161, 0.04246595, 0.06663959, 0.1201939, 0.2272056, 0.4465215", \
+            "0.02658279, 0.03218861, 0.04584064, 0.07008241, 0.1236878, 0.2307339, 0.4500956", \
+            "0.03228472, 0.0381436, 0.05191295, 0.07625643, 0.1299412, 0.237034, 0.4564164", \
+            "0.04137281, 0.04890698, 0.06477042, 0.08966556, 0.143539, 0.2507487, 0.4701976", \
+            "0.05205255, 0.06286873, 0.08418145, 0.1142726, 0.1703907, 0.2779203, 0.4975539", \
+            "0.06185145, 0.07792015, 0.1090535, 0.1507732, 0.2202116, 0.3332336, 0.5534808", \
+            "0.06535578, 0.08904276, 0.134569, 0.1949322, 0.2914749, 0.4319993, 0.6642885", \
+            "0.06195498, 0.09058205, 0.1456998, 0.2187235, 0.3350743, 0.5001756, 0.7561262", \
+            "0.05297732, 0.08703585, 0.1530562, 0.2408437, 0.3806984, 0.5775491, 0.8688395");
         }
-        rise_transition (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        rise_transition (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.02379563, 0.03196926, 0.05241633, 0.08921852, 0.1709845, 0.3344344, 0.6693886", \
-            "0.02524256, 0.0326219, 0.05241469, 0.08921827, 0.1709846, 0.334434, 0.6693884", \
-            "0.03538052, 0.04119782, 0.05728824, 0.09032997, 0.1709839, 0.3344343, 0.6693881", \
-            "0.05299609, 0.06162608, 0.07872225, 0.1052512, 0.1752115, 0.3344339, 0.6693876", \
-            "0.07981302, 0.09289752, 0.1181271, 0.1513816, 0.2097809, 0.3459767, 0.6693883", \
-            "0.1188102, 0.137944, 0.1757542, 0.2256612, 0.3029655, 0.4191462, 0.695031", \
-            "0.1469049, 0.1695855, 0.2151059, 0.2765062, 0.3718903, 0.5025743, 0.7492998", \
-            "0.182892, 0.2093344, 0.2629523, 0.3369539, 0.4544263, 0.6129403, 0.8512434");
+          values ("0.03063036, 0.0419561, 0.07022904, 0.1210926, 0.2340321, 0.4597716, 0.9223604", \
+            "0.03063155, 0.04195499, 0.07023211, 0.1210926, 0.2340307, 0.4597708, 0.9223613", \
+            "0.03104899, 0.04195672, 0.07023104, 0.1210924, 0.2340321, 0.4597713, 0.9223599", \
+            "0.03880342, 0.04769438, 0.07228671, 0.1210994, 0.2340307, 0.4597715, 0.9223608", \
+            "0.05748968, 0.06794228, 0.08912973, 0.1299888, 0.2345762, 0.4597717, 0.9223606", \
+            "0.08564524, 0.1011184, 0.1308596, 0.1707812, 0.2572141, 0.4621851, 0.9223609", \
+            "0.125219, 0.1480946, 0.1926209, 0.2507693, 0.3425185, 0.5120421, 0.9283788", \
+            "0.1525389, 0.1798284, 0.2339322, 0.3056626, 0.4168231, 0.5811933, 0.9611112", \
+            "0.1865578, 0.2184645, 0.2827352, 0.3700526, 0.5064369, 0.6932131, 1.036761");
         }
-        fall_transition (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        fall_transition (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.01657768, 0.02372733, 0.04162203, 0.07382469, 0.1453574, 0.2884157, 0.5816789", \
-            "0.01769811, 0.02433913, 0.04166932, 0.0738212, 0.145358, 0.2884166, 0.581677", \
-            "0.02341784, 0.02965283, 0.04491233, 0.07488245, 0.1453591, 0.2884153, 0.5816793", \
-            "0.0347683, 0.0417698, 0.0575516, 0.08425979, 0.1487154, 0.2884213, 0.5816792", \
-            "0.05530666, 0.06400169, 0.08279086, 0.1117869, 0.1706932, 0.2970397, 0.5818242", \
-            "0.09167627, 0.1024036, 0.1258722, 0.1611946, 0.2266201, 0.3438487, 0.6005456", \
-            "0.1201283, 0.1322009, 0.1588519, 0.1987868, 0.2711781, 0.3935556, 0.6347907", \
-            "0.1566791, 0.1705116, 0.2012126, 0.2468935, 0.3283138, 0.4605834, 0.7006955");
+          values ("0.01533981, 0.02250251, 0.04039786, 0.07259986, 0.1441374, 0.2871957, 0.5804588", \
+            "0.01536605, 0.0225088, 0.04040141, 0.07260133, 0.1441362, 0.287196, 0.5804581", \
+            "0.01674273, 0.0232979, 0.04049545, 0.07260246, 0.1441376, 0.2871955, 0.5804576", \
+            "0.02259159, 0.02882228, 0.04400732, 0.07381094, 0.144138, 0.287196, 0.580457", \
+            "0.03391098, 0.04099412, 0.05682305, 0.08350155, 0.1476888, 0.2872093, 0.5804584", \
+            "0.05426182, 0.06316073, 0.08213239, 0.1111733, 0.1700249, 0.2960534, 0.5806282", \
+            "0.09015469, 0.1013104, 0.1253171, 0.160877, 0.2262318, 0.343275, 0.5995904", \
+            "0.1183101, 0.130922, 0.1583407, 0.1987531, 0.2711512, 0.3932273, 0.6340742", \
+            "0.1544311, 0.1690007, 0.2007549, 0.2472174, 0.3288997, 0.4607355, 0.7003383");
         }
       }
     }
@@ -287,9 +393,9 @@ library (partivolt_tt_025C_1v80) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.001701317;
-      rise_capacitance : 0.001701242;
-      fall_capacitance : 0.001701317;
+      capacitance : 0.001453528;
+      rise_capacitance : 0.001453528;
+      fall_capacitance : 0.0014535;
       max_transition : 1.5;
     }
     pin (X) {
@@ -300,53 +406,57 @@ library (partivolt_tt_025C_1v80) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        cell_rise (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.04422193, 0.05163979, 0.06934171, 0.1003781, 0.1686185, 0.3046845, 0.5834424", \
-            "0.05120717, 0.05856298, 0.07625007, 0.107363, 0.1757105, 0.3118403, 0.5906148", \
-            "0.06341776, 0.07084203, 0.08854836, 0.1196739, 0.1881271, 0.3243638, 0.6032206", \
-            "0.07843795, 0.08601546, 0.103762, 0.1350464, 0.2036289, 0.3399372, 0.618862", \
-            "0.0963487, 0.1046106, 0.1226698, 0.1538188, 0.22251, 0.3591082, 0.6380746", \
-            "0.1140714, 0.1243272, 0.1441682, 0.1757603, 0.2445273, 0.3811871, 0.6605435", \
-            "0.121173, 0.1330398, 0.1550919, 0.1876127, 0.2568639, 0.3938316, 0.6732209", \
-            "0.1249131, 0.1387006, 0.1640235, 0.1985812, 0.2687856, 0.4067428, 0.6864792");
+          values ("0.04303539, 0.05312688, 0.07729437, 0.1197585, 0.2133519, 0.4001587, 0.7829563", \
+            "0.04651931, 0.0565628, 0.08075015, 0.1232874, 0.2169454, 0.4037882, 0.7866252", \
+            "0.0533053, 0.06327658, 0.08747746, 0.1301383, 0.223944, 0.4108727, 0.7937348", \
+            "0.064465, 0.07448168, 0.09862644, 0.1413365, 0.2352962, 0.4223613, 0.8053164", \
+            "0.07793084, 0.08788601, 0.1120495, 0.1549634, 0.2489819, 0.4361668, 0.8192194", \
+            "0.09337845, 0.1036273, 0.1276845, 0.1703875, 0.2646922, 0.4520575, 0.8351998", \
+            "0.1066317, 0.1183009, 0.1430517, 0.1857245, 0.2799047, 0.4674787, 0.8508776", \
+            "0.1096089, 0.1228584, 0.1489031, 0.1918736, 0.28628, 0.4738804, 0.8574914", \
+            "0.1071282, 0.1224499, 0.1510451, 0.1948107, 0.2898045, 0.4778762, 0.8614883");
         }
-        cell_fall (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        cell_fall (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.05043503, 0.05605061, 0.06805722, 0.0875615, 0.1293006, 0.2121869, 0.3819046", \
-            "0.05812699, 0.06373975, 0.07577998, 0.09533415, 0.1371358, 0.2200883, 0.3898743", \
-            "0.0745933, 0.08038809, 0.09263258, 0.1123203, 0.1542155, 0.2372642, 0.407161", \
-            "0.09699293, 0.1034214, 0.1166501, 0.1372169, 0.1796486, 0.2627147, 0.4327107", \
-            "0.1265342, 0.134129, 0.1487961, 0.1703828, 0.2135215, 0.2974843, 0.4675688", \
-            "0.1650712, 0.1744538, 0.1918931, 0.2155404, 0.259921, 0.343789, 0.5146569", \
-            "0.1907292, 0.2012287, 0.2207556, 0.2463519, 0.2921218, 0.3763158, 0.5469702", \
-            "0.2214191, 0.2331917, 0.2552238, 0.2836875, 0.3318511, 0.4171208, 0.5877872");
+          values ("0.0506524, 0.05660686, 0.06904314, 0.08884863, 0.1306909, 0.2135454, 0.3832121", \
+            "0.05411832, 0.06006954, 0.07251609, 0.09233794, 0.1342011, 0.2170752, 0.3867728", \
+            "0.06195004, 0.06790222, 0.08037561, 0.1002326, 0.1421391, 0.2250573, 0.3947981", \
+            "0.07964058, 0.08570248, 0.09832365, 0.1182843, 0.1602705, 0.2432696, 0.413092", \
+            "0.1053789, 0.1121482, 0.1258066, 0.1466839, 0.1890727, 0.2720961, 0.4420103", \
+            "0.1406162, 0.148593, 0.1637662, 0.185762, 0.2291549, 0.3131038, 0.4830207", \
+            "0.1887982, 0.198572, 0.2164978, 0.2405765, 0.2853189, 0.3692577, 0.5401059", \
+            "0.2222346, 0.2331037, 0.2530202, 0.2789166, 0.32498, 0.4092385, 0.5798494", \
+            "0.2636077, 0.2757226, 0.2980086, 0.326507, 0.3747128, 0.4599013, 0.630453");
         }
-        rise_transition (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        rise_transition (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.01976638, 0.02965145, 0.05483846, 0.1005077, 0.2020797, 0.4052041, 0.8215972", \
-            "0.01984331, 0.02968901, 0.05484977, 0.1005104, 0.2020776, 0.4052041, 0.821598", \
-            "0.02079169, 0.03033636, 0.0551093, 0.1005388, 0.2020778, 0.405204, 0.8215978", \
-            "0.02255114, 0.0315618, 0.0558297, 0.1010708, 0.2023255, 0.4052039, 0.8215982", \
-            "0.02680512, 0.0348074, 0.05735402, 0.1016535, 0.2028683, 0.4056611, 0.8216426", \
-            "0.03494769, 0.04249481, 0.06250164, 0.1041428, 0.2038136, 0.4063992, 0.8222281", \
-            "0.04089997, 0.04902914, 0.06804523, 0.1075552, 0.2055483, 0.4073069, 0.8227015", \
-            "0.04807099, 0.05737229, 0.07641919, 0.1135985, 0.2089433, 0.4096258, 0.8238852");
+          values ("0.02494996, 0.03879526, 0.07364721, 0.1364604, 0.2760437, 0.5551955, 1.127453", \
+            "0.02495831, 0.03879884, 0.07364659, 0.1364613, 0.2760425, 0.555196, 1.127453", \
+            "0.02501128, 0.03881556, 0.07364841, 0.13646, 0.2760431, 0.5551955, 1.127452", \
+            "0.02571704, 0.03925402, 0.07380008, 0.136464, 0.2760436, 0.555196, 1.127453", \
+            "0.02679159, 0.03995441, 0.0743548, 0.1368859, 0.2761695, 0.5551954, 1.127453", \
+            "0.02986568, 0.04188486, 0.0749865, 0.137268, 0.276687, 0.5554948, 1.127453", \
+            "0.03696259, 0.04756581, 0.07785199, 0.1383951, 0.2772511, 0.5560657, 1.127874", \
+            "0.04277921, 0.05311539, 0.08149943, 0.1402201, 0.2781867, 0.556578, 1.128191", \
+            "0.04995977, 0.06090254, 0.08762949, 0.1437353, 0.2802161, 0.5578228, 1.128746");
         }
-        fall_transition (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        fall_transition (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.01416932, 0.01949155, 0.03245929, 0.05609953, 0.110045, 0.2194209, 0.4441646", \
-            "0.01424393, 0.01954852, 0.03248935, 0.05610972, 0.110046, 0.2194211, 0.4441643", \
-            "0.01528373, 0.02038757, 0.0329702, 0.0563156, 0.11009, 0.2194218, 0.4441625", \
-            "0.01800265, 0.02311757, 0.03559425, 0.05848243, 0.1110855, 0.2195246, 0.4441649", \
-            "0.02294278, 0.02795139, 0.03970236, 0.06147607, 0.1132886, 0.2211244, 0.4447363", \
-            "0.02988729, 0.03559948, 0.04717425, 0.06736061, 0.1163637, 0.2225523, 0.446328", \
-            "0.0345515, 0.04088747, 0.05306526, 0.07262358, 0.1196499, 0.2237829, 0.4468695", \
-            "0.04027644, 0.04735368, 0.06071711, 0.08022777, 0.1252315, 0.2265565, 0.4475565");
+          values ("0.0147821, 0.02022238, 0.03321661, 0.05661768, 0.1101353, 0.2192707, 0.4439818", \
+            "0.01479915, 0.02023363, 0.03322271, 0.05661698, 0.1101329, 0.219269, 0.443981", \
+            "0.01485656, 0.02027622, 0.03324, 0.05662379, 0.1101343, 0.2192699, 0.4439818", \
+            "0.01555332, 0.0207883, 0.03353984, 0.0567615, 0.1101682, 0.2192737, 0.4439814", \
+            "0.0184838, 0.02369045, 0.03624744, 0.05884211, 0.1110584, 0.2193654, 0.4439818", \
+            "0.02354435, 0.02865969, 0.04051013, 0.06223058, 0.113689, 0.2209938, 0.4444483", \
+            "0.03057523, 0.03631315, 0.04796739, 0.06821161, 0.1169851, 0.2227447, 0.4461756", \
+            "0.03515381, 0.04144892, 0.05358684, 0.07319765, 0.1201543, 0.223969, 0.4468662", \
+            "0.04070145, 0.04765704, 0.06076316, 0.0801874, 0.1252271, 0.2264586, 0.4474398");
         }
       }
     }

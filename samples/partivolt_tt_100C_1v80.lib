@@ -33,11 +33,17 @@ library (partivolt_tt_100C_1v80) {
   voltage_map (VGND, 0);
   voltage_map (VPB, 1.8);
   voltage_map (VNB, 0);
-  lu_table_template (delay_8x7) {
+  lu_table_template (delay_9x7_80ff) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+    index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
     index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
+  }
+  lu_table_template (delay_9x7_320ff) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+    index_2 ("0.004, 0.008, 0.018, 0.036, 0.076, 0.156, 0.32");
   }
   cell (INV_X1) {
     area : 3.7536;
@@ -59,9 +65,9 @@ library (partivolt_tt_100C_1v80) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.002204586;
-      rise_capacitance : 0.002204581;
-      fall_capacitance : 0.002204586;
+      capacitance : 0.001849622;
+      rise_capacitance : 0.001849622;
+      fall_capacitance : 0.001849606;
       max_transition : 1.5;
     }
     pin (Y) {
@@ -72,53 +78,145 @@ library (partivolt_tt_100C_1v80) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        cell_rise (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.0214764, 0.02687882, 0.04015327, 0.06357525, 0.1149781, 0.2172557, 0.4265946", \
-            "0.02761727, 0.03383255, 0.04682175, 0.07015616, 0.1216178, 0.2239897, 0.4334086", \
-            "0.03545307, 0.04453708, 0.0619944, 0.08584189, 0.1370219, 0.2393437, 0.4488002", \
-            "0.04432365, 0.05679252, 0.08155342, 0.1148079, 0.1690311, 0.2707553, 0.4799248", \
-            "0.05545038, 0.07174719, 0.1050228, 0.1516966, 0.2279177, 0.3371972, 0.5450925", \
-            "0.0690321, 0.0901989, 0.1334292, 0.1952652, 0.300867, 0.4541058, 0.6785679", \
-            "0.0769834, 0.1012264, 0.1507466, 0.2215254, 0.3439358, 0.52609, 0.7916502", \
-            "0.08537898, 0.1129908, 0.1696231, 0.2504719, 0.390707, 0.6038071, 0.9207151");
+          values ("0.02200294, 0.02953331, 0.04766333, 0.07951779, 0.1496094, 0.2893426, 0.575542", \
+            "0.02509736, 0.03250413, 0.05064711, 0.08264492, 0.1529049, 0.2927567, 0.5790407", \
+            "0.03214702, 0.03942552, 0.05728109, 0.0892364, 0.1596173, 0.2996105, 0.5860037", \
+            "0.04247207, 0.05317101, 0.07353204, 0.1050334, 0.175205, 0.3152318, 0.6017243", \
+            "0.05512718, 0.07005772, 0.09914125, 0.1378114, 0.2076264, 0.3471589, 0.6334796", \
+            "0.0726665, 0.09227315, 0.132006, 0.1867678, 0.2751381, 0.4146395, 0.6998566", \
+            "0.09827362, 0.1234791, 0.1749784, 0.2485686, 0.3723862, 0.5497765, 0.8356012", \
+            "0.1162975, 0.1450663, 0.2037253, 0.2878907, 0.4326453, 0.6443509, 0.9548308", \
+            "0.1385228, 0.1712878, 0.2380731, 0.3337427, 0.5002255, 0.7499681, 1.116579");
         }
-        cell_fall (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        cell_fall (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.01852291, 0.02236879, 0.03167201, 0.04800048, 0.08386055, 0.1552841, 0.3015295", \
-            "0.02395193, 0.02897347, 0.03872437, 0.05508765, 0.09102348, 0.1625094, 0.3088033", \
-            "0.03101899, 0.03835981, 0.0526014, 0.07149087, 0.1073508, 0.1788528, 0.3251788", \
-            "0.03927342, 0.04953893, 0.06967765, 0.09687874, 0.1405563, 0.2119001, 0.358096", \
-            "0.04871153, 0.06295482, 0.0909976, 0.1291983, 0.1915737, 0.2803234, 0.4264254", \
-            "0.05803303, 0.0774151, 0.1158957, 0.16866, 0.2554766, 0.3809232, 0.563586", \
-            "0.06215644, 0.0846923, 0.1297347, 0.1918312, 0.2943858, 0.4432319, 0.6617654", \
-            "0.065141, 0.09109947, 0.1434275, 0.2160559, 0.3365963, 0.5121633, 0.77159");
+          values ("0.01402854, 0.01779743, 0.02692149, 0.04308737, 0.07881768, 0.1501621, 0.296349", \
+            "0.01746809, 0.02125068, 0.03042768, 0.04664932, 0.08242431, 0.1538007, 0.3000213", \
+            "0.02253603, 0.02774784, 0.03761141, 0.05384799, 0.08966055, 0.1610674, 0.3073158", \
+            "0.02891945, 0.03661149, 0.05122668, 0.07036038, 0.1060973, 0.1774824, 0.3237315", \
+            "0.0356113, 0.04652569, 0.06748243, 0.09524383, 0.1393085, 0.2106013, 0.3566978", \
+            "0.04136032, 0.05672697, 0.08637559, 0.1259645, 0.1894833, 0.2788673, 0.4250236", \
+            "0.04253961, 0.06374436, 0.1050446, 0.1606104, 0.2503726, 0.377924, 0.5617432", \
+            "0.03924463, 0.06408081, 0.112786, 0.1787088, 0.2856336, 0.4381047, 0.6589083", \
+            "0.03147954, 0.06031243, 0.11731, 0.1950073, 0.321716, 0.5030066, 0.7666639");
         }
-        rise_transition (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        rise_transition (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.01672412, 0.0239488, 0.04321833, 0.07788992, 0.1549385, 0.3090275, 0.6249091", \
-            "0.02166521, 0.02728186, 0.04396811, 0.07788964, 0.1549386, 0.3090283, 0.6249087", \
-            "0.03228778, 0.03947888, 0.05323033, 0.08166378, 0.1549386, 0.3090284, 0.6249089", \
-            "0.04615364, 0.05649791, 0.07629736, 0.1024166, 0.1641904, 0.3091269, 0.6249094", \
-            "0.06803031, 0.08170061, 0.1096441, 0.1473751, 0.2075544, 0.3301665, 0.6253905", \
-            "0.1055899, 0.1225676, 0.1585245, 0.2106624, 0.2965362, 0.4177003, 0.6687906", \
-            "0.1356696, 0.1545453, 0.1948168, 0.2543322, 0.3564288, 0.5012945, 0.7366289", \
-            "0.1763994, 0.1971402, 0.2419995, 0.3088775, 0.4271985, 0.600993, 0.8515148");
+          values ("0.02067992, 0.0313265, 0.05791911, 0.1057929, 0.2121631, 0.4249039, 0.8610203", \
+            "0.02069813, 0.03132068, 0.0579233, 0.1057929, 0.2121636, 0.4249045, 0.8610193", \
+            "0.02436495, 0.03309855, 0.05792547, 0.1057899, 0.2121647, 0.4249036, 0.8610204", \
+            "0.03563239, 0.04402185, 0.06416629, 0.1069445, 0.2121644, 0.4249042, 0.8610205", \
+            "0.050129, 0.06271168, 0.08657032, 0.1222452, 0.2154754, 0.4249034, 0.8610199", \
+            "0.07148302, 0.0885928, 0.1226131, 0.1676625, 0.2481069, 0.4331231, 0.8610202", \
+            "0.1067147, 0.1279393, 0.1726653, 0.2361129, 0.3383534, 0.4997839, 0.8783205", \
+            "0.1345697, 0.1580555, 0.2080556, 0.2814236, 0.4038963, 0.5773853, 0.9257687", \
+            "0.1719359, 0.1977746, 0.2531784, 0.335918, 0.4798899, 0.6864831, 1.018291");
         }
-        fall_transition (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        fall_transition (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.01033558, 0.01461156, 0.02636813, 0.04777484, 0.09537307, 0.1905796, 0.385751", \
-            "0.01459201, 0.01801766, 0.02767292, 0.04779259, 0.09537375, 0.1905793, 0.3857489", \
-            "0.02247726, 0.02747944, 0.03729304, 0.05318797, 0.09597173, 0.1905799, 0.3857511", \
-            "0.03535517, 0.04213712, 0.05551445, 0.07394568, 0.1087279, 0.1926386, 0.3857495", \
-            "0.05782442, 0.06711822, 0.08522873, 0.1101807, 0.1520734, 0.2210086, 0.3910071", \
-            "0.09695032, 0.1097375, 0.1345878, 0.1682434, 0.2244426, 0.3083959, 0.4493741", \
-            "0.1281598, 0.1431388, 0.172508, 0.2121369, 0.2775721, 0.3752742, 0.524215", \
-            "0.1702042, 0.1874568, 0.2219593, 0.2686966, 0.3451511, 0.4582811, 0.631464");
+          values ("0.009095635, 0.01385335, 0.02573778, 0.04715202, 0.09474789, 0.1899539, 0.3851206", \
+            "0.00999526, 0.01413855, 0.02573801, 0.04714828, 0.09474846, 0.1899517, 0.3851243", \
+            "0.01437485, 0.01788641, 0.0273312, 0.04723094, 0.09474921, 0.189954, 0.385124", \
+            "0.0222509, 0.02732016, 0.03722033, 0.0529934, 0.09547392, 0.1899523, 0.3851242", \
+            "0.03515104, 0.04207633, 0.05556138, 0.0740305, 0.1086329, 0.1921906, 0.3851244", \
+            "0.05752237, 0.0671406, 0.08557972, 0.1106733, 0.1524958, 0.2210739, 0.3906022", \
+            "0.09606183, 0.1095746, 0.1352058, 0.1693796, 0.225846, 0.3095028, 0.4497242", \
+            "0.1264389, 0.1425474, 0.1731554, 0.213617, 0.2796698, 0.3773191, 0.5254925", \
+            "0.1668932, 0.1859047, 0.2223927, 0.2704649, 0.3479836, 0.4615741, 0.6340112");
+        }
+      }
+    }
+  }
+  cell (INV_X4) {
+    area : 6.256;
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.007398667;
+      rise_capacitance : 0.007398556;
+      fall_capacitance : 0.007398667;
+      max_transition : 1.5;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      max_capacitance : 0.32;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_9x7_320ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+          index_2 ("0.004, 0.008, 0.018, 0.036, 0.076, 0.156, 0.32");
+          values ("0.01989377, 0.02750194, 0.04569901, 0.07757799, 0.1476463, 0.2872859, 0.57335", \
+            "0.02307293, 0.03049596, 0.04868354, 0.08070619, 0.1509667, 0.2907644, 0.5768523", \
+            "0.02982125, 0.03748952, 0.05533384, 0.08730164, 0.1576904, 0.2976631, 0.5839465", \
+            "0.03912715, 0.05049108, 0.07163006, 0.103118, 0.1732886, 0.3133064, 0.5997504", \
+            "0.05058194, 0.06630416, 0.09636913, 0.1357583, 0.205726, 0.3452496, 0.6315483", \
+            "0.06680953, 0.08732071, 0.1281636, 0.1838618, 0.2730725, 0.4127488, 0.6979494", \
+            "0.09076025, 0.1171397, 0.1699685, 0.2446059, 0.3694829, 0.5477047, 0.8337101", \
+            "0.1077368, 0.1378486, 0.1980349, 0.2833413, 0.4292193, 0.6418806, 0.9529547", \
+            "0.1288146, 0.1630773, 0.2316158, 0.3285763, 0.496252, 0.7470383, 1.114496");
+        }
+        cell_fall (delay_9x7_320ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+          index_2 ("0.004, 0.008, 0.018, 0.036, 0.076, 0.156, 0.32");
+          values ("0.0129658, 0.0167696, 0.0259176, 0.04208384, 0.07778073, 0.1490609, 0.295091", \
+            "0.01638174, 0.02022318, 0.02942494, 0.04565214, 0.08141493, 0.1527322, 0.2987856", \
+            "0.02087616, 0.02643555, 0.03661432, 0.05285612, 0.08866452, 0.1600446, 0.3061833", \
+            "0.02649578, 0.03467189, 0.04982764, 0.06933742, 0.1051094, 0.1764818, 0.3226796", \
+            "0.03220029, 0.04378253, 0.06547542, 0.09376768, 0.1382699, 0.2096157, 0.3556871", \
+            "0.03659786, 0.0528791, 0.08354501, 0.1238636, 0.1879935, 0.2778151, 0.4240364", \
+            "0.03604355, 0.05844475, 0.1011078, 0.1576689, 0.2482729, 0.3764264, 0.560679", \
+            "0.03169015, 0.05787481, 0.1081423, 0.1752203, 0.2831352, 0.4363182, 0.6576379", \
+            "0.02277865, 0.05310529, 0.1118713, 0.1908954, 0.3187576, 0.5008848, 0.7651567");
+        }
+        rise_transition (delay_9x7_320ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+          index_2 ("0.004, 0.008, 0.018, 0.036, 0.076, 0.156, 0.32");
+          values ("0.01793061, 0.02856837, 0.05517234, 0.103041, 0.2094109, 0.42216, 0.8582802", \
+            "0.01808538, 0.0285714, 0.0551665, 0.1030403, 0.2094175, 0.4221602, 0.8582735", \
+            "0.0223776, 0.03076243, 0.05521508, 0.1030374, 0.2094112, 0.4221602, 0.8582793", \
+            "0.03300908, 0.04229271, 0.06194657, 0.1043595, 0.2094174, 0.4221562, 0.8582763", \
+            "0.04633096, 0.05971544, 0.08443248, 0.1200921, 0.2129224, 0.4221603, 0.8582798", \
+            "0.06652741, 0.0843897, 0.1195082, 0.1654267, 0.2459641, 0.4306012, 0.8582813", \
+            "0.1006645, 0.1226547, 0.168409, 0.2328789, 0.3361191, 0.4976468, 0.8758056", \
+            "0.1278999, 0.1521999, 0.2032428, 0.2775966, 0.4011924, 0.5754181, 0.92346", \
+            "0.1646663, 0.1913087, 0.2478268, 0.3315266, 0.4766386, 0.6842344, 1.016165");
+        }
+        fall_transition (delay_9x7_320ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+          index_2 ("0.004, 0.008, 0.018, 0.036, 0.076, 0.156, 0.32");
+          values ("0.00782684, 0.01260104, 0.02448826, 0.04591014, 0.09351376, 0.1887226, 0.3839139", \
+            "0.008984505, 0.01303008, 0.02449201, 0.04589923, 0.09351068, 0.1887247, 0.3839102", \
+            "0.01329203, 0.01706716, 0.02627641, 0.04602299, 0.09351497, 0.1887277, 0.3839052", \
+            "0.02075064, 0.02611317, 0.03632772, 0.05201673, 0.09432094, 0.1887096, 0.3839184", \
+            "0.03309188, 0.04042756, 0.05433792, 0.07310465, 0.1076857, 0.1910535, 0.3839189", \
+            "0.0546383, 0.0648608, 0.08390617, 0.1094099, 0.1515836, 0.2201444, 0.3894961", \
+            "0.09201363, 0.1063774, 0.132905, 0.1676645, 0.2245914, 0.3085906, 0.4488497", \
+            "0.1216426, 0.1387228, 0.1704155, 0.2115959, 0.2782039, 0.3762519, 0.5247464", \
+            "0.1613001, 0.1813619, 0.2191211, 0.2680732, 0.3462709, 0.460316, 0.633123");
         }
       }
     }
@@ -143,16 +241,16 @@ library (partivolt_tt_100C_1v80) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.002204572;
-      rise_capacitance : 0.002204539;
-      fall_capacitance : 0.002204572;
+      capacitance : 0.001849622;
+      rise_capacitance : 0.0018496;
+      fall_capacitance : 0.001849622;
       max_transition : 1.5;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.002176772;
-      rise_capacitance : 0.002176772;
-      fall_capacitance : 0.002153614;
+      capacitance : 0.001821828;
+      rise_capacitance : 0.001821828;
+      fall_capacitance : 0.001799583;
       max_transition : 1.5;
     }
     pin (Y) {
@@ -163,106 +261,114 @@ library (partivolt_tt_100C_1v80) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        cell_rise (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.02267725, 0.02819094, 0.04156592, 0.06500732, 0.1163629, 0.2185004, 0.4275146", \
-            "0.02889795, 0.03493654, 0.04812739, 0.07158332, 0.1230723, 0.2253583, 0.4344979", \
-            "0.03677886, 0.04576737, 0.06313805, 0.08704351, 0.1384097, 0.2407744, 0.4500801", \
-            "0.04508339, 0.05755424, 0.08235538, 0.1156897, 0.1700541, 0.2720273, 0.4812623", \
-            "0.05390094, 0.07053501, 0.1042941, 0.1514203, 0.2281553, 0.3378321, 0.5461033", \
-            "0.06110509, 0.08323199, 0.1280406, 0.191327, 0.2984109, 0.45301, 0.6784373", \
-            "0.06271477, 0.08836032, 0.1403159, 0.2135437, 0.3384168, 0.5227927, 0.7902381", \
-            "0.06153028, 0.09108424, 0.1511932, 0.2358314, 0.3801278, 0.5967006, 0.9167902");
+          values ("0.02349713, 0.03111629, 0.04929125, 0.08114614, 0.1512298, 0.2909449, 0.5771102", \
+            "0.02647274, 0.03403775, 0.05233455, 0.08437922, 0.1546342, 0.2944631, 0.5807078", \
+            "0.03337004, 0.04068512, 0.05882625, 0.09095512, 0.1613962, 0.3013801, 0.5877327", \
+            "0.04372594, 0.05434661, 0.07465572, 0.1064764, 0.1768953, 0.3170058, 0.6034884", \
+            "0.05599925, 0.07089259, 0.09998994, 0.1387438, 0.2089142, 0.3487507, 0.6351924", \
+            "0.07183413, 0.09167224, 0.1317089, 0.1867951, 0.2755814, 0.4155805, 0.7012226", \
+            "0.09246043, 0.1185257, 0.171249, 0.2458405, 0.3707542, 0.5492069, 0.8358605", \
+            "0.1053828, 0.1354909, 0.1962238, 0.2821789, 0.4286823, 0.6420915, 0.9539827", \
+            "0.1197878, 0.1544785, 0.2244313, 0.3231135, 0.4924653, 0.7447948, 1.11386");
         }
-        cell_fall (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        cell_fall (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.02665162, 0.03323557, 0.0491533, 0.07710071, 0.1384705, 0.2606944, 0.5109551", \
-            "0.03281551, 0.039329, 0.0552597, 0.08334252, 0.1448894, 0.2672425, 0.517589", \
-            "0.04247288, 0.05169298, 0.07007558, 0.09802884, 0.1596346, 0.2821169, 0.5325706", \
-            "0.05453597, 0.06706709, 0.09244459, 0.1276902, 0.1899928, 0.3122941, 0.5627321", \
-            "0.07080813, 0.08764451, 0.1217982, 0.1699414, 0.2509155, 0.3757136, 0.6254572", \
-            "0.09241834, 0.1148801, 0.1604766, 0.2247664, 0.3341821, 0.4973027, 0.7532779", \
-            "0.106482, 0.1324493, 0.1853059, 0.2598959, 0.3868726, 0.5776541, 0.8657115", \
-            "0.1228784, 0.1527019, 0.213692, 0.2999672, 0.4468655, 0.6681608, 1.005593");
+          values ("0.02165215, 0.02807882, 0.04367864, 0.07133927, 0.132481, 0.2545701, 0.5047441", \
+            "0.02447982, 0.03096978, 0.04670324, 0.07447629, 0.1357055, 0.2578492, 0.508066", \
+            "0.03060414, 0.03728276, 0.05304419, 0.08091698, 0.1422542, 0.2644705, 0.5147378", \
+            "0.03938425, 0.04905286, 0.06793498, 0.09583693, 0.1572, 0.2794766, 0.5297937", \
+            "0.04961515, 0.06293778, 0.0893109, 0.1252536, 0.18771, 0.3098036, 0.560057", \
+            "0.06156279, 0.07976143, 0.115879, 0.1656906, 0.2479948, 0.3732029, 0.6228303", \
+            "0.07371665, 0.09831738, 0.1472969, 0.2150073, 0.3279468, 0.4934223, 0.7502827", \
+            "0.07925619, 0.107867, 0.1650318, 0.2442398, 0.3765343, 0.5714899, 0.862006", \
+            "0.0833842, 0.1164467, 0.1828132, 0.2750902, 0.4294808, 0.657609, 0.99968");
         }
-        rise_transition (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        rise_transition (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.01754938, 0.02506818, 0.04432268, 0.07900006, 0.1560421, 0.310129, 0.6260047", \
-            "0.02203361, 0.02782833, 0.04483744, 0.07900022, 0.1560421, 0.3101314, 0.6260056", \
-            "0.03332097, 0.04018021, 0.05370068, 0.0823763, 0.1560425, 0.3101311, 0.626005", \
-            "0.04864581, 0.05847374, 0.07751835, 0.1031039, 0.1649371, 0.3101941, 0.6260032", \
-            "0.07329542, 0.086448, 0.1133185, 0.1498627, 0.2088836, 0.3310997, 0.6264489", \
-            "0.1152547, 0.1321782, 0.1673615, 0.2178696, 0.3013704, 0.4203908, 0.6701653", \
-            "0.1483295, 0.1676175, 0.207773, 0.2658649, 0.3650037, 0.5066585, 0.7392716", \
-            "0.1925352, 0.2143174, 0.260086, 0.3263221, 0.4415046, 0.6108613, 0.8571068");
+          values ("0.02179399, 0.03243732, 0.05902763, 0.1068982, 0.2132667, 0.4260025, 0.8621105", \
+            "0.0218012, 0.03243234, 0.05903077, 0.1068984, 0.2132669, 0.4260021, 0.8621106", \
+            "0.02487017, 0.03377696, 0.05902845, 0.1068964, 0.2132652, 0.426002, 0.8621108", \
+            "0.03644284, 0.04444019, 0.06472872, 0.1078155, 0.2132655, 0.4260028, 0.8621107", \
+            "0.05208378, 0.0642038, 0.08744738, 0.1229007, 0.2163303, 0.4260022, 0.8621098", \
+            "0.07574237, 0.09228805, 0.1253301, 0.1694387, 0.2491467, 0.4340384, 0.8621094", \
+            "0.1148056, 0.1357777, 0.1794714, 0.2413982, 0.3418101, 0.5016675, 0.8794311", \
+            "0.1453127, 0.168971, 0.2183553, 0.2900653, 0.4100734, 0.5811725, 0.9275681", \
+            "0.1857433, 0.2123696, 0.2680154, 0.3493989, 0.4903214, 0.6935517, 1.022003");
         }
-        fall_transition (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        fall_transition (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.01948278, 0.02780672, 0.04859899, 0.08597892, 0.1690251, 0.3351073, 0.6755746", \
-            "0.02165311, 0.02881413, 0.04858144, 0.08597822, 0.1690233, 0.3351094, 0.675573", \
-            "0.03033972, 0.03797708, 0.05391567, 0.087155, 0.1690259, 0.3351079, 0.6755738", \
-            "0.04375378, 0.05317139, 0.07284762, 0.1018256, 0.1730844, 0.3351093, 0.6755745", \
-            "0.06805715, 0.07994905, 0.1044598, 0.1404869, 0.2056485, 0.3458093, 0.6755738", \
-            "0.1103968, 0.1261267, 0.1577189, 0.2028066, 0.2832637, 0.4133621, 0.6989468", \
-            "0.1438515, 0.1621255, 0.1987677, 0.2502138, 0.3404785, 0.484635, 0.7490352", \
-            "0.1885482, 0.2095777, 0.2521247, 0.3114304, 0.4133185, 0.5746125, 0.8417328");
+          values ("0.01808373, 0.02641405, 0.04719655, 0.08458001, 0.1676265, 0.3337077, 0.6741663", \
+            "0.01804121, 0.02640802, 0.04719825, 0.08457983, 0.1676247, 0.3337071, 0.6741643", \
+            "0.02090192, 0.02782927, 0.04723031, 0.08457798, 0.1676271, 0.3337075, 0.6741661", \
+            "0.02946379, 0.03722292, 0.05318132, 0.08604527, 0.167625, 0.3337074, 0.674166", \
+            "0.04305441, 0.05262387, 0.07239697, 0.1013558, 0.1720823, 0.3337077, 0.6741664", \
+            "0.06738471, 0.07970896, 0.1046009, 0.1406569, 0.2055323, 0.3449333, 0.6741664", \
+            "0.1091838, 0.1258486, 0.1585106, 0.2042416, 0.2846623, 0.4139349, 0.6982559", \
+            "0.1418057, 0.1614693, 0.1997615, 0.2523609, 0.3431766, 0.4865867, 0.7492778", \
+            "0.1848962, 0.2079846, 0.2530527, 0.3142163, 0.4174709, 0.5785786, 0.8437733");
         }
       }
       timing () {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        cell_rise (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.02861915, 0.03409102, 0.04734101, 0.07067789, 0.1219757, 0.2241018, 0.4331227", \
-            "0.03544505, 0.04083114, 0.05403817, 0.07739291, 0.1287579, 0.2309737, 0.4400826", \
-            "0.04721495, 0.05461814, 0.06984602, 0.09305089, 0.144285, 0.2465052, 0.4557145", \
-            "0.06057977, 0.07098602, 0.09272529, 0.1233818, 0.1761695, 0.277966, 0.487027", \
-            "0.07638411, 0.09028346, 0.1200641, 0.1634366, 0.2364419, 0.3440709, 0.552101", \
-            "0.0950181, 0.1131478, 0.1521284, 0.2101113, 0.3116953, 0.4618629, 0.6848226", \
-            "0.1056984, 0.1265487, 0.1712603, 0.2377411, 0.3557065, 0.5343441, 0.7976307", \
-            "0.1166097, 0.1405641, 0.1918394, 0.2678377, 0.4030877, 0.6121252, 0.9264815");
+          values ("0.03188917, 0.0392648, 0.05720197, 0.08895919, 0.1590168, 0.2987444, 0.5849288", \
+            "0.03492799, 0.04235302, 0.0603862, 0.09223499, 0.1623721, 0.3021554, 0.5883859", \
+            "0.04172257, 0.04909967, 0.06712696, 0.09902878, 0.1692465, 0.3090981, 0.5953831", \
+            "0.05622152, 0.0648955, 0.08316132, 0.1148856, 0.1850344, 0.3248966, 0.6112169", \
+            "0.07453798, 0.08678467, 0.1121288, 0.1477686, 0.2174214, 0.3569506, 0.6431137", \
+            "0.09813027, 0.1147214, 0.1499706, 0.200599, 0.2851742, 0.4241968, 0.7094757", \
+            "0.1301653, 0.1516845, 0.1980388, 0.2668038, 0.3855816, 0.5592551, 0.8445904", \
+            "0.1518451, 0.176444, 0.2293539, 0.3083079, 0.4474889, 0.6548221, 0.9630657", \
+            "0.1777811, 0.2059131, 0.2662364, 0.3561479, 0.5165269, 0.7611912, 1.124505");
         }
-        cell_fall (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        cell_fall (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.03145047, 0.03799681, 0.05382705, 0.08168992, 0.1429933, 0.2651858, 0.5154481", \
-            "0.03654192, 0.04312412, 0.05907381, 0.08711596, 0.1486016, 0.2709127, 0.521241", \
-            "0.04510518, 0.05313643, 0.07069897, 0.09895212, 0.1606712, 0.2831816, 0.5336413", \
-            "0.05612877, 0.06687694, 0.08894369, 0.1217197, 0.1848488, 0.3076082, 0.5582634", \
-            "0.06937219, 0.08446962, 0.1147189, 0.1570499, 0.231625, 0.3580303, 0.6089528", \
-            "0.08522497, 0.1058604, 0.1473858, 0.2050073, 0.3017636, 0.4516411, 0.710634", \
-            "0.0950456, 0.1190098, 0.1674974, 0.235071, 0.3480871, 0.5179684, 0.7973347", \
-            "0.1056167, 0.1333692, 0.1897103, 0.2685315, 0.4005483, 0.5964388, 0.9054922");
+          values ("0.02633256, 0.03267615, 0.04817797, 0.07577848, 0.1368818, 0.2589586, 0.5090945", \
+            "0.0292573, 0.03569254, 0.05132787, 0.07902528, 0.1402044, 0.2623257, 0.5125478", \
+            "0.03450833, 0.04106759, 0.05682165, 0.08464793, 0.1459339, 0.26812, 0.5183787", \
+            "0.04272558, 0.05092485, 0.06858027, 0.09673935, 0.158206, 0.2805174, 0.5308491", \
+            "0.05262924, 0.06386011, 0.08645927, 0.119469, 0.1825707, 0.3051063, 0.555576", \
+            "0.06255112, 0.07868702, 0.1103396, 0.153756, 0.2290044, 0.3555612, 0.6063392", \
+            "0.06998108, 0.09260141, 0.1370895, 0.1974501, 0.2968016, 0.448172, 0.707717", \
+            "0.07208243, 0.09853945, 0.1510151, 0.2225891, 0.3398401, 0.5127869, 0.7936961", \
+            "0.07179196, 0.1025257, 0.1638584, 0.2481066, 0.3864512, 0.5877272, 0.9001382");
         }
-        rise_transition (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        rise_transition (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.0232315, 0.03093342, 0.05018734, 0.0848917, 0.162024, 0.3162347, 0.6322538", \
-            "0.0256959, 0.03234574, 0.05033588, 0.08489194, 0.1620241, 0.3162319, 0.6322515", \
-            "0.03686168, 0.04297963, 0.05748583, 0.08745285, 0.1620254, 0.3162329, 0.6322524", \
-            "0.05332319, 0.06248381, 0.0806585, 0.1064098, 0.169922, 0.3162569, 0.6322536", \
-            "0.07772277, 0.09074656, 0.1170809, 0.1529534, 0.2120254, 0.3360749, 0.6326079", \
-            "0.1158976, 0.1334074, 0.1694675, 0.2204156, 0.3038689, 0.4233072, 0.6751947", \
-            "0.1449526, 0.1652661, 0.2069703, 0.2665545, 0.3666355, 0.5087576, 0.7432542", \
-            "0.1829719, 0.2065414, 0.2545857, 0.3232167, 0.4409052, 0.6118066, 0.8594654");
+          values ("0.02977927, 0.04042915, 0.06707449, 0.11503, 0.221551, 0.434473, 0.8707851", \
+            "0.02977973, 0.04043531, 0.06707362, 0.1150306, 0.2215497, 0.4344719, 0.8707843", \
+            "0.0308763, 0.04079003, 0.06707173, 0.1150294, 0.2215517, 0.4344725, 0.8707843", \
+            "0.04059906, 0.04865575, 0.07093599, 0.1155031, 0.2215515, 0.4344731, 0.8707849", \
+            "0.05820144, 0.06926314, 0.09116449, 0.1285669, 0.2239644, 0.4344731, 0.8707853", \
+            "0.08299305, 0.09885032, 0.1305149, 0.1734935, 0.2547072, 0.4417171, 0.8707852", \
+            "0.1195465, 0.140885, 0.1847816, 0.2460929, 0.3456111, 0.5071792, 0.8872555", \
+            "0.1466038, 0.1711364, 0.2218277, 0.2941231, 0.4137693, 0.5850262, 0.9343477", \
+            "0.1815893, 0.2097496, 0.2676474, 0.3511074, 0.4930817, 0.6965345, 1.027318");
         }
-        fall_transition (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        fall_transition (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.01951941, 0.02782352, 0.04859648, 0.08597799, 0.1690244, 0.3351075, 0.6755735", \
-            "0.02045289, 0.02826389, 0.04861556, 0.08597532, 0.1690253, 0.3351071, 0.6755723", \
-            "0.02631768, 0.03359675, 0.05154665, 0.08679501, 0.1690256, 0.3351096, 0.6755731", \
-            "0.03810338, 0.04586616, 0.06409175, 0.09550383, 0.1718331, 0.3351084, 0.6755739", \
-            "0.0612509, 0.07005522, 0.09001557, 0.1228607, 0.1920846, 0.3424248, 0.6755755", \
-            "0.1020792, 0.1129423, 0.1369592, 0.174222, 0.2476195, 0.3854341, 0.6915654", \
-            "0.1328839, 0.1455388, 0.1731774, 0.2148065, 0.29318, 0.4344901, 0.722574", \
-            "0.1724819, 0.1872036, 0.219486, 0.2672152, 0.3534481, 0.5013193, 0.7835485");
+          values ("0.01810141, 0.02641833, 0.04719663, 0.08457643, 0.1676254, 0.3337069, 0.6741644", \
+            "0.01812855, 0.02642748, 0.04719995, 0.08457804, 0.1676258, 0.3337079, 0.6741664", \
+            "0.01932397, 0.02705457, 0.04723753, 0.08457968, 0.167626, 0.3337062, 0.674165", \
+            "0.02530526, 0.03258316, 0.0504404, 0.08554342, 0.1676271, 0.3337073, 0.6741663", \
+            "0.03713505, 0.04497998, 0.06322292, 0.09455095, 0.1706164, 0.3337061, 0.6741645", \
+            "0.06001675, 0.06907587, 0.08936217, 0.1223038, 0.1913322, 0.3412646, 0.6741665", \
+            "0.1008293, 0.1119358, 0.1364104, 0.1741353, 0.247723, 0.3850818, 0.6904954", \
+            "0.1317484, 0.1447339, 0.1728627, 0.2150057, 0.293887, 0.4349348, 0.7220052", \
+            "0.170841, 0.186319, 0.2194986, 0.2678726, 0.3548012, 0.5028917, 0.7840706");
         }
       }
     }
@@ -287,9 +393,9 @@ library (partivolt_tt_100C_1v80) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.001750547;
-      rise_capacitance : 0.001750397;
-      fall_capacitance : 0.001750547;
+      capacitance : 0.001491211;
+      rise_capacitance : 0.001491061;
+      fall_capacitance : 0.001491211;
       max_transition : 1.5;
     }
     pin (X) {
@@ -300,53 +406,57 @@ library (partivolt_tt_100C_1v80) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        cell_rise (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.04497681, 0.051985, 0.06847866, 0.09728865, 0.1606159, 0.2868735, 0.5455228", \
-            "0.05163883, 0.05858243, 0.07505181, 0.1039228, 0.1673381, 0.2936494, 0.5523145", \
-            "0.06345872, 0.0705234, 0.08705766, 0.1159242, 0.1794185, 0.3058174, 0.5645518", \
-            "0.07839782, 0.08575034, 0.1024513, 0.1314985, 0.1951499, 0.3215925, 0.5803757", \
-            "0.09762323, 0.1059475, 0.1234228, 0.1526266, 0.2164518, 0.3432343, 0.6020284", \
-            "0.1199191, 0.1304117, 0.1504462, 0.1809023, 0.2457166, 0.3731509, 0.6324602", \
-            "0.1322351, 0.1441716, 0.1667331, 0.198747, 0.2647122, 0.393524, 0.6534125", \
-            "0.1445078, 0.1579765, 0.1837586, 0.218581, 0.2862939, 0.4172921, 0.6792319");
+          values ("0.04321046, 0.05253442, 0.07476362, 0.1137935, 0.1997972, 0.3714273, 0.7231026", \
+            "0.04650504, 0.0557915, 0.07803813, 0.1171235, 0.2031764, 0.3748368, 0.7265502", \
+            "0.05298682, 0.06219622, 0.08444362, 0.1236356, 0.209811, 0.3815443, 0.7332728", \
+            "0.06370601, 0.0729908, 0.09520948, 0.1344287, 0.2207329, 0.3925806, 0.7443958", \
+            "0.07675221, 0.08608948, 0.1083357, 0.1477653, 0.2341387, 0.4060771, 0.7579704", \
+            "0.0923833, 0.1023172, 0.1247969, 0.1641102, 0.2507425, 0.4228951, 0.7748456", \
+            "0.1074361, 0.1192618, 0.1432285, 0.183128, 0.2702934, 0.4428125, 0.7950601", \
+            "0.1130362, 0.1264902, 0.1523552, 0.1930518, 0.2811154, 0.4544424, 0.8069917", \
+            "0.1154067, 0.1307247, 0.1596333, 0.2018534, 0.2912119, 0.466312, 0.8197349");
         }
-        cell_fall (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        cell_fall (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.04986457, 0.05594304, 0.06905628, 0.09053965, 0.1367492, 0.228594, 0.4166453", \
-            "0.05664437, 0.06272259, 0.07587948, 0.09742487, 0.1437124, 0.235637, 0.4237618", \
-            "0.06974394, 0.07616958, 0.08965025, 0.1113567, 0.1577379, 0.2497687, 0.4380258", \
-            "0.08559694, 0.09254133, 0.1070047, 0.1296428, 0.1766976, 0.2687435, 0.4571113", \
-            "0.1054327, 0.1132201, 0.1288749, 0.1524223, 0.2000165, 0.2930244, 0.4815427", \
-            "0.1303226, 0.1395123, 0.1573848, 0.182869, 0.231824, 0.3248303, 0.5141785", \
-            "0.14561, 0.1557763, 0.1754718, 0.2027797, 0.2535335, 0.3474397, 0.5367201", \
-            "0.1623323, 0.1736423, 0.1956051, 0.2255303, 0.2791141, 0.3753184, 0.565464");
+          values ("0.04972675, 0.05612371, 0.06961373, 0.09132325, 0.137567, 0.2293556, 0.4173472", \
+            "0.05277311, 0.0591672, 0.07267072, 0.09440146, 0.1406714, 0.2324843, 0.4205044", \
+            "0.05974885, 0.06614712, 0.07968718, 0.1014637, 0.147789, 0.239657, 0.4277328", \
+            "0.07441719, 0.08104769, 0.09483011, 0.1167439, 0.1631544, 0.2551096, 0.4432762", \
+            "0.09342562, 0.1007125, 0.1155993, 0.138517, 0.1855021, 0.2774748, 0.4657401", \
+            "0.1188721, 0.1270593, 0.1432178, 0.1671427, 0.2149303, 0.3079159, 0.4962328", \
+            "0.1543589, 0.1639525, 0.1822934, 0.2081058, 0.2572301, 0.350201, 0.5395133", \
+            "0.1787948, 0.1893667, 0.2094738, 0.2370043, 0.2877797, 0.3814938, 0.5706796", \
+            "0.2083639, 0.2200957, 0.2424241, 0.2724172, 0.3258185, 0.421539, 0.6113504");
         }
-        rise_transition (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        rise_transition (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.01966865, 0.02883622, 0.05241506, 0.0954463, 0.1913571, 0.3832, 0.7764619", \
-            "0.0197773, 0.02890212, 0.05243067, 0.09544856, 0.1913571, 0.3831987, 0.7764625", \
-            "0.02104058, 0.02982343, 0.05283746, 0.09551583, 0.1913577, 0.3832003, 0.7764626", \
-            "0.02335888, 0.03159427, 0.05394231, 0.09625637, 0.1916943, 0.3832019, 0.7764623", \
-            "0.02844059, 0.03602854, 0.05666404, 0.09765592, 0.1925968, 0.3838179, 0.7765609", \
-            "0.03674027, 0.04487169, 0.06399991, 0.1025012, 0.1955815, 0.385812, 0.7774951", \
-            "0.04225479, 0.05153155, 0.07077037, 0.1076956, 0.1992799, 0.3887408, 0.7791283", \
-            "0.04874013, 0.05944262, 0.08009601, 0.1157514, 0.2050662, 0.394081, 0.7830255");
+          values ("0.02413512, 0.03697611, 0.06953098, 0.128379, 0.2592022, 0.5208348, 1.057175", \
+            "0.02414529, 0.03698079, 0.06952981, 0.1283802, 0.2592015, 0.5208345, 1.057175", \
+            "0.02422994, 0.03702197, 0.06953923, 0.1283813, 0.2592023, 0.5208339, 1.057175", \
+            "0.02522775, 0.03766607, 0.06978175, 0.1283943, 0.2592024, 0.5208338, 1.057175", \
+            "0.0268224, 0.03878891, 0.07054087, 0.1289329, 0.2593996, 0.5208345, 1.057175", \
+            "0.03095384, 0.04185074, 0.07201907, 0.1297281, 0.26007, 0.5212365, 1.057175", \
+            "0.03891399, 0.04922439, 0.07694697, 0.1326976, 0.2619483, 0.5224029, 1.057756", \
+            "0.04460513, 0.05547739, 0.08207373, 0.1360982, 0.2645463, 0.5242475, 1.058519", \
+            "0.05116655, 0.06344417, 0.08974275, 0.1416578, 0.2687497, 0.5280017, 1.060649");
         }
-        fall_transition (delay_8x7) {
-          index_1 ("0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+        fall_transition (delay_9x7_80ff) {
+          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.0045, 0.009, 0.019, 0.039, 0.08");
-          values ("0.01541734, 0.02134188, 0.0359121, 0.06260286, 0.1234391, 0.2464903, 0.4991485", \
-            "0.01551889, 0.02142637, 0.03596304, 0.06261529, 0.1234415, 0.2464876, 0.4991456", \
-            "0.017023, 0.02276681, 0.03677911, 0.06294842, 0.1235037, 0.2464929, 0.4991472", \
-            "0.01950568, 0.02536214, 0.03945727, 0.06533814, 0.1246857, 0.2466345, 0.4991463", \
-            "0.02359117, 0.02942326, 0.04307498, 0.06797355, 0.1266704, 0.2482789, 0.4997823", \
-            "0.03004307, 0.03627198, 0.04982508, 0.07361857, 0.1298851, 0.2497765, 0.5013618", \
-            "0.03484303, 0.04155008, 0.05552089, 0.07903606, 0.1340469, 0.2519012, 0.5022451", \
-            "0.04095334, 0.04827918, 0.06314262, 0.08682273, 0.1409543, 0.2569016, 0.5043217");
+          values ("0.01592473, 0.021946, 0.03650663, 0.06293234, 0.1233696, 0.2462297, 0.4988679", \
+            "0.01593301, 0.02197135, 0.03651335, 0.06293291, 0.1233683, 0.2462287, 0.4988671", \
+            "0.01600928, 0.0220207, 0.0365438, 0.06293574, 0.1233674, 0.2462282, 0.4988677", \
+            "0.01725155, 0.02305222, 0.03712462, 0.063194, 0.1234258, 0.2462336, 0.4988677", \
+            "0.01995233, 0.02589125, 0.04001828, 0.06561635, 0.1245457, 0.2463504, 0.4988654", \
+            "0.02414843, 0.03004295, 0.0437652, 0.0685708, 0.1269068, 0.2480391, 0.4994101", \
+            "0.03046365, 0.03670605, 0.05025707, 0.0740027, 0.130029, 0.2496788, 0.5010819", \
+            "0.03508628, 0.0417546, 0.05562568, 0.07903551, 0.1338131, 0.2515178, 0.501995", \
+            "0.04093654, 0.04819133, 0.06281003, 0.0862578, 0.1401207, 0.2558883, 0.5036679");
         }
       }
     }

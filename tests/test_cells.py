@@ -61,7 +61,7 @@ def _edit(tmp_path, name, pattern, repl):
 
 @pytest.mark.parametrize("pattern,repl,expect", [
     (r"^(XMNB .*? l=)0\.15", r"\g<1>0.3", "XMNB: l = 0.3, declared 0.15"),
-    (r"^(XMPA .*? w=)1(\.0)? ", r"\g<1>0.5 ", "XMPA: w = 0.5, declared 1"),
+    (r"^(XMPA .*? w=)0\.71 ", r"\g<1>0.355 ", "XMPA: w = 0.355, declared 0.71"),
     (r"^(XMNA .*? l=0\.15)", r"\1 nf=2", "XMNA: nf = 2.0, declared 1"),
     (r"^(XMNA .*? ad=)0\.182", r"\g<1>0.364", "XMNA: ad = 0.364, declared 0.182"),
     (r"^(XMNA \S+ )A ", r"\g<1>B ", "XMNA: gate/bulk B/VNB, declared A/VNB"),

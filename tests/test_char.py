@@ -102,7 +102,14 @@ def test_ramp_from_header(header):
 
 # --- the tables ------------------------------------------------------------------------------
 
+def test_drive_is_the_names():
+    """A cell's drive (its load axis and capacitance limit scale with it) is the N of its _XN."""
+    for name, c in cells.CELLS.items():
+        assert c.drive == int(re.search(r"_X(\d+)", name).group(1)), name
+
+
 def test_every_arc_has_four_tables_on_the_spec_grid(built, spec, corner):
+    """The spec's slews; the spec's loads times the cell's drive (INV_X4's reach 0.32 pF)."""
     _, lib = built
     names, slews, loads = grid_of(spec, corner)
     assert len(slews) >= 5 and len(loads) >= 5
@@ -114,7 +121,7 @@ def test_every_arc_has_four_tables_on_the_spec_grid(built, spec, corner):
             values = table.get_array("values")
             assert values.shape == (len(slews), len(loads)), (cell, name)
             assert np.allclose(table.get_array("index_1")[0], slews)
-            assert np.allclose(table.get_array("index_2")[0], loads)
+            assert np.allclose(table.get_array("index_2")[0], np.array(loads) * cells.cell(cell).drive)
 
 
 def test_tables_finite_and_monotone_in_load(built):
@@ -155,19 +162,20 @@ def test_pin_capacitance(built, spec, corner):
 
 
 def test_limits_from_the_spec(built, spec, corner):
-    """max_transition as the spec says; max_capacitance the spec's, or less where an output transition
-    would pass max_transition within it (and at that load it reaches max_transition)."""
+    """max_transition as the spec says; max_capacitance the spec's limit times the drive, or less where
+    an output transition would pass max_transition within it (and at that load it reaches max_transition)."""
     path, lib = built
     tables = read_liberty(path)
     mt = spec.limits["max_transition"]
     for c in map(cells.cell, grid_of(spec, corner)[0]):
         cap = float(_pin(lib, c.name, c.output).get("max_capacitance"))
-        assert 0 < cap <= spec.limits["max_capacitance"]
+        limit = spec.limits["max_capacitance"] * c.drive
+        assert 0 < cap <= limit
         arcs = tables[c.name].arcs
         worst = max(np.interp(cap, t.index_2, row) for a in arcs for e in ("rise_transition", "fall_transition")
                     for t in [a.tables[e]] for row in t.values[t.index_1 <= mt])
         assert worst <= mt * (1 + 1e-5)
-        if cap < spec.limits["max_capacitance"]:
+        if cap < limit:
             assert worst == pytest.approx(mt, rel=1e-4)
         for p in c.inputs:
             assert float(_pin(lib, c.name, p).get("max_transition")) == spec.limits["max_transition"]
@@ -198,10 +206,10 @@ def test_window_long_enough_at_the_slowest_point(kit, corner, header, spec, tmp_
 
 @only_nominal
 def test_window_too_short_to_settle_names_the_deck(kit, corner, header, tmp_path):
-    # fast input, largest load, 10 kohm x load instead of 40: the output crosses 80% but is still
-    # about 10% of VDD from its rail when the next edge would start
+    # fast input, largest load, 15 kohm x load instead of the rule's 43 kohm (INV_X1 at tt, its 0.71 um
+    # PMOS): the output crosses 80% but is still far from its rail when the next edge would start
     with pytest.raises(SimulationError, match=r"char_INV_X1_A\.sp.*did not settle") as error:
-        _one_point_arc(kit, corner, header, tmp_path, 0.01, 0.08, settle_base=0.3e-9, settle_r=10e3)
+        _one_point_arc(kit, corner, header, tmp_path, 0.01, 0.08, settle_base=0.3e-9, settle_r=15e3)
     check_past_limit("char.settle.window_too_short", True, _why(error.value, "did not settle"),
                      f"within {100 * nldm.SETTLE_TOL:g} % of VDD of the rail before the next edge")
 

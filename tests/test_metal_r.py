@@ -73,7 +73,7 @@ def _worst(model_r, reference):
 
 
 def _spef_text(spec, corner, m, path):
-    design = PathDesign(lines=m.lines, victim=int(spec.bus["victim"]))
+    design = PathDesign(lines=m.lines, victim=int(spec.bus["victim"]), driver=spec.bus["driver"])
     return spef.write(design, m, corner, spec, path, date="0").read_text()
 
 

@@ -146,15 +146,17 @@ def test_run_prints_timing(two_runs):
     push = re.findall(r"crosstalk, victim line 2 far end (falls|rises): ([\d.]+) ps with its neighbours quiet, "
                       r"([\d.]+) ps with both switching against it: push-out \+([\d.]+) ps", out)
     assert len(push) == 2 and all(abs(float(h) - float(q) - float(d)) < 0.02 for _, q, h, d in push)
-    assert re.search(r"sweep \d+ \(at most \d+\)", out) and re.search(r"characterise: 4 of 4 arcs done", out)
+    assert re.search(r"sweep \d+ \(at most \d+\)", out) and re.search(r"characterise: 5 of 5 arcs done", out)
     assert "corner 1 of 1" in out and "wall time of each step:" in out
     assert re.search(r"^\s+total\s+[\d.]+ s$", out, re.M)
     assert re.search(r"OpenSTA (max|min) analysis .* ps; SPICE .* ps", out) and " ns" not in out
     verdict = lines[-1]
     assert verdict.startswith(f"verdict {NOMINAL}: met: layout (Magic DRC 0, KLayout DRC 0, LVS match); "
                               "WR-TP against the full run 24 of 24 figures within bound")
-    assert "Unmet: " in verdict and f"{NOMINAL}/kitref.INV_X4" not in verdict   # INV_X4 is not in the sample
+    assert "Unmet: " in verdict and f"{NOMINAL}/kitref.NOR2_X1" not in verdict   # NOR2_X1 is not in the sample
     assert "wire.c.nom.line1.ground" in verdict and "Design: noise" in verdict
+    assert "path inside its tables and limits with the max SPEF" in verdict and "limits no violation." in verdict
+    assert re.search(r"path limits with the max SPEF \(OpenSTA report_check_types .* driver INV_X4\): no violator", out)
 
 
 def test_run_lists_its_plots_and_csv(two_runs):

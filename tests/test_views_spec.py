@@ -51,7 +51,7 @@ def test_sdc_matches_spec(spec, corner, tmp_path):
 
 @only_nominal
 @pytest.mark.parametrize("field", ["input_transition", "output_load", "early", "late",
-                                   "max_transition", "max_capacitance", "clock_period"])
+                                   "max_transition", "clock_period"])
 def test_sdc_with_one_field_off_is_caught(spec, corner, tmp_path, field):
     """A spec value nudged by 0.1% must show up as a mismatch against the unchanged spec."""
     def nudge(d):
@@ -66,6 +66,15 @@ def test_sdc_with_one_field_off_is_caught(spec, corner, tmp_path, field):
     check_past_limit(f"views.sdc.{field}_off", len(bad) == 1, "; ".join(bad), "written = spec")
 
 
+@only_nominal
+def test_sdc_with_a_design_capacitance_limit_is_caught(spec, corner, tmp_path):
+    """A design-wide set_max_capacitance would hold the X4 driver to an X1's limit: the SDC sets none."""
+    text = write_sdc(spec, corner, tmp_path / "p.sdc").read_text() + "set_max_capacitance 0.08 [current_design]\n"
+    bad = sdc_mismatches(text, spec)
+    check_past_limit("views.sdc.max_capacitance_written", len(bad) == 1 and "max_capacitance" in bad[0],
+                     "; ".join(bad), "no set_max_capacitance")
+
+
 # --- the SPEF header: corner, RC corner, temperature ------------------------------------------
 
 def _model(corner, r=0.9):
@@ -78,7 +87,7 @@ def _model(corner, r=0.9):
 
 def test_spef_header_pairs_corner_and_rc_corner(spec, corner, tmp_path):
     m = _model(corner)
-    text = spef.write(PathDesign(4, 2), m, corner, spec, tmp_path / "b.spef").read_text()
+    text = spef.write(PathDesign(4, 2, "INV_X4"), m, corner, spec, tmp_path / "b.spef").read_text()
     bad = spef_mismatches(text, corner, m)
     record(at(corner, "views.spef_header"), not bad, "; ".join(bad) or f"rc_corner {corner.rc_corner}",
            "written = spec")
@@ -89,14 +98,14 @@ def test_spef_header_pairs_corner_and_rc_corner(spec, corner, tmp_path):
 def test_spef_header_with_one_field_off_is_caught(spec, corner, tmp_path, field):
     m = _model(corner)
     bent = _other(corner, field, spec)
-    text = spef.write(PathDesign(4, 2), m, bent, spec, tmp_path / "b.spef").read_text()
+    text = spef.write(PathDesign(4, 2, "INV_X4"), m, bent, spec, tmp_path / "b.spef").read_text()
     bad = spef_mismatches(text, corner, m)
     check_past_limit(at(corner, f"views.spef_header.{field}_off"), any(field in b for b in bad),
                      "; ".join(bad), f"{field} {getattr(corner, field)}")
 
 
 def test_verilog_has_the_path(tmp_path):
-    v = write_verilog(PathDesign(4, 2), "lib", tmp_path / "p.v").read_text()
+    v = write_verilog(PathDesign(4, 2, "INV_X4"), "lib", tmp_path / "p.v").read_text()
     for inst in ("u_drv2", "u_rcv2", "u_nand", "u_buf"):
         assert inst in v
     assert ".A(rx2), .B(en)" in v

@@ -38,21 +38,73 @@ def xt_checked(liberty, spec, corner, bus_model, xt_factors, tmp_path_factory):
     return timer, spefs, timer.arrivals(spefs["max"], spefs["min"])
 
 
+@pytest.fixture(scope="session")
+def xt_limits(liberty, xt_checked, tmp_path_factory):
+    """{kind: Verdict} of the path's limits and tables with each factored SPEF (validate.path.limits)."""
+    timer, spefs, _ = xt_checked
+    folder = tmp_path_factory.mktemp("limits")
+    return {kind: path.limits(liberty, timer.views, spefs[kind], folder / kind) for kind in KINDS}
+
+
 def _calibration(f):
     return "; ".join(f"{length:g} um: k_max {c['max']:.3f}, k_min {c['min']:.3f}"
                      for length, c in f["calibration"].items())
 
 
 @pytest.mark.parametrize("kind", KINDS)
-def test_opensta_within_spice_with_crosstalk(xt_ref, xt_factors, xt_checked, corner, kind):
-    """The gate: OpenSTA's max (min) with the factored max (min) SPEF against SPICE max (min)."""
+def test_path_inside_its_tables_and_limits(xt_limits, xt_checked, corner, kind):
+    """No pin past its max_capacitance or max_transition (OpenSTA report_check_types) and every cell
+    of the path with its slew and load inside its tables, with each SPEF, at every corner."""
+    v = xt_limits[kind]
+    check_figure(at(corner, f"path.limits.{kind}"), v.ok, f"driver {xt_checked[0].views.design.driver}: {v.measured}",
+                 v.bound)
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_opensta_within_spice_with_crosstalk(xt_ref, xt_factors, xt_checked, xt_limits, corner, kind):
+    """The gate: OpenSTA's max (min) with the factored max (min) SPEF against SPICE max (min); a
+    delay computed past the end of a table (xt_limits) is not met, however close."""
     model = xt_checked[2][kind]
     ref = getattr(xt_ref, kind)
     err = path.relative_error(model, ref)
-    check_figure(at(corner, f"path.xtalk.{kind}"), path.within(model, ref),
+    inside = xt_limits[kind].ok
+    check_figure(at(corner, f"path.xtalk.{kind}"), path.within(model, ref) and inside,
                  f"OpenSTA {model * 1e3:.1f} ps (k_{kind} {xt_factors[kind]:.3f}), SPICE {ref * 1e3:.1f} ps "
-                 f"({getattr(xt_ref, kind + '_at')}), {err * 100:+.2f} %; calibration {_calibration(xt_factors)}",
-                 "10 %")
+                 f"({getattr(xt_ref, kind + '_at')}), {err * 100:+.2f} %; calibration {_calibration(xt_factors)}"
+                 + ("" if inside else f"; past its tables: {xt_limits[kind].measured}"),
+                 "10 %, inside the tables")
+
+
+LIMITS_IN_COPY = """
+import json, sys
+from pathlib import Path
+from partivolt import spec as spec_mod
+from partivolt.validate.path import limits, write_views
+from partivolt.views import spef
+from partivolt.wire import case
+lib, k, corner_name, out = sys.argv[1], float(sys.argv[2]), sys.argv[3], Path(sys.argv[4])
+spec = spec_mod.load()
+corner = spec.corner(corner_name)
+model = case.read(case.case_paths(corner)[0])[0]
+views = write_views(spec, corner, model, Path(lib).stem, out)
+v = limits(lib, views, spef.write(views.design, model, corner, spec, out / "max.spef", coupling_scale=k,
+                                  scale_note="for the max analysis"), out / "sta")
+print(json.dumps({"driver": views.design.driver, "ok": v.ok, "measured": v.measured}))
+"""
+
+
+def test_planted_inv_x1_driver_is_caught(liberty, xt_factors, xt_limits, corner, tmp_path):
+    """tests/faults/path_driver_inv_x1.patch on a copy of the code: the path driven by INV_X1 again must
+    fail path.limits.max through the same check, where the clean run passes it (the real pipeline
+    from the copy: spec, views, the factored max SPEF, OpenSTA)."""
+    import patched
+    name = "path_driver_inv_x1.patch"
+    assert patched.HEADER in patched.header(name).lower() and "path.limits.max" in patched.header(name)
+    copy = patched.copy_with(name, tmp_path / "copy")
+    got = patched.run_in(copy, LIMITS_IN_COPY, liberty, xt_factors["max"], corner.name, tmp_path / "views")
+    assert got["driver"] == "INV_X1" and xt_limits["max"].ok
+    check_past_limit(at(corner, "path.limits.max.fault.path_driver_inv_x1"), not got["ok"], got["measured"],
+                     "no violator, no extrapolation")
 
 
 @pytest.mark.parametrize("kind", KINDS)
@@ -120,7 +172,10 @@ def test_reference_cases_and_extremes(xt_ref, corner):
 
 def test_window_study(xt_ref, corner):
     """Every offset of the window is run for both switching cases, the aligned run agrees with the
-    offset-0 run of the same deck, and a helping aggressor helps less the later it comes."""
+    offset-0 run of the same deck, and a helping aggressor that comes late helps less than an aligned
+    one (the victim's edge is under way when the aggressor's arrives). Where in the span it helps most
+    depends on the corner's edges (INV_X4 drivers: -100 ps at tt_025C_1v80, earlier than -200 ps at
+    ss_100C_1v60), so no shape beyond that is asserted."""
     assert len(xt_ref.window) == len(xtalk.WINDOW_CASES) * xtalk.WINDOW_COUNT
     for case in xtalk.WINDOW_CASES:
         runs = sorted((d for d in xt_ref.window if d.case == case), key=lambda d: d.offset)
@@ -133,7 +188,7 @@ def test_window_study(xt_ref, corner):
             record(at(corner, f"path.xtalk.window.{case}.{d.offset * 1e12:+.0f}ps"), True, edges,
                    "bounded unless a false pulse", "inside")
     same = sorted((d for d in xt_ref.window if d.case == "same" and d.bounded), key=lambda d: d.offset)
-    assert np.all(np.diff([d.in_rise for d in same]) > 0)
+    assert same[-1].offset > 0 and same[-1].in_rise > xt_ref.cases["same"].in_rise
 
 
 @only_nominal

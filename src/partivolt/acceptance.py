@@ -102,7 +102,9 @@ FIELD_SYMMETRY_REL = 1e-9
 # lvt / twin an entry type must lie in (low, high). The lvt PMOS 1.0/0.35 carries 2.4x the twin's
 # current (rising outputs much faster), the lvt NMOS 1.17x (falling outputs a little); measured
 # medians at tt_025C_1v80: cell_rise 0.40-0.48, rise_transition 0.49-0.73, cell_fall 0.58-0.86,
-# fall_transition 0.82-1.01 (partivolt.validate.lvtref). Each low end lies above half the largest
-# measured median and each high end below twice the smallest: a table x 2 or / 2 leaves its range.
+# fall_transition 0.82-1.01 (partivolt.validate.lvtref), with the kit cells' widths. At the widths of
+# the sizing rule (docs/cells.md) the cells' saturation currents lvt / twin are within 3 % of those
+# with the kit's widths (pull-up 2.37-2.66x, pull-down 1.17-1.24x). Each low end lies above half the
+# largest measured median and each high end below twice the smallest: a table x 2 or / 2 leaves its range.
 LVT_TWIN_RATIO = {"cell_rise": (0.30, 0.60), "rise_transition": (0.40, 0.85),
                   "cell_fall": (0.45, 1.00), "fall_transition": (0.70, 1.30)}

@@ -91,14 +91,15 @@ def run(kit, spec, corners, sample=False):
 
 
 def verdict_line(corner, v):
-    """One line: the figures met, the unmet list's rows for the corner, the design's noise verdict."""
+    """One line: the figures met, the unmet list's rows for the corner, the design's verdicts (noise, and
+    the path's limits: a violator of max_capacitance or max_transition is the design's violation)."""
     rows = v["unmet"]
     listed = (f"{len(rows)} row(s) of the unmet list (unmet.toml) apply: "
               + "; ".join(f"{fid} measured {r['measured']}, bound {r['bound']}" for fid, r in rows.items())
               if rows else "no row of the unmet list applies")
     bad = f" NOT MET: {'; '.join(v['not_met'])}." if v["not_met"] else ""
     return (f"verdict {corner.name}: met: {'; '.join(v['met'])}.{bad} Unmet: {listed}. "
-            f"Design: noise {v['noise']}.")
+            f"Design: {v['design']}.")
 
 
 def unmet_rows(corner, cells):
@@ -127,9 +128,9 @@ EDGE_OF_INPUT = {"in_rise": "falling", "in_fall": "rising"}   # the victim line'
 def crosstalk(kit, spec, corner, model, lib, out, runs):
     """The victim's path under its neighbours (partivolt.validate.xtalk): its delay with quiet,
     helping and harming neighbours and the crosstalk push-out and pull-in, a line an edge of the
-    victim line; the coupling factors from the calibration buses, the two SPEFs, and OpenSTA's max
-    and min against SPICE's with their errors. Returns (SPEFs written, figures met, figures not
-    met, noise verdict)."""
+    victim line; the coupling factors from the calibration buses, the two SPEFs, the path's limits
+    and tables under each, and OpenSTA's max and min against SPICE's with their errors. Returns
+    (SPEFs written, figures met, figures not met, the design's verdicts: noise and limits)."""
     from .validate import noise, path, xtalk
     ref = xtalk.reference(kit, spec, corner, model, runs / "xtalk", window=False)
     victim = int(spec.bus["victim"])
@@ -142,19 +143,27 @@ def crosstalk(kit, spec, corner, model, lib, out, runs):
     k = xtalk.factors(kit, lib, spec, corner, model, runs / "xtalk_calibration")
     timer, spefs = xtalk.checked_spefs(lib, spec, corner, model, k, runs / "xtalk_checked")
     got = timer.arrivals(spefs["max"], spefs["min"])
-    written, met, not_met = [], [], []
+    written, met, not_met, violations = [], [], [], []
     for kind in ("max", "min"):
+        lim = path.limits(lib, timer.views, spefs[kind], runs / f"limits_{kind}")
+        print(f"   path limits with the {kind} SPEF (OpenSTA report_check_types -max_capacitance -max_slew "
+              f"-violators; the path's cells' slews and loads against their tables, driver "
+              f"{timer.views.design.driver}): {lim.measured}")
+        (met if lim.ok else not_met).append(f"path inside its tables and limits with the {kind} SPEF"
+                                            + ("" if lim.ok else f": {lim.measured}"))
+        violations += [] if lim.ok else [f"{kind} SPEF: {lim.measured}"]
         written.append(_stage_file(out, spefs[kind], spefs[kind].name))
         spice, (case, e) = getattr(ref, kind), getattr(ref, f"{kind}_at").split("/")
         at = f"{case.replace('_', ' ')} neighbours, line {victim} {EDGE_OF_INPUT[e]}"
         err = path.relative_error(got[kind], spice)
-        ok = path.within(got[kind], spice)
+        ok = path.within(got[kind], spice) and lim.ok     # a figure on an extrapolated table is not met
         print(f"   OpenSTA {kind} analysis (SPEF coupling x {k[kind]:.3f}, from the "
               f"{' and '.join(f'{x:g}' for x in xtalk.CALIBRATION_LENGTHS)} um buses): {1e3 * got[kind]:.1f} ps; "
               f"SPICE {kind} {1e3 * spice:.1f} ps ({at}); error {100 * err:+.2f} % "
-              f"({'within' if ok else 'OUTSIDE'} {100 * path.PATH_REL:g} %)")
+              f"({'within' if path.within(got[kind], spice) else 'OUTSIDE'} {100 * path.PATH_REL:g} %"
+              f"{'' if lim.ok else '; on a table past its range: not met'})")
         (met if ok else not_met).append(f"OpenSTA path {kind} {100 * err:+.2f} % of SPICE (bound "
-                                        f"{100 * path.PATH_REL:g} %)")
+                                        f"{100 * path.PATH_REL:g} %{'' if lim.ok else ', past its tables'})")
     m = noise.margins(kit, corner, runs / "noise_vtc")
     rows = [g for v in noise.study(kit, spec, corner, model, m, runs / "noise")[0].values() for g in v]
     worst = max(rows, key=lambda g: g.glitch - g.margin_in)
@@ -164,12 +173,13 @@ def crosstalk(kit, spec, corner, model, lib, out, runs):
           f"({worst.case} neighbours), receiver output moves {1e3 * worst.out:.0f} mV")
     noise_text = (f"{verdict.split(':')[0]} (worst glitch {1e3 * worst.glitch:.0f} mV on line {worst.line} "
                   f"held {worst.level}, margin {1e3 * worst.margin_in:.0f} mV)")
-    return written, met, not_met, noise_text
+    design = f"noise {noise_text}; limits " + ("; ".join(violations) if violations else "no violation")
+    return written, met, not_met, design
 
 
 def run_corner(kit, spec, corner, rc_caps, steps, sample=False):
     """Everything at one corner, its outputs staged for publishing. Returns its verdict:
-    {'files': [names], 'met': [...], 'not_met': [...], 'unmet': {id: row}, 'noise': text}."""
+    {'files': [names], 'met': [...], 'not_met': [...], 'unmet': {id: row}, 'design': text}."""
     from . import REPO_DIR, wrtp
     from .char import build_library
     from .checks import sta, yosys
@@ -208,10 +218,10 @@ def run_corner(kit, spec, corner, rc_caps, steps, sample=False):
     with steps.step(f"{corner.name}: crosstalk and noise",
                     f"{corner.name}: path with crosstalk: OpenSTA (factored max / min SPEFs) against "
                     f"transistor level, and the noise check"):
-        spefs, m2, n2, noise_text = crosstalk(kit, spec, corner, model, lib, out, runs)
+        spefs, m2, n2, design = crosstalk(kit, spec, corner, model, lib, out, runs)
     files += [f.name for f in spefs]
     return {"files": files, "met": met + m2, "not_met": not_met + n2, "unmet": unmet_rows(corner, names),
-            "noise": noise_text}
+            "design": design}
 
 
 def _progress(what, unit):

@@ -206,6 +206,12 @@ def load(path=None, kit=None):
     for name, bus in spec.buses.items():
         _check_bus(f"{path}: [buses.{name}]", bus)
     _check_characterisation(path, spec.characterisation)
+    from .views.path import PathDesign
+    for where, bus in [("[bus]", spec.bus)] + [(f"[buses.{n}]", b) for n, b in spec.buses.items()]:
+        missing = [c for c in PathDesign(2, 1, bus["driver"]).cells if c not in spec.sample["cells"]]
+        if missing:
+            raise SpecError(f"{path}: [characterisation.sample] cells: {', '.join(missing)} missing; the path of "
+                            f"{where} reads them at every corner")
     try:
         _check_sweep(path, spec.sweep)
     except KeyError as e:
@@ -258,12 +264,13 @@ def _check_sdc(path, sdc, derate, limits):
     _number(where, limits, "max_capacitance", above=0, unit="pF")
 
 
-BUS_FIELDS = ("lines", "layer", "length", "segments", "victim")
+BUS_FIELDS = ("lines", "layer", "length", "segments", "victim", "driver")
 
 
 def _check_bus(where, bus):
     """A bus table: its fields, at least two lines (a bus couples), whole sections, a positive
-    length, a metal layer, the victim one of its lines."""
+    length, a metal layer, the victim one of its lines, a driver that is one of our inverters."""
+    from .char.cells import CELLS
     from .layout.rules import LAYERS
     _check_fields(where, bus, BUS_FIELDS)
     _whole(where, bus, "lines", 2)
@@ -274,6 +281,9 @@ def _check_bus(where, bus):
     _number(where, bus, "length", above=0, unit="um")
     if bus["layer"] not in LAYERS:
         raise SpecError(f"{where} layer = {bus['layer']!r}: not one of {', '.join(LAYERS)}")
+    inverters = [n for n, c in CELLS.items() if c.function == "!A"]
+    if bus["driver"] not in inverters:
+        raise SpecError(f"{where} driver = {bus['driver']!r}: not one of our inverters ({', '.join(inverters)})")
 
 
 def _check_characterisation(path, ch):

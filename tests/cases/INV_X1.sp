@@ -1,7 +1,8 @@
 * INV_X1: Y = !A.  sky130_fd_pr nfet_01v8 / pfet_01v8 at minimum L (0.15 um).
-* Sizes: NMOS 0.65 um and PMOS 1.00 um, the widths of the kit's inv_1 (so its tables are a
-* fair reference), with pfet_01v8 instead of the kit's pfet_01v8_hvt: the lower-Vt PMOS
-* makes up most of the hole-mobility gap, putting the rise/fall delay ratio near 1 at 1.8 V.
+* Sizes: the drop-in for the kit's inv_1. With pfet_01v8 where inv_1 has pfet_01v8_hvt, each
+* network is sized so that its saturation current at tt, 1.8 V, 25 C equals inv_1's, from DC runs
+* of both cells (partivolt.char.sizing; the figures in docs/cells.md): the NMOS keeps inv_1's
+* width (the same model), the PMOS is narrower than inv_1's 1.00 um. Widths in cells.toml.
 * Junctions (added for characterisation): the kit's models default AD/AS/PD/PS to 0, i.e. no
 * drain capacitance at all, and then a slow input (1.5 ns) into a tiny load gives a negative
 * cell_fall (-7 ps) that no layout has. Each source/drain is given the contacted diffusion a
@@ -10,5 +11,5 @@
 * Pins as the kit names them: A, Y, VPWR, VGND, VPB, VNB.
 .subckt INV_X1 A Y VPWR VGND VPB VNB
 XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.182 as=0.182 pd=1.86 ps=1.86
-XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.28 as=0.28 pd=2.56 ps=2.56
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.71 l=0.15 ad=0.1988 as=0.1988 pd=1.98 ps=1.98
 .ends INV_X1

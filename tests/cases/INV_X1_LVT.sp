@@ -5,5 +5,5 @@
 * Pins as the kit names them: A, Y, VPWR, VGND, VPB, VNB.
 .subckt INV_X1_LVT A Y VPWR VGND VPB VNB
 XMN Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.182 as=0.182 pd=1.86 ps=1.86
-XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.28 as=0.28 pd=2.56 ps=2.56
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.71 l=0.35 nf=1 ad=0.1988 as=0.1988 pd=1.98 ps=1.98
 .ends INV_X1_LVT

@@ -77,6 +77,7 @@ class CellSpec:
     function: str          # Liberty syntax
     sites: int             # unithd sites the cell takes in an hd row
     arcs: tuple            # ArcSpec a sensitisable input
+    drive: int = 1         # drive strength (the N of _XN): its load axis is N x the spec's (nldm.cell_grid)
     devices: tuple = ()    # Device, the cell's device table
     kit_cell: str | None = None   # the kit cell whose tables are the reference (standard Vt)
     svt_twin: bool = False        # reference: the same devices with standard-Vt models (lvt cells)
@@ -115,6 +116,8 @@ class CellSpec:
                 raise SpecError(f"{CELLS_FILE}: {self.name}: side inputs {arc.side} block arc {arc.related_pin}")
         if not self.devices:
             raise SpecError(f"{CELLS_FILE}: {self.name}: no devices")
+        if not (isinstance(self.drive, int) and self.drive >= 1):
+            raise SpecError(f"{CELLS_FILE}: {self.name}: drive must be a whole number >= 1")
         for d in self.devices:
             if d.model not in MODELS:
                 raise SpecError(f"{CELLS_FILE}: {self.name} {d.name}: model {d.model} is not one of {MODELS}")
@@ -147,7 +150,7 @@ def load(path=CELLS_FILE):
             out[name] = CellSpec(
                 name, tuple(t["inputs"]), t["output"], t["function"], int(t["sites"]),
                 tuple(ArcSpec(a["pin"], dict(a.get("side", {}))) for a in t["arcs"]),
-                tuple(_device(name, r) for r in t["devices"]),
+                t["drive"], tuple(_device(name, r) for r in t["devices"]),
                 kit_cell=ref.get("kit"), svt_twin=bool(ref.get("svt_twin", False))).check()
         except (KeyError, TypeError, ValueError) as e:
             raise SpecError(f"{path}: cell {name}: {type(e).__name__} {e}") from None

@@ -36,9 +36,11 @@ from . import cells as cell_lib
 DRIVE_LOADS = (2e-15, 40e-15)   # F, the two loads of the linear fit
 DRIVE_RAMP = 10e-12       # s, 0-100 % input ramp: a near step
 DRIVE_START = 50e-12      # s, first input edge (after the operating point)
-# A fixed bound, 2.6 x the slowest settling measured (BUF_X1 rising into 40 fF at ss_n40C_1v60,
-# 1.56 ns): a weaker cell fails its measure, naming the deck.
-DRIVE_HALF_WINDOW = 4e-9  # s
+# A fixed bound, 2.6 x the slowest settling measured (NOR2_X1_LVT A rising into 40 fF at
+# ss_100C_1v60, 4.68 ns, with the PMOS widths of the sizing rule, docs/cells.md; 4 ns, set for
+# the kit's widths, left NOR2_X1's rise unsettled at ss_n40C_1v60): a weaker cell fails its
+# measure, naming the deck.
+DRIVE_HALF_WINDOW = 12e-9  # s
 DRIVE_STEP = 1e-12        # s, largest step (the fastest edge, 2 fF at ff, lasts about 10 ps)
 MEASURES = ("ts_a", "ts_b", "tr_a", "tr_b", "q_a")
 

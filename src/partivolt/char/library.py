@@ -27,11 +27,7 @@ def build_library(kit, spec, corner, workdir=None, out=None, sample=False, progr
     problems = [f"{n}: {p}" for n in names for p in cell_lib.check_netlist(cell_lib.cell(n))]
     if problems:
         raise PartivoltError("netlist against device table (cells.toml): " + "; ".join(problems))
-    if sample:
-        model = characterise(kit, spec, corner, workdir, cells=spec.sample["cells"], grid=spec.sample,
-                             progress=progress)
-    else:
-        model = characterise(kit, spec, corner, workdir, progress=progress)
+    model = characterise(kit, spec, corner, workdir, cells=names, sample=sample, progress=progress)
     header = kit.liberty_header(corner.reference_liberty)
     path = liberty.write(model, header, corner, spec, out or library_path(corner))
     problems = liberty_lint.lint(path)

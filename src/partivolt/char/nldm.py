@@ -88,9 +88,11 @@ def write_arc_deck(kit, corner, cell, arc, slews, loads, th, derate, folder,
     the window's settling part, settle_base + settle_r x load (default: window_rule at the corner).
     """
     drv = drive.measure(kit, corner)
-    rule = window_rule(drv, cell, arc)
-    settle_base = rule[0] if settle_base is None else settle_base
-    settle_r = rule[1] if settle_r is None else settle_r
+    if settle_base is None or settle_r is None:
+        # only a cell of ours has a drive entry: another subcircuit (a kit cell) passes both
+        rule = window_rule(drv, cell, arc)
+        settle_base = rule[0] if settle_base is None else settle_base
+        settle_r = rule[1] if settle_r is None else settle_r
     step_base, step_per_load = step_rule(drv)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -162,35 +164,51 @@ def read_arc(run, cell, arc, slews, loads, vdd, derate):
     return tables, c_rise, c_fall
 
 
-def characterise(kit, spec, corner, workdir=None, cells=None, grid=None, progress=None):
-    """Characterise cells (names; default all) at a corner; returns a LibraryModel.
-
-    workdir: folder for the run folders (one an arc); default <run folder>/<corner>/char.
-    grid: a dict with 'slews' (ns) and 'loads' (pF); default the spec's full grid
-        (spec.characterisation; spec.sample is the sampled one).
-    progress(done, total): called as each arc's run ends.
-    """
-    grid = grid or spec.characterisation
+def cell_grid(spec, cell, sample=False):
+    """(slews ns, loads pF) of one cell's tables: the spec's grid (spec.sample when sampled), its load
+    axis scaled by the cell's drive. A drive-N cell is built for N times an X1's load (the kit's own
+    axes grow with drive the same way: inv_4's reaches 3.1 x inv_1's largest load), so its table must
+    reach N times as far, and its max_capacitance limit with it (cap_limit)."""
+    grid = spec.sample if sample else spec.characterisation
     slews = np.array(grid["slews"], dtype=float)
     loads = np.array(grid["loads"], dtype=float)
     if slews.ndim != 1 or loads.ndim != 1 or np.any(np.diff(slews) <= 0) or np.any(np.diff(loads) <= 0) \
             or slews[0] <= 0 or loads[0] <= 0:
         raise SpecError(f"{spec.path}: characterisation slews and loads must be positive and increasing")
+    return slews, loads * cell.drive
+
+
+def cap_limit(spec, cell):
+    """pF, the most an output of `cell` may drive before max_transition is looked at: the spec's limit
+    for a unit of drive times the cell's drive (the last load of its axis)."""
+    return float(spec.limits["max_capacitance"]) * cell.drive
+
+
+def characterise(kit, spec, corner, workdir=None, cells=None, sample=False, progress=None):
+    """Characterise cells (names; default all) at a corner; returns a LibraryModel.
+
+    workdir: folder for the run folders (one an arc); default <run folder>/<corner>/char.
+    sample: each cell on the spec's sampled grid (spec.sample) instead of the full one; either way
+        its loads scaled by its drive (cell_grid).
+    progress(done, total): called as each arc's run ends.
+    """
     header = kit.liberty_header(corner.reference_liberty)
     th = Thresholds.from_header(header)
     derate = header.slew_derate
     workdir = Path(workdir) if workdir else run_dir(corner.name, "char")
     chosen = [cell_lib.cell(n) for n in (cells or list(cell_lib.CELLS))]
+    grids = {c.name: cell_grid(spec, c, sample) for c in chosen}
 
     jobs = [(c, a) for c in chosen for a in c.arcs]
-    deck_files = [write_arc_deck(kit, corner, c, a, slews, loads, th, derate, workdir / f"{c.name}_{a.related_pin}")
+    deck_files = [write_arc_deck(kit, corner, c, a, *grids[c.name], th, derate, workdir / f"{c.name}_{a.related_pin}")
                   for c, a in jobs]
     runs = run_many(deck_files, progress=progress)
-    results = {(c.name, a.related_pin): read_arc(r, c, a, slews, loads, corner.vdd, derate)
+    results = {(c.name, a.related_pin): read_arc(r, c, a, *grids[c.name], corner.vdd, derate)
                for (c, a), r in zip(jobs, runs)}
 
     lib_cells = []
     for c in chosen:
+        slews, loads = grids[c.name]
         pins = []
         for p in c.inputs:
             _, c_rise, c_fall = results[(c.name, p)]
@@ -201,7 +219,7 @@ def characterise(kit, spec, corner, workdir=None, cells=None, grid=None, progres
                           {k: Table(slews.copy(), loads.copy(), v) for k, v in results[(c.name, a.related_pin)][0].items()})
                 for a in c.arcs]
         pins.append(Pin(c.output, "output", function=c.function, timing=arcs,
-                        max_capacitance=max_capacitance(arcs, float(spec.limits["max_capacitance"]),
+                        max_capacitance=max_capacitance(arcs, cap_limit(spec, c),
                                                         float(spec.limits["max_transition"]))))
         lib_cells.append(Cell(c.name, c.area, pins, pg_pins=dict(cell_lib.PG_PINS)))
     return LibraryModel(f"partivolt_{corner.name}", lib_cells)

@@ -228,3 +228,65 @@ def path_delays(libs, verilog, top, spef, sdc, workdir=None, from_port=None, to_
     if "max" not in out or "min" not in out:
         raise ToolError(f"OpenSTA path_delays: no max/min report:\n{log}")
     return out
+
+
+_VIOLATOR = re.compile(rf"^(\S+)\s+{_FLOAT}\s+{_FLOAT}\s+{_FLOAT} \(VIOLATED\)$")
+_LIMIT_HEADINGS = {"max capacitance": "max_capacitance", "max slew": "max_transition"}
+# a path row: [cap] slew delay time edge pin (cell)
+_PATH_PIN = re.compile(rf"^(?:{_FLOAT}\s+)?{_FLOAT}\s+{_FLOAT}\s+{_FLOAT}\s+[v^]\s+(\S+)/(\S+) \((\w+)\)$")
+
+
+def path_limits(libs, verilog, top, spef, sdc, from_port, to_port, workdir=None):
+    """The design's limits with one SPEF (checks/tcl/path_limits.tcl).
+
+    Returns
+    -------
+    dict
+        'violators': [(pin, 'max_capacitance' | 'max_transition', limit, actual)] from
+        report_check_types -max_capacitance -max_slew -violators;
+        'pins': {'max' | 'min': [(instance, pin, cell, slew ns, cap pF or None)]} of the worst path
+        from `from_port` to `to_port` (cap on output pins only), as report_checks prints them.
+    Raises ToolError on a line of either report it cannot read, or a report that is missing.
+    """
+    libs = [Path(l) for l in ([libs] if isinstance(libs, (str, Path)) else libs)]
+    for f in libs + [Path(x) for x in (verilog, spef, sdc)]:
+        if not f.is_file():
+            raise ToolError(f"path_limits: no file {f}")
+    log = run_script("path_limits.tcl", {
+        "pv_libs": _list(libs), "pv_verilog": _word(verilog), "pv_top": _word(top), "pv_spef": _word(spef),
+        "pv_sdc": _word(sdc), "pv_from": _word(from_port), "pv_to": _word(to_port)}, workdir)
+    return {**parse_path_limits(log, from_port, to_port), "log": log}
+
+
+def parse_path_limits(log, from_port="", to_port=""):
+    """{'violators': [...], 'pins': {...}} of path_limits from OpenSTA's output; ToolError naming a line
+    it cannot read, or a report that is missing."""
+    block = re.search(r"^PV_LIMITS_BEGIN$(.*?)^PV_LIMITS_END$", log, re.M | re.S)
+    if not block:
+        raise ToolError(f"OpenSTA path_limits: no report_check_types block:\n{log}")
+    violators, kind = [], None
+    for line in block.group(1).splitlines():
+        s = line.strip()
+        if not s or set(s) == {"-"} or s.startswith("Pin ") and "Limit" in s:
+            continue
+        if s in _LIMIT_HEADINGS:
+            kind = _LIMIT_HEADINGS[s]
+            continue
+        m = _VIOLATOR.match(s)
+        if not m or kind is None:
+            raise ToolError(f"OpenSTA report_check_types: cannot read the line '{s}':\n{log}")
+        violators.append((m.group(1), kind, float(m.group(2)), float(m.group(3))))
+    pins = {}
+    for kind, text in re.findall(r"^PV_PATH_PINS (max|min)$(.*?)(?=^PV_PATH_PINS )", log, re.M | re.S):
+        rows = []
+        for line in text.splitlines():
+            m = _PATH_PIN.match(line.strip())
+            if m:
+                cap = float(m.group(1)) if m.group(1) is not None else None
+                rows.append((m.group(5), m.group(6), m.group(7), float(m.group(2)), cap))
+        if not rows:
+            raise ToolError(f"OpenSTA path_limits: the {kind} path from {from_port} to {to_port} lists no cell pin:\n{log}")
+        pins[kind] = rows
+    if set(pins) != {"max", "min"}:
+        raise ToolError(f"OpenSTA path_limits: no max and min path report:\n{log}")
+    return {"violators": violators, "pins": pins}

@@ -1,4 +1,4 @@
-* Partivolt path at transistor level: in{{victim}} -> INV_X1 -> bus line {{victim}} -> INV_X1 -> NAND2_X1 (B = VDD)
+* Partivolt path at transistor level: in{{victim}} -> {{driver}} -> bus line {{victim}} -> INV_X1 -> NAND2_X1 (B = VDD)
 * -> BUF_X1 -> out, on the fully coupled RLC bus ({{lines}} lines, {{length}} um, {{segments}} pi sections).
 * Corner {{corner}}: section {{section}}, {{vdd}} V, {{temperature}} C.
 * The other lines are quiet (inputs low, drivers holding them high) and loaded as the SDC loads
@@ -13,9 +13,7 @@
 * falling edge and at the end; and the quiet neighbours' middle and far ends, for their excursion.
 
 .include "{{kit_section}}"
-.include "INV_X1.sp"
-.include "NAND2_X1.sp"
-.include "BUF_X1.sp"
+{{cell_includes}}
 .temp {{temperature}}
 .options method=trap
 

@@ -1,4 +1,4 @@
-* Partivolt crosstalk reference: in{{victim}} -> INV_X1 -> bus line {{victim}} -> INV_X1 -> NAND2_X1 (B = VDD)
+* Partivolt crosstalk reference: in{{victim}} -> {{driver}} -> bus line {{victim}} -> INV_X1 -> NAND2_X1 (B = VDD)
 * -> BUF_X1 -> out, on the fully coupled RLC bus ({{lines}} lines, {{length}} um, {{segments}} pi sections),
 * with every other line driven as an aggressor (partivolt.validate.xtalk).
 * Corner {{corner}}: section {{section}}, {{vdd}} V, {{temperature}} C.
@@ -13,9 +13,7 @@
 * Window ({{window}} s an edge, with room for the largest offset) and step ({{tstep}} s) as path_tran.sp.
 
 .include "{{kit_section}}"
-.include "INV_X1.sp"
-.include "NAND2_X1.sp"
-.include "BUF_X1.sp"
+{{cell_includes}}
 .temp {{temperature}}
 .options method=trap
 .param alo=0 ahi=0 toff=0

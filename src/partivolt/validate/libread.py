@@ -54,6 +54,7 @@ class Pin:
     capacitance: float | None = None
     rise_capacitance: float | None = None
     fall_capacitance: float | None = None
+    max_capacitance: float | None = None
 
 
 @dataclass
@@ -95,7 +96,8 @@ def _cell(group):
     for p in group.get_groups("pin"):
         name = _s(p.args[0])
         pins[name] = Pin(name, _s(p.get("direction")), _s(p.get("function")), _f(p.get("capacitance")),
-                         _f(p.get("rise_capacitance")), _f(p.get("fall_capacitance")))
+                         _f(p.get("rise_capacitance")), _f(p.get("fall_capacitance")),
+                         _f(p.get("max_capacitance")))
         for t in p.get_groups("timing"):
             tables = {e: _table(t.get_group(e)) for e in ENTRIES if t.get_groups(e)}
             arcs.append(Arc(_s(t.get("related_pin")), name, _s(t.get("timing_sense")), tables))

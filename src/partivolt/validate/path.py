@@ -20,7 +20,7 @@ from .. import REPO_DIR
 from ..acceptance import PATH_REL
 from ..checks import sta
 from ..decks import render
-from ..errors import SimulationError
+from ..errors import SimulationError, ToolError
 from ..measure import MeasureFailed, Thresholds, delay, glitch_peak
 from ..char import drive
 from ..sim.ngspice import read_raw, run
@@ -30,7 +30,28 @@ from ..wrtp import netlist
 from ..wrtp.accuracy import SETTLE_TOL
 from ..wrtp.patterns import pattern, stimulus
 
-CELLS = ("INV_X1", "NAND2_X1", "BUF_X1")
+
+
+def design(spec, lines):
+    """The path's PathDesign on a bus of `lines` lines: the spec's victim and driver."""
+    return PathDesign(lines=lines, victim=int(spec.bus["victim"]), driver=spec.bus["driver"])
+
+
+def copy_cells(spec, folder):
+    """The path's cell netlists (tests/cases/<cell>.sp) into a deck's folder; returns their
+    .include lines."""
+    cells = dict.fromkeys(design(spec, 2).cells)
+    for c in cells:
+        shutil.copyfile(REPO_DIR / "tests" / "cases" / f"{c}.sp", Path(folder) / f"{c}.sp")
+    return "\n".join(f'.include "{c}.sp"' for c in cells)
+
+
+def line_ends(spec, model, ramp, load):
+    """The driver and receiver of every line (decks/path_line_ends.sp): ramp(k) its input PWL,
+    load(k) its extra far-end load line."""
+    d = design(spec, model.lines)
+    return "".join(render("path_line_ends.sp", k=k, segments=model.segments, ramp=ramp(k), load=load(k),
+                          driver=d.driver, receiver=d.cells[1]) for k in range(1, model.lines + 1))
 
 
 @dataclass
@@ -45,7 +66,7 @@ def write_views(spec, corner, model, library_name, out):
     """Verilog, SDC and SPEF of the bus path into folder `out`."""
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    d = PathDesign(lines=model.lines, victim=int(spec.bus["victim"]))
+    d = design(spec, model.lines)
     tag = f"{corner.name}_{corner.rc_corner}"
     return PathViews(verilog=write_verilog(d, library_name, out / f"{d.top}.v"),
                      sdc=write_sdc(spec, corner, out / f"{d.top}.sdc"),
@@ -67,7 +88,7 @@ def path_deck(kit, spec, corner, model, folder, grounded_coupling=False):
     """Write the transistor-level path deck and its includes into `folder`; returns (deck, stimulus).
 
     grounded_coupling: the coupling caps go to ground instead of to the quiet neighbours, which is
-    what OpenSTA assumes; the neighbours, held only by INV_X1 drivers, really dip under the victim.
+    what OpenSTA assumes; the neighbours, held only by their drivers, really dip under the victim.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -75,19 +96,16 @@ def path_deck(kit, spec, corner, model, folder, grounded_coupling=False):
     c_load = float(spec.sdc["output_load"]) * 1e-12
     stim = stimulus(kit, spec, corner, model, tail=path_tail(kit, corner, c_load))
     kit.write_section(corner.section, folder / netlist.KIT_SECTION)
-    for c in CELLS:
-        shutil.copyfile(REPO_DIR / "tests" / "cases" / f"{c}.sp", folder / f"{c}.sp")
-    ends = []
-    for k in range(1, model.lines + 1):
-        load = "" if k == p.victim else f"CLOAD{k} rx{k} 0 {c_load:.9g}"
-        ends.append(render("path_line_ends.sp", k=k, segments=model.segments,
-                           ramp=stim.input_pwl(p.signs[k - 1]), load=load))
+    includes = copy_cells(spec, folder)
+    ends = line_ends(spec, model, lambda k: stim.input_pwl(p.signs[k - 1]),
+                     lambda k: "" if k == p.victim else f"CLOAD{k} rx{k} 0 {c_load:.9g}")
     body = netlist.bus_body(model, grounded_coupling=grounded_coupling)
     deck = folder / "path_tran.sp"
     deck.write_text(render("path_tran.sp", victim=p.victim, lines=model.lines, length=model.length,
+                           driver=spec.bus["driver"], cell_includes=includes,
                            segments=model.segments, corner=corner.name, section=corner.section,
                            vdd=corner.vdd, temperature=corner.temperature,
-                           kit_section=netlist.KIT_SECTION, ends="".join(ends), c_load=c_load,
+                           kit_section=netlist.KIT_SECTION, ends=ends, c_load=c_load,
                            tstep=stim.step, tstop=stim.tstop, tmax=stim.step, window=stim.window,
                            settle_pct=100 * SETTLE_TOL, neighbour_saves=" ".join(neighbour_nodes(model, p.victim)), **body))
     return deck, stim
@@ -154,3 +172,54 @@ def relative_error(model_value, reference):
 def within(model_value, reference, bound=PATH_REL):
     """The path comparator: OpenSTA within `bound` (relative) of transistor level."""
     return abs(relative_error(model_value, reference)) <= bound
+
+
+def limits(lib, views, spef_file, workdir=None):
+    """The path inside its library under one SPEF: no pin of the design past its Liberty
+    max_capacitance or max_transition (OpenSTA report_check_types), and every cell on the worst max
+    and min path from the victim's input to `out` with its input slew inside its tables' index_1 and
+    its output load inside index_2 (past them a timer extrapolates, with no message).
+
+    Returns
+    -------
+    bounds.Verdict
+        value: the count of violators and pins outside their tables; measured names each.
+    """
+    from .bounds import Verdict
+    from .libread import read_liberty
+    r = sta.path_limits([lib], views.verilog, views.design.top, spef_file, views.sdc,
+                        f"in{views.design.victim}", "out", workdir=workdir)
+    cells = read_liberty(lib)
+    problems = [f"{pin} past its {kind} {limit:g} ({actual:g})" for pin, kind, limit, actual in r["violators"]]
+    problems += outside_tables(r["pins"], cells, where=spef_file)
+    # the driver's load against its limit, as the max analysis sees it
+    inst, pin, cell, _, cap = next(row for row in r["pins"]["max"] if row[4] is not None)
+    driver = f"driver {inst} ({cell}) load {cap:.4g} pF, max_capacitance {cells[cell].pins[pin].max_capacitance:g} pF"
+    measured = f"{driver}; " + ("; ".join(problems) if problems else
+                                "no violator of max_capacitance or max_transition; every path cell inside its tables")
+    return Verdict(not problems, measured, "no violator, no extrapolation", float(len(problems)))
+
+
+def outside_tables(pins, cells, where=""):
+    """Each cell on a path whose input slew lies outside its arc's index_1 or whose load lies outside
+    index_2 (the ends are inside). pins: {kind: [(instance, pin, cell, slew ns, cap pF or None)]}
+    (sta.path_limits); cells: {name: libread.Cell}. Returns one text a problem."""
+    problems = []
+    for kind, rows in pins.items():
+        stages = {}
+        for inst, pin, cell, slew, cap in rows:
+            stages.setdefault((inst, cell), {})["out" if cap is not None else "in"] = (pin, slew, cap)
+        for (inst, cell), io in stages.items():
+            if set(io) != {"in", "out"}:
+                raise ToolError(f"{where}: the {kind} path report has {inst} ({cell}) without its "
+                                f"{'output' if 'in' in io else 'input'} pin")
+            if cell not in cells:
+                raise ToolError(f"{where}: the {kind} path has {inst} of cell {cell}, which the Liberty lacks")
+            (pin_in, slew, _), (pin_out, _, cap) = io["in"], io["out"]
+            table = next(iter(cells[cell].arc(pin_in, pin_out).tables.values()))
+            for what, v, axis, unit in (("input slew", slew, table.index_1, "ns"),
+                                        ("load", cap, table.index_2, "pF")):
+                if not axis[0] <= v <= axis[-1]:
+                    problems.append(f"{kind} path {inst} ({cell}) {what} {v:g} {unit} outside its table "
+                                    f"{axis[0]:g} to {axis[-1]:g} {unit}")
+    return problems

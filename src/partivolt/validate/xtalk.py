@@ -18,14 +18,12 @@ SPICE max (min): bisection by count (FACTOR_STEPS OpenSTA runs) in FACTOR_BRACKE
 arrival being monotone in k. The checked path's factor is the mean of the calibration buses'
 (its length, 300 um, is the geometric mean of 150 and 600 um).
 """
-import shutil
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
 
-from .. import REPO_DIR
 from ..checks import sta
 from ..decks import render
 from ..errors import SimulationError, ToolError
@@ -35,7 +33,7 @@ from ..views import spef
 from ..wrtp import netlist
 from ..wrtp.accuracy import SETTLE_TOL
 from ..wrtp.patterns import pattern, stimulus
-from .path import CELLS, path_tail, settle_proof, write_views
+from .path import copy_cells, line_ends, path_tail, settle_proof, write_views
 
 # aggressor input levels (before/after the victim's edges, between them), as fractions of VDD
 CASES = {"quiet_high": (0.0, 0.0), "quiet_low": (1.0, 1.0), "same": (0.0, 1.0), "opposite": (1.0, 0.0)}
@@ -92,15 +90,11 @@ def deck(kit, spec, corner, model, folder, window=True):
     room = WINDOW_SPAN if window else 0.0
     stim = replace(stim, t_rise=stim.t_rise + room, window=stim.window + room)
     kit.write_section(corner.section, folder / netlist.KIT_SECTION)
-    for c in CELLS:
-        shutil.copyfile(REPO_DIR / "tests" / "cases" / f"{c}.sp", folder / f"{c}.sp")
+    includes = copy_cells(spec, folder)
     aggressor = render("xtalk_aggressor.sp", t_rise=stim.t_rise, t_rise_end=stim.t_rise + stim.ramp,
                        t_fall=stim.t_fall, t_fall_end=stim.t_fall + stim.ramp, tstop=stim.tstop).strip()
-    ends = []
-    for k in range(1, model.lines + 1):
-        load = "" if k == p.victim else f"CLOAD{k} rx{k} 0 {c_load:.9g}"
-        ramp = stim.input_pwl(1) if k == p.victim else aggressor
-        ends.append(render("path_line_ends.sp", k=k, segments=model.segments, ramp=ramp, load=load))
+    ends = line_ends(spec, model, lambda k: stim.input_pwl(1) if k == p.victim else aggressor,
+                     lambda k: "" if k == p.victim else f"CLOAD{k} rx{k} 0 {c_load:.9g}")
     v = p.victim
     saves = f"v(in{v}) v(out) v(rx{v}) v(n_nand)"
     runs, raws, text = _runs(window), [], []
@@ -114,7 +108,7 @@ def deck(kit, spec, corner, model, folder, window=True):
     path.write_text(render("xtalk_path.sp", victim=v, lines=model.lines, length=model.length,
                            segments=model.segments, corner=corner.name, section=corner.section,
                            vdd=corner.vdd, temperature=corner.temperature, kit_section=netlist.KIT_SECTION,
-                           ends="".join(ends), c_load=c_load, tstep=stim.step, window=stim.window,
+                           driver=spec.bus["driver"], cell_includes=includes, ends=ends, c_load=c_load, tstep=stim.step, window=stim.window,
                            saves=saves, runs="".join(text), **netlist.bus_body(model)))
     return path, stim, runs, raws
 

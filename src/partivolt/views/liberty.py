@@ -34,11 +34,13 @@ def _list(values):
 
 
 def template_name(table):
-    return f"delay_{len(table.index_1)}x{len(table.index_2)}"
+    """delay_<slews>x<loads>_<largest load in fF>ff: cells of different drives have load axes of one
+    shape that end at different loads (partivolt.char.nldm.cell_grid), each its own template."""
+    return f"delay_{len(table.index_1)}x{len(table.index_2)}_{1e3 * float(table.index_2[-1]):.6g}ff"
 
 
 def _templates(model):
-    """One lu_table_template per (index_1, index_2) pair used, named by its shape."""
+    """One lu_table_template per (index_1, index_2) pair used, named by its shape and last load."""
     out = {}
     for cell in model.cells:
         for pin in cell.pins:
@@ -47,7 +49,7 @@ def _templates(model):
                     name = template_name(table)
                     key = (tuple(table.index_1), tuple(table.index_2))
                     if out.setdefault(name, key) != key:
-                        raise ValueError(f"two grids of shape {name}: one template a shape is written")
+                        raise ValueError(f"two grids named {name}: one template a name is written")
     return out
 
 

@@ -43,10 +43,12 @@ def sdc_mismatches(text, spec):
             "input_delay": spec.sdc["input_delay"], "output_delay": spec.sdc["output_delay"],
             "input_transition": spec.sdc["input_transition"], "output_load": spec.sdc["output_load"],
             "derate_early": spec.derate["early"], "derate_late": spec.derate["late"],
-            "max_transition": spec.limits["max_transition"],
-            "max_capacitance": spec.limits["max_capacitance"]}
+            "max_transition": spec.limits["max_transition"]}
     got = sdc_fields(text)
-    bad = []
+    # the capacitance limit is each output's own (Liberty max_capacitance, by drive): a design-wide
+    # set_max_capacitance would hold a drive-4 cell to a drive-1 limit
+    bad = [f"SDC max_capacitance: written {got['max_capacitance']}, spec: none (each output's Liberty limit)"] \
+        if got["max_capacitance"] != [] else []
     for k, v in want.items():
         g = got[k]
         if isinstance(g, list):

@@ -1,2 +1,2 @@
-  INV_X1 u_drv{{k}} (.A(in{{k}}), .Y(bus{{k}}));
-  INV_X1 u_rcv{{k}} (.A(bus{{k}}), .Y(rx{{k}}));
+  {{driver}} u_drv{{k}} (.A(in{{k}}), .Y(bus{{k}}));
+  {{receiver}} u_rcv{{k}} (.A(bus{{k}}), .Y(rx{{k}}));

@@ -1,6 +1,6 @@
 // {{title}}
 // Written by partivolt; cells from {{library}}.
-// Bus line {{victim}} carries the path: in{{victim}} -> INV_X1 -> bus{{victim}} -> INV_X1 -> NAND2_X1 (B = en) -> BUF_X1 -> out.
+// Bus line {{victim}} carries the path: in{{victim}} -> {{driver}} -> bus{{victim}} -> {{receiver}} -> NAND2_X1 (B = en) -> BUF_X1 -> out.
 // The other lines are driven and received the same way, so their nets exist for the SPEF's coupling caps.
 module {{top}} ({{ports}});
 {{declarations}}

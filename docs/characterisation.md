@@ -85,13 +85,26 @@ maths. Library `partivolt_<corner>`; `technology (cmos)`, `delay_model : table_l
 the eight `*_threshold_pct_*` and `slew_derate_from_library` as the kit's header has them;
 `nom_process` the header's, `nom_temperature`/`nom_voltage` and
 `operating_conditions (<corner>)` (+ `default_operating_conditions`) the corner's;
-`default_max_transition` = spec `limits.max_transition`; one `lu_table_template` a grid shape
-(`input_net_transition` x `total_output_net_capacitance`). Cells: `area`, `pg_pin`s VPWR
+`default_max_transition` = spec `limits.max_transition`; one `lu_table_template` a grid
+(`input_net_transition` x `total_output_net_capacitance`), named by its shape and last load
+(`delay_9x8_80ff`, `delay_9x8_320ff`). Cells: `area`, `pg_pin`s VPWR
 (primary_power), VGND (primary_ground), VPB (nwell), VNB (pwell) with their `voltage_map`s
 (OpenSTA 3.1.0 and Yosys 0.69 `read_liberty`/`abc -liberty` read them with no warning); inputs
 with capacitance, rise/fall_capacitance and `max_transition` (spec); outputs with `function`,
-`max_capacitance` (spec) and one `timing ()` an input: related_pin, timing_sense,
+`max_capacitance` and one `timing ()` an input: related_pin, timing_sense,
 `timing_type : combinational`, the four tables in ns over ns x pF.
+
+### A load axis per drive
+
+Every cell shares the slew axis; its load axis is the spec's (`characterisation.loads`, 0.0005 to
+0.08 pF) times its drive (`drive` in cells.toml: the N of `_XN`; `partivolt.char.nldm.cell_grid`).
+A drive-N cell is built to drive N times an X1's load, so its table reaches N times as far:
+INV_X4 and INV_X4_LVT run from 0.002 to 0.32 pF. The kit's own axes grow with drive the same way
+(inv_4's last load is 3.1 x inv_1's). An output's `max_capacitance` is the last load of its axis
+(spec `limits.max_capacitance` times the drive) or less, where any of its output transitions at an
+input slew up to `max_transition` would pass `max_transition` (`nldm.max_capacitance`: the load
+found linearly between the table's columns, as a timer interpolates). The SDC sets no design-wide
+`set_max_capacitance`: one value would hold the X4 driver to an X1's limit.
 
 ### Lint
 

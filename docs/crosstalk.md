@@ -3,15 +3,40 @@
 Code: `src/partivolt/validate/xtalk.py`; decks `decks/xtalk_path.sp`, `xtalk_run.sp`,
 `xtalk_aggressor.sp`; tests `tests/test_xtalk.py`.
 
+## The path's driver, and the path inside its tables
+
+Every line of the path is driven by the spec's `[bus] driver` and received by INV_X1. The driver is
+chosen from the load it sees: under the max SPEF (coupling caps times k_max, about 2.4) a line of
+300 um loads its driver with about 0.14 pF (inner lines; 0.09 pF outer), past INV_X1's load axis
+and max_capacitance (0.08 pF) and inside INV_X4's (0.32 pF; docs/characterisation.md, a load axis
+per drive). With INV_X1 driving, OpenSTA timed the path on INV_X1's table extrapolated to 1.8 times
+its last load, and its output slew passed 1.1 ns, with no message. So the driver is INV_X4.
+
+`partivolt.validate.path.limits` proves it at every corner, with each SPEF apart (the factored max
+and min of the crosstalk check): OpenSTA `report_check_types -max_capacitance -max_slew -violators`
+on the published views must list no pin (`checks/tcl/path_limits.tcl`), and every cell on the worst
+max and min path must see an input slew inside its tables' index_1 and a load inside index_2 (the
+timer extrapolates past them silently). Figures `path.limits.max` and `path.limits.min`; a path
+accuracy figure (`path.xtalk.max`, `.min`) computed on a table past its range counts as not met,
+and the main job names any violator on its verdict line as the design's violation. The check found
+a second extrapolation: at the ff corners the path's NAND2_X1 and BUF_X1 inputs see 0.015 to
+0.018 ns, below the sample grid's first slew (then 0.02 ns): the sample now keeps every slew of the
+full grid. The planted bug `tests/faults/path_driver_inv_x1.patch` (INV_X1 as the driver again,
+applied to a copy of the code) is caught by `path.limits.max` at every corner.
+
+The WR-TP study, the noise check and the supply x temperature sweep keep INV_X1 drivers
+(`partivolt.wrtp.patterns.DRIVER`): they are studies of the line, and the weaker holder is the
+noise check's worst case.
+
 ## The reference
 
-The path of `validate/path.py` (in -> INV_X1 -> bus line 2 -> INV_X1 -> NAND2_X1 -> BUF_X1 -> out)
+The path of `validate/path.py` (in -> INV_X4 -> bus line 2 -> INV_X1 -> NAND2_X1 -> BUF_X1 -> out)
 simulated at transistor level on the fully coupled RLC bus (4 lines of met1, 300 um, 10 pi
 sections, mutual inductance), with every line but the victim in one of four cases:
 
 | case | aggressor input | the aggressor line |
 |---|---|---|
-| quiet_high | held low | held high by its INV_X1 |
+| quiet_high | held low | held high by its driver |
 | quiet_low | held high | held low |
 | same | switches with the victim's input | switches the same way as the victim line |
 | opposite | switches against it | switches the opposite way |
