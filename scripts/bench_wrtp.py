@@ -502,7 +502,7 @@ def main(argv=None):
         if args.update == "twolevel":   # the same: the driver table is simulated once a process
             t0 = time.perf_counter()
             twolevel.driver_table(kit, corner, Path(os.environ.get("PARTIVOLT_RUNS", "/tmp/bench_wrtp_runs"))
-                                  / "bench_wrtp" / "driver_table")
+                                  / "bench_wrtp" / "driver_table", spec.bus["driver"])
             table_s = time.perf_counter() - t0
         limit = args.max_sweeps or (twolevel.MAX_SWEEPS if args.update == "twolevel" else relax_mod.MAX_SWEEPS)
         for n in args.lines:

@@ -62,7 +62,7 @@ def write(rows, dest):
     out += family(rows, corners, r"path\.xtalk\.window\.(.+)")
     out += ["", "## Noise: the glitch at each quiet line's receiver against its margins", "",
             "The receiver (INV_X1) margins from its DC transfer curve at the unity-gain points; the verdict is a "
-            "result of the design under test (INV_X1 drivers, 300 um), not a gate.", "",
+            "result of the design under test (the spec's [bus] driver, 300 um), not a gate.", "",
             "| corner | margins | verdict | WR-TP against full (glitch) |", "|---|---|---|---|"]
     for c in rows:
         if c and "noise.verdict" in rows[c]:

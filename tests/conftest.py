@@ -92,6 +92,30 @@ def real_figures(liberty, refs, kit, corner, kit_cells, tmp_path_factory):
                             kit_cells=kit_cells)
 
 
+@pytest.fixture(scope="session")
+def kit_netlists(kit, tmp_path_factory):
+    """The kit cells our standard-Vt cells name, each as its shipped netlist and as its layout
+    extracted by Magic, once a session (no corner changes them; partivolt.validate.kitfloor)."""
+    from partivolt.validate import kitfloor
+    return kitfloor.netlists(kit, tmp_path_factory.mktemp("kit-netlists"))
+
+
+@pytest.fixture(scope="session")
+def kit_floor(kit, spec, corner, kit_netlists, tmp_path_factory):
+    """The kit's floor at the corner, built once a session: the kit cells through our characteriser on
+    our counterparts' grids, their one-cell Liberty files and the held-out simulations."""
+    from partivolt.validate import kitfloor
+    return kitfloor.build(kit, spec, corner, kit_netlists, tmp_path_factory.mktemp(f"kitfloor-{corner.name}"))
+
+
+@pytest.fixture(scope="session")
+def kit_floor_figures(kit, corner, kit_floor, tmp_path_factory):
+    """Every floor figure of the corner (kitfloor.* and kitfloor_heldout.*), once a session."""
+    from partivolt.validate import kitfloor
+    tables = kitfloor.kit_tables(kit, corner, [n.name for n in kit_floor.netlists.values()])
+    return kitfloor.figures(kit_floor, tables, tmp_path_factory.mktemp(f"kitfloor-figs-{corner.name}"))
+
+
 # a test of one comparator or writer, which no corner changes: run it at the default corner only
 only_nominal = pytest.mark.parametrize("corner", [SPEC.default_corner], indirect=True)
 

@@ -45,6 +45,7 @@ PROJECT = {
     "FIELD_COAX_REL": (0.02, "EXTRACTED_C_REL"),          # field solve vs the coax formula
     "FIELD_LAYERED_REL": (1e-6, "EXTRACTED_C_REL"),       # field solve vs layered plates
     "FIELD_SYMMETRY_REL": (1e-9, "EXTRACTED_C_REL"),      # field solve: C = C^T, mirror lines
+    "SIZING_CURRENT_REL": (0.01, None),                   # saturation current vs the kit cell's
     "LVT_TWIN_RATIO": ({"cell_rise": (0.30, 0.60), "rise_transition": (0.40, 0.85),   # lvt / its twin
                         "cell_fall": (0.45, 1.00), "fall_transition": (0.70, 1.30)}, None),
 }

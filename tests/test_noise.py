@@ -121,7 +121,7 @@ def test_wrtp_agreement_just_past_its_bound(noise_study, corner):
 @only_nominal
 def test_full_run_with_grounded_coupling_is_caught(kit, spec, corner, bus_model, margins, wrtp_waves, tmp_path):
     """Planted: the noise deck netlisted with its coupling caps to ground (STA's view)."""
-    r = noise.runs(bus_model.lines)[0]
+    r = noise.runs(bus_model.lines, spec.bus["driver"])[0]
     bad = noise.full_runs(kit, spec, corner, bus_model, [r], tmp_path, grounded_coupling=True)[r]
     ok, err, bound = noise.agreement(noise.glitches(bad, r.level, margins),
                                      noise.glitches(wrtp_waves[r], r.level, margins), corner.vdd)

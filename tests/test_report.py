@@ -105,3 +105,24 @@ def test_cells_report_needs_a_record(tmp_path, monkeypatch):
     monkeypatch.setenv("PARTIVOLT_FIGURES", str(tmp_path / "none" / "figures.jsonl"))
     with pytest.raises(FileNotFoundError, match="no figures record"):
         report_cells.write(path=tmp_path / "cells.md")
+
+
+def test_kit_floor_beside_the_kit_median(record, tmp_path, monkeypatch):
+    """The kit's own floor of an arc and entry (its netlist, its layout) beside our kit median, in both
+    reports, from kitfloor figures of the record; an arc the record has no floor for shows none."""
+    monkeypatch.setattr(report, "PLOTS", tmp_path / "corners")
+    ref = bounds.median_relative
+    unmet.record(f"{CORNER}/kitfloor.inv_1.A->Y.cell_rise", *_fields(ref([0.12, 0.24, 0.48], REF_NS)))
+    unmet.record(f"{CORNER}/kitfloor.inv_1_layout.A->Y.cell_rise", *_fields(ref([0.07, 0.14, 0.28], REF_NS)))
+    corners = report.write(path=tmp_path / "corners.md").read_text().split(f"## {OTHER}")[0]   # CORNER's section
+    assert _row(corners, "| INV_X1.A->Y | cell_rise |").endswith(
+        "| 10.00 % | 20.00 % (+20.00 %) | 30.00 % (-30.00 %) (NO) |")
+    assert _row(corners, "| INV_X1.A->Y | cell_fall |").endswith("| 10.00 % | - | - |")
+    cells = report_cells.write(path=tmp_path / "cells.md").read_text()
+    row = _row(cells, "| INV_X1.A->Y |")
+    assert "| 10.00 % (signed +10.00 %); kit floor 20.00 % (+20.00 %) / 30.00 % (-30.00 %) (NOT MET) |" in row
+    assert row.count("kit floor") == 1
+
+
+def _fields(v):
+    return v.ok, v.measured, v.bound, "figure", v.errors

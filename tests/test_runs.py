@@ -156,7 +156,8 @@ def test_run_prints_timing(two_runs):
     assert "Unmet: " in verdict and f"{NOMINAL}/kitref.NOR2_X1" not in verdict   # NOR2_X1 is not in the sample
     assert "wire.c.nom.line1.ground" in verdict and "Design: noise" in verdict
     assert "path inside its tables and limits with the max SPEF" in verdict and "limits no violation." in verdict
-    assert re.search(r"path limits with the max SPEF \(OpenSTA report_check_types .* driver INV_X4\): no violator", out)
+    assert re.search(r"path limits with the max SPEF \(OpenSTA report_check_types .* driver INV_X4\): driver u_drv2 "
+                     r"\(INV_X4\) load [\d.]+ pF, max_capacitance 0\.32 pF; no violator", out)
 
 
 def test_run_lists_its_plots_and_csv(two_runs):

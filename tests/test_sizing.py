@@ -1,4 +1,4 @@
-"""Issue 16's sizing rule: every standard-Vt cell's pull-up and pull-down saturation currents at the
+"""The sizing rule: every standard-Vt cell's pull-up and pull-down saturation currents at the
 default corner equal those of the kit cell of the same drive, from fresh DC runs of both (one ngspice
 process: decks/sizing_dc.sp solves every factor); cells.toml's widths must be the rule's, rounded to
 0.01 um a finger, and each lvt cell's those of its standard-Vt cell. The comparator's cases just past
@@ -185,3 +185,82 @@ def test_junctions_of_resized_devices():
     r = sizing.resize(mp, 2.84)
     # 0.71 x 0.54, 0.71 x 0.83, 2 (2 x 0.71 + 0.54), 2 (3 x 0.71 + 0.83)
     assert (r.w, r.nf, r.ad, r.as_, r.pd, r.ps) == (2.84, 4, 0.3834, 0.5893, 3.92, 5.92)
+
+
+# --- the second measure: our committed netlists against the kit's, apart from the rule's deck ---------
+
+@pytest.fixture(scope="module")
+def measured(kit, nominal, tmp_path_factory):
+    """{cell: satcurrent.currents} of every standard-Vt cell (decks/val_sat_current.sp)."""
+    from partivolt.validate import satcurrent
+    folder = tmp_path_factory.mktemp("satcurrent")
+    return {name: satcurrent.currents(kit, nominal, name, folder / name) for name in STANDARD}
+
+
+def _current_ok(ours, kit):
+    from partivolt.acceptance import SIZING_CURRENT_REL
+    return abs(ours / kit - 1) <= SIZING_CURRENT_REL
+
+
+@pytest.mark.parametrize("network", sizing.NETWORKS)
+@pytest.mark.parametrize("name", STANDARD)
+def test_saturation_current_is_the_kit_cells(name, network, measured):
+    """Each standard-Vt cell's saturation current of each network within 1 % of its kit cell's, by a
+    deck of its own on the netlist the characteriser reads."""
+    from partivolt.acceptance import SIZING_CURRENT_REL
+    got = measured[name]
+    ours, kit = got["ours"][network], got["kit"][network]
+    check_figure(f"sizing.current.{name}.{network}", _current_ok(ours, kit),
+                 f"{ours * 1e6:.2f} uA against {cells.cell(name).kit_cell}'s {kit * 1e6:.2f} uA "
+                 f"({100 * (ours / kit - 1):+.2f} %)", f"{100 * SIZING_CURRENT_REL:g} %")
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_saturation_current_just_past_the_bound(side, measured):
+    """At a measured kit current: 0.99 % off passes, 1.01 % off fails, too strong and too weak."""
+    from partivolt.acceptance import SIZING_CURRENT_REL
+    kit = measured["INV_X1"]["kit"]["up"]
+    assert _current_ok(kit * (1 + side * (SIZING_CURRENT_REL - 1e-4)), kit)
+    check_past_limit(f"sizing.current.limit.{'strong' if side > 0 else 'weak'}",
+                     not _current_ok(kit * (1 + side * (SIZING_CURRENT_REL + 1e-4)), kit),
+                     f"{side * 1.01:+.2f} % of {kit * 1e6:.2f} uA", "1 %")
+
+
+def test_one_cell_off_fails_alone(kit, nominal, measured, tmp_path):
+    """NAND2_X1's netlist with both PMOS two 0.01 um steps wider (0.73 um: +2.4 %), and with the kit's
+    1.00 um (the old sizing): its pull-up fails the bound, its pull-down and every other cell pass. (One
+    step, 0.72 um, lands at +0.98 %: the rounding left it 0.43 % low, and the bound must hold the
+    rounding's own +0.94 %.)"""
+    from partivolt.validate import satcurrent
+    c = cells.cell("NAND2_X1")
+    for w, tag in ((0.73, "two_steps"), (1.0, "kit_widths")):
+        text = c.file.read_text().replace("pfet_01v8 w=0.71", f"pfet_01v8 w={w:g}")
+        assert text.count(f"w={w:g}") == 2
+        f = tmp_path / f"{tag}.sp"
+        f.write_text(text)
+        got = satcurrent.currents(kit, nominal, "NAND2_X1", tmp_path / tag, netlist=f)
+        check_past_limit(f"sizing.current.fault.NAND2_X1.pmos_{tag}",
+                         not _current_ok(got["ours"]["up"], got["kit"]["up"])
+                         and _current_ok(got["ours"]["down"], got["kit"]["down"]),
+                         f"pull-up {100 * (got['ours']['up'] / got['kit']['up'] - 1):+.2f} %", "1 %")
+    others = [n for n in STANDARD if n != "NAND2_X1"]
+    assert all(_current_ok(measured[n]["ours"][k], measured[n]["kit"][k]) for n in others for k in sizing.NETWORKS)
+
+
+def test_second_measure_of_a_tied_off_pull_up_fails_the_figure(kit, nominal, tmp_path):
+    """INV_X1 with its PMOS gate tied to VPWR: its pull-up carries leakage only, far outside the bound."""
+    from partivolt.validate import satcurrent
+    f = tmp_path / "INV_X1.sp"
+    f.write_text(cells.cell("INV_X1").file.read_text().replace("XMP Y A VPWR", "XMP Y VPWR VPWR"))
+    got = satcurrent.currents(kit, nominal, "INV_X1", tmp_path / "run", netlist=f)
+    check_past_limit("sizing.current.fault.INV_X1.pmos_tied_off", not _current_ok(got["ours"]["up"], got["kit"]["up"]),
+                     f"pull-up {got['ours']['up']:.3g} A against {got['kit']['up']:.3g} A", "1 %")
+
+
+def test_second_measure_refuses_a_netlist_without_the_cell(kit, nominal, tmp_path):
+    """A netlist file without the cell's subcircuit: ngspice fails, and the error names the deck."""
+    from partivolt.validate import satcurrent
+    f = tmp_path / "INV_X1.sp"
+    f.write_text("* no subcircuit here\n")
+    with pytest.raises(SimulationError, match=r"sat_INV_X1_A\.sp"):
+        satcurrent.currents(kit, nominal, "INV_X1", tmp_path / "run", netlist=f)

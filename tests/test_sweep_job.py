@@ -75,7 +75,7 @@ def test_command_on_the_sample_writes_everything(spec, tmp_path, monkeypatch, ca
     assert len(held) == 2 * 2 * 2 and held.ok.all()        # 2 lengths x 2 edges x delay, slew
     assert json.loads((out / "study.json").read_text())["held_out_points"] == spec.sweep["sample"]["held_out_points"]
     text = report.REPORT.read_text()
-    assert "| INV_X4 | wire | 5000 |" in text and "confirmed by direct runs" in text
+    assert "| INV_X4 | wire | 7000 |" in text and "confirmed by direct runs" in text
     assert (report.REPORT.parent / "supply-temperature").is_dir()
 
 

@@ -11,7 +11,7 @@ import pytest
 from partivolt import validate
 from partivolt.char.cells import CELLS
 from partivolt.unmet import at, check_figure, check_past_limit, record
-from partivolt.validate import bounds, faults, logic
+from partivolt.validate import bounds, faults, kitfloor, logic
 from partivolt.validate.libread import ENTRIES, read_liberty
 
 from conftest import SPEC, cells_at, only_nominal
@@ -42,20 +42,31 @@ def test_the_figures_are_every_cells(real_figures, corner):
                                                           else set())
 
 
+def _measured(fid, v, request):
+    """A figure's measured text; a kit-median figure's with the kit's own floor of the same arc and
+    entry beside it (partivolt.validate.kitfloor: the kit's tables against the kit's cells, plain and
+    layout), from the corner's floor built once a session."""
+    if not fid.startswith("kitref."):
+        return v.measured
+    _, cell, arc, entry = fid.split(".")
+    floor = request.getfixturevalue("kit_floor_figures")
+    return f"{v.measured}; {kitfloor.beside(floor, cell, arc.split('->')[0], entry)}"
+
+
 @only_nominal
 @pytest.mark.parametrize("fid", _figure_ids(DEFAULT_ONLY))
-def test_figure_of_a_default_corner_cell(fid, real_figures, corner):
+def test_figure_of_a_default_corner_cell(fid, real_figures, corner, request):
     """The cells characterised at the default corner only (conftest.cells_at)."""
     v = real_figures[fid]
-    check_figure(at(corner, fid), v.ok, v.measured, v.bound, values=v.errors)
+    check_figure(at(corner, fid), v.ok, _measured(fid, v, request), v.bound, values=v.errors)
 
 
 # (two tests, not one over (corner, figure) pairs: an indirect parametrisation of the session-wide
 # corner fixture per pair defeats pytest's grouping by corner and rebuilds the corner's library)
 @pytest.mark.parametrize("fid", _figure_ids(SAMPLED))
-def test_figure(fid, real_figures, corner):
+def test_figure(fid, real_figures, corner, request):
     v = real_figures[fid]
-    check_figure(at(corner, fid), v.ok, v.measured, v.bound, values=v.errors)
+    check_figure(at(corner, fid), v.ok, _measured(fid, v, request), v.bound, values=v.errors)
 
 
 def test_held_out_points_are_inside_the_tables_and_off_their_indices(refs, liberty, spec, corner):
@@ -153,6 +164,11 @@ def test_held_out_limit_both_sides(refs, cell, pin, entry, direction):
     # must lie where its bound is the larger (5 % of |value| vs 2 ps: 40 ps apart), or it tests the other
     rel_k, abs_k = int(np.argmax(np.abs(sim))), int(np.argmin(np.abs(sim)))
     five, two = bounds.TIMING_REL, bounds.TIMING_ABS_NS
+    if five * abs(sim[abs_k]) >= two:
+        # no held-out value of this arc lies in the 2 ps regime (NAND2_X1 B's smallest cell_rise is
+        # 41 ps): the smallest point's reference moves to 0.8 x the crossover, 32 ps
+        sim = sim.copy()
+        sim[abs_k] = np.sign(sim[abs_k]) * 0.8 * two / five
     assert five * abs(sim[rel_k]) > two, f"largest {entry} {sim[rel_k]:.4f} ns: 2 ps is the larger there"
     assert five * abs(sim[abs_k]) < two, f"smallest {entry} {sim[abs_k]:.4f} ns: 5 % is the larger there"
     for k in (rel_k, abs_k):

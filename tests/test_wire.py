@@ -16,6 +16,7 @@ from partivolt.wire import case, capacitance, inductance, model as wire_model, s
 from partivolt.wire.geometry import cross_section
 from partivolt.workdirs import run_dir
 from partivolt.wrtp.netlist import mutual_k
+from partivolt.wrtp.patterns import bus_cells
 
 JUST = 1e-3     # relative step just inside / just past a bound
 
@@ -144,7 +145,8 @@ def test_case_deck_is_current_and_runs(kit, spec, corner):
         f"{deck.name} is stale: rerun partivolt.wire.case.write_case_files"
     folder = run_dir(corner.name, "wire", "case_deck")
     kit.write_section(corner.section, folder / "kit_section.spice")
-    shutil.copy(REPO_DIR / "tests" / "cases" / "INV_X1.sp", folder / "INV_X1.sp")
+    for name in bus_cells(spec):
+        shutil.copy(REPO_DIR / "tests" / "cases" / f"{name}.sp", folder / f"{name}.sp")
     shutil.copy(deck, folder / deck.name)
     r = run(folder / deck.name, raw="bus.raw")
     assert r.raw.stat().st_size > 0

@@ -108,3 +108,10 @@ FIELD_SYMMETRY_REL = 1e-9
 # largest measured median and each high end below twice the smallest: a table x 2 or / 2 leaves its range.
 LVT_TWIN_RATIO = {"cell_rise": (0.30, 0.60), "rise_transition": (0.40, 0.85),
                   "cell_fall": (0.45, 1.00), "fall_transition": (0.70, 1.30)}
+
+# a standard-Vt cell's saturation current of each network (mean over its arcs) vs the kit cell's, by
+# the second measure (validate.satcurrent: its own deck, our committed netlist, the kit's plain one):
+# the rule makes them equal before the widths are rounded to 0.01 um a finger; the rounding moves them
+# by -0.43 % to +0.94 % (docs/cells.md), so one 0.01 um step the other way can pass (NAND2_X1 at
+# 0.72 um: +0.98 %); two steps fail (0.73 um: +2.4 %), as do the kit's widths with pfet_01v8 (+37 %).
+SIZING_CURRENT_REL = 0.01

@@ -258,7 +258,7 @@ def _wrtp(kit, spec, corner, model, out, runs, steps):
     th = Thresholds.from_header(kit.liberty_header(corner.reference_liberty))
     print(f"== {corner.name}: far end of every line, full coupled run against WR-TP "
           f"({', '.join(f'{k} {v} sweeps' for k, v in sweeps.items())})")
-    print("   patterns (every driver and receiver INV_X1):")
+    print(f"   patterns (every line driven by {spec.bus['driver']} and received by INV_X1):")
     for line in printout.definitions(patterns):
         print(f"     {line}")
     print(f"   delay: driver input at {100 * th.input_rise:g} % of VDD to far end at {100 * th.output_rise:g} %; "

@@ -16,12 +16,15 @@ from .errors import PartivoltError
 from .unmet import last_record, load
 
 REPORT = REPO_DIR / "reports" / "corners.md"
+KIT_PREFIX = "sky130_fd_sc_hd__"   # the kit's cell names; a floor figure names its cell without it
 PLOTS = REPO_DIR / "reports" / "corners"
 FAMILIES = [
     ("wire", "Bus p.u.l. R and C and their independent checks"),
     ("wrtp", "WR-TP against the full coupled run (far end of each line)"),
     ("heldout", "Liberty against held-out simulations (worst error an arc and table)"),
     ("kitref", "Median error against the kit's tables"),
+    ("kitfloor", "The kit's floor: the kit's own cells against its tables"),
+    ("kitfloor_heldout", "The kit's floor against held-out simulations"),
     ("pincap", "Pin capacitance, second method"),
     ("function", "Function by simulation (truth table)"),
     ("sense", "Timing sense by simulation"),
@@ -152,16 +155,44 @@ def wrtp_table(ids):
     return out + [""]
 
 
+def floor_text(r, unmet, tag=None):
+    """A kit-floor figure, short: '26.57 % (+26.57 %)', its median |error| and signed median; '-' if absent.
+    tag(r): what follows a figure not met (default ' (<_met>)')."""
+    if r is None:
+        return "-"
+    m = re.match(r"\s*([\d.]+ %) \(signed median ([-+\d.]+ %)", r["measured"])
+    text = f"{m.group(1)} ({m.group(2)})" if m else r["measured"]
+    if tag is not None:
+        return text + tag(r)
+    return text + ("" if r["ok"] else f" ({_met(r, unmet)})")
+
+
+def floor_of(ids, cell, arc, entry):
+    """The kit-floor figures (plain, layout) of the arc and entry of our `cell` (kitfloor.<kit cell>[_layout]...),
+    None for each the record lacks or a cell that names no kit cell."""
+    from .char.cells import CELLS
+    c = CELLS.get(cell)
+    if c is None or not c.kit_cell:
+        return None, None
+    short = c.kit_cell.removeprefix(KIT_PREFIX)
+    return tuple(ids.get(f"kitfloor.{lab}.{arc}.{entry}") for lab in (short, f"{short}_layout"))
+
+
 def arc_table(ids, unmet):
-    """Per arc and Liberty entry: the worst held-out error and the median against the kit."""
-    out = ["| arc | entry | worst held-out (5 % or 2 ps) | median against the kit (25 %) |", "|---|---|---|---|"]
+    """Per arc and Liberty entry: the worst held-out error, the median against the kit and, beside it,
+    the kit's own floor of that arc and entry (its cell, shipped netlist and extracted layout, against
+    its tables; docs/validation.md)."""
+    out = ["| arc | entry | worst held-out (5 % or 2 ps) | median against the kit (25 %) | kit floor: its netlist "
+           "(signed) | kit floor: its layout (signed) |", "|---|---|---|---|---|---|"]
     for k in sorted(i for i in ids if i.startswith("heldout.")):
         _, cell, arc, entry = k.split(".", 3) if k.count(".") == 3 else (None, *k.split(".")[1:3], k.split(".")[-1])
         h, m = ids[k], ids.get(f"kitref.{cell}.{arc}.{entry}")
         held = f"{h['measured'].split(' at ')[0]}, {_ratio(h['measured']):.2f} of the allowance" + (
             "" if h["ok"] else f" ({_met(h, unmet)})")
         kit = "-" if m is None else f"{m['measured'].split(' (signed')[0]}" + ("" if m["ok"] else f" ({_met(m, unmet)})")
-        out.append(f"| {cell}.{arc} | {entry} | {_cell(held)} | {_cell(kit)} |")
+        plain, layout = floor_of(ids, cell, arc, entry)
+        out.append(f"| {cell}.{arc} | {entry} | {_cell(held)} | {_cell(kit)} | {_cell(floor_text(plain, unmet))} | "
+                   f"{_cell(floor_text(layout, unmet))} |")
     return out + [""]
 
 
@@ -215,6 +246,8 @@ def corner_section(corner, figs, unmet, spec, general=()):
                        f"(median \\|error\\| {np.median(np.abs(kit)):.2f} %) | {_worst(kit):+.2f} % | "
                        f"[{p.name}](corners/{p.name}) |")
         out += [""] + arc_table(ids, unmet)
+        out += _gate_line(ids, "kitfloor_heldout", "the kit's floor tables against held-out simulations "
+                          "(5 % or 2 ps)", unmet)
         out += _gate_line(ids, "pincap", "pin capacitance against AC (10 %)", unmet)
         out += _gate_line(ids, "function", "function by simulation (truth table)", unmet)
         out += _gate_line(ids, "sense", "timing sense by simulation", unmet)

@@ -6,7 +6,8 @@ from cells.toml (partivolt.char.cells):
 - the device table of every cell and its check figure `devices.<cell>` (no corner prefix);
 - at the spec's default corner, per cell and arc: the worst held-out figure over the four Liberty
   entries, the second reference per entry (`kitref`, the median |error| against the kit's cell, for
-  standard-Vt cells; `lvtref`, the median lvt / standard-Vt twin, for lvt cells) and the timing
+  standard-Vt cells, with the kit's own floor of that entry beside it (`kitfloor`, docs/validation.md);
+  `lvtref`, the median lvt / standard-Vt twin, for lvt cells) and the timing
   sense; per cell the function and the pin capacitance of each pin; one small plot of the held-out
   errors a cell; then one row a corner for the sampled cells at the other corners;
 - every planted fault (past_limit rows `fault.<fault name>.<figure id>`), grouped by fault name,
@@ -22,7 +23,7 @@ import numpy as np
 
 from . import REPO_DIR
 from .acceptance import KIT_MEDIAN_REL, PIN_CAP_REL, TIMING_ABS_PS, TIMING_REL
-from .report import _cell, rows, save_png, split_id
+from .report import _cell, floor_of, floor_text, rows, save_png, split_id
 from .unmet import load
 
 REPORT = REPO_DIR / "reports" / "cells.md"
@@ -80,7 +81,8 @@ def device_section(cells, general, unmet):
 
 
 def arc_table(cells, ids, unmet, arc_id):
-    """One row an arc: worst held-out over the four entries, the reference per entry, the sense."""
+    """One row an arc: worst held-out over the four entries, the reference per entry (a kit median with
+    the kit's own floor of that entry beside it, its netlist / its layout, when the record holds it), the sense."""
     out = [f"| cell.arc | worst held-out ({HELD_OUT_BOUND}): entry, measured | reference (bound) | "
            + " | ".join(ENTRIES) + " | sense |", "|---|---|---|" + "---|" * len(ENTRIES) + "---|"]
     for c in cells.values():
@@ -100,8 +102,12 @@ def arc_table(cells, ids, unmet, arc_id):
                    else "svt twin, median lvt / twin (ranges below)")
             s = ids.get(f"sense.{a}")
             sense = "-" if s is None else ("ok" if s["ok"] else "wrong") + _tag(s, unmet)
-            out.append(f"| {a} | {held_text} | {ref} | "
-                       + " | ".join(_reference_text(r, unmet) for r in refs.values()) + f" | {sense} |")
+            texts = []
+            for e, r in refs.items():
+                floor = [x for x in floor_of(ids, c.name, a.split(".", 1)[1], e) if x is not None] if c.kit_cell else []
+                texts.append(_reference_text(r, unmet) + (
+                    "; kit floor " + _cell(" / ".join(floor_text(x, unmet, lambda r: _tag(r, unmet)) for x in floor)) if floor else ""))
+            out.append(f"| {a} | {held_text} | {ref} | " + " | ".join(texts) + f" | {sense} |")
     ranges = {e: sorted({r["bound"] for k, r in ids.items() if k.startswith("lvtref.") and k.endswith("." + e)})
               for e in ENTRIES}
     if any(ranges.values()):

@@ -6,15 +6,15 @@
 * Pi sections: each node holds half of each adjacent section's C (ground and coupling), so the
 * end nodes hold half a section's C and the inner nodes a whole one. The inductors of section s of
 * every line are coupled by K = L_ij / sqrt(L_ii L_jj) (p.u.l. partial inductances).
-* Drivers: INV_X1 from ideal input ramps; receivers: INV_X1 loaded by the SDC output load.
+* Drivers: INV_X4 from ideal input ramps; receivers: INV_X1 loaded by the SDC output load.
 * Values are written per element (ohm, H, F); the p.u.l. matrices are in the bus case file.
 * kit_section.spice: the kit's section tt written out beside the deck (partivolt.kit.Kit.write_section);
-* INV_X1.sp: the project's cell (tests/cases/INV_X1.sp).
+* INV_X4.sp, INV_X1.sp: the project's cells (tests/cases/).
 *
 * Stimulus (partivolt.wrtp.patterns): input ramps of the SDC input transition; the victim's input
-* rises at 50 ps and falls one window (5.586722e-09 s) later, and the run ends a window after that.
+* rises at 50 ps and falls one window (1.612083e-09 s) later, and the run ends a window after that.
 * The window is the ramp plus ln(1/tol) slowest time constants of the bus linearised (drivers as
-* INV_X1's settling resistance measured at this corner by partivolt.char.drive, the Maxwell C and
+* INV_X4's settling resistance measured at this corner by partivolt.char.drive, the Maxwell C and
 * R of the lines), with a margin: every line settles in it, whatever the pattern. The step
 * (2.075e-12 s, also the largest) is the fastest edge at the corner (input ramp or receiver output)
 * over a fixed count. Nothing is measured in the deck: partivolt.wrtp.accuracy measures the saved
@@ -22,6 +22,7 @@
 * within 0.5 % of VDD of their rails (a quiet line: its rest level) at the end of the window.
 
 .include "kit_section.spice"
+.include "INV_X4.sp"
 .include "INV_X1.sp"
 .temp 25
 .options method=trap
@@ -30,52 +31,52 @@ VPWR vdd 0 1.8
 VGND vss 0 0
 
 * --- drivers, receivers, input ramps -----------------------------------------
-VIN1 in1 0 PWL(0.000000e+00 0.000000e+00 1.122344e-08 0.000000e+00)
-XDRV1 in1 l1_0 vdd vss vdd vss INV_X1
+VIN1 in1 0 PWL(0.000000e+00 0.000000e+00 3.274166e-09 0.000000e+00)
+XDRV1 in1 l1_0 vdd vss vdd vss INV_X4
 XRCV1 l1_10 out1 vdd vss vdd vss INV_X1
 CLOAD1 out1 0 5e-15
-VIN2 in2 0 PWL(0.000000e+00 0.000000e+00 1.122344e-08 0.000000e+00)
-XDRV2 in2 l2_0 vdd vss vdd vss INV_X1
+VIN2 in2 0 PWL(0.000000e+00 0.000000e+00 3.274166e-09 0.000000e+00)
+XDRV2 in2 l2_0 vdd vss vdd vss INV_X4
 XRCV2 l2_10 out2 vdd vss vdd vss INV_X1
 CLOAD2 out2 0 5e-15
-VIN3 in3 0 PWL(0.000000e+00 0.000000e+00 1.122344e-08 0.000000e+00)
-XDRV3 in3 l3_0 vdd vss vdd vss INV_X1
+VIN3 in3 0 PWL(0.000000e+00 0.000000e+00 3.274166e-09 0.000000e+00)
+XDRV3 in3 l3_0 vdd vss vdd vss INV_X4
 XRCV3 l3_10 out3 vdd vss vdd vss INV_X1
 CLOAD3 out3 0 5e-15
-VIN4 in4 0 PWL(0.000000e+00 0.000000e+00 1.122344e-08 0.000000e+00)
-XDRV4 in4 l4_0 vdd vss vdd vss INV_X1
+VIN4 in4 0 PWL(0.000000e+00 0.000000e+00 3.274166e-09 0.000000e+00)
+XDRV4 in4 l4_0 vdd vss vdd vss INV_X4
 XRCV4 l4_10 out4 vdd vss vdd vss INV_X1
 CLOAD4 out4 0 5e-15
-VIN5 in5 0 PWL(0.000000e+00 0.000000e+00 1.122344e-08 0.000000e+00)
-XDRV5 in5 l5_0 vdd vss vdd vss INV_X1
+VIN5 in5 0 PWL(0.000000e+00 0.000000e+00 3.274166e-09 0.000000e+00)
+XDRV5 in5 l5_0 vdd vss vdd vss INV_X4
 XRCV5 l5_10 out5 vdd vss vdd vss INV_X1
 CLOAD5 out5 0 5e-15
-VIN6 in6 0 PWL(0.000000e+00 0.000000e+00 5.000000e-11 0.000000e+00 1.333333e-10 1.800000e+00 5.636722e-09 1.800000e+00 5.720055e-09 0.000000e+00 1.122344e-08 0.000000e+00)
-XDRV6 in6 l6_0 vdd vss vdd vss INV_X1
+VIN6 in6 0 PWL(0.000000e+00 0.000000e+00 5.000000e-11 0.000000e+00 1.333333e-10 1.800000e+00 1.662083e-09 1.800000e+00 1.745416e-09 0.000000e+00 3.274166e-09 0.000000e+00)
+XDRV6 in6 l6_0 vdd vss vdd vss INV_X4
 XRCV6 l6_10 out6 vdd vss vdd vss INV_X1
 CLOAD6 out6 0 5e-15
-VIN7 in7 0 PWL(0.000000e+00 0.000000e+00 1.122344e-08 0.000000e+00)
-XDRV7 in7 l7_0 vdd vss vdd vss INV_X1
+VIN7 in7 0 PWL(0.000000e+00 0.000000e+00 3.274166e-09 0.000000e+00)
+XDRV7 in7 l7_0 vdd vss vdd vss INV_X4
 XRCV7 l7_10 out7 vdd vss vdd vss INV_X1
 CLOAD7 out7 0 5e-15
-VIN8 in8 0 PWL(0.000000e+00 0.000000e+00 1.122344e-08 0.000000e+00)
-XDRV8 in8 l8_0 vdd vss vdd vss INV_X1
+VIN8 in8 0 PWL(0.000000e+00 0.000000e+00 3.274166e-09 0.000000e+00)
+XDRV8 in8 l8_0 vdd vss vdd vss INV_X4
 XRCV8 l8_10 out8 vdd vss vdd vss INV_X1
 CLOAD8 out8 0 5e-15
-VIN9 in9 0 PWL(0.000000e+00 0.000000e+00 1.122344e-08 0.000000e+00)
-XDRV9 in9 l9_0 vdd vss vdd vss INV_X1
+VIN9 in9 0 PWL(0.000000e+00 0.000000e+00 3.274166e-09 0.000000e+00)
+XDRV9 in9 l9_0 vdd vss vdd vss INV_X4
 XRCV9 l9_10 out9 vdd vss vdd vss INV_X1
 CLOAD9 out9 0 5e-15
-VIN10 in10 0 PWL(0.000000e+00 0.000000e+00 1.122344e-08 0.000000e+00)
-XDRV10 in10 l10_0 vdd vss vdd vss INV_X1
+VIN10 in10 0 PWL(0.000000e+00 0.000000e+00 3.274166e-09 0.000000e+00)
+XDRV10 in10 l10_0 vdd vss vdd vss INV_X4
 XRCV10 l10_10 out10 vdd vss vdd vss INV_X1
 CLOAD10 out10 0 5e-15
-VIN11 in11 0 PWL(0.000000e+00 0.000000e+00 1.122344e-08 0.000000e+00)
-XDRV11 in11 l11_0 vdd vss vdd vss INV_X1
+VIN11 in11 0 PWL(0.000000e+00 0.000000e+00 3.274166e-09 0.000000e+00)
+XDRV11 in11 l11_0 vdd vss vdd vss INV_X4
 XRCV11 l11_10 out11 vdd vss vdd vss INV_X1
 CLOAD11 out11 0 5e-15
-VIN12 in12 0 PWL(0.000000e+00 0.000000e+00 1.122344e-08 0.000000e+00)
-XDRV12 in12 l12_0 vdd vss vdd vss INV_X1
+VIN12 in12 0 PWL(0.000000e+00 0.000000e+00 3.274166e-09 0.000000e+00)
+XDRV12 in12 l12_0 vdd vss vdd vss INV_X4
 XRCV12 l12_10 out12 vdd vss vdd vss INV_X1
 CLOAD12 out12 0 5e-15
 
@@ -1241,6 +1242,6 @@ K11_12_9 L11_9 L12_9 0.864913353
 K11_12_10 L11_10 L12_10 0.864913353
 
 
-.tran 2.075e-12 1.1223444e-08 0 2.075e-12
+.tran 2.075e-12 3.274166e-09 0 2.075e-12
 .save v(in1) v(out1) v(l1_0) v(l1_1) v(l1_2) v(l1_3) v(l1_4) v(l1_5) v(l1_6) v(l1_7) v(l1_8) v(l1_9) v(l1_10) v(a1_1) v(a1_2) v(a1_3) v(a1_4) v(a1_5) v(a1_6) v(a1_7) v(a1_8) v(a1_9) v(a1_10) i(l1_1) i(l1_2) i(l1_3) i(l1_4) i(l1_5) i(l1_6) i(l1_7) i(l1_8) i(l1_9) i(l1_10) @cg1_0[i] @cg1_1[i] @cg1_2[i] @cg1_3[i] @cg1_4[i] @cg1_5[i] @cg1_6[i] @cg1_7[i] @cg1_8[i] @cg1_9[i] @cg1_10[i] v(in2) v(out2) v(l2_0) v(l2_1) v(l2_2) v(l2_3) v(l2_4) v(l2_5) v(l2_6) v(l2_7) v(l2_8) v(l2_9) v(l2_10) v(a2_1) v(a2_2) v(a2_3) v(a2_4) v(a2_5) v(a2_6) v(a2_7) v(a2_8) v(a2_9) v(a2_10) i(l2_1) i(l2_2) i(l2_3) i(l2_4) i(l2_5) i(l2_6) i(l2_7) i(l2_8) i(l2_9) i(l2_10) @cg2_0[i] @cg2_1[i] @cg2_2[i] @cg2_3[i] @cg2_4[i] @cg2_5[i] @cg2_6[i] @cg2_7[i] @cg2_8[i] @cg2_9[i] @cg2_10[i] v(in3) v(out3) v(l3_0) v(l3_1) v(l3_2) v(l3_3) v(l3_4) v(l3_5) v(l3_6) v(l3_7) v(l3_8) v(l3_9) v(l3_10) v(a3_1) v(a3_2) v(a3_3) v(a3_4) v(a3_5) v(a3_6) v(a3_7) v(a3_8) v(a3_9) v(a3_10) i(l3_1) i(l3_2) i(l3_3) i(l3_4) i(l3_5) i(l3_6) i(l3_7) i(l3_8) i(l3_9) i(l3_10) @cg3_0[i] @cg3_1[i] @cg3_2[i] @cg3_3[i] @cg3_4[i] @cg3_5[i] @cg3_6[i] @cg3_7[i] @cg3_8[i] @cg3_9[i] @cg3_10[i] v(in4) v(out4) v(l4_0) v(l4_1) v(l4_2) v(l4_3) v(l4_4) v(l4_5) v(l4_6) v(l4_7) v(l4_8) v(l4_9) v(l4_10) v(a4_1) v(a4_2) v(a4_3) v(a4_4) v(a4_5) v(a4_6) v(a4_7) v(a4_8) v(a4_9) v(a4_10) i(l4_1) i(l4_2) i(l4_3) i(l4_4) i(l4_5) i(l4_6) i(l4_7) i(l4_8) i(l4_9) i(l4_10) @cg4_0[i] @cg4_1[i] @cg4_2[i] @cg4_3[i] @cg4_4[i] @cg4_5[i] @cg4_6[i] @cg4_7[i] @cg4_8[i] @cg4_9[i] @cg4_10[i] v(in5) v(out5) v(l5_0) v(l5_1) v(l5_2) v(l5_3) v(l5_4) v(l5_5) v(l5_6) v(l5_7) v(l5_8) v(l5_9) v(l5_10) v(a5_1) v(a5_2) v(a5_3) v(a5_4) v(a5_5) v(a5_6) v(a5_7) v(a5_8) v(a5_9) v(a5_10) i(l5_1) i(l5_2) i(l5_3) i(l5_4) i(l5_5) i(l5_6) i(l5_7) i(l5_8) i(l5_9) i(l5_10) @cg5_0[i] @cg5_1[i] @cg5_2[i] @cg5_3[i] @cg5_4[i] @cg5_5[i] @cg5_6[i] @cg5_7[i] @cg5_8[i] @cg5_9[i] @cg5_10[i] v(in6) v(out6) v(l6_0) v(l6_1) v(l6_2) v(l6_3) v(l6_4) v(l6_5) v(l6_6) v(l6_7) v(l6_8) v(l6_9) v(l6_10) v(a6_1) v(a6_2) v(a6_3) v(a6_4) v(a6_5) v(a6_6) v(a6_7) v(a6_8) v(a6_9) v(a6_10) i(l6_1) i(l6_2) i(l6_3) i(l6_4) i(l6_5) i(l6_6) i(l6_7) i(l6_8) i(l6_9) i(l6_10) @cg6_0[i] @cg6_1[i] @cg6_2[i] @cg6_3[i] @cg6_4[i] @cg6_5[i] @cg6_6[i] @cg6_7[i] @cg6_8[i] @cg6_9[i] @cg6_10[i] v(in7) v(out7) v(l7_0) v(l7_1) v(l7_2) v(l7_3) v(l7_4) v(l7_5) v(l7_6) v(l7_7) v(l7_8) v(l7_9) v(l7_10) v(a7_1) v(a7_2) v(a7_3) v(a7_4) v(a7_5) v(a7_6) v(a7_7) v(a7_8) v(a7_9) v(a7_10) i(l7_1) i(l7_2) i(l7_3) i(l7_4) i(l7_5) i(l7_6) i(l7_7) i(l7_8) i(l7_9) i(l7_10) @cg7_0[i] @cg7_1[i] @cg7_2[i] @cg7_3[i] @cg7_4[i] @cg7_5[i] @cg7_6[i] @cg7_7[i] @cg7_8[i] @cg7_9[i] @cg7_10[i] v(in8) v(out8) v(l8_0) v(l8_1) v(l8_2) v(l8_3) v(l8_4) v(l8_5) v(l8_6) v(l8_7) v(l8_8) v(l8_9) v(l8_10) v(a8_1) v(a8_2) v(a8_3) v(a8_4) v(a8_5) v(a8_6) v(a8_7) v(a8_8) v(a8_9) v(a8_10) i(l8_1) i(l8_2) i(l8_3) i(l8_4) i(l8_5) i(l8_6) i(l8_7) i(l8_8) i(l8_9) i(l8_10) @cg8_0[i] @cg8_1[i] @cg8_2[i] @cg8_3[i] @cg8_4[i] @cg8_5[i] @cg8_6[i] @cg8_7[i] @cg8_8[i] @cg8_9[i] @cg8_10[i] v(in9) v(out9) v(l9_0) v(l9_1) v(l9_2) v(l9_3) v(l9_4) v(l9_5) v(l9_6) v(l9_7) v(l9_8) v(l9_9) v(l9_10) v(a9_1) v(a9_2) v(a9_3) v(a9_4) v(a9_5) v(a9_6) v(a9_7) v(a9_8) v(a9_9) v(a9_10) i(l9_1) i(l9_2) i(l9_3) i(l9_4) i(l9_5) i(l9_6) i(l9_7) i(l9_8) i(l9_9) i(l9_10) @cg9_0[i] @cg9_1[i] @cg9_2[i] @cg9_3[i] @cg9_4[i] @cg9_5[i] @cg9_6[i] @cg9_7[i] @cg9_8[i] @cg9_9[i] @cg9_10[i] v(in10) v(out10) v(l10_0) v(l10_1) v(l10_2) v(l10_3) v(l10_4) v(l10_5) v(l10_6) v(l10_7) v(l10_8) v(l10_9) v(l10_10) v(a10_1) v(a10_2) v(a10_3) v(a10_4) v(a10_5) v(a10_6) v(a10_7) v(a10_8) v(a10_9) v(a10_10) i(l10_1) i(l10_2) i(l10_3) i(l10_4) i(l10_5) i(l10_6) i(l10_7) i(l10_8) i(l10_9) i(l10_10) @cg10_0[i] @cg10_1[i] @cg10_2[i] @cg10_3[i] @cg10_4[i] @cg10_5[i] @cg10_6[i] @cg10_7[i] @cg10_8[i] @cg10_9[i] @cg10_10[i] v(in11) v(out11) v(l11_0) v(l11_1) v(l11_2) v(l11_3) v(l11_4) v(l11_5) v(l11_6) v(l11_7) v(l11_8) v(l11_9) v(l11_10) v(a11_1) v(a11_2) v(a11_3) v(a11_4) v(a11_5) v(a11_6) v(a11_7) v(a11_8) v(a11_9) v(a11_10) i(l11_1) i(l11_2) i(l11_3) i(l11_4) i(l11_5) i(l11_6) i(l11_7) i(l11_8) i(l11_9) i(l11_10) @cg11_0[i] @cg11_1[i] @cg11_2[i] @cg11_3[i] @cg11_4[i] @cg11_5[i] @cg11_6[i] @cg11_7[i] @cg11_8[i] @cg11_9[i] @cg11_10[i] v(in12) v(out12) v(l12_0) v(l12_1) v(l12_2) v(l12_3) v(l12_4) v(l12_5) v(l12_6) v(l12_7) v(l12_8) v(l12_9) v(l12_10) v(a12_1) v(a12_2) v(a12_3) v(a12_4) v(a12_5) v(a12_6) v(a12_7) v(a12_8) v(a12_9) v(a12_10) i(l12_1) i(l12_2) i(l12_3) i(l12_4) i(l12_5) i(l12_6) i(l12_7) i(l12_8) i(l12_9) i(l12_10) @cg12_0[i] @cg12_1[i] @cg12_2[i] @cg12_3[i] @cg12_4[i] @cg12_5[i] @cg12_6[i] @cg12_7[i] @cg12_8[i] @cg12_9[i] @cg12_10[i]
 .end

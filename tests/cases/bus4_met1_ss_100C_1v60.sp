@@ -6,15 +6,15 @@
 * Pi sections: each node holds half of each adjacent section's C (ground and coupling), so the
 * end nodes hold half a section's C and the inner nodes a whole one. The inductors of section s of
 * every line are coupled by K = L_ij / sqrt(L_ii L_jj) (p.u.l. partial inductances).
-* Drivers: INV_X1 from ideal input ramps; receivers: INV_X1 loaded by the SDC output load.
+* Drivers: INV_X4 from ideal input ramps; receivers: INV_X1 loaded by the SDC output load.
 * Values are written per element (ohm, H, F); the p.u.l. matrices are in the bus case file.
 * kit_section.spice: the kit's section ss written out beside the deck (partivolt.kit.Kit.write_section);
-* INV_X1.sp: the project's cell (tests/cases/INV_X1.sp).
+* INV_X4.sp, INV_X1.sp: the project's cells (tests/cases/).
 *
 * Stimulus (partivolt.wrtp.patterns): input ramps of the SDC input transition; the victim's input
-* rises at 50 ps and falls one window (7.711895e-09 s) later, and the run ends a window after that.
+* rises at 50 ps and falls one window (2.245162e-09 s) later, and the run ends a window after that.
 * The window is the ramp plus ln(1/tol) slowest time constants of the bus linearised (drivers as
-* INV_X1's settling resistance measured at this corner by partivolt.char.drive, the Maxwell C and
+* INV_X4's settling resistance measured at this corner by partivolt.char.drive, the Maxwell C and
 * R of the lines), with a margin: every line settles in it, whatever the pattern. The step
 * (3.242e-12 s, also the largest) is the fastest edge at the corner (input ramp or receiver output)
 * over a fixed count. Nothing is measured in the deck: partivolt.wrtp.accuracy measures the saved
@@ -22,6 +22,7 @@
 * within 0.5 % of VDD of their rails (a quiet line: its rest level) at the end of the window.
 
 .include "kit_section.spice"
+.include "INV_X4.sp"
 .include "INV_X1.sp"
 .temp 100
 .options method=trap
@@ -30,20 +31,20 @@ VPWR vdd 0 1.6
 VGND vss 0 0
 
 * --- drivers, receivers, input ramps -----------------------------------------
-VIN1 in1 0 PWL(0.000000e+00 0.000000e+00 1.547379e-08 0.000000e+00)
-XDRV1 in1 l1_0 vdd vss vdd vss INV_X1
+VIN1 in1 0 PWL(0.000000e+00 0.000000e+00 4.540324e-09 0.000000e+00)
+XDRV1 in1 l1_0 vdd vss vdd vss INV_X4
 XRCV1 l1_10 out1 vdd vss vdd vss INV_X1
 CLOAD1 out1 0 5e-15
-VIN2 in2 0 PWL(0.000000e+00 0.000000e+00 5.000000e-11 0.000000e+00 1.333333e-10 1.600000e+00 7.761895e-09 1.600000e+00 7.845228e-09 0.000000e+00 1.547379e-08 0.000000e+00)
-XDRV2 in2 l2_0 vdd vss vdd vss INV_X1
+VIN2 in2 0 PWL(0.000000e+00 0.000000e+00 5.000000e-11 0.000000e+00 1.333333e-10 1.600000e+00 2.295162e-09 1.600000e+00 2.378495e-09 0.000000e+00 4.540324e-09 0.000000e+00)
+XDRV2 in2 l2_0 vdd vss vdd vss INV_X4
 XRCV2 l2_10 out2 vdd vss vdd vss INV_X1
 CLOAD2 out2 0 5e-15
-VIN3 in3 0 PWL(0.000000e+00 0.000000e+00 1.547379e-08 0.000000e+00)
-XDRV3 in3 l3_0 vdd vss vdd vss INV_X1
+VIN3 in3 0 PWL(0.000000e+00 0.000000e+00 4.540324e-09 0.000000e+00)
+XDRV3 in3 l3_0 vdd vss vdd vss INV_X4
 XRCV3 l3_10 out3 vdd vss vdd vss INV_X1
 CLOAD3 out3 0 5e-15
-VIN4 in4 0 PWL(0.000000e+00 0.000000e+00 1.547379e-08 0.000000e+00)
-XDRV4 in4 l4_0 vdd vss vdd vss INV_X1
+VIN4 in4 0 PWL(0.000000e+00 0.000000e+00 4.540324e-09 0.000000e+00)
+XDRV4 in4 l4_0 vdd vss vdd vss INV_X4
 XRCV4 l4_10 out4 vdd vss vdd vss INV_X1
 CLOAD4 out4 0 5e-15
 
@@ -273,6 +274,6 @@ K3_4_9 L3_9 L4_9 0.864913353
 K3_4_10 L3_10 L4_10 0.864913353
 
 
-.tran 3.242e-12 1.547379e-08 0 3.242e-12
+.tran 3.242e-12 4.540324e-09 0 3.242e-12
 .save v(in1) v(out1) v(l1_0) v(l1_1) v(l1_2) v(l1_3) v(l1_4) v(l1_5) v(l1_6) v(l1_7) v(l1_8) v(l1_9) v(l1_10) v(a1_1) v(a1_2) v(a1_3) v(a1_4) v(a1_5) v(a1_6) v(a1_7) v(a1_8) v(a1_9) v(a1_10) i(l1_1) i(l1_2) i(l1_3) i(l1_4) i(l1_5) i(l1_6) i(l1_7) i(l1_8) i(l1_9) i(l1_10) @cg1_0[i] @cg1_1[i] @cg1_2[i] @cg1_3[i] @cg1_4[i] @cg1_5[i] @cg1_6[i] @cg1_7[i] @cg1_8[i] @cg1_9[i] @cg1_10[i] v(in2) v(out2) v(l2_0) v(l2_1) v(l2_2) v(l2_3) v(l2_4) v(l2_5) v(l2_6) v(l2_7) v(l2_8) v(l2_9) v(l2_10) v(a2_1) v(a2_2) v(a2_3) v(a2_4) v(a2_5) v(a2_6) v(a2_7) v(a2_8) v(a2_9) v(a2_10) i(l2_1) i(l2_2) i(l2_3) i(l2_4) i(l2_5) i(l2_6) i(l2_7) i(l2_8) i(l2_9) i(l2_10) @cg2_0[i] @cg2_1[i] @cg2_2[i] @cg2_3[i] @cg2_4[i] @cg2_5[i] @cg2_6[i] @cg2_7[i] @cg2_8[i] @cg2_9[i] @cg2_10[i] v(in3) v(out3) v(l3_0) v(l3_1) v(l3_2) v(l3_3) v(l3_4) v(l3_5) v(l3_6) v(l3_7) v(l3_8) v(l3_9) v(l3_10) v(a3_1) v(a3_2) v(a3_3) v(a3_4) v(a3_5) v(a3_6) v(a3_7) v(a3_8) v(a3_9) v(a3_10) i(l3_1) i(l3_2) i(l3_3) i(l3_4) i(l3_5) i(l3_6) i(l3_7) i(l3_8) i(l3_9) i(l3_10) @cg3_0[i] @cg3_1[i] @cg3_2[i] @cg3_3[i] @cg3_4[i] @cg3_5[i] @cg3_6[i] @cg3_7[i] @cg3_8[i] @cg3_9[i] @cg3_10[i] v(in4) v(out4) v(l4_0) v(l4_1) v(l4_2) v(l4_3) v(l4_4) v(l4_5) v(l4_6) v(l4_7) v(l4_8) v(l4_9) v(l4_10) v(a4_1) v(a4_2) v(a4_3) v(a4_4) v(a4_5) v(a4_6) v(a4_7) v(a4_8) v(a4_9) v(a4_10) i(l4_1) i(l4_2) i(l4_3) i(l4_4) i(l4_5) i(l4_6) i(l4_7) i(l4_8) i(l4_9) i(l4_10) @cg4_0[i] @cg4_1[i] @cg4_2[i] @cg4_3[i] @cg4_4[i] @cg4_5[i] @cg4_6[i] @cg4_7[i] @cg4_8[i] @cg4_9[i] @cg4_10[i]
 .end

@@ -1,4 +1,4 @@
-"""Sizing of the standard-Vt cells: each is the drop-in its name promises (issue 16).
+"""Sizing of the standard-Vt cells: each is the drop-in its name promises.
 
 The rule: at the spec's default corner a standard-Vt cell's pull-up and pull-down saturation
 currents equal those of the kit cell of the same drive (cells.toml `reference`), from our own DC

@@ -6,15 +6,15 @@
 * Pi sections: each node holds half of each adjacent section's C (ground and coupling), so the
 * end nodes hold half a section's C and the inner nodes a whole one. The inductors of section s of
 * every line are coupled by K = L_ij / sqrt(L_ii L_jj) (p.u.l. partial inductances).
-* Drivers: INV_X1 from ideal input ramps; receivers: INV_X1 loaded by the SDC output load.
+* Drivers: {{driver}} from ideal input ramps; receivers: {{receiver}} loaded by the SDC output load.
 * Values are written per element (ohm, H, F); the p.u.l. matrices are in the bus case file.
 * {{kit_section}}: the kit's section {{section}} written out beside the deck (partivolt.kit.Kit.write_section);
-* {{cell_file}}: the project's cell (tests/cases/INV_X1.sp).
+* {{driver}}.sp, {{receiver}}.sp: the project's cells (tests/cases/).
 *
 * Stimulus (partivolt.wrtp.patterns): input ramps of the SDC input transition; the victim's input
 * rises at 50 ps and falls one window ({{window}} s) later, and the run ends a window after that.
 * The window is the ramp plus ln(1/tol) slowest time constants of the bus linearised (drivers as
-* INV_X1's settling resistance measured at this corner by partivolt.char.drive, the Maxwell C and
+* {{driver}}'s settling resistance measured at this corner by partivolt.char.drive, the Maxwell C and
 * R of the lines), with a margin: every line settles in it, whatever the pattern. The step
 * ({{tstep}} s, also the largest) is the fastest edge at the corner (input ramp or receiver output)
 * over a fixed count. Nothing is measured in the deck: partivolt.wrtp.accuracy measures the saved
@@ -22,7 +22,7 @@
 * within {{settle_pct}} % of VDD of their rails (a quiet line: its rest level) at the end of the window.
 
 .include "{{kit_section}}"
-.include "{{cell_file}}"
+{{cell_includes}}
 .temp {{temperature}}
 .options method={{method}}
 

@@ -3,18 +3,18 @@
 * Corner {{corner}}: section {{section}}, {{vdd}} V, {{temperature}} C. Case '{{case}}'.
 *
 * Quiet lines {{quiet}}: input held at {{quiet_input}} V, their {{quiet_cell}} drivers holding the line at the
-* other rail. Aggressors {{aggressors}}: INV_X1 drivers from the ramps of partivolt.wrtp.patterns (each
-* aggressor's input rises at 50 ps and falls one window ({{window}} s) later, or the reverse for
-* one switching opposite), so one run holds both aggressor edges. Every line ends in an INV_X1
-* receiver loaded by the SDC output load: a quiet line's glitch arrives at its receiver's input
-* (the far end) and, if large enough, passes to its output. Window and step ({{tstep}} s) as the
-* bus's (partivolt.wrtp.patterns, from INV_X1 drivers: a stronger quiet driver settles sooner).
+* other rail. Aggressors {{aggressors}}: {{driver}} drivers (the bus's) from the ramps of
+* partivolt.wrtp.patterns (each aggressor's input rises at 50 ps and falls one window ({{window}} s)
+* later, or the reverse for one switching opposite), so one run holds both aggressor edges. Every line
+* ends in an {{receiver}} receiver loaded by the SDC output load: a quiet line's glitch arrives at its
+* receiver's input (the far end) and, if large enough, passes to its output. Window and step
+* ({{tstep}} s) as the bus's (partivolt.wrtp.patterns, from the bus's {{driver}} drivers; the settle
+* proof checks every line whatever holds it).
 * Nothing is measured in the deck: partivolt.validate.noise first proves that every line settled
 * within {{settle_pct}} % of VDD of its rail at the end of each window, then reads the glitches.
 
 .include "{{kit_section}}"
-.include "INV_X1.sp"
-{{quiet_include}}
+{{cell_includes}}
 .temp {{temperature}}
 .options method={{method}}
 

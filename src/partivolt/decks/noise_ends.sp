@@ -1,4 +1,4 @@
 VIN{{k}} in{{k}} 0 {{ramp}}
 XDRV{{k}} in{{k}} l{{k}}_0 vdd vss vdd vss {{driver}}
-XRCV{{k}} l{{k}}_{{segments}} out{{k}} vdd vss vdd vss INV_X1
+XRCV{{k}} l{{k}}_{{segments}} out{{k}} vdd vss vdd vss {{receiver}}
 CLOAD{{k}} out{{k}} 0 {{c_load}}

@@ -18,7 +18,7 @@
 * the relaxation sources are PWL on that same grid, and the same settle proof applies.
 
 .include "{{kit_section}}"
-.include "{{cell_file}}"
+{{cell_includes}}
 .temp {{temperature}}
 .options method={{method}}
 

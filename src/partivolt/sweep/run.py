@@ -48,7 +48,8 @@ T_GUARD = 1e-12         # s, the settled value is read this long before the next
 # corner of the box). Measured at tt over the box's corners and middle, the far end's last settling of
 # each path's worst point comes at 1.03 and 1.15 of the estimate for the 100 um paths (the lumped
 # drive fit at 1.40 V, -40 C) and at 0.79 and 0.76 for the 5000 um ones (Elmore overstates a
-# distributed line's tail); docs/sweep.md.
+# distributed line's tail; measured with the cells at the kit's widths, before the sizing rule and the
+# 7000 um wire length); docs/sweep.md.
 # The settle check proves every point.
 WINDOW_MARGIN = 1.25
 # Largest step: the fastest edge of the box (the input ramp's slew-threshold time or the driver's

@@ -10,7 +10,8 @@ Two steps, so that planted faults reuse one set of simulations:
 
   heldout.<cell>.<pin>-><out>.<entry>   worst error, 5 % or 2 ps          (bounds.worst_timing)
   kitref.<cell>.<pin>-><out>.<entry>    median |error| vs the kit, 25 %   (bounds.median_relative)
-                                        (standard-Vt cells: the kit cell cells.toml names)
+                                        (standard-Vt cells: the kit cell cells.toml names; the
+                                        kit's own floor under it: partivolt.validate.kitfloor)
   lvtref.<cell>.<pin>-><out>.<entry>    median lvt / standard-Vt twin in its range (lvtref)
                                         (lvt cells: the kit has none)
   pincap.<cell>.<pin>                   Liberty capacitance vs AC, 10 %   (bounds.relative)

@@ -1,6 +1,7 @@
 """What every validation deck needs: the kit's section written out, the cell's ports, supplies,
 and the cell's netlist written from its device table (cells.toml), never the committed netlist the
-characteriser reads: the reference must not share what it checks."""
+characteriser reads: the reference must not share what it checks. A deck may instead simulate
+another subcircuit given as a file and its port order (a kit cell: partivolt.validate.kitfloor)."""
 from pathlib import Path
 
 from ..char.cells import cell as cell_spec
@@ -15,15 +16,27 @@ def models_file(kit, corner, folder):
     return kit.write_section(corner.section, folder / f"section_{corner.section}.spice")
 
 
-def deck_values(kit, corner, cell_name, folder, svt_twin=False):
+def deck_values(kit, corner, cell_name, folder, svt_twin=False, netlist=None, ports=None, output=None):
     """Placeholders shared by the val_*.sp decks; writes the cell's reference netlist into `folder`
-    (svt_twin: an lvt cell's standard-Vt twin, its independent reference)."""
-    c = cell_spec(cell_name)
+    (svt_twin: an lvt cell's standard-Vt twin, its independent reference).
+
+    netlist, ports, output: simulate instead the subcircuit `cell_name` of another netlist file (a kit
+    cell's), instantiated in its own port order `ports` (pin names), its output pin `output`."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    netlist = folder / f"ref_{c.name}{'_svt_twin' if svt_twin else ''}.sp"
-    netlist.write_text(reference_netlist(c, svt_twin))
-    return {"cell": c.name, "cell_file": netlist.resolve(), "ports": " ".join(c.ports), "output": c.output,
+    if netlist is not None:
+        if svt_twin or not ports or not output:
+            raise PartivoltError(f"{cell_name}: a netlist of another subcircuit needs its ports and output "
+                                 "(and has no svt twin)")
+        if not Path(netlist).is_file():
+            raise PartivoltError(f"{cell_name}: no netlist {netlist}")
+        cell_file, ports, out = Path(netlist).resolve(), tuple(ports), output
+    else:
+        c = cell_spec(cell_name)
+        cell_file = folder / f"ref_{c.name}{'_svt_twin' if svt_twin else ''}.sp"
+        cell_file.write_text(reference_netlist(c, svt_twin))
+        cell_file, ports, out = cell_file.resolve(), c.ports, c.output
+    return {"cell": cell_name, "cell_file": cell_file, "ports": " ".join(ports), "output": out,
             "models": models_file(kit, corner, folder), "corner": corner.name,
             "section": corner.section, "vdd": corner.vdd, "temperature": corner.temperature}
 

@@ -72,9 +72,14 @@ def window_rule(drv, cell_name, related_pin):
                 steps_per_edge=STEPS_PER_EDGE, settle_pct=100 * SETTLE_TOL)
 
 
-def write_deck(kit, corner, header, cell_name, related_pin, side, positive, points, folder, svt_twin=False):
+def write_deck(kit, corner, header, cell_name, related_pin, side, positive, points, folder, svt_twin=False,
+               netlist=None, window_of=None, window_scale=1.0):
     """Render val_arc.sp for one arc and its points; `positive`: the output follows the input;
-    svt_twin: simulate an lvt cell's standard-Vt twin (in TWIN_WINDOW times the windows)."""
+    svt_twin: simulate an lvt cell's standard-Vt twin (in TWIN_WINDOW times the windows).
+
+    netlist: (file, ports, output) of another subcircuit named `cell_name` to simulate (a kit cell),
+    instead of our cell's reference netlist; window_of: the cell of ours whose measured drive sets the
+    windows and steps (default `cell_name`), its settling part times window_scale."""
     th = Thresholds.from_header(header)
     if (th.slew_lower_rise, th.slew_upper_rise) != (th.slew_lower_fall, th.slew_upper_fall):
         raise PartivoltError("val_arc.sp uses one ramp for both edges: the header's rise and fall "
@@ -84,10 +89,12 @@ def write_deck(kit, corner, header, cell_name, related_pin, side, positive, poin
     edge_b = "fall" if positive else "rise"
     out_a, lo_a, hi_a = _edge_levels(th, vdd, positive)
     out_b, lo_b, hi_b = _edge_levels(th, vdd, not positive)
-    values = deck_values(kit, corner, cell_name, folder, svt_twin)
-    rule = window_rule(drive.measure(kit, corner), cell_name, related_pin)
-    if svt_twin:
-        rule.update(settle_base=TWIN_WINDOW * rule["settle_base"], settle_r=TWIN_WINDOW * rule["settle_r"])
+    file, ports, output = netlist if netlist is not None else (None, None, None)
+    values = deck_values(kit, corner, cell_name, folder, svt_twin, netlist=file, ports=ports, output=output)
+    rule = window_rule(drive.measure(kit, corner), window_of or cell_name, related_pin)
+    scale = window_scale * (TWIN_WINDOW if svt_twin else 1.0)
+    if scale != 1.0:
+        rule.update(settle_base=scale * rule["settle_base"], settle_r=scale * rule["settle_r"])
     values.update(rule)
     values.update(
         related_pin=related_pin, side_sources=side_sources(side, vdd), side_text=side_text(side),
@@ -130,8 +137,10 @@ def read_run(run, npoints, positive, derate, vdd):
     return out
 
 
-def simulate_arc(kit, corner, header, cell_name, related_pin, side, positive, points, folder, svt_twin=False):
-    """Simulate every point of one arc in one ngspice process (svt_twin: the lvt cell's twin).
+def simulate_arc(kit, corner, header, cell_name, related_pin, side, positive, points, folder, svt_twin=False,
+                 netlist=None, window_of=None, window_scale=1.0):
+    """Simulate every point of one arc in one ngspice process (svt_twin: the lvt cell's twin;
+    netlist, window_of, window_scale: another subcircuit, as write_deck takes them).
 
     Returns
     -------
@@ -140,7 +149,8 @@ def simulate_arc(kit, corner, header, cell_name, related_pin, side, positive, po
         'dv_for_rising_input': output change (V) when the input rises, a point each.
     """
     folder.mkdir(parents=True, exist_ok=True)
-    deck = write_deck(kit, corner, header, cell_name, related_pin, side, positive, points, folder, svt_twin)
+    deck = write_deck(kit, corner, header, cell_name, related_pin, side, positive, points, folder, svt_twin,
+                      netlist=netlist, window_of=window_of, window_scale=window_scale)
     return read_run(ngspice.run(deck), len(points), positive, header.slew_derate, corner.vdd)
 
 

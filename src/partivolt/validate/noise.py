@@ -17,26 +17,27 @@ line passes when glitch <= its margin; it propagates when out > its margin. The 
 what its neighbours do: 'same' (both switch the same way: against it on one edge), 'opposite' (one
 rises while the other falls), 'one' (an edge line, one neighbour).
 
-WR-TP (two-level, INV_X1 drivers) repeats every run of the design under test; its glitch and its
-excursion beyond the rail (overshoot) agree with the full run's within GLITCH_VDD of VDD.
+The aggressors are driven by the bus's driver (the spec's [bus] driver), every line is received by
+INV_X1; the quiet lines are held by the bus's driver, or for the study of where the verdict starts
+to pass, by each of DRIVERS. WR-TP (two-level, the bus's drivers) repeats every run of the design
+under test; its glitch and its excursion beyond the rail (overshoot) agree with the full run's
+within GLITCH_VDD of VDD.
 """
 import dataclasses
-import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from .. import REPO_DIR
 from ..acceptance import GLITCH_VDD
 from ..decks import pwl, render
 from ..errors import SimulationError
 from ..sim.ngspice import read_raw, run, run_many
 from ..wrtp import accuracy, netlist, twolevel
-from ..wrtp.patterns import Pattern, Stimulus, stimulus
+from ..wrtp.patterns import Pattern, Stimulus, bus_cells, stimulus
+from ..views.path import RECEIVER       # every line's receiver, whose margins judge a glitch
 from ..wrtp.waveforms import Waveforms, read_line
 
-RECEIVER = "INV_X1"
 VTC_STEP = 0.001            # V, the DC sweep's step (gain from differences of 1 mV steps)
 CASES = ("same", "opposite")
 LEVELS = ("high", "low")
@@ -82,7 +83,6 @@ def unity_gain_points(vin, vout):
 def margins(kit, corner, folder, cell=RECEIVER):
     """Margins of `cell` at the corner from its simulated DC transfer curve."""
     folder = netlist.prepare_folder(kit, corner, folder)
-    shutil.copyfile(REPO_DIR / "tests" / "cases" / f"{cell}.sp", folder / f"{cell}.sp")
     deck = folder / "noise_vtc.sp"
     deck.write_text(render("noise_vtc.sp", cell=cell, corner=corner.name, section=corner.section,
                            vdd=corner.vdd, temperature=corner.temperature, kit_section=netlist.KIT_SECTION,
@@ -134,20 +134,22 @@ class Run:
     """One noise run: the pattern, the quiet level and what holds the quiet lines."""
     pattern: Pattern
     level: str              # 'high' or 'low'
-    driver: str = "INV_X1"
+    driver: str             # the cell holding the quiet lines (the aggressors: the bus's driver)
 
     @property
     def tag(self):
         return f"{self.pattern.name}_{self.level}_{self.driver}"
 
 
-def runs(lines, driver="INV_X1"):
+def runs(lines, driver):
     return [Run(noise_pattern(lines, parity, case), level, driver)
             for level in LEVELS for case in CASES for parity in (1, 0)]
 
 
-def noise_stimulus(kit, spec, corner, model, level):
-    st = stimulus(kit, spec, corner, model)
+def noise_stimulus(kit, spec, corner, model, level, holder):
+    """The bus's stimulus with its quiet lines at `level`, the window long enough for `holder`, the
+    cell holding them, to settle them as well."""
+    st = stimulus(kit, spec, corner, model, holders=(holder,))
     return NoiseStimulus(**dataclasses.asdict(st), quiet_input=corner.vdd if level == "low" else 0.0)
 
 
@@ -155,11 +157,11 @@ def full_deck(kit, spec, corner, model, r, folder, grounded_coupling=False):
     """Write the fully coupled noise deck of Run r into `folder`; returns (deck, stimulus).
     grounded_coupling: the coupling caps go to ground (STA's view; a netlisting fault here)."""
     folder = netlist.prepare_folder(kit, corner, folder)
-    shutil.copyfile(REPO_DIR / "tests" / "cases" / f"{r.driver}.sp", folder / f"{r.driver}.sp")
-    stim = noise_stimulus(kit, spec, corner, model, r.level)
+    stim = noise_stimulus(kit, spec, corner, model, r.level, r.driver)
     p, s = r.pattern, model.segments
+    driver, receiver = bus_cells(spec)
     ends = "".join(render("noise_ends.sp", k=k, segments=s, ramp=stim.input_pwl(p.signs[k - 1]),
-                          driver=r.driver if p.signs[k - 1] == 0 else "INV_X1",
+                          driver=r.driver if p.signs[k - 1] == 0 else driver, receiver=receiver,
                           c_load=float(spec.sdc["output_load"]) * 1e-12) for k in range(1, p.lines + 1))
     saves = [v for k in range(1, p.lines + 1)
              for v in [f"v(in{k})", f"v(out{k})"] + [f"v(l{k}_{i})" for i in range(s + 1)]]
@@ -168,8 +170,8 @@ def full_deck(kit, spec, corner, model, r, folder, grounded_coupling=False):
                            corner=corner.name, section=corner.section, vdd=corner.vdd,
                            temperature=corner.temperature, case=r.tag, quiet=" ".join(map(str, p.quiet())),
                            quiet_input=stim.quiet_input, quiet_cell=r.driver, kit_section=netlist.KIT_SECTION,
-                           quiet_include="" if r.driver == "INV_X1" else f'.include "{r.driver}.sp"',
-                           aggressors=" ".join(map(str, p.switching())), window=stim.window, tstep=stim.step,
+                           cell_includes=netlist.cell_includes(driver, r.driver, receiver), driver=driver,
+                           receiver=receiver, aggressors=" ".join(map(str, p.switching())), window=stim.window, tstep=stim.step,
                            tstop=stim.tstop, tmax=stim.step, settle_pct=100 * accuracy.SETTLE_TOL,
                            method=netlist.METHOD, ends=ends, saves=" ".join(saves), **netlist.bus_body(model, grounded_coupling)))
     return deck, stim
@@ -204,10 +206,10 @@ def prove_settled(w, vdd):
 
 
 def wrtp_run(kit, spec, corner, model, r, workdir, full=None):
-    """The same run by two-level WR-TP (INV_X1 drivers only: its line decks hold INV_X1)."""
-    if r.driver != "INV_X1":
-        raise ValueError(f"WR-TP line decks drive with INV_X1, not {r.driver}")
-    stim = noise_stimulus(kit, spec, corner, model, r.level)
+    """The same run by two-level WR-TP (its line decks drive every line with the bus's driver)."""
+    if r.driver != bus_cells(spec)[0]:
+        raise ValueError(f"WR-TP line decks drive with {bus_cells(spec)[0]}, not {r.driver}")
+    stim = noise_stimulus(kit, spec, corner, model, r.level, r.driver)
     rel = twolevel.relax(kit, spec, corner, model, r.pattern, Path(workdir) / r.tag, full=full, stimulus=stim)
     return rel.waveforms
 
@@ -272,9 +274,10 @@ def verdict(rows):
                                  for g in sorted(bad, key=lambda g: (g.line, g.case, g.level)))
 
 
-def study(kit, spec, corner, model, m, workdir, driver="INV_X1"):
-    """{Run: [Glitch]} and the full Waveforms of every run of one configuration."""
-    waves = full_runs(kit, spec, corner, model, runs(model.lines, driver), workdir)
+def study(kit, spec, corner, model, m, workdir, driver=None):
+    """{Run: [Glitch]} and the full Waveforms of every run of one configuration; `driver` holds the
+    quiet lines (default the bus's driver)."""
+    waves = full_runs(kit, spec, corner, model, runs(model.lines, driver or bus_cells(spec)[0]), workdir)
     return {r: glitches(w, r.level, m) for r, w in waves.items()}, waves
 
 

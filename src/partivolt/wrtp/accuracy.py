@@ -57,7 +57,7 @@ def settle_residuals(w, k, edge, vdd):
     input calls for, at the end of the edge's window (signed, measured minus rail)."""
     t = settle_check_time(w, edge)
     vin = float(np.interp(t, w.t, w.vin[k - 1]))
-    far_rail = 0.0 if vin > vdd / 2 else vdd        # INV_X1 driver, INV_X1 receiver
+    far_rail = 0.0 if vin > vdd / 2 else vdd        # an inverting driver and receiver
     return {"far": float(np.interp(t, w.t, w.far[k - 1])) - far_rail,
             "out": float(np.interp(t, w.t, w.vout[k - 1])) - (vdd - far_rail)}
 
@@ -90,7 +90,7 @@ def measure_line(w, k, edge, vdd, th):
             inside = (w.t >= t0) & (w.t < t1)
             return {"glitch": measure.glitch_peak(far[inside], far[0])}
         in_rising = (sign > 0) == (edge == "rise")
-        out_rising = not in_rising          # INV_X1 driver
+        out_rising = not in_rising          # an inverting driver
         d = measure.delay(w.t, w.vin[k - 1], far, vdd, in_rising, out_rising, th, after=t0)
         s = measure.slew(w.t, far, vdd, out_rising, th, after=t0)
     except measure.MeasureFailed as e:

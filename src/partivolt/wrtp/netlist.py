@@ -7,11 +7,13 @@ from pathlib import Path
 import numpy as np
 
 from .. import REPO_DIR
+from ..char.cells import CELLS
 from ..wire import node_weights
 from ..decks import pwl, render
 from .accuracy import SETTLE_TOL
+from .patterns import bus_cells
 
-CELL_FILE = REPO_DIR / "tests" / "cases" / "INV_X1.sp"   # the project's own INV_X1
+CELL_DIR = REPO_DIR / "tests" / "cases"     # the project's own cells, <name>.sp
 KIT_SECTION = "kit_section.spice"
 METHOD = "trap"
 # PWL points of a relaxation source may be dropped where straight lines between the kept ones stay
@@ -33,25 +35,35 @@ def mutual_k(model):
 
 
 def prepare_folder(kit, corner, folder):
-    """Run folder with the corner's kit section written out and the cell file beside the deck."""
+    """Run folder with the corner's kit section written out and every cell's netlist beside the deck
+    (a deck includes the ones it instantiates: cell_includes)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     kit.write_section(corner.section, folder / KIT_SECTION)
-    shutil.copyfile(CELL_FILE, folder / CELL_FILE.name)
+    for name in CELLS:
+        shutil.copyfile(CELL_DIR / f"{name}.sp", folder / f"{name}.sp")
     return folder
 
 
+def cell_includes(*names):
+    """The .include lines of these cells' netlists (each once), as prepare_folder lays them out."""
+    return "\n".join(f'.include "{n}.sp"' for n in dict.fromkeys(names))
+
+
 def _common(spec, corner, model, pattern, stim):
+    driver, receiver = bus_cells(spec)
     return dict(lines=model.lines, layer=model.layer, length=model.length, segments=model.segments,
                 corner=corner.name, section=corner.section, vdd=corner.vdd,
                 temperature=corner.temperature, pattern=pattern.name, kit_section=KIT_SECTION,
-                cell_file=CELL_FILE.name, method=METHOD, tstep=stim.step, tstop=stim.tstop,
+                driver=driver, receiver=receiver, cell_includes=cell_includes(driver, receiver),
+                method=METHOD, tstep=stim.step, tstop=stim.tstop,
                 tmax=stim.step, window=stim.window, settle_pct=100 * SETTLE_TOL)
 
 
 def _ends(spec, model, pattern, stim, k):
+    driver, receiver = bus_cells(spec)
     return render("bus_ends.sp", k=k, segments=model.segments, ramp=stim.input_pwl(pattern.signs[k - 1]),
-                  c_load=float(spec.sdc["output_load"]) * 1e-12)
+                  c_load=float(spec.sdc["output_load"]) * 1e-12, driver=driver, receiver=receiver)
 
 
 def full_saves(k, segments):

@@ -16,7 +16,8 @@ tau_max is the slowest time constant of the bus linearised: each line one node h
 capacitance (Maxwell C x length, plus the receiver's input capacitance C_in) behind R_d + R_k / 2,
 its driver's settling resistance plus half the line's own resistance (so that a lone line has its
 far-end Elmore time constant), i.e. 1 / the smallest eigenvalue lambda of  G v = lambda C v. R_d,
-t0 (the slower of INV_X1's two edges) and C_in are measured at the corner (partivolt.char.drive);
+t0 (the slower of the driver's two edges) and C_in (the receiver's) are measured at the corner
+(partivolt.char.drive); the driver is the spec's [bus] driver, the receiver INV_X1 (bus_cells);
 R_k and C come from the WireModel. Every pattern's step response is a sum of these modes, none
 slower than tau_max, and an edge moves a node by at most VDD: so ln(1/SETTLE_TOL) tau_max bounds
 the settling of every line and pattern alike, one window for the bus at the corner. Quiet lines
@@ -46,7 +47,13 @@ WINDOW_MARGIN = 1.1
 # figures were first validated with). Against a step 4 x finer no far-end delay, slew or glitch of
 # either pattern moved by more than 0.003 of its WR-TP bound (tt_025C_1v80, ff_n40C_1v95).
 STEPS_PER_EDGE = 12
-DRIVER = "INV_X1"       # the bus's drivers and receivers
+
+
+def bus_cells(spec):
+    """(driver, receiver) of every line: the spec's [bus] driver (chosen for the line's load,
+    docs/crosstalk.md) and the path's receiver, INV_X1."""
+    from ..views.path import RECEIVER
+    return spec.bus["driver"], RECEIVER
 
 
 @dataclass(frozen=True)
@@ -131,18 +138,18 @@ def input_ramp(spec, header):
     return float(spec.sdc["input_transition"]) * 1e-9 * header.slew_derate / spans[0]
 
 
-def slowest_time_constant(model, drive):
-    """s, tau_max of the linearised bus (module docstring), driven and received by DRIVER."""
-    c = model.c * model.length + np.eye(model.lines) * drive.c_in[(DRIVER, "A")]
-    r = drive.slowest(DRIVER).r_settle + 0.5 * np.asarray(model.r, float) * model.length
+def slowest_time_constant(model, drive, driver, receiver):
+    """s, tau_max of the linearised bus (module docstring), driven by `driver`, received by `receiver`."""
+    c = model.c * model.length + np.eye(model.lines) * drive.c_in[(receiver, "A")]
+    r = drive.slowest(driver).r_settle + 0.5 * np.asarray(model.r, float) * model.length
     lam = eigh(np.diag(1.0 / r), c, eigvals_only=True)     # G v = lambda C v, C positive definite
     return 1.0 / float(lam.min())
 
 
-def edge_window(model, drive, ramp, tail=0.0):
+def edge_window(model, drive, ramp, driver, receiver, tail=0.0):
     """s, the window after an input edge (module docstring)."""
-    tau = slowest_time_constant(model, drive)
-    return WINDOW_MARGIN * (ramp + drive.slowest(DRIVER).t0 + np.log(1.0 / SETTLE_TOL) * tau + tail)
+    tau = slowest_time_constant(model, drive, driver, receiver)
+    return WINDOW_MARGIN * (ramp + drive.slowest(driver).t0 + np.log(1.0 / SETTLE_TOL) * tau + tail)
 
 
 def time_step(drive, spec, header, ramp):
@@ -151,17 +158,20 @@ def time_step(drive, spec, header, ramp):
     th = header.thresholds
     span = 0.01 * (th["slew_upper_threshold_pct_rise"] - th["slew_lower_threshold_pct_rise"])
     c_load = float(spec.sdc["output_load"]) * 1e-12
-    fastest = min(ramp * span, drive.fastest_transition(c_load, cells=(DRIVER,)))
+    fastest = min(ramp * span, drive.fastest_transition(c_load, cells=(bus_cells(spec)[1],)))
     return fastest / STEPS_PER_EDGE
 
 
-def stimulus(kit, spec, corner, model, tail=0.0):
+def stimulus(kit, spec, corner, model, tail=0.0, holders=()):
     """The Stimulus of the bus (a WireModel) at a corner: ramps from the SDC, window and step from
     the circuit (module docstring), the same for every pattern; `tail` (s) adds stages after the
-    receivers."""
+    receivers; `holders`: other cells holding some lines (the noise study's quiet lines), the window
+    the longest of theirs and the bus driver's."""
     header = kit.liberty_header(corner.reference_liberty)
     drive = drive_mod.measure(kit, corner)
     ramp = input_ramp(spec, header)
+    driver, receiver = bus_cells(spec)
     # whole femtoseconds: the decks print times to 9 digits, and the run must reach the grid's end
-    return Stimulus(vdd=corner.vdd, ramp=ramp, window=round(float(edge_window(model, drive, ramp, tail)), 15),
+    window = max(edge_window(model, drive, ramp, d, receiver, tail) for d in (driver, *holders))
+    return Stimulus(vdd=corner.vdd, ramp=ramp, window=round(float(window), 15),
                     step=round(float(time_step(drive, spec, header, ramp)), 15))

@@ -2,7 +2,7 @@
 defined, the thresholds and units stated, and the victim's crosstalk push-out against the quiet case.
 
 A compare() row is keyed by the victim's input edge ('rise': the victim's input rises). Every driver
-and receiver is an inverter (INV_X1), so a switching line's far end falls when its own input rises,
+and receiver is an inverter (the spec's [bus] driver, INV_X1), so a switching line's far end falls when its own input rises,
 and a line with sign -1 has its input move opposite to the victim's.
 """
 import pandas as pd

@@ -33,7 +33,7 @@ from ..sim.ngspice import read_raw, run, run_many
 from ..wire import node_weights
 from . import netlist, plots
 from .full import setup
-from .patterns import DRIVER
+from .patterns import bus_cells
 from .relax import GROWING, SPLIT, TOL, Relaxation, divergence, split_matrix, update_sources
 from .waveforms import Waveforms, read_line, resample
 
@@ -93,16 +93,17 @@ _TABLES = {}
 _LOCK = threading.Lock()
 
 
-def driver_table(kit, corner, folder):
-    """The DriverTable of DRIVER at the corner (simulated once a process, wrtp_coarse_driver_table.sp)."""
-    key = (str(kit.root), corner)
+def driver_table(kit, corner, folder, cell):
+    """The DriverTable of the bus's driver `cell` at the corner (simulated once a process and cell,
+    wrtp_coarse_driver_table.sp)."""
+    key = (str(kit.root), corner, cell)
     with _LOCK:
         if key not in _TABLES:
-            _TABLES[key] = _simulate_table(kit, corner, Path(folder))
+            _TABLES[key] = _simulate_table(kit, corner, Path(folder), cell)
         return _TABLES[key]
 
 
-def _simulate_table(kit, corner, folder):
+def _simulate_table(kit, corner, folder, cell):
     netlist.prepare_folder(kit, corner, folder)
     vdd = corner.vdd
     lo, hi = -VOUT_MARGIN, vdd + VOUT_MARGIN
@@ -112,9 +113,9 @@ def _simulate_table(kit, corner, folder):
     vout, vin = np.linspace(lo, hi, n_out + 1), np.linspace(0.0, vdd, n_in + 1)
     s_out, s_in = (hi - lo) / n_out, vdd / n_in
     deck = folder / "driver_table.sp"
-    deck.write_text(render("wrtp_coarse_driver_table.sp", cell=DRIVER, corner=corner.name, section=corner.section,
+    deck.write_text(render("wrtp_coarse_driver_table.sp", cell=cell, corner=corner.name, section=corner.section,
                            vdd=vdd, temperature=corner.temperature, kit_section=netlist.KIT_SECTION,
-                           cell_file=netlist.CELL_FILE.name, vout_lo=lo, vout_hi=hi + 0.5 * s_out,
+                           cell_file=f"{cell}.sp", vout_lo=lo, vout_hi=hi + 0.5 * s_out,
                            vout_step=s_out, vin_step=s_in, vin_hi=vdd + 0.5 * s_in, vmid=vdd / 2,
                            vin_rails=f"0 {vdd}", freq=AC_FREQ, table_raw="table.raw"))
     r = run(deck)
@@ -246,8 +247,9 @@ def relax(kit, spec, corner, model, pattern, workdir, tol=TOL, max_iter=MAX_SWEE
     groups = check_groups(groups or default_groups(n), n)
     t = stim.grid()
     workdir = Path(workdir)
-    table = driver_table(kit, corner, workdir / "driver")
-    c_in = drive_mod.measure(kit, corner).c_in[(DRIVER, "A")]
+    driver, receiver = bus_cells(spec)
+    table = driver_table(kit, corner, workdir / "driver", driver)
+    c_in = drive_mod.measure(kit, corner).c_in[(receiver, "A")]
     folders = [netlist.prepare_folder(kit, corner, workdir / f"line{k}") for k in range(1, n + 1)]
     phases = ([k for k in range(1, n + 1) if k % 2], [k for k in range(1, n + 1) if k % 2 == 0])
     label = f"{p.name} (two-level, {split}, {len(groups)} groups)"

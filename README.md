@@ -7,9 +7,12 @@ It draws and signs off a met1 bus (Magic, KLayout, Netgen), extracts its per-uni
 simulates the coupled bus in ngspice both fully coupled and by **waveform relaxation with transverse
 partitioning** (WR-TP: one single-line subcircuit a line, coupling as PWL sources computed from the
 neighbours' previous-iteration waveforms by waveform scaling), characterises its own cells (INV_X1,
-INV_X4, NAND2_X1, NOR2_X1, BUF_X1 from `sky130_fd_pr` nfet_01v8 / pfet_01v8, and each again in lvt;
-docs/cells.md) into Liberty per named corner, writes the bus's SPEF,
-a Verilog path and its SDC, and checks the views with OpenSTA and Yosys against independent simulations.
+INV_X4, NAND2_X1, NOR2_X1, BUF_X1 from `sky130_fd_pr` nfet_01v8 / pfet_01v8, each sized so that its
+saturation currents equal the kit cell's of the same drive, and each again in lvt; docs/cells.md)
+into Liberty per named corner, each cell on a load axis of its drive, writes the bus's SPEF,
+a Verilog path and its SDC, and checks the views with OpenSTA and Yosys against independent simulations,
+the path inside its tables and limits (OpenSTA `report_check_types`). The kit's own cells, characterised
+the same way, give the floor under every comparison with the kit's tables (`kitfloor`, docs/validation.md).
 
 Every number comes from the project's own ngspice runs; the kit's Liberty is read at run time only as
 the independent reference and for its header (thresholds, slew derate, units).

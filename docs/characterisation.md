@@ -87,7 +87,7 @@ the eight `*_threshold_pct_*` and `slew_derate_from_library` as the kit's header
 `operating_conditions (<corner>)` (+ `default_operating_conditions`) the corner's;
 `default_max_transition` = spec `limits.max_transition`; one `lu_table_template` a grid
 (`input_net_transition` x `total_output_net_capacitance`), named by its shape and last load
-(`delay_9x8_80ff`, `delay_9x8_320ff`). Cells: `area`, `pg_pin`s VPWR
+(`delay_9x10_80ff`, `delay_9x10_320ff`). Cells: `area`, `pg_pin`s VPWR
 (primary_power), VGND (primary_ground), VPB (nwell), VNB (pwell) with their `voltage_map`s
 (OpenSTA 3.1.0 and Yosys 0.69 `read_liberty`/`abc -liberty` read them with no warning); inputs
 with capacitance, rise/fall_capacitance and `max_transition` (spec); outputs with `function`,
@@ -167,3 +167,11 @@ weak lvt PMOS stack, crosses zero between the slews 0.73 and 1.5 ns at small loa
 allowance). One slew more at the slow end, 1.05 ns (the geometric mean of the two), gives 9 x 8;
 the worst held-out figure of all ten cells is then 0.71 of the allowance. All ten cells build in
 35 s on 3 cores.
+
+With a load axis per drive and the sized PMOS, INV_X4_LVT's cell_fall left a held-out
+point at (0.536 ns, 0.0127 pF) 1.27 of the allowance off, and the kit's own inv_4 characterised on
+our X4 axis one at (1.33 ns, 0.0093 pF) 1.11 off: both bilinear between the X4 loads 0.008 and
+0.018 pF. Two loads more a unit of drive, 0.003 and 0.0065 pF (splitting 0.002-0.0045 and
+0.0045-0.009), give 9 x 10. They were chosen after those points failed, so those points no longer
+test this grid afresh; a rule that places indices where a table bends, with held-out points drawn
+anew, is still to be built.

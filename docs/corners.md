@@ -59,9 +59,9 @@ the corner and the cell), pin capacitance by AC, function and timing sense by si
 median against that corner's kit tables, and the path check. The test ids carry the corner
 (`test_figure[ss_n40C_1v60-heldout...]`), and so do the figure ids (`ss_n40C_1v60/heldout...`).
 
-CI characterises the full 9 x 8 grid (all ten cells) at the default corner and the spec's sample at
+CI characterises the full 9 x 10 grid (all ten cells) at the default corner and the spec's sample at
 the other five (`[characterisation.sample]`: the path's cells INV_X4, INV_X1, NAND2_X1 and BUF_X1 on
-the contiguous 9 x 7 box 0.01-1.5 ns x 0.001-0.08 pF a unit of drive (INV_X4's loads four times
+the contiguous 9 x 9 box 0.01-1.5 ns x 0.001-0.08 pF a unit of drive (INV_X4's loads four times
 those) of the full grid; a coarser grid would fail its own held-out gate, and the ff corners' path
 slews reach 0.015 ns: the spec says why). The main
 job builds the full grid at every corner. `samples/partivolt_<corner>.lib` holds each corner's

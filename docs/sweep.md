@@ -45,33 +45,40 @@ ref = run.direct(kit, spec, paths[0], [(1.63, 17.0)], workdir, box=(vdds, temps)
 ### The two lengths, by measurement
 
 Wire share = 1 - D(line R = 0, same C) / D(line), at tt, 1.8 V, 25 C (the R = 0 line is the same deck
-with R x 1e-4: a zero-ohm ladder makes ngspice's matrix singular). Scanned at 25 to 15000 um:
+with R x 1e-4: a zero-ohm ladder makes ngspice's matrix singular). Scanned at 25 to 15000 um with the
+cells' widths of the sizing rule (docs/cells.md), by `.venv/bin/python scripts/sweep_lengths.py` at
+commit 0852418 plus the bus driver change:
 
 | length (um) | INV_X1 rise | INV_X1 fall | INV_X4 rise | INV_X4 fall |
 |---|---|---|---|---|
 | 25 | 0.001 | 0.001 | 0.002 | 0.003 |
-| 50 | 0.002 | 0.003 | 0.006 | 0.007 |
-| **100** | **0.005** | **0.007** | **0.014** | **0.016** |
-| 200 | 0.010 | 0.014 | 0.032 | 0.040 |
-| 500 | 0.026 | 0.036 | 0.088 | 0.114 |
-| 1000 | 0.052 | 0.071 | 0.174 | 0.225 |
-| 2000 | 0.100 | 0.135 | 0.315 | 0.409 |
-| 3000 | 0.144 | 0.191 | 0.423 | 0.542 |
-| 4000 | 0.184 | 0.243 | 0.506 | 0.631 |
-| **5000** | **0.222** | **0.292** | **0.570** | **0.692** |
-| 7000 | 0.291 | 0.382 | 0.661 | 0.770 |
-| 10000 | 0.379 | 0.493 | 0.745 | 0.834 |
-| 15000 | 0.492 | 0.619 | 0.820 | 0.887 |
+| 50 | 0.002 | 0.003 | 0.005 | 0.007 |
+| **100** | **0.004** | **0.007** | **0.011** | **0.016** |
+| 200 | 0.008 | 0.014 | 0.025 | 0.040 |
+| 500 | 0.019 | 0.036 | 0.067 | 0.115 |
+| 1000 | 0.038 | 0.071 | 0.134 | 0.226 |
+| 4000 | 0.141 | 0.243 | 0.420 | 0.631 |
+| 5000 | 0.171 | 0.292 | 0.484 | 0.692 |
+| 6000 | 0.200 | 0.338 | 0.537 | 0.737 |
+| **7000** | **0.227** | **0.382** | **0.580** | **0.771** |
+| 8000 | 0.254 | 0.422 | 0.617 | 0.797 |
+| 10000 | 0.302 | 0.493 | 0.675 | 0.834 |
+| 15000 | 0.406 | 0.619 | 0.765 | 0.887 |
 
-- **Cell-dominated: 100 um** (spec `lengths.cell`): share 0.005 / 0.007 (INV_X1 rise / fall) and 0.014 /
-  0.016 (INV_X4), far below 0.15 for both drivers, while the line's C (24.5 fF) is still 11 times the
-  receiver's pin. Delays at 1.8 V, 25 C: INV_X1 178 / 112 ps, INV_X4 66 / 47 ps.
-- **Wire-dominated: 5000 um** (spec `lengths.wire`): share 0.570 / 0.692 with **INV_X4**, above 0.5 on both
-  edges (4000 um leaves the rise at 0.506, too near). **It holds for INV_X4 only**: INV_X1's pull-up
-  (about 4.6 kohm settling resistance) keeps its share at 0.222 / 0.292 at 5000 um; INV_X1 would need
-  more than 15 mm of met1 (0.492 / 0.619 there, delays of 30 to 40 ns) for both edges past 0.5, no
-  route anyone draws unbuffered. INV_X1 at 5000 um is a mixed path (a fifth to a third wire).
-  Delays at 1.8 V, 25 C: INV_X1 8.71 / 5.59 ns, INV_X4 3.99 / 3.28 ns.
+- **Cell-dominated: 100 um** (spec `lengths.cell`): share 0.004 / 0.007 (INV_X1 rise / fall) and 0.011 /
+  0.016 (INV_X4), far below 0.15 for both drivers. Delays at 1.8 V, 25 C: INV_X1 232 / 110 ps, INV_X4
+  80 / 46 ps.
+- **Wire-dominated: 7000 um** (spec `lengths.wire`): share 0.580 / 0.771 with **INV_X4**, above 0.5 on both
+  edges. With the kit's widths (before the sizing rule) 5000 um gave 0.570 / 0.692; the narrower PMOS
+  (0.71 of the kit's width in INV_X4) leaves 5000 um at 0.484 on the rise and 6000 um at 0.537, too
+  near. **It holds for INV_X4 only**: INV_X1's pull-up keeps its rise share at 0.227 at 7000 um and
+  0.406 at 15 mm; INV_X1 at 7000 um is a mixed path (a fifth to two fifths wire).
+  Delays at 1.8 V, 25 C: INV_X1 16.78 / 8.94 ns, INV_X4 7.78 / 6.11 ns.
+
+**The figures below this point were measured before the sizing rule**, with the cells at the kit's
+widths and the wire-dominated length at 5000 um (commit e4d1510); they were not rerun. The study at
+7000 um with the sized cells is reports/supply-temperature.md (`partivolt sweep --report`), and CI
+judges the sample afresh at every run.
 
 ### Sections of the line: 20
 

@@ -112,3 +112,182 @@ times (1 + 1e-3), which must fail, too fast and too slow, each through the gate'
 pin capacitance (+/- 10 %), the kit median (+/- 25 %), the logic levels (0.9 and 0.1 VDD) and
 the sense swing (0.9 VDD). Each just-past case goes through `unmet.check_past_limit` and appears
 in the report with the value that failed it.
+
+## The kit's floor
+
+Our kit-median figures (`kitref.*`) compare our tables with the kit's. Part of every such figure is
+not ours: the kit's own cells, simulated here with the kit's own models, do not reproduce the kit's
+own tables. The floor measures that part, arc by arc and entry by entry, at every corner
+(`partivolt.validate.kitfloor`, `partivolt.layout.cellext`; tests: `tests/test_kitfloor.py`).
+
+What is compared. Each kit cell a standard-Vt cell of ours names in cells.toml (`inv_1`, `inv_4`,
+`nand2_1`, `nor2_1`, `buf_1`), from two netlists:
+
+- its shipped netlist: the subcircuit cut from the kit's SPICE library (`libs.ref/sky130_fd_sc_hd/spice`),
+  no parasitics;
+- its layout (`libs.ref/sky130_fd_sc_hd/mag/<cell>.mag`) extracted by Magic in batch
+  (`layout/cellext.tcl`: `load`, `extract all`, `ext2spice lvs`, then `ext2spice cthresh 0`, which
+  `lvs` resets, `ext2spice -o`): its transistors with junctions and its parasitic capacitors
+  (inv_1: 15, 0.01 to 0.34 fF). Magic exits 0 whatever happens: a missing .mag is refused before
+  Magic runs, and the netlist must hold the subcircuit (with ports), a transistor and a capacitor,
+  else the run fails naming what is missing. Its ports must be our counterpart's pins and supplies,
+  and its transistors (model and total width) those of the shipped netlist.
+
+How. Each netlist runs through our own characteriser: `char_arc.sp` written by
+`nldm.write_arc_deck` and read by `nldm.read_arc`, the kit cell instantiated in its own port order,
+with the arcs, side inputs and function of our cell that names it, on exactly that cell's grid at
+the corner (`nldm.cell_grid`: the full grid at the default corner, the spec's sample elsewhere, as
+CI builds ours; loads times its drive), one deck an arc with the whole grid in its `.control` loop,
+all decks of a corner in one parallel batch. The kit cell has no entry in the drive measurement: its
+windows are our counterpart's window rule times `KIT_WINDOW` = 1.5. The kit's cells have the hvt
+PMOS, whose rising outputs settle later than ours: with the counterpart's window they ended 0.5 to
+0.8 % of VDD from the rail at the ss corners (past the settle tolerance); at 1.5 x the worst point
+of every arc ends 0.05 % of VDD away at ss_n40C_1v60, and the settle check proves every window.
+The floor's tables are then judged against the kit's own tables by the comparator our cells face
+(`kitref.compare_arc`: our points inside the kit's range, bilinear in the kit's table, median
+|error|, bound 25 %).
+
+| figure id (at a corner: `<corner>/<id>`) | compares | bound |
+|---|---|---|
+| `kitfloor.<kit cell>.<pin>-><out>.<entry>` | the shipped netlist's tables against the kit's | median \|error\| 25 % |
+| `kitfloor.<kit cell>_layout.<pin>-><out>.<entry>` | the extracted layout's tables against the kit's | median \|error\| 25 % |
+| `kitfloor_heldout.<kit cell>[_layout].<pin>-><out>.<entry>` | the floor's tables (OpenSTA `report_dcalc` on a one-cell Liberty written by `views/liberty.py` in the run folder) against the same netlist in `val_arc.sp` at 10 held-out points (`heldout.held_out_points` inside the floor's table, the spec's seed, keyed by the kit cell's name) | worst 5 % or 2 ps (`bounds.worst_timing`) |
+
+`<kit cell>` is the kit's name without `sky130_fd_sc_hd__`; entries `cell_rise`, `cell_fall`,
+`rise_transition`, `fall_transition`. A `kitfloor` figure past 25 % is the kit's own table against
+the kit's own cell: a find in the kit's Liberty, which we cannot touch, so it stands on `unmet.toml`
+with its measured value. The held-out check is the floor's own and stands nowhere but in the tests.
+Wherever a kit-median figure of ours is checked (`tests/test_validation.py`), the floor of the same
+arc and entry is printed beside it in its measured text (`...; kit floor inv_1: 19.69 % (signed
++19.69 %), layout 26.57 % (signed +26.57 %)`), and reports/corners.md and reports/cells.md show it
+beside each kit median.
+
+Planted and limit cases (`tests/test_kitfloor.py`): the .mag removed (refused, naming it); a layout
+with nothing drawn (Magic writes no netlist: the run fails naming it); a layout without its
+transistor layers (a netlist of wiring and capacitors: fails, "no transistor"); an extracted netlist
+without its capacitors or its `.subckt` (fails naming each); another cell's layout under inv_1's name
+(ports and transistors refused); one floor table (nand2_1 B cell_fall) times 2 in a copy of its
+Liberty (exactly that arc's held-out figure fails). The comparators' limits on both sides are the
+ones `tests/test_validation.py` already exercises (`bounds.worst_timing`, `bounds.median_relative`).
+
+### The floor at every corner
+
+Each cell: median |error| of the shipped netlist's table / of the extracted layout's table, in %,
+with the signed median in brackets (simulation / the kit's table - 1: + means the kit's cell,
+simulated here, is slower than its table); `*` past 25 % (on `unmet.toml`). Run:
+`taskset -c 0,1 .venv/bin/python -m pytest -q tests/test_kitfloor.py -p no:cacheprovider` at commit
+0852418 with this change on top (kitfloor, cellext and their tests).
+
+#### tt_025C_1v80 (72 points a table)
+
+| kit cell, arc | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|
+| inv_1 A->Y | 19.7 (+19.7) / 26.6* (+26.6) | 12.9 (-12.9) / 3.6 (-3.6) | 11.9 (+4.7) / 16.4 (+16.4) | 7.6 (-7.6) / 4.1 (+1.1) |
+| inv_4 A->Y | 2.8 (-0.6) / 2.4 (+2.4) | 7.6 (-7.0) / 5.1 (+1.2) | 3.9 (-3.9) / 1.5 (+0.6) | 9.2 (-9.2) / 3.6 (-2.9) |
+| nand2_1 A->Y | 11.1 (+10.4) / 18.2 (+18.2) | 5.8 (-2.6) / 6.4 (+6.2) | 9.0 (+2.1) / 12.2 (+12.2) | 4.2 (-0.6) / 7.7 (+7.7) |
+| nand2_1 B->Y | 10.3 (+10.3) / 18.2 (+18.2) | 6.0 (-6.0) / 4.5 (+4.4) | 9.0 (+2.5) / 14.5 (+14.5) | 4.4 (-1.3) / 6.6 (+6.6) |
+| nor2_1 A->Y | 12.1 (+11.0) / 19.1 (+19.1) | 8.2 (-8.2) / 1.5 (-0.4) | 10.9 (+7.9) / 23.8 (+23.8) | 6.2 (-6.2) / 1.7 (+0.2) |
+| nor2_1 B->Y | 13.6 (+12.8) / 23.0 (+23.0) | 7.9 (-7.9) / 1.9 (+0.2) | 12.2 (+6.5) / 22.2 (+22.2) | 5.4 (-5.4) / 2.7 (+2.0) |
+| buf_1 A->X | 14.1 (-10.7) / 11.6 (+11.6) | 7.0 (-7.0) / 11.6 (+11.6) | 13.4 (+2.9) / 15.8 (+15.8) | 14.2 (-14.2) / 1.4 (+1.1) |
+
+#### tt_100C_1v80 (63 points a table)
+
+| kit cell, arc | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|
+| inv_1 A->Y | 20.3 (+20.3) / 25.1* (+25.1) | 11.4 (-11.4) / 4.8 (-4.8) | 9.7 (+7.8) / 14.3 (+14.3) | 7.8 (-7.8) / 3.1 (-0.5) |
+| inv_4 A->Y | 3.1 (-1.8) / 2.4 (+0.9) | 6.8 (-6.8) / 4.1 (-0.2) | 4.8 (-4.8) / 1.6 (-1.1) | 8.8 (-8.8) / 4.1 (-4.1) |
+| nand2_1 A->Y | 11.7 (+11.6) / 17.4 (+17.4) | 4.2 (-3.4) / 4.8 (+4.6) | 7.8 (+3.8) / 12.1 (+12.1) | 3.1 (-1.3) / 5.7 (+5.7) |
+| nand2_1 B->Y | 11.1 (+11.1) / 17.4 (+17.4) | 5.2 (-5.2) / 3.6 (+3.1) | 7.0 (+3.9) / 13.0 (+13.0) | 2.9 (-1.9) / 5.1 (+5.1) |
+| nor2_1 A->Y | 12.9 (+12.8) / 18.7 (+18.7) | 7.0 (-7.0) / 1.5 (-0.8) | 11.2 (+7.7) / 21.4 (+21.4) | 5.2 (-5.2) / 1.2 (-0.5) |
+| nor2_1 B->Y | 13.0 (+13.0) / 21.2 (+21.2) | 7.0 (-7.0) / 1.5 (-0.4) | 9.8 (+8.0) / 20.9 (+20.9) | 4.7 (-4.7) / 1.6 (+0.9) |
+| buf_1 A->X | 12.0 (-12.0) / 8.3 (+8.3) | 10.2 (-10.2) / 7.3 (+7.3) | 7.3 (+1.9) / 9.4 (+9.4) | 9.8 (-9.8) / 1.0 (+0.7) |
+
+#### ss_n40C_1v60 (63 points a table)
+
+| kit cell, arc | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|
+| inv_1 A->Y | 13.7 (+13.7) / 19.8 (+19.8) | 19.8 (-19.8) / 13.8 (-13.8) | 15.7 (+5.4) / 22.6 (+22.6) | 15.4 (-15.4) / 10.5 (-10.5) |
+| inv_4 A->Y | 10.5 (-10.5) / 7.8 (-7.8) | 18.4 (-18.4) / 15.7 (-15.7) | 14.4 (-14.4) / 11.9 (-11.9) | 16.7 (-16.7) / 12.5 (-12.5) |
+| nand2_1 A->Y | 4.0 (+2.2) / 5.7 (+5.7) | 20.1 (-20.1) / 15.2 (-15.2) | 7.9 (-7.9) / 4.5 (+4.0) | 18.6 (-18.6) / 12.7 (-12.7) |
+| nand2_1 B->Y | 3.8 (+2.4) / 6.5 (+6.5) | 21.0 (-21.0) / 16.0 (-16.0) | 7.0 (-7.0) / 5.7 (+5.6) | 18.7 (-18.7) / 13.3 (-13.3) |
+| nor2_1 A->Y | 6.0 (+3.2) / 7.5 (+7.5) | 18.7 (-18.7) / 13.3 (-13.3) | 7.1 (+0.5) / 9.5 (+9.5) | 14.8 (-14.8) / 11.8 (-11.8) |
+| nor2_1 B->Y | 6.3 (+4.5) / 9.8 (+9.8) | 18.1 (-18.1) / 12.4 (-12.4) | 7.8 (-0.2) / 9.5 (+9.5) | 14.2 (-14.2) / 8.2 (-8.2) |
+| buf_1 A->X | 20.5 (-20.5) / 5.3 (-5.3) | 19.5 (-19.5) / 5.0 (-4.4) | 6.9 (-6.9) / 0.8 (+0.7) | 23.6 (-23.6) / 14.5 (-14.5) |
+
+#### ss_100C_1v60 (63 points a table)
+
+| kit cell, arc | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|
+| inv_1 A->Y | 14.8 (+14.2) / 18.1 (+18.1) | 25.2* (-25.2) / 20.8 (-20.8) | 11.7 (+0.2) / 14.5 (+14.5) | 23.0 (-23.0) / 19.8 (-19.8) |
+| inv_4 A->Y | 9.9 (-9.9) / 9.0 (-7.6) | 21.9 (-21.9) / 19.4 (-19.4) | 13.7 (-13.7) / 11.8 (-11.8) | 21.5 (-21.5) / 17.7 (-17.7) |
+| nand2_1 A->Y | 4.3 (+1.5) / 4.2 (+4.2) | 25.9* (-25.9) / 20.9 (-20.9) | 6.4 (-6.4) / 3.2 (+2.8) | 24.0 (-24.0) / 17.9 (-17.9) |
+| nand2_1 B->Y | 4.3 (+1.4) / 5.0 (+5.0) | 26.9* (-26.9) / 21.4 (-21.4) | 6.2 (-6.2) / 4.0 (+3.9) | 24.4 (-24.4) / 19.6 (-19.6) |
+| nor2_1 A->Y | 4.9 (+0.9) / 6.4 (+6.4) | 23.8 (-23.8) / 18.9 (-18.9) | 5.5 (-2.6) / 6.9 (+6.9) | 21.2 (-21.2) / 17.9 (-17.9) |
+| nor2_1 B->Y | 5.9 (+3.2) / 7.5 (+7.5) | 23.6 (-23.6) / 18.2 (-18.2) | 5.4 (-4.2) / 6.7 (+6.7) | 20.0 (-20.0) / 15.8 (-15.8) |
+| buf_1 A->X | 23.8 (-23.8) / 7.6 (-7.6) | 21.1 (-21.1) / 6.5 (-6.2) | 6.5 (-6.5) / 1.4 (+1.4) | 26.3* (-26.3) / 18.6 (-18.6) |
+
+#### ff_n40C_1v95 (63 points a table)
+
+| kit cell, arc | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|
+| inv_1 A->Y | 25.1* (+25.1) / 30.2* (+30.2) | 10.6 (+3.0) / 14.2 (+5.8) | 22.5 (+22.5) / 31.9* (+31.9) | 3.7 (-3.7) / 2.0 (+1.0) |
+| inv_4 A->Y | 7.8 (+6.5) / 10.0 (+10.0) | 13.4 (-4.1) / 14.6 (+1.0) | 9.9 (+9.9) / 14.8 (+14.8) | 7.9 (-7.9) / 3.6 (-3.6) |
+| nand2_1 A->Y | 16.3 (+16.3) / 23.3 (+23.3) | 17.4 (+13.6) / 26.6* (+19.2) | 18.7 (+18.7) / 28.6* (+28.6) | 6.6 (+5.5) / 11.5 (+11.5) |
+| nand2_1 B->Y | 17.1 (+17.1) / 22.9 (+22.9) | 13.0 (+10.5) / 19.0 (+13.8) | 19.5 (+19.5) / 32.2* (+32.2) | 4.8 (+2.8) / 7.0 (+7.0) |
+| nor2_1 A->Y | 20.7 (+20.7) / 29.2* (+29.2) | 14.2 (+2.5) / 16.9 (+7.6) | 26.8* (+26.8) / 42.4* (+42.4) | 3.2 (-3.2) / 2.0 (+1.9) |
+| nor2_1 B->Y | 20.3 (+20.3) / 29.5* (+29.5) | 14.2 (+1.2) / 21.3 (+6.9) | 23.2 (+23.2) / 39.5* (+39.5) | 2.7 (-2.7) / 2.1 (+2.0) |
+| buf_1 A->X | 25.2* (+20.4) / 34.5* (+31.2) | 3.9 (-3.9) / 13.0 (+13.0) | 21.4 (+21.4) / 29.3* (+29.3) | 5.2 (-5.2) / 6.6 (+6.6) |
+
+#### ff_100C_1v95 (63 points a table)
+
+| kit cell, arc | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|
+| inv_1 A->Y | 32.5* (+32.5) / 38.9* (+38.9) | 7.9 (-1.6) / 9.6 (+9.1) | 25.3* (+25.3) / 32.6* (+32.6) | 5.5 (-5.5) / 1.3 (-0.3) |
+| inv_4 A->Y | 13.6 (+9.9) / 15.7 (+15.7) | 12.9 (-1.6) / 13.9 (+3.7) | 10.9 (+10.9) / 15.5 (+15.5) | 7.7 (-7.7) / 3.9 (-3.9) |
+| nand2_1 A->Y | 23.2 (+23.2) / 31.6* (+31.6) | 14.7 (+14.4) / 22.6 (+20.2) | 21.4 (+21.4) / 32.2* (+32.2) | 6.6 (+4.8) / 11.6 (+11.6) |
+| nand2_1 B->Y | 23.3 (+23.3) / 31.3* (+31.3) | 12.4 (+12.0) / 17.3 (+16.4) | 22.6 (+22.6) / 32.9* (+32.9) | 6.8 (+2.7) / 10.5 (+10.5) |
+| nor2_1 A->Y | 24.2 (+24.2) / 34.7* (+34.7) | 10.4 (+2.3) / 15.0 (+8.7) | 25.5* (+25.5) / 38.0* (+38.0) | 4.8 (-4.8) / 1.7 (-0.1) |
+| nor2_1 B->Y | 21.9 (+21.9) / 31.8* (+31.8) | 10.0 (+1.1) / 17.9 (+7.8) | 24.6 (+24.6) / 36.1* (+36.1) | 3.9 (-3.9) / 1.2 (+1.0) |
+| buf_1 A->X | 22.4 (+22.0) / 36.0* (+36.0) | 3.2 (-3.2) / 12.5 (+12.5) | 21.8 (+21.8) / 30.3* (+30.3) | 5.0 (-1.5) / 9.5 (+9.5) |
+
+What it says. The floor is not small and not one-signed: at tt the shipped inv_1 netlist runs
+20 % slower than its cell_rise table and its layout 27 %; at ss_100C_1v60 the shipped netlists'
+falling outputs (cell_fall, fall_transition) are 20 to 27 % faster than their tables (the extracted
+layouts 6 to 21 %); at the ff corners every rising output (cell_rise, rise_transition) is slower
+than its table, inv_4's by 6 to 16 %, the others' by 16 to 42 % (35 figures past 25 % over the six
+corners, 25 of them from the extracted layouts). In every one of the 168 (corner, arc, entry) pairs
+the extracted layout is slower than the shipped netlist (its parasitic capacitors, and junction
+areas the shipped netlist does not state), by 2 to 22 points of the signed median (the most for
+buf_1 at tt). A kit median
+of ours near one of these is as close to the kit's tables as the kit's own cells come.
+
+The floor's held-out check, worst figure a corner:
+
+| corner | worst floor held-out (of the allowance) | figures past it |
+|---|---|---|
+| tt_025C_1v80 | inv_4.A->Y.cell_fall: -10.15 % (-2.22 ps of 21.92 ps) at (1.325 ns, 0.009297 pF), 1.11 of the allowance | inv_4.A->Y.cell_fall, inv_4_layout.A->Y.cell_fall |
+| tt_100C_1v80 | inv_4.A->Y.cell_fall: -4.11 % (-2.12 ps of 51.52 ps) at (0.8977 ns, 0.0103 pF), 0.82 of the allowance | none |
+| ss_n40C_1v60 | inv_1.A->Y.rise_transition: +2.83 % (+1.88 ps of 66.44 ps) at (0.2423 ns, 0.002334 pF), 0.57 of the allowance | none |
+| ss_100C_1v60 | inv_4.A->Y.cell_fall: -3.27 % (-3.70 ps of 112.87 ps) at (0.5194 ns, 0.009173 pF), 0.65 of the allowance | none |
+| ff_n40C_1v95 | inv_4.A->Y.cell_fall: -9.43 % (-2.28 ps of 24.21 ps) at (0.4651 ns, 0.01478 pF), 1.14 of the allowance | inv_4.A->Y.cell_fall, inv_4_layout.A->Y.cell_fall |
+| ff_100C_1v95 | inv_4.A->Y.cell_fall: -9.65 % (-2.51 ps of 26.05 ps) at (1.338 ns, 0.02434 pF), 1.26 of the allowance | inv_4.A->Y.cell_fall, inv_4_layout.A->Y.cell_fall |
+
+Short of its bound: inv_4's cell_fall, both netlists, at tt_025C_1v80, ff_n40C_1v95 and
+ff_100C_1v95 (1.00 to 1.26 of the allowance, 2.0 to 2.5 ps at 22 to 36 ps). It is the table's
+bilinear interpolation, not the simulation: `char_arc.sp` run at the held-out point itself gives
+21.90 ps where `val_arc.sp` gives 21.92 ps (tt, shipped netlist), while the grid's four corners
+around it interpolate to 19.7 ps. The kit's inv_4 (hvt pull-up) falls early at slow inputs, so its
+cell_fall bends sharply in the load between 0.008 and 0.018 pF (INV_X4's loads 0.002 and 0.0045 pF
+times 4), and at 22 ps the 2 ps allowance is 9 %. Our own INV_X4 on the same grid passes its
+held-out check (0.77 of the allowance at tt; 0.78 at the floor's point, where its cell_fall is 50 ps).
+Measured, not adopted: the spec's loads with 0.003 and 0.0065 pF added bring the three corners to
+0.53 to 0.83 of the allowance; the grid is the spec's (`[characterisation]`), for our cells and the
+floor alike. These six figures stay failing until it changes (a held-out check does not go on the
+unmet list), and with them the planted case at tt_025C_1v80, which asks every floor held-out figure
+but the planted one to pass.
+
+Cost: `tests/test_kitfloor.py` alone, all six corners, took 10 min 2 s wall on 2 cores (the command
+above; the machine shared with other jobs, load 2 to 4), most of it 14 characterisation decks and 14
+held-out decks a corner; Magic extracts the five layouts in about 2 s once a session. In the whole
+suite the floor is built once a corner and shared with `tests/test_validation.py`, and the drive
+measurement with every other test.
