@@ -106,12 +106,13 @@ say what they install as they go, and work with an empty `HOME`. A missing kit a
 | `src/partivolt/layout` | Magic Tcl to draw, DRC and extract; KLayout DRC; Netgen LVS |
 | `src/partivolt/wire` | p.u.l. R (kit resistor per RC corner, R(T)), L (partial inductance), C (Magic coupling, OpenRCX ground, a 2-D field solve as check) and their checks |
 | `src/partivolt/wrtp` | full coupled run and WR-TP relaxation (two-level by default; the paper's plain update and its Sec. V-B rewrite) |
-| `src/partivolt/char` | NLDM characterisation of the cells |
+| `src/partivolt/char` | NLDM characterisation of the cells (a load axis per drive: `nldm.cell_grid`); the sizing rule (`sizing.py`, `python -m partivolt.char.sizing`) |
 | `src/partivolt/fd` | frequency-dependent wires: skin-effect ladder, vector fitting, RL / RC Foster networks, Lemma 1 and 2, passivity, step responses (`partivolt fd`) |
 | `src/partivolt/sweep` | the supply x temperature study: path, sweep and direct decks, (V, T) model, crossovers, plots, report |
 | `src/partivolt/views` | Liberty, SPEF, Verilog, SDC writers and the Liberty lint |
 | `src/partivolt/checks` | OpenSTA Tcl and Yosys scripts, and the thin Python that runs them |
-| `src/partivolt/validate` | held-out points, function and timing sense by simulation, kit reference, planted faults |
+| `src/partivolt/validate` | held-out points, function and timing sense by simulation, kit reference and the kit's floor (`kitfloor.py`: the kit's cells through our characteriser; `layout/cellext.py` extracts their layouts), saturation currents (`satcurrent.py`), the path's limits (`path.limits`), planted faults |
+| `tests/faults/`, `tests/patched.py` | planted bugs as patch files, applied to a copy of the code (`path_driver_inv_x1.patch`: INV_X1 driving the bus again, caught by `path.limits.max`) |
 | `src/partivolt/decks` | SPICE deck templates (`*.sp`) and the one function that renders them |
 | `docs/` | the equations implemented (WR-TP, wire model) and what each check compares |
 | `src/partivolt/job.py` | the main job at one corner or every corner: steps, timing table, verdict |
@@ -151,8 +152,22 @@ say what they install as they go, and work with an empty `HOME`. A missing kit a
   total C and R on every line, min the smaller; neither tool's own corner names are monotone at minimum
   pitch. Where the two extractions disagree by more than 10 % (min and max coupling, outer-line ground) the
   figure is on the unmet list.
-- **The kit's tables at ss.** Against the kit's ss tables, rising outputs of NAND2_X1 and BUF_X1 come out
-  25 to 35 % fast (median): our cells use `pfet_01v8` where the kit's use `pfet_01v8_hvt`, and from tt to ss
-  the kit's tables slow down more than its own models do in ngspice (measured; on the unmet list).
+- **Cell sizes.** Our standard-Vt cells use `pfet_01v8` where the kit's use `pfet_01v8_hvt`. Each is
+  sized so that its pull-up and pull-down saturation currents at tt_025C_1v80 equal those of the kit
+  cell of the same drive, from our own DC runs (`partivolt.char.sizing`): every PMOS comes out 0.71 to
+  0.74 of the kit's width (INV_X1 0.71 um, NOR2_X1 0.74, BUF_X1 0.58), every NMOS at the kit's; a
+  second deck on the committed netlists confirms the currents within 1 % (docs/cells.md).
+- **The kit's floor.** The kit's own cells (its shipped netlists, and its layouts extracted by Magic),
+  characterised by our characteriser and judged by the same kit-median comparator, miss the kit's
+  tables by up to 25 % at tt and past it at ss_100C_1v60 (falling outputs fast) and at the ff corners
+  (rising outputs slow): the kit's tables disagree with the kit's models. Each of our kit-median
+  figures is printed with that floor beside it; where ours misses 25 %, the floor of the same arc misses
+  or nearly misses too (unmet.toml, docs/validation.md "The kit's floor").
+- **The path's driver.** A 300 um line under the max SPEF loads its driver with about 0.14 to 0.17 pF,
+  past INV_X1's load axis and max_capacitance (0.08 pF, where OpenSTA silently extrapolated): every line
+  is driven by INV_X4, whose load axis runs to 0.32 pF (a load axis per drive). The path check runs
+  OpenSTA `report_check_types -max_capacitance -max_slew -violators` with each SPEF and compares every
+  path cell's slew and load with its table's range, at every corner (docs/crosstalk.md); a violator is
+  the design's violation on the verdict line, and a path figure on an extrapolated table is not met.
 - Numbers: `reports/corners.md` (written by `partivolt report` from the last test session), with a
   histogram of the held-out errors and of the errors against the kit's tables at every corner.

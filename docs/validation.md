@@ -140,9 +140,10 @@ the corner (`nldm.cell_grid`: the full grid at the default corner, the spec's sa
 CI builds ours; loads times its drive), one deck an arc with the whole grid in its `.control` loop,
 all decks of a corner in one parallel batch. The kit cell has no entry in the drive measurement: its
 windows are our counterpart's window rule times `KIT_WINDOW` = 1.5. The kit's cells have the hvt
-PMOS, whose rising outputs settle later than ours: with the counterpart's window they ended 0.5 to
-0.8 % of VDD from the rail at the ss corners (past the settle tolerance); at 1.5 x the worst point
-of every arc ends 0.05 % of VDD away at ss_n40C_1v60, and the settle check proves every window.
+PMOS and, from their layouts, wiring capacitance: with the counterpart's window (measured while our
+cells still had the kit's widths) their rising outputs ended 0.5 to 0.8 % of VDD from the rail at
+the ss corners (past the settle tolerance); at 1.5 x the worst point of every arc ends 0.05 % of VDD
+away at ss_n40C_1v60, and the settle check proves every window.
 The floor's tables are then judged against the kit's own tables by the comparator our cells face
 (`kitref.compare_arc`: our points inside the kit's range, bilinear in the kit's table, median
 |error|, bound 25 %).

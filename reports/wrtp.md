@@ -1,5 +1,11 @@
 # WR-TP of the bus
 
+The sections "Sweep counts" and "Cost against the full run" were made with INV_X1 driving every
+line and the cells at the kit's widths (scripts/wrtp_forms.py and scripts/bench_wrtp.py at commit
+e4d1510); they were not rerun after the bus's drivers became INV_X4 and the PMOS took the sizing
+rule's widths. The sections from "Two-level WR-TP" on are written from the last test session
+(`python scripts/wrtp_report.py out/tests/latest/figures.jsonl`).
+
 ## Sweep counts
 
 WR-TP from a zero initial guess at tt_025C_1v80, sweeps until no node moves more than 1 mV (the last change in brackets); `scripts/wrtp_forms.py`, forms in `docs/wrtp.md`. Capacitive form 'plain' is Sec. IV's waveform scaling of (6)-(9), 'rewrite' this project's reading of Sec. V-B; split 'voltage' is the paper's inductive source, 'current' (on L^-1) the project's own extension. A divergent run stops when its change grew 4 sweeps in a row or passed the runaway bound (1 x VDD, 1.8 V; `relax.RUNAWAY`), whichever comes first; 'diverges at sweep k' is the first sweep of the final growing run of changes, with its mean factor a sweep. Counts are compared, not passed.
