@@ -39,11 +39,12 @@ def family(rows, corners, pattern):
     return out
 
 
-def write(rows, dest):
+def write(rows, dest, commit="unknown"):
     corners = [c for c in rows if c and "path.xtalk.max" in rows[c]]
     out = ["# Crosstalk-aware timing of the bus path, and the noise verdict", "",
            "Written by `scripts/crosstalk_report.py` from the figures record of a whole test session "
-           "(`tests/test_xtalk.py`, `tests/test_noise.py`); the method is in docs/crosstalk.md.", "",
+           f"at commit {commit} (`tests/test_xtalk.py`, `tests/test_noise.py`); the method is in "
+           "docs/crosstalk.md.", "",
            "## OpenSTA with the factored SPEFs against SPICE, every corner", "",
            "SPICE max / min: the largest / smallest path delay over the neighbours' states (quiet held high, "
            "quiet held low, switching the same way, switching opposite; all inputs arriving together) and both "
@@ -89,7 +90,8 @@ def main():
     ap.add_argument("record")
     ap.add_argument("--report", default=str(Path(__file__).resolve().parents[1] / "reports" / "crosstalk.md"))
     a = ap.parse_args()
-    print(f"wrote {write(load(a.record), Path(a.report))}")
+    from partivolt.unmet import session_commit
+    print(f"wrote {write(load(a.record), Path(a.report), session_commit(a.record))}")
 
 
 if __name__ == "__main__":

@@ -26,8 +26,9 @@ def load(record):
     return out
 
 
-def two_level(rows):
+def two_level(rows, commit="unknown"):
     out = [TWO_LEVEL, "",
+           f"From the test session at commit {commit}. "
            "Default corner, split current, tolerance 1 mV. 'change' is the largest move of any node between "
            "sweeps; 'true error' the largest |v - v_full| against the fully coupled run after each sweep "
            "(`tests/test_wrtp_twolevel.py`; docs/wrtp.md, 'Two-level WR-TP').", "",
@@ -87,7 +88,8 @@ def main():
     rows = load(a.record)
     report = Path(a.report)
     text = report.read_text() if report.exists() else "# WR-TP of the bus\n"
-    text = replace_section(text, TWO_LEVEL, two_level(rows))
+    from partivolt.unmet import session_commit
+    text = replace_section(text, TWO_LEVEL, two_level(rows, session_commit(a.record)))
     text = replace_section(text, BUS12, bus12(rows))
     report.write_text(text)
     print(f"wrote {report}")

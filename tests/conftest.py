@@ -45,8 +45,9 @@ def pytest_sessionstart(session):
     """The session's own run folder: its decks, logs and figures record (read by `partivolt report`
     once published)."""
     import os
-    from partivolt import workdirs
+    from partivolt import unmet, workdirs
     os.environ[workdirs.RUN_ENV] = str(workdirs.new_run_folder("tests"))
+    unmet.write_session(workdirs.source_commit())
 
 
 def is_sampled(spec, corner):

@@ -13,7 +13,7 @@ import numpy as np
 
 from . import REPO_DIR
 from .errors import PartivoltError
-from .unmet import last_record, load
+from .unmet import last_record, load, session_commit
 
 REPORT = REPO_DIR / "reports" / "corners.md"
 KIT_PREFIX = "sky130_fd_sc_hd__"   # the kit's cell names; a floor figure names its cell without it
@@ -334,7 +334,7 @@ def write(path=None, wall_time=None, spec=None):
     per_corner = {c: per_corner[c] for c in order}
     out = ["# Six named corners: the bus, its SPEF and the cells' Liberty at every corner", "",
            "Written by `partivolt report` from the figures record of the last test session "
-           "(`bash scripts/test.sh`). Ids are `<corner>/<figure>`; the unmet list is `unmet.toml`.", "",
+           f"(`bash scripts/test.sh` at commit {session_commit(last_record())}). Ids are `<corner>/<figure>`; the unmet list is `unmet.toml`.", "",
            "## Summary", ""] + summary(per_corner, unmet, spec)
     for corner in per_corner:
         out += corner_section(corner, per_corner[corner], unmet, spec, general)

@@ -24,7 +24,7 @@ import numpy as np
 from . import REPO_DIR
 from .acceptance import KIT_MEDIAN_REL, PIN_CAP_REL, TIMING_ABS_PS, TIMING_REL
 from .report import _cell, floor_of, floor_text, rows, save_png, split_id
-from .unmet import load
+from .unmet import last_record, load, session_commit
 
 REPORT = REPO_DIR / "reports" / "cells.md"
 ENTRIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -234,7 +234,8 @@ def write(path=None, spec=None):
     default = spec.default_corner
     ids = per_corner.get(default, {})
     out = ["# The cell set: devices, figures at the default corner, planted faults", "",
-           "Written by `partivolt report` from the figures record of the last test session and from "
+           "Written by `partivolt report` from the figures record of the last test session (at commit "
+           f"{session_commit(last_record())}) and from "
            "`cells.toml`. Figure ids at a corner are `<corner>/<figure>`; the unmet list is `unmet.toml`. "
            f"The held-out bound is {HELD_OUT_BOUND} (the larger) at every point; its value is the worst "
            "|error| over that allowance.", ""]

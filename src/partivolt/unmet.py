@@ -33,6 +33,25 @@ def last_record():
     return folder / FIGURES if folder else None
 
 
+SESSION = "session.json"         # beside the record: the commit the session ran at
+
+
+def write_session(commit):
+    """Note beside this process's record the commit its test session runs at."""
+    f = figures_file().parent / SESSION
+    f.parent.mkdir(parents=True, exist_ok=True)
+    f.write_text(json.dumps({"commit": commit}) + "\n")
+
+
+def session_commit(record):
+    """The commit a figures record's session ran at (its session.json), or 'unknown'."""
+    f = Path(record).parent / SESSION
+    try:
+        return json.loads(f.read_text())["commit"]
+    except (OSError, ValueError, KeyError):
+        return "unknown"
+
+
 def load():
     with open(UNMET_FILE, "rb") as f:
         rows = tomllib.load(f).get("unmet", [])

@@ -151,3 +151,17 @@ def check_writable(folder, what):
         os.rmdir(tempfile.mkdtemp(prefix=".probe-", dir=base))
     except OSError as e:
         raise NotWritable(f"{what} {folder} is not writable ({e.strerror}): give a writable one with {env}") from None
+
+
+def source_commit():
+    """The checkout's commit (short hash, '+ changes' when the tree differs from it), for a report to
+    name the run that made it; 'no git checkout' where there is none."""
+    import subprocess
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=REPO_DIR, capture_output=True,
+                              text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=REPO_DIR,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "no git checkout"
+    return head + (" + changes" if dirty else "")

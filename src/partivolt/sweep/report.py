@@ -10,6 +10,7 @@ import pandas as pd
 
 from .. import REPO_DIR
 from ..report import _cell
+from ..workdirs import source_commit
 
 REPORT = REPO_DIR / "reports" / "supply-temperature.md"
 
@@ -42,8 +43,8 @@ def write(folder, dest=None):
 
     v, t = s["vdd"], s["temperature"]
     out = [f"# Supply x temperature: the driver-plus-wire path, section {s['section']}", "",
-           f"Written by `partivolt sweep --report` from `{folder.name}` (wall time of the study "
-           f"{s['wall_s']:.0f} s). The path, deck and model are in docs/sweep.md.", "",
+           f"Written by `partivolt sweep --report` at commit {source_commit()} from `{folder.name}` (wall "
+           f"time of the study {s['wall_s']:.0f} s). The path, deck and model are in docs/sweep.md.", "",
            "## The path and its two lengths", "",
            f"Driver ({', '.join(s['drivers'])}) -> one met1 line of the bus's cross-section (an inner line, "
            f"its neighbours grounded, 20 pi sections, R(T) of the kit's met1 resistor) -> {s['receiver']} "

@@ -1,6 +1,6 @@
 # Supply x temperature: the driver-plus-wire path, section tt
 
-Written by `partivolt sweep --report` from `tt` (wall time of the study 192 s). The path, deck and model are in docs/sweep.md.
+Written by `partivolt sweep --report` at commit b7d744b from `20261217-100935-sweep-6884-8hh4mrp_` (wall time of the study 701 s). The path, deck and model are in docs/sweep.md.
 
 ## The path and its two lengths
 
@@ -10,14 +10,14 @@ Wire share = 1 - D(line R = 0, same C) / D(line), at 1.8 V, 25 C:
 
 | driver | length | um | edge | delay (ns) | delay, R = 0 (ns) | wire share |
 |---|---|---|---|---|---|---|
-| INV_X1 | cell | 100 | fall | 0.1119 | 0.1112 | 0.007 |
-| INV_X1 | cell | 100 | rise | 0.1779 | 0.1770 | 0.005 |
-| INV_X1 | wire | 5000 | fall | 5.5931 | 3.9619 | 0.292 |
-| INV_X1 | wire | 5000 | rise | 8.7120 | 6.7759 | 0.222 |
-| INV_X4 | cell | 100 | fall | 0.0470 | 0.0462 | 0.016 |
-| INV_X4 | cell | 100 | rise | 0.0656 | 0.0647 | 0.014 |
-| INV_X4 | wire | 5000 | fall | 3.2817 | 1.0096 | 0.692 |
-| INV_X4 | wire | 5000 | rise | 3.9926 | 1.7161 | 0.570 |
+| INV_X1 | cell | 100 | fall | 0.1098 | 0.1091 | 0.007 |
+| INV_X1 | cell | 100 | rise | 0.2319 | 0.2310 | 0.004 |
+| INV_X1 | wire | 7000 | fall | 8.9439 | 5.5312 | 0.382 |
+| INV_X1 | wire | 7000 | rise | 16.7763 | 12.9602 | 0.227 |
+| INV_X4 | cell | 100 | fall | 0.0460 | 0.0452 | 0.016 |
+| INV_X4 | cell | 100 | rise | 0.0803 | 0.0794 | 0.011 |
+| INV_X4 | wire | 7000 | fall | 6.1066 | 1.4013 | 0.771 |
+| INV_X4 | wire | 7000 | rise | 7.7769 | 3.2642 | 0.580 |
 
 ## The sweep box
 
@@ -27,19 +27,19 @@ VDD 1.4 to 1.95 V (12 supplies), temperature -40 to 125 C (12 temperatures), 144
 
 A supply a row; `min`: the delay falls with temperature below it and rises above it. Each is confirmed by direct runs (one deck a point) on both sides; 'none' gives the slope's sign over -40..125 C.
 
-| VDD (V) | INV_X1 cell 100 um fall | INV_X1 cell 100 um rise | INV_X1 wire 5000 um fall | INV_X1 wire 5000 um rise | INV_X4 cell 100 um fall | INV_X4 cell 100 um rise | INV_X4 wire 5000 um fall | INV_X4 wire 5000 um rise |
+| VDD (V) | INV_X1 cell 100 um fall | INV_X1 cell 100 um rise | INV_X1 wire 7000 um fall | INV_X1 wire 7000 um rise | INV_X4 cell 100 um fall | INV_X4 cell 100 um rise | INV_X4 wire 7000 um fall | INV_X4 wire 7000 um rise |
 |---|---|---|---|---|---|---|---|---|
-| 1.40 | none, rising | none, falling | none, rising | none, falling | none, rising | none, falling | none, rising | **6.8 C** min |
-| 1.45 | none, rising | none, falling | none, rising | none, falling | none, rising | none, falling | none, rising | **-16.3 C** min |
+| 1.40 | none, rising | none, falling | none, rising | none, falling | none, rising | none, falling | none, rising | **2.2 C** min |
+| 1.45 | none, rising | none, falling | none, rising | none, falling | none, rising | none, falling | none, rising | **-21.1 C** min |
 | 1.50 | none, rising | none, falling | none, rising | none, falling | none, rising | none, falling | none, rising | none, rising |
 | 1.55 | none, rising | none, falling | none, rising | none, falling | none, rising | none, falling | none, rising | none, rising |
-| 1.60 | none, rising | none, falling | none, rising | none, falling | none, rising | none, falling | none, rising | none, rising |
-| 1.65 | none, rising | none, falling | none, rising | **105.1 C** min | none, rising | none, falling | none, rising | none, rising |
-| 1.70 | none, rising | none, falling | none, rising | **82.6 C** min | none, rising | none, falling | none, rising | none, rising |
-| 1.75 | none, rising | none, falling | none, rising | **59.2 C** min | none, rising | none, falling | none, rising | none, rising |
-| 1.80 | none, rising | none, falling | none, rising | **34.1 C** min | none, rising | none, falling | none, rising | none, rising |
-| 1.85 | none, rising | none, falling | none, rising | **6.4 C** min | none, rising | none, falling | none, rising | none, rising |
-| 1.90 | none, rising | none, falling | none, rising | **-27.0 C** min | none, rising | none, falling | none, rising | none, rising |
+| 1.60 | none, rising | none, falling | none, rising | **121.1 C** min | none, rising | none, falling | none, rising | none, rising |
+| 1.65 | none, rising | none, falling | none, rising | **99.1 C** min | none, rising | none, falling | none, rising | none, rising |
+| 1.70 | none, rising | none, falling | none, rising | **76.5 C** min | none, rising | none, falling | none, rising | none, rising |
+| 1.75 | none, rising | none, falling | none, rising | **52.8 C** min | none, rising | none, falling | none, rising | none, rising |
+| 1.80 | none, rising | none, falling | none, rising | **27.5 C** min | none, rising | none, falling | none, rising | none, rising |
+| 1.85 | none, rising | none, falling | none, rising | **-0.4 C** min | none, rising | none, falling | none, rising | none, rising |
+| 1.90 | none, rising | none, falling | none, rising | **-33.3 C** min | none, rising | none, falling | none, rising | none, rising |
 | 1.95 | none, rising | none, falling | none, rising | none, rising | none, rising | none, falling | none, rising | none, rising |
 
 96 of 96 confirmed by direct runs.
@@ -52,14 +52,14 @@ The supply (on a 1 mV grid of the swept range) at which the delay's spread over 
 
 | driver | length (um) | edge | VDD (V) | spread (ps) |
 |---|---|---|---|---|
-| INV_X1 | 100 | fall | 1.950 (range end) | 21.69 |
-| INV_X1 | 100 | rise | 1.950 (range end) | 21.41 |
-| INV_X1 | 5000 | fall | 1.400 (range end) | 1990.87 |
-| INV_X1 | 5000 | rise | 1.787 | 142.16 |
-| INV_X4 | 100 | fall | 1.895 | 6.02 |
-| INV_X4 | 100 | rise | 1.950 (range end) | 8.25 |
-| INV_X4 | 5000 | fall | 1.400 (range end) | 1657.13 |
-| INV_X4 | 5000 | rise | 1.400 (range end) | 464.80 |
+| INV_X1 | 100 | fall | 1.950 (range end) | 20.80 |
+| INV_X1 | 100 | rise | 1.950 (range end) | 28.20 |
+| INV_X1 | 7000 | fall | 1.400 (range end) | 3496.33 |
+| INV_X1 | 7000 | rise | 1.775 | 296.93 |
+| INV_X4 | 100 | fall | 1.868 | 5.55 |
+| INV_X4 | 100 | rise | 1.950 (range end) | 10.05 |
+| INV_X4 | 7000 | fall | 1.950 (range end) | 3157.44 |
+| INV_X4 | 7000 | rise | 1.400 (range end) | 962.69 |
 
 ## Interpolation against direct runs at points the sweep never used
 
@@ -67,22 +67,22 @@ The supply (on a 1 mV grid of the swept range) at which the delay's spread over 
 
 | driver | length | edge | quantity | worst | of the allowance | met |
 |---|---|---|---|---|---|---|
-| INV_X1 | cell 100 um | fall | delay_ns | +0.00 % (+0.00 ps of 106.95 ps) at 1.762 V, -30.09 C | 0.001 | yes |
-| INV_X1 | cell 100 um | fall | slew_ns | -0.01 % (-0.02 ps of 112.27 ps) at 1.882 V, 23.43 C | 0.003 | yes |
-| INV_X1 | cell 100 um | rise | delay_ns | +0.00 % (+0.00 ps of 234.97 ps) at 1.562 V, -5.528 C | 0.000 | yes |
-| INV_X1 | cell 100 um | rise | slew_ns | -0.01 % (-0.01 ps of 215.41 ps) at 1.821 V, 89.69 C | 0.001 | yes |
-| INV_X1 | wire 5000 um | fall | delay_ns | +0.00 % (+0.07 ps of 7531.04 ps) at 1.433 V, 59.93 C | 0.000 | yes |
-| INV_X1 | wire 5000 um | fall | slew_ns | +0.00 % (+0.10 ps of 9553.76 ps) at 1.433 V, 59.93 C | 0.000 | yes |
-| INV_X1 | wire 5000 um | rise | delay_ns | -0.00 % (-0.17 ps of 12659.08 ps) at 1.462 V, -17.08 C | 0.000 | yes |
-| INV_X1 | wire 5000 um | rise | slew_ns | -0.00 % (-0.27 ps of 17465.55 ps) at 1.462 V, -17.08 C | 0.000 | yes |
-| INV_X4 | cell 100 um | fall | delay_ns | -0.01 % (-0.00 ps of 43.92 ps) at 1.935 V, 29.83 C | 0.001 | yes |
-| INV_X4 | cell 100 um | fall | slew_ns | +0.07 % (+0.03 ps of 38.76 ps) at 1.526 V, 11.62 C | 0.013 | yes |
-| INV_X4 | cell 100 um | rise | delay_ns | -0.00 % (-0.00 ps of 60.58 ps) at 1.821 V, 89.69 C | 0.001 | yes |
-| INV_X4 | cell 100 um | rise | slew_ns | +0.04 % (+0.02 ps of 57.55 ps) at 1.935 V, 29.83 C | 0.008 | yes |
-| INV_X4 | wire 5000 um | fall | delay_ns | +0.00 % (+0.02 ps of 3857.22 ps) at 1.433 V, 59.93 C | 0.000 | yes |
-| INV_X4 | wire 5000 um | fall | slew_ns | -0.00 % (-0.01 ps of 4264.87 ps) at 1.462 V, -17.08 C | 0.000 | yes |
-| INV_X4 | wire 5000 um | rise | delay_ns | -0.00 % (-0.04 ps of 4520.40 ps) at 1.462 V, -17.08 C | 0.000 | yes |
-| INV_X4 | wire 5000 um | rise | slew_ns | -0.00 % (-0.07 ps of 6139.39 ps) at 1.462 V, -17.08 C | 0.000 | yes |
+| INV_X1 | cell 100 um | fall | delay_ns | +0.00 % (+0.00 ps of 135.58 ps) at 1.637 V, 119.6 C | 0.001 | yes |
+| INV_X1 | cell 100 um | fall | slew_ns | -0.02 % (-0.02 ps of 107.46 ps) at 1.762 V, -30.09 C | 0.003 | yes |
+| INV_X1 | cell 100 um | rise | delay_ns | +0.00 % (+0.01 ps of 218.79 ps) at 1.882 V, 23.43 C | 0.001 | yes |
+| INV_X1 | cell 100 um | rise | slew_ns | +0.00 % (+0.01 ps of 431.84 ps) at 1.433 V, 59.93 C | 0.000 | yes |
+| INV_X1 | wire 7000 um | fall | delay_ns | +0.00 % (+0.11 ps of 11665.73 ps) at 1.433 V, 59.93 C | 0.000 | yes |
+| INV_X1 | wire 7000 um | fall | slew_ns | +0.00 % (+0.15 ps of 15139.74 ps) at 1.433 V, 59.93 C | 0.000 | yes |
+| INV_X1 | wire 7000 um | rise | delay_ns | -0.00 % (-0.30 ps of 24415.41 ps) at 1.462 V, -17.08 C | 0.000 | yes |
+| INV_X1 | wire 7000 um | rise | slew_ns | -0.00 % (-0.48 ps of 33757.70 ps) at 1.462 V, -17.08 C | 0.000 | yes |
+| INV_X4 | cell 100 um | fall | delay_ns | -0.01 % (-0.00 ps of 47.54 ps) at 1.781 V, 56.2 C | 0.001 | yes |
+| INV_X4 | cell 100 um | fall | slew_ns | -0.11 % (-0.03 ps of 30.88 ps) at 1.762 V, -30.09 C | 0.017 | yes |
+| INV_X4 | cell 100 um | rise | delay_ns | +0.00 % (+0.00 ps of 74.10 ps) at 1.821 V, 89.69 C | 0.001 | yes |
+| INV_X4 | cell 100 um | rise | slew_ns | -0.01 % (-0.01 ps of 78.57 ps) at 1.882 V, 23.43 C | 0.002 | yes |
+| INV_X4 | wire 7000 um | fall | delay_ns | +0.00 % (+0.02 ps of 7049.48 ps) at 1.433 V, 59.93 C | 0.000 | yes |
+| INV_X4 | wire 7000 um | fall | slew_ns | +0.00 % (+0.02 ps of 10214.49 ps) at 1.433 V, 59.93 C | 0.000 | yes |
+| INV_X4 | wire 7000 um | rise | delay_ns | -0.00 % (-0.08 ps of 8734.56 ps) at 1.462 V, -17.08 C | 0.000 | yes |
+| INV_X4 | wire 7000 um | rise | slew_ns | -0.00 % (-0.13 ps of 11990.54 ps) at 1.462 V, -17.08 C | 0.000 | yes |
 
 ## Plots
 
