@@ -39,11 +39,11 @@ def family(rows, corners, pattern):
     return out
 
 
-def write(rows, dest, commit="unknown"):
+def write(rows, dest, commit="an unknown command and commit"):
     corners = [c for c in rows if c and "path.xtalk.max" in rows[c]]
     out = ["# Crosstalk-aware timing of the bus path, and the noise verdict", "",
            "Written by `scripts/crosstalk_report.py` from the figures record of a whole test session "
-           f"at commit {commit} (`tests/test_xtalk.py`, `tests/test_noise.py`); the method is in "
+           f"({commit}; `tests/test_xtalk.py`, `tests/test_noise.py`); the method is in "
            "docs/crosstalk.md.", "",
            "## OpenSTA with the factored SPEFs against SPICE, every corner", "",
            "SPICE max / min: the largest / smallest path delay over the neighbours' states (quiet held high, "

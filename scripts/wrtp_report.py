@@ -26,9 +26,9 @@ def load(record):
     return out
 
 
-def two_level(rows, commit="unknown"):
+def two_level(rows, commit="an unknown command and commit"):
     out = [TWO_LEVEL, "",
-           f"From the test session at commit {commit}. "
+           f"From the test session {commit}. "
            "Default corner, split current, tolerance 1 mV. 'change' is the largest move of any node between "
            "sweeps; 'true error' the largest |v - v_full| against the fully coupled run after each sweep "
            "(`tests/test_wrtp_twolevel.py`; docs/wrtp.md, 'Two-level WR-TP').", "",

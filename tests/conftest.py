@@ -47,7 +47,7 @@ def pytest_sessionstart(session):
     import os
     from partivolt import unmet, workdirs
     os.environ[workdirs.RUN_ENV] = str(workdirs.new_run_folder("tests"))
-    unmet.write_session(workdirs.source_commit())
+    unmet.write_session(workdirs.source_commit(), "pytest " + " ".join(session.config.invocation_params.args))
 
 
 def is_sampled(spec, corner):

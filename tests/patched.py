@@ -35,7 +35,7 @@ def copy_with(patch, dest):
         else:
             (dest / rel).parent.mkdir(parents=True, exist_ok=True)
             shutil.copyfile(src, dest / rel)
-    p = subprocess.run(["git", "apply", "--unidiff-zero", str(FAULT_DIR / patch)], cwd=dest,
+    p = subprocess.run(["git", "apply", str(FAULT_DIR / patch)], cwd=dest,
                        capture_output=True, text=True)
     if p.returncode != 0:
         raise RuntimeError(f"{patch} does not apply to a copy of the code: {p.stderr.strip()}")

@@ -334,7 +334,7 @@ def write(path=None, wall_time=None, spec=None):
     per_corner = {c: per_corner[c] for c in order}
     out = ["# Six named corners: the bus, its SPEF and the cells' Liberty at every corner", "",
            "Written by `partivolt report` from the figures record of the last test session "
-           f"(`bash scripts/test.sh` at commit {session_commit(last_record())}). Ids are `<corner>/<figure>`; the unmet list is `unmet.toml`.", "",
+           f"({session_commit(last_record())}). Ids are `<corner>/<figure>`; the unmet list is `unmet.toml`.", "",
            "## Summary", ""] + summary(per_corner, unmet, spec)
     for corner in per_corner:
         out += corner_section(corner, per_corner[corner], unmet, spec, general)

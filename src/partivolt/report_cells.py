@@ -234,7 +234,7 @@ def write(path=None, spec=None):
     default = spec.default_corner
     ids = per_corner.get(default, {})
     out = ["# The cell set: devices, figures at the default corner, planted faults", "",
-           "Written by `partivolt report` from the figures record of the last test session (at commit "
+           "Written by `partivolt report` from the figures record of the last test session ("
            f"{session_commit(last_record())}) and from "
            "`cells.toml`. Figure ids at a corner are `<corner>/<figure>`; the unmet list is `unmet.toml`. "
            f"The held-out bound is {HELD_OUT_BOUND} (the larger) at every point; its value is the worst "

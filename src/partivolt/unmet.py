@@ -36,20 +36,21 @@ def last_record():
 SESSION = "session.json"         # beside the record: the commit the session ran at
 
 
-def write_session(commit):
-    """Note beside this process's record the commit its test session runs at."""
+def write_session(commit, command):
+    """Note beside this process's record the commit its test session runs at, and its command."""
     f = figures_file().parent / SESSION
     f.parent.mkdir(parents=True, exist_ok=True)
-    f.write_text(json.dumps({"commit": commit}) + "\n")
+    f.write_text(json.dumps({"commit": commit, "command": command}) + "\n")
 
 
 def session_commit(record):
-    """The commit a figures record's session ran at (its session.json), or 'unknown'."""
+    """'<command> at commit <hash>' of a figures record's session (its session.json), or 'unknown'."""
     f = Path(record).parent / SESSION
     try:
-        return json.loads(f.read_text())["commit"]
+        s = json.loads(f.read_text())
+        return f"`{s['command']}` at commit {s['commit']}"
     except (OSError, ValueError, KeyError):
-        return "unknown"
+        return "an unknown command and commit"
 
 
 def load():

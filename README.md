@@ -136,14 +136,17 @@ say what they install as they go, and work with an empty `HOME`. A missing kit a
   (its Sec. V-B rewrite changes the shunt admittance and the current source, `cap_form="rewrite"`); the
   paper's form is kept (`split="voltage"`) and a test shows it diverging. The default sweep is
   two-level (red-black line runs and one coarse circuit a sweep that corrects each group of lines):
-  6 sweeps at 4 and 12 lines where the paper's plain Jacobi sweep takes 18 to 26 (`run_pattern(...,
-  update="jacobi")` keeps it). Derivation: `docs/wrtp.md`; counts and cost: `reports/wrtp.md`.
+  5 to 6 sweeps at 4 and 12 lines, 7 on the 12-line bus's alternating pattern and on the 4-line bus's
+  opposite pattern at ff_n40C_1v95 (both on the unmet list), where the paper's plain Jacobi sweep took
+  18 to 26 with INV_X1 drivers (`run_pattern(..., update="jacobi")` keeps it). Derivation:
+  `docs/wrtp.md`; counts and cost: `reports/wrtp.md`.
 - **Crosstalk in OpenSTA.** OpenSTA grounds the SPEF's coupling caps (and the installed one ignores
   `read_spef -coupling_reduction_factor`). On this bus 92 % of an inner line's capacitance is coupling:
   the path at transistor level ranges from the neighbours switching with the victim (the min) to against
-  it (the max), 214.8 to 1193.5 ps at tt. Partivolt writes two SPEFs with every coupling cap scaled by a
-  factor found on calibration buses of other lengths (150 and 600 um), read with `read_spef -max` /
-  `-min`: OpenSTA's max and min then agree with SPICE's within 0.6 % at every corner (docs/crosstalk.md,
+  it (the max), 170.8 to 539.2 ps at tt (INV_X4 drivers). Partivolt writes two SPEFs with every coupling
+  cap scaled by a factor found on calibration buses of other lengths (150 and 600 um), read with
+  `read_spef -max` / `-min`: OpenSTA's max and min then agree with SPICE's within 0.7 % at every corner
+  (reports/crosstalk.md, from the test session at commit b7d744b; docs/crosstalk.md,
   `partivolt run` prints the victim's delays, the crosstalk deltas and both analyses' errors).
 - **Which capacitance.** The wire model takes each line's ground C from OpenRCX (the kit's rules of the RC
   corner) and the coupling from Magic (the tech file's style for the RC corner): Magic's inner ground C is
@@ -159,8 +162,9 @@ say what they install as they go, and work with an empty `HOME`. A missing kit a
   second deck on the committed netlists confirms the currents within 1 % (docs/cells.md).
 - **The kit's floor.** The kit's own cells (its shipped netlists, and its layouts extracted by Magic),
   characterised by our characteriser and judged by the same kit-median comparator, miss the kit's
-  tables by up to 25 % at tt and past it at ss_100C_1v60 (falling outputs fast) and at the ff corners
-  (rising outputs slow): the kit's tables disagree with the kit's models. Each of our kit-median
+  tables by up to 27 % at tt (inv_1's layout, cell_rise), past 25 % at ss_100C_1v60 (falling outputs
+  fast) and at the ff corners (rising outputs slow, up to 39 %): the kit's tables disagree with the
+  kit's models (35 floor figures past 25 %, docs/validation.md). Each of our kit-median
   figures is printed with that floor beside it; where ours misses 25 %, the floor of the same arc misses
   or nearly misses too (unmet.toml, docs/validation.md "The kit's floor").
 - **The path's driver.** A 300 um line under the max SPEF loads its driver with about 0.14 to 0.17 pF,

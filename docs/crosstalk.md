@@ -6,11 +6,13 @@ Code: `src/partivolt/validate/xtalk.py`; decks `decks/xtalk_path.sp`, `xtalk_run
 ## The path's driver, and the path inside its tables
 
 Every line of the path is driven by the spec's `[bus] driver` and received by INV_X1. The driver is
-chosen from the load it sees: under the max SPEF (coupling caps times k_max, about 2.4) a line of
-300 um loads its driver with about 0.14 pF (inner lines; 0.09 pF outer), past INV_X1's load axis
-and max_capacitance (0.08 pF) and inside INV_X4's (0.32 pF; docs/characterisation.md, a load axis
-per drive). With INV_X1 driving, OpenSTA timed the path on INV_X1's table extrapolated to 1.8 times
-its last load, and its output slew passed 1.1 ns, with no message. So the driver is INV_X4.
+chosen from the load it sees: under the max SPEF (coupling caps times k_max, 2.0 to 2.3) a line of
+300 um loads its driver with 0.158 to 0.185 pF (the victim, an inner line, at the six corners),
+past INV_X1's load axis and max_capacitance (0.08 pF) and inside INV_X4's (0.32 pF, 0.318 at
+ss_n40C_1v60 where its transition limits it; docs/characterisation.md, a load axis per drive). With
+INV_X1 driving (tried once outside the tests at tt with a coupling factor of 2), OpenSTA timed the
+path on INV_X1's table extrapolated to 1.8 times its last load, its output slew 1.16 ns, and printed
+no message; report_check_types lists all four drivers past max_capacitance. So the driver is INV_X4.
 
 `partivolt.validate.path.limits` proves it at every corner, with each SPEF apart (the factored max
 and min of the crosstalk check): OpenSTA `report_check_types -max_capacitance -max_slew -violators`
@@ -24,9 +26,19 @@ a second extrapolation: at the ff corners the path's NAND2_X1 and BUF_X1 inputs 
 full grid. The planted bug `tests/faults/path_driver_inv_x1.patch` (INV_X1 as the driver again,
 applied to a copy of the code) is caught by `path.limits.max` at every corner.
 
-The WR-TP study, the noise check and the supply x temperature sweep keep INV_X1 drivers
-(`partivolt.wrtp.patterns.DRIVER`): they are studies of the line, and the weaker holder is the
-noise check's worst case.
+The same driver drives every line of the bus in the WR-TP study and the noise check
+(`partivolt.wrtp.patterns.bus_cells`): the bus is one design. The supply x temperature sweep keeps
+its own drivers (spec `[sweep] drivers`: INV_X1 and INV_X4 on one line). Loads and limits at every
+corner, from the test session at commit b7d744b:
+
+| corner | driver load, max SPEF (pF) | min SPEF (pF) | INV_X4 max_capacitance (pF) | violators, cells past a table |
+|---|---|---|---|---|
+| tt_025C_1v80 | 0.1588 | 0.01246 | 0.32 | none |
+| tt_100C_1v80 | 0.1607 | 0.01295 | 0.32 | none |
+| ss_n40C_1v60 | 0.1728 | 0.01367 | 0.318373 | none |
+| ss_100C_1v60 | 0.1845 | 0.0156 | 0.32 | none |
+| ff_n40C_1v95 | 0.1575 | 0.01047 | 0.32 | none |
+| ff_100C_1v95 | 0.162 | 0.01129 | 0.32 | none |
 
 ## The reference
 
@@ -60,9 +72,12 @@ path output's crossings of VDD/2 are counted up to the next edge (to the end for
 than one crossing is a false pulse, and that run's delay is not bounded (`CaseDelay.false_pulse`,
 `bounded`). A false pulse in an aligned case is an error naming the deck (no bounded SPICE max).
 Measured with all three other lines as aggressors: no false pulse in +-200 ps at any corner.
-At tt_025C_1v80 the `same` case's delay grows monotonically with the offset (in_rise 106 ps at
--200 ps to 349 ps at +200 ps; the test checks this), the `opposite` case's in_fall grows from
-957 ps to 1279 ps, larger than aligned (1193 ps): the aligned max is not the window's max.
+With INV_X1 drivers (commit e4d1510) the `same` case's delay grew monotonically with the offset at
+tt_025C_1v80 (in_rise 106 ps at -200 ps to 349 ps at +200 ps). With INV_X4 drivers it is smallest at
+-100 ps at tt_025C_1v80 (128 ps, against 196 ps at -200 ps) and still grows over the whole span at
+ss_100C_1v60: where the help peaks depends on the corner's edges, so the test checks only that a late
+helping aggressor helps less than an aligned one. Per-offset delays of every corner:
+reports/crosstalk.md.
 
 ## The factors
 
@@ -84,12 +99,16 @@ Measured (k_max, k_min; 150 um / 600 um):
 
 | corner | k_max 150 / 600 | k_min 150 / 600 | k_max used | k_min used |
 |---|---|---|---|---|
-| tt_025C_1v80 | 2.363 / 2.393 | 0.073 / 0.063 | 2.378 | 0.068 |
-| tt_100C_1v80 | 2.374 / 2.377 | 0.070 / 0.063 | 2.376 | 0.066 |
-| ss_n40C_1v60 | 2.141 / 2.137 | 0.079 / 0.064 | 2.139 | 0.072 |
-| ss_100C_1v60 | 2.286 / 2.281 | 0.076 / 0.058 | 2.283 | 0.067 |
-| ff_n40C_1v95 | 2.386 / 2.409 | 0.058 / 0.058 | 2.398 | 0.058 |
-| ff_100C_1v95 | 2.420 / 2.396 | 0.057 / 0.055 | 2.408 | 0.056 |
+| tt_025C_1v80 | 2.171 / 2.300 | 0.077 / 0.069 | 2.235 | 0.073 |
+| tt_100C_1v80 | 2.218 / 2.307 | 0.088 / 0.072 | 2.262 | 0.080 |
+| ss_n40C_1v60 | 1.993 / 2.105 | 0.079 / 0.069 | 2.049 | 0.074 |
+| ss_100C_1v60 | 2.150 / 2.235 | 0.114 / 0.079 | 2.193 | 0.096 |
+| ff_n40C_1v95 | 2.112 / 2.332 | 0.048 / 0.051 | 2.222 | 0.050 |
+| ff_100C_1v95 | 2.223 / 2.351 | 0.063 / 0.058 | 2.287 | 0.061 |
+
+(INV_X4 drivers, the sized cells; the test session `pytest -q -p no:cacheprovider -ra --durations=40
+tests` at commit b7d744b. With INV_X1 drivers k_max was 2.14 to 2.42 and moved by at most 1.3 %
+between the two lengths; with INV_X4 it moves by 4 to 10 %.)
 
 ## What the factor depends on (its limits)
 
@@ -99,14 +118,15 @@ Measured (k_max, k_min; 150 um / 600 um):
   together is not bounded by these factors.
 - **Edge.** One factor serves both edges of an analysis; it is fitted to the edge that sets SPICE
   max (min). The other edge is not checked against its own SPICE value.
-- **Driver.** k exceeds 2 for max because the aggressors' INV_X1 edges are as fast as the victim's
-  and the crosstalk lands in the driver's delay; a stronger victim driver or weaker aggressors
-  change it. k_min near 0.06 (not 0): same-way switching helps more than removing the coupling.
-- **Length.** Between 150 and 600 um k_max moves by at most 1.3 % and k_min by up to 25 % of
-  itself (0.079 to 0.064 at ss_n40C_1v60); the checked length lies between the calibration
-  lengths, so the factor is interpolated, not extrapolated.
-- **Bus.** The factors are for this 4-line met1 bus with INV_X1 drivers and receivers; another
-  bus, pitch, layer or cell needs its own calibration.
+- **Driver.** k exceeds 2 for max because the aggressors' edges are as fast as the victim's (every
+  line has the same driver, INV_X4) and the crosstalk lands in the driver's delay; a stronger victim
+  driver or weaker aggressors change it. k_min 0.05 to 0.10 (not 0): same-way switching helps more
+  than removing the coupling.
+- **Length.** Between 150 and 600 um k_max moves by 4 to 10 % and k_min by up to 31 % of itself
+  (0.114 to 0.079 at ss_100C_1v60); the checked length lies between the calibration lengths, so the
+  factor is interpolated, not extrapolated.
+- **Bus.** The factors are for this 4-line met1 bus with INV_X4 drivers and INV_X1 receivers;
+  another bus, pitch, layer or cell needs its own calibration.
 
 ## Noise
 
@@ -123,7 +143,9 @@ or held low (its input high). That gives 8 fully coupled runs a configuration. E
 aggressor edges, so every quiet line sees its neighbours switching against it in one window and with it
 in the other. Each quiet line's row is labelled by what its neighbours do: `same` (the worst case, both
 against it on one edge), `opposite` (one rises while the other falls), or `one` (an edge line with one
-neighbour). Aggressors are driven by INV_X1 cells. The quiet lines are held by the driver under study.
+neighbour). Aggressors are driven by the bus's driver (spec `[bus] driver`, INV_X4). The quiet lines are
+held by the bus's driver, or in the study below by each of INV_X1 and INV_X4. The window is the
+longer of the bus's and the one the quiet lines' holder needs (`patterns.stimulus(holders=)`).
 The window and step are the bus's (partivolt.wrtp.patterns), and every run first passes the settle proof.
 
 **Figures.** For each quiet line there are three figures:
@@ -137,30 +159,25 @@ against NML for the glitch and NMH for the output. A line **passes** when glitch
 comparing it with NMH is slightly stricter than "stays above VIH". The overshoot is reported but not
 judged (it does not flip the receiver).
 
-**WR-TP.** Two-level WR-TP (INV_X1 line decks, with `twolevel.relax(stimulus=)` carrying the quiet-low
+**WR-TP.** Two-level WR-TP (line decks with the bus's drivers, with `twolevel.relax(stimulus=)` carrying the quiet-low
 inputs) repeats every run of the design under test. Its glitch and overshoot must agree with the full
 run's within 2 % of VDD (acceptance.GLITCH_VDD). A full run netlisted with the coupling caps grounded is
 a planted fault, and this figure catches it.
 
-**Results** (INV_X1 drivers, 300 um, committed bus case per corner):
+**Results** (INV_X4 drivers, 300 um, committed bus case per corner): reports/crosstalk.md, from the
+test session `pytest -q -p no:cacheprovider -ra --durations=40 tests` at commit b7d744b. The bus fails
+at every corner: the inner lines (2, 3) held high with both neighbours falling (`same`) see 0.97 to
+1.27 V against NMH of 0.67 to 0.91 V; the glitch does not propagate (receiver output 0.17 to 0.37 V).
+WR-TP agrees with the full run within 3.1 mV (tt_025C_1v80) and 7.2 mV (ff_n40C_1v95), bound 36 and
+39 mV.
 
-| corner | NML / NMH (V) | worst glitch (V), line/case | output (V) | verdict | WR-TP worst err (mV) / bound |
-|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.6541 / 0.7723 (VIL 0.7288, VIH 0.9756, VOL 0.0747, VOH 1.7479) | 1.012 vs 0.772, line 2 same held high | 0.567 | fails: line 2 same held high, line 3 same held high | 0.19 / 36.0 (8 runs) |
-| tt_100C_1v80 | 0.6283 / 0.7081 (VIL 0.7334, VIH 1.0216, VOL 0.1051, VOH 1.7298) | 0.913 vs 0.708, line 2 same held high | 0.384 | fails: line 2 same held high, line 3 same held high | 0.14 / 36.0 (8 runs) |
-| ss_100C_1v60 | 0.6419 / 0.6388 (VIL 0.7056, VIH 0.9078, VOL 0.0637, VOH 1.5465) | 0.837 vs 0.639, line 2 same held high | 0.405 | fails: line 2 same held high, line 3 same held high | 0.10 / 32.0 (8 runs) |
-| ss_n40C_1v60 | 0.6450 / 0.7654 (VIL 0.6670, VIH 0.8138, VOL 0.0220, VOH 1.5792) | 1.055 vs 0.765, line 2 same held high | 0.432 | fails: line 2 same held high, line 3 same held high | 0.22 / 32.0 (8 runs) |
-| ff_100C_1v95 | 0.5775 / 0.7677 (VIL 0.7236, VIH 1.1015, VOL 0.1460, VOH 1.8692) | 1.044 vs 0.768, line 3 same held high | 0.653 | fails: line 2 same held high (propagates), line 3 same held high (propagates) | 0.24 / 39.0 (8 runs) |
-| ff_n40C_1v95 | 0.6409 / 0.8798 (VIL 0.7277, VIH 1.0228, VOL 0.0868, VOH 1.9026) | 1.245 vs 0.880, line 2 same held high | 1.146 | fails: line 2 same held high (propagates), line 3 same held high (propagates) | 0.55 / 39.0 (8 runs) |
-
-Where the design starts to pass: with INV_X1 drivers holding the quiet lines, the bus fails at 150, 300
-and 600 um at every corner. The failing rows are always the inner lines (2, 3) held high with both
-neighbours falling (`same`). The glitch propagates through the receiver at 600 um at every corner, and
-also at 300 um at both ff corners. With INV_X4 drivers holding the quiet lines, the bus passes at all three
-lengths at every corner, with the worst glitch 0.24 to 0.49 V against NMH of 0.64 to 0.88 V. So the
-driver size, not the length, decides the verdict here. Shortening the bus to 150 um lowers the INV_X1
-glitch by only 5 to 8 %, because nearly all of an inner line's capacitance is coupling, whatever its
-length.
+Where the design starts to pass (tt_025C_1v80): nowhere in the study. With INV_X1 holding the quiet
+lines against INV_X4 aggressors every line fails at 150, 300 and 600 um and the inner lines' glitch
+propagates (1.39 to 1.47 V); with INV_X4 holding them the inner lines fail at every length (1.00 V at
+150 um, 1.16 V at 600 um, propagating at 600 um). With INV_X1 drivers throughout (commit e4d1510)
+INV_X4 holders had passed at every length: the stronger aggressors of the INV_X4 bus make its noise
+worse as they make its timing table-true. Nearly all of an inner line's capacitance is coupling, so
+length changes the glitch little.
 
 Limits: the aggressors switch at the same time (the SDC alignment), and no window of skews is searched
 for the glitch. Only the receiver's own static margins are used, not a dynamic (pulse-width) noise

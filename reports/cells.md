@@ -1,6 +1,6 @@
 # The cell set: devices, figures at the default corner, planted faults
 
-Written by `partivolt report` from the figures record of the last test session and from `cells.toml`. Figure ids at a corner are `<corner>/<figure>`; the unmet list is `unmet.toml`. The held-out bound is 5 % or 2 ps (the larger) at every point; its value is the worst |error| over that allowance.
+Written by `partivolt report` from the figures record of the last test session (`pytest -q -p no:cacheprovider -ra --durations=40 tests` at commit b7d744b) and from `cells.toml`. Figure ids at a corner are `<corner>/<figure>`; the unmet list is `unmet.toml`. The held-out bound is 5 % or 2 ps (the larger) at every point; its value is the worst |error| over that allowance.
 
 ## Devices (cells.toml)
 
@@ -9,36 +9,36 @@ Every transistor as declared; w is the total over the fingers (um), l in um. The
 | cell | device | model | d g s b | w | l | nf |
 |---|---|---|---|---|---|---|
 | INV_X1 | MN | nfet_01v8 | Y A VGND VNB | 0.65 | 0.15 | 1 |
-| INV_X1 | MP | pfet_01v8 | Y A VPWR VPB | 1 | 0.15 | 1 |
+| INV_X1 | MP | pfet_01v8 | Y A VPWR VPB | 0.71 | 0.15 | 1 |
 | INV_X4 | MN | nfet_01v8 | Y A VGND VNB | 2.6 | 0.15 | 4 |
-| INV_X4 | MP | pfet_01v8 | Y A VPWR VPB | 4 | 0.15 | 4 |
-| NAND2_X1 | MPA | pfet_01v8 | Y A VPWR VPB | 1 | 0.15 | 1 |
-| NAND2_X1 | MPB | pfet_01v8 | Y B VPWR VPB | 1 | 0.15 | 1 |
+| INV_X4 | MP | pfet_01v8 | Y A VPWR VPB | 2.84 | 0.15 | 4 |
+| NAND2_X1 | MPA | pfet_01v8 | Y A VPWR VPB | 0.71 | 0.15 | 1 |
+| NAND2_X1 | MPB | pfet_01v8 | Y B VPWR VPB | 0.71 | 0.15 | 1 |
 | NAND2_X1 | MNA | nfet_01v8 | Y A NMID VNB | 0.65 | 0.15 | 1 |
 | NAND2_X1 | MNB | nfet_01v8 | NMID B VGND VNB | 0.65 | 0.15 | 1 |
-| NOR2_X1 | MPA | pfet_01v8 | PMID A VPWR VPB | 1 | 0.15 | 1 |
-| NOR2_X1 | MPB | pfet_01v8 | Y B PMID VPB | 1 | 0.15 | 1 |
+| NOR2_X1 | MPA | pfet_01v8 | PMID A VPWR VPB | 0.74 | 0.15 | 1 |
+| NOR2_X1 | MPB | pfet_01v8 | Y B PMID VPB | 0.74 | 0.15 | 1 |
 | NOR2_X1 | MNA | nfet_01v8 | Y A VGND VNB | 0.65 | 0.15 | 1 |
 | NOR2_X1 | MNB | nfet_01v8 | Y B VGND VNB | 0.65 | 0.15 | 1 |
-| BUF_X1 | MP1 | pfet_01v8 | AN A VPWR VPB | 0.79 | 0.15 | 1 |
+| BUF_X1 | MP1 | pfet_01v8 | AN A VPWR VPB | 0.58 | 0.15 | 1 |
 | BUF_X1 | MN1 | nfet_01v8 | AN A VGND VNB | 0.52 | 0.15 | 1 |
-| BUF_X1 | MP2 | pfet_01v8 | X AN VPWR VPB | 0.79 | 0.15 | 1 |
+| BUF_X1 | MP2 | pfet_01v8 | X AN VPWR VPB | 0.58 | 0.15 | 1 |
 | BUF_X1 | MN2 | nfet_01v8 | X AN VGND VNB | 0.52 | 0.15 | 1 |
 | INV_X1_LVT | MN | nfet_01v8_lvt | Y A VGND VNB | 0.65 | 0.15 | 1 |
-| INV_X1_LVT | MP | pfet_01v8_lvt | Y A VPWR VPB | 1 | 0.35 | 1 |
+| INV_X1_LVT | MP | pfet_01v8_lvt | Y A VPWR VPB | 0.71 | 0.35 | 1 |
 | INV_X4_LVT | MN | nfet_01v8_lvt | Y A VGND VNB | 2.6 | 0.15 | 4 |
-| INV_X4_LVT | MP | pfet_01v8_lvt | Y A VPWR VPB | 4 | 0.35 | 4 |
-| NAND2_X1_LVT | MPA | pfet_01v8_lvt | Y A VPWR VPB | 1 | 0.35 | 1 |
-| NAND2_X1_LVT | MPB | pfet_01v8_lvt | Y B VPWR VPB | 1 | 0.35 | 1 |
+| INV_X4_LVT | MP | pfet_01v8_lvt | Y A VPWR VPB | 2.84 | 0.35 | 4 |
+| NAND2_X1_LVT | MPA | pfet_01v8_lvt | Y A VPWR VPB | 0.71 | 0.35 | 1 |
+| NAND2_X1_LVT | MPB | pfet_01v8_lvt | Y B VPWR VPB | 0.71 | 0.35 | 1 |
 | NAND2_X1_LVT | MNA | nfet_01v8_lvt | Y A NMID VNB | 0.65 | 0.15 | 1 |
 | NAND2_X1_LVT | MNB | nfet_01v8_lvt | NMID B VGND VNB | 0.65 | 0.15 | 1 |
-| NOR2_X1_LVT | MPA | pfet_01v8_lvt | PMID A VPWR VPB | 1 | 0.35 | 1 |
-| NOR2_X1_LVT | MPB | pfet_01v8_lvt | Y B PMID VPB | 1 | 0.35 | 1 |
+| NOR2_X1_LVT | MPA | pfet_01v8_lvt | PMID A VPWR VPB | 0.74 | 0.35 | 1 |
+| NOR2_X1_LVT | MPB | pfet_01v8_lvt | Y B PMID VPB | 0.74 | 0.35 | 1 |
 | NOR2_X1_LVT | MNA | nfet_01v8_lvt | Y A VGND VNB | 0.65 | 0.15 | 1 |
 | NOR2_X1_LVT | MNB | nfet_01v8_lvt | Y B VGND VNB | 0.65 | 0.15 | 1 |
-| BUF_X1_LVT | MP1 | pfet_01v8_lvt | AN A VPWR VPB | 0.79 | 0.35 | 1 |
+| BUF_X1_LVT | MP1 | pfet_01v8_lvt | AN A VPWR VPB | 0.58 | 0.35 | 1 |
 | BUF_X1_LVT | MN1 | nfet_01v8_lvt | AN A VGND VNB | 0.52 | 0.15 | 1 |
-| BUF_X1_LVT | MP2 | pfet_01v8_lvt | X AN VPWR VPB | 0.79 | 0.35 | 1 |
+| BUF_X1_LVT | MP2 | pfet_01v8_lvt | X AN VPWR VPB | 0.58 | 0.35 | 1 |
 | BUF_X1_LVT | MN2 | nfet_01v8_lvt | X AN VGND VNB | 0.52 | 0.15 | 1 |
 
 | cell | reference | check figure | measured | met |
@@ -58,35 +58,35 @@ Every transistor as declared; w is the total over the fingers (um), l in um. The
 
 | cell.arc | worst held-out (5 % or 2 ps): entry, measured | reference (bound) | cell_rise | cell_fall | rise_transition | fall_transition | sense |
 |---|---|---|---|---|---|---|---|
-| INV_X1.A->Y | cell_fall: -2.79 % (-4.11 ps of 147.73 ps) at (0.4425 ns, 0.01061 pF), 0.56 of the allowance | kit sky130_fd_sc_hd__inv_1, median \|error\| (25 %) | 10.44 % (signed -10.44 %) | 6.96 % (signed -6.96 %) | 2.57 % (signed +0.68 %) | 4.54 % (signed -4.52 %) | ok |
-| INV_X4.A->Y | cell_fall: -2.53 % (-1.43 ps of 56.57 ps) at (0.1482 ns, 0.01524 pF), 0.51 of the allowance | kit sky130_fd_sc_hd__inv_4, median \|error\| (25 %) | 33.14 % (signed -33.14 %) (unmet list) | 11.07 % (signed -7.09 %) | 8.25 % (signed -8.18 %) | 7.17 % (signed -5.04 %) | ok |
-| NAND2_X1.A->Y | cell_fall: -2.09 % (-6.22 ps of 298.36 ps) at (0.5772 ns, 0.02031 pF), 0.42 of the allowance | kit sky130_fd_sc_hd__nand2_1, median \|error\| (25 %) | 18.00 % (signed -18.00 %) | 4.81 % (signed +3.52 %) | 5.85 % (signed -4.99 %) | 2.94 % (signed +1.56 %) | ok |
-| NAND2_X1.B->Y | cell_rise: -1.94 % (-6.65 ps of 342.48 ps) at (0.5772 ns, 0.02031 pF), 0.39 of the allowance | kit sky130_fd_sc_hd__nand2_1, median \|error\| (25 %) | 16.33 % (signed -16.33 %) | 2.95 % (signed +0.02 %) | 6.09 % (signed -5.24 %) | 2.65 % (signed +1.34 %) | ok |
-| NOR2_X1.A->Y | cell_fall: -1.88 % (-0.67 ps of 35.63 ps) at (0.06746 ns, 0.0006729 pF), 0.33 of the allowance | kit sky130_fd_sc_hd__nor2_1, median \|error\| (25 %) | 14.42 % (signed -14.42 %) | 1.84 % (signed -0.77 %) | 2.95 % (signed -2.39 %) | 1.98 % (signed -1.98 %) | ok |
-| NOR2_X1.B->Y | rise_transition: -3.15 % (-1.56 ps of 49.69 ps) at (0.09969 ns, 0.0005611 pF), 0.63 of the allowance | kit sky130_fd_sc_hd__nor2_1, median \|error\| (25 %) | 12.88 % (signed -12.88 %) | 2.65 % (signed -1.00 %) | 3.31 % (signed -2.99 %) | 2.10 % (signed -2.10 %) | ok |
-| BUF_X1.A->X | cell_fall: -1.62 % (-1.86 ps of 114.63 ps) at (0.2524 ns, 0.001496 pF), 0.32 of the allowance | kit sky130_fd_sc_hd__buf_1, median \|error\| (25 %) | 14.65 % (signed -14.65 %) | 22.15 % (signed -22.15 %) | 12.42 % (signed -12.42 %) | 7.62 % (signed -7.62 %) | ok |
-| INV_X1_LVT.A->Y | cell_fall: -2.88 % (-1.36 ps of 47.29 ps) at (0.2083 ns, 0.003293 pF), 0.58 of the allowance | svt twin, median lvt / twin (ranges below) | 0.443 (0.436 to 0.501) | 0.856 (0.708 to 0.885) | 0.512 (0.480 to 0.813) | 0.875 (0.823 to 0.954) | ok |
-| INV_X4_LVT.A->Y | cell_fall: -3.39 % (-4.02 ps of 118.61 ps) at (0.2503 ns, 0.06348 pF), 0.68 of the allowance | svt twin, median lvt / twin (ranges below) | 0.427 (0.318 to 0.489) | 0.718 (0.416 to 0.879) | 0.734 (0.484 to 0.811) | 0.954 (0.839 to 1.032) | ok |
-| NAND2_X1_LVT.A->Y | rise_transition: -2.61 % (-1.26 ps of 48.29 ps) at (0.1045 ns, 0.001815 pF), 0.52 of the allowance | svt twin, median lvt / twin (ranges below) | 0.460 (0.433 to 0.483) | 0.821 (0.761 to 0.839) | 0.516 (0.480 to 0.802) | 0.844 (0.767 to 0.920) | ok |
-| NAND2_X1_LVT.B->Y | rise_transition: -3.56 % (-1.88 ps of 52.87 ps) at (0.1045 ns, 0.001815 pF), 0.71 of the allowance | svt twin, median lvt / twin (ranges below) | 0.456 (0.422 to 0.484) | 0.802 (0.701 to 0.821) | 0.503 (0.479 to 0.789) | 0.832 (0.768 to 0.958) | ok |
-| NOR2_X1_LVT.A->Y | cell_fall: -2.63 % (-1.29 ps of 48.97 ps) at (0.5999 ns, 0.0006144 pF), 0.53 of the allowance | svt twin, median lvt / twin (ranges below) | 0.411 (0.338 to 0.446) | 0.837 (0.618 to 1.003) | 0.543 (0.457 to 0.962) | 1.012 (0.880 to 1.255) | ok |
-| NOR2_X1_LVT.B->Y | cell_fall: -3.13 % (-2.39 ps of 76.55 ps) at (0.2233 ns, 0.00716 pF), 0.63 of the allowance | svt twin, median lvt / twin (ranges below) | 0.400 (0.379 to 0.468) | 0.818 (0.157 to 0.911) | 0.544 (0.457 to 0.719) | 0.907 (0.840 to 0.966) | ok |
-| BUF_X1_LVT.A->X | cell_fall: -0.82 % (-1.30 ps of 157.31 ps) at (0.3069 ns, 0.00704 pF), 0.16 of the allowance | svt twin, median lvt / twin (ranges below) | 0.480 (0.437 to 0.518) | 0.579 (0.381 to 0.739) | 0.486 (0.481 to 0.821) | 0.824 (0.736 to 0.850) | ok |
+| INV_X1.A->Y | cell_fall: -2.92 % (-4.26 ps of 145.70 ps) at (0.4425 ns, 0.01061 pF), 0.58 of the allowance | kit sky130_fd_sc_hd__inv_1, median \|error\| (25 %) | 8.69 % (signed +6.63 %); kit floor 19.12 % (+19.12 %) / 26.56 % (+26.56 %) (unmet list) | 10.20 % (signed -10.20 %); kit floor 13.87 % (-13.87 %) / 3.66 % (-3.66 %) | 20.37 % (signed +20.37 %); kit floor 9.71 % (+4.35 %) / 14.87 % (+14.87 %) | 4.59 % (signed -4.59 %); kit floor 7.24 % (-7.24 %) / 3.52 % (+1.46 %) | ok |
+| INV_X4.A->Y | cell_fall: -4.31 % (-1.54 ps of 35.81 ps) at (0.5411 ns, 0.00469 pF), 0.77 of the allowance | kit sky130_fd_sc_hd__inv_4, median \|error\| (25 %) | 11.38 % (signed -11.38 %); kit floor 3.58 % (-0.54 %) / 2.64 % (+2.64 %) | 8.51 % (signed -5.30 %); kit floor 7.35 % (-7.01 %) / 5.27 % (+1.53 %) | 4.69 % (signed +4.42 %); kit floor 4.15 % (-4.15 %) / 1.62 % (+0.83 %) | 6.12 % (signed -6.12 %); kit floor 9.14 % (-9.14 %) / 3.41 % (-2.29 %) | ok |
+| NAND2_X1.A->Y | cell_fall: -2.14 % (-6.32 ps of 295.74 ps) at (0.5772 ns, 0.02031 pF), 0.43 of the allowance | kit sky130_fd_sc_hd__nand2_1, median \|error\| (25 %) | 9.80 % (signed -2.02 %); kit floor 10.44 % (+10.23 %) / 18.26 % (+18.26 %) | 4.53 % (signed -1.52 %); kit floor 5.61 % (-4.49 %) / 6.48 % (+6.28 %) | 14.71 % (signed +14.71 %); kit floor 7.26 % (+1.63 %) / 11.84 % (+11.84 %) | 2.31 % (signed +0.83 %); kit floor 3.91 % (-1.16 %) / 7.72 % (+7.72 %) | ok |
+| NAND2_X1.B->Y | cell_fall: -2.07 % (-1.52 ps of 73.49 ps) at (0.4214 ns, 0.00155 pF), 0.41 of the allowance | kit sky130_fd_sc_hd__nand2_1, median \|error\| (25 %) | 8.03 % (signed +0.23 %); kit floor 10.02 % (+9.92 %) / 18.22 % (+18.22 %) | 4.29 % (signed -4.06 %); kit floor 6.68 % (-6.68 %) / 4.42 % (+4.21 %) | 15.61 % (signed +15.61 %); kit floor 7.02 % (+2.03 %) / 13.55 % (+13.55 %) | 2.09 % (signed +0.13 %); kit floor 4.01 % (-2.15 %) / 6.55 % (+6.55 %) | ok |
+| NOR2_X1.A->Y | cell_fall: -2.41 % (-2.92 ps of 120.83 ps) at (0.4982 ns, 0.00562 pF), 0.48 of the allowance | kit sky130_fd_sc_hd__nor2_1, median \|error\| (25 %) | 10.44 % (signed -0.81 %); kit floor 10.99 % (+10.17 %) / 18.96 % (+18.96 %) | 8.17 % (signed -8.17 %); kit floor 9.72 % (-9.72 %) / 1.60 % (-0.54 %) | 19.05 % (signed +19.05 %); kit floor 9.39 % (+5.61 %) / 23.62 % (+23.62 %) | 2.13 % (signed -2.13 %); kit floor 6.31 % (-6.31 %) / 1.63 % (+0.36 %) | ok |
+| NOR2_X1.B->Y | cell_fall: -2.62 % (-2.82 ps of 107.94 ps) at (0.4982 ns, 0.00562 pF), 0.52 of the allowance | kit sky130_fd_sc_hd__nor2_1, median \|error\| (25 %) | 9.19 % (signed +3.70 %); kit floor 12.23 % (+11.71 %) / 22.72 % (+22.72 %) | 6.28 % (signed -6.28 %); kit floor 9.74 % (-9.74 %) / 1.83 % (+0.06 %) | 18.06 % (signed +18.06 %); kit floor 10.83 % (+4.78 %) / 21.48 % (+21.48 %) | 1.99 % (signed -1.99 %); kit floor 5.25 % (-5.25 %) / 2.54 % (+2.02 %) | ok |
+| BUF_X1.A->X | cell_fall: -1.60 % (-2.01 ps of 125.73 ps) at (0.2524 ns, 0.001496 pF), 0.32 of the allowance | kit sky130_fd_sc_hd__buf_1, median \|error\| (25 %) | 11.81 % (signed -8.45 %); kit floor 13.81 % (-13.17 %) / 10.93 % (+10.93 %) | 16.17 % (signed -16.17 %); kit floor 7.24 % (-7.24 %) / 11.72 % (+11.72 %) | 13.32 % (signed +13.32 %); kit floor 11.43 % (+1.75 %) / 15.85 % (+15.85 %) | 7.18 % (signed -7.18 %); kit floor 14.62 % (-14.62 %) / 2.14 % (+2.14 %) | ok |
+| INV_X1_LVT.A->Y | cell_fall: -2.11 % (-2.85 ps of 135.13 ps) at (0.1942 ns, 0.02387 pF), 0.42 of the allowance | svt twin, median lvt / twin (ranges below) | 0.448 (0.435 to 0.504) | 0.848 (0.676 to 0.873) | 0.499 (0.483 to 0.760) | 0.883 (0.837 to 0.959) | ok |
+| INV_X4_LVT.A->Y | cell_fall: -4.19 % (-1.46 ps of 34.88 ps) at (0.5356 ns, 0.01273 pF), 0.73 of the allowance | svt twin, median lvt / twin (ranges below) | 0.441 (0.405 to 0.505) | 0.796 (0.490 to 0.860) | 0.522 (0.483 to 0.849) | 0.948 (0.847 to 0.973) | ok |
+| NAND2_X1_LVT.A->Y | rise_transition: -3.29 % (-1.80 ps of 54.74 ps) at (0.1045 ns, 0.001815 pF), 0.66 of the allowance | svt twin, median lvt / twin (ranges below) | 0.460 (0.435 to 0.494) | 0.819 (0.729 to 0.833) | 0.499 (0.483 to 0.745) | 0.851 (0.775 to 0.927) | ok |
+| NAND2_X1_LVT.B->Y | cell_fall: -2.57 % (-4.14 ps of 161.34 ps) at (0.4243 ns, 0.01556 pF), 0.51 of the allowance | svt twin, median lvt / twin (ranges below) | 0.451 (0.417 to 0.492) | 0.801 (0.675 to 0.817) | 0.492 (0.482 to 0.725) | 0.836 (0.774 to 0.959) | ok |
+| NOR2_X1_LVT.A->Y | cell_fall: -4.44 % (-1.25 ps of 28.16 ps) at (0.5999 ns, 0.0006144 pF), 0.63 of the allowance | svt twin, median lvt / twin (ranges below) | 0.411 (0.369 to 0.433) | 0.819 (0.430 to 0.952) | 0.507 (0.456 to 0.862) | 1.000 (0.872 to 1.202) | ok |
+| NOR2_X1_LVT.B->Y | cell_fall: -2.95 % (-7.38 ps of 250.06 ps) at (0.6021 ns, 0.03361 pF), 0.59 of the allowance | svt twin, median lvt / twin (ranges below) | 0.404 (0.379 to 0.467) | median lvt / svt twin 0.812 (10 points, -0.322 to 0.894) | 0.513 (0.456 to 0.645) | 0.919 (0.842 to 0.959) | ok |
+| BUF_X1_LVT.A->X | cell_rise: -0.79 % (-0.44 ps of 55.16 ps) at (0.9745 ns, 0.0006433 pF), 0.16 of the allowance | svt twin, median lvt / twin (ranges below) | 0.454 (0.379 to 0.502) | 0.570 (0.412 to 0.729) | 0.492 (0.490 to 0.802) | 0.817 (0.722 to 0.838) | ok |
 
 The lvt cells' bound, a range of the median lvt / twin an entry type: cell_rise 0.3 to 0.6; cell_fall 0.45 to 1; rise_transition 0.4 to 0.85; fall_transition 0.7 to 1.3 (docs/cells.md).
 
 | cell | function (truth table) | pin capacitance against AC (10 %) |
 |---|---|---|
-| INV_X1 | !A: ok | A -0.00 % (0.0021425 vs 0.00214252) |
-| INV_X4 | !A: ok | A -0.00 % (0.00857006 vs 0.00857008) |
-| NAND2_X1 | !(A&B): ok | A -0.00 % (0.0021425 vs 0.00214252); B -1.01 % (0.00208642 vs 0.00210771) |
-| NOR2_X1 | !(A\|B): ok | A -0.42 % (0.00212037 vs 0.00212938); B -0.00 % (0.0021425 vs 0.00214251) |
-| BUF_X1 | A: ok | A +0.01 % (0.00170132 vs 0.00170122) |
-| INV_X1_LVT | !A: ok | A -0.00 % (0.00326927 vs 0.00326931) |
-| INV_X4_LVT | !A: ok | A +0.00 % (0.0130778 vs 0.0130772) |
-| NAND2_X1_LVT | !(A&B): ok | A +0.00 % (0.00326938 vs 0.0032693); B -0.68 % (0.00322698 vs 0.00324903) |
-| NOR2_X1_LVT | !(A\|B): ok | A -0.01 % (0.00326551 vs 0.00326588); B -0.00 % (0.00326924 vs 0.00326932) |
-| BUF_X1_LVT | A: ok | A +0.00 % (0.00257779 vs 0.00257767) |
+| INV_X1 | !A: ok | A +0.00 % (0.00180369 vs 0.00180368) |
+| INV_X4 | !A: ok | A +0.00 % (0.00721478 vs 0.0072147) |
+| NAND2_X1 | !(A&B): ok | A -0.00 % (0.00180368 vs 0.00180368); B -1.27 % (0.00174621 vs 0.00176864) |
+| NOR2_X1 | !(A\|B): ok | A -0.38 % (0.00182279 vs 0.00182966); B -0.00 % (0.00183892 vs 0.001839) |
+| BUF_X1 | A: ok | A -0.00 % (0.0014535 vs 0.00145354) |
+| INV_X1_LVT | !A: ok | A -0.00 % (0.00258705 vs 0.00258714) |
+| INV_X4_LVT | !A: ok | A +0.00 % (0.0103489 vs 0.0103485) |
+| NAND2_X1_LVT | !(A&B): ok | A -0.00 % (0.00258711 vs 0.00258713); B -0.89 % (0.00254402 vs 0.00256684) |
+| NOR2_X1_LVT | !(A\|B): ok | A -0.01 % (0.00265477 vs 0.00265514); B -0.01 % (0.00265759 vs 0.00265774) |
+| BUF_X1_LVT | A: ok | A +0.00 % (0.00208373 vs 0.0020837) |
 
 Held-out errors a cell: [tt_025C_1v80-heldout.png](cells/tt_025C_1v80-heldout.png)
 
@@ -94,72 +94,73 @@ Held-out errors a cell: [tt_025C_1v80-heldout.png](cells/tt_025C_1v80-heldout.pn
 
 | corner | cells | worst held-out (of the allowance) | worst kit median (25 %) | cell figures not met |
 |---|---|---|---|---|
-| tt_100C_1v80 | BUF_X1, INV_X1, NAND2_X1 | NAND2_X1.A->Y.rise_transition: +2.19 % (+2.68 ps of 122.39 ps) at (0.1468 ns, 0.01334 pF), 0.44 of the allowance | BUF_X1.A->X.cell_fall: 23.23 % (signed median -23.23 %, 56 points) | 0 |
-| ss_n40C_1v60 | BUF_X1, INV_X1, NAND2_X1 | INV_X1.A->Y.fall_transition: +2.38 % (+6.57 ps of 276.30 ps) at (0.5712 ns, 0.04422 pF), 0.48 of the allowance | BUF_X1.A->X.cell_rise: 34.75 % (signed median -34.75 %, 56 points) (unmet list) | 7 |
-| ss_100C_1v60 | BUF_X1, INV_X1, NAND2_X1 | NAND2_X1.A->Y.cell_rise: -3.09 % (-4.95 ps of 159.95 ps) at (0.2601 ns, 0.006511 pF), 0.62 of the allowance | BUF_X1.A->X.cell_fall: 33.66 % (signed median -33.66 %, 56 points) (unmet list) | 5 |
-| ff_n40C_1v95 | BUF_X1, INV_X1, NAND2_X1 | INV_X1.A->Y.cell_fall: -4.82 % (-1.47 ps of 30.50 ps) at (0.2445 ns, 0.002766 pF), 0.73 of the allowance | NAND2_X1.A->Y.cell_fall: 25.85 % (signed median +16.47 %, 56 points) (unmet list) | 1 |
-| ff_100C_1v95 | BUF_X1, INV_X1, NAND2_X1 | INV_X1.A->Y.cell_fall: -3.47 % (-4.70 ps of 135.48 ps) at (0.5172 ns, 0.01457 pF), 0.69 of the allowance | NAND2_X1.A->Y.cell_fall: 23.26 % (signed median +18.99 %, 56 points) | 0 |
+| tt_100C_1v80 | BUF_X1, INV_X1, INV_X4, NAND2_X1 | INV_X1.A->Y.cell_fall: -2.25 % (-8.83 ps of 392.58 ps) at (1.271 ns, 0.02865 pF), 0.45 of the allowance | INV_X1.A->Y.rise_transition: 20.38 % (signed median +20.38 %, 81 points); kit floor inv_1: 8.29 % (signed +5.15 %), layout 12.73 % (signed +12.73 %) | 0 |
+| ss_n40C_1v60 | BUF_X1, INV_X1, INV_X4, NAND2_X1 | NAND2_X1.A->Y.rise_transition: +2.83 % (+1.39 ps of 49.03 ps) at (0.1265 ns, 0.001158 pF), 0.57 of the allowance | BUF_X1.A->X.cell_fall: 23.57 % (signed median -23.57 %, 81 points); kit floor buf_1: 19.90 % (signed -19.90 %), layout 4.89 % (signed -3.98 %) | 0 |
+| ss_100C_1v60 | BUF_X1, INV_X1, INV_X4, NAND2_X1 | INV_X1.A->Y.cell_fall: -2.78 % (-8.10 ps of 291.89 ps) at (0.5613 ns, 0.01567 pF), 0.56 of the allowance | BUF_X1.A->X.cell_fall: 28.62 % (signed median -28.62 %, 81 points); kit floor buf_1: 21.44 % (signed -21.44 %), layout 6.48 % (signed -5.95 %) (unmet list) | 4 |
+| ff_n40C_1v95 | BUF_X1, INV_X1, INV_X4, NAND2_X1 | INV_X4.A->Y.cell_fall: -3.26 % (-3.36 ps of 102.90 ps) at (0.8178 ns, 0.04566 pF), 0.65 of the allowance | INV_X1.A->Y.rise_transition: 27.64 % (signed median +27.64 %, 81 points); kit floor inv_1: 21.74 % (signed +21.74 %), layout 29.22 % (signed +29.22 %) (unmet list) | 1 |
+| ff_100C_1v95 | BUF_X1, INV_X1, INV_X4, NAND2_X1 | INV_X1.A->Y.cell_fall: -3.39 % (-4.20 ps of 123.79 ps) at (0.4359 ns, 0.01457 pF), 0.68 of the allowance | INV_X1.A->Y.rise_transition: 25.56 % (signed median +25.56 %, 81 points); kit floor inv_1: 23.50 % (signed +23.50 %), layout 32.57 % (signed +32.57 %) (unmet list) | 1 |
 
 ## Planted faults
 
-14 of 14 faults caught (every figure recorded for it outside its bound); the figure is the one that caught it, the value what it measured with the fault.
+15 of 15 faults caught (every figure recorded for it outside its bound); the figure is the one that caught it, the value what it measured with the fault.
 
 Planted where the fault would arise (a netlist, the characteriser, the WR-TP update, the wire model, a writer) and run through the pipeline:
 
 | fault | figure that caught it | value | bound | caught |
 |---|---|---|---|---|
-| char_rise_fall_swapped | heldout.NAND2_X1.A->Y.cell_rise | -21.64 % (-19.99 ps of 92.40 ps) at (0.4214 ns, 0.00155 pF), 4.33 of the allowance; clean run: -2.02 % (-6.71 ps of 331.85 ps) at (0.5772 ns, 0.02031 pF), 0.40 of the allowance; also failing: heldout.NAND2_X1.A->Y.cell_fall, heldout.NAND2_X1.A->Y.fall_transition, heldout.NAND2_X1.A->Y.rise_transition | 5 % or 2 ps | yes |
-| char_wrong_timing_sense | sense.NAND2_X1.A->Y | simulated negative_unate (output moves -1.800 to -1.799 V for a rising input), Liberty positive_unate; clean run: simulated negative_unate (output moves -1.800 to -1.799 V for a rising input), Liberty negative_unate | Liberty timing_sense = simulated direction | yes |
+| char_rise_fall_swapped | heldout.NAND2_X1.A->Y.cell_rise | -42.00 % (-47.79 ps of 113.77 ps) at (0.4214 ns, 0.00155 pF), 8.40 of the allowance; clean run: -1.82 % (-0.94 ps of 51.73 ps) at (0.116 ns, 0.0006139 pF), 0.36 of the allowance; also failing: heldout.NAND2_X1.A->Y.cell_fall, heldout.NAND2_X1.A->Y.fall_transition, heldout.NAND2_X1.A->Y.rise_transition, kitref.NAND2_X1.A->Y.cell_fall, kitref.NAND2_X1.A->Y.cell_rise, kitref.NAND2_X1.A->Y.fall_transition | 5 % or 2 ps | yes |
+| char_wrong_timing_sense | sense.NAND2_X1.A->Y | simulated negative_unate (output moves -1.800 to -1.800 V for a rising input), Liberty positive_unate; clean run: simulated negative_unate (output moves -1.800 to -1.800 V for a rising input), Liberty negative_unate | Liberty timing_sense = simulated direction | yes |
 | nand2_pulldown_l_doubled | devices.NAND2_X1 | XMNB: l = 0.3, declared 0.15 | no mismatch | yes |
-| nand2_pulldown_l_doubled | heldout.NAND2_X1.A->Y.cell_fall | +24.94 % (+62.52 ps of 250.72 ps) at (0.01391 ns, 0.04342 pF), 4.99 of the allowance | 5 % or 2 ps | yes |
-| nand2_pulldown_l_doubled | heldout.NAND2_X1.A->Y.fall_transition | +28.12 % (+19.76 ps of 70.27 ps) at (0.01479 ns, 0.008504 pF), 5.62 of the allowance | 5 % or 2 ps | yes |
-| nand2_pulldown_l_doubled | heldout.NAND2_X1.B->Y.cell_fall | +26.90 % (+18.27 ps of 67.93 ps) at (0.01479 ns, 0.008504 pF), 5.38 of the allowance | 5 % or 2 ps | yes |
-| nand2_pulldown_l_doubled | heldout.NAND2_X1.B->Y.fall_transition | +28.25 % (+17.28 ps of 61.18 ps) at (0.06666 ns, 0.007148 pF), 5.65 of the allowance | 5 % or 2 ps | yes |
-| sweep_t_reversed | INV_X1.cell.fall.crossover.1v40 | none in -40..125 C (falling); direct: +13.1782 ps over -40.0..42.5 C (+0.1597 ps/C), +11.8265 ps over 42.5..125.0 C (+0.1434 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep_t_reversed | INV_X1.cell.fall.crossover.1v60 | none in -40..125 C (falling); direct: +12.2129 ps over -40.0..42.5 C (+0.1480 ps/C), +11.7570 ps over 42.5..125.0 C (+0.1425 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep_t_reversed | INV_X1.cell.fall.crossover.1v80 | none in -40..125 C (falling); direct: +11.2361 ps over -40.0..42.5 C (+0.1362 ps/C), +11.3181 ps over 42.5..125.0 C (+0.1372 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep_t_reversed | INV_X1.cell.fall.crossover.1v95 | none in -40..125 C (falling); direct: +10.6727 ps over -40.0..42.5 C (+0.1294 ps/C), +11.0132 ps over 42.5..125.0 C (+0.1335 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep_t_reversed | INV_X1.cell.rise.crossover.1v40 | none in -40..125 C (rising); direct: -67.1719 ps over -40.0..42.5 C (-0.8142 ps/C), -40.8621 ps over 42.5..125.0 C (-0.4953 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep_t_reversed | INV_X1.cell.rise.crossover.1v60 | none in -40..125 C (rising); direct: -30.9304 ps over -40.0..42.5 C (-0.3749 ps/C), -22.0006 ps over 42.5..125.0 C (-0.2667 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep_t_reversed | INV_X1.cell.rise.crossover.1v80 | none in -40..125 C (rising); direct: -16.9688 ps over -40.0..42.5 C (-0.2057 ps/C), -13.3448 ps over 42.5..125.0 C (-0.1618 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep_t_reversed | INV_X1.cell.rise.crossover.1v95 | none in -40..125 C (rising); direct: -11.7034 ps over -40.0..42.5 C (-0.1419 ps/C), -9.7077 ps over 42.5..125.0 C (-0.1177 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep_t_reversed | INV_X1.wire.fall.crossover.1v40 | none in -40..125 C (falling); direct: +1009.1094 ps over -40.0..42.5 C (+12.2316 ps/C), +981.7607 ps over 42.5..125.0 C (+11.9001 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep_t_reversed | INV_X1.wire.fall.crossover.1v60 | none in -40..125 C (falling); direct: +993.0389 ps over -40.0..42.5 C (+12.0368 ps/C), +1028.7475 ps over 42.5..125.0 C (+12.4697 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep_t_reversed | INV_X1.wire.fall.crossover.1v80 | none in -40..125 C (falling); direct: +976.3005 ps over -40.0..42.5 C (+11.8339 ps/C), +1043.7023 ps over 42.5..125.0 C (+12.6509 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep_t_reversed | INV_X1.wire.fall.crossover.1v95 | none in -40..125 C (falling); direct: +969.0075 ps over -40.0..42.5 C (+11.7455 ps/C), +1048.2812 ps over 42.5..125.0 C (+12.7064 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep_t_reversed | INV_X1.wire.rise.crossover.1v40 | none in -40..125 C (rising); direct: -2436.9020 ps over -40.0..42.5 C (-29.5382 ps/C), -1087.8148 ps over 42.5..125.0 C (-13.1856 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep_t_reversed | INV_X1.wire.rise.crossover.1v60 | none in -40..125 C (rising); direct: -767.1586 ps over -40.0..42.5 C (-9.2989 ps/C), -228.7140 ps over 42.5..125.0 C (-2.7723 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep_t_reversed | INV_X1.wire.rise.crossover.1v80 | 50.7 C (min); direct: +5.6130 ps over 35.7..50.7 C (+0.3742 ps/C), +14.7041 ps over 50.7..65.7 C (+0.9803 ps/C); model's signs - + | each side's slope of the model's sign, \|move\| > 0.05 ps (opposite signs) | yes |
-| sweep_t_reversed | INV_X1.wire.rise.crossover.1v95 | none in -40..125 C (falling); direct: +138.4072 ps over -40.0..42.5 C (+1.6777 ps/C), +317.5501 ps over 42.5..125.0 C (+3.8491 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep_t_reversed | INV_X4.cell.fall.crossover.1v40 | none in -40..125 C (falling); direct: +3.3432 ps over -40.0..42.5 C (+0.0405 ps/C), +2.9971 ps over 42.5..125.0 C (+0.0363 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep_t_reversed | INV_X4.cell.fall.crossover.1v60 | none in -40..125 C (falling); direct: +3.1468 ps over -40.0..42.5 C (+0.0381 ps/C), +3.0750 ps over 42.5..125.0 C (+0.0373 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep_t_reversed | INV_X4.cell.fall.crossover.1v80 | none in -40..125 C (falling); direct: +2.9887 ps over -40.0..42.5 C (+0.0362 ps/C), +3.0689 ps over 42.5..125.0 C (+0.0372 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep_t_reversed | INV_X4.cell.fall.crossover.1v95 | none in -40..125 C (falling); direct: +2.9719 ps over -40.0..42.5 C (+0.0360 ps/C), +3.0682 ps over 42.5..125.0 C (+0.0372 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep_t_reversed | INV_X4.cell.rise.crossover.1v40 | none in -40..125 C (rising); direct: -21.2072 ps over -40.0..42.5 C (-0.2571 ps/C), -13.7121 ps over 42.5..125.0 C (-0.1662 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep_t_reversed | INV_X4.cell.rise.crossover.1v60 | none in -40..125 C (rising); direct: -10.5785 ps over -40.0..42.5 C (-0.1282 ps/C), -7.8675 ps over 42.5..125.0 C (-0.0954 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep_t_reversed | INV_X4.cell.rise.crossover.1v80 | none in -40..125 C (rising); direct: -6.2381 ps over -40.0..42.5 C (-0.0756 ps/C), -5.0182 ps over 42.5..125.0 C (-0.0608 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep_t_reversed | INV_X4.cell.rise.crossover.1v95 | none in -40..125 C (rising); direct: -4.4834 ps over -40.0..42.5 C (-0.0543 ps/C), -3.7618 ps over 42.5..125.0 C (-0.0456 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep_t_reversed | INV_X4.wire.fall.crossover.1v40 | none in -40..125 C (falling); direct: +818.8710 ps over -40.0..42.5 C (+9.9257 ps/C), +838.2611 ps over 42.5..125.0 C (+10.1607 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep_t_reversed | INV_X4.wire.fall.crossover.1v60 | none in -40..125 C (falling); direct: +824.8641 ps over -40.0..42.5 C (+9.9984 ps/C), +843.2376 ps over 42.5..125.0 C (+10.2211 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep_t_reversed | INV_X4.wire.fall.crossover.1v80 | none in -40..125 C (falling); direct: +821.5751 ps over -40.0..42.5 C (+9.9585 ps/C), +841.2062 ps over 42.5..125.0 C (+10.1964 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep_t_reversed | INV_X4.wire.fall.crossover.1v95 | none in -40..125 C (falling); direct: +818.7253 ps over -40.0..42.5 C (+9.9239 ps/C), +839.2092 ps over 42.5..125.0 C (+10.1722 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep_t_reversed | INV_X4.wire.rise.crossover.1v40 | 78.1 C (min); direct: +67.6841 ps over 63.1..78.1 C (+4.5123 ps/C), +77.5120 ps over 78.1..93.1 C (+5.1675 ps/C); model's signs - + | each side's slope of the model's sign, \|move\| > 0.05 ps (opposite signs) | yes |
-| sweep_t_reversed | INV_X4.wire.rise.crossover.1v60 | none in -40..125 C (falling); direct: +414.4380 ps over -40.0..42.5 C (+5.0235 ps/C), +593.8621 ps over 42.5..125.0 C (+7.1983 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep_t_reversed | INV_X4.wire.rise.crossover.1v80 | none in -40..125 C (falling); direct: +583.7788 ps over -40.0..42.5 C (+7.0761 ps/C), +667.0231 ps over 42.5..125.0 C (+8.0851 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep_t_reversed | INV_X4.wire.rise.crossover.1v95 | none in -40..125 C (falling); direct: +640.6672 ps over -40.0..42.5 C (+7.7657 ps/C), +693.7599 ps over 42.5..125.0 C (+8.4092 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| nand2_pulldown_l_doubled | heldout.NAND2_X1.A->Y.cell_fall | +24.93 % (+61.91 ps of 248.38 ps) at (0.01391 ns, 0.04342 pF), 4.99 of the allowance | 5 % or 2 ps | yes |
+| nand2_pulldown_l_doubled | heldout.NAND2_X1.A->Y.fall_transition | +28.15 % (+19.44 ps of 69.05 ps) at (0.01479 ns, 0.008504 pF), 5.63 of the allowance | 5 % or 2 ps | yes |
+| nand2_pulldown_l_doubled | heldout.NAND2_X1.B->Y.cell_fall | +26.94 % (+17.70 ps of 65.69 ps) at (0.01479 ns, 0.008504 pF), 5.39 of the allowance | 5 % or 2 ps | yes |
+| nand2_pulldown_l_doubled | heldout.NAND2_X1.B->Y.fall_transition | +28.16 % (+19.44 ps of 69.05 ps) at (0.01479 ns, 0.008504 pF), 5.63 of the allowance | 5 % or 2 ps | yes |
+| sweep_t_reversed | INV_X1.cell.fall.crossover.1v40 | none in -40..125 C (falling); direct: +12.5327 ps over -40.0..42.5 C (+0.1519 ps/C), +11.1525 ps over 42.5..125.0 C (+0.1352 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep_t_reversed | INV_X1.cell.fall.crossover.1v60 | none in -40..125 C (falling); direct: +11.6743 ps over -40.0..42.5 C (+0.1415 ps/C), +11.1999 ps over 42.5..125.0 C (+0.1358 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep_t_reversed | INV_X1.cell.fall.crossover.1v80 | none in -40..125 C (falling); direct: +10.7761 ps over -40.0..42.5 C (+0.1306 ps/C), +10.8246 ps over 42.5..125.0 C (+0.1312 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep_t_reversed | INV_X1.cell.fall.crossover.1v95 | none in -40..125 C (falling); direct: +10.2495 ps over -40.0..42.5 C (+0.1242 ps/C), +10.5530 ps over 42.5..125.0 C (+0.1279 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep_t_reversed | INV_X1.cell.rise.crossover.1v40 | none in -40..125 C (rising); direct: -92.5379 ps over -40.0..42.5 C (-1.1217 ps/C), -55.4621 ps over 42.5..125.0 C (-0.6723 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep_t_reversed | INV_X1.cell.rise.crossover.1v60 | none in -40..125 C (rising); direct: -42.3711 ps over -40.0..42.5 C (-0.5136 ps/C), -29.4159 ps over 42.5..125.0 C (-0.3566 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep_t_reversed | INV_X1.cell.rise.crossover.1v80 | none in -40..125 C (rising); direct: -22.9462 ps over -40.0..42.5 C (-0.2781 ps/C), -17.4488 ps over 42.5..125.0 C (-0.2115 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep_t_reversed | INV_X1.cell.rise.crossover.1v95 | none in -40..125 C (rising); direct: -15.6830 ps over -40.0..42.5 C (-0.1901 ps/C), -12.5210 ps over 42.5..125.0 C (-0.1518 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep_t_reversed | INV_X1.wire.fall.crossover.1v40 | none in -40..125 C (falling); direct: +1729.4439 ps over -40.0..42.5 C (+20.9630 ps/C), +1766.8859 ps over 42.5..125.0 C (+21.4168 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep_t_reversed | INV_X1.wire.fall.crossover.1v60 | none in -40..125 C (falling); direct: +1769.4157 ps over -40.0..42.5 C (+21.4475 ps/C), +1868.2351 ps over 42.5..125.0 C (+22.6453 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep_t_reversed | INV_X1.wire.fall.crossover.1v80 | none in -40..125 C (falling); direct: +1781.8835 ps over -40.0..42.5 C (+21.5986 ps/C), +1898.1206 ps over 42.5..125.0 C (+23.0075 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep_t_reversed | INV_X1.wire.fall.crossover.1v95 | none in -40..125 C (falling); direct: +1785.2712 ps over -40.0..42.5 C (+21.6397 ps/C), +1904.5043 ps over 42.5..125.0 C (+23.0849 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep_t_reversed | INV_X1.wire.rise.crossover.1v40 | none in -40..125 C (rising); direct: -4778.6376 ps over -40.0..42.5 C (-57.9229 ps/C), -2091.0279 ps over 42.5..125.0 C (-25.3458 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep_t_reversed | INV_X1.wire.rise.crossover.1v60 | -36.1 C (min); direct: -98.9746 ps over -40.0..-36.1 C (-25.5529 ps/C), -354.7088 ps over -36.1..-21.1 C (-23.6473 ps/C); model's signs - + | each side's slope of the model's sign, \|move\| > 0.05 ps (opposite signs) | yes |
+| sweep_t_reversed | INV_X1.wire.rise.crossover.1v80 | 57.5 C (min); direct: +27.9629 ps over 42.5..57.5 C (+1.8642 ps/C), +45.8872 ps over 57.5..72.5 C (+3.0591 ps/C); model's signs - + | each side's slope of the model's sign, \|move\| > 0.05 ps (opposite signs) | yes |
+| sweep_t_reversed | INV_X1.wire.rise.crossover.1v95 | none in -40..125 C (falling); direct: +312.3349 ps over -40.0..42.5 C (+3.7859 ps/C), +674.3442 ps over 42.5..125.0 C (+8.1739 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep_t_reversed | INV_X4.cell.fall.crossover.1v40 | none in -40..125 C (falling); direct: +3.0524 ps over -40.0..42.5 C (+0.0370 ps/C), +2.7080 ps over 42.5..125.0 C (+0.0328 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep_t_reversed | INV_X4.cell.fall.crossover.1v60 | none in -40..125 C (falling); direct: +2.9076 ps over -40.0..42.5 C (+0.0352 ps/C), +2.8125 ps over 42.5..125.0 C (+0.0341 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep_t_reversed | INV_X4.cell.fall.crossover.1v80 | none in -40..125 C (falling); direct: +2.7687 ps over -40.0..42.5 C (+0.0336 ps/C), +2.8084 ps over 42.5..125.0 C (+0.0340 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep_t_reversed | INV_X4.cell.fall.crossover.1v95 | none in -40..125 C (falling); direct: +2.8030 ps over -40.0..42.5 C (+0.0340 ps/C), +2.8100 ps over 42.5..125.0 C (+0.0341 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep_t_reversed | INV_X4.cell.rise.crossover.1v40 | none in -40..125 C (rising); direct: -28.0286 ps over -40.0..42.5 C (-0.3397 ps/C), -17.6847 ps over 42.5..125.0 C (-0.2144 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep_t_reversed | INV_X4.cell.rise.crossover.1v60 | none in -40..125 C (rising); direct: -13.6509 ps over -40.0..42.5 C (-0.1655 ps/C), -9.8880 ps over 42.5..125.0 C (-0.1199 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep_t_reversed | INV_X4.cell.rise.crossover.1v80 | none in -40..125 C (rising); direct: -7.8368 ps over -40.0..42.5 C (-0.0950 ps/C), -6.1479 ps over 42.5..125.0 C (-0.0745 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep_t_reversed | INV_X4.cell.rise.crossover.1v95 | none in -40..125 C (rising); direct: -5.5343 ps over -40.0..42.5 C (-0.0671 ps/C), -4.5168 ps over 42.5..125.0 C (-0.0547 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep_t_reversed | INV_X4.wire.fall.crossover.1v40 | none in -40..125 C (falling); direct: +1574.6733 ps over -40.0..42.5 C (+19.0869 ps/C), +1603.1298 ps over 42.5..125.0 C (+19.4319 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep_t_reversed | INV_X4.wire.fall.crossover.1v60 | none in -40..125 C (falling); direct: +1574.6000 ps over -40.0..42.5 C (+19.0861 ps/C), +1604.2768 ps over 42.5..125.0 C (+19.4458 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep_t_reversed | INV_X4.wire.fall.crossover.1v80 | none in -40..125 C (falling); direct: +1567.0210 ps over -40.0..42.5 C (+18.9942 ps/C), +1599.2905 ps over 42.5..125.0 C (+19.3853 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep_t_reversed | INV_X4.wire.fall.crossover.1v95 | none in -40..125 C (falling); direct: +1562.0987 ps over -40.0..42.5 C (+18.9345 ps/C), +1595.3438 ps over 42.5..125.0 C (+19.3375 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep_t_reversed | INV_X4.wire.rise.crossover.1v40 | 82.6 C (min); direct: +143.5990 ps over 67.6..82.6 C (+9.5733 ps/C), +160.5874 ps over 82.6..97.6 C (+10.7058 ps/C); model's signs - + | each side's slope of the model's sign, \|move\| > 0.05 ps (opposite signs) | yes |
+| sweep_t_reversed | INV_X4.wire.rise.crossover.1v60 | none in -40..125 C (falling); direct: +848.1242 ps over -40.0..42.5 C (+10.2803 ps/C), +1174.2224 ps over 42.5..125.0 C (+14.2330 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep_t_reversed | INV_X4.wire.rise.crossover.1v80 | none in -40..125 C (falling); direct: +1163.1695 ps over -40.0..42.5 C (+14.0990 ps/C), +1312.2956 ps over 42.5..125.0 C (+15.9066 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep_t_reversed | INV_X4.wire.rise.crossover.1v95 | none in -40..125 C (falling); direct: +1268.1134 ps over -40.0..42.5 C (+15.3711 ps/C), +1363.3402 ps over 42.5..125.0 C (+16.5253 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
 | tc_dropped | wire.r_t.nom.n40C | worst 28.4 % at -40 C (line 4: 368.317 ohm vs ngspice 286.914 ohm); by temperature 28.4 % at -40 C, 1.61 % at 25 C, 18.3 % at 100 C, 23.4 % at 125 C; at 25 C alone, the old check's one temperature and 2 % bound: 1.61 % | 0.1 % | yes |
 | tc_x1000 | wire.r_t.nom.n40C | worst 2.83e+04 % at -40 C (line 4: -81034.8 ohm vs ngspice 286.914 ohm); by temperature 2.83e+04 % at -40 C, 1.61e+03 % at 25 C, 1.83e+04 % at 100 C, 2.33e+04 % at 125 C; at 25 C alone, the old check's one temperature and 2 % bound: 1.61e+03 % | 0.1 % | yes |
 | tc_x1_5 | wire.r_t.nom.n40C | worst 14.2 % at -40 C (line 4: 246.212 ohm vs ngspice 286.914 ohm); by temperature 14.2 % at -40 C, 0.807 % at 25 C, 9.15 % at 100 C, 11.7 % at 125 C; at 25 C alone, the old check's one temperature and 2 % bound: 0.807 % | 0.1 % | yes |
-| writer_pincap_in_ff | pincap.NAND2_X1.A | +99899.42 % (2.14251 vs 0.00214252) [AC: {'B': 0}: 1.4838 fF, {'B': 1}: 2.1425 fF]; clean run: -0.00 % (0.0021425 vs 0.00214252) [AC: {'B': 0}: 1.4838 fF, {'B': 1}: 2.1425 fF]; also failing: pincap.NAND2_X1.B | 10 % | yes |
-| wrtp_coupling_sign_flipped | wrtp.single.line1.rise.glitch | +820.210 mV (full -465.985, WR-TP 354.225); clean run: +0.080 mV (full -465.985, WR-TP -465.905); also failing: wrtp.single.line1.fall.glitch, wrtp.single.line2.fall.delay, wrtp.single.line2.rise.delay, wrtp.single.line2.rise.slew, wrtp.single.line3.rise.glitch, wrtp.single.line4.rise.glitch | \|err\| <= 36.000 mV | yes |
+| writer_pincap_in_ff | pincap.NAND2_X1.A | +99899.94 % (1.80368 vs 0.00180368) [AC: {'B': 0}: 1.1643 fF, {'B': 1}: 1.8037 fF]; clean run: -0.00 % (0.00180368 vs 0.00180368) [AC: {'B': 0}: 1.1643 fF, {'B': 1}: 1.8037 fF]; also failing: pincap.NAND2_X1.B | 10 % | yes |
+| wrtp_coupling_sign_flipped | wrtp.single.line1.rise.glitch | +1030.148 mV (full -575.727, WR-TP 454.422); clean run: +1.017 mV (full -575.727, WR-TP -574.710); also failing: wrtp.single.line1.fall.glitch, wrtp.single.line2.fall.delay, wrtp.single.line2.rise.delay, wrtp.single.line2.rise.slew, wrtp.single.line3.rise.glitch, wrtp.single.line4.rise.glitch | \|err\| <= 36.000 mV | yes |
 
 Edits of a finished Liberty: they test the comparators, not the pipeline:
 
 | fault | figure that caught it | value | bound | caught |
 |---|---|---|---|---|
-| liberty_text_cell_fall_x2 | heldout.NAND2_X1.A->Y.cell_fall | +99.98 % (+250.67 ps of 250.72 ps) at (0.01391 ns, 0.04342 pF), 20.00 of the allowance | 5 % or 2 ps | yes |
-| liberty_text_cell_fall_x2 | kitref.NAND2_X1.A->Y.cell_fall | 107.05 % (signed median +107.05 %, 72 points) | 25 % | yes |
-| liberty_text_pincap_min_for_max | pincap.NAND2_X1.A | -30.74 % (0.00148381 vs 0.00214252) [AC: {'B': 0}: 1.4838 fF, {'B': 1}: 2.1425 fF] | 10 % | yes |
-| liberty_text_rise_fall_swapped | heldout.NAND2_X1.B->Y.cell_fall | +47.02 % (+36.72 ps of 78.10 ps) at (0.4214 ns, 0.00155 pF), 9.40 of the allowance | 5 % or 2 ps | yes |
-| liberty_text_stack_min_for_max | heldout.NAND2_X1.B->Y.cell_rise | -25.32 % (-14.76 ps of 58.30 ps) at (0.116 ns, 0.0006139 pF), 5.06 of the allowance | 5 % or 2 ps | yes |
-| liberty_text_wrong_timing_sense | sense.BUF_X1.A->X | simulated positive_unate (output moves +1.796 to +1.800 V for a rising input), Liberty negative_unate | Liberty timing_sense = simulated direction | yes |
+| liberty_text_cell_fall_x2 | heldout.NAND2_X1.A->Y.cell_fall | +100.13 % (+72.41 ps of 72.31 ps) at (0.06666 ns, 0.007148 pF), 20.03 of the allowance | 5 % or 2 ps | yes |
+| liberty_text_cell_fall_x2 | kitref.NAND2_X1.A->Y.cell_fall | 96.96 % (signed median +96.96 %, 90 points) | 25 % | yes |
+| liberty_text_floor_cell_fall_x2 | kitfloor_heldout.nand2_1.B->Y.cell_fall | +99.97 % (+288.95 ps of 289.03 ps) at (0.108 ns, 0.04501 pF), 19.99 of the allowance | 5 % or 2 ps | yes |
+| liberty_text_pincap_min_for_max | pincap.NAND2_X1.A | -35.45 % (0.00116427 vs 0.00180368) [AC: {'B': 0}: 1.1643 fF, {'B': 1}: 1.8037 fF] | 10 % | yes |
+| liberty_text_rise_fall_swapped | heldout.NAND2_X1.B->Y.cell_fall | +91.09 % (+66.94 ps of 73.49 ps) at (0.4214 ns, 0.00155 pF), 18.22 of the allowance | 5 % or 2 ps | yes |
+| liberty_text_stack_min_for_max | heldout.NAND2_X1.B->Y.cell_rise | -25.75 % (-17.61 ps of 68.40 ps) at (0.116 ns, 0.0006139 pF), 5.15 of the allowance | 5 % or 2 ps | yes |
+| liberty_text_wrong_timing_sense | sense.BUF_X1.A->X | simulated positive_unate (output moves +1.795 to +1.800 V for a rising input), Liberty negative_unate | Liberty timing_sense = simulated direction | yes |

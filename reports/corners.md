@@ -1,17 +1,17 @@
 # Six named corners: the bus, its SPEF and the cells' Liberty at every corner
 
-Written by `partivolt report` from the figures record of the last test session (`bash scripts/test.sh`). Ids are `<corner>/<figure>`; the unmet list is `unmet.toml`.
+Written by `partivolt report` from the figures record of the last test session (`pytest -q -p no:cacheprovider -ra --durations=40 tests` at commit b7d744b). Ids are `<corner>/<figure>`; the unmet list is `unmet.toml`.
 
 ## Summary
 
 | corner | RC | worst held-out (of allowance) | worst kit median | WR-TP sweeps (single / opposite) | path max | path min |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | nom | NAND2_X1_LVT.B->Y.rise_transition: -3.56 % (-1.88 ps of 52.87 ps), 0.71 of the allowance | INV_X4.A->Y.cell_rise: 33.14 % | 6 / 6 | - | - |
-| tt_100C_1v80 | nom | NAND2_X1.A->Y.rise_transition: +2.19 % (+2.68 ps of 122.39 ps), 0.44 of the allowance | BUF_X1.A->X.cell_fall: 23.23 % | 6 / 6 | - | - |
-| ss_n40C_1v60 | max | INV_X1.A->Y.fall_transition: +2.38 % (+6.57 ps of 276.30 ps), 0.48 of the allowance | BUF_X1.A->X.cell_rise: 34.75 % | 6 / 6 | - | - |
-| ss_100C_1v60 | max | NAND2_X1.A->Y.cell_rise: -3.09 % (-4.95 ps of 159.95 ps), 0.62 of the allowance | BUF_X1.A->X.cell_fall: 33.66 % | 6 / 6 | - | - |
-| ff_n40C_1v95 | min | INV_X1.A->Y.cell_fall: -4.82 % (-1.47 ps of 30.50 ps), 0.73 of the allowance | NAND2_X1.A->Y.cell_fall: 25.85 % | 6 / 6 | - | - |
-| ff_100C_1v95 | min | INV_X1.A->Y.cell_fall: -3.47 % (-4.70 ps of 135.48 ps), 0.69 of the allowance | NAND2_X1.A->Y.cell_fall: 23.26 % | 6 / 6 | - | - |
+| tt_025C_1v80 | nom | INV_X4.A->Y.cell_fall: -4.31 % (-1.54 ps of 35.81 ps), 0.77 of the allowance | INV_X1.A->Y.rise_transition: 20.37 % | 6 / 6 | - | - |
+| tt_100C_1v80 | nom | INV_X1.A->Y.cell_fall: -2.25 % (-8.83 ps of 392.58 ps), 0.45 of the allowance | INV_X1.A->Y.rise_transition: 20.38 % | 6 / 6 | - | - |
+| ss_n40C_1v60 | max | NAND2_X1.A->Y.rise_transition: +2.83 % (+1.39 ps of 49.03 ps), 0.57 of the allowance | BUF_X1.A->X.cell_fall: 23.57 % | 5 / 6 | - | - |
+| ss_100C_1v60 | max | INV_X1.A->Y.cell_fall: -2.78 % (-8.10 ps of 291.89 ps), 0.56 of the allowance | BUF_X1.A->X.cell_fall: 28.62 % | 6 / 6 | - | - |
+| ff_n40C_1v95 | min | INV_X4.A->Y.cell_fall: -3.26 % (-3.36 ps of 102.90 ps), 0.65 of the allowance | INV_X1.A->Y.rise_transition: 27.64 % | 6 / 7 | - | - |
+| ff_100C_1v95 | min | INV_X1.A->Y.cell_fall: -3.39 % (-4.20 ps of 123.79 ps), 0.68 of the allowance | INV_X1.A->Y.rise_transition: 25.56 % | 6 / 6 | - | - |
 
 ## tt_025C_1v80 (nominal): section tt, 1.8 V, 25 C, RC corner nom
 
@@ -47,75 +47,76 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_tt_025C_1v80.toml`): R at
 
 | pattern | sweeps | worst delay error | worst slew error | worst glitch error |
 |---|---|---|---|---|
-| single | 6 sweeps | -0.098 ps at line2.fall, 0.005 of the bound | -0.196 ps at line2.fall, 0.006 of the bound | +0.080 mV at line1.rise, 0.002 of the bound |
-| opposite | 6 sweeps | -0.140 ps at line1.rise, 0.005 of the bound | +0.039 ps at line1.fall, 0.004 of the bound | +0.182 mV at line4.fall, 0.005 of the bound |
+| single | 6 sweeps | +0.060 ps at line2.rise, 0.019 of the bound | +0.149 ps at line2.rise, 0.043 of the bound | +1.219 mV at line3.rise, 0.034 of the bound |
+| opposite | 6 sweeps | +0.052 ps at line1.fall, 0.020 of the bound | +0.259 ps at line1.fall, 0.115 of the bound | +1.988 mV at line4.fall, 0.055 of the bound |
 
 ### Liberty: held-out points and the kit's tables
 
 | errors (signed, %) | points | median | worst | histogram |
 |---|---|---|---|---|
-| held-out (every arc and table) | 560 | -0.05 % | -15.45 % | [tt_025C_1v80-heldout.png](corners/tt_025C_1v80-heldout.png) |
-| against the kit's tables | 2016 | -6.37 % (median \|error\| 6.76 %) | -1850.00 % | [tt_025C_1v80-kitref.png](corners/tt_025C_1v80-kitref.png) |
+| held-out (every arc and table) | 560 | -0.02 % | -13.63 % | [tt_025C_1v80-heldout.png](corners/tt_025C_1v80-heldout.png) |
+| against the kit's tables | 2520 | -1.07 % (median \|error\| 8.15 %) | -257.72 % | [tt_025C_1v80-kitref.png](corners/tt_025C_1v80-kitref.png) |
 
-| arc | entry | worst held-out (5 % or 2 ps) | median against the kit (25 %) |
-|---|---|---|---|
-| BUF_X1.A->X | cell_fall | -1.62 % (-1.86 ps of 114.63 ps), 0.32 of the allowance | 22.15 % |
-| BUF_X1.A->X | cell_rise | -1.54 % (-1.41 ps of 91.24 ps), 0.31 of the allowance | 14.65 % |
-| BUF_X1.A->X | fall_transition | +1.79 % (+0.26 ps of 14.29 ps), 0.13 of the allowance | 7.62 % |
-| BUF_X1.A->X | rise_transition | +0.65 % (+0.18 ps of 28.41 ps), 0.09 of the allowance | 12.42 % |
-| BUF_X1_LVT.A->X | cell_fall | -0.82 % (-1.30 ps of 157.31 ps), 0.16 of the allowance | - |
-| BUF_X1_LVT.A->X | cell_rise | -0.72 % (-1.22 ps of 169.44 ps), 0.14 of the allowance | - |
-| BUF_X1_LVT.A->X | fall_transition | +0.33 % (+0.22 ps of 66.18 ps), 0.07 of the allowance | - |
-| BUF_X1_LVT.A->X | rise_transition | -0.52 % (-0.20 ps of 38.97 ps), 0.10 of the allowance | - |
-| INV_X1.A->Y | cell_fall | -2.79 % (-4.11 ps of 147.73 ps), 0.56 of the allowance | 6.96 % |
-| INV_X1.A->Y | cell_rise | -2.53 % (-5.40 ps of 213.31 ps), 0.51 of the allowance | 10.44 % |
-| INV_X1.A->Y | fall_transition | -1.93 % (-2.43 ps of 126.01 ps), 0.39 of the allowance | 4.54 % |
-| INV_X1.A->Y | rise_transition | -1.93 % (-3.43 ps of 177.42 ps), 0.39 of the allowance | 2.57 % |
-| INV_X1_LVT.A->Y | cell_fall | -2.88 % (-1.36 ps of 47.29 ps), 0.58 of the allowance | - |
-| INV_X1_LVT.A->Y | cell_rise | -1.73 % (-1.43 ps of 82.58 ps), 0.35 of the allowance | - |
-| INV_X1_LVT.A->Y | fall_transition | -1.82 % (-0.87 ps of 47.87 ps), 0.36 of the allowance | - |
-| INV_X1_LVT.A->Y | rise_transition | -2.13 % (-1.62 ps of 76.35 ps), 0.43 of the allowance | - |
-| INV_X4.A->Y | cell_fall | -2.53 % (-1.43 ps of 56.57 ps), 0.51 of the allowance | 11.07 % |
-| INV_X4.A->Y | cell_rise | -2.34 % (-0.95 ps of 40.78 ps), 0.47 of the allowance | 33.14 % (no (unmet list)) |
-| INV_X4.A->Y | fall_transition | -1.84 % (-0.80 ps of 43.51 ps), 0.37 of the allowance | 7.17 % |
-| INV_X4.A->Y | rise_transition | +1.88 % (+2.28 ps of 121.44 ps), 0.38 of the allowance | 8.25 % |
-| INV_X4_LVT.A->Y | cell_fall | -3.39 % (-4.02 ps of 118.61 ps), 0.68 of the allowance | - |
-| INV_X4_LVT.A->Y | cell_rise | -2.26 % (-4.31 ps of 190.94 ps), 0.45 of the allowance | - |
-| INV_X4_LVT.A->Y | fall_transition | -2.01 % (-2.01 ps of 100.02 ps), 0.40 of the allowance | - |
-| INV_X4_LVT.A->Y | rise_transition | -3.03 % (-1.63 ps of 53.66 ps), 0.61 of the allowance | - |
-| NAND2_X1.A->Y | cell_fall | -2.09 % (-6.22 ps of 298.36 ps), 0.42 of the allowance | 4.81 % |
-| NAND2_X1.A->Y | cell_rise | -2.02 % (-6.71 ps of 331.85 ps), 0.40 of the allowance | 18.00 % |
-| NAND2_X1.A->Y | fall_transition | +1.84 % (+1.14 ps of 61.60 ps), 0.37 of the allowance | 2.94 % |
-| NAND2_X1.A->Y | rise_transition | +1.85 % (+1.28 ps of 69.18 ps), 0.37 of the allowance | 5.85 % |
-| NAND2_X1.B->Y | cell_fall | -1.87 % (-0.83 ps of 44.52 ps), 0.37 of the allowance | 2.95 % |
-| NAND2_X1.B->Y | cell_rise | -1.94 % (-6.65 ps of 342.48 ps), 0.39 of the allowance | 16.33 % |
-| NAND2_X1.B->Y | fall_transition | +0.94 % (+0.58 ps of 61.18 ps), 0.19 of the allowance | 2.65 % |
-| NAND2_X1.B->Y | rise_transition | +1.44 % (+1.07 ps of 74.58 ps), 0.29 of the allowance | 6.09 % |
-| NAND2_X1_LVT.A->Y | cell_fall | -2.43 % (-4.50 ps of 185.17 ps), 0.49 of the allowance | - |
-| NAND2_X1_LVT.A->Y | cell_rise | -2.23 % (-5.22 ps of 234.06 ps), 0.45 of the allowance | - |
-| NAND2_X1_LVT.A->Y | fall_transition | +1.71 % (+4.96 ps of 290.17 ps), 0.34 of the allowance | - |
-| NAND2_X1_LVT.A->Y | rise_transition | -2.61 % (-1.26 ps of 48.29 ps), 0.52 of the allowance | - |
-| NAND2_X1_LVT.B->Y | cell_fall | -2.32 % (-3.86 ps of 166.20 ps), 0.46 of the allowance | - |
-| NAND2_X1_LVT.B->Y | cell_rise | -2.02 % (-4.93 ps of 244.05 ps), 0.40 of the allowance | - |
-| NAND2_X1_LVT.B->Y | fall_transition | +1.57 % (+0.48 ps of 30.69 ps), 0.24 of the allowance | - |
-| NAND2_X1_LVT.B->Y | rise_transition | -3.56 % (-1.88 ps of 52.87 ps), 0.71 of the allowance | - |
-| NOR2_X1.A->Y | cell_fall | -1.88 % (-0.67 ps of 35.63 ps), 0.33 of the allowance | 1.84 % |
-| NOR2_X1.A->Y | cell_rise | -0.85 % (-0.53 ps of 62.09 ps), 0.17 of the allowance | 14.42 % |
-| NOR2_X1.A->Y | fall_transition | -1.24 % (-0.70 ps of 56.34 ps), 0.25 of the allowance | 1.98 % |
-| NOR2_X1.A->Y | rise_transition | +1.30 % (+0.52 ps of 39.76 ps), 0.26 of the allowance | 2.95 % |
-| NOR2_X1.B->Y | cell_fall | -1.88 % (-1.28 ps of 67.88 ps), 0.38 of the allowance | 2.65 % |
-| NOR2_X1.B->Y | cell_rise | -1.54 % (-0.79 ps of 51.45 ps), 0.31 of the allowance | 12.88 % |
-| NOR2_X1.B->Y | fall_transition | -1.31 % (-0.70 ps of 53.37 ps), 0.26 of the allowance | 2.10 % |
-| NOR2_X1.B->Y | rise_transition | -3.15 % (-1.56 ps of 49.69 ps), 0.63 of the allowance | 3.31 % |
-| NOR2_X1_LVT.A->Y | cell_fall | -2.63 % (-1.29 ps of 48.97 ps), 0.53 of the allowance | - |
-| NOR2_X1_LVT.A->Y | cell_rise | -1.02 % (-1.80 ps of 176.55 ps), 0.20 of the allowance | - |
-| NOR2_X1_LVT.A->Y | fall_transition | +1.89 % (+3.93 ps of 207.33 ps), 0.38 of the allowance | - |
-| NOR2_X1_LVT.A->Y | rise_transition | +0.69 % (+4.50 ps of 657.29 ps), 0.14 of the allowance | - |
-| NOR2_X1_LVT.B->Y | cell_fall | -3.13 % (-2.39 ps of 76.55 ps), 0.63 of the allowance | - |
-| NOR2_X1_LVT.B->Y | cell_rise | -1.84 % (-3.24 ps of 176.48 ps), 0.37 of the allowance | - |
-| NOR2_X1_LVT.B->Y | fall_transition | +2.02 % (+4.01 ps of 198.00 ps), 0.40 of the allowance | - |
-| NOR2_X1_LVT.B->Y | rise_transition | -1.83 % (-1.72 ps of 94.08 ps), 0.37 of the allowance | - |
+| arc | entry | worst held-out (5 % or 2 ps) | median against the kit (25 %) | kit floor: its netlist (signed) | kit floor: its layout (signed) |
+|---|---|---|---|---|---|
+| BUF_X1.A->X | cell_fall | -1.60 % (-2.01 ps of 125.73 ps), 0.32 of the allowance | 16.17 % | 7.24 % (-7.24 %) | 11.72 % (+11.72 %) |
+| BUF_X1.A->X | cell_rise | -1.45 % (-1.32 ps of 90.71 ps), 0.29 of the allowance | 11.81 % | 13.81 % (-13.17 %) | 10.93 % (+10.93 %) |
+| BUF_X1.A->X | fall_transition | +0.56 % (+1.00 ps of 179.63 ps), 0.11 of the allowance | 7.18 % | 14.62 % (-14.62 %) | 2.14 % (+2.14 %) |
+| BUF_X1.A->X | rise_transition | +0.66 % (+0.22 ps of 34.14 ps), 0.11 of the allowance | 13.32 % | 11.43 % (+1.75 %) | 15.85 % (+15.85 %) |
+| BUF_X1_LVT.A->X | cell_fall | -0.63 % (-1.42 ps of 226.90 ps), 0.13 of the allowance | - | - | - |
+| BUF_X1_LVT.A->X | cell_rise | -0.79 % (-0.44 ps of 55.16 ps), 0.16 of the allowance | - | - | - |
+| BUF_X1_LVT.A->X | fall_transition | -0.32 % (-0.15 ps of 47.49 ps), 0.06 of the allowance | - | - | - |
+| BUF_X1_LVT.A->X | rise_transition | -0.72 % (-0.31 ps of 42.52 ps), 0.14 of the allowance | - | - | - |
+| INV_X1.A->Y | cell_fall | -2.92 % (-4.26 ps of 145.70 ps), 0.58 of the allowance | 10.20 % | 13.87 % (-13.87 %) | 3.66 % (-3.66 %) |
+| INV_X1.A->Y | cell_rise | -2.45 % (-6.26 ps of 255.65 ps), 0.49 of the allowance | 8.69 % | 19.12 % (+19.12 %) | 26.56 % (+26.56 %) (no (unmet list)) |
+| INV_X1.A->Y | fall_transition | -1.90 % (-2.40 ps of 126.13 ps), 0.38 of the allowance | 4.59 % | 7.24 % (-7.24 %) | 3.52 % (+1.46 %) |
+| INV_X1.A->Y | rise_transition | -1.70 % (-0.70 ps of 41.34 ps), 0.34 of the allowance | 20.37 % | 9.71 % (+4.35 %) | 14.87 % (+14.87 %) |
+| INV_X1_LVT.A->Y | cell_fall | -2.11 % (-2.85 ps of 135.13 ps), 0.42 of the allowance | - | - | - |
+| INV_X1_LVT.A->Y | cell_rise | -1.04 % (-1.03 ps of 99.10 ps), 0.21 of the allowance | - | - | - |
+| INV_X1_LVT.A->Y | fall_transition | +1.05 % (+1.14 ps of 109.11 ps), 0.21 of the allowance | - | - | - |
+| INV_X1_LVT.A->Y | rise_transition | -1.51 % (-1.35 ps of 89.17 ps), 0.30 of the allowance | - | - | - |
+| INV_X4.A->Y | cell_fall | -4.31 % (-1.54 ps of 35.81 ps), 0.77 of the allowance | 8.51 % | 7.35 % (-7.01 %) | 5.27 % (+1.53 %) |
+| INV_X4.A->Y | cell_rise | -1.41 % (-1.53 ps of 108.53 ps), 0.28 of the allowance | 11.38 % | 3.58 % (-0.54 %) | 2.64 % (+2.64 %) |
+| INV_X4.A->Y | fall_transition | +2.11 % (+0.82 ps of 38.99 ps), 0.41 of the allowance | 6.12 % | 9.14 % (-9.14 %) | 3.41 % (-2.29 %) |
+| INV_X4.A->Y | rise_transition | -1.45 % (-1.34 ps of 92.73 ps), 0.29 of the allowance | 4.69 % | 4.15 % (-4.15 %) | 1.62 % (+0.83 %) |
+| INV_X4_LVT.A->Y | cell_fall | -4.19 % (-1.46 ps of 34.88 ps), 0.73 of the allowance | - | - | - |
+| INV_X4_LVT.A->Y | cell_rise | -0.81 % (-5.74 ps of 709.29 ps), 0.16 of the allowance | - | - | - |
+| INV_X4_LVT.A->Y | fall_transition | +2.36 % (+5.61 ps of 237.76 ps), 0.47 of the allowance | - | - | - |
+| INV_X4_LVT.A->Y | rise_transition | +1.45 % (+2.09 ps of 144.41 ps), 0.29 of the allowance | - | - | - |
+| NAND2_X1.A->Y | cell_fall | -2.14 % (-6.32 ps of 295.74 ps), 0.43 of the allowance | 4.53 % | 5.61 % (-4.49 %) | 6.48 % (+6.28 %) |
+| NAND2_X1.A->Y | cell_rise | -1.82 % (-0.94 ps of 51.73 ps), 0.36 of the allowance | 9.80 % | 10.44 % (+10.23 %) | 18.26 % (+18.26 %) |
+| NAND2_X1.A->Y | fall_transition | +1.46 % (+0.89 ps of 60.64 ps), 0.29 of the allowance | 2.31 % | 3.91 % (-1.16 %) | 7.72 % (+7.72 %) |
+| NAND2_X1.A->Y | rise_transition | -1.61 % (-0.62 ps of 38.18 ps), 0.31 of the allowance | 14.71 % | 7.26 % (+1.63 %) | 11.84 % (+11.84 %) |
+| NAND2_X1.B->Y | cell_fall | -2.07 % (-1.52 ps of 73.49 ps), 0.41 of the allowance | 4.29 % | 6.68 % (-6.68 %) | 4.42 % (+4.21 %) |
+| NAND2_X1.B->Y | cell_rise | -1.74 % (-1.19 ps of 68.40 ps), 0.35 of the allowance | 8.03 % | 10.02 % (+9.92 %) | 18.22 % (+18.22 %) |
+| NAND2_X1.B->Y | fall_transition | -0.78 % (-0.51 ps of 65.83 ps), 0.16 of the allowance | 2.09 % | 4.01 % (-2.15 %) | 6.55 % (+6.55 %) |
+| NAND2_X1.B->Y | rise_transition | -1.56 % (-1.61 ps of 103.01 ps), 0.31 of the allowance | 15.61 % | 7.02 % (+2.03 %) | 13.55 % (+13.55 %) |
+| NAND2_X1_LVT.A->Y | cell_fall | -2.71 % (-4.86 ps of 179.44 ps), 0.54 of the allowance | - | - | - |
+| NAND2_X1_LVT.A->Y | cell_rise | -2.16 % (-6.13 ps of 283.46 ps), 0.43 of the allowance | - | - | - |
+| NAND2_X1_LVT.A->Y | fall_transition | +1.74 % (+5.06 ps of 289.95 ps), 0.35 of the allowance | - | - | - |
+| NAND2_X1_LVT.A->Y | rise_transition | -3.29 % (-1.80 ps of 54.74 ps), 0.66 of the allowance | - | - | - |
+| NAND2_X1_LVT.B->Y | cell_fall | -2.57 % (-4.14 ps of 161.34 ps), 0.51 of the allowance | - | - | - |
+| NAND2_X1_LVT.B->Y | cell_rise | -1.97 % (-5.83 ps of 295.14 ps), 0.39 of the allowance | - | - | - |
+| NAND2_X1_LVT.B->Y | fall_transition | +1.12 % (+3.24 ps of 288.05 ps), 0.22 of the allowance | - | - | - |
+| NAND2_X1_LVT.B->Y | rise_transition | -1.64 % (-3.33 ps of 202.80 ps), 0.33 of the allowance | - | - | - |
+| NOR2_X1.A->Y | cell_fall | -2.41 % (-2.92 ps of 120.83 ps), 0.48 of the allowance | 8.17 % | 9.72 % (-9.72 %) | 1.60 % (-0.54 %) |
+| NOR2_X1.A->Y | cell_rise | -1.13 % (-2.92 ps of 259.53 ps), 0.23 of the allowance | 10.44 % | 10.99 % (+10.17 %) | 18.96 % (+18.96 %) |
+| NOR2_X1.A->Y | fall_transition | -1.40 % (-1.55 ps of 110.59 ps), 0.28 of the allowance | 2.13 % | 6.31 % (-6.31 %) | 1.63 % (+0.36 %) |
+| NOR2_X1.A->Y | rise_transition | +1.38 % (+0.65 ps of 46.94 ps), 0.28 of the allowance | 19.05 % | 9.39 % (+5.61 %) | 23.62 % (+23.62 %) |
+| NOR2_X1.B->Y | cell_fall | -2.62 % (-2.82 ps of 107.94 ps), 0.52 of the allowance | 6.28 % | 9.74 % (-9.74 %) | 1.83 % (+0.06 %) |
+| NOR2_X1.B->Y | cell_rise | -1.78 % (-4.83 ps of 272.12 ps), 0.36 of the allowance | 9.19 % | 12.23 % (+11.71 %) | 22.72 % (+22.72 %) |
+| NOR2_X1.B->Y | fall_transition | -1.33 % (-1.43 ps of 108.01 ps), 0.27 of the allowance | 1.99 % | 5.25 % (-5.25 %) | 2.54 % (+2.02 %) |
+| NOR2_X1.B->Y | rise_transition | +1.58 % (+0.77 ps of 48.67 ps), 0.32 of the allowance | 18.06 % | 10.83 % (+4.78 %) | 21.48 % (+21.48 %) |
+| NOR2_X1_LVT.A->Y | cell_fall | -4.44 % (-1.25 ps of 28.16 ps), 0.63 of the allowance | - | - | - |
+| NOR2_X1_LVT.A->Y | cell_rise | -0.51 % (-2.92 ps of 570.47 ps), 0.10 of the allowance | - | - | - |
+| NOR2_X1_LVT.A->Y | fall_transition | +1.94 % (+3.99 ps of 205.12 ps), 0.39 of the allowance | - | - | - |
+| NOR2_X1_LVT.A->Y | rise_transition | +0.60 % (+5.10 ps of 849.75 ps), 0.12 of the allowance | - | - | - |
+| NOR2_X1_LVT.B->Y | cell_fall | -2.95 % (-7.38 ps of 250.06 ps), 0.59 of the allowance | - | - | - |
+| NOR2_X1_LVT.B->Y | cell_rise | -0.93 % (-0.90 ps of 96.64 ps), 0.19 of the allowance | - | - | - |
+| NOR2_X1_LVT.B->Y | fall_transition | +2.04 % (+4.04 ps of 198.17 ps), 0.41 of the allowance | - | - | - |
+| NOR2_X1_LVT.B->Y | rise_transition | +0.96 % (+8.18 ps of 848.36 ps), 0.19 of the allowance | - | - | - |
 
+- the kit's floor tables against held-out simulations (5 % or 2 ps): 56 of 56 met
 - pin capacitance against AC (10 %): 14 of 14 met
 - function by simulation (truth table): 10 of 10 met
 - timing sense by simulation: 14 of 14 met
@@ -125,10 +126,12 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_tt_025C_1v80.toml`): R at
 
 | figure | measured | bound | met |
 |---|---|---|---|
-| path.max.coupling_grounded | OpenSTA 649.9 ps, SPICE 643.4 ps, +1.01 % | 10 % | yes |
-| path.min.coupling_grounded | OpenSTA 484.3 ps, SPICE 481.5 ps, +0.59 % | 10 % | yes |
-| path.xtalk.max | OpenSTA 1189.9 ps (k_max 2.378), SPICE 1193.5 ps (opposite/in_fall), -0.30 %; calibration 150 um: k_max 2.363, k_min 0.073; 600 um: k_max 2.393, k_min 0.063 | 10 % | yes |
-| path.xtalk.min | OpenSTA 214.7 ps (k_min 0.068), SPICE 214.8 ps (same/in_rise), -0.04 %; calibration 150 um: k_max 2.363, k_min 0.073; 600 um: k_max 2.393, k_min 0.063 | 10 % | yes |
+| path.limits.max | driver INV_X4: driver u_drv2 (INV_X4) load 0.1588 pF, max_capacitance 0.32 pF; no violator of max_capacitance or max_transition; every path cell inside its tables | no violator, no extrapolation | yes |
+| path.limits.min | driver INV_X4: driver u_drv2 (INV_X4) load 0.01246 pF, max_capacitance 0.32 pF; no violator of max_capacitance or max_transition; every path cell inside its tables | no violator, no extrapolation | yes |
+| path.max.coupling_grounded | OpenSTA 357.8 ps, SPICE 353.0 ps, +1.37 % | 10 % | yes |
+| path.min.coupling_grounded | OpenSTA 256.0 ps, SPICE 257.4 ps, -0.54 % | 10 % | yes |
+| path.xtalk.max | OpenSTA 539.5 ps (k_max 2.235), SPICE 539.2 ps (opposite/in_fall), +0.05 %; calibration 150 um: k_max 2.171, k_min 0.077; 600 um: k_max 2.300, k_min 0.069 | 10 %, inside the tables | yes |
+| path.xtalk.min | OpenSTA 171.1 ps (k_min 0.073), SPICE 170.8 ps (same/in_rise), +0.17 %; calibration 150 um: k_max 2.171, k_min 0.077; 600 um: k_max 2.300, k_min 0.069 | 10 %, inside the tables | yes |
 
 ## tt_100C_1v80 (hot-nominal): section tt, 1.8 V, 100 C, RC corner nom
 
@@ -164,48 +167,55 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_tt_100C_1v80.toml`): R at
 
 | pattern | sweeps | worst delay error | worst slew error | worst glitch error |
 |---|---|---|---|---|
-| single | 6 sweeps | -0.074 ps at line2.fall, 0.004 of the bound | -0.117 ps at line2.fall, 0.004 of the bound | +0.085 mV at line1.rise, 0.002 of the bound |
-| opposite | 6 sweeps | -0.207 ps at line3.rise, 0.007 of the bound | -0.094 ps at line3.fall, 0.005 of the bound | +0.087 mV at line4.fall, 0.002 of the bound |
+| single | 6 sweeps | +0.020 ps at line2.rise, 0.006 of the bound | +0.090 ps at line2.rise, 0.021 of the bound | +0.795 mV at line3.rise, 0.022 of the bound |
+| opposite | 6 sweeps | +0.034 ps at line3.fall, 0.011 of the bound | +0.248 ps at line1.fall, 0.090 of the bound | +1.579 mV at line4.fall, 0.044 of the bound |
 
 ### Liberty: held-out points and the kit's tables
 
 | errors (signed, %) | points | median | worst | histogram |
 |---|---|---|---|---|
-| held-out (every arc and table) | 160 | +0.00 % | +2.19 % | [tt_100C_1v80-heldout.png](corners/tt_100C_1v80-heldout.png) |
-| against the kit's tables | 896 | -5.86 % (median \|error\| 6.61 %) | -64.71 % | [tt_100C_1v80-kitref.png](corners/tt_100C_1v80-kitref.png) |
+| held-out (every arc and table) | 200 | -0.00 % | -2.25 % | [tt_100C_1v80-heldout.png](corners/tt_100C_1v80-heldout.png) |
+| against the kit's tables | 1620 | -0.14 % (median \|error\| 7.30 %) | +2171.81 % | [tt_100C_1v80-kitref.png](corners/tt_100C_1v80-kitref.png) |
 
-| arc | entry | worst held-out (5 % or 2 ps) | median against the kit (25 %) |
-|---|---|---|---|
-| BUF_X1.A->X | cell_fall | -1.15 % (-1.35 ps of 117.49 ps), 0.23 of the allowance | 23.23 % |
-| BUF_X1.A->X | cell_rise | -1.41 % (-1.55 ps of 109.67 ps), 0.28 of the allowance | 16.21 % |
-| BUF_X1.A->X | fall_transition | -0.73 % (-0.38 ps of 51.64 ps), 0.15 of the allowance | 6.29 % |
-| BUF_X1.A->X | rise_transition | -0.64 % (-0.42 ps of 64.88 ps), 0.13 of the allowance | 15.94 % |
-| INV_X1.A->Y | cell_fall | -1.98 % (-1.15 ps of 58.00 ps), 0.40 of the allowance | 5.17 % |
-| INV_X1.A->Y | cell_rise | -2.08 % (-1.42 ps of 68.15 ps), 0.42 of the allowance | 10.99 % |
-| INV_X1.A->Y | fall_transition | -1.52 % (-0.65 ps of 43.11 ps), 0.30 of the allowance | 5.36 % |
-| INV_X1.A->Y | rise_transition | -1.73 % (-1.05 ps of 60.63 ps), 0.35 of the allowance | 2.06 % |
-| NAND2_X1.A->Y | cell_fall | -1.71 % (-0.74 ps of 43.08 ps), 0.34 of the allowance | 4.41 % |
-| NAND2_X1.A->Y | cell_rise | -2.05 % (-0.78 ps of 37.91 ps), 0.39 of the allowance | 18.56 % |
-| NAND2_X1.A->Y | fall_transition | +1.95 % (+2.48 ps of 127.13 ps), 0.39 of the allowance | 2.57 % |
-| NAND2_X1.A->Y | rise_transition | +2.19 % (+2.68 ps of 122.39 ps), 0.44 of the allowance | 5.21 % |
-| NAND2_X1.B->Y | cell_fall | -1.43 % (-0.81 ps of 56.47 ps), 0.29 of the allowance | 3.07 % |
-| NAND2_X1.B->Y | cell_rise | -1.76 % (-1.06 ps of 60.11 ps), 0.35 of the allowance | 17.66 % |
-| NAND2_X1.B->Y | fall_transition | +1.14 % (+1.43 ps of 125.29 ps), 0.23 of the allowance | 2.43 % |
-| NAND2_X1.B->Y | rise_transition | +1.96 % (+2.49 ps of 127.07 ps), 0.39 of the allowance | 4.02 % |
+| arc | entry | worst held-out (5 % or 2 ps) | median against the kit (25 %) | kit floor: its netlist (signed) | kit floor: its layout (signed) |
+|---|---|---|---|---|---|
+| BUF_X1.A->X | cell_fall | -0.83 % (-1.73 ps of 209.65 ps), 0.17 of the allowance | 18.04 % | 11.14 % (-11.14 %) | 7.67 % (+7.67 %) |
+| BUF_X1.A->X | cell_rise | -0.48 % (-0.69 ps of 142.67 ps), 0.10 of the allowance | 8.67 % | 13.21 % (-13.21 %) | 8.14 % (+8.14 %) |
+| BUF_X1.A->X | fall_transition | +0.44 % (+0.46 ps of 104.37 ps), 0.09 of the allowance | 7.30 % | 12.72 % (-12.72 %) | 1.24 % (+1.23 %) |
+| BUF_X1.A->X | rise_transition | +0.26 % (+0.55 ps of 214.09 ps), 0.05 of the allowance | 8.85 % | 7.35 % (-1.51 %) | 9.40 % (+9.40 %) |
+| INV_X1.A->Y | cell_fall | -2.25 % (-8.83 ps of 392.58 ps), 0.45 of the allowance | 10.19 % | 13.53 % (-13.53 %) | 4.82 % (-4.82 %) |
+| INV_X1.A->Y | cell_rise | -1.98 % (-11.67 ps of 588.68 ps), 0.40 of the allowance | 8.21 % | 19.68 % (+19.68 %) | 25.07 % (+25.07 %) (no (unmet list)) |
+| INV_X1.A->Y | fall_transition | +2.24 % (+3.80 ps of 170.04 ps), 0.45 of the allowance | 5.21 % | 7.71 % (-7.71 %) | 2.78 % (-0.08 %) |
+| INV_X1.A->Y | rise_transition | -1.88 % (-10.23 ps of 543.02 ps), 0.38 of the allowance | 20.38 % | 8.29 % (+5.15 %) | 12.73 % (+12.73 %) |
+| INV_X4.A->Y | cell_fall | -2.09 % (-10.15 ps of 486.88 ps), 0.42 of the allowance | 7.49 % | 6.78 % (-6.78 %) | 4.06 % (+0.40 %) |
+| INV_X4.A->Y | cell_rise | -0.80 % (-7.87 ps of 987.11 ps), 0.16 of the allowance | 9.59 % | 3.15 % (-1.73 %) | 2.97 % (+2.77 %) |
+| INV_X4.A->Y | fall_transition | +2.21 % (+7.31 ps of 331.01 ps), 0.44 of the allowance | 6.58 % | 8.06 % (-8.06 %) | 3.32 % (-3.32 %) |
+| INV_X4.A->Y | rise_transition | +1.58 % (+10.68 ps of 676.43 ps), 0.32 of the allowance | 4.21 % | 4.78 % (-4.78 %) | 1.69 % (-0.85 %) |
+| NAND2_X1.A->Y | cell_fall | -1.77 % (-0.63 ps of 35.24 ps), 0.31 of the allowance | 3.31 % | 5.16 % (-4.99 %) | 4.94 % (+4.74 %) |
+| NAND2_X1.A->Y | cell_rise | -1.76 % (-0.68 ps of 38.57 ps), 0.34 of the allowance | 8.96 % | 11.50 % (+11.35 %) | 17.41 % (+17.41 %) |
+| NAND2_X1.A->Y | fall_transition | +1.99 % (+2.66 ps of 133.63 ps), 0.40 of the allowance | 3.12 % | 3.57 % (-1.83 %) | 6.09 % (+6.09 %) |
+| NAND2_X1.A->Y | rise_transition | +1.76 % (+2.96 ps of 167.74 ps), 0.35 of the allowance | 14.89 % | 5.66 % (+2.74 %) | 11.28 % (+11.28 %) |
+| NAND2_X1.B->Y | cell_fall | -1.10 % (-0.52 ps of 47.78 ps), 0.22 of the allowance | 3.57 % | 7.35 % (-7.35 %) | 3.60 % (+3.07 %) |
+| NAND2_X1.B->Y | cell_rise | -1.21 % (-0.76 ps of 62.79 ps), 0.24 of the allowance | 7.50 % | 10.66 % (+10.66 %) | 17.45 % (+17.45 %) |
+| NAND2_X1.B->Y | fall_transition | +1.11 % (+1.47 ps of 132.51 ps), 0.22 of the allowance | 2.88 % | 3.56 % (-2.69 %) | 5.16 % (+5.16 %) |
+| NAND2_X1.B->Y | rise_transition | +1.51 % (+2.66 ps of 175.33 ps), 0.30 of the allowance | 15.28 % | 5.52 % (+3.12 %) | 11.28 % (+11.28 %) |
 
-- pin capacitance against AC (10 %): 4 of 4 met
-- function by simulation (truth table): 3 of 3 met
-- timing sense by simulation: 4 of 4 met
+- the kit's floor tables against held-out simulations (5 % or 2 ps): 56 of 56 met
+- pin capacitance against AC (10 %): 5 of 5 met
+- function by simulation (truth table): 4 of 4 met
+- timing sense by simulation: 5 of 5 met
 - views against the spec and read by OpenSTA: 5 of 5 met
 
 ### Path: OpenSTA against transistor level
 
 | figure | measured | bound | met |
 |---|---|---|---|
-| path.max.coupling_grounded | OpenSTA 621.2 ps, SPICE 615.8 ps, +0.88 % | 10 % | yes |
-| path.min.coupling_grounded | OpenSTA 503.0 ps, SPICE 498.6 ps, +0.88 % | 10 % | yes |
-| path.xtalk.max | OpenSTA 1138.7 ps (k_max 2.376), SPICE 1141.3 ps (opposite/in_fall), -0.23 %; calibration 150 um: k_max 2.374, k_min 0.070; 600 um: k_max 2.377, k_min 0.063 | 10 % | yes |
-| path.xtalk.min | OpenSTA 223.7 ps (k_min 0.066), SPICE 223.2 ps (same/in_rise), +0.20 %; calibration 150 um: k_max 2.374, k_min 0.070; 600 um: k_max 2.377, k_min 0.063 | 10 % | yes |
+| path.limits.max | driver INV_X4: driver u_drv2 (INV_X4) load 0.1607 pF, max_capacitance 0.32 pF; no violator of max_capacitance or max_transition; every path cell inside its tables | no violator, no extrapolation | yes |
+| path.limits.min | driver INV_X4: driver u_drv2 (INV_X4) load 0.01295 pF, max_capacitance 0.32 pF; no violator of max_capacitance or max_transition; every path cell inside its tables | no violator, no extrapolation | yes |
+| path.max.coupling_grounded | OpenSTA 342.0 ps, SPICE 337.7 ps, +1.29 % | 10 % | yes |
+| path.min.coupling_grounded | OpenSTA 264.8 ps, SPICE 265.6 ps, -0.29 % | 10 % | yes |
+| path.xtalk.max | OpenSTA 518.2 ps (k_max 2.262), SPICE 517.7 ps (opposite/in_fall), +0.11 %; calibration 150 um: k_max 2.218, k_min 0.088; 600 um: k_max 2.307, k_min 0.072 | 10 %, inside the tables | yes |
+| path.xtalk.min | OpenSTA 176.1 ps (k_min 0.080), SPICE 175.8 ps (same/in_rise), +0.16 %; calibration 150 um: k_max 2.218, k_min 0.088; 600 um: k_max 2.307, k_min 0.072 | 10 %, inside the tables | yes |
 
 ## ss_n40C_1v60 (cold-low-supply): section ss, 1.6 V, -40 C, RC corner max
 
@@ -249,38 +259,43 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_ss_n40C_1v60.toml`): R at
 
 | pattern | sweeps | worst delay error | worst slew error | worst glitch error |
 |---|---|---|---|---|
-| single | 6 sweeps | -0.255 ps at line2.fall, 0.007 of the bound | -0.588 ps at line2.fall, 0.010 of the bound | +0.103 mV at line1.rise, 0.003 of the bound |
-| opposite | 6 sweeps | +0.489 ps at line2.fall, 0.005 of the bound | +0.182 ps at line1.rise, 0.004 of the bound | +0.086 mV at line4.fall, 0.003 of the bound |
+| single | 5 sweeps | +0.030 ps at line2.rise, 0.008 of the bound | +0.140 ps at line2.rise, 0.034 of the bound | +0.762 mV at line3.rise, 0.024 of the bound |
+| opposite | 6 sweeps | +0.044 ps at line3.fall, 0.014 of the bound | +0.211 ps at line1.fall, 0.084 of the bound | +0.884 mV at line4.fall, 0.028 of the bound |
 
 ### Liberty: held-out points and the kit's tables
 
 | errors (signed, %) | points | median | worst | histogram |
 |---|---|---|---|---|
-| held-out (every arc and table) | 160 | +0.00 % | +2.58 % | [ss_n40C_1v60-heldout.png](corners/ss_n40C_1v60-heldout.png) |
-| against the kit's tables | 896 | -20.49 % (median \|error\| 20.49 %) | -46.13 % | [ss_n40C_1v60-kitref.png](corners/ss_n40C_1v60-kitref.png) |
+| held-out (every arc and table) | 200 | -0.00 % | +2.83 % | [ss_n40C_1v60-heldout.png](corners/ss_n40C_1v60-heldout.png) |
+| against the kit's tables | 1620 | -15.12 % (median \|error\| 16.28 %) | -52.98 % | [ss_n40C_1v60-kitref.png](corners/ss_n40C_1v60-kitref.png) |
 
-| arc | entry | worst held-out (5 % or 2 ps) | median against the kit (25 %) |
-|---|---|---|---|
-| BUF_X1.A->X | cell_fall | -1.18 % (-2.19 ps of 185.99 ps), 0.24 of the allowance | 28.87 % (no (unmet list)) |
-| BUF_X1.A->X | cell_rise | -0.98 % (-1.44 ps of 147.00 ps), 0.20 of the allowance | 34.75 % (no (unmet list)) |
-| BUF_X1.A->X | fall_transition | +0.61 % (+0.63 ps of 103.33 ps), 0.12 of the allowance | 17.97 % |
-| BUF_X1.A->X | rise_transition | +0.22 % (+0.29 ps of 130.88 ps), 0.04 of the allowance | 33.83 % (no (unmet list)) |
-| INV_X1.A->Y | cell_fall | -2.15 % (-2.97 ps of 137.97 ps), 0.43 of the allowance | 16.64 % |
-| INV_X1.A->Y | cell_rise | -1.65 % (-4.02 ps of 242.64 ps), 0.33 of the allowance | 17.93 % |
-| INV_X1.A->Y | fall_transition | +2.38 % (+6.57 ps of 276.30 ps), 0.48 of the allowance | 6.92 % |
-| INV_X1.A->Y | rise_transition | +2.07 % (+7.43 ps of 358.18 ps), 0.41 of the allowance | 15.83 % |
-| NAND2_X1.A->Y | cell_fall | -1.53 % (-5.80 ps of 378.43 ps), 0.31 of the allowance | 18.12 % |
-| NAND2_X1.A->Y | cell_rise | -0.87 % (-1.80 ps of 207.40 ps), 0.17 of the allowance | 26.94 % (no (unmet list)) |
-| NAND2_X1.A->Y | fall_transition | +2.17 % (+1.65 ps of 75.81 ps), 0.43 of the allowance | 16.98 % |
-| NAND2_X1.A->Y | rise_transition | +2.18 % (+6.81 ps of 312.37 ps), 0.44 of the allowance | 29.06 % (no (unmet list)) |
-| NAND2_X1.B->Y | cell_fall | -0.99 % (-3.61 ps of 365.55 ps), 0.20 of the allowance | 18.48 % |
-| NAND2_X1.B->Y | cell_rise | -0.80 % (-1.85 ps of 231.34 ps), 0.16 of the allowance | 26.37 % (no (unmet list)) |
-| NAND2_X1.B->Y | fall_transition | +1.51 % (+3.45 ps of 227.87 ps), 0.30 of the allowance | 17.72 % |
-| NAND2_X1.B->Y | rise_transition | +2.06 % (+6.57 ps of 318.16 ps), 0.41 of the allowance | 28.42 % (no (unmet list)) |
+| arc | entry | worst held-out (5 % or 2 ps) | median against the kit (25 %) | kit floor: its netlist (signed) | kit floor: its layout (signed) |
+|---|---|---|---|---|---|
+| BUF_X1.A->X | cell_fall | -1.02 % (-4.34 ps of 424.12 ps), 0.20 of the allowance | 23.57 % | 19.90 % (-19.90 %) | 4.89 % (-3.98 %) |
+| BUF_X1.A->X | cell_rise | -0.60 % (-2.53 ps of 424.50 ps), 0.12 of the allowance | 21.35 % | 21.85 % (-21.85 %) | 5.44 % (-5.44 %) |
+| BUF_X1.A->X | fall_transition | +0.54 % (+0.61 ps of 112.65 ps), 0.11 of the allowance | 19.18 % | 25.22 % (-25.22 %) (no (unmet list)) | 13.71 % (-13.71 %) |
+| BUF_X1.A->X | rise_transition | +0.05 % (+0.03 ps of 56.06 ps), 0.01 of the allowance | 5.28 % | 9.31 % (-9.31 %) | 0.86 % (+0.85 %) |
+| INV_X1.A->Y | cell_fall | -2.40 % (-8.56 ps of 357.37 ps), 0.48 of the allowance | 18.98 % | 21.23 % (-21.23 %) | 13.81 % (-13.81 %) |
+| INV_X1.A->Y | cell_rise | -1.74 % (-4.32 ps of 248.41 ps), 0.35 of the allowance | 7.12 % | 13.03 % (+12.84 %) | 19.75 % (+19.75 %) |
+| INV_X1.A->Y | fall_transition | +2.40 % (+6.30 ps of 262.82 ps), 0.48 of the allowance | 9.51 % | 14.74 % (-14.74 %) | 7.80 % (-7.80 %) |
+| INV_X1.A->Y | rise_transition | +1.70 % (+8.18 ps of 482.11 ps), 0.34 of the allowance | 17.47 % | 11.66 % (+0.88 %) | 22.33 % (+22.33 %) |
+| INV_X4.A->Y | cell_fall | -2.40 % (-1.87 ps of 78.10 ps), 0.48 of the allowance | 21.83 % | 18.94 % (-18.94 %) | 15.67 % (-15.67 %) |
+| INV_X4.A->Y | cell_rise | -1.84 % (-2.94 ps of 160.15 ps), 0.37 of the allowance | 19.67 % | 9.77 % (-9.77 %) | 7.35 % (-6.89 %) |
+| INV_X4.A->Y | fall_transition | +2.32 % (+1.57 ps of 67.57 ps), 0.46 of the allowance | 13.57 % | 14.24 % (-14.24 %) | 10.72 % (-10.72 %) |
+| INV_X4.A->Y | rise_transition | +2.08 % (+2.08 ps of 100.08 ps), 0.42 of the allowance | 14.56 % | 15.58 % (-15.58 %) | 11.62 % (-11.62 %) |
+| NAND2_X1.A->Y | cell_fall | -1.77 % (-1.20 ps of 67.94 ps), 0.35 of the allowance | 20.76 % | 21.27 % (-21.27 %) | 15.24 % (-15.24 %) |
+| NAND2_X1.A->Y | cell_rise | -1.21 % (-1.25 ps of 103.49 ps), 0.24 of the allowance | 9.23 % | 4.23 % (+2.01 %) | 5.84 % (+5.84 %) |
+| NAND2_X1.A->Y | fall_transition | +1.45 % (+3.28 ps of 227.19 ps), 0.29 of the allowance | 18.10 % | 18.57 % (-18.57 %) | 11.84 % (-11.84 %) |
+| NAND2_X1.A->Y | rise_transition | +2.83 % (+1.39 ps of 49.03 ps), 0.57 of the allowance | 3.77 % | 8.51 % (-8.51 %) | 4.51 % (+4.10 %) |
+| NAND2_X1.B->Y | cell_fall | -1.23 % (-0.91 ps of 73.57 ps), 0.25 of the allowance | 21.18 % | 22.51 % (-22.51 %) | 15.71 % (-15.71 %) |
+| NAND2_X1.B->Y | cell_rise | -0.69 % (-1.58 ps of 229.50 ps), 0.14 of the allowance | 7.45 % | 4.08 % (+1.67 %) | 6.72 % (+6.72 %) |
+| NAND2_X1.B->Y | fall_transition | +0.97 % (+2.12 ps of 218.98 ps), 0.19 of the allowance | 18.11 % | 18.91 % (-18.91 %) | 11.68 % (-11.68 %) |
+| NAND2_X1.B->Y | rise_transition | +2.62 % (+1.43 ps of 54.83 ps), 0.52 of the allowance | 4.47 % | 7.02 % (-7.02 %) | 5.85 % (+5.85 %) |
 
-- pin capacitance against AC (10 %): 4 of 4 met
-- function by simulation (truth table): 3 of 3 met
-- timing sense by simulation: 4 of 4 met
+- the kit's floor tables against held-out simulations (5 % or 2 ps): 56 of 56 met
+- pin capacitance against AC (10 %): 5 of 5 met
+- function by simulation (truth table): 4 of 4 met
+- timing sense by simulation: 5 of 5 met
 - views against the spec and read by OpenSTA: 5 of 5 met
 - windows settled: 3 of 3 met
 
@@ -288,10 +303,12 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_ss_n40C_1v60.toml`): R at
 
 | figure | measured | bound | met |
 |---|---|---|---|
-| path.max.coupling_grounded | OpenSTA 1312.8 ps, SPICE 1294.5 ps, +1.42 % | 10 % | yes |
-| path.min.coupling_grounded | OpenSTA 805.9 ps, SPICE 807.4 ps, -0.19 % | 10 % | yes |
-| path.xtalk.max | OpenSTA 2320.2 ps (k_max 2.139), SPICE 2329.2 ps (opposite/in_fall), -0.39 %; calibration 150 um: k_max 2.141, k_min 0.079; 600 um: k_max 2.137, k_min 0.064 | 10 % | yes |
-| path.xtalk.min | OpenSTA 316.7 ps (k_min 0.072), SPICE 316.7 ps (same/in_rise), +0.02 %; calibration 150 um: k_max 2.141, k_min 0.079; 600 um: k_max 2.137, k_min 0.064 | 10 % | yes |
+| path.limits.max | driver INV_X4: driver u_drv2 (INV_X4) load 0.1728 pF, max_capacitance 0.318373 pF; no violator of max_capacitance or max_transition; every path cell inside its tables | no violator, no extrapolation | yes |
+| path.limits.min | driver INV_X4: driver u_drv2 (INV_X4) load 0.01367 pF, max_capacitance 0.318373 pF; no violator of max_capacitance or max_transition; every path cell inside its tables | no violator, no extrapolation | yes |
+| path.max.coupling_grounded | OpenSTA 698.4 ps, SPICE 691.5 ps, +1.00 % | 10 % | yes |
+| path.min.coupling_grounded | OpenSTA 396.0 ps, SPICE 411.2 ps, -3.68 % | 10 % | yes |
+| path.xtalk.max | OpenSTA 1056.4 ps (k_max 2.049), SPICE 1053.0 ps (opposite/in_fall), +0.33 %; calibration 150 um: k_max 1.993, k_min 0.079; 600 um: k_max 2.105, k_min 0.069 | 10 %, inside the tables | yes |
+| path.xtalk.min | OpenSTA 263.5 ps (k_min 0.074), SPICE 261.7 ps (same/in_rise), +0.70 %; calibration 150 um: k_max 1.993, k_min 0.079; 600 um: k_max 2.105, k_min 0.069 | 10 %, inside the tables | yes |
 
 ## ss_100C_1v60 (hot-low-supply): section ss, 1.6 V, 100 C, RC corner max
 
@@ -335,48 +352,55 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_ss_100C_1v60.toml`): R at
 
 | pattern | sweeps | worst delay error | worst slew error | worst glitch error |
 |---|---|---|---|---|
-| single | 6 sweeps | -0.180 ps at line2.fall, 0.007 of the bound | -0.330 ps at line2.fall, 0.007 of the bound | +0.066 mV at line1.fall, 0.002 of the bound |
-| opposite | 6 sweeps | -0.438 ps at line3.rise, 0.009 of the bound | -0.337 ps at line3.fall, 0.010 of the bound | +0.101 mV at line4.fall, 0.003 of the bound |
+| single | 6 sweeps | +0.044 ps at line2.rise, 0.009 of the bound | -0.055 ps at line2.rise, 0.008 of the bound | +0.441 mV at line3.rise, 0.014 of the bound |
+| opposite | 6 sweeps | +0.016 ps at line3.fall, 0.004 of the bound | +0.156 ps at line1.fall, 0.040 of the bound | +0.499 mV at line4.fall, 0.016 of the bound |
 
 ### Liberty: held-out points and the kit's tables
 
 | errors (signed, %) | points | median | worst | histogram |
 |---|---|---|---|---|
-| held-out (every arc and table) | 160 | -0.02 % | -3.09 % | [ss_100C_1v60-heldout.png](corners/ss_100C_1v60-heldout.png) |
-| against the kit's tables | 896 | -24.07 % (median \|error\| 24.07 %) | -59.62 % | [ss_100C_1v60-kitref.png](corners/ss_100C_1v60-kitref.png) |
+| held-out (every arc and table) | 200 | -0.01 % | +2.82 % | [ss_100C_1v60-heldout.png](corners/ss_100C_1v60-heldout.png) |
+| against the kit's tables | 1620 | -17.98 % (median \|error\| 18.49 %) | -53.05 % | [ss_100C_1v60-kitref.png](corners/ss_100C_1v60-kitref.png) |
 
-| arc | entry | worst held-out (5 % or 2 ps) | median against the kit (25 %) |
-|---|---|---|---|
-| BUF_X1.A->X | cell_fall | -1.34 % (-3.47 ps of 259.93 ps), 0.27 of the allowance | 33.66 % (no (unmet list)) |
-| BUF_X1.A->X | cell_rise | -0.87 % (-2.37 ps of 272.79 ps), 0.17 of the allowance | 31.52 % (no (unmet list)) |
-| BUF_X1.A->X | fall_transition | +0.82 % (+0.44 ps of 53.98 ps), 0.16 of the allowance | 21.93 % |
-| BUF_X1.A->X | rise_transition | +0.17 % (+0.27 ps of 157.42 ps), 0.03 of the allowance | 28.16 % (no (unmet list)) |
-| INV_X1.A->Y | cell_fall | -2.52 % (-1.85 ps of 73.55 ps), 0.50 of the allowance | 21.89 % |
-| INV_X1.A->Y | cell_rise | -2.67 % (-2.27 ps of 84.74 ps), 0.53 of the allowance | 19.14 % |
-| INV_X1.A->Y | fall_transition | +2.14 % (+7.43 ps of 346.72 ps), 0.43 of the allowance | 16.28 % |
-| INV_X1.A->Y | rise_transition | +1.85 % (+9.53 ps of 514.62 ps), 0.37 of the allowance | 13.00 % |
-| NAND2_X1.A->Y | cell_fall | -2.39 % (-4.23 ps of 176.71 ps), 0.48 of the allowance | 23.57 % |
-| NAND2_X1.A->Y | cell_rise | -3.09 % (-4.95 ps of 159.95 ps), 0.62 of the allowance | 29.34 % (no (unmet list)) |
-| NAND2_X1.A->Y | fall_transition | -1.63 % (-2.41 ps of 148.02 ps), 0.33 of the allowance | 23.41 % |
-| NAND2_X1.A->Y | rise_transition | -2.14 % (-3.56 ps of 166.37 ps), 0.43 of the allowance | 20.99 % |
-| NAND2_X1.B->Y | cell_fall | -1.94 % (-3.95 ps of 203.83 ps), 0.39 of the allowance | 24.22 % |
-| NAND2_X1.B->Y | cell_rise | -2.67 % (-4.59 ps of 172.18 ps), 0.53 of the allowance | 28.54 % (no (unmet list)) |
-| NAND2_X1.B->Y | fall_transition | -0.86 % (-1.05 ps of 121.85 ps), 0.17 of the allowance | 23.37 % |
-| NAND2_X1.B->Y | rise_transition | -2.06 % (-3.48 ps of 168.80 ps), 0.41 of the allowance | 22.25 % |
+| arc | entry | worst held-out (5 % or 2 ps) | median against the kit (25 %) | kit floor: its netlist (signed) | kit floor: its layout (signed) |
+|---|---|---|---|---|---|
+| BUF_X1.A->X | cell_fall | -1.29 % (-2.99 ps of 231.87 ps), 0.26 of the allowance | 28.62 % (no (unmet list)) | 21.44 % (-21.44 %) | 6.48 % (-5.95 %) |
+| BUF_X1.A->X | cell_rise | -1.15 % (-1.27 ps of 109.68 ps), 0.23 of the allowance | 24.41 % | 25.63 % (-25.63 %) (no (unmet list)) | 7.63 % (-7.63 %) |
+| BUF_X1.A->X | fall_transition | +1.71 % (+0.43 ps of 25.37 ps), 0.22 of the allowance | 21.71 % | 27.33 % (-27.33 %) (no (unmet list)) | 16.96 % (-16.96 %) |
+| BUF_X1.A->X | rise_transition | +0.45 % (+0.26 ps of 57.11 ps), 0.09 of the allowance | 3.14 % | 8.91 % (-8.91 %) | 1.62 % (+1.38 %) |
+| INV_X1.A->Y | cell_fall | -2.78 % (-8.10 ps of 291.89 ps), 0.56 of the allowance | 24.92 % | 27.62 % (-27.62 %) (no (unmet list)) | 20.83 % (-20.83 %) |
+| INV_X1.A->Y | cell_rise | -2.51 % (-10.19 ps of 406.39 ps), 0.50 of the allowance | 7.08 % | 14.24 % (+14.03 %) | 18.04 % (+18.04 %) |
+| INV_X1.A->Y | fall_transition | +2.44 % (+8.11 ps of 332.45 ps), 0.49 of the allowance | 18.41 % | 21.78 % (-21.78 %) | 16.52 % (-16.52 %) |
+| INV_X1.A->Y | rise_transition | +1.53 % (+7.64 ps of 497.86 ps), 0.31 of the allowance | 12.22 % | 8.10 % (-1.66 %) | 12.04 % (+12.04 %) |
+| INV_X4.A->Y | cell_fall | -2.05 % (-7.03 ps of 342.24 ps), 0.41 of the allowance | 25.58 % (no (unmet list)) | 23.00 % (-23.00 %) | 19.47 % (-19.47 %) |
+| INV_X4.A->Y | cell_rise | -2.08 % (-10.28 ps of 493.69 ps), 0.42 of the allowance | 20.46 % | 9.62 % (-9.62 %) | 8.59 % (-6.51 %) |
+| INV_X4.A->Y | fall_transition | +2.82 % (+2.32 ps of 82.05 ps), 0.56 of the allowance | 19.43 % | 19.74 % (-19.74 %) | 16.81 % (-16.81 %) |
+| INV_X4.A->Y | rise_transition | +2.33 % (+1.12 ps of 48.08 ps), 0.47 of the allowance | 10.76 % | 14.11 % (-14.11 %) | 11.37 % (-11.37 %) |
+| NAND2_X1.A->Y | cell_fall | -1.97 % (-3.65 ps of 185.45 ps), 0.39 of the allowance | 25.70 % (no (unmet list)) | 26.91 % (-26.91 %) (no (unmet list)) | 20.75 % (-20.75 %) |
+| NAND2_X1.A->Y | cell_rise | -2.23 % (-4.56 ps of 204.87 ps), 0.45 of the allowance | 11.97 % | 5.39 % (+1.06 %) | 4.19 % (+4.19 %) |
+| NAND2_X1.A->Y | fall_transition | -1.38 % (-5.43 ps of 394.00 ps), 0.28 of the allowance | 23.68 % | 23.99 % (-23.99 %) | 17.85 % (-17.85 %) |
+| NAND2_X1.A->Y | rise_transition | -1.88 % (-3.15 ps of 167.66 ps), 0.38 of the allowance | 4.50 % | 7.36 % (-7.36 %) | 3.20 % (+2.72 %) |
+| NAND2_X1.B->Y | cell_fall | -1.86 % (-3.45 ps of 185.56 ps), 0.37 of the allowance | 26.65 % (no (unmet list)) | 28.81 % (-28.81 %) (no (unmet list)) | 21.39 % (-21.39 %) |
+| NAND2_X1.B->Y | cell_rise | -2.09 % (-4.86 ps of 233.22 ps), 0.42 of the allowance | 9.55 % | 4.98 % (+1.41 %) | 5.31 % (+5.31 %) |
+| NAND2_X1.B->Y | fall_transition | -0.75 % (-2.47 ps of 329.26 ps), 0.15 of the allowance | 23.88 % | 24.42 % (-24.42 %) | 18.32 % (-18.32 %) |
+| NAND2_X1.B->Y | rise_transition | -1.75 % (-2.99 ps of 170.65 ps), 0.35 of the allowance | 4.65 % | 6.37 % (-6.37 %) | 3.93 % (+3.67 %) |
 
-- pin capacitance against AC (10 %): 4 of 4 met
-- function by simulation (truth table): 3 of 3 met
-- timing sense by simulation: 4 of 4 met
+- the kit's floor tables against held-out simulations (5 % or 2 ps): 56 of 56 met
+- pin capacitance against AC (10 %): 5 of 5 met
+- function by simulation (truth table): 4 of 4 met
+- timing sense by simulation: 5 of 5 met
 - views against the spec and read by OpenSTA: 5 of 5 met
 
 ### Path: OpenSTA against transistor level
 
 | figure | measured | bound | met |
 |---|---|---|---|
-| path.max.coupling_grounded | OpenSTA 1027.7 ps, SPICE 1016.1 ps, +1.14 % | 10 % | yes |
-| path.min.coupling_grounded | OpenSTA 803.4 ps, SPICE 800.0 ps, +0.42 % | 10 % | yes |
-| path.xtalk.max | OpenSTA 1871.4 ps (k_max 2.283), SPICE 1882.0 ps (opposite/in_fall), -0.56 %; calibration 150 um: k_max 2.286, k_min 0.076; 600 um: k_max 2.281, k_min 0.058 | 10 % | yes |
-| path.xtalk.min | OpenSTA 328.8 ps (k_min 0.067), SPICE 327.2 ps (same/in_rise), +0.49 %; calibration 150 um: k_max 2.286, k_min 0.076; 600 um: k_max 2.281, k_min 0.058 | 10 % | yes |
+| path.limits.max | driver INV_X4: driver u_drv2 (INV_X4) load 0.1845 pF, max_capacitance 0.32 pF; no violator of max_capacitance or max_transition; every path cell inside its tables | no violator, no extrapolation | yes |
+| path.limits.min | driver INV_X4: driver u_drv2 (INV_X4) load 0.0156 pF, max_capacitance 0.32 pF; no violator of max_capacitance or max_transition; every path cell inside its tables | no violator, no extrapolation | yes |
+| path.max.coupling_grounded | OpenSTA 554.3 ps, SPICE 549.7 ps, +0.83 % | 10 % | yes |
+| path.min.coupling_grounded | OpenSTA 405.5 ps, SPICE 411.3 ps, -1.40 % | 10 % | yes |
+| path.xtalk.max | OpenSTA 856.1 ps (k_max 2.193), SPICE 854.6 ps (opposite/in_fall), +0.18 %; calibration 150 um: k_max 2.150, k_min 0.114; 600 um: k_max 2.235, k_min 0.079 | 10 %, inside the tables | yes |
+| path.xtalk.min | OpenSTA 258.2 ps (k_min 0.096), SPICE 257.2 ps (same/in_rise), +0.39 %; calibration 150 um: k_max 2.150, k_min 0.114; 600 um: k_max 2.235, k_min 0.079 | 10 %, inside the tables | yes |
 
 ## ff_n40C_1v95 (cold-high-supply): section ff, 1.95 V, -40 C, RC corner min
 
@@ -420,38 +444,43 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_ff_n40C_1v95.toml`): R at
 
 | pattern | sweeps | worst delay error | worst slew error | worst glitch error |
 |---|---|---|---|---|
-| single | 6 sweeps | -0.049 ps at line2.fall, 0.003 of the bound | +0.063 ps at line2.rise, 0.007 of the bound | +0.197 mV at line1.rise, 0.005 of the bound |
-| opposite | 6 sweeps | -0.008 ps at line3.fall, 0.002 of the bound | +0.087 ps at line1.fall, 0.016 of the bound | +0.298 mV at line4.fall, 0.008 of the bound |
+| single | 6 sweeps | +0.090 ps at line2.rise, 0.038 of the bound | +0.255 ps at line2.rise, 0.110 of the bound | +2.865 mV at line3.rise, 0.073 of the bound |
+| opposite | 7 sweeps | -0.042 ps at line2.rise, 0.013 of the bound | +0.395 ps at line3.fall, 0.181 of the bound | +4.447 mV at line4.fall, 0.114 of the bound |
 
 ### Liberty: held-out points and the kit's tables
 
 | errors (signed, %) | points | median | worst | histogram |
 |---|---|---|---|---|
-| held-out (every arc and table) | 160 | -0.14 % | -4.82 % | [ff_n40C_1v95-heldout.png](corners/ff_n40C_1v95-heldout.png) |
-| against the kit's tables | 896 | +3.43 % (median \|error\| 9.59 %) | +2205.97 % | [ff_n40C_1v95-kitref.png](corners/ff_n40C_1v95-kitref.png) |
+| held-out (every arc and table) | 200 | -0.01 % | -3.50 % | [ff_n40C_1v95-heldout.png](corners/ff_n40C_1v95-heldout.png) |
+| against the kit's tables | 1620 | +6.87 % (median \|error\| 11.80 %) | -2636.03 % | [ff_n40C_1v95-kitref.png](corners/ff_n40C_1v95-kitref.png) |
 
-| arc | entry | worst held-out (5 % or 2 ps) | median against the kit (25 %) |
-|---|---|---|---|
-| BUF_X1.A->X | cell_fall | -1.07 % (-0.74 ps of 68.73 ps), 0.21 of the allowance | 15.19 % |
-| BUF_X1.A->X | cell_rise | -0.80 % (-0.43 ps of 54.26 ps), 0.16 of the allowance | 9.22 % |
-| BUF_X1.A->X | fall_transition | +0.49 % (+1.18 ps of 240.02 ps), 0.10 of the allowance | 2.62 % |
-| BUF_X1.A->X | rise_transition | +0.46 % (+0.13 ps of 28.12 ps), 0.07 of the allowance | 2.23 % |
-| INV_X1.A->Y | cell_fall | -4.82 % (-1.47 ps of 30.50 ps), 0.73 of the allowance | 14.42 % |
-| INV_X1.A->Y | cell_rise | -2.43 % (-2.02 ps of 82.97 ps), 0.49 of the allowance | 8.00 % |
-| INV_X1.A->Y | fall_transition | -2.29 % (-1.00 ps of 43.54 ps), 0.46 of the allowance | 3.10 % |
-| INV_X1.A->Y | rise_transition | -2.50 % (-1.75 ps of 69.85 ps), 0.50 of the allowance | 16.59 % |
-| NAND2_X1.A->Y | cell_fall | -2.73 % (-1.31 ps of 48.25 ps), 0.55 of the allowance | 25.85 % (no (unmet list)) |
-| NAND2_X1.A->Y | cell_rise | -2.18 % (-1.50 ps of 68.82 ps), 0.44 of the allowance | 8.03 % |
-| NAND2_X1.A->Y | fall_transition | -1.68 % (-0.74 ps of 43.96 ps), 0.34 of the allowance | 8.38 % |
-| NAND2_X1.A->Y | rise_transition | -1.89 % (-1.08 ps of 57.14 ps), 0.38 of the allowance | 10.76 % |
-| NAND2_X1.B->Y | cell_fall | -2.49 % (-1.23 ps of 49.38 ps), 0.50 of the allowance | 17.82 % |
-| NAND2_X1.B->Y | cell_rise | -1.94 % (-1.51 ps of 77.43 ps), 0.39 of the allowance | 7.69 % |
-| NAND2_X1.B->Y | fall_transition | -0.85 % (-0.33 ps of 38.08 ps), 0.16 of the allowance | 5.10 % |
-| NAND2_X1.B->Y | rise_transition | -1.47 % (-1.00 ps of 68.13 ps), 0.29 of the allowance | 11.18 % |
+| arc | entry | worst held-out (5 % or 2 ps) | median against the kit (25 %) | kit floor: its netlist (signed) | kit floor: its layout (signed) |
+|---|---|---|---|---|---|
+| BUF_X1.A->X | cell_fall | -1.12 % (-0.70 ps of 62.16 ps), 0.22 of the allowance | 10.75 % | 3.93 % (-3.93 %) | 13.82 % (+13.82 %) |
+| BUF_X1.A->X | cell_rise | -1.96 % (-0.53 ps of 27.14 ps), 0.27 of the allowance | 17.30 % | 21.27 % (+13.39 %) | 35.20 % (+31.07 %) (no (unmet list)) |
+| BUF_X1.A->X | fall_transition | +0.41 % (+0.99 ps of 239.40 ps), 0.08 of the allowance | 2.42 % | 6.49 % (-6.49 %) | 7.77 % (+7.77 %) |
+| BUF_X1.A->X | rise_transition | -0.47 % (-0.18 ps of 37.82 ps), 0.09 of the allowance | 19.95 % | 16.02 % (+16.02 %) | 29.32 % (+29.32 %) (no (unmet list)) |
+| INV_X1.A->Y | cell_fall | -2.52 % (-4.37 ps of 173.30 ps), 0.50 of the allowance | 12.15 % | 10.62 % (+1.19 %) | 14.90 % (+6.69 %) |
+| INV_X1.A->Y | cell_rise | -1.46 % (-6.24 ps of 428.11 ps), 0.29 of the allowance | 13.61 % | 23.40 % (+23.40 %) | 29.92 % (+29.92 %) (no (unmet list)) |
+| INV_X1.A->Y | fall_transition | -1.57 % (-0.77 ps of 48.90 ps), 0.31 of the allowance | 3.32 % | 4.57 % (-4.57 %) | 2.20 % (+1.12 %) |
+| INV_X1.A->Y | rise_transition | +1.41 % (+1.30 ps of 91.91 ps), 0.28 of the allowance | 27.64 % (no (unmet list)) | 21.74 % (+21.74 %) | 29.22 % (+29.22 %) (no (unmet list)) |
+| INV_X4.A->Y | cell_fall | -3.26 % (-3.36 ps of 102.90 ps), 0.65 of the allowance | 20.41 % | 15.00 % (-4.08 %) | 21.72 % (+1.00 %) |
+| INV_X4.A->Y | cell_rise | -1.60 % (-1.11 ps of 69.21 ps), 0.32 of the allowance | 8.14 % | 7.12 % (+4.38 %) | 9.69 % (+9.69 %) |
+| INV_X4.A->Y | fall_transition | +2.69 % (+2.44 ps of 90.66 ps), 0.54 of the allowance | 5.91 % | 7.53 % (-7.53 %) | 2.81 % (-2.81 %) |
+| INV_X4.A->Y | rise_transition | -1.77 % (-4.49 ps of 254.53 ps), 0.35 of the allowance | 12.79 % | 9.50 % (+9.50 %) | 14.80 % (+14.80 %) |
+| NAND2_X1.A->Y | cell_fall | -3.50 % (-0.93 ps of 26.60 ps), 0.47 of the allowance | 21.24 % | 18.91 % (+13.53 %) | 30.26 % (+19.19 %) (no (unmet list)) |
+| NAND2_X1.A->Y | cell_rise | -1.38 % (-0.95 ps of 68.99 ps), 0.28 of the allowance | 10.65 % | 14.77 % (+14.77 %) | 22.95 % (+22.95 %) |
+| NAND2_X1.A->Y | fall_transition | -1.16 % (-0.50 ps of 42.96 ps), 0.23 of the allowance | 7.27 % | 5.61 % (+4.34 %) | 11.47 % (+11.47 %) |
+| NAND2_X1.A->Y | rise_transition | -1.67 % (-0.95 ps of 56.71 ps), 0.33 of the allowance | 22.51 % | 17.94 % (+17.94 %) | 25.88 % (+25.88 %) (no (unmet list)) |
+| NAND2_X1.B->Y | cell_fall | -3.24 % (-1.01 ps of 31.12 ps), 0.50 of the allowance | 13.45 % | 13.08 % (+10.45 %) | 19.64 % (+13.99 %) |
+| NAND2_X1.B->Y | cell_rise | -1.41 % (-1.23 ps of 87.10 ps), 0.28 of the allowance | 10.08 % | 15.29 % (+15.29 %) | 22.27 % (+22.27 %) |
+| NAND2_X1.B->Y | fall_transition | -0.90 % (-0.35 ps of 38.44 ps), 0.17 of the allowance | 4.78 % | 4.16 % (+1.45 %) | 6.59 % (+6.59 %) |
+| NAND2_X1.B->Y | rise_transition | -1.88 % (-1.17 ps of 62.26 ps), 0.38 of the allowance | 23.19 % | 18.89 % (+18.89 %) | 28.75 % (+28.75 %) (no (unmet list)) |
 
-- pin capacitance against AC (10 %): 4 of 4 met
-- function by simulation (truth table): 3 of 3 met
-- timing sense by simulation: 4 of 4 met
+- the kit's floor tables against held-out simulations (5 % or 2 ps): 56 of 56 met
+- pin capacitance against AC (10 %): 5 of 5 met
+- function by simulation (truth table): 4 of 4 met
+- timing sense by simulation: 5 of 5 met
 - views against the spec and read by OpenSTA: 5 of 5 met
 - windows settled: 3 of 3 met
 
@@ -459,10 +488,12 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_ff_n40C_1v95.toml`): R at
 
 | figure | measured | bound | met |
 |---|---|---|---|
-| path.max.coupling_grounded | OpenSTA 523.7 ps, SPICE 522.2 ps, +0.30 % | 10 % | yes |
-| path.min.coupling_grounded | OpenSTA 344.1 ps, SPICE 343.4 ps, +0.22 % | 10 % | yes |
-| path.xtalk.max | OpenSTA 976.1 ps (k_max 2.398), SPICE 977.6 ps (opposite/in_fall), -0.15 %; calibration 150 um: k_max 2.386, k_min 0.058; 600 um: k_max 2.409, k_min 0.058 | 10 % | yes |
-| path.xtalk.min | OpenSTA 153.5 ps (k_min 0.058), SPICE 153.3 ps (same/in_rise), +0.14 %; calibration 150 um: k_max 2.386, k_min 0.058; 600 um: k_max 2.409, k_min 0.058 | 10 % | yes |
+| path.limits.max | driver INV_X4: driver u_drv2 (INV_X4) load 0.1575 pF, max_capacitance 0.32 pF; no violator of max_capacitance or max_transition; every path cell inside its tables | no violator, no extrapolation | yes |
+| path.limits.min | driver INV_X4: driver u_drv2 (INV_X4) load 0.01047 pF, max_capacitance 0.32 pF; no violator of max_capacitance or max_transition; every path cell inside its tables | no violator, no extrapolation | yes |
+| path.max.coupling_grounded | OpenSTA 265.5 ps, SPICE 261.0 ps, +1.72 % | 10 % | yes |
+| path.min.coupling_grounded | OpenSTA 182.2 ps, SPICE 181.7 ps, +0.30 % | 10 % | yes |
+| path.xtalk.max | OpenSTA 396.9 ps (k_max 2.222), SPICE 398.8 ps (opposite/in_fall), -0.49 %; calibration 150 um: k_max 2.112, k_min 0.048; 600 um: k_max 2.332, k_min 0.051 | 10 %, inside the tables | yes |
+| path.xtalk.min | OpenSTA 119.6 ps (k_min 0.050), SPICE 119.6 ps (same/in_rise), +0.02 %; calibration 150 um: k_max 2.112, k_min 0.048; 600 um: k_max 2.332, k_min 0.051 | 10 %, inside the tables | yes |
 
 ## ff_100C_1v95 (hot-high-supply): section ff, 1.95 V, 100 C, RC corner min
 
@@ -506,38 +537,43 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_ff_100C_1v95.toml`): R at
 
 | pattern | sweeps | worst delay error | worst slew error | worst glitch error |
 |---|---|---|---|---|
-| single | 6 sweeps | -0.041 ps at line2.fall, 0.003 of the bound | -0.119 ps at line2.fall, 0.004 of the bound | +0.084 mV at line1.rise, 0.002 of the bound |
-| opposite | 6 sweeps | -0.068 ps at line1.rise, 0.003 of the bound | +0.059 ps at line1.fall, 0.007 of the bound | +0.164 mV at line4.fall, 0.004 of the bound |
+| single | 6 sweeps | +0.027 ps at line2.rise, 0.010 of the bound | +0.133 ps at line2.rise, 0.039 of the bound | +1.757 mV at line3.rise, 0.045 of the bound |
+| opposite | 6 sweeps | +0.111 ps at line3.fall, 0.044 of the bound | +0.306 ps at line1.fall, 0.138 of the bound | +2.437 mV at line4.fall, 0.062 of the bound |
 
 ### Liberty: held-out points and the kit's tables
 
 | errors (signed, %) | points | median | worst | histogram |
 |---|---|---|---|---|
-| held-out (every arc and table) | 160 | -0.02 % | -3.47 % | [ff_100C_1v95-heldout.png](corners/ff_100C_1v95-heldout.png) |
-| against the kit's tables | 896 | +4.62 % (median \|error\| 8.56 %) | -3619.13 % | [ff_100C_1v95-kitref.png](corners/ff_100C_1v95-kitref.png) |
+| held-out (every arc and table) | 200 | +0.00 % | -6.14 % | [ff_100C_1v95-heldout.png](corners/ff_100C_1v95-heldout.png) |
+| against the kit's tables | 1620 | +7.54 % (median \|error\| 10.76 %) | +35919.66 % | [ff_100C_1v95-kitref.png](corners/ff_100C_1v95-kitref.png) |
 
-| arc | entry | worst held-out (5 % or 2 ps) | median against the kit (25 %) |
-|---|---|---|---|
-| BUF_X1.A->X | cell_fall | -1.08 % (-0.82 ps of 75.35 ps), 0.22 of the allowance | 14.00 % |
-| BUF_X1.A->X | cell_rise | -1.66 % (-1.02 ps of 61.47 ps), 0.33 of the allowance | 9.57 % |
-| BUF_X1.A->X | fall_transition | +0.52 % (+0.33 ps of 64.32 ps), 0.10 of the allowance | 5.44 % |
-| BUF_X1.A->X | rise_transition | +0.71 % (+0.26 ps of 35.77 ps), 0.13 of the allowance | 3.33 % |
-| INV_X1.A->Y | cell_fall | -3.47 % (-4.70 ps of 135.48 ps), 0.69 of the allowance | 12.48 % |
-| INV_X1.A->Y | cell_rise | -2.76 % (-3.43 ps of 124.36 ps), 0.55 of the allowance | 7.75 % |
-| INV_X1.A->Y | fall_transition | +2.39 % (+1.40 ps of 58.43 ps), 0.48 of the allowance | 3.24 % |
-| INV_X1.A->Y | rise_transition | -2.16 % (-4.27 ps of 197.44 ps), 0.43 of the allowance | 10.60 % |
-| NAND2_X1.A->Y | cell_fall | -1.60 % (-0.82 ps of 51.29 ps), 0.32 of the allowance | 23.26 % |
-| NAND2_X1.A->Y | cell_rise | -1.77 % (-0.85 ps of 48.29 ps), 0.35 of the allowance | 10.01 % |
-| NAND2_X1.A->Y | fall_transition | -1.39 % (-0.62 ps of 44.83 ps), 0.28 of the allowance | 8.34 % |
-| NAND2_X1.A->Y | rise_transition | -2.01 % (-0.98 ps of 49.01 ps), 0.40 of the allowance | 7.82 % |
-| NAND2_X1.B->Y | cell_fall | -1.58 % (-4.27 ps of 270.04 ps), 0.32 of the allowance | 17.34 % |
-| NAND2_X1.B->Y | cell_rise | -1.74 % (-0.62 ps of 35.76 ps), 0.31 of the allowance | 7.98 % |
-| NAND2_X1.B->Y | fall_transition | +0.80 % (+2.50 ps of 311.28 ps), 0.16 of the allowance | 6.36 % |
-| NAND2_X1.B->Y | rise_transition | -2.43 % (-0.78 ps of 31.93 ps), 0.39 of the allowance | 8.26 % |
+| arc | entry | worst held-out (5 % or 2 ps) | median against the kit (25 %) | kit floor: its netlist (signed) | kit floor: its layout (signed) |
+|---|---|---|---|---|---|
+| BUF_X1.A->X | cell_fall | -0.78 % (-0.60 ps of 76.69 ps), 0.16 of the allowance | 9.50 % | 3.67 % (-3.67 %) | 14.44 % (+14.44 %) |
+| BUF_X1.A->X | cell_rise | -1.30 % (-0.71 ps of 54.67 ps), 0.26 of the allowance | 14.63 % | 14.98 % (+14.89 %) | 35.95 % (+35.94 %) (no (unmet list)) |
+| BUF_X1.A->X | fall_transition | -0.37 % (-0.11 ps of 29.94 ps), 0.05 of the allowance | 4.63 % | 5.00 % (-2.58 %) | 10.50 % (+10.50 %) |
+| BUF_X1.A->X | rise_transition | +0.28 % (+0.12 ps of 42.20 ps), 0.06 of the allowance | 18.62 % | 15.83 % (+15.83 %) | 30.14 % (+30.14 %) (no (unmet list)) |
+| INV_X1.A->Y | cell_fall | -3.39 % (-4.20 ps of 123.79 ps), 0.68 of the allowance | 8.30 % | 7.72 % (-2.77 %) | 9.55 % (+9.27 %) |
+| INV_X1.A->Y | cell_rise | -2.23 % (-4.63 ps of 207.71 ps), 0.45 of the allowance | 15.47 % | 29.93 % (+29.93 %) (no (unmet list)) | 38.70 % (+38.70 %) (no (unmet list)) |
+| INV_X1.A->Y | fall_transition | -1.63 % (-2.32 ps of 142.81 ps), 0.33 of the allowance | 2.96 % | 6.51 % (-6.51 %) | 1.36 % (-0.48 %) |
+| INV_X1.A->Y | rise_transition | -2.21 % (-4.52 ps of 204.16 ps), 0.44 of the allowance | 25.56 % (no (unmet list)) | 23.50 % (+23.50 %) | 32.57 % (+32.57 %) (no (unmet list)) |
+| INV_X4.A->Y | cell_fall | -3.39 % (-6.49 ps of 191.51 ps), 0.68 of the allowance | 16.71 % | 14.75 % (-1.61 %) | 18.32 % (+3.72 %) |
+| INV_X4.A->Y | cell_rise | -2.72 % (-8.00 ps of 294.44 ps), 0.54 of the allowance | 8.16 % | 11.85 % (+9.09 %) | 15.54 % (+15.54 %) |
+| INV_X4.A->Y | fall_transition | -1.89 % (-3.54 ps of 187.15 ps), 0.38 of the allowance | 4.29 % | 7.65 % (-7.65 %) | 3.59 % (-3.59 %) |
+| INV_X4.A->Y | rise_transition | +1.20 % (+0.53 ps of 44.45 ps), 0.24 of the allowance | 10.57 % | 10.62 % (+10.62 %) | 15.19 % (+15.19 %) |
+| NAND2_X1.A->Y | cell_fall | -1.93 % (-0.82 ps of 42.72 ps), 0.39 of the allowance | 17.99 % | 14.73 % (+14.47 %) | 25.24 % (+22.49 %) (no (unmet list)) |
+| NAND2_X1.A->Y | cell_rise | -1.67 % (-0.81 ps of 48.66 ps), 0.33 of the allowance | 12.64 % | 21.69 % (+21.69 %) | 31.25 % (+31.25 %) (no (unmet list)) |
+| NAND2_X1.A->Y | fall_transition | -0.76 % (-2.35 ps of 309.21 ps), 0.15 of the allowance | 8.06 % | 5.59 % (+2.69 %) | 11.06 % (+11.06 %) |
+| NAND2_X1.A->Y | rise_transition | +1.40 % (+0.63 ps of 45.02 ps), 0.28 of the allowance | 21.33 % | 20.74 % (+20.74 %) | 29.63 % (+29.63 %) (no (unmet list)) |
+| NAND2_X1.B->Y | cell_fall | -1.80 % (-4.55 ps of 253.10 ps), 0.36 of the allowance | 14.03 % | 12.43 % (+11.83 %) | 19.17 % (+16.52 %) |
+| NAND2_X1.B->Y | cell_rise | -1.24 % (-4.46 ps of 358.86 ps), 0.25 of the allowance | 11.57 % | 21.56 % (+21.56 %) | 31.25 % (+31.25 %) (no (unmet list)) |
+| NAND2_X1.B->Y | fall_transition | +1.32 % (+0.45 ps of 33.85 ps), 0.22 of the allowance | 5.71 % | 5.88 % (+0.76 %) | 9.39 % (+9.39 %) |
+| NAND2_X1.B->Y | rise_transition | +1.40 % (+0.70 ps of 50.24 ps), 0.28 of the allowance | 21.82 % | 21.58 % (+21.58 %) | 29.98 % (+29.98 %) (no (unmet list)) |
 
-- pin capacitance against AC (10 %): 4 of 4 met
-- function by simulation (truth table): 3 of 3 met
-- timing sense by simulation: 4 of 4 met
+- the kit's floor tables against held-out simulations (5 % or 2 ps): 56 of 56 met
+- pin capacitance against AC (10 %): 5 of 5 met
+- function by simulation (truth table): 4 of 4 met
+- timing sense by simulation: 5 of 5 met
 - views against the spec and read by OpenSTA: 5 of 5 met
 - windows settled: 3 of 3 met
 
@@ -545,10 +581,12 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_ff_100C_1v95.toml`): R at
 
 | figure | measured | bound | met |
 |---|---|---|---|
-| path.max.coupling_grounded | OpenSTA 490.4 ps, SPICE 487.2 ps, +0.67 % | 10 % | yes |
-| path.min.coupling_grounded | OpenSTA 383.1 ps, SPICE 380.3 ps, +0.74 % | 10 % | yes |
-| path.xtalk.max | OpenSTA 916.6 ps (k_max 2.408), SPICE 914.9 ps (opposite/in_fall), +0.19 %; calibration 150 um: k_max 2.420, k_min 0.057; 600 um: k_max 2.396, k_min 0.055 | 10 % | yes |
-| path.xtalk.min | OpenSTA 167.5 ps (k_min 0.056), SPICE 167.7 ps (same/in_rise), -0.09 %; calibration 150 um: k_max 2.420, k_min 0.057; 600 um: k_max 2.396, k_min 0.055 | 10 % | yes |
+| path.limits.max | driver INV_X4: driver u_drv2 (INV_X4) load 0.162 pF, max_capacitance 0.32 pF; no violator of max_capacitance or max_transition; every path cell inside its tables | no violator, no extrapolation | yes |
+| path.limits.min | driver INV_X4: driver u_drv2 (INV_X4) load 0.01129 pF, max_capacitance 0.32 pF; no violator of max_capacitance or max_transition; every path cell inside its tables | no violator, no extrapolation | yes |
+| path.max.coupling_grounded | OpenSTA 255.5 ps, SPICE 251.2 ps, +1.68 % | 10 % | yes |
+| path.min.coupling_grounded | OpenSTA 201.2 ps, SPICE 199.1 ps, +1.04 % | 10 % | yes |
+| path.xtalk.max | OpenSTA 387.2 ps (k_max 2.287), SPICE 388.4 ps (opposite/in_fall), -0.32 %; calibration 150 um: k_max 2.223, k_min 0.063; 600 um: k_max 2.351, k_min 0.058 | 10 %, inside the tables | yes |
+| path.xtalk.min | OpenSTA 130.7 ps (k_min 0.061), SPICE 130.8 ps (same/in_rise), -0.07 %; calibration 150 um: k_max 2.223, k_min 0.063; 600 um: k_max 2.351, k_min 0.058 | 10 %, inside the tables | yes |
 
 ## Metal R(T) against the kit's resistor in ngspice (docs/metal-r.md)
 
@@ -625,7 +663,7 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | fd.coupled.met5_2um.n2.z12.mutual_scale | 0.416 | 0.5 | yes |
 | fd.coupled.met5_2um.n2.z22.fit | 0.00181 with 3 sections | 0.01 | yes |
 | fd.coupled.met5_2um.n2.z22.lemma1 | zero first, alternating | RL pattern | yes |
-| fd.coupled.met5_2um.n3.positive_real | min eigenvalue 1.44e+04 ohm/m at 275 Hz | >= 0 on 100 .. 1e+12 Hz | yes |
+| fd.coupled.met5_2um.n3.positive_real | min eigenvalue 1.44e+04 ohm/m at 468 Hz | >= 0 on 100 .. 1e+12 Hz | yes |
 | fd.coupled.met5_2um.n3.verdicts | {'self_fits': True, 'lemma1': True, 'mutuals': True, 'positive_real': True} | all ok | yes |
 | fd.coupled.met5_2um.n3.z11.fit | 0.00178 with 3 sections | 0.01 | yes |
 | fd.coupled.met5_2um.n3.z11.lemma1 | zero first, alternating | RL pattern | yes |
@@ -706,86 +744,116 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | fd.step.fft_vs_exact | 0.3270 % | 0.5 % | yes |
 | layout.cap.coupling_bounds | [0.1128, 0.1128, 0.1128] fF/um | (0.0888, 0.2049) fF/um | yes |
 | layout.cap.ground_bounds | [0.0461, 0.0074, 0.0074, 0.0461] fF/um | (0.0035, 0.0875) fF/um | yes |
-| sweep.INV_X1.cell.fall.crossover.1v40 | none in -40..125 C (rising); direct: +13.1782 ps over -40.0..42.5 C (+0.1597 ps/C), +11.8265 ps over 42.5..125.0 C (+0.1434 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep.INV_X1.cell.fall.crossover.1v60 | none in -40..125 C (rising); direct: +12.2129 ps over -40.0..42.5 C (+0.1480 ps/C), +11.7570 ps over 42.5..125.0 C (+0.1425 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep.INV_X1.cell.fall.crossover.1v80 | none in -40..125 C (rising); direct: +11.2361 ps over -40.0..42.5 C (+0.1362 ps/C), +11.3181 ps over 42.5..125.0 C (+0.1372 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep.INV_X1.cell.fall.crossover.1v95 | none in -40..125 C (rising); direct: +10.6727 ps over -40.0..42.5 C (+0.1294 ps/C), +11.0132 ps over 42.5..125.0 C (+0.1335 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep.INV_X1.cell.fall.heldout.delay | +0.15 % (+0.23 ps of 152.31 ps) at 1.504 V, 106.2 C, 0.03 of the allowance | 5 % or 2 ps | yes |
-| sweep.INV_X1.cell.fall.heldout.slew | +0.18 % (+0.30 ps of 168.83 ps) at 1.504 V, 106.2 C, 0.04 of the allowance | 5 % or 2 ps | yes |
-| sweep.INV_X1.cell.fall.wire_share | 0.007 at 100 um (delay 0.1119 ns, 0.1112 ns with the line's R x 1e-4) | < 0.15 | yes |
-| sweep.INV_X1.cell.rise.crossover.1v40 | none in -40..125 C (falling); direct: -67.1719 ps over -40.0..42.5 C (-0.8142 ps/C), -40.8621 ps over 42.5..125.0 C (-0.4953 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep.INV_X1.cell.rise.crossover.1v60 | none in -40..125 C (falling); direct: -30.9304 ps over -40.0..42.5 C (-0.3749 ps/C), -22.0006 ps over 42.5..125.0 C (-0.2667 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep.INV_X1.cell.rise.crossover.1v80 | none in -40..125 C (falling); direct: -16.9688 ps over -40.0..42.5 C (-0.2057 ps/C), -13.3448 ps over 42.5..125.0 C (-0.1618 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep.INV_X1.cell.rise.crossover.1v95 | none in -40..125 C (falling); direct: -11.7034 ps over -40.0..42.5 C (-0.1419 ps/C), -9.7077 ps over 42.5..125.0 C (-0.1177 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep.INV_X1.cell.rise.heldout.delay | +0.21 % (+0.35 ps of 172.73 ps) at 1.891 V, -11.9 C, 0.04 of the allowance | 5 % or 2 ps | yes |
-| sweep.INV_X1.cell.rise.heldout.slew | +0.23 % (+0.50 ps of 219.99 ps) at 1.891 V, -11.9 C, 0.05 of the allowance | 5 % or 2 ps | yes |
-| sweep.INV_X1.cell.rise.wire_share | 0.005 at 100 um (delay 0.1779 ns, 0.1770 ns with the line's R x 1e-4) | < 0.15 | yes |
-| sweep.INV_X1.wire.fall.crossover.1v40 | none in -40..125 C (rising); direct: +1009.1094 ps over -40.0..42.5 C (+12.2316 ps/C), +981.7607 ps over 42.5..125.0 C (+11.9001 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep.INV_X1.wire.fall.crossover.1v60 | none in -40..125 C (rising); direct: +993.0389 ps over -40.0..42.5 C (+12.0368 ps/C), +1028.7475 ps over 42.5..125.0 C (+12.4697 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep.INV_X1.wire.fall.crossover.1v80 | none in -40..125 C (rising); direct: +976.3005 ps over -40.0..42.5 C (+11.8339 ps/C), +1043.7023 ps over 42.5..125.0 C (+12.6509 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep.INV_X1.wire.fall.crossover.1v95 | none in -40..125 C (rising); direct: +969.0075 ps over -40.0..42.5 C (+11.7455 ps/C), +1048.2812 ps over 42.5..125.0 C (+12.7064 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep.INV_X1.wire.fall.heldout.delay | +0.13 % (+10.14 ps of 7663.60 ps) at 1.504 V, 106.2 C, 0.03 of the allowance | 5 % or 2 ps | yes |
-| sweep.INV_X1.wire.fall.heldout.slew | +0.13 % (+13.00 ps of 9955.14 ps) at 1.504 V, 106.2 C, 0.03 of the allowance | 5 % or 2 ps | yes |
-| sweep.INV_X1.wire.fall.wire_share | 0.292 at 5000 um (delay 5.5931 ns, 3.9619 ns with the line's R x 1e-4) | > 0.5 | no (unmet list) |
-| sweep.INV_X1.wire.rise.crossover.1v40 | none in -40..125 C (falling); direct: -2436.9020 ps over -40.0..42.5 C (-29.5382 ps/C), -1087.8148 ps over 42.5..125.0 C (-13.1856 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep.INV_X1.wire.rise.crossover.1v60 | none in -40..125 C (falling); direct: -767.1586 ps over -40.0..42.5 C (-9.2989 ps/C), -228.7140 ps over 42.5..125.0 C (-2.7723 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep.INV_X1.wire.rise.crossover.1v80 | 34.3 C (min); direct: -4.5940 ps over 19.3..34.3 C (-0.3063 ps/C), +4.6923 ps over 34.3..49.3 C (+0.3128 ps/C); model's signs - + | each side's slope of the model's sign, \|move\| > 0.05 ps (opposite signs) | yes |
-| sweep.INV_X1.wire.rise.crossover.1v95 | none in -40..125 C (rising); direct: +138.4072 ps over -40.0..42.5 C (+1.6777 ps/C), +317.5501 ps over 42.5..125.0 C (+3.8491 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep.INV_X1.wire.rise.heldout.delay | +0.18 % (+15.18 ps of 8251.92 ps) at 1.891 V, -11.9 C, 0.04 of the allowance | 5 % or 2 ps | yes |
-| sweep.INV_X1.wire.rise.heldout.slew | +0.20 % (+22.96 ps of 11591.48 ps) at 1.891 V, -11.9 C, 0.04 of the allowance | 5 % or 2 ps | yes |
-| sweep.INV_X1.wire.rise.wire_share | 0.222 at 5000 um (delay 8.7120 ns, 6.7759 ns with the line's R x 1e-4) | > 0.5 | no (unmet list) |
-| sweep.INV_X4.cell.fall.crossover.1v40 | none in -40..125 C (rising); direct: +3.3432 ps over -40.0..42.5 C (+0.0405 ps/C), +2.9971 ps over 42.5..125.0 C (+0.0363 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep.INV_X4.cell.fall.crossover.1v60 | none in -40..125 C (rising); direct: +3.1468 ps over -40.0..42.5 C (+0.0381 ps/C), +3.0750 ps over 42.5..125.0 C (+0.0373 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep.INV_X4.cell.fall.crossover.1v80 | none in -40..125 C (rising); direct: +2.9887 ps over -40.0..42.5 C (+0.0362 ps/C), +3.0689 ps over 42.5..125.0 C (+0.0372 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep.INV_X4.cell.fall.crossover.1v95 | none in -40..125 C (rising); direct: +2.9719 ps over -40.0..42.5 C (+0.0360 ps/C), +3.0682 ps over 42.5..125.0 C (+0.0372 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep.INV_X4.cell.fall.heldout.delay | +0.11 % (+0.07 ps of 60.93 ps) at 1.504 V, 106.2 C, 0.02 of the allowance | 5 % or 2 ps | yes |
-| sweep.INV_X4.cell.fall.heldout.slew | +0.27 % (+0.12 ps of 45.29 ps) at 1.504 V, 106.2 C, 0.05 of the allowance | 5 % or 2 ps | yes |
-| sweep.INV_X4.cell.fall.wire_share | 0.016 at 100 um (delay 0.0470 ns, 0.0462 ns with the line's R x 1e-4) | < 0.15 | yes |
-| sweep.INV_X4.cell.rise.crossover.1v40 | none in -40..125 C (falling); direct: -21.2072 ps over -40.0..42.5 C (-0.2571 ps/C), -13.7121 ps over 42.5..125.0 C (-0.1662 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep.INV_X4.cell.rise.crossover.1v60 | none in -40..125 C (falling); direct: -10.5785 ps over -40.0..42.5 C (-0.1282 ps/C), -7.8675 ps over 42.5..125.0 C (-0.0954 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep.INV_X4.cell.rise.crossover.1v80 | none in -40..125 C (falling); direct: -6.2381 ps over -40.0..42.5 C (-0.0756 ps/C), -5.0182 ps over 42.5..125.0 C (-0.0608 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep.INV_X4.cell.rise.crossover.1v95 | none in -40..125 C (falling); direct: -4.4834 ps over -40.0..42.5 C (-0.0543 ps/C), -3.7618 ps over 42.5..125.0 C (-0.0456 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep.INV_X4.cell.rise.heldout.delay | +0.16 % (+0.10 ps of 64.05 ps) at 1.891 V, -11.9 C, 0.03 of the allowance | 5 % or 2 ps | yes |
-| sweep.INV_X4.cell.rise.heldout.slew | +0.13 % (+0.08 ps of 59.83 ps) at 1.891 V, -11.9 C, 0.03 of the allowance | 5 % or 2 ps | yes |
-| sweep.INV_X4.cell.rise.wire_share | 0.014 at 100 um (delay 0.0656 ns, 0.0647 ns with the line's R x 1e-4) | < 0.15 | yes |
-| sweep.INV_X4.wire.fall.crossover.1v40 | none in -40..125 C (rising); direct: +818.8710 ps over -40.0..42.5 C (+9.9257 ps/C), +838.2611 ps over 42.5..125.0 C (+10.1607 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep.INV_X4.wire.fall.crossover.1v60 | none in -40..125 C (rising); direct: +824.8641 ps over -40.0..42.5 C (+9.9984 ps/C), +843.2376 ps over 42.5..125.0 C (+10.2211 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep.INV_X4.wire.fall.crossover.1v80 | none in -40..125 C (rising); direct: +821.5751 ps over -40.0..42.5 C (+9.9585 ps/C), +841.2062 ps over 42.5..125.0 C (+10.1964 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep.INV_X4.wire.fall.crossover.1v95 | none in -40..125 C (rising); direct: +818.7253 ps over -40.0..42.5 C (+9.9239 ps/C), +839.2092 ps over 42.5..125.0 C (+10.1722 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep.INV_X4.wire.fall.heldout.delay | +0.04 % (+1.82 ps of 4264.43 ps) at 1.504 V, 106.2 C, 0.01 of the allowance | 5 % or 2 ps | yes |
-| sweep.INV_X4.wire.fall.heldout.slew | +0.03 % (+1.55 ps of 6125.75 ps) at 1.504 V, 106.2 C, 0.01 of the allowance | 5 % or 2 ps | yes |
-| sweep.INV_X4.wire.fall.wire_share | 0.692 at 5000 um (delay 3.2817 ns, 1.0096 ns with the line's R x 1e-4) | > 0.5 | yes |
-| sweep.INV_X4.wire.rise.crossover.1v40 | 6.9 C (min); direct: -11.5673 ps over -8.1..6.9 C (-0.7712 ps/C), +10.6283 ps over 6.9..21.9 C (+0.7086 ps/C); model's signs - + | each side's slope of the model's sign, \|move\| > 0.05 ps (opposite signs) | yes |
-| sweep.INV_X4.wire.rise.crossover.1v60 | none in -40..125 C (rising); direct: +414.4380 ps over -40.0..42.5 C (+5.0235 ps/C), +593.8621 ps over 42.5..125.0 C (+7.1983 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep.INV_X4.wire.rise.crossover.1v80 | none in -40..125 C (rising); direct: +583.7788 ps over -40.0..42.5 C (+7.0761 ps/C), +667.0231 ps over 42.5..125.0 C (+8.0851 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep.INV_X4.wire.rise.crossover.1v95 | none in -40..125 C (rising); direct: +640.6672 ps over -40.0..42.5 C (+7.7657 ps/C), +693.7599 ps over 42.5..125.0 C (+8.4092 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep.INV_X4.wire.rise.heldout.delay | +0.13 % (+4.54 ps of 3632.51 ps) at 1.891 V, -11.9 C, 0.03 of the allowance | 5 % or 2 ps | yes |
-| sweep.INV_X4.wire.rise.heldout.slew | +0.11 % (+5.93 ps of 5166.80 ps) at 1.891 V, -11.9 C, 0.02 of the allowance | 5 % or 2 ps | yes |
-| sweep.INV_X4.wire.rise.wire_share | 0.570 at 5000 um (delay 3.9926 ns, 1.7161 ns with the line's R x 1e-4) | > 0.5 | yes |
-| sweep.measure.INV_X1-cell.fall.delay | -0.00003 % at 1.4 V, -40 C | 0.5 % | yes |
-| sweep.measure.INV_X1-cell.fall.slew | -0.00004 % at 1.95 V, 125 C | 0.5 % | yes |
-| sweep.measure.INV_X1-cell.rise.delay | -0.00002 % at 1.95 V, 125 C | 0.5 % | yes |
-| sweep.measure.INV_X1-cell.rise.slew | -0.00002 % at 1.95 V, 125 C | 0.5 % | yes |
-| sweep.measure.INV_X1-wire.fall.delay | +0.00000 % at 1.95 V, 125 C | 0.5 % | yes |
-| sweep.measure.INV_X1-wire.fall.slew | -0.00001 % at 1.4 V, -40 C | 0.5 % | yes |
-| sweep.measure.INV_X1-wire.rise.delay | +0.00002 % at 1.4 V, -40 C | 0.5 % | yes |
-| sweep.measure.INV_X1-wire.rise.slew | +0.00001 % at 1.95 V, 125 C | 0.5 % | yes |
-| sweep.measure.INV_X4-cell.fall.delay | -0.00000 % at 1.4 V, -40 C | 0.5 % | yes |
-| sweep.measure.INV_X4-cell.fall.slew | -0.00001 % at 1.95 V, 125 C | 0.5 % | yes |
+| sizing.BUF_X1.nfet | cells.toml MN1 0.52, MN2 0.52 um; rule MN1 0.52, MN2 0.52 um (factor 1 at BUF_X1's widths: kit 229.75 uA, ours 229.75 uA) | = the rule's, each finger rounded to 0.01 um | yes |
+| sizing.BUF_X1.pfet | cells.toml MP1 0.58, MP2 0.58 um; rule MP1 0.58, MP2 0.58 um (factor 0.992006 at BUF_X1's widths: kit 105.95 uA, ours 106.95 uA) | = the rule's, each finger rounded to 0.01 um | yes |
+| sizing.BUF_X1_LVT.nfet | cells.toml MN1 0.52, MN2 0.52 um; rule MN1 0.52, MN2 0.52 um (factor 1 at BUF_X1's widths: kit 229.75 uA, ours 229.75 uA) | = the widths of BUF_X1, the rule's | yes |
+| sizing.BUF_X1_LVT.pfet | cells.toml MP1 0.58, MP2 0.58 um; rule MP1 0.58, MP2 0.58 um (factor 0.992006 at BUF_X1's widths: kit 105.95 uA, ours 106.95 uA) | = the widths of BUF_X1, the rule's | yes |
+| sizing.INV_X1.nfet | cells.toml MN 0.65 um; rule MN 0.65 um (factor 1 at INV_X1's widths: kit 296.15 uA, ours 296.15 uA) | = the rule's, each finger rounded to 0.01 um | yes |
+| sizing.INV_X1.pfet | cells.toml MP 0.71 um; rule MP 0.71 um (factor 1.0043 at INV_X1's widths: kit 133.73 uA, ours 133.16 uA) | = the rule's, each finger rounded to 0.01 um | yes |
+| sizing.INV_X1_LVT.nfet | cells.toml MN 0.65 um; rule MN 0.65 um (factor 1 at INV_X1's widths: kit 296.15 uA, ours 296.15 uA) | = the widths of INV_X1, the rule's | yes |
+| sizing.INV_X1_LVT.pfet | cells.toml MP 0.71 um; rule MP 0.71 um (factor 1.0043 at INV_X1's widths: kit 133.73 uA, ours 133.16 uA) | = the widths of INV_X1, the rule's | yes |
+| sizing.INV_X4.nfet | cells.toml MN 2.6 um; rule MN 2.6 um (factor 1 at INV_X4's widths: kit 1184.61 uA, ours 1184.61 uA) | = the rule's, each finger rounded to 0.01 um | yes |
+| sizing.INV_X4.pfet | cells.toml MP 2.84 um; rule MP 2.84 um (factor 1.0043 at INV_X4's widths: kit 534.94 uA, ours 532.65 uA) | = the rule's, each finger rounded to 0.01 um | yes |
+| sizing.INV_X4_LVT.nfet | cells.toml MN 2.6 um; rule MN 2.6 um (factor 1 at INV_X4's widths: kit 1184.61 uA, ours 1184.61 uA) | = the widths of INV_X4, the rule's | yes |
+| sizing.INV_X4_LVT.pfet | cells.toml MP 2.84 um; rule MP 2.84 um (factor 1.0043 at INV_X4's widths: kit 534.94 uA, ours 532.65 uA) | = the widths of INV_X4, the rule's | yes |
+| sizing.NAND2_X1.nfet | cells.toml MNA 0.65, MNB 0.65 um; rule MNA 0.65, MNB 0.65 um (factor 1 at NAND2_X1's widths: kit 176.03 uA, ours 176.03 uA) | = the rule's, each finger rounded to 0.01 um | yes |
+| sizing.NAND2_X1.pfet | cells.toml MPA 0.71, MPB 0.71 um; rule MPA 0.71, MPB 0.71 um (factor 1.0043 at NAND2_X1's widths: kit 133.73 uA, ours 133.16 uA) | = the rule's, each finger rounded to 0.01 um | yes |
+| sizing.NAND2_X1_LVT.nfet | cells.toml MNA 0.65, MNB 0.65 um; rule MNA 0.65, MNB 0.65 um (factor 1 at NAND2_X1's widths: kit 176.03 uA, ours 176.03 uA) | = the widths of NAND2_X1, the rule's | yes |
+| sizing.NAND2_X1_LVT.pfet | cells.toml MPA 0.71, MPB 0.71 um; rule MPA 0.71, MPB 0.71 um (factor 1.0043 at NAND2_X1's widths: kit 133.73 uA, ours 133.16 uA) | = the widths of NAND2_X1, the rule's | yes |
+| sizing.NOR2_X1.nfet | cells.toml MNA 0.65, MNB 0.65 um; rule MNA 0.65, MNB 0.65 um (factor 1 at NOR2_X1's widths: kit 296.15 uA, ours 296.15 uA) | = the rule's, each finger rounded to 0.01 um | yes |
+| sizing.NOR2_X1.pfet | cells.toml MPA 0.74, MPB 0.74 um; rule MPA 0.74, MPB 0.74 um (factor 0.99898 at NOR2_X1's widths: kit 62.90 uA, ours 62.97 uA) | = the rule's, each finger rounded to 0.01 um | yes |
+| sizing.NOR2_X1_LVT.nfet | cells.toml MNA 0.65, MNB 0.65 um; rule MNA 0.65, MNB 0.65 um (factor 1 at NOR2_X1's widths: kit 296.15 uA, ours 296.15 uA) | = the widths of NOR2_X1, the rule's | yes |
+| sizing.NOR2_X1_LVT.pfet | cells.toml MPA 0.74, MPB 0.74 um; rule MPA 0.74, MPB 0.74 um (factor 0.99898 at NOR2_X1's widths: kit 62.90 uA, ours 62.97 uA) | = the widths of NOR2_X1, the rule's | yes |
+| sizing.current.BUF_X1.down | 229.75 uA against sky130_fd_sc_hd__buf_1's 229.75 uA (-0.00 %) | 1 % | yes |
+| sizing.current.BUF_X1.up | 106.95 uA against sky130_fd_sc_hd__buf_1's 105.95 uA (+0.94 %) | 1 % | yes |
+| sizing.current.INV_X1.down | 296.15 uA against sky130_fd_sc_hd__inv_1's 296.15 uA (-0.00 %) | 1 % | yes |
+| sizing.current.INV_X1.up | 133.16 uA against sky130_fd_sc_hd__inv_1's 133.73 uA (-0.43 %) | 1 % | yes |
+| sizing.current.INV_X4.down | 1184.61 uA against sky130_fd_sc_hd__inv_4's 1184.61 uA (+0.00 %) | 1 % | yes |
+| sizing.current.INV_X4.up | 532.65 uA against sky130_fd_sc_hd__inv_4's 534.94 uA (-0.43 %) | 1 % | yes |
+| sizing.current.NAND2_X1.down | 176.03 uA against sky130_fd_sc_hd__nand2_1's 176.03 uA (-0.00 %) | 1 % | yes |
+| sizing.current.NAND2_X1.up | 133.16 uA against sky130_fd_sc_hd__nand2_1's 133.73 uA (-0.43 %) | 1 % | yes |
+| sizing.current.NOR2_X1.down | 296.15 uA against sky130_fd_sc_hd__nor2_1's 296.15 uA (-0.00 %) | 1 % | yes |
+| sizing.current.NOR2_X1.up | 62.97 uA against sky130_fd_sc_hd__nor2_1's 62.90 uA (+0.10 %) | 1 % | yes |
+| sweep.INV_X1.cell.fall.crossover.1v40 | none in -40..125 C (rising); direct: +12.5327 ps over -40.0..42.5 C (+0.1519 ps/C), +11.1525 ps over 42.5..125.0 C (+0.1352 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X1.cell.fall.crossover.1v60 | none in -40..125 C (rising); direct: +11.6743 ps over -40.0..42.5 C (+0.1415 ps/C), +11.1999 ps over 42.5..125.0 C (+0.1358 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X1.cell.fall.crossover.1v80 | none in -40..125 C (rising); direct: +10.7761 ps over -40.0..42.5 C (+0.1306 ps/C), +10.8246 ps over 42.5..125.0 C (+0.1312 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X1.cell.fall.crossover.1v95 | none in -40..125 C (rising); direct: +10.2495 ps over -40.0..42.5 C (+0.1242 ps/C), +10.5530 ps over 42.5..125.0 C (+0.1279 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X1.cell.fall.heldout.delay | +0.15 % (+0.22 ps of 149.14 ps) at 1.504 V, 106.2 C, 0.03 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X1.cell.fall.heldout.slew | +0.18 % (+0.31 ps of 165.76 ps) at 1.504 V, 106.2 C, 0.04 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X1.cell.fall.wire_share | 0.007 at 100 um (delay 0.1098 ns, 0.1091 ns with the line's R x 1e-4) | < 0.15 | yes |
+| sweep.INV_X1.cell.rise.crossover.1v40 | none in -40..125 C (falling); direct: -92.5379 ps over -40.0..42.5 C (-1.1217 ps/C), -55.4621 ps over 42.5..125.0 C (-0.6723 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X1.cell.rise.crossover.1v60 | none in -40..125 C (falling); direct: -42.3711 ps over -40.0..42.5 C (-0.5136 ps/C), -29.4159 ps over 42.5..125.0 C (-0.3566 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X1.cell.rise.crossover.1v80 | none in -40..125 C (falling); direct: -22.9462 ps over -40.0..42.5 C (-0.2781 ps/C), -17.4488 ps over 42.5..125.0 C (-0.2115 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X1.cell.rise.crossover.1v95 | none in -40..125 C (falling); direct: -15.6830 ps over -40.0..42.5 C (-0.1901 ps/C), -12.5210 ps over 42.5..125.0 C (-0.1518 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X1.cell.rise.heldout.delay | +0.21 % (+0.46 ps of 225.04 ps) at 1.891 V, -11.9 C, 0.04 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X1.cell.rise.heldout.slew | +0.23 % (+0.67 ps of 298.16 ps) at 1.891 V, -11.9 C, 0.05 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X1.cell.rise.wire_share | 0.004 at 100 um (delay 0.2319 ns, 0.2310 ns with the line's R x 1e-4) | < 0.15 | yes |
+| sweep.INV_X1.wire.fall.crossover.1v40 | none in -40..125 C (rising); direct: +1729.4439 ps over -40.0..42.5 C (+20.9630 ps/C), +1766.8859 ps over 42.5..125.0 C (+21.4168 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X1.wire.fall.crossover.1v60 | none in -40..125 C (rising); direct: +1769.4157 ps over -40.0..42.5 C (+21.4475 ps/C), +1868.2351 ps over 42.5..125.0 C (+22.6453 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X1.wire.fall.crossover.1v80 | none in -40..125 C (rising); direct: +1781.8835 ps over -40.0..42.5 C (+21.5986 ps/C), +1898.1206 ps over 42.5..125.0 C (+23.0075 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X1.wire.fall.crossover.1v95 | none in -40..125 C (rising); direct: +1785.2712 ps over -40.0..42.5 C (+21.6397 ps/C), +1904.5043 ps over 42.5..125.0 C (+23.0849 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X1.wire.fall.heldout.delay | +0.12 % (+14.94 ps of 12122.50 ps) at 1.504 V, 106.2 C, 0.02 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X1.wire.fall.heldout.slew | +0.11 % (+17.75 ps of 16164.15 ps) at 1.504 V, 106.2 C, 0.02 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X1.wire.fall.wire_share | 0.382 at 7000 um (delay 8.9439 ns, 5.5312 ns with the line's R x 1e-4) | > 0.5 | no (unmet list) |
+| sweep.INV_X1.wire.rise.crossover.1v40 | none in -40..125 C (falling); direct: -4778.6376 ps over -40.0..42.5 C (-57.9229 ps/C), -2091.0279 ps over 42.5..125.0 C (-25.3458 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X1.wire.rise.crossover.1v60 | 121.1 C (min); direct: -13.1416 ps over 106.1..121.1 C (-0.8761 ps/C), +0.8565 ps over 121.1..125.0 C (+0.2211 ps/C); model's signs - + | each side's slope of the model's sign, \|move\| > 0.05 ps (opposite signs) | yes |
+| sweep.INV_X1.wire.rise.crossover.1v80 | 27.5 C (min); direct: -9.4958 ps over 12.5..27.5 C (-0.6331 ps/C), +9.4700 ps over 27.5..42.5 C (+0.6313 ps/C); model's signs - + | each side's slope of the model's sign, \|move\| > 0.05 ps (opposite signs) | yes |
+| sweep.INV_X1.wire.rise.crossover.1v95 | none in -40..125 C (rising); direct: +312.3349 ps over -40.0..42.5 C (+3.7859 ps/C), +674.3442 ps over 42.5..125.0 C (+8.1739 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X1.wire.rise.heldout.delay | +0.19 % (+29.55 ps of 15873.67 ps) at 1.891 V, -11.9 C, 0.04 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X1.wire.rise.heldout.slew | +0.19 % (+42.36 ps of 22592.15 ps) at 1.891 V, -11.9 C, 0.04 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X1.wire.rise.wire_share | 0.227 at 7000 um (delay 16.7763 ns, 12.9602 ns with the line's R x 1e-4) | > 0.5 | no (unmet list) |
+| sweep.INV_X4.cell.fall.crossover.1v40 | none in -40..125 C (rising); direct: +3.0524 ps over -40.0..42.5 C (+0.0370 ps/C), +2.7080 ps over 42.5..125.0 C (+0.0328 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X4.cell.fall.crossover.1v60 | none in -40..125 C (rising); direct: +2.9076 ps over -40.0..42.5 C (+0.0352 ps/C), +2.8125 ps over 42.5..125.0 C (+0.0341 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X4.cell.fall.crossover.1v80 | none in -40..125 C (rising); direct: +2.7687 ps over -40.0..42.5 C (+0.0336 ps/C), +2.8084 ps over 42.5..125.0 C (+0.0340 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X4.cell.fall.crossover.1v95 | none in -40..125 C (rising); direct: +2.8030 ps over -40.0..42.5 C (+0.0340 ps/C), +2.8100 ps over 42.5..125.0 C (+0.0341 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X4.cell.fall.heldout.delay | +0.11 % (+0.07 ps of 59.35 ps) at 1.504 V, 106.2 C, 0.02 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X4.cell.fall.heldout.slew | +0.22 % (+0.10 ps of 44.35 ps) at 1.504 V, 106.2 C, 0.04 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X4.cell.fall.wire_share | 0.016 at 100 um (delay 0.0460 ns, 0.0452 ns with the line's R x 1e-4) | < 0.15 | yes |
+| sweep.INV_X4.cell.rise.crossover.1v40 | none in -40..125 C (falling); direct: -28.0286 ps over -40.0..42.5 C (-0.3397 ps/C), -17.6847 ps over 42.5..125.0 C (-0.2144 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X4.cell.rise.crossover.1v60 | none in -40..125 C (falling); direct: -13.6509 ps over -40.0..42.5 C (-0.1655 ps/C), -9.8880 ps over 42.5..125.0 C (-0.1199 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X4.cell.rise.crossover.1v80 | none in -40..125 C (falling); direct: -7.8368 ps over -40.0..42.5 C (-0.0950 ps/C), -6.1479 ps over 42.5..125.0 C (-0.0745 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X4.cell.rise.crossover.1v95 | none in -40..125 C (falling); direct: -5.5343 ps over -40.0..42.5 C (-0.0671 ps/C), -4.5168 ps over 42.5..125.0 C (-0.0547 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X4.cell.rise.heldout.delay | +0.17 % (+0.13 ps of 78.31 ps) at 1.891 V, -11.9 C, 0.03 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X4.cell.rise.heldout.slew | +0.21 % (+0.17 ps of 79.77 ps) at 1.891 V, -11.9 C, 0.04 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X4.cell.rise.wire_share | 0.011 at 100 um (delay 0.0803 ns, 0.0794 ns with the line's R x 1e-4) | < 0.15 | yes |
+| sweep.INV_X4.wire.fall.crossover.1v40 | none in -40..125 C (rising); direct: +1574.6733 ps over -40.0..42.5 C (+19.0869 ps/C), +1603.1298 ps over 42.5..125.0 C (+19.4319 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X4.wire.fall.crossover.1v60 | none in -40..125 C (rising); direct: +1574.6000 ps over -40.0..42.5 C (+19.0861 ps/C), +1604.2768 ps over 42.5..125.0 C (+19.4458 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X4.wire.fall.crossover.1v80 | none in -40..125 C (rising); direct: +1567.0210 ps over -40.0..42.5 C (+18.9942 ps/C), +1599.2905 ps over 42.5..125.0 C (+19.3853 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X4.wire.fall.crossover.1v95 | none in -40..125 C (rising); direct: +1562.0987 ps over -40.0..42.5 C (+18.9345 ps/C), +1595.3438 ps over 42.5..125.0 C (+19.3375 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X4.wire.fall.heldout.delay | +0.03 % (+2.14 ps of 7871.05 ps) at 1.504 V, 106.2 C, 0.01 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X4.wire.fall.heldout.slew | +0.02 % (+1.82 ps of 11490.91 ps) at 1.504 V, 106.2 C, 0.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X4.wire.fall.wire_share | 0.771 at 7000 um (delay 6.1066 ns, 1.4013 ns with the line's R x 1e-4) | > 0.5 | yes |
+| sweep.INV_X4.wire.rise.crossover.1v40 | 2.4 C (min); direct: -22.4286 ps over -12.6..2.4 C (-1.4952 ps/C), +21.2103 ps over 2.4..17.4 C (+1.4140 ps/C); model's signs - + | each side's slope of the model's sign, \|move\| > 0.05 ps (opposite signs) | yes |
+| sweep.INV_X4.wire.rise.crossover.1v60 | none in -40..125 C (rising); direct: +848.1242 ps over -40.0..42.5 C (+10.2803 ps/C), +1174.2224 ps over 42.5..125.0 C (+14.2330 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X4.wire.rise.crossover.1v80 | none in -40..125 C (rising); direct: +1163.1695 ps over -40.0..42.5 C (+14.0990 ps/C), +1312.2956 ps over 42.5..125.0 C (+15.9066 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X4.wire.rise.crossover.1v95 | none in -40..125 C (rising); direct: +1268.1134 ps over -40.0..42.5 C (+15.3711 ps/C), +1363.3402 ps over 42.5..125.0 C (+16.5253 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| sweep.INV_X4.wire.rise.heldout.delay | +0.12 % (+8.74 ps of 7070.25 ps) at 1.891 V, -11.9 C, 0.02 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X4.wire.rise.heldout.slew | +0.10 % (+10.57 ps of 10165.95 ps) at 1.891 V, -11.9 C, 0.02 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X4.wire.rise.wire_share | 0.580 at 7000 um (delay 7.7769 ns, 3.2642 ns with the line's R x 1e-4) | > 0.5 | yes |
+| sweep.measure.INV_X1-cell.fall.delay | -0.00004 % at 1.95 V, 125 C | 0.5 % | yes |
+| sweep.measure.INV_X1-cell.fall.slew | -0.00003 % at 1.95 V, 125 C | 0.5 % | yes |
+| sweep.measure.INV_X1-cell.rise.delay | +0.00001 % at 1.4 V, -40 C | 0.5 % | yes |
+| sweep.measure.INV_X1-cell.rise.slew | +0.00001 % at 1.95 V, 125 C | 0.5 % | yes |
+| sweep.measure.INV_X1-wire.fall.delay | +0.00004 % at 1.95 V, 125 C | 0.5 % | yes |
+| sweep.measure.INV_X1-wire.fall.slew | -0.00002 % at 1.95 V, 125 C | 0.5 % | yes |
+| sweep.measure.INV_X1-wire.rise.delay | -0.00002 % at 1.95 V, 125 C | 0.5 % | yes |
+| sweep.measure.INV_X1-wire.rise.slew | -0.00002 % at 1.95 V, 125 C | 0.5 % | yes |
+| sweep.measure.INV_X4-cell.fall.delay | +0.00000 % at 1.95 V, 125 C | 0.5 % | yes |
+| sweep.measure.INV_X4-cell.fall.slew | +0.00001 % at 1.4 V, -40 C | 0.5 % | yes |
 | sweep.measure.INV_X4-cell.rise.delay | +0.00001 % at 1.4 V, -40 C | 0.5 % | yes |
-| sweep.measure.INV_X4-cell.rise.slew | -0.00002 % at 1.4 V, -40 C | 0.5 % | yes |
-| sweep.measure.INV_X4-wire.fall.delay | +0.00001 % at 1.4 V, -40 C | 0.5 % | yes |
-| sweep.measure.INV_X4-wire.fall.slew | +0.00001 % at 1.4 V, -40 C | 0.5 % | yes |
-| sweep.measure.INV_X4-wire.rise.delay | -0.00001 % at 1.95 V, 125 C | 0.5 % | yes |
-| sweep.measure.INV_X4-wire.rise.slew | +0.00001 % at 1.4 V, -40 C | 0.5 % | yes |
+| sweep.measure.INV_X4-cell.rise.slew | -0.00001 % at 1.4 V, -40 C | 0.5 % | yes |
+| sweep.measure.INV_X4-wire.fall.delay | -0.00001 % at 1.95 V, 125 C | 0.5 % | yes |
+| sweep.measure.INV_X4-wire.fall.slew | -0.00002 % at 1.95 V, 125 C | 0.5 % | yes |
+| sweep.measure.INV_X4-wire.rise.delay | -0.00000 % at 1.95 V, 125 C | 0.5 % | yes |
+| sweep.measure.INV_X4-wire.rise.slew | -0.00002 % at 1.95 V, 125 C | 0.5 % | yes |
 | sweep.r_t.INV_X1-cell.125C | 160.192949 ohm in the sweep deck, 160.192940 ohm the kit's resistor (5.66e-06 %) | 0.1 % | yes |
 | sweep.r_t.INV_X1-cell.n40C | 95.637861 ohm in the sweep deck, 95.637893 ohm the kit's resistor (3.24e-05 %) | 0.1 % | yes |
-| sweep.r_t.INV_X1-wire.125C | 8009.650026 ohm in the sweep deck, 8009.647007 ohm the kit's resistor (3.77e-05 %) | 0.1 % | yes |
-| sweep.r_t.INV_X1-wire.n40C | 4781.895362 ohm in the sweep deck, 4781.894626 ohm the kit's resistor (1.54e-05 %) | 0.1 % | yes |
+| sweep.r_t.INV_X1-wire.125C | 11213.505366 ohm in the sweep deck, 11213.505810 ohm the kit's resistor (3.95e-06 %) | 0.1 % | yes |
+| sweep.r_t.INV_X1-wire.n40C | 6694.650305 ohm in the sweep deck, 6694.652476 ohm the kit's resistor (3.24e-05 %) | 0.1 % | yes |
 | sweep.r_t.INV_X4-cell.125C | 160.192949 ohm in the sweep deck, 160.192940 ohm the kit's resistor (5.66e-06 %) | 0.1 % | yes |
 | sweep.r_t.INV_X4-cell.n40C | 95.637861 ohm in the sweep deck, 95.637893 ohm the kit's resistor (3.24e-05 %) | 0.1 % | yes |
-| sweep.r_t.INV_X4-wire.125C | 8009.650026 ohm in the sweep deck, 8009.647007 ohm the kit's resistor (3.77e-05 %) | 0.1 % | yes |
-| sweep.r_t.INV_X4-wire.n40C | 4781.895362 ohm in the sweep deck, 4781.894626 ohm the kit's resistor (1.54e-05 %) | 0.1 % | yes |
+| sweep.r_t.INV_X4-wire.125C | 11213.505366 ohm in the sweep deck, 11213.505810 ohm the kit's resistor (3.95e-06 %) | 0.1 % | yes |
+| sweep.r_t.INV_X4-wire.n40C | 6694.650305 ohm in the sweep deck, 6694.652476 ohm the kit's resistor (3.24e-05 %) | 0.1 % | yes |
 | wire.r_t.tnom27.100C | formula with tref 27 C 454.398292 ohm vs ngspice at TNOM 27 C 454.398292 ohm (4.57e-12 %) | 0.1 % | yes |
 | wire.r_t.tnom27.125C | formula with tref 27 C 484.157439 ohm vs ngspice at TNOM 27 C 484.157439 ohm (9.20e-12 %) | 0.1 % | yes |
 | wire.r_t.tnom27.25C | formula with tref 27 C 365.975529 ohm vs ngspice at TNOM 27 C 365.975529 ohm (1.03e-11 %) | 0.1 % | yes |
@@ -794,12 +862,12 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | wrtp.cost.n24.single.speedup | full run 34.8 s / two-level 19.9 s = 1.75 (measured by scripts/bench_wrtp.py, reports/wrtp-cost.csv) | > 1 | yes |
 | wrtp.cost.n48.opposite.speedup | full run 342.6 s / two-level 34.5 s = 9.92 (measured by scripts/bench_wrtp.py, reports/wrtp-cost.csv) | >= 10 | no (unmet list) |
 | wrtp.cost.n48.single.speedup | full run 338.2 s / two-level 35.0 s = 9.67 (measured by scripts/bench_wrtp.py, reports/wrtp-cost.csv) | >= 10 | no (unmet list) |
-| wrtp.fixedpoint.current | 0.504 mV | 3 mV | yes |
-| wrtp.fixedpoint.voltage | 1.097 mV | 3 mV | yes |
+| wrtp.fixedpoint.current | 0.896 mV | 3 mV | yes |
+| wrtp.fixedpoint.voltage | 2.111 mV | 3 mV | yes |
 
 ## Cases just past a limit (each must fail its gate)
 
-550 of 550 caught. Planted faults (in the Liberty text, the pipeline or the extraction) are among them (`fault.*`, `wire.r_t.fault.*`, `*.x2`, `*.half`).
+603 of 603 caught. Planted faults (in the Liberty text, the pipeline or the extraction) are among them (`fault.*`, `wire.r_t.fault.*`, `*.x2`, `*.half`).
 
 <details><summary>every case, with the value that failed it</summary>
 
@@ -814,57 +882,58 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | char.build.negative_transition | cell INV_X1 pin Y timing 0 rise_transition: negative value -0.001 | every transition >= 0 | yes |
 | char.measure.window_far_too_short | ngspice failed on char_INV_X1_A.sp: Error: measure  dly_a  trig(TARG) : out of interval; Error: measure  tr_a  trig(TRIG) : out of interval; Error: measure  dly | every .meas found in the window | yes |
 | char.settle.tolerance | 9.045 mV from the rail: fake_deck.sp: Y did not settle (fall) at slew 0.1 ns, load 0.01 pF: 0.0090 V at the end of the window, rail 0.0 V (window too short) | 9.000 mV | yes |
-| char.settle.window_too_short | char_INV_X1_A.sp: Y did not settle (rise) at slew 0.01 ns, load 0.08 pF: 1.6542 V at the end of the window, rail 1.8 V (window too short) | within 0.5 % of VDD of the rail before the next edge | yes |
-| fault.char_rise_fall_swapped.heldout.NAND2_X1.A->Y.cell_rise | -21.64 % (-19.99 ps of 92.40 ps) at (0.4214 ns, 0.00155 pF), 4.33 of the allowance; clean run: -2.02 % (-6.71 ps of 331.85 ps) at (0.5772 ns, 0.02031 pF), 0.40 of the allowance; also failing: heldout.NAND2_X1.A->Y.cell_fall, heldout.NAND2_X1.A->Y.fall_transition, heldout.NAND2_X1.A->Y.rise_transition | 5 % or 2 ps | yes |
-| fault.char_wrong_timing_sense.sense.NAND2_X1.A->Y | simulated negative_unate (output moves -1.800 to -1.799 V for a rising input), Liberty positive_unate; clean run: simulated negative_unate (output moves -1.800 to -1.799 V for a rising input), Liberty negative_unate | Liberty timing_sense = simulated direction | yes |
-| fault.liberty_text_cell_fall_x2.heldout.NAND2_X1.A->Y.cell_fall | +99.98 % (+250.67 ps of 250.72 ps) at (0.01391 ns, 0.04342 pF), 20.00 of the allowance | 5 % or 2 ps | yes |
-| fault.liberty_text_cell_fall_x2.kitref.NAND2_X1.A->Y.cell_fall | 107.05 % (signed median +107.05 %, 72 points) | 25 % | yes |
-| fault.liberty_text_pincap_min_for_max.pincap.NAND2_X1.A | -30.74 % (0.00148381 vs 0.00214252) [AC: {'B': 0}: 1.4838 fF, {'B': 1}: 2.1425 fF] | 10 % | yes |
-| fault.liberty_text_rise_fall_swapped.heldout.NAND2_X1.B->Y.cell_fall | +47.02 % (+36.72 ps of 78.10 ps) at (0.4214 ns, 0.00155 pF), 9.40 of the allowance | 5 % or 2 ps | yes |
-| fault.liberty_text_stack_min_for_max.heldout.NAND2_X1.B->Y.cell_rise | -25.32 % (-14.76 ps of 58.30 ps) at (0.116 ns, 0.0006139 pF), 5.06 of the allowance | 5 % or 2 ps | yes |
-| fault.liberty_text_wrong_timing_sense.sense.BUF_X1.A->X | simulated positive_unate (output moves +1.796 to +1.800 V for a rising input), Liberty negative_unate | Liberty timing_sense = simulated direction | yes |
+| char.settle.window_too_short | char_INV_X1_A.sp: Y did not settle (rise) at slew 0.01 ns, load 0.08 pF: 1.6409 V at the end of the window, rail 1.8 V (window too short) | within 0.5 % of VDD of the rail before the next edge | yes |
+| fault.char_rise_fall_swapped.heldout.NAND2_X1.A->Y.cell_rise | -42.00 % (-47.79 ps of 113.77 ps) at (0.4214 ns, 0.00155 pF), 8.40 of the allowance; clean run: -1.82 % (-0.94 ps of 51.73 ps) at (0.116 ns, 0.0006139 pF), 0.36 of the allowance; also failing: heldout.NAND2_X1.A->Y.cell_fall, heldout.NAND2_X1.A->Y.fall_transition, heldout.NAND2_X1.A->Y.rise_transition, kitref.NAND2_X1.A->Y.cell_fall, kitref.NAND2_X1.A->Y.cell_rise, kitref.NAND2_X1.A->Y.fall_transition | 5 % or 2 ps | yes |
+| fault.char_wrong_timing_sense.sense.NAND2_X1.A->Y | simulated negative_unate (output moves -1.800 to -1.800 V for a rising input), Liberty positive_unate; clean run: simulated negative_unate (output moves -1.800 to -1.800 V for a rising input), Liberty negative_unate | Liberty timing_sense = simulated direction | yes |
+| fault.liberty_text_cell_fall_x2.heldout.NAND2_X1.A->Y.cell_fall | +100.13 % (+72.41 ps of 72.31 ps) at (0.06666 ns, 0.007148 pF), 20.03 of the allowance | 5 % or 2 ps | yes |
+| fault.liberty_text_cell_fall_x2.kitref.NAND2_X1.A->Y.cell_fall | 96.96 % (signed median +96.96 %, 90 points) | 25 % | yes |
+| fault.liberty_text_floor_cell_fall_x2.kitfloor_heldout.nand2_1.B->Y.cell_fall | +99.97 % (+288.95 ps of 289.03 ps) at (0.108 ns, 0.04501 pF), 19.99 of the allowance | 5 % or 2 ps | yes |
+| fault.liberty_text_pincap_min_for_max.pincap.NAND2_X1.A | -35.45 % (0.00116427 vs 0.00180368) [AC: {'B': 0}: 1.1643 fF, {'B': 1}: 1.8037 fF] | 10 % | yes |
+| fault.liberty_text_rise_fall_swapped.heldout.NAND2_X1.B->Y.cell_fall | +91.09 % (+66.94 ps of 73.49 ps) at (0.4214 ns, 0.00155 pF), 18.22 of the allowance | 5 % or 2 ps | yes |
+| fault.liberty_text_stack_min_for_max.heldout.NAND2_X1.B->Y.cell_rise | -25.75 % (-17.61 ps of 68.40 ps) at (0.116 ns, 0.0006139 pF), 5.15 of the allowance | 5 % or 2 ps | yes |
+| fault.liberty_text_wrong_timing_sense.sense.BUF_X1.A->X | simulated positive_unate (output moves +1.795 to +1.800 V for a rising input), Liberty negative_unate | Liberty timing_sense = simulated direction | yes |
 | fault.nand2_pulldown_l_doubled.devices.NAND2_X1 | XMNB: l = 0.3, declared 0.15 | no mismatch | yes |
-| fault.nand2_pulldown_l_doubled.heldout.NAND2_X1.A->Y.cell_fall | +24.94 % (+62.52 ps of 250.72 ps) at (0.01391 ns, 0.04342 pF), 4.99 of the allowance | 5 % or 2 ps | yes |
-| fault.nand2_pulldown_l_doubled.heldout.NAND2_X1.A->Y.fall_transition | +28.12 % (+19.76 ps of 70.27 ps) at (0.01479 ns, 0.008504 pF), 5.62 of the allowance | 5 % or 2 ps | yes |
-| fault.nand2_pulldown_l_doubled.heldout.NAND2_X1.B->Y.cell_fall | +26.90 % (+18.27 ps of 67.93 ps) at (0.01479 ns, 0.008504 pF), 5.38 of the allowance | 5 % or 2 ps | yes |
-| fault.nand2_pulldown_l_doubled.heldout.NAND2_X1.B->Y.fall_transition | +28.25 % (+17.28 ps of 61.18 ps) at (0.06666 ns, 0.007148 pF), 5.65 of the allowance | 5 % or 2 ps | yes |
-| fault.sweep_t_reversed.INV_X1.cell.fall.crossover.1v40 | none in -40..125 C (falling); direct: +13.1782 ps over -40.0..42.5 C (+0.1597 ps/C), +11.8265 ps over 42.5..125.0 C (+0.1434 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| fault.sweep_t_reversed.INV_X1.cell.fall.crossover.1v60 | none in -40..125 C (falling); direct: +12.2129 ps over -40.0..42.5 C (+0.1480 ps/C), +11.7570 ps over 42.5..125.0 C (+0.1425 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| fault.sweep_t_reversed.INV_X1.cell.fall.crossover.1v80 | none in -40..125 C (falling); direct: +11.2361 ps over -40.0..42.5 C (+0.1362 ps/C), +11.3181 ps over 42.5..125.0 C (+0.1372 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| fault.sweep_t_reversed.INV_X1.cell.fall.crossover.1v95 | none in -40..125 C (falling); direct: +10.6727 ps over -40.0..42.5 C (+0.1294 ps/C), +11.0132 ps over 42.5..125.0 C (+0.1335 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| fault.sweep_t_reversed.INV_X1.cell.rise.crossover.1v40 | none in -40..125 C (rising); direct: -67.1719 ps over -40.0..42.5 C (-0.8142 ps/C), -40.8621 ps over 42.5..125.0 C (-0.4953 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| fault.sweep_t_reversed.INV_X1.cell.rise.crossover.1v60 | none in -40..125 C (rising); direct: -30.9304 ps over -40.0..42.5 C (-0.3749 ps/C), -22.0006 ps over 42.5..125.0 C (-0.2667 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| fault.sweep_t_reversed.INV_X1.cell.rise.crossover.1v80 | none in -40..125 C (rising); direct: -16.9688 ps over -40.0..42.5 C (-0.2057 ps/C), -13.3448 ps over 42.5..125.0 C (-0.1618 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| fault.sweep_t_reversed.INV_X1.cell.rise.crossover.1v95 | none in -40..125 C (rising); direct: -11.7034 ps over -40.0..42.5 C (-0.1419 ps/C), -9.7077 ps over 42.5..125.0 C (-0.1177 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| fault.sweep_t_reversed.INV_X1.wire.fall.crossover.1v40 | none in -40..125 C (falling); direct: +1009.1094 ps over -40.0..42.5 C (+12.2316 ps/C), +981.7607 ps over 42.5..125.0 C (+11.9001 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| fault.sweep_t_reversed.INV_X1.wire.fall.crossover.1v60 | none in -40..125 C (falling); direct: +993.0389 ps over -40.0..42.5 C (+12.0368 ps/C), +1028.7475 ps over 42.5..125.0 C (+12.4697 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| fault.sweep_t_reversed.INV_X1.wire.fall.crossover.1v80 | none in -40..125 C (falling); direct: +976.3005 ps over -40.0..42.5 C (+11.8339 ps/C), +1043.7023 ps over 42.5..125.0 C (+12.6509 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| fault.sweep_t_reversed.INV_X1.wire.fall.crossover.1v95 | none in -40..125 C (falling); direct: +969.0075 ps over -40.0..42.5 C (+11.7455 ps/C), +1048.2812 ps over 42.5..125.0 C (+12.7064 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| fault.sweep_t_reversed.INV_X1.wire.rise.crossover.1v40 | none in -40..125 C (rising); direct: -2436.9020 ps over -40.0..42.5 C (-29.5382 ps/C), -1087.8148 ps over 42.5..125.0 C (-13.1856 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| fault.sweep_t_reversed.INV_X1.wire.rise.crossover.1v60 | none in -40..125 C (rising); direct: -767.1586 ps over -40.0..42.5 C (-9.2989 ps/C), -228.7140 ps over 42.5..125.0 C (-2.7723 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| fault.sweep_t_reversed.INV_X1.wire.rise.crossover.1v80 | 50.7 C (min); direct: +5.6130 ps over 35.7..50.7 C (+0.3742 ps/C), +14.7041 ps over 50.7..65.7 C (+0.9803 ps/C); model's signs - + | each side's slope of the model's sign, \|move\| > 0.05 ps (opposite signs) | yes |
-| fault.sweep_t_reversed.INV_X1.wire.rise.crossover.1v95 | none in -40..125 C (falling); direct: +138.4072 ps over -40.0..42.5 C (+1.6777 ps/C), +317.5501 ps over 42.5..125.0 C (+3.8491 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| fault.sweep_t_reversed.INV_X4.cell.fall.crossover.1v40 | none in -40..125 C (falling); direct: +3.3432 ps over -40.0..42.5 C (+0.0405 ps/C), +2.9971 ps over 42.5..125.0 C (+0.0363 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| fault.sweep_t_reversed.INV_X4.cell.fall.crossover.1v60 | none in -40..125 C (falling); direct: +3.1468 ps over -40.0..42.5 C (+0.0381 ps/C), +3.0750 ps over 42.5..125.0 C (+0.0373 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| fault.sweep_t_reversed.INV_X4.cell.fall.crossover.1v80 | none in -40..125 C (falling); direct: +2.9887 ps over -40.0..42.5 C (+0.0362 ps/C), +3.0689 ps over 42.5..125.0 C (+0.0372 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| fault.sweep_t_reversed.INV_X4.cell.fall.crossover.1v95 | none in -40..125 C (falling); direct: +2.9719 ps over -40.0..42.5 C (+0.0360 ps/C), +3.0682 ps over 42.5..125.0 C (+0.0372 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| fault.sweep_t_reversed.INV_X4.cell.rise.crossover.1v40 | none in -40..125 C (rising); direct: -21.2072 ps over -40.0..42.5 C (-0.2571 ps/C), -13.7121 ps over 42.5..125.0 C (-0.1662 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| fault.sweep_t_reversed.INV_X4.cell.rise.crossover.1v60 | none in -40..125 C (rising); direct: -10.5785 ps over -40.0..42.5 C (-0.1282 ps/C), -7.8675 ps over 42.5..125.0 C (-0.0954 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| fault.sweep_t_reversed.INV_X4.cell.rise.crossover.1v80 | none in -40..125 C (rising); direct: -6.2381 ps over -40.0..42.5 C (-0.0756 ps/C), -5.0182 ps over 42.5..125.0 C (-0.0608 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| fault.sweep_t_reversed.INV_X4.cell.rise.crossover.1v95 | none in -40..125 C (rising); direct: -4.4834 ps over -40.0..42.5 C (-0.0543 ps/C), -3.7618 ps over 42.5..125.0 C (-0.0456 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| fault.sweep_t_reversed.INV_X4.wire.fall.crossover.1v40 | none in -40..125 C (falling); direct: +818.8710 ps over -40.0..42.5 C (+9.9257 ps/C), +838.2611 ps over 42.5..125.0 C (+10.1607 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| fault.sweep_t_reversed.INV_X4.wire.fall.crossover.1v60 | none in -40..125 C (falling); direct: +824.8641 ps over -40.0..42.5 C (+9.9984 ps/C), +843.2376 ps over 42.5..125.0 C (+10.2211 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| fault.sweep_t_reversed.INV_X4.wire.fall.crossover.1v80 | none in -40..125 C (falling); direct: +821.5751 ps over -40.0..42.5 C (+9.9585 ps/C), +841.2062 ps over 42.5..125.0 C (+10.1964 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| fault.sweep_t_reversed.INV_X4.wire.fall.crossover.1v95 | none in -40..125 C (falling); direct: +818.7253 ps over -40.0..42.5 C (+9.9239 ps/C), +839.2092 ps over 42.5..125.0 C (+10.1722 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| fault.sweep_t_reversed.INV_X4.wire.rise.crossover.1v40 | 78.1 C (min); direct: +67.6841 ps over 63.1..78.1 C (+4.5123 ps/C), +77.5120 ps over 78.1..93.1 C (+5.1675 ps/C); model's signs - + | each side's slope of the model's sign, \|move\| > 0.05 ps (opposite signs) | yes |
-| fault.sweep_t_reversed.INV_X4.wire.rise.crossover.1v60 | none in -40..125 C (falling); direct: +414.4380 ps over -40.0..42.5 C (+5.0235 ps/C), +593.8621 ps over 42.5..125.0 C (+7.1983 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| fault.sweep_t_reversed.INV_X4.wire.rise.crossover.1v80 | none in -40..125 C (falling); direct: +583.7788 ps over -40.0..42.5 C (+7.0761 ps/C), +667.0231 ps over 42.5..125.0 C (+8.0851 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| fault.sweep_t_reversed.INV_X4.wire.rise.crossover.1v95 | none in -40..125 C (falling); direct: +640.6672 ps over -40.0..42.5 C (+7.7657 ps/C), +693.7599 ps over 42.5..125.0 C (+8.4092 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.nand2_pulldown_l_doubled.heldout.NAND2_X1.A->Y.cell_fall | +24.93 % (+61.91 ps of 248.38 ps) at (0.01391 ns, 0.04342 pF), 4.99 of the allowance | 5 % or 2 ps | yes |
+| fault.nand2_pulldown_l_doubled.heldout.NAND2_X1.A->Y.fall_transition | +28.15 % (+19.44 ps of 69.05 ps) at (0.01479 ns, 0.008504 pF), 5.63 of the allowance | 5 % or 2 ps | yes |
+| fault.nand2_pulldown_l_doubled.heldout.NAND2_X1.B->Y.cell_fall | +26.94 % (+17.70 ps of 65.69 ps) at (0.01479 ns, 0.008504 pF), 5.39 of the allowance | 5 % or 2 ps | yes |
+| fault.nand2_pulldown_l_doubled.heldout.NAND2_X1.B->Y.fall_transition | +28.16 % (+19.44 ps of 69.05 ps) at (0.01479 ns, 0.008504 pF), 5.63 of the allowance | 5 % or 2 ps | yes |
+| fault.sweep_t_reversed.INV_X1.cell.fall.crossover.1v40 | none in -40..125 C (falling); direct: +12.5327 ps over -40.0..42.5 C (+0.1519 ps/C), +11.1525 ps over 42.5..125.0 C (+0.1352 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X1.cell.fall.crossover.1v60 | none in -40..125 C (falling); direct: +11.6743 ps over -40.0..42.5 C (+0.1415 ps/C), +11.1999 ps over 42.5..125.0 C (+0.1358 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X1.cell.fall.crossover.1v80 | none in -40..125 C (falling); direct: +10.7761 ps over -40.0..42.5 C (+0.1306 ps/C), +10.8246 ps over 42.5..125.0 C (+0.1312 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X1.cell.fall.crossover.1v95 | none in -40..125 C (falling); direct: +10.2495 ps over -40.0..42.5 C (+0.1242 ps/C), +10.5530 ps over 42.5..125.0 C (+0.1279 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X1.cell.rise.crossover.1v40 | none in -40..125 C (rising); direct: -92.5379 ps over -40.0..42.5 C (-1.1217 ps/C), -55.4621 ps over 42.5..125.0 C (-0.6723 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X1.cell.rise.crossover.1v60 | none in -40..125 C (rising); direct: -42.3711 ps over -40.0..42.5 C (-0.5136 ps/C), -29.4159 ps over 42.5..125.0 C (-0.3566 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X1.cell.rise.crossover.1v80 | none in -40..125 C (rising); direct: -22.9462 ps over -40.0..42.5 C (-0.2781 ps/C), -17.4488 ps over 42.5..125.0 C (-0.2115 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X1.cell.rise.crossover.1v95 | none in -40..125 C (rising); direct: -15.6830 ps over -40.0..42.5 C (-0.1901 ps/C), -12.5210 ps over 42.5..125.0 C (-0.1518 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X1.wire.fall.crossover.1v40 | none in -40..125 C (falling); direct: +1729.4439 ps over -40.0..42.5 C (+20.9630 ps/C), +1766.8859 ps over 42.5..125.0 C (+21.4168 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X1.wire.fall.crossover.1v60 | none in -40..125 C (falling); direct: +1769.4157 ps over -40.0..42.5 C (+21.4475 ps/C), +1868.2351 ps over 42.5..125.0 C (+22.6453 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X1.wire.fall.crossover.1v80 | none in -40..125 C (falling); direct: +1781.8835 ps over -40.0..42.5 C (+21.5986 ps/C), +1898.1206 ps over 42.5..125.0 C (+23.0075 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X1.wire.fall.crossover.1v95 | none in -40..125 C (falling); direct: +1785.2712 ps over -40.0..42.5 C (+21.6397 ps/C), +1904.5043 ps over 42.5..125.0 C (+23.0849 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X1.wire.rise.crossover.1v40 | none in -40..125 C (rising); direct: -4778.6376 ps over -40.0..42.5 C (-57.9229 ps/C), -2091.0279 ps over 42.5..125.0 C (-25.3458 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X1.wire.rise.crossover.1v60 | -36.1 C (min); direct: -98.9746 ps over -40.0..-36.1 C (-25.5529 ps/C), -354.7088 ps over -36.1..-21.1 C (-23.6473 ps/C); model's signs - + | each side's slope of the model's sign, \|move\| > 0.05 ps (opposite signs) | yes |
+| fault.sweep_t_reversed.INV_X1.wire.rise.crossover.1v80 | 57.5 C (min); direct: +27.9629 ps over 42.5..57.5 C (+1.8642 ps/C), +45.8872 ps over 57.5..72.5 C (+3.0591 ps/C); model's signs - + | each side's slope of the model's sign, \|move\| > 0.05 ps (opposite signs) | yes |
+| fault.sweep_t_reversed.INV_X1.wire.rise.crossover.1v95 | none in -40..125 C (falling); direct: +312.3349 ps over -40.0..42.5 C (+3.7859 ps/C), +674.3442 ps over 42.5..125.0 C (+8.1739 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X4.cell.fall.crossover.1v40 | none in -40..125 C (falling); direct: +3.0524 ps over -40.0..42.5 C (+0.0370 ps/C), +2.7080 ps over 42.5..125.0 C (+0.0328 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X4.cell.fall.crossover.1v60 | none in -40..125 C (falling); direct: +2.9076 ps over -40.0..42.5 C (+0.0352 ps/C), +2.8125 ps over 42.5..125.0 C (+0.0341 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X4.cell.fall.crossover.1v80 | none in -40..125 C (falling); direct: +2.7687 ps over -40.0..42.5 C (+0.0336 ps/C), +2.8084 ps over 42.5..125.0 C (+0.0340 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X4.cell.fall.crossover.1v95 | none in -40..125 C (falling); direct: +2.8030 ps over -40.0..42.5 C (+0.0340 ps/C), +2.8100 ps over 42.5..125.0 C (+0.0341 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X4.cell.rise.crossover.1v40 | none in -40..125 C (rising); direct: -28.0286 ps over -40.0..42.5 C (-0.3397 ps/C), -17.6847 ps over 42.5..125.0 C (-0.2144 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X4.cell.rise.crossover.1v60 | none in -40..125 C (rising); direct: -13.6509 ps over -40.0..42.5 C (-0.1655 ps/C), -9.8880 ps over 42.5..125.0 C (-0.1199 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X4.cell.rise.crossover.1v80 | none in -40..125 C (rising); direct: -7.8368 ps over -40.0..42.5 C (-0.0950 ps/C), -6.1479 ps over 42.5..125.0 C (-0.0745 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X4.cell.rise.crossover.1v95 | none in -40..125 C (rising); direct: -5.5343 ps over -40.0..42.5 C (-0.0671 ps/C), -4.5168 ps over 42.5..125.0 C (-0.0547 ps/C); model's signs + + | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X4.wire.fall.crossover.1v40 | none in -40..125 C (falling); direct: +1574.6733 ps over -40.0..42.5 C (+19.0869 ps/C), +1603.1298 ps over 42.5..125.0 C (+19.4319 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X4.wire.fall.crossover.1v60 | none in -40..125 C (falling); direct: +1574.6000 ps over -40.0..42.5 C (+19.0861 ps/C), +1604.2768 ps over 42.5..125.0 C (+19.4458 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X4.wire.fall.crossover.1v80 | none in -40..125 C (falling); direct: +1567.0210 ps over -40.0..42.5 C (+18.9942 ps/C), +1599.2905 ps over 42.5..125.0 C (+19.3853 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X4.wire.fall.crossover.1v95 | none in -40..125 C (falling); direct: +1562.0987 ps over -40.0..42.5 C (+18.9345 ps/C), +1595.3438 ps over 42.5..125.0 C (+19.3375 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X4.wire.rise.crossover.1v40 | 82.6 C (min); direct: +143.5990 ps over 67.6..82.6 C (+9.5733 ps/C), +160.5874 ps over 82.6..97.6 C (+10.7058 ps/C); model's signs - + | each side's slope of the model's sign, \|move\| > 0.05 ps (opposite signs) | yes |
+| fault.sweep_t_reversed.INV_X4.wire.rise.crossover.1v60 | none in -40..125 C (falling); direct: +848.1242 ps over -40.0..42.5 C (+10.2803 ps/C), +1174.2224 ps over 42.5..125.0 C (+14.2330 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X4.wire.rise.crossover.1v80 | none in -40..125 C (falling); direct: +1163.1695 ps over -40.0..42.5 C (+14.0990 ps/C), +1312.2956 ps over 42.5..125.0 C (+15.9066 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
+| fault.sweep_t_reversed.INV_X4.wire.rise.crossover.1v95 | none in -40..125 C (falling); direct: +1268.1134 ps over -40.0..42.5 C (+15.3711 ps/C), +1363.3402 ps over 42.5..125.0 C (+16.5253 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
 | fault.tc_dropped.wire.r_t.nom.n40C | worst 28.4 % at -40 C (line 4: 368.317 ohm vs ngspice 286.914 ohm); by temperature 28.4 % at -40 C, 1.61 % at 25 C, 18.3 % at 100 C, 23.4 % at 125 C; at 25 C alone, the old check's one temperature and 2 % bound: 1.61 % | 0.1 % | yes |
 | fault.tc_x1000.wire.r_t.nom.n40C | worst 2.83e+04 % at -40 C (line 4: -81034.8 ohm vs ngspice 286.914 ohm); by temperature 2.83e+04 % at -40 C, 1.61e+03 % at 25 C, 1.83e+04 % at 100 C, 2.33e+04 % at 125 C; at 25 C alone, the old check's one temperature and 2 % bound: 1.61e+03 % | 0.1 % | yes |
 | fault.tc_x1_5.wire.r_t.nom.n40C | worst 14.2 % at -40 C (line 4: 246.212 ohm vs ngspice 286.914 ohm); by temperature 14.2 % at -40 C, 0.807 % at 25 C, 9.15 % at 100 C, 11.7 % at 125 C; at 25 C alone, the old check's one temperature and 2 % bound: 0.807 % | 0.1 % | yes |
-| fault.writer_pincap_in_ff.pincap.NAND2_X1.A | +99899.42 % (2.14251 vs 0.00214252) [AC: {'B': 0}: 1.4838 fF, {'B': 1}: 2.1425 fF]; clean run: -0.00 % (0.0021425 vs 0.00214252) [AC: {'B': 0}: 1.4838 fF, {'B': 1}: 2.1425 fF]; also failing: pincap.NAND2_X1.B | 10 % | yes |
-| fault.wrtp_coupling_sign_flipped.wrtp.single.line1.rise.glitch | +820.210 mV (full -465.985, WR-TP 354.225); clean run: +0.080 mV (full -465.985, WR-TP -465.905); also failing: wrtp.single.line1.fall.glitch, wrtp.single.line2.fall.delay, wrtp.single.line2.rise.delay, wrtp.single.line2.rise.slew, wrtp.single.line3.rise.glitch, wrtp.single.line4.rise.glitch | \|err\| <= 36.000 mV | yes |
+| fault.writer_pincap_in_ff.pincap.NAND2_X1.A | +99899.94 % (1.80368 vs 0.00180368) [AC: {'B': 0}: 1.1643 fF, {'B': 1}: 1.8037 fF]; clean run: -0.00 % (0.00180368 vs 0.00180368) [AC: {'B': 0}: 1.1643 fF, {'B': 1}: 1.8037 fF]; also failing: pincap.NAND2_X1.B | 10 % | yes |
+| fault.wrtp_coupling_sign_flipped.wrtp.single.line1.rise.glitch | +1030.148 mV (full -575.727, WR-TP 454.422); clean run: +1.017 mV (full -575.727, WR-TP -574.710); also failing: wrtp.single.line1.fall.glitch, wrtp.single.line2.fall.delay, wrtp.single.line2.rise.delay, wrtp.single.line2.rise.slew, wrtp.single.line3.rise.glitch, wrtp.single.line4.rise.glitch | \|err\| <= 36.000 mV | yes |
 | fd.coupled.met1_2um.n2.positive_real.coupling_1.1 | min eigenvalue -2.075e+04 ohm/m at 1e+12 Hz | >= 0 | yes |
 | fd.coupled.met1_2um.n2.z12.mutual.foreign_pole | 0.0684 | 0.02 | yes |
 | fd.coupled.met1_2um.n2.z12.mutual.no_self_poles | 0.157 | 0.02 | yes |
@@ -913,15 +982,16 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | fd.rc.shunt.kit_dielectric.planted | 1 line(s) | none | yes |
 | fd.rc.shunt.sections.debye_pole | 1 section(s), 0 poles off by 1 | 0 | yes |
 | fd.step.fft_vs_exact.window_short | 49.92 % | 0.5 % | yes |
-| ff_100C_1v95/noise.glitch_past_margin | 0.7685 V | 0.7677 V | yes |
-| ff_100C_1v95/noise.output_past_margin | 0.5781 V | 0.5775 V | yes |
-| ff_100C_1v95/path.fault.max_for_min | +28.96 % against SPICE min 380.3 ps | 10 % | yes |
-| ff_100C_1v95/path.fault.min_for_max | -21.37 % against SPICE max 487.2 ps | 10 % | yes |
-| ff_100C_1v95/path.xtalk.fault.min_spef_for_max | OpenSTA max 185.4 ps with the min SPEF, SPICE max 914.9 ps, -79.74 % | 10 % | yes |
-| ff_100C_1v95/path.xtalk.max.limit.fast | -10.01 % of 914.9 ps | 10 % | yes |
-| ff_100C_1v95/path.xtalk.max.limit.slow | +10.01 % of 914.9 ps | 10 % | yes |
-| ff_100C_1v95/path.xtalk.min.limit.fast | -10.01 % of 167.7 ps | 10 % | yes |
-| ff_100C_1v95/path.xtalk.min.limit.slow | +10.01 % of 167.7 ps | 10 % | yes |
+| ff_100C_1v95/noise.glitch_past_margin | 0.8180 V | 0.8172 V | yes |
+| ff_100C_1v95/noise.output_past_margin | 0.5593 V | 0.5588 V | yes |
+| ff_100C_1v95/path.fault.max_for_min | +28.30 % against SPICE min 199.1 ps | 10 % | yes |
+| ff_100C_1v95/path.fault.min_for_max | -19.93 % against SPICE max 251.2 ps | 10 % | yes |
+| ff_100C_1v95/path.limits.max.fault.path_driver_inv_x1 | driver u_drv2 (INV_X1) load 0.162 pF, max_capacitance 0.08 pF; u_drv2/Y past its max_capacitance 0.08 (0.162015); u_drv3/Y past its max_capacitance 0.08 (0.162015); u_drv1/Y past its max_capacitance 0.08 (0.094972); u_drv4/Y past its max_capacitance 0.08 (0.094972); max path u_drv2 (INV_X1) load 0.162015 pF outside its table 0.001 to 0.08 pF; min path u_drv2 (INV_X1) load 0.162015 pF outside its table 0.001 to 0.08 pF | no violator, no extrapolation | yes |
+| ff_100C_1v95/path.xtalk.fault.min_spef_for_max | OpenSTA max 146.8 ps with the min SPEF, SPICE max 388.4 ps, -62.21 % | 10 % | yes |
+| ff_100C_1v95/path.xtalk.max.limit.fast | -10.01 % of 388.4 ps | 10 % | yes |
+| ff_100C_1v95/path.xtalk.max.limit.slow | +10.01 % of 388.4 ps | 10 % | yes |
+| ff_100C_1v95/path.xtalk.min.limit.fast | -10.01 % of 130.8 ps | 10 % | yes |
+| ff_100C_1v95/path.xtalk.min.limit.slow | +10.01 % of 130.8 ps | 10 % | yes |
 | ff_100C_1v95/views.liberty_header.operating_voltage_off | Liberty operating_conditions voltage: written 1.5, corner 1.95 | 1.95 V | yes |
 | ff_100C_1v95/views.liberty_header.rc_corner_off | Liberty comment rc_corner: written nom, spec min | rc_corner min | yes |
 | ff_100C_1v95/views.liberty_header.reference_liberty_off | Liberty comment reference_liberty: written sky130_fd_sc_hd__tt_025C_1v80.lib, spec sky130_fd_sc_hd__ff_100C_1v95.lib | reference_liberty sky130_fd_sc_hd__ff_100C_1v95.lib | yes |
@@ -934,15 +1004,16 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | ff_100C_1v95/views.spef.r.temperature_plus_1C | SPEF bus1 R 306.817 ohm, ngspice kit resistor at 100 C, rc min 306.012 ohm (+0.263 %, bound 0.1 %) | 0.1 % | yes |
 | ff_100C_1v95/views.spef_header.rc_corner_off | SPEF rc_corner nom, spec pairs ff_100C_1v95 with min | rc_corner min | yes |
 | ff_100C_1v95/views.spef_header.temperature_off | SPEF temperature 25, corner 100.0 | temperature 100.0 | yes |
-| ff_n40C_1v95/noise.glitch_past_margin | 0.8807 V | 0.8798 V | yes |
-| ff_n40C_1v95/noise.output_past_margin | 0.6415 V | 0.6409 V | yes |
-| ff_n40C_1v95/path.fault.max_for_min | +52.53 % against SPICE min 343.4 ps | 10 % | yes |
-| ff_n40C_1v95/path.fault.min_for_max | -34.10 % against SPICE max 522.2 ps | 10 % | yes |
-| ff_n40C_1v95/path.xtalk.fault.min_spef_for_max | OpenSTA max 195.0 ps with the min SPEF, SPICE max 977.6 ps, -80.05 % | 10 % | yes |
-| ff_n40C_1v95/path.xtalk.max.limit.fast | -10.01 % of 977.6 ps | 10 % | yes |
-| ff_n40C_1v95/path.xtalk.max.limit.slow | +10.01 % of 977.6 ps | 10 % | yes |
-| ff_n40C_1v95/path.xtalk.min.limit.fast | -10.01 % of 153.3 ps | 10 % | yes |
-| ff_n40C_1v95/path.xtalk.min.limit.slow | +10.01 % of 153.3 ps | 10 % | yes |
+| ff_n40C_1v95/noise.glitch_past_margin | 0.9120 V | 0.9111 V | yes |
+| ff_n40C_1v95/noise.output_past_margin | 0.6343 V | 0.6336 V | yes |
+| ff_n40C_1v95/path.fault.max_for_min | +46.14 % against SPICE min 181.7 ps | 10 % | yes |
+| ff_n40C_1v95/path.fault.min_for_max | -30.19 % against SPICE max 261.0 ps | 10 % | yes |
+| ff_n40C_1v95/path.limits.max.fault.path_driver_inv_x1 | driver u_drv2 (INV_X1) load 0.1575 pF, max_capacitance 0.08 pF; u_drv2/Y past its max_capacitance 0.08 (0.157527); u_drv3/Y past its max_capacitance 0.08 (0.157527); u_drv1/Y past its max_capacitance 0.08 (0.092691); u_drv4/Y past its max_capacitance 0.08 (0.092691); max path u_drv2 (INV_X1) load 0.157527 pF outside its table 0.001 to 0.08 pF; min path u_drv2 (INV_X1) load 0.157527 pF outside its table 0.001 to 0.08 pF | no violator, no extrapolation | yes |
+| ff_n40C_1v95/path.xtalk.fault.min_spef_for_max | OpenSTA max 149.6 ps with the min SPEF, SPICE max 398.8 ps, -62.50 % | 10 % | yes |
+| ff_n40C_1v95/path.xtalk.max.limit.fast | -10.01 % of 398.8 ps | 10 % | yes |
+| ff_n40C_1v95/path.xtalk.max.limit.slow | +10.01 % of 398.8 ps | 10 % | yes |
+| ff_n40C_1v95/path.xtalk.min.limit.fast | -10.01 % of 119.6 ps | 10 % | yes |
+| ff_n40C_1v95/path.xtalk.min.limit.slow | +10.01 % of 119.6 ps | 10 % | yes |
 | ff_n40C_1v95/views.liberty_header.operating_voltage_off | Liberty operating_conditions voltage: written 1.5, corner 1.95 | 1.95 V | yes |
 | ff_n40C_1v95/views.liberty_header.rc_corner_off | Liberty comment rc_corner: written nom, spec min | rc_corner min | yes |
 | ff_n40C_1v95/views.liberty_header.reference_liberty_off | Liberty comment reference_liberty: written sky130_fd_sc_hd__tt_025C_1v80.lib, spec sky130_fd_sc_hd__ff_n40C_1v95.lib | reference_liberty sky130_fd_sc_hd__ff_n40C_1v95.lib | yes |
@@ -955,32 +1026,32 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | ff_n40C_1v95/views.spef.r.temperature_plus_1C | SPEF bus1 R 195.531 ohm, ngspice kit resistor at -40 C, rc min 194.747 ohm (+0.403 %, bound 0.1 %) | 0.1 % | yes |
 | ff_n40C_1v95/views.spef_header.rc_corner_off | SPEF rc_corner nom, spec pairs ff_n40C_1v95 with min | rc_corner min | yes |
 | ff_n40C_1v95/views.spef_header.temperature_off | SPEF temperature 35, corner -40.0 | temperature -40.0 | yes |
-| input.bus12_segments_0 | exit 2: '/tmp/pytest-of-root/pytest-34/test_bad_input_is_refused_befo0/spec.toml: [buses.bus12] segments = 0: must be a whole number >= 1' | exit 2, one line matching 'spec\\.toml: \\[buses\\.bus12\\] segments = 0: must be a whole number >= 1' | yes |
-| input.corner_unknown | exit 2: "unknown corner 'warm' (the spec /tmp/ci11/spec.toml names: tt_025C_1v80 (nominal), tt_100C_1v80 (hot-nominal), ss_n40C_1v60 (cold-low-supply), ss_100C_1v60 (hot-low-supply), ff_n40C_1v95 (cold-high-supply), ff_100C_1v95 (hot-high-supply); or 'all')" | exit 2, one line matching "unknown corner 'warm'" | yes |
-| input.derate_swapped | exit 2: '/tmp/pytest-of-root/pytest-34/test_bad_input_is_refused_befo2/spec.toml: [derate]: early 1.05 and late 0.95 must satisfy early <= 1 <= late' | exit 2, one line matching '\\[derate\\]: early 1\\.05 and late 0\\.95 must satisfy early <= 1 <= late' | yes |
+| input.bus12_segments_0 | exit 2: '/tmp/pytest-of-root/pytest-33/test_bad_input_is_refused_befo0/spec.toml: [buses.bus12] segments = 0: must be a whole number >= 1' | exit 2, one line matching 'spec\\.toml: \\[buses\\.bus12\\] segments = 0: must be a whole number >= 1' | yes |
+| input.corner_unknown | exit 2: "unknown corner 'warm' (the spec /work/main/spec.toml names: tt_025C_1v80 (nominal), tt_100C_1v80 (hot-nominal), ss_n40C_1v60 (cold-low-supply), ss_100C_1v60 (hot-low-supply), ff_n40C_1v95 (cold-high-supply), ff_100C_1v95 (hot-high-supply); or 'all')" | exit 2, one line matching "unknown corner 'warm'" | yes |
+| input.derate_swapped | exit 2: '/tmp/pytest-of-root/pytest-33/test_bad_input_is_refused_befo2/spec.toml: [derate]: early 1.05 and late 0.95 must satisfy early <= 1 <= late' | exit 2, one line matching '\\[derate\\]: early 1\\.05 and late 0\\.95 must satisfy early <= 1 <= late' | yes |
 | input.jobs_0 | exit 9: "PARTIVOLT_JOBS='0' is not a positive whole number (parallel ngspice runs)" | exit 9, one line matching "PARTIVOLT_JOBS='0' is not a positive whole number" | yes |
 | input.jobs_abc | exit 9: "PARTIVOLT_JOBS='abc' is not a positive whole number (parallel ngspice runs)" | exit 9, one line matching "PARTIVOLT_JOBS='abc' is not a positive whole number" | yes |
 | input.kit_no_tools | exit 7: 'missing tool: ngspice, magic, klayout, netgen, openroad, sta, yosys not on PATH (partivolt kit needs them)' | exit 7, one line matching 'missing tool: ngspice, magic, klayout, netgen, openroad, sta, yosys not on PATH' | yes |
 | input.kit_unknown | exit 3: 'nokit: nokit (no folder /opt/pdk/nokit)' | exit 3, one line matching 'nokit: nokit \\(no folder .*\\)' | yes |
-| input.length_negative | exit 2: '/tmp/pytest-of-root/pytest-34/test_bad_input_is_refused_befo7/spec.toml: [bus] length = -5: must be above 0 um' | exit 2, one line matching 'spec\\.toml: \\[bus\\] length = -5: must be above 0 um' | yes |
-| input.liberty_unknown | exit 2: "/tmp/pytest-of-root/pytest-34/test_bad_input_is_refused_befo8/spec.toml: [corners.tt_025C_1v80] reference_liberty = 'sky130_fd_sc_hd__tt_999C.lib': no such Liberty in /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib" | exit 2, one line matching "reference_liberty = 'sky130_fd_sc_hd__tt_999C\\.lib': no such Liberty in" | yes |
-| input.lines_0 | exit 2: '/tmp/pytest-of-root/pytest-34/test_bad_input_is_refused_befo9/spec.toml: [bus] lines = 0: must be a whole number >= 2' | exit 2, one line matching 'spec\\.toml: \\[bus\\] lines = 0: must be a whole number >= 2' | yes |
-| input.lines_1 | exit 2: '/tmp/pytest-of-root/pytest-34/test_bad_input_is_refused_befo10/spec.toml: [bus] lines = 1: must be a whole number >= 2' | exit 2, one line matching 'spec\\.toml: \\[bus\\] lines = 1: must be a whole number >= 2' | yes |
+| input.length_negative | exit 2: '/tmp/pytest-of-root/pytest-33/test_bad_input_is_refused_befo7/spec.toml: [bus] length = -5: must be above 0 um' | exit 2, one line matching 'spec\\.toml: \\[bus\\] length = -5: must be above 0 um' | yes |
+| input.liberty_unknown | exit 2: "/tmp/pytest-of-root/pytest-33/test_bad_input_is_refused_befo8/spec.toml: [corners.tt_025C_1v80] reference_liberty = 'sky130_fd_sc_hd__tt_999C.lib': no such Liberty in /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib" | exit 2, one line matching "reference_liberty = 'sky130_fd_sc_hd__tt_999C\\.lib': no such Liberty in" | yes |
+| input.lines_0 | exit 2: '/tmp/pytest-of-root/pytest-33/test_bad_input_is_refused_befo9/spec.toml: [bus] lines = 0: must be a whole number >= 2' | exit 2, one line matching 'spec\\.toml: \\[bus\\] lines = 0: must be a whole number >= 2' | yes |
+| input.lines_1 | exit 2: '/tmp/pytest-of-root/pytest-33/test_bad_input_is_refused_befo10/spec.toml: [bus] lines = 1: must be a whole number >= 2' | exit 2, one line matching 'spec\\.toml: \\[bus\\] lines = 1: must be a whole number >= 2' | yes |
 | input.option_unknown | exit 9: 'partivolt: unrecognized arguments: --bogus (see partivolt --help)' | exit 9, one line matching 'partivolt: unrecognized arguments: --bogus \\(see partivolt --help\\)' | yes |
-| input.out_not_writable | exit 8: 'output folder /tmp/pytest-of-root/pytest-34/test_bad_input_is_refused_befo12/plain_file/sub is not writable (a file stands in its path): give a writable one with PARTIVOLT_OUT' | exit 8, one line matching 'output folder .*plain_file/sub is not writable \\(a file stands in its path\\): give a writable one with PARTIVOLT_OUT' | yes |
+| input.out_not_writable | exit 8: 'output folder /tmp/pytest-of-root/pytest-33/test_bad_input_is_refused_befo12/plain_file/sub is not writable (a file stands in its path): give a writable one with PARTIVOLT_OUT' | exit 8, one line matching 'output folder .*plain_file/sub is not writable \\(a file stands in its path\\): give a writable one with PARTIVOLT_OUT' | yes |
 | input.out_read_only_fs | exit 8: 'output folder /proc/partivolt-out is not writable (No such file or directory): give a writable one with PARTIVOLT_OUT' | exit 8, one line matching 'output folder /proc/partivolt-out is not writable' | yes |
-| input.rc_corner_unknown | exit 2: "/tmp/pytest-of-root/pytest-34/test_bad_input_is_refused_befo14/spec.toml: [corners.tt_025C_1v80] rc_corner = 'typ': not one of min, nom, max" | exit 2, one line matching "\\[corners\\.tt_025C_1v80\\] rc_corner = 'typ': not one of min, nom, max" | yes |
-| input.runs_not_writable | exit 8: 'run folder /tmp/pytest-of-root/pytest-34/test_bad_input_is_refused_befo15/plain_file/sub is not writable (a file stands in its path): give a writable one with PARTIVOLT_RUNS' | exit 8, one line matching 'run folder .*plain_file/sub is not writable' | yes |
-| input.section_unknown | exit 2: "/tmp/pytest-of-root/pytest-34/test_bad_input_is_refused_befo16/spec.toml: [corners.tt_025C_1v80] section = 'zz': not a section of sky130A's sky130.lib.spice (it has tt, sf, ff, ss, fs, ll, hh, hl, lh, tt_mm, sf_mm, ff_mm, ss_mm, fs_mm, ll_mm, hh_mm, hl_mm, lh_mm, mc)" | exit 2, one line matching "spec\\.toml: \\[corners\\.tt_025C_1v80\\] section = 'zz': not a section of sky130A's sky130\\.lib\\.spice \\(it has tt, sf, ff, ss, fs" | yes |
-| input.segments_0 | exit 2: '/tmp/pytest-of-root/pytest-34/test_bad_input_is_refused_befo17/spec.toml: [bus] segments = 0: must be a whole number >= 1' | exit 2, one line matching 'spec\\.toml: \\[bus\\] segments = 0: must be a whole number >= 1' | yes |
-| input.slews_not_increasing | exit 2: '/tmp/pytest-of-root/pytest-34/test_bad_input_is_refused_befo18/spec.toml: [characterisation] slews: must be strictly increasing (0.02 then 0.01)' | exit 2, one line matching '\\[characterisation\\] slews: must be strictly increasing \\(0\\.02 then 0\\.01\\)' | yes |
-| input.spec_missing | exit 2: 'no spec file at /tmp/pytest-of-root/pytest-34/test_bad_input_is_refused_befo19/none.toml' | exit 2, one line matching 'no spec file at .*none\\.toml' | yes |
+| input.rc_corner_unknown | exit 2: "/tmp/pytest-of-root/pytest-33/test_bad_input_is_refused_befo14/spec.toml: [corners.tt_025C_1v80] rc_corner = 'typ': not one of min, nom, max" | exit 2, one line matching "\\[corners\\.tt_025C_1v80\\] rc_corner = 'typ': not one of min, nom, max" | yes |
+| input.runs_not_writable | exit 8: 'run folder /tmp/pytest-of-root/pytest-33/test_bad_input_is_refused_befo15/plain_file/sub is not writable (a file stands in its path): give a writable one with PARTIVOLT_RUNS' | exit 8, one line matching 'run folder .*plain_file/sub is not writable' | yes |
+| input.section_unknown | exit 2: "/tmp/pytest-of-root/pytest-33/test_bad_input_is_refused_befo16/spec.toml: [corners.tt_025C_1v80] section = 'zz': not a section of sky130A's sky130.lib.spice (it has tt, sf, ff, ss, fs, ll, hh, hl, lh, tt_mm, sf_mm, ff_mm, ss_mm, fs_mm, ll_mm, hh_mm, hl_mm, lh_mm, mc)" | exit 2, one line matching "spec\\.toml: \\[corners\\.tt_025C_1v80\\] section = 'zz': not a section of sky130A's sky130\\.lib\\.spice \\(it has tt, sf, ff, ss, fs" | yes |
+| input.segments_0 | exit 2: '/tmp/pytest-of-root/pytest-33/test_bad_input_is_refused_befo17/spec.toml: [bus] segments = 0: must be a whole number >= 1' | exit 2, one line matching 'spec\\.toml: \\[bus\\] segments = 0: must be a whole number >= 1' | yes |
+| input.slews_not_increasing | exit 2: '/tmp/pytest-of-root/pytest-33/test_bad_input_is_refused_befo18/spec.toml: [characterisation] slews: must be strictly increasing (0.02 then 0.01)' | exit 2, one line matching '\\[characterisation\\] slews: must be strictly increasing \\(0\\.02 then 0\\.01\\)' | yes |
+| input.spec_missing | exit 2: 'no spec file at /tmp/pytest-of-root/pytest-33/test_bad_input_is_refused_befo19/none.toml' | exit 2, one line matching 'no spec file at .*none\\.toml' | yes |
 | input.sweep_no_ngspice | exit 7: 'missing tool: ngspice not on PATH (partivolt sweep needs them)' | exit 7, one line matching 'missing tool: ngspice not on PATH' | yes |
-| input.temperature_missing | exit 2: '/tmp/pytest-of-root/pytest-34/test_bad_input_is_refused_befo21/spec.toml: [corners.tt_025C_1v80]: missing temperature' | exit 2, one line matching 'spec\\.toml: \\[corners\\.tt_025C_1v80\\]: missing temperature' | yes |
-| input.temperature_text | exit 2: "/tmp/pytest-of-root/pytest-34/test_bad_input_is_refused_befo22/spec.toml: [corners.tt_025C_1v80] temperature = 'warm': must be a number in C" | exit 2, one line matching "spec\\.toml: \\[corners\\.tt_025C_1v80\\] temperature = 'warm': must be a number in C" | yes |
-| input.toml_syntax | exit 2: '/tmp/pytest-of-root/pytest-34/test_bad_input_is_refused_befo23/spec.toml: line 85, column 9: TOML syntax error: Invalid value' | exit 2, one line matching 'spec\\.toml: line \\d+, column \\d+: TOML syntax error: Invalid value' | yes |
+| input.temperature_missing | exit 2: '/tmp/pytest-of-root/pytest-33/test_bad_input_is_refused_befo21/spec.toml: [corners.tt_025C_1v80]: missing temperature' | exit 2, one line matching 'spec\\.toml: \\[corners\\.tt_025C_1v80\\]: missing temperature' | yes |
+| input.temperature_text | exit 2: "/tmp/pytest-of-root/pytest-33/test_bad_input_is_refused_befo22/spec.toml: [corners.tt_025C_1v80] temperature = 'warm': must be a number in C" | exit 2, one line matching "spec\\.toml: \\[corners\\.tt_025C_1v80\\] temperature = 'warm': must be a number in C" | yes |
+| input.toml_syntax | exit 2: '/tmp/pytest-of-root/pytest-33/test_bad_input_is_refused_befo23/spec.toml: line 88, column 9: TOML syntax error: Invalid value' | exit 2, one line matching 'spec\\.toml: line \\d+, column \\d+: TOML syntax error: Invalid value' | yes |
 | input.tools_missing | exit 7: 'missing tool: magic, klayout, netgen, openroad, yosys not on PATH (partivolt run needs them)' | exit 7, one line matching 'missing tool: magic, klayout, netgen, openroad, yosys not on PATH \\(partivolt run needs them\\)' | yes |
-| input.vdd_negative | exit 2: '/tmp/pytest-of-root/pytest-34/test_bad_input_is_refused_befo25/spec.toml: [corners.tt_025C_1v80] vdd = -1.8: must be above 0 V' | exit 2, one line matching 'spec\\.toml: \\[corners\\.tt_025C_1v80\\] vdd = -1\\.8: must be above 0 V' | yes |
+| input.vdd_negative | exit 2: '/tmp/pytest-of-root/pytest-33/test_bad_input_is_refused_befo25/spec.toml: [corners.tt_025C_1v80] vdd = -1.8: must be above 0 V' | exit 2, one line matching 'spec\\.toml: \\[corners\\.tt_025C_1v80\\] vdd = -1\\.8: must be above 0 V' | yes |
 | layout.narrow_gap.klayout_drc | gap 0.135 um: 1 violation(s) {'m1.2': 1} | spacing >= 0.14 um, 0 errors | yes |
 | layout.narrow_gap.magic_drc | gap 0.135 um: 2 error(s), (met1.2) reported | spacing >= 0.14 um, 0 errors | yes |
 | layout.narrow_width.klayout_drc | width 0.135 um: 1 violation(s) {'m1.1': 1} | width >= 0.14 um, 0 errors | yes |
@@ -996,38 +1067,38 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | limit.devices.NAND2_X1.ports B A Y | ports B A Y VPWR VGND VPB VNB, declared A B Y VPWR VGND VPB VNB | no mismatch | yes |
 | limit.function.high | {'A': 1}: simulated 1.618 V, Liberty says 1 | output > 0.9 VDD for 1, < 0.1 VDD for 0, as the function says | yes |
 | limit.function.low | {'A': 0}: simulated 0.182 V, Liberty says 0 | output > 0.9 VDD for 1, < 0.1 VDD for 0, as the function says | yes |
-| limit.heldout.INV_X1.A.cell_fall.fast.abs | -9.44 % (-2.00 ps of 21.22 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.INV_X1.A.cell_fall.fast.rel | -5.01 % (-26.23 ps of 524.15 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.INV_X1.A.cell_fall.slow.abs | +9.44 % (+2.00 ps of 21.22 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.INV_X1.A.cell_fall.slow.rel | +5.00 % (+26.23 ps of 524.15 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.INV_X1.A.cell_rise.fast.abs | -6.98 % (-2.00 ps of 28.67 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.INV_X1.A.cell_rise.fast.rel | -5.01 % (-36.70 ps of 733.23 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.INV_X1.A.cell_rise.slow.abs | +6.98 % (+2.00 ps of 28.67 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.INV_X1.A.cell_rise.slow.rel | +5.01 % (+36.70 ps of 733.23 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.INV_X1.A.fall_transition.fast.abs | -15.85 % (-2.00 ps of 12.63 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.INV_X1.A.fall_transition.fast.rel | -5.01 % (-21.10 ps of 421.48 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.INV_X1.A.fall_transition.slow.abs | +15.85 % (+2.00 ps of 12.63 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.INV_X1.A.fall_transition.slow.rel | +5.01 % (+21.10 ps of 421.48 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.INV_X1.A.rise_transition.fast.abs | -10.12 % (-2.00 ps of 19.78 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.INV_X1.A.rise_transition.fast.rel | -5.00 % (-29.74 ps of 594.20 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.INV_X1.A.rise_transition.slow.abs | +10.12 % (+2.00 ps of 19.78 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.INV_X1.A.rise_transition.slow.rel | +5.00 % (+29.74 ps of 594.20 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.NAND2_X1.B.cell_fall.fast.abs | -6.57 % (-2.00 ps of 30.45 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.NAND2_X1.B.cell_fall.fast.rel | -5.00 % (-18.98 ps of 379.14 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.NAND2_X1.B.cell_fall.slow.abs | +6.57 % (+2.00 ps of 30.45 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.NAND2_X1.B.cell_fall.slow.rel | +5.00 % (+18.98 ps of 379.14 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.NAND2_X1.B.cell_rise.fast.abs | -6.12 % (-2.00 ps of 32.70 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.NAND2_X1.B.cell_rise.fast.rel | -5.00 % (-23.94 ps of 478.37 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.NAND2_X1.B.cell_rise.slow.abs | +6.12 % (+2.00 ps of 32.70 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.NAND2_X1.B.cell_rise.slow.rel | +5.01 % (+23.94 ps of 478.37 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.NAND2_X1.B.fall_transition.fast.abs | -9.23 % (-2.00 ps of 21.70 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.NAND2_X1.B.fall_transition.fast.rel | -5.00 % (-16.02 ps of 320.00 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.NAND2_X1.B.fall_transition.slow.abs | +9.23 % (+2.00 ps of 21.70 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.NAND2_X1.B.fall_transition.slow.rel | +5.00 % (+16.02 ps of 320.00 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.NAND2_X1.B.rise_transition.fast.abs | -6.75 % (-2.00 ps of 29.66 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.NAND2_X1.B.rise_transition.fast.rel | -5.00 % (-19.86 ps of 396.80 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.NAND2_X1.B.rise_transition.slow.abs | +6.75 % (+2.00 ps of 29.66 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.NAND2_X1.B.rise_transition.slow.rel | +5.00 % (+19.86 ps of 396.80 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.INV_X1.A.cell_fall.fast.abs | -10.10 % (-2.00 ps of 19.83 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.INV_X1.A.cell_fall.fast.rel | -5.01 % (-26.14 ps of 522.24 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.INV_X1.A.cell_fall.slow.abs | +10.10 % (+2.00 ps of 19.83 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.INV_X1.A.cell_fall.slow.rel | +5.01 % (+26.14 ps of 522.24 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.INV_X1.A.cell_rise.fast.abs | -6.11 % (-2.00 ps of 32.78 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.INV_X1.A.cell_rise.fast.rel | -5.00 % (-43.62 ps of 871.49 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.INV_X1.A.cell_rise.slow.abs | +6.11 % (+2.00 ps of 32.78 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.INV_X1.A.cell_rise.slow.rel | +5.00 % (+43.62 ps of 871.49 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.INV_X1.A.fall_transition.fast.abs | -16.21 % (-2.00 ps of 12.35 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.INV_X1.A.fall_transition.fast.rel | -5.00 % (-21.12 ps of 421.95 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.INV_X1.A.fall_transition.slow.abs | +16.21 % (+2.00 ps of 12.35 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.INV_X1.A.fall_transition.slow.rel | +5.00 % (+21.12 ps of 421.95 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.INV_X1.A.rise_transition.fast.abs | -9.36 % (-2.00 ps of 21.38 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.INV_X1.A.rise_transition.fast.rel | -5.01 % (-35.42 ps of 707.67 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.INV_X1.A.rise_transition.slow.abs | +9.36 % (+2.00 ps of 21.38 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.INV_X1.A.rise_transition.slow.rel | +5.01 % (+35.42 ps of 707.67 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.NAND2_X1.B.cell_fall.fast.abs | -7.04 % (-2.00 ps of 28.44 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.NAND2_X1.B.cell_fall.fast.rel | -5.00 % (-18.83 ps of 376.25 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.NAND2_X1.B.cell_fall.slow.abs | +7.04 % (+2.00 ps of 28.44 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.NAND2_X1.B.cell_fall.slow.rel | +5.00 % (+18.83 ps of 376.25 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.NAND2_X1.B.cell_rise.fast.abs | -6.26 % (-2.00 ps of 32.00 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.NAND2_X1.B.cell_rise.fast.rel | -5.00 % (-28.77 ps of 574.86 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.NAND2_X1.B.cell_rise.slow.abs | +6.26 % (+2.00 ps of 32.00 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.NAND2_X1.B.cell_rise.slow.rel | +5.00 % (+28.77 ps of 574.86 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.NAND2_X1.B.fall_transition.fast.abs | -9.78 % (-2.00 ps of 20.47 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.NAND2_X1.B.fall_transition.fast.rel | -5.01 % (-15.95 ps of 318.78 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.NAND2_X1.B.fall_transition.slow.abs | +9.78 % (+2.00 ps of 20.47 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.NAND2_X1.B.fall_transition.slow.rel | +5.01 % (+15.95 ps of 318.78 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.NAND2_X1.B.rise_transition.fast.abs | -5.17 % (-2.00 ps of 38.76 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.NAND2_X1.B.rise_transition.fast.rel | -5.00 % (-25.51 ps of 509.61 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.NAND2_X1.B.rise_transition.slow.abs | +5.17 % (+2.00 ps of 38.76 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.NAND2_X1.B.rise_transition.slow.rel | +5.00 % (+25.51 ps of 509.61 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
 | limit.kitref.fast | 25.02 % (signed median -25.02 %, 9 points) | 25 % | yes |
 | limit.kitref.slow | 25.02 % (signed median +25.02 %, 9 points) | 25 % | yes |
 | limit.lvtref.cell_fall.high | median lvt / svt twin 1.000 (9 points, 1.000 to 1.000) | 0.45 to 1 | yes |
@@ -1038,43 +1109,90 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | limit.lvtref.fall_transition.low | median lvt / svt twin 0.700 (9 points, 0.700 to 0.700) | 0.7 to 1.3 | yes |
 | limit.lvtref.rise_transition.high | median lvt / svt twin 0.850 (9 points, 0.850 to 0.850) | 0.4 to 0.85 | yes |
 | limit.lvtref.rise_transition.low | median lvt / svt twin 0.400 (9 points, 0.400 to 0.400) | 0.4 to 0.85 | yes |
-| limit.pincap.large | +10.01 % (0.00235699 vs 0.00214252) [AC: no side input: 2.1425 fF] | 10 % | yes |
-| limit.pincap.small | -10.01 % (0.00192805 vs 0.00214252) [AC: no side input: 2.1425 fF] | 10 % | yes |
+| limit.pincap.large | +10.01 % (0.00198422 vs 0.00180368) [AC: no side input: 1.8037 fF] | 10 % | yes |
+| limit.pincap.small | -10.01 % (0.00162313 vs 0.00180368) [AC: no side input: 1.8037 fF] | 10 % | yes |
 | limit.sense.swing | simulated non_unate (output moves +1.618 to +1.618 V for a rising input), Liberty positive_unate | Liberty timing_sense = simulated direction | yes |
+| limit.sizing.BUF_X1.nfet.above | MN1: w = 0.53 um in cells.toml, the rule gives 0.52 um; MN2: w = 0.53 um in cells.toml, the rule gives 0.52 um | = the rule's, each finger rounded to 0.01 um | yes |
+| limit.sizing.BUF_X1.nfet.below | MN1: w = 0.51 um in cells.toml, the rule gives 0.52 um; MN2: w = 0.51 um in cells.toml, the rule gives 0.52 um | = the rule's, each finger rounded to 0.01 um | yes |
+| limit.sizing.BUF_X1.pfet.above | MP1: w = 0.59 um in cells.toml, the rule gives 0.58 um; MP2: w = 0.59 um in cells.toml, the rule gives 0.58 um | = the rule's, each finger rounded to 0.01 um | yes |
+| limit.sizing.BUF_X1.pfet.below | MP1: w = 0.57 um in cells.toml, the rule gives 0.58 um; MP2: w = 0.57 um in cells.toml, the rule gives 0.58 um | = the rule's, each finger rounded to 0.01 um | yes |
+| limit.sizing.INV_X1.nfet.above | MN: w = 0.66 um in cells.toml, the rule gives 0.65 um | = the rule's, each finger rounded to 0.01 um | yes |
+| limit.sizing.INV_X1.nfet.below | MN: w = 0.64 um in cells.toml, the rule gives 0.65 um | = the rule's, each finger rounded to 0.01 um | yes |
+| limit.sizing.INV_X1.pfet.above | MP: w = 0.72 um in cells.toml, the rule gives 0.71 um | = the rule's, each finger rounded to 0.01 um | yes |
+| limit.sizing.INV_X1.pfet.below | MP: w = 0.7 um in cells.toml, the rule gives 0.71 um | = the rule's, each finger rounded to 0.01 um | yes |
+| limit.sizing.INV_X4.nfet.above | MN: w = 2.61 um in cells.toml, the rule gives 2.6 um | = the rule's, each finger rounded to 0.01 um | yes |
+| limit.sizing.INV_X4.nfet.below | MN: w = 2.59 um in cells.toml, the rule gives 2.6 um | = the rule's, each finger rounded to 0.01 um | yes |
+| limit.sizing.INV_X4.pfet.above | MP: w = 2.85 um in cells.toml, the rule gives 2.84 um | = the rule's, each finger rounded to 0.01 um | yes |
+| limit.sizing.INV_X4.pfet.below | MP: w = 2.83 um in cells.toml, the rule gives 2.84 um | = the rule's, each finger rounded to 0.01 um | yes |
+| limit.sizing.NAND2_X1.nfet.above | MNA: w = 0.66 um in cells.toml, the rule gives 0.65 um; MNB: w = 0.66 um in cells.toml, the rule gives 0.65 um | = the rule's, each finger rounded to 0.01 um | yes |
+| limit.sizing.NAND2_X1.nfet.below | MNA: w = 0.64 um in cells.toml, the rule gives 0.65 um; MNB: w = 0.64 um in cells.toml, the rule gives 0.65 um | = the rule's, each finger rounded to 0.01 um | yes |
+| limit.sizing.NAND2_X1.pfet.above | MPA: w = 0.72 um in cells.toml, the rule gives 0.71 um; MPB: w = 0.72 um in cells.toml, the rule gives 0.71 um | = the rule's, each finger rounded to 0.01 um | yes |
+| limit.sizing.NAND2_X1.pfet.below | MPA: w = 0.7 um in cells.toml, the rule gives 0.71 um; MPB: w = 0.7 um in cells.toml, the rule gives 0.71 um | = the rule's, each finger rounded to 0.01 um | yes |
+| limit.sizing.NOR2_X1.nfet.above | MNA: w = 0.66 um in cells.toml, the rule gives 0.65 um; MNB: w = 0.66 um in cells.toml, the rule gives 0.65 um | = the rule's, each finger rounded to 0.01 um | yes |
+| limit.sizing.NOR2_X1.nfet.below | MNA: w = 0.64 um in cells.toml, the rule gives 0.65 um; MNB: w = 0.64 um in cells.toml, the rule gives 0.65 um | = the rule's, each finger rounded to 0.01 um | yes |
+| limit.sizing.NOR2_X1.pfet.above | MPA: w = 0.75 um in cells.toml, the rule gives 0.74 um; MPB: w = 0.75 um in cells.toml, the rule gives 0.74 um | = the rule's, each finger rounded to 0.01 um | yes |
+| limit.sizing.NOR2_X1.pfet.below | MPA: w = 0.73 um in cells.toml, the rule gives 0.74 um; MPB: w = 0.73 um in cells.toml, the rule gives 0.74 um | = the rule's, each finger rounded to 0.01 um | yes |
 | lint.attribute | cell INV_X1: unknown attribute 'aera' | lint clean | yes |
 | lint.direction | cell INV_X1 pin Y: no direction | lint clean | yes |
 | lint.duplicate_cell | cell INV_X1: duplicate cell | lint clean | yes |
 | lint.function | cell INV_X1 pin Y: function names 'Z', not an input pin of the cell | lint clean | yes |
 | lint.function_on_output | cell NAND2_X1 pin Y: function names 'Y', not an input pin of the cell | lint clean | yes |
 | lint.group | cell INV_X1: unknown group 'bundle' | lint clean | yes |
-| lint.increasing_limit | index_1 0.02, 0.02: ['lu_table_template delay_8x7 index_1: indices not strictly increasing: [0.02, 0.02, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5]'] | strictly increasing | yes |
-| lint.index_order | lu_table_template delay_8x7 index_1: indices not strictly increasing: [0.02, 0.085, 0.04, 0.175, 0.36, 0.73, 1.05, 1.5] | lint clean | yes |
-| lint.index_repeat | lu_table_template delay_8x7 index_1: indices not strictly increasing: [0.02, 0.02, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5] | lint clean | yes |
+| lint.increasing_limit | index_1 0.01, 0.01: ['lu_table_template delay_9x9_80ff index_1: indices not strictly increasing: [0.01, 0.01, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5]'] | strictly increasing | yes |
+| lint.index_order | lu_table_template delay_9x9_80ff index_1: indices not strictly increasing: [0.01, 0.04, 0.02, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5] | lint clean | yes |
+| lint.index_repeat | lu_table_template delay_9x9_80ff index_1: indices not strictly increasing: [0.01, 0.01, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5] | lint clean | yes |
 | lint.infinite | cell INV_X1 pin Y timing 0 rise_transition: non-finite value | lint clean | yes |
-| lint.negative | cell INV_X1 pin Y timing 0 rise_transition: negative value -0.0168697 | lint clean | yes |
+| lint.negative | cell INV_X1 pin Y timing 0 rise_transition: negative value -0.02147964 | lint clean | yes |
 | lint.negative_limit | first value -1e-9: ['cell INV_X1 pin Y timing 0 rise_transition: negative value -1e-09'] | value >= 0 | yes |
 | lint.no_related_pin | cell INV_X1 pin Y timing 0: no related_pin | lint clean | yes |
 | lint.non-finite | cell INV_X1 pin Y timing 0 rise_transition: non-finite value | lint clean | yes |
 | lint.related_pin | cell INV_X1 pin Y timing 0: related_pin 'Q' is not a pin of the cell | lint clean | yes |
-| lint.semicolon | line 43: statement does not end with ';': area : 3.7536 | lint clean | yes |
-| lint.shape | cell INV_X1 pin Y timing 0 rise_transition: values are 8 rows of [6, 7], indices want 8 x 7 | lint clean | yes |
-| lint.syntax | does not parse: Error on line 270, position 9: UnexpectedToken("'(' \| ':'", 'area') | lint clean | yes |
+| lint.semicolon | line 49: statement does not end with ';': area : 3.7536 | lint clean | yes |
+| lint.shape | cell INV_X1 pin Y timing 0 rise_transition: values are 9 rows of [8, 9], indices want 9 x 9 | lint clean | yes |
+| lint.syntax | does not parse: Error on line 376, position 9: UnexpectedToken("'(' \| ':'", 'area') | lint clean | yes |
 | lint.template | cell INV_X1 pin Y timing 0 cell_rise: template 'delay_99x99' is not defined | lint clean | yes |
 | lint.threshold | library: no slew_upper_threshold_pct_fall | lint clean | yes |
-| noise.planted_grounded_coupling | 1011.5 mV | 36.0 mV | yes |
+| noise.planted_grounded_coupling | 1104.5 mV | 36.0 mV | yes |
 | noise.wrtp_glitch_past_bound | 36.04 mV | 36.0 mV | yes |
 | path.limit.fast | -10.01 % | 10 % | yes |
 | path.limit.slow | +10.01 % | 10 % | yes |
-| path.spef_missing_bus3 | notated and 1 partially unannotated drivers with /tmp/pytest-of-root/pytest-34/test_spef_missing_a_bus_net_is0/cut.spef: | every driver annotated | yes |
-| ss_100C_1v60/noise.glitch_past_margin | 0.6394 V | 0.6388 V | yes |
-| ss_100C_1v60/noise.output_past_margin | 0.6425 V | 0.6419 V | yes |
-| ss_100C_1v60/path.fault.max_for_min | +28.46 % against SPICE min 800.0 ps | 10 % | yes |
-| ss_100C_1v60/path.fault.min_for_max | -20.94 % against SPICE max 1016.1 ps | 10 % | yes |
-| ss_100C_1v60/path.xtalk.fault.min_spef_for_max | OpenSTA max 358.2 ps with the min SPEF, SPICE max 1882.0 ps, -80.97 % | 10 % | yes |
-| ss_100C_1v60/path.xtalk.max.limit.fast | -10.01 % of 1882.0 ps | 10 % | yes |
-| ss_100C_1v60/path.xtalk.max.limit.slow | +10.01 % of 1882.0 ps | 10 % | yes |
-| ss_100C_1v60/path.xtalk.min.limit.fast | -10.01 % of 327.2 ps | 10 % | yes |
-| ss_100C_1v60/path.xtalk.min.limit.slow | +10.01 % of 327.2 ps | 10 % | yes |
+| path.limits.comparator.max.u_drv2.load.high | max path u_drv2 (INV_X4) load 0.320032 pF outside its table 0.002 to 0.32 pF | inside the table | yes |
+| path.limits.comparator.max.u_drv2.load.low | max path u_drv2 (INV_X4) load 0.0019998 pF outside its table 0.002 to 0.32 pF | inside the table | yes |
+| path.limits.comparator.max.u_drv2.slew.high | max path u_drv2 (INV_X4) input slew 1.50015 ns outside its table 0.01 to 1.5 ns | inside the table | yes |
+| path.limits.comparator.max.u_drv2.slew.low | max path u_drv2 (INV_X4) input slew 0.009999 ns outside its table 0.01 to 1.5 ns | inside the table | yes |
+| path.limits.comparator.max.u_rcv2.load.high | max path u_rcv2 (INV_X1) load 0.080008 pF outside its table 0.0005 to 0.08 pF | inside the table | yes |
+| path.limits.comparator.max.u_rcv2.load.low | max path u_rcv2 (INV_X1) load 0.00049995 pF outside its table 0.0005 to 0.08 pF | inside the table | yes |
+| path.limits.comparator.max.u_rcv2.slew.high | max path u_rcv2 (INV_X1) input slew 1.50015 ns outside its table 0.01 to 1.5 ns | inside the table | yes |
+| path.limits.comparator.max.u_rcv2.slew.low | max path u_rcv2 (INV_X1) input slew 0.009999 ns outside its table 0.01 to 1.5 ns | inside the table | yes |
+| path.limits.comparator.min.u_drv2.load.high | min path u_drv2 (INV_X4) load 0.320032 pF outside its table 0.002 to 0.32 pF | inside the table | yes |
+| path.limits.comparator.min.u_drv2.load.low | min path u_drv2 (INV_X4) load 0.0019998 pF outside its table 0.002 to 0.32 pF | inside the table | yes |
+| path.limits.comparator.min.u_drv2.slew.high | min path u_drv2 (INV_X4) input slew 1.50015 ns outside its table 0.01 to 1.5 ns | inside the table | yes |
+| path.limits.comparator.min.u_drv2.slew.low | min path u_drv2 (INV_X4) input slew 0.009999 ns outside its table 0.01 to 1.5 ns | inside the table | yes |
+| path.limits.comparator.min.u_rcv2.load.high | min path u_rcv2 (INV_X1) load 0.080008 pF outside its table 0.0005 to 0.08 pF | inside the table | yes |
+| path.limits.comparator.min.u_rcv2.load.low | min path u_rcv2 (INV_X1) load 0.00049995 pF outside its table 0.0005 to 0.08 pF | inside the table | yes |
+| path.limits.comparator.min.u_rcv2.slew.high | min path u_rcv2 (INV_X1) input slew 1.50015 ns outside its table 0.01 to 1.5 ns | inside the table | yes |
+| path.limits.comparator.min.u_rcv2.slew.low | min path u_rcv2 (INV_X1) input slew 0.009999 ns outside its table 0.01 to 1.5 ns | inside the table | yes |
+| path.limits.input.a_path_with_no_pin | refused: lists no cell pin | refused | yes |
+| path.limits.input.garbled_violator | refused: cannot read the line | refused | yes |
+| path.limits.input.no_check_types_block | refused: no report_check_types block | refused | yes |
+| path.limits.input.no_min_path | refused: no max and min path report | refused | yes |
+| path.limits.input.unknown_heading | refused: cannot read the line | refused | yes |
+| path.spef_missing_bus3 | notated and 1 partially unannotated drivers with /tmp/pytest-of-root/pytest-33/test_spef_missing_a_bus_net_is0/cut.spef: | every driver annotated | yes |
+| sizing.current.fault.INV_X1.pmos_tied_off | pull-up 1.48e-10 A against 0.000134 A | 1 % | yes |
+| sizing.current.fault.NAND2_X1.pmos_kit_widths | pull-up +36.81 % | 1 % | yes |
+| sizing.current.fault.NAND2_X1.pmos_two_steps | pull-up +2.39 % | 1 % | yes |
+| sizing.current.limit.strong | +1.01 % of 133.73 uA | 1 % | yes |
+| sizing.current.limit.weak | -1.01 % of 133.73 uA | 1 % | yes |
+| ss_100C_1v60/noise.glitch_past_margin | 0.6692 V | 0.6685 V | yes |
+| ss_100C_1v60/noise.output_past_margin | 0.6266 V | 0.6260 V | yes |
+| ss_100C_1v60/path.fault.max_for_min | +34.76 % against SPICE min 411.3 ps | 10 % | yes |
+| ss_100C_1v60/path.fault.min_for_max | -26.23 % against SPICE max 549.7 ps | 10 % | yes |
+| ss_100C_1v60/path.limits.max.fault.path_driver_inv_x1 | driver u_drv2 (INV_X1) load 0.1845 pF, max_capacitance 0.08 pF; u_rcv2/A past its max_transition 1.5 (2.71729); u_rcv3/A past its max_transition 1.5 (2.71729); u_drv2/Y past its max_transition 1.5 (2.71508); u_drv3/Y past its max_transition 1.5 (2.71508); u_rcv1/A past its max_transition 1.5 (1.59276); u_rcv4/A past its max_transition 1.5 (1.59276); u_drv1/Y past its max_transition 1.5 (1.59146); u_drv4/Y past its max_transition 1.5 (1.59146); u_drv2/Y past its max_capacitance 0.08 (0.184493); u_drv3/Y past its max_capacitance 0.08 (0.184493); u_drv1/Y past its max_capacitance 0.08 (0.107804); u_drv4/Y past its max_capacitance 0.08 (0.107804); max path u_drv2 (INV_X1) load 0.184492 pF outside its table 0.001 to 0.08 pF; max path u_rcv2 (INV_X1) input slew 2.71729 ns outside its table 0.01 to 1.5 ns; min path u_drv2 (INV_X1) load 0.184493 pF outside its table 0.001 to 0.08 pF | no violator, no extrapolation | yes |
+| ss_100C_1v60/path.xtalk.fault.min_spef_for_max | OpenSTA max 295.3 ps with the min SPEF, SPICE max 854.6 ps, -65.44 % | 10 % | yes |
+| ss_100C_1v60/path.xtalk.max.limit.fast | -10.01 % of 854.6 ps | 10 % | yes |
+| ss_100C_1v60/path.xtalk.max.limit.slow | +10.01 % of 854.6 ps | 10 % | yes |
+| ss_100C_1v60/path.xtalk.min.limit.fast | -10.01 % of 257.2 ps | 10 % | yes |
+| ss_100C_1v60/path.xtalk.min.limit.slow | +10.01 % of 257.2 ps | 10 % | yes |
 | ss_100C_1v60/views.liberty_header.operating_voltage_off | Liberty operating_conditions voltage: written 1.5, corner 1.6 | 1.6 V | yes |
 | ss_100C_1v60/views.liberty_header.rc_corner_off | Liberty comment rc_corner: written min, spec max | rc_corner max | yes |
 | ss_100C_1v60/views.liberty_header.reference_liberty_off | Liberty comment reference_liberty: written sky130_fd_sc_hd__tt_025C_1v80.lib, spec sky130_fd_sc_hd__ss_100C_1v60.lib | reference_liberty sky130_fd_sc_hd__ss_100C_1v60.lib | yes |
@@ -1087,15 +1205,16 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | ss_100C_1v60/views.spef.r.temperature_plus_1C | SPEF bus1 R 692.761 ohm, ngspice kit resistor at 100 C, rc max 690.942 ohm (+0.263 %, bound 0.1 %) | 0.1 % | yes |
 | ss_100C_1v60/views.spef_header.rc_corner_off | SPEF rc_corner min, spec pairs ss_100C_1v60 with max | rc_corner max | yes |
 | ss_100C_1v60/views.spef_header.temperature_off | SPEF temperature 25, corner 100.0 | temperature 100.0 | yes |
-| ss_n40C_1v60/noise.glitch_past_margin | 0.7662 V | 0.7654 V | yes |
-| ss_n40C_1v60/noise.output_past_margin | 0.6456 V | 0.6450 V | yes |
-| ss_n40C_1v60/path.fault.max_for_min | +62.61 % against SPICE min 807.4 ps | 10 % | yes |
-| ss_n40C_1v60/path.fault.min_for_max | -37.74 % against SPICE max 1294.5 ps | 10 % | yes |
-| ss_n40C_1v60/path.xtalk.fault.min_spef_for_max | OpenSTA max 431.1 ps with the min SPEF, SPICE max 2329.2 ps, -81.49 % | 10 % | yes |
-| ss_n40C_1v60/path.xtalk.max.limit.fast | -10.01 % of 2329.2 ps | 10 % | yes |
-| ss_n40C_1v60/path.xtalk.max.limit.slow | +10.01 % of 2329.2 ps | 10 % | yes |
-| ss_n40C_1v60/path.xtalk.min.limit.fast | -10.01 % of 316.7 ps | 10 % | yes |
-| ss_n40C_1v60/path.xtalk.min.limit.slow | +10.01 % of 316.7 ps | 10 % | yes |
+| ss_n40C_1v60/noise.glitch_past_margin | 0.7788 V | 0.7781 V | yes |
+| ss_n40C_1v60/noise.output_past_margin | 0.6428 V | 0.6421 V | yes |
+| ss_n40C_1v60/path.fault.max_for_min | +69.85 % against SPICE min 411.2 ps | 10 % | yes |
+| ss_n40C_1v60/path.fault.min_for_max | -42.72 % against SPICE max 691.5 ps | 10 % | yes |
+| ss_n40C_1v60/path.limits.max.fault.path_driver_inv_x1 | driver u_drv2 (INV_X1) load 0.1728 pF, max_capacitance 0.077513 pF; u_rcv2/A past its max_transition 1.5 (3.30894); u_rcv3/A past its max_transition 1.5 (3.30894); u_drv2/Y past its max_transition 1.5 (3.30831); u_drv3/Y past its max_transition 1.5 (3.30831); u_rcv1/A past its max_transition 1.5 (1.95697); u_rcv4/A past its max_transition 1.5 (1.95697); u_drv1/Y past its max_transition 1.5 (1.9566); u_drv4/Y past its max_transition 1.5 (1.9566); u_drv2/Y past its max_capacitance 0.077513 (0.172823); u_drv3/Y past its max_capacitance 0.077513 (0.172823); u_drv1/Y past its max_capacitance 0.077513 (0.101918); u_drv4/Y past its max_capacitance 0.077513 (0.101918); max path u_drv2 (INV_X1) load 0.172823 pF outside its table 0.001 to 0.08 pF; max path u_rcv2 (INV_X1) input slew 3.30894 ns outside its table 0.01 to 1.5 ns; min path u_drv2 (INV_X1) load 0.172823 pF outside its table 0.001 to 0.08 pF | no violator, no extrapolation | yes |
+| ss_n40C_1v60/path.xtalk.fault.min_spef_for_max | OpenSTA max 349.4 ps with the min SPEF, SPICE max 1053.0 ps, -66.82 % | 10 % | yes |
+| ss_n40C_1v60/path.xtalk.max.limit.fast | -10.01 % of 1053.0 ps | 10 % | yes |
+| ss_n40C_1v60/path.xtalk.max.limit.slow | +10.01 % of 1053.0 ps | 10 % | yes |
+| ss_n40C_1v60/path.xtalk.min.limit.fast | -10.01 % of 261.7 ps | 10 % | yes |
+| ss_n40C_1v60/path.xtalk.min.limit.slow | +10.01 % of 261.7 ps | 10 % | yes |
 | ss_n40C_1v60/views.liberty_header.operating_voltage_off | Liberty operating_conditions voltage: written 1.5, corner 1.6 | 1.6 V | yes |
 | ss_n40C_1v60/views.liberty_header.rc_corner_off | Liberty comment rc_corner: written min, spec max | rc_corner max | yes |
 | ss_n40C_1v60/views.liberty_header.reference_liberty_off | Liberty comment reference_liberty: written sky130_fd_sc_hd__tt_025C_1v80.lib, spec sky130_fd_sc_hd__ss_n40C_1v60.lib | reference_liberty sky130_fd_sc_hd__ss_n40C_1v60.lib | yes |
@@ -1108,38 +1227,38 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | ss_n40C_1v60/views.spef.r.temperature_plus_1C | SPEF bus1 R 441.487 ohm, ngspice kit resistor at -40 C, rc max 439.717 ohm (+0.403 %, bound 0.1 %) | 0.1 % | yes |
 | ss_n40C_1v60/views.spef_header.rc_corner_off | SPEF rc_corner min, spec pairs ss_n40C_1v60 with max | rc_corner max | yes |
 | ss_n40C_1v60/views.spef_header.temperature_off | SPEF temperature 35, corner -40.0 | temperature -40.0 | yes |
-| sweep.INV_X1.cell.fall.heldout.delay.bound.too_fast | -5.00 % (-7.62 ps of 152.31 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| sweep.INV_X1.cell.fall.heldout.delay.bound.too_slow | +5.00 % (+7.62 ps of 152.31 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| sweep.INV_X1.cell.fall.heldout.slew.bound.too_fast | -5.01 % (-8.45 ps of 168.83 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| sweep.INV_X1.cell.fall.heldout.slew.bound.too_slow | +5.01 % (+8.45 ps of 168.83 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| sweep.INV_X1.cell.rise.heldout.delay.bound.too_fast | -5.01 % (-10.39 ps of 207.67 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| sweep.INV_X1.cell.rise.heldout.delay.bound.too_slow | +5.01 % (+10.39 ps of 207.67 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| sweep.INV_X1.cell.rise.heldout.slew.bound.too_fast | -5.00 % (-13.74 ps of 274.55 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| sweep.INV_X1.cell.rise.heldout.slew.bound.too_slow | +5.00 % (+13.74 ps of 274.55 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| sweep.INV_X1.wire.fall.heldout.delay.bound.too_fast | -5.00 % (-383.56 ps of 7663.60 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| sweep.INV_X1.wire.fall.heldout.delay.bound.too_slow | +5.01 % (+383.56 ps of 7663.60 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| sweep.INV_X1.wire.fall.heldout.slew.bound.too_fast | -5.00 % (-498.25 ps of 9955.14 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| sweep.INV_X1.wire.fall.heldout.slew.bound.too_slow | +5.00 % (+498.25 ps of 9955.14 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| sweep.INV_X1.wire.rise.heldout.delay.bound.too_fast | -5.00 % (-526.72 ps of 10523.97 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| sweep.INV_X1.wire.rise.heldout.delay.bound.too_slow | +5.00 % (+526.72 ps of 10523.97 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| sweep.INV_X1.wire.rise.heldout.slew.bound.too_fast | -5.00 % (-748.42 ps of 14953.47 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| sweep.INV_X1.wire.rise.heldout.slew.bound.too_slow | +5.00 % (+748.42 ps of 14953.47 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| sweep.INV_X4.cell.fall.heldout.delay.bound.too_fast | -5.01 % (-3.05 ps of 60.93 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| sweep.INV_X4.cell.fall.heldout.delay.bound.too_slow | +5.01 % (+3.05 ps of 60.93 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| sweep.INV_X4.cell.fall.heldout.slew.bound.too_fast | -5.00 % (-2.27 ps of 45.29 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| sweep.INV_X4.cell.fall.heldout.slew.bound.too_slow | +5.00 % (+2.27 ps of 45.29 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| sweep.INV_X4.cell.rise.heldout.delay.bound.too_fast | -5.00 % (-3.74 ps of 74.63 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| sweep.INV_X4.cell.rise.heldout.delay.bound.too_slow | +5.00 % (+3.74 ps of 74.63 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| sweep.INV_X4.cell.rise.heldout.slew.bound.too_fast | -5.00 % (-3.74 ps of 74.82 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| sweep.INV_X4.cell.rise.heldout.slew.bound.too_slow | +5.00 % (+3.74 ps of 74.82 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| sweep.INV_X4.wire.fall.heldout.delay.bound.too_fast | -5.01 % (-213.43 ps of 4264.43 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| sweep.INV_X4.wire.fall.heldout.delay.bound.too_slow | +5.01 % (+213.43 ps of 4264.43 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| sweep.INV_X4.wire.fall.heldout.slew.bound.too_fast | -5.01 % (-306.59 ps of 6125.75 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| sweep.INV_X4.wire.fall.heldout.slew.bound.too_slow | +5.01 % (+306.59 ps of 6125.75 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| sweep.INV_X4.wire.rise.heldout.delay.bound.too_fast | -5.01 % (-248.34 ps of 4961.80 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| sweep.INV_X4.wire.rise.heldout.delay.bound.too_slow | +5.01 % (+248.34 ps of 4961.80 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| sweep.INV_X4.wire.rise.heldout.slew.bound.too_fast | -5.00 % (-357.46 ps of 7142.12 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| sweep.INV_X4.wire.rise.heldout.slew.bound.too_slow | +5.00 % (+357.46 ps of 7142.12 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X1.cell.fall.heldout.delay.bound.too_fast | -5.01 % (-7.46 ps of 149.14 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X1.cell.fall.heldout.delay.bound.too_slow | +5.01 % (+7.46 ps of 149.14 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X1.cell.fall.heldout.slew.bound.too_fast | -5.00 % (-8.30 ps of 165.76 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X1.cell.fall.heldout.slew.bound.too_slow | +5.00 % (+8.30 ps of 165.76 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X1.cell.rise.heldout.delay.bound.too_fast | -5.01 % (-13.60 ps of 271.78 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X1.cell.rise.heldout.delay.bound.too_slow | +5.01 % (+13.60 ps of 271.78 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X1.cell.rise.heldout.slew.bound.too_fast | -5.00 % (-18.56 ps of 370.88 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X1.cell.rise.heldout.slew.bound.too_slow | +5.00 % (+18.56 ps of 370.88 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X1.wire.fall.heldout.delay.bound.too_fast | -5.00 % (-606.73 ps of 12122.50 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X1.wire.fall.heldout.delay.bound.too_slow | +5.00 % (+606.73 ps of 12122.50 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X1.wire.fall.heldout.slew.bound.too_fast | -5.00 % (-809.02 ps of 16164.15 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X1.wire.fall.heldout.slew.bound.too_slow | +5.00 % (+809.02 ps of 16164.15 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X1.wire.rise.heldout.delay.bound.too_fast | -5.01 % (-1015.25 ps of 20284.69 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X1.wire.rise.heldout.delay.bound.too_slow | +5.01 % (+1015.25 ps of 20284.69 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X1.wire.rise.heldout.slew.bound.too_fast | -5.00 % (-1454.92 ps of 29069.28 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X1.wire.rise.heldout.slew.bound.too_slow | +5.00 % (+1454.92 ps of 29069.28 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X4.cell.fall.heldout.delay.bound.too_fast | -5.00 % (-2.97 ps of 59.35 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X4.cell.fall.heldout.delay.bound.too_slow | +5.00 % (+2.97 ps of 59.35 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X4.cell.fall.heldout.slew.bound.too_fast | -5.01 % (-2.22 ps of 44.35 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X4.cell.fall.heldout.slew.bound.too_slow | +5.01 % (+2.22 ps of 44.35 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X4.cell.rise.heldout.delay.bound.too_fast | -5.00 % (-4.62 ps of 92.22 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X4.cell.rise.heldout.delay.bound.too_slow | +5.00 % (+4.62 ps of 92.22 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X4.cell.rise.heldout.slew.bound.too_fast | -5.01 % (-5.00 ps of 99.95 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X4.cell.rise.heldout.slew.bound.too_slow | +5.01 % (+5.00 ps of 99.95 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X4.wire.fall.heldout.delay.bound.too_fast | -5.01 % (-393.95 ps of 7871.05 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X4.wire.fall.heldout.delay.bound.too_slow | +5.01 % (+393.95 ps of 7871.05 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X4.wire.fall.heldout.slew.bound.too_fast | -5.00 % (-575.12 ps of 11490.91 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X4.wire.fall.heldout.slew.bound.too_slow | +5.00 % (+575.12 ps of 11490.91 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X4.wire.rise.heldout.delay.bound.too_fast | -5.01 % (-483.45 ps of 9659.40 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X4.wire.rise.heldout.delay.bound.too_slow | +5.01 % (+483.45 ps of 9659.40 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X4.wire.rise.heldout.slew.bound.too_fast | -5.00 % (-700.52 ps of 13996.48 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| sweep.INV_X4.wire.rise.heldout.slew.bound.too_slow | +5.00 % (+700.52 ps of 13996.48 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
 | sweep.crossover.confirm.min.below_resolution.left | direct: -0.0499 ps over 35.0..50.0 C (-0.0033 ps/C), +0.0501 ps over 50.0..65.0 C (+0.0033 ps/C); model's signs - + | each side's slope of the model's sign, \|move\| > 0.05 ps (opposite signs) | yes |
 | sweep.crossover.confirm.min.below_resolution.right | direct: -0.0501 ps over 35.0..50.0 C (-0.0033 ps/C), +0.0499 ps over 50.0..65.0 C (+0.0033 ps/C); model's signs - + | each side's slope of the model's sign, \|move\| > 0.05 ps (opposite signs) | yes |
 | sweep.crossover.confirm.min.wrong_sign.left | direct: +0.0501 ps over 35.0..50.0 C (+0.0033 ps/C), +0.0501 ps over 50.0..65.0 C (+0.0033 ps/C); model's signs - + | each side's slope of the model's sign, \|move\| > 0.05 ps (opposite signs) | yes |
@@ -1148,27 +1267,28 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | sweep.crossover.confirm.none.below_resolution.right | direct: -0.0501 ps over -40.0..42.5 C (-0.0006 ps/C), -0.0499 ps over 42.5..125.0 C (-0.0006 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
 | sweep.crossover.confirm.none.wrong_sign.left | direct: +0.0501 ps over -40.0..42.5 C (+0.0006 ps/C), -0.0501 ps over 42.5..125.0 C (-0.0006 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
 | sweep.crossover.confirm.none.wrong_sign.right | direct: -0.0501 ps over -40.0..42.5 C (-0.0006 ps/C), +0.0501 ps over 42.5..125.0 C (+0.0006 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
-| sweep.extrapolated.1v39.25C | 1.39 V, 25.0 C: Answer(delay_ns=0.1592023532941225, slew_ns=0.1726783260600313, extrapolated=True) | inside 1.4..1.95 V and -40..125 C | yes |
-| sweep.extrapolated.1v67.-41C | 1.6749999999999998 V, -41.0 C: Answer(delay_ns=0.1119565266271042, slew_ns=0.1141800286595143, extrapolated=True) | inside 1.4..1.95 V and -40..125 C | yes |
-| sweep.extrapolated.1v67.126C | 1.6749999999999998 V, 126.0 C: Answer(delay_ns=0.13568173923995808, slew_ns=0.15031500011013377, extrapolated=True) | inside 1.4..1.95 V and -40..125 C | yes |
-| sweep.extrapolated.1v96.25C | 1.96 V, 25.0 C: Answer(delay_ns=0.10271493944572692, slew_ns=0.10810555310105663, extrapolated=True) | inside 1.4..1.95 V and -40..125 C | yes |
+| sweep.extrapolated.1v39.25C | 1.39 V, 25.0 C: Answer(delay_ns=0.15633322507086514, slew_ns=0.16957841203845067, extrapolated=True) | inside 1.4..1.95 V and -40..125 C | yes |
+| sweep.extrapolated.1v67.-41C | 1.6749999999999998 V, -41.0 C: Answer(delay_ns=0.11009335064822957, slew_ns=0.11216633532942914, extrapolated=True) | inside 1.4..1.95 V and -40..125 C | yes |
+| sweep.extrapolated.1v67.126C | 1.6749999999999998 V, 126.0 C: Answer(delay_ns=0.13277232763737418, slew_ns=0.14760629259424476, extrapolated=True) | inside 1.4..1.95 V and -40..125 C | yes |
+| sweep.extrapolated.1v96.25C | 1.96 V, 25.0 C: Answer(delay_ns=0.1007425121229068, slew_ns=0.10615325675504836, extrapolated=True) | inside 1.4..1.95 V and -40..125 C | yes |
 | sweep.measure.bound.high | +0.50050 % | 0.5 % | yes |
 | sweep.measure.bound.low | -0.50050 % | 0.5 % | yes |
-| sweep.measure.fault.delay_at_40pct | INV_X1-cell delay 19.75 %; INV_X1-wire delay 21.02 %; INV_X4-cell delay 15.21 %; INV_X4-wire delay 21.90 % | 0.5 % | yes |
-| sweep.measure.fault.slew_10_90 | INV_X1-cell slew 43.41 %; INV_X1-wire slew 51.25 %; INV_X4-cell slew 44.87 %; INV_X4-wire slew 59.23 % | 0.5 % | yes |
-| sweep.measure.fault.swapped_edge | INV_X1-cell slew 181.84 %; INV_X1-wire slew 158.36 %; INV_X4-cell slew 181.59 %; INV_X4-wire delay 70.29 % | 0.5 % | yes |
+| sweep.measure.fault.delay_at_40pct | INV_X1-cell delay 20.12 %; INV_X1-wire delay 20.84 %; INV_X4-cell delay 16.22 %; INV_X4-wire delay 22.74 % | 0.5 % | yes |
+| sweep.measure.fault.slew_10_90 | INV_X1-cell slew 44.08 %; INV_X1-wire slew 54.63 %; INV_X4-cell slew 45.24 %; INV_X4-wire slew 59.24 % | 0.5 % | yes |
+| sweep.measure.fault.swapped_edge | INV_X1-cell slew 287.08 %; INV_X1-wire slew 226.08 %; INV_X4-cell slew 286.29 %; INV_X4-wire delay 83.34 % | 0.5 % | yes |
 | sweep.r_t.fault.tc_dropped | 28.37 % at -40 C, 23.36 % at 125 C | 0.1 % | yes |
 | sweep.settle.bound.fall | 0.009009 V | 0.005 VDD | yes |
 | sweep.settle.bound.rise | 1.790991 V | 0.005 VDD | yes |
-| tt_025C_1v80/noise.glitch_past_margin | 0.7731 V | 0.7723 V | yes |
-| tt_025C_1v80/noise.output_past_margin | 0.6547 V | 0.6541 V | yes |
-| tt_025C_1v80/path.fault.max_for_min | +35.00 % against SPICE min 481.5 ps | 10 % | yes |
-| tt_025C_1v80/path.fault.min_for_max | -24.74 % against SPICE max 643.4 ps | 10 % | yes |
-| tt_025C_1v80/path.xtalk.fault.min_spef_for_max | OpenSTA max 250.4 ps with the min SPEF, SPICE max 1193.5 ps, -79.02 % | 10 % | yes |
-| tt_025C_1v80/path.xtalk.max.limit.fast | -10.01 % of 1193.5 ps | 10 % | yes |
-| tt_025C_1v80/path.xtalk.max.limit.slow | +10.01 % of 1193.5 ps | 10 % | yes |
-| tt_025C_1v80/path.xtalk.min.limit.fast | -10.01 % of 214.8 ps | 10 % | yes |
-| tt_025C_1v80/path.xtalk.min.limit.slow | +10.01 % of 214.8 ps | 10 % | yes |
+| tt_025C_1v80/noise.glitch_past_margin | 0.8062 V | 0.8054 V | yes |
+| tt_025C_1v80/noise.output_past_margin | 0.6421 V | 0.6415 V | yes |
+| tt_025C_1v80/path.fault.max_for_min | +38.99 % against SPICE min 257.4 ps | 10 % | yes |
+| tt_025C_1v80/path.fault.min_for_max | -27.46 % against SPICE max 353.0 ps | 10 % | yes |
+| tt_025C_1v80/path.limits.max.fault.path_driver_inv_x1 | driver u_drv2 (INV_X1) load 0.1588 pF, max_capacitance 0.08 pF; u_rcv2/A past its max_transition 1.5 (1.78193); u_rcv3/A past its max_transition 1.5 (1.78193); u_drv2/Y past its max_transition 1.5 (1.78124); u_drv3/Y past its max_transition 1.5 (1.78124); u_drv2/Y past its max_capacitance 0.08 (0.158818); u_drv3/Y past its max_capacitance 0.08 (0.158818); u_drv1/Y past its max_capacitance 0.08 (0.094302); u_drv4/Y past its max_capacitance 0.08 (0.094302); max path u_drv2 (INV_X1) load 0.158818 pF outside its table 0.0005 to 0.08 pF; max path u_rcv2 (INV_X1) input slew 1.78193 ns outside its table 0.01 to 1.5 ns; min path u_drv2 (INV_X1) load 0.158818 pF outside its table 0.0005 to 0.08 pF | no violator, no extrapolation | yes |
+| tt_025C_1v80/path.xtalk.fault.min_spef_for_max | OpenSTA max 203.4 ps with the min SPEF, SPICE max 539.2 ps, -62.27 % | 10 % | yes |
+| tt_025C_1v80/path.xtalk.max.limit.fast | -10.01 % of 539.2 ps | 10 % | yes |
+| tt_025C_1v80/path.xtalk.max.limit.slow | +10.01 % of 539.2 ps | 10 % | yes |
+| tt_025C_1v80/path.xtalk.min.limit.fast | -10.01 % of 170.8 ps | 10 % | yes |
+| tt_025C_1v80/path.xtalk.min.limit.slow | +10.01 % of 170.8 ps | 10 % | yes |
 | tt_025C_1v80/views.liberty_header.operating_voltage_off | Liberty operating_conditions voltage: written 1.5, corner 1.8 | 1.8 V | yes |
 | tt_025C_1v80/views.liberty_header.rc_corner_off | Liberty comment rc_corner: written min, spec nom | rc_corner nom | yes |
 | tt_025C_1v80/views.liberty_header.reference_liberty_off | Liberty comment reference_liberty: written sky130_fd_sc_hd__tt_100C_1v80.lib, spec sky130_fd_sc_hd__tt_025C_1v80.lib | reference_liberty sky130_fd_sc_hd__tt_025C_1v80.lib | yes |
@@ -1181,19 +1301,20 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | tt_025C_1v80/views.spef.r.temperature_plus_1C | SPEF bus1 R 363.635 ohm, ngspice kit resistor at 25 C, rc nom 362.465 ohm (+0.323 %, bound 0.1 %) | 0.1 % | yes |
 | tt_025C_1v80/views.spef_header.rc_corner_off | SPEF rc_corner min, spec pairs tt_025C_1v80 with nom | rc_corner nom | yes |
 | tt_025C_1v80/views.spef_header.temperature_off | SPEF temperature 100, corner 25.0 | temperature 25.0 | yes |
-| tt_025C_1v80/wrtp.fixedpoint.rewrite.replay_x-1 | 863.508 mV | 3 mV | yes |
-| tt_025C_1v80/wrtp.fixedpoint.rewrite.replay_x0 | 465.927 mV | 3 mV | yes |
-| tt_025C_1v80/wrtp.twolevel.fault.dudt_dropped | 7 sweeps, last change 5.76 mV | <= 6 sweeps | yes |
-| tt_025C_1v80/wrtp.twolevel.fault.sign_flipped | 7 sweeps, last change 192 mV | <= 6 sweeps | yes |
-| tt_100C_1v80/noise.glitch_past_margin | 0.7088 V | 0.7081 V | yes |
-| tt_100C_1v80/noise.output_past_margin | 0.6289 V | 0.6283 V | yes |
-| tt_100C_1v80/path.fault.max_for_min | +24.60 % against SPICE min 498.6 ps | 10 % | yes |
-| tt_100C_1v80/path.fault.min_for_max | -18.32 % against SPICE max 615.8 ps | 10 % | yes |
-| tt_100C_1v80/path.xtalk.fault.min_spef_for_max | OpenSTA max 241.3 ps with the min SPEF, SPICE max 1141.3 ps, -78.86 % | 10 % | yes |
-| tt_100C_1v80/path.xtalk.max.limit.fast | -10.01 % of 1141.3 ps | 10 % | yes |
-| tt_100C_1v80/path.xtalk.max.limit.slow | +10.01 % of 1141.3 ps | 10 % | yes |
-| tt_100C_1v80/path.xtalk.min.limit.fast | -10.01 % of 223.2 ps | 10 % | yes |
-| tt_100C_1v80/path.xtalk.min.limit.slow | +10.01 % of 223.2 ps | 10 % | yes |
+| tt_025C_1v80/wrtp.fixedpoint.rewrite.replay_x-1 | 1092.227 mV | 3 mV | yes |
+| tt_025C_1v80/wrtp.fixedpoint.rewrite.replay_x0 | 574.718 mV | 3 mV | yes |
+| tt_025C_1v80/wrtp.twolevel.fault.dudt_dropped | 7 sweeps, last change 7.71 mV | <= 6 sweeps | yes |
+| tt_025C_1v80/wrtp.twolevel.fault.sign_flipped | 7 sweeps, last change 262 mV | <= 6 sweeps | yes |
+| tt_100C_1v80/noise.glitch_past_margin | 0.7528 V | 0.7520 V | yes |
+| tt_100C_1v80/noise.output_past_margin | 0.6101 V | 0.6095 V | yes |
+| tt_100C_1v80/path.fault.max_for_min | +28.78 % against SPICE min 265.6 ps | 10 % | yes |
+| tt_100C_1v80/path.fault.min_for_max | -21.58 % against SPICE max 337.7 ps | 10 % | yes |
+| tt_100C_1v80/path.limits.max.fault.path_driver_inv_x1 | driver u_drv2 (INV_X1) load 0.1607 pF, max_capacitance 0.08 pF; u_rcv2/A past its max_transition 1.5 (1.68904); u_rcv3/A past its max_transition 1.5 (1.68904); u_drv2/Y past its max_transition 1.5 (1.68787); u_drv3/Y past its max_transition 1.5 (1.68787); u_drv2/Y past its max_capacitance 0.08 (0.160699); u_drv3/Y past its max_capacitance 0.08 (0.160699); u_drv1/Y past its max_capacitance 0.08 (0.095265); u_drv4/Y past its max_capacitance 0.08 (0.095265); max path u_drv2 (INV_X1) load 0.160699 pF outside its table 0.001 to 0.08 pF; max path u_rcv2 (INV_X1) input slew 1.68904 ns outside its table 0.01 to 1.5 ns; min path u_drv2 (INV_X1) load 0.160699 pF outside its table 0.001 to 0.08 pF | no violator, no extrapolation | yes |
+| tt_100C_1v80/path.xtalk.fault.min_spef_for_max | OpenSTA max 197.2 ps with the min SPEF, SPICE max 517.7 ps, -61.91 % | 10 % | yes |
+| tt_100C_1v80/path.xtalk.max.limit.fast | -10.01 % of 517.7 ps | 10 % | yes |
+| tt_100C_1v80/path.xtalk.max.limit.slow | +10.01 % of 517.7 ps | 10 % | yes |
+| tt_100C_1v80/path.xtalk.min.limit.fast | -10.01 % of 175.8 ps | 10 % | yes |
+| tt_100C_1v80/path.xtalk.min.limit.slow | +10.01 % of 175.8 ps | 10 % | yes |
 | tt_100C_1v80/views.liberty_header.operating_voltage_off | Liberty operating_conditions voltage: written 1.5, corner 1.8 | 1.8 V | yes |
 | tt_100C_1v80/views.liberty_header.rc_corner_off | Liberty comment rc_corner: written min, spec nom | rc_corner nom | yes |
 | tt_100C_1v80/views.liberty_header.reference_liberty_off | Liberty comment reference_liberty: written sky130_fd_sc_hd__tt_025C_1v80.lib, spec sky130_fd_sc_hd__tt_100C_1v80.lib | reference_liberty sky130_fd_sc_hd__tt_100C_1v80.lib | yes |
@@ -1217,21 +1338,21 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | views.sdc.early_off | SDC derate_early: written 0.950951, spec 0.95 | written = spec | yes |
 | views.sdc.input_transition_off | SDC input_transition: written 0.050051, spec 0.05 | written = spec | yes |
 | views.sdc.late_off | SDC derate_late: written 1.051051, spec 1.05 | written = spec | yes |
-| views.sdc.max_capacitance_off | SDC max_capacitance: written 0.080081, spec 0.08 | written = spec | yes |
+| views.sdc.max_capacitance_written | SDC max_capacitance: written 0.08, spec: none (each output's Liberty limit) | no set_max_capacitance | yes |
 | views.sdc.max_transition_off | SDC max_transition: written 1.501501, spec 1.5 | written = spec | yes |
 | views.sdc.output_load_off | SDC output_load: written 0.005006, spec 0.005 | written = spec | yes |
 | views.spef.c.bound.high | C x 1.001010: ['SPEF bus1 ground C 16.8652 fF, wire model (nom) 16.8481 fF'] | 0.1 % | yes |
 | views.spef.c.bound.low | C x 0.998990: ['SPEF bus1 ground C 16.8311 fF, wire model (nom) 16.8481 fF'] | 0.1 % | yes |
 | views.spef.r.bound.high | R x 1.001010: ['SPEF bus1 R 362.831 ohm, ngspice 362.465 ohm (+0.101 %, bound 0.1 %)'] | 0.1 % | yes |
 | views.spef.r.bound.low | R x 0.998990: ['SPEF bus1 R 362.099 ohm, ngspice 362.465 ohm (-0.101 %, bound 0.1 %)'] | 0.1 % | yes |
-| views.sta.function_unknown_pin | OpenSTA read_check.tcl in read_check-zeknk95x: exit -11: Warning 1130: badfn.lib line 252, function references unknown port C. | no OpenSTA message, exit 0 | yes |
+| views.sta.function_unknown_pin | OpenSTA read_check.tcl in read_check-_6ge6alk: exit -11: Warning 1130: badfn.lib line 258, function references unknown port C. | no OpenSTA message, exit 0 | yes |
 | views.sta.one_unannotated_driver | OpenSTA: 1 unannotated and 0 partially unannotated drivers with one.spef: | 0 unannotated drivers | yes |
-| views.sta.short_table_row | OpenSTA read_check.tcl in read_check-mv6j_8z3: exit 0: Warning 1259: short.lib line 78, cell_rise row has 7 columns but axis has 8. | no OpenSTA message | yes |
+| views.sta.short_table_row | OpenSTA read_check.tcl in read_check-pjq58qeo: exit 0: Warning 1259: short.lib line 84, cell_rise row has 9 columns but axis has 10. | no OpenSTA message | yes |
 | views.yosys.no_area | Yosys: no 'Chip area' in stat -liberty: noarea.lib gives its cells no area (yosys.log) | a known chip area | yes |
 | views.yosys.no_buffer | Yosys mapping onto nobuf2.lib (yosys.log): exit 1: ERROR: ABC failed with status B | no ABC library complaint | yes |
-| windows.bus.settle_tolerance | 9.045 mV below the rest level: bus_full.sp: pattern 'single', line 4 (quiet line back to its rest level), edge rise: not settled at 3.658e-09 s: far end -9.0 mV from its rail (tolerance 9.0 mV, 0.5 % of VDD): window 3.61e-09 s too  | 9.000 mV | yes |
-| windows.bus.window_too_short | bus_full.sp: pattern 'opposite', line 3 (switching line), edge rise: not settled at 2.739e-09 s: far end -9.1 mV from its rail (tolerance 9.0 mV, 0.5 % of VDD): window 2.692e-09 s too short | within 0.5 % of VDD at the end of a 2.692 ns window | yes |
-| windows.char.window_at_prediction | 0.9 x the predicted 2.908 ns: char_INV_X1_A.sp: Y did not settle (rise) at slew 0.01 ns, load 0.08 pF: 1.5850 V at the end of the window, rail 1.6 V (window too short) | within 0.5 % of VDD of the rail before the next edge | yes |
+| windows.bus.settle_tolerance | 9.045 mV below the rest level: bus_full.sp: pattern 'single', line 4 (quiet line back to its rest level), edge rise: not settled at 1.494e-09 s: far end -9.0 mV from its rail (tolerance 9.0 mV, 0.5 % of VDD): window 1.446e-09 s too | 9.000 mV | yes |
+| windows.bus.window_too_short | bus_full.sp: pattern 'opposite', line 3 (switching line), edge rise: not settled at 1.079e-09 s: far end -9.1 mV from its rail (tolerance 9.0 mV, 0.5 % of VDD): window 1.031e-09 s too short | within 0.5 % of VDD at the end of a 1.031 ns window | yes |
+| windows.char.window_at_prediction | 0.9 x the predicted 4.295 ns: char_INV_X1_A.sp: Y did not settle (rise) at slew 0.01 ns, load 0.08 pF: 1.5846 V at the end of the window, rail 1.6 V (window too short) | within 0.5 % of VDD of the rail before the next edge | yes |
 | windows.heldout.settle_tolerance | 18.090 mV from a rail | 18.0 mV | yes |
 | wire.c.bound.high | x 1.10010 | 10 % | yes |
 | wire.c.bound.low | x 0.89990 | 10 % | yes |
@@ -1272,7 +1393,7 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | wire.c.fieldsolve.strip_w10h.hammerstad_jensen.bound.low | 4.460221094346913e-16 | 0.005 | yes |
 | wire.c.fieldsolve.strip_w10h.hammerstad_jensen.factor_0.5 | x 0.5 | 0.005 | yes |
 | wire.c.fieldsolve.strip_w10h.hammerstad_jensen.factor_2 | x 2 | 0.005 | yes |
-| wire.c.magic_style_gate | magic_extract: asked for style ngspice(nokit), /tmp/ci11/runs/20261217-044029-tests-1914-cfs5hemc/rc-corners/bad-style/b | the .ext header names the style asked for | yes |
+| wire.c.magic_style_gate | magic_extract: asked for style ngspice(nokit), /work/main/runs/20261217-100926-tests-6668-kd6fe66l/rc-corners/bad-style/ | the .ext header names the style asked for | yes |
 | wire.c.max.line1-2.coupling.x0.5 | coupling x 0.5: -32.0 % | 10 % | yes |
 | wire.c.max.line1-2.coupling.x2 | coupling x 2: +171.8 % | 10 % | yes |
 | wire.c.max.line1.ground.x0.5 | ground x 0.5: -41.7 % | 10 % | yes |
@@ -1329,10 +1450,10 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | wire.rc_corner.max.openrcx_max | OpenRCX max totals [0.1578, 0.2178, 0.2178, 0.1578] fF/um, nominal [0.169, 0.2447, 0.2447, 0.169] | >= nominal on every line | yes |
 | wire.rc_corner.min.just_past | nominal x 1.001 | <= nominal | yes |
 | wire.rc_corner.min.magic_lrlc | Magic ngspice(lrlc) totals [0.1657, 0.2596, 0.2596, 0.1657] fF/um, nominal [0.169, 0.2447, 0.2447, 0.169] | <= nominal on every line | yes |
-| wrtp.fixedpoint.current.inductive_x-1 | 19.083 mV | 3 mV | yes |
-| wrtp.fixedpoint.current.inductive_x0 | 9.625 mV | 3 mV | yes |
-| wrtp.fixedpoint.voltage.inductive_x-1 | 22.273 mV | 3 mV | yes |
-| wrtp.fixedpoint.voltage.inductive_x0 | 11.289 mV | 3 mV | yes |
+| wrtp.fixedpoint.current.inductive_x-1 | 50.797 mV | 3 mV | yes |
+| wrtp.fixedpoint.current.inductive_x0 | 25.463 mV | 3 mV | yes |
+| wrtp.fixedpoint.voltage.inductive_x-1 | 61.027 mV | 3 mV | yes |
+| wrtp.fixedpoint.voltage.inductive_x0 | 30.608 mV | 3 mV | yes |
 | wrtp.limit.delay.2e-11.+ | error +2.002e-12 | bound 2e-12 | yes |
 | wrtp.limit.delay.2e-11.- | error -2.002e-12 | bound 2e-12 | yes |
 | wrtp.limit.delay.4e-10.+ | error +2.002e-11 | bound 2e-11 | yes |
@@ -1345,11 +1466,11 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | wrtp.limit.slew.1e-11.- | error -2.002e-12 | bound 2e-12 | yes |
 | wrtp.limit.slew.3e-10.+ | error +1.501e-11 | bound 1.5e-11 | yes |
 | wrtp.limit.slew.3e-10.- | error -1.501e-11 | bound 1.5e-11 | yes |
-| wrtp.opposite.compare.delay_shift | shift 22.951 ps | 20.865 ps | yes |
+| wrtp.opposite.compare.delay_shift | shift 5.220 ps | 4.742 ps | yes |
 | wrtp.opposite.compare.glitch_offset | offset -39.60 mV | 36.00 mV | yes |
 | wrtp.same_point.x-1.1 | 3.300 mV | 3 mV | yes |
 | wrtp.same_point.x1.1 | 3.300 mV | 3 mV | yes |
-| wrtp.single.compare.delay_shift | shift 10.098 ps | 9.179 ps | yes |
+| wrtp.single.compare.delay_shift | shift 3.535 ps | 3.198 ps | yes |
 | wrtp.single.compare.glitch_offset | offset -39.60 mV | 36.00 mV | yes |
 | wrtp.stop.growing.4 | 4 growing sweeps | 4 in a row | yes |
 | wrtp.stop.runaway.x1.01 | 1.8180 V | 1.8000 V | yes |
@@ -1357,12 +1478,3 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | wrtp.twolevel.sweeps.n7.c0.99 | 7 sweeps, last change 0.99 mV | <= 6 sweeps | yes |
 
 </details>
-
-## CI
-
-| run | wall time |
-|---|---|
-| clean clone, 2 cores (taskset -c 0,1), empty HOME: .ci/run (install + tests) | 21 min 05 s (setup 31 s, pytest 1232 s, 1362 tests) |
-| main job, 6 cores: partivolt run (default corner: ten cells, two-level WR-TP, crosstalk factors, noise) | 51.6 s |
-| main job, 6 cores: partivolt run --corner all | 5 min 44 s (344 s) |
-| partivolt fd --geometry all --report, 6 cores (five geometries, the kit's RC line, four coupled cases) | 20 s |

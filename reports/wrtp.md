@@ -151,140 +151,140 @@ True error against the full run after each sweep (max |v - v_full| over lines, n
 
 ## Two-level WR-TP: sweeps and the true error a sweep
 
-Default corner, split current, tolerance 1 mV. 'change' is the largest move of any node between sweeps; 'true error' the largest |v - v_full| against the fully coupled run after each sweep (`tests/test_wrtp_twolevel.py`; docs/wrtp.md, 'Two-level WR-TP').
+From the test session `pytest -q -p no:cacheprovider -ra --durations=40 tests` at commit b7d744b. Default corner, split current, tolerance 1 mV. 'change' is the largest move of any node between sweeps; 'true error' the largest |v - v_full| against the fully coupled run after each sweep (`tests/test_wrtp_twolevel.py`; docs/wrtp.md, 'Two-level WR-TP').
 
 | bus | pattern | sweeps, change a sweep (mV), true error a sweep (mV) | bound | met |
 |---|---|---|---|---|
-| bus12 | opposite | 6 sweeps; change 458, 63.5, 9.65, 1.72, 0.341 mV; true error 451, 69.4, 11.9, 2.27, 1, 0.964 mV | <= 6 sweeps to 1 mV | yes |
-| bus12 | single | 6 sweeps; change 406, 59.1, 6.54, 1.13, 0.22 mV; true error 390, 56.2, 6.06, 1.1, 0.799, 0.776 mV | <= 6 sweeps to 1 mV | yes |
-| bus4 | opposite | 6 sweeps; change 505, 90, 13, 1.29, 0.199 mV; true error 554, 79.6, 12, 1.13, 0.733, 0.695 mV | <= 6 sweeps to 1 mV | yes |
-| bus4 | single | 6 sweeps; change 455, 85.7, 13.2, 1.46, 0.257 mV; true error 466, 75.2, 12.1, 1.34, 0.717, 0.682 mV | <= 6 sweeps to 1 mV | yes |
+| bus12 | opposite | 6 sweeps; change 536, 77.1, 11.7, 1.98, 0.373 mV; true error 520, 79.1, 14.1, 4.96, 3.53, 3.43 mV | <= 6 sweeps to 1 mV | yes |
+| bus12 | single | 5 sweeps; change 507, 66.8, 6.6, 0.968 mV; true error 483, 64.2, 7.91, 3.07, 2.44 mV | <= 6 sweeps to 1 mV | yes |
+| bus4 | opposite | 6 sweeps; change 748, 148, 20.8, 2.48, 0.497 mV; true error 734, 129, 20.3, 3.42, 3.19, 2.85 mV | <= 6 sweeps to 1 mV | yes |
+| bus4 | single | 6 sweeps; change 594, 116, 13.8, 1.29, 0.183 mV; true error 576, 103, 13, 2.18, 2.07, 2.02 mV | <= 6 sweeps to 1 mV | yes |
 
 ## The 12-line bus: acceptance per line
 
 The 12-line bus at the default corner, the default (two-level) update against the full run, every line and edge: delay and slew of a switching line (5 % or 2 ps), the glitch of a quiet one (2 % of VDD) (`tests/test_bus12.py`).
 
-**alternating** (48 figures, 48 met; sweeps: 6 sweeps (last change 0.477 mV, true error 1.849 mV))
+**alternating** (48 figures, 48 met; sweeps: 7 sweeps (last change 0.461 mV, true error 10.243 mV))
 
 | line | edge | quantity | WR-TP against full | bound | met |
 |---|---|---|---|---|---|
-| 1 | fall | delay | +0.005 ps (full 139.918, WR-TP 139.924) | |err| <= 6.996 ps | yes |
-| 1 | fall | slew | +0.049 ps (full 173.956, WR-TP 174.004) | |err| <= 8.698 ps | yes |
-| 1 | rise | delay | +0.022 ps (full 603.763, WR-TP 603.785) | |err| <= 30.188 ps | yes |
-| 1 | rise | slew | +0.084 ps (full 550.113, WR-TP 550.197) | |err| <= 27.506 ps | yes |
-| 2 | fall | delay | +0.031 ps (full 1018.264, WR-TP 1018.295) | |err| <= 50.913 ps | yes |
-| 2 | fall | slew | -0.068 ps (full 695.720, WR-TP 695.651) | |err| <= 34.786 ps | yes |
-| 2 | rise | delay | +0.086 ps (full 253.095, WR-TP 253.181) | |err| <= 12.655 ps | yes |
-| 2 | rise | slew | -0.148 ps (full 548.806, WR-TP 548.658) | |err| <= 27.440 ps | yes |
-| 3 | fall | delay | -0.001 ps (full 152.395, WR-TP 152.395) | |err| <= 7.620 ps | yes |
-| 3 | fall | slew | +0.445 ps (full 283.094, WR-TP 283.539) | |err| <= 14.155 ps | yes |
-| 3 | rise | delay | +0.039 ps (full 1030.233, WR-TP 1030.272) | |err| <= 51.512 ps | yes |
-| 3 | rise | slew | -0.084 ps (full 733.840, WR-TP 733.755) | |err| <= 36.692 ps | yes |
-| 4 | fall | delay | -0.013 ps (full 1004.933, WR-TP 1004.920) | |err| <= 50.247 ps | yes |
-| 4 | fall | slew | -0.054 ps (full 722.521, WR-TP 722.467) | |err| <= 36.126 ps | yes |
-| 4 | rise | delay | -0.005 ps (full 179.554, WR-TP 179.549) | |err| <= 8.978 ps | yes |
-| 4 | rise | slew | +0.128 ps (full 310.698, WR-TP 310.826) | |err| <= 15.535 ps | yes |
-| 5 | fall | delay | +0.007 ps (full 158.580, WR-TP 158.587) | |err| <= 7.929 ps | yes |
-| 5 | fall | slew | +0.380 ps (full 310.648, WR-TP 311.028) | |err| <= 15.532 ps | yes |
-| 5 | rise | delay | +0.096 ps (full 1009.526, WR-TP 1009.622) | |err| <= 50.476 ps | yes |
-| 5 | rise | slew | +0.018 ps (full 716.941, WR-TP 716.959) | |err| <= 35.847 ps | yes |
-| 6 | fall | delay | -0.041 ps (full 1006.953, WR-TP 1006.912) | |err| <= 50.348 ps | yes |
-| 6 | fall | slew | -0.065 ps (full 722.193, WR-TP 722.127) | |err| <= 36.110 ps | yes |
-| 6 | rise | delay | -0.007 ps (full 164.458, WR-TP 164.451) | |err| <= 8.223 ps | yes |
-| 6 | rise | slew | +0.300 ps (full 292.807, WR-TP 293.107) | |err| <= 14.640 ps | yes |
-| 7 | fall | delay | +0.004 ps (full 164.378, WR-TP 164.382) | |err| <= 8.219 ps | yes |
-| 7 | fall | slew | +0.278 ps (full 292.740, WR-TP 293.018) | |err| <= 14.637 ps | yes |
-| 7 | rise | delay | +0.058 ps (full 1007.160, WR-TP 1007.218) | |err| <= 50.358 ps | yes |
-| 7 | rise | slew | -0.114 ps (full 722.192, WR-TP 722.078) | |err| <= 36.110 ps | yes |
-| 8 | fall | delay | +0.032 ps (full 1009.321, WR-TP 1009.353) | |err| <= 50.466 ps | yes |
-| 8 | fall | slew | -0.067 ps (full 716.939, WR-TP 716.872) | |err| <= 35.847 ps | yes |
-| 8 | rise | delay | -0.009 ps (full 158.655, WR-TP 158.646) | |err| <= 7.933 ps | yes |
-| 8 | rise | slew | +0.401 ps (full 310.769, WR-TP 311.170) | |err| <= 15.538 ps | yes |
-| 9 | fall | delay | +0.009 ps (full 179.471, WR-TP 179.479) | |err| <= 8.974 ps | yes |
-| 9 | fall | slew | +0.106 ps (full 310.660, WR-TP 310.765) | |err| <= 15.533 ps | yes |
-| 9 | rise | delay | -0.015 ps (full 1005.120, WR-TP 1005.105) | |err| <= 50.256 ps | yes |
-| 9 | rise | slew | -0.131 ps (full 722.522, WR-TP 722.392) | |err| <= 36.126 ps | yes |
-| 10 | fall | delay | +0.001 ps (full 1030.051, WR-TP 1030.052) | |err| <= 51.503 ps | yes |
-| 10 | fall | slew | -0.047 ps (full 733.849, WR-TP 733.801) | |err| <= 36.692 ps | yes |
-| 10 | rise | delay | -0.010 ps (full 152.453, WR-TP 152.443) | |err| <= 7.623 ps | yes |
-| 10 | rise | slew | +0.469 ps (full 283.248, WR-TP 283.717) | |err| <= 14.162 ps | yes |
-| 11 | fall | delay | +0.080 ps (full 253.009, WR-TP 253.089) | |err| <= 12.650 ps | yes |
-| 11 | fall | slew | -0.096 ps (full 548.779, WR-TP 548.683) | |err| <= 27.439 ps | yes |
-| 11 | rise | delay | +0.055 ps (full 1018.353, WR-TP 1018.408) | |err| <= 50.918 ps | yes |
-| 11 | rise | slew | -0.054 ps (full 695.720, WR-TP 695.666) | |err| <= 34.786 ps | yes |
-| 12 | fall | delay | -0.006 ps (full 603.690, WR-TP 603.684) | |err| <= 30.185 ps | yes |
-| 12 | fall | slew | +0.021 ps (full 550.108, WR-TP 550.130) | |err| <= 27.505 ps | yes |
-| 12 | rise | delay | +0.001 ps (full 139.926, WR-TP 139.927) | |err| <= 6.996 ps | yes |
-| 12 | rise | slew | +0.068 ps (full 173.954, WR-TP 174.023) | |err| <= 8.698 ps | yes |
+| 1 | fall | delay | +0.190 ps (full 49.682, WR-TP 49.872) | |err| <= 2.484 ps | yes |
+| 1 | fall | slew | +0.763 ps (full 46.066, WR-TP 46.829) | |err| <= 2.303 ps | yes |
+| 1 | rise | delay | +0.054 ps (full 231.504, WR-TP 231.557) | |err| <= 11.575 ps | yes |
+| 1 | rise | slew | +0.050 ps (full 175.369, WR-TP 175.420) | |err| <= 8.768 ps | yes |
+| 2 | fall | delay | -0.004 ps (full 369.152, WR-TP 369.148) | |err| <= 18.458 ps | yes |
+| 2 | fall | slew | +0.066 ps (full 246.726, WR-TP 246.792) | |err| <= 12.336 ps | yes |
+| 2 | rise | delay | +0.310 ps (full 63.053, WR-TP 63.363) | |err| <= 3.153 ps | yes |
+| 2 | rise | slew | +0.500 ps (full 118.122, WR-TP 118.622) | |err| <= 5.906 ps | yes |
+| 3 | fall | delay | +0.208 ps (full 49.139, WR-TP 49.346) | |err| <= 2.457 ps | yes |
+| 3 | fall | slew | +1.198 ps (full 63.378, WR-TP 64.576) | |err| <= 3.169 ps | yes |
+| 3 | rise | delay | +0.031 ps (full 375.070, WR-TP 375.101) | |err| <= 18.754 ps | yes |
+| 3 | rise | slew | +0.034 ps (full 256.265, WR-TP 256.299) | |err| <= 12.813 ps | yes |
+| 4 | fall | delay | -0.005 ps (full 366.072, WR-TP 366.068) | |err| <= 18.304 ps | yes |
+| 4 | fall | slew | +0.068 ps (full 254.160, WR-TP 254.229) | |err| <= 12.708 ps | yes |
+| 4 | rise | delay | +0.225 ps (full 52.188, WR-TP 52.413) | |err| <= 2.609 ps | yes |
+| 4 | rise | slew | +0.885 ps (full 63.634, WR-TP 64.519) | |err| <= 3.182 ps | yes |
+| 5 | fall | delay | +0.219 ps (full 49.241, WR-TP 49.460) | |err| <= 2.462 ps | yes |
+| 5 | fall | slew | +1.089 ps (full 67.460, WR-TP 68.549) | |err| <= 3.373 ps | yes |
+| 5 | rise | delay | +0.003 ps (full 367.141, WR-TP 367.144) | |err| <= 18.357 ps | yes |
+| 5 | rise | slew | +0.058 ps (full 253.505, WR-TP 253.562) | |err| <= 12.675 ps | yes |
+| 6 | fall | delay | -0.006 ps (full 366.543, WR-TP 366.536) | |err| <= 18.327 ps | yes |
+| 6 | fall | slew | +0.066 ps (full 254.056, WR-TP 254.122) | |err| <= 12.703 ps | yes |
+| 6 | rise | delay | +0.243 ps (full 49.863, WR-TP 50.106) | |err| <= 2.493 ps | yes |
+| 6 | rise | slew | +1.135 ps (full 65.035, WR-TP 66.170) | |err| <= 3.252 ps | yes |
+| 7 | fall | delay | +0.242 ps (full 49.856, WR-TP 50.098) | |err| <= 2.493 ps | yes |
+| 7 | fall | slew | +1.115 ps (full 65.028, WR-TP 66.143) | |err| <= 3.251 ps | yes |
+| 7 | rise | delay | +0.003 ps (full 366.564, WR-TP 366.566) | |err| <= 18.328 ps | yes |
+| 7 | rise | slew | +0.054 ps (full 254.056, WR-TP 254.110) | |err| <= 12.703 ps | yes |
+| 8 | fall | delay | -0.008 ps (full 367.120, WR-TP 367.113) | |err| <= 18.356 ps | yes |
+| 8 | fall | slew | +0.068 ps (full 253.505, WR-TP 253.573) | |err| <= 12.675 ps | yes |
+| 8 | rise | delay | +0.225 ps (full 49.242, WR-TP 49.468) | |err| <= 2.462 ps | yes |
+| 8 | rise | slew | +1.119 ps (full 67.473, WR-TP 68.591) | |err| <= 3.374 ps | yes |
+| 9 | fall | delay | +0.225 ps (full 52.181, WR-TP 52.406) | |err| <= 2.609 ps | yes |
+| 9 | fall | slew | +0.873 ps (full 63.633, WR-TP 64.507) | |err| <= 3.182 ps | yes |
+| 9 | rise | delay | +0.003 ps (full 366.091, WR-TP 366.094) | |err| <= 18.305 ps | yes |
+| 9 | rise | slew | +0.053 ps (full 254.161, WR-TP 254.213) | |err| <= 12.708 ps | yes |
+| 10 | fall | delay | +0.024 ps (full 375.051, WR-TP 375.074) | |err| <= 18.753 ps | yes |
+| 10 | fall | slew | +0.046 ps (full 256.267, WR-TP 256.312) | |err| <= 12.813 ps | yes |
+| 10 | rise | delay | +0.212 ps (full 49.139, WR-TP 49.350) | |err| <= 2.457 ps | yes |
+| 10 | rise | slew | +1.211 ps (full 63.387, WR-TP 64.598) | |err| <= 3.169 ps | yes |
+| 11 | fall | delay | +0.310 ps (full 63.048, WR-TP 63.358) | |err| <= 3.152 ps | yes |
+| 11 | fall | slew | +0.181 ps (full 118.117, WR-TP 118.299) | |err| <= 5.906 ps | yes |
+| 11 | rise | delay | -0.002 ps (full 369.161, WR-TP 369.159) | |err| <= 18.458 ps | yes |
+| 11 | rise | slew | +0.061 ps (full 246.725, WR-TP 246.786) | |err| <= 12.336 ps | yes |
+| 12 | fall | delay | +0.039 ps (full 231.495, WR-TP 231.534) | |err| <= 11.575 ps | yes |
+| 12 | fall | slew | -0.004 ps (full 175.370, WR-TP 175.366) | |err| <= 8.769 ps | yes |
+| 12 | rise | delay | +0.190 ps (full 49.684, WR-TP 49.874) | |err| <= 2.484 ps | yes |
+| 12 | rise | slew | +0.771 ps (full 46.064, WR-TP 46.835) | |err| <= 2.303 ps | yes |
 
-Worst of the pattern: line 10 rise slew: +0.469 ps (full 283.248, WR-TP 283.717).
+Worst of the pattern: line 10 rise slew: +1.211 ps (full 63.387, WR-TP 64.598).
 
-**opposite** (30 figures, 30 met; sweeps: 6 sweeps (last change 0.341 mV, true error 0.964 mV))
-
-| line | edge | quantity | WR-TP against full | bound | met |
-|---|---|---|---|---|---|
-| 1 | fall | glitch | +0.098 mV (full -25.169, WR-TP -25.071) | |err| <= 36.000 mV | yes |
-| 1 | rise | glitch | -0.039 mV (full 6.269, WR-TP 6.230) | |err| <= 36.000 mV | yes |
-| 2 | fall | glitch | +0.122 mV (full -49.860, WR-TP -49.738) | |err| <= 36.000 mV | yes |
-| 2 | rise | glitch | -0.002 mV (full 12.168, WR-TP 12.167) | |err| <= 36.000 mV | yes |
-| 3 | fall | glitch | +0.034 mV (full -122.359, WR-TP -122.325) | |err| <= 36.000 mV | yes |
-| 3 | rise | glitch | +0.015 mV (full 29.228, WR-TP 29.243) | |err| <= 36.000 mV | yes |
-| 4 | fall | glitch | +0.183 mV (full -397.398, WR-TP -397.215) | |err| <= 36.000 mV | yes |
-| 4 | rise | glitch | -0.049 mV (full 166.723, WR-TP 166.674) | |err| <= 36.000 mV | yes |
-| 5 | fall | delay | +0.010 ps (full 181.636, WR-TP 181.645) | |err| <= 9.082 ps | yes |
-| 5 | fall | slew | -0.011 ps (full 279.330, WR-TP 279.318) | |err| <= 13.966 ps | yes |
-| 5 | rise | delay | -0.032 ps (full 729.285, WR-TP 729.254) | |err| <= 36.464 ps | yes |
-| 5 | rise | slew | +0.126 ps (full 844.469, WR-TP 844.596) | |err| <= 42.223 ps | yes |
-| 6 | fall | delay | +0.122 ps (full 1046.071, WR-TP 1046.193) | |err| <= 52.304 ps | yes |
-| 6 | fall | slew | -0.067 ps (full 683.102, WR-TP 683.035) | |err| <= 34.155 ps | yes |
-| 6 | rise | delay | +0.084 ps (full 384.025, WR-TP 384.109) | |err| <= 19.201 ps | yes |
-| 6 | rise | slew | -0.030 ps (full 498.982, WR-TP 498.952) | |err| <= 24.949 ps | yes |
-| 7 | fall | delay | +0.016 ps (full 181.617, WR-TP 181.633) | |err| <= 9.081 ps | yes |
-| 7 | fall | slew | -0.029 ps (full 279.269, WR-TP 279.240) | |err| <= 13.963 ps | yes |
-| 7 | rise | delay | -0.033 ps (full 729.288, WR-TP 729.255) | |err| <= 36.464 ps | yes |
-| 7 | rise | slew | +0.165 ps (full 844.495, WR-TP 844.660) | |err| <= 42.225 ps | yes |
-| 8 | fall | glitch | +0.173 mV (full -397.746, WR-TP -397.573) | |err| <= 36.000 mV | yes |
-| 8 | rise | glitch | -0.043 mV (full 166.743, WR-TP 166.699) | |err| <= 36.000 mV | yes |
-| 9 | fall | glitch | +0.058 mV (full -122.216, WR-TP -122.158) | |err| <= 36.000 mV | yes |
-| 9 | rise | glitch | +0.025 mV (full 29.201, WR-TP 29.226) | |err| <= 36.000 mV | yes |
-| 10 | fall | glitch | +0.153 mV (full -48.516, WR-TP -48.363) | |err| <= 36.000 mV | yes |
-| 10 | rise | glitch | -0.008 mV (full 11.836, WR-TP 11.828) | |err| <= 36.000 mV | yes |
-| 11 | fall | glitch | +0.073 mV (full -22.492, WR-TP -22.419) | |err| <= 36.000 mV | yes |
-| 11 | rise | glitch | -0.055 mV (full 5.627, WR-TP 5.572) | |err| <= 36.000 mV | yes |
-| 12 | fall | glitch | +0.205 mV (full -11.988, WR-TP -11.783) | |err| <= 36.000 mV | yes |
-| 12 | rise | glitch | -0.080 mV (full 3.093, WR-TP 3.013) | |err| <= 36.000 mV | yes |
-
-Worst of the pattern: line 12 fall glitch: +0.205 mV (full -11.988, WR-TP -11.783).
-
-**single** (26 figures, 26 met; sweeps: 6 sweeps (last change 0.220 mV, true error 0.776 mV))
+**opposite** (30 figures, 30 met; sweeps: 6 sweeps (last change 0.373 mV, true error 3.429 mV))
 
 | line | edge | quantity | WR-TP against full | bound | met |
 |---|---|---|---|---|---|
-| 1 | fall | glitch | -0.171 mV (full 7.080, WR-TP 6.910) | |err| <= 36.000 mV | yes |
-| 1 | rise | glitch | +0.193 mV (full -11.570, WR-TP -11.378) | |err| <= 36.000 mV | yes |
-| 2 | fall | glitch | -0.087 mV (full 12.991, WR-TP 12.904) | |err| <= 36.000 mV | yes |
-| 2 | rise | glitch | +0.044 mV (full -21.534, WR-TP -21.491) | |err| <= 36.000 mV | yes |
-| 3 | fall | glitch | -0.083 mV (full 26.999, WR-TP 26.916) | |err| <= 36.000 mV | yes |
-| 3 | rise | glitch | +0.087 mV (full -46.360, WR-TP -46.273) | |err| <= 36.000 mV | yes |
-| 4 | fall | glitch | -0.002 mV (full 64.199, WR-TP 64.198) | |err| <= 36.000 mV | yes |
-| 4 | rise | glitch | +0.028 mV (full -115.329, WR-TP -115.301) | |err| <= 36.000 mV | yes |
-| 5 | fall | glitch | +0.046 mV (full 210.743, WR-TP 210.789) | |err| <= 36.000 mV | yes |
-| 5 | rise | glitch | +0.072 mV (full -389.624, WR-TP -389.552) | |err| <= 36.000 mV | yes |
-| 6 | fall | delay | -0.075 ps (full 371.874, WR-TP 371.799) | |err| <= 18.594 ps | yes |
-| 6 | fall | slew | -0.147 ps (full 649.064, WR-TP 648.917) | |err| <= 32.453 ps | yes |
-| 6 | rise | delay | -0.011 ps (full 193.073, WR-TP 193.061) | |err| <= 9.654 ps | yes |
-| 6 | rise | slew | -0.010 ps (full 281.249, WR-TP 281.239) | |err| <= 14.062 ps | yes |
-| 7 | fall | glitch | +0.035 mV (full 210.728, WR-TP 210.762) | |err| <= 36.000 mV | yes |
-| 7 | rise | glitch | +0.055 mV (full -389.641, WR-TP -389.586) | |err| <= 36.000 mV | yes |
-| 8 | fall | glitch | -0.013 mV (full 64.221, WR-TP 64.209) | |err| <= 36.000 mV | yes |
-| 8 | rise | glitch | +0.035 mV (full -115.402, WR-TP -115.367) | |err| <= 36.000 mV | yes |
-| 9 | fall | glitch | -0.090 mV (full 26.851, WR-TP 26.761) | |err| <= 36.000 mV | yes |
-| 9 | rise | glitch | +0.116 mV (full -46.138, WR-TP -46.022) | |err| <= 36.000 mV | yes |
-| 10 | fall | glitch | -0.098 mV (full 12.647, WR-TP 12.549) | |err| <= 36.000 mV | yes |
-| 10 | rise | glitch | +0.055 mV (full -20.950, WR-TP -20.895) | |err| <= 36.000 mV | yes |
-| 11 | fall | glitch | -0.158 mV (full 6.429, WR-TP 6.271) | |err| <= 36.000 mV | yes |
-| 11 | rise | glitch | +0.183 mV (full -10.469, WR-TP -10.286) | |err| <= 36.000 mV | yes |
-| 12 | fall | glitch | -0.279 mV (full 3.739, WR-TP 3.459) | |err| <= 36.000 mV | yes |
-| 12 | rise | glitch | +0.254 mV (full -5.844, WR-TP -5.590) | |err| <= 36.000 mV | yes |
+| 1 | fall | glitch | +2.379 mV (full -32.916, WR-TP -30.537) | |err| <= 36.000 mV | yes |
+| 1 | rise | glitch | -0.038 mV (full -4.299, WR-TP -4.336) | |err| <= 36.000 mV | yes |
+| 2 | fall | glitch | +2.538 mV (full -69.867, WR-TP -67.330) | |err| <= 36.000 mV | yes |
+| 2 | rise | glitch | +0.099 mV (full 12.212, WR-TP 12.311) | |err| <= 36.000 mV | yes |
+| 3 | fall | glitch | +2.188 mV (full -178.203, WR-TP -176.015) | |err| <= 36.000 mV | yes |
+| 3 | rise | glitch | -0.039 mV (full 46.109, WR-TP 46.071) | |err| <= 36.000 mV | yes |
+| 4 | fall | glitch | +2.490 mV (full -504.381, WR-TP -501.891) | |err| <= 36.000 mV | yes |
+| 4 | rise | glitch | -0.083 mV (full 210.783, WR-TP 210.701) | |err| <= 36.000 mV | yes |
+| 5 | fall | delay | +0.040 ps (full 59.503, WR-TP 59.543) | |err| <= 2.975 ps | yes |
+| 5 | fall | slew | +0.247 ps (full 67.108, WR-TP 67.355) | |err| <= 3.355 ps | yes |
+| 5 | rise | delay | +0.021 ps (full 270.751, WR-TP 270.773) | |err| <= 13.538 ps | yes |
+| 5 | rise | slew | +0.044 ps (full 248.982, WR-TP 249.027) | |err| <= 12.449 ps | yes |
+| 6 | fall | delay | +0.018 ps (full 380.557, WR-TP 380.575) | |err| <= 19.028 ps | yes |
+| 6 | fall | slew | +0.024 ps (full 242.530, WR-TP 242.554) | |err| <= 12.127 ps | yes |
+| 6 | rise | delay | +0.015 ps (full 94.164, WR-TP 94.179) | |err| <= 4.708 ps | yes |
+| 6 | rise | slew | -0.006 ps (full 119.578, WR-TP 119.572) | |err| <= 5.979 ps | yes |
+| 7 | fall | delay | +0.041 ps (full 59.506, WR-TP 59.547) | |err| <= 2.975 ps | yes |
+| 7 | fall | slew | +0.242 ps (full 67.074, WR-TP 67.316) | |err| <= 3.354 ps | yes |
+| 7 | rise | delay | +0.021 ps (full 270.752, WR-TP 270.773) | |err| <= 13.538 ps | yes |
+| 7 | rise | slew | +0.044 ps (full 248.986, WR-TP 249.030) | |err| <= 12.449 ps | yes |
+| 8 | fall | glitch | +2.500 mV (full -504.662, WR-TP -502.162) | |err| <= 36.000 mV | yes |
+| 8 | rise | glitch | -0.084 mV (full 210.775, WR-TP 210.692) | |err| <= 36.000 mV | yes |
+| 9 | fall | glitch | +2.330 mV (full -178.097, WR-TP -175.767) | |err| <= 36.000 mV | yes |
+| 9 | rise | glitch | -0.046 mV (full 46.192, WR-TP 46.146) | |err| <= 36.000 mV | yes |
+| 10 | fall | glitch | +2.670 mV (full -68.494, WR-TP -65.824) | |err| <= 36.000 mV | yes |
+| 10 | rise | glitch | +0.087 mV (full 12.163, WR-TP 12.249) | |err| <= 36.000 mV | yes |
+| 11 | fall | glitch | +2.578 mV (full -29.467, WR-TP -26.889) | |err| <= 36.000 mV | yes |
+| 11 | rise | glitch | -0.050 mV (full -3.536, WR-TP -3.586) | |err| <= 36.000 mV | yes |
+| 12 | fall | glitch | +27.724 mV (full -13.970, WR-TP 13.754) | |err| <= 36.000 mV | yes |
+| 12 | rise | glitch | -3.865 mV (full 2.029, WR-TP -1.836) | |err| <= 36.000 mV | yes |
 
-Worst of the pattern: line 12 fall glitch: -0.279 mV (full 3.739, WR-TP 3.459).
+Worst of the pattern: line 12 fall glitch: +27.724 mV (full -13.970, WR-TP 13.754).
+
+**single** (26 figures, 26 met; sweeps: 5 sweeps (last change 0.968 mV, true error 2.445 mV))
+
+| line | edge | quantity | WR-TP against full | bound | met |
+|---|---|---|---|---|---|
+| 1 | fall | glitch | -0.808 mV (full 6.093, WR-TP 5.285) | |err| <= 36.000 mV | yes |
+| 1 | rise | glitch | +24.314 mV (full -12.261, WR-TP 12.052) | |err| <= 36.000 mV | yes |
+| 2 | fall | glitch | -1.132 mV (full 12.290, WR-TP 11.157) | |err| <= 36.000 mV | yes |
+| 2 | rise | glitch | +1.920 mV (full -26.011, WR-TP -24.091) | |err| <= 36.000 mV | yes |
+| 3 | fall | glitch | -1.325 mV (full 27.495, WR-TP 26.169) | |err| <= 36.000 mV | yes |
+| 3 | rise | glitch | +1.864 mV (full -60.963, WR-TP -59.099) | |err| <= 36.000 mV | yes |
+| 4 | fall | glitch | -0.584 mV (full 68.448, WR-TP 67.863) | |err| <= 36.000 mV | yes |
+| 4 | rise | glitch | +1.233 mV (full -160.494, WR-TP -159.261) | |err| <= 36.000 mV | yes |
+| 5 | fall | glitch | +0.001 mV (full 229.805, WR-TP 229.805) | |err| <= 36.000 mV | yes |
+| 5 | rise | glitch | +0.951 mV (full -482.973, WR-TP -482.022) | |err| <= 36.000 mV | yes |
+| 6 | fall | delay | +0.001 ps (full 149.074, WR-TP 149.075) | |err| <= 7.454 ps | yes |
+| 6 | fall | slew | -0.006 ps (full 234.710, WR-TP 234.704) | |err| <= 11.735 ps | yes |
+| 6 | rise | delay | +0.046 ps (full 66.420, WR-TP 66.466) | |err| <= 3.321 ps | yes |
+| 6 | rise | slew | +0.109 ps (full 71.037, WR-TP 71.146) | |err| <= 3.552 ps | yes |
+| 7 | fall | glitch | -0.001 mV (full 229.796, WR-TP 229.795) | |err| <= 36.000 mV | yes |
+| 7 | rise | glitch | +0.897 mV (full -483.049, WR-TP -482.153) | |err| <= 36.000 mV | yes |
+| 8 | fall | glitch | -0.587 mV (full 68.485, WR-TP 67.898) | |err| <= 36.000 mV | yes |
+| 8 | rise | glitch | +1.257 mV (full -160.576, WR-TP -159.319) | |err| <= 36.000 mV | yes |
+| 9 | fall | glitch | -1.352 mV (full 27.435, WR-TP 26.082) | |err| <= 36.000 mV | yes |
+| 9 | rise | glitch | +1.926 mV (full -60.847, WR-TP -58.921) | |err| <= 36.000 mV | yes |
+| 10 | fall | glitch | -1.206 mV (full 12.095, WR-TP 10.889) | |err| <= 36.000 mV | yes |
+| 10 | rise | glitch | +2.053 mV (full -25.595, WR-TP -23.542) | |err| <= 36.000 mV | yes |
+| 11 | fall | glitch | -0.926 mV (full 5.600, WR-TP 4.674) | |err| <= 36.000 mV | yes |
+| 11 | rise | glitch | +21.406 mV (full -11.132, WR-TP 10.274) | |err| <= 36.000 mV | yes |
+| 12 | fall | glitch | -0.781 mV (full 2.946, WR-TP 2.165) | |err| <= 36.000 mV | yes |
+| 12 | rise | glitch | +0.382 mV (full 5.559, WR-TP 5.940) | |err| <= 36.000 mV | yes |
+
+Worst of the pattern: line 1 rise glitch: +24.314 mV (full -12.261, WR-TP 12.052).
