@@ -25,9 +25,14 @@ kit names them (A, B, Y or X, VPWR, VGND, VPB, VNB).
   faster than the kit's tables. The widths therefore follow the sizing rule below: each network's
   saturation current equals the kit cell's, which makes every PMOS 0.71 to 0.74 of the kit's
   width and leaves every NMOS at the kit's (the same `nfet_01v8`). Rise and fall now stand in the
-  kit cell's proportion (inv_1: pull-up 134 uA, pull-down 296 uA), not near equal. The kit-median
-  figures of the unmet list were measured with the kit's widths; the next characterisation run
-  judges the resized cells. Every PMOS finger stays under the hd row's 1.0 um.
+  kit cell's proportion (inv_1: pull-up 134 uA, pull-down 296 uA), not near equal. With these widths
+  the kit median holds within 25 % on every arc and entry at tt_025C_1v80, tt_100C_1v80 and
+  ss_n40C_1v60 (the 16 rising-output misses of the kit's widths are gone); it misses by 0.6 to 3.6
+  points on INV_X4's and NAND2_X1's cell_fall and BUF_X1's cell_fall at ss_100C_1v60 and on INV_X1's
+  rise_transition at the two ff corners, where the kit's own cells, characterised the same way, are
+  21.4 to 28.8 % off the same tables from their shipped netlists and 6.5 to 32.6 % from their
+  layouts (the floor, docs/validation.md; unmet.toml has each miss with its floor; the test session
+  at commit b7d744b). Every PMOS finger stays under the hd row's 1.0 um.
 - **INV_X4** is four fingers a type on one diffusion strip (S G D G S G D G S), declared as one
   device with nf = 4 and w the total width. Measured: the kit's models take w as the total over
   the fingers and bin on w/nf (w = 2.6, nf = 4 draws the same current as four 0.65 um devices to
