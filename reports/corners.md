@@ -1478,3 +1478,10 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | wrtp.twolevel.sweeps.n7.c0.99 | 7 sweeps, last change 0.99 mV | <= 6 sweeps | yes |
 
 </details>
+
+## CI
+
+| run | wall time |
+|---|---|
+| clean clone at 2b7cabe, 2 cores (taskset -c 0,1), empty HOME: bash .ci/run (install + tests) | 51 min 52 s (setup 54 s, pytest 3055 s, 2234 tests passed) |
+| main job at 44b68c8, 8 cores: partivolt run (default corner: ten cells on the full grid, two-level WR-TP, crosstalk factors, path limits, noise) | 90.3 s (steps summed), 1 min 34 s wall |
