@@ -33,9 +33,18 @@ FAMILIES = [
 ]
 
 
+# a measured text may name a run's own folders: the report shows where they stand, not the machine's path
+_MACHINE_PATHS = ((re.compile(re.escape(str(REPO_DIR)) + r"/?"), ""),
+                  (re.compile(r"/tmp/pytest-of-[^/\s]+/pytest-\d+/[^/\s]+/"), "<test folder>/"),
+                  (re.compile(r"/tmp/[^\s'\"]*?/runs/"), "runs/"))
+
+
 def _cell(text):
-    """A value as one Markdown table cell."""
-    return str(text).replace("|", "\\|").replace("\n", " ")
+    """A value as one Markdown table cell, machine paths cut to the project's own."""
+    text = str(text)
+    for pattern, repl in _MACHINE_PATHS:
+        text = pattern.sub(repl, text)
+    return text.replace("|", "\\|").replace("\n", " ")
 
 
 class NoRecord(PartivoltError, FileNotFoundError):

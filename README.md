@@ -99,7 +99,7 @@ say what they install as they go, and work with an empty `HOME`. A missing kit a
 |---|---|
 | `spec.toml` | the six named corners (kit name and alias, kit section, VDD, temperature, RC corner and why, kit Liberty), SDC values, derates, limits, bus, grid and the CI sample grid |
 | `cells.toml` | the cell set: each cell's function, arcs, footprint, reference and device table (every transistor's model, terminals, W, L, fingers, junctions), declared once |
-| `src/partivolt/acceptance.py` | every acceptance bound, once (a test pins each to the brief's value) |
+| `src/partivolt/acceptance.py` | every acceptance bound, once (a test pins each to the specification's value) |
 | `unmet.toml` | the one list of figures not yet met; CI prints it |
 | `tests/cases/` | our inputs: cell netlists (one a file, checked against cells.toml device by device), the bus case of each corner (`bus4_met1_<corner>.toml` and its deck), the LVS schematic |
 | `src/partivolt/kit` | kit discovery, corner sections written out, the reference Liberty's header |

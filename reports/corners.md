@@ -1026,32 +1026,32 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | ff_n40C_1v95/views.spef.r.temperature_plus_1C | SPEF bus1 R 195.531 ohm, ngspice kit resistor at -40 C, rc min 194.747 ohm (+0.403 %, bound 0.1 %) | 0.1 % | yes |
 | ff_n40C_1v95/views.spef_header.rc_corner_off | SPEF rc_corner nom, spec pairs ff_n40C_1v95 with min | rc_corner min | yes |
 | ff_n40C_1v95/views.spef_header.temperature_off | SPEF temperature 35, corner -40.0 | temperature -40.0 | yes |
-| input.bus12_segments_0 | exit 2: '/tmp/pytest-of-root/pytest-33/test_bad_input_is_refused_befo0/spec.toml: [buses.bus12] segments = 0: must be a whole number >= 1' | exit 2, one line matching 'spec\\.toml: \\[buses\\.bus12\\] segments = 0: must be a whole number >= 1' | yes |
-| input.corner_unknown | exit 2: "unknown corner 'warm' (the spec /work/main/spec.toml names: tt_025C_1v80 (nominal), tt_100C_1v80 (hot-nominal), ss_n40C_1v60 (cold-low-supply), ss_100C_1v60 (hot-low-supply), ff_n40C_1v95 (cold-high-supply), ff_100C_1v95 (hot-high-supply); or 'all')" | exit 2, one line matching "unknown corner 'warm'" | yes |
-| input.derate_swapped | exit 2: '/tmp/pytest-of-root/pytest-33/test_bad_input_is_refused_befo2/spec.toml: [derate]: early 1.05 and late 0.95 must satisfy early <= 1 <= late' | exit 2, one line matching '\\[derate\\]: early 1\\.05 and late 0\\.95 must satisfy early <= 1 <= late' | yes |
+| input.bus12_segments_0 | exit 2: '<test folder>/spec.toml: [buses.bus12] segments = 0: must be a whole number >= 1' | exit 2, one line matching 'spec\\.toml: \\[buses\\.bus12\\] segments = 0: must be a whole number >= 1' | yes |
+| input.corner_unknown | exit 2: "unknown corner 'warm' (the spec spec.toml names: tt_025C_1v80 (nominal), tt_100C_1v80 (hot-nominal), ss_n40C_1v60 (cold-low-supply), ss_100C_1v60 (hot-low-supply), ff_n40C_1v95 (cold-high-supply), ff_100C_1v95 (hot-high-supply); or 'all')" | exit 2, one line matching "unknown corner 'warm'" | yes |
+| input.derate_swapped | exit 2: '<test folder>/spec.toml: [derate]: early 1.05 and late 0.95 must satisfy early <= 1 <= late' | exit 2, one line matching '\\[derate\\]: early 1\\.05 and late 0\\.95 must satisfy early <= 1 <= late' | yes |
 | input.jobs_0 | exit 9: "PARTIVOLT_JOBS='0' is not a positive whole number (parallel ngspice runs)" | exit 9, one line matching "PARTIVOLT_JOBS='0' is not a positive whole number" | yes |
 | input.jobs_abc | exit 9: "PARTIVOLT_JOBS='abc' is not a positive whole number (parallel ngspice runs)" | exit 9, one line matching "PARTIVOLT_JOBS='abc' is not a positive whole number" | yes |
 | input.kit_no_tools | exit 7: 'missing tool: ngspice, magic, klayout, netgen, openroad, sta, yosys not on PATH (partivolt kit needs them)' | exit 7, one line matching 'missing tool: ngspice, magic, klayout, netgen, openroad, sta, yosys not on PATH' | yes |
 | input.kit_unknown | exit 3: 'nokit: nokit (no folder /opt/pdk/nokit)' | exit 3, one line matching 'nokit: nokit \\(no folder .*\\)' | yes |
-| input.length_negative | exit 2: '/tmp/pytest-of-root/pytest-33/test_bad_input_is_refused_befo7/spec.toml: [bus] length = -5: must be above 0 um' | exit 2, one line matching 'spec\\.toml: \\[bus\\] length = -5: must be above 0 um' | yes |
-| input.liberty_unknown | exit 2: "/tmp/pytest-of-root/pytest-33/test_bad_input_is_refused_befo8/spec.toml: [corners.tt_025C_1v80] reference_liberty = 'sky130_fd_sc_hd__tt_999C.lib': no such Liberty in /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib" | exit 2, one line matching "reference_liberty = 'sky130_fd_sc_hd__tt_999C\\.lib': no such Liberty in" | yes |
-| input.lines_0 | exit 2: '/tmp/pytest-of-root/pytest-33/test_bad_input_is_refused_befo9/spec.toml: [bus] lines = 0: must be a whole number >= 2' | exit 2, one line matching 'spec\\.toml: \\[bus\\] lines = 0: must be a whole number >= 2' | yes |
-| input.lines_1 | exit 2: '/tmp/pytest-of-root/pytest-33/test_bad_input_is_refused_befo10/spec.toml: [bus] lines = 1: must be a whole number >= 2' | exit 2, one line matching 'spec\\.toml: \\[bus\\] lines = 1: must be a whole number >= 2' | yes |
+| input.length_negative | exit 2: '<test folder>/spec.toml: [bus] length = -5: must be above 0 um' | exit 2, one line matching 'spec\\.toml: \\[bus\\] length = -5: must be above 0 um' | yes |
+| input.liberty_unknown | exit 2: "<test folder>/spec.toml: [corners.tt_025C_1v80] reference_liberty = 'sky130_fd_sc_hd__tt_999C.lib': no such Liberty in /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib" | exit 2, one line matching "reference_liberty = 'sky130_fd_sc_hd__tt_999C\\.lib': no such Liberty in" | yes |
+| input.lines_0 | exit 2: '<test folder>/spec.toml: [bus] lines = 0: must be a whole number >= 2' | exit 2, one line matching 'spec\\.toml: \\[bus\\] lines = 0: must be a whole number >= 2' | yes |
+| input.lines_1 | exit 2: '<test folder>/spec.toml: [bus] lines = 1: must be a whole number >= 2' | exit 2, one line matching 'spec\\.toml: \\[bus\\] lines = 1: must be a whole number >= 2' | yes |
 | input.option_unknown | exit 9: 'partivolt: unrecognized arguments: --bogus (see partivolt --help)' | exit 9, one line matching 'partivolt: unrecognized arguments: --bogus \\(see partivolt --help\\)' | yes |
-| input.out_not_writable | exit 8: 'output folder /tmp/pytest-of-root/pytest-33/test_bad_input_is_refused_befo12/plain_file/sub is not writable (a file stands in its path): give a writable one with PARTIVOLT_OUT' | exit 8, one line matching 'output folder .*plain_file/sub is not writable \\(a file stands in its path\\): give a writable one with PARTIVOLT_OUT' | yes |
+| input.out_not_writable | exit 8: 'output folder <test folder>/plain_file/sub is not writable (a file stands in its path): give a writable one with PARTIVOLT_OUT' | exit 8, one line matching 'output folder .*plain_file/sub is not writable \\(a file stands in its path\\): give a writable one with PARTIVOLT_OUT' | yes |
 | input.out_read_only_fs | exit 8: 'output folder /proc/partivolt-out is not writable (No such file or directory): give a writable one with PARTIVOLT_OUT' | exit 8, one line matching 'output folder /proc/partivolt-out is not writable' | yes |
-| input.rc_corner_unknown | exit 2: "/tmp/pytest-of-root/pytest-33/test_bad_input_is_refused_befo14/spec.toml: [corners.tt_025C_1v80] rc_corner = 'typ': not one of min, nom, max" | exit 2, one line matching "\\[corners\\.tt_025C_1v80\\] rc_corner = 'typ': not one of min, nom, max" | yes |
-| input.runs_not_writable | exit 8: 'run folder /tmp/pytest-of-root/pytest-33/test_bad_input_is_refused_befo15/plain_file/sub is not writable (a file stands in its path): give a writable one with PARTIVOLT_RUNS' | exit 8, one line matching 'run folder .*plain_file/sub is not writable' | yes |
-| input.section_unknown | exit 2: "/tmp/pytest-of-root/pytest-33/test_bad_input_is_refused_befo16/spec.toml: [corners.tt_025C_1v80] section = 'zz': not a section of sky130A's sky130.lib.spice (it has tt, sf, ff, ss, fs, ll, hh, hl, lh, tt_mm, sf_mm, ff_mm, ss_mm, fs_mm, ll_mm, hh_mm, hl_mm, lh_mm, mc)" | exit 2, one line matching "spec\\.toml: \\[corners\\.tt_025C_1v80\\] section = 'zz': not a section of sky130A's sky130\\.lib\\.spice \\(it has tt, sf, ff, ss, fs" | yes |
-| input.segments_0 | exit 2: '/tmp/pytest-of-root/pytest-33/test_bad_input_is_refused_befo17/spec.toml: [bus] segments = 0: must be a whole number >= 1' | exit 2, one line matching 'spec\\.toml: \\[bus\\] segments = 0: must be a whole number >= 1' | yes |
-| input.slews_not_increasing | exit 2: '/tmp/pytest-of-root/pytest-33/test_bad_input_is_refused_befo18/spec.toml: [characterisation] slews: must be strictly increasing (0.02 then 0.01)' | exit 2, one line matching '\\[characterisation\\] slews: must be strictly increasing \\(0\\.02 then 0\\.01\\)' | yes |
-| input.spec_missing | exit 2: 'no spec file at /tmp/pytest-of-root/pytest-33/test_bad_input_is_refused_befo19/none.toml' | exit 2, one line matching 'no spec file at .*none\\.toml' | yes |
+| input.rc_corner_unknown | exit 2: "<test folder>/spec.toml: [corners.tt_025C_1v80] rc_corner = 'typ': not one of min, nom, max" | exit 2, one line matching "\\[corners\\.tt_025C_1v80\\] rc_corner = 'typ': not one of min, nom, max" | yes |
+| input.runs_not_writable | exit 8: 'run folder <test folder>/plain_file/sub is not writable (a file stands in its path): give a writable one with PARTIVOLT_RUNS' | exit 8, one line matching 'run folder .*plain_file/sub is not writable' | yes |
+| input.section_unknown | exit 2: "<test folder>/spec.toml: [corners.tt_025C_1v80] section = 'zz': not a section of sky130A's sky130.lib.spice (it has tt, sf, ff, ss, fs, ll, hh, hl, lh, tt_mm, sf_mm, ff_mm, ss_mm, fs_mm, ll_mm, hh_mm, hl_mm, lh_mm, mc)" | exit 2, one line matching "spec\\.toml: \\[corners\\.tt_025C_1v80\\] section = 'zz': not a section of sky130A's sky130\\.lib\\.spice \\(it has tt, sf, ff, ss, fs" | yes |
+| input.segments_0 | exit 2: '<test folder>/spec.toml: [bus] segments = 0: must be a whole number >= 1' | exit 2, one line matching 'spec\\.toml: \\[bus\\] segments = 0: must be a whole number >= 1' | yes |
+| input.slews_not_increasing | exit 2: '<test folder>/spec.toml: [characterisation] slews: must be strictly increasing (0.02 then 0.01)' | exit 2, one line matching '\\[characterisation\\] slews: must be strictly increasing \\(0\\.02 then 0\\.01\\)' | yes |
+| input.spec_missing | exit 2: 'no spec file at <test folder>/none.toml' | exit 2, one line matching 'no spec file at .*none\\.toml' | yes |
 | input.sweep_no_ngspice | exit 7: 'missing tool: ngspice not on PATH (partivolt sweep needs them)' | exit 7, one line matching 'missing tool: ngspice not on PATH' | yes |
-| input.temperature_missing | exit 2: '/tmp/pytest-of-root/pytest-33/test_bad_input_is_refused_befo21/spec.toml: [corners.tt_025C_1v80]: missing temperature' | exit 2, one line matching 'spec\\.toml: \\[corners\\.tt_025C_1v80\\]: missing temperature' | yes |
-| input.temperature_text | exit 2: "/tmp/pytest-of-root/pytest-33/test_bad_input_is_refused_befo22/spec.toml: [corners.tt_025C_1v80] temperature = 'warm': must be a number in C" | exit 2, one line matching "spec\\.toml: \\[corners\\.tt_025C_1v80\\] temperature = 'warm': must be a number in C" | yes |
-| input.toml_syntax | exit 2: '/tmp/pytest-of-root/pytest-33/test_bad_input_is_refused_befo23/spec.toml: line 88, column 9: TOML syntax error: Invalid value' | exit 2, one line matching 'spec\\.toml: line \\d+, column \\d+: TOML syntax error: Invalid value' | yes |
+| input.temperature_missing | exit 2: '<test folder>/spec.toml: [corners.tt_025C_1v80]: missing temperature' | exit 2, one line matching 'spec\\.toml: \\[corners\\.tt_025C_1v80\\]: missing temperature' | yes |
+| input.temperature_text | exit 2: "<test folder>/spec.toml: [corners.tt_025C_1v80] temperature = 'warm': must be a number in C" | exit 2, one line matching "spec\\.toml: \\[corners\\.tt_025C_1v80\\] temperature = 'warm': must be a number in C" | yes |
+| input.toml_syntax | exit 2: '<test folder>/spec.toml: line 88, column 9: TOML syntax error: Invalid value' | exit 2, one line matching 'spec\\.toml: line \\d+, column \\d+: TOML syntax error: Invalid value' | yes |
 | input.tools_missing | exit 7: 'missing tool: magic, klayout, netgen, openroad, yosys not on PATH (partivolt run needs them)' | exit 7, one line matching 'missing tool: magic, klayout, netgen, openroad, yosys not on PATH \\(partivolt run needs them\\)' | yes |
-| input.vdd_negative | exit 2: '/tmp/pytest-of-root/pytest-33/test_bad_input_is_refused_befo25/spec.toml: [corners.tt_025C_1v80] vdd = -1.8: must be above 0 V' | exit 2, one line matching 'spec\\.toml: \\[corners\\.tt_025C_1v80\\] vdd = -1\\.8: must be above 0 V' | yes |
+| input.vdd_negative | exit 2: '<test folder>/spec.toml: [corners.tt_025C_1v80] vdd = -1.8: must be above 0 V' | exit 2, one line matching 'spec\\.toml: \\[corners\\.tt_025C_1v80\\] vdd = -1\\.8: must be above 0 V' | yes |
 | layout.narrow_gap.klayout_drc | gap 0.135 um: 1 violation(s) {'m1.2': 1} | spacing >= 0.14 um, 0 errors | yes |
 | layout.narrow_gap.magic_drc | gap 0.135 um: 2 error(s), (met1.2) reported | spacing >= 0.14 um, 0 errors | yes |
 | layout.narrow_width.klayout_drc | width 0.135 um: 1 violation(s) {'m1.1': 1} | width >= 0.14 um, 0 errors | yes |
@@ -1177,7 +1177,7 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | path.limits.input.no_check_types_block | refused: no report_check_types block | refused | yes |
 | path.limits.input.no_min_path | refused: no max and min path report | refused | yes |
 | path.limits.input.unknown_heading | refused: cannot read the line | refused | yes |
-| path.spef_missing_bus3 | notated and 1 partially unannotated drivers with /tmp/pytest-of-root/pytest-33/test_spef_missing_a_bus_net_is0/cut.spef: | every driver annotated | yes |
+| path.spef_missing_bus3 | notated and 1 partially unannotated drivers with <test folder>/cut.spef: | every driver annotated | yes |
 | sizing.current.fault.INV_X1.pmos_tied_off | pull-up 1.48e-10 A against 0.000134 A | 1 % | yes |
 | sizing.current.fault.NAND2_X1.pmos_kit_widths | pull-up +36.81 % | 1 % | yes |
 | sizing.current.fault.NAND2_X1.pmos_two_steps | pull-up +2.39 % | 1 % | yes |
@@ -1393,7 +1393,7 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | wire.c.fieldsolve.strip_w10h.hammerstad_jensen.bound.low | 4.460221094346913e-16 | 0.005 | yes |
 | wire.c.fieldsolve.strip_w10h.hammerstad_jensen.factor_0.5 | x 0.5 | 0.005 | yes |
 | wire.c.fieldsolve.strip_w10h.hammerstad_jensen.factor_2 | x 2 | 0.005 | yes |
-| wire.c.magic_style_gate | magic_extract: asked for style ngspice(nokit), /work/main/runs/20261217-100926-tests-6668-kd6fe66l/rc-corners/bad-style/ | the .ext header names the style asked for | yes |
+| wire.c.magic_style_gate | magic_extract: asked for style ngspice(nokit), runs/20261217-100926-tests-6668-kd6fe66l/rc-corners/bad-style/ | the .ext header names the style asked for | yes |
 | wire.c.max.line1-2.coupling.x0.5 | coupling x 0.5: -32.0 % | 10 % | yes |
 | wire.c.max.line1-2.coupling.x2 | coupling x 2: +171.8 % | 10 % | yes |
 | wire.c.max.line1.ground.x0.5 | ground x 0.5: -41.7 % | 10 % | yes |
