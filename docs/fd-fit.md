@@ -4,7 +4,7 @@ Per-unit-length R(f) and L(f) of a wire are fitted into an RL Foster network, a 
 impedance into an RC Foster network, a shunt C(f), G(f) into an RC admittance; each fit is checked
 against Lemma 1 (pole-zero pattern of a two-element-kind impedance), Lemma 2 (a mutual impedance
 holds only poles of the self impedances) and passivity, and written as a SPICE subcircuit. The
-frame is Sec. II of the WR-TP paper in `../shared/seeds` (Nakhla, Ruehli, Nakhla, Achar, IEEE Trans.
+frame is Sec. II of "Waveform Relaxation Techniques for Simulation of Coupled Interconnects With Frequency-Dependent Parameters" (Nakhla, Ruehli, Nakhla, Achar, IEEE Trans.
 Adv. Packag. 30(2), 2007): vector fitting for the real poles, least squares for the mutual terms on
 those poles. The forms and checks below are derived here.
 

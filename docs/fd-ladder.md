@@ -2,8 +2,8 @@
 
 The per-unit-length (p.u.l.) series impedance Z(f) = R(f) + j 2 pi f L(f) of a few sky130 wires
 with their return, DC to 1 THz, computed by the project (issue 11, item 1): the table that
-`fd.vf` fits and `fd.foster` turns into a ladder (the frame is Sec. II of the WR-TP paper in
-`/work/shared/seeds/`). Code: `src/partivolt/fd/ladder.py`; deck
+`fd.vf` fits and `fd.foster` turns into a ladder (the frame is Sec. II of
+"Waveform Relaxation Techniques for Simulation of Coupled Interconnects With Frequency-Dependent Parameters"). Code: `src/partivolt/fd/ladder.py`; deck
 `src/partivolt/fd/decks/ladder_rdc.sp`; tests `tests/test_fd_ladder.py` (12 tests, about 13 s
 pinned to 2 cores).
 

@@ -2,8 +2,8 @@
 
 Waveform relaxation with transverse partitioning: each line of the bus simulated alone, the other
 lines acting through relaxation sources built from their previous-sweep waveforms, against one
-fully coupled ngspice run of the same bus. The algorithm follows the paper in `../shared/seeds`
-(Nakhla, Ruehli, Nakhla, Achar, IEEE Trans. Adv. Packag. 30(2), 2007): Sec. III (the transverse
+fully coupled ngspice run of the same bus. The algorithm follows
+"Waveform Relaxation Techniques for Simulation of Coupled Interconnects With Frequency-Dependent Parameters" (Nakhla, Ruehli, Nakhla, Achar, IEEE Trans. Adv. Packag. 30(2), 2007): Sec. III (the transverse
 split of the telegrapher's equations and the iteration), Sec. IV-A (waveform scaling of branch
 waveforms in place of convolution), Sec. V-A (sources from tabulated previous-iteration
 waveforms, interpolated) and V-B (the diagonally dominant rewrite, read here from what survives of
