@@ -78,19 +78,6 @@ library (partivolt_ff_100C_1v95) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_9x9_80ff) {
-          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
-          index_2 ("0.001, 0.002, 0.003, 0.0045, 0.0065, 0.009, 0.019, 0.039, 0.08");
-          values ("0.0169618, 0.02287382, 0.02866351, 0.03720269, 0.04843432, 0.06235003, 0.1175589, 0.2275036, 0.4526145", \
-            "0.01994884, 0.02562589, 0.03130642, 0.03978647, 0.05101574, 0.0649596, 0.1202813, 0.2303264, 0.4555105", \
-            "0.0251573, 0.03195751, 0.03758298, 0.0458357, 0.05689657, 0.0707378, 0.1259873, 0.2360772, 0.4613254", \
-            "0.03238219, 0.04149671, 0.04936196, 0.05965888, 0.0715834, 0.08510418, 0.1397133, 0.249485, 0.474621", \
-            "0.0430529, 0.05445927, 0.06455691, 0.0781201, 0.09411719, 0.1117684, 0.1691082, 0.2776831, 0.5020053", \
-            "0.06051109, 0.07487802, 0.08748646, 0.1044724, 0.1248596, 0.1479094, 0.2237939, 0.3387757, 0.5606915", \
-            "0.08902324, 0.1073722, 0.1234265, 0.1448648, 0.1703509, 0.1990999, 0.2962133, 0.4478611, 0.6834767", \
-            "0.1110235, 0.1317306, 0.1499608, 0.1743179, 0.2031838, 0.235574, 0.3444343, 0.5176374, 0.7884437", \
-            "0.1402365, 0.1632996, 0.1838493, 0.2114471, 0.2441868, 0.2808329, 0.4029518, 0.5977564, 0.9100079");
-        }
         cell_fall (delay_9x9_80ff) {
           index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.003, 0.0045, 0.0065, 0.009, 0.019, 0.039, 0.08");
@@ -103,19 +90,6 @@ library (partivolt_ff_100C_1v95) {
             "-0.001615697, 0.01470872, 0.02886185, 0.04751808, 0.06924774, 0.09308983, 0.1688066, 0.279215, 0.4436183", \
             "-0.01778987, 0.0007379876, 0.01694291, 0.03843744, 0.06361242, 0.09136678, 0.1801019, 0.310191, 0.5039895", \
             "-0.04216203, -0.02138724, -0.003025361, 0.02150578, 0.05041528, 0.08245139, 0.1856696, 0.3381724, 0.5659336");
-        }
-        rise_transition (delay_9x9_80ff) {
-          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
-          index_2 ("0.001, 0.002, 0.003, 0.0045, 0.0065, 0.009, 0.019, 0.039, 0.08");
-          values ("0.01601014, 0.02452607, 0.03303527, 0.04580278, 0.06282245, 0.08409452, 0.1691797, 0.3393448, 0.6881824", \
-            "0.01698124, 0.02467589, 0.03303751, 0.04580353, 0.06282295, 0.08409419, 0.1691784, 0.3393448, 0.6881829", \
-            "0.02212587, 0.02846925, 0.03554055, 0.04691808, 0.06299965, 0.08409385, 0.1691783, 0.3393441, 0.6881828", \
-            "0.03049182, 0.03917807, 0.04642122, 0.05601588, 0.0698561, 0.08828885, 0.1691807, 0.3393445, 0.6881821", \
-            "0.04219387, 0.05305938, 0.06280197, 0.07577265, 0.0909364, 0.107474, 0.1787164, 0.3395411, 0.6881829", \
-            "0.0640692, 0.076393, 0.08787824, 0.1039705, 0.1236238, 0.1457606, 0.2179664, 0.3603774, 0.6888396", \
-            "0.1054497, 0.1193698, 0.1324019, 0.1507432, 0.1736969, 0.2006769, 0.2940529, 0.4388159, 0.7311912", \
-            "0.1405064, 0.155004, 0.1689183, 0.1885823, 0.2131325, 0.2420369, 0.3453124, 0.5109423, 0.7933119", \
-            "0.189918, 0.2043234, 0.2188759, 0.2398556, 0.2661888, 0.2971186, 0.4085867, 0.5958734, 0.8941539");
         }
         fall_transition (delay_9x9_80ff) {
           index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");

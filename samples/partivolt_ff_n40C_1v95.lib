@@ -78,19 +78,6 @@ library (partivolt_ff_n40C_1v95) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_9x9_80ff) {
-          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
-          index_2 ("0.001, 0.002, 0.003, 0.0045, 0.0065, 0.009, 0.019, 0.039, 0.08");
-          values ("0.01838309, 0.02490905, 0.03130669, 0.04074994, 0.05317388, 0.06856044, 0.1295558, 0.2509502, 0.4994514", \
-            "0.02196582, 0.02828033, 0.03457705, 0.0439688, 0.05639985, 0.07183087, 0.1329919, 0.2545358, 0.5031419", \
-            "0.02926441, 0.03595824, 0.04205888, 0.05126489, 0.06356317, 0.07892394, 0.1401016, 0.2617874, 0.5105316", \
-            "0.04039804, 0.05020616, 0.05836116, 0.06881453, 0.08095154, 0.09606026, 0.1568322, 0.2784376, 0.5272788", \
-            "0.05581703, 0.06947325, 0.08102472, 0.09586173, 0.1126967, 0.1307924, 0.1917434, 0.3126651, 0.5612211", \
-            "0.08053585, 0.0981717, 0.1136608, 0.1341606, 0.1578893, 0.1835851, 0.2631042, 0.3850649, 0.6323238", \
-            "0.1231699, 0.145023, 0.1644407, 0.1906809, 0.222001, 0.2569494, 0.3684056, 0.5277237, 0.7777069", \
-            "0.1573745, 0.1816791, 0.2033575, 0.2327243, 0.2679858, 0.3077888, 0.4381607, 0.6282275, 0.9053764", \
-            "0.2037075, 0.2304937, 0.2545849, 0.287317, 0.3267028, 0.3713629, 0.5207125, 0.7452196, 1.074162");
-        }
         cell_fall (delay_9x9_80ff) {
           index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.003, 0.0045, 0.0065, 0.009, 0.019, 0.039, 0.08");
@@ -103,19 +90,6 @@ library (partivolt_ff_n40C_1v95) {
             "-0.02262814, -0.005076254, 0.009707846, 0.02875459, 0.05047824, 0.07391162, 0.1467865, 0.2510669, 0.4024565", \
             "-0.04950579, -0.02897409, -0.01155347, 0.01098439, 0.03676251, 0.06461182, 0.1512367, 0.2752339, 0.4563552", \
             "-0.08965118, -0.06594415, -0.04562108, -0.01916659, 0.01122587, 0.04415408, 0.1467966, 0.2936562, 0.5088918");
-        }
-        rise_transition (delay_9x9_80ff) {
-          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
-          index_2 ("0.001, 0.002, 0.003, 0.0045, 0.0065, 0.009, 0.019, 0.039, 0.08");
-          values ("0.01657416, 0.02574084, 0.03490682, 0.04865081, 0.06697472, 0.08987843, 0.1814879, 0.3647022, 0.7402883", \
-            "0.01697024, 0.02574236, 0.03490582, 0.04865076, 0.06697499, 0.08987874, 0.181488, 0.3647017, 0.7402892", \
-            "0.0211006, 0.02824329, 0.03618494, 0.0489404, 0.06697386, 0.08987875, 0.181488, 0.3647023, 0.7402887", \
-            "0.03098461, 0.03901069, 0.0453864, 0.05584185, 0.07117642, 0.09177037, 0.1814873, 0.3647021, 0.7402882", \
-            "0.04428121, 0.05559632, 0.06493469, 0.07688764, 0.09046104, 0.1075082, 0.1860919, 0.3647022, 0.7402882", \
-            "0.06419156, 0.07960415, 0.0929336, 0.1100613, 0.129345, 0.1499621, 0.2190716, 0.3753129, 0.7402892", \
-            "0.09888931, 0.1168918, 0.1336798, 0.1567204, 0.1839064, 0.213417, 0.3036868, 0.4421515, 0.7621287", \
-            "0.1280545, 0.146804, 0.1647183, 0.1900258, 0.2210111, 0.2557368, 0.3643173, 0.5173625, 0.810703", \
-            "0.168909, 0.1880055, 0.2066902, 0.2336099, 0.2674723, 0.3067049, 0.4352446, 0.6173415, 0.9019786");
         }
         fall_transition (delay_9x9_80ff) {
           index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");

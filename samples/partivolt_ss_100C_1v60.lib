@@ -179,19 +179,6 @@ library (partivolt_ss_100C_1v60) {
             "0.1500113, 0.1969547, 0.2366728, 0.2878891, 0.3459651, 0.407783, 0.5926759, 0.8404725, 1.244349", \
             "0.1724984, 0.2266554, 0.2727868, 0.3328118, 0.4016656, 0.4758009, 0.700847, 1.004523, 1.434844");
         }
-        cell_fall (delay_9x9_320ff) {
-          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
-          index_2 ("0.004, 0.008, 0.012, 0.018, 0.026, 0.036, 0.076, 0.156, 0.32");
-          values ("0.0166137, 0.02160153, 0.02644926, 0.03362956, 0.04313376, 0.05496556, 0.1021556, 0.1964455, 0.3899202", \
-            "0.02049718, 0.02555443, 0.03045683, 0.03769416, 0.04724513, 0.059119, 0.1064048, 0.2007549, 0.3940354", \
-            "0.02779548, 0.03369256, 0.03861924, 0.04589621, 0.05548992, 0.06740797, 0.1147837, 0.2092402, 0.4026114", \
-            "0.03855418, 0.04767048, 0.05500089, 0.06413673, 0.07427903, 0.086205, 0.1336427, 0.2281806, 0.421718", \
-            "0.05203074, 0.06571388, 0.07675806, 0.09051541, 0.1057302, 0.1217224, 0.1715901, 0.2660932, 0.4596845", \
-            "0.06863642, 0.08897184, 0.1054307, 0.1260088, 0.1488112, 0.1727737, 0.2442009, 0.3444641, 0.5378323", \
-            "0.08671071, 0.1164136, 0.1405576, 0.1708377, 0.2044929, 0.2399504, 0.3458037, 0.4890897, 0.694908", \
-            "0.09563104, 0.1315139, 0.1607869, 0.1975865, 0.2385761, 0.2818315, 0.4112446, 0.5864873, 0.8301072", \
-            "0.1030656, 0.1460434, 0.1812641, 0.2256807, 0.275287, 0.3277432, 0.4851102, 0.6986487, 0.9949235");
-        }
         rise_transition (delay_9x9_320ff) {
           index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.004, 0.008, 0.012, 0.018, 0.026, 0.036, 0.076, 0.156, 0.32");
@@ -204,19 +191,6 @@ library (partivolt_ss_100C_1v60) {
             "0.1249429, 0.1556334, 0.1803966, 0.2108099, 0.2437711, 0.2778582, 0.3821448, 0.6132493, 1.181244", \
             "0.153343, 0.1899285, 0.2201533, 0.2579148, 0.2991689, 0.3416778, 0.4657726, 0.6725957, 1.195581", \
             "0.1891166, 0.2316804, 0.267617, 0.3134271, 0.3643612, 0.4173263, 0.5703797, 0.7795405, 1.250439");
-        }
-        fall_transition (delay_9x9_320ff) {
-          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
-          index_2 ("0.004, 0.008, 0.012, 0.018, 0.026, 0.036, 0.076, 0.156, 0.32");
-          values ("0.01061288, 0.01689435, 0.02317819, 0.03263805, 0.04521614, 0.06098709, 0.1239899, 0.2499976, 0.5083331", \
-            "0.0108139, 0.01688736, 0.02319673, 0.03263519, 0.04523093, 0.06096734, 0.1239892, 0.2500061, 0.5083228", \
-            "0.01423075, 0.01885967, 0.02420969, 0.03290935, 0.04524022, 0.06097845, 0.1239839, 0.2499964, 0.5082982", \
-            "0.02251008, 0.02823289, 0.0330077, 0.03950327, 0.04942195, 0.06306672, 0.123993, 0.2500052, 0.5083344", \
-            "0.03575949, 0.04389079, 0.05051065, 0.05898271, 0.06863365, 0.07923494, 0.1295912, 0.2500013, 0.5083313", \
-            "0.0580151, 0.06978532, 0.07930899, 0.09129771, 0.1047734, 0.1192291, 0.1646431, 0.2634894, 0.5083019", \
-            "0.09503591, 0.1121435, 0.1258756, 0.1430557, 0.1622445, 0.1826424, 0.2452665, 0.3355747, 0.5368649", \
-            "0.1232975, 0.1441625, 0.160855, 0.1816496, 0.2047704, 0.2292947, 0.3041089, 0.4101618, 0.5903037", \
-            "0.1598575, 0.185258, 0.2055729, 0.2307918, 0.2587029, 0.2881774, 0.3776446, 0.5033284, 0.6888436");
         }
       }
     }
@@ -274,19 +248,6 @@ library (partivolt_ss_100C_1v60) {
             "0.1649738, 0.2110216, 0.2504001, 0.3013821, 0.359284, 0.4209574, 0.6055789, 0.8533714, 1.263553", \
             "0.1849427, 0.2387537, 0.2851016, 0.3456304, 0.4150881, 0.4897786, 0.7158917, 1.020375, 1.454414");
         }
-        cell_fall (delay_9x9_80ff) {
-          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
-          index_2 ("0.001, 0.002, 0.003, 0.0045, 0.0065, 0.009, 0.019, 0.039, 0.08");
-          values ("0.03091798, 0.04012711, 0.04917705, 0.0626247, 0.08045833, 0.1026883, 0.1914058, 0.3686575, 0.7319174", \
-            "0.03413122, 0.04348756, 0.05263393, 0.0661782, 0.08408889, 0.1063745, 0.195187, 0.3725, 0.735819", \
-            "0.04121915, 0.05065227, 0.05988876, 0.07354215, 0.09155541, 0.1139245, 0.2028842, 0.3802872, 0.7436715", \
-            "0.05655331, 0.06759296, 0.0769639, 0.09064601, 0.1087322, 0.1311873, 0.2203463, 0.39789, 0.7613662", \
-            "0.07698613, 0.09307079, 0.1066186, 0.1240554, 0.1439469, 0.1663778, 0.2555733, 0.4332325, 0.7968068", \
-            "0.104015, 0.127379, 0.147088, 0.1724373, 0.2012433, 0.232182, 0.3289174, 0.5063343, 0.8698633", \
-            "0.1381826, 0.1715339, 0.1997665, 0.2361919, 0.2776779, 0.3222519, 0.4592742, 0.6540186, 1.016738", \
-            "0.1590362, 0.1989067, 0.2327238, 0.2764373, 0.3263267, 0.3800249, 0.5452628, 0.7772954, 1.144491", \
-            "0.1817354, 0.2290909, 0.2693433, 0.3214746, 0.3810947, 0.4453979, 0.6438076, 0.9222265, 1.325114");
-        }
         rise_transition (delay_9x9_80ff) {
           index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.003, 0.0045, 0.0065, 0.009, 0.019, 0.039, 0.08");
@@ -299,19 +260,6 @@ library (partivolt_ss_100C_1v60) {
             "0.1432977, 0.1709673, 0.1936013, 0.2217624, 0.2527325, 0.2852233, 0.3879577, 0.6240541, 1.202848", \
             "0.1766738, 0.2104381, 0.238538, 0.2738238, 0.3126378, 0.3529777, 0.4728322, 0.6818537, 1.215085", \
             "0.2179263, 0.2581348, 0.2922255, 0.3357064, 0.3840728, 0.4344789, 0.5815498, 0.7880604, 1.267528");
-        }
-        fall_transition (delay_9x9_80ff) {
-          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
-          index_2 ("0.001, 0.002, 0.003, 0.0045, 0.0065, 0.009, 0.019, 0.039, 0.08");
-          values ("0.02641666, 0.03831106, 0.05020215, 0.06801985, 0.09176831, 0.1214445, 0.2401247, 0.4774596, 0.9639793", \
-            "0.0263942, 0.03831543, 0.05019867, 0.06801781, 0.09176656, 0.121447, 0.2401229, 0.4774573, 0.9639792", \
-            "0.0267715, 0.03825994, 0.05018316, 0.06802067, 0.09177021, 0.121447, 0.2401255, 0.4774592, 0.9639785", \
-            "0.03448982, 0.04337699, 0.05325664, 0.06925565, 0.09189851, 0.1214388, 0.2401251, 0.4774596, 0.9639791", \
-            "0.04968937, 0.06094914, 0.07086564, 0.08382793, 0.1022222, 0.127388, 0.2401143, 0.477457, 0.9639791", \
-            "0.07574652, 0.09071219, 0.1035228, 0.1204049, 0.1403017, 0.1625409, 0.2556924, 0.4777056, 0.9639788", \
-            "0.1182208, 0.1390116, 0.1565719, 0.1793456, 0.2056201, 0.2344473, 0.3287317, 0.5126195, 0.9648315", \
-            "0.1500599, 0.1748884, 0.1957835, 0.2227631, 0.2537035, 0.2873861, 0.3952825, 0.5697634, 0.984381", \
-            "0.190748, 0.220414, 0.2453167, 0.2773634, 0.313965, 0.3536065, 0.4788157, 0.6676771, 1.041251");
         }
       }
       timing () {
@@ -331,19 +279,6 @@ library (partivolt_ss_100C_1v60) {
             "0.2250962, 0.2631468, 0.2969054, 0.3418304, 0.3941329, 0.450996, 0.6259633, 0.8669223, 1.276443", \
             "0.2564965, 0.3013284, 0.3413796, 0.3950764, 0.4581144, 0.5271545, 0.7415224, 1.037397, 1.467594");
         }
-        cell_fall (delay_9x9_80ff) {
-          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
-          index_2 ("0.001, 0.002, 0.003, 0.0045, 0.0065, 0.009, 0.019, 0.039, 0.08");
-          values ("0.03745113, 0.04654478, 0.05553372, 0.06892824, 0.08672702, 0.1089322, 0.1976189, 0.374867, 0.7381548", \
-            "0.04133943, 0.05055133, 0.05960839, 0.07307779, 0.09093206, 0.1131759, 0.201924, 0.3792014, 0.7425192", \
-            "0.04849283, 0.05780759, 0.06695267, 0.0805118, 0.09844523, 0.120755, 0.2096184, 0.3869787, 0.7503602", \
-            "0.06270464, 0.07284046, 0.08212064, 0.09577769, 0.1138177, 0.1362242, 0.2252799, 0.4027581, 0.7662046", \
-            "0.08403227, 0.09693655, 0.1084698, 0.124291, 0.1437131, 0.1663979, 0.2557664, 0.433472, 0.797057", \
-            "0.1140894, 0.132784, 0.1487924, 0.1697992, 0.1944784, 0.2222552, 0.3180385, 0.4962645, 0.8601755", \
-            "0.1511447, 0.179526, 0.2034421, 0.2341933, 0.2691967, 0.3070064, 0.4280585, 0.6212434, 0.9860828", \
-            "0.1726454, 0.2079001, 0.2374786, 0.275347, 0.318198, 0.3640867, 0.5065424, 0.7223854, 1.094648", \
-            "0.1953881, 0.2386765, 0.2749704, 0.3213737, 0.3737613, 0.4296543, 0.6005274, 0.8474998, 1.246707");
-        }
         rise_transition (delay_9x9_80ff) {
           index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.003, 0.0045, 0.0065, 0.009, 0.019, 0.039, 0.08");
@@ -356,19 +291,6 @@ library (partivolt_ss_100C_1v60) {
             "0.1508605, 0.1766344, 0.1980828, 0.2251989, 0.2554763, 0.2876052, 0.392034, 0.6324558, 1.213912", \
             "0.1853321, 0.2174722, 0.2443524, 0.2783733, 0.3161686, 0.3558343, 0.4751234, 0.6882236, 1.225165", \
             "0.226132, 0.2655681, 0.2988543, 0.3412662, 0.3885434, 0.4380632, 0.5839604, 0.7920252, 1.276084");
-        }
-        fall_transition (delay_9x9_80ff) {
-          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
-          index_2 ("0.001, 0.002, 0.003, 0.0045, 0.0065, 0.009, 0.019, 0.039, 0.08");
-          values ("0.02642659, 0.03831071, 0.0502028, 0.06802252, 0.09177082, 0.1214467, 0.2401242, 0.4774584, 0.9639766", \
-            "0.02642708, 0.03831852, 0.05020513, 0.06802064, 0.09176713, 0.1214467, 0.2401251, 0.4774594, 0.9639785", \
-            "0.02650195, 0.03833265, 0.05020979, 0.06802455, 0.09176986, 0.1214459, 0.2401237, 0.4774581, 0.9639775", \
-            "0.02992339, 0.04055173, 0.05161535, 0.068632, 0.09184694, 0.1214467, 0.2401262, 0.4774588, 0.9639793", \
-            "0.0402742, 0.0511353, 0.0615307, 0.07655644, 0.09757164, 0.1249744, 0.2401717, 0.4774579, 0.9639788", \
-            "0.06089413, 0.07332807, 0.08476127, 0.1009038, 0.1214501, 0.1463338, 0.2500956, 0.478084, 0.963979", \
-            "0.09870132, 0.114152, 0.1279676, 0.1468057, 0.1698376, 0.1967452, 0.2966159, 0.5008321, 0.9657482", \
-            "0.1290757, 0.1465487, 0.1621474, 0.1832491, 0.2086644, 0.2378023, 0.3421259, 0.5371172, 0.9798291", \
-            "0.1690962, 0.1889535, 0.2067528, 0.2307405, 0.25936, 0.2917124, 0.4035789, 0.6020266, 1.016237");
         }
       }
     }
@@ -419,19 +341,6 @@ library (partivolt_ss_100C_1v60) {
             "0.2353006, 0.251522, 0.2656963, 0.2856704, 0.3115818, 0.3437009, 0.4715477, 0.7261887, 1.246522", \
             "0.2694329, 0.2878017, 0.3030672, 0.3237626, 0.3499941, 0.38223, 0.5102368, 0.7649181, 1.285666");
         }
-        cell_fall (delay_9x9_80ff) {
-          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
-          index_2 ("0.001, 0.002, 0.003, 0.0045, 0.0065, 0.009, 0.019, 0.039, 0.08");
-          values ("0.07528278, 0.08413152, 0.09199216, 0.1029029, 0.1166583, 0.1332868, 0.1981967, 0.3271009, 0.5911095", \
-            "0.07869886, 0.08755146, 0.0954187, 0.1063385, 0.1201042, 0.1367416, 0.2016767, 0.3306086, 0.5946559", \
-            "0.08637987, 0.09523045, 0.1031077, 0.1140439, 0.1278285, 0.1444854, 0.2094696, 0.3384498, 0.6025485", \
-            "0.1048997, 0.1137716, 0.121684, 0.1326677, 0.1464992, 0.1631989, 0.2282856, 0.3573767, 0.6215848", \
-            "0.1375624, 0.1470629, 0.1553719, 0.1666685, 0.1807047, 0.1975247, 0.2627482, 0.3919604, 0.6563394", \
-            "0.1817881, 0.1923941, 0.2015285, 0.213811, 0.2287879, 0.2463956, 0.3131339, 0.4424565, 0.7069304", \
-            "0.2364966, 0.2491055, 0.2595499, 0.2731817, 0.2893565, 0.3079063, 0.3757791, 0.5064143, 0.7717743", \
-            "0.268971, 0.2830732, 0.2945684, 0.309265, 0.3263599, 0.3456634, 0.4147074, 0.5453917, 0.8114585", \
-            "0.3040814, 0.3199, 0.3327147, 0.3488417, 0.3671906, 0.3875064, 0.4582999, 0.5893772, 0.8551473");
-        }
         rise_transition (delay_9x9_80ff) {
           index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
           index_2 ("0.001, 0.002, 0.003, 0.0045, 0.0065, 0.009, 0.019, 0.039, 0.08");
@@ -444,19 +353,6 @@ library (partivolt_ss_100C_1v60) {
             "0.04651544, 0.06161784, 0.07801123, 0.1040883, 0.1402187, 0.1863055, 0.3728956, 0.7463519, 1.512419", \
             "0.05272604, 0.06680686, 0.08209418, 0.1069218, 0.1420624, 0.1874837, 0.3733415, 0.7468951, 1.51291", \
             "0.06108154, 0.07456844, 0.08872995, 0.1119534, 0.1455653, 0.1898926, 0.3743987, 0.7476603, 1.513463");
-        }
-        fall_transition (delay_9x9_80ff) {
-          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
-          index_2 ("0.001, 0.002, 0.003, 0.0045, 0.0065, 0.009, 0.019, 0.039, 0.08");
-          values ("0.02261102, 0.0309983, 0.03914924, 0.05132368, 0.06762573, 0.08825818, 0.1726433, 0.344003, 0.6962635", \
-            "0.02263506, 0.03099577, 0.03915895, 0.05132402, 0.06762789, 0.08826054, 0.1726464, 0.344005, 0.6962638", \
-            "0.0226663, 0.03103661, 0.03917741, 0.05133235, 0.06762972, 0.08826294, 0.1726464, 0.3440032, 0.6962654", \
-            "0.02282519, 0.03115519, 0.03927952, 0.05140362, 0.06767043, 0.08828465, 0.1726484, 0.3440049, 0.6962652", \
-            "0.02527695, 0.03340706, 0.04123888, 0.05294022, 0.06874383, 0.08896894, 0.1727988, 0.3440147, 0.696266", \
-            "0.03021808, 0.038319, 0.04616868, 0.05780628, 0.07344858, 0.09338554, 0.1754311, 0.3447778, 0.6962688", \
-            "0.03883343, 0.04679974, 0.05429685, 0.06538144, 0.08025781, 0.09924311, 0.1793095, 0.3479486, 0.6980444", \
-            "0.04486212, 0.05309152, 0.06051878, 0.07128973, 0.08567477, 0.104044, 0.1821085, 0.34914, 0.6995417", \
-            "0.05184411, 0.06067028, 0.06826917, 0.07890254, 0.09283416, 0.1105354, 0.1862571, 0.3507617, 0.700936");
         }
       }
     }

@@ -62,21 +62,27 @@ def cells_at(corner_name):
 
 
 @pytest.fixture(scope="session")
-def liberty(kit, spec, corner, tmp_path_factory):
-    """The corner's Liberty, built (characterised, written, linted) once a session: the full grid at
-    the default corner, the spec's sample (cells and sub-grid) at every other."""
-    from partivolt.char import build_library
+def judged(kit, spec, corner, kit_cells, tmp_path_factory):
+    """The corner's Liberty as the project writes it, once a session: characterised (the full grid at
+    the default corner, the spec's sample elsewhere), judged, what misses left out, linted
+    (partivolt.validate.judge)."""
+    from partivolt.validate import judge
     tmp = tmp_path_factory.mktemp(f"char-{corner.name}")
-    return build_library(kit, spec, corner, workdir=tmp / "runs", out=tmp / f"partivolt_{corner.name}.lib",
-                         sample=is_sampled(spec, corner))
+    return judge.judged_library(kit, spec, corner, workdir=tmp / "runs", out=tmp / f"partivolt_{corner.name}.lib",
+                                sample=is_sampled(spec, corner), kit_cells=kit_cells)
 
 
 @pytest.fixture(scope="session")
-def refs(kit, spec, corner, liberty, tmp_path_factory):
-    """The validation simulations of the corner's Liberty, once a session (the real Liberty and every
+def liberty(judged):
+    """The corner's written Liberty (judged: what misses is not in it)."""
+    return judged.path
+
+
+@pytest.fixture(scope="session")
+def refs(judged):
+    """The validation simulations the corner's Liberty was judged by (the real Liberty and every
     planted fault are judged against them)."""
-    from partivolt import validate
-    return validate.simulate_references(kit, spec, corner, liberty, workdir=tmp_path_factory.mktemp("refs"))
+    return judged.refs
 
 
 @pytest.fixture(scope="session")
@@ -86,11 +92,18 @@ def kit_cells(kit, corner):
 
 
 @pytest.fixture(scope="session")
-def real_figures(liberty, refs, kit, corner, kit_cells, tmp_path_factory):
-    """Every validation figure of the corner's real Liberty: the clean run planted faults are held against."""
-    from partivolt import validate
-    return validate.figures(liberty, refs, kit, corner, workdir=tmp_path_factory.mktemp("figs"),
-                            kit_cells=kit_cells)
+def real_figures(judged):
+    """Every validation figure of the corner's Liberty, every table before any was left out: the
+    clean run planted faults are held against."""
+    return judged.figures
+
+
+@pytest.fixture(scope="session")
+def timed(liberty, spec, bus_model):
+    """The victim input's edges the corner's Liberty times through the bus path (a left-out table
+    leaves its edge untimed: partivolt.validate.path.timed_edges)."""
+    from partivolt.validate import path
+    return path.timed_edges(liberty, path.design(spec, bus_model.lines))
 
 
 @pytest.fixture(scope="session")

@@ -12,6 +12,7 @@ from liberty.parser import parse_liberty
 
 from partivolt import REPO_DIR, decks
 from partivolt.char import build_library, cells, library, logic, nldm
+from partivolt.validate import judge
 from partivolt.char.model import Cell, LibraryModel, Pin, Table, TimingArc
 from partivolt.errors import PartivoltError, SimulationError, ToolError
 from partivolt.measure import Thresholds
@@ -27,9 +28,29 @@ TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 @pytest.fixture(scope="session")
-def built(liberty):
-    """The corner's Liberty (conftest `liberty`): (path, parsed library group)."""
-    return liberty, parse_liberty(liberty.read_text())
+def built(judged):
+    """The corner's characterised library, every table (the judge's draft: conftest `judged`):
+    (path, parsed library group)."""
+    return judged.draft, parse_liberty(judged.draft.read_text())
+
+
+def test_written_is_the_draft_less_what_was_left_out(judged, built):
+    """The written Liberty holds every table of the draft but the output edges and cells the judge
+    left out, with the same values."""
+    _, draft = built
+    written = parse_liberty(judged.path.read_text())
+    got = {(c, str(t.get("related_pin")), n): t.get_group(n).get_array("values")
+           for c, _, t in _arcs(written) for n in TABLES if t.get_groups(n)}
+    want = {}
+    for c, _, t in _arcs(draft):
+        pin = str(t.get("related_pin")).strip('"')
+        if judge.cell_id(judged.grid, c) in judged.left_out:
+            continue
+        for n in TABLES:
+            if judge.edge_id(judged.grid, c, pin, judge.EDGE_OF_ENTRY[n]) not in judged.left_out:
+                want[(c, str(t.get("related_pin")), n)] = t.get_group(n).get_array("values")
+    assert sorted(got) == sorted(want)
+    assert all(np.array_equal(got[k], want[k]) for k in got)
 
 
 def grid_of(spec, corner):
@@ -182,9 +203,9 @@ def test_limits_from_the_spec(built, spec, corner):
         assert float(lib.get_group("cell", c.name).get("area")) == pytest.approx(c.area)
 
 
-def test_written_library_lints_clean(built, corner):
+def test_written_library_lints_clean(built, judged, corner):
     path, lib = built
-    assert liberty_lint.lint(path) == []
+    assert liberty_lint.lint(path) == [] and liberty_lint.lint(judged.path) == []
     assert str(lib.args[0]) == f"partivolt_{corner.name}"
 
 
@@ -290,11 +311,11 @@ def test_bad_grid_is_a_spec_error(kit, spec, corner, tmp_path):
 
 # --- the committed sample ----------------------------------------------------------------------
 
-def test_sample_is_clean_and_current(built, spec, corner):
+def test_sample_is_clean_and_current(judged, spec, corner):
     """samples/ holds each corner's sample (its cells on its sub-grid) as characterised now: every
     sampled point against this session's fresh characterisation (the full grid's same points at
     the default corner). Refresh: python -m partivolt.char all --sample."""
-    path, lib = built
+    path, lib = judged.path, parse_liberty(judged.path.read_text())
     sample_file = sample_path(corner)
     assert sample_file.is_file(), f"no sample {sample_file}: python -m partivolt.char {corner.name} --sample"
     assert liberty_lint.lint(sample_file) == []
@@ -302,10 +323,16 @@ def test_sample_is_clean_and_current(built, spec, corner):
     assert not re.search(r"\bcell\s*\(\s*\"?sky130", text), "a kit cell in our sample"
     sample = parse_liberty(text)
     assert sorted(str(c.args[0]) for c in sample.get_groups("cell")) == sorted(spec.sample["cells"])
-    fresh = {(c, str(t.get("related_pin")), n): t.get_group(n) for c, _, t in _arcs(lib) for n in TABLES}
+    fresh = {(c, str(t.get("related_pin")), n): t.get_group(n) for c, _, t in _arcs(lib) for n in TABLES
+             if t.get_groups(n)}
+    held = {(c, str(t.get("related_pin")), n) for c, _, t in _arcs(sample) for n in TABLES if t.get_groups(n)}
+    if is_sampled(spec, corner):
+        # judged on the same grid as this session's library: the same tables left out
+        assert held == set(fresh), f"{sample_file} holds other tables than a fresh judged build: " \
+                                   f"{sorted(held ^ set(fresh))}"
     compared = 0
     for c, _, t in _arcs(sample):
-        for n in TABLES:
+        for n in (n for n in TABLES if t.get_groups(n)):
             old = t.get_group(n)
             new = fresh[(c, str(t.get("related_pin")), n)]
             rows = [list(new.get_array("index_1")[0]).index(v) for v in old.get_array("index_1")[0]]
@@ -314,7 +341,7 @@ def test_sample_is_clean_and_current(built, spec, corner):
             stale = f"{sample_file} is stale at {c} {n}: python -m partivolt.char {corner.name} --sample"
             assert a.shape == b.shape and np.allclose(a, b, rtol=0.01, atol=1e-4), stale
             compared += a.size
-    assert compared >= len(spec.sample["slews"]) * len(spec.sample["loads"]) * 4
+    assert held and compared == len(held) * len(spec.sample["slews"]) * len(spec.sample["loads"])
 
 
 # --- Liberty function strings ------------------------------------------------------------------

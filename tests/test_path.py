@@ -23,8 +23,9 @@ def sta_path(liberty, views, spec, corner, tmp_path_factory):
 
 
 @pytest.fixture(scope="session")
-def spice_path(kit, spec, corner, bus_model, tmp_path_factory):
-    return path.simulate(kit, spec, corner, bus_model, tmp_path_factory.mktemp(f"path_sim-{corner.name}"))
+def spice_path(kit, spec, corner, bus_model, timed, tmp_path_factory):
+    return path.simulate(kit, spec, corner, bus_model, tmp_path_factory.mktemp(f"path_sim-{corner.name}"),
+                         edges=timed)
 
 
 def test_opensta_reads_every_view_with_no_message(liberty, views, tmp_path):
@@ -47,9 +48,9 @@ def test_spef_missing_a_bus_net_is_caught(liberty, views, tmp_path):
 
 
 @pytest.fixture(scope="session")
-def spice_path_grounded(kit, spec, corner, bus_model, tmp_path_factory):
+def spice_path_grounded(kit, spec, corner, bus_model, timed, tmp_path_factory):
     return path.simulate(kit, spec, corner, bus_model, tmp_path_factory.mktemp(f"path_sim_gnd-{corner.name}"),
-                         grounded_coupling=True)
+                         grounded_coupling=True, edges=timed)
 
 
 # The gate, OpenSTA max and min against SPICE max and min over the neighbours' states, with the
@@ -68,18 +69,33 @@ def test_path_delay_with_coupling_grounded(sta_path, spice_path_grounded, corner
 
 
 @pytest.mark.parametrize("wrong,right", [("min", "max"), ("max", "min")])
-def test_path_min_reported_for_max_is_caught(sta_path, spice_path_grounded, corner, wrong, right):
-    """The min arrival written where the max belongs (and the other way) must fail that comparison."""
+def test_path_min_reported_for_max_is_caught(sta_path, spice_path_grounded, timed, corner, wrong, right):
+    """The min arrival written where the max belongs (and the other way) must fail that comparison.
+    Where the Liberty times one edge of the path only (a stage's table left out: conftest `timed`),
+    its max and min are that edge's, within 1 % of each other with the derates divided out: there is
+    no other value to put in the wrong place, and that is what is asserted and recorded."""
     value = sta_path[f"{wrong}_underated"]
     ref = spice_path_grounded[right]
     err = path.relative_error(value, ref)
+    if len(timed) == 1:
+        same = sta_path[f"{right}_underated"]
+        # the min and max analyses of one edge differ only by the slews each propagates (0.4 % at
+        # ss_100C_1v60): far inside the 10 % a min put for a max would have to show
+        assert value == pytest.approx(same, rel=0.01), f"one edge timed ({timed}), yet max and min differ"
+        record(at(corner, f"path.fault.{wrong}_for_{right}.one_edge"), True,
+               f"only {timed[0]} timed: OpenSTA {wrong} {value * 1e3:.1f} ps, {right} {same * 1e3:.1f} ps, "
+               f"the same edge", "within 1 %", "inside")
+        return
     check_past_limit(at(corner, f"path.fault.{wrong}_for_{right}"), not path.within(value, ref),
                      f"{err * 100:+.2f} % against SPICE {right} {ref * 1e3:.1f} ps", "10 %")
 
 
-def test_path_max_is_the_slower_edge(spice_path):
-    assert spice_path["max"] == max(spice_path["in_rise"], spice_path["in_fall"])
-    assert spice_path["max"] > spice_path["min"] > 0
+def test_path_max_is_the_slower_edge(spice_path, timed):
+    """SPICE's max and min over the edges the Liberty times (both unless a path cell's table was
+    left out): the slower and the faster of them."""
+    assert spice_path["max"] == max(spice_path[e] for e in timed)
+    assert spice_path["min"] == min(spice_path[e] for e in timed)
+    assert spice_path["max"] >= spice_path["min"] > 0 and (spice_path["max"] > spice_path["min"]) == (len(timed) == 2)
 
 
 @pytest.mark.parametrize("side", [1, -1])

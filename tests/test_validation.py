@@ -11,7 +11,7 @@ import pytest
 from partivolt import validate
 from partivolt.char.cells import CELLS
 from partivolt.unmet import at, check_figure, check_past_limit, record
-from partivolt.validate import bounds, faults, kitfloor, logic
+from partivolt.validate import bounds, faults, judge, kitfloor, logic
 from partivolt.validate.libread import ENTRIES, read_liberty
 
 from conftest import SPEC, cells_at, only_nominal
@@ -53,36 +53,70 @@ def _measured(fid, v, request):
     return f"{v.measured}; {kitfloor.beside(floor, cell, arc.split('->')[0], entry)}"
 
 
+def _judge(fid, judged, corner, request):
+    """A figure of a table the library holds must meet its bound (a miss fails CI). A table the judge
+    left out is absent from the written library, and its left_out row must stand on the unmet list
+    with the figures that missed."""
+    v = judged.figures[fid]
+    if judged.written(fid):
+        check_figure(at(corner, fid), v.ok, _measured(fid, v, request), v.bound, values=v.errors)
+        return
+    lid, why = judged.reason(fid)
+    gate, cell, *rest = fid.split(".")
+    lib = read_liberty(judged.path)
+    assert cell not in lib or gate not in judge.TABLE_GATES or \
+        rest[1] not in lib[cell].arc(rest[0].split("->")[0], CELLS[cell].output).tables, f"{fid}: written"
+    check_figure(at(corner, lid), False, why, LEFT_OUT_BOUND)
+
+
+LEFT_OUT_BOUND = "every figure of the table met (left out of the written library until then)"
+
+
 @only_nominal
 @pytest.mark.parametrize("fid", _figure_ids(DEFAULT_ONLY))
-def test_figure_of_a_default_corner_cell(fid, real_figures, corner, request):
+def test_figure_of_a_default_corner_cell(fid, judged, corner, request):
     """The cells characterised at the default corner only (conftest.cells_at)."""
-    v = real_figures[fid]
-    check_figure(at(corner, fid), v.ok, _measured(fid, v, request), v.bound, values=v.errors)
+    _judge(fid, judged, corner, request)
 
 
 # (two tests, not one over (corner, figure) pairs: an indirect parametrisation of the session-wide
 # corner fixture per pair defeats pytest's grouping by corner and rebuilds the corner's library)
 @pytest.mark.parametrize("fid", _figure_ids(SAMPLED))
-def test_figure(fid, real_figures, corner, request):
-    v = real_figures[fid]
-    check_figure(at(corner, fid), v.ok, _measured(fid, v, request), v.bound, values=v.errors)
+def test_figure(fid, judged, corner, request):
+    _judge(fid, judged, corner, request)
+
+
+def test_what_is_left_out_is_listed_and_nothing_more(judged, corner):
+    """Every table or cell the judge left out stands on the unmet list by name, and every left_out row
+    of the corner for this library's grid and cells is still left out (a row whose table passes now
+    must go)."""
+    unlisted, written = judge.check_listed(judged, corner)
+    for fid in written:
+        check_figure(fid, True, "written: every figure of it met", LEFT_OUT_BOUND)
+    assert not unlisted, f"left out and not on the unmet list: {unlisted}"
 
 
 def test_held_out_points_are_inside_the_tables_and_off_their_indices(refs, liberty, spec, corner):
+    """Each cell is judged at the centre of every grid cell and at the seeded points, all inside the
+    table and off its indices; the same points every run."""
     cells = read_liberty(liberty)
     for name, pts in refs.points.items():
-        assert len(pts) >= spec.characterisation["held_out_points"] >= 10
-        t = cells[name].arcs[0].tables["cell_rise"]
+        t = cells[name].arcs[0].tables["cell_rise"] if "cell_rise" in cells[name].arcs[0].tables \
+            else cells[name].arcs[0].tables["cell_fall"]
+        centres = (len(t.index_1) - 1) * (len(t.index_2) - 1)
+        assert len(pts) == centres + spec.characterisation["held_out_points"] >= centres + 10
         for s, c in pts:
             assert t.index_1[0] < s < t.index_1[-1] and t.index_2[0] < c < t.index_2[-1]
             # at least 5 % (in ratio, either way) from every index, as held_out_points draws them
             off = np.log1p(validate.heldout.MIN_INDEX_DISTANCE)
             assert np.min(np.abs(np.log(s / t.index_1))) >= off and np.min(np.abs(np.log(c / t.index_2))) >= off
-    # a fixed seed: the same points every run
-    again = validate.heldout.held_out_points(t.index_1, t.index_2, len(pts), spec.characterisation["seed"], name,
-                                             corner.name)
-    assert again == pts
+        # every cell of the grid has its centre judged, and the seeded points are fixed
+        i = np.searchsorted(t.index_1, [s for s, _ in pts[:centres]])
+        j = np.searchsorted(t.index_2, [c for _, c in pts[:centres]])
+        assert len(set(zip(i, j))) == centres
+        again = validate.heldout.held_out_points(t.index_1, t.index_2, len(pts) - centres,
+                                                 spec.characterisation["seed"], name, corner.name)
+        assert again == pts[centres:]
 
 
 # --- planted faults: each caught by a value outside its bound on that arc ------------------

@@ -21,8 +21,10 @@ KINDS = ("max", "min")
 
 
 @pytest.fixture(scope="session")
-def xt_ref(kit, spec, corner, bus_model, tmp_path_factory):
-    return xtalk.reference(kit, spec, corner, bus_model, tmp_path_factory.mktemp(f"xtalk_ref-{corner.name}"))
+def xt_ref(kit, spec, corner, bus_model, timed, tmp_path_factory):
+    """SPICE's cases, max and min over the edges the Liberty times (conftest: timed)."""
+    return xtalk.reference(kit, spec, corner, bus_model, tmp_path_factory.mktemp(f"xtalk_ref-{corner.name}"),
+                           edges=timed)
 
 
 @pytest.fixture(scope="session")
@@ -159,13 +161,15 @@ def test_calibration_buses_are_not_the_checked_path(xt_factors, bus_model):
     assert sorted(xt_factors["calibration"]) == sorted(xtalk.CALIBRATION_LENGTHS)
 
 
-def test_reference_cases_and_extremes(xt_ref, corner):
-    """SPICE max / min are the extremes over the four cases and both edges; the grounded run is a
-    diagnostic elsewhere (tests/test_path.py). Records every case as a figure of the report."""
+def test_reference_cases_and_extremes(xt_ref, timed, corner):
+    """SPICE max / min are the extremes over the four cases and the edges the Liberty times (both,
+    unless the judge left a path cell's table out); the grounded run is a diagnostic elsewhere
+    (tests/test_path.py). Records every case as a figure of the report."""
     delays = {f"{c}/{e}": getattr(d, e) for c, d in xt_ref.cases.items() for e in ("in_rise", "in_fall")}
-    assert set(xt_ref.cases) == set(xtalk.CASES)
-    assert xt_ref.max == max(delays.values()) and delays[xt_ref.max_at] == xt_ref.max
-    assert xt_ref.min == min(delays.values()) and delays[xt_ref.min_at] == xt_ref.min
+    compared = {k: v for k, v in delays.items() if k.split("/")[1] in timed}
+    assert set(xt_ref.cases) == set(xtalk.CASES) and timed
+    assert xt_ref.max == max(compared.values()) and compared[xt_ref.max_at] == xt_ref.max
+    assert xt_ref.min == min(compared.values()) and compared[xt_ref.min_at] == xt_ref.min
     for name, d in delays.items():
         record(at(corner, f"path.xtalk.case.{name}"), True, f"{d * 1e3:.1f} ps", "reference", "inside")
 

@@ -102,7 +102,7 @@ def verdict_line(corner, v):
             f"Design: {v['design']}.")
 
 
-def unmet_rows(corner, cells):
+def unmet_rows(corner, cells, grid="full"):
     """The unmet list's rows that a run at this corner touches: the corner's own figures (the 4-line
     bus's; bus12's are another bus) of the cells it characterised, and the extracted C at its RC corner."""
     def touched(fid):
@@ -112,6 +112,8 @@ def unmet_rows(corner, cells):
         if head != corner.name or rest.startswith("bus12."):
             return False
         parts = rest.split(".")
+        if parts[0] == "left_out":          # left_out.<grid>.<cell>...: this grid's, these cells'
+            return parts[1] == grid and parts[2] in cells
         return not (len(parts) > 1 and parts[1] in CELLS and parts[1] not in cells)
     return {fid: r for fid, r in unmet.load().items() if touched(fid)}
 
@@ -132,7 +134,8 @@ def crosstalk(kit, spec, corner, model, lib, out, runs):
     and tables under each, and OpenSTA's max and min against SPICE's with their errors. Returns
     (SPEFs written, figures met, figures not met, the design's verdicts: noise and limits)."""
     from .validate import noise, path, xtalk
-    ref = xtalk.reference(kit, spec, corner, model, runs / "xtalk", window=False)
+    timed = path.timed_edges(lib, path.design(spec, model.lines))
+    ref = xtalk.reference(kit, spec, corner, model, runs / "xtalk", window=False, edges=timed or path.EDGES)
     victim = int(spec.bus["victim"])
     c = ref.cases
     for e, line_edge in EDGE_OF_INPUT.items():
@@ -140,6 +143,14 @@ def crosstalk(kit, spec, corner, model, lib, out, runs):
         print(f"   path, victim line {victim} {line_edge}: delay {q_hi:.1f} ps with its neighbours quiet high, "
               f"{q_lo:.1f} ps quiet low; switching against it {harm:.1f} ps (push-out {harm - q_hi:+.1f} / "
               f"{harm - q_lo:+.1f} ps), with it {help_:.1f} ps (pull-in {help_ - q_hi:+.1f} / {help_ - q_lo:+.1f} ps)")
+    untimed = [e for e in path.EDGES if e not in timed]
+    if untimed:
+        print(f"   path edges the Liberty does not time (a stage's table left out, on the unmet list): "
+              f"{', '.join(f'in{victim} {e[3:]}' for e in untimed)}; OpenSTA and SPICE compared on "
+              f"{', '.join(timed) if timed else 'no edge'}", flush=True)
+    m = noise.margins(kit, corner, runs / "noise_vtc")
+    if not timed:
+        return [], [], [], _noise(kit, spec, corner, model, m, runs, [], "the path is not timed")
     k = xtalk.factors(kit, lib, spec, corner, model, runs / "xtalk_calibration")
     timer, spefs = xtalk.checked_spefs(lib, spec, corner, model, k, runs / "xtalk_checked")
     got = timer.arrivals(spefs["max"], spefs["min"])
@@ -163,8 +174,15 @@ def crosstalk(kit, spec, corner, model, lib, out, runs):
               f"({'within' if path.within(got[kind], spice) else 'OUTSIDE'} {100 * path.PATH_REL:g} %"
               f"{'' if lim.ok else '; on a table past its range: not met'})")
         (met if ok else not_met).append(f"OpenSTA path {kind} {100 * err:+.2f} % of SPICE (bound "
-                                        f"{100 * path.PATH_REL:g} %{'' if lim.ok else ', past its tables'})")
-    m = noise.margins(kit, corner, runs / "noise_vtc")
+                                        f"{100 * path.PATH_REL:g} %{'' if lim.ok else ', past its tables'}"
+                                        f"{'' if not untimed else ', on ' + ' and '.join(timed) + ' only'})")
+    return written, met, not_met, _noise(kit, spec, corner, model, m, runs, violations,
+                                         "" if not untimed else f"path timed on {', '.join(timed)} only")
+
+
+def _noise(kit, spec, corner, model, m, runs, violations, path_note):
+    """The noise check's verdict text, with the path's limits (and what of the path is timed)."""
+    from .validate import noise
     rows = [g for v in noise.study(kit, spec, corner, model, m, runs / "noise")[0].values() for g in v]
     worst = max(rows, key=lambda g: g.glitch - g.margin_in)
     verdict = noise.verdict(rows)
@@ -174,16 +192,16 @@ def crosstalk(kit, spec, corner, model, lib, out, runs):
     noise_text = (f"{verdict.split(':')[0]} (worst glitch {1e3 * worst.glitch:.0f} mV on line {worst.line} "
                   f"held {worst.level}, margin {1e3 * worst.margin_in:.0f} mV)")
     design = f"noise {noise_text}; limits " + ("; ".join(violations) if violations else "no violation")
-    return written, met, not_met, design
+    return design + (f"; {path_note}" if path_note else "")
 
 
 def run_corner(kit, spec, corner, rc_caps, steps, sample=False):
     """Everything at one corner, its outputs staged for publishing. Returns its verdict:
     {'files': [names], 'met': [...], 'not_met': [...], 'unmet': {id: row}, 'design': text}."""
     from . import REPO_DIR, wrtp
-    from .char import build_library
     from .checks import sta, yosys
-    from .validate import path
+    from .validate import judge, path
+    from .validate.judge import judged_library
     from .wire.model import build
 
     out = stage_dir(corner_case(spec, corner, sample))
@@ -200,12 +218,22 @@ def run_corner(kit, spec, corner, rc_caps, steps, sample=False):
 
     names = list(spec.sample["cells"]) if sample else list(CELLS)
     lib_name = f"partivolt_{corner.name}.lib"
-    with steps.step(f"{corner.name}: characterisation",
+    with steps.step(f"{corner.name}: characterisation and judgement",
                     f"{corner.name}: characterise {len(names)} cells ({', '.join(names)}) on the "
-                    f"{'sample' if sample else 'full'} grid and write the Liberty"):
-        lib = build_library(kit, spec, corner, workdir=runs / "char", out=out / lib_name, sample=sample,
-                            progress=_progress("characterise", "arcs"))
+                    f"{'sample' if sample else 'full'} grid, judge every table at points the fit never saw "
+                    f"and against the kit's, and write the Liberty without what misses"):
+        judged = judged_library(kit, spec, corner, workdir=runs / "char", out=out / lib_name, sample=sample,
+                                progress=_progress("characterise", "arcs"))
+        lib = judged.path
     files.append(lib_name)
+    print(f"   Liberty: {judge.summary(judged)}", flush=True)
+    unlisted, written = judge.check_listed(judged, corner)
+    n_bad = sum(not v.ok for v in judged.figures.values())
+    (met if not unlisted and not written else not_met).append(
+        f"Liberty judged: {len(judged.figures) - n_bad} of {len(judged.figures)} figures met, "
+        f"{len(judged.left_out)} item(s) left out"
+        + (f"; left out and not on the unmet list: {', '.join(unlisted)}" if unlisted else "")
+        + (f"; on the unmet list but met now: {', '.join(written)}" if written else ""))
     with steps.step(f"{corner.name}: views, OpenSTA, Yosys",
                     f"{corner.name}: views of the bus path: Verilog, SDC, SPEF; OpenSTA and Yosys read them"):
         views = path.write_views(spec, corner, model, lib.stem, out)
@@ -220,7 +248,7 @@ def run_corner(kit, spec, corner, rc_caps, steps, sample=False):
                     f"transistor level, and the noise check"):
         spefs, m2, n2, design = crosstalk(kit, spec, corner, model, lib, out, runs)
     files += [f.name for f in spefs]
-    return {"files": files, "met": met + m2, "not_met": not_met + n2, "unmet": unmet_rows(corner, names),
+    return {"files": files, "met": met + m2, "not_met": not_met + n2, "unmet": unmet_rows(corner, names, judged.grid),
             "design": design}
 
 

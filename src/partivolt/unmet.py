@@ -61,8 +61,10 @@ def load():
 
 def unchecked(recorded_ids):
     """Rows of the unmet list whose figure is not among `recorded_ids` (a session's figures record):
-    after a whole-suite run there must be none, or the list has gone stale."""
-    return sorted(set(load()) - set(recorded_ids))
+    after a whole-suite run there must be none, or the list has gone stale. A row with `checked_by`
+    names the command that checks it instead (the main job's full-grid libraries at the corners where
+    CI builds only the sample: `partivolt run` publishes nothing while such a row is stale)."""
+    return sorted({k for k, r in load().items() if "checked_by" not in r} - set(recorded_ids))
 
 
 def render():
@@ -71,7 +73,8 @@ def render():
         return "unmet list (unmet.toml): empty, every figure is met"
     lines = [f"unmet list (unmet.toml): {len(rows)} figure(s) not yet met"]
     for fid, r in rows.items():
-        lines.append(f"  {fid}: measured {r['measured']}, bound {r['bound']}  ({r.get('why', '')})")
+        by = f" [checked by `{r['checked_by']}`, not by this test run]" if "checked_by" in r else ""
+        lines.append(f"  {fid}: measured {r['measured']}, bound {r['bound']}  ({r.get('why', '')}){by}")
     return "\n".join(lines)
 
 

@@ -1,7 +1,8 @@
 """python -m partivolt.char [corner|all] [--sample]: build the corner's Liberty (full grid) into
 out/<spec>/liberty/<corner>/latest/ (partivolt.workdirs); with --sample, build the spec's sample (its cells on its sub-grid) at the corner(s)
 and write it to samples/partivolt_<corner>.lib (the committed sample a corner, to be refreshed
-whenever a cell or the method changes: a test compares each with a fresh characterisation)."""
+whenever a cell or the method changes: a test compares each with a fresh characterisation).
+Either is judged as it is written (partivolt.validate.judge): what misses is left out and printed."""
 import sys
 
 from .. import REPO_DIR
@@ -9,7 +10,7 @@ from .. import spec as spec_mod
 from ..errors import PartivoltError
 from ..kit import Kit
 from ..workdirs import case_name, publish, run, run_dir, stage_dir
-from .library import build_library
+from ..validate.judge import judged_library, summary
 
 SAMPLE_DIR = REPO_DIR / "samples"
 
@@ -28,13 +29,15 @@ def main(argv=None):
         with run("char"):
             for corner in spec.select(names[0] if names else None):
                 if sample:
-                    path = build_library(kit, spec, corner, workdir=run_dir(corner.name, "char-sample"),
-                                         out=sample_path(corner), sample=True)
+                    judged = judged_library(kit, spec, corner, workdir=run_dir(corner.name, "char-sample"),
+                                            out=sample_path(corner), sample=True)
+                    path = judged.path
                 else:
                     case = case_name(spec, "liberty", corner.name)
-                    build_library(kit, spec, corner, workdir=run_dir(corner.name, "char"),
-                                  out=stage_dir(case) / f"partivolt_{corner.name}.lib")
+                    judged = judged_library(kit, spec, corner, workdir=run_dir(corner.name, "char"),
+                                            out=stage_dir(case) / f"partivolt_{corner.name}.lib")
                     path = publish(case) / f"partivolt_{corner.name}.lib"
+                print(f"{corner.name}: {summary(judged)}", flush=True)
                 print(path, flush=True)
     except PartivoltError as e:
         print(e, file=sys.stderr)

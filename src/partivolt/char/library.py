@@ -11,25 +11,39 @@ def library_path(corner):
     return run_dir(corner.name) / f"partivolt_{corner.name}.lib"
 
 
-def build_library(kit, spec, corner, workdir=None, out=None, sample=False, progress=None):
+def build_library(kit, spec, corner, workdir=None, out=None, sample=False, progress=None, cells=None):
     """Characterise the cells at `corner`, write and lint their Liberty; returns its path.
 
     workdir: folder for the ngspice run folders (default <run folder>/<corner>/char);
     out: the Liberty file to write (default library_path(corner));
     sample: only the spec's sampled cells on its sampled grid (spec.sample), as CI builds them
         at every corner but the default;
-    progress(done, total): called as each arc's ngspice run ends.
+    progress(done, total): called as each arc's ngspice run ends;
+    cells: these cells only (default: the sample's with `sample`, else every cell).
     Raises PartivoltError if a committed netlist disagrees with its device table (cells.toml: checked
     before any simulation, as LVS before characterisation), SimulationError (naming the deck) if a
     measure fails, ToolError listing the lint's problems.
+
+    This writes every table characterised, judged by nothing: partivolt.validate.judge.judged_library
+    is what the main job, the samples and the tests write.
     """
-    names = spec.sample["cells"] if sample else list(cell_lib.CELLS)
+    model = characterise_cells(kit, spec, corner, workdir, sample, progress, cells)
+    return write_library(model, kit, spec, corner, out or library_path(corner))
+
+
+def characterise_cells(kit, spec, corner, workdir=None, sample=False, progress=None, cells=None):
+    """The LibraryModel of the cells (see build_library for the arguments)."""
+    names = list(cells) if cells is not None else (spec.sample["cells"] if sample else list(cell_lib.CELLS))
     problems = [f"{n}: {p}" for n in names for p in cell_lib.check_netlist(cell_lib.cell(n))]
     if problems:
         raise PartivoltError("netlist against device table (cells.toml): " + "; ".join(problems))
-    model = characterise(kit, spec, corner, workdir, cells=names, sample=sample, progress=progress)
+    return characterise(kit, spec, corner, workdir, cells=names, sample=sample, progress=progress)
+
+
+def write_library(model, kit, spec, corner, out):
+    """Write `model` as the corner's Liberty at `out` (header from the kit's Liberty) and lint it."""
     header = kit.liberty_header(corner.reference_liberty)
-    path = liberty.write(model, header, corner, spec, out or library_path(corner))
+    path = liberty.write(model, header, corner, spec, out)
     problems = liberty_lint.lint(path)
     if problems:
         raise ToolError(f"liberty lint: {path}: {len(problems)} problem(s):\n  " + "\n  ".join(problems))

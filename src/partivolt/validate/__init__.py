@@ -6,9 +6,12 @@ Two steps, so that planted faults reuse one set of simulations:
   values: DC truth tables, held-out transients (points drawn inside the Liberty's table range),
   and pin capacitance by AC small signal at every side state. ngspice only, in parallel.
 - `figures(lib, refs, kit, corner)`: reads a Liberty (the real one or a faulted copy), asks
-  OpenSTA for its delay and transition at the held-out points, and returns one Verdict a figure:
+  OpenSTA for its delay and transition at the held-out points, and returns one Verdict a figure
+  (an output edge the Liberty leaves out, partivolt.validate.judge, has none):
 
   heldout.<cell>.<pin>-><out>.<entry>   worst error, 5 % or 2 ps          (bounds.worst_timing)
+                                        (at every grid cell's centre and the seeded points:
+                                        heldout.judged_points; none is a table index)
   kitref.<cell>.<pin>-><out>.<entry>    median |error| vs the kit, 25 %   (bounds.median_relative)
                                         (standard-Vt cells: the kit cell cells.toml names; the
                                         kit's own floor under it: partivolt.validate.kitfloor)
@@ -98,8 +101,8 @@ def simulate_references(kit, spec, corner, lib, workdir=None, jobs=None, cells=N
     points = {}
     for name in names:
         i1, i2 = _table_indices(lib_cells[name])
-        points[name] = heldout.held_out_points(i1, i2, int(ch["held_out_points"]), int(ch["seed"]), name,
-                                               corner.name)
+        points[name] = heldout.judged_points(i1, i2, int(ch["held_out_points"]), int(ch["seed"]), name,
+                                             corner.name)
 
     with ThreadPoolExecutor(max_workers=jobs or workers()) as pool:
         truth = dict(zip(names, pool.map(lambda n: logic.truth_table(kit, corner, n, root / "dc" / n), names)))

@@ -1,9 +1,12 @@
 """Held-out points: the Liberty (through OpenSTA) against direct ngspice runs between table indices.
 
-For each cell, `held_out_points` draws (slew, load) points log-uniformly inside the table range
-and away from every index (fixed seed from the spec). `simulate_arc` runs them all in one
-ngspice process of the val_arc.sp deck (not the characteriser's deck), `sta_arc` asks OpenSTA
-for the same points, and `compare` gives the worst error per Liberty entry type.
+For each cell, `judged_points` gives the points a Liberty is judged at, none of them a table index:
+the centre of every grid cell (`centre_points`: the geometric mean of neighbouring indices in both
+axes, where bilinear interpolation of a smooth table errs most) and `held_out_points` drawn
+log-uniformly inside the table range, away from every index (fixed seed from the spec).
+`simulate_arc` runs them all in one ngspice process of the val_arc.sp deck (not the
+characteriser's deck), `sta_arc` asks OpenSTA for the same points, and `compare` gives the worst
+error per Liberty entry type.
 """
 import zlib
 
@@ -53,6 +56,19 @@ def held_out_points(index_1, index_2, count, seed, cell_name, corner_name=""):
             if len(points) == count:
                 return points
     raise PartivoltError(f"{cell_name}: only {len(points)} of {count} held-out points in {MAX_DRAWS} draws")
+
+
+def centre_points(index_1, index_2):
+    """The centre of every cell of the grid, (slew ns, load pF): geometric means of neighbouring
+    indices (the axes are geometric), slews outer."""
+    mids = [np.sqrt(np.asarray(a[1:], float) * np.asarray(a[:-1], float)) for a in (index_1, index_2)]
+    return [(float(s), float(c)) for s in mids[0] for c in mids[1]]
+
+
+def judged_points(index_1, index_2, count, seed, cell_name, corner_name=""):
+    """Every point a Liberty's cell is judged at: the grid's cell centres, then `count` seeded points."""
+    return centre_points(index_1, index_2) + held_out_points(index_1, index_2, count, seed, cell_name,
+                                                             corner_name)
 
 
 def _edge_levels(th, vdd, rising):
@@ -169,7 +185,8 @@ def compare(sta_result, sim_result, points):
     Output edges are matched (OpenSTA's output fall against the simulated output fall, ...).
     A wrong timing_sense pairs them with the other input edge in OpenSTA; at equal input slews
     the values still match, so that fault is the sense figure's to catch (logic.check_sense).
-    An output edge OpenSTA has no arc for is an error.
+    An output edge the Liberty leaves out (OpenSTA has no arc for it) has no figure; a Liberty with
+    no edge of the arc is an error.
 
     Returns
     -------
@@ -178,8 +195,10 @@ def compare(sta_result, sim_result, points):
     """
     where = [f"({s:.4g} ns, {c:.4g} pF)" for s, c in points]
     out = {}
+    if not sta_result:
+        raise PartivoltError("OpenSTA has no arc for either output edge")
     for (edge, kind), entry in ENTRY_OF.items():
         if edge not in sta_result:
-            raise PartivoltError(f"OpenSTA has no arc for an output {edge}")
+            continue
         out[entry] = worst_timing(sta_result[edge][kind], sim_result[edge][kind], where=where)
     return out

@@ -32,7 +32,7 @@ def compare_arc(our_arc, kit_arc):
         entry name -> Verdict (bounds.median_relative).
     """
     out = {}
-    for entry in ENTRIES:
+    for entry in (e for e in ENTRIES if e in our_arc.tables):     # a left-out edge has no table
         ours, ref = our_arc.tables[entry], kit_arc.tables[entry]
         mine, theirs = [], []
         for i, s in enumerate(ours.index_1):

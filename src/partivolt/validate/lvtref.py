@@ -48,6 +48,8 @@ def compare(sta_result, twin_result):
              "rise_transition": ("rise", "slew"), "fall_transition": ("fall", "slew")}
     out = {}
     for entry, (edge, kind) in kinds.items():
+        if edge not in sta_result:          # an output edge the Liberty leaves out
+            continue
         lo, hi = RATIO_RANGE[entry]
         out[entry] = ratio_in_range(sta_result[edge][kind], twin_result[edge][kind], lo, hi)
     return out

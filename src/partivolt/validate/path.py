@@ -46,6 +46,48 @@ def copy_cells(spec, folder):
     return "\n".join(f'.include "{c}.sp"' for c in cells)
 
 
+EDGES = ("in_rise", "in_fall")      # the victim input's edges, each a path through every stage
+
+
+def stages(d):
+    """The path's stages from in<victim> to out: (cell, input pin), in order (views.path.PathDesign)."""
+    return list(zip(d.cells, ("A", "A", "A", "A")))
+
+
+def timed_edges(lib, d):
+    """The victim input's edges (EDGES) that the Liberty times from in<victim> to out: every stage's
+    arc has the delay and transition table of the output edge that input edge makes. An edge whose
+    table the judge left out (partivolt.validate.judge) is not timed: OpenSTA finds no path for it,
+    and nothing of it is compared."""
+    from ..char.cells import CELLS
+    from .libread import read_liberty
+    cells = read_liberty(lib)
+    out = []
+    for e in EDGES:
+        edge, timed = e.split("_")[1], True
+        for cell, pin in stages(d):
+            if cell not in cells:
+                timed = False
+                break
+            arc = cells[cell].arc(pin, CELLS[cell].output)
+            if arc.timing_sense not in ("positive_unate", "negative_unate"):
+                raise ToolError(f"{lib}: {cell} {pin} is {arc.timing_sense}: the path needs a unate arc")
+            edge = edge if arc.timing_sense == "positive_unate" else {"rise": "fall", "fall": "rise"}[edge]
+            if not {f"cell_{edge}", f"{edge}_transition"} <= set(arc.tables):
+                timed = False
+                break
+        if timed:
+            out.append(e)
+    return out
+
+
+def on_edges(delays, edges):
+    """max and min (ns) of a {edge: delay} over `edges`."""
+    if not edges:
+        raise ToolError("no edge of the path to compare (the Liberty times neither)")
+    return max(delays[e] for e in edges), min(delays[e] for e in edges)
+
+
 def line_ends(spec, model, ramp, load):
     """The driver and receiver of every line (decks/path_line_ends.sp): ramp(k) its input PWL,
     load(k) its extra far-end load line."""
@@ -139,8 +181,9 @@ def neighbour_nodes(model, victim):
     return [f"v(l{k}_{i})" for k in range(1, model.lines + 1) if k != victim for i in (mid, model.segments)]
 
 
-def simulate(kit, spec, corner, model, workdir, grounded_coupling=False):
-    """Transistor-level delay (ns) of in->out for the input rising and falling; max and min."""
+def simulate(kit, spec, corner, model, workdir, grounded_coupling=False, edges=EDGES):
+    """Transistor-level delay (ns) of in->out for the input rising and falling; max and min over
+    `edges` (timed_edges: those the Liberty times)."""
     deck, stim = path_deck(kit, spec, corner, model, workdir, grounded_coupling)
     r = run(deck, raw="path_tran.raw")
     w = read_raw(r.raw)
@@ -157,8 +200,7 @@ def simulate(kit, spec, corner, model, workdir, grounded_coupling=False):
         out["in_fall"] = delay(t, vin, vout, vdd, False, inverting, th, after=stim.t_fall - 1e-12) * 1e9
     except MeasureFailed as e:
         raise SimulationError(f"{deck}: path delay not measured: {e}") from None
-    out["max"] = max(out["in_rise"], out["in_fall"])
-    out["min"] = min(out["in_rise"], out["in_fall"])
+    out["max"], out["min"] = on_edges(out, edges)
     out["inverting"] = bool(inverting)
     # how far the quiet neighbours move while the victim switches (V, largest excursion from rest)
     out["neighbour_excursion"] = max(abs(glitch_peak(w[n], w[n][0])) for n in neighbour_nodes(model, victim))

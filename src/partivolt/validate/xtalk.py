@@ -33,7 +33,7 @@ from ..views import spef
 from ..wrtp import netlist
 from ..wrtp.accuracy import SETTLE_TOL
 from ..wrtp.patterns import pattern, stimulus
-from .path import copy_cells, line_ends, path_tail, settle_proof, write_views
+from .path import EDGES, copy_cells, design, line_ends, path_tail, settle_proof, timed_edges, write_views
 
 # aggressor input levels (before/after the victim's edges, between them), as fractions of VDD
 CASES = {"quiet_high": (0.0, 0.0), "quiet_low": (1.0, 1.0), "same": (0.0, 1.0), "opposite": (1.0, 0.0)}
@@ -142,8 +142,12 @@ def measure(path, w, stim, vdd, th, victim, case, off):
     return CaseDelay(case, off, rise, fall, pulse)
 
 
-def reference(kit, spec, corner, model, workdir, window=True):
-    """The crosstalk Reference of the path on `model` (the aligned cases; the window study too)."""
+def reference(kit, spec, corner, model, workdir, window=True, edges=EDGES):
+    """The crosstalk Reference of the path on `model` (the aligned cases; the window study too);
+    its max and min over the victim input's `edges` (validate.path.timed_edges: those the Liberty
+    times)."""
+    if not edges:
+        raise ToolError(f"{corner.name}: no edge of the path to compare (the Liberty times neither)")
     path, stim, runs, raws = deck(kit, spec, corner, model, workdir, window)
     run(path)
     th = Thresholds.from_header(kit.liberty_header(corner.reference_liberty))
@@ -154,12 +158,12 @@ def reference(kit, spec, corner, model, workdir, window=True):
             raise SimulationError(f"{path}: run {case} offset {off:.4g} s wrote no {raw.name}")
         got.append(measure(path, read_raw(raw), stim, corner.vdd, th, victim, case, off))
     aligned = {d.case: d for d in got[:len(CASES)]}
-    edges = [(getattr(d, e), f"{d.case}/{e}") for d in aligned.values() for e in ("in_rise", "in_fall")]
+    delays = [(getattr(d, e), f"{d.case}/{e}") for d in aligned.values() for e in edges]
     unbounded = [f"{d.case}/{e}" for d in aligned.values() for e, bad in d.false_pulse.items() if bad]
     if unbounded:
         raise SimulationError(f"{path}: false pulse at the path output in the aligned case(s) "
                               f"{', '.join(unbounded)}: no bounded delay")
-    hi, lo = max(edges), min(edges)
+    hi, lo = max(delays), min(delays)
     return Reference(cases=aligned, window=got[len(CASES):], max=hi[0], min=lo[0], max_at=hi[1], min_at=lo[1])
 
 
@@ -210,12 +214,14 @@ def calibration_model(model, length):
 
 
 def factors(kit, lib, spec, corner, model, workdir, lengths=CALIBRATION_LENGTHS):
-    """{'max': k, 'min': k, 'calibration': {length: {'max': k, 'min': k, 'spice': Reference}}}."""
+    """{'max': k, 'min': k, 'calibration': {length: {'max': k, 'min': k, 'spice': Reference}}}: each
+    k matches OpenSTA to SPICE over the edges the Liberty times (validate.path.timed_edges)."""
     workdir = Path(workdir)
+    edges = timed_edges(lib, design(spec, model.lines))
     cal = {}
     for length in lengths:
         m = calibration_model(model, length)
-        ref = reference(kit, spec, corner, m, workdir / f"spice_{length:g}", window=False)
+        ref = reference(kit, spec, corner, m, workdir / f"spice_{length:g}", window=False, edges=edges)
         timer = Timer(lib, spec, corner, m, workdir / f"sta_{length:g}")
         ks = {}
         for kind in ("max", "min"):

@@ -86,7 +86,7 @@ def _pin_lines(pin):
                 f'        related_pin : "{arc.related_pin}";',
                 f"        timing_sense : {arc.timing_sense};",
                 f"        timing_type : {arc.timing_type};"]
-        for name in TABLE_NAMES:
+        for name in (n for n in TABLE_NAMES if n in arc.tables):   # a left-out edge has none
             out += _table_lines(name, arc.tables[name], 8)
         out.append("      }")
     out.append("    }")

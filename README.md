@@ -11,7 +11,10 @@ INV_X4, NAND2_X1, NOR2_X1, BUF_X1 from `sky130_fd_pr` nfet_01v8 / pfet_01v8, eac
 saturation currents equal the kit cell's of the same drive, and each again in lvt; docs/cells.md)
 into Liberty per named corner, each cell on a load axis of its drive, writes the bus's SPEF,
 a Verilog path and its SDC, and checks the views with OpenSTA and Yosys against independent simulations,
-the path inside its tables and limits (OpenSTA `report_check_types`). The kit's own cells, characterised
+the path inside its tables and limits (OpenSTA `report_check_types`). Every Liberty it writes (the main
+job's at each corner, the committed samples, the tests') is judged where it is written, at points the fit
+never saw and against the kit's tables; a table that misses is left out of the written library and stands
+on the unmet list by name (docs/validation.md, "Every Liberty written is judged where it is written"). The kit's own cells, characterised
 the same way, give the floor under every comparison with the kit's tables (`kitfloor`, docs/validation.md).
 
 Every number comes from the project's own ngspice runs; the kit's Liberty is read at run time only as
@@ -165,8 +168,12 @@ say what they install as they go, and work with an empty `HOME`. A missing kit a
   tables by up to 27 % at tt (inv_1's layout, cell_rise), past 25 % at ss_100C_1v60 (falling outputs
   fast) and at the ff corners (rising outputs slow, up to 39 %): the kit's tables disagree with the
   kit's models (35 floor figures past 25 %, docs/validation.md). Each of our kit-median
-  figures is printed with that floor beside it; where ours misses 25 %, the floor of the same arc misses
-  or nearly misses too (unmet.toml, docs/validation.md "The kit's floor").
+  figures is printed with that floor beside it. The bound stays 25 %: where one of our tables misses
+  it, that output edge of the arc (its delay and transition tables) is left out of the written library
+  and listed on unmet.toml as `left_out.*` with its median (at ss_100C_1v60 the falling outputs of
+  INV_X4, NAND2_X1 and BUF_X1, at the ff corners INV_X1's rising output, among others). OpenSTA then
+  times no path through that edge: at those corners the bus path is timed, and compared with SPICE,
+  on the victim input's falling edge only (the verdict line says which).
 - **The path's driver.** A 300 um line under the max SPEF loads its driver with about 0.14 to 0.17 pF,
   past INV_X1's load axis and max_capacitance (0.08 pF, where OpenSTA silently extrapolated): every line
   is driven by INV_X4, whose load axis runs to 0.32 pF (a load axis per drive). The path check runs

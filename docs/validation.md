@@ -33,11 +33,11 @@ inverter are the larger and smaller of its two arcs at the SDC's slew and load.
 
 | figure id | compares | bound | why this bound |
 |---|---|---|---|
-| `heldout.<cell>.<pin>-><out>.<entry>` | OpenSTA's delay (`cell_rise`, `cell_fall`) and output transition (`rise_transition`, `fall_transition`) from `report_dcalc` on a one-instance netlist, against ngspice (`val_arc.sp`) at 10 held-out points a cell | worst point within 5 % or 2 ps, the larger | the brief's; 2 ps covers the smallest values, where 5 % is under a picosecond |
+| `heldout.<cell>.<pin>-><out>.<entry>` | OpenSTA's delay (`cell_rise`, `cell_fall`) and output transition (`rise_transition`, `fall_transition`) from `report_dcalc` on a one-instance netlist, against ngspice (`val_arc.sp`) at the centre of every grid cell and 10 seeded points a cell (`heldout.judged_points`) | worst point within 5 % or 2 ps, the larger | the specification's; 2 ps covers the smallest values, where 5 % is under a picosecond |
 | `sense.<cell>.<pin>-><out>` | the Liberty's `timing_sense` against the simulated output change when the input rises (from the same transients) | equal; a swing of at least 90 % VDD in the same direction at every point, else `non_unate` | a direction is right or wrong |
 | `function.<cell>.<out>` | DC operating point at every input combination (`val_dc.sp`) against the Liberty `function` evaluated in Python | every row: output > 0.9 VDD for 1, < 0.1 VDD for 0 | a row between the levels is not a logic value |
 | `pincap.<cell>.<pin>` | every capacitance attribute of the pin (`capacitance`, `rise_capacitance`, `fall_capacitance`) against the AC value of the largest side state | within 10 % | the brief's; the two methods agree to 0.1 to 0.9 % |
-| `kitref.<cell>.<pin>-><out>.<entry>` | a standard-Vt cell's table values against the kit cell cells.toml names (`inv_1`, `inv_4`, `nand2_1`, `nor2_1`, `buf_1`; bilinear, at our points inside the kit's range) | median \|error\| within 25 % | TOOLS.md: the kit's own netlists reach 9 to 14 % median against its tables |
+| `kitref.<cell>.<pin>-><out>.<entry>` | a standard-Vt cell's table values against the kit cell cells.toml names (`inv_1`, `inv_4`, `nand2_1`, `nor2_1`, `buf_1`; bilinear, at our points inside the kit's range) | median \|error\| within 25 % | the specification's (plain netlists); the kit's own cells miss it at some corners (the floor, below): such a table of ours is left out, the bound stays |
 | `lvtref.<cell>.<pin>-><out>.<entry>` | an lvt cell's table (OpenSTA at its held-out points) against its standard-Vt twin simulated there (the same devices with standard-Vt models; the kit has no lvt cells) | median lvt / twin inside its entry type's range (`acceptance.LVT_TWIN_RATIO`) | the measured speed-up's direction and range (docs/cells.md); each range leaves out a table x 2 or / 2 |
 | `devices.<cell>` | the committed netlist the characteriser reads against the cell's device table (cells.toml), device by device as LVS compares properties | no mismatch | a netlist is the declared one or it is not |
 
@@ -45,11 +45,49 @@ Every reference simulation (held-out, truth table, pin capacitance, twin) runs a
 from the device table into its run folder (`char.cells.reference_netlist`), never the committed
 netlist the characteriser reads: a fault in that netlist shows as a figure past its bound.
 
+## Every Liberty written is judged where it is written
+
+`partivolt.validate.judge.judged_library` is how every Liberty is written: by the main job
+(`partivolt run`, at each corner, full grid or `--sample`), by `python -m partivolt.char` (the
+committed samples) and by the tests (conftest `judged`). It characterises the cells, writes a draft
+with every table into the run folder (never published), simulates the references of the table
+above at points the fit never saw, judges every figure of the draft, and writes the library again
+without what misses:
+
+- an output edge of an arc (its delay and its transition table together: a delay without its
+  transition cannot be propagated) whose `heldout`, `kitref` or `lvtref` figure misses:
+  `left_out.<grid>.<cell>.<pin>-><out>.<rise|fall>`;
+- a whole cell whose `function`, `sense` or `pincap` figure misses, or with no table left:
+  `left_out.<grid>.<cell>`.
+
+`<grid>` is `full` (the spec's grid) or `sample` (`[characterisation.sample]`): a cell's tables
+differ between them. Each item left out stands on the unmet list (unmet.toml) by that id at its
+corner, with the figures that missed; the gates themselves never stand there. The tests fail when
+a table is left out and not listed, or listed and written (`tests/test_judge.py`,
+`tests/test_validation.py`); the main job publishes nothing then (exit 10). Its verdict line
+counts the figures met and names what was left out. OpenSTA reads a library with an edge left out
+with no message and times no path through that edge (`report_checks` finds none): the bus path
+is then compared on the edges the library times (`validate.path.timed_edges`), and the verdict
+line says so. Rows of the main job's full grid at the corners where CI builds only the sample carry
+`checked_by` (the main job checks them; CI's stale-row check leaves them to it), except those of
+the cells the cases `c-heldout-1` and `c-kitmed-1` name, which CI builds on the full grid there.
+
 ### Held-out points
 
-`held_out_points` draws log-uniformly inside the Liberty's own table range, seeded by the
-spec's `characterisation.seed` and the cell name (crc32), and rejects a point whose slew or load
-lies within 5 % of any index: every point is interpolated by OpenSTA in both directions.
+The points a cell is judged at (`heldout.judged_points`), none of them a table index:
+
+- the centre of every cell of the grid: the geometric mean of neighbouring indices in both axes
+  (the axes are geometric), where bilinear interpolation of a smooth table errs most; 72 a cell
+  on the full grid, 64 on the sample's;
+- `held_out_points`: drawn log-uniformly inside the Liberty's own table range, seeded by the
+  spec's `characterisation.seed`, the corner and the cell name (crc32), rejecting a point whose
+  slew or load lies within 5 % of any index: every point is interpolated by OpenSTA in both
+  directions.
+
+The grid (spec.toml `[characterisation]`) was chosen after seeded points of an earlier seed
+(20261216) failed, so those points were no fresh test of it. The seed is now 20261217, drawn after
+the grid was fixed; neither those points nor the cell centres were used for any choice of the
+grid, and the grid is not to be changed on them: what misses is left out and listed.
 `val_arc.sp` runs all points of an arc in one ngspice process (`.control` loop, `alterparam` +
 `reset`): an ideal ramp whose 20-80 % time is the Liberty slew (times `slew_derate_from_library`,
 thresholds from the kit's header), a capacitor load, the side inputs at their non-controlling
