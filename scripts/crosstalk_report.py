@@ -4,7 +4,8 @@
 
 RECORD is the figures.jsonl a whole test session writes (out/tests/latest/figures.jsonl). Per corner:
 SPICE max / min with the case that set them and OpenSTA's with the factored SPEFs
-(path.xtalk.*), the aligned cases, the window study, the noise margins and verdict (noise.*); then the
+(path.xtalk.*), the aligned cases, the window study and the offset figures against OpenSTA
+(xtalk_window.*, xtalk_offset.*), the noise margins and verdict (noise.*); then the
 driver / length study of the noise, and the cases just past each limit with their values.
 """
 import argparse
@@ -49,7 +50,8 @@ def write(rows, dest, commit="an unknown command and commit"):
            "SPICE max / min: the largest / smallest path delay over the neighbours' states (quiet held high, "
            "quiet held low, switching the same way, switching opposite; all inputs arriving together) and both "
            "edges. OpenSTA reads the max SPEF with `read_spef -max` and the min SPEF with `-min`, their coupling "
-           "caps scaled by the factors found on the 150 and 600 um calibration buses. Bound 10 %.", "",
+           "caps scaled by the factors found on the 150 and 600 um calibration buses. Bound 10 %. These hold for "
+           "aligned inputs, the one arrival the SDC admits; offset aggressors: the section after the window study.", "",
            "| corner | analysis | OpenSTA against SPICE (factors) | met |", "|---|---|---|---|"]
     for c in corners:
         for kind in ("max", "min"):
@@ -61,6 +63,16 @@ def write(rows, dest, commit="an unknown command and commit"):
     out += ["", "## The window study (aggressor edges offset from the victim's)", "",
             "| corner | case, offset | delays (a false pulse marks an unbounded delay) |", "|---|---|---|"]
     out += family(rows, corners, r"path\.xtalk\.window\.(.+)")
+    out += ["", "## Outside the claim: OpenSTA's max and min against offset aggressors (issue 31)", "",
+            "The window study's slowest and fastest bounded delay, and case c-xtalk-1's rows, against OpenSTA's max "
+            "and min (derates divided out). Not met where OpenSTA's max lies below the path or its min above it, "
+            "or outside 10 %, or a run made a false pulse: OpenSTA has no timing windows and the SDC admits one "
+            "arrival (unmet.toml).", "",
+            "| corner | figure | measured | met |", "|---|---|---|---|"]
+    for c in corners:
+        for fid, r in sorted(rows[c].items()):
+            if re.fullmatch(r"xtalk_(window|offset)\..+", fid):
+                out.append(f"| {c} | {fid} | {_cell(r['measured'])} | {'yes' if r['ok'] else 'NO'} |")
     out += ["", "## Noise: the glitch at each quiet line's receiver against its margins", "",
             "The receiver (INV_X1) margins from its DC transfer curve at the unity-gain points; the verdict is a "
             "result of the design under test (the spec's [bus] driver, 300 um), not a gate.", "",

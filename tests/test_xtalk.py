@@ -1,21 +1,28 @@
-"""Crosstalk-aware timing of the bus path (issue 9, items 1-3; docs/crosstalk.md).
+"""Crosstalk-aware timing of the bus path (issue 9, items 1-3; issue 31; docs/crosstalk.md).
 
 The reference: the path at transistor level with every other line quiet high, quiet low, switching
 the same way or opposite, aligned as the SDC implies; SPICE max / min over those cases and both
 edges. OpenSTA reads a max and a min SPEF whose coupling caps are scaled by factors solved on
 calibration buses of other lengths, and its max and min must lie within 10 % of SPICE's.
+
+Outside that claim (issue 31): with the aggressors' edges offset from the victim's, the path leaves
+OpenSTA's range. The window study's extremes (every corner) and case c-xtalk-1's offset rows show by
+how much; those figures stand on the unmet list. OpenSTA has no timing windows, and the SDC gives
+every input the same arrival, so the design as constrained admits the aligned case only.
 """
 import re
+import tomllib
 
 import numpy as np
 import pytest
 
+from partivolt import REPO_DIR
 from partivolt.acceptance import PATH_REL
 from partivolt.checks import sta
 from partivolt.unmet import at, check_figure, check_past_limit, record
 from partivolt.validate import path, xtalk
 
-from conftest import only_nominal
+from conftest import SPEC, only_nominal
 
 KINDS = ("max", "min")
 
@@ -208,3 +215,147 @@ def test_bisection_by_count(corner):
     assert abs(k - 1.5) < (xtalk.FACTOR_BRACKET[1] - xtalk.FACTOR_BRACKET[0]) / 2 ** xtalk.FACTOR_STEPS
     with pytest.raises(ValueError):
         xtalk.bisect(lambda x: 2 * x + 1, 100.0)
+
+
+# --- outside the claim: aggressors offset from the victim (issue 31) -----------------------------
+
+CASE_FILE = REPO_DIR.parent / "shared" / "cases" / "c-xtalk-1" / "case.toml"
+VICTIM_EDGE = {"rise": "in_rise", "fall": "in_fall"}       # the case's victim_in -> CaseDelay's edge
+AGGRESSORS = {"with": "same", "against": "opposite"}        # the case's aggressors -> xtalk.CASES
+# our deck against the case's transistor-level delay (its own independent decks, 0.5 ps step), and
+# OpenSTA on our views against the case's figure (the main job's views): each 1 %
+CASE_REL = 0.01
+OUTSIDE_CLAIM = "10 % and a bound (max not below, min not above), for aligned inputs only"
+
+
+def read_case(path=CASE_FILE):
+    """The rows of case c-xtalk-1, each with its xtalk case, edge, offset (s) and OpenSTA kind;
+    a missing or garbled file, an unknown word or a row without one OpenSTA figure is refused."""
+    try:
+        rows = tomllib.loads(path.read_text())["row"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as e:
+        raise ValueError(f"{path.name}: no case rows: {e}") from None
+    out = []
+    for i, r in enumerate(rows):
+        kinds = [k for k in KINDS if f"sta_{k}_ps" in r]
+        try:
+            if len(kinds) != 1:
+                raise KeyError("one of sta_max_ps, sta_min_ps")
+            out.append(dict(r, case=AGGRESSORS[r["aggressors"]], edge=VICTIM_EDGE[r["victim_in"]],
+                            offset=float(r["offset_ps"]) * 1e-12, kind=kinds[0],
+                            transistor_ps=float(r["transistor_ps"]), corner=str(r["corner"])))
+        except (KeyError, TypeError, ValueError) as e:
+            raise ValueError(f"{path.name}: row {i + 1}: bad or missing {e}") from None
+    if not out:
+        raise ValueError(f"{path.name}: no case rows")
+    return out
+
+
+def _case_corners():
+    """The case's corners, for the parametrisation; an unreadable case gives the default corner,
+    whose test then fails reading it (never a skip)."""
+    try:
+        return sorted({r["corner"] for r in read_case()})
+    except ValueError:
+        return [SPEC.default_corner]
+
+
+def _derated(spec, kind):
+    return float(spec.derate["late" if kind == "max" else "early"])
+
+
+def bounds(sta_value, spice, kind):
+    """OpenSTA's max (min) bounds the transistor-level delay: not below (above) it, and within 10 %."""
+    sense = sta_value >= spice if kind == "max" else sta_value <= spice
+    return sense and path.within(sta_value, spice)
+
+
+def offset_figure_id(corner, row):
+    return at(corner, f"xtalk_offset.{row['edge']}.{row['aggressors']}.{row['offset_ps']:+g}ps")
+
+
+@pytest.mark.parametrize("corner", _case_corners(), indirect=True)
+def test_case_c_xtalk_1_offset_aggressors(kit, spec, corner, bus_model, xt_checked, tmp_path):
+    """Case c-xtalk-1 (../shared/cases/c-xtalk-1/case.toml, issue 31): the path with the
+    aggressors' edges at each row's offset, in one run of the crosstalk deck a corner. Our delay
+    reproduces the row's within 1 %, OpenSTA's figure (factored SPEFs, the SDC's derates) the row's
+    within 1 %. The aligned row (offset 0) passes the path gate (10 %, derates divided out as in
+    path.xtalk); each offset row misses: OpenSTA's max is below the path, its min above it, outside
+    10 %, figures on the unmet list. For a min row, OpenSTA's min with no coupling cap at all (k = 0)
+    is recorded too: above the path, no factor that is a capacitance (k >= 0) reaches it."""
+    rows = [r for r in read_case() if r["corner"] == corner.name]
+    assert rows, f"case c-xtalk-1 has no row at {corner.name}"
+    got = xtalk.offset_delays(kit, spec, corner, bus_model, tmp_path, [(r["case"], r["offset"]) for r in rows])
+    timer, _, arrivals = xt_checked
+    for r, d in zip(rows, got):
+        kind, edge = r["kind"], r["edge"]
+        assert (d.case, d.offset) == (r["case"], r["offset"])
+        assert not d.false_pulse[edge], f"{r}: the path output crossed its 50 % level more than once"
+        spice_ps, sta_ps = getattr(d, edge) * 1e3, arrivals[kind] * 1e3
+        sta_derated = sta_ps * _derated(spec, kind)
+        assert spice_ps == pytest.approx(r["transistor_ps"], rel=CASE_REL), f"{r}: our deck {spice_ps:.2f} ps"
+        assert sta_derated == pytest.approx(r[f"sta_{kind}_ps"], rel=CASE_REL), f"{r}: OpenSTA {sta_derated:.1f} ps"
+        err, err_derated = path.relative_error(sta_ps, spice_ps), path.relative_error(sta_derated, spice_ps)
+        measured = (f"SPICE {spice_ps:.2f} ps ({d.case}/{edge}, aggressors {r['offset_ps']:+g} ps), OpenSTA {kind} "
+                    f"{sta_ps:.1f} ps ({err * 100:+.1f} %; {sta_derated:.1f} ps with the derate, {err_derated * 100:+.1f} %)")
+        if kind == "min":
+            bare = timer.at(0.0, "min") * 1e3
+            measured += f"; OpenSTA min with k = 0 (no coupling cap) {bare:.1f} ps"
+            assert r["offset_ps"] == 0 or bare > spice_ps
+        fid = offset_figure_id(corner, r)
+        if r["offset_ps"] == 0:
+            check_figure(fid, path.within(sta_ps, spice_ps), measured, "10 %")
+        else:
+            assert not bounds(sta_ps, spice_ps, kind) and not bounds(sta_derated, spice_ps, kind)
+            assert not path.within(sta_ps, spice_ps)
+            check_figure(fid, False, measured, OUTSIDE_CLAIM)
+    print("\n" + "\n".join(f"{r['corner']} {r['edge']} {r['aggressors']} {r['offset_ps']:+g} ps: "
+                           f"{getattr(d, r['edge']) * 1e3:.2f} ps" for r, d in zip(rows, got)))
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_window_study_against_opensta(xt_ref, xt_checked, corner, kind):
+    """The window study (+-200 ps) against OpenSTA's max (min), derates divided out: the largest
+    (least) delay of any offset, case and edge without a false pulse, and where a false pulse made a
+    run's delay unbounded. The figure is met when OpenSTA's bounds every offset within 10 % and no
+    run pulses; it is not, at any corner (unmet list): outside the claim, which is for aligned inputs."""
+    spice, where = xtalk.window_extreme(xt_ref.window, kind)
+    pulses = xtalk.false_pulses(xt_ref.window)
+    sta_value = xt_checked[2][kind]
+    err = path.relative_error(sta_value, spice)
+    measured = (f"SPICE {spice * 1e3:.1f} ps ({where}), OpenSTA {kind} {sta_value * 1e3:.1f} ps, {err * 100:+.1f} %; "
+                + (f"false pulse at {', '.join(pulses)}" if pulses else "no false pulse"))
+    check_figure(at(corner, f"xtalk_window.{kind}"), bounds(sta_value, spice, kind) and not pulses, measured,
+                 OUTSIDE_CLAIM + ", no false pulse")
+
+
+@only_nominal
+def test_window_extremes_on_unequal_inputs(corner):
+    """The window's max and min on two runs with unequal delays, in both orders, and a false pulse's
+    edge left out of both."""
+    a = xtalk.CaseDelay("same", -1e-10, 0.12, 0.20)
+    b = xtalk.CaseDelay("opposite", 1e-10, 0.30, 0.60, {"in_fall": True})
+    for runs in ([a, b], [b, a]):
+        assert xtalk.window_extreme(runs, "max") == (0.30, "opposite/in_rise +100 ps")
+        assert xtalk.window_extreme(runs, "min") == (0.12, "same/in_rise -100 ps")
+        assert xtalk.false_pulses(runs) == ["opposite/in_fall +100 ps"]
+    with pytest.raises(ValueError):
+        xtalk.window_extreme([b], "median")
+
+
+@only_nominal
+def test_case_file_is_read_or_refused(corner, tmp_path):
+    """The case's rows are read; a missing file, garbled TOML, an unknown aggressor word or a row
+    without an OpenSTA figure is refused in one line, never skipped."""
+    rows = read_case()
+    assert rows and {r["kind"] for r in rows} == set(KINDS) and any(r["offset_ps"] == 0 for r in rows)
+    good = CASE_FILE.read_text()
+    bad = {"missing": None, "garbled": good.replace("[[row]]", "[[row]", 1),
+           "word": good.replace('aggressors = "against"', 'aggressors = "across"', 1),
+           "figure": re.sub(r"^sta_max_ps.*$", "", good, count=1, flags=re.M)}
+    for name, text in bad.items():
+        f = tmp_path / f"{name}.toml"
+        if text is not None:
+            f.write_text(text)
+        with pytest.raises(ValueError):
+            read_case(f)

@@ -9,7 +9,8 @@ cases and both output edges; the case and edge that set each are kept.
 Window study: the 'same' and 'opposite' cases with the aggressors' edges offset from the victim's
 by WINDOW_COUNT offsets evenly in +-WINDOW_SPAN. A run whose path output crosses its 50 % level
 more than once after a victim edge made a false pulse: there the delay is not bounded (a noise
-failure), and the study marks it.
+failure), and the study marks it. offset_delays runs any (case, offset) list in the same deck
+(case c-xtalk-1, issue 31); window_extreme and false_pulses sum a window up.
 
 Factors: OpenSTA takes each coupling cap as a cap to ground. On calibration buses (the same p.u.l.
 model at CALIBRATION_LENGTHS, not the checked path's length) the factor k scaling every coupling
@@ -17,6 +18,9 @@ cap in the SPEF is solved, for the max and the min analysis apart, so that OpenS
 SPICE max (min): bisection by count (FACTOR_STEPS OpenSTA runs) in FACTOR_BRACKET, OpenSTA's
 arrival being monotone in k. The checked path's factor is the mean of the calibration buses'
 (its length, 300 um, is the geometric mean of 150 and 600 um).
+
+The factors hold for aligned inputs, the one arrival the SDC admits; OpenSTA has no timing
+windows, and with the aggressors offset the path leaves its max and min (docs/crosstalk.md).
 """
 from dataclasses import dataclass, field, replace
 from pathlib import Path
@@ -79,15 +83,21 @@ def _runs(window):
     return runs
 
 
-def deck(kit, spec, corner, model, folder, window=True):
-    """Write decks/xtalk_path.sp and its includes into `folder`; returns (deck, stim, runs, raws)."""
+def deck(kit, spec, corner, model, folder, window=True, runs=None):
+    """Write decks/xtalk_path.sp and its includes into `folder`; returns (deck, stim, runs, raws).
+    `runs`: [(case, offset s)] to run instead of the aligned cases (and the window study's)."""
+    runs = _runs(window) if runs is None else list(runs)
+    bad = [c for c, _ in runs if c not in CASES]
+    if bad or not runs:
+        raise ValueError(f"crosstalk runs: unknown case(s) {', '.join(bad) or '(none given)'}; known: {', '.join(CASES)}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     p = pattern(spec, "single")
     c_load = float(spec.sdc["output_load"]) * 1e-12
     stim = stimulus(kit, spec, corner, model, tail=path_tail(kit, corner, c_load))
-    # room for the latest aggressor: the first edge later, each window longer by the span
-    room = WINDOW_SPAN if window else 0.0
+    # room for the furthest aggressor edge: the first edge later, each window longer by as much
+    # (the window study's span when it runs)
+    room = max(abs(off) for _, off in runs)
     stim = replace(stim, t_rise=stim.t_rise + room, window=stim.window + room)
     kit.write_section(corner.section, folder / netlist.KIT_SECTION)
     includes = copy_cells(spec, folder)
@@ -97,7 +107,7 @@ def deck(kit, spec, corner, model, folder, window=True):
                      lambda k: "" if k == p.victim else f"CLOAD{k} rx{k} 0 {c_load:.9g}")
     v = p.victim
     saves = f"v(in{v}) v(out) v(rx{v}) v(n_nand)"
-    runs, raws, text = _runs(window), [], []
+    raws, text = [], []
     for i, (case, off) in enumerate(runs):
         lo, hi = CASES[case]
         raws.append(folder / f"xtalk_{i}.raw")
@@ -142,9 +152,9 @@ def measure(path, w, stim, vdd, th, victim, case, off):
     return CaseDelay(case, off, rise, fall, pulse)
 
 
-def reference(kit, spec, corner, model, workdir, window=True):
-    """The crosstalk Reference of the path on `model` (the aligned cases; the window study too)."""
-    path, stim, runs, raws = deck(kit, spec, corner, model, workdir, window)
+def simulate(kit, spec, corner, model, workdir, window=True, runs=None):
+    """[CaseDelay] of every run of one deck (deck(): the aligned cases and the window study, or `runs`)."""
+    path, stim, runs, raws = deck(kit, spec, corner, model, workdir, window, runs)
     run(path)
     th = Thresholds.from_header(kit.liberty_header(corner.reference_liberty))
     victim = int(spec.bus["victim"])
@@ -153,14 +163,46 @@ def reference(kit, spec, corner, model, workdir, window=True):
         if not raw.is_file():
             raise SimulationError(f"{path}: run {case} offset {off:.4g} s wrote no {raw.name}")
         got.append(measure(path, read_raw(raw), stim, corner.vdd, th, victim, case, off))
+    return got
+
+
+def offset_delays(kit, spec, corner, model, workdir, runs):
+    """[CaseDelay] of the path with the aggressors of each (case, offset s) of `runs`, in one deck."""
+    return simulate(kit, spec, corner, model, workdir, runs=runs)
+
+
+def reference(kit, spec, corner, model, workdir, window=True):
+    """The crosstalk Reference of the path on `model` (the aligned cases; the window study too)."""
+    got = simulate(kit, spec, corner, model, workdir, window)
     aligned = {d.case: d for d in got[:len(CASES)]}
     edges = [(getattr(d, e), f"{d.case}/{e}") for d in aligned.values() for e in ("in_rise", "in_fall")]
     unbounded = [f"{d.case}/{e}" for d in aligned.values() for e, bad in d.false_pulse.items() if bad]
     if unbounded:
-        raise SimulationError(f"{path}: false pulse at the path output in the aligned case(s) "
+        raise SimulationError(f"{Path(workdir) / 'xtalk_path.sp'}: false pulse at the path output in the aligned case(s) "
                               f"{', '.join(unbounded)}: no bounded delay")
     hi, lo = max(edges), min(edges)
     return Reference(cases=aligned, window=got[len(CASES):], max=hi[0], min=lo[0], max_at=hi[1], min_at=lo[1])
+
+
+EDGES = ("in_rise", "in_fall")
+
+
+def _label(d, edge):
+    return f"{d.case}/{edge} {d.offset * 1e12:+.0f} ps"
+
+
+def window_extreme(runs, kind):
+    """(ns, 'case/edge offset') of the largest ('max') or least ('min') delay over `runs` and both
+    edges, a false pulse's edge left out (its delay is not bounded: false_pulses names it)."""
+    if kind not in ("max", "min"):
+        raise ValueError(f"window_extreme: kind {kind!r}, not max or min")
+    edges = [(getattr(d, e), _label(d, e)) for d in runs for e in EDGES if not d.false_pulse.get(e)]
+    return (max if kind == "max" else min)(edges)
+
+
+def false_pulses(runs):
+    """['case/edge offset'] of every run and edge whose path output crossed its 50 % level more than once."""
+    return [_label(d, e) for d in runs for e in EDGES if d.false_pulse.get(e)]
 
 
 def bisect(f, target, lo=FACTOR_BRACKET[0], hi=FACTOR_BRACKET[1], steps=FACTOR_STEPS):
