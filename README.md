@@ -140,13 +140,27 @@ say what they install as they go, and work with an empty `HOME`. A missing kit a
   opposite pattern at ff_n40C_1v95 (both on the unmet list), where the paper's plain Jacobi sweep took
   18 to 26 with INV_X1 drivers (`run_pattern(..., update="jacobi")` keeps it). Derivation:
   `docs/wrtp.md`; counts and cost: `reports/wrtp.md`.
-- **Crosstalk in OpenSTA.** OpenSTA grounds the SPEF's coupling caps (and the installed one ignores
-  `read_spef -coupling_reduction_factor`). On this bus 92 % of an inner line's capacitance is coupling:
-  the path at transistor level ranges from the neighbours switching with the victim (the min) to against
-  it (the max), 170.8 to 539.2 ps at tt (INV_X4 drivers). Partivolt writes two SPEFs with every coupling
-  cap scaled by a factor found on calibration buses of other lengths (150 and 600 um), read with
-  `read_spef -max` / `-min`: OpenSTA's max and min then agree with SPICE's within 0.7 % at every corner
-  (reports/crosstalk.md, from the test session at commit b7d744b; docs/crosstalk.md,
+- **Crosstalk in OpenSTA: aligned inputs only.** OpenSTA grounds the SPEF's coupling caps (and the
+  installed one ignores `read_spef -coupling_reduction_factor`). On this bus 92 % of an inner line's
+  capacitance is coupling. With every input arriving at once, the one arrival the SDC admits (every
+  input has `set_input_delay 0` on the one virtual clock `vclk`), the path at transistor level ranges
+  from the neighbours switching with the victim (the min) to against it (the max), 170.8 to 539.2 ps at
+  tt (INV_X4 drivers). Partivolt writes two SPEFs with every coupling cap scaled by a factor found on
+  calibration buses of other lengths (150 and 600 um), read with `read_spef -max` / `-min`: for those
+  aligned inputs OpenSTA's max and min agree with SPICE's within 0.7 % at every corner (the gate
+  `path.xtalk.max` / `.min`). They are **not bounds when the aggressors switch at another time**:
+  OpenSTA has no timing windows and the factors are solved on aligned inputs. At tt, aggressors rising
+  190 ps after in2 falls make the path 615.8 ps, 12.4 % above OpenSTA's max (8.0 % above it with the
+  1.05 late derate); aggressors rising 100 ps before in2 rises make it 127.7 ps, OpenSTA's min 34 %
+  above (27 % with the 0.95 early derate), and 65 % above at ff_100C_1v95 (79.1 ps against 130.7).
+  Over the window study (offsets of +-200 ps in 50 ps steps) OpenSTA's max lies 7.4 to 11.9 % below
+  the slowest offset and its min 15 to 74 % above the fastest, at every corner, and at four corners an
+  opposing aggressor 150 to 200 ps late makes a false pulse at `out` (an unbounded delay). No factor
+  mends it: the max would have to sit 14.2 % above the aligned max, outside the gate's 10 %, and
+  OpenSTA's min with no coupling cap at all (163.2 ps at tt) is still above 127.7 ps. These figures
+  stand on the unmet list (`xtalk_offset.*`, `xtalk_window.*`; case `c-xtalk-1` of the shared cases)
+  from `pytest tests/test_xtalk.py -k "c_xtalk_1 or window_study_against or opensta_within_spice"` at
+  commit 725f435 (docs/crosstalk.md; reports/crosstalk.md, from the test session at commit b7d744b;
   `partivolt run` prints the victim's delays, the crosstalk deltas and both analyses' errors).
 - **Which capacitance.** The wire model takes each line's ground C from OpenRCX (the kit's rules of the RC
   corner) and the coupling from Magic (the tech file's style for the RC corner): Magic's inner ground C is

@@ -71,7 +71,10 @@ run's earliest falling edge and at the end). **False pulse detection:** after ea
 path output's crossings of VDD/2 are counted up to the next edge (to the end for the second); more
 than one crossing is a false pulse, and that run's delay is not bounded (`CaseDelay.false_pulse`,
 `bounded`). A false pulse in an aligned case is an error naming the deck (no bounded SPICE max).
-Measured with all three other lines as aggressors: no false pulse in +-200 ps at any corner.
+Measured with all three other lines as aggressors (INV_X4 drivers): no false pulse in an aligned case;
+in the window, the `opposite` case's rising-output edge (in_fall) pulses with the aggressors 200 ps
+late at tt_025C_1v80 and tt_100C_1v80 and 150 and 200 ps late at ff_n40C_1v95 and ff_100C_1v95, none
+at the ss corners (`xtalk_window.*` below).
 With INV_X1 drivers (commit e4d1510) the `same` case's delay grew monotonically with the offset at
 tt_025C_1v80 (in_rise 106 ps at -200 ps to 349 ps at +200 ps). With INV_X4 drivers it is smallest at
 -100 ps at tt_025C_1v80 (128 ps, against 196 ps at -200 ps) and still grows over the whole span at
@@ -113,9 +116,9 @@ between the two lengths; with INV_X4 it moves by 4 to 10 %.)
 ## What the factor depends on (its limits)
 
 - **Neighbour state and alignment.** k_max comes from opposite switching at the same arrival,
-  k_min from same-way switching at the same arrival. The window study shows offsets that make the
-  delay larger than aligned (opposite, late aggressor): a design whose inputs do not arrive
-  together is not bounded by these factors.
+  k_min from same-way switching at the same arrival. With the aggressors offset the path leaves
+  OpenSTA's range at every corner: a design whose inputs do not arrive together is not bounded by
+  these factors (next section).
 - **Edge.** One factor serves both edges of an analysis; it is fitted to the edge that sets SPICE
   max (min). The other edge is not checked against its own SPICE value.
 - **Driver.** k exceeds 2 for max because the aggressors' edges are as fast as the victim's (every
@@ -127,6 +130,55 @@ between the two lengths; with INV_X4 it moves by 4 to 10 %.)
   factor is interpolated, not extrapolated.
 - **Bus.** The factors are for this 4-line met1 bus with INV_X4 drivers and INV_X1 receivers;
   another bus, pitch, layer or cell needs its own calibration.
+
+## What holds, and for which offsets (issue 31)
+
+**What holds.** OpenSTA's max and min with the factored SPEFs are within 0.7 % of SPICE's max and
+min of the path **for aligned inputs**: every input's edge at the same time. That is the one arrival
+the SDC admits (`set_input_delay 0 -clock vclk [all_inputs]`, spec `[sdc]`: one virtual clock, one
+input delay, no min/max pair), so for the design as constrained the gate `path.xtalk.max` / `.min`
+is the claim. **What does not.** OpenSTA has no timing windows, and the factors are solved on aligned
+inputs: with the aggressors' edges at another time the transistor-level path is slower than
+OpenSTA's max or faster than its min. Figures from `pytest tests/test_xtalk.py -k "c_xtalk_1 or
+window_study_against or opensta_within_spice"` at commit 725f435 (OpenSTA with the derates divided
+out, as the gate; each on the unmet list):
+
+| corner | aligned: SPICE max / min, OpenSTA max / min (ps) | window: slowest (offset) / OpenSTA max | window: fastest (offset) / OpenSTA min | false pulse (opposite/in_fall) |
+|---|---|---|---|---|
+| tt_025C_1v80 | 539.2 / 170.8, 539.5 / 171.1 | 599.2 (+150 ps), -10.0 % | 127.7 (same/in_rise -100 ps), +34.0 % | +200 ps |
+| tt_100C_1v80 | 517.7 / 175.8, 518.2 / 176.1 | 572.5 (+150 ps), -9.5 % | 126.8 (-100 ps), +38.9 % | +200 ps |
+| ss_n40C_1v60 | 1053.0 / 261.7, 1056.4 / 263.5 | 1160.7 (+200 ps), -9.0 % | 229.5 (-100 ps), +14.8 % | none |
+| ss_100C_1v60 | 854.6 / 257.2, 856.1 / 258.2 | 924.2 (+200 ps), -7.4 % | 193.6 (-200 ps), +33.4 % | none |
+| ff_n40C_1v95 | 398.8 / 119.6, 396.9 / 119.6 | 450.4 (+100 ps), -11.9 % | 68.6 (-100 ps), +74.3 % | +150, +200 ps |
+| ff_100C_1v95 | 388.4 / 130.8, 387.2 / 130.7 | 428.5 (+100 ps), -9.6 % | 79.1 (-100 ps), +65.2 % | +150, +200 ps |
+
+The slowest offset is always `opposite/in_fall` (the aggressors rising after in2 falls) and the
+fastest `same/in_rise` (rising before in2 rises). The window's grid is 50 ps and its span 200 ps: at
+the ss corners the slowest delay is at the span's end and still growing, and between grid points it
+can be larger (case c-xtalk-1's +190 ps below); a false pulse is a delay no timer bounds. Figures
+`<corner>/xtalk_window.max` and `.min` (`test_window_study_against_opensta`): met only where OpenSTA's
+max is not below (min not above) every bounded offset, within 10 %, and no run pulsed.
+
+**Case c-xtalk-1** (`../shared/cases/c-xtalk-1/case.toml`, rows read by
+`test_case_c_xtalk_1_offset_aggressors`, one crosstalk deck a corner with the rows' offsets,
+`xtalk.offset_delays`). Our deck reproduces each row's transistor-level delay (the case's own
+independent decks) and OpenSTA's figure (with the SDC's derates) within 1 %:
+
+| corner | victim in2, aggressors, offset | SPICE (case) | OpenSTA, derates out / in | figure |
+|---|---|---|---|---|
+| tt_025C_1v80 | falls, rise against it, 0 ps | 539.22 (539.20) ps | max 539.5 (+0.0 %) / 566.5 (+5.1 %) | met (10 %) |
+| tt_025C_1v80 | falls, rise against it, +190 ps | 615.82 (615.80) ps | max 539.5 (-12.4 %) / 566.5 (-8.0 %) | unmet |
+| tt_025C_1v80 | rises, rise with it, -100 ps | 127.66 (127.64) ps | min 171.1 (+34.0 %) / 162.6 (+27.3 %) | unmet |
+| ff_100C_1v95 | rises, rise with it, -100 ps | 79.07 (79.06) ps | min 130.7 (+65.2 %) / 124.1 (+57.0 %) | unmet |
+
+**Why no factor mends it.** One max (min) must meet the aligned gate and bound every offset. At tt
+the +190 ps path is 14.2 % above SPICE's aligned max (615.8 against 539.2 ps): a k_max raised to
+reach it puts OpenSTA outside the gate's 10 % for the aligned inputs the SDC does admit. For the min
+no factor that is a capacitance reaches the offset path at all: OpenSTA's min with every coupling cap
+removed (k = 0) is 163.2 ps at tt and 124.3 ps at ff_100C_1v95, still above 127.7 and 79.1 ps; only a
+negative factor would, and it too would put the aligned min (170.8 ps) 25 % off. A design whose
+inputs arrive at different times needs a timer with timing windows, or SDC input delays that the
+calibration takes in; neither is built, and the misses above stand on the unmet list.
 
 ## Noise
 
