@@ -298,6 +298,8 @@ def _file_in_path(var):
 
 
 BUS = 'lines = 4\nlayer = "met1"\nlength = 300.0                 # um\nsegments = 10'
+SWEEP_VDD = "vdd = { from = 1.40, to = 1.95, step = 0.05 }"
+SWEEP_T = "temperature = { from = -40.0, to = 125.0, step = 15.0 }"
 BAD_INPUTS = {
     # name: (command, make(tmp) -> (extra argv, env), exit code, message)
     "toml_syntax": ("run", _edit("lines = 4\n", "lines = = 4\n"), 2,
@@ -314,6 +316,30 @@ BAD_INPUTS = {
                          r"spec\.toml: \[buses\.bus12\] segments = 0: must be a whole number >= 1"),
     "vdd_negative": ("run", _edit("vdd = 1.80\n", "vdd = -1.8\n"), 2,
                      r"spec\.toml: \[corners\.tt_025C_1v80\] vdd = -1\.8: must be above 0 V"),
+    # the supply and temperature bounds (spec.SUPPLY_MAX, spec.TEMPERATURE_RANGE), each just past it
+    "vdd_above_max": ("run", _edit("vdd = 1.80\n", "vdd = 1.9501\n"), 2,
+                      r"spec\.toml: \[corners\.tt_025C_1v80\] vdd = 1\.9501: must be at most 1\.95 V, the kit's "
+                      r"highest supply for its 1\.8 V devices"),
+    "temperature_above_max": ("run", _edit("temperature = 25.0\n", "temperature = 125.01\n"), 2,
+                              r"spec\.toml: \[corners\.tt_025C_1v80\] temperature = 125\.01: must be from -40 to "
+                              r"125 C, the specification's range"),
+    "temperature_below_min": ("run", _edit("temperature = 25.0\n", "temperature = -40.01\n"), 2,
+                              r"spec\.toml: \[corners\.tt_025C_1v80\] temperature = -40\.01: must be from -40 to "
+                              r"125 C, the specification's range"),
+    "sweep_vdd_above_max": ("run", _edit(SWEEP_VDD, "vdd = { from = 1.40, to = 1.9501, step = 0.0001 }"), 2,
+                            r"spec\.toml: \[sweep\]: vdd to 1\.9501 V: must be at most 1\.95 V"),
+    "sweep_temperature_above_max": ("run", _edit(SWEEP_T, "temperature = { from = -40.0, to = 125.01, step = 0.01 }"), 2,
+                                    r"spec\.toml: \[sweep\]: temperature to 125\.01 C: must be from -40 to 125 C"),
+    "sweep_temperature_below_min": ("run", _edit(SWEEP_T, "temperature = { from = -40.01, to = 125.0, step = 0.01 }"), 2,
+                                    r"spec\.toml: \[sweep\]: temperature from -40\.01 C: must be from -40 to 125 C"),
+    "at_vdd_above_max": ("sweep", lambda tmp: (["--at", "1.9501,25"], {}), 2,
+                         r"--at '1\.9501,25': vdd = 1\.9501: must be at most 1\.95 V"),
+    "at_temperature_above_max": ("sweep", lambda tmp: (["--at", "1.8,125.01"], {}), 2,
+                                 r"--at '1\.8,125\.01': temperature = 125\.01: must be from -40 to 125 C"),
+    "at_temperature_below_min": ("sweep", lambda tmp: (["--at", "1.8,-40.01"], {}), 2,
+                                 r"--at '1\.8,-40\.01': temperature = -40\.01: must be from -40 to 125 C"),
+    "temperature_nan": ("run", _edit("temperature = 25.0\n", "temperature = nan\n"), 2,
+                        r"spec\.toml: \[corners\.tt_025C_1v80\] temperature = nan: must be from -40 to 125 C"),
     "temperature_missing": ("run", _edit("temperature = 25.0\n", ""), 2,
                             r"spec\.toml: \[corners\.tt_025C_1v80\]: missing temperature"),
     "temperature_text": ("run", _edit("temperature = 25.0\n", 'temperature = "warm"\n'), 2,
@@ -378,6 +404,119 @@ def test_bad_input_is_refused_before_any_work(case, earlier, tmp_path):
     assert not any((earlier / "runs").iterdir()), "a refused run began work (a run folder was made)"
     assert snapshot(earlier / "out") == before
     assert "== " not in p.stdout                # no step started
+
+
+# --- the supply and temperature bounds: the values on them are taken ---------------------------------
+
+def _prepared(spec_file, tmp_path, monkeypatch):
+    """What `partivolt run --spec <spec_file>` checks before its first step (cli.prepare): the spec."""
+    from partivolt import cli
+    monkeypatch.setenv("PARTIVOLT_RUNS", str(tmp_path / "runs"))
+    monkeypatch.setenv("PARTIVOLT_OUT", str(tmp_path / "out"))
+    spec, _, _ = cli.prepare(cli.build_parser().parse_args(["run", "--spec", str(spec_file)]), "run")
+    return spec
+
+
+@pytest.mark.parametrize("field, value", [("vdd", 1.95), ("temperature", -40.0), ("temperature", 125.0)])
+def test_a_corner_on_a_bound_is_taken(field, value, tmp_path, monkeypatch):
+    """The other side of vdd_above_max, temperature_above_max and temperature_below_min: the bound itself."""
+    f = tmp_path / "spec.toml"
+    f.write_text(_set_field(spec_mod.DEFAULT_SPEC.read_text(), f"corners.{NOMINAL}", field, value))
+    assert getattr(_prepared(f, tmp_path, monkeypatch).corner(NOMINAL), field) == value
+
+
+def test_the_sweep_box_and_at_points_on_the_bounds_are_taken():
+    """The other side of the [sweep] and --at refusals: the repo's sweep box is the bounds' box, and
+    --at takes its corners."""
+    from partivolt import cli
+    from partivolt.sweep import model
+    spec = spec_mod.load()
+    vdd, temps = spec.sweep_grid()
+    assert vdd[-1] == spec_mod.SUPPLY_MAX and (temps[0], temps[-1]) == spec_mod.TEMPERATURE_RANGE
+    assert (model.T_MIN, model.T_MAX) == spec_mod.TEMPERATURE_RANGE
+    for text, point in (("1.95,-40", (1.95, -40.0)), ("1.95,125", (1.95, 125.0))):
+        assert cli._point(text) == point
+
+
+def test_the_supply_bound_is_the_kits_for_its_1v8_devices(kit):
+    """SUPPLY_MAX is the highest supply at which the kit characterises its cells (nom_voltage of its
+    sky130_fd_sc_hd Liberty files), and every device of our cells is one of the 1.8 V devices."""
+    from partivolt.char.cells import CELLS, MODELS
+    assert all("_01v8" in m for m in MODELS)
+    assert {d.model for c in CELLS.values() for d in c.devices} <= set(MODELS)
+    libs = sorted(p.name for p in (kit.root / "libs.ref/sky130_fd_sc_hd/lib").glob("*.lib"))
+    volts = {name: float(kit.liberty_header(name).group["nom_voltage"]) for name in libs}
+    assert len(volts) >= 2 and max(volts.values()) == spec_mod.SUPPLY_MAX, volts
+
+
+# --- case c-specrange-1 (issue 33): each edit of spec.toml refused, each keep taken ---------------------
+
+SPECRANGE_CASE = spec_mod.REPO_DIR.parent / "shared" / "cases" / "c-specrange-1" / "case.toml"
+
+
+def _toml_literal(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, (int, float)):
+        return repr(value)
+    import json
+    return json.dumps(value)
+
+
+def _set_field(text, table, field, value):
+    """The spec's text with `field` of [table] set to `value`; the table and the field must be there."""
+    import tomllib
+    lines = text.splitlines(keepends=True)
+    heads = [i for i, line in enumerate(lines) if line.strip() == f"[{table}]"]
+    assert len(heads) == 1, f"no table [{table}] in the spec"
+    for i in range(heads[0] + 1, len(lines)):
+        if lines[i].lstrip().startswith("["):
+            break
+        m = re.match(rf"(\s*{re.escape(field)}\s*=\s*)[^#\n]*?(\s*(?:#.*)?\n?)$", lines[i])
+        if m:
+            lines[i] = m.group(1) + _toml_literal(value) + m.group(2)
+            out = "".join(lines)
+            got = tomllib.loads(out)
+            for part in table.split("."):
+                got = got[part]
+            assert got[field] == value, (table, field, got[field], value)
+            return out
+    raise AssertionError(f"no field {field} in [{table}] of the spec")
+
+
+def _specrange_rows(kind):
+    import tomllib
+    assert SPECRANGE_CASE.is_file(), f"case c-specrange-1 is missing: no {SPECRANGE_CASE}"
+    rows = tomllib.loads(SPECRANGE_CASE.read_text()).get(kind, [])
+    assert rows, f"{SPECRANGE_CASE.name} has no [[{kind}]] row"
+    return rows
+
+
+def test_case_specrange_edits_are_refused(tmp_path):
+    for k, row in enumerate(_specrange_rows("edit")):
+        folder = tmp_path / f"edit{k}"
+        folder.mkdir()
+        f = folder / "spec.toml"
+        f.write_text(_set_field(spec_mod.DEFAULT_SPEC.read_text(), row["table"], row["field"], row["value"]))
+        p = subprocess.run(CLI + ["run", "--spec", str(f)], env=_env(folder), capture_output=True, text=True)
+        lines = p.stderr.strip().splitlines()
+        named = len(lines) == 1 and str(f) in lines[0] and f"[{row['table']}] {row['field']} = " in lines[0]
+        check_past_limit(f"case.c-specrange-1.{row['table']}.{row['field']}", p.returncode == 2 and named,
+                         f"exit {p.returncode}: {p.stderr.strip()!r}",
+                         f"exit 2, one line naming {f.name} and [{row['table']}] {row['field']}")
+        assert "Traceback" not in p.stderr + p.stdout and "run folder" not in p.stdout
+        assert not (folder / "runs").exists() or not any((folder / "runs").iterdir()), "a run folder was made"
+
+
+def test_case_specrange_keeps_are_taken(tmp_path, monkeypatch):
+    """A kept value passes every check the run makes before its first step; the run itself is not started."""
+    for k, row in enumerate(_specrange_rows("keep")):
+        f = tmp_path / f"keep{k}.toml"
+        f.write_text(_set_field(spec_mod.DEFAULT_SPEC.read_text(), row["table"], row["field"], row["value"]))
+        spec = _prepared(f, tmp_path, monkeypatch)
+        kind, _, name = row["table"].partition(".")
+        if kind == "corners":
+            assert getattr(spec.corner(name), row["field"]) == row["value"]
 
 
 def test_every_exit_code_is_documented():

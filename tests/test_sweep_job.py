@@ -2,7 +2,7 @@
 
 The sweep and model tests (test_sweep_run.py, test_sweep_model.py) judge the pieces; here the
 command runs them in order on one driver and the sample box, writes every file and the report, and
-flags extrapolated answers where the issue says (-41 and 126 C, not -40 and 125 C)."""
+flags extrapolated answers (a supply below the swept box; not -40 or 125 C, nor the box's 1.95 V)."""
 import json
 import re
 
@@ -54,8 +54,7 @@ def test_command_on_the_sample_writes_everything(spec, tmp_path, monkeypatch, ca
     monkeypatch.setattr(report, "REPORT", tmp_path / "reports" / "supply-temperature.md")
     (tmp_path / "reports").mkdir()
     rc = cli.main(["sweep", "--sample", "--driver", "INV_X4", "--report",
-                   "--at", "1.8,-41", "--at", "1.8,-40", "--at", "1.8,125", "--at", "1.8,126",
-                   "--at", "1.39,25", "--at", "1.96,25"])
+                   "--at", "1.8,-40", "--at", "1.8,125", "--at", "1.39,25", "--at", "1.95,25"])
     assert rc in (0, None)
     out = job.latest_dir(spec, spec.sweep["section"], sample=True)
     for name in ("sweep.csv", "wire_share.csv", "heldout.csv", "heldout_direct.csv", "crossovers.csv",
@@ -64,8 +63,9 @@ def test_command_on_the_sample_writes_everything(spec, tmp_path, monkeypatch, ca
     assert len(list((out / "plots").glob("*.png"))) >= 4
     at = pd.read_csv(out / "at.csv")
     flagged = {(round(r.vdd, 3), r.temperature): bool(r.extrapolated) for r in at.itertuples()}
-    assert flagged == {(1.8, -41.0): True, (1.8, -40.0): False, (1.8, 125.0): False, (1.8, 126.0): True,
-                       (1.39, 25.0): True, (1.96, 25.0): True}
+    # past -40 C, 125 C or 1.95 V --at is refused (tests/test_runs.py); the model's own flags there:
+    # tests/test_sweep_model.py::test_extrapolated_flags
+    assert flagged == {(1.8, -40.0): False, (1.8, 125.0): False, (1.39, 25.0): True, (1.95, 25.0): False}
     printed = capsys.readouterr().out
     # a line a path as it ends, every extrapolated answer marked, the crossovers printed
     assert re.findall(r"^  path (\d) of 2 done: INV_X4-(?:cell|wire) \(\d+ um\), \d+ rows in", printed, re.M) \

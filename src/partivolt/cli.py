@@ -89,9 +89,8 @@ def _point(text):
         v, t = (float(x) for x in text.split(","))
     except ValueError:
         raise SpecError(f"--at '{text}' is not a point V,T (e.g. --at 1.8,25)") from None
-    if not v > 0:
-        raise SpecError(f"--at '{text}': the supply {v:g} V is not positive")
-    return v, t
+    from .spec import check_point
+    return check_point(f"--at '{text}':", v, t)     # the corners' bounds: supply and temperature
 
 
 def cmd_sweep(args):

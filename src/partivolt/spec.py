@@ -136,7 +136,42 @@ def _grid(where, table, key, unit):
         raise SpecError(f"{where} {key}: must be strictly increasing ({bad[0]})")
 
 
-ABSOLUTE_ZERO = -273.15     # C
+# The supplies and temperatures the project takes (every corner, the [sweep] ranges, `sweep --at`).
+# Rules, not measurements: a value past them is refused before any work (README, "Refused before
+# any work"). SUPPLY_MAX: our cells are built of the kit's 1.8 V devices only (nfet_01v8, pfet_01v8
+# and their lvt twins, char.cells.MODELS); the kit characterises its sky130_fd_sc_hd cells of those
+# devices at supplies up to 1.95 V (the ff corners' Liberty, nom_voltage 1.95, ff_n40C_1v95 and
+# ff_100C_1v95) and its model cards state no higher operating supply (tests/test_runs.py pins this
+# to the kit's Liberty headers). TEMPERATURE_RANGE: the specification's sweep, -40 to 125 C (the
+# kit's Liberty covers -40 to 100 C; 100 to 125 C rests on the model cards' temperature terms).
+# No lower supply bound beyond zero: a low supply is simulated and fails at its measure (exit 4).
+SUPPLY_MAX = 1.95                   # V
+TEMPERATURE_RANGE = (-40.0, 125.0)  # C
+SUPPLY_WHY = "the kit's highest supply for its 1.8 V devices (its ff_*_1v95 Liberty)"
+TEMPERATURE_WHY = "the specification's range"
+
+
+def _supply(where, table, key):
+    """A supply in V: a number above 0 and at most SUPPLY_MAX."""
+    v = _number(where, table, key, above=0, unit="V")
+    if not v <= SUPPLY_MAX:
+        raise SpecError(f"{where} {key} = {table[key]!r}: must be at most {SUPPLY_MAX:g} V, {SUPPLY_WHY}")
+    return v
+
+
+def _temperature(where, table, key):
+    """A temperature in C inside TEMPERATURE_RANGE, its ends included."""
+    v = _number(where, table, key, unit="C")
+    lo, hi = TEMPERATURE_RANGE
+    if not lo <= v <= hi:
+        raise SpecError(f"{where} {key} = {table[key]!r}: must be from {lo:g} to {hi:g} C, {TEMPERATURE_WHY}")
+    return v
+
+
+def check_point(text, vdd, temperature):
+    """A (V, T) point given outside the spec (`partivolt sweep --at`): the same bounds as a corner's."""
+    point = {"vdd": vdd, "temperature": temperature}
+    return _supply(text, point, "vdd"), _temperature(text, point, "temperature")
 
 
 def _corner(path, name, c):
@@ -147,8 +182,8 @@ def _corner(path, name, c):
     for key in ("alias", "section", "rc_reason", "reference_liberty"):
         if not isinstance(c[key], str) or (key != "rc_reason" and not c[key]):
             raise SpecError(f"{where} {key} = {c[key]!r}: must be a name (a string)")
-    vdd = _number(where, c, "vdd", above=0, unit="V")
-    temperature = _number(where, c, "temperature", above=ABSOLUTE_ZERO, unit="C")
+    vdd = _supply(where, c, "vdd")
+    temperature = _temperature(where, c, "temperature")
     return Corner(name=name, alias=c["alias"], section=c["section"], vdd=vdd,
                   temperature=temperature, rc_corner=c["rc_corner"], rc_reason=c["rc_reason"],
                   reference_liberty=c["reference_liberty"])
@@ -350,6 +385,13 @@ def _check_sweep(path, sw):
         _check_range(where, name, sw[name])
     if not sw["vdd"]["from"] > 0:
         raise SpecError(f"{where}: vdd from {sw['vdd']['from']:g} V is not positive")
+    if not sw["vdd"]["to"] <= SUPPLY_MAX:
+        raise SpecError(f"{where}: vdd to {sw['vdd']['to']:g} V: must be at most {SUPPLY_MAX:g} V, {SUPPLY_WHY}")
+    lo, hi = TEMPERATURE_RANGE
+    for end in ("from", "to"):
+        t = sw["temperature"][end]
+        if not lo <= t <= hi:
+            raise SpecError(f"{where}: temperature {end} {t:g} C: must be from {lo:g} to {hi:g} C, {TEMPERATURE_WHY}")
     if not sw["drivers"]:
         raise SpecError(f"{where}: no drivers")
     for role, name in [("driver", d) for d in sw["drivers"]] + [("receiver", sw["receiver"])]:

@@ -15,7 +15,7 @@ line. METHODS are the candidates compared.
 Outside the swept box the model still answers, by linear extension from the nearest point of the
 box: s(p) = s(p_b) + grad s(p_b) . (p - p_b), p_b the point p clamped into the box (one-sided
 derivatives of the spline at the edge). Such an answer is flagged `extrapolated`: outside the swept
-supplies or outside the swept temperatures or the brief's -40..125 C (its ends included, not
+supplies or outside the swept temperatures or the specification's -40..125 C (its ends included, not
 flagged).
 
 Held-out check: `held_out_points` draws (V, T) points stratified over the box (a Latin
@@ -30,11 +30,12 @@ import numpy as np
 from scipy.interpolate import RectBivariateSpline, RegularGridInterpolator
 
 from ..errors import PartivoltError
+from ..spec import TEMPERATURE_RANGE
 from ..validate.bounds import worst_timing
 
 QUANTITIES = ("delay_ns", "slew_ns")
 KEY = ("driver", "length_um", "edge")
-T_MIN, T_MAX = -40.0, 125.0          # C: the brief's range; outside it every answer is extrapolated
+T_MIN, T_MAX = TEMPERATURE_RANGE     # C: the specification's range; outside it every answer is extrapolated
 EDGE_TOL = 1e-9                      # V or C: a box edge given as 1.95 or 1.9500000000000002 is on it
 MIN_GRID_DISTANCE = 0.2              # a held-out coordinate lies >= 0.2 of a step from every grid line
 METHODS = ("bicubic", "bilinear", "poly3", "poly4")

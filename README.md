@@ -71,7 +71,7 @@ say what they install as they go, and work with an empty `HOME`. A missing kit a
 |---|---|---|
 | 0 | done | |
 | 1 | any other error | |
-| 2 | the spec: file, TOML syntax, a field's type or range, a name the kit lacks | `spec.toml: [bus] segments = 0: must be a whole number >= 1` |
+| 2 | the spec: file, TOML syntax, a field's type or range, a name the kit lacks; a `--at` point past the bounds | `spec.toml: [bus] segments = 0: must be a whole number >= 1`; `spec.toml: [corners.tt_025C_1v80] vdd = 5.0: must be at most 1.95 V, the kit's highest supply for its 1.8 V devices (its ff_*_1v95 Liberty)` |
 | 3 | the kit is missing | `nokit: nokit (no folder /opt/pdk/nokit)` |
 | 4 | ngspice failed or a measure did not come out (names the deck) | `ngspice failed on .../drive.sp: ...` |
 | 5 | WR-TP did not converge within its sweep limit | |
@@ -82,9 +82,25 @@ say what they install as they go, and work with an empty `HOME`. A missing kit a
 | 10 | a figure of the run is outside its bound and not on the unmet list (nothing published) | |
 | 130 | interrupted (Ctrl-C; 143 for SIGTERM): every child stopped, nothing published | `interrupted (SIGINT): stopped 2 ngspice; nothing published; the partial run folder is runs/...` |
 
+  A supply or temperature is held to bounds that are rules, not measurements (`spec.SUPPLY_MAX`,
+  `spec.TEMPERATURE_RANGE`), at every corner, at both ends of the `[sweep]` ranges and at each
+  `partivolt sweep --at` point: a supply above 0 and at most 1.95 V, and a temperature from -40 to
+  125 C, the ends taken. 1.95 V comes from the kit: our cells are built of its 1.8 V devices only
+  (`nfet_01v8`, `pfet_01v8` and their lvt twins), and the highest supply at which the kit
+  characterises its cells of those devices is 1.95 V (`nom_voltage` of its `ff_n40C_1v95` and
+  `ff_100C_1v95` Liberty; `tests/test_runs.py` pins the bound to those headers). The kit's model cards
+  state no maximum operating supply for these devices (their safe-operating limits, `*__vds_max` and
+  the like in `parameters/invariant.spice`, are given for the 20 V devices and the varactors only), so
+  none is read from them. -40 to 125 C is the
+  specification's range (the range its sweep covers); the kit's Liberty covers -40 to 100 C only, so
+  100 to 125 C rests on the model cards' temperature terms. No lower supply bound is set beyond zero:
+  a supply too low for a measure (0.6 V) is simulated and ends with exit 4
+  (`tests/test_runs.py::test_a_failed_run_leaves_earlier_results`).
+
   An error after the run has begun (codes 4 to 6, 10) adds a second line naming the partial run
-  folder. `tests/test_runs.py` tries every bad input of issue 10 and asserts the line, the code, that
-  no run folder was made and that the earlier results did not change.
+  folder. `tests/test_runs.py` tries every bad input of issues 10 and 33 (and the case
+  `../shared/cases/c-specrange-1/`) and asserts the line, the code, that no run folder was made and
+  that the earlier results did not change.
 - **What a run prints.** Progress with counts (corner k of n, WR-TP sweep k of at most N,
   characterisation arcs done of all), the per-line table (each line's own far-end edge and role, the
   patterns defined, thresholds from the kit's Liberty header, times in ps and glitches in mV, `agree`

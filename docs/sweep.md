@@ -210,12 +210,13 @@ and line, the supply and temperature ranges as `{from, to, step}`, input transit
 held-out count and seed, the two lengths (`[sweep.lengths]`), and CI's sample (`[sweep.sample]`:
 supplies and temperatures that are points of the full grid, and its held-out count).
 `spec.load` refuses, in one line: a range empty or inverted, a step not positive or not dividing its
-range, a driver or receiver that is not a cell, a default section not among the sections, a sample
-point off the grid, an unknown or missing field.
+range, a supply range ending above 1.95 V or a temperature range reaching past -40..125 C (the bounds
+of every corner too: README, "Refused before any work"), a driver or receiver that is not a cell, a
+default section not among the sections, a sample point off the grid, an unknown or missing field.
 
 `partivolt sweep [--section tt|ss|ff] [--driver CELL ...] [--at V,T ...] [--sample] [--report]` checks
 every input before it simulates (unknown section, a driver that is not a one-input cell, a malformed
-`--at`, the spec's ranges), then runs the whole study (`partivolt.sweep.job.study`), printing a line a
+`--at` or one past the corners' bounds, 1.95 V and -40..125 C, the spec's ranges), then runs the whole study (`partivolt.sweep.job.study`), printing a line a
 step (a line a path as each finishes) and writing into `out/<spec>/sweep/<section>/<run id>/` (`<section>-sample/`
 with `--sample`):
 
@@ -273,8 +274,9 @@ root of: bilinear interpolation puts every crossover on a grid line (at tt, INV_
 D(p) = D(p_b) + grad D(p_b) . (p - p_b), p_b the point clamped into the box, the spline's one-sided
 derivatives at its edge. Every such answer is flagged `extrapolated` (the API's `Answer`, the answer
 table's column, the CLI's `--at` lines): outside the swept supplies, outside the swept temperatures,
-or outside -40..125 C, the ends not flagged. Tested: -41 C, 126 C and 10 mV beyond either swept
-supply flagged; -40 C, 125 C and the supplies' ends not; the extension's step from 125 C to 126 C
+or outside -40..125 C, the ends not flagged (the CLI's `--at` refuses a point past -40..125 C or
+above 1.95 V before any work; the API still answers there). Tested on the API: -41 C, 126 C and 10 mV
+beyond either swept supply flagged; -40 C, 125 C and the supplies' ends not; the extension's step from 125 C to 126 C
 and from 126 C to 127 C both equal the spline's slope at 125 C.
 
 ## The held-out check

@@ -7,7 +7,12 @@ tests/test_runs.py asserts every row below). Measured on this machine, 2026-12-1
 
 Each row was run as a user runs it, with run and output roots holding an earlier good run's results:
 the refusal is one line on stderr, no run folder is made (no simulation starts), and the earlier
-results are byte for byte the same afterwards. `<tmp>` is the test's folder.
+results are byte for byte the same afterwards. `<tmp>` is the test's folder. The rows of issue 33
+(the supply and temperature bounds, from `vdd_above_max` to `c-specrange-1 temperature`) were made
+afterwards by each row's command, run as `tests/test_runs.py` runs it (`BAD_INPUTS`,
+`test_case_specrange_edits_are_refused`, the case `../shared/cases/c-specrange-1/case.toml`), on the
+tree of issue 33's commit; `PARTIVOLT_JOBS=2 .venv/bin/python -m pytest tests/test_runs.py -k
+"bad_input or specrange or bound"` asserts them again.
 
 | case | command | the line printed | exit | lines | run folder made |
 |---|---|---|---|---|---|
@@ -18,6 +23,18 @@ results are byte for byte the same afterwards. `<tmp>` is the test's folder.
 | segments_0 | `partivolt run --spec <tmp>/spec.toml` | `<tmp>/spec.toml: [bus] segments = 0: must be a whole number >= 1` | 2 | 1 | no |
 | bus12_segments_0 | `partivolt run --spec <tmp>/spec.toml` | `<tmp>/spec.toml: [buses.bus12] segments = 0: must be a whole number >= 1` | 2 | 1 | no |
 | vdd_negative | `partivolt run --spec <tmp>/spec.toml` | `<tmp>/spec.toml: [corners.tt_025C_1v80] vdd = -1.8: must be above 0 V` | 2 | 1 | no |
+| vdd_above_max | `partivolt run --spec <tmp>/spec.toml` | `<tmp>/spec.toml: [corners.tt_025C_1v80] vdd = 1.9501: must be at most 1.95 V, the kit's highest supply for its 1.8 V devices (its ff_*_1v95 Liberty)` | 2 | 1 | no |
+| temperature_above_max | `partivolt run --spec <tmp>/spec.toml` | `<tmp>/spec.toml: [corners.tt_025C_1v80] temperature = 125.01: must be from -40 to 125 C, the specification's range` | 2 | 1 | no |
+| temperature_below_min | `partivolt run --spec <tmp>/spec.toml` | `<tmp>/spec.toml: [corners.tt_025C_1v80] temperature = -40.01: must be from -40 to 125 C, the specification's range` | 2 | 1 | no |
+| temperature_nan | `partivolt run --spec <tmp>/spec.toml` | `<tmp>/spec.toml: [corners.tt_025C_1v80] temperature = nan: must be from -40 to 125 C, the specification's range` | 2 | 1 | no |
+| sweep_vdd_above_max | `partivolt run --spec <tmp>/spec.toml` | `<tmp>/spec.toml: [sweep]: vdd to 1.9501 V: must be at most 1.95 V, the kit's highest supply for its 1.8 V devices (its ff_*_1v95 Liberty)` | 2 | 1 | no |
+| sweep_temperature_above_max | `partivolt run --spec <tmp>/spec.toml` | `<tmp>/spec.toml: [sweep]: temperature to 125.01 C: must be from -40 to 125 C, the specification's range` | 2 | 1 | no |
+| sweep_temperature_below_min | `partivolt run --spec <tmp>/spec.toml` | `<tmp>/spec.toml: [sweep]: temperature from -40.01 C: must be from -40 to 125 C, the specification's range` | 2 | 1 | no |
+| at_vdd_above_max | `partivolt sweep --at 1.9501,25` | `--at '1.9501,25': vdd = 1.9501: must be at most 1.95 V, the kit's highest supply for its 1.8 V devices (its ff_*_1v95 Liberty)` | 2 | 1 | no |
+| at_temperature_above_max | `partivolt sweep --at 1.8,125.01` | `--at '1.8,125.01': temperature = 125.01: must be from -40 to 125 C, the specification's range` | 2 | 1 | no |
+| at_temperature_below_min | `partivolt sweep --at 1.8,-40.01` | `--at '1.8,-40.01': temperature = -40.01: must be from -40 to 125 C, the specification's range` | 2 | 1 | no |
+| c-specrange-1 vdd | `partivolt run --spec <tmp>/spec.toml` | `<tmp>/spec.toml: [corners.tt_025C_1v80] vdd = 5.0: must be at most 1.95 V, the kit's highest supply for its 1.8 V devices (its ff_*_1v95 Liberty)` | 2 | 1 | no |
+| c-specrange-1 temperature | `partivolt run --spec <tmp>/spec.toml` | `<tmp>/spec.toml: [corners.tt_025C_1v80] temperature = 300.0: must be from -40 to 125 C, the specification's range` | 2 | 1 | no |
 | temperature_missing | `partivolt run --spec <tmp>/spec.toml` | `<tmp>/spec.toml: [corners.tt_025C_1v80]: missing temperature` | 2 | 1 | no |
 | temperature_text | `partivolt run --spec <tmp>/spec.toml` | `<tmp>/spec.toml: [corners.tt_025C_1v80] temperature = 'warm': must be a number in C` | 2 | 1 | no |
 | section_unknown | `partivolt run --spec <tmp>/spec.toml` | `<tmp>/spec.toml: [corners.tt_025C_1v80] section = 'zz': not a section of sky130A's sky130.lib.spice (it has tt, sf, ff, ss, fs, ll, hh, hl, lh, tt_mm, sf_mm, ff_mm, ss_mm, fs_mm, ll_mm, hh_mm, hl_mm, lh_mm, mc)` | 2 | 1 | no |
