@@ -37,6 +37,7 @@ import json
 import os
 import re
 import sys
+import tempfile
 import time
 from contextlib import contextmanager
 from pathlib import Path
@@ -227,13 +228,18 @@ def twolevel_sweep_walls(events, wall_end):
     return [b - starts[k] for k, b in zip(keys, ends)]
 
 
+def _runs_root():
+    """PARTIVOLT_RUNS, or bench_wrtp_runs in the system's temporary folder."""
+    return Path(os.environ.get("PARTIVOLT_RUNS") or Path(tempfile.gettempdir()) / "bench_wrtp_runs")
+
+
 def bench(kit, spec, corner, case_model, n, pattern_name, out, max_sweeps, update="jacobi", table_s=None):
     model = min_pitch_bus(kit, corner, case_model, n)
     victim = n // 2
     signs = [1 if k == victim else -1 if pattern_name == "opposite" and abs(k - victim) == 1 else 0
              for k in range(1, n + 1)]
     p = Pattern(name=pattern_name, signs=tuple(signs), victim=victim)
-    runs = Path(os.environ.get("PARTIVOLT_RUNS", "/tmp/bench_wrtp_runs")) / "bench_wrtp" / f"N{n}" / pattern_name
+    runs = _runs_root() / "bench_wrtp" / f"N{n}" / pattern_name
     runs = runs / update if update != "jacobi" else runs
     res = dict(lines=n, pattern=pattern_name, update=update, victim=victim, corner=corner.name,
                jobs=ngspice.workers(), split=relax_mod.SPLIT, tol_v=relax_mod.TOL, max_sweeps=max_sweeps,
@@ -501,8 +507,7 @@ def main(argv=None):
         table_s = None
         if args.update == "twolevel":   # the same: the driver table is simulated once a process
             t0 = time.perf_counter()
-            twolevel.driver_table(kit, corner, Path(os.environ.get("PARTIVOLT_RUNS", "/tmp/bench_wrtp_runs"))
-                                  / "bench_wrtp" / "driver_table", spec.bus["driver"])
+            twolevel.driver_table(kit, corner, _runs_root() / "bench_wrtp" / "driver_table", spec.bus["driver"])
             table_s = time.perf_counter() - t0
         limit = args.max_sweeps or (twolevel.MAX_SWEEPS if args.update == "twolevel" else relax_mod.MAX_SWEEPS)
         for n in args.lines:

@@ -6,7 +6,7 @@ initial guess: the sweeps to the tolerance (1 mV change), or where it diverges a
 ConvergenceError's history), or the sweep at which ngspice failed. docs/wrtp.md has the forms.
 
     taskset -c 2-7 env PARTIVOLT_JOBS=2 python scripts/wrtp_forms.py --buses bus4 bus12 \\
-        --json /tmp/forms.json --report reports/wrtp.md
+        --json forms.json --report reports/wrtp.md
 
 Writes the section "Sweep counts" of the report (the rest of the file is left as it is).
 """

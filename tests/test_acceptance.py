@@ -1,11 +1,11 @@
-"""Every acceptance bound (partivolt.acceptance) against the brief's figures, written here on their
+"""Every acceptance bound (partivolt.acceptance) against the specification's figures, written here on their
 own, so that widening a bound, or adding one that neither table lists, fails CI (issue 6, item 4)."""
 import pytest
 
 from partivolt import acceptance
 
-# The brief's figures, as the brief states them.
-BRIEF = {
+# The specification's figures, as the specification states them.
+SPEC_FIGURES = {
     "TIMING_REL": 0.05,        # held-out delay and transition, WR-TP delay and slew: 5 % ...
     "TIMING_ABS_PS": 2.0,      # ... or 2 ps, the larger
     "GLITCH_VDD": 0.02,        # WR-TP glitch: 2 % of VDD
@@ -20,8 +20,9 @@ BRIEF = {
     "FD_MESH_REL": 0.001,         # skin-effect ladder: mesh refined until R and L move < 0.1 % (issue 11)
 }
 
-# The project-set bounds: name -> (value, the brief figure of its kind or None where the brief has
-# none). Each is tighter than the brief's; none may be wider than twice its kind's figure.
+# The project-set bounds: name -> (value, the specification's figure of its kind or None where the
+# specification has none). Each is tighter than the specification's; none may be wider than twice its
+# kind's figure.
 PROJECT = {
     "FD_FIT_REL": (0.01, "FD_STEP_REL"),                  # Foster fit of R and L over the table
     "FD_STEP_REF_REL": (0.005, "FD_STEP_REL"),            # FFT step response vs the exact one (lsim)
@@ -66,12 +67,13 @@ def _bounds():
 
 
 def test_the_tables_do_not_overlap():
-    assert not set(BRIEF) & set(PROJECT)
+    assert not set(SPEC_FIGURES) & set(PROJECT)
 
 
-@pytest.mark.parametrize("name", sorted(BRIEF))
-def test_brief_bound_is_the_briefs_value(name):
-    assert getattr(acceptance, name) == BRIEF[name], f"acceptance.{name} is not the brief's {BRIEF[name]}"
+@pytest.mark.parametrize("name", sorted(SPEC_FIGURES))
+def test_specification_bound_is_its_value(name):
+    assert getattr(acceptance, name) == SPEC_FIGURES[name], \
+        f"acceptance.{name} is not the specification's {SPEC_FIGURES[name]}"
 
 
 @pytest.mark.parametrize("name", sorted(PROJECT))
@@ -79,13 +81,14 @@ def test_project_bound_is_listed_and_within_twice_its_kind(name):
     value, kind = PROJECT[name]
     assert getattr(acceptance, name) == value, f"acceptance.{name} moved from {value}"
     if kind is not None:
-        assert value <= 2 * BRIEF[kind], f"{name} {value} is wider than twice the brief's {kind} {BRIEF[kind]}"
+        assert value <= 2 * SPEC_FIGURES[kind], \
+            f"{name} {value} is wider than twice the specification's {kind} {SPEC_FIGURES[kind]}"
 
 
 def test_every_bound_is_in_one_of_the_tables():
-    unlisted = set(_bounds()) - set(BRIEF) - set(PROJECT)
+    unlisted = set(_bounds()) - set(SPEC_FIGURES) - set(PROJECT)
     assert not unlisted, f"acceptance bounds in neither table: {sorted(unlisted)}"
-    assert set(BRIEF) | set(PROJECT) <= set(_bounds())
+    assert set(SPEC_FIGURES) | set(PROJECT) <= set(_bounds())
 
 
 def test_each_relative_bound_catches_a_factor_of_two():
@@ -95,11 +98,11 @@ def test_each_relative_bound_catches_a_factor_of_two():
 
 
 def test_a_widened_or_new_bound_fails(monkeypatch):
-    """The checks above, on a module with a brief bound widened, a project bound widened (in the
+    """The checks above, on a module with a specification bound widened, a project bound widened (in the
     module alone, then in the table too, past twice its kind) and a constant added: each is caught."""
     monkeypatch.setattr(acceptance, "TIMING_REL", 0.0501)
-    with pytest.raises(AssertionError, match="brief's 0.05"):
-        test_brief_bound_is_the_briefs_value("TIMING_REL")
+    with pytest.raises(AssertionError, match="specification's 0.05"):
+        test_specification_bound_is_its_value("TIMING_REL")
     monkeypatch.setattr(acceptance, "FIELD_THICK_LINE_REL", 0.2001)
     with pytest.raises(AssertionError, match="moved from 0.07"):
         test_project_bound_is_listed_and_within_twice_its_kind("FIELD_THICK_LINE_REL")

@@ -14,12 +14,12 @@ from partivolt.views import liberty_lint
 
 from conftest import only_nominal
 
-BRIEF_CELLS = {"INV_X1", "INV_X4", "NAND2_X1", "NOR2_X1", "BUF_X1"}
+SPEC_CELLS = {"INV_X1", "INV_X4", "NAND2_X1", "NOR2_X1", "BUF_X1"}
 
 
-def test_the_cell_set_is_the_briefs():
+def test_the_cell_set_is_the_specifications():
     """Inverters at 1x and 4x, NAND2, NOR2 and a buffer, each in standard Vt and in lvt."""
-    assert set(cells.CELLS) == BRIEF_CELLS | {f"{n}_LVT" for n in BRIEF_CELLS}
+    assert set(cells.CELLS) == SPEC_CELLS | {f"{n}_LVT" for n in SPEC_CELLS}
     for name, c in cells.CELLS.items():
         models = {d.model for d in c.devices}
         if name.endswith("_LVT"):

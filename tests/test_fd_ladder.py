@@ -35,7 +35,7 @@ from partivolt.wire.resistance import device_for, parameters_file
 
 # the bounds, each with its measured reason in partivolt.acceptance
 RDC_REL, L_LF_REL, R_HF_REL = FD_RDC_REL, FD_L_LF_REL, FD_R_HF_REL
-MESH_TOL = FD_MESH_REL        # converged(): the brief's 0.1 %
+MESH_TOL = FD_MESH_REL        # converged(): the specification's 0.1 %
 RISE = FD_NO_EFFECT_RISE      # met1 minimum width: R below + 10 % up to the band
 HF_MESH_TOL = FD_HF_MESH_REL  # the 1 THz mesh: converged to a tenth of R_HF_REL
 DC_HZ, LF_HZ, HF_HZ = 0.0, 1e3, 1e12

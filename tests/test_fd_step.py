@@ -61,7 +61,7 @@ def test_network_meets_every_figure(results, name):
 
 
 def test_no_skin_model_fails_where_the_effect_is_real(results):
-    """The brief's 5 % must discriminate: on met5_10um the far end of the line without skin effect is
+    """The specification's 5 % must discriminate: on met5_10um the far end of the line without skin effect is
     outside it; on the lumped network alone it is not (the issue's warning), nor on met1_min."""
     e = results["met5_10um"].steps
     check_past_limit("fd.met5_10um.step.line.no_skin", e["line"]["no_skin"] > FD_STEP_REL,

@@ -32,17 +32,17 @@ def _bound_sides(fid, value, reference, bound, detail=""):
                  f"{value:.6g} vs {reference:.6g} ({100 * err:+.3f} %){detail}", f"{100 * bound:g} %")
 
 
-def test_bounds_pinned_to_the_brief():
-    assert fs.CONVERGENCE_BOUND == 0.01          # brief: refine until moves are below 1 %
+def test_bounds_pinned_to_the_specification():
+    assert fs.CONVERGENCE_BOUND == 0.01          # the specification: refine until moves are below 1 %
     assert fs.STRIP_BOUND == 0.005
     assert fs.THICK_LINE_BOUND == 0.07
     assert fs.COAX_BOUND == 0.02
     assert fs.LAYERED_BOUND == 1e-6
     assert fs.SYMMETRY_BOUND == 1e-9
-    assert fs.RULES_RATIO_BOUND == 0.10 == capacitance.C_BOUND   # brief: 10 % on extracted values
+    assert fs.RULES_RATIO_BOUND == 0.10 == capacitance.C_BOUND   # the specification: 10 % on extracted values
     for b in (fs.STRIP_BOUND, fs.THICK_LINE_BOUND, fs.COAX_BOUND, fs.LAYERED_BOUND,
               fs.RULES_RATIO_BOUND):
-        assert b < 0.5                           # brief: each check catches a factor of 2
+        assert b < 0.5                           # the specification: each check catches a factor of 2
 
 
 # --- (a) a wide line close over a plane -------------------------------------------------------

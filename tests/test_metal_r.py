@@ -79,7 +79,7 @@ def _spef_text(spec, corner, m, path):
 
 # --- the bound -------------------------------------------------------------------------
 
-def test_check_temperatures_are_the_briefs():      # the bound: tests/test_acceptance.py
+def test_check_temperatures_are_the_specifications():      # the bound: tests/test_acceptance.py
     assert rcheck.CHECK_TEMPERATURES == (-40.0, 25.0, 100.0, 125.0)
 
 

@@ -175,16 +175,21 @@ def test_junctions_rescale_to_themselves(name):
 
 
 def test_junctions_of_resized_devices():
-    """Hand-checked: NAND2's MNA (end region 0.28 at the drain, half of the uncontacted 0.21 at the
-    source) from 0.65 to 0.50 um; INV_X4's PMOS as it was (4 x 1.00, drains 2 x 0.27, sources
-    0.28 + 0.27 + 0.28) at 4 x 0.71 um."""
+    """The expected values are worked out here from the strip geometry, not by sizing's code: NAND2's
+    MNA (end region 0.28 at the drain, half of the uncontacted 0.21 at the source) from 0.65 to 0.50 um;
+    INV_X4's PMOS as it was (4 x 1.00, drains 2 x 0.27, sources 0.28 + 0.27 + 0.28) at 4 x 0.71 um.
+    Each expression is rounded to the 6 decimals a resized device keeps (sizing.DIGITS)."""
     mna = Device("MNA", "nfet_01v8", "Y", "A", "NMID", "VNB", 0.65, 0.15, 1, 0.182, 0.06825, 1.86, 0.86)
     r = sizing.resize(mna, 0.5)
-    assert (r.ad, r.as_, r.pd, r.ps) == (0.14, 0.0525, 1.56, 0.71)      # 0.5 x 0.28, 0.5 x 0.105, 2 (0.5 + 0.28), 0.5 + 0.21
+    w = 0.5
+    expected = (w * 0.28, w * 0.21 / 2, 2 * (w + 0.28), w + 0.21)
+    assert (r.ad, r.as_, r.pd, r.ps) == tuple(round(x, 6) for x in expected) == (0.14, 0.0525, 1.56, 0.71)
     mp = Device("MP", "pfet_01v8", "Y", "A", "VPWR", "VPB", 4.0, 0.15, 4, 0.54, 0.83, 5.08, 7.66)
     r = sizing.resize(mp, 2.84)
-    # 0.71 x 0.54, 0.71 x 0.83, 2 (2 x 0.71 + 0.54), 2 (3 x 0.71 + 0.83)
-    assert (r.w, r.nf, r.ad, r.as_, r.pd, r.ps) == (2.84, 4, 0.3834, 0.5893, 3.92, 5.92)
+    f = 2.84 / 4                                       # the finger width: 0.71 um
+    expected = (f * 0.54, f * 0.83, 2 * (2 * f + 0.54), 2 * (3 * f + 0.83))
+    assert (r.w, r.nf) == (2.84, 4)
+    assert (r.ad, r.as_, r.pd, r.ps) == tuple(round(x, 6) for x in expected) == (0.3834, 0.5893, 3.92, 5.92)
 
 
 # --- the second measure: our committed netlists against the kit's, apart from the rule's deck ---------

@@ -40,7 +40,7 @@ def _why(error):
     return re.sub(r"/\S*/", "", str(error)).strip()[:200]
 
 
-# --- every bound pinned to the brief's value ----------------------------------------------------
+# --- every bound pinned to the specification's value ----------------------------------------------------
 
 def test_bounds_pinned():
     assert accuracy.SETTLE_TOL == 0.005          # bus: far ends and receivers within 0.5 % of VDD

@@ -1,30 +1,30 @@
 """Every acceptance bound of Partivolt, once: what a figure must meet to pass its gate.
 
-The brief's bounds come first, each at the brief's value; tests/test_acceptance.py writes the
-brief's figures down on its own and compares each constant here with them, so that widening one
-fails CI. The project-set bounds follow: each is tighter than the brief's figures (at most twice
-one of its kind, where one exists), with the measured reason it is what it is.
+The specification's bounds come first, each at the specification's value; tests/test_acceptance.py
+writes the specification's figures down on its own and compares each constant here with them, so that
+widening one fails CI. The project-set bounds follow: each is tighter than the specification's figures
+(at most twice one of its kind, where one exists), with the measured reason it is what it is.
 
 Relative bounds are fractions (0.05 is 5 %): a figure passes at |model / reference - 1| <= bound.
 Method settings (settle tolerances, the WR-TP stop tolerance and sweep limit, mesh and step sizes)
 are not here: they say how a run is made, not what its result must meet.
 """
 
-# --- the brief's bounds ---------------------------------------------------------------------
+# --- the specification's bounds ---------------------------------------------------------------------
 
-# delay and slew, Liberty (OpenSTA) vs ngspice at held-out points and WR-TP vs the full run: brief, 5 % ...
+# delay and slew, Liberty (OpenSTA) vs ngspice at held-out points and WR-TP vs the full run: specification, 5 % ...
 TIMING_REL = 0.05
-# ... or 2 ps, the larger (below 40 ps, where 5 % is under 2 ps): brief
+# ... or 2 ps, the larger (below 40 ps, where 5 % is under 2 ps): specification
 TIMING_ABS_PS = 2.0
-# WR-TP glitch peak of a quiet line vs the full run, a fraction of VDD: brief, 2 % of VDD
+# WR-TP glitch peak of a quiet line vs the full run, a fraction of VDD: specification, 2 % of VDD
 GLITCH_VDD = 0.02
-# OpenSTA path delay (max and min) vs the path simulated at transistor level: brief, 10 %
+# OpenSTA path delay (max and min) vs the path simulated at transistor level: specification, 10 %
 PATH_REL = 0.10
-# median |error| of our tables vs the kit's (plain netlists, no layout parasitics): brief, 25 %
+# median |error| of our tables vs the kit's (plain netlists, no layout parasitics): specification, 25 %
 KIT_MEDIAN_REL = 0.25
-# each extracted C component vs its independent reference (and field-solve ratio vs the rules): brief, 10 %
+# each extracted C component vs its independent reference (and field-solve ratio vs the rules): specification, 10 %
 EXTRACTED_C_REL = 0.10
-# Liberty pin capacitance vs the second method (AC small signal over the swing): brief, 10 %
+# Liberty pin capacitance vs the second method (AC small signal over the swing): specification, 10 %
 PIN_CAP_REL = 0.10
 # the (V, T) sweep deck's delay and slew vs the direct-run deck at a grid point: issue 7, 0.5 %
 SWEEP_MEASURE_REL = 0.005
@@ -40,7 +40,7 @@ FD_STEP_REL = 0.05
 # the skin-effect ladder's mesh: refined until R and L move less than this up to the fit band: issue 11, 0.1 %
 FD_MESH_REL = 0.001
 
-# --- project-set bounds: tighter than the brief's, each with its measured reason --------------
+# --- project-set bounds: tighter than the specification's, each with its measured reason --------------
 
 # a Foster fit's max relative error of R and of L over the table (the pole count is the smallest that
 # meets it): the issue's scratch study met 1 % with 0 to 3 poles; a fit 5 % off would move the step
@@ -67,7 +67,7 @@ FD_L_LF_REL = 1e-4
 FD_R_HF_REL = 0.1
 # the ladder's mesh at 1 THz, for the check above: converged to a tenth of FD_R_HF_REL
 FD_HF_MESH_REL = 0.01
-# minimum-width met1 below R + 10 % up to the band: the brief's "no skin effect worth modelling"
+# minimum-width met1 below R + 10 % up to the band: the specification's "no skin effect worth modelling"
 FD_NO_EFFECT_RISE = 0.10
 # the kit's RC line: its R_dc vs the kit's one resistor (the same elements summed; ngspice's 12 digits
 # part them, measured 4e-12; a head left out or doubled is 3e-5); its low-frequency C vs the kit

@@ -6,7 +6,9 @@ row, the per-arc held-out and kit-median table, and two histograms (PNG, small):
 errors of every arc and table, and the errors against the kit's tables, a point each.
 """
 import json
+import os
 import re
+import tempfile
 from collections import defaultdict
 
 import numpy as np
@@ -33,10 +35,21 @@ FAMILIES = [
 ]
 
 
+def _machine_paths():
+    """(pattern, what it becomes): the repo, pytest's and the runs' folders under the temporary folder,
+    and the kit's root ($PDK_ROOT), as the report names them."""
+    tmp = re.escape(tempfile.gettempdir().rstrip("/"))
+    cuts = [(re.compile(re.escape(str(REPO_DIR)) + r"/?"), ""),
+            (re.compile(tmp + r"/pytest-of-[^/\s]+/pytest-\d+/[^/\s]+/"), "<test folder>/"),
+            (re.compile(tmp + r"/[^\s'\"]*?/runs/"), "runs/")]
+    pdk_root = os.environ.get("PDK_ROOT", "").rstrip("/")
+    if pdk_root:
+        cuts.append((re.compile(re.escape(pdk_root) + r"(?=/)"), "$PDK_ROOT"))
+    return tuple(cuts)
+
+
 # a measured text may name a run's own folders: the report shows where they stand, not the machine's path
-_MACHINE_PATHS = ((re.compile(re.escape(str(REPO_DIR)) + r"/?"), ""),
-                  (re.compile(r"/tmp/pytest-of-[^/\s]+/pytest-\d+/[^/\s]+/"), "<test folder>/"),
-                  (re.compile(r"/tmp/[^\s'\"]*?/runs/"), "runs/"))
+_MACHINE_PATHS = _machine_paths()
 
 
 def _cell(text):

@@ -29,7 +29,7 @@ from scipy.sparse.linalg import splu
 
 # The bounds of the checks (relative), each a figure in tests/test_fieldsolve.py, live in
 # partivolt.acceptance; their old names stay here as plain imports, read by that test. Reasons in
-# docs/field-solve.md. Inner/isolated ground C vs the OpenRCX rules is held to the brief's bound on
+# docs/field-solve.md. Inner/isolated ground C vs the OpenRCX rules is held to the specification's bound on
 # extracted values (measured +2.7 to +4.6 %; the unknown stack could move the ratio by -10.5 % ..
 # +13.1 %, docs/field-solve.md, but no wider bound is needed).
 from ..acceptance import EXTRACTED_C_REL as RULES_RATIO_BOUND  # noqa: F401

@@ -72,7 +72,7 @@ say what they install as they go, and work with an empty `HOME`. A missing kit a
 | 0 | done | |
 | 1 | any other error | |
 | 2 | the spec: file, TOML syntax, a field's type or range, a name the kit lacks; a `--at` point past the bounds | `spec.toml: [bus] segments = 0: must be a whole number >= 1`; `spec.toml: [corners.tt_025C_1v80] vdd = 5.0: must be at most 1.95 V, the kit's highest supply for its 1.8 V devices (its ff_*_1v95 Liberty)` |
-| 3 | the kit is missing | `nokit: nokit (no folder /opt/pdk/nokit)` |
+| 3 | the kit is missing | `nokit: nokit (no folder $PDK_ROOT/nokit)` |
 | 4 | ngspice failed or a measure did not come out (names the deck) | `ngspice failed on .../drive.sp: ...` |
 | 5 | WR-TP did not converge within its sweep limit | |
 | 6 | an EDA tool (Magic, KLayout, Netgen, OpenRCX, OpenSTA, Yosys) failed or warned | |
@@ -129,6 +129,7 @@ say what they install as they go, and work with an empty `HOME`. A missing kit a
 | `src/partivolt/checks` | OpenSTA Tcl and Yosys scripts, and the thin Python that runs them |
 | `src/partivolt/validate` | held-out points, function and timing sense by simulation, kit reference and the kit's floor (`kitfloor.py`: the kit's cells through our characteriser; `layout/cellext.py` extracts their layouts), saturation currents (`satcurrent.py`), the path's limits (`path.limits`), planted faults |
 | `tests/faults/`, `tests/patched.py` | planted bugs as patch files, applied to a copy of the code (`path_driver_inv_x1.patch`: INV_X1 driving the bus again, caught by `path.limits.max`) |
+| `tests/test_words.py` | issue 34: every git-tracked text file scanned for work given to someone instead of the command or test that did it, the specification called by another name, and absolute paths of this machine (its tmp, work, root, home and opt folders; the kit's folder is written `$PDK_ROOT`); CI fails on a hit |
 | `src/partivolt/decks` | SPICE deck templates (`*.sp`) and the one function that renders them |
 | `docs/` | the equations implemented (WR-TP, wire model) and what each check compares |
 | `src/partivolt/job.py` | the main job at one corner or every corner: steps, timing table, verdict |

@@ -158,7 +158,7 @@ returns as -I/2 in each return (equal resistances), so with u_i = e_i - (e_left 
 the n + 2 bars, L_ij = u_i^T Lp u_j / length. A bar of length l has per-length partial inductance
 (mu0 / 2 pi)(ln(2 l) - 1 - <ln d>) + O(d / l): the ln(2 l) - 1 terms cancel in u^T Lp u because
 each u sums to zero, leaving the 2-D loop L plus an end term c / l. Two lengths a factor 3 apart
-remove it: L_2d = (3 L(3 l) - L(l)) / 2, here l = 30 spans of the bus. The brief's 1e5 um cannot be
+remove it: L_2d = (3 L(3 l) - L(l)) / 2, here l = 30 spans of the bus. The specification's 1e5 um cannot be
 used: `bar_mutual`'s signed sum cancels more digits than long double holds at that length for
 these cross-sections (the loop L at 1e5 um comes out 2,500 times too large for met1_min, -143 % off
 for met1 2 um, -0.31 % for met5 10 um; at 1e4 um met1_min is already +20 % off). At 1 kHz the DC current split is

@@ -60,7 +60,7 @@ until max |Z_2N - Z_N| / |Z_N| < 0.1 %, at most 8 doublings: moves 3.7 %, 0.92 %
 |---|---|---|---|---|
 | R_dc of the line (op) | the kit's one resistor (rc_kit.sp) | 1e-6 | 3.8e-12 | chain of 16 instances: 1.3e-5 |
 | C = Re 1/(j w Z) at 749 Hz | the kit resistor's two caps | 1e-4 | 1.3e-7 | chain of 16: 3.1e-2 |
-| N: Z on doubling, whole band | the brief | 1e-3 | 5.8e-4 (N = 256) | chain 16 -> 32: 3.9e-2 |
+| N: Z on doubling, whole band | the specification | 1e-3 | 5.8e-4 (N = 256) | chain 16 -> 32: 3.9e-2 |
 | lengths in um | R(2L) / 2R(L) - 1 | 1e-3 | 4.1e-7 | l in metres: ngspice refuses |
 | fit_rc, max dZ/Z over the table | | 1e-2 | 6.75e-4 (3 poles) | best with fewer: 2.0e-2 |
 | Lemma 1 'RC' | pole at 0 first, alternating | | ok | last section's C negated: pole +8.7e8 rad/s, RHP |

@@ -46,11 +46,11 @@ circuit that settles in about 100 ps.
 written by `foster.write_subckt`, the pieces chained with their shunt C, the same source, Rs and load;
 `.tran` with the FFT's time step as the maximum step, gear, reltol 1e-6. Compared with the table's
 response point by point: max |v_net - v_table| over the window, as a fraction of the final value (1 V),
-within `FD_STEP_REL` = 5 % (the brief).
+within `FD_STEP_REL` = 5 % (the specification).
 
 ## The model with no skin effect
 
-R_dc + s L_dc (the table's DC row, as an RLFoster with no section), the same deck. The brief's 5 %
+R_dc + s L_dc (the table's DC row, as an RLFoster with no section), the same deck. The specification's 5 %
 must tell it from the table where the effect is real: on the lumped network it does not (measured
 0.6 to 2.6 %, the issue's warning), at the far end of the line it does (met1 2 um 10.5 %, met4 2 um
 29 %, met5 2 um 25 %, met5 10 um 51 %); on minimum-width met1 it is 0.06 %. Numbers: reports/fd-wires.md.

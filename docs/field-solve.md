@@ -168,7 +168,7 @@ its two sides' fringe and an outer side takes the no-neighbour row):
 
 The figure `wire.c.fieldsolve.met1.inner_over_isolated.openrcx_<rc>` holds the solved ratio
 against each rules file: +4.6 % (min), +3.9 % (nom), +2.7 % (max), bound `RULES_RATIO_BOUND`
-10 %, the brief's bound on extracted values. The ratio's measured sensitivity to the dielectric
+10 %, the specification's bound on extracted values. The ratio's measured sensitivity to the dielectric
 stack, which the kit does not give, is larger than that bound; no wider bound is taken, since the
 kit's rules agree within 5 %. Hypothetical two-layer stacks (one permittivity up to the wire's bottom, another
 above; not the kit's stack) move it as follows:

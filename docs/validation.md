@@ -33,10 +33,10 @@ inverter are the larger and smaller of its two arcs at the SDC's slew and load.
 
 | figure id | compares | bound | why this bound |
 |---|---|---|---|
-| `heldout.<cell>.<pin>-><out>.<entry>` | OpenSTA's delay (`cell_rise`, `cell_fall`) and output transition (`rise_transition`, `fall_transition`) from `report_dcalc` on a one-instance netlist, against ngspice (`val_arc.sp`) at 10 held-out points a cell | worst point within 5 % or 2 ps, the larger | the brief's; 2 ps covers the smallest values, where 5 % is under a picosecond |
+| `heldout.<cell>.<pin>-><out>.<entry>` | OpenSTA's delay (`cell_rise`, `cell_fall`) and output transition (`rise_transition`, `fall_transition`) from `report_dcalc` on a one-instance netlist, against ngspice (`val_arc.sp`) at 10 held-out points a cell | worst point within 5 % or 2 ps, the larger | the specification's; 2 ps covers the smallest values, where 5 % is under a picosecond |
 | `sense.<cell>.<pin>-><out>` | the Liberty's `timing_sense` against the simulated output change when the input rises (from the same transients) | equal; a swing of at least 90 % VDD in the same direction at every point, else `non_unate` | a direction is right or wrong |
 | `function.<cell>.<out>` | DC operating point at every input combination (`val_dc.sp`) against the Liberty `function` evaluated in Python | every row: output > 0.9 VDD for 1, < 0.1 VDD for 0 | a row between the levels is not a logic value |
-| `pincap.<cell>.<pin>` | every capacitance attribute of the pin (`capacitance`, `rise_capacitance`, `fall_capacitance`) against the AC value of the largest side state | within 10 % | the brief's; the two methods agree to 0.1 to 0.9 % |
+| `pincap.<cell>.<pin>` | every capacitance attribute of the pin (`capacitance`, `rise_capacitance`, `fall_capacitance`) against the AC value of the largest side state | within 10 % | the specification's; the two methods agree to 0.1 to 0.9 % |
 | `kitref.<cell>.<pin>-><out>.<entry>` | a standard-Vt cell's table values against the kit cell cells.toml names (`inv_1`, `inv_4`, `nand2_1`, `nor2_1`, `buf_1`; bilinear, at our points inside the kit's range) | median \|error\| within 25 % | TOOLS.md: the kit's own netlists reach 9 to 14 % median against its tables |
 | `lvtref.<cell>.<pin>-><out>.<entry>` | an lvt cell's table (OpenSTA at its held-out points) against its standard-Vt twin simulated there (the same devices with standard-Vt models; the kit has no lvt cells) | median lvt / twin inside its entry type's range (`acceptance.LVT_TWIN_RATIO`) | the measured speed-up's direction and range (docs/cells.md); each range leaves out a table x 2 or / 2 |
 | `devices.<cell>` | the committed netlist the characteriser reads against the cell's device table (cells.toml), device by device as LVS compares properties | no mismatch | a netlist is the declared one or it is not |
@@ -101,7 +101,7 @@ in OpenSTA: it must be caught by a value past its bound, on that arc. Ids `fault
 
 Every bound above is a constant of `partivolt.acceptance` (`TIMING_REL`, `TIMING_ABS_PS`,
 `PIN_CAP_REL`, `KIT_MEDIAN_REL`, `LOGIC_MARGIN_VDD`); `tests/test_acceptance.py` compares each
-with the brief's value, so widening one fails CI.
+with the specification's value, so widening one fails CI.
 
 `tests/test_validation.py` moves a value to the bound times (1 - 1e-3), which must pass, and
 times (1 + 1e-3), which must fail, too fast and too slow, each through the gate's own comparator

@@ -178,7 +178,7 @@ and the **coupling from Magic** (the style chosen for the RC corner), `capacitan
   no-neighbour fringe of the rules; field solve: one line alone): `wire.c.<rc>.line<k>.ground`.
   The absolute scale of the ground C is therefore not checked independently.
 
-Bound **10 %** (`acceptance.EXTRACTED_C_REL`, the brief's); x2 and x0.5 of every component, at every RC
+Bound **10 %** (`acceptance.EXTRACTED_C_REL`, the specification's); x2 and x0.5 of every component, at every RC
 corner, are caught (planted in the extraction, through `model.check_c`), and x(1 +- 0.1 (1 +- 1e-3))
 on each side of the bound. Measured:
 

@@ -1032,9 +1032,9 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | input.jobs_0 | exit 9: "PARTIVOLT_JOBS='0' is not a positive whole number (parallel ngspice runs)" | exit 9, one line matching "PARTIVOLT_JOBS='0' is not a positive whole number" | yes |
 | input.jobs_abc | exit 9: "PARTIVOLT_JOBS='abc' is not a positive whole number (parallel ngspice runs)" | exit 9, one line matching "PARTIVOLT_JOBS='abc' is not a positive whole number" | yes |
 | input.kit_no_tools | exit 7: 'missing tool: ngspice, magic, klayout, netgen, openroad, sta, yosys not on PATH (partivolt kit needs them)' | exit 7, one line matching 'missing tool: ngspice, magic, klayout, netgen, openroad, sta, yosys not on PATH' | yes |
-| input.kit_unknown | exit 3: 'nokit: nokit (no folder /opt/pdk/nokit)' | exit 3, one line matching 'nokit: nokit \\(no folder .*\\)' | yes |
+| input.kit_unknown | exit 3: 'nokit: nokit (no folder $PDK_ROOT/nokit)' | exit 3, one line matching 'nokit: nokit \\(no folder .*\\)' | yes |
 | input.length_negative | exit 2: '<test folder>/spec.toml: [bus] length = -5: must be above 0 um' | exit 2, one line matching 'spec\\.toml: \\[bus\\] length = -5: must be above 0 um' | yes |
-| input.liberty_unknown | exit 2: "<test folder>/spec.toml: [corners.tt_025C_1v80] reference_liberty = 'sky130_fd_sc_hd__tt_999C.lib': no such Liberty in /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib" | exit 2, one line matching "reference_liberty = 'sky130_fd_sc_hd__tt_999C\\.lib': no such Liberty in" | yes |
+| input.liberty_unknown | exit 2: "<test folder>/spec.toml: [corners.tt_025C_1v80] reference_liberty = 'sky130_fd_sc_hd__tt_999C.lib': no such Liberty in $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib" | exit 2, one line matching "reference_liberty = 'sky130_fd_sc_hd__tt_999C\\.lib': no such Liberty in" | yes |
 | input.lines_0 | exit 2: '<test folder>/spec.toml: [bus] lines = 0: must be a whole number >= 2' | exit 2, one line matching 'spec\\.toml: \\[bus\\] lines = 0: must be a whole number >= 2' | yes |
 | input.lines_1 | exit 2: '<test folder>/spec.toml: [bus] lines = 1: must be a whole number >= 2' | exit 2, one line matching 'spec\\.toml: \\[bus\\] lines = 1: must be a whole number >= 2' | yes |
 | input.option_unknown | exit 9: 'partivolt: unrecognized arguments: --bogus (see partivolt --help)' | exit 9, one line matching 'partivolt: unrecognized arguments: --bogus \\(see partivolt --help\\)' | yes |

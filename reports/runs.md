@@ -7,7 +7,8 @@ tests/test_runs.py asserts every row below). Measured on this machine, 2026-12-1
 
 Each row was run as a user runs it, with run and output roots holding an earlier good run's results:
 the refusal is one line on stderr, no run folder is made (no simulation starts), and the earlier
-results are byte for byte the same afterwards. `<tmp>` is the test's folder. The rows of issue 33
+results are byte for byte the same afterwards. `<tmp>` is the test's folder, `<repo>` the checkout's
+root and `$PDK_ROOT` the folder of the kits. The rows of issue 33
 (the supply and temperature bounds, from `vdd_above_max` to `c-specrange-1 temperature`) were made
 afterwards by each row's command, run as `tests/test_runs.py` runs it (`BAD_INPUTS`,
 `test_case_specrange_edits_are_refused`, the case `../shared/cases/c-specrange-1/case.toml`), on the
@@ -39,12 +40,12 @@ tree of issue 33's commit; `PARTIVOLT_JOBS=2 .venv/bin/python -m pytest tests/te
 | temperature_text | `partivolt run --spec <tmp>/spec.toml` | `<tmp>/spec.toml: [corners.tt_025C_1v80] temperature = 'warm': must be a number in C` | 2 | 1 | no |
 | section_unknown | `partivolt run --spec <tmp>/spec.toml` | `<tmp>/spec.toml: [corners.tt_025C_1v80] section = 'zz': not a section of sky130A's sky130.lib.spice (it has tt, sf, ff, ss, fs, ll, hh, hl, lh, tt_mm, sf_mm, ff_mm, ss_mm, fs_mm, ll_mm, hh_mm, hl_mm, lh_mm, mc)` | 2 | 1 | no |
 | rc_corner_unknown | `partivolt run --spec <tmp>/spec.toml` | `<tmp>/spec.toml: [corners.tt_025C_1v80] rc_corner = 'typ': not one of min, nom, max` | 2 | 1 | no |
-| liberty_unknown | `partivolt run --spec <tmp>/spec.toml` | `<tmp>/spec.toml: [corners.tt_025C_1v80] reference_liberty = 'sky130_fd_sc_hd__tt_999C.lib': no such Liberty in /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib` | 2 | 1 | no |
+| liberty_unknown | `partivolt run --spec <tmp>/spec.toml` | `<tmp>/spec.toml: [corners.tt_025C_1v80] reference_liberty = 'sky130_fd_sc_hd__tt_999C.lib': no such Liberty in $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib` | 2 | 1 | no |
 | slews_not_increasing | `partivolt run --spec <tmp>/spec.toml` | `<tmp>/spec.toml: [characterisation] slews: must be strictly increasing (0.02 then 0.01)` | 2 | 1 | no |
 | derate_swapped | `partivolt run --spec <tmp>/spec.toml` | `<tmp>/spec.toml: [derate]: early 1.05 and late 0.95 must satisfy early <= 1 <= late` | 2 | 1 | no |
 | spec_missing | `partivolt run --spec <tmp>/none.toml` | `no spec file at <tmp>/none.toml` | 2 | 1 | no |
-| corner_unknown | `partivolt run --corner warm` | `unknown corner 'warm' (the spec /work/main/spec.toml names: tt_025C_1v80 (nominal), tt_100C_1v80 (hot-nominal), ss_n40C_1v60 (cold-low-supply), ss_100C_1v60 (hot-low-supply), ff_n40C_1v95 (cold-high-supply), ff_100C_1v95 (hot-high-supply); or 'all')` | 2 | 1 | no |
-| kit_unknown | `partivolt run --kit nokit` | `nokit: nokit (no folder /opt/pdk/nokit)` | 3 | 1 | no |
+| corner_unknown | `partivolt run --corner warm` | `unknown corner 'warm' (the spec <repo>/spec.toml names: tt_025C_1v80 (nominal), tt_100C_1v80 (hot-nominal), ss_n40C_1v60 (cold-low-supply), ss_100C_1v60 (hot-low-supply), ff_n40C_1v95 (cold-high-supply), ff_100C_1v95 (hot-high-supply); or 'all')` | 2 | 1 | no |
+| kit_unknown | `partivolt run --kit nokit` | `nokit: nokit (no folder $PDK_ROOT/nokit)` | 3 | 1 | no |
 | tools_missing | `partivolt run ` with PATH=<tmp>/bin | `missing tool: magic, klayout, netgen, openroad, yosys not on PATH (partivolt run needs them)` | 7 | 1 | no |
 | kit_no_tools | `partivolt kit ` with PATH=<tmp>/bin | `missing tool: ngspice, magic, klayout, netgen, openroad, sta, yosys not on PATH (partivolt kit needs them)` | 7 | 1 | no |
 | sweep_no_ngspice | `partivolt sweep ` with PATH=<tmp>/bin | `missing tool: ngspice not on PATH (partivolt sweep needs them)` | 7 | 1 | no |
@@ -55,8 +56,12 @@ tree of issue 33's commit; `PARTIVOLT_JOBS=2 .venv/bin/python -m pytest tests/te
 | jobs_0 | `partivolt run ` with PARTIVOLT_JOBS=0 | `PARTIVOLT_JOBS='0' is not a positive whole number (parallel ngspice runs)` | 9 | 1 | no |
 | option_unknown | `partivolt run --bogus` | `partivolt: unrecognized arguments: --bogus (see partivolt --help)` | 9 | 1 | no |
 
-A real read-only file system (a tmpfs mounted `ro`, tried by hand as root): `output folder
-/tmp/rofs/out is not writable (Read-only file system): give a writable one with PARTIVOLT_OUT`, exit 8.
+A real read-only file system, a tmpfs mounted `ro` in a user and mount namespace (no test runs it:
+mounting needs that namespace, which the tests do not assume), run at commit 51a54e2 from the repo
+root with
+`unshare -r -m sh -c 'd=$(mktemp -d) && mount -t tmpfs -o ro tmpfs "$d" && PARTIVOLT_OUT="$d/out" .venv/bin/partivolt run'`:
+`output folder <d>/out is not writable (Read-only file system): give a writable one with
+PARTIVOLT_OUT`, exit 8, no run folder made; the same command remakes it.
 A run that fails after it began (a supply of 0.6 V, too low for the drive measure) exits 4 with the
 ngspice line naming the deck and a second line `nothing published; the partial run folder is ...`;
 the earlier results stay as they were (tests/test_runs.py::test_a_failed_run_leaves_earlier_results).

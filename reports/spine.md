@@ -210,7 +210,7 @@
 | path.fault.min_for_max | -24.51 % against SPICE max 622.6 ps | 10 % | yes |
 | path.limit.fast | -10.01 % | 10 % | yes |
 | path.limit.slow | +10.01 % | 10 % | yes |
-| path.spef_missing_bus3 | notated and 1 partially unannotated drivers with /tmp/pytest-of-root/pytest-30/test_spef_missing_a_bus_net_is0/cut.spef: | every driver annotated | yes |
+| path.spef_missing_bus3 | notated and 1 partially unannotated drivers with <test folder>/cut.spef: | every driver annotated | yes |
 | views.liberty_header.current_unit_off | Liberty current_unit: written 1uA, kit header 1mA | written = kit header / spec | yes |
 | views.liberty_header.default_max_transition_off | Liberty default_max_transition: written 1.2, expected 1.5 | written = kit header / spec | yes |
 | views.liberty_header.input_threshold_pct_fall_off | Liberty input_threshold_pct_fall: written 40.0, kit header 50.0 | written = kit header / spec | yes |
