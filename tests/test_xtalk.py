@@ -279,7 +279,7 @@ def offset_figure_id(corner, row):
 
 
 @pytest.mark.parametrize("corner", _case_corners(), indirect=True)
-def test_case_c_xtalk_1_offset_aggressors(kit, spec, corner, bus_model, xt_checked, tmp_path):
+def test_case_c_xtalk_1_offset_aggressors(kit, spec, corner, bus_model, xt_checked, timed, tmp_path):
     """Case c-xtalk-1 (../shared/cases/c-xtalk-1/case.toml, issue 31): the path with the
     aggressors' edges at each row's offset, in one run of the crosstalk deck a corner. Our delay
     reproduces the row's within 1 %, OpenSTA's figure (factored SPEFs, the SDC's derates) the row's
@@ -298,6 +298,14 @@ def test_case_c_xtalk_1_offset_aggressors(kit, spec, corner, bus_model, xt_check
         spice_ps, sta_ps = getattr(d, edge) * 1e3, arrivals[kind] * 1e3
         sta_derated = sta_ps * _derated(spec, kind)
         assert spice_ps == pytest.approx(r["transistor_ps"], rel=CASE_REL), f"{r}: our deck {spice_ps:.2f} ps"
+        fid = offset_figure_id(corner, r)
+        if edge not in timed:
+            # the corner's Liberty leaves out a table this edge of the path runs through (listed as
+            # left_out.*): OpenSTA times no path on it and bounds nothing there
+            check_figure(fid, False, f"SPICE {spice_ps:.2f} ps ({d.case}/{edge}, aggressors {r['offset_ps']:+g} ps); "
+                         f"OpenSTA times no path on {edge}: a stage's table is left out of the Liberty (unmet list)",
+                         OUTSIDE_CLAIM)
+            continue
         assert sta_derated == pytest.approx(r[f"sta_{kind}_ps"], rel=CASE_REL), f"{r}: OpenSTA {sta_derated:.1f} ps"
         err, err_derated = path.relative_error(sta_ps, spice_ps), path.relative_error(sta_derated, spice_ps)
         measured = (f"SPICE {spice_ps:.2f} ps ({d.case}/{edge}, aggressors {r['offset_ps']:+g} ps), OpenSTA {kind} "
@@ -306,7 +314,6 @@ def test_case_c_xtalk_1_offset_aggressors(kit, spec, corner, bus_model, xt_check
             bare = timer.at(0.0, "min") * 1e3
             measured += f"; OpenSTA min with k = 0 (no coupling cap) {bare:.1f} ps"
             assert r["offset_ps"] == 0 or bare > spice_ps
-        fid = offset_figure_id(corner, r)
         if r["offset_ps"] == 0:
             check_figure(fid, path.within(sta_ps, spice_ps), measured, "10 %")
         else:
@@ -318,12 +325,13 @@ def test_case_c_xtalk_1_offset_aggressors(kit, spec, corner, bus_model, xt_check
 
 
 @pytest.mark.parametrize("kind", KINDS)
-def test_window_study_against_opensta(xt_ref, xt_checked, corner, kind):
+def test_window_study_against_opensta(xt_ref, xt_checked, timed, corner, kind):
     """The window study (+-200 ps) against OpenSTA's max (min), derates divided out: the largest
     (least) delay of any offset, case and edge without a false pulse, and where a false pulse made a
     run's delay unbounded. The figure is met when OpenSTA's bounds every offset within 10 % and no
-    run pulses; it is not, at any corner (unmet list): outside the claim, which is for aligned inputs."""
-    spice, where = xtalk.window_extreme(xt_ref.window, kind)
+    run pulses; it is not, at any corner (unmet list): outside the claim, which is for aligned inputs.
+    Only the edges the corner's Liberty times are compared (conftest `timed`)."""
+    spice, where = xtalk.window_extreme(xt_ref.window, kind, timed)
     pulses = xtalk.false_pulses(xt_ref.window)
     sta_value = xt_checked[2][kind]
     err = path.relative_error(sta_value, spice)
