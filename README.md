@@ -119,7 +119,7 @@ say what they install as they go, and work with an empty `HOME`. A missing kit a
 | `spec.toml` | the six named corners (kit name and alias, kit section, VDD, temperature, RC corner and why, kit Liberty), SDC values, derates, limits, bus, grid and the CI sample grid |
 | `cells.toml` | the cell set: each cell's function, arcs, footprint, reference and device table (every transistor's model, terminals, W, L, fingers, junctions), declared once |
 | `src/partivolt/acceptance.py` | every acceptance bound, once (a test pins each to the specification's value) |
-| `unmet.toml` | the one list of figures not yet met; CI prints it |
+| `unmet.toml` | the one list of figures not yet met and of what is left out of the written libraries (`left_out.*`); CI prints it. A row with `checked_by` is one of the main job's full-grid libraries at a corner where CI builds only the sample: `partivolt run` checks it (it publishes nothing while its library and the list disagree) |
 | `tests/cases/` | our inputs: cell netlists (one a file, checked against cells.toml device by device), the bus case of each corner (`bus4_met1_<corner>.toml` and its deck), the LVS schematic |
 | `src/partivolt/kit` | kit discovery, corner sections written out, the reference Liberty's header |
 | `src/partivolt/layout` | Magic Tcl to draw, DRC and extract; KLayout DRC; Netgen LVS |
@@ -130,7 +130,7 @@ say what they install as they go, and work with an empty `HOME`. A missing kit a
 | `src/partivolt/sweep` | the supply x temperature study: path, sweep and direct decks, (V, T) model, crossovers, plots, report |
 | `src/partivolt/views` | Liberty, SPEF, Verilog, SDC writers and the Liberty lint |
 | `src/partivolt/checks` | OpenSTA Tcl and Yosys scripts, and the thin Python that runs them |
-| `src/partivolt/validate` | held-out points, function and timing sense by simulation, kit reference and the kit's floor (`kitfloor.py`: the kit's cells through our characteriser; `layout/cellext.py` extracts their layouts), saturation currents (`satcurrent.py`), the path's limits (`path.limits`), planted faults |
+| `src/partivolt/validate` | the judge every written Liberty goes through (`judge.py`: what misses is left out and listed), held-out points (every grid cell's centre and seeded points), function and timing sense by simulation, kit reference and the kit's floor (`kitfloor.py`: the kit's cells through our characteriser; `layout/cellext.py` extracts their layouts), saturation currents (`satcurrent.py`), the path's limits (`path.limits`), planted faults |
 | `tests/faults/`, `tests/patched.py` | planted bugs as patch files, applied to a copy of the code (`path_driver_inv_x1.patch`: INV_X1 driving the bus again, caught by `path.limits.max`) |
 | `tests/test_words.py` | issue 34: every git-tracked text file scanned for work given to someone instead of the command or test that did it, the specification called by another name, and absolute paths of this machine (its tmp, work, root, home and opt folders; the kit's folder is written `$PDK_ROOT`); CI fails on a hit |
 | `src/partivolt/decks` | SPICE deck templates (`*.sp`) and the one function that renders them |

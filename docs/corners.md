@@ -64,9 +64,13 @@ the other five (`[characterisation.sample]`: the path's cells INV_X4, INV_X1, NA
 the contiguous 9 x 9 box 0.01-1.5 ns x 0.001-0.08 pF a unit of drive (INV_X4's loads four times
 those) of the full grid; a coarser grid would fail its own held-out gate, and the ff corners' path
 slews reach 0.015 ns: the spec says why). The main
-job builds the full grid at every corner. `samples/partivolt_<corner>.lib` holds each corner's
-sample; a test compares it with the fresh characterisation of its points (`python -m
-partivolt.char all --sample` refreshes them).
+job builds the full grid at every corner. Every library is judged as it is written and leaves out
+what misses (docs/validation.md, "Every Liberty written is judged where it is written"); at the corners
+where CI builds the sample, it also builds on the full grid the cells the cases `c-heldout-1` and
+`c-kitmed-1` name there (`tests/test_judge.py`), and the main job checks the rest of its full-grid
+libraries against the unmet list's `checked_by` rows. `samples/partivolt_<corner>.lib` holds each
+corner's sample as the judge wrote it; a test compares it with the fresh characterisation of its points
+and the same tables left out (`python -m partivolt.char all --sample` refreshes them).
 
 Comparator and writer tests that no corner changes (planted faults in the Liberty text, limits on
 both sides, OpenSTA and Yosys gate cases) run at the default corner only.
