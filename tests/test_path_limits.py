@@ -119,3 +119,18 @@ def test_a_stage_without_its_output_or_cell_fails(corner):
         outside_tables(pins, _cells())
     with pytest.raises(ToolError, match="which the Liberty lacks"):
         outside_tables(_pins({}), {"INV_X4": _cells()["INV_X4"]})
+
+
+@only_nominal
+def test_no_path_found_is_no_pin_and_nothing_else(corner):
+    """OpenSTA's "No paths found." (the Liberty leaves out a table the path needs) is read as a path with
+    no pin, which validate.path.limits counts as a problem; any other report without a pin is refused."""
+    text = LOG.replace("""               0.050000    0.000000    0.000000 ^ u_drv2/A (INV_X1)
+   0.143242    0.560109    0.418816    0.418816 v u_drv2/Y (INV_X1)
+""", "No paths found.\n", 1)
+    assert text != LOG
+    r = sta.parse_path_limits(text, "in2", "out")
+    assert r["pins"]["min"] == [] and len(r["pins"]["max"]) == 2
+    with pytest.raises(ToolError, match="lists no cell pin"):
+        sta.parse_path_limits(text.replace("No paths found.", "No path here."), "in2", "out")
+    record("path.limits.input.no_path_found", True, "read as no pin", "a problem of limits()", "inside")

@@ -53,8 +53,10 @@ def test_opensta_gate_fails_on_a_short_table_row(liberty, tmp_path):
     check_past_limit("views.sta.short_table_row", True, _why(error.value, "Warning"), "no OpenSTA message")
 
 
-def test_arc_timing_reads_the_tables_at_their_indices(liberty):
-    """report_dcalc at the table's own points gives the table's own values (parsing check)."""
+def test_arc_timing_reads_the_tables_at_their_indices(judged):
+    """report_dcalc at the table's own points gives the table's own values (parsing check, on every
+    table characterised: the judge's draft)."""
+    liberty = judged.draft
     cell = read_liberty(liberty)["NAND2_X1"]
     arc = cell.arc("B", "Y")
     t = arc.tables["cell_fall"]

@@ -284,9 +284,9 @@ def parse_path_limits(log, from_port="", to_port=""):
             if m:
                 cap = float(m.group(1)) if m.group(1) is not None else None
                 rows.append((m.group(5), m.group(6), m.group(7), float(m.group(2)), cap))
-        if not rows:
+        if not rows and text.strip() != "No paths found.":
             raise ToolError(f"OpenSTA path_limits: the {kind} path from {from_port} to {to_port} lists no cell pin:\n{log}")
-        pins[kind] = rows
+        pins[kind] = rows           # none: OpenSTA times no path (a table left out of the Liberty)
     if set(pins) != {"max", "min"}:
         raise ToolError(f"OpenSTA path_limits: no max and min path report:\n{log}")
     return {"violators": violators, "pins": pins}

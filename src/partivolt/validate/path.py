@@ -234,9 +234,13 @@ def limits(lib, views, spef_file, workdir=None):
     cells = read_liberty(lib)
     problems = [f"{pin} past its {kind} {limit:g} ({actual:g})" for pin, kind, limit, actual in r["violators"]]
     problems += outside_tables(r["pins"], cells, where=spef_file)
+    problems += [f"no {kind} path from in{views.design.victim} to out is timed (a table it needs is not in "
+                 f"the Liberty): its slews and loads are not checked" for kind, rows in r["pins"].items() if not rows]
     # the driver's load against its limit, as the max analysis sees it
-    inst, pin, cell, _, cap = next(row for row in r["pins"]["max"] if row[4] is not None)
-    driver = f"driver {inst} ({cell}) load {cap:.4g} pF, max_capacitance {cells[cell].pins[pin].max_capacitance:g} pF"
+    row = next((row for row in r["pins"]["max"] if row[4] is not None), None)
+    driver = ("driver load not reported (no max path)" if row is None else
+              f"driver {row[0]} ({row[2]}) load {row[4]:.4g} pF, max_capacitance "
+              f"{cells[row[2]].pins[row[1]].max_capacitance:g} pF")
     measured = f"{driver}; " + ("; ".join(problems) if problems else
                                 "no violator of max_capacitance or max_transition; every path cell inside its tables")
     return Verdict(not problems, measured, "no violator, no extrapolation", float(len(problems)))
