@@ -1,16 +1,14 @@
 """The cell set: each committed netlist against its device table (as LVS compares properties), the
 table's own checks, the reference netlists the validation simulates, and planted fault (c): one
-pull-down length doubled in the NAND2 netlist that characterisation reads."""
+NAND2 pull-down length doubled, as patches (tests/faults/nand2_pulldown_l_doubled*.patch) applied to
+a copy of the code and run there (tests/patched.py)."""
 import re
-import shutil
 
 import pytest
 
-from partivolt.char import cells, nldm
-from partivolt.errors import PartivoltError, SpecError
+from partivolt.char import cells
+from partivolt.errors import SpecError
 from partivolt.unmet import at, check_figure, check_past_limit
-from partivolt.views import liberty as liberty_writer
-from partivolt.views import liberty_lint
 
 from conftest import only_nominal
 
@@ -102,45 +100,82 @@ def test_a_malformed_table_is_one_line(tmp_path):
         cells.load(bad)
 
 
-@only_nominal
-def test_build_refuses_a_netlist_off_its_table(kit, spec, corner, tmp_path, monkeypatch):
-    """The library build checks every netlist first, as LVS before characterisation."""
-    from partivolt.char import build_library
-    shutil.copytree(cells.CELL_DIR, tmp_path / "cases")
-    f = tmp_path / "cases" / "NAND2_X1.sp"
-    f.write_text(re.sub(r"^(XMNB .*? l=)0\.15", r"\g<1>0.3", f.read_text(), flags=re.M))
-    monkeypatch.setattr(cells, "CELL_DIR", tmp_path / "cases")
-    with pytest.raises(PartivoltError, match=r"NAND2_X1: XMNB: l = 0.3, declared 0.15"):
-        build_library(kit, spec, corner, workdir=tmp_path / "runs", out=tmp_path / "x.lib")
-    assert not (tmp_path / "runs").exists()
+# --- planted fault (c): one NAND2 pull-down length doubled, a patch on a copy (tests/patched.py) ---
+
+DEVICES_IN_COPY = """
+import json, sys
+from pathlib import Path
+from partivolt import spec as spec_mod
+from partivolt.char import build_library, cells
+from partivolt.errors import PartivoltError
+from partivolt.kit import Kit
+cell, out = sys.argv[1], Path(sys.argv[2])
+spec = spec_mod.load()
+problems = cells.check_netlist(cells.cell(cell))
+try:
+    build_library(Kit(spec.kit), spec, spec.corner(), workdir=out / "char", out=out / f"{cell}.lib", cells=[cell])
+    refused = None
+except PartivoltError as e:
+    refused = str(e)
+print(json.dumps({"problems": problems, "refused": refused, "simulated": (out / "char").exists()}))
+"""
+
+SATURATION_IN_COPY = """
+import json, sys
+from pathlib import Path
+from partivolt import spec as spec_mod
+from partivolt.kit import Kit
+from partivolt.validate import satcurrent
+cell, out = sys.argv[1], Path(sys.argv[2])
+spec = spec_mod.load()
+print(json.dumps(satcurrent.currents(Kit(spec.kit), spec.corner(), cell, out)))
+"""
+
+
+def test_fault_nand2_pulldown_length_doubled_in_the_netlist_alone(tmp_path):
+    """tests/faults/nand2_pulldown_l_doubled_netlist.patch: XMNB's L doubled in the netlist, its device
+    table left as it was. In the copy the device check finds it (devices.NAND2_X1, the clean netlist
+    passes the same figure: test_committed_netlist_matches_its_device_table) and the library build
+    refuses on it before any simulation, as LVS before characterisation."""
+    import patched
+    name, fid = "nand2_pulldown_l_doubled_netlist.patch", "devices.NAND2_X1"
+    patched.names(name, fid)
+    copy = patched.copy_with(name, tmp_path / "copy")
+    got = patched.run_in(copy, DEVICES_IN_COPY, "NAND2_X1", tmp_path / "run")
+    assert cells.check_netlist(cells.cell("NAND2_X1")) == []
+    assert got["refused"] and "XMNB: l = 0.3, declared 0.15" in got["refused"] and not got["simulated"], got
+    check_past_limit(f"fault.nand2_pulldown_l_doubled_netlist.{fid}", got["problems"] == ["XMNB: l = 0.3, declared 0.15"],
+                     "; ".join(got["problems"]), "no mismatch")
 
 
 @only_nominal
-def test_fault_nand2_pulldown_length_doubled(kit, spec, corner, refs, kit_cells, real_figures, tmp_path,
-                                             monkeypatch):
-    """Planted fault (c): XMNB's L doubled in the NAND2 netlist the characteriser reads. Past the
-    device gate (characterised directly), the Liberty goes through the writer and lint as in a run and
-    is judged against references written from the table: held-out figures of both arcs fail (the
-    pull-down stack is slower), as does the device check; the kit median alone would not catch it."""
-    shutil.copytree(cells.CELL_DIR, tmp_path / "cases")
-    f = tmp_path / "cases" / "NAND2_X1.sp"
-    f.write_text(re.sub(r"^(XMNB .*? l=)0\.15", r"\g<1>0.3", f.read_text(), flags=re.M))
-    monkeypatch.setattr(cells, "CELL_DIR", tmp_path / "cases")
-    problems = cells.check_netlist(cells.cell("NAND2_X1"))
-    check_past_limit("fault.nand2_pulldown_l_doubled.devices.NAND2_X1", bool(problems), "; ".join(problems),
-                     "no mismatch")
-
-    from partivolt import validate
-    model = nldm.characterise(kit, spec, corner, tmp_path / "runs", cells=["NAND2_X1"])
-    lib = liberty_writer.write(model, kit.liberty_header(corner.reference_liberty), corner, spec, tmp_path / "f.lib")
-    assert liberty_lint.lint(lib) == []
-    got = validate.figures(lib, refs, kit, corner, workdir=tmp_path / "figs", kit_cells=kit_cells,
-                           cells=["NAND2_X1"])
-    failed = {fid for fid, v in got.items() if not v.ok}
-    named = {"heldout.NAND2_X1.A->Y.cell_fall", "heldout.NAND2_X1.A->Y.fall_transition",
-             "heldout.NAND2_X1.B->Y.cell_fall", "heldout.NAND2_X1.B->Y.fall_transition"}
-    assert named <= failed, sorted(failed)
-    assert all(real_figures[fid].ok for fid in named)
-    for fid in sorted(named):
-        v = got[fid]
-        check_past_limit(f"fault.nand2_pulldown_l_doubled.{fid}", not v.ok, v.measured, v.bound)
+def test_fault_nand2_pulldown_length_doubled(kit, corner, real_figures, tmp_path):
+    """tests/faults/nand2_pulldown_l_doubled.patch (planted fault (c)): XMNB's L doubled in the netlist
+    and in its device table, as one edit of the cell. In the copy the whole library pipeline runs to
+    its end (device check, characterisation, writer, lint, references simulated from the copy's
+    netlist, every figure): the device check and the held-out figures cannot see it (the references
+    simulate a netlist written from the same edited table). The pull-down's saturation current against the kit's nand2_1
+    (sizing.current.NAND2_X1.down, the comparator of tests/test_sizing.py) catches it; the committed
+    netlist passes the same figure."""
+    import patched
+    from partivolt.validate import satcurrent
+    from test_sizing import _current_ok
+    name, fid = "nand2_pulldown_l_doubled.patch", "sizing.current.NAND2_X1.down"
+    patched.names(name, fid)
+    copy = patched.copy_with(name, tmp_path / "copy")
+    lib = patched.liberty_figures(copy, "NAND2_X1", tmp_path / "run")
+    assert lib["corner"] == corner.name
+    figs = lib["figures"]
+    assert figs and all(figs[f][0] for f in figs if f.startswith(("heldout.", "function.", "sense.", "pincap."))), \
+        {f: v[1] for f, v in figs.items() if not v[0]}
+    got = patched.run_in(copy, SATURATION_IN_COPY, "NAND2_X1", tmp_path / "sat")
+    clean = satcurrent.currents(kit, corner, "NAND2_X1", tmp_path / "sat_clean")
+    ours, ref = got["ours"]["down"], got["kit"]["down"]
+    assert _current_ok(clean["ours"]["down"], clean["kit"]["down"]) and ref == pytest.approx(clean["kit"]["down"])
+    medians = ", ".join(f"{f.split('.', 1)[1]} {figs[f][1].split(' (')[0]} (clean {real_figures[f].measured.split(' (')[0]})"
+                        for f in figs if f.startswith("kitref.") and f.endswith(("cell_fall", "fall_transition")))
+    check_past_limit(f"fault.nand2_pulldown_l_doubled.{fid}", not _current_ok(ours, ref),
+                     f"{ours * 1e6:.2f} uA against nand2_1's {ref * 1e6:.2f} uA ({100 * (ours / ref - 1):+.2f} %); "
+                     f"clean {clean['ours']['down'] * 1e6:.2f} uA "
+                     f"({100 * (clean['ours']['down'] / clean['kit']['down'] - 1):+.2f} %); the Liberty's figures "
+                     f"all within bound, kit medians {medians}", "1 %")

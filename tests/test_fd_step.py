@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from partivolt.acceptance import FD_FIT_REL, FD_STEP_REF_REL, FD_STEP_REL
-from partivolt.fd import foster, step, study
+from partivolt.fd import step, study
 from partivolt.fd.foster import RLFoster
 from partivolt.unmet import check_figure, check_past_limit
 
@@ -75,25 +75,36 @@ def test_no_skin_model_fails_where_the_effect_is_real(results):
     assert rise < 0.001 and r.f_rise10 is None        # no skin effect worth modelling below 1 THz
 
 
-def test_planted_writer_fault_is_caught(results, monkeypatch, tmp_path):
-    """A subcircuit writer that writes every inductance in nH with no unit suffix (a units slip):
-    the network's step response on the line leaves its bound."""
-    r = results["met5_10um"]
-    real = foster.write_subckt
+FD_IN_COPY = """
+import json, sys
+from pathlib import Path
+from partivolt import spec as spec_mod
+from partivolt.fd import study
+from partivolt.kit import Kit
+geometry, out = sys.argv[1], Path(sys.argv[2])
+r = study.analyse(Kit(spec_mod.load().kit), geometry, out, log=lambda s: None)
+print(json.dumps({k: [bool(ok), str(m), str(b)] for k, (ok, m, b) in r.verdicts().items()}))
+"""
 
-    def nano_henry(net, path, name):
-        path = Path(real(net, path, name))
-        lines = [" ".join(w[:3] + [f"{1e9 * float(w[3]):.12g}"]) if (w := x.split()) and len(w) == 4 and w[0][0] == "L"
-                 else x for x in path.read_text().splitlines()]
-        path.write_text("\n".join(lines) + "\n")
-        return path
-    monkeypatch.setattr(step, "write_subckt", nano_henry)
-    c = r.circuits["line"]
-    t, v = step.response_from_table(c, step.table_z(r.table.f, r.table.r, r.table.l))
-    tn, vn = step.response_from_network(c, r.net, tmp_path / "planted")
-    err, _ = step.compare(t, v, tn, vn)
-    check_past_limit("fd.met5_10um.step.line.network.writer_nh", err > FD_STEP_REL, f"{100 * err:.2f} %",
-                     f"{100 * FD_STEP_REL:g} %")
+
+def test_planted_writer_fault_is_caught(results, tmp_path):
+    """tests/faults/fd_writer_nh.patch: the subcircuit writer writes every inductance in nH with no unit
+    suffix (a units slip). The geometry's whole analysis in a copy of the code (tests/patched.py): the
+    network's step response on the line leaves its bound, where the clean analysis meets it; the fit
+    and its checks are the clean run's."""
+    import patched
+    name, geometry = "fd_writer_nh.patch", "met5_10um"
+    patched.names(name, f"fd.{geometry}.step.line.network")
+    copy = patched.copy_with(name, tmp_path / "copy")
+    got = patched.run_in(copy, FD_IN_COPY, geometry, tmp_path / "run")
+    clean = results[geometry].verdicts()
+    assert set(got) == set(clean), sorted(got)
+    for k in ("fit", "lemma1", "elements", "passive"):
+        assert got[k][0] == clean[k][0] and got[k][1] == str(clean[k][1]), (k, got[k], clean[k])
+    ok, measured, bound = got["step.line.network"]
+    assert clean["step.line.network"][0]
+    check_past_limit(f"fd.{geometry}.step.line.network.writer_nh", not ok,
+                     f"{measured}; clean: {clean['step.line.network'][1]}", bound)
 
 
 # --- the study's files and the committed fixtures ----------------------------------------------------------

@@ -14,9 +14,10 @@ import pytest
 from partivolt.errors import PartivoltError, ToolError
 from partivolt.layout import cellext
 from partivolt.unmet import at, check_figure, check_past_limit
-from partivolt.validate import faults, heldout, kitfloor
+from partivolt.validate import heldout, kitfloor
 from partivolt.validate.libread import ENTRIES, read_liberty
 
+import liberty_faults as faults
 from conftest import only_nominal
 
 IDS = kitfloor.figure_ids()

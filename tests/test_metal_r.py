@@ -3,7 +3,8 @@
 The wire model's r(T), as model.build gives it and as the SPEF carries it, against ngspice's run of
 the kit's own sky130_fd_pr__res_generic_m1 at -40, 25, 100 and 125 C and at every corner, held to
 acceptance.RT_REL (0.1 %); the bound's two sides; ngspice's TNOM accounted for; three tc faults planted
-where they would arise (the WireResistor the model uses), each caught with the error that failed it.
+where they would arise (the kit resistor the model uses), each a patch (tests/faults/tc_*.patch)
+applied to a copy of the code and run there (tests/patched.py), caught with the error that failed it.
 """
 import dataclasses
 
@@ -26,11 +27,8 @@ from partivolt.workdirs import run_dir
 CASE_TOML = REPO_DIR / "tests" / "cases" / "bus4_met1_tt_025C_1v80.toml"
 JUST = 1e-3                  # relative step just inside / just past the bound
 OLD_BOUND = 0.02             # the bound of the check before issue 5 (one temperature, the corner's)
-FAULTS = {                   # planted in the WireResistor the wire model uses: (tc1, tc2) factors
-    "tc_dropped": 0.0,
-    "tc_x1_5": 1.5,
-    "tc_x1000": 1000.0,
-}
+# planted in the kit resistor the wire model uses: patches tests/faults/<name>.patch
+FAULTS = ("tc_dropped", "tc_x1_5", "tc_x1000")
 
 
 def _temperatures(spec):
@@ -218,45 +216,70 @@ def test_spef_r_at_the_corner(kit, spec, corner, caps, kit_r, tmp_path):
         check_past_limit(at(corner, f"views.spef.r.{name}"), len(bad) == lines, "; ".join(bad[:1]), "0.1 %")
 
 
-# --- planted faults ----------------------------------------------------------------------
+# --- planted faults: patches on a copy of the code (tests/patched.py) -----------------------
 
-def _pipeline_with(kit, spec, corner, caps, temperatures, factor, monkeypatch, tmp_path, tag):
-    """{T: (N,) ohm} of the SPEF written from the wire model built with tc1, tc2 scaled by `factor`
-    (None: clean), at each temperature."""
-    real = wire_model.kit_resistor
-
-    def faulty(*args, **kw):
-        res = real(*args, **kw)
-        return res if factor is None else dataclasses.replace(res, tc1=res.tc1 * factor, tc2=res.tc2 * factor)
-
-    from partivolt.views.speccheck import spef_r_totals
-    monkeypatch.setattr(wire_model, "kit_resistor", faulty)
-    out = {}
-    for t in temperatures:
-        at_t = dataclasses.replace(corner, temperature=t)
-        m = wire_model.build(kit, spec, at_t, caps[corner.rc_corner])
-        totals = spef_r_totals(_spef_text(spec, at_t, m, tmp_path / f"{tag}_{t:g}.spef"), m.lines)
-        assert len(totals) == m.lines
-        # the SPEF carries the model's r (to the writer's 6 digits)
-        assert np.allclose([totals[k + 1] for k in range(m.lines)], m.r * m.length, rtol=1e-5)
-        out[t] = np.array([totals[k + 1] for k in range(m.lines)])
-    monkeypatch.setattr(wire_model, "kit_resistor", real)
-    return out
+R_T_IN_COPY = """
+import dataclasses, json, sys
+from pathlib import Path
+import numpy as np
+from partivolt import spec as spec_mod
+from partivolt.kit import Kit
+from partivolt.layout.signoff import BusCap
+from partivolt.views import spef
+from partivolt.views.path import PathDesign
+from partivolt.views.speccheck import spef_r_totals
+from partivolt.wire import case, model as wire_model, rcheck
+from partivolt.wire.capacitance import RcCaps
+from partivolt.wire.geometry import cross_section
+case_toml, out = Path(sys.argv[1]), Path(sys.argv[2])
+temperatures = [float(t) for t in sys.argv[3:]]
+out.mkdir(parents=True)
+spec = spec_mod.load()
+kit, corner = Kit(spec.kit), spec.corner()
+bus = spec.bus
+m, d = case.read(case_toml)       # the committed case's C (R does not depend on it)
+c = BusCap(ground=np.asarray(d["c"]["ground_ff_per_um"], float),
+           coupling=np.asarray(d["c"]["coupling_ff_per_um"], float), length=m.length)
+caps = RcCaps(rc_corner=corner.rc_corner, magic=c, openrcx=c)
+design = PathDesign(lines=int(bus["lines"]), victim=int(bus["victim"]), driver=bus["driver"])
+got = {}
+for t in temperatures:       # the wire model at T and the SPEF written from it, as a run writes it
+    at_t = dataclasses.replace(corner, temperature=t)
+    wm = wire_model.build(kit, spec, at_t, caps)
+    totals = spef_r_totals(spef.write(design, wm, at_t, spec, out / f"{t:g}.spef", date="0").read_text(), wm.lines)
+    r = [totals[k + 1] for k in range(wm.lines)]
+    assert np.allclose(r, wm.r * wm.length, rtol=1e-5), "the SPEF does not carry the model's r"
+    got[t] = r
+width = cross_section(kit, corner.rc_corner, bus["layer"]).width
+ref = rcheck.ngspice_r_t(kit, corner.rc_corner, bus["layer"], width, float(bus["length"]), temperatures, out / "ngspice")
+print(json.dumps({"corner": corner.name, "rc": corner.rc_corner, "spef": list(got.items()),
+                  "ngspice": list(ref.ohm.items())}))
+"""
 
 
 @pytest.mark.parametrize("fault", [None, *FAULTS])
-def test_planted_tc_faults_are_caught(kit, spec, nominal, caps, kit_r, fault, monkeypatch, tmp_path):
-    """tc dropped, tc x 1.5 and tc x 1000 in the WireResistor the model uses: the SPEF's R at the four
-    temperatures fails the R(T) figure; the clean model passes the same figure."""
-    ref = kit_r[nominal.rc_corner].ohm
-    factor = None if fault is None else FAULTS[fault]
-    got = _pipeline_with(kit, spec, nominal, caps, rcheck.CHECK_TEMPERATURES, factor, monkeypatch,
-                         tmp_path, fault or "clean")
-    err, t, line = _worst(got, ref)
-    old = rcheck.relative_error(got[25.0][0], ref[25.0])
-    measured = (f"worst {100 * err:.3g} % at {t:g} C (line {line}: {got[t][line - 1]:.6g} ohm vs ngspice "
+def test_planted_tc_faults_are_caught(nominal, kit_r, fault, tmp_path):
+    """tests/faults/tc_{dropped,x1_5,x1000}.patch, each on a copy of the code: the wire model and
+    the SPEF written from it at the four temperatures, against ngspice's run of the kit's resistor in
+    the same copy; the SPEF's R fails the R(T) figure. An unpatched copy passes the same figure and
+    its ngspice reference is the work tree's (kit_r)."""
+    import patched
+    if fault is not None:
+        patched.names(f"{fault}.patch", f"wire.r_t.{nominal.rc_corner}.n40C")
+    copy = patched.copy_with(fault and f"{fault}.patch", tmp_path / "copy")
+    temps = rcheck.CHECK_TEMPERATURES
+    got = patched.run_in(copy, R_T_IN_COPY, CASE_TOML.relative_to(REPO_DIR), tmp_path / "run", *temps)
+    assert (got["corner"], got["rc"]) == (nominal.name, nominal.rc_corner)
+    spef_r = {float(t): np.array(r) for t, r in got["spef"]}
+    ref = {float(t): r for t, r in got["ngspice"]}
+    assert list(spef_r) == list(ref) == list(temps)
+    assert all(ref[t] == pytest.approx(kit_r[nominal.rc_corner].ohm[t], rel=1e-9) for t in temps), \
+        "the copy's ngspice reference is not the work tree's"
+    err, t, line = _worst(spef_r, ref)
+    old = rcheck.relative_error(spef_r[25.0][0], ref[25.0])
+    measured = (f"worst {100 * err:.3g} % at {t:g} C (line {line}: {spef_r[t][line - 1]:.6g} ohm vs ngspice "
                 f"{ref[t]:.6g} ohm); by temperature "
-                + ", ".join(f"{100 * rcheck.relative_error(got[x][0], ref[x]):.3g} % at {x:g} C" for x in got)
+                + ", ".join(f"{100 * rcheck.relative_error(spef_r[x][0], ref[x]):.3g} % at {x:g} C" for x in spef_r)
                 + f"; at 25 C alone, the old check's one temperature and 2 % bound: {100 * old:.3g} %")
     if fault is None:
         check_figure("wire.r_t.fault.none", rcheck.within(err), measured, "0.1 %")

@@ -11,10 +11,10 @@ from partivolt.checks import sta
 from partivolt.checks.yosys import map_check
 from partivolt.errors import ToolError
 from partivolt.unmet import at, check_figure, check_past_limit
-from partivolt.validate import faults
 from partivolt.validate.libread import read_liberty
 from partivolt.views.liberty_lint import lint
 
+import liberty_faults as faults
 from conftest import only_nominal
 
 DESIGN = __import__("pathlib").Path(__file__).parent / "cases" / "small_design.v"

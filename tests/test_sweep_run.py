@@ -2,11 +2,12 @@
 the sweep deck against the kit's resistor, temperature inside one process, windows, the [sweep]
 spec and the `partivolt sweep` command's refusals (partivolt.sweep.path, run; docs/sweep.md).
 
-Simulated afresh on the spec's CI sample ([sweep.sample]), every path of the spec; faults are
-planted (pytest's monkeypatch) in the one function of the sweep where each would live, and each is
-caught by its figure outside the bound.
+Simulated afresh on the spec's CI sample ([sweep.sample]), every path of the spec; each planted
+fault is a patch (tests/faults/sweep_*.patch) in the one function or template of the sweep where it
+would live, applied to a copy of the code and run there in a fresh process, the direct deck
+included (tests/patched.py), and each is caught by its figure outside the bound.
 """
-import dataclasses
+import io
 import re
 
 import numpy as np
@@ -92,16 +93,33 @@ def test_sweep_measure_bound_both_sides():
                          "0.5 %")
 
 
-def _faulted_errors(kit, spec, folder):
-    """measure_errors of every path at FAULT_POINT: the sweep deck (as the fault leaves it) against the
-    direct deck (which the faults do not touch)."""
-    v, t = FAULT_POINT
-    out = []
-    for p in sweep_path.paths(spec):
-        s = run.sweep_path(kit, spec, p, [v], [t], folder / p.name / "sweep")
-        d = run.direct(kit, spec, p, [FAULT_POINT], folder / p.name / "direct", box=([v], [t]))
-        out.append(run.measure_errors(s.table, d).assign(path=p.name))
-    return pd.concat(out, ignore_index=True)
+SWEEP_IN_COPY = """
+import json, sys
+from pathlib import Path
+import pandas as pd
+from partivolt import spec as spec_mod
+from partivolt.kit import Kit
+from partivolt.sweep import path as sweep_path, run
+out, v, t = Path(sys.argv[1]), float(sys.argv[2]), float(sys.argv[3])
+spec = spec_mod.load()
+kit = Kit(spec.kit)
+errors = []
+for p in sweep_path.paths(spec):
+    s = run.sweep_path(kit, spec, p, [v], [t], out / p.name / "sweep")
+    d = run.direct(kit, spec, p, [(v, t)], out / p.name / "direct", box=([v], [t]))
+    errors.append(run.measure_errors(s.table, d).assign(path=p.name))
+print(json.dumps({"errors": pd.concat(errors, ignore_index=True).to_json(orient="split", double_precision=15)}))
+"""
+
+
+def _faulted_errors(patch, folder):
+    """measure_errors of every path at FAULT_POINT in a copy of the code with tests/faults/<patch>
+    applied (tests/patched.py): the sweep deck (as the fault leaves it) against the direct deck,
+    both run in the copy."""
+    import patched
+    copy = patched.copy_with(patch, folder / "copy")
+    got = patched.run_in(copy, SWEEP_IN_COPY, folder / "run", *FAULT_POINT)
+    return pd.read_json(io.StringIO(got["errors"]), orient="split")
 
 
 def _caught_everywhere(fid, errors, quantities):
@@ -109,32 +127,30 @@ def _caught_everywhere(fid, errors, quantities):
     worst = {}
     for name, g in errors.groupby("path"):
         worst[name] = max((abs(_worst(g, q)[0]), q) for q in quantities)
+    assert sorted(worst) == sorted(PATHS), sorted(worst)
     caught = all(not run.measure_within(w) for w, _ in worst.values())
     measured = "; ".join(f"{n} {q} {100 * w:.2f} %" for n, (w, q) in worst.items())
     check_past_limit(fid, caught, measured, f"{100 * acceptance.SWEEP_MEASURE_REL:g} %")
 
 
-def test_planted_swapped_edge(kit, spec, tmp_path, monkeypatch):
-    """The sweep's reader takes each edge's measures for the other edge (rise <-> fall)."""
-    real = run._edge_values
-    monkeypatch.setattr(run, "_edge_values", lambda m, edge: real(m, "fall" if edge == "rise" else "rise"))
-    _caught_everywhere("sweep.measure.fault.swapped_edge", _faulted_errors(kit, spec, tmp_path), ("delay", "slew"))
+def test_planted_swapped_edge(tmp_path):
+    """tests/faults/sweep_swapped_edge.patch: the sweep's reader takes each edge's measures for the
+    other edge (rise <-> fall)."""
+    import patched
+    patched.names("sweep_swapped_edge.patch", "sweep.measure.<path>.<edge>.delay")
+    _caught_everywhere("sweep.measure.fault.swapped_edge", _faulted_errors("sweep_swapped_edge.patch", tmp_path),
+                       ("delay", "slew"))
 
 
 @pytest.mark.parametrize("fault", ["slew_10_90", "delay_at_40pct"])
-def test_planted_wrong_threshold(kit, spec, tmp_path, monkeypatch, fault):
-    """The sweep deck's writer uses a wrong trip point: the slew between 10 and 90 % (another
-    library's convention), or the far end's delay threshold at 40 % instead of the header's 50 %."""
-    real = run._levels
-
-    def wrong(th, edge_a, edge_b):
-        lv = real(th, edge_a, edge_b)
-        if fault == "slew_10_90":
-            return {**lv, **{k: (0.1 if v < 0.5 else 0.9) for k, v in lv.items() if k.startswith("slew_")}}
-        return {**lv, "out_a": 0.4, "out_b": 0.4}
-    monkeypatch.setattr(run, "_levels", wrong)
+def test_planted_wrong_threshold(tmp_path, fault):
+    """tests/faults/sweep_{slew_10_90,delay_at_40pct}.patch: the sweep deck's writer uses a wrong trip
+    point: the slew between 10 and 90 % (another library's convention), or the far end's delay
+    threshold at 40 % instead of the header's 50 %."""
+    import patched
     quantity = ("slew",) if fault == "slew_10_90" else ("delay",)
-    _caught_everywhere(f"sweep.measure.fault.{fault}", _faulted_errors(kit, spec, tmp_path), quantity)
+    patched.names(f"sweep_{fault}.patch", f"sweep.measure.<path>.<edge>.{quantity[0]}")
+    _caught_everywhere(f"sweep.measure.fault.{fault}", _faulted_errors(f"sweep_{fault}.patch", tmp_path), quantity)
 
 
 # --- temperature inside one process ----------------------------------------------------------------
@@ -162,32 +178,52 @@ def test_temperature_in_the_loop_equals_separate_processes(kit, spec, sample, tm
     assert len(errors) == len(r.table) and worst == 0.0, f"loop against separate processes: {worst:.3g}"
 
 
-def test_temperature_set_before_reset_is_refused(kit, spec, tmp_path, monkeypatch):
-    """`reset` drops an `option temp` set before it (every transient then runs at 27 C): a deck that
-    sets the temperature before `reset` is refused by the TEMP/TNOM gate, naming the deck."""
-    real = run.decks.render
+REFUSED_IN_COPY = """
+import json, sys
+from pathlib import Path
+from partivolt import spec as spec_mod
+from partivolt.errors import SimulationError
+from partivolt.kit import Kit
+from partivolt.sweep import path as sweep_path, run
+name, out, v, temps = sys.argv[1], Path(sys.argv[2]), float(sys.argv[3]), [float(t) for t in sys.argv[4:]]
+spec = spec_mod.load()
+p = next(p for p in sweep_path.paths(spec) if p.name == name)
+try:
+    run.sweep_path(Kit(spec.kit), spec, p, [v], temps, out)
+    refused = None
+except SimulationError as e:
+    refused = str(e)
+print(json.dumps({"refused": refused}))
+"""
 
-    def early(template, **values):
-        text = real(template, **values)
-        if template == "sweep_path.sp":
-            text = text.replace("    option temp=$t\n", "").replace("  foreach v", "  option temp=$t\n  foreach v", 1)
-        return text
-    monkeypatch.setattr(run.decks, "render", early)
-    p = _path(spec, PATHS[0])
-    with pytest.raises(SimulationError, match=r"sweep_path\.sp: ngspice ran .* TEMP/TNOM"):
-        run.sweep_path(kit, spec, p, [S_VDD[0]], [S_T[0], S_T[-1]], tmp_path)
+
+def _refused_in_copy(patch, temperatures, tmp_path):
+    """The sweep of the first path at S_VDD[0] in a copy with tests/faults/<patch>: the refusal's text."""
+    import patched
+    copy = patched.copy_with(patch, tmp_path / "copy")
+    return patched.run_in(copy, REFUSED_IN_COPY, PATHS[0], tmp_path / "run", S_VDD[0], *temperatures)["refused"]
+
+
+def test_temperature_set_before_reset_is_refused(tmp_path):
+    """tests/faults/sweep_temp_before_reset.patch: `reset` drops an `option temp` set before it (every
+    transient then runs at 27 C): a deck that sets the temperature before `reset` is refused by the
+    TEMP/TNOM gate, naming the deck."""
+    import patched
+    patched.names("sweep_temp_before_reset.patch", "TEMP/TNOM")
+    refused = _refused_in_copy("sweep_temp_before_reset.patch", [S_T[0], S_T[-1]], tmp_path)
+    assert refused and re.search(r"sweep_path\.sp: ngspice ran .* TEMP/TNOM", refused), refused
 
 
 # --- windows ----------------------------------------------------------------------------------------
 
-def test_window_too_short_is_refused(kit, spec, tmp_path, monkeypatch):
-    """A window whose settling part is 0.75 of the linear estimate (the rule's is 1.25; INV_X1 at 100 um
-    settles at 1.03 of it at 1.40 V, -40 C) leaves the far end unsettled although every edge is
-    measured: the settle check refuses it, naming the deck."""
-    monkeypatch.setattr(run, "WINDOW_MARGIN", 0.75)
-    p = _path(spec, PATHS[0])
-    with pytest.raises(SimulationError, match=r"sweep_path\.sp: far end did not settle"):
-        run.sweep_path(kit, spec, p, [S_VDD[0]], [S_T[0]], tmp_path)
+def test_window_too_short_is_refused(tmp_path):
+    """tests/faults/sweep_window_short.patch: a window whose settling part is 0.75 of the linear
+    estimate (the rule's is 1.25; INV_X1 at 100 um settles at 1.03 of it at 1.40 V, -40 C) leaves the
+    far end unsettled although every edge is measured: the settle check refuses it, naming the deck."""
+    import patched
+    patched.names("sweep_window_short.patch", "far end did not settle")
+    refused = _refused_in_copy("sweep_window_short.patch", [S_T[0]], tmp_path)
+    assert refused and re.search(r"sweep_path\.sp: far end did not settle", refused), refused
 
 
 def _settled(edge, v_end, vdd):
@@ -221,15 +257,31 @@ def test_line_r_t_against_the_kit(kit, spec, sample, name, tmp_path):
 
 # the R(T) comparator's just-past cases (rcheck.within, the same gate): tests/test_metal_r.py
 
-def test_planted_line_without_tc(kit, spec, tmp_path, monkeypatch):
-    """The path's line takes the kit's resistor with tc1 = tc2 = 0 (R fixed at tref): caught by the
-    R(T) figure at -40 and 125 C."""
-    real = sweep_path.kit_resistor
-    monkeypatch.setattr(sweep_path, "kit_resistor",
-                        lambda *a, **k: dataclasses.replace(real(*a, **k), tc1=0.0, tc2=0.0))
-    p = _path(spec, PATHS[0])
-    s = run.sweep_path(kit, spec, p, [S_VDD[0]], list(run.R_T_CHECK), tmp_path / "sweep")
-    errs = {t: e for t, (_, _, e) in run.line_r_check(kit, spec, s, tmp_path / "kit").items()}
+LINE_R_IN_COPY = """
+import json, sys
+from pathlib import Path
+from partivolt import spec as spec_mod
+from partivolt.kit import Kit
+from partivolt.sweep import path as sweep_path, run
+name, out, v, temps = sys.argv[1], Path(sys.argv[2]), float(sys.argv[3]), [float(t) for t in sys.argv[4:]]
+spec = spec_mod.load()
+kit = Kit(spec.kit)
+p = next(p for p in sweep_path.paths(spec) if p.name == name)
+s = run.sweep_path(kit, spec, p, [v], temps, out / "sweep")
+print(json.dumps({"r_t": [[t, e] for t, (_, _, e) in run.line_r_check(kit, spec, s, out / "kit").items()]}))
+"""
+
+
+def test_planted_line_without_tc(tmp_path):
+    """tests/faults/sweep_line_tc_dropped.patch: the sweep decks' line resistors written without tc1
+    and tc2 (R fixed at tref): caught by the R(T) figure at -40 and 125 C."""
+    import patched
+    name = "sweep_line_tc_dropped.patch"
+    patched.names(name, "line_r_check")
+    copy = patched.copy_with(name, tmp_path / "copy")
+    got = patched.run_in(copy, LINE_R_IN_COPY, PATHS[0], tmp_path / "run", S_VDD[0], *run.R_T_CHECK)
+    errs = dict((t, e) for t, e in got["r_t"])
+    assert sorted(errs) == sorted(run.R_T_CHECK), errs
     check_past_limit("sweep.r_t.fault.tc_dropped", all(not rcheck.within(e) for e in errs.values()),
                      ", ".join(f"{100 * e:.2f} % at {t:g} C" for t, e in errs.items()), "0.1 %")
 

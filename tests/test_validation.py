@@ -11,9 +11,10 @@ import pytest
 from partivolt import validate
 from partivolt.char.cells import CELLS
 from partivolt.unmet import at, check_figure, check_past_limit, record
-from partivolt.validate import bounds, faults, kitfloor, logic
+from partivolt.validate import bounds, kitfloor, logic
 from partivolt.validate.libread import ENTRIES, read_liberty
 
+import liberty_faults as faults
 from conftest import SPEC, cells_at, only_nominal
 
 

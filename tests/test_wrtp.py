@@ -184,9 +184,9 @@ FIXED_POINT_BOUND = 3e-3     # V: exact sources give 0.6 (current) and 1.7 (volt
 @only_nominal
 def test_sources_at_fixed_point(kit, spec, corner, model):
     """One sweep fed with the full run's own branch waveforms reproduces the full run; the same
-    sweep with the inductive sources flipped or dropped does not (a sign or scaling error in the
-    update or the deck's source directions)."""
-    from partivolt.wrtp.fixedpoint import one_sweep
+    sweep with the inductive sources flipped or dropped (here, in the sources the test hands over)
+    does not (a sign or scaling error in the update or the deck's source directions)."""
+    from partivolt.wrtp.fixedpoint import fixed_point_sources, one_sweep
     from partivolt.wrtp.full import setup
     m = dataclasses.replace(model, l=model.l * FIXED_POINT_L_SCALE)
     p, stim = setup(kit, spec, corner, m, "single")
@@ -194,8 +194,11 @@ def test_sources_at_fixed_point(kit, spec, corner, model):
     full = wrtp.full_run(kit, spec, corner, m, p, folder / "full")
     raw = folder / "full" / "bus_full.raw"
     for split in ("current", "voltage"):
+        sources = fixed_point_sources(m, split, raw, stim.grid())
+        key = "e" if split == "voltage" else "i"
         for scale in (1.0, -1.0, 0.0):
-            v = one_sweep(kit, spec, corner, m, p, stim, split, raw, folder / split, scale=scale)
+            scaled = [dict(s, **{key: s[key] * scale}) for s in sources]
+            v = one_sweep(kit, spec, corner, m, p, stim, split, scaled, folder / split)
             err = float(np.max(np.abs(v - full.v)))
             ok = err <= FIXED_POINT_BOUND
             if scale == 1.0:

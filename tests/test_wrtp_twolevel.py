@@ -5,14 +5,13 @@ converges to the 1 mV change in at most SWEEPS sweeps ('wrtp.twolevel.<bus>.<pat
 with the true error against the full run after every sweep in its measured text), ends within
 SAME_POINT of the full run ('...true_error'), and meets every acceptance figure against the full
 run ('wrtp.twolevel.<bus>.<pattern>.line<k>.<edge>.<quantity>'). Planted faults in the coarse
-correction (du/dt dropped: the red-black sweep alone; the correction's sign flipped) are caught by
-the sweep figure.
+correction (du/dt dropped: the red-black sweep alone; the correction's sign flipped), each a patch
+(tests/faults/wrtp_twolevel_*.patch) applied to a copy of the code, are caught by the sweep figure.
 """
 import numpy as np
 import pytest
 
 from partivolt import acceptance, wrtp
-from partivolt.errors import ConvergenceError
 from partivolt.unmet import at, check_figure, check_past_limit
 from partivolt.wire import WireModel, case
 from partivolt.workdirs import run_dir
@@ -92,28 +91,44 @@ def test_sweep_limit_both_sides(iterations, change, caught):
         assert ok
 
 
+TWOLEVEL_IN_COPY = """
+import json, sys
+from pathlib import Path
+from partivolt import spec as spec_mod
+from partivolt.errors import ConvergenceError
+from partivolt.kit import Kit
+from partivolt.wire import case
+from partivolt.wrtp import twolevel
+out, max_iter = Path(sys.argv[1]), int(sys.argv[2])
+spec = spec_mod.load()
+corner = spec.corner()
+model = case.read(case.case_paths(corner)[0])[0]
+try:
+    rel = twolevel.relax(Kit(spec.kit), spec, corner, model, "single", out, max_iter=max_iter)
+    iterations, change, stop = rel.iterations, rel.history[-1], None
+except ConvergenceError as e:      # no convergence within the sweeps allowed: what the sweep figure judges
+    iterations, change, stop = len(e.history) + 1, e.history[-1], str(e)
+print(json.dumps({"corner": corner.name, "iterations": int(iterations), "change": float(change), "stop": stop}))
+"""
+
+
 @only_nominal
 @pytest.mark.parametrize("fault", ["dudt_dropped", "sign_flipped"])
-def test_planted_correction_fault_needs_more_sweeps(kit, spec, corner, monkeypatch, fault):
-    """The coarse correction with du/dt dropped (v corrected, the sources' iC not: red-black alone)
-    or with its sign flipped, on the 4-line bus, pattern single: the sweep figure fails."""
-    model = case.read(case.case_paths(corner)[0])[0]
-    right = twolevel.correct
-
-    def faulty(model, state, groups, u, dudt):
-        if fault == "dudt_dropped":
-            right(model, state, groups, u, np.zeros_like(dudt))
-        else:
-            right(model, state, groups, -u, -dudt)
-    monkeypatch.setattr(twolevel, "correct", faulty)
-    folder = run_dir(corner.name, "wrtp_twolevel", "fault", fault)
-    try:
-        rel = twolevel.relax(kit, spec, corner, model, "single", folder, max_iter=SWEEPS + 1)
-        iterations, change = rel.iterations, rel.history[-1]
-    except ConvergenceError as e:
-        iterations, change = len(e.history) + 1, e.history[-1]
+def test_planted_correction_fault_needs_more_sweeps(corner, fault, tmp_path):
+    """tests/faults/wrtp_twolevel_{dudt_dropped,sign_flipped}.patch: the coarse correction with du/dt
+    dropped (v corrected, the sources' iC not: red-black alone) or with its sign flipped, in a copy
+    of the code (tests/patched.py), on the 4-line bus, pattern single: the sweep figure fails."""
+    import patched
+    name = f"wrtp_twolevel_{fault}.patch"
+    patched.names(name, f"wrtp.twolevel.fault.{fault}")
+    copy = patched.copy_with(name, tmp_path / "copy")
+    got = patched.run_in(copy, TWOLEVEL_IN_COPY, tmp_path / "run", SWEEPS + 1)
+    assert got["corner"] == corner.name
+    iterations, change = got["iterations"], got["change"]
     check_past_limit(at(corner, f"wrtp.twolevel.fault.{fault}"), not sweeps_ok(iterations, change),
-                     f"{iterations} sweeps, last change {change * 1e3:.3g} mV", f"<= {SWEEPS} sweeps")
+                     f"{iterations} sweeps, last change {change * 1e3:.3g} mV"
+                     + (f" (stopped: {got['stop']})" if got["stop"] else ""), f"<= {SWEEPS} sweeps")
+
 
 
 def test_groups_and_correction():

@@ -99,7 +99,7 @@ def test_planted_inv_x1_driver_is_caught(liberty, xt_factors, xt_limits, corner,
     from the copy: spec, views, the factored max SPEF, OpenSTA)."""
     import patched
     name = "path_driver_inv_x1.patch"
-    assert patched.HEADER in patched.header(name).lower() and "path.limits.max" in patched.header(name)
+    patched.names(name, "path.limits.max")
     copy = patched.copy_with(name, tmp_path / "copy")
     got = patched.run_in(copy, LIMITS_IN_COPY, liberty, xt_factors["max"], corner.name, tmp_path / "views")
     assert got["driver"] == "INV_X1" and xt_limits["max"].ok

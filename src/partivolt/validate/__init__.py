@@ -1,6 +1,6 @@
 """Every Liberty entry type against an independent simulation, and against the kit's own cells.
 
-Two steps, so that planted faults reuse one set of simulations:
+Two steps, so that several Liberty files of one cell set are judged against one set of simulations:
 
 - `simulate_references(kit, spec, corner, lib)`: everything that does not depend on the Liberty's
   values: DC truth tables, held-out transients (points drawn inside the Liberty's table range),
@@ -18,7 +18,7 @@ Two steps, so that planted faults reuse one set of simulations:
   function.<cell>.<out>                 truth table rows that disagree, 0
   sense.<cell>.<pin>-><out>             timing_sense vs simulated direction
 
-docs/validation.md says what each compares and why it catches each planted fault.
+docs/validation.md says what each compares and which faults it catches.
 """
 import tempfile
 from concurrent.futures import ThreadPoolExecutor

@@ -40,14 +40,15 @@ def own_branches(model, raw_path, grid):
     return [dict(vl=own_v[k], il=own_i[k], ic=own_c[k]) for k in range(n)]
 
 
-def one_sweep(kit, spec, corner, model, pattern, stim, split, full_raw, workdir, scale=1.0, jobs=None):
-    """(N, S+1, T) node voltages of one sweep of the line decks fed with the full run's fixed-point
-    sources (their inductive part times `scale`: 1 is exact; -1 or 0 are the cases that must fail)."""
+def fixed_point_sources(model, split, full_raw, grid):
+    """Every line's relaxation sources (relax.update_sources) from a full run's own branch waveforms."""
+    return update_sources(model, split, own_branches(model, full_raw, grid))
+
+
+def one_sweep(kit, spec, corner, model, pattern, stim, split, sources, workdir, jobs=None):
+    """(N, S+1, T) node voltages of one sweep of the line decks fed with `sources` (one dict a line,
+    as fixed_point_sources gives them)."""
     t = stim.grid()
-    sources = update_sources(model, split, own_branches(model, full_raw, t))
-    key = "e" if split == "voltage" else "i"
-    for src in sources:
-        src[key] = src[key] * scale
     decks = []
     for k in range(1, model.lines + 1):
         folder = netlist.prepare_folder(kit, corner, Path(workdir) / f"line{k}")

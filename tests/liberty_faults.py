@@ -1,4 +1,5 @@
-"""Planted faults: copies of a real Liberty with one thing wrong, as a characteriser gets it wrong.
+"""Edits of a finished Liberty for the tests: copies of a real Liberty with one thing wrong, as a
+characteriser gets it wrong (the comparators' planted cases; not part of the product).
 
 Each transform takes the Liberty text and returns the faulted text; nothing else changes
 (same syntax, so OpenSTA and the lint still read it: a fault must be caught by a value
@@ -9,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ..errors import PartivoltError
+from partivolt.errors import PartivoltError
 
 _NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 

@@ -111,8 +111,8 @@ say what they install as they go, and work with an empty `HOME`. A missing kit a
 | `src/partivolt/sweep` | the supply x temperature study: path, sweep and direct decks, (V, T) model, crossovers, plots, report |
 | `src/partivolt/views` | Liberty, SPEF, Verilog, SDC writers and the Liberty lint |
 | `src/partivolt/checks` | OpenSTA Tcl and Yosys scripts, and the thin Python that runs them |
-| `src/partivolt/validate` | held-out points, function and timing sense by simulation, kit reference and the kit's floor (`kitfloor.py`: the kit's cells through our characteriser; `layout/cellext.py` extracts their layouts), saturation currents (`satcurrent.py`), the path's limits (`path.limits`), planted faults |
-| `tests/faults/`, `tests/patched.py` | planted bugs as patch files, applied to a copy of the code (`path_driver_inv_x1.patch`: INV_X1 driving the bus again, caught by `path.limits.max`) |
+| `src/partivolt/validate` | held-out points, function and timing sense by simulation, kit reference and the kit's floor (`kitfloor.py`: the kit's cells through our characteriser; `layout/cellext.py` extracts their layouts), saturation currents (`satcurrent.py`), the path's limits (`path.limits`) |
+| `tests/faults/`, `tests/patched.py` | planted bugs in the code as patch files: each says in its first lines that it is a deliberate test bug, where it would arise and the figure that catches it; the test applies it with `git apply` to a copy of the code and runs the pipeline there in a fresh process, references included. The specification's list: WR-TP coupling sign (`wrtp_coupling_sign_flipped`), metal tc x 1000 (`tc_x1000`, beside `tc_x1_5`, `tc_dropped`), NAND2 pull-down L doubled (`nand2_pulldown_l_doubled`, netlist and table; `_netlist`, the netlist alone), rise/fall swapped (`char_rise_fall_swapped`), wrong timing sense (`char_wrong_timing_sense`), pin capacitance in fF under pF (`writer_pincap_in_ff`); besides them the sweep's (`sweep_*`), the two-level WR-TP correction's (`wrtp_twolevel_*`), the Foster writer's (`fd_writer_nh`) and INV_X1 driving the bus again (`path_driver_inv_x1`). docs/validation.md names each catching figure. Not yet patches: two planted cases are still options of the product, which the tests set: the bus layout's faults (`layout.bus.draw(fault=...)`, for DRC and LVS) and the RC network's chained devices and metre lengths (`fd.rc`: `kind="chained"`, `unit="u"`); and three tests still replace a value or function in the test process: `tests/test_acceptance.py` (a widened bound, which its checks must catch), `tests/test_char.py` (a characteriser returning a model with a negative transition, which the build's lint must refuse) and `tests/test_wrtp_forms.py` (the runaway bound lowered to 0.1 VDD, which the relaxation must stop on); `patched.FAULTS` is the one fixed list of patches CI runs; `tests/liberty_faults.py` edits a finished Liberty for the comparators' own cases |
 | `src/partivolt/decks` | SPICE deck templates (`*.sp`) and the one function that renders them |
 | `docs/` | the equations implemented (WR-TP, wire model) and what each check compares |
 | `src/partivolt/job.py` | the main job at one corner or every corner: steps, timing table, verdict |

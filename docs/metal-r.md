@@ -148,10 +148,12 @@ figure on every bus net (tests `views.spef.r.<corner>.*`): at another corner's t
 
 ## Planted faults
 
-Planted where they would arise: in the `WireResistor` the wire model uses (`wire.model.kit_resistor`
-returns the kit's resistor with tc1 and tc2 scaled), run through the pipeline (model.build at each
-of -40, 25, 100, 125 C at the nominal corner, then the SPEF written from it and read back), and
-judged by the R(T) figure against ngspice (nom, TNOM 30 C). Ids `fault.<name>.wire.r_t.nom.<worst
+Planted where they would arise, each a patch applied to a copy of the code (tests/faults/: `tc_x1000`
+and `tc_x1_5`, `wire.resistance.kit_resistor` returns tc1 and tc2 scaled; `tc_dropped`,
+`WireResistor.r_per_um` without its temperature terms), run there in a fresh process through the
+pipeline (model.build at each of -40, 25, 100, 125 C at the nominal corner, then the SPEF written
+from it and read back) and judged by the R(T) figure against ngspice's run of the kit's resistor in
+the same copy (nom, TNOM 30 C); an unpatched copy gives the clean case. Ids `fault.<name>.wire.r_t.nom.<worst
 temperature>` (the clean case `wire.r_t.fault.none`), as every planted fault is recorded:
 
 | fault | -40 C | 25 C | 100 C | 125 C | caught by | the old check (25 C only, 2 %) |

@@ -9,8 +9,9 @@ has its own decks, measures each threshold crossing on its own (`meas ... when`)
 and transition in Python, finds capacitance by AC small signal instead of a transient charge,
 and evaluates `function` with liberty-parser's boolean parser instead of the writer's.
 Simulations run once a session (`validate.simulate_references`) and do not depend on the
-Liberty's values, so every planted fault is judged against the same references
-(`validate.figures(lib, refs, ...)`).
+Liberty's values, so every edit of the finished Liberty (`tests/liberty_faults.py`) is judged
+against the same references (`validate.figures(lib, refs, ...)`); a fault planted in the code runs
+the pipeline in a copy of the code, its references simulated there (below).
 
 ## Read gates
 
@@ -68,25 +69,37 @@ state, where the output swings). NAND2_X1 A: 2.14 fF with B = 1, 1.48 fF with B 
 
 ## Planted faults
 
-### In the pipeline (issue 6)
+### In the pipeline (issue 6), as patches on a copy of the code
 
-Each is planted where the bug would live (pytest's monkeypatch of that one function, or a faulted
-copy of the netlist), the real pipeline runs on from there to its end with no error, and a named
-figure fails while the same figure passes in the clean run (`tests/test_planted.py`,
-`tests/test_cells.py`, `tests/test_metal_r.py`; reports/cells.md has the values):
+Each fault of the specification's list is a patch file in `tests/faults/` whose first lines say it
+is a deliberate test bug, where it would arise and which figure must catch it. The test applies it
+with `git apply` to a copy of the code (`tests/patched.py`: `src/`, `spec.toml`, `cells.toml`,
+`tests/cases/`; never to the work tree) and runs the pipeline there in a fresh process, its
+references included: the held-out, pin capacitance and truth-table simulations are run in the copy,
+from the copy's own netlists and code. The named figure must fail while the same figure passes in
+the clean run; a run that stops on an error (a PartivoltError, a failed ngspice or tool run) fails
+the test, since the fault must be caught by a figure, not by a crash. (d) to (f) characterise
+NAND2_X1 alone at the default corner (`patched.liberty_figures`: `build_library`, then
+`simulate_references` and `validate.figures`) and every figure away from the fault must equal the
+clean run's, value for value. Tests: `tests/test_planted.py`, `tests/test_cells.py`,
+`tests/test_metal_r.py`.
 
-| fault | planted in | caught by |
+| fault | patch (where it arises) | caught by |
 |---|---|---|
-| (a) one neighbour's coupling term with its sign flipped | the WR-TP update (`wrtp.relax.coupling_ratios`) | `wrtp.single.line1.rise.glitch`: the quiet line's glitch changes polarity (+820 mV against 36 mV) |
-| (b) metal tc x 1000 | the wire model's resistor (`wire.model.kit_resistor`) | `wire.r_t.nom.n40C` (2.8e4 % against 0.1 %) |
-| (c) one NAND2 pull-down L doubled | the committed netlist the characteriser reads (XMNB l 0.15 -> 0.3) | `devices.NAND2_X1`, and past that gate `heldout.NAND2_X1.{A,B}->Y.{cell_fall,fall_transition}` (up to 5.65 of the allowance); the kit median stays under 25 % |
-| (d) rise and fall swapped | the characteriser's reading of the NAND2 A arc (`char.nldm.read_arc`) | `heldout.NAND2_X1.A->Y.*` (cell_rise 4.33 of the allowance) |
-| (e) pin capacitance in fF under the pF unit | the Liberty writer | `pincap.NAND2_X1.A` (+99899 %); the header comparison alone passes |
-| (f) a wrong timing sense | the characteriser's TimingArc of NAND2 A | `sense.NAND2_X1.A->Y` |
+| (a) one neighbour's coupling sign flipped | `wrtp_coupling_sign_flipped.patch`: line 2's term in line 1's WR-TP sources (`wrtp.relax.coupling_ratios`, entry (1, 2)) | `wrtp.single.line1.rise.glitch`: the quiet line's glitch changes polarity (+1030 mV against 36 mV) |
+| (b) metal tc x 1000 | `tc_x1000.patch`: the kit's tc1 and tc2 as `wire.resistance.kit_resistor` returns them; beside it `tc_x1_5.patch` and `tc_dropped.patch` (`WireResistor.r_per_um` without its temperature terms) | `wire.r_t.nom.n40C` (x 1000: 2.83e4 %; x 1.5: 14.2 %; dropped: 28.4 %; against 0.1 %) |
+| (c) one NAND2 pull-down L doubled | `nand2_pulldown_l_doubled.patch`: XMNB at L = 0.3 um in `tests/cases/NAND2_X1.sp` and in its `cells.toml` row, as one edit of the cell | `sizing.current.NAND2_X1.down`: 139.18 uA against nand2_1's 176.03 uA (-20.93 %, bound 1 %). The device check agrees with the edited table, and the held-out references come from the same netlist: every Liberty figure of the copy passes (kit medians up to 19.61 %, fall_transition of B->Y, against 25 %) |
+| (c) the same, in the netlist alone | `nand2_pulldown_l_doubled_netlist.patch`: XMNB at L = 0.3 um in the netlist, the table left at 0.15 um | `devices.NAND2_X1` ("XMNB: l = 0.3, declared 0.15"); the library build refuses before any simulation |
+| (d) rise and fall swapped | `char_rise_fall_swapped.patch`: `char.nldm.read_arc` names the tables by the input edge, so every negative_unate arc (NAND2_X1 A->Y and B->Y) has rise and fall swapped | `heldout.NAND2_X1.A->Y.cell_rise` (-42.00 %, 8.40 of the allowance); every held-out entry of both arcs fails |
+| (e) a wrong timing sense | `char_wrong_timing_sense.patch`: `char.nldm.characterise` labels each arc with the other sense, its decks and measures unchanged | `sense.NAND2_X1.A->Y` (Liberty positive_unate, simulated negative_unate); the held-out figures cannot see it (they equal the clean run's) |
+| (f) pin capacitance in fF under the pF unit | `writer_pincap_in_ff.patch`: `views.liberty._pin_lines` writes `capacitance` x 1e3 | `pincap.NAND2_X1.A` (+99899.94 %); the header comparison passes |
+
+The values are from `PARTIVOLT_JOBS=2 .venv/bin/python -m pytest tests/test_planted.py
+tests/test_metal_r.py tests/test_cells.py` at COMMIT (every test passed).
 
 ### Edits of the finished Liberty (they test the comparators)
 
-Each is a text transform of the real Liberty (`validate.faults`), so it parses, lints and reads
+Each is a text transform of the real Liberty (`tests/liberty_faults.py`), so it parses, lints and reads
 in OpenSTA: it must be caught by a value past its bound, on that arc. Ids `fault.liberty_text_*`.
 
 | fault | transform | caught by | why it is caught |

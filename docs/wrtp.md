@@ -218,11 +218,11 @@ forms converge and meet the acceptance below against the full run; their results
   from the kit Liberty header. Each bound tested just inside and just past on both sides, and the
   whole chain on the full run against a copy with the victim's far end shifted by 0.9 and 1.1
   times the delay bound, or a quiet far end offset by 0.9 and 1.1 times the glitch bound.
-- **Fixed point** (`fixedpoint.one_sweep`): one sweep fed with the full run's own branch
+- **Fixed point** (`fixedpoint.fixed_point_sources`, `one_sweep`): one sweep fed with the full run's own branch
   waveforms (section currents, inductor voltages and ground-cap currents of `bus_full.sp`, turned
   into vL, iL, iC by L, G and C scalings) must give back the full run's node voltages. With the
   inductance 10x (mutual L then moves the nodes 10 mV): 0.63 mV (current) and 1.72 mV (voltage)
-  against a 3 mV bound; with the inductive sources flipped 19.0 / 23.1 mV, dropped 9.6 / 11.6 mV
+  against a 3 mV bound; with the inductive sources the test hands over flipped 19.0 / 23.1 mV, dropped 9.6 / 11.6 mV
   (both must fail). This catches a sign or scaling error that the acceptance cannot see on this
   bus.
 - `max_iter=2` raises ConvergenceError; the voltage split raises it after its change grows.
