@@ -156,9 +156,12 @@ ad, as, pd, ps. It is read by two sides that must not share a fault:
   `devices.<cell>` for each committed netlist and a case that must fail for each kind of mismatch.
 - The validation decks (held-out transients, DC truth tables, AC pin capacitance) simulate a
   netlist written from the table into their run folder (`reference_netlist`), never the committed
-  file. Planted fault (c), one NAND2 pull-down L doubled in the committed netlist, is then caught by
-  the held-out figures of both NAND2 arcs (and by the device check), where the kit median alone
-  moved only from -0.6 % to +20 % against its 25 % bound.
+  file. Planted fault (c), one NAND2 pull-down L doubled (a patch on a copy of the code,
+  docs/validation.md): in the netlist alone it is caught by the device check and the build refuses;
+  in the netlist and the table together the references follow the edited table, every Liberty figure
+  passes (kit medians up to 19.61 % against 25 %), and the pull-down's saturation current against
+  nand2_1 catches it (`sizing.current.NAND2_X1.down`, -20.93 % against 1 %; `pytest tests/test_cells.py`
+  at a31e0ae).
 
 ## References of each cell
 

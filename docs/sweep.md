@@ -172,15 +172,20 @@ confirmation (one process a point, in parallel).
 **Check** (figures `sweep.measure.<path>.<edge>.<delay|slew>`, bound `acceptance.SWEEP_MEASURE_REL` =
 0.5 %, comparator `run.measure_within`): the sweep's delay and slew against the direct deck's at grid
 points. Measured on all four paths at 1.40 V / -40 C and 1.95 V / 125 C (CI, the sample's corners)
-and at 1.80 V / 50 C: worst 4e-7 relative (the sweep's 7 printed digits). Planted in the sweep and
-caught on every path at 1.40 V, -40 C (tests; the worst error of the quantities named):
+and at 1.80 V / 50 C: worst 4e-7 relative (the sweep's 7 printed digits). Planted in the sweep (each a
+patch, tests/faults/sweep_*.patch, applied to a copy of the code and run there with its direct deck)
+and caught on every path at 1.40 V, -40 C (tests; the worst error of the quantities named):
 
-- **swapped edge** (the sweep's reader takes each edge's measures for the other's, `run._edge_values`):
-  slew off by 182 % (INV_X1 and INV_X4 at 100 um) and 158 % (INV_X1 at 5000 um), delay by 70 % (INV_X4
-  at 5000 um);
+- **swapped edge** (`sweep_swapped_edge`: the sweep's reader takes each edge's measures for the
+  other's, `run._edge_values`): slew off by 287.08 % (INV_X1-cell), 226.08 % (INV_X1-wire) and
+  286.29 % (INV_X4-cell), delay by 83.34 % (INV_X4-wire);
 - **wrong threshold** in the sweep deck's writer (`run._levels`): the slew taken 10-90 % instead of the
-  header's 20-80 %: slew off by 43 to 59 %; the far end's delay threshold at 40 % instead of 50 %:
-  delay off by 15 to 22 %.
+  header's 20-80 % (`sweep_slew_10_90`): slew off by 44.08 to 59.24 %; the far end's delay threshold
+  at 40 % instead of 50 % (`sweep_delay_at_40pct`): delay off by 16.22 to 22.74 %.
+
+These values are from `PARTIVOLT_JOBS=2 .venv/bin/python -m pytest tests/test_sweep_run.py
+tests/test_fd_step.py tests/test_wrtp_twolevel.py tests/test_wrtp.py -k "planted or refused or fixed_point"`
+at a31e0ae (every selected test passed).
 
 ## The line's R(T) in the sweep deck
 
@@ -199,9 +204,9 @@ section at TNOM = the card's tref (`wire.rcheck.ngspice_r_t`):
 | 5000 um | -40 | 4781.8954 | 4781.8946 | 1.5e-7 |
 | 5000 um | 125 | 8009.6500 | 8009.6470 | 3.8e-7 |
 
-(+67.5 % from -40 to 125 C.) The agreement is to the sweep's 7 printed digits. Planted: the line built
-from the kit's resistor with tc1 = tc2 = 0 (`path.kit_resistor`) is 28.4 % off at -40 C and 23.4 % at
-125 C, caught.
+(+67.5 % from -40 to 125 C.) The agreement is to the sweep's 7 printed digits. Planted (the patch
+`sweep_line_tc_dropped`: the section template's R without tc1 / tc2, on a copy of the code): the line
+is 28.37 % off at -40 C and 23.36 % at 125 C, caught.
 
 ## The spec and the command
 

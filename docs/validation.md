@@ -76,7 +76,7 @@ is a deliberate test bug, where it would arise and which figure must catch it. T
 with `git apply` to a copy of the code (`tests/patched.py`: `src/`, `spec.toml`, `cells.toml`,
 `tests/cases/`; never to the work tree) and runs the pipeline there in a fresh process, its
 references included: the held-out, pin capacitance and truth-table simulations are run in the copy,
-from the copy's own netlists and code. The named figure must fail while the same figure passes in
+from the copy's own cell table, netlists and code. The named figure must fail while the same figure passes in
 the clean run; a run that stops on an error (a PartivoltError, a failed ngspice or tool run) fails
 the test, since the fault must be caught by a figure, not by a crash. (d) to (f) characterise
 NAND2_X1 alone at the default corner (`patched.liberty_figures`: `build_library`, then
@@ -88,14 +88,14 @@ clean run's, value for value. Tests: `tests/test_planted.py`, `tests/test_cells.
 |---|---|---|
 | (a) one neighbour's coupling sign flipped | `wrtp_coupling_sign_flipped.patch`: line 2's term in line 1's WR-TP sources (`wrtp.relax.coupling_ratios`, entry (1, 2)) | `wrtp.single.line1.rise.glitch`: the quiet line's glitch changes polarity (+1030 mV against 36 mV) |
 | (b) metal tc x 1000 | `tc_x1000.patch`: the kit's tc1 and tc2 as `wire.resistance.kit_resistor` returns them; beside it `tc_x1_5.patch` and `tc_dropped.patch` (`WireResistor.r_per_um` without its temperature terms) | `wire.r_t.nom.n40C` (x 1000: 2.83e4 %; x 1.5: 14.2 %; dropped: 28.4 %; against 0.1 %) |
-| (c) one NAND2 pull-down L doubled | `nand2_pulldown_l_doubled.patch`: XMNB at L = 0.3 um in `tests/cases/NAND2_X1.sp` and in its `cells.toml` row, as one edit of the cell | `sizing.current.NAND2_X1.down`: 139.18 uA against nand2_1's 176.03 uA (-20.93 %, bound 1 %). The device check agrees with the edited table, and the held-out references come from the same netlist: every Liberty figure of the copy passes (kit medians up to 19.61 %, fall_transition of B->Y, against 25 %) |
+| (c) one NAND2 pull-down L doubled | `nand2_pulldown_l_doubled.patch`: XMNB at L = 0.3 um in `tests/cases/NAND2_X1.sp` and in its `cells.toml` row, as one edit of the cell | `sizing.current.NAND2_X1.down`: 139.18 uA against nand2_1's 176.03 uA (-20.93 %, bound 1 %). The device check agrees with the edited table, and the held-out references simulate a netlist written from that table: every Liberty figure of the copy passes (kit medians up to 19.61 %, fall_transition of B->Y, against 25 %) |
 | (c) the same, in the netlist alone | `nand2_pulldown_l_doubled_netlist.patch`: XMNB at L = 0.3 um in the netlist, the table left at 0.15 um | `devices.NAND2_X1` ("XMNB: l = 0.3, declared 0.15"); the library build refuses before any simulation |
 | (d) rise and fall swapped | `char_rise_fall_swapped.patch`: `char.nldm.read_arc` names the tables by the input edge, so every negative_unate arc (NAND2_X1 A->Y and B->Y) has rise and fall swapped | `heldout.NAND2_X1.A->Y.cell_rise` (-42.00 %, 8.40 of the allowance); every held-out entry of both arcs fails |
 | (e) a wrong timing sense | `char_wrong_timing_sense.patch`: `char.nldm.characterise` labels each arc with the other sense, its decks and measures unchanged | `sense.NAND2_X1.A->Y` (Liberty positive_unate, simulated negative_unate); the held-out figures cannot see it (they equal the clean run's) |
 | (f) pin capacitance in fF under the pF unit | `writer_pincap_in_ff.patch`: `views.liberty._pin_lines` writes `capacitance` x 1e3 | `pincap.NAND2_X1.A` (+99899.94 %); the header comparison passes |
 
 The values are from `PARTIVOLT_JOBS=2 .venv/bin/python -m pytest tests/test_planted.py
-tests/test_metal_r.py tests/test_cells.py` at COMMIT (every test passed).
+tests/test_metal_r.py tests/test_cells.py` at a31e0ae (every test passed).
 
 ### Edits of the finished Liberty (they test the comparators)
 

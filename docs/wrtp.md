@@ -362,7 +362,7 @@ single: line 2 fall slew -0.20 ps of 33.0 ps), 0.005 (4, opposite: line 4 fall g
 error ends at 0.68 to 0.96 mV, at the discretisation floor (about 0.6 mV) where Jacobi stopped at a
 1 mV change leaves 1 to 3 mV. Pattern alternating on the 12-line bus (not in the tests): 6 sweeps (Jacobi 38), true error
 1220, 320, 36.2, 3.91, 1.91, 1.85 mV, worst figure 0.033 of its bound (line 10 rise slew +0.47 ps).
-Planted faults (4 lines, single): du/dt dropped, 10 sweeps (the
+Planted faults (4 lines, single; in the tests each a patch, tests/faults/wrtp_twolevel_*.patch, on a copy of the code): du/dt dropped, 10 sweeps (the
 red-black sweep alone); the correction's sign flipped, diverges (growth 1.12 a sweep from sweep
 8). A sweep costs two phases of N/2 line runs and one coarse run (5 to 13 s a whole relaxation
 here on 3 ngspice processes, against 3 to 6 s for the full run of these short buses).
