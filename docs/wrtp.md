@@ -218,11 +218,11 @@ forms converge and meet the acceptance below against the full run; their results
   from the kit Liberty header. Each bound tested just inside and just past on both sides, and the
   whole chain on the full run against a copy with the victim's far end shifted by 0.9 and 1.1
   times the delay bound, or a quiet far end offset by 0.9 and 1.1 times the glitch bound.
-- **Fixed point** (`fixedpoint.one_sweep`): one sweep fed with the full run's own branch
+- **Fixed point** (`fixedpoint.fixed_point_sources`, `one_sweep`): one sweep fed with the full run's own branch
   waveforms (section currents, inductor voltages and ground-cap currents of `bus_full.sp`, turned
   into vL, iL, iC by L, G and C scalings) must give back the full run's node voltages. With the
   inductance 10x (mutual L then moves the nodes 10 mV): 0.63 mV (current) and 1.72 mV (voltage)
-  against a 3 mV bound; with the inductive sources flipped 19.0 / 23.1 mV, dropped 9.6 / 11.6 mV
+  against a 3 mV bound; with the inductive sources the test hands over flipped 19.0 / 23.1 mV, dropped 9.6 / 11.6 mV
   (both must fail). This catches a sign or scaling error that the acceptance cannot see on this
   bus.
 - `max_iter=2` raises ConvergenceError; the voltage split raises it after its change grows.
@@ -362,7 +362,7 @@ single: line 2 fall slew -0.20 ps of 33.0 ps), 0.005 (4, opposite: line 4 fall g
 error ends at 0.68 to 0.96 mV, at the discretisation floor (about 0.6 mV) where Jacobi stopped at a
 1 mV change leaves 1 to 3 mV. Pattern alternating on the 12-line bus (not in the tests): 6 sweeps (Jacobi 38), true error
 1220, 320, 36.2, 3.91, 1.91, 1.85 mV, worst figure 0.033 of its bound (line 10 rise slew +0.47 ps).
-Planted faults (4 lines, single): du/dt dropped, 10 sweeps (the
+Planted faults (4 lines, single; in the tests each a patch, tests/faults/wrtp_twolevel_*.patch, on a copy of the code): du/dt dropped, 10 sweeps (the
 red-black sweep alone); the correction's sign flipped, diverges (growth 1.12 a sweep from sweep
 8). A sweep costs two phases of N/2 line runs and one coarse run (5 to 13 s a whole relaxation
 here on 3 ngspice processes, against 3 to 6 s for the full run of these short buses).
