@@ -250,7 +250,7 @@ def test_extraction_is_per_um_and_within_physical_bounds(kit, runs, spec):
     assert cap.ground[1] < cap.ground[0] and cap.ground[2] < cap.ground[3]
 
 
-# --- sign-off as the lead calls it, and tool failures ----------------------------------
+# --- sign-off as the specification has it, and tool failures -------------------------
 
 def test_signoff_passes_the_clean_spec_bus(kit, spec):
     out = so.signoff(kit, spec, run_dir("layout-tests", "signoff"))

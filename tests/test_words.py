@@ -24,6 +24,7 @@ PHRASES = [
     (("by", "eye"), ("by", "eye")),
     (("the", "brief"), ("the", "brief")),
     (("brief" + "'s",), ("brief['\u2019]s",)),
+    (("the", "lead"), ("the", "lead")),
 ]
 # a path of this machine: one of these folders at the root, not inside a relative path (runs/tmp/x)
 MACHINE_ROOTS = ("work", "tmp", "root", "home", "opt")
@@ -98,6 +99,7 @@ def _planted():
             f"values {'hand ' + 'checked'} once", f"a model {'Hand' + 'checking'} pass",
             f"{'Manual' + 'ly'} edited.", f"{j(('A', 'Person'))} ran it.", f"judged {j(('by', 'eye'))}",
             f"the limit is {j(('the', 'Brief'))}'s", f"the {'brief' + chr(39) + 's'} 5 %",
+            f"sign-off as {j(('The', 'Lead'))} calls it",
             f"two lines: by\n{'hand'} here", "/".join(("", "work", "main", "spec.toml")),
             "at " + "/".join(("", "tmp", "rofs", "out")), "`" + "/".join(("", "root", "x")) + "`",
             "'" + "/".join(("", "home", "u", "x")) + "'", "(no folder " + "/".join(("", "opt", "pdk", "nokit")) + ")"]
@@ -113,7 +115,8 @@ def test_each_planted_phrase_is_flagged(k):
 CLEAN = """handled by the test, a handover, secondhand; briefly, in brief a note; the OpenSTA manual;
 personal, a """ + "persona" + """, the specification's 5 %; runs/tmp/x and out/work/y; $PDK_ROOT/sky130A/libs.ref;
 <tmp>/spec.toml and <repo>/spec.toml; /proc/partivolt-out; /usr/bin/env bash; /dev/null;
-tried once outside the tests; tests/test_runs.py::test_bad_input_is_refused_before_any_work
+tried once outside the tests; tests/test_runs.py::test_bad_input_is_refused_before_any_work;
+the leading edge, they lead to, misleading
 """
 
 
