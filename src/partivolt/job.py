@@ -223,7 +223,8 @@ def run_corner(kit, spec, corner, rc_caps, steps, sample=False):
                     f"{'sample' if sample else 'full'} grid, judge every table at points the fit never saw "
                     f"and against the kit's, and write the Liberty without what misses"):
         judged = judged_library(kit, spec, corner, workdir=runs / "char", out=out / lib_name, sample=sample,
-                                progress=_progress("characterise", "arcs"))
+                                progress=_progress("characterise", "arcs"),
+                                say=lambda text: print(f"   {text}", flush=True))
         lib = judged.path
     files.append(lib_name)
     print(f"   Liberty: {judge.summary(judged)}", flush=True)

@@ -30,12 +30,12 @@ def main(argv=None):
             for corner in spec.select(names[0] if names else None):
                 if sample:
                     judged = judged_library(kit, spec, corner, workdir=run_dir(corner.name, "char-sample"),
-                                            out=sample_path(corner), sample=True)
+                                            out=sample_path(corner), sample=True, say=print)
                     path = judged.path
                 else:
                     case = case_name(spec, "liberty", corner.name)
                     judged = judged_library(kit, spec, corner, workdir=run_dir(corner.name, "char"),
-                                            out=stage_dir(case) / f"partivolt_{corner.name}.lib")
+                                            out=stage_dir(case) / f"partivolt_{corner.name}.lib", say=print)
                     path = publish(case) / f"partivolt_{corner.name}.lib"
                 print(f"{corner.name}: {summary(judged)}", flush=True)
                 print(path, flush=True)

@@ -118,20 +118,25 @@ def strip(model, left_out, grid):
 
 
 def judged_library(kit, spec, corner, workdir=None, out=None, sample=False, progress=None, cells=None,
-                   kit_cells=None):
+                   kit_cells=None, say=None):
     """Characterise, judge and write the corner's Liberty; returns a Judged.
 
     workdir: the run folder of this build (characterisation, references, figures, the draft);
     out: the Liberty to write (default partivolt.char.library_path); sample, progress, cells: as
-    partivolt.char.build_library takes them; kit_cells: validate.kitref.kit_cells, read once.
+    partivolt.char.build_library takes them; kit_cells: validate.kitref.kit_cells, read once;
+    say(text): told as each step after the characterisation starts.
     """
+    say = say or (lambda text: None)
     out = Path(out) if out else library_path(corner)
     root = Path(workdir) if workdir else out.parent / f"judge_{out.stem}"
     grid = grid_name(sample)
     model = characterise_cells(kit, spec, corner, root / "char", sample, progress, cells)
     names = [c.name for c in model.cells]
     draft = write_library(model, kit, spec, corner, root / f"{out.stem}_every_table.lib")
+    say(f"judge: reference simulations of {len(names)} cells (truth tables, pin capacitance, every grid "
+        f"cell's centre and {spec.characterisation['held_out_points']} seeded points an arc)")
     refs = simulate_references(kit, spec, corner, draft, workdir=root / "refs", cells=names)
+    say(f"judge: OpenSTA on the draft at those points, the kit's tables, every figure")
     figs = judge_figures(draft, refs, kit, corner, workdir=root / "figs", kit_cells=kit_cells, cells=names)
     left = decide(figs, grid, names)
     path = write_library(strip(model, left, grid), kit, spec, corner, out)
