@@ -47,6 +47,12 @@ FAULTS = {
     "fd_writer_nh.patch": "test_fd_step.py::test_planted_writer_fault_is_caught",
     "wrtp_twolevel_dudt_dropped.patch": "test_wrtp_twolevel.py::test_planted_correction_fault_needs_more_sweeps",
     "wrtp_twolevel_sign_flipped.patch": "test_wrtp_twolevel.py::test_planted_correction_fault_needs_more_sweeps",
+    "bus_narrow_width.patch": "test_layout.py::test_one_step_under_minimum_fails_both_drcs",
+    "bus_narrow_gap.patch": "test_layout.py::test_one_step_under_minimum_fails_both_drcs",
+    "bus_short.patch": "test_layout.py::test_short_and_open_fail_lvs",
+    "bus_open.patch": "test_layout.py::test_short_and_open_fail_lvs",
+    "fd_rc_chained.patch": "test_fd_rc.py::test_segments_converge",
+    "fd_rc_length_in_metres.patch": "test_fd_rc.py::test_lengths_are_read_in_um",
 }
 
 

@@ -79,9 +79,11 @@ def test_alternating_pattern(spec12):
 # --- layout: draw, both DRCs, LVS, extraction, and the cases just past each limit -------------
 
 @pytest.fixture(scope="module")
-def runs(kit, spec12, nominal):
-    """{fault: {'layout': Future, gate: Future}}: the clean bus (None) and each fault at the victim."""
+def runs(kit, spec12, nominal, tmp_path_factory):
+    """{fault: {'layout': Future, gate: Future}}: the clean bus (None) and each fault at the victim
+    (test_layout.PATCHES, each on a copy of the code, draws its fault at the middle line)."""
     b = spec12.bus
+    assert b["lines"] // 2 == b["victim"], "the patches draw their fault at the middle line"
 
     def gate(name, layout, folder):
         if name == "extract":
@@ -90,8 +92,8 @@ def runs(kit, spec12, nominal):
             return so.lvs(kit, layout, folder, reference=LVS_SCHEMATIC)
         return getattr(so, name)(kit, layout, folder)
 
-    return layout_tests.run_gates(kit, run_dir(BUS, "layout"), LVS_SCHEMATIC, gate, lines=b["lines"],
-                                  length=float(b["length"]), layer=b["layer"], fault_line=b["victim"])
+    return layout_tests.run_gates(kit, run_dir(BUS, "layout"), LVS_SCHEMATIC, tmp_path_factory.mktemp("bus12-copies"),
+                                  gate, lines=b["lines"], length=float(b["length"]), layer=b["layer"])
 
 
 def result(runs, fault, gate):

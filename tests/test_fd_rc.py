@@ -3,9 +3,11 @@ distributed RC line in ngspice, its RC Foster fit and checks, and the shunt C of
 Every figure goes through check_figure, and each bound has a planted case that must fail through
 the same comparator:
 
-- lengths in um (the kit's .option scale): R(2 l) / 2 R(l); past: l written in metres;
+- lengths in um (the kit's .option scale): R(2 l) / 2 R(l); past: l written in metres
+  (tests/faults/fd_rc_length_in_metres.patch on a copy of the code: ngspice refuses the deck);
 - Z converges on doubling the segments; R_dc and the low-frequency C against the kit's one resistor
-  of the whole length (an independent deck); past: a chain of N kit instances of l / N;
+  of the whole length (an independent deck); past: a chain of N kit instances of l / N
+  (tests/faults/fd_rc_chained.patch on a copy of the code);
 - fit_rc within 1 % with the fewest poles; Lemma 1 ('RC'), positive elements, Re Z >= 0;
   past: a pole flipped positive, R_inf negative;
 - the Foster subcircuit read back by ngspice within 1 % of |Z|; past: a section left out;
@@ -13,11 +15,12 @@ the same comparator:
   fitted with no section; past: a Debye pole planted in the C table.
 """
 import dataclasses
+import json
 
 import numpy as np
 import pytest
 
-from partivolt.errors import SimulationError
+import patched
 from partivolt.fd import ladder, rc
 from partivolt.fd.foster import RCFoster, elements_positive, fit_shunt, lemma1, passive
 from partivolt.unmet import check_figure, check_past_limit
@@ -40,24 +43,68 @@ def study(kit, tmp_path_factory):
     return st
 
 
+# rc.line_table in a copy of the code: the line's tables at the given segment counts
+LINE_TABLES_IN_COPY = """
+import json, sys
+from partivolt import spec as spec_mod
+from partivolt.fd import rc
+from partivolt.kit import Kit
+f_hz, out, counts = json.loads(sys.argv[1]), sys.argv[2], [int(n) for n in sys.argv[3:]]
+kit = Kit(spec_mod.load().kit)
+tabs = [rc.line_table(kit, f_hz, n, out) for n in counts]
+print(json.dumps([{"f": t.f.tolist(), "z": [[v.real, v.imag] for v in t.z], "r_dc": t.r_dc,
+                   "segments": t.segments} for t in tabs]))
+"""
+
+# rc.kit_reference in a copy of the code; an ngspice refusal is returned, not raised
+KIT_REFERENCE_IN_COPY = """
+import json, sys
+from partivolt import spec as spec_mod
+from partivolt.errors import SimulationError
+from partivolt.fd import rc
+from partivolt.kit import Kit
+try:
+    ref = rc.kit_reference(Kit(spec_mod.load().kit), sys.argv[1])
+    print(json.dumps({"r_ohm": ref.r_ohm, "r2_ohm": ref.r2_ohm}))
+except SimulationError as e:
+    print(json.dumps({"refused": str(e)}))
+"""
+
+
 @pytest.fixture(scope="module")
-def chained(kit, study, tmp_path_factory):
-    """The chain of CHAINED and 2 x CHAINED kit instances, on the study's band."""
-    folder = tmp_path_factory.mktemp("fd_rc_chained")
-    return [rc.line_table(kit, study.table.f, n, folder, kind="chained") for n in (CHAINED, 2 * CHAINED)]
+def chained(study, tmp_path_factory):
+    """tests/faults/fd_rc_chained.patch on a copy of the code: the line written as a chain of
+    CHAINED and 2 x CHAINED kit instances, its tables on the study's band."""
+    name = "fd_rc_chained.patch"
+    patched.names(name, "fd.rc.n_convergence", "fd.rc.r_dc", "fd.rc.c_lf")
+    copy = patched.copy_with(name, tmp_path_factory.mktemp("fd_rc_chained") / "copy")
+    got = patched.run_in(copy, LINE_TABLES_IN_COPY, json.dumps(study.table.f.tolist()), copy / "line",
+                         CHAINED, 2 * CHAINED)
+    tabs = [rc.LineTable(f=np.array(t["f"]), z=np.array([complex(*v) for v in t["z"]]), r_dc=t["r_dc"],
+                         segments=t["segments"]) for t in got]
+    assert [t.segments for t in tabs] == [CHAINED, 2 * CHAINED]
+    assert all(np.array_equal(t.f, study.table.f) for t in tabs)
+    return tabs
 
 
 # --- the kit's line ---------------------------------------------------------------------------
 
-def test_lengths_are_read_in_um(kit, study, tmp_path):
+def test_lengths_are_read_in_um(study, tmp_path):
     err = study.checks["um"]
     check_figure("fd.rc.kit.length_um", within(err, rc.UM_REL), f"{err:.2g}", rc.UM_REL)
-    try:
-        ref = rc.kit_reference(kit, tmp_path, unit="u")
-        err = abs(ref.r2_ohm / ref.r_ohm / 2 - 1)
+    # tests/faults/fd_rc_length_in_metres.patch on a copy of the code: rc_kit.sp with l in metres
+    name = "fd_rc_length_in_metres.patch"
+    patched.names(name, "fd.rc.kit.length_um")
+    copy = patched.copy_with(name, tmp_path / "copy")
+    got = patched.run_in(copy, KIT_REFERENCE_IN_COPY, copy / "kit")
+    assert "1000u" in (copy / "kit" / "rc_kit.sp").read_text(), "the patched deck does not give l in metres"
+    if "refused" in got:       # the kit's own formulas (log(leff / w)) cannot take leff < 0
+        assert got["refused"].startswith("ngspice failed on") and "rc_kit.sp" in got["refused"], got["refused"]
+        why = got["refused"].split(": ", 1)[1].split(";")[0].strip()
+        caught, measured = True, f"ngspice refused the deck (the kit's leff < 0): {why}"
+    else:
+        err = abs(got["r2_ohm"] / got["r_ohm"] / 2 - 1)
         caught, measured = not within(err, rc.UM_REL), f"{err:.2g}"
-    except SimulationError:               # the kit's own formulas (log(leff / w)) cannot take leff < 0
-        caught, measured = True, "ngspice refused the deck (the kit's leff < 0)"
     check_past_limit("fd.rc.kit.length_um.metres", caught, measured, rc.UM_REL)
 
 

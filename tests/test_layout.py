@@ -2,8 +2,10 @@
 
 Each gate is checked on both sides of its limit: the bus at exactly the kit's minimum width
 and spacing passes every gate; one grid step under minimum width or spacing fails both DRCs;
-a short or an open fails LVS. The layouts are drawn once a session and the tool runs go in
-parallel (two at a time), each in its own folder.
+a short or an open fails LVS. Each faulty layout is a patch to the drawing script
+(tests/faults/bus_*.patch) applied to a copy of the code (tests/patched.py) and drawn there in a
+fresh process; the gates judge what it drew. The layouts are drawn once a session and the
+drawings and tool runs go in parallel (two at a time), each in its own folder.
 """
 import dataclasses
 import re
@@ -14,10 +16,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import patched
 from partivolt import REPO_DIR
 from partivolt.errors import ToolError
 from partivolt.layout import signoff as so
-from partivolt.layout.bus import draw
+from partivolt.layout.bus import Layout, draw
 from partivolt.layout.rules import manufacturing_grid, metal_rules
 from partivolt.unmet import check_figure, check_past_limit
 from partivolt.workdirs import run_dir
@@ -30,20 +33,50 @@ GATES = {None: ("magic_drc", "klayout_drc", "extract", "lvs"),
          "narrow_gap": ("magic_drc", "klayout_drc"),
          "short": ("lvs",),
          "open": ("lvs",)}
+# each faulty layout: tests/faults/bus_<fault>.patch, drawn at the middle line (lines / 2, rounded
+# down), which is the spec's victim of every bus these tests draw
+PATCHES = {f: f"bus_{f}.patch" for f in GATES if f is not None}
+
+# the product's draw() in a copy of the code; the Layout back as JSON
+DRAW_IN_COPY = """
+import dataclasses, json, sys
+from partivolt import spec as spec_mod
+from partivolt.kit import Kit
+from partivolt.layout.bus import draw
+workdir, lines, length, layer = sys.argv[1], int(sys.argv[2]), float(sys.argv[3]), sys.argv[4]
+layout = draw(Kit(spec_mod.load().kit), workdir, lines=lines, length=length, layer=layer)
+print(json.dumps(dataclasses.asdict(layout), default=str))
+"""
 
 
-def run_gates(kit, root, schematic, gate_of=None, **draw_args):
-    """{fault: {'layout': Future, gate: Future}}: each layout of GATES drawn (draw_args: lines, length,
-    layer, fault_line) and its gates run on it, two at a time. `gate_of(name, layout, folder)` may
-    run a gate itself (default: the sign-off's, LVS against `schematic`)."""
+def draw_patched(fault, copies, workdir, lines, length, layer):
+    """The bus drawn by a copy of the code with tests/faults/bus_<fault>.patch applied (one copy a
+    fault, its Magic run in the copy's own process); its Layout."""
+    copy = patched.copy_with(PATCHES[fault], Path(copies) / fault)
+    got = patched.run_in(copy, DRAW_IN_COPY, workdir, lines, length, layer)
+    paths = {f.name for f in dataclasses.fields(Layout) if f.type is Path}
+    return Layout(**{k: Path(v) if k in paths else v for k, v in got.items()})
+
+
+def run_gates(kit, root, schematic, copies, gate_of=None, lines=4, length=300.0, layer="met1"):
+    """{fault: {'layout': Future, gate: Future}}: each layout of GATES drawn (the clean bus by the
+    work tree's code, each fault by its patched copy under `copies`, a folder outside the repository)
+    and its gates run on it, two at a time. `gate_of(name, layout, folder)` may run a gate itself
+    (default: the sign-off's, LVS against `schematic`)."""
     def gate(name, layout, folder):
         if name == "lvs":
             return so.lvs(kit, layout, folder, reference=schematic)
         return getattr(so, name)(kit, layout, folder)
 
+    def drawn(fault):
+        workdir = root / str(fault) / "draw"
+        if fault is None:
+            return draw(kit, workdir, lines=lines, length=length, layer=layer)
+        return draw_patched(fault, copies, workdir, lines, length, layer)
+
     gate_of = gate_of or gate
     with ThreadPoolExecutor(max_workers=2) as pool:
-        out = {f: {"layout": pool.submit(draw, kit, root / str(f) / "draw", fault=f, **draw_args)} for f in GATES}
+        out = {f: {"layout": pool.submit(drawn, f)} for f in GATES}
         for f, gates in GATES.items():
             try:
                 layout = out[f]["layout"].result()
@@ -55,10 +88,11 @@ def run_gates(kit, root, schematic, gate_of=None, **draw_args):
 
 
 @pytest.fixture(scope="session")
-def runs(kit, spec):
+def runs(kit, spec, tmp_path_factory):
     """{fault: {'layout': Future, gate: Future}} for the clean bus (None) and each fault."""
-    return run_gates(kit, run_dir("layout-tests"), CASE_SCHEMATIC, lines=4, length=float(spec.bus["length"]),
-                     layer="met1")
+    assert spec.bus["lines"] // 2 == spec.bus["victim"], "the patches draw their fault at the middle line"
+    return run_gates(kit, run_dir("layout-tests"), CASE_SCHEMATIC, tmp_path_factory.mktemp("layout-copies"),
+                     lines=4, length=float(spec.bus["length"]), layer="met1")
 
 
 def result(runs, fault, gate):
@@ -86,8 +120,6 @@ def test_met1_rules_from_magic_tech_agree_with_klayout_deck(kit):
 def test_unknown_layer_and_bad_bus_are_refused(kit, tmp_path):
     with pytest.raises(ValueError, match="layer 'poly'"):
         metal_rules(kit, "poly")
-    with pytest.raises(ValueError, match="fault 'bent'"):
-        draw(kit, tmp_path, fault="bent")
     with pytest.raises(ValueError, match="at least 2 lines"):
         draw(kit, tmp_path, lines=1)
 
@@ -166,6 +198,7 @@ def test_clean_bus_klayout_drc_is_zero(runs):
     ("narrow_width", "(met1.1)", "m1.1"),
     ("narrow_gap", "(met1.2)", "m1.2")])
 def test_one_step_under_minimum_fails_both_drcs(kit, runs, fault, magic_rule, klayout_rule):
+    patched.names(PATCHES[fault], f"layout.{fault}.magic_drc", f"layout.{fault}.klayout_drc")
     layout = result(runs, fault, "layout")
     width, spacing = metal_rules(kit, "met1")
     widths, gaps = widths_and_gaps(kit, layout)
@@ -196,6 +229,7 @@ def test_clean_bus_matches_its_schematic(runs):
 
 @pytest.mark.parametrize("fault", ["short", "open"])
 def test_short_and_open_fail_lvs(runs, fault):
+    patched.names(PATCHES[fault], f"layout.{fault}.netgen_lvs")
     matched, report = result(runs, fault, "lvs")
     text = report.read_text()
     final = re.search(r"^Final result: (.*)$", text, re.M)      # Netgen did compare, and said no
@@ -261,6 +295,7 @@ def test_signoff_passes_the_clean_spec_bus(kit, spec):
 
 @pytest.mark.parametrize("fault, gate", [("narrow_width", "magic_drc"), ("short", "netgen_lvs")])
 def test_signoff_of_a_faulty_bus_names_the_failing_gate(kit, runs, fault, gate):
+    patched.names(PATCHES[fault], f"layout.{fault}.signoff")
     with pytest.raises(ToolError, match=rf"^{gate}: ") as error:
         so.check(kit, result(runs, fault, "layout"), run_dir("layout-tests", f"check-{fault}"))
     check_past_limit(f"layout.{fault}.signoff", True, str(error.value).splitlines()[0].split(" (report")[0],

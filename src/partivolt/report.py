@@ -323,19 +323,19 @@ def _short(r, ids):
 
 
 def r_t_section(general, all_rows):
-    """R(T) of the kit's metal resistor: the model against ngspice, and the planted tc cases."""
+    """R(T) of the kit's metal resistor: the model against ngspice, and the tc faults' records."""
     rt = sorted((r for r in general if re.match(r"wire\.r_t\.(min|nom|max)\.", r["id"])), key=lambda r: r["id"])
-    # the clean case is wire.r_t.fault.none; a planted one fault.<name>.wire.r_t.<rc>.<temperature>
-    faults = sorted((r for r in all_rows if r["id"].startswith("wire.r_t.fault.")
-                     or re.match(r"fault\.[^.]+\.wire\.r_t\.", r["id"])), key=lambda r: r["id"])
-    if not rt and not faults:
+    # the clean case is wire.r_t.fault.none; a fault's record is fault.<name>.wire.r_t.<rc>.<temperature>
+    fault_rows = sorted((r for r in all_rows if r["id"].startswith("wire.r_t.fault.")
+                         or re.match(r"fault\.[^.]+\.wire\.r_t\.", r["id"])), key=lambda r: r["id"])
+    if not rt and not fault_rows:
         return []
     out = ["## Metal R(T) against the kit's resistor in ngspice (docs/metal-r.md)", "",
            "| figure | measured | bound | met |", "|---|---|---|---|"]
     out += [f"| {r['id']} | {_cell(r['measured'])} | {_cell(r['bound'])} | {'yes' if r['ok'] else 'NO'} |" for r in rt]
-    out += ["", "Planted in the wire model's resistor (the R(T) the model and the SPEF take), each must fail "
-            "the R(T) figure:", "", "| case | value | bound | caught |", "|---|---|---|---|"]
-    for r in faults:
+    out += ["", "Faults the tests put into the wire model's resistor (the R(T) the model and the SPEF take), "
+            "each has to fail the R(T) figure:", "", "| case | value | bound | caught |", "|---|---|---|---|"]
+    for r in fault_rows:
         caught = "clean (must pass)" if r["kind"] == "figure" else ("yes" if r["ok"] else "NO")
         out.append(f"| {r['id']} | {_cell(r['measured'])} | {_cell(r['bound'])} | {caught} |")
     return out + [""]
@@ -367,8 +367,8 @@ def write(path=None, wall_time=None, spec=None):
         out += ["## Other figures of no one corner", ""] + _rows_table(rest, unmet)
     past = sorted((r for r in rows() if r["kind"] == "past_limit"), key=lambda r: r["id"])
     caught = sum(r["ok"] for r in past)
-    out += ["## Cases just past a limit (each must fail its gate)", "",
-            f"{caught} of {len(past)} caught. Planted faults (in the Liberty text, the pipeline or the "
+    out += ["## Cases just past a limit (each has to fail its gate)", "",
+            f"{caught} of {len(past)} caught. The tests' faults (in the Liberty text, the pipeline or the "
             "extraction) are among them (`fault.*`, `wire.r_t.fault.*`, `*.x2`, `*.half`).", "",
             "<details><summary>every case, with the value that failed it</summary>", "",
             "| case | value that failed it | bound | caught |", "|---|---|---|---|"]

@@ -1,4 +1,4 @@
-"""reports/cells.md: the cell set's devices, figures and planted faults, from the figures record.
+"""reports/cells.md: the cell set's devices, figures and the tests' faults, from the figures record.
 
 Three parts, each read from the figures record a test session writes (partivolt.unmet.record) and
 from cells.toml (partivolt.char.cells):
@@ -10,7 +10,7 @@ from cells.toml (partivolt.char.cells):
   `lvtref`, the median lvt / standard-Vt twin, for lvt cells) and the timing
   sense; per cell the function and the pin capacitance of each pin; one small plot of the held-out
   errors a cell; then one row a corner for the sampled cells at the other corners;
-- every planted fault (past_limit rows `fault.<fault name>.<figure id>`), grouped by fault name,
+- every fault record (past_limit rows `fault.<fault name>.<figure id>`), grouped by fault name,
   with the figure that caught it, its value and its bound.
 
 A figure on the unmet list (unmet.toml) is marked so; one not met and not on the list is marked
@@ -185,21 +185,21 @@ TEXT_FAULT = "liberty_text_"   # a fault written into a finished Liberty: it tes
 
 
 def fault_section(all_rows):
-    """Every planted fault (past_limit 'fault.<name>.<figure id>'), grouped by fault name: those
-    planted in the pipeline first, then the edits of a finished Liberty (names liberty_text_*)."""
-    faults = sorted((r for r in all_rows if r["kind"] == "past_limit" and r["id"].startswith("fault.")),
-                    key=lambda r: r["id"])
-    out = ["## Planted faults", ""]
-    if not faults:
-        return out + ["The record holds no planted fault (`fault.*`).", ""]
+    """Every fault record (past_limit 'fault.<name>.<figure id>'), grouped by fault name: the faults
+    put in the pipeline first, then the edits of a finished Liberty (names liberty_text_*)."""
+    fault_rows = sorted((r for r in all_rows if r["kind"] == "past_limit" and r["id"].startswith("fault.")),
+                        key=lambda r: r["id"])
+    out = ["## Test faults", ""]
+    if not fault_rows:
+        return out + ["The record holds no fault (`fault.*`).", ""]
     by_name = defaultdict(list)
-    for r in faults:
+    for r in fault_rows:
         _, name, fid = r["id"].split(".", 2)
         by_name[name].append((fid, r))
     caught = sum(all(r["ok"] for _, r in v) for v in by_name.values())
     out += [f"{caught} of {len(by_name)} faults caught (every figure recorded for it outside its bound); "
             "the figure is the one that caught it, the value what it measured with the fault.", ""]
-    for title, text in (("Planted where the fault would arise (a netlist, the characteriser, the WR-TP "
+    for title, text in (("Faults put where they would arise (a netlist, the characteriser, the WR-TP "
                          "update, the wire model, a writer) and run through the pipeline:", False),
                         ("Edits of a finished Liberty: they test the comparators, not the pipeline:", True)):
         names = [n for n in by_name if n.startswith(TEXT_FAULT) == text]
@@ -233,7 +233,7 @@ def write(path=None, spec=None):
             general[fid] = r
     default = spec.default_corner
     ids = per_corner.get(default, {})
-    out = ["# The cell set: devices, figures at the default corner, planted faults", "",
+    out = ["# The cell set: devices, figures at the default corner, test faults", "",
            "Written by `partivolt report` from the figures record of the last test session ("
            f"{session_commit(last_record())}) and from "
            "`cells.toml`. Figure ids at a corner are `<corner>/<figure>`; the unmet list is `unmet.toml`. "

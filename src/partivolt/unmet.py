@@ -104,6 +104,6 @@ def check_figure(fid, ok, measured, bound, values=()):
 
 
 def check_past_limit(fid, caught, measured, bound):
-    """Assert that a case just past a limit was caught (it must fail its gate)."""
+    """Assert that a case just past a limit was caught (it has to fail its gate)."""
     record(fid, caught, measured, bound, kind="past_limit")
     assert caught, f"{fid}: the case just past the limit was not caught ({measured}, bound {bound})"

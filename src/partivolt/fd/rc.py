@@ -11,8 +11,8 @@ cut into N equal resistors, each the kit's body expression / N; segment k carrie
 instances at its two ends with multiplicity m / N. N = 1 is the kit's subcircuit (the body's voltage
 coefficient reads v(t1, t2) over the whole body, as in the kit). So the heads and the end
 allowances of the cap (the kit's l + 2.08 um) appear once, as in one resistor of the whole length;
-a chain of N kit instances of length L / N (`chained_subckt`) would repeat them N times, which is
-why it is not the line (it does not converge in N; tests/test_fd_rc.py plants it).
+a chain of N kit instances of length L / N would repeat them N times, which is why it is not the
+line (it does not converge in N; docs/fd-rc.md).
 
     Z(f) = v(near) / I,   1 A AC into the near end, far end open, substrate terminal at ground
     N: doubled from START_SEGMENTS until max_f |Z_2N - Z_N| / |Z_N| < 1e-3 over the band,
@@ -194,16 +194,6 @@ def segmented_subckt(sub, n, name):
     return "\n".join(out) + "\n"
 
 
-def chained_subckt(sub, n, name):
-    """n instances of the kit's device of length l / n in series: not the line (module docstring)."""
-    r0, r1, bulk = sub.ports[:3]
-    nodes = [r0] + [f"pv_c{k}" for k in range(1, n)] + [r1]
-    lines = [f".subckt {name} {r0} {r1} {bulk} w=1 l=1",
-             f"* {n} instances of {sub.name}, each l / {n} (partivolt.fd.rc: a planted case)"]
-    lines += [f"x{k + 1} {nodes[k]} {nodes[k + 1]} {bulk} {sub.name} w={{w}} l={{l / {n}}}" for k in range(n)]
-    return "\n".join(lines + [f".ends {name}"]) + "\n"
-
-
 # --- ngspice runs ---------------------------------------------------------------------------
 
 @dataclass(frozen=True)
@@ -227,16 +217,15 @@ def _write_section(kit, folder):
     return kit.write_section(SECTION, folder / "kit_section.spice")
 
 
-def kit_reference(kit, workdir, width_um=WIDTH_UM, length_um=LENGTH_UM, unit=""):
-    """Run rc_kit.sp in `workdir`. `unit` is appended to the lengths written (a planted case writes
-    'u', i.e. the length in metres, as it would be read if the kit's scale applied to it)."""
+def kit_reference(kit, workdir, width_um=WIDTH_UM, length_um=LENGTH_UM):
+    """Run rc_kit.sp in `workdir`: the lengths written as bare numbers in um (rc_kit.sp says why)."""
     workdir = Path(workdir)
     written = _write_section(kit, workdir)
     sub = kit_subckt(kit)
     temp = _card_tnom(sub)
     deck = workdir / "rc_kit.sp"
     deck.write_text(render(DECKS / "rc_kit.sp", device=DEVICE, width=f"{width_um:g}",
-                           length=f"{length_um:g}{unit}", length2=f"{2 * length_um:g}{unit}",
+                           length=f"{length_um:g}", length2=f"{2 * length_um:g}",
                            section=SECTION, kit_section=written.name, temp=temp, amps=PROBE_AMPS,
                            rop=ROP, f_c=F_CAP))
     res = run(deck)
@@ -275,27 +264,25 @@ class LineTable:
     z: np.ndarray            # ohm, complex
     r_dc: float              # ohm, the line's DC resistance (far end at ground)
     segments: int
-    kind: str                # 'segmented' (the line) or 'chained' (planted)
     move: float = float("nan")       # by converged: the last doubling's max |dZ| / |Z| in the band
     history: tuple = ()              # by converged: (segments, move) of each table
 
 
-def line_table(kit, f_hz, n, workdir, kind="segmented", width_um=WIDTH_UM, length_um=LENGTH_UM):
+def line_table(kit, f_hz, n, workdir, width_um=WIDTH_UM, length_um=LENGTH_UM):
     """Z(f) and R_dc of the kit's line as n segments (rc_line.sp in its own folder under workdir)."""
-    folder = Path(workdir) / f"{kind}_{n}"
+    folder = Path(workdir) / f"segmented_{n}"
     written = _write_section(kit, folder)
     sub = kit_subckt(kit)
-    name = f"pv_xhigh_po_{kind}{n}"
-    text = (segmented_subckt if kind == "segmented" else chained_subckt)(sub, n, name)
-    (folder / f"{name}.sub").write_text(text)
+    name = f"pv_xhigh_po_segmented{n}"
+    (folder / f"{name}.sub").write_text(segmented_subckt(sub, n, name))
     deck = folder / "rc_line.sp"
     f_hz = np.asarray(f_hz, float)
     deck.write_text(render(DECKS / "rc_line.sp", device=DEVICE, width=f"{width_um:g}", length=f"{length_um:g}",
-                           subckt=name, kind=f"{kind}, {n} segments", sub=f"{name}.sub", section=SECTION,
+                           subckt=name, segments=n, sub=f"{name}.sub", section=SECTION,
                            kit_section=written.name, temp=_card_tnom(sub), amps=PROBE_AMPS, rop=ROP,
                            points=len(f_hz), freqs=_freq_list(f_hz)))
     res = run(deck)
-    return LineTable(f=f_hz, z=_without_rop(_ac_table(res, f_hz)), r_dc=res.measure("rdc"), segments=n, kind=kind)
+    return LineTable(f=f_hz, z=_without_rop(_ac_table(res, f_hz)), r_dc=res.measure("rdc"), segments=n)
 
 
 def relative_move(a, b):
@@ -303,21 +290,20 @@ def relative_move(a, b):
     return float(np.max(np.abs(b.z - a.z) / np.abs(a.z)))
 
 
-def converged(kit, f_hz, workdir, kind="segmented", start=START_SEGMENTS, max_doublings=MAX_DOUBLINGS,
-              tol=N_TOL):
+def converged(kit, f_hz, workdir, start=START_SEGMENTS, max_doublings=MAX_DOUBLINGS, tol=N_TOL):
     """line_table with the segments doubled from `start` until Z moves < tol over f_hz; the finer
     table, or PartivoltError after max_doublings doublings."""
-    prev = line_table(kit, f_hz, start, workdir, kind)
+    prev = line_table(kit, f_hz, start, workdir)
     history = [(start, float("nan"))]
     move = float("nan")
     for _ in range(max_doublings):
-        cur = line_table(kit, f_hz, 2 * prev.segments, workdir, kind)
+        cur = line_table(kit, f_hz, 2 * prev.segments, workdir)
         move = relative_move(prev, cur)
         history.append((cur.segments, move))
         if move < tol:
-            return LineTable(cur.f, cur.z, cur.r_dc, cur.segments, kind, move, tuple(history))
+            return LineTable(cur.f, cur.z, cur.r_dc, cur.segments, move, tuple(history))
         prev = cur
-    raise PartivoltError(f"the {kind} RC line: Z still moves {move:.3g} > {tol:g} after {max_doublings} "
+    raise PartivoltError(f"the segmented RC line: Z still moves {move:.3g} > {tol:g} after {max_doublings} "
                          f"doublings of the segments ({prev.segments} segments)")
 
 

@@ -1,20 +1,12 @@
-"""Draw an N-line metal bus at the kit's minimum width and spacing (bus.tcl, batch Magic).
-
-Faults, each one manufacturing-grid step past a limit or a wiring error, for the gates'
-must-fail cases, at an inner line f (FAULT_LINE = 2 unless given): 'narrow_width' (line f one
-step under minimum width), 'narrow_gap' (the gap between lines f-1 and f one step under minimum
-spacing), 'short' (a bridge between lines f-1 and f), 'open' (line f cut).
-"""
+"""Draw an N-line metal bus at the kit's minimum width and spacing (bus.tcl, batch Magic)."""
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import tools
 from .rules import manufacturing_grid, metal_rules
 
-FAULTS = ("narrow_width", "narrow_gap", "short", "open")
-FAULT_LINE = 2          # 1-based: an inner line, the spec's victim, has a neighbour each side
 MARKER_LENGTH = 0.5     # um of rmetalN in the middle of each wire: a device for LVS to compare
-MIN_LENGTH = 10.0       # um: room for end labels, marker (L/2), cut (L/4) and bridge (3L/4) apart
+MIN_LENGTH = 10.0       # um: room for the end labels and the marker (L/2) apart
 
 
 @dataclass(frozen=True)
@@ -29,7 +21,6 @@ class Layout:
     layer: str
     width: float
     spacing: float
-    fault: str | None
     marker_length: float
 
     @property
@@ -37,7 +28,7 @@ class Layout:
         return self.plain_mag.stem
 
 
-def draw(kit, workdir, lines=4, length=300.0, layer="met1", fault=None, fault_line=FAULT_LINE):
+def draw(kit, workdir, lines=4, length=300.0, layer="met1"):
     """Draw the bus in `workdir` with Magic; returns its Layout.
 
     Parameters
@@ -47,15 +38,9 @@ def draw(kit, workdir, lines=4, length=300.0, layer="met1", fault=None, fault_li
     lines : int, at least 2
     length : float, um, at least MIN_LENGTH
     layer : 'met1' .. 'met5'
-    fault : None or one of FAULTS
-    fault_line : int, the 1-based inner line the fault is drawn at (a short bridges it to the line below)
     """
-    if fault is not None and fault not in FAULTS:
-        raise ValueError(f"fault '{fault}' is not one of {', '.join(FAULTS)}")
     if int(lines) != lines or lines < 2:
         raise ValueError(f"a bus has at least 2 lines, not {lines}")
-    if fault is not None and not 2 <= fault_line <= lines - 1:
-        raise ValueError(f"fault line {fault_line} is not an inner line of 2..{lines - 1}")
     if not length >= MIN_LENGTH:
         raise ValueError(f"bus length {length} um is under {MIN_LENGTH} um")
     width, spacing = metal_rules(kit, layer)
@@ -64,10 +49,9 @@ def draw(kit, workdir, lines=4, length=300.0, layer="met1", fault=None, fault_li
     cell = f"bus{lines}"
     params = dict(bus_cell=cell, bus_lines=int(lines), bus_width=width, bus_spacing=spacing,
                   bus_length=float(length), bus_grid=grid, bus_metal=f"metal{n}",
-                  bus_marker=f"rmetal{n}", bus_marker_length=MARKER_LENGTH,
-                  bus_fault=fault or "none", bus_fault_line=int(fault_line), bus_delta=grid)
+                  bus_marker=f"rmetal{n}", bus_marker_length=MARKER_LENGTH)
     mag, plain, gds = tools.magic("magic_draw", kit, "bus.tcl", workdir,
                                   [f"{cell}.mag", f"{cell}_plain.mag", f"{cell}.gds"], params)
     return Layout(cell=cell, mag=mag, gds=gds, plain_mag=plain, lines=int(lines),
                   length=round(round(float(length) / grid) * grid, 6), layer=layer, width=width,
-                  spacing=spacing, fault=fault, marker_length=MARKER_LENGTH)
+                  spacing=spacing, marker_length=MARKER_LENGTH)

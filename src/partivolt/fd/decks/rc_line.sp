@@ -1,5 +1,5 @@
 * Partivolt: driving-point impedance Z(f) of the kit's {{device}}, W = {{width}} um,
-* L = {{length}} um, as {{subckt}} ({{kind}}; partivolt.fd.rc, docs/fd-rc.md).
+* L = {{length}} um, as {{subckt}} ({{segments}} pi-sections; partivolt.fd.rc, docs/fd-rc.md).
 * X1: 1 A AC into the near end, far end open, substrate terminal at ground: v(near) = Z in ohm.
 *     Rop gives the open line the DC path an operating point needs; Z || Rop is what ngspice
 *     sees, and partivolt.fd.rc takes Rop out exactly (1 / Z = 1 / v - 1 / Rop).

@@ -26,10 +26,11 @@ N pi-sections: the `.param` block, the heads and the model cards as the kit writ
 cut into N resistors, each the kit's body expression / N; each segment carrying the kit's two cap
 instances, with multiplicity m / N, at its two ends. N = 1 is the kit's subcircuit.
 
-Not a chain of N kit instances of length L / N (`rc.chained_subckt`): each instance has its own two
-heads and its cap's end allowance (the kit's `l + 2.08`), so such a chain is N resistors in series,
-not the line, and its C grows with N (+3.1 % at 16 instances) and Z never settles (moves 3.9 % from
-16 to 32). The tests plant it.
+Not a chain of N kit instances of length L / N: each instance has its own two heads and its cap's
+end allowance (the kit's `l + 2.08`), so such a chain is N resistors in series, not the line, and
+its C grows with N (+3.1 % at 16 instances) and Z never settles (moves 3.9 % from 16 to 32). The
+tests plant it as a patch, `tests/faults/fd_rc_chained.patch` (`rc.segmented_subckt` writing the
+chain), applied to a copy of the code and run there in a fresh process (`tests/patched.py`).
 
 W = 0.69 um (one of the kit's fixed widths, its `_0p69` device), L = 1000 um, temp = tnom = 25 C (the
 tnom of the subcircuit's own resistor cards, read from them). Substrate terminal at ground.
@@ -38,8 +39,10 @@ tnom of the subcircuit's own resistor cards, read from them). Substrate terminal
 not to subcircuit parameters, and every element inside this subcircuit is an explicit value
 (`r = {...}`, `c = {l*w*...}`), so w and l are bare numbers in um, as the kit's own fixed-width
 wrappers (`w=0.69`) and its test decks (`l=10`) write them. Checked: R(2 L) / (2 R(L)) - 1 = 4.1e-7
-(the length-independent terms, bound 1e-3); written in metres (`l=1000u`) ngspice refuses the deck,
-since the kit's formulas take log(leff / w) with leff = l - 0.0592 < 0.
+(the length-independent terms, bound 1e-3); written in metres (`l=1000u`,
+`tests/faults/fd_rc_length_in_metres.patch` on a copy of the code) ngspice refuses the deck, since
+the kit's formulas take log(leff / w) with leff = l - 0.0592 < 0: that case is caught by the
+refusal, not by a value of the check outside its bound (the check has no value then).
 
 **Decks.** `rc_kit.sp`, the independent reference: one kit resistor of the whole length, far end
 and sub at ground, 1 nA DC (3 mV across it, where the voltage coefficients are far below 1e-12):
@@ -67,6 +70,11 @@ until max |Z_2N - Z_N| / |Z_N| < 0.1 %, at most 8 doublings: moves 3.7 %, 0.92 %
 | elements_positive | | | ok | same: C3 < 0 |
 | passive, 74.9 Hz .. 749 MHz | Re Z >= 0 | | min 83 kohm at 749 MHz | R_inf lowered by 1.01 x that: -831 ohm |
 | subcircuit read back (ngspice, 3 points) | the table's Z | 1e-2 | 6.75e-4 (the fit's own error; ngspice vs net.z 3e-12) | last section left out: 0.39 |
+
+Every value of this table (the chain's and the metres case's from their patches on a copy of the
+code) came out the same, to the digits shown, from `PARTIVOLT_JOBS=2 .venv/bin/python -m pytest
+tests/test_layout.py tests/test_fd_rc.py` on the issue 32 change that made those two cases patches
+(on 0202ddc).
 
 Also seen: Re Z at 749 Hz is R / 3 (0.33333), the open distributed line's value.
 

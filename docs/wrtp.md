@@ -258,7 +258,8 @@ The spec's `[buses.bus12]` (12 lines of met1, 300 um, 10 sections, victim line 6
 default corner: `Spec.with_bus("bus12")` gives a spec whose `[bus]` is that table, so drawing,
 sign-off, the wire model, the case files (`tests/cases/bus12_met1_tt_025C_1v80.toml` and `.sp`,
 `bus12_met1_lvs.spice`), the patterns and WR-TP run unchanged (tests/test_bus12.py). The layout
-faults are drawn at the victim line. The pattern `alternating` switches every line: those at odd
+faults (the patches `tests/faults/bus_*.patch` to the drawing script, each applied to a copy of the
+code) are drawn at the middle line, lines / 2 rounded down, which is the victim line. The pattern `alternating` switches every line: those at odd
 distance from the victim opposite to it, those at even distance with it.
 
 Measured at tt_025C_1v80 (split current, tolerance 1 mV):
