@@ -268,6 +268,11 @@ def corner_section(corner, figs, unmet, spec, general=()):
                        f"(median \\|error\\| {np.median(np.abs(kit)):.2f} %) | {_worst(kit):+.2f} % | "
                        f"[{p.name}](corners/{p.name}) |")
         out += [""] + arc_table(ids, unmet)
+        left = {k: r for k, r in ids.items() if k.startswith("left_out.")}
+        if left:
+            out += ["", "Left out of the libraries written at this corner (the judge: their figures missed; "
+                    "not in the tables above, each on the unmet list):", ""]
+            out += [f"- `{k}`: {r['measured']}" for k, r in sorted(left.items())]
         out += _gate_line(ids, "kitfloor_heldout", "the kit's floor tables against held-out simulations "
                           "(5 % or 2 ps)", unmet)
         out += _gate_line(ids, "pincap", "pin capacitance against AC (10 %)", unmet)

@@ -1,17 +1,17 @@
 # Six named corners: the bus, its SPEF and the cells' Liberty at every corner
 
-Written by `partivolt report` from the figures record of the last test session (`pytest -q -p no:cacheprovider -ra --durations=40 tests` at commit b7d744b). Ids are `<corner>/<figure>`; the unmet list is `unmet.toml`.
+Written by `partivolt report` from the figures record of the last test session (`pytest -ra --durations=60 -p no:cacheprovider` at commit 69fa3e6). Ids are `<corner>/<figure>`; the unmet list is `unmet.toml`.
 
 ## Summary
 
 | corner | RC | worst held-out (of allowance) | worst kit median | WR-TP sweeps (single / opposite) | path max | path min |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | nom | INV_X4.A->Y.cell_fall: -4.31 % (-1.54 ps of 35.81 ps), 0.77 of the allowance | INV_X1.A->Y.rise_transition: 20.37 % | 6 / 6 | - | - |
-| tt_100C_1v80 | nom | INV_X1.A->Y.cell_fall: -2.25 % (-8.83 ps of 392.58 ps), 0.45 of the allowance | INV_X1.A->Y.rise_transition: 20.38 % | 6 / 6 | - | - |
-| ss_n40C_1v60 | max | NAND2_X1.A->Y.rise_transition: +2.83 % (+1.39 ps of 49.03 ps), 0.57 of the allowance | BUF_X1.A->X.cell_fall: 23.57 % | 5 / 6 | - | - |
-| ss_100C_1v60 | max | INV_X1.A->Y.cell_fall: -2.78 % (-8.10 ps of 291.89 ps), 0.56 of the allowance | BUF_X1.A->X.cell_fall: 28.62 % | 6 / 6 | - | - |
-| ff_n40C_1v95 | min | INV_X4.A->Y.cell_fall: -3.26 % (-3.36 ps of 102.90 ps), 0.65 of the allowance | INV_X1.A->Y.rise_transition: 27.64 % | 6 / 7 | - | - |
-| ff_100C_1v95 | min | INV_X1.A->Y.cell_fall: -3.39 % (-4.20 ps of 123.79 ps), 0.68 of the allowance | INV_X1.A->Y.rise_transition: 25.56 % | 6 / 6 | - | - |
+| tt_025C_1v80 | nom | NOR2_X1_LVT.B->Y.cell_fall: -4.71 % (-6.02 ps of 127.69 ps), 0.94 of the allowance | INV_X1.A->Y.rise_transition: 20.37 % | 6 / 6 | - | - |
+| tt_100C_1v80 | nom | INV_X4.A->Y.cell_fall: -3.66 % (-6.40 ps of 174.81 ps), 0.73 of the allowance | INV_X1.A->Y.rise_transition: 20.38 % | 6 / 6 | - | - |
+| ss_n40C_1v60 | max | INV_X4.A->Y.rise_transition: +3.24 % (+8.99 ps of 277.39 ps), 0.65 of the allowance | BUF_X1.A->X.cell_fall: 23.57 % | 5 / 6 | - | - |
+| ss_100C_1v60 | max | INV_X1.A->Y.cell_fall: -3.25 % (-8.34 ps of 257.10 ps), 0.65 of the allowance | INV_X1.A->Y.cell_fall: 24.92 % | 6 / 6 | - | - |
+| ff_n40C_1v95 | min | INV_X1.A->Y.cell_fall: -4.95 % (-4.87 ps of 98.45 ps), 0.99 of the allowance | NAND2_X1.B->Y.rise_transition: 23.19 % | 6 / 7 | - | - |
+| ff_100C_1v95 | min | INV_X1.A->Y.cell_fall: -4.17 % (-4.97 ps of 119.17 ps), 0.83 of the allowance | NAND2_X1.B->Y.rise_transition: 21.82 % | 6 / 6 | - | - |
 
 ## tt_025C_1v80 (nominal): section tt, 1.8 V, 25 C, RC corner nom
 
@@ -54,67 +54,67 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_tt_025C_1v80.toml`): R at
 
 | errors (signed, %) | points | median | worst | histogram |
 |---|---|---|---|---|
-| held-out (every arc and table) | 560 | -0.02 % | -13.63 % | [tt_025C_1v80-heldout.png](corners/tt_025C_1v80-heldout.png) |
+| held-out (every arc and table) | 4592 | -0.26 % | -203.12 % | [tt_025C_1v80-heldout.png](corners/tt_025C_1v80-heldout.png) |
 | against the kit's tables | 2520 | -1.07 % (median \|error\| 8.15 %) | -257.72 % | [tt_025C_1v80-kitref.png](corners/tt_025C_1v80-kitref.png) |
 
 | arc | entry | worst held-out (5 % or 2 ps) | median against the kit (25 %) | kit floor: its netlist (signed) | kit floor: its layout (signed) |
 |---|---|---|---|---|---|
-| BUF_X1.A->X | cell_fall | -1.60 % (-2.01 ps of 125.73 ps), 0.32 of the allowance | 16.17 % | 7.24 % (-7.24 %) | 11.72 % (+11.72 %) |
-| BUF_X1.A->X | cell_rise | -1.45 % (-1.32 ps of 90.71 ps), 0.29 of the allowance | 11.81 % | 13.81 % (-13.17 %) | 10.93 % (+10.93 %) |
-| BUF_X1.A->X | fall_transition | +0.56 % (+1.00 ps of 179.63 ps), 0.11 of the allowance | 7.18 % | 14.62 % (-14.62 %) | 2.14 % (+2.14 %) |
-| BUF_X1.A->X | rise_transition | +0.66 % (+0.22 ps of 34.14 ps), 0.11 of the allowance | 13.32 % | 11.43 % (+1.75 %) | 15.85 % (+15.85 %) |
-| BUF_X1_LVT.A->X | cell_fall | -0.63 % (-1.42 ps of 226.90 ps), 0.13 of the allowance | - | - | - |
-| BUF_X1_LVT.A->X | cell_rise | -0.79 % (-0.44 ps of 55.16 ps), 0.16 of the allowance | - | - | - |
-| BUF_X1_LVT.A->X | fall_transition | -0.32 % (-0.15 ps of 47.49 ps), 0.06 of the allowance | - | - | - |
-| BUF_X1_LVT.A->X | rise_transition | -0.72 % (-0.31 ps of 42.52 ps), 0.14 of the allowance | - | - | - |
-| INV_X1.A->Y | cell_fall | -2.92 % (-4.26 ps of 145.70 ps), 0.58 of the allowance | 10.20 % | 13.87 % (-13.87 %) | 3.66 % (-3.66 %) |
-| INV_X1.A->Y | cell_rise | -2.45 % (-6.26 ps of 255.65 ps), 0.49 of the allowance | 8.69 % | 19.12 % (+19.12 %) | 26.56 % (+26.56 %) (no (unmet list)) |
-| INV_X1.A->Y | fall_transition | -1.90 % (-2.40 ps of 126.13 ps), 0.38 of the allowance | 4.59 % | 7.24 % (-7.24 %) | 3.52 % (+1.46 %) |
-| INV_X1.A->Y | rise_transition | -1.70 % (-0.70 ps of 41.34 ps), 0.34 of the allowance | 20.37 % | 9.71 % (+4.35 %) | 14.87 % (+14.87 %) |
-| INV_X1_LVT.A->Y | cell_fall | -2.11 % (-2.85 ps of 135.13 ps), 0.42 of the allowance | - | - | - |
-| INV_X1_LVT.A->Y | cell_rise | -1.04 % (-1.03 ps of 99.10 ps), 0.21 of the allowance | - | - | - |
-| INV_X1_LVT.A->Y | fall_transition | +1.05 % (+1.14 ps of 109.11 ps), 0.21 of the allowance | - | - | - |
-| INV_X1_LVT.A->Y | rise_transition | -1.51 % (-1.35 ps of 89.17 ps), 0.30 of the allowance | - | - | - |
-| INV_X4.A->Y | cell_fall | -4.31 % (-1.54 ps of 35.81 ps), 0.77 of the allowance | 8.51 % | 7.35 % (-7.01 %) | 5.27 % (+1.53 %) |
-| INV_X4.A->Y | cell_rise | -1.41 % (-1.53 ps of 108.53 ps), 0.28 of the allowance | 11.38 % | 3.58 % (-0.54 %) | 2.64 % (+2.64 %) |
-| INV_X4.A->Y | fall_transition | +2.11 % (+0.82 ps of 38.99 ps), 0.41 of the allowance | 6.12 % | 9.14 % (-9.14 %) | 3.41 % (-2.29 %) |
-| INV_X4.A->Y | rise_transition | -1.45 % (-1.34 ps of 92.73 ps), 0.29 of the allowance | 4.69 % | 4.15 % (-4.15 %) | 1.62 % (+0.83 %) |
-| INV_X4_LVT.A->Y | cell_fall | -4.19 % (-1.46 ps of 34.88 ps), 0.73 of the allowance | - | - | - |
-| INV_X4_LVT.A->Y | cell_rise | -0.81 % (-5.74 ps of 709.29 ps), 0.16 of the allowance | - | - | - |
-| INV_X4_LVT.A->Y | fall_transition | +2.36 % (+5.61 ps of 237.76 ps), 0.47 of the allowance | - | - | - |
-| INV_X4_LVT.A->Y | rise_transition | +1.45 % (+2.09 ps of 144.41 ps), 0.29 of the allowance | - | - | - |
-| NAND2_X1.A->Y | cell_fall | -2.14 % (-6.32 ps of 295.74 ps), 0.43 of the allowance | 4.53 % | 5.61 % (-4.49 %) | 6.48 % (+6.28 %) |
-| NAND2_X1.A->Y | cell_rise | -1.82 % (-0.94 ps of 51.73 ps), 0.36 of the allowance | 9.80 % | 10.44 % (+10.23 %) | 18.26 % (+18.26 %) |
-| NAND2_X1.A->Y | fall_transition | +1.46 % (+0.89 ps of 60.64 ps), 0.29 of the allowance | 2.31 % | 3.91 % (-1.16 %) | 7.72 % (+7.72 %) |
-| NAND2_X1.A->Y | rise_transition | -1.61 % (-0.62 ps of 38.18 ps), 0.31 of the allowance | 14.71 % | 7.26 % (+1.63 %) | 11.84 % (+11.84 %) |
-| NAND2_X1.B->Y | cell_fall | -2.07 % (-1.52 ps of 73.49 ps), 0.41 of the allowance | 4.29 % | 6.68 % (-6.68 %) | 4.42 % (+4.21 %) |
-| NAND2_X1.B->Y | cell_rise | -1.74 % (-1.19 ps of 68.40 ps), 0.35 of the allowance | 8.03 % | 10.02 % (+9.92 %) | 18.22 % (+18.22 %) |
-| NAND2_X1.B->Y | fall_transition | -0.78 % (-0.51 ps of 65.83 ps), 0.16 of the allowance | 2.09 % | 4.01 % (-2.15 %) | 6.55 % (+6.55 %) |
-| NAND2_X1.B->Y | rise_transition | -1.56 % (-1.61 ps of 103.01 ps), 0.31 of the allowance | 15.61 % | 7.02 % (+2.03 %) | 13.55 % (+13.55 %) |
-| NAND2_X1_LVT.A->Y | cell_fall | -2.71 % (-4.86 ps of 179.44 ps), 0.54 of the allowance | - | - | - |
-| NAND2_X1_LVT.A->Y | cell_rise | -2.16 % (-6.13 ps of 283.46 ps), 0.43 of the allowance | - | - | - |
-| NAND2_X1_LVT.A->Y | fall_transition | +1.74 % (+5.06 ps of 289.95 ps), 0.35 of the allowance | - | - | - |
-| NAND2_X1_LVT.A->Y | rise_transition | -3.29 % (-1.80 ps of 54.74 ps), 0.66 of the allowance | - | - | - |
-| NAND2_X1_LVT.B->Y | cell_fall | -2.57 % (-4.14 ps of 161.34 ps), 0.51 of the allowance | - | - | - |
-| NAND2_X1_LVT.B->Y | cell_rise | -1.97 % (-5.83 ps of 295.14 ps), 0.39 of the allowance | - | - | - |
-| NAND2_X1_LVT.B->Y | fall_transition | +1.12 % (+3.24 ps of 288.05 ps), 0.22 of the allowance | - | - | - |
-| NAND2_X1_LVT.B->Y | rise_transition | -1.64 % (-3.33 ps of 202.80 ps), 0.33 of the allowance | - | - | - |
-| NOR2_X1.A->Y | cell_fall | -2.41 % (-2.92 ps of 120.83 ps), 0.48 of the allowance | 8.17 % | 9.72 % (-9.72 %) | 1.60 % (-0.54 %) |
-| NOR2_X1.A->Y | cell_rise | -1.13 % (-2.92 ps of 259.53 ps), 0.23 of the allowance | 10.44 % | 10.99 % (+10.17 %) | 18.96 % (+18.96 %) |
-| NOR2_X1.A->Y | fall_transition | -1.40 % (-1.55 ps of 110.59 ps), 0.28 of the allowance | 2.13 % | 6.31 % (-6.31 %) | 1.63 % (+0.36 %) |
-| NOR2_X1.A->Y | rise_transition | +1.38 % (+0.65 ps of 46.94 ps), 0.28 of the allowance | 19.05 % | 9.39 % (+5.61 %) | 23.62 % (+23.62 %) |
-| NOR2_X1.B->Y | cell_fall | -2.62 % (-2.82 ps of 107.94 ps), 0.52 of the allowance | 6.28 % | 9.74 % (-9.74 %) | 1.83 % (+0.06 %) |
-| NOR2_X1.B->Y | cell_rise | -1.78 % (-4.83 ps of 272.12 ps), 0.36 of the allowance | 9.19 % | 12.23 % (+11.71 %) | 22.72 % (+22.72 %) |
-| NOR2_X1.B->Y | fall_transition | -1.33 % (-1.43 ps of 108.01 ps), 0.27 of the allowance | 1.99 % | 5.25 % (-5.25 %) | 2.54 % (+2.02 %) |
-| NOR2_X1.B->Y | rise_transition | +1.58 % (+0.77 ps of 48.67 ps), 0.32 of the allowance | 18.06 % | 10.83 % (+4.78 %) | 21.48 % (+21.48 %) |
-| NOR2_X1_LVT.A->Y | cell_fall | -4.44 % (-1.25 ps of 28.16 ps), 0.63 of the allowance | - | - | - |
-| NOR2_X1_LVT.A->Y | cell_rise | -0.51 % (-2.92 ps of 570.47 ps), 0.10 of the allowance | - | - | - |
-| NOR2_X1_LVT.A->Y | fall_transition | +1.94 % (+3.99 ps of 205.12 ps), 0.39 of the allowance | - | - | - |
-| NOR2_X1_LVT.A->Y | rise_transition | +0.60 % (+5.10 ps of 849.75 ps), 0.12 of the allowance | - | - | - |
-| NOR2_X1_LVT.B->Y | cell_fall | -2.95 % (-7.38 ps of 250.06 ps), 0.59 of the allowance | - | - | - |
-| NOR2_X1_LVT.B->Y | cell_rise | -0.93 % (-0.90 ps of 96.64 ps), 0.19 of the allowance | - | - | - |
-| NOR2_X1_LVT.B->Y | fall_transition | +2.04 % (+4.04 ps of 198.17 ps), 0.41 of the allowance | - | - | - |
-| NOR2_X1_LVT.B->Y | rise_transition | +0.96 % (+8.18 ps of 848.36 ps), 0.19 of the allowance | - | - | - |
+| BUF_X1.A->X | cell_fall | -1.60 % (-2.00 ps of 124.87 ps), 0.32 of the allowance | 16.17 % | 7.24 % (-7.24 %) | 11.72 % (+11.72 %) |
+| BUF_X1.A->X | cell_rise | -2.06 % (-2.00 ps of 97.13 ps), 0.41 of the allowance | 11.81 % | 13.81 % (-13.17 %) | 10.93 % (+10.93 %) |
+| BUF_X1.A->X | fall_transition | -1.64 % (-0.48 ps of 29.15 ps), 0.24 of the allowance | 7.18 % | 14.62 % (-14.62 %) | 2.14 % (+2.14 %) |
+| BUF_X1.A->X | rise_transition | +0.64 % (+0.32 ps of 49.46 ps), 0.13 of the allowance | 13.32 % | 11.43 % (+1.75 %) | 15.85 % (+15.85 %) |
+| BUF_X1_LVT.A->X | cell_fall | -1.39 % (-1.47 ps of 105.77 ps), 0.28 of the allowance | - | - | - |
+| BUF_X1_LVT.A->X | cell_rise | -2.33 % (-1.63 ps of 69.77 ps), 0.47 of the allowance | - | - | - |
+| BUF_X1_LVT.A->X | fall_transition | -2.69 % (-0.52 ps of 19.28 ps), 0.26 of the allowance | - | - | - |
+| BUF_X1_LVT.A->X | rise_transition | -1.38 % (-0.50 ps of 36.39 ps), 0.25 of the allowance | - | - | - |
+| INV_X1.A->Y | cell_fall | -3.94 % (-1.83 ps of 46.46 ps), 0.79 of the allowance | 10.20 % | 13.87 % (-13.87 %) | 3.66 % (-3.66 %) |
+| INV_X1.A->Y | cell_rise | -3.24 % (-9.81 ps of 302.51 ps), 0.65 of the allowance | 8.69 % | 19.12 % (+19.12 %) | 26.56 % (+26.56 %) (no (unmet list)) |
+| INV_X1.A->Y | fall_transition | -2.52 % (-3.77 ps of 149.45 ps), 0.50 of the allowance | 4.59 % | 7.24 % (-7.24 %) | 3.52 % (+1.46 %) |
+| INV_X1.A->Y | rise_transition | +2.54 % (+4.45 ps of 175.43 ps), 0.51 of the allowance | 20.37 % | 9.71 % (+4.35 %) | 14.87 % (+14.87 %) |
+| INV_X1_LVT.A->Y | cell_fall | -4.48 % (-5.65 ps of 126.08 ps), 0.90 of the allowance | - | - | - |
+| INV_X1_LVT.A->Y | cell_rise | -2.76 % (-7.74 ps of 280.67 ps), 0.55 of the allowance | - | - | - |
+| INV_X1_LVT.A->Y | fall_transition | +2.62 % (+1.34 ps of 51.19 ps), 0.52 of the allowance | - | - | - |
+| INV_X1_LVT.A->Y | rise_transition | -3.09 % (-1.61 ps of 52.22 ps), 0.62 of the allowance | - | - | - |
+| INV_X4.A->Y | cell_fall | -4.46 % (-1.84 ps of 41.25 ps), 0.89 of the allowance | 8.51 % | 7.35 % (-7.01 %) | 5.27 % (+1.53 %) |
+| INV_X4.A->Y | cell_rise | -3.31 % (-9.91 ps of 299.61 ps), 0.66 of the allowance | 11.38 % | 3.58 % (-0.54 %) | 2.64 % (+2.64 %) |
+| INV_X4.A->Y | fall_transition | -2.56 % (-3.80 ps of 148.29 ps), 0.51 of the allowance | 6.12 % | 9.14 % (-9.14 %) | 3.41 % (-2.29 %) |
+| INV_X4.A->Y | rise_transition | +2.55 % (+4.42 ps of 173.12 ps), 0.51 of the allowance | 4.69 % | 4.15 % (-4.15 %) | 1.62 % (+0.83 %) |
+| INV_X4_LVT.A->Y | cell_fall | -4.58 % (-5.70 ps of 124.34 ps), 0.92 of the allowance | - | - | - |
+| INV_X4_LVT.A->Y | cell_rise | -2.80 % (-7.77 ps of 277.81 ps), 0.56 of the allowance | - | - | - |
+| INV_X4_LVT.A->Y | fall_transition | +2.71 % (+1.37 ps of 50.39 ps), 0.54 of the allowance | - | - | - |
+| INV_X4_LVT.A->Y | rise_transition | -5.79 % (-1.74 ps of 30.05 ps), 0.87 of the allowance | - | - | - |
+| NAND2_X1.A->Y | cell_fall | -3.59 % (-7.93 ps of 220.98 ps), 0.72 of the allowance | 4.53 % | 5.61 % (-4.49 %) | 6.48 % (+6.28 %) |
+| NAND2_X1.A->Y | cell_rise | -3.25 % (-9.85 ps of 303.18 ps), 0.65 of the allowance | 9.80 % | 10.44 % (+10.23 %) | 18.26 % (+18.26 %) |
+| NAND2_X1.A->Y | fall_transition | +2.43 % (+5.17 ps of 212.35 ps), 0.49 of the allowance | 2.31 % | 3.91 % (-1.16 %) | 7.72 % (+7.72 %) |
+| NAND2_X1.A->Y | rise_transition | +2.57 % (+4.53 ps of 176.20 ps), 0.51 of the allowance | 14.71 % | 7.26 % (+1.63 %) | 11.84 % (+11.84 %) |
+| NAND2_X1.B->Y | cell_fall | -3.14 % (-6.55 ps of 208.41 ps), 0.63 of the allowance | 4.29 % | 6.68 % (-6.68 %) | 4.42 % (+4.21 %) |
+| NAND2_X1.B->Y | cell_rise | -2.95 % (-9.35 ps of 317.40 ps), 0.59 of the allowance | 8.03 % | 10.02 % (+9.92 %) | 18.22 % (+18.22 %) |
+| NAND2_X1.B->Y | fall_transition | +1.59 % (+6.70 ps of 421.04 ps), 0.32 of the allowance | 2.09 % | 4.01 % (-2.15 %) | 6.55 % (+6.55 %) |
+| NAND2_X1.B->Y | rise_transition | +2.42 % (+4.39 ps of 181.95 ps), 0.48 of the allowance | 15.61 % | 7.02 % (+2.03 %) | 13.55 % (+13.55 %) |
+| NAND2_X1_LVT.A->Y | cell_fall | -3.77 % (-6.43 ps of 170.37 ps), 0.75 of the allowance | - | - | - |
+| NAND2_X1_LVT.A->Y | cell_rise | -2.82 % (-7.86 ps of 278.43 ps), 0.56 of the allowance | - | - | - |
+| NAND2_X1_LVT.A->Y | fall_transition | +2.40 % (+2.14 ps of 89.01 ps), 0.48 of the allowance | - | - | - |
+| NAND2_X1_LVT.A->Y | rise_transition | -3.01 % (-1.61 ps of 53.47 ps), 0.60 of the allowance | - | - | - |
+| NAND2_X1_LVT.B->Y | cell_fall | -3.74 % (-5.69 ps of 152.25 ps), 0.75 of the allowance | - | - | - |
+| NAND2_X1_LVT.B->Y | cell_rise | -2.57 % (-7.53 ps of 292.51 ps), 0.51 of the allowance | - | - | - |
+| NAND2_X1_LVT.B->Y | fall_transition | +1.82 % (+1.58 ps of 86.63 ps), 0.36 of the allowance | - | - | - |
+| NAND2_X1_LVT.B->Y | rise_transition | -3.73 % (-2.25 ps of 60.28 ps), 0.75 of the allowance | - | - | - |
+| NOR2_X1.A->Y | cell_fall | -3.53 % (-6.51 ps of 184.40 ps), 0.71 of the allowance | 8.17 % | 9.72 % (-9.72 %) | 1.60 % (-0.54 %) |
+| NOR2_X1.A->Y | cell_rise | -1.38 % (-7.84 ps of 568.78 ps), 0.28 of the allowance | 10.44 % | 10.99 % (+10.17 %) | 18.96 % (+18.96 %) |
+| NOR2_X1.A->Y | fall_transition | +2.46 % (+1.77 ps of 71.91 ps), 0.49 of the allowance | 2.13 % | 6.31 % (-6.31 %) | 1.63 % (+0.36 %) |
+| NOR2_X1.A->Y | rise_transition | +1.90 % (+0.89 ps of 46.60 ps), 0.38 of the allowance | 19.05 % | 9.39 % (+5.61 %) | 23.62 % (+23.62 %) |
+| NOR2_X1.B->Y | cell_fall | -4.00 % (-2.00 ps of 49.88 ps), 0.80 of the allowance | 6.28 % | 9.74 % (-9.74 %) | 1.83 % (+0.06 %) |
+| NOR2_X1.B->Y | cell_rise | -1.92 % (-2.31 ps of 120.36 ps), 0.38 of the allowance | 9.19 % | 12.23 % (+11.71 %) | 22.72 % (+22.72 %) |
+| NOR2_X1.B->Y | fall_transition | +2.45 % (+1.70 ps of 69.41 ps), 0.49 of the allowance | 1.99 % | 5.25 % (-5.25 %) | 2.54 % (+2.02 %) |
+| NOR2_X1.B->Y | rise_transition | -2.22 % (-1.37 ps of 61.71 ps), 0.44 of the allowance | 18.06 % | 10.83 % (+4.78 %) | 21.48 % (+21.48 %) |
+| NOR2_X1_LVT.A->Y | cell_fall | -4.12 % (-1.75 ps of 42.58 ps), 0.82 of the allowance | - | - | - |
+| NOR2_X1_LVT.A->Y | cell_rise | -1.17 % (-4.28 ps of 366.03 ps), 0.23 of the allowance | - | - | - |
+| NOR2_X1_LVT.A->Y | fall_transition | +2.46 % (+5.45 ps of 221.31 ps), 0.49 of the allowance | - | - | - |
+| NOR2_X1_LVT.A->Y | rise_transition | -2.33 % (-3.19 ps of 136.77 ps), 0.47 of the allowance | - | - | - |
+| NOR2_X1_LVT.B->Y | cell_fall | -4.71 % (-6.02 ps of 127.69 ps), 0.94 of the allowance | - | - | - |
+| NOR2_X1_LVT.B->Y | cell_rise | -1.84 % (-7.20 ps of 392.35 ps), 0.37 of the allowance | - | - | - |
+| NOR2_X1_LVT.B->Y | fall_transition | +2.57 % (+5.51 ps of 214.42 ps), 0.51 of the allowance | - | - | - |
+| NOR2_X1_LVT.B->Y | rise_transition | -4.39 % (-6.10 ps of 138.74 ps), 0.88 of the allowance | - | - | - |
 
 - the kit's floor tables against held-out simulations (5 % or 2 ps): 56 of 56 met
 - pin capacitance against AC (10 %): 14 of 14 met
@@ -174,31 +174,31 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_tt_100C_1v80.toml`): R at
 
 | errors (signed, %) | points | median | worst | histogram |
 |---|---|---|---|---|
-| held-out (every arc and table) | 200 | -0.00 % | -2.25 % | [tt_100C_1v80-heldout.png](corners/tt_100C_1v80-heldout.png) |
+| held-out (every arc and table) | 1480 | -0.21 % | -3.66 % | [tt_100C_1v80-heldout.png](corners/tt_100C_1v80-heldout.png) |
 | against the kit's tables | 1620 | -0.14 % (median \|error\| 7.30 %) | +2171.81 % | [tt_100C_1v80-kitref.png](corners/tt_100C_1v80-kitref.png) |
 
 | arc | entry | worst held-out (5 % or 2 ps) | median against the kit (25 %) | kit floor: its netlist (signed) | kit floor: its layout (signed) |
 |---|---|---|---|---|---|
-| BUF_X1.A->X | cell_fall | -0.83 % (-1.73 ps of 209.65 ps), 0.17 of the allowance | 18.04 % | 11.14 % (-11.14 %) | 7.67 % (+7.67 %) |
-| BUF_X1.A->X | cell_rise | -0.48 % (-0.69 ps of 142.67 ps), 0.10 of the allowance | 8.67 % | 13.21 % (-13.21 %) | 8.14 % (+8.14 %) |
-| BUF_X1.A->X | fall_transition | +0.44 % (+0.46 ps of 104.37 ps), 0.09 of the allowance | 7.30 % | 12.72 % (-12.72 %) | 1.24 % (+1.23 %) |
-| BUF_X1.A->X | rise_transition | +0.26 % (+0.55 ps of 214.09 ps), 0.05 of the allowance | 8.85 % | 7.35 % (-1.51 %) | 9.40 % (+9.40 %) |
-| INV_X1.A->Y | cell_fall | -2.25 % (-8.83 ps of 392.58 ps), 0.45 of the allowance | 10.19 % | 13.53 % (-13.53 %) | 4.82 % (-4.82 %) |
-| INV_X1.A->Y | cell_rise | -1.98 % (-11.67 ps of 588.68 ps), 0.40 of the allowance | 8.21 % | 19.68 % (+19.68 %) | 25.07 % (+25.07 %) (no (unmet list)) |
-| INV_X1.A->Y | fall_transition | +2.24 % (+3.80 ps of 170.04 ps), 0.45 of the allowance | 5.21 % | 7.71 % (-7.71 %) | 2.78 % (-0.08 %) |
-| INV_X1.A->Y | rise_transition | -1.88 % (-10.23 ps of 543.02 ps), 0.38 of the allowance | 20.38 % | 8.29 % (+5.15 %) | 12.73 % (+12.73 %) |
-| INV_X4.A->Y | cell_fall | -2.09 % (-10.15 ps of 486.88 ps), 0.42 of the allowance | 7.49 % | 6.78 % (-6.78 %) | 4.06 % (+0.40 %) |
-| INV_X4.A->Y | cell_rise | -0.80 % (-7.87 ps of 987.11 ps), 0.16 of the allowance | 9.59 % | 3.15 % (-1.73 %) | 2.97 % (+2.77 %) |
-| INV_X4.A->Y | fall_transition | +2.21 % (+7.31 ps of 331.01 ps), 0.44 of the allowance | 6.58 % | 8.06 % (-8.06 %) | 3.32 % (-3.32 %) |
-| INV_X4.A->Y | rise_transition | +1.58 % (+10.68 ps of 676.43 ps), 0.32 of the allowance | 4.21 % | 4.78 % (-4.78 %) | 1.69 % (-0.85 %) |
-| NAND2_X1.A->Y | cell_fall | -1.77 % (-0.63 ps of 35.24 ps), 0.31 of the allowance | 3.31 % | 5.16 % (-4.99 %) | 4.94 % (+4.74 %) |
-| NAND2_X1.A->Y | cell_rise | -1.76 % (-0.68 ps of 38.57 ps), 0.34 of the allowance | 8.96 % | 11.50 % (+11.35 %) | 17.41 % (+17.41 %) |
-| NAND2_X1.A->Y | fall_transition | +1.99 % (+2.66 ps of 133.63 ps), 0.40 of the allowance | 3.12 % | 3.57 % (-1.83 %) | 6.09 % (+6.09 %) |
-| NAND2_X1.A->Y | rise_transition | +1.76 % (+2.96 ps of 167.74 ps), 0.35 of the allowance | 14.89 % | 5.66 % (+2.74 %) | 11.28 % (+11.28 %) |
-| NAND2_X1.B->Y | cell_fall | -1.10 % (-0.52 ps of 47.78 ps), 0.22 of the allowance | 3.57 % | 7.35 % (-7.35 %) | 3.60 % (+3.07 %) |
-| NAND2_X1.B->Y | cell_rise | -1.21 % (-0.76 ps of 62.79 ps), 0.24 of the allowance | 7.50 % | 10.66 % (+10.66 %) | 17.45 % (+17.45 %) |
-| NAND2_X1.B->Y | fall_transition | +1.11 % (+1.47 ps of 132.51 ps), 0.22 of the allowance | 2.88 % | 3.56 % (-2.69 %) | 5.16 % (+5.16 %) |
-| NAND2_X1.B->Y | rise_transition | +1.51 % (+2.66 ps of 175.33 ps), 0.30 of the allowance | 15.28 % | 5.52 % (+3.12 %) | 11.28 % (+11.28 %) |
+| BUF_X1.A->X | cell_fall | -1.40 % (-1.21 ps of 86.29 ps), 0.28 of the allowance | 18.04 % | 11.14 % (-11.14 %) | 7.67 % (+7.67 %) |
+| BUF_X1.A->X | cell_rise | -1.80 % (-1.89 ps of 104.92 ps), 0.36 of the allowance | 8.67 % | 13.21 % (-13.21 %) | 8.14 % (+8.14 %) |
+| BUF_X1.A->X | fall_transition | -1.14 % (-0.31 ps of 27.06 ps), 0.15 of the allowance | 7.30 % | 12.72 % (-12.72 %) | 1.24 % (+1.23 %) |
+| BUF_X1.A->X | rise_transition | -0.84 % (-0.45 ps of 52.81 ps), 0.17 of the allowance | 8.85 % | 7.35 % (-1.51 %) | 9.40 % (+9.40 %) |
+| INV_X1.A->Y | cell_fall | -3.59 % (-6.35 ps of 176.91 ps), 0.72 of the allowance | 10.19 % | 13.53 % (-13.53 %) | 4.82 % (-4.82 %) |
+| INV_X1.A->Y | cell_rise | -3.26 % (-8.57 ps of 262.82 ps), 0.65 of the allowance | 8.21 % | 19.68 % (+19.68 %) | 25.07 % (+25.07 %) (no (unmet list)) |
+| INV_X1.A->Y | fall_transition | +2.46 % (+1.86 ps of 75.77 ps), 0.49 of the allowance | 5.21 % | 7.71 % (-7.71 %) | 2.78 % (-0.08 %) |
+| INV_X1.A->Y | rise_transition | -2.38 % (-1.12 ps of 46.89 ps), 0.48 of the allowance | 20.38 % | 8.29 % (+5.15 %) | 12.73 % (+12.73 %) |
+| INV_X4.A->Y | cell_fall | -3.66 % (-6.40 ps of 174.81 ps), 0.73 of the allowance | 7.49 % | 6.78 % (-6.78 %) | 4.06 % (+0.40 %) |
+| INV_X4.A->Y | cell_rise | -3.32 % (-8.63 ps of 259.91 ps), 0.66 of the allowance | 9.59 % | 3.15 % (-1.73 %) | 2.97 % (+2.77 %) |
+| INV_X4.A->Y | fall_transition | +2.49 % (+1.86 ps of 74.77 ps), 0.50 of the allowance | 6.58 % | 8.06 % (-8.06 %) | 3.32 % (-3.32 %) |
+| INV_X4.A->Y | rise_transition | -2.37 % (-1.04 ps of 44.07 ps), 0.47 of the allowance | 4.21 % | 4.78 % (-4.78 %) | 1.69 % (-0.85 %) |
+| NAND2_X1.A->Y | cell_fall | -3.19 % (-7.40 ps of 232.14 ps), 0.64 of the allowance | 3.31 % | 5.16 % (-4.99 %) | 4.94 % (+4.74 %) |
+| NAND2_X1.A->Y | cell_rise | -3.33 % (-8.74 ps of 262.16 ps), 0.67 of the allowance | 8.96 % | 11.50 % (+11.35 %) | 17.41 % (+17.41 %) |
+| NAND2_X1.A->Y | fall_transition | +2.20 % (+5.35 ps of 243.16 ps), 0.44 of the allowance | 3.12 % | 3.57 % (-1.83 %) | 6.09 % (+6.09 %) |
+| NAND2_X1.A->Y | rise_transition | -2.30 % (-1.10 ps of 47.98 ps), 0.46 of the allowance | 14.89 % | 5.66 % (+2.74 %) | 11.28 % (+11.28 %) |
+| NAND2_X1.B->Y | cell_fall | -2.73 % (-5.80 ps of 212.31 ps), 0.55 of the allowance | 3.57 % | 7.35 % (-7.35 %) | 3.60 % (+3.07 %) |
+| NAND2_X1.B->Y | cell_rise | -3.02 % (-8.34 ps of 276.48 ps), 0.60 of the allowance | 7.50 % | 10.66 % (+10.66 %) | 17.45 % (+17.45 %) |
+| NAND2_X1.B->Y | fall_transition | +1.36 % (+6.60 ps of 484.95 ps), 0.27 of the allowance | 2.88 % | 3.56 % (-2.69 %) | 5.16 % (+5.16 %) |
+| NAND2_X1.B->Y | rise_transition | +2.14 % (+0.81 ps of 37.82 ps), 0.40 of the allowance | 15.28 % | 5.52 % (+3.12 %) | 11.28 % (+11.28 %) |
 
 - the kit's floor tables against held-out simulations (5 % or 2 ps): 56 of 56 met
 - pin capacitance against AC (10 %): 5 of 5 met
@@ -266,31 +266,31 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_ss_n40C_1v60.toml`): R at
 
 | errors (signed, %) | points | median | worst | histogram |
 |---|---|---|---|---|
-| held-out (every arc and table) | 200 | -0.00 % | +2.83 % | [ss_n40C_1v60-heldout.png](corners/ss_n40C_1v60-heldout.png) |
+| held-out (every arc and table) | 1480 | -0.01 % | +3.28 % | [ss_n40C_1v60-heldout.png](corners/ss_n40C_1v60-heldout.png) |
 | against the kit's tables | 1620 | -15.12 % (median \|error\| 16.28 %) | -52.98 % | [ss_n40C_1v60-kitref.png](corners/ss_n40C_1v60-kitref.png) |
 
 | arc | entry | worst held-out (5 % or 2 ps) | median against the kit (25 %) | kit floor: its netlist (signed) | kit floor: its layout (signed) |
 |---|---|---|---|---|---|
-| BUF_X1.A->X | cell_fall | -1.02 % (-4.34 ps of 424.12 ps), 0.20 of the allowance | 23.57 % | 19.90 % (-19.90 %) | 4.89 % (-3.98 %) |
-| BUF_X1.A->X | cell_rise | -0.60 % (-2.53 ps of 424.50 ps), 0.12 of the allowance | 21.35 % | 21.85 % (-21.85 %) | 5.44 % (-5.44 %) |
-| BUF_X1.A->X | fall_transition | +0.54 % (+0.61 ps of 112.65 ps), 0.11 of the allowance | 19.18 % | 25.22 % (-25.22 %) (no (unmet list)) | 13.71 % (-13.71 %) |
-| BUF_X1.A->X | rise_transition | +0.05 % (+0.03 ps of 56.06 ps), 0.01 of the allowance | 5.28 % | 9.31 % (-9.31 %) | 0.86 % (+0.85 %) |
-| INV_X1.A->Y | cell_fall | -2.40 % (-8.56 ps of 357.37 ps), 0.48 of the allowance | 18.98 % | 21.23 % (-21.23 %) | 13.81 % (-13.81 %) |
-| INV_X1.A->Y | cell_rise | -1.74 % (-4.32 ps of 248.41 ps), 0.35 of the allowance | 7.12 % | 13.03 % (+12.84 %) | 19.75 % (+19.75 %) |
-| INV_X1.A->Y | fall_transition | +2.40 % (+6.30 ps of 262.82 ps), 0.48 of the allowance | 9.51 % | 14.74 % (-14.74 %) | 7.80 % (-7.80 %) |
-| INV_X1.A->Y | rise_transition | +1.70 % (+8.18 ps of 482.11 ps), 0.34 of the allowance | 17.47 % | 11.66 % (+0.88 %) | 22.33 % (+22.33 %) |
-| INV_X4.A->Y | cell_fall | -2.40 % (-1.87 ps of 78.10 ps), 0.48 of the allowance | 21.83 % | 18.94 % (-18.94 %) | 15.67 % (-15.67 %) |
-| INV_X4.A->Y | cell_rise | -1.84 % (-2.94 ps of 160.15 ps), 0.37 of the allowance | 19.67 % | 9.77 % (-9.77 %) | 7.35 % (-6.89 %) |
-| INV_X4.A->Y | fall_transition | +2.32 % (+1.57 ps of 67.57 ps), 0.46 of the allowance | 13.57 % | 14.24 % (-14.24 %) | 10.72 % (-10.72 %) |
-| INV_X4.A->Y | rise_transition | +2.08 % (+2.08 ps of 100.08 ps), 0.42 of the allowance | 14.56 % | 15.58 % (-15.58 %) | 11.62 % (-11.62 %) |
-| NAND2_X1.A->Y | cell_fall | -1.77 % (-1.20 ps of 67.94 ps), 0.35 of the allowance | 20.76 % | 21.27 % (-21.27 %) | 15.24 % (-15.24 %) |
-| NAND2_X1.A->Y | cell_rise | -1.21 % (-1.25 ps of 103.49 ps), 0.24 of the allowance | 9.23 % | 4.23 % (+2.01 %) | 5.84 % (+5.84 %) |
-| NAND2_X1.A->Y | fall_transition | +1.45 % (+3.28 ps of 227.19 ps), 0.29 of the allowance | 18.10 % | 18.57 % (-18.57 %) | 11.84 % (-11.84 %) |
-| NAND2_X1.A->Y | rise_transition | +2.83 % (+1.39 ps of 49.03 ps), 0.57 of the allowance | 3.77 % | 8.51 % (-8.51 %) | 4.51 % (+4.10 %) |
-| NAND2_X1.B->Y | cell_fall | -1.23 % (-0.91 ps of 73.57 ps), 0.25 of the allowance | 21.18 % | 22.51 % (-22.51 %) | 15.71 % (-15.71 %) |
-| NAND2_X1.B->Y | cell_rise | -0.69 % (-1.58 ps of 229.50 ps), 0.14 of the allowance | 7.45 % | 4.08 % (+1.67 %) | 6.72 % (+6.72 %) |
-| NAND2_X1.B->Y | fall_transition | +0.97 % (+2.12 ps of 218.98 ps), 0.19 of the allowance | 18.11 % | 18.91 % (-18.91 %) | 11.68 % (-11.68 %) |
-| NAND2_X1.B->Y | rise_transition | +2.62 % (+1.43 ps of 54.83 ps), 0.52 of the allowance | 4.47 % | 7.02 % (-7.02 %) | 5.85 % (+5.85 %) |
+| BUF_X1.A->X | cell_fall | -1.31 % (-4.29 ps of 327.30 ps), 0.26 of the allowance | 23.57 % | 19.90 % (-19.90 %) | 4.89 % (-3.98 %) |
+| BUF_X1.A->X | cell_rise | -1.17 % (-2.57 ps of 220.03 ps), 0.23 of the allowance | 21.35 % | 21.85 % (-21.85 %) | 5.44 % (-5.44 %) |
+| BUF_X1.A->X | fall_transition | +1.31 % (+0.52 ps of 39.94 ps), 0.26 of the allowance | 19.18 % | 25.22 % (-25.22 %) (no (unmet list)) | 13.71 % (-13.71 %) |
+| BUF_X1.A->X | rise_transition | +0.68 % (+0.42 ps of 61.84 ps), 0.14 of the allowance | 5.28 % | 9.31 % (-9.31 %) | 0.86 % (+0.85 %) |
+| INV_X1.A->Y | cell_fall | -2.86 % (-7.49 ps of 261.65 ps), 0.57 of the allowance | 18.98 % | 21.23 % (-21.23 %) | 13.81 % (-13.81 %) |
+| INV_X1.A->Y | cell_rise | -1.78 % (-2.89 ps of 162.19 ps), 0.36 of the allowance | 7.12 % | 13.03 % (+12.84 %) | 19.75 % (+19.75 %) |
+| INV_X1.A->Y | fall_transition | +2.88 % (+4.49 ps of 156.02 ps), 0.58 of the allowance | 9.51 % | 14.74 % (-14.74 %) | 7.80 % (-7.80 %) |
+| INV_X1.A->Y | rise_transition | +3.11 % (+8.88 ps of 285.66 ps), 0.62 of the allowance | 17.47 % | 11.66 % (+0.88 %) | 22.33 % (+22.33 %) |
+| INV_X4.A->Y | cell_fall | -3.05 % (-7.58 ps of 248.63 ps), 0.61 of the allowance | 21.83 % | 18.94 % (-18.94 %) | 15.67 % (-15.67 %) |
+| INV_X4.A->Y | cell_rise | -1.94 % (-4.66 ps of 240.40 ps), 0.39 of the allowance | 19.67 % | 9.77 % (-9.77 %) | 7.35 % (-6.89 %) |
+| INV_X4.A->Y | fall_transition | +3.03 % (+2.24 ps of 73.78 ps), 0.61 of the allowance | 13.57 % | 14.24 % (-14.24 %) | 10.72 % (-10.72 %) |
+| INV_X4.A->Y | rise_transition | +3.24 % (+8.99 ps of 277.39 ps), 0.65 of the allowance | 14.56 % | 15.58 % (-15.58 %) | 11.62 % (-11.62 %) |
+| NAND2_X1.A->Y | cell_fall | -2.81 % (-8.83 ps of 313.79 ps), 0.56 of the allowance | 20.76 % | 21.27 % (-21.27 %) | 15.24 % (-15.24 %) |
+| NAND2_X1.A->Y | cell_rise | -1.74 % (-2.86 ps of 164.32 ps), 0.35 of the allowance | 9.23 % | 4.23 % (+2.01 %) | 5.84 % (+5.84 %) |
+| NAND2_X1.A->Y | fall_transition | +2.71 % (+3.80 ps of 140.14 ps), 0.54 of the allowance | 18.10 % | 18.57 % (-18.57 %) | 11.84 % (-11.84 %) |
+| NAND2_X1.A->Y | rise_transition | +3.09 % (+8.86 ps of 287.24 ps), 0.62 of the allowance | 3.77 % | 8.51 % (-8.51 %) | 4.51 % (+4.10 %) |
+| NAND2_X1.B->Y | cell_fall | -1.94 % (-5.90 ps of 304.25 ps), 0.39 of the allowance | 21.18 % | 22.51 % (-22.51 %) | 15.71 % (-15.71 %) |
+| NAND2_X1.B->Y | cell_rise | -1.52 % (-4.50 ps of 295.87 ps), 0.30 of the allowance | 7.45 % | 4.08 % (+1.67 %) | 6.72 % (+6.72 %) |
+| NAND2_X1.B->Y | fall_transition | +1.77 % (+4.82 ps of 272.24 ps), 0.35 of the allowance | 18.11 % | 18.91 % (-18.91 %) | 11.68 % (-11.68 %) |
+| NAND2_X1.B->Y | rise_transition | +2.80 % (+8.24 ps of 294.71 ps), 0.56 of the allowance | 4.47 % | 7.02 % (-7.02 %) | 5.85 % (+5.85 %) |
 
 - the kit's floor tables against held-out simulations (5 % or 2 ps): 56 of 56 met
 - pin capacitance against AC (10 %): 5 of 5 met
@@ -359,32 +359,33 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_ss_100C_1v60.toml`): R at
 
 | errors (signed, %) | points | median | worst | histogram |
 |---|---|---|---|---|
-| held-out (every arc and table) | 200 | -0.01 % | +2.82 % | [ss_100C_1v60-heldout.png](corners/ss_100C_1v60-heldout.png) |
-| against the kit's tables | 1620 | -17.98 % (median \|error\| 18.49 %) | -53.05 % | [ss_100C_1v60-kitref.png](corners/ss_100C_1v60-kitref.png) |
+| held-out (every arc and table) | 888 | -0.01 % | -3.25 % | [ss_100C_1v60-heldout.png](corners/ss_100C_1v60-heldout.png) |
+| against the kit's tables | 972 | -9.20 % (median \|error\| 11.31 %) | -53.05 % | [ss_100C_1v60-kitref.png](corners/ss_100C_1v60-kitref.png) |
 
 | arc | entry | worst held-out (5 % or 2 ps) | median against the kit (25 %) | kit floor: its netlist (signed) | kit floor: its layout (signed) |
 |---|---|---|---|---|---|
-| BUF_X1.A->X | cell_fall | -1.29 % (-2.99 ps of 231.87 ps), 0.26 of the allowance | 28.62 % (no (unmet list)) | 21.44 % (-21.44 %) | 6.48 % (-5.95 %) |
-| BUF_X1.A->X | cell_rise | -1.15 % (-1.27 ps of 109.68 ps), 0.23 of the allowance | 24.41 % | 25.63 % (-25.63 %) (no (unmet list)) | 7.63 % (-7.63 %) |
-| BUF_X1.A->X | fall_transition | +1.71 % (+0.43 ps of 25.37 ps), 0.22 of the allowance | 21.71 % | 27.33 % (-27.33 %) (no (unmet list)) | 16.96 % (-16.96 %) |
-| BUF_X1.A->X | rise_transition | +0.45 % (+0.26 ps of 57.11 ps), 0.09 of the allowance | 3.14 % | 8.91 % (-8.91 %) | 1.62 % (+1.38 %) |
-| INV_X1.A->Y | cell_fall | -2.78 % (-8.10 ps of 291.89 ps), 0.56 of the allowance | 24.92 % | 27.62 % (-27.62 %) (no (unmet list)) | 20.83 % (-20.83 %) |
-| INV_X1.A->Y | cell_rise | -2.51 % (-10.19 ps of 406.39 ps), 0.50 of the allowance | 7.08 % | 14.24 % (+14.03 %) | 18.04 % (+18.04 %) |
-| INV_X1.A->Y | fall_transition | +2.44 % (+8.11 ps of 332.45 ps), 0.49 of the allowance | 18.41 % | 21.78 % (-21.78 %) | 16.52 % (-16.52 %) |
-| INV_X1.A->Y | rise_transition | +1.53 % (+7.64 ps of 497.86 ps), 0.31 of the allowance | 12.22 % | 8.10 % (-1.66 %) | 12.04 % (+12.04 %) |
-| INV_X4.A->Y | cell_fall | -2.05 % (-7.03 ps of 342.24 ps), 0.41 of the allowance | 25.58 % (no (unmet list)) | 23.00 % (-23.00 %) | 19.47 % (-19.47 %) |
-| INV_X4.A->Y | cell_rise | -2.08 % (-10.28 ps of 493.69 ps), 0.42 of the allowance | 20.46 % | 9.62 % (-9.62 %) | 8.59 % (-6.51 %) |
-| INV_X4.A->Y | fall_transition | +2.82 % (+2.32 ps of 82.05 ps), 0.56 of the allowance | 19.43 % | 19.74 % (-19.74 %) | 16.81 % (-16.81 %) |
-| INV_X4.A->Y | rise_transition | +2.33 % (+1.12 ps of 48.08 ps), 0.47 of the allowance | 10.76 % | 14.11 % (-14.11 %) | 11.37 % (-11.37 %) |
-| NAND2_X1.A->Y | cell_fall | -1.97 % (-3.65 ps of 185.45 ps), 0.39 of the allowance | 25.70 % (no (unmet list)) | 26.91 % (-26.91 %) (no (unmet list)) | 20.75 % (-20.75 %) |
-| NAND2_X1.A->Y | cell_rise | -2.23 % (-4.56 ps of 204.87 ps), 0.45 of the allowance | 11.97 % | 5.39 % (+1.06 %) | 4.19 % (+4.19 %) |
-| NAND2_X1.A->Y | fall_transition | -1.38 % (-5.43 ps of 394.00 ps), 0.28 of the allowance | 23.68 % | 23.99 % (-23.99 %) | 17.85 % (-17.85 %) |
-| NAND2_X1.A->Y | rise_transition | -1.88 % (-3.15 ps of 167.66 ps), 0.38 of the allowance | 4.50 % | 7.36 % (-7.36 %) | 3.20 % (+2.72 %) |
-| NAND2_X1.B->Y | cell_fall | -1.86 % (-3.45 ps of 185.56 ps), 0.37 of the allowance | 26.65 % (no (unmet list)) | 28.81 % (-28.81 %) (no (unmet list)) | 21.39 % (-21.39 %) |
-| NAND2_X1.B->Y | cell_rise | -2.09 % (-4.86 ps of 233.22 ps), 0.42 of the allowance | 9.55 % | 4.98 % (+1.41 %) | 5.31 % (+5.31 %) |
-| NAND2_X1.B->Y | fall_transition | -0.75 % (-2.47 ps of 329.26 ps), 0.15 of the allowance | 23.88 % | 24.42 % (-24.42 %) | 18.32 % (-18.32 %) |
-| NAND2_X1.B->Y | rise_transition | -1.75 % (-2.99 ps of 170.65 ps), 0.35 of the allowance | 4.65 % | 6.37 % (-6.37 %) | 3.93 % (+3.67 %) |
+| BUF_X1.A->X | cell_rise | -1.44 % (-2.64 ps of 183.85 ps), 0.29 of the allowance | 24.41 % | 25.63 % (-25.63 %) (no (unmet list)) | 7.63 % (-7.63 %) |
+| BUF_X1.A->X | rise_transition | +0.69 % (+0.34 ps of 48.89 ps), 0.14 of the allowance | 3.14 % | 8.91 % (-8.91 %) | 1.62 % (+1.38 %) |
+| INV_X1.A->Y | cell_fall | -3.25 % (-8.34 ps of 257.10 ps), 0.65 of the allowance | 24.92 % | 27.62 % (-27.62 %) (no (unmet list)) | 20.83 % (-20.83 %) |
+| INV_X1.A->Y | cell_rise | -3.04 % (-10.88 ps of 357.73 ps), 0.61 of the allowance | 7.08 % | 14.24 % (+14.03 %) | 18.04 % (+18.04 %) |
+| INV_X1.A->Y | fall_transition | +2.69 % (+10.42 ps of 386.70 ps), 0.54 of the allowance | 18.41 % | 21.78 % (-21.78 %) | 16.52 % (-16.52 %) |
+| INV_X1.A->Y | rise_transition | +2.90 % (+1.11 ps of 38.30 ps), 0.55 of the allowance | 12.22 % | 8.10 % (-1.66 %) | 12.04 % (+12.04 %) |
+| INV_X4.A->Y | cell_rise | -3.18 % (-11.13 ps of 349.97 ps), 0.64 of the allowance | 20.46 % | 9.62 % (-9.62 %) | 8.59 % (-6.51 %) |
+| INV_X4.A->Y | rise_transition | +2.74 % (+5.81 ps of 211.62 ps), 0.55 of the allowance | 10.76 % | 14.11 % (-14.11 %) | 11.37 % (-11.37 %) |
+| NAND2_X1.A->Y | cell_rise | -3.01 % (-10.81 ps of 359.19 ps), 0.60 of the allowance | 11.97 % | 5.39 % (+1.06 %) | 4.19 % (+4.19 %) |
+| NAND2_X1.A->Y | rise_transition | +2.98 % (+1.18 ps of 39.37 ps), 0.59 of the allowance | 4.50 % | 7.36 % (-7.36 %) | 3.20 % (+2.72 %) |
+| NAND2_X1.B->Y | cell_rise | -2.58 % (-9.68 ps of 374.95 ps), 0.52 of the allowance | 9.55 % | 4.98 % (+1.41 %) | 5.31 % (+5.31 %) |
+| NAND2_X1.B->Y | rise_transition | +2.44 % (+10.96 ps of 448.29 ps), 0.49 of the allowance | 4.65 % | 6.37 % (-6.37 %) | 3.93 % (+3.67 %) |
 
+
+Left out of the libraries written at this corner (the judge: their figures missed; not in the tables above, each on the unmet list):
+
+- `left_out.full.BUF_X1`: no table left: kitref.BUF_X1.A->X.cell_rise 25.96 % (signed median -25.96 %, 90 points) (bound 25 %); kitref.BUF_X1.A->X.cell_fall 29.48 % (signed median -29.48 %, 90 points) (bound 25 %)
+- `left_out.full.NOR2_X1_LVT.B->Y.rise`: heldout.NOR2_X1_LVT.B->Y.rise_transition -6.30 % (-8.53 ps of 135.42 ps) at (0.251 ns, 0.0007071 pF), 1.26 of the allowance (bound 5 % or 2 ps)
+- `left_out.sample.BUF_X1.A->X.fall`: kitref.BUF_X1.A->X.cell_fall 28.62 % (signed median -28.62 %, 81 points) (bound 25 %)
+- `left_out.sample.INV_X4.A->Y.fall`: kitref.INV_X4.A->Y.cell_fall 25.58 % (signed median -25.58 %, 81 points) (bound 25 %)
+- `left_out.sample.NAND2_X1.A->Y.fall`: kitref.NAND2_X1.A->Y.cell_fall 25.70 % (signed median -25.70 %, 81 points) (bound 25 %)
+- `left_out.sample.NAND2_X1.B->Y.fall`: kitref.NAND2_X1.B->Y.cell_fall 26.65 % (signed median -26.65 %, 81 points) (bound 25 %)
 - the kit's floor tables against held-out simulations (5 % or 2 ps): 56 of 56 met
 - pin capacitance against AC (10 %): 5 of 5 met
 - function by simulation (truth table): 4 of 4 met
@@ -396,11 +397,11 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_ss_100C_1v60.toml`): R at
 | figure | measured | bound | met |
 |---|---|---|---|
 | path.limits.max | driver INV_X4: driver u_drv2 (INV_X4) load 0.1845 pF, max_capacitance 0.32 pF; no violator of max_capacitance or max_transition; every path cell inside its tables | no violator, no extrapolation | yes |
-| path.limits.min | driver INV_X4: driver u_drv2 (INV_X4) load 0.0156 pF, max_capacitance 0.32 pF; no violator of max_capacitance or max_transition; every path cell inside its tables | no violator, no extrapolation | yes |
+| path.limits.min | driver INV_X4: driver u_drv2 (INV_X4) load 0.0143 pF, max_capacitance 0.32 pF; no violator of max_capacitance or max_transition; every path cell inside its tables | no violator, no extrapolation | yes |
 | path.max.coupling_grounded | OpenSTA 554.3 ps, SPICE 549.7 ps, +0.83 % | 10 % | yes |
-| path.min.coupling_grounded | OpenSTA 405.5 ps, SPICE 411.3 ps, -1.40 % | 10 % | yes |
-| path.xtalk.max | OpenSTA 856.1 ps (k_max 2.193), SPICE 854.6 ps (opposite/in_fall), +0.18 %; calibration 150 um: k_max 2.150, k_min 0.114; 600 um: k_max 2.235, k_min 0.079 | 10 %, inside the tables | yes |
-| path.xtalk.min | OpenSTA 258.2 ps (k_min 0.096), SPICE 257.2 ps (same/in_rise), +0.39 %; calibration 150 um: k_max 2.150, k_min 0.114; 600 um: k_max 2.235, k_min 0.079 | 10 %, inside the tables | yes |
+| path.min.coupling_grounded | OpenSTA 551.9 ps, SPICE 549.7 ps, +0.40 % | 10 % | yes |
+| path.xtalk.max | OpenSTA 856.1 ps (k_max 2.193), SPICE 854.6 ps (opposite/in_fall), +0.18 %; calibration 150 um: k_max 2.150, k_min 0.095; 600 um: k_max 2.235, k_min 0.066 | 10 %, inside the tables | yes |
+| path.xtalk.min | OpenSTA 285.8 ps (k_min 0.080), SPICE 284.3 ps (same/in_fall), +0.53 %; calibration 150 um: k_max 2.150, k_min 0.095; 600 um: k_max 2.235, k_min 0.066 | 10 %, inside the tables | yes |
 
 ## ff_n40C_1v95 (cold-high-supply): section ff, 1.95 V, -40 C, RC corner min
 
@@ -451,32 +452,40 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_ff_n40C_1v95.toml`): R at
 
 | errors (signed, %) | points | median | worst | histogram |
 |---|---|---|---|---|
-| held-out (every arc and table) | 200 | -0.01 % | -3.50 % | [ff_n40C_1v95-heldout.png](corners/ff_n40C_1v95-heldout.png) |
-| against the kit's tables | 1620 | +6.87 % (median \|error\| 11.80 %) | -2636.03 % | [ff_n40C_1v95-kitref.png](corners/ff_n40C_1v95-kitref.png) |
+| held-out (every arc and table) | 1332 | -0.34 % | -180.77 % | [ff_n40C_1v95-heldout.png](corners/ff_n40C_1v95-heldout.png) |
+| against the kit's tables | 1458 | +5.09 % (median \|error\| 10.65 %) | -2636.03 % | [ff_n40C_1v95-kitref.png](corners/ff_n40C_1v95-kitref.png) |
 
 | arc | entry | worst held-out (5 % or 2 ps) | median against the kit (25 %) | kit floor: its netlist (signed) | kit floor: its layout (signed) |
 |---|---|---|---|---|---|
-| BUF_X1.A->X | cell_fall | -1.12 % (-0.70 ps of 62.16 ps), 0.22 of the allowance | 10.75 % | 3.93 % (-3.93 %) | 13.82 % (+13.82 %) |
-| BUF_X1.A->X | cell_rise | -1.96 % (-0.53 ps of 27.14 ps), 0.27 of the allowance | 17.30 % | 21.27 % (+13.39 %) | 35.20 % (+31.07 %) (no (unmet list)) |
-| BUF_X1.A->X | fall_transition | +0.41 % (+0.99 ps of 239.40 ps), 0.08 of the allowance | 2.42 % | 6.49 % (-6.49 %) | 7.77 % (+7.77 %) |
-| BUF_X1.A->X | rise_transition | -0.47 % (-0.18 ps of 37.82 ps), 0.09 of the allowance | 19.95 % | 16.02 % (+16.02 %) | 29.32 % (+29.32 %) (no (unmet list)) |
-| INV_X1.A->Y | cell_fall | -2.52 % (-4.37 ps of 173.30 ps), 0.50 of the allowance | 12.15 % | 10.62 % (+1.19 %) | 14.90 % (+6.69 %) |
-| INV_X1.A->Y | cell_rise | -1.46 % (-6.24 ps of 428.11 ps), 0.29 of the allowance | 13.61 % | 23.40 % (+23.40 %) | 29.92 % (+29.92 %) (no (unmet list)) |
-| INV_X1.A->Y | fall_transition | -1.57 % (-0.77 ps of 48.90 ps), 0.31 of the allowance | 3.32 % | 4.57 % (-4.57 %) | 2.20 % (+1.12 %) |
-| INV_X1.A->Y | rise_transition | +1.41 % (+1.30 ps of 91.91 ps), 0.28 of the allowance | 27.64 % (no (unmet list)) | 21.74 % (+21.74 %) | 29.22 % (+29.22 %) (no (unmet list)) |
-| INV_X4.A->Y | cell_fall | -3.26 % (-3.36 ps of 102.90 ps), 0.65 of the allowance | 20.41 % | 15.00 % (-4.08 %) | 21.72 % (+1.00 %) |
-| INV_X4.A->Y | cell_rise | -1.60 % (-1.11 ps of 69.21 ps), 0.32 of the allowance | 8.14 % | 7.12 % (+4.38 %) | 9.69 % (+9.69 %) |
-| INV_X4.A->Y | fall_transition | +2.69 % (+2.44 ps of 90.66 ps), 0.54 of the allowance | 5.91 % | 7.53 % (-7.53 %) | 2.81 % (-2.81 %) |
-| INV_X4.A->Y | rise_transition | -1.77 % (-4.49 ps of 254.53 ps), 0.35 of the allowance | 12.79 % | 9.50 % (+9.50 %) | 14.80 % (+14.80 %) |
-| NAND2_X1.A->Y | cell_fall | -3.50 % (-0.93 ps of 26.60 ps), 0.47 of the allowance | 21.24 % | 18.91 % (+13.53 %) | 30.26 % (+19.19 %) (no (unmet list)) |
-| NAND2_X1.A->Y | cell_rise | -1.38 % (-0.95 ps of 68.99 ps), 0.28 of the allowance | 10.65 % | 14.77 % (+14.77 %) | 22.95 % (+22.95 %) |
-| NAND2_X1.A->Y | fall_transition | -1.16 % (-0.50 ps of 42.96 ps), 0.23 of the allowance | 7.27 % | 5.61 % (+4.34 %) | 11.47 % (+11.47 %) |
-| NAND2_X1.A->Y | rise_transition | -1.67 % (-0.95 ps of 56.71 ps), 0.33 of the allowance | 22.51 % | 17.94 % (+17.94 %) | 25.88 % (+25.88 %) (no (unmet list)) |
-| NAND2_X1.B->Y | cell_fall | -3.24 % (-1.01 ps of 31.12 ps), 0.50 of the allowance | 13.45 % | 13.08 % (+10.45 %) | 19.64 % (+13.99 %) |
-| NAND2_X1.B->Y | cell_rise | -1.41 % (-1.23 ps of 87.10 ps), 0.28 of the allowance | 10.08 % | 15.29 % (+15.29 %) | 22.27 % (+22.27 %) |
-| NAND2_X1.B->Y | fall_transition | -0.90 % (-0.35 ps of 38.44 ps), 0.17 of the allowance | 4.78 % | 4.16 % (+1.45 %) | 6.59 % (+6.59 %) |
-| NAND2_X1.B->Y | rise_transition | -1.88 % (-1.17 ps of 62.26 ps), 0.38 of the allowance | 23.19 % | 18.89 % (+18.89 %) | 28.75 % (+28.75 %) (no (unmet list)) |
+| BUF_X1.A->X | cell_fall | -1.47 % (-1.07 ps of 72.94 ps), 0.29 of the allowance | 10.75 % | 3.93 % (-3.93 %) | 13.82 % (+13.82 %) |
+| BUF_X1.A->X | cell_rise | -3.31 % (-1.63 ps of 49.37 ps), 0.66 of the allowance | 17.30 % | 21.27 % (+13.39 %) | 35.20 % (+31.07 %) (no (unmet list)) |
+| BUF_X1.A->X | fall_transition | +1.01 % (+1.22 ps of 120.99 ps), 0.20 of the allowance | 2.42 % | 6.49 % (-6.49 %) | 7.77 % (+7.77 %) |
+| BUF_X1.A->X | rise_transition | -0.86 % (-0.40 ps of 46.25 ps), 0.17 of the allowance | 19.95 % | 16.02 % (+16.02 %) | 29.32 % (+29.32 %) (no (unmet list)) |
+| INV_X1.A->Y | cell_fall | -4.95 % (-4.87 ps of 98.45 ps), 0.99 of the allowance | 12.15 % | 10.62 % (+1.19 %) | 14.90 % (+6.69 %) |
+| INV_X1.A->Y | fall_transition | +2.88 % (+1.29 ps of 44.66 ps), 0.58 of the allowance | 3.32 % | 4.57 % (-4.57 %) | 2.20 % (+1.12 %) |
+| INV_X4.A->Y | cell_fall | -4.73 % (-5.03 ps of 106.29 ps), 0.95 of the allowance | 20.41 % | 15.00 % (-4.08 %) | 21.72 % (+1.00 %) |
+| INV_X4.A->Y | cell_rise | -3.12 % (-8.06 ps of 258.80 ps), 0.62 of the allowance | 8.14 % | 7.12 % (+4.38 %) | 9.69 % (+9.69 %) |
+| INV_X4.A->Y | fall_transition | +2.94 % (+1.31 ps of 44.67 ps), 0.59 of the allowance | 5.91 % | 7.53 % (-7.53 %) | 2.81 % (-2.81 %) |
+| INV_X4.A->Y | rise_transition | -2.46 % (-5.17 ps of 209.93 ps), 0.49 of the allowance | 12.79 % | 9.50 % (+9.50 %) | 14.80 % (+14.80 %) |
+| NAND2_X1.A->Y | cell_fall | -4.17 % (-5.86 ps of 140.32 ps), 0.83 of the allowance | 21.24 % | 18.91 % (+13.53 %) | 30.26 % (+19.19 %) (no (unmet list)) |
+| NAND2_X1.A->Y | cell_rise | -3.00 % (-7.77 ps of 259.09 ps), 0.60 of the allowance | 10.65 % | 14.77 % (+14.77 %) | 22.95 % (+22.95 %) |
+| NAND2_X1.A->Y | fall_transition | -2.28 % (-3.56 ps of 156.40 ps), 0.46 of the allowance | 7.27 % | 5.61 % (+4.34 %) | 11.47 % (+11.47 %) |
+| NAND2_X1.A->Y | rise_transition | -2.33 % (-5.01 ps of 214.93 ps), 0.47 of the allowance | 22.51 % | 17.94 % (+17.94 %) | 25.88 % (+25.88 %) (no (unmet list)) |
+| NAND2_X1.B->Y | cell_fall | -4.13 % (-5.63 ps of 136.25 ps), 0.83 of the allowance | 13.45 % | 13.08 % (+10.45 %) | 19.64 % (+13.99 %) |
+| NAND2_X1.B->Y | cell_rise | -2.75 % (-7.46 ps of 271.81 ps), 0.55 of the allowance | 10.08 % | 15.29 % (+15.29 %) | 22.27 % (+22.27 %) |
+| NAND2_X1.B->Y | fall_transition | -1.72 % (-2.30 ps of 133.88 ps), 0.34 of the allowance | 4.78 % | 4.16 % (+1.45 %) | 6.59 % (+6.59 %) |
+| NAND2_X1.B->Y | rise_transition | -2.10 % (-4.57 ps of 218.30 ps), 0.42 of the allowance | 23.19 % | 18.89 % (+18.89 %) | 28.75 % (+28.75 %) (no (unmet list)) |
 
+
+Left out of the libraries written at this corner (the judge: their figures missed; not in the tables above, each on the unmet list):
+
+- `left_out.full.NOR2_X1.A->Y.rise`: kitref.NOR2_X1.A->Y.rise_transition 28.91 % (signed median +28.91 %, 90 points) (bound 25 %)
+- `left_out.full.NOR2_X1.B->Y.fall`: heldout.NOR2_X1.B->Y.cell_fall -5.41 % (-5.22 ps of 96.39 ps) at (1.255 ns, 0.01308 pF), 1.08 of the allowance (bound 5 % or 2 ps)
+- `left_out.full.NOR2_X1.B->Y.rise`: kitref.NOR2_X1.B->Y.rise_transition 28.49 % (signed median +28.49 %, 90 points) (bound 25 %)
+- `left_out.full.NOR2_X1_LVT.A->Y.fall`: heldout.NOR2_X1_LVT.A->Y.cell_fall -12.60 % (-3.71 ps of 29.41 ps) at (1.255 ns, 0.01308 pF), 1.85 of the allowance (bound 5 % or 2 ps)
+- `left_out.full.NOR2_X1_LVT.B->Y.fall`: heldout.NOR2_X1_LVT.B->Y.cell_fall -141.90 % (-4.50 ps of 3.17 ps) at (1.255 ns, 0.01308 pF), 2.25 of the allowance (bound 5 % or 2 ps)
+- `left_out.full.NOR2_X1_LVT.B->Y.rise`: heldout.NOR2_X1_LVT.B->Y.rise_transition -7.12 % (-4.35 ps of 61.07 ps) at (0.122 ns, 0.0007071 pF), 1.42 of the allowance (bound 5 % or 2 ps)
+- `left_out.sample.INV_X1.A->Y.rise`: kitref.INV_X1.A->Y.rise_transition 27.64 % (signed median +27.64 %, 81 points) (bound 25 %)
 - the kit's floor tables against held-out simulations (5 % or 2 ps): 56 of 56 met
 - pin capacitance against AC (10 %): 5 of 5 met
 - function by simulation (truth table): 4 of 4 met
@@ -489,11 +498,11 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_ff_n40C_1v95.toml`): R at
 | figure | measured | bound | met |
 |---|---|---|---|
 | path.limits.max | driver INV_X4: driver u_drv2 (INV_X4) load 0.1575 pF, max_capacitance 0.32 pF; no violator of max_capacitance or max_transition; every path cell inside its tables | no violator, no extrapolation | yes |
-| path.limits.min | driver INV_X4: driver u_drv2 (INV_X4) load 0.01047 pF, max_capacitance 0.32 pF; no violator of max_capacitance or max_transition; every path cell inside its tables | no violator, no extrapolation | yes |
+| path.limits.min | driver INV_X4: driver u_drv2 (INV_X4) load 0.01092 pF, max_capacitance 0.32 pF; no violator of max_capacitance or max_transition; every path cell inside its tables | no violator, no extrapolation | yes |
 | path.max.coupling_grounded | OpenSTA 265.5 ps, SPICE 261.0 ps, +1.72 % | 10 % | yes |
-| path.min.coupling_grounded | OpenSTA 182.2 ps, SPICE 181.7 ps, +0.30 % | 10 % | yes |
-| path.xtalk.max | OpenSTA 396.9 ps (k_max 2.222), SPICE 398.8 ps (opposite/in_fall), -0.49 %; calibration 150 um: k_max 2.112, k_min 0.048; 600 um: k_max 2.332, k_min 0.051 | 10 %, inside the tables | yes |
-| path.xtalk.min | OpenSTA 119.6 ps (k_min 0.050), SPICE 119.6 ps (same/in_rise), +0.02 %; calibration 150 um: k_max 2.112, k_min 0.048; 600 um: k_max 2.332, k_min 0.051 | 10 %, inside the tables | yes |
+| path.min.coupling_grounded | OpenSTA 263.8 ps, SPICE 261.0 ps, +1.05 % | 10 % | yes |
+| path.xtalk.max | OpenSTA 396.9 ps (k_max 2.222), SPICE 398.8 ps (opposite/in_fall), -0.49 %; calibration 150 um: k_max 2.112, k_min 0.055; 600 um: k_max 2.332, k_min 0.057 | 10 %, inside the tables | yes |
+| path.xtalk.min | OpenSTA 148.3 ps (k_min 0.056), SPICE 148.1 ps (same/in_fall), +0.13 %; calibration 150 um: k_max 2.112, k_min 0.055; 600 um: k_max 2.332, k_min 0.057 | 10 %, inside the tables | yes |
 
 ## ff_100C_1v95 (hot-high-supply): section ff, 1.95 V, 100 C, RC corner min
 
@@ -544,32 +553,39 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_ff_100C_1v95.toml`): R at
 
 | errors (signed, %) | points | median | worst | histogram |
 |---|---|---|---|---|
-| held-out (every arc and table) | 200 | +0.00 % | -6.14 % | [ff_100C_1v95-heldout.png](corners/ff_100C_1v95-heldout.png) |
-| against the kit's tables | 1620 | +7.54 % (median \|error\| 10.76 %) | +35919.66 % | [ff_100C_1v95-kitref.png](corners/ff_100C_1v95-kitref.png) |
+| held-out (every arc and table) | 1332 | -0.32 % | -49.83 % | [ff_100C_1v95-heldout.png](corners/ff_100C_1v95-heldout.png) |
+| against the kit's tables | 1458 | +6.31 % (median \|error\| 9.97 %) | +35919.66 % | [ff_100C_1v95-kitref.png](corners/ff_100C_1v95-kitref.png) |
 
 | arc | entry | worst held-out (5 % or 2 ps) | median against the kit (25 %) | kit floor: its netlist (signed) | kit floor: its layout (signed) |
 |---|---|---|---|---|---|
-| BUF_X1.A->X | cell_fall | -0.78 % (-0.60 ps of 76.69 ps), 0.16 of the allowance | 9.50 % | 3.67 % (-3.67 %) | 14.44 % (+14.44 %) |
-| BUF_X1.A->X | cell_rise | -1.30 % (-0.71 ps of 54.67 ps), 0.26 of the allowance | 14.63 % | 14.98 % (+14.89 %) | 35.95 % (+35.94 %) (no (unmet list)) |
-| BUF_X1.A->X | fall_transition | -0.37 % (-0.11 ps of 29.94 ps), 0.05 of the allowance | 4.63 % | 5.00 % (-2.58 %) | 10.50 % (+10.50 %) |
-| BUF_X1.A->X | rise_transition | +0.28 % (+0.12 ps of 42.20 ps), 0.06 of the allowance | 18.62 % | 15.83 % (+15.83 %) | 30.14 % (+30.14 %) (no (unmet list)) |
-| INV_X1.A->Y | cell_fall | -3.39 % (-4.20 ps of 123.79 ps), 0.68 of the allowance | 8.30 % | 7.72 % (-2.77 %) | 9.55 % (+9.27 %) |
-| INV_X1.A->Y | cell_rise | -2.23 % (-4.63 ps of 207.71 ps), 0.45 of the allowance | 15.47 % | 29.93 % (+29.93 %) (no (unmet list)) | 38.70 % (+38.70 %) (no (unmet list)) |
-| INV_X1.A->Y | fall_transition | -1.63 % (-2.32 ps of 142.81 ps), 0.33 of the allowance | 2.96 % | 6.51 % (-6.51 %) | 1.36 % (-0.48 %) |
-| INV_X1.A->Y | rise_transition | -2.21 % (-4.52 ps of 204.16 ps), 0.44 of the allowance | 25.56 % (no (unmet list)) | 23.50 % (+23.50 %) | 32.57 % (+32.57 %) (no (unmet list)) |
-| INV_X4.A->Y | cell_fall | -3.39 % (-6.49 ps of 191.51 ps), 0.68 of the allowance | 16.71 % | 14.75 % (-1.61 %) | 18.32 % (+3.72 %) |
-| INV_X4.A->Y | cell_rise | -2.72 % (-8.00 ps of 294.44 ps), 0.54 of the allowance | 8.16 % | 11.85 % (+9.09 %) | 15.54 % (+15.54 %) |
-| INV_X4.A->Y | fall_transition | -1.89 % (-3.54 ps of 187.15 ps), 0.38 of the allowance | 4.29 % | 7.65 % (-7.65 %) | 3.59 % (-3.59 %) |
-| INV_X4.A->Y | rise_transition | +1.20 % (+0.53 ps of 44.45 ps), 0.24 of the allowance | 10.57 % | 10.62 % (+10.62 %) | 15.19 % (+15.19 %) |
-| NAND2_X1.A->Y | cell_fall | -1.93 % (-0.82 ps of 42.72 ps), 0.39 of the allowance | 17.99 % | 14.73 % (+14.47 %) | 25.24 % (+22.49 %) (no (unmet list)) |
-| NAND2_X1.A->Y | cell_rise | -1.67 % (-0.81 ps of 48.66 ps), 0.33 of the allowance | 12.64 % | 21.69 % (+21.69 %) | 31.25 % (+31.25 %) (no (unmet list)) |
-| NAND2_X1.A->Y | fall_transition | -0.76 % (-2.35 ps of 309.21 ps), 0.15 of the allowance | 8.06 % | 5.59 % (+2.69 %) | 11.06 % (+11.06 %) |
-| NAND2_X1.A->Y | rise_transition | +1.40 % (+0.63 ps of 45.02 ps), 0.28 of the allowance | 21.33 % | 20.74 % (+20.74 %) | 29.63 % (+29.63 %) (no (unmet list)) |
-| NAND2_X1.B->Y | cell_fall | -1.80 % (-4.55 ps of 253.10 ps), 0.36 of the allowance | 14.03 % | 12.43 % (+11.83 %) | 19.17 % (+16.52 %) |
-| NAND2_X1.B->Y | cell_rise | -1.24 % (-4.46 ps of 358.86 ps), 0.25 of the allowance | 11.57 % | 21.56 % (+21.56 %) | 31.25 % (+31.25 %) (no (unmet list)) |
-| NAND2_X1.B->Y | fall_transition | +1.32 % (+0.45 ps of 33.85 ps), 0.22 of the allowance | 5.71 % | 5.88 % (+0.76 %) | 9.39 % (+9.39 %) |
-| NAND2_X1.B->Y | rise_transition | +1.40 % (+0.70 ps of 50.24 ps), 0.28 of the allowance | 21.82 % | 21.58 % (+21.58 %) | 29.98 % (+29.98 %) (no (unmet list)) |
+| BUF_X1.A->X | cell_fall | -1.45 % (-0.76 ps of 52.26 ps), 0.29 of the allowance | 9.50 % | 3.67 % (-3.67 %) | 14.44 % (+14.44 %) |
+| BUF_X1.A->X | cell_rise | -2.35 % (-1.34 ps of 57.27 ps), 0.47 of the allowance | 14.63 % | 14.98 % (+14.89 %) | 35.95 % (+35.94 %) (no (unmet list)) |
+| BUF_X1.A->X | fall_transition | +0.87 % (+0.68 ps of 78.01 ps), 0.17 of the allowance | 4.63 % | 5.00 % (-2.58 %) | 10.50 % (+10.50 %) |
+| BUF_X1.A->X | rise_transition | -1.28 % (-0.46 ps of 35.60 ps), 0.23 of the allowance | 18.62 % | 15.83 % (+15.83 %) | 30.14 % (+30.14 %) (no (unmet list)) |
+| INV_X1.A->Y | cell_fall | -4.17 % (-4.97 ps of 119.17 ps), 0.83 of the allowance | 8.30 % | 7.72 % (-2.77 %) | 9.55 % (+9.27 %) |
+| INV_X1.A->Y | fall_transition | +2.62 % (+1.42 ps of 54.16 ps), 0.52 of the allowance | 2.96 % | 6.51 % (-6.51 %) | 1.36 % (-0.48 %) |
+| INV_X4.A->Y | cell_fall | -4.07 % (-5.08 ps of 124.86 ps), 0.81 of the allowance | 16.71 % | 14.75 % (-1.61 %) | 18.32 % (+3.72 %) |
+| INV_X4.A->Y | cell_rise | -2.98 % (-4.67 ps of 156.47 ps), 0.60 of the allowance | 8.16 % | 11.85 % (+9.09 %) | 15.54 % (+15.54 %) |
+| INV_X4.A->Y | fall_transition | +2.65 % (+1.44 ps of 54.28 ps), 0.53 of the allowance | 4.29 % | 7.65 % (-7.65 %) | 3.59 % (-3.59 %) |
+| INV_X4.A->Y | rise_transition | -2.61 % (-5.40 ps of 207.02 ps), 0.52 of the allowance | 10.57 % | 10.62 % (+10.62 %) | 15.19 % (+15.19 %) |
+| NAND2_X1.A->Y | cell_fall | -3.28 % (-5.58 ps of 169.98 ps), 0.66 of the allowance | 17.99 % | 14.73 % (+14.47 %) | 25.24 % (+22.49 %) (no (unmet list)) |
+| NAND2_X1.A->Y | cell_rise | -2.94 % (-4.62 ps of 156.81 ps), 0.59 of the allowance | 12.64 % | 21.69 % (+21.69 %) | 31.25 % (+31.25 %) (no (unmet list)) |
+| NAND2_X1.A->Y | fall_transition | +2.09 % (+2.05 ps of 98.33 ps), 0.42 of the allowance | 8.06 % | 5.59 % (+2.69 %) | 11.06 % (+11.06 %) |
+| NAND2_X1.A->Y | rise_transition | -3.26 % (-0.98 ps of 30.20 ps), 0.49 of the allowance | 21.33 % | 20.74 % (+20.74 %) | 29.63 % (+29.63 %) (no (unmet list)) |
+| NAND2_X1.B->Y | cell_fall | -3.40 % (-5.18 ps of 152.29 ps), 0.68 of the allowance | 14.03 % | 12.43 % (+11.83 %) | 19.17 % (+16.52 %) |
+| NAND2_X1.B->Y | cell_rise | -2.67 % (-8.61 ps of 322.42 ps), 0.53 of the allowance | 11.57 % | 21.56 % (+21.56 %) | 31.25 % (+31.25 %) (no (unmet list)) |
+| NAND2_X1.B->Y | fall_transition | +1.65 % (+3.16 ps of 191.54 ps), 0.33 of the allowance | 5.71 % | 5.88 % (+0.76 %) | 9.39 % (+9.39 %) |
+| NAND2_X1.B->Y | rise_transition | -2.38 % (-5.13 ps of 215.90 ps), 0.48 of the allowance | 21.82 % | 21.58 % (+21.58 %) | 29.98 % (+29.98 %) (no (unmet list)) |
 
+
+Left out of the libraries written at this corner (the judge: their figures missed; not in the tables above, each on the unmet list):
+
+- `left_out.full.INV_X4_LVT`: no table left: heldout.INV_X4_LVT.A->Y.cell_fall -12.65 % (-4.13 ps of 32.69 ps) at (1.255 ns, 0.05231 pF), 2.07 of the allowance (bound 5 % or 2 ps); heldout.INV_X4_LVT.A->Y.rise_transition -7.34 % (-2.13 ps of 28.96 ps) at (0.05831 ns, 0.002828 pF), 1.06 of the allowance (bound 5 % or 2 ps)
+- `left_out.full.NOR2_X1.A->Y.rise`: kitref.NOR2_X1.A->Y.rise_transition 27.61 % (signed median +27.61 %, 90 points) (bound 25 %)
+- `left_out.full.NOR2_X1.B->Y.rise`: kitref.NOR2_X1.B->Y.rise_transition 27.76 % (signed median +27.76 %, 90 points) (bound 25 %)
+- `left_out.full.NOR2_X1_LVT.A->Y.fall`: heldout.NOR2_X1_LVT.A->Y.cell_fall -19.39 % (-4.03 ps of 20.81 ps) at (1.255 ns, 0.01308 pF), 2.02 of the allowance (bound 5 % or 2 ps)
+- `left_out.full.NOR2_X1_LVT.B->Y.fall`: heldout.NOR2_X1_LVT.B->Y.cell_fall -97.10 % (-4.75 ps of -4.89 ps) at (1.255 ns, 0.01308 pF), 2.37 of the allowance (bound 5 % or 2 ps)
+- `left_out.sample.INV_X1.A->Y.rise`: kitref.INV_X1.A->Y.rise_transition 25.56 % (signed median +25.56 %, 81 points) (bound 25 %)
 - the kit's floor tables against held-out simulations (5 % or 2 ps): 56 of 56 met
 - pin capacitance against AC (10 %): 5 of 5 met
 - function by simulation (truth table): 4 of 4 met
@@ -582,11 +598,11 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_ff_100C_1v95.toml`): R at
 | figure | measured | bound | met |
 |---|---|---|---|
 | path.limits.max | driver INV_X4: driver u_drv2 (INV_X4) load 0.162 pF, max_capacitance 0.32 pF; no violator of max_capacitance or max_transition; every path cell inside its tables | no violator, no extrapolation | yes |
-| path.limits.min | driver INV_X4: driver u_drv2 (INV_X4) load 0.01129 pF, max_capacitance 0.32 pF; no violator of max_capacitance or max_transition; every path cell inside its tables | no violator, no extrapolation | yes |
+| path.limits.min | driver INV_X4: driver u_drv2 (INV_X4) load 0.01124 pF, max_capacitance 0.32 pF; no violator of max_capacitance or max_transition; every path cell inside its tables | no violator, no extrapolation | yes |
 | path.max.coupling_grounded | OpenSTA 255.5 ps, SPICE 251.2 ps, +1.68 % | 10 % | yes |
-| path.min.coupling_grounded | OpenSTA 201.2 ps, SPICE 199.1 ps, +1.04 % | 10 % | yes |
-| path.xtalk.max | OpenSTA 387.2 ps (k_max 2.287), SPICE 388.4 ps (opposite/in_fall), -0.32 %; calibration 150 um: k_max 2.223, k_min 0.063; 600 um: k_max 2.351, k_min 0.058 | 10 %, inside the tables | yes |
-| path.xtalk.min | OpenSTA 130.7 ps (k_min 0.061), SPICE 130.8 ps (same/in_rise), -0.07 %; calibration 150 um: k_max 2.223, k_min 0.063; 600 um: k_max 2.351, k_min 0.058 | 10 %, inside the tables | yes |
+| path.min.coupling_grounded | OpenSTA 253.8 ps, SPICE 251.2 ps, +1.01 % | 10 % | yes |
+| path.xtalk.max | OpenSTA 387.2 ps (k_max 2.287), SPICE 388.4 ps (opposite/in_fall), -0.32 %; calibration 150 um: k_max 2.223, k_min 0.061; 600 um: k_max 2.351, k_min 0.058 | 10 %, inside the tables | yes |
+| path.xtalk.min | OpenSTA 144.1 ps (k_min 0.060), SPICE 143.9 ps (same/in_fall), +0.17 %; calibration 150 um: k_max 2.223, k_min 0.061; 600 um: k_max 2.351, k_min 0.058 | 10 %, inside the tables | yes |
 
 ## Metal R(T) against the kit's resistor in ngspice (docs/metal-r.md)
 
@@ -605,7 +621,7 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_ff_100C_1v95.toml`): R at
 | wire.r_t.nom.25C | model 362.465285 ohm vs ngspice 362.465285 ohm (tt, TNOM 30 C), worst line 1.17e-11 % | 0.1 % | yes |
 | wire.r_t.nom.n40C | model 286.913678 ohm vs ngspice 286.913678 ohm (tt, TNOM 30 C), worst line 1.59e-11 % | 0.1 % | yes |
 
-Planted in the wire model's resistor (the R(T) the model and the SPEF take), each must fail the R(T) figure:
+Faults the tests put into the wire model's resistor (the R(T) the model and the SPEF take), each has to fail the R(T) figure:
 
 | case | value | bound | caught |
 |---|---|---|---|
@@ -637,7 +653,7 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | fd.coupled.met1_2um.n2.z12.mutual_scale | 0.426 | 0.5 | yes |
 | fd.coupled.met1_2um.n2.z22.fit | 0.00328 with 2 sections | 0.01 | yes |
 | fd.coupled.met1_2um.n2.z22.lemma1 | zero first, alternating | RL pattern | yes |
-| fd.coupled.met1_2um.n3.positive_real | min eigenvalue 6.323e+04 ohm/m at 2.21e+03 Hz | >= 0 on 100 .. 1e+12 Hz | yes |
+| fd.coupled.met1_2um.n3.positive_real | min eigenvalue 6.323e+04 ohm/m at 1.1e+03 Hz | >= 0 on 100 .. 1e+12 Hz | yes |
 | fd.coupled.met1_2um.n3.verdicts | {'self_fits': True, 'lemma1': True, 'mutuals': True, 'positive_real': True} | all ok | yes |
 | fd.coupled.met1_2um.n3.z11.fit | 0.00356 with 2 sections | 0.01 | yes |
 | fd.coupled.met1_2um.n3.z11.lemma1 | zero first, alternating | RL pattern | yes |
@@ -663,7 +679,7 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | fd.coupled.met5_2um.n2.z12.mutual_scale | 0.416 | 0.5 | yes |
 | fd.coupled.met5_2um.n2.z22.fit | 0.00181 with 3 sections | 0.01 | yes |
 | fd.coupled.met5_2um.n2.z22.lemma1 | zero first, alternating | RL pattern | yes |
-| fd.coupled.met5_2um.n3.positive_real | min eigenvalue 1.44e+04 ohm/m at 468 Hz | >= 0 on 100 .. 1e+12 Hz | yes |
+| fd.coupled.met5_2um.n3.positive_real | min eigenvalue 1.44e+04 ohm/m at 380 Hz | >= 0 on 100 .. 1e+12 Hz | yes |
 | fd.coupled.met5_2um.n3.verdicts | {'self_fits': True, 'lemma1': True, 'mutuals': True, 'positive_real': True} | all ok | yes |
 | fd.coupled.met5_2um.n3.z11.fit | 0.00178 with 3 sections | 0.01 | yes |
 | fd.coupled.met5_2um.n3.z11.lemma1 | zero first, alternating | RL pattern | yes |
@@ -693,15 +709,15 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | fd.ladder.mesh.converged | 0.00058 | 0.001 | yes |
 | fd.ladder.mesh.one_more | 0.00031 | 0.001 | yes |
 | fd.ladder.met1_min.rise_100ghz | +0.0203 % (R + 10 % at none to 1 THz) | +10 % | yes |
-| fd.ladder.r_dc.formula.met1_2um | 4.6e-16 | 0.001 | yes |
-| fd.ladder.r_dc.formula.met1_min | 1.3e-16 | 0.001 | yes |
+| fd.ladder.r_dc.formula.met1_2um | 5.4e-16 | 0.001 | yes |
+| fd.ladder.r_dc.formula.met1_min | 3.8e-16 | 0.001 | yes |
 | fd.ladder.r_dc.formula.met4_2um | 1.2e-15 | 0.001 | yes |
 | fd.ladder.r_dc.formula.met5_10um | 7e-14 | 0.001 | yes |
-| fd.ladder.r_dc.formula.met5_2um | 1.9e-15 | 0.001 | yes |
-| fd.ladder.r_dc.ngspice.met1_2um | 2.9e-15 | 0.001 | yes |
+| fd.ladder.r_dc.formula.met5_2um | 2e-15 | 0.001 | yes |
+| fd.ladder.r_dc.ngspice.met1_2um | 2.3e-15 | 0.001 | yes |
 | fd.ladder.r_dc.ngspice.met1_min | 8.6e-14 | 0.001 | yes |
 | fd.ladder.r_dc.ngspice.met4_2um | 9e-14 | 0.001 | yes |
-| fd.ladder.r_dc.ngspice.met5_10um | 5e-14 | 0.001 | yes |
+| fd.ladder.r_dc.ngspice.met5_10um | 4.9e-14 | 0.001 | yes |
 | fd.ladder.r_dc.ngspice.met5_2um | 1.6e-13 | 0.001 | yes |
 | fd.ladder.r_hf.met4_2um | 0.0668 | 0.1 | yes |
 | fd.ladder.r_hf.met5_10um | 0.055 | 0.1 | yes |
@@ -735,7 +751,7 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | fd.rc.r_dc | 3.8e-12 | 1e-06 | yes |
 | fd.rc.read_back | 0.000675 | 0.01 | yes |
 | fd.rc.shunt.c.met1_2um | 2.2e-16 | 0.01 | yes |
-| fd.rc.shunt.c.met5_2um | 2.2e-16 | 0.01 | yes |
+| fd.rc.shunt.c.met5_2um | 0 | 0.01 | yes |
 | fd.rc.shunt.kit_dielectric | 0 line(s) in 16 files | none | yes |
 | fd.rc.shunt.mesh.met1_2um | 0.00096 | 0.01 | yes |
 | fd.rc.shunt.mesh.met5_2um | 0.00037 | 0.01 | yes |
@@ -865,9 +881,9 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | wrtp.fixedpoint.current | 0.896 mV | 3 mV | yes |
 | wrtp.fixedpoint.voltage | 2.111 mV | 3 mV | yes |
 
-## Cases just past a limit (each must fail its gate)
+## Cases just past a limit (each has to fail its gate)
 
-603 of 603 caught. Planted faults (in the Liberty text, the pipeline or the extraction) are among them (`fault.*`, `wire.r_t.fault.*`, `*.x2`, `*.half`).
+607 of 607 caught. The tests' faults (in the Liberty text, the pipeline or the extraction) are among them (`fault.*`, `wire.r_t.fault.*`, `*.x2`, `*.half`).
 
 <details><summary>every case, with the value that failed it</summary>
 
@@ -879,24 +895,23 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | bus12.layout.narrow_width.magic_drc | 1 error(s), (met1.1) reported | 0 errors | yes |
 | bus12.layout.open.netgen_lvs | Final result: Top level cell failed pin matching. | 'Final result: Circuits match uniquely.' | yes |
 | bus12.layout.short.netgen_lvs | Final result: Top level cell failed pin matching. | 'Final result: Circuits match uniquely.' | yes |
+| case.c-specrange-1.corners.tt_025C_1v80.temperature | exit 2: "<test folder>/edit1/spec.toml: [corners.tt_025C_1v80] temperature = 300.0: must be from -40 to 125 C, the specification's range" | exit 2, one line naming spec.toml and [corners.tt_025C_1v80] temperature | yes |
+| case.c-specrange-1.corners.tt_025C_1v80.vdd | exit 2: "<test folder>/edit0/spec.toml: [corners.tt_025C_1v80] vdd = 5.0: must be at most 1.95 V, the kit's highest supply for its 1.8 V devices (its ff_*_1v95 Liberty)" | exit 2, one line naming spec.toml and [corners.tt_025C_1v80] vdd | yes |
 | char.build.negative_transition | cell INV_X1 pin Y timing 0 rise_transition: negative value -0.001 | every transition >= 0 | yes |
 | char.measure.window_far_too_short | ngspice failed on char_INV_X1_A.sp: Error: measure  dly_a  trig(TARG) : out of interval; Error: measure  tr_a  trig(TRIG) : out of interval; Error: measure  dly | every .meas found in the window | yes |
 | char.settle.tolerance | 9.045 mV from the rail: fake_deck.sp: Y did not settle (fall) at slew 0.1 ns, load 0.01 pF: 0.0090 V at the end of the window, rail 0.0 V (window too short) | 9.000 mV | yes |
 | char.settle.window_too_short | char_INV_X1_A.sp: Y did not settle (rise) at slew 0.01 ns, load 0.08 pF: 1.6409 V at the end of the window, rail 1.8 V (window too short) | within 0.5 % of VDD of the rail before the next edge | yes |
-| fault.char_rise_fall_swapped.heldout.NAND2_X1.A->Y.cell_rise | -42.00 % (-47.79 ps of 113.77 ps) at (0.4214 ns, 0.00155 pF), 8.40 of the allowance; clean run: -1.82 % (-0.94 ps of 51.73 ps) at (0.116 ns, 0.0006139 pF), 0.36 of the allowance; also failing: heldout.NAND2_X1.A->Y.cell_fall, heldout.NAND2_X1.A->Y.fall_transition, heldout.NAND2_X1.A->Y.rise_transition, kitref.NAND2_X1.A->Y.cell_fall, kitref.NAND2_X1.A->Y.cell_rise, kitref.NAND2_X1.A->Y.fall_transition | 5 % or 2 ps | yes |
-| fault.char_wrong_timing_sense.sense.NAND2_X1.A->Y | simulated negative_unate (output moves -1.800 to -1.800 V for a rising input), Liberty positive_unate; clean run: simulated negative_unate (output moves -1.800 to -1.800 V for a rising input), Liberty negative_unate | Liberty timing_sense = simulated direction | yes |
-| fault.liberty_text_cell_fall_x2.heldout.NAND2_X1.A->Y.cell_fall | +100.13 % (+72.41 ps of 72.31 ps) at (0.06666 ns, 0.007148 pF), 20.03 of the allowance | 5 % or 2 ps | yes |
+| fault.char_rise_fall_swapped.heldout.NAND2_X1.A->Y.cell_rise | -75.16 % (-117.34 ps of 156.12 ps) at (1.255 ns, 0.0007071 pF), 15.03 of the allowance; clean run: -3.25 % (-9.85 ps of 303.18 ps) at (0.5126 ns, 0.01308 pF), 0.65 of the allowance; also failing: heldout.NAND2_X1.A->Y.cell_fall, heldout.NAND2_X1.A->Y.fall_transition, heldout.NAND2_X1.A->Y.rise_transition, heldout.NAND2_X1.B->Y.cell_fall, heldout.NAND2_X1.B->Y.cell_rise, heldout.NAND2_X1.B->Y.fall_transition, heldout.NAND2_X1.B->Y.rise_transition, kitref.NAND2_X1.A->Y.cell_fall, kitref.NAND2_X1.A->Y.cell_rise, kitref.NAND2_X1.A->Y.fall_transition, kitref.NAND2_X1.B->Y.cell_fall, kitref.NAND2_X1.B->Y.cell_rise, kitref.NAND2_X1.B->Y.fall_transition, kitref.NAND2_X1.B->Y.rise_transition | 5 % or 2 ps | yes |
+| fault.char_wrong_timing_sense.sense.NAND2_X1.A->Y | simulated negative_unate (output moves -1.800 to -1.800 V for a rising input), Liberty positive_unate; clean run: simulated negative_unate (output moves -1.800 to -1.800 V for a rising input), Liberty negative_unate; also failing: sense.NAND2_X1.B->Y | Liberty timing_sense = simulated direction | yes |
+| fault.liberty_text_cell_fall_x2.heldout.NAND2_X1.A->Y.cell_fall | +100.12 % (+72.18 ps of 72.09 ps) at (0.05831 ns, 0.007649 pF), 20.02 of the allowance | 5 % or 2 ps | yes |
 | fault.liberty_text_cell_fall_x2.kitref.NAND2_X1.A->Y.cell_fall | 96.96 % (signed median +96.96 %, 90 points) | 25 % | yes |
-| fault.liberty_text_floor_cell_fall_x2.kitfloor_heldout.nand2_1.B->Y.cell_fall | +99.97 % (+288.95 ps of 289.03 ps) at (0.108 ns, 0.04501 pF), 19.99 of the allowance | 5 % or 2 ps | yes |
+| fault.liberty_text_floor_cell_fall_x2.kitfloor_heldout.nand2_1.B->Y.cell_fall | +99.89 % (+50.44 ps of 50.49 ps) at (0.01895 ns, 0.005572 pF), 19.98 of the allowance | 5 % or 2 ps | yes |
 | fault.liberty_text_pincap_min_for_max.pincap.NAND2_X1.A | -35.45 % (0.00116427 vs 0.00180368) [AC: {'B': 0}: 1.1643 fF, {'B': 1}: 1.8037 fF] | 10 % | yes |
-| fault.liberty_text_rise_fall_swapped.heldout.NAND2_X1.B->Y.cell_fall | +91.09 % (+66.94 ps of 73.49 ps) at (0.4214 ns, 0.00155 pF), 18.22 of the allowance | 5 % or 2 ps | yes |
-| fault.liberty_text_stack_min_for_max.heldout.NAND2_X1.B->Y.cell_rise | -25.75 % (-17.61 ps of 68.40 ps) at (0.116 ns, 0.0006139 pF), 5.15 of the allowance | 5 % or 2 ps | yes |
+| fault.liberty_text_rise_fall_swapped.heldout.NAND2_X1.B->Y.cell_fall | +337.59 % (+161.21 ps of 47.76 ps) at (1.255 ns, 0.0007071 pF), 67.52 of the allowance | 5 % or 2 ps | yes |
+| fault.liberty_text_stack_min_for_max.heldout.NAND2_X1.B->Y.cell_rise | -27.19 % (-37.08 ps of 136.37 ps) at (0.5126 ns, 0.0007071 pF), 5.44 of the allowance | 5 % or 2 ps | yes |
 | fault.liberty_text_wrong_timing_sense.sense.BUF_X1.A->X | simulated positive_unate (output moves +1.795 to +1.800 V for a rising input), Liberty negative_unate | Liberty timing_sense = simulated direction | yes |
-| fault.nand2_pulldown_l_doubled.devices.NAND2_X1 | XMNB: l = 0.3, declared 0.15 | no mismatch | yes |
-| fault.nand2_pulldown_l_doubled.heldout.NAND2_X1.A->Y.cell_fall | +24.93 % (+61.91 ps of 248.38 ps) at (0.01391 ns, 0.04342 pF), 4.99 of the allowance | 5 % or 2 ps | yes |
-| fault.nand2_pulldown_l_doubled.heldout.NAND2_X1.A->Y.fall_transition | +28.15 % (+19.44 ps of 69.05 ps) at (0.01479 ns, 0.008504 pF), 5.63 of the allowance | 5 % or 2 ps | yes |
-| fault.nand2_pulldown_l_doubled.heldout.NAND2_X1.B->Y.cell_fall | +26.94 % (+17.70 ps of 65.69 ps) at (0.01479 ns, 0.008504 pF), 5.39 of the allowance | 5 % or 2 ps | yes |
-| fault.nand2_pulldown_l_doubled.heldout.NAND2_X1.B->Y.fall_transition | +28.16 % (+19.44 ps of 69.05 ps) at (0.01479 ns, 0.008504 pF), 5.63 of the allowance | 5 % or 2 ps | yes |
+| fault.nand2_pulldown_l_doubled.sizing.current.NAND2_X1.down | 139.18 uA against nand2_1's 176.03 uA (-20.93 %); clean 176.03 uA (-0.00 %); the Liberty's figures all within bound, kit medians NAND2_X1.A->Y.cell_fall 13.83 % (clean 4.53 %), NAND2_X1.A->Y.fall_transition 14.72 % (clean 2.31 %), NAND2_X1.B->Y.cell_fall 15.76 % (clean 4.29 %), NAND2_X1.B->Y.fall_transition 19.61 % (clean 2.09 %) | 1 % | yes |
+| fault.nand2_pulldown_l_doubled_netlist.devices.NAND2_X1 | XMNB: l = 0.3, declared 0.15 | no mismatch | yes |
 | fault.sweep_t_reversed.INV_X1.cell.fall.crossover.1v40 | none in -40..125 C (falling); direct: +12.5327 ps over -40.0..42.5 C (+0.1519 ps/C), +11.1525 ps over 42.5..125.0 C (+0.1352 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
 | fault.sweep_t_reversed.INV_X1.cell.fall.crossover.1v60 | none in -40..125 C (falling); direct: +11.6743 ps over -40.0..42.5 C (+0.1415 ps/C), +11.1999 ps over 42.5..125.0 C (+0.1358 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
 | fault.sweep_t_reversed.INV_X1.cell.fall.crossover.1v80 | none in -40..125 C (falling); direct: +10.7761 ps over -40.0..42.5 C (+0.1306 ps/C), +10.8246 ps over 42.5..125.0 C (+0.1312 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
@@ -969,10 +984,10 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | fd.ladder.met1_2um.rise_100ghz | +30.6 % | +10 % | yes |
 | fd.ladder.r_dc.rho_x1.1 | 0.1 | 0.001 | yes |
 | fd.ladder.r_hf.met1_2um | 0.169 at delta / t = 0.30 | 0.1 | yes |
-| fd.met5_10um.step.line.network.writer_nh | 116.11 % | 5 % | yes |
+| fd.met5_10um.step.line.network.writer_nh | 116.105 %; clean: 0.090 % | 5 % | yes |
 | fd.met5_10um.step.line.no_skin | 50.95 % | 5 % | yes |
 | fd.rc.c_lf.chained | 0.031 | 0.0001 | yes |
-| fd.rc.elements_positive.pole_flipped | C3 = -8.245621922724936e-15 | >= 0 | yes |
+| fd.rc.elements_positive.pole_flipped | C3 = -8.245621922725141e-15 | >= 0 | yes |
 | fd.rc.kit.length_um.metres | ngspice refused the deck (the kit's leff < 0) | 0.001 | yes |
 | fd.rc.lemma1.pole_flipped | pole 8.68433e+08 is in the right half plane; zero 1.87498e+09 is in the right half plane | RC pattern | yes |
 | fd.rc.n_convergence.chained | 0.039 from 16 to 32 instances | 0.001 | yes |
@@ -984,14 +999,12 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | fd.step.fft_vs_exact.window_short | 49.92 % | 0.5 % | yes |
 | ff_100C_1v95/noise.glitch_past_margin | 0.8180 V | 0.8172 V | yes |
 | ff_100C_1v95/noise.output_past_margin | 0.5593 V | 0.5588 V | yes |
-| ff_100C_1v95/path.fault.max_for_min | +28.30 % against SPICE min 199.1 ps | 10 % | yes |
-| ff_100C_1v95/path.fault.min_for_max | -19.93 % against SPICE max 251.2 ps | 10 % | yes |
-| ff_100C_1v95/path.limits.max.fault.path_driver_inv_x1 | driver u_drv2 (INV_X1) load 0.162 pF, max_capacitance 0.08 pF; u_drv2/Y past its max_capacitance 0.08 (0.162015); u_drv3/Y past its max_capacitance 0.08 (0.162015); u_drv1/Y past its max_capacitance 0.08 (0.094972); u_drv4/Y past its max_capacitance 0.08 (0.094972); max path u_drv2 (INV_X1) load 0.162015 pF outside its table 0.001 to 0.08 pF; min path u_drv2 (INV_X1) load 0.162015 pF outside its table 0.001 to 0.08 pF | no violator, no extrapolation | yes |
-| ff_100C_1v95/path.xtalk.fault.min_spef_for_max | OpenSTA max 146.8 ps with the min SPEF, SPICE max 388.4 ps, -62.21 % | 10 % | yes |
+| ff_100C_1v95/path.limits.max.fault.path_driver_inv_x1 | driver load not reported (no max path); u_drv2/Y past its max_capacitance 0.08 (0.162015); u_drv3/Y past its max_capacitance 0.08 (0.162015); u_drv1/Y past its max_capacitance 0.08 (0.094972); u_drv4/Y past its max_capacitance 0.08 (0.094972); no max path from in2 to out is timed (a table it needs is not in the Liberty): its slews and loads are not checked; no min path from in2 to out is timed (a table it needs is not in the Liberty): its slews and loads are not checked | no violator, no extrapolation | yes |
+| ff_100C_1v95/path.xtalk.fault.min_spef_for_max | OpenSTA max 146.7 ps with the min SPEF, SPICE max 388.4 ps, -62.24 % | 10 % | yes |
 | ff_100C_1v95/path.xtalk.max.limit.fast | -10.01 % of 388.4 ps | 10 % | yes |
 | ff_100C_1v95/path.xtalk.max.limit.slow | +10.01 % of 388.4 ps | 10 % | yes |
-| ff_100C_1v95/path.xtalk.min.limit.fast | -10.01 % of 130.8 ps | 10 % | yes |
-| ff_100C_1v95/path.xtalk.min.limit.slow | +10.01 % of 130.8 ps | 10 % | yes |
+| ff_100C_1v95/path.xtalk.min.limit.fast | -10.01 % of 143.9 ps | 10 % | yes |
+| ff_100C_1v95/path.xtalk.min.limit.slow | +10.01 % of 143.9 ps | 10 % | yes |
 | ff_100C_1v95/views.liberty_header.operating_voltage_off | Liberty operating_conditions voltage: written 1.5, corner 1.95 | 1.95 V | yes |
 | ff_100C_1v95/views.liberty_header.rc_corner_off | Liberty comment rc_corner: written nom, spec min | rc_corner min | yes |
 | ff_100C_1v95/views.liberty_header.reference_liberty_off | Liberty comment reference_liberty: written sky130_fd_sc_hd__tt_025C_1v80.lib, spec sky130_fd_sc_hd__ff_100C_1v95.lib | reference_liberty sky130_fd_sc_hd__ff_100C_1v95.lib | yes |
@@ -1006,14 +1019,12 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | ff_100C_1v95/views.spef_header.temperature_off | SPEF temperature 25, corner 100.0 | temperature 100.0 | yes |
 | ff_n40C_1v95/noise.glitch_past_margin | 0.9120 V | 0.9111 V | yes |
 | ff_n40C_1v95/noise.output_past_margin | 0.6343 V | 0.6336 V | yes |
-| ff_n40C_1v95/path.fault.max_for_min | +46.14 % against SPICE min 181.7 ps | 10 % | yes |
-| ff_n40C_1v95/path.fault.min_for_max | -30.19 % against SPICE max 261.0 ps | 10 % | yes |
-| ff_n40C_1v95/path.limits.max.fault.path_driver_inv_x1 | driver u_drv2 (INV_X1) load 0.1575 pF, max_capacitance 0.08 pF; u_drv2/Y past its max_capacitance 0.08 (0.157527); u_drv3/Y past its max_capacitance 0.08 (0.157527); u_drv1/Y past its max_capacitance 0.08 (0.092691); u_drv4/Y past its max_capacitance 0.08 (0.092691); max path u_drv2 (INV_X1) load 0.157527 pF outside its table 0.001 to 0.08 pF; min path u_drv2 (INV_X1) load 0.157527 pF outside its table 0.001 to 0.08 pF | no violator, no extrapolation | yes |
-| ff_n40C_1v95/path.xtalk.fault.min_spef_for_max | OpenSTA max 149.6 ps with the min SPEF, SPICE max 398.8 ps, -62.50 % | 10 % | yes |
+| ff_n40C_1v95/path.limits.max.fault.path_driver_inv_x1 | driver load not reported (no max path); u_drv2/Y past its max_capacitance 0.08 (0.157527); u_drv3/Y past its max_capacitance 0.08 (0.157527); u_drv1/Y past its max_capacitance 0.08 (0.092691); u_drv4/Y past its max_capacitance 0.08 (0.092691); no max path from in2 to out is timed (a table it needs is not in the Liberty): its slews and loads are not checked; no min path from in2 to out is timed (a table it needs is not in the Liberty): its slews and loads are not checked | no violator, no extrapolation | yes |
+| ff_n40C_1v95/path.xtalk.fault.min_spef_for_max | OpenSTA max 150.5 ps with the min SPEF, SPICE max 398.8 ps, -62.25 % | 10 % | yes |
 | ff_n40C_1v95/path.xtalk.max.limit.fast | -10.01 % of 398.8 ps | 10 % | yes |
 | ff_n40C_1v95/path.xtalk.max.limit.slow | +10.01 % of 398.8 ps | 10 % | yes |
-| ff_n40C_1v95/path.xtalk.min.limit.fast | -10.01 % of 119.6 ps | 10 % | yes |
-| ff_n40C_1v95/path.xtalk.min.limit.slow | +10.01 % of 119.6 ps | 10 % | yes |
+| ff_n40C_1v95/path.xtalk.min.limit.fast | -10.01 % of 148.1 ps | 10 % | yes |
+| ff_n40C_1v95/path.xtalk.min.limit.slow | +10.01 % of 148.1 ps | 10 % | yes |
 | ff_n40C_1v95/views.liberty_header.operating_voltage_off | Liberty operating_conditions voltage: written 1.5, corner 1.95 | 1.95 V | yes |
 | ff_n40C_1v95/views.liberty_header.rc_corner_off | Liberty comment rc_corner: written nom, spec min | rc_corner min | yes |
 | ff_n40C_1v95/views.liberty_header.reference_liberty_off | Liberty comment reference_liberty: written sky130_fd_sc_hd__tt_025C_1v80.lib, spec sky130_fd_sc_hd__ff_n40C_1v95.lib | reference_liberty sky130_fd_sc_hd__ff_n40C_1v95.lib | yes |
@@ -1026,6 +1037,9 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | ff_n40C_1v95/views.spef.r.temperature_plus_1C | SPEF bus1 R 195.531 ohm, ngspice kit resistor at -40 C, rc min 194.747 ohm (+0.403 %, bound 0.1 %) | 0.1 % | yes |
 | ff_n40C_1v95/views.spef_header.rc_corner_off | SPEF rc_corner nom, spec pairs ff_n40C_1v95 with min | rc_corner min | yes |
 | ff_n40C_1v95/views.spef_header.temperature_off | SPEF temperature 35, corner -40.0 | temperature -40.0 | yes |
+| input.at_temperature_above_max | exit 2: "--at '1.8,125.01': temperature = 125.01: must be from -40 to 125 C, the specification's range" | exit 2, one line matching "--at '1\\.8,125\\.01': temperature = 125\\.01: must be from -40 to 125 C" | yes |
+| input.at_temperature_below_min | exit 2: "--at '1.8,-40.01': temperature = -40.01: must be from -40 to 125 C, the specification's range" | exit 2, one line matching "--at '1\\.8,-40\\.01': temperature = -40\\.01: must be from -40 to 125 C" | yes |
+| input.at_vdd_above_max | exit 2: "--at '1.9501,25': vdd = 1.9501: must be at most 1.95 V, the kit's highest supply for its 1.8 V devices (its ff_*_1v95 Liberty)" | exit 2, one line matching "--at '1\\.9501,25': vdd = 1\\.9501: must be at most 1\\.95 V" | yes |
 | input.bus12_segments_0 | exit 2: '<test folder>/spec.toml: [buses.bus12] segments = 0: must be a whole number >= 1' | exit 2, one line matching 'spec\\.toml: \\[buses\\.bus12\\] segments = 0: must be a whole number >= 1' | yes |
 | input.corner_unknown | exit 2: "unknown corner 'warm' (the spec spec.toml names: tt_025C_1v80 (nominal), tt_100C_1v80 (hot-nominal), ss_n40C_1v60 (cold-low-supply), ss_100C_1v60 (hot-low-supply), ff_n40C_1v95 (cold-high-supply), ff_100C_1v95 (hot-high-supply); or 'all')" | exit 2, one line matching "unknown corner 'warm'" | yes |
 | input.derate_swapped | exit 2: '<test folder>/spec.toml: [derate]: early 1.05 and late 0.95 must satisfy early <= 1 <= late' | exit 2, one line matching '\\[derate\\]: early 1\\.05 and late 0\\.95 must satisfy early <= 1 <= late' | yes |
@@ -1047,11 +1061,19 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | input.slews_not_increasing | exit 2: '<test folder>/spec.toml: [characterisation] slews: must be strictly increasing (0.02 then 0.01)' | exit 2, one line matching '\\[characterisation\\] slews: must be strictly increasing \\(0\\.02 then 0\\.01\\)' | yes |
 | input.spec_missing | exit 2: 'no spec file at <test folder>/none.toml' | exit 2, one line matching 'no spec file at .*none\\.toml' | yes |
 | input.sweep_no_ngspice | exit 7: 'missing tool: ngspice not on PATH (partivolt sweep needs them)' | exit 7, one line matching 'missing tool: ngspice not on PATH' | yes |
+| input.sweep_temperature_above_max | exit 2: "<test folder>/spec.toml: [sweep]: temperature to 125.01 C: must be from -40 to 125 C, the specification's range" | exit 2, one line matching 'spec\\.toml: \\[sweep\\]: temperature to 125\\.01 C: must be from -40 to 125 C' | yes |
+| input.sweep_temperature_below_min | exit 2: "<test folder>/spec.toml: [sweep]: temperature from -40.01 C: must be from -40 to 125 C, the specification's range" | exit 2, one line matching 'spec\\.toml: \\[sweep\\]: temperature from -40\\.01 C: must be from -40 to 125 C' | yes |
+| input.sweep_vdd_above_max | exit 2: "<test folder>/spec.toml: [sweep]: vdd to 1.9501 V: must be at most 1.95 V, the kit's highest supply for its 1.8 V devices (its ff_*_1v95 Liberty)" | exit 2, one line matching 'spec\\.toml: \\[sweep\\]: vdd to 1\\.9501 V: must be at most 1\\.95 V' | yes |
+| input.temperature_above_max | exit 2: "<test folder>/spec.toml: [corners.tt_025C_1v80] temperature = 125.01: must be from -40 to 125 C, the specification's range" | exit 2, one line matching "spec\\.toml: \\[corners\\.tt_025C_1v80\\] temperature = 125\\.01: must be from -40 to 125 C, the specification's range" | yes |
+| input.temperature_below_min | exit 2: "<test folder>/spec.toml: [corners.tt_025C_1v80] temperature = -40.01: must be from -40 to 125 C, the specification's range" | exit 2, one line matching "spec\\.toml: \\[corners\\.tt_025C_1v80\\] temperature = -40\\.01: must be from -40 to 125 C, the specification's range" | yes |
 | input.temperature_missing | exit 2: '<test folder>/spec.toml: [corners.tt_025C_1v80]: missing temperature' | exit 2, one line matching 'spec\\.toml: \\[corners\\.tt_025C_1v80\\]: missing temperature' | yes |
+| input.temperature_nan | exit 2: "<test folder>/spec.toml: [corners.tt_025C_1v80] temperature = nan: must be from -40 to 125 C, the specification's range" | exit 2, one line matching 'spec\\.toml: \\[corners\\.tt_025C_1v80\\] temperature = nan: must be from -40 to 125 C' | yes |
 | input.temperature_text | exit 2: "<test folder>/spec.toml: [corners.tt_025C_1v80] temperature = 'warm': must be a number in C" | exit 2, one line matching "spec\\.toml: \\[corners\\.tt_025C_1v80\\] temperature = 'warm': must be a number in C" | yes |
 | input.toml_syntax | exit 2: '<test folder>/spec.toml: line 88, column 9: TOML syntax error: Invalid value' | exit 2, one line matching 'spec\\.toml: line \\d+, column \\d+: TOML syntax error: Invalid value' | yes |
 | input.tools_missing | exit 7: 'missing tool: magic, klayout, netgen, openroad, yosys not on PATH (partivolt run needs them)' | exit 7, one line matching 'missing tool: magic, klayout, netgen, openroad, yosys not on PATH \\(partivolt run needs them\\)' | yes |
+| input.vdd_above_max | exit 2: "<test folder>/spec.toml: [corners.tt_025C_1v80] vdd = 1.9501: must be at most 1.95 V, the kit's highest supply for its 1.8 V devices (its ff_*_1v95 Liberty)" | exit 2, one line matching "spec\\.toml: \\[corners\\.tt_025C_1v80\\] vdd = 1\\.9501: must be at most 1\\.95 V, the kit's highest supply for its 1\\.8 V devices" | yes |
 | input.vdd_negative | exit 2: '<test folder>/spec.toml: [corners.tt_025C_1v80] vdd = -1.8: must be above 0 V' | exit 2, one line matching 'spec\\.toml: \\[corners\\.tt_025C_1v80\\] vdd = -1\\.8: must be above 0 V' | yes |
+| judge.listing.unlisted_and_stale | one of each found | none | yes |
 | layout.narrow_gap.klayout_drc | gap 0.135 um: 1 violation(s) {'m1.2': 1} | spacing >= 0.14 um, 0 errors | yes |
 | layout.narrow_gap.magic_drc | gap 0.135 um: 2 error(s), (met1.2) reported | spacing >= 0.14 um, 0 errors | yes |
 | layout.narrow_width.klayout_drc | width 0.135 um: 1 violation(s) {'m1.1': 1} | width >= 0.14 um, 0 errors | yes |
@@ -1067,38 +1089,38 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | limit.devices.NAND2_X1.ports B A Y | ports B A Y VPWR VGND VPB VNB, declared A B Y VPWR VGND VPB VNB | no mismatch | yes |
 | limit.function.high | {'A': 1}: simulated 1.618 V, Liberty says 1 | output > 0.9 VDD for 1, < 0.1 VDD for 0, as the function says | yes |
 | limit.function.low | {'A': 0}: simulated 0.182 V, Liberty says 0 | output > 0.9 VDD for 1, < 0.1 VDD for 0, as the function says | yes |
-| limit.heldout.INV_X1.A.cell_fall.fast.abs | -10.10 % (-2.00 ps of 19.83 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.INV_X1.A.cell_fall.fast.rel | -5.01 % (-26.14 ps of 522.24 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.INV_X1.A.cell_fall.slow.abs | +10.10 % (+2.00 ps of 19.83 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.INV_X1.A.cell_fall.slow.rel | +5.01 % (+26.14 ps of 522.24 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.INV_X1.A.cell_rise.fast.abs | -6.11 % (-2.00 ps of 32.78 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.INV_X1.A.cell_rise.fast.rel | -5.00 % (-43.62 ps of 871.49 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.INV_X1.A.cell_rise.slow.abs | +6.11 % (+2.00 ps of 32.78 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.INV_X1.A.cell_rise.slow.rel | +5.00 % (+43.62 ps of 871.49 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.INV_X1.A.fall_transition.fast.abs | -16.21 % (-2.00 ps of 12.35 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.INV_X1.A.fall_transition.fast.rel | -5.00 % (-21.12 ps of 421.95 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.INV_X1.A.fall_transition.slow.abs | +16.21 % (+2.00 ps of 12.35 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.INV_X1.A.fall_transition.slow.rel | +5.00 % (+21.12 ps of 421.95 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.INV_X1.A.rise_transition.fast.abs | -9.36 % (-2.00 ps of 21.38 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.INV_X1.A.rise_transition.fast.rel | -5.01 % (-35.42 ps of 707.67 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.INV_X1.A.rise_transition.slow.abs | +9.36 % (+2.00 ps of 21.38 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.INV_X1.A.rise_transition.slow.rel | +5.01 % (+35.42 ps of 707.67 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.NAND2_X1.B.cell_fall.fast.abs | -7.04 % (-2.00 ps of 28.44 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.NAND2_X1.B.cell_fall.fast.rel | -5.00 % (-18.83 ps of 376.25 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.NAND2_X1.B.cell_fall.slow.abs | +7.04 % (+2.00 ps of 28.44 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.NAND2_X1.B.cell_fall.slow.rel | +5.00 % (+18.83 ps of 376.25 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.NAND2_X1.B.cell_rise.fast.abs | -6.26 % (-2.00 ps of 32.00 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.NAND2_X1.B.cell_rise.fast.rel | -5.00 % (-28.77 ps of 574.86 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.NAND2_X1.B.cell_rise.slow.abs | +6.26 % (+2.00 ps of 32.00 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.NAND2_X1.B.cell_rise.slow.rel | +5.00 % (+28.77 ps of 574.86 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.NAND2_X1.B.fall_transition.fast.abs | -9.78 % (-2.00 ps of 20.47 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.NAND2_X1.B.fall_transition.fast.rel | -5.01 % (-15.95 ps of 318.78 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.NAND2_X1.B.fall_transition.slow.abs | +9.78 % (+2.00 ps of 20.47 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.NAND2_X1.B.fall_transition.slow.rel | +5.01 % (+15.95 ps of 318.78 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.NAND2_X1.B.rise_transition.fast.abs | -5.17 % (-2.00 ps of 38.76 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.NAND2_X1.B.rise_transition.fast.rel | -5.00 % (-25.51 ps of 509.61 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.NAND2_X1.B.rise_transition.slow.abs | +5.17 % (+2.00 ps of 38.76 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
-| limit.heldout.NAND2_X1.B.rise_transition.slow.rel | +5.00 % (+25.51 ps of 509.61 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.INV_X1.A.cell_fall.fast.abs | -21.50 % (-2.00 ps of 9.31 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.INV_X1.A.cell_fall.fast.rel | -5.01 % (-28.30 ps of 565.38 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.INV_X1.A.cell_fall.slow.abs | +21.50 % (+2.00 ps of 9.31 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.INV_X1.A.cell_fall.slow.rel | +5.01 % (+28.30 ps of 565.38 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.INV_X1.A.cell_rise.fast.abs | -8.93 % (-2.00 ps of 22.43 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.INV_X1.A.cell_rise.fast.rel | -5.01 % (-47.37 ps of 946.53 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.INV_X1.A.cell_rise.slow.abs | +8.93 % (+2.00 ps of 22.43 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.INV_X1.A.cell_rise.slow.rel | +5.01 % (+47.37 ps of 946.53 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.INV_X1.A.fall_transition.fast.abs | -28.23 % (-2.00 ps of 7.09 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.INV_X1.A.fall_transition.fast.rel | -5.01 % (-23.01 ps of 459.79 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.INV_X1.A.fall_transition.slow.abs | +28.23 % (+2.00 ps of 7.09 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.INV_X1.A.fall_transition.slow.rel | +5.01 % (+23.01 ps of 459.79 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.INV_X1.A.rise_transition.fast.abs | -11.02 % (-2.00 ps of 18.17 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.INV_X1.A.rise_transition.fast.rel | -5.00 % (-38.26 ps of 764.35 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.INV_X1.A.rise_transition.slow.abs | +11.02 % (+2.00 ps of 18.17 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.INV_X1.A.rise_transition.slow.rel | +5.00 % (+38.26 ps of 764.35 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.NAND2_X1.B.cell_fall.fast.abs | -8.67 % (-2.00 ps of 23.08 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.NAND2_X1.B.cell_fall.fast.rel | -5.00 % (-32.94 ps of 658.05 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.NAND2_X1.B.cell_fall.slow.abs | +8.67 % (+2.00 ps of 23.08 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.NAND2_X1.B.cell_fall.slow.rel | +5.00 % (+32.94 ps of 658.05 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.NAND2_X1.B.cell_rise.fast.abs | -6.02 % (-2.00 ps of 33.24 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.NAND2_X1.B.cell_rise.fast.rel | -5.00 % (-47.94 ps of 957.75 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.NAND2_X1.B.cell_rise.slow.abs | +6.02 % (+2.00 ps of 33.24 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.NAND2_X1.B.cell_rise.slow.rel | +5.00 % (+47.94 ps of 957.75 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.NAND2_X1.B.fall_transition.fast.abs | -15.12 % (-2.00 ps of 13.24 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.NAND2_X1.B.fall_transition.fast.rel | -5.00 % (-26.19 ps of 523.28 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.NAND2_X1.B.fall_transition.slow.abs | +15.12 % (+2.00 ps of 13.24 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.NAND2_X1.B.fall_transition.slow.rel | +5.01 % (+26.19 ps of 523.28 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.NAND2_X1.B.rise_transition.fast.abs | -7.33 % (-2.00 ps of 27.30 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.NAND2_X1.B.rise_transition.fast.rel | -5.00 % (-38.59 ps of 771.00 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.NAND2_X1.B.rise_transition.slow.abs | +7.33 % (+2.00 ps of 27.30 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
+| limit.heldout.NAND2_X1.B.rise_transition.slow.rel | +5.00 % (+38.59 ps of 771.00 ps), 1.00 of the allowance | 5 % or 2 ps | yes |
 | limit.kitref.fast | 25.02 % (signed median -25.02 %, 9 points) | 25 % | yes |
 | limit.kitref.slow | 25.02 % (signed median +25.02 %, 9 points) | 25 % | yes |
 | limit.lvtref.cell_fall.high | median lvt / svt twin 1.000 (9 points, 1.000 to 1.000) | 0.45 to 1 | yes |
@@ -1185,14 +1207,12 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | sizing.current.limit.weak | -1.01 % of 133.73 uA | 1 % | yes |
 | ss_100C_1v60/noise.glitch_past_margin | 0.6692 V | 0.6685 V | yes |
 | ss_100C_1v60/noise.output_past_margin | 0.6266 V | 0.6260 V | yes |
-| ss_100C_1v60/path.fault.max_for_min | +34.76 % against SPICE min 411.3 ps | 10 % | yes |
-| ss_100C_1v60/path.fault.min_for_max | -26.23 % against SPICE max 549.7 ps | 10 % | yes |
-| ss_100C_1v60/path.limits.max.fault.path_driver_inv_x1 | driver u_drv2 (INV_X1) load 0.1845 pF, max_capacitance 0.08 pF; u_rcv2/A past its max_transition 1.5 (2.71729); u_rcv3/A past its max_transition 1.5 (2.71729); u_drv2/Y past its max_transition 1.5 (2.71508); u_drv3/Y past its max_transition 1.5 (2.71508); u_rcv1/A past its max_transition 1.5 (1.59276); u_rcv4/A past its max_transition 1.5 (1.59276); u_drv1/Y past its max_transition 1.5 (1.59146); u_drv4/Y past its max_transition 1.5 (1.59146); u_drv2/Y past its max_capacitance 0.08 (0.184493); u_drv3/Y past its max_capacitance 0.08 (0.184493); u_drv1/Y past its max_capacitance 0.08 (0.107804); u_drv4/Y past its max_capacitance 0.08 (0.107804); max path u_drv2 (INV_X1) load 0.184492 pF outside its table 0.001 to 0.08 pF; max path u_rcv2 (INV_X1) input slew 2.71729 ns outside its table 0.01 to 1.5 ns; min path u_drv2 (INV_X1) load 0.184493 pF outside its table 0.001 to 0.08 pF | no violator, no extrapolation | yes |
-| ss_100C_1v60/path.xtalk.fault.min_spef_for_max | OpenSTA max 295.3 ps with the min SPEF, SPICE max 854.6 ps, -65.44 % | 10 % | yes |
+| ss_100C_1v60/path.limits.max.fault.path_driver_inv_x1 | driver u_drv2 (INV_X1) load 0.1845 pF, max_capacitance 0.08 pF; u_rcv2/A past its max_transition 1.5 (2.71729); u_rcv3/A past its max_transition 1.5 (2.71729); u_drv2/Y past its max_transition 1.5 (2.71508); u_drv3/Y past its max_transition 1.5 (2.71508); u_rcv1/A past its max_transition 1.5 (1.59276); u_rcv4/A past its max_transition 1.5 (1.59276); u_drv1/Y past its max_transition 1.5 (1.59146); u_drv4/Y past its max_transition 1.5 (1.59146); u_drv2/Y past its max_capacitance 0.08 (0.184493); u_drv3/Y past its max_capacitance 0.08 (0.184493); u_drv1/Y past its max_capacitance 0.08 (0.107804); u_drv4/Y past its max_capacitance 0.08 (0.107804); max path u_drv2 (INV_X1) load 0.184492 pF outside its table 0.001 to 0.08 pF; max path u_rcv2 (INV_X1) input slew 2.71729 ns outside its table 0.01 to 1.5 ns; min path u_drv2 (INV_X1) load 0.184492 pF outside its table 0.001 to 0.08 pF; min path u_rcv2 (INV_X1) input slew 2.71729 ns outside its table 0.01 to 1.5 ns | no violator, no extrapolation | yes |
+| ss_100C_1v60/path.xtalk.fault.min_spef_for_max | OpenSTA max 289.9 ps with the min SPEF, SPICE max 854.6 ps, -66.08 % | 10 % | yes |
 | ss_100C_1v60/path.xtalk.max.limit.fast | -10.01 % of 854.6 ps | 10 % | yes |
 | ss_100C_1v60/path.xtalk.max.limit.slow | +10.01 % of 854.6 ps | 10 % | yes |
-| ss_100C_1v60/path.xtalk.min.limit.fast | -10.01 % of 257.2 ps | 10 % | yes |
-| ss_100C_1v60/path.xtalk.min.limit.slow | +10.01 % of 257.2 ps | 10 % | yes |
+| ss_100C_1v60/path.xtalk.min.limit.fast | -10.01 % of 284.3 ps | 10 % | yes |
+| ss_100C_1v60/path.xtalk.min.limit.slow | +10.01 % of 284.3 ps | 10 % | yes |
 | ss_100C_1v60/views.liberty_header.operating_voltage_off | Liberty operating_conditions voltage: written 1.5, corner 1.6 | 1.6 V | yes |
 | ss_100C_1v60/views.liberty_header.rc_corner_off | Liberty comment rc_corner: written min, spec max | rc_corner max | yes |
 | ss_100C_1v60/views.liberty_header.reference_liberty_off | Liberty comment reference_liberty: written sky130_fd_sc_hd__tt_025C_1v80.lib, spec sky130_fd_sc_hd__ss_100C_1v60.lib | reference_liberty sky130_fd_sc_hd__ss_100C_1v60.lib | yes |
@@ -1303,8 +1323,8 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | tt_025C_1v80/views.spef_header.temperature_off | SPEF temperature 100, corner 25.0 | temperature 25.0 | yes |
 | tt_025C_1v80/wrtp.fixedpoint.rewrite.replay_x-1 | 1092.227 mV | 3 mV | yes |
 | tt_025C_1v80/wrtp.fixedpoint.rewrite.replay_x0 | 574.718 mV | 3 mV | yes |
-| tt_025C_1v80/wrtp.twolevel.fault.dudt_dropped | 7 sweeps, last change 7.71 mV | <= 6 sweeps | yes |
-| tt_025C_1v80/wrtp.twolevel.fault.sign_flipped | 7 sweeps, last change 262 mV | <= 6 sweeps | yes |
+| tt_025C_1v80/wrtp.twolevel.fault.dudt_dropped | 7 sweeps, last change 7.71 mV (stopped: two-level WR-TP of pattern 'single' (split current) did not converge: 7 sweeps (limit 7 sweeps), last change 7.71 mV (tol 1 mV)) | <= 6 sweeps | yes |
+| tt_025C_1v80/wrtp.twolevel.fault.sign_flipped | 7 sweeps, last change 262 mV (stopped: two-level WR-TP of pattern 'single' (split current) did not converge: 7 sweeps (limit 7 sweeps), last change 261.7 mV (tol 1 mV)) | <= 6 sweeps | yes |
 | tt_100C_1v80/noise.glitch_past_margin | 0.7528 V | 0.7520 V | yes |
 | tt_100C_1v80/noise.output_past_margin | 0.6101 V | 0.6095 V | yes |
 | tt_100C_1v80/path.fault.max_for_min | +28.78 % against SPICE min 265.6 ps | 10 % | yes |
@@ -1345,9 +1365,9 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | views.spef.c.bound.low | C x 0.998990: ['SPEF bus1 ground C 16.8311 fF, wire model (nom) 16.8481 fF'] | 0.1 % | yes |
 | views.spef.r.bound.high | R x 1.001010: ['SPEF bus1 R 362.831 ohm, ngspice 362.465 ohm (+0.101 %, bound 0.1 %)'] | 0.1 % | yes |
 | views.spef.r.bound.low | R x 0.998990: ['SPEF bus1 R 362.099 ohm, ngspice 362.465 ohm (-0.101 %, bound 0.1 %)'] | 0.1 % | yes |
-| views.sta.function_unknown_pin | OpenSTA read_check.tcl in read_check-_6ge6alk: exit -11: Warning 1130: badfn.lib line 258, function references unknown port C. | no OpenSTA message, exit 0 | yes |
+| views.sta.function_unknown_pin | OpenSTA read_check.tcl in read_check-mysyosuz: exit -11: Warning 1130: badfn.lib line 258, function references unknown port C. | no OpenSTA message, exit 0 | yes |
 | views.sta.one_unannotated_driver | OpenSTA: 1 unannotated and 0 partially unannotated drivers with one.spef: | 0 unannotated drivers | yes |
-| views.sta.short_table_row | OpenSTA read_check.tcl in read_check-pjq58qeo: exit 0: Warning 1259: short.lib line 84, cell_rise row has 9 columns but axis has 10. | no OpenSTA message | yes |
+| views.sta.short_table_row | OpenSTA read_check.tcl in read_check-1actat7g: exit 0: Warning 1259: short.lib line 84, cell_rise row has 9 columns but axis has 10. | no OpenSTA message | yes |
 | views.yosys.no_area | Yosys: no 'Chip area' in stat -liberty: noarea.lib gives its cells no area (yosys.log) | a known chip area | yes |
 | views.yosys.no_buffer | Yosys mapping onto nobuf2.lib (yosys.log): exit 1: ERROR: ABC failed with status B | no ABC library complaint | yes |
 | windows.bus.settle_tolerance | 9.045 mV below the rest level: bus_full.sp: pattern 'single', line 4 (quiet line back to its rest level), edge rise: not settled at 1.494e-09 s: far end -9.0 mV from its rail (tolerance 9.0 mV, 0.5 % of VDD): window 1.446e-09 s too | 9.000 mV | yes |
@@ -1372,7 +1392,7 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | wire.c.fieldsolve.line_w1t1h1.sakurai_tamaru.bound.low | 3.252341074739056e-17 | 0.07 | yes |
 | wire.c.fieldsolve.line_w1t1h1.sakurai_tamaru.factor_0.5 | x 0.5 | 0.07 | yes |
 | wire.c.fieldsolve.line_w1t1h1.sakurai_tamaru.factor_2 | x 2 | 0.07 | yes |
-| wire.c.fieldsolve.met1.convergence.bound | 0.010010000000000286 | 0.01 | yes |
+| wire.c.fieldsolve.met1.convergence.bound | 0.010010000000000206 | 0.01 | yes |
 | wire.c.fieldsolve.met1.inner_over_isolated.openrcx_max.bound.high | 0.22736698254751497 | 0.1 | yes |
 | wire.c.fieldsolve.met1.inner_over_isolated.openrcx_max.bound.low | 0.1859899532719832 | 0.1 | yes |
 | wire.c.fieldsolve.met1.inner_over_isolated.openrcx_max.factor_0.5 | x 0.5 | 0.1 | yes |
@@ -1388,12 +1408,12 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | wire.c.fieldsolve.met1.sign_rules.diagonal_negative | C[1,1] = -2.7e-16 | Maxwell signs | yes |
 | wire.c.fieldsolve.met1.sign_rules.off_diagonal_positive | C[0,3] = 1e-30 | Maxwell signs | yes |
 | wire.c.fieldsolve.met1.sign_rules.row_sum_negative | C[1,1] = 2.55e-16 | Maxwell signs | yes |
-| wire.c.fieldsolve.met1.symmetry.bound | 1.0009998573732865e-09 | 1e-09 | yes |
+| wire.c.fieldsolve.met1.symmetry.bound | 1.0009996748292487e-09 | 1e-09 | yes |
 | wire.c.fieldsolve.strip_w10h.hammerstad_jensen.bound.high | 4.505092488830717e-16 | 0.005 | yes |
 | wire.c.fieldsolve.strip_w10h.hammerstad_jensen.bound.low | 4.460221094346913e-16 | 0.005 | yes |
 | wire.c.fieldsolve.strip_w10h.hammerstad_jensen.factor_0.5 | x 0.5 | 0.005 | yes |
 | wire.c.fieldsolve.strip_w10h.hammerstad_jensen.factor_2 | x 2 | 0.005 | yes |
-| wire.c.magic_style_gate | magic_extract: asked for style ngspice(nokit), runs/20261217-100926-tests-6668-kd6fe66l/rc-corners/bad-style/ | the .ext header names the style asked for | yes |
+| wire.c.magic_style_gate | magic_extract: asked for style ngspice(nokit), runs/20261217-154958-tests-17130-hxrqwlux/rc-corners/bad-style/ | the .ext header names the style asked for | yes |
 | wire.c.max.line1-2.coupling.x0.5 | coupling x 0.5: -32.0 % | 10 % | yes |
 | wire.c.max.line1-2.coupling.x2 | coupling x 2: +171.8 % | 10 % | yes |
 | wire.c.max.line1.ground.x0.5 | ground x 0.5: -41.7 % | 10 % | yes |
@@ -1478,10 +1498,3 @@ Planted in the wire model's resistor (the R(T) the model and the SPEF take), eac
 | wrtp.twolevel.sweeps.n7.c0.99 | 7 sweeps, last change 0.99 mV | <= 6 sweeps | yes |
 
 </details>
-
-## CI
-
-| run | wall time |
-|---|---|
-| clean clone at 2b7cabe, 2 cores (taskset -c 0,1), empty HOME: bash .ci/run (install + tests) | 51 min 52 s (setup 54 s, pytest 3055 s, 2234 tests passed) |
-| main job at 44b68c8, 8 cores: partivolt run (default corner: ten cells on the full grid, two-level WR-TP, crosstalk factors, path limits, noise) | 90.3 s (steps summed), 1 min 34 s wall |
