@@ -167,12 +167,16 @@ say what they install as they go, and work with an empty `HOME`. A missing kit a
   from the neighbours switching with the victim (the min) to against it (the max), 170.8 to 539.2 ps at
   tt (INV_X4 drivers). Partivolt writes two SPEFs with every coupling cap scaled by a factor found on
   calibration buses of other lengths (150 and 600 um), read with `read_spef -max` / `-min`: for those
-  aligned inputs OpenSTA's max and min agree with SPICE's within 0.7 % at every corner (the gate
+  aligned inputs OpenSTA's max and min agree with SPICE's within 0.7 % at every corner, on the edges
+  each corner's library times (in CI: both at tt and ss_n40C_1v60, in2 falling only at ss_100C_1v60
+  and the ff corners, where a path cell's output edge is left out; docs/crosstalk.md) (the gate
   `path.xtalk.max` / `.min`). They are **not bounds when the aggressors switch at another time**:
   OpenSTA has no timing windows and the factors are solved on aligned inputs. At tt, aggressors rising
   190 ps after in2 falls make the path 615.8 ps, 12.4 % above OpenSTA's max (8.0 % above it with the
   1.05 late derate); aggressors rising 100 ps before in2 rises make it 127.7 ps, OpenSTA's min 34 %
-  above (27 % with the 0.95 early derate), and 65 % above at ff_100C_1v95 (79.1 ps against 130.7).
+  above (27 % with the 0.95 early derate), and 65 % above at ff_100C_1v95 (79.1 ps against 130.7,
+  measured at 725f435 before the judge; CI's sample library there now leaves INV_X1's rising output
+  out and times no path on that edge).
   Over the window study (offsets of +-200 ps in 50 ps steps) OpenSTA's max lies 7.4 to 11.9 % below
   the slowest offset and its min 15 to 74 % above the fastest, at every corner, and at four corners an
   opposing aggressor 150 to 200 ps late makes a false pulse at `out` (an unbounded delay). No factor

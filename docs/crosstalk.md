@@ -159,6 +159,22 @@ can be larger (case c-xtalk-1's +190 ps below); a false pulse is a delay no time
 `<corner>/xtalk_window.max` and `.min` (`test_window_study_against_opensta`): met only where OpenSTA's
 max is not below (min not above) every bounded offset, within 10 %, and no run pulsed.
 
+**Since the judge (issues 29, 30).** Every Liberty is judged as it is written and an output edge that
+misses is left out (docs/validation.md); OpenSTA then times no path through it, and the path is
+compared on the victim input's edges the library times (`validate.path.timed_edges`; SPICE's max and
+min over the same edges, `xtalk.reference(edges=...)`, `xtalk.window_extreme(..., edges)`). In CI's
+sample libraries that is both edges at tt_025C_1v80, tt_100C_1v80 and ss_n40C_1v60, and in2 falling
+only at ss_100C_1v60 (INV_X4, NAND2_X1 and BUF_X1 falling outputs left out: kit median 25.6 to
+28.6 %) and at the ff corners (INV_X1's rising output left out: 27.6 and 25.6 %). In the test session
+at commit 69fa3e6 (`bash scripts/test.sh`, 2336 passed) the gate stayed within 0.70 % at every
+corner: min on in2 falling at those three corners (ss_100C_1v60 285.8 against 284.3 ps, ff_n40C_1v95
+148.3 against 148.1, ff_100C_1v95 144.1 against 143.9); the window figures there compare in2 falling
+only (ss_100C_1v60 min 254.7 ps at -100 ps, +12.2 %; ff_n40C_1v95 126.5 ps at -50 ps, +17.2 %;
+ff_100C_1v95 122.4 ps at -50 ps, +17.7 %), and the case's ff_100C_1v95 row (in2 rising) has no
+OpenSTA figure in CI: its edge is not timed there (still unmet). The main job's full-grid library
+at ff_100C_1v95 keeps INV_X1's rising output and times both edges; at ss_100C_1v60 it leaves BUF_X1
+out whole and times no path (the verdict line says so, and no factored SPEF is written there).
+
 **Case c-xtalk-1** (`../shared/cases/c-xtalk-1/case.toml`, rows read by
 `test_case_c_xtalk_1_offset_aggressors`, one crosstalk deck a corner with the rows' offsets,
 `xtalk.offset_delays`). Our deck reproduces each row's transistor-level delay (the case's own
