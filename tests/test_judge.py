@@ -202,9 +202,15 @@ def test_one_miss_leaves_out_its_edge_or_cell_and_nothing_else(fid, out):
     assert list(got) == [out] and fid in got[out]
 
 
-def test_every_edge_missed_leaves_the_cell_out():
+def test_every_edge_missed_leaves_every_arc_out_and_the_cell_in():
+    """A cell with no table left keeps its pins and function (designs that use it still read and map)."""
     bad = [f"heldout.INV_X1.A->Y.{e}" for e in ("cell_rise", "cell_fall")]
-    assert list(judge.decide(_verdicts(["INV_X1"], bad), "sample", ["INV_X1"])) == ["left_out.sample.INV_X1"]
+    got = judge.decide(_verdicts(["INV_X1"], bad), "sample", ["INV_X1"])
+    assert sorted(got) == ["left_out.sample.INV_X1.A->Y.fall", "left_out.sample.INV_X1.A->Y.rise"]
+    m = judge.strip(_model(), {k.replace("sample", "full"): "" for k in got}, "full")
+    assert [c.name for c in m.cells] == ["INV_X1", "INV_X4"]
+    assert m.cells[0].pins[1].timing == [] and m.cells[0].pins[1].function == "!A"
+    assert len(m.cells[1].pins[1].timing[0].tables) == 4
 
 
 def test_a_figure_the_judge_does_not_know_is_an_error():
@@ -216,10 +222,12 @@ def test_a_figure_the_judge_does_not_know_is_an_error():
 
 def _model():
     t = Table(np.array([0.1, 0.2]), np.array([0.001, 0.002]), np.array([[1.0, 2.0], [3.0, 4.0]]))
-    arc = TimingArc("A", "negative_unate", {n: t for n in ("cell_rise", "cell_fall", "rise_transition",
-                                                           "fall_transition")})
+
+    def arc():
+        return TimingArc("A", "negative_unate", {n: t for n in ("cell_rise", "cell_fall", "rise_transition",
+                                                                "fall_transition")})
     cells = [Cell(n, 1.0, [Pin("A", "input", 0.001, 0.001, 0.001), Pin("Y", "output", function="!A",
-                                                                          timing=[arc])]) for n in ("INV_X1", "INV_X4")]
+                                                                          timing=[arc()])]) for n in ("INV_X1", "INV_X4")]
     return LibraryModel("x", cells)
 
 

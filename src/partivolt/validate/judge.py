@@ -8,8 +8,10 @@ again without what misses:
 
 - an output edge of an arc, its delay and its transition table together, whose heldout, kitref or
   lvtref figure misses its bound:                    left_out.<grid>.<cell>.<pin>-><out>.<rise|fall>
-- a whole cell whose function, sense or pin capacitance figure misses, or with no table left:
+- a whole cell whose function, sense or pin capacitance figure misses:
                                                      left_out.<grid>.<cell>
+A cell whose every edge is left out stays, with its pins, function and area but no timing group:
+the designs that instantiate it still read and map (Yosys), and OpenSTA times no path through it.
 
 <grid> is `full` (the spec's grid) or `sample` (CI's sample grid, spec [characterisation.sample]):
 one cell's tables differ between the two. Each item left out stands on the unmet list by that id at
@@ -94,10 +96,7 @@ def decide(figures, grid, names):
                 raise PartivoltError(f"{fid}: a figure the judge does not know")
             key = edge_id(grid, name, arc.split("->")[0], EDGE_OF_ENTRY[entry])
             edges.setdefault(key, []).append(f"{fid} {v.measured} (bound {v.bound})")
-        if len(edges) == 2 * len(CELLS[name].arcs):
-            out[cell_id(grid, name)] = "no table left: " + "; ".join(t for v in edges.values() for t in v)
-        else:
-            out.update({k: "; ".join(v) for k, v in edges.items()})
+        out.update({k: "; ".join(v) for k, v in edges.items()})
     return out
 
 
@@ -112,6 +111,7 @@ def strip(model, left_out, grid):
                     if edge_id(grid, c.name, arc.related_pin, edge) in left_out:
                         for e in entries:
                             arc.tables.pop(e)
+            pin.timing = [arc for arc in pin.timing if arc.tables]     # both edges out: no timing group
     if not model.cells:
         raise PartivoltError(f"{model.name}: every cell is left out; no library to write")
     return model

@@ -172,8 +172,9 @@ corner: min on in2 falling at those three corners (ss_100C_1v60 285.8 against 28
 only (ss_100C_1v60 min 254.7 ps at -100 ps, +12.2 %; ff_n40C_1v95 126.5 ps at -50 ps, +17.2 %;
 ff_100C_1v95 122.4 ps at -50 ps, +17.7 %), and the case's ff_100C_1v95 row (in2 rising) has no
 OpenSTA figure in CI: its edge is not timed there (still unmet). The main job's full-grid library
-at ff_100C_1v95 keeps INV_X1's rising output and times both edges; at ss_100C_1v60 it leaves BUF_X1
-out whole and times no path (the verdict line says so, and no factored SPEF is written there).
+at ff_100C_1v95 keeps INV_X1's rising output and times both edges; at ss_100C_1v60 it leaves both of
+BUF_X1's edges out (kit median 26.0 and 29.5 %) and times no path (the verdict line says so, and no
+factored SPEF is written there).
 
 **Case c-xtalk-1** (`../shared/cases/c-xtalk-1/case.toml`, rows read by
 `test_case_c_xtalk_1_offset_aggressors`, one crosstalk deck a corner with the rows' offsets,

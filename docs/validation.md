@@ -58,8 +58,10 @@ without what misses:
 - an output edge of an arc (its delay and its transition table together: a delay without its
   transition cannot be propagated) whose `heldout`, `kitref` or `lvtref` figure misses:
   `left_out.<grid>.<cell>.<pin>-><out>.<rise|fall>`;
-- a whole cell whose `function`, `sense` or `pincap` figure misses, or with no table left:
-  `left_out.<grid>.<cell>`.
+- a whole cell whose `function`, `sense` or `pincap` figure misses: `left_out.<grid>.<cell>`. A cell
+  whose every edge is left out stays, with its pins, function and area and no timing group, so that
+  the designs that use it still read in OpenSTA and map in Yosys (which needs an inverter, a buffer
+  and a NAND); OpenSTA times no path through it.
 
 `<grid>` is `full` (the spec's grid) or `sample` (`[characterisation.sample]`): a cell's tables
 differ between them. Each item left out stands on the unmet list (unmet.toml) by that id at its
