@@ -107,3 +107,28 @@ def test_path_bound_both_sides(side):
     past = ref * (1 + side * 0.1001)
     check_past_limit(f"path.limit.{'slow' if side > 0 else 'fast'}", not path.within(past, ref),
                      f"{side * 10.01:+.2f} %", "10 %")
+
+
+@only_nominal
+def test_unconstrained_endpoints_are_exactly_the_untimed_ones(liberty, views, spec, tmp_path):
+    """A library whose BUF_X1 has no timing group (the judge left both its edges out) leaves `out`
+    unconstrained: OpenSTA's check_setup must list exactly what validate.path.untimed_endpoints says,
+    no more and no fewer; with every table, nothing is unconstrained."""
+    from partivolt.validate.libread import cut_cell
+    text = liberty.read_text()
+    buf = cut_cell(text, "BUF_X1")
+    bare = re.sub(r"\n      timing \(\) \{.*?\n      \}", "", buf, flags=re.S)
+    assert bare != buf and "timing" not in bare
+    lib = tmp_path / "no_buf_timing.lib"
+    lib.write_text(text.replace(buf, bare))
+    assert path.untimed_endpoints(liberty, views.design) == []
+    assert path.untimed_endpoints(lib, views.design) == ["out"]
+    log = sta.read_check([lib], views.verilog, views.design.top, views.spef, views.sdc, workdir=tmp_path / "ok",
+                         unconstrained=["out"])
+    assert sta.unconstrained_endpoints(log) == ["out"]
+    for k, wrong in enumerate(([], ["out", "rx1"], ["rx1"])):
+        with pytest.raises(ToolError):
+            sta.read_check([lib], views.verilog, views.design.top, views.spef, views.sdc,
+                           workdir=tmp_path / f"bad{k}", unconstrained=wrong)
+    check_past_limit("path.views.unconstrained_endpoints.mismatch", True, "3 wrong expectations refused",
+                     "exactly the untimed endpoints")

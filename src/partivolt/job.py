@@ -238,12 +238,17 @@ def run_corner(kit, spec, corner, rc_caps, steps, sample=False):
     with steps.step(f"{corner.name}: views, OpenSTA, Yosys",
                     f"{corner.name}: views of the bus path: Verilog, SDC, SPEF; OpenSTA and Yosys read them"):
         views = path.write_views(spec, corner, model, lib.stem, out)
-        sta.read_check([lib], views.verilog, views.design.top, views.spef, views.sdc, workdir=runs / "sta_read")
+        untimed = path.untimed_endpoints(lib, views.design)
+        sta.read_check([lib], views.verilog, views.design.top, views.spef, views.sdc, workdir=runs / "sta_read",
+                       unconstrained=untimed)
         mapped = yosys.map_check(lib, REPO_DIR / "tests" / "cases" / SMALL_DESIGN, runs / "yosys")
     files += [views.verilog.name, views.sdc.name, views.spef.name]
     counts = ", ".join(f"{n} {name}" for name, n in sorted(mapped["cells"].items()))
-    print(f"   OpenSTA: no warning, every driver annotated; Yosys: {mapped['area']} um^2 mapped ({counts})")
-    met.append("views read by OpenSTA and mapped by Yosys with no warning")
+    unc = (f"; unconstrained endpoints {', '.join(untimed)} (no timed path reaches them: tables left out)"
+           if untimed else "")
+    print(f"   OpenSTA: no other warning, every driver annotated{unc}; Yosys: {mapped['area']} um^2 mapped ({counts})")
+    met.append("views read by OpenSTA and mapped by Yosys with no warning" + (
+        f" but the unconstrained endpoints {', '.join(untimed)} that the tables left out make" if untimed else ""))
     with steps.step(f"{corner.name}: crosstalk and noise",
                     f"{corner.name}: path with crosstalk: OpenSTA (factored max / min SPEFs) against "
                     f"transistor level, and the noise check"):

@@ -54,31 +54,55 @@ def stages(d):
     return list(zip(d.cells, ("A", "A", "A", "A")))
 
 
-def timed_edges(lib, d):
-    """The victim input's edges (EDGES) that the Liberty times from in<victim> to out: every stage's
-    arc has the delay and transition table of the output edge that input edge makes. An edge whose
-    table the judge left out (partivolt.validate.judge) is not timed: OpenSTA finds no path for it,
-    and nothing of it is compared."""
+def endpoint_chains(d):
+    """{output port: [chain of (cell, input pin) from one input port]}: every path of the design."""
+    out = {f"rx{k}": [[(d.driver, "A"), (d.cells[1], "A")]] for k in range(1, d.lines + 1) if k != d.victim}
+    out["out"] = [stages(d), [("NAND2_X1", "B"), ("BUF_X1", "A")]]
+    return out
+
+
+def _timed(cells, chain, lib):
+    """The input edges ('in_rise', 'in_fall') a chain of stages is timed for: every stage's arc has the
+    delay and transition table of the output edge that input edge makes there."""
     from ..char.cells import CELLS
-    from .libread import read_liberty
-    cells = read_liberty(lib)
     out = []
     for e in EDGES:
         edge, timed = e.split("_")[1], True
-        for cell, pin in stages(d):
+        for cell, pin in chain:
             if cell not in cells:
                 timed = False
                 break
-            arc = cells[cell].arc(pin, CELLS[cell].output)
-            if arc.timing_sense not in ("positive_unate", "negative_unate"):
-                raise ToolError(f"{lib}: {cell} {pin} is {arc.timing_sense}: the path needs a unate arc")
-            edge = edge if arc.timing_sense == "positive_unate" else {"rise": "fall", "fall": "rise"}[edge]
-            if not {f"cell_{edge}", f"{edge}_transition"} <= set(arc.tables):
+            arcs = [a for a in cells[cell].arcs if a.related_pin == pin and a.out_pin == CELLS[cell].output]
+            if not arcs:                     # the judge left both edges out: no timing group
+                timed = False
+                break
+            if arcs[0].timing_sense not in ("positive_unate", "negative_unate"):
+                raise ToolError(f"{lib}: {cell} {pin} is {arcs[0].timing_sense}: the path needs a unate arc")
+            edge = edge if arcs[0].timing_sense == "positive_unate" else {"rise": "fall", "fall": "rise"}[edge]
+            if not {f"cell_{edge}", f"{edge}_transition"} <= set(arcs[0].tables):
                 timed = False
                 break
         if timed:
             out.append(e)
     return out
+
+
+def timed_edges(lib, d):
+    """The victim input's edges (EDGES) that the Liberty times from in<victim> to out: every stage's
+    arc has the delay and transition table of the output edge that input edge makes. An edge whose
+    table the judge left out (partivolt.validate.judge) is not timed: OpenSTA finds no path for it,
+    and nothing of it is compared."""
+    from .libread import read_liberty
+    return _timed(read_liberty(lib), stages(d), lib)
+
+
+def untimed_endpoints(lib, d):
+    """The design's output ports that no path reaches with a table for every stage: OpenSTA calls them
+    unconstrained endpoints (check_setup), and only because the judge left those tables out."""
+    from .libread import read_liberty
+    cells = read_liberty(lib)
+    return sorted(port for port, chains in endpoint_chains(d).items()
+                  if not any(_timed(cells, chain, lib) for chain in chains))
 
 
 def on_edges(delays, edges):
