@@ -42,9 +42,11 @@ def test_the_cases_are_there():
 
 
 def _table_of(lib, cell, arc, table):
-    """True if the written Liberty holds that table."""
+    """True if the written Liberty holds that table (a cell whose both edges were left out has no
+    timing group at all)."""
     cells = read_liberty(lib)
-    return cell in cells and table in cells[cell].arc(arc.split("->")[0], CELLS[cell].output).tables
+    arcs = [a for a in cells[cell].arcs if a.related_pin == arc.split("->")[0]] if cell in cells else []
+    return any(table in a.tables for a in arcs)
 
 
 def _left_out_id(grid, cell, arc, table):

@@ -65,8 +65,8 @@ def _judge(fid, judged, corner, request):
     lid, why = judged.reason(fid)
     gate, cell, *rest = fid.split(".")
     lib = read_liberty(judged.path)
-    assert cell not in lib or gate not in judge.TABLE_GATES or \
-        rest[1] not in lib[cell].arc(rest[0].split("->")[0], CELLS[cell].output).tables, f"{fid}: written"
+    arcs = [a for a in lib[cell].arcs if a.related_pin == rest[0].split("->")[0]] if cell in lib else []
+    assert gate not in judge.TABLE_GATES or not any(rest[1] in a.tables for a in arcs), f"{fid}: written"
     check_figure(at(corner, lid), False, why, LEFT_OUT_BOUND)
 
 

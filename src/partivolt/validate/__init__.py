@@ -172,6 +172,8 @@ def figures(lib, refs, kit, corner, workdir=None, kit_cells=None, cells=None):
                                                                   refs.truth[name], corner.vdd)
         for arc in c.arcs:
             aid = arc_id(name, arc.related_pin)
+            if not any(a.related_pin == arc.related_pin and a.out_pin == c.output for a in mine.arcs):
+                continue        # both edges left out by the judge: no timing group, no figure
             lib_arc = mine.arc(arc.related_pin, c.output)
             sim = refs.arcs[(name, arc.related_pin)]
             st = heldout.sta_arc(lib, name, arc.related_pin, c.output, dict(arc.side), refs.points[name],
