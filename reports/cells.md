@@ -1,6 +1,6 @@
-# The cell set: devices, figures at the default corner, planted faults
+# The cell set: devices, figures at the default corner, test faults
 
-Written by `partivolt report` from the figures record of the last test session (`pytest -ra --durations=60 -p no:cacheprovider` at commit 69fa3e6) and from `cells.toml`. Figure ids at a corner are `<corner>/<figure>`; the unmet list is `unmet.toml`. The held-out bound is 5 % or 2 ps (the larger) at every point; its value is the worst |error| over that allowance.
+Written by `partivolt report` from the figures record of the last test session (`pytest -ra` at commit 5711645) and from `cells.toml`. Figure ids at a corner are `<corner>/<figure>`; the unmet list is `unmet.toml`. The held-out bound is 5 % or 2 ps (the larger) at every point; its value is the worst |error| over that allowance.
 
 ## Devices (cells.toml)
 
@@ -100,11 +100,11 @@ Held-out errors a cell: [tt_025C_1v80-heldout.png](cells/tt_025C_1v80-heldout.pn
 | ff_n40C_1v95 | BUF_X1, INV_X1, INV_X4, NAND2_X1 | INV_X1.A->Y.cell_fall: -4.95 % (-4.87 ps of 98.45 ps) at (1.255 ns, 0.01308 pF), 0.99 of the allowance | NAND2_X1.B->Y.rise_transition: 23.19 % (signed median +23.19 %, 81 points); kit floor nand2_1: 18.89 % (signed +18.89 %), layout 28.75 % (signed +28.75 %) | 0 |
 | ff_100C_1v95 | BUF_X1, INV_X1, INV_X4, NAND2_X1 | INV_X1.A->Y.cell_fall: -4.17 % (-4.97 ps of 119.17 ps) at (0.5126 ns, 0.01308 pF), 0.83 of the allowance | NAND2_X1.B->Y.rise_transition: 21.82 % (signed median +21.82 %, 81 points); kit floor nand2_1: 21.58 % (signed +21.58 %), layout 29.98 % (signed +29.98 %) | 0 |
 
-## Planted faults
+## Test faults
 
 16 of 16 faults caught (every figure recorded for it outside its bound); the figure is the one that caught it, the value what it measured with the fault.
 
-Planted where the fault would arise (a netlist, the characteriser, the WR-TP update, the wire model, a writer) and run through the pipeline:
+Faults put where they would arise (a netlist, the characteriser, the WR-TP update, the wire model, a writer) and run through the pipeline:
 
 | fault | figure that caught it | value | bound | caught |
 |---|---|---|---|---|

@@ -1,6 +1,6 @@
 # Six named corners: the bus, its SPEF and the cells' Liberty at every corner
 
-Written by `partivolt report` from the figures record of the last test session (`pytest -ra --durations=60 -p no:cacheprovider` at commit 69fa3e6). Ids are `<corner>/<figure>`; the unmet list is `unmet.toml`.
+Written by `partivolt report` from the figures record of the last test session (`pytest -ra` at commit 5711645). Ids are `<corner>/<figure>`; the unmet list is `unmet.toml`.
 
 ## Summary
 
@@ -380,7 +380,8 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_ss_100C_1v60.toml`): R at
 
 Left out of the libraries written at this corner (the judge: their figures missed; not in the tables above, each on the unmet list):
 
-- `left_out.full.BUF_X1`: no table left: kitref.BUF_X1.A->X.cell_rise 25.96 % (signed median -25.96 %, 90 points) (bound 25 %); kitref.BUF_X1.A->X.cell_fall 29.48 % (signed median -29.48 %, 90 points) (bound 25 %)
+- `left_out.full.BUF_X1.A->X.fall`: kitref.BUF_X1.A->X.cell_fall 29.48 % (signed median -29.48 %, 90 points) (bound 25 %)
+- `left_out.full.BUF_X1.A->X.rise`: kitref.BUF_X1.A->X.cell_rise 25.96 % (signed median -25.96 %, 90 points) (bound 25 %)
 - `left_out.full.NOR2_X1_LVT.B->Y.rise`: heldout.NOR2_X1_LVT.B->Y.rise_transition -6.30 % (-8.53 ps of 135.42 ps) at (0.251 ns, 0.0007071 pF), 1.26 of the allowance (bound 5 % or 2 ps)
 - `left_out.sample.BUF_X1.A->X.fall`: kitref.BUF_X1.A->X.cell_fall 28.62 % (signed median -28.62 %, 81 points) (bound 25 %)
 - `left_out.sample.INV_X4.A->Y.fall`: kitref.INV_X4.A->Y.cell_fall 25.58 % (signed median -25.58 %, 81 points) (bound 25 %)
@@ -580,7 +581,8 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_ff_100C_1v95.toml`): R at
 
 Left out of the libraries written at this corner (the judge: their figures missed; not in the tables above, each on the unmet list):
 
-- `left_out.full.INV_X4_LVT`: no table left: heldout.INV_X4_LVT.A->Y.cell_fall -12.65 % (-4.13 ps of 32.69 ps) at (1.255 ns, 0.05231 pF), 2.07 of the allowance (bound 5 % or 2 ps); heldout.INV_X4_LVT.A->Y.rise_transition -7.34 % (-2.13 ps of 28.96 ps) at (0.05831 ns, 0.002828 pF), 1.06 of the allowance (bound 5 % or 2 ps)
+- `left_out.full.INV_X4_LVT.A->Y.fall`: heldout.INV_X4_LVT.A->Y.cell_fall -12.65 % (-4.13 ps of 32.69 ps) at (1.255 ns, 0.05231 pF), 2.07 of the allowance (bound 5 % or 2 ps)
+- `left_out.full.INV_X4_LVT.A->Y.rise`: heldout.INV_X4_LVT.A->Y.rise_transition -7.34 % (-2.13 ps of 28.96 ps) at (0.05831 ns, 0.002828 pF), 1.06 of the allowance (bound 5 % or 2 ps)
 - `left_out.full.NOR2_X1.A->Y.rise`: kitref.NOR2_X1.A->Y.rise_transition 27.61 % (signed median +27.61 %, 90 points) (bound 25 %)
 - `left_out.full.NOR2_X1.B->Y.rise`: kitref.NOR2_X1.B->Y.rise_transition 27.76 % (signed median +27.76 %, 90 points) (bound 25 %)
 - `left_out.full.NOR2_X1_LVT.A->Y.fall`: heldout.NOR2_X1_LVT.A->Y.cell_fall -19.39 % (-4.03 ps of 20.81 ps) at (1.255 ns, 0.01308 pF), 2.02 of the allowance (bound 5 % or 2 ps)
@@ -653,7 +655,7 @@ Faults the tests put into the wire model's resistor (the R(T) the model and the 
 | fd.coupled.met1_2um.n2.z12.mutual_scale | 0.426 | 0.5 | yes |
 | fd.coupled.met1_2um.n2.z22.fit | 0.00328 with 2 sections | 0.01 | yes |
 | fd.coupled.met1_2um.n2.z22.lemma1 | zero first, alternating | RL pattern | yes |
-| fd.coupled.met1_2um.n3.positive_real | min eigenvalue 6.323e+04 ohm/m at 1.1e+03 Hz | >= 0 on 100 .. 1e+12 Hz | yes |
+| fd.coupled.met1_2um.n3.positive_real | min eigenvalue 6.323e+04 ohm/m at 1.78e+03 Hz | >= 0 on 100 .. 1e+12 Hz | yes |
 | fd.coupled.met1_2um.n3.verdicts | {'self_fits': True, 'lemma1': True, 'mutuals': True, 'positive_real': True} | all ok | yes |
 | fd.coupled.met1_2um.n3.z11.fit | 0.00356 with 2 sections | 0.01 | yes |
 | fd.coupled.met1_2um.n3.z11.lemma1 | zero first, alternating | RL pattern | yes |
@@ -679,7 +681,7 @@ Faults the tests put into the wire model's resistor (the R(T) the model and the 
 | fd.coupled.met5_2um.n2.z12.mutual_scale | 0.416 | 0.5 | yes |
 | fd.coupled.met5_2um.n2.z22.fit | 0.00181 with 3 sections | 0.01 | yes |
 | fd.coupled.met5_2um.n2.z22.lemma1 | zero first, alternating | RL pattern | yes |
-| fd.coupled.met5_2um.n3.positive_real | min eigenvalue 1.44e+04 ohm/m at 380 Hz | >= 0 on 100 .. 1e+12 Hz | yes |
+| fd.coupled.met5_2um.n3.positive_real | min eigenvalue 1.44e+04 ohm/m at 359 Hz | >= 0 on 100 .. 1e+12 Hz | yes |
 | fd.coupled.met5_2um.n3.verdicts | {'self_fits': True, 'lemma1': True, 'mutuals': True, 'positive_real': True} | all ok | yes |
 | fd.coupled.met5_2um.n3.z11.fit | 0.00178 with 3 sections | 0.01 | yes |
 | fd.coupled.met5_2um.n3.z11.lemma1 | zero first, alternating | RL pattern | yes |
@@ -883,7 +885,7 @@ Faults the tests put into the wire model's resistor (the R(T) the model and the 
 
 ## Cases just past a limit (each has to fail its gate)
 
-607 of 607 caught. The tests' faults (in the Liberty text, the pipeline or the extraction) are among them (`fault.*`, `wire.r_t.fault.*`, `*.x2`, `*.half`).
+608 of 608 caught. The tests' faults (in the Liberty text, the pipeline or the extraction) are among them (`fault.*`, `wire.r_t.fault.*`, `*.x2`, `*.half`).
 
 <details><summary>every case, with the value that failed it</summary>
 
@@ -988,7 +990,7 @@ Faults the tests put into the wire model's resistor (the R(T) the model and the 
 | fd.met5_10um.step.line.no_skin | 50.95 % | 5 % | yes |
 | fd.rc.c_lf.chained | 0.031 | 0.0001 | yes |
 | fd.rc.elements_positive.pole_flipped | C3 = -8.245621922725141e-15 | >= 0 | yes |
-| fd.rc.kit.length_um.metres | ngspice refused the deck (the kit's leff < 0) | 0.001 | yes |
+| fd.rc.kit.length_um.metres | ngspice refused the deck (the kit's leff < 0): Error: The internal check of parse tree | 0.001 | yes |
 | fd.rc.lemma1.pole_flipped | pole 8.68433e+08 is in the right half plane; zero 1.87498e+09 is in the right half plane | RC pattern | yes |
 | fd.rc.n_convergence.chained | 0.039 from 16 to 32 instances | 0.001 | yes |
 | fd.rc.passive.r_inf_negative | min Re Z -830.6 ohm at 7.49e+08 Hz | Re Z >= 0 | yes |
@@ -1200,6 +1202,7 @@ Faults the tests put into the wire model's resistor (the R(T) the model and the 
 | path.limits.input.no_min_path | refused: no max and min path report | refused | yes |
 | path.limits.input.unknown_heading | refused: cannot read the line | refused | yes |
 | path.spef_missing_bus3 | notated and 1 partially unannotated drivers with <test folder>/cut.spef: | every driver annotated | yes |
+| path.views.unconstrained_endpoints.mismatch | 3 wrong expectations refused | exactly the untimed endpoints | yes |
 | sizing.current.fault.INV_X1.pmos_tied_off | pull-up 1.48e-10 A against 0.000134 A | 1 % | yes |
 | sizing.current.fault.NAND2_X1.pmos_kit_widths | pull-up +36.81 % | 1 % | yes |
 | sizing.current.fault.NAND2_X1.pmos_two_steps | pull-up +2.39 % | 1 % | yes |
@@ -1365,9 +1368,9 @@ Faults the tests put into the wire model's resistor (the R(T) the model and the 
 | views.spef.c.bound.low | C x 0.998990: ['SPEF bus1 ground C 16.8311 fF, wire model (nom) 16.8481 fF'] | 0.1 % | yes |
 | views.spef.r.bound.high | R x 1.001010: ['SPEF bus1 R 362.831 ohm, ngspice 362.465 ohm (+0.101 %, bound 0.1 %)'] | 0.1 % | yes |
 | views.spef.r.bound.low | R x 0.998990: ['SPEF bus1 R 362.099 ohm, ngspice 362.465 ohm (-0.101 %, bound 0.1 %)'] | 0.1 % | yes |
-| views.sta.function_unknown_pin | OpenSTA read_check.tcl in read_check-mysyosuz: exit -11: Warning 1130: badfn.lib line 258, function references unknown port C. | no OpenSTA message, exit 0 | yes |
+| views.sta.function_unknown_pin | OpenSTA read_check.tcl in read_check-rso8s4nj: exit -11: Warning 1130: badfn.lib line 258, function references unknown port C. | no OpenSTA message, exit 0 | yes |
 | views.sta.one_unannotated_driver | OpenSTA: 1 unannotated and 0 partially unannotated drivers with one.spef: | 0 unannotated drivers | yes |
-| views.sta.short_table_row | OpenSTA read_check.tcl in read_check-1actat7g: exit 0: Warning 1259: short.lib line 84, cell_rise row has 9 columns but axis has 10. | no OpenSTA message | yes |
+| views.sta.short_table_row | OpenSTA read_check.tcl in read_check-jwk1i9e9: exit 0: Warning 1259: short.lib line 84, cell_rise row has 9 columns but axis has 10. | no OpenSTA message | yes |
 | views.yosys.no_area | Yosys: no 'Chip area' in stat -liberty: noarea.lib gives its cells no area (yosys.log) | a known chip area | yes |
 | views.yosys.no_buffer | Yosys mapping onto nobuf2.lib (yosys.log): exit 1: ERROR: ABC failed with status B | no ABC library complaint | yes |
 | windows.bus.settle_tolerance | 9.045 mV below the rest level: bus_full.sp: pattern 'single', line 4 (quiet line back to its rest level), edge rise: not settled at 1.494e-09 s: far end -9.0 mV from its rail (tolerance 9.0 mV, 0.5 % of VDD): window 1.446e-09 s too | 9.000 mV | yes |
@@ -1413,7 +1416,7 @@ Faults the tests put into the wire model's resistor (the R(T) the model and the 
 | wire.c.fieldsolve.strip_w10h.hammerstad_jensen.bound.low | 4.460221094346913e-16 | 0.005 | yes |
 | wire.c.fieldsolve.strip_w10h.hammerstad_jensen.factor_0.5 | x 0.5 | 0.005 | yes |
 | wire.c.fieldsolve.strip_w10h.hammerstad_jensen.factor_2 | x 2 | 0.005 | yes |
-| wire.c.magic_style_gate | magic_extract: asked for style ngspice(nokit), runs/20261217-154958-tests-17130-hxrqwlux/rc-corners/bad-style/ | the .ext header names the style asked for | yes |
+| wire.c.magic_style_gate | magic_extract: asked for style ngspice(nokit), runs/20261217-171948-tests-15296-oo87us_q/rc-corners/bad-styl | the .ext header names the style asked for | yes |
 | wire.c.max.line1-2.coupling.x0.5 | coupling x 0.5: -32.0 % | 10 % | yes |
 | wire.c.max.line1-2.coupling.x2 | coupling x 2: +171.8 % | 10 % | yes |
 | wire.c.max.line1.ground.x0.5 | ground x 0.5: -41.7 % | 10 % | yes |
@@ -1498,3 +1501,10 @@ Faults the tests put into the wire model's resistor (the R(T) the model and the 
 | wrtp.twolevel.sweeps.n7.c0.99 | 7 sweeps, last change 0.99 mV | <= 6 sweeps | yes |
 
 </details>
+
+## CI
+
+| run | wall time |
+|---|---|
+| clean clone at 5711645, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2 cores: 2338 passed | 38 min 44 s (pytest 37 min 58 s) |
+| the main job, `bash scripts/main.sh --corner all` at 6a21017 on 6 cores, exit 0 | 608 s (sum of its steps) |

@@ -1,6 +1,6 @@
 # Crosstalk-aware timing of the bus path, and the noise verdict
 
-Written by `scripts/crosstalk_report.py` from the figures record of a whole test session (`pytest -ra --durations=60 -p no:cacheprovider` at commit 69fa3e6; `tests/test_xtalk.py`, `tests/test_noise.py`); the method is in docs/crosstalk.md.
+Written by `scripts/crosstalk_report.py` from the figures record of a whole test session (`pytest -ra` at commit 5711645; `tests/test_xtalk.py`, `tests/test_noise.py`); the method is in docs/crosstalk.md.
 
 ## OpenSTA with the factored SPEFs against SPICE, every corner
 
