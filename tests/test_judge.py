@@ -1,6 +1,8 @@
-"""The judge of every Liberty written (partivolt.validate.judge), and the two cases that found it
-missing: ../shared/cases/c-kitmed-1 (kit-median misses written and published) and
-../shared/cases/c-heldout-1 (points the fit never saw, past their bound in the main job's libraries).
+"""The judge of every Liberty written (partivolt.validate.judge), and the cases that found it
+missing: ../shared/cases/c-kitmed-1 (kit-median misses written and published),
+../shared/cases/c-heldout-1 (points the fit never saw, past their bound in the main job's libraries)
+and ../shared/cases/c-heldout-2 (points inside grid cells where the judge's own points passed: the
+search of validate.search must find them).
 
 Each case row must either pass on the library as written or have its table absent from every Liberty
 written (the committed sample, CI's fresh library, a fresh full-grid library of the case's cells at
@@ -24,7 +26,8 @@ from partivolt.validate.libread import read_liberty
 from conftest import SPEC, only_nominal
 
 CASES = REPO_DIR.parent / "shared" / "cases"
-KITMED, HELDOUT = "c-kitmed-1", "c-heldout-1"
+KITMED, HELDOUT, HELDOUT2 = "c-kitmed-1", "c-heldout-1", "c-heldout-2"
+HELDOUTS = (HELDOUT, HELDOUT2)
 
 
 def case(name):
@@ -35,7 +38,7 @@ def case(name):
 
 
 def test_the_cases_are_there():
-    for name in (KITMED, HELDOUT):
+    for name in (KITMED, *HELDOUTS):
         assert case(name)
     with pytest.raises(AssertionError, match="must run it"):
         case("c-nokit-0")
@@ -55,7 +58,7 @@ def _left_out_id(grid, cell, arc, table):
 
 def _full_cells(corner):
     """The cells either case names on the full grid at `corner`."""
-    cells = [p["cell"] for p in case(HELDOUT)["point"] if p["corner"] == corner.name]
+    cells = [p["cell"] for name in HELDOUTS for p in case(name)["point"] if p["corner"] == corner.name]
     cells += [r["cell"] for r in case(KITMED).get("main_job", []) if r["corner"] == corner.name]
     return list(dict.fromkeys(cells))
 
@@ -128,13 +131,16 @@ def test_case_kitmed_main_job_rows(case_library, corner):
                    case_library.figures[fid], r["median"], c["bound"], corner, f"{KITMED} main_job {k}")
 
 
-def test_case_heldout_points(case_library, kit, corner, tmp_path):
-    """c-heldout-1: at each point, the library written (a fresh full-grid one of the case's cells) is
-    within 5 % or 2 ps of the transistor level there, or the table is absent and listed. Our own
-    reference deck (val_arc.sp) at the point must reproduce the case's transistor-level value; the last
-    row, within the bound, must pass on every table characterised (the draft)."""
+@pytest.mark.parametrize("name", HELDOUTS)
+def test_case_heldout_points(name, case_library, kit, corner, tmp_path):
+    """c-heldout-1 and c-heldout-2: at each point, the library written (a fresh full-grid one of the
+    case's cells) is within 5 % or 2 ps of the transistor level there, or the table is absent and
+    listed. Our own reference deck (val_arc.sp) at the point must reproduce the case's
+    transistor-level value and the draft's table the case's OpenSTA value; a point the case gives
+    within the bound must be within it on the draft too (c-heldout-1's last row; c-heldout-2's
+    geometric centres and nearby passing points)."""
     from partivolt.validate import _simulated_positive
-    points = case(HELDOUT)["point"]
+    points = case(name)["point"]
     header = kit.liberty_header(corner.reference_liberty)
     for k, p in enumerate(points):
         if p["corner"] != corner.name:
@@ -148,23 +154,23 @@ def test_case_heldout_points(case_library, kit, corner, tmp_path):
         sim = heldout.simulate_arc(kit, corner, header, cell, pin, side, positive, pt, tmp_path / f"sim{k}")
         ours_ps = 1e3 * sim[edge][kind][0]
         assert ours_ps == pytest.approx(p["transistor_ps"], abs=0.1, rel=0.005), \
-            f"{HELDOUT} point {k}: our deck {ours_ps:.2f} ps, the case {p['transistor_ps']} ps"
+            f"{name} point {k}: our deck {ours_ps:.2f} ps, the case {p['transistor_ps']} ps"
         draft = heldout.sta_arc(case_library.draft, cell, pin, CELLS[cell].output, side, pt, tmp_path / f"d{k}")
-        assert 1e3 * draft[edge][kind][0] == pytest.approx(p["sta_ps"], abs=0.02), f"{HELDOUT} point {k}: table"
+        assert 1e3 * draft[edge][kind][0] == pytest.approx(p["sta_ps"], abs=0.02), f"{name} point {k}: table"
         v = bounds.worst_timing([draft[edge][kind][0]], [sim[edge][kind][0]])
-        name = f"case.{HELDOUT}.{k}.{cell}.{arc}.{table}"
+        case_v = bounds.worst_timing([1e-3 * p["sta_ps"]], [1e-3 * p["transistor_ps"]])
+        assert v.ok == case_v.ok, f"{name} point {k}: {v.measured} on the draft, the case's {case_v.measured}"
+        fid = f"case.{name}.{k}.{cell}.{arc}.{table}"
         if case_library.written(f"heldout.{cell}.{arc}.{table}"):
-            assert _table_of(case_library.path, cell, arc, table), name
+            assert _table_of(case_library.path, cell, arc, table), fid
             got = heldout.sta_arc(case_library.path, cell, pin, CELLS[cell].output, side, pt, tmp_path / f"w{k}")
             w = bounds.worst_timing([got[edge][kind][0]], [sim[edge][kind][0]])
-            check_figure(at(corner, name), w.ok, w.measured, w.bound)
+            check_figure(at(corner, fid), w.ok, w.measured, w.bound)
         else:
             lid = case_library.reason(f"heldout.{cell}.{arc}.{table}")[0]
-            assert not _table_of(case_library.path, cell, arc, table), name
-            check_figure(at(corner, lid), False, f"{name}: {v.measured}", "every figure of the table met "
+            assert not _table_of(case_library.path, cell, arc, table), fid
+            check_figure(at(corner, lid), False, f"{fid}: {v.measured}", "every figure of the table met "
                          "(left out until then)")
-        if k == len(points) - 1:
-            assert v.ok, f"{HELDOUT}: its last point must pass on the tables: {v.measured}"
 
 
 def test_case_library_left_out_is_listed(case_library, corner):

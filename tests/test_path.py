@@ -109,26 +109,54 @@ def test_path_bound_both_sides(side):
                      f"{side * 10.01:+.2f} %", "10 %")
 
 
-@only_nominal
-def test_unconstrained_endpoints_are_exactly_the_untimed_ones(liberty, views, spec, tmp_path):
-    """A library whose BUF_X1 has no timing group (the judge left both its edges out) leaves `out`
-    unconstrained: OpenSTA's check_setup must list exactly what validate.path.untimed_endpoints says,
-    no more and no fewer; with every table, nothing is unconstrained."""
+def _without_timing(text, cell, edge=None):
+    """A Liberty text with `cell`'s timing groups removed (edge None), or only the delay and
+    transition tables of its output `edge` ('rise' or 'fall')."""
     from partivolt.validate.libread import cut_cell
+    old = cut_cell(text, cell)
+    if edge is None:
+        new = re.sub(r"\n      timing \(\) \{.*?\n      \}", "", old, flags=re.S)
+    else:
+        new = re.sub(rf"\n        (?:cell_{edge}|{edge}_transition) \(.*?\n        \}}", "", old, flags=re.S)
+    assert new != old
+    return text.replace(old, new)
+
+
+@only_nominal
+def test_untimed_path_fails_the_read_and_the_sign_off(liberty, views, judged, tmp_path):
+    """A Liberty whose BUF_X1 has no timing group (the judge left both its edges out) leaves `out`
+    unconstrained: OpenSTA's warning fails the read gate (sta.read_check), whatever explains it, and
+    the path is not signed off. A Liberty that leaves out INV_X1's rising output only times the path
+    on one edge with no message from OpenSTA: the read passes, and the sign-off must still refuse it.
+    With every table the path is signed off."""
+    d = views.design
+    assert path.not_signed_off(liberty, d, judged.left_out) == ""
     text = liberty.read_text()
-    buf = cut_cell(text, "BUF_X1")
-    bare = re.sub(r"\n      timing \(\) \{.*?\n      \}", "", buf, flags=re.S)
-    assert bare != buf and "timing" not in bare
-    lib = tmp_path / "no_buf_timing.lib"
-    lib.write_text(text.replace(buf, bare))
-    assert path.untimed_endpoints(liberty, views.design) == []
-    assert path.untimed_endpoints(lib, views.design) == ["out"]
-    log = sta.read_check([lib], views.verilog, views.design.top, views.spef, views.sdc, workdir=tmp_path / "ok",
-                         unconstrained=["out"])
-    assert sta.unconstrained_endpoints(log) == ["out"]
-    for k, wrong in enumerate(([], ["out", "rx1"], ["rx1"])):
-        with pytest.raises(ToolError):
-            sta.read_check([lib], views.verilog, views.design.top, views.spef, views.sdc,
-                           workdir=tmp_path / f"bad{k}", unconstrained=wrong)
-    check_past_limit("path.views.unconstrained_endpoints.mismatch", True, "3 wrong expectations refused",
-                     "exactly the untimed endpoints")
+    no_buf = tmp_path / "no_buf_timing.lib"
+    no_buf.write_text(_without_timing(text, "BUF_X1"))
+    assert path.untimed_endpoints(no_buf, d) == ["out"] and path.untimed_edges(no_buf, d) == list(path.EDGES)
+    with pytest.raises(ToolError) as e:
+        sta.read_check([no_buf], views.verilog, d.top, views.spef, views.sdc, workdir=tmp_path / "no_buf")
+    check_past_limit("path.views.unconstrained_endpoint", "unconstrained" in str(e.value),
+                     str(e.value).splitlines()[0][-160:], "OpenSTA silent")
+    why = path.not_signed_off(no_buf, d, {})
+    check_past_limit("path.views.no_edge_timed", bool(why), why, "every edge timed")
+    one = tmp_path / "inv_x1_no_rise.lib"
+    one.write_text(_without_timing(text, "INV_X1", "rise"))
+    log = sta.read_check([one], views.verilog, d.top, views.spef, views.sdc, workdir=tmp_path / "one")
+    assert sta.annotation_counts(log) == (0, 0)
+    assert len(path.untimed_edges(one, d)) == 1 and path.untimed_endpoints(one, d) == []
+    why = path.not_signed_off(one, d, {"left_out.full.INV_X1.A->Y.rise": "x"})
+    check_past_limit("path.views.one_edge_timed", "INV_X1" in why and "no message" in why, why, "every edge timed")
+
+
+def test_views_signed_off_or_listed(liberty, views, judged, corner):
+    """The corner's path is signed off only when its Liberty times every edge of the victim input;
+    else its views are left out of what is published and stand on the unmet list as
+    <corner>/left_out.<grid>.views with the reason (the main job's own gate: job.views_verdict)."""
+    from partivolt import job
+    why = path.not_signed_off(liberty, views.design, judged.left_out)
+    ok, text = job.views_verdict(corner, judged.grid, why)
+    assert ok, text
+    check_figure(at(corner, job.views_id(judged.grid)), not why, why or "the Liberty times every edge",
+                 "the path timed on every edge")

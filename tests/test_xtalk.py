@@ -69,17 +69,34 @@ def test_path_inside_its_tables_and_limits(xt_limits, xt_checked, corner, kind):
                  v.bound)
 
 
+def every_edge(ref, kind):
+    """(ns, 'case/edge') of SPICE's slowest ('max') or fastest ('min') aligned path over every edge of
+    the victim input (path.EDGES), whatever the Liberty times."""
+    delays = [(getattr(d, e), f"{d.case}/{e}") for d in ref.cases.values() for e in path.EDGES]
+    return (max if kind == "max" else min)(delays)
+
+
 @pytest.mark.parametrize("kind", KINDS)
-def test_opensta_within_spice_with_crosstalk(xt_ref, xt_factors, xt_checked, xt_limits, corner, kind):
-    """The gate: OpenSTA's max (min) with the factored max (min) SPEF against SPICE max (min); a
-    delay computed past the end of a table (xt_limits) is not met, however close."""
+def test_opensta_within_spice_with_crosstalk(xt_ref, xt_factors, xt_checked, xt_limits, judged, timed, corner, kind):
+    """The gate: OpenSTA's max (min) over the design with the factored max (min) SPEF against SPICE's
+    slowest (fastest) aligned path over every edge of the victim input; a delay computed past the end
+    of a table (xt_limits) is not met, however close. A corner whose Liberty does not time every edge
+    is not signed off: its views are left out (job.views_id, tests/test_path.py) and what OpenSTA
+    gives there against every edge is that row's measured value."""
+    from partivolt import job
     model = xt_checked[2][kind]
-    ref = getattr(xt_ref, kind)
+    ref, where = every_edge(xt_ref, kind)
     err = path.relative_error(model, ref)
+    if list(timed) != list(path.EDGES):
+        check_figure(at(corner, job.views_id(judged.grid)), False,
+                     f"OpenSTA {kind} {model * 1e3:.1f} ps on {' and '.join(timed)} only; SPICE {kind} over every "
+                     f"edge {ref * 1e3:.1f} ps ({where}), {err * 100:+.2f} %", "the path timed on every edge")
+        return
+    assert (ref, where) == (getattr(xt_ref, kind), getattr(xt_ref, kind + "_at"))
     inside = xt_limits[kind].ok
     check_figure(at(corner, f"path.xtalk.{kind}"), path.within(model, ref) and inside,
                  f"OpenSTA {model * 1e3:.1f} ps (k_{kind} {xt_factors[kind]:.3f}), SPICE {ref * 1e3:.1f} ps "
-                 f"({getattr(xt_ref, kind + '_at')}), {err * 100:+.2f} %; calibration {_calibration(xt_factors)}"
+                 f"({where}), {err * 100:+.2f} %; calibration {_calibration(xt_factors)}"
                  + ("" if inside else f"; past its tables: {xt_limits[kind].measured}"),
                  "10 %, inside the tables")
 

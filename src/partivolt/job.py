@@ -66,15 +66,23 @@ def run(kit, spec, corners, sample=False):
         signed = signoff(kit, spec, run_dir("layout"), rc_corners=rcs)
     layout = f"Magic DRC {signed['magic_drc']}, KLayout DRC {signed['klayout_drc']}, LVS match"
     print(f"   {layout}", flush=True)
-    verdicts, failed = [], []
+    verdicts = []
     for k, corner in enumerate(corners, start=1):
         print(f"== corner {k} of {len(corners)}: {corner.label}, section {corner.section}, {corner.vdd:g} V, "
               f"{corner.temperature:g} C, RC corner {corner.rc_corner}", flush=True)
         v = run_corner(kit, spec, corner, signed["caps"][corner.rc_corner], steps, sample=sample)
         v["met"].insert(0, f"layout ({layout})")
         verdicts.append((corner, v))
-        failed += [f"{corner.name}: {x}" for x in v["not_met"]]
     print("\n".join(steps.summary()))
+    return conclude(spec, verdicts, sample)
+
+
+def conclude(spec, verdicts, sample=False):
+    """The publish gate. verdicts: [(corner, run_corner's verdict)]. A figure not met (and not on the
+    unmet list) anywhere: FigureNotMet (exit 10), nothing published. Else each corner whose views are
+    signed off is published, a corner whose views are left out (and listed) is not. Returns {corner
+    name: published folder}."""
+    failed = [f"{corner.name}: {x}" for corner, v in verdicts for x in v["not_met"]]
     if failed:
         for corner, v in verdicts:
             print(verdict_line(corner, v))
@@ -82,6 +90,10 @@ def run(kit, spec, corners, sample=False):
                            f"(the outputs stay in {run_dir()})")
     published = {}
     for corner, v in verdicts:
+        if v["left_out"]:
+            print(f"not published: {corner.name}, its views are left out ({v['left_out']}); its outputs stay "
+                  f"in {run_dir()}")
+            continue
         published[corner.name] = folder = publish(corner_case(spec, corner, sample))
         for f in v["files"]:
             print(f"wrote {folder / f}")
@@ -98,7 +110,8 @@ def verdict_line(corner, v):
               + "; ".join(f"{fid} measured {r['measured']}, bound {r['bound']}" for fid, r in rows.items())
               if rows else "no row of the unmet list applies")
     bad = f" NOT MET: {'; '.join(v['not_met'])}." if v["not_met"] else ""
-    return (f"verdict {corner.name}: met: {'; '.join(v['met'])}.{bad} Unmet: {listed}. "
+    out = f" VIEWS LEFT OUT, not published: {v['left_out']}." if v["left_out"] else ""
+    return (f"verdict {corner.name}: met: {'; '.join(v['met'])}.{bad}{out} Unmet: {listed}. "
             f"Design: {v['design']}.")
 
 
@@ -112,10 +125,46 @@ def unmet_rows(corner, cells, grid="full"):
         if head != corner.name or rest.startswith("bus12."):
             return False
         parts = rest.split(".")
-        if parts[0] == "left_out":          # left_out.<grid>.<cell>...: this grid's, these cells'
-            return parts[1] == grid and parts[2] in cells
+        if parts[0] == "left_out":          # left_out.<grid>.<cell>... or .views: this grid's, these cells'
+            return parts[1] == grid and (parts[2] in cells or parts[2] == VIEWS)
         return not (len(parts) > 1 and parts[1] in CELLS and parts[1] not in cells)
     return {fid: r for fid, r in unmet.load().items() if touched(fid)}
+
+
+VIEWS = "views"         # left_out.<grid>.views: a corner whose views are left out of what is published
+
+
+def views_id(grid):
+    return f"left_out.{grid}.{VIEWS}"
+
+
+def liberty_verdict(judged, corner, rows=None):
+    """(met, text) of the corner's judged Liberty (validate.judge.Judged) against the unmet list
+    (`rows`, default unmet.load()): met only when nothing left out is unlisted and nothing listed is
+    written."""
+    from .validate import judge
+    unlisted, written = judge.check_listed(judged, corner, rows)
+    n_bad = sum(not v.ok for v in judged.figures.values())
+    text = (f"Liberty judged: {len(judged.figures) - n_bad} of {len(judged.figures)} figures met, "
+            f"{len(judged.left_out)} item(s) left out"
+            + (f"; left out and not on the unmet list: {', '.join(unlisted)}" if unlisted else "")
+            + (f"; on the unmet list but met now: {', '.join(written)}" if written else ""))
+    return not unlisted and not written, text
+
+
+def views_verdict(corner, grid, why, rows=None):
+    """(met, text) of the corner's sign-off against the unmet list (`rows`, default unmet.load()).
+    why: validate.path.not_signed_off, '' when the Liberty times the path on every edge. A corner
+    whose path is not timed on every edge has its views left out of what is published and must
+    stand on the list as <corner>/left_out.<grid>.views; a listed corner whose path is timed now is
+    a stale row. Either disagreement is not met."""
+    rows = unmet.load() if rows is None else rows
+    fid = unmet.at(corner, views_id(grid))
+    if why and fid not in rows:
+        return False, f"views left out ({why}) and not on the unmet list as {fid}"
+    if not why and fid in rows:
+        return False, f"{fid} is on the unmet list, but the path is timed on every edge now"
+    return True, (f"views left out and listed as {fid}" if why else "path timed on every edge")
 
 
 def _stage_file(out, src, name):
@@ -127,15 +176,16 @@ def _stage_file(out, src, name):
 EDGE_OF_INPUT = {"in_rise": "falling", "in_fall": "rising"}   # the victim line's own edge (an inverting driver)
 
 
-def crosstalk(kit, spec, corner, model, lib, out, runs):
+def crosstalk(kit, spec, corner, model, lib, out, runs, signed_off=True):
     """The victim's path under its neighbours (partivolt.validate.xtalk): its delay with quiet,
     helping and harming neighbours and the crosstalk push-out and pull-in, a line an edge of the
-    victim line; the coupling factors from the calibration buses, the two SPEFs, the path's limits
-    and tables under each, and OpenSTA's max and min against SPICE's with their errors. Returns
-    (SPEFs written, figures met, figures not met, the design's verdicts: noise and limits)."""
+    victim line, at transistor level over every edge of the victim input. Where the Liberty times
+    every edge (signed_off): the coupling factors from the calibration buses, the two SPEFs, the
+    path's limits and tables under each, and OpenSTA's max and min over the design against SPICE's
+    slowest and fastest path over every edge, with their errors. Returns (SPEFs written, figures
+    met, figures not met, the design's verdicts: noise and limits)."""
     from .validate import noise, path, xtalk
-    timed = path.timed_edges(lib, path.design(spec, model.lines))
-    ref = xtalk.reference(kit, spec, corner, model, runs / "xtalk", window=False, edges=timed or path.EDGES)
+    ref = xtalk.reference(kit, spec, corner, model, runs / "xtalk", window=False, edges=path.EDGES)
     victim = int(spec.bus["victim"])
     c = ref.cases
     for e, line_edge in EDGE_OF_INPUT.items():
@@ -143,14 +193,11 @@ def crosstalk(kit, spec, corner, model, lib, out, runs):
         print(f"   path, victim line {victim} {line_edge}: delay {q_hi:.1f} ps with its neighbours quiet high, "
               f"{q_lo:.1f} ps quiet low; switching against it {harm:.1f} ps (push-out {harm - q_hi:+.1f} / "
               f"{harm - q_lo:+.1f} ps), with it {help_:.1f} ps (pull-in {help_ - q_hi:+.1f} / {help_ - q_lo:+.1f} ps)")
-    untimed = [e for e in path.EDGES if e not in timed]
-    if untimed:
-        print(f"   path edges the Liberty does not time (a stage's table left out, on the unmet list): "
-              f"{', '.join(f'in{victim} {e[3:]}' for e in untimed)}; OpenSTA and SPICE compared on "
-              f"{', '.join(timed) if timed else 'no edge'}", flush=True)
     m = noise.margins(kit, corner, runs / "noise_vtc")
-    if not timed:
-        return [], [], [], _noise(kit, spec, corner, model, m, runs, [], "the path is not timed")
+    if not signed_off:
+        print(f"   SPICE over every edge: slowest {1e3 * ref.max:.1f} ps ({ref.max_at}), fastest {1e3 * ref.min:.1f} ps "
+              f"({ref.min_at}); OpenSTA is not compared: the Liberty does not time every edge", flush=True)
+        return [], [], [], _noise(kit, spec, corner, model, m, runs, [], "the path is not signed off (views left out)")
     k = xtalk.factors(kit, lib, spec, corner, model, runs / "xtalk_calibration")
     timer, spefs = xtalk.checked_spefs(lib, spec, corner, model, k, runs / "xtalk_checked")
     got = timer.arrivals(spefs["max"], spefs["min"])
@@ -170,14 +217,12 @@ def crosstalk(kit, spec, corner, model, lib, out, runs):
         ok = path.within(got[kind], spice) and lim.ok     # a figure on an extrapolated table is not met
         print(f"   OpenSTA {kind} analysis (SPEF coupling x {k[kind]:.3f}, from the "
               f"{' and '.join(f'{x:g}' for x in xtalk.CALIBRATION_LENGTHS)} um buses): {1e3 * got[kind]:.1f} ps; "
-              f"SPICE {kind} {1e3 * spice:.1f} ps ({at}); error {100 * err:+.2f} % "
+              f"SPICE {kind} over every edge {1e3 * spice:.1f} ps ({at}); error {100 * err:+.2f} % "
               f"({'within' if path.within(got[kind], spice) else 'OUTSIDE'} {100 * path.PATH_REL:g} %"
               f"{'' if lim.ok else '; on a table past its range: not met'})")
-        (met if ok else not_met).append(f"OpenSTA path {kind} {100 * err:+.2f} % of SPICE (bound "
-                                        f"{100 * path.PATH_REL:g} %{'' if lim.ok else ', past its tables'}"
-                                        f"{'' if not untimed else ', on ' + ' and '.join(timed) + ' only'})")
-    return written, met, not_met, _noise(kit, spec, corner, model, m, runs, violations,
-                                         "" if not untimed else f"path timed on {', '.join(timed)} only")
+        (met if ok else not_met).append(f"OpenSTA path {kind} {100 * err:+.2f} % of SPICE over every edge (bound "
+                                        f"{100 * path.PATH_REL:g} %{'' if lim.ok else ', past its tables'})")
+    return written, met, not_met, _noise(kit, spec, corner, model, m, runs, violations, "")
 
 
 def _noise(kit, spec, corner, model, m, runs, violations, path_note):
@@ -197,7 +242,8 @@ def _noise(kit, spec, corner, model, m, runs, violations, path_note):
 
 def run_corner(kit, spec, corner, rc_caps, steps, sample=False):
     """Everything at one corner, its outputs staged for publishing. Returns its verdict:
-    {'files': [names], 'met': [...], 'not_met': [...], 'unmet': {id: row}, 'design': text}."""
+    {'files': [names], 'met': [...], 'not_met': [...], 'unmet': {id: row}, 'design': text,
+    'left_out': why its views are left out of what is published, '' when they are signed off}."""
     from . import REPO_DIR, wrtp
     from .checks import sta, yosys
     from .validate import judge, path
@@ -228,34 +274,36 @@ def run_corner(kit, spec, corner, rc_caps, steps, sample=False):
         lib = judged.path
     files.append(lib_name)
     print(f"   Liberty: {judge.summary(judged)}", flush=True)
-    unlisted, written = judge.check_listed(judged, corner)
-    n_bad = sum(not v.ok for v in judged.figures.values())
-    (met if not unlisted and not written else not_met).append(
-        f"Liberty judged: {len(judged.figures) - n_bad} of {len(judged.figures)} figures met, "
-        f"{len(judged.left_out)} item(s) left out"
-        + (f"; left out and not on the unmet list: {', '.join(unlisted)}" if unlisted else "")
-        + (f"; on the unmet list but met now: {', '.join(written)}" if written else ""))
+    ok, text = liberty_verdict(judged, corner)
+    (met if ok else not_met).append(text)
     with steps.step(f"{corner.name}: views, OpenSTA, Yosys",
                     f"{corner.name}: views of the bus path: Verilog, SDC, SPEF; OpenSTA and Yosys read them"):
         views = path.write_views(spec, corner, model, lib.stem, out)
-        untimed = path.untimed_endpoints(lib, views.design)
-        sta.read_check([lib], views.verilog, views.design.top, views.spef, views.sdc, workdir=runs / "sta_read",
-                       unconstrained=untimed)
+        why = path.not_signed_off(lib, views.design, judged.left_out)
+        if why:
+            # the design would not be timed on every edge: only the Liberty is read
+            sta.read_check([lib], workdir=runs / "sta_read")
+        else:
+            sta.read_check([lib], views.verilog, views.design.top, views.spef, views.sdc, workdir=runs / "sta_read")
         mapped = yosys.map_check(lib, REPO_DIR / "tests" / "cases" / SMALL_DESIGN, runs / "yosys")
     files += [views.verilog.name, views.sdc.name, views.spef.name]
     counts = ", ".join(f"{n} {name}" for name, n in sorted(mapped["cells"].items()))
-    unc = (f"; unconstrained endpoints {', '.join(untimed)} (no timed path reaches them: tables left out)"
-           if untimed else "")
-    print(f"   OpenSTA: no other warning, every driver annotated{unc}; Yosys: {mapped['area']} um^2 mapped ({counts})")
-    met.append("views read by OpenSTA and mapped by Yosys with no warning" + (
-        f" but the unconstrained endpoints {', '.join(untimed)} that the tables left out make" if untimed else ""))
+    read = "the Liberty alone" if why else "the Liberty, Verilog, SPEF and SDC"
+    print(f"   OpenSTA read {read}: no warning, no error{'' if why else ', every driver annotated'}; "
+          f"Yosys: {mapped['area']} um^2 mapped ({counts})")
+    met.append(f"OpenSTA read {read} with no message; Yosys mapped with the Liberty")
+    if why:
+        print(f"   the path is not signed off at this corner: {why}; its views are left out of what is "
+              f"published", flush=True)
+    ok, text = views_verdict(corner, judged.grid, why)
+    (met if ok else not_met).append(text)
     with steps.step(f"{corner.name}: crosstalk and noise",
                     f"{corner.name}: path with crosstalk: OpenSTA (factored max / min SPEFs) against "
-                    f"transistor level, and the noise check"):
-        spefs, m2, n2, design = crosstalk(kit, spec, corner, model, lib, out, runs)
+                    f"transistor level over every edge, and the noise check"):
+        spefs, m2, n2, design = crosstalk(kit, spec, corner, model, lib, out, runs, signed_off=not why)
     files += [f.name for f in spefs]
     return {"files": files, "met": met + m2, "not_met": not_met + n2, "unmet": unmet_rows(corner, names, judged.grid),
-            "design": design}
+            "design": design, "left_out": why}
 
 
 def _progress(what, unit):

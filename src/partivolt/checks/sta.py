@@ -40,7 +40,7 @@ def _new_workdir(workdir, kind):
     return Path(tempfile.mkdtemp(prefix=f"{kind}-", dir=run_dir("checks", "sta")))
 
 
-def run_script(script, params, workdir=None, allowed=None):
+def run_script(script, params, workdir=None):
     """Run one repo Tcl script with `set` parameters; return OpenSTA's whole output.
 
     Parameters
@@ -51,13 +51,11 @@ def run_script(script, params, workdir=None, allowed=None):
         name -> already-quoted Tcl value (use _word/_list).
     workdir : path, optional
         Run folder; a fresh one under runs/checks/sta by default.
-    allowed : compiled regex, optional
-        The one warning line the caller checks itself (read_check: unconstrained endpoints).
 
     Raises
     ------
     ToolError
-        On a non-zero exit, any other `Warning`/`Error` line, or a script that did not finish.
+        On a non-zero exit, any `Warning`/`Error` line, or a script that did not finish.
     """
     tcl = TCL_DIR / script
     if not tcl.is_file():
@@ -70,8 +68,7 @@ def run_script(script, params, workdir=None, allowed=None):
                        cwd=d, capture_output=True, text=True)
     log = p.stdout + p.stderr
     (d / "sta.out").write_text(log)
-    bad = [m.group(0) for m in re.finditer(r"^\s*(?:Warning|Error)\b.*$", log, re.M)
-           if not (allowed and allowed.match(m.group(0).strip()))]
+    bad = [m.group(0) for m in re.finditer(r"^\s*(?:Warning|Error)\b.*$", log, re.M)]
     if p.returncode != 0 or bad:
         detail = "; ".join(bad[:5]) or f"exit {p.returncode}"
         raise ToolError(f"OpenSTA {script} in {d}: exit {p.returncode}: {detail}")
@@ -81,16 +78,13 @@ def run_script(script, params, workdir=None, allowed=None):
     return log
 
 
-UNCONSTRAINED = re.compile(r"^Warning: There (?:are|is) (\d+) unconstrained endpoints?\.$")
-
-
-def read_check(libs, verilog=None, top=None, spef=None, sdc=None, workdir=None, unconstrained=()):
+def read_check(libs, verilog=None, top=None, spef=None, sdc=None, workdir=None):
     """Read Liberty files (and a design with SPEF/SDC) with no warning and no error.
 
     With a SPEF, `report_parasitic_annotation` must find zero unannotated and zero
-    partially unannotated drivers. With an SDC, `check_setup -verbose` must be silent, but for
-    `unconstrained`: the output ports that no timed path reaches because the judge left a table out
-    (validate.path.untimed_endpoints); check_setup must then list exactly those.
+    partially unannotated drivers. With an SDC, `check_setup -verbose` must be silent: an
+    unconstrained endpoint (an output no timed path reaches, say because a table was left out) is a
+    failure of the read, whatever explains it.
 
     Returns
     -------
@@ -107,31 +101,13 @@ def read_check(libs, verilog=None, top=None, spef=None, sdc=None, workdir=None, 
         raise ToolError("read_check: a Verilog netlist needs its top module name")
     log = run_script("read_check.tcl", {
         "pv_libs": _list(libs), "pv_verilog": _word(verilog or ""), "pv_top": _word(top or ""),
-        "pv_spef": _word(spef or ""), "pv_sdc": _word(sdc or "")}, workdir,
-        allowed=UNCONSTRAINED if unconstrained else None)
-    listed = unconstrained_endpoints(log)
-    if listed != sorted(unconstrained):
-        raise ToolError(f"OpenSTA check_setup: unconstrained endpoints {listed or 'none'}, expected "
-                        f"{sorted(unconstrained) or 'none'}:\n{log}")
+        "pv_spef": _word(spef or ""), "pv_sdc": _word(sdc or "")}, workdir)
     if spef:
         counts = annotation_counts(log)
         if counts != (0, 0):
             raise ToolError(f"OpenSTA: {counts[0]} unannotated and {counts[1]} partially "
                             f"unannotated drivers with {spef}:\n{log}")
     return log
-
-
-def unconstrained_endpoints(log):
-    """The endpoints check_setup -verbose lists under its unconstrained-endpoints warning, sorted."""
-    lines = log.splitlines()
-    for i, line in enumerate(lines):
-        m = UNCONSTRAINED.match(line.strip())
-        if m:
-            names = [l.strip() for l in lines[i + 1:i + 1 + int(m.group(1))]]
-            if len(names) != int(m.group(1)) or not all(names) or any(" " in n for n in names):
-                raise ToolError(f"OpenSTA check_setup: cannot read {m.group(1)} endpoint names:\n{log}")
-            return sorted(names)
-    return []
 
 
 def cells_read(log):

@@ -11,7 +11,9 @@ Two steps, so that several Liberty files of one cell set are judged against one 
 
   heldout.<cell>.<pin>-><out>.<entry>   worst error, 5 % or 2 ps          (bounds.worst_timing)
                                         (at every grid cell's centre and the seeded points:
-                                        heldout.judged_points; none is a table index)
+                                        heldout.judged_points; none is a table index; and at
+                                        the points validate.search visits in the grid cells
+                                        that err most, when refs.searched holds them)
   kitref.<cell>.<pin>-><out>.<entry>    median |error| vs the kit, 25 %   (bounds.median_relative)
                                         (standard-Vt cells: the kit cell cells.toml names; the
                                         kit's own floor under it: partivolt.validate.kitfloor)
@@ -25,7 +27,7 @@ docs/validation.md says what each compares and which faults it catches.
 """
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -46,6 +48,15 @@ class References:
     arcs: dict        # (cell, pin) -> heldout.simulate_arc result
     pincap: dict      # (cell, pin) -> {side state as tuple of (pin, value): pF}
     twin: dict        # (lvt cell, pin) -> heldout.simulate_arc result of its standard-Vt twin
+    searched: dict = field(default_factory=dict)   # (cell, pin) -> (points, result): validate.search
+
+    def heldout_points(self, cell, pin):
+        """(points, simulated result) the heldout figure of an arc is taken over: the judged points
+        and the search's."""
+        found = self.searched.get((cell, pin))
+        if found is None:
+            return self.points[cell], self.arcs[(cell, pin)]
+        return self.points[cell] + found[0], heldout.joined(self.arcs[(cell, pin)], found[1])
 
 
 def arc_id(cell_name, pin):
@@ -176,10 +187,12 @@ def figures(lib, refs, kit, corner, workdir=None, kit_cells=None, cells=None):
                 continue        # both edges left out by the judge: no timing group, no figure
             lib_arc = mine.arc(arc.related_pin, c.output)
             sim = refs.arcs[(name, arc.related_pin)]
-            st = heldout.sta_arc(lib, name, arc.related_pin, c.output, dict(arc.side), refs.points[name],
-                                 workdir=root / f"sta_{name}_{arc.related_pin}")
-            for entry, v in heldout.compare(st, sim, refs.points[name]).items():
+            pts, every = refs.heldout_points(name, arc.related_pin)
+            st_every = heldout.sta_arc(lib, name, arc.related_pin, c.output, dict(arc.side), pts,
+                                       workdir=root / f"sta_{name}_{arc.related_pin}")
+            for entry, v in heldout.compare(st_every, every, pts).items():
                 out[f"heldout.{aid}.{entry}"] = v
+            st = heldout.first(st_every, len(refs.points[name]))      # the judged points alone
             out[f"sense.{aid}"] = logic.check_sense(lib_arc.timing_sense, sim["dv_for_rising_input"], corner.vdd)
             if c.kit_cell:
                 for entry, v in kitref.compare_arc(lib_arc, kit_cells[name].arc(arc.related_pin, c.output)).items():

@@ -175,6 +175,25 @@ def sta_arc(lib, cell_name, related_pin, out_pin, side, points, workdir=None):
     return sta.arc_timing(lib, cell_name, related_pin, out_pin, points, side, workdir=workdir)
 
 
+def joined(a, b):
+    """Two simulate_arc results (or OpenSTA arc_timing results) as one, a's points first."""
+    out = {}
+    for key, v in a.items():
+        if key in ("rise", "fall"):
+            if key in b:
+                out[key] = {"in_edge": v["in_edge"],
+                            **{k: np.concatenate([np.asarray(v[k]), np.asarray(b[key][k])]) for k in ("delay", "slew")}}
+        else:
+            out[key] = np.concatenate([np.asarray(v), np.asarray(b[key])])
+    return out
+
+
+def first(result, n):
+    """The first n points of a simulate_arc or arc_timing result."""
+    return {key: ({"in_edge": v["in_edge"], "delay": np.asarray(v["delay"])[:n], "slew": np.asarray(v["slew"])[:n]}
+                  if key in ("rise", "fall") else np.asarray(v)[:n]) for key, v in result.items()}
+
+
 ENTRY_OF = {("rise", "delay"): "cell_rise", ("fall", "delay"): "cell_fall",
             ("rise", "slew"): "rise_transition", ("fall", "slew"): "fall_transition"}
 

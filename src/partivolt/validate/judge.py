@@ -3,7 +3,8 @@
 `judged_library` characterises the cells and writes a draft with every table (kept in the run
 folder, never published), simulates the references with decks of their own at points the fit never
 saw (validate.simulate_references: heldout.judged_points, the centre of every grid cell and the
-spec's seeded points), judges every figure of the draft (validate.figures) and writes the library
+spec's seeded points; validate.search: the largest error inside the grid cells that err most there,
+table by table), judges every figure of the draft (validate.figures) and writes the library
 again without what misses:
 
 - an output edge of an arc, its delay and its transition table together, whose heldout, kitref or
@@ -27,6 +28,7 @@ from ..char.cells import CELLS
 from ..char.library import characterise_cells, library_path, write_library
 from ..errors import PartivoltError
 from . import figures as judge_figures, simulate_references
+from .search import search
 
 EDGE_OF_ENTRY = {"cell_rise": "rise", "rise_transition": "rise", "cell_fall": "fall", "fall_transition": "fall"}
 ENTRIES_OF_EDGE = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
@@ -136,6 +138,8 @@ def judged_library(kit, spec, corner, workdir=None, out=None, sample=False, prog
     say(f"judge: reference simulations of {len(names)} cells (truth tables, pin capacitance, every grid "
         f"cell's centre and {spec.characterisation['held_out_points']} seeded points an arc)")
     refs = simulate_references(kit, spec, corner, draft, workdir=root / "refs", cells=names)
+    say(f"judge: search of the grid cells that err most at those points, in each table (validate.search)")
+    refs.searched = search(kit, corner, draft, refs, root / "search")
     say(f"judge: OpenSTA on the draft at those points, the kit's tables, every figure")
     figs = judge_figures(draft, refs, kit, corner, workdir=root / "figs", kit_cells=kit_cells, cells=names)
     left = decide(figs, grid, names)
@@ -143,16 +147,18 @@ def judged_library(kit, spec, corner, workdir=None, out=None, sample=False, prog
     return Judged(path=path, draft=draft, grid=grid, cells=names, refs=refs, figures=figs, left_out=left)
 
 
-def listed(corner, grid, cells):
-    """The unmet list's left_out rows of a corner for a library of `grid` holding `cells`."""
+def listed(corner, grid, cells, rows=None):
+    """The unmet list's left_out rows (`rows`, default unmet.load()) of a corner for a library of
+    `grid` holding `cells`."""
     head = f"{corner.name}/{PREFIX}.{grid}."
-    return {fid: r for fid, r in unmet.load().items()
-            if fid.startswith(head) and fid[len(head):].split(".")[0] in cells}
+    rows = unmet.load() if rows is None else rows
+    return {fid: r for fid, r in rows.items() if fid.startswith(head) and fid[len(head):].split(".")[0] in cells}
 
 
-def check_listed(judged, corner):
-    """(left out but not on the unmet list, on the list but written now): both must be empty."""
-    rows = listed(corner, judged.grid, judged.cells)
+def check_listed(judged, corner, rows=None):
+    """(left out but not on the unmet list, on the list but written now): both must be empty.
+    rows: the unmet list's rows (default unmet.load())."""
+    rows = listed(corner, judged.grid, judged.cells, rows)
     ids = {unmet.at(corner, k) for k in judged.left_out}
     return sorted(ids - set(rows)), sorted(set(rows) - ids)
 
@@ -162,9 +168,11 @@ def summary(judged):
     n = len(judged.figures)
     bad = sum(not v.ok for v in judged.figures.values())
     pts = {len(p) for p in judged.refs.points.values()}
+    found = sum(len(p) for p, _ in judged.refs.searched.values())
     text = (f"{n - bad} of {n} figures met on the {judged.grid} grid (held-out: "
             f"{'/'.join(str(p) for p in sorted(pts))} points a cell, every grid cell's centre and the "
-            f"seeded points; kit median; lvt twin; function, sense, pin capacitance)")
+            f"seeded points, and {found} points the search visited in the grid cells that err most; "
+            f"kit median; lvt twin; function, sense, pin capacitance)")
     if judged.left_out:
         text += "; left out of the written library: " + "; ".join(
             f"{k} ({v})" for k, v in judged.left_out.items())

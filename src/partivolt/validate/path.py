@@ -96,9 +96,34 @@ def timed_edges(lib, d):
     return _timed(read_liberty(lib), stages(d), lib)
 
 
+def untimed_edges(lib, d):
+    """The victim input's edges (EDGES) the Liberty does not time from in<victim> to out."""
+    timed = timed_edges(lib, d)
+    return [e for e in EDGES if e not in timed]
+
+
+def not_signed_off(lib, d, left_out):
+    """Why the path of design `d` cannot be signed off with the Liberty, or '' when it times every edge.
+
+    The path is signed off only when the Liberty times it on every edge of the victim input (EDGES):
+    OpenSTA's max and min over the design must then agree with the slowest and fastest path at
+    transistor level over every edge. `left_out`: the judge's {left_out id: figures} of the Liberty
+    (partivolt.validate.judge), to name the tables that make an edge untimed."""
+    untimed = untimed_edges(lib, d)
+    if not untimed:
+        return ""
+    cells = set(d.cells)
+    tables = [k for k in left_out if k.split(".")[2] in cells]
+    ends = untimed_endpoints(lib, d)
+    return (f"the Liberty does not time in{d.victim} {' and '.join(e[3:] for e in untimed)} "
+            f"(left out: {', '.join(tables) or 'none named'}); OpenSTA "
+            + (f"calls {', '.join(ends)} unconstrained" if ends else f"times in{d.victim} "
+               f"{' and '.join(e[3:] for e in EDGES if e not in untimed)} only, with no message"))
+
+
 def untimed_endpoints(lib, d):
     """The design's output ports that no path reaches with a table for every stage: OpenSTA calls them
-    unconstrained endpoints (check_setup), and only because the judge left those tables out."""
+    unconstrained endpoints (check_setup -verbose warns, and sta.read_check fails on it)."""
     from .libread import read_liberty
     cells = read_liberty(lib)
     return sorted(port for port, chains in endpoint_chains(d).items()

@@ -17,7 +17,7 @@ the pipeline in a copy of the code, its references simulated there (below).
 
 | gate | compares | fails on |
 |---|---|---|
-| OpenSTA read (`sta.read_check`) | `read_liberty` of every Liberty; with a design: `read_verilog`, `link_design`, `read_spef`, `read_sdc`, `check_setup -verbose`, `report_parasitic_annotation` | any `Warning`/`Error` line, any non-zero exit (a `function` naming an unknown pin warns, then segfaults: exit 139), a script that did not finish, any unannotated or partially unannotated driver |
+| OpenSTA read (`sta.read_check`) | `read_liberty` of every Liberty; with a design: `read_verilog`, `link_design`, `read_spef`, `read_sdc`, `check_setup -verbose`, `report_parasitic_annotation` | any `Warning`/`Error` line (an unconstrained endpoint too), any non-zero exit (a `function` naming an unknown pin warns, then segfaults: exit 139), a script that did not finish, any unannotated or partially unannotated driver |
 | Yosys map (`yosys.map_check`) | `read_liberty -lib`, `synth`, `abc -liberty`, `stat -liberty` of `tests/cases/small_design.v`, a fresh short TMPDIR a run | a Yosys `Warning`/`ERROR`, an ABC line with warning/error/cannot/not available/failed (except the one ABC note every combinational network gets: "The network is combinational"), a non-zero exit, a mapped cell not in the Liberty, no `Chip area` line (a library with no area is accepted silently) |
 
 The writer's lint (`views.liberty_lint`) runs before OpenSTA, because OpenSTA accepts some
@@ -34,7 +34,7 @@ inverter are the larger and smaller of its two arcs at the SDC's slew and load.
 
 | figure id | compares | bound | why this bound |
 |---|---|---|---|
-| `heldout.<cell>.<pin>-><out>.<entry>` | OpenSTA's delay (`cell_rise`, `cell_fall`) and output transition (`rise_transition`, `fall_transition`) from `report_dcalc` on a one-instance netlist, against ngspice (`val_arc.sp`) at the centre of every grid cell and 10 seeded points a cell (`heldout.judged_points`) | worst point within 5 % or 2 ps, the larger | the specification's; 2 ps covers the smallest values, where 5 % is under a picosecond |
+| `heldout.<cell>.<pin>-><out>.<entry>` | OpenSTA's delay (`cell_rise`, `cell_fall`) and output transition (`rise_transition`, `fall_transition`) from `report_dcalc` on a one-instance netlist, against ngspice (`val_arc.sp`) at the centre of every grid cell and 10 seeded points a cell (`heldout.judged_points`), and at the points a search visits inside the grid cells that err most there (`validate.search`, below) | worst point within 5 % or 2 ps, the larger | the specification's; 2 ps covers the smallest values, where 5 % is under a picosecond |
 | `sense.<cell>.<pin>-><out>` | the Liberty's `timing_sense` against the simulated output change when the input rises (from the same transients) | equal; a swing of at least 90 % VDD in the same direction at every point, else `non_unate` | a direction is right or wrong |
 | `function.<cell>.<out>` | DC operating point at every input combination (`val_dc.sp`) against the Liberty `function` evaluated in Python | every row: output > 0.9 VDD for 1, < 0.1 VDD for 0 | a row between the levels is not a logic value |
 | `pincap.<cell>.<pin>` | every capacitance attribute of the pin (`capacitance`, `rise_capacitance`, `fall_capacitance`) against the AC value of the largest side state | within 10 % | the specification's; the two methods agree to 0.1 to 0.9 % |
@@ -67,11 +67,23 @@ without what misses:
 differ between them. Each item left out stands on the unmet list (unmet.toml) by that id at its
 corner, with the figures that missed; the gates themselves never stand there. The tests fail when
 a table is left out and not listed, or listed and written (`tests/test_judge.py`,
-`tests/test_validation.py`); the main job publishes nothing then (exit 10). Its verdict line
-counts the figures met and names what was left out. OpenSTA reads a library with an edge left out
-with no message and times no path through that edge (`report_checks` finds none): the bus path
-is then compared on the edges the library times (`validate.path.timed_edges`), and the verdict
-line says so. Rows of the main job's full grid at the corners where CI builds only the sample carry
+`tests/test_validation.py`); the main job publishes nothing then (exit 10: `job.liberty_verdict`,
+and its gate `job.conclude`, run on CI's real judged libraries by `tests/test_job.py`, each
+disagreement alone). Its verdict line counts the figures met and names what was left out.
+
+OpenSTA reads a library with an edge left out with no message and times no path through that edge.
+A corner whose library does not time the bus path on every edge of the victim input
+(`validate.path.not_signed_off`) is not signed off: OpenSTA either calls endpoints unconstrained
+(a warning, which fails the read gate whatever explains it) or times the path on the other edge only
+with no message, and its max or min over the design is then not the path's (at ff_n40C_1v95, with
+INV_X1's rising output left out, OpenSTA's min was 148.3 ps while the fastest path at transistor
+level, on the untimed edge, is 119.6 ps). Such a corner's views are left out of what the main job
+publishes (its outputs stay in the run folder) and the corner stands on the unmet list as
+`<corner>/left_out.<grid>.views` with the reason; the job publishes nothing (exit 10) when that row
+and the library disagree (`job.views_verdict`). Where every edge is timed, OpenSTA's max and min
+over the design are compared with SPICE's slowest and fastest aligned path over every edge.
+
+Rows of the main job's full grid at the corners where CI builds only the sample carry
 `checked_by` (the main job checks them; CI's stale-row check leaves them to it), except those of
 the cells the cases `c-heldout-1` and `c-kitmed-1` name, which CI builds on the full grid there.
 
@@ -79,13 +91,47 @@ the cells the cases `c-heldout-1` and `c-kitmed-1` name, which CI builds on the 
 
 The points a cell is judged at (`heldout.judged_points`), none of them a table index:
 
-- the centre of every cell of the grid: the geometric mean of neighbouring indices in both axes
-  (the axes are geometric), where bilinear interpolation of a smooth table errs most; 72 a cell
-  on the full grid, 64 on the sample's;
+- the centre of every cell of the grid: the geometric mean of neighbouring indices in both axes;
+  72 a cell on the full grid, 64 on the sample's. It finds the grid cells that err; it is not where
+  a grid cell errs most (below);
 - `held_out_points`: drawn log-uniformly inside the Liberty's own table range, seeded by the
   spec's `characterisation.seed`, the corner and the cell name (crc32), rejecting a point whose
   slew or load lies within 5 % of any index: every point is interpolated by OpenSTA in both
   directions.
+
+OpenSTA interpolates a table linearly in its index values, so a table's error between four indices
+is largest where the cell's own curve departs most from that plane. For a curve that bends one way
+across the grid cell that is near the linear middle of each interval, not the geometric centre
+(case c-heldout-2 of the shared cases: NAND2_X1_LVT A->Y rise_transition at ff_100C_1v95 errs 0.97
+of the allowance at the geometric centre (0.0583 ns, 0.000707 pF) and 1.13 at the linear middle
+(0.0625 ns, 0.00075 pF)); where the curve has a hump between indices it is off both (NOR2_X1_LVT B->Y
+rise_transition there: 0.73 at the centre, 0.80 at the linear middle, 1.27 at 0.65 of the slew
+interval). So the heldout figure of each table is also taken where a search finds its largest error
+(`validate.search`), table by table:
+
+1. a grid cell is searched for a table when one of its judged points errs there by at least half
+   the allowance (`SEARCH_FROM` 0.5);
+2. five points of the grid cell at linear fractions (1/4 and 3/4 of each interval, and its linear
+   middle) are simulated;
+3. from the best of them, a compass search of 4 rounds (`ROUNDS`): the four points one step away
+   along each axis (first step 1/8 of the interval), moving to the best or halving the step, while
+   the best lies from 0.6 (`CONTINUE_FROM`) to 1.0 of the allowance (past 1.0 the table has missed:
+   its edge is left out, the search of it stops).
+
+The search's values of the table come from the draft's bilinear interpolation (`libread.Table.at`,
+OpenSTA's rule); the figure itself is OpenSTA's `report_dcalc` at every point judged and visited,
+against `val_arc.sp` at the same points (one ngspice process an arc a round). On the three tables of
+c-heldout-2 the search reached 1.13 (at the case's own point), 1.06 (at (0.147 ns, 0.00078 pF); the
+case's 1.27 lies 0.003 ns and 0.0001 pF away) and 1.03 (INV_X1 A->Y cell_fall at ff_n40C_1v95, at
+(1.387 ns, 0.0115 pF); the case's 1.05 at (1.343 ns, 0.0125 pF)): each table left out
+(`python -m partivolt.char` at ff_100C_1v95 and ff_n40C_1v95 on those cells, tried once outside the
+tests at the commit that added `validate.search`; `tests/test_judge.py` runs the case in CI).
+
+What the search does not see, stated as a limit of the judge: a grid cell whose judged points all
+err by less than half the allowance while its largest error passes the allowance (on the tables
+searched so far the largest error in a grid cell was at most 1.74 times the error at its centre),
+and a peak narrower than the last step (1/64 of the interval) away from the points visited. On a
+table that misses, the figure is the largest error found, not necessarily the largest there is.
 
 The grid (spec.toml `[characterisation]`) was chosen after seeded points of an earlier seed
 (20261216) failed, so those points were no fresh test of it. The seed is now 20261217, drawn after
