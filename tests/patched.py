@@ -53,6 +53,7 @@ FAULTS = {
     "bus_open.patch": "test_layout.py::test_short_and_open_fail_lvs",
     "fd_rc_chained.patch": "test_fd_rc.py::test_segments_converge",
     "fd_rc_length_in_metres.patch": "test_fd_rc.py::test_lengths_are_read_in_um",
+    "spef_coupling_mirrored.patch": "test_spef_playback.py::test_planted_mirrored_coupling_is_caught",
 }
 
 

@@ -39,6 +39,7 @@ PROJECT = {
     "RT_REL": (0.001, None),                              # R(T) against ngspice's kit resistor
     "L_REL": (0.01, None),                                # L against the filament formula at the GMD
     "SPEF_C_REL": (1e-3, "EXTRACTED_C_REL"),              # SPEF C against the wire model
+    "SPEF_PLAYBACK_VDD": (1e-3, "GLITCH_VDD"),            # SPEF played back against the full run's bus
     "LOGIC_MARGIN_VDD": (0.10, None),                     # function and sense: a level near its rail
     "FIELD_CONVERGENCE_REL": (0.01, "EXTRACTED_C_REL"),   # field solve on mesh refinement, box growth
     "FIELD_STRIP_REL": (0.005, "EXTRACTED_C_REL"),        # field solve vs Hammerstad-Jensen
@@ -52,7 +53,7 @@ PROJECT = {
 }
 
 # Bounds that are not relative errors (a factor of 2 is not theirs to catch).
-NOT_RELATIVE = {"TIMING_ABS_PS", "GLITCH_VDD", "LOGIC_MARGIN_VDD", "LVT_TWIN_RATIO", "TWO_LEVEL_SWEEPS", "TWO_LEVEL_SPEEDUP"}
+NOT_RELATIVE = {"TIMING_ABS_PS", "GLITCH_VDD", "SPEF_PLAYBACK_VDD", "LOGIC_MARGIN_VDD", "LVT_TWIN_RATIO", "TWO_LEVEL_SWEEPS", "TWO_LEVEL_SPEEDUP"}
 
 # Medians of lvt / standard-Vt twin an entry type, measured over the five lvt cells' held-out
 # points at tt_025C_1v80 (smallest, largest): each LVT_TWIN_RATIO range must hold them and leave

@@ -254,8 +254,13 @@ def run_corner(kit, spec, corner, rc_caps, steps, sample=False):
                     f"transistor level, and the noise check"):
         spefs, m2, n2, design = crosstalk(kit, spec, corner, model, lib, out, runs)
     files += [f.name for f in spefs]
-    return {"files": files, "met": met + m2, "not_met": not_met + n2, "unmet": unmet_rows(corner, names, judged.grid),
-            "design": design}
+    # every SPEF the corner publishes, played back against the full run's bus node by node (issue 40)
+    from .validate import spef_playback
+    m3, n3 = spef_playback.job_verdicts(spec, corner, model, [out / f for f in files if f.endswith(".spef")],
+                                        runs / "spef_playback")
+    print("".join(f"   {x}\n" for x in m3 + n3), end="", flush=True)
+    return {"files": files, "met": met + m2 + m3, "not_met": not_met + n2 + n3,
+            "unmet": unmet_rows(corner, names, judged.grid), "design": design}
 
 
 def _progress(what, unit):

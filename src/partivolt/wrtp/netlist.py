@@ -75,24 +75,27 @@ def full_saves(k, segments):
             + [f"@cg{k}_{i}[i]" for i in range(segments + 1)])
 
 
-def bus_body(model, grounded_coupling=False):
+def bus_body(model, grounded_coupling=False, inductance=True):
     """The coupled bus itself as deck text: {'sections', 'ground_caps', 'coupling_caps', 'mutuals'}.
 
     Line k runs from node l<k>_0 (driver side) to l<k>_<segments> (far end); the decks that use it
     (bus_full.sp, path_tran.sp) add what drives and loads those nodes. With grounded_coupling each
     coupling cap goes to ground at both its lines (STA's view of quiet neighbours: each node holds
     its line's whole Maxwell diagonal C_kk), and the lines couple only through mutual inductance.
+    With inductance=False a section is its R alone (l<k>_<s-1> to l<k>_<s>) and there is no mutual:
+    the bus's RC network, what a SPEF describes (partivolt.validate.spef_playback).
     """
     n, s = model.lines, model.segments
     dx = model.length / s
     w = node_weights(s)
-    kmat = mutual_k(model)
+    kmat = mutual_k(model) if inductance else np.zeros((n, n))
     cc = -model.c
     sections, grounds, couplings, mutuals = [], [], [], []
     for k in range(1, n + 1):
         for i in range(1, s + 1):
             sections.append(render("bus_section.sp", k=k, s=i, p=i - 1, r=model.r[k - 1] * dx,
-                                   l=model.l[k - 1, k - 1] * dx))
+                                   l=model.l[k - 1, k - 1] * dx) if inductance else
+                            render("bus_section_rc.sp", k=k, s=i, p=i - 1, r=model.r[k - 1] * dx))
         cg = model.c[k - 1, k - 1] if grounded_coupling else model.c_ground()[k - 1]
         for i in range(s + 1):
             grounds.append(render("bus_ground_cap.sp", k=k, n=i, c=cg * dx * w[i]))

@@ -1,0 +1,1 @@
+R{{k}}_{{s}} l{{k}}_{{p}} l{{k}}_{{s}} {{r}}
