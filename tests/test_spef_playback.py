@@ -214,7 +214,8 @@ def test_coupling_listed_by_one_net_only_is_refused(spec, corner, written, tmp_p
     f.write_text(text)
     with pytest.raises(SpefReadError, match="listed in .D_NET bus1 only") as e:
         pb.playback(f, spec, corner, model, tmp_path / "run")
-    check_past_limit(at(corner, "views.spef.playback.listed_once"), "\n" not in str(e.value), str(e.value),
+    check_past_limit(at(corner, "views.spef.playback.listed_once"), "\n" not in str(e.value),
+                     str(e.value).split(": ", 1)[1],
                      "a coupling in both its nets")
 
 

@@ -86,7 +86,7 @@ SPEF_C_REL = 1e-3
 # a SPEF's RC network played back against the full run's bus (partivolt.validate.spef_playback), the
 # largest node voltage difference, of VDD: the SPEF's C and R checks' own bound (SPEF_C_REL, RT_REL) taken
 # of VDD. Every C or every R of the SPEF 1e-3 off, which those checks pass, moves a node by at most
-# 2.8e-4 or 2.5e-4 of VDD (six corners), so no SPEF that they pass for its values is refused for them
+# 2.7e-4 or 2.5e-4 of VDD (six corners), so no SPEF that they pass for its values is refused for them
 # here; the SPEF as written is at most 5e-7 off (its 6-digit rounding), its coupling mirrored along the
 # lines 5.4e-3 to 3.4e-2 (docs/validation.md, "The SPEF played back")
 SPEF_PLAYBACK_VDD = 1e-3

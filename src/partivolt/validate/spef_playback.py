@@ -36,7 +36,7 @@ from .spefread import SpefReadError
 # A driver stronger than the wire (a line's own R is 195 to 690 ohm at the corners): a quiet line is
 # held at its driver pin and free at its far end, so where a cap sits along the line shows in the node
 # waveforms (the coupling mirrored along the lines: 1.27 % of VDD at 100 ohm, 0.79 % at 300 ohm,
-# tt_025C_1v80; docs/validation.md).
+# tt_025C_1v80; docs/validation.md, "The SPEF played back").
 R_SOURCE = 100.0         # ohm
 T_FIRST = 50e-12         # s, the first input edge
 SETTLE_TAUS = 10.0       # each line's window: its ramp and 10 slowest time constants (settled to 5e-5)

@@ -11,7 +11,10 @@ INV_X4, NAND2_X1, NOR2_X1, BUF_X1 from `sky130_fd_pr` nfet_01v8 / pfet_01v8, eac
 saturation currents equal the kit cell's of the same drive, and each again in lvt; docs/cells.md)
 into Liberty per named corner, each cell on a load axis of its drive, writes the bus's SPEF,
 a Verilog path and its SDC, and checks the views with OpenSTA and Yosys against independent simulations,
-the path inside its tables and limits (OpenSTA `report_check_types`). Every Liberty it writes (the main
+the path inside its tables and limits (OpenSTA `report_check_types`). OpenSTA grounds the SPEF's
+coupling caps, so none of its figures sees where a coupling cap sits: the SPEF's RC network is played
+back in ngspice against the full run's bus, node by node, at every corner and on every SPEF the main
+job publishes (docs/validation.md, "The SPEF played back"). Every Liberty it writes (the main
 job's at each corner, the committed samples, the tests') is judged where it is written, at points the fit
 never saw and against the kit's tables; a table that misses is left out of the written library and stands
 on the unmet list by name (docs/validation.md, "Every Liberty written is judged where it is written"). The kit's own cells, characterised
@@ -130,8 +133,8 @@ say what they install as they go, and work with an empty `HOME`. A missing kit a
 | `src/partivolt/sweep` | the supply x temperature study: path, sweep and direct decks, (V, T) model, crossovers, plots, report |
 | `src/partivolt/views` | Liberty, SPEF, Verilog, SDC writers and the Liberty lint |
 | `src/partivolt/checks` | OpenSTA Tcl and Yosys scripts, and the thin Python that runs them |
-| `src/partivolt/validate` | the judge every written Liberty goes through (`judge.py`: what misses is left out and listed), held-out points (every grid cell's centre and seeded points), function and timing sense by simulation, kit reference and the kit's floor (`kitfloor.py`: the kit's cells through our characteriser; `layout/cellext.py` extracts their layouts), saturation currents (`satcurrent.py`), the path's limits (`path.limits`) |
-| `tests/faults/`, `tests/patched.py` | planted bugs in the code as patch files: each says in its first lines that it is a deliberate test bug, where it would arise and the figure that catches it; the test applies it with `git apply` to a copy of the code and runs the pipeline there in a fresh process, references included. The specification's list: WR-TP coupling sign (`wrtp_coupling_sign_flipped`), metal tc x 1000 (`tc_x1000`, beside `tc_x1_5`, `tc_dropped`), NAND2 pull-down L doubled (`nand2_pulldown_l_doubled`, netlist and table; `_netlist`, the netlist alone), rise/fall swapped (`char_rise_fall_swapped`), wrong timing sense (`char_wrong_timing_sense`), pin capacitance in fF under pF (`writer_pincap_in_ff`); besides them the sweep's (`sweep_*`), the two-level WR-TP correction's (`wrtp_twolevel_*`), the Foster writer's (`fd_writer_nh`), INV_X1 driving the bus again (`path_driver_inv_x1`), the bus layout's faults, each drawn by a patched `layout/bus.tcl` at the middle line, the victim, and judged by the gates on what the copy drew (`bus_narrow_width`, `bus_narrow_gap`: one manufacturing-grid step under met1's minimum width or spacing, Magic DRC and KLayout DRC; `bus_short`, `bus_open`: Netgen LVS's "Final result" line; tests/test_layout.py, tests/test_bus12.py), and the RC line's (`fd_rc_chained`: the line written as a chain of kit instances, fd.rc.n_convergence, fd.rc.r_dc and fd.rc.c_lf; `fd_rc_length_in_metres`: the kit reference's lengths in metres, which ngspice refuses, so fd.rc.kit.length_um gets no value and the test takes the refusal as the catch; docs/fd-rc.md). docs/validation.md names each catching figure of the specification's list. Not yet patches: three tests still replace a value or function in the test process: `tests/test_acceptance.py` (a widened bound, which its checks must catch), `tests/test_char.py` (a characteriser returning a model with a negative transition, which the build's lint must refuse) and `tests/test_wrtp_forms.py` (the runaway bound lowered to 0.1 VDD, which the relaxation must stop on); `patched.FAULTS` is the one fixed list of patches CI runs; `tests/liberty_faults.py` edits a finished Liberty for the comparators' own cases |
+| `src/partivolt/validate` | the judge every written Liberty goes through (`judge.py`: what misses is left out and listed), held-out points (every grid cell's centre and seeded points), function and timing sense by simulation, kit reference and the kit's floor (`kitfloor.py`: the kit's cells through our characteriser; `layout/cellext.py` extracts their layouts), saturation currents (`satcurrent.py`), the path's limits (`path.limits`), the SPEF's RC network played back against the full run's bus (`spefread.py`, `spef_playback.py`) |
+| `tests/faults/`, `tests/patched.py` | planted bugs in the code as patch files: each says in its first lines that it is a deliberate test bug, where it would arise and the figure that catches it; the test applies it with `git apply` to a copy of the code and runs the pipeline there in a fresh process, references included. The specification's list: WR-TP coupling sign (`wrtp_coupling_sign_flipped`), metal tc x 1000 (`tc_x1000`, beside `tc_x1_5`, `tc_dropped`), NAND2 pull-down L doubled (`nand2_pulldown_l_doubled`, netlist and table; `_netlist`, the netlist alone), rise/fall swapped (`char_rise_fall_swapped`), wrong timing sense (`char_wrong_timing_sense`), pin capacitance in fF under pF (`writer_pincap_in_ff`); besides them the sweep's (`sweep_*`), the two-level WR-TP correction's (`wrtp_twolevel_*`), the Foster writer's (`fd_writer_nh`), the SPEF writer's coupling mirrored along the lines (`spef_coupling_mirrored`, views.spef.playback at every corner), INV_X1 driving the bus again (`path_driver_inv_x1`), the bus layout's faults, each drawn by a patched `layout/bus.tcl` at the middle line, the victim, and judged by the gates on what the copy drew (`bus_narrow_width`, `bus_narrow_gap`: one manufacturing-grid step under met1's minimum width or spacing, Magic DRC and KLayout DRC; `bus_short`, `bus_open`: Netgen LVS's "Final result" line; tests/test_layout.py, tests/test_bus12.py), and the RC line's (`fd_rc_chained`: the line written as a chain of kit instances, fd.rc.n_convergence, fd.rc.r_dc and fd.rc.c_lf; `fd_rc_length_in_metres`: the kit reference's lengths in metres, which ngspice refuses, so fd.rc.kit.length_um gets no value and the test takes the refusal as the catch; docs/fd-rc.md). docs/validation.md names each catching figure of the specification's list. Not yet patches: three tests still replace a value or function in the test process: `tests/test_acceptance.py` (a widened bound, which its checks must catch), `tests/test_char.py` (a characteriser returning a model with a negative transition, which the build's lint must refuse) and `tests/test_wrtp_forms.py` (the runaway bound lowered to 0.1 VDD, which the relaxation must stop on); `patched.FAULTS` is the one fixed list of patches CI runs; `tests/liberty_faults.py` edits a finished Liberty for the comparators' own cases |
 | `tests/test_words.py` | issue 34: every git-tracked text file scanned for work given to someone instead of the command or test that did it, the specification called by another name, and absolute paths of this machine (its tmp, work, root, home and opt folders; the kit's folder is written `$PDK_ROOT`); CI fails on a hit |
 | `src/partivolt/decks` | SPICE deck templates (`*.sp`) and the one function that renders them |
 | `docs/` | the equations implemented (WR-TP, wire model) and what each check compares |
@@ -186,6 +189,17 @@ say what they install as they go, and work with an empty `HOME`. A missing kit a
   from `pytest tests/test_xtalk.py -k "c_xtalk_1 or window_study_against or opensta_within_spice"` at
   commit 725f435 (docs/crosstalk.md; reports/crosstalk.md, from the test session at commit b7d744b;
   `partivolt run` prints the victim's delays, the crosstalk deltas and both analyses' errors).
+- **The SPEF.** Each bus line is an RC pi ladder of the spec's sections with its coupling caps between
+  the same nodes of the two lines, R at the corner's temperature, no L. OpenSTA grounds the coupling
+  caps and the SPEF's C check sums them per line and pair, so neither sees where a cap sits; what does
+  is the playback (`validate.spef_playback`): the SPEF read from its text alone into R and C elements,
+  simulated beside the full run's bus without its inductance (the SPEF carries none), each line rising
+  alone in turn through 100 ohm, every SPEF node's waveform against the full run's node at the same
+  place within 0.1 % of VDD (the C and R checks' own 1e-3). The SPEF as written is at most 4.6e-5 % of
+  VDD off at the six corners; its coupling mirrored along the lines (the planted
+  `spef_coupling_mirrored`), which the C check passes, 0.54 to 3.35 %. The bus's L, which the SPEF
+  leaves out, moves the nodes by 0.53 to 1.25 % of VDD against the full run with it: a timer reading
+  the SPEF sees none of that (docs/validation.md, "The SPEF played back", names the run of each figure).
 - **Which capacitance.** The wire model takes each line's ground C from OpenRCX (the kit's rules of the RC
   corner) and the coupling from Magic (the tech file's style for the RC corner): Magic's inner ground C is
   2.6 x below OpenRCX's, and the project's own 2-D field solve sides with OpenRCX (docs/wire-model.md,

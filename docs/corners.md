@@ -46,7 +46,7 @@ R on every line, min the smaller, tested line by line (`wire.rc_corner.<rc>.line
 | windows, run lengths, steps | the circuit at the corner: the cells' drive measured at the corner and the wire's RC (docs/windows.md) |
 | Liberty header | units, thresholds and slew derate of the corner's kit Liberty; `nom_*` and `operating_conditions` the corner's; the library `comment` names every corner field |
 | kit reference | the tables of the corner's kit Liberty (`kitref.*`) |
-| SPEF | named `bus_path_<corner>_<rc>.spef`, header `corner`/`rc_corner`/`temperature`; its R checked against ngspice's kit resistor at the corner, its C against the RC corner's wire model |
+| SPEF | named `bus_path_<corner>_<rc>.spef`, header `corner`/`rc_corner`/`temperature`; its R checked against ngspice's kit resistor at the corner, its C summed per line and pair against the RC corner's wire model, and where each C and R sits by playing its RC network back in ngspice against the full run's bus node by node (docs/validation.md, "The SPEF played back") |
 | outputs | `out/<spec>/<bus>/<corner>/<run id>/` (Liberty, Verilog, SDC, SPEFs, per-line CSV, plots; `latest` beside it); the run folder `runs/<run id>/<corner>/` (docs/runs.md) |
 
 ## What CI runs at each corner
@@ -56,7 +56,8 @@ RC corner, the wire model and its checks, the full coupled run and WR-TP of both
 same acceptance, the cells' Liberty and its lint, OpenSTA reading every Liberty and SPEF with no
 message, Yosys mapping with every Liberty, held-out points (10 a cell, seeded by the spec's seed,
 the corner and the cell), pin capacitance by AC, function and timing sense by simulation, the kit
-median against that corner's kit tables, and the path check. The test ids carry the corner
+median against that corner's kit tables, the path check, and the SPEF played back against the full
+run's bus node by node. The test ids carry the corner
 (`test_figure[ss_n40C_1v60-heldout...]`), and so do the figure ids (`ss_n40C_1v60/heldout...`).
 
 CI characterises the full 9 x 10 grid (all ten cells) at the default corner and the spec's sample at

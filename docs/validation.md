@@ -166,6 +166,92 @@ pin capacitance (+/- 10 %), the kit median (+/- 25 %), the logic levels (0.9 and
 the sense swing (0.9 VDD). Each just-past case goes through `unmet.check_past_limit` and appears
 in the report with the value that failed it.
 
+## The SPEF played back
+
+OpenSTA grounds the SPEF's coupling caps, and the SPEF's C check (`views.speccheck.spef_capacitance_mismatches`)
+sums them per line and per pair: neither can see where a coupling cap sits, nor which nodes an R joins.
+A SPEF whose every coupling cap joins line k's node i to its neighbour's node S - i (the mirror image along
+the line) passes both. The SPEF's RC network is therefore played back in ngspice against the full run's
+bus, node by node (`partivolt.validate.spef_playback`, deck `decks/spef_playback.sp`; figure
+`<corner>/views.spef.playback`, `tests/test_spef_playback.py`).
+
+**What it compares.** The SPEF is read from its text alone (`validate.spefread`, sharing nothing with the
+writer): the header's `*T_UNIT`, `*C_UNIT`, `*R_UNIT`, `*L_UNIT`, `*NAME_MAP`, `*PORTS`, and each
+`*D_NET` with its `*CONN` pins, `*CAP` entries (two fields to ground, three a coupling) and `*RES`
+entries. Each bus net becomes R and C elements between the nodes the SPEF names; a coupling is one
+capacitor between its two nodes, listed, as IEEE 1481 has it, in both its nets' `*CAP` with the same
+value. Beside it in the same deck is the full run's bus (`wrtp.netlist.bus_body` of the wire model at
+the corner, with the same section count; its own netlist, not built from the SPEF). Both are driven alike:
+an ideal ramp of the SDC input transition (50 ps, 0 to 100 %) through 100 ohm into each line's driver
+pin, the SDC output load (5 fF) on each receiver pin, each line rising alone in turn while the others
+are held low (a quiet victim under one aggressor, and each line switching with its neighbours quiet).
+The network is linear, so these N edges fix its response to every pattern of edges. The figure of
+line k is the largest |v_SPEF - v_full| over its SPEF nodes (driver pin, `bus<k>:<i>`, receiver pin)
+and over the whole run, as a fraction of VDD, against the full run's node at the same place on the
+same line; a node's place is read from its name (the `*CONN` driver pin is node 0, the receiver pin
+node S, `bus<k>:<i>` node i). The 100 ohm source is stronger than the wire (a line's own R is 195 to
+690 ohm at the corners): a quiet line is held at its driver pin and free at its far end, so a cap moved
+along the line moves the node waveforms (the mirrored coupling at tt_025C_1v80: 1.27 % of VDD at
+100 ohm, 0.79 % at 300 ohm, the latter tried once outside the tests, `playback(..., r_source=300)` at
+commit 93f09c0).
+
+**The full run's bus without its inductance.** The SPEF carries R and C only (its header says so; STA
+does not use L). Against the full run with its L and mutual inductance, the SPEF as written is 0.53 to
+1.25 % of VDD away at the six corners, and its mirrored coupling 1.63 to 3.59 %: the bus's L moves
+the nodes by as much as a misplaced cap, and under the specification's 2 % of VDD (WR-TP's glitch bound
+against the full run) the mirror would pass at tt_025C_1v80, ff_n40C_1v95 and ff_100C_1v95 (tried once
+outside the tests, `spef_playback.playback(..., inductance=True)` at commit 93f09c0). The playback
+therefore takes the full run's bus as its RC network (`bus_body(model, inductance=False)`: each section
+its R, no L, no mutual), what the SPEF claims to be.
+
+**Bound.** `acceptance.SPEF_PLAYBACK_VDD`, 0.1 % of VDD: the SPEF's C and R checks' own bound
+(`SPEF_C_REL`, `RT_REL`, both 1e-3) taken of VDD. The SPEF and the full run's RC network are the same
+numbers apart from the SPEF's 6-digit rounding, as the C check's bound says; a SPEF whose every C, or
+every R, is 1e-3 x (1 - 1e-2) off, which those checks pass, moves a node by at most 0.027 % (C) and
+0.025 % (R) of VDD (`views.spef.playback.{c,r}_{high,low}.inside` at every corner), so the playback
+refuses no SPEF for values those checks accept. What it refuses is placement.
+
+| corner | as written | mirrored coupling (planted) |
+|---|---|---|
+| tt_025C_1v80 | 1.85e-05 % | 1.27 % |
+| tt_100C_1v80 | 2.05e-05 % | 1.68 % |
+| ss_n40C_1v60 | 8.96e-06 % | 1.92 % |
+| ss_100C_1v60 | 1.05e-05 % | 3.35 % |
+| ff_n40C_1v95 | 4.64e-05 % | 0.544 % |
+| ff_100C_1v95 | 2.44e-05 % | 1.02 % |
+
+(largest |dv| of VDD over every line and node; bound 0.1 %). At tt_025C_1v80 the other misplacements,
+made in the written SPEF's text with every line's ground C, every pair's total coupling and every R
+kept (`test_misplaced_coupling_and_r_are_caught`): the coupling to the neighbour's node i+1, 1.74 %;
+line 1's coupling to line 3 instead of line 2, 14.3 %; ground and coupling C swapped at node 5 of
+line 1, 0.703 %; line 2's R joining nodes 3-5 and 5-4, 2.37 %. The writer's own i+1 fault lists pairs
+that the other net does not and is refused before any simulation ("listed in *D_NET bus1 only"). A
+SPEF whose header states coupling x 1.313 over caps of x 1.3 is 0.245 % off. Values from
+`PARTIVOLT_JOBS=2 .venv/bin/python -m pytest tests/test_spef_playback.py` at commit 93f09c0 (every test
+passed).
+
+**Gate cases.** The comparator (`spef_playback.judge`) with one node of one line moved by the bound
+x (1 - 1e-2) and x (1 + 1e-2), above and below the full run's: just inside passes, just past fails on
+that line alone, for each of the four lines. A SPEF the playback cannot read fails in one line
+(`SpefReadError`), and the main job counts it as not met: a bus net with no `*RES`, an unparsed line,
+a node not on its net, a node with no place on the line, a node not joined to the driver by `*RES`,
+no `*C_UNIT` before the first net, a value triplet, a missing bus net, a coupling whose two listings
+disagree, a missing file.
+
+**Where it runs.** At every corner the suite runs (above), and in the main job on every SPEF a corner
+publishes (the SPEF of the views and the crosstalk max and min SPEFs, each against the full run's bus
+with its coupling x the factor its header states): a SPEF past the bound is not met and nothing is
+published.
+
+**What it cannot see.** The bus's inductance (not in the SPEF). The wire model itself: the reference is
+the same model the SPEF is written from (the model's C and R are checked against extraction and the
+kit's resistor elsewhere). A SPEF node is compared only where the SPEF has one: a SPEF with fewer nodes
+than the full run's sections is compared at those it has. Nets other than the bus lines (the
+cell-to-cell nets, 0 ohm, no C) are read but not played. A misplacement that moves no node by more than
+0.1 % of VDD passes (none of the cases above comes within 5 x of it). The place of a node is read from
+the project's names (`bus<k>:<i>`); a SPEF numbering its inner nodes otherwise is refused, not
+compared.
+
 ## The kit's floor
 
 Our kit-median figures (`kitref.*`) compare our tables with the kit's. Part of every such figure is
