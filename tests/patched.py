@@ -54,6 +54,7 @@ FAULTS = {
     "fd_rc_chained.patch": "test_fd_rc.py::test_segments_converge",
     "fd_rc_length_in_metres.patch": "test_fd_rc.py::test_lengths_are_read_in_um",
     "job_gate_either_list.patch": "test_job.py::test_planted_either_list_gate_is_caught",
+    "spef_coupling_mirrored.patch": "test_spef_playback.py::test_planted_mirrored_coupling_is_caught",
 }
 
 
