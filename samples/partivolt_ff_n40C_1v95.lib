@@ -33,17 +33,17 @@ library (partivolt_ff_n40C_1v95) {
   voltage_map (VGND, 0);
   voltage_map (VPB, 1.95);
   voltage_map (VNB, 0);
-  lu_table_template (delay_9x9_80ff) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
-    index_2 ("0.001, 0.002, 0.003, 0.0045, 0.0065, 0.009, 0.019, 0.039, 0.08");
-  }
   lu_table_template (delay_9x9_320ff) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
     index_2 ("0.004, 0.008, 0.012, 0.018, 0.026, 0.036, 0.076, 0.156, 0.32");
+  }
+  lu_table_template (delay_9x9_80ff) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
+    index_2 ("0.001, 0.002, 0.003, 0.0045, 0.0065, 0.009, 0.019, 0.039, 0.08");
   }
   cell (INV_X1) {
     area : 3.7536;
@@ -74,37 +74,6 @@ library (partivolt_ff_n40C_1v95) {
       direction : output;
       function : "!A";
       max_capacitance : 0.08;
-      timing () {
-        related_pin : "A";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        cell_fall (delay_9x9_80ff) {
-          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
-          index_2 ("0.001, 0.002, 0.003, 0.0045, 0.0065, 0.009, 0.019, 0.039, 0.08");
-          values ("0.009546249, 0.01193814, 0.0142786, 0.01774852, 0.02233808, 0.02805199, 0.05083107, 0.09631885, 0.1895288", \
-            "0.01194678, 0.01500466, 0.01751174, 0.02097617, 0.02556882, 0.03128786, 0.05408064, 0.09957963, 0.1928014", \
-            "0.01423039, 0.018644, 0.02228038, 0.02690588, 0.03213632, 0.03787872, 0.06063054, 0.1061185, 0.1993404", \
-            "0.01568538, 0.02210508, 0.0274564, 0.03427949, 0.04197942, 0.05021345, 0.07562761, 0.120953, 0.2141016", \
-            "0.01406593, 0.0230881, 0.03063027, 0.04031983, 0.05135006, 0.0632076, 0.09967183, 0.1511277, 0.2438706", \
-            "0.004547689, 0.01724317, 0.0278592, 0.04149007, 0.05701528, 0.07376658, 0.1258333, 0.199562, 0.3060744", \
-            "-0.02262814, -0.005076254, 0.009707846, 0.02875459, 0.05047824, 0.07391162, 0.1467865, 0.2510669, 0.4024565", \
-            "-0.04950579, -0.02897409, -0.01155347, 0.01098439, 0.03676251, 0.06461182, 0.1512367, 0.2752339, 0.4563552", \
-            "-0.08965118, -0.06594415, -0.04562108, -0.01916659, 0.01122587, 0.04415408, 0.1467966, 0.2936562, 0.5088918");
-        }
-        fall_transition (delay_9x9_80ff) {
-          index_1 ("0.01, 0.02, 0.04, 0.085, 0.175, 0.36, 0.73, 1.05, 1.5");
-          index_2 ("0.001, 0.002, 0.003, 0.0045, 0.0065, 0.009, 0.019, 0.039, 0.08");
-          values ("0.005751951, 0.008471238, 0.01140449, 0.01587705, 0.02184914, 0.02931256, 0.05916794, 0.1188796, 0.2412939", \
-            "0.007980109, 0.01013297, 0.01251761, 0.01641985, 0.0219867, 0.02931271, 0.05916807, 0.1188798, 0.2412941", \
-            "0.01179009, 0.01475436, 0.01724975, 0.0204566, 0.02495607, 0.0311776, 0.05918458, 0.1188802, 0.2412944", \
-            "0.01850178, 0.02272241, 0.02626025, 0.0307981, 0.035973, 0.04158686, 0.06427836, 0.1191623, 0.2412943", \
-            "0.0294908, 0.03522829, 0.04008225, 0.04640195, 0.05366668, 0.06151666, 0.0859561, 0.1306083, 0.2421253", \
-            "0.04896351, 0.05673639, 0.06330595, 0.07184427, 0.08172471, 0.09256367, 0.1268575, 0.1760334, 0.2667451", \
-            "0.08397512, 0.0942471, 0.1030761, 0.1145867, 0.1278764, 0.1424106, 0.1889409, 0.257567, 0.3583354", \
-            "0.1128486, 0.1243962, 0.1345645, 0.1479479, 0.1634532, 0.1804057, 0.2345027, 0.3150718, 0.4348801", \
-            "0.1528513, 0.1653232, 0.1767777, 0.1921484, 0.2101295, 0.2298544, 0.2927027, 0.3862209, 0.5277531");
-        }
-      }
     }
   }
   cell (INV_X4) {
