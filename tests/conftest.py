@@ -107,6 +107,22 @@ def timed(liberty, spec, bus_model):
 
 
 @pytest.fixture(scope="session")
+def not_signed_off(liberty, judged, spec, bus_model):
+    """Why the corner's path is not signed off ('' when its Liberty times every edge of the victim
+    input: partivolt.validate.path.not_signed_off)."""
+    from partivolt.validate import path
+    return path.not_signed_off(liberty, path.design(spec, bus_model.lines), judged.left_out)
+
+
+def views_left_out(corner, judged, measured):
+    """Where the corner's Liberty times no edge of the path, OpenSTA has no path to compare: the
+    corner's views must be left out and listed (<corner>/left_out.<grid>.views), asserted here."""
+    from partivolt import job
+    from partivolt.unmet import at, check_figure
+    check_figure(at(corner, job.views_id(judged.grid)), False, measured, "the path timed on every edge")
+
+
+@pytest.fixture(scope="session")
 def kit_netlists(kit, tmp_path_factory):
     """The kit cells our standard-Vt cells name, each as its shipped netlist and as its layout
     extracted by Magic, once a session (no corner changes them; partivolt.validate.kitfloor)."""

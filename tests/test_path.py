@@ -9,7 +9,7 @@ from partivolt.errors import ToolError
 from partivolt.unmet import at, check_figure, check_past_limit, record
 from partivolt.validate import path
 
-from conftest import only_nominal
+from conftest import only_nominal, views_left_out
 
 
 @pytest.fixture(scope="session")
@@ -18,18 +18,33 @@ def views(spec, corner, bus_model, liberty, tmp_path_factory):
 
 
 @pytest.fixture(scope="session")
-def sta_path(liberty, views, spec, corner, tmp_path_factory):
+def sta_path(liberty, views, spec, corner, timed, tmp_path_factory):
+    """OpenSTA's path delays; None where the Liberty times no edge of the path (nothing to report)."""
+    if not timed:
+        return None
     return path.sta_delays(liberty, views, spec, workdir=tmp_path_factory.mktemp(f"sta_path-{corner.name}"))
 
 
 @pytest.fixture(scope="session")
 def spice_path(kit, spec, corner, bus_model, timed, tmp_path_factory):
+    """The path at transistor level over the edges the Liberty times (every edge where it times none)."""
     return path.simulate(kit, spec, corner, bus_model, tmp_path_factory.mktemp(f"path_sim-{corner.name}"),
-                         edges=timed)
+                         edges=timed or path.EDGES)
 
 
-def test_opensta_reads_every_view_with_no_message(liberty, views, tmp_path):
-    log = sta.read_check([liberty], views.verilog, views.design.top, views.spef, views.sdc, workdir=tmp_path)
+def test_opensta_reads_every_view_with_no_message(liberty, views, not_signed_off, tmp_path):
+    """OpenSTA reads the views with no message. Where the Liberty leaves an output of the design
+    unconstrained (a path cell with no timing group: the corner is not signed off, its views are left
+    out of what is published and listed, test_views_signed_off_or_listed), the read of the views must
+    fail on OpenSTA's warning, and the Liberty alone must read with no message."""
+    d = views.design
+    if path.untimed_endpoints(liberty, d):
+        assert not_signed_off
+        with pytest.raises(ToolError, match="unconstrained"):
+            sta.read_check([liberty], views.verilog, d.top, views.spef, views.sdc, workdir=tmp_path / "views")
+        sta.read_check([liberty], workdir=tmp_path / "lib")
+        return
+    log = sta.read_check([liberty], views.verilog, d.top, views.spef, views.sdc, workdir=tmp_path)
     assert sta.annotation_counts(log) == (0, 0)
 
 
@@ -50,7 +65,7 @@ def test_spef_missing_a_bus_net_is_caught(liberty, views, tmp_path):
 @pytest.fixture(scope="session")
 def spice_path_grounded(kit, spec, corner, bus_model, timed, tmp_path_factory):
     return path.simulate(kit, spec, corner, bus_model, tmp_path_factory.mktemp(f"path_sim_gnd-{corner.name}"),
-                         grounded_coupling=True, edges=timed)
+                         grounded_coupling=True, edges=timed or path.EDGES)
 
 
 # The gate, OpenSTA max and min against SPICE max and min over the neighbours' states, with the
@@ -58,9 +73,12 @@ def spice_path_grounded(kit, spec, corner, bus_model, timed, tmp_path_factory):
 
 
 @pytest.mark.parametrize("kind", ["max", "min"])
-def test_path_delay_with_coupling_grounded(sta_path, spice_path_grounded, corner, kind):
+def test_path_delay_with_coupling_grounded(sta_path, spice_path_grounded, judged, not_signed_off, corner, kind):
     """The same path with the coupling caps grounded in SPICE, as OpenSTA takes them: this
     separates the model's own error from the crosstalk of neighbours that OpenSTA does not see."""
+    if sta_path is None:
+        return views_left_out(corner, judged, f"{not_signed_off}; SPICE {kind} with the coupling grounded "
+                              f"{spice_path_grounded[kind] * 1e3:.1f} ps")
     model = sta_path[f"{kind}_underated"]
     ref = spice_path_grounded[kind]
     err = path.relative_error(model, ref)
@@ -69,11 +87,14 @@ def test_path_delay_with_coupling_grounded(sta_path, spice_path_grounded, corner
 
 
 @pytest.mark.parametrize("wrong,right", [("min", "max"), ("max", "min")])
-def test_path_min_reported_for_max_is_caught(sta_path, spice_path_grounded, timed, corner, wrong, right):
+def test_path_min_reported_for_max_is_caught(sta_path, spice_path_grounded, timed, judged, not_signed_off, corner,
+                                             wrong, right):
     """The min arrival written where the max belongs (and the other way) must fail that comparison.
     Where the Liberty times one edge of the path only (a stage's table left out: conftest `timed`),
     its max and min are that edge's, within 1 % of each other with the derates divided out: there is
     no other value to put in the wrong place, and that is what is asserted and recorded."""
+    if sta_path is None:
+        return views_left_out(corner, judged, not_signed_off)
     value = sta_path[f"{wrong}_underated"]
     ref = spice_path_grounded[right]
     err = path.relative_error(value, ref)
@@ -92,10 +113,11 @@ def test_path_min_reported_for_max_is_caught(sta_path, spice_path_grounded, time
 
 def test_path_max_is_the_slower_edge(spice_path, timed):
     """SPICE's max and min over the edges the Liberty times (both unless a path cell's table was
-    left out): the slower and the faster of them."""
-    assert spice_path["max"] == max(spice_path[e] for e in timed)
-    assert spice_path["min"] == min(spice_path[e] for e in timed)
-    assert spice_path["max"] >= spice_path["min"] > 0 and (spice_path["max"] > spice_path["min"]) == (len(timed) == 2)
+    left out; every edge where it times none): the slower and the faster of them."""
+    edges = timed or path.EDGES
+    assert spice_path["max"] == max(spice_path[e] for e in edges)
+    assert spice_path["min"] == min(spice_path[e] for e in edges)
+    assert spice_path["max"] >= spice_path["min"] > 0 and (spice_path["max"] > spice_path["min"]) == (len(edges) == 2)
 
 
 @pytest.mark.parametrize("side", [1, -1])

@@ -22,26 +22,34 @@ from partivolt.checks import sta
 from partivolt.unmet import at, check_figure, check_past_limit, record
 from partivolt.validate import path, xtalk
 
-from conftest import SPEC, only_nominal
+from conftest import SPEC, only_nominal, views_left_out
 
 KINDS = ("max", "min")
 
 
 @pytest.fixture(scope="session")
 def xt_ref(kit, spec, corner, bus_model, timed, tmp_path_factory):
-    """SPICE's cases, max and min over the edges the Liberty times (conftest: timed)."""
+    """SPICE's cases, max and min over the edges the Liberty times (conftest: timed; every edge where
+    it times none)."""
     return xtalk.reference(kit, spec, corner, bus_model, tmp_path_factory.mktemp(f"xtalk_ref-{corner.name}"),
-                           edges=timed)
+                           edges=timed or path.EDGES)
 
 
 @pytest.fixture(scope="session")
-def xt_factors(kit, liberty, spec, corner, bus_model, tmp_path_factory):
+def xt_factors(kit, liberty, spec, corner, bus_model, timed, tmp_path_factory):
+    """The coupling factors; None where the Liberty times no edge of the path (OpenSTA finds no path to
+    calibrate: the corner's views are left out, conftest.views_left_out)."""
+    if not timed:
+        return None
     return xtalk.factors(kit, liberty, spec, corner, bus_model, tmp_path_factory.mktemp(f"xtalk_cal-{corner.name}"))
 
 
 @pytest.fixture(scope="session")
 def xt_checked(liberty, spec, corner, bus_model, xt_factors, tmp_path_factory):
-    """(Timer, {'max': spef, 'min': spef}, OpenSTA's arrivals with -max and -min SPEFs)."""
+    """(Timer, {'max': spef, 'min': spef}, OpenSTA's arrivals with -max and -min SPEFs); None where the
+    Liberty times no edge of the path."""
+    if xt_factors is None:
+        return None
     timer, spefs = xtalk.checked_spefs(liberty, spec, corner, bus_model, xt_factors,
                                        tmp_path_factory.mktemp(f"xtalk_chk-{corner.name}"))
     return timer, spefs, timer.arrivals(spefs["max"], spefs["min"])
@@ -49,10 +57,20 @@ def xt_checked(liberty, spec, corner, bus_model, xt_factors, tmp_path_factory):
 
 @pytest.fixture(scope="session")
 def xt_limits(liberty, xt_checked, tmp_path_factory):
-    """{kind: Verdict} of the path's limits and tables with each factored SPEF (validate.path.limits)."""
+    """{kind: Verdict} of the path's limits and tables with each factored SPEF (validate.path.limits);
+    None where the Liberty times no edge of the path."""
+    if xt_checked is None:
+        return None
     timer, spefs, _ = xt_checked
     folder = tmp_path_factory.mktemp("limits")
     return {kind: path.limits(liberty, timer.views, spefs[kind], folder / kind) for kind in KINDS}
+
+
+def no_path(corner, judged, not_signed_off, xt_ref):
+    """The check of a corner whose Liberty times no edge of the path: its views row listed, with
+    SPICE's extremes over every edge as the measured value."""
+    return views_left_out(corner, judged, f"{not_signed_off}; SPICE over every edge: max {xt_ref.max * 1e3:.1f} ps "
+                          f"({xt_ref.max_at}), min {xt_ref.min * 1e3:.1f} ps ({xt_ref.min_at}); OpenSTA times no path")
 
 
 def _calibration(f):
@@ -61,9 +79,11 @@ def _calibration(f):
 
 
 @pytest.mark.parametrize("kind", KINDS)
-def test_path_inside_its_tables_and_limits(xt_limits, xt_checked, corner, kind):
+def test_path_inside_its_tables_and_limits(xt_limits, xt_checked, xt_ref, judged, not_signed_off, corner, kind):
     """No pin past its max_capacitance or max_transition (OpenSTA report_check_types) and every cell
     of the path with its slew and load inside its tables, with each SPEF, at every corner."""
+    if xt_limits is None:
+        return no_path(corner, judged, not_signed_off, xt_ref)
     v = xt_limits[kind]
     check_figure(at(corner, f"path.limits.{kind}"), v.ok, f"driver {xt_checked[0].views.design.driver}: {v.measured}",
                  v.bound)
@@ -84,8 +104,10 @@ def test_opensta_within_spice_with_crosstalk(xt_ref, xt_factors, xt_checked, xt_
     is not signed off: its views are left out (job.views_id, tests/test_path.py) and what OpenSTA
     gives there against every edge is that row's measured value."""
     from partivolt import job
-    model = xt_checked[2][kind]
     ref, where = every_edge(xt_ref, kind)
+    if xt_checked is None:
+        return no_path(corner, judged, "the Liberty times no edge of the path", xt_ref)
+    model = xt_checked[2][kind]
     err = path.relative_error(model, ref)
     if list(timed) != list(path.EDGES):
         check_figure(at(corner, job.views_id(judged.grid)), False,
@@ -119,10 +141,14 @@ print(json.dumps({"driver": views.design.driver, "ok": v.ok, "measured": v.measu
 """
 
 
-def test_planted_inv_x1_driver_is_caught(liberty, xt_factors, xt_limits, corner, tmp_path):
+def test_planted_inv_x1_driver_is_caught(liberty, xt_factors, xt_limits, xt_ref, judged, not_signed_off, corner,
+                                         tmp_path):
     """tests/faults/path_driver_inv_x1.patch on a copy of the code: the path driven by INV_X1 again must
     fail path.limits.max through the same check, where the clean run passes it (the real pipeline
-    from the copy: spec, views, the factored max SPEF, OpenSTA)."""
+    from the copy: spec, views, the factored max SPEF, OpenSTA). Where the corner's Liberty times no
+    edge of the path there is no clean run to hold it against: the corner's views row is asserted."""
+    if xt_limits is None:
+        return no_path(corner, judged, not_signed_off, xt_ref)
     import patched
     name = "path_driver_inv_x1.patch"
     patched.names(name, "path.limits.max")
@@ -146,8 +172,10 @@ def test_gate_just_past_both_sides(xt_ref, corner, kind, side):
                      f"{side * 10.01:+.2f} % of {ref * 1e3:.1f} ps", "10 %")
 
 
-def test_min_spef_for_max_analysis_fails(xt_ref, xt_checked, corner):
+def test_min_spef_for_max_analysis_fails(xt_ref, xt_checked, judged, not_signed_off, corner):
     """The min SPEF handed to the max analysis (read with -max) must fail the max gate."""
+    if xt_checked is None:
+        return no_path(corner, judged, not_signed_off, xt_ref)
     timer, spefs, _ = xt_checked
     wrong = timer.arrivals(spefs["min"], spefs["min"])["max"]
     err = path.relative_error(wrong, xt_ref.max)
@@ -156,16 +184,20 @@ def test_min_spef_for_max_analysis_fails(xt_ref, xt_checked, corner):
                      f"{err * 100:+.2f} %", "10 %")
 
 
-def test_opensta_delay_moves_with_the_factor(xt_ref, xt_factors, xt_checked):
+def test_opensta_delay_moves_with_the_factor(xt_ref, xt_factors, xt_checked, judged, not_signed_off, corner):
     """A factor the timer ignores (as -coupling_reduction_factor is for k > 0) must show: the max
     arrival at k_max and at k = 1 differ by more than the gate's 10 %, and grow with k."""
+    if xt_checked is None:
+        return no_path(corner, judged, not_signed_off, xt_ref)
     timer = xt_checked[0]
     got = [timer.arrivals(timer.spef(k, f"move_{i}.spef"))["max"] for i, k in enumerate((0.0, 1.0, xt_factors["max"]))]
     assert got[0] < got[1] < got[2]
     assert not path.within(got[2], got[1])
 
 
-def test_each_spef_annotates_every_driver(liberty, xt_checked, tmp_path):
+def test_each_spef_annotates_every_driver(liberty, xt_checked, xt_ref, judged, not_signed_off, corner, tmp_path):
+    if xt_checked is None:
+        return no_path(corner, judged, not_signed_off, xt_ref)
     timer, spefs, _ = xt_checked
     v = timer.views
     for kind, f in spefs.items():
@@ -173,14 +205,18 @@ def test_each_spef_annotates_every_driver(liberty, xt_checked, tmp_path):
         assert sta.annotation_counts(log) == (0, 0)
 
 
-def test_spef_header_names_its_factor(xt_factors, xt_checked):
+def test_spef_header_names_its_factor(xt_factors, xt_checked, xt_ref, judged, not_signed_off, corner):
+    if xt_checked is None:
+        return no_path(corner, judged, not_signed_off, xt_ref)
     for kind, f in xt_checked[1].items():
         m = re.search(r"^// coupling caps scaled by k = (\S+) for the (max|min) analysis", f.read_text(), re.M)
         assert m and m.group(2) == kind
         assert float(m.group(1)) == pytest.approx(xt_factors[kind], rel=1e-5)
 
 
-def test_calibration_buses_are_not_the_checked_path(xt_factors, bus_model):
+def test_calibration_buses_are_not_the_checked_path(xt_factors, bus_model, xt_ref, judged, not_signed_off, corner):
+    if xt_factors is None:
+        return no_path(corner, judged, not_signed_off, xt_ref)
     assert bus_model.length not in xt_factors["calibration"]
     assert sorted(xt_factors["calibration"]) == sorted(xtalk.CALIBRATION_LENGTHS)
 
@@ -190,8 +226,8 @@ def test_reference_cases_and_extremes(xt_ref, timed, corner):
     unless the judge left a path cell's table out); the grounded run is a diagnostic elsewhere
     (tests/test_path.py). Records every case as a figure of the report."""
     delays = {f"{c}/{e}": getattr(d, e) for c, d in xt_ref.cases.items() for e in ("in_rise", "in_fall")}
-    compared = {k: v for k, v in delays.items() if k.split("/")[1] in timed}
-    assert set(xt_ref.cases) == set(xtalk.CASES) and timed
+    compared = {k: v for k, v in delays.items() if k.split("/")[1] in (timed or path.EDGES)}
+    assert set(xt_ref.cases) == set(xtalk.CASES)
     assert xt_ref.max == max(compared.values()) and compared[xt_ref.max_at] == xt_ref.max
     assert xt_ref.min == min(compared.values()) and compared[xt_ref.min_at] == xt_ref.min
     for name, d in delays.items():
@@ -348,8 +384,12 @@ def test_window_study_against_opensta(xt_ref, xt_checked, timed, corner, kind):
     run's delay unbounded. The figure is met when OpenSTA's bounds every offset within 10 % and no
     run pulses; it is not, at any corner (unmet list): outside the claim, which is for aligned inputs.
     Only the edges the corner's Liberty times are compared (conftest `timed`)."""
-    spice, where = xtalk.window_extreme(xt_ref.window, kind, timed)
+    spice, where = xtalk.window_extreme(xt_ref.window, kind, timed or path.EDGES)
     pulses = xtalk.false_pulses(xt_ref.window)
+    if xt_checked is None:      # the Liberty times no edge: nothing of OpenSTA bounds the window
+        check_figure(at(corner, f"xtalk_window.{kind}"), False, f"SPICE {spice * 1e3:.1f} ps ({where}); OpenSTA "
+                     f"times no path (the corner's views are left out)", OUTSIDE_CLAIM + ", no false pulse")
+        return
     sta_value = xt_checked[2][kind]
     err = path.relative_error(sta_value, spice)
     measured = (f"SPICE {spice * 1e3:.1f} ps ({where}), OpenSTA {kind} {sta_value * 1e3:.1f} ps, {err * 100:+.1f} %; "

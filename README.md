@@ -16,8 +16,12 @@ coupling caps, so none of its figures sees where a coupling cap sits: the SPEF's
 back in ngspice against the full run's bus, node by node, at every corner and on every SPEF the main
 job publishes (docs/validation.md, "The SPEF played back"). Every Liberty it writes (the main
 job's at each corner, the committed samples, the tests') is judged where it is written, at points the fit
-never saw and against the kit's tables; a table that misses is left out of the written library and stands
-on the unmet list by name (docs/validation.md, "Every Liberty written is judged where it is written"). The kit's own cells, characterised
+never saw (every grid cell's centre, seeded points, and a search for each table's largest error inside
+the grid cells that err most) and against the kit's tables; a table that misses is left out of the
+written library and stands on the unmet list by name (docs/validation.md, "Every Liberty written is
+judged where it is written"). A corner whose library then does not time the bus path on every edge is
+not signed off: the main job does not publish its views, and the corner stands on the unmet list
+(`left_out.<grid>.views`). The kit's own cells, characterised
 the same way, give the floor under every comparison with the kit's tables (`kitfloor`, docs/validation.md).
 
 Every number comes from the project's own ngspice runs; the kit's Liberty is read at run time only as
@@ -85,7 +89,7 @@ say what they install as they go, and work with an empty `HOME`. A missing kit a
 | 7 | tools the job runs are not on PATH | `missing tool: magic, netgen not on PATH (partivolt run needs them)` |
 | 8 | a run or output folder cannot be written | `output folder /x/out is not writable (Read-only file system): give a writable one with PARTIVOLT_OUT` |
 | 9 | a bad option or environment value | `PARTIVOLT_JOBS='abc' is not a positive whole number (parallel ngspice runs)` |
-| 10 | a figure of the run is outside its bound and not on the unmet list (nothing published) | |
+| 10 | a figure of the run is outside its bound and not on the unmet list, or the run and the unmet list disagree (an item left out and not listed, a listed item written, a corner's views left out and not listed, a listed corner signed off): nothing published (`job.conclude`; tests/test_job.py runs it on CI's judged libraries) | |
 | 130 | interrupted (Ctrl-C; 143 for SIGTERM): every child stopped, nothing published | `interrupted (SIGINT): stopped 2 ngspice; nothing published; the partial run folder is runs/...` |
 
   A supply or temperature is held to bounds that are rules, not measurements (`spec.SUPPLY_MAX`,
@@ -170,10 +174,11 @@ say what they install as they go, and work with an empty `HOME`. A missing kit a
   from the neighbours switching with the victim (the min) to against it (the max), 170.8 to 539.2 ps at
   tt (INV_X4 drivers). Partivolt writes two SPEFs with every coupling cap scaled by a factor found on
   calibration buses of other lengths (150 and 600 um), read with `read_spef -max` / `-min`: for those
-  aligned inputs OpenSTA's max and min agree with SPICE's within 0.7 % at every corner, on the edges
-  each corner's library times (in CI: both at tt and ss_n40C_1v60, in2 falling only at ss_100C_1v60
-  and the ff corners, where a path cell's output edge is left out; docs/crosstalk.md) (the gate
-  `path.xtalk.max` / `.min`). They are **not bounds when the aggressors switch at another time**:
+  aligned inputs OpenSTA's max and min over the design agree with SPICE's slowest and fastest path over
+  every edge of the victim input within 0.7 % at every corner whose library times the path on every
+  edge (the gate `path.xtalk.max` / `.min`; the main job at every corner: -0.32 to +0.70 % at tt,
+  tt_100C_1v80, ss_n40C_1v60 and ff_100C_1v95). A corner whose library leaves a path edge untimed is
+  not signed off and its views are not published ("The kit's floor" below; docs/crosstalk.md). They are **not bounds when the aggressors switch at another time**:
   OpenSTA has no timing windows and the factors are solved on aligned inputs. At tt, aggressors rising
   190 ps after in2 falls make the path 615.8 ps, 12.4 % above OpenSTA's max (8.0 % above it with the
   1.05 late derate); aggressors rising 100 ps before in2 rises make it 127.7 ps, OpenSTA's min 34 %
@@ -221,8 +226,20 @@ say what they install as they go, and work with an empty `HOME`. A missing kit a
   it, that output edge of the arc (its delay and transition tables) is left out of the written library
   and listed on unmet.toml as `left_out.*` with its median (at ss_100C_1v60 the falling outputs of
   INV_X4, NAND2_X1 and BUF_X1, at the ff corners INV_X1's rising output, among others). OpenSTA then
-  times no path through that edge: at those corners the bus path is timed, and compared with SPICE,
-  on the victim input's falling edge only (the verdict line says which).
+  times no path through that edge, and a design through it is not timed on that edge: OpenSTA either
+  calls endpoints unconstrained (a warning, which fails the read gate) or times the other edge only,
+  with no message, and its max or min over the design is then not the path's (at ff_n40C_1v95 with
+  INV_X1's rising output left out, OpenSTA's min was 148.3 ps, 24 % above the fastest path at
+  transistor level, 119.6 ps, on the untimed edge). So a corner whose library does not time the bus
+  path on every edge is not signed off: the main job leaves its views out of what it publishes (its
+  outputs stay in the run folder) and the corner stands on the unmet list as `<corner>/left_out.<grid>.views`
+  with the reason. In the main job's full-grid libraries (`partivolt run --corner all` at 31ca632,
+  exit 10 only for the rows then missing from the list) that is ss_100C_1v60 (BUF_X1's both edges,
+  and falling outputs of INV_X1, INV_X4, NAND2_X1 left out: the path is timed on no edge; OpenSTA
+  would call out, rx1, rx3 and rx4 unconstrained) and ff_n40C_1v95 (INV_X1's rising output by kit
+  median, its falling output by the held-out search: no edge timed). In CI's sample libraries it is
+  ss_100C_1v60 and ff_100C_1v95 (in2 falling timed only) and ff_n40C_1v95 (no edge). At those
+  corners no path delay is signed off: the path is not timed there on every edge, or on any.
 - **The path's driver.** A 300 um line under the max SPEF loads its driver with about 0.14 to 0.17 pF,
   past INV_X1's load axis and max_capacitance (0.08 pF, where OpenSTA silently extrapolated): every line
   is driven by INV_X4, whose load axis runs to 0.32 pF (a load axis per drive). The path check runs

@@ -159,22 +159,24 @@ can be larger (case c-xtalk-1's +190 ps below); a false pulse is a delay no time
 `<corner>/xtalk_window.max` and `.min` (`test_window_study_against_opensta`): met only where OpenSTA's
 max is not below (min not above) every bounded offset, within 10 %, and no run pulsed.
 
-**Since the judge (issues 29, 30).** Every Liberty is judged as it is written and an output edge that
-misses is left out (docs/validation.md); OpenSTA then times no path through it, and the path is
-compared on the victim input's edges the library times (`validate.path.timed_edges`; SPICE's max and
-min over the same edges, `xtalk.reference(edges=...)`, `xtalk.window_extreme(..., edges)`). In CI's
-sample libraries that is both edges at tt_025C_1v80, tt_100C_1v80 and ss_n40C_1v60, and in2 falling
-only at ss_100C_1v60 (INV_X4, NAND2_X1 and BUF_X1 falling outputs left out: kit median 25.6 to
-28.6 %) and at the ff corners (INV_X1's rising output left out: 27.6 and 25.6 %). In the test session
-at commit 69fa3e6 (`bash scripts/test.sh`, 2336 passed) the gate stayed within 0.70 % at every
-corner: min on in2 falling at those three corners (ss_100C_1v60 285.8 against 284.3 ps, ff_n40C_1v95
-148.3 against 148.1, ff_100C_1v95 144.1 against 143.9); the window figures there compare in2 falling
-only (ss_100C_1v60 min 254.7 ps at -100 ps, +12.2 %; ff_n40C_1v95 126.5 ps at -50 ps, +17.2 %;
-ff_100C_1v95 122.4 ps at -50 ps, +17.7 %), and the case's ff_100C_1v95 row (in2 rising) has no
-OpenSTA figure in CI: its edge is not timed there (still unmet). The main job's full-grid library
-at ff_100C_1v95 keeps INV_X1's rising output and times both edges; at ss_100C_1v60 it leaves both of
-BUF_X1's edges out (kit median 26.0 and 29.5 %) and times no path (the verdict line says so, and no
-factored SPEF is written there).
+**Since the judge (issues 29, 30) and the sign-off (issue 37).** Every Liberty is judged as it is
+written and an output edge that misses is left out (docs/validation.md); OpenSTA then times no path
+through it. A corner whose library does not time the bus path on every edge of the victim input is
+not signed off (`validate.path.not_signed_off`): its views are left out of what the main job
+publishes and it stands on the unmet list as `<corner>/left_out.<grid>.views`. Where every edge is
+timed, the gate compares OpenSTA's max and min over the design with SPICE's slowest and fastest
+aligned path over every edge (`xtalk.reference(edges=path.EDGES)`). In the main job at 31ca632
+(`partivolt run --corner all`) the full-grid libraries time every edge at tt_025C_1v80, tt_100C_1v80,
+ss_n40C_1v60 and ff_100C_1v95, and the gate held within -0.32 to +0.70 % there (max 539.5 / 539.2 ps
+at tt, min 263.5 / 261.7 ps at ss_n40C_1v60); ss_100C_1v60 (BUF_X1's both edges left out) and
+ff_n40C_1v95 (INV_X1's both edges left out) time no edge and are not signed off. In CI's sample
+libraries ss_100C_1v60 and ff_100C_1v95 time in2 falling only and ff_n40C_1v95 no edge: those three
+corners are not signed off in CI, and what OpenSTA gives there against SPICE over every edge is the
+views row's measured value (`test_opensta_within_spice_with_crosstalk`). Before the sign-off, the
+session at 69fa3e6 compared those three corners on in2 falling alone; at ff_n40C_1v95 OpenSTA's min,
+148.3 ps, was within 0.13 % of that edge's 148.1 ps but 24 % above the fastest path on the other edge,
+119.6 ps, with no message. The window figures and the case's rows still compare the edges each
+library times (they are outside the claim, on the unmet list either way).
 
 **Case c-xtalk-1** (`../shared/cases/c-xtalk-1/case.toml`, rows read by
 `test_case_c_xtalk_1_offset_aggressors`, one crosstalk deck a corner with the rows' offsets,

@@ -124,8 +124,15 @@ against `val_arc.sp` at the same points (one ngspice process an arc a round). On
 c-heldout-2 the search reached 1.13 (at the case's own point), 1.06 (at (0.147 ns, 0.00078 pF); the
 case's 1.27 lies 0.003 ns and 0.0001 pF away) and 1.03 (INV_X1 A->Y cell_fall at ff_n40C_1v95, at
 (1.387 ns, 0.0115 pF); the case's 1.05 at (1.343 ns, 0.0125 pF)): each table left out
-(`python -m partivolt.char` at ff_100C_1v95 and ff_n40C_1v95 on those cells, tried once outside the
-tests at the commit that added `validate.search`; `tests/test_judge.py` runs the case in CI).
+(`partivolt run --corner all` at 31ca632; `tests/test_judge.py` runs the case in CI on fresh
+full-grid libraries of those cells). The same run's search visited 711 to 3140 points a corner on
+the full grid (10 cells, 14 arcs) besides the 82 judged points a cell, and left out 8 output edges
+more than the judged points alone: INV_X4_LVT's rising output at tt_025C_1v80, tt_100C_1v80 and
+ss_100C_1v60 (1.01 to 1.04 of the allowance), NOR2_X1_LVT B's rising output at tt_025C_1v80 and
+tt_100C_1v80 (1.02 and 1.07), and the three tables of c-heldout-2 (INV_X1's falling output at
+ff_n40C_1v95 on the sample grid too, `python -m partivolt.char all --sample` at the same commit);
+NOR2_X1_LVT B's rising output at ss_n40C_1v60, out already by its lvt twin, now misses its held-out
+figure as well (1.09).
 
 What the search does not see, stated as a limit of the judge: a grid cell whose judged points all
 err by less than half the allowance while its largest error passes the allowance (on the tables
