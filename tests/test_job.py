@@ -156,6 +156,9 @@ def test_planted_either_list_gate_is_caught(judged, corner, tmp_path):
     bad = patched.run_in(patched.copy_with(name, tmp_path / "copy"), GATE_IN_COPY, tmp_path / "judged.pkl",
                          tmp_path / "rows.json", corner.name)
     assert clean["as_listed"][0] and bad["as_listed"][0]
-    assert not clean["one_written_listed"][0]
-    check_past_limit(at(corner, "job.gate.liberty.one_written_listed.fault.either_list"),
-                     not bad["one_written_listed"][0], bad["one_written_listed"][1], "not met")
+    assert not any(ok for name, (ok, _) in clean.items() if name != "as_listed")
+    # caught: on the copy the gate calls the disagreement met, so job.gate.liberty.one_written_listed
+    # (test_liberty_gate_each_disagreement_alone, the same rows) fails there
+    ok, text = bad["one_written_listed"]
+    check_past_limit(at(corner, "job.gate.liberty.one_written_listed.fault.either_list"), ok,
+                     f"the patched gate: {'met' if ok else 'not met'} ({text})", "the figure's test fails on the copy")

@@ -138,9 +138,9 @@ def judged_library(kit, spec, corner, workdir=None, out=None, sample=False, prog
     say(f"judge: reference simulations of {len(names)} cells (truth tables, pin capacitance, every grid "
         f"cell's centre and {spec.characterisation['held_out_points']} seeded points an arc)")
     refs = simulate_references(kit, spec, corner, draft, workdir=root / "refs", cells=names)
-    say(f"judge: search of the grid cells that err most at those points, in each table (validate.search)")
+    say("judge: search of the grid cells that err most at those points, in each table (validate.search)")
     refs.searched = search(kit, corner, draft, refs, root / "search")
-    say(f"judge: OpenSTA on the draft at those points, the kit's tables, every figure")
+    say("judge: OpenSTA on the draft at those points, the kit's tables, every figure")
     figs = judge_figures(draft, refs, kit, corner, workdir=root / "figs", kit_cells=kit_cells, cells=names)
     left = decide(figs, grid, names)
     path = write_library(strip(model, left, grid), kit, spec, corner, out)
