@@ -9,7 +9,8 @@ ngspice or tool run), fails the test: a planted bug must be caught by a figure, 
 
 `liberty_figures(copy, cell, out)` is the library pipeline in the copy, for one cell at the spec's
 default corner: build_library (device check, characterisation, writer, lint), the
-validation references simulated from the copy's own cell table, netlists and code, and every figure of
+validation references simulated from the copy's own cell table, netlists and code, the search of
+the grid cells that err most (validate.search, on the copy's own tables), and every figure of
 validate.figures; {figure id: [ok, measured, bound, value]}.
 """
 import json
@@ -108,18 +109,21 @@ def run_in(copy, code, *args):
 
 
 # the library pipeline as CI builds and judges a library (tests/conftest.py: build_library, then
-# simulate_references and validate.figures), one cell at the default corner, every folder in the copy
+# simulate_references, the search of validate.search and validate.figures), one cell at the default
+# corner, every folder in the copy
 LIBERTY_FIGURES = """
 import json, sys
 from pathlib import Path
 from partivolt import spec as spec_mod, validate
 from partivolt.char import build_library
 from partivolt.kit import Kit
+from partivolt.validate.search import search
 cell, out = sys.argv[1], Path(sys.argv[2])
 spec = spec_mod.load()
 kit, corner = Kit(spec.kit), spec.corner()
 lib = build_library(kit, spec, corner, workdir=out / "char", out=out / f"{cell}.lib", cells=[cell])
 refs = validate.simulate_references(kit, spec, corner, lib, workdir=out / "refs", cells=[cell])
+refs.searched = search(kit, corner, lib, refs, out / "search")
 figs = validate.figures(lib, refs, kit, corner, workdir=out / "figs", cells=[cell])
 print(json.dumps({"corner": corner.name, "liberty": str(lib),
                   "points": refs.points[cell],
