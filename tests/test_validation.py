@@ -97,10 +97,15 @@ def test_what_is_left_out_is_listed_and_nothing_more(judged, corner):
     assert not unlisted, f"left out and not on the unmet list: {unlisted}"
 
 
-def test_held_out_points_are_inside_the_tables_and_off_their_indices(refs, liberty, spec, corner):
+def test_held_out_points_are_inside_the_tables_and_off_their_indices(refs, judged, spec, corner):
     """Each cell is judged at the centre of every grid cell and at the seeded points, all inside the
-    table and off its indices; the same points every run."""
-    cells = read_liberty(liberty)
+    table (the draft's: every table, before any is left out) and off its indices; the same points
+    every run. The search's points (validate.search) lie inside the table too."""
+    cells = read_liberty(judged.draft)
+    for (name, pin), (pts, _) in refs.searched.items():
+        t = cells[name].arcs[0].tables["cell_rise"] if "cell_rise" in cells[name].arcs[0].tables \
+            else cells[name].arcs[0].tables["cell_fall"]
+        assert pts and all(t.index_1[0] < s < t.index_1[-1] and t.index_2[0] < c < t.index_2[-1] for s, c in pts)
     for name, pts in refs.points.items():
         t = cells[name].arcs[0].tables["cell_rise"] if "cell_rise" in cells[name].arcs[0].tables \
             else cells[name].arcs[0].tables["cell_fall"]

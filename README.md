@@ -176,7 +176,7 @@ say what they install as they go, and work with an empty `HOME`. A missing kit a
   calibration buses of other lengths (150 and 600 um), read with `read_spef -max` / `-min`: for those
   aligned inputs OpenSTA's max and min over the design agree with SPICE's slowest and fastest path over
   every edge of the victim input within 0.7 % at every corner whose library times the path on every
-  edge (the gate `path.xtalk.max` / `.min`; the main job at every corner: -0.32 to +0.70 % at tt,
+  edge (the gate `path.xtalk.max` / `.min`; the main job at 18bf541: -0.32 to +0.70 % at tt,
   tt_100C_1v80, ss_n40C_1v60 and ff_100C_1v95). A corner whose library leaves a path edge untimed is
   not signed off and its views are not published ("The kit's floor" below; docs/crosstalk.md). They are **not bounds when the aggressors switch at another time**:
   OpenSTA has no timing windows and the factors are solved on aligned inputs. At tt, aggressors rising
@@ -233,8 +233,8 @@ say what they install as they go, and work with an empty `HOME`. A missing kit a
   transistor level, 119.6 ps, on the untimed edge). So a corner whose library does not time the bus
   path on every edge is not signed off: the main job leaves its views out of what it publishes (its
   outputs stay in the run folder) and the corner stands on the unmet list as `<corner>/left_out.<grid>.views`
-  with the reason. In the main job's full-grid libraries (`partivolt run --corner all` at 31ca632,
-  exit 10 only for the rows then missing from the list) that is ss_100C_1v60 (BUF_X1's both edges,
+  with the reason. In the main job's full-grid libraries (`partivolt run --corner all` at 18bf541:
+  exit 0, tt_025C_1v80, tt_100C_1v80, ss_n40C_1v60 and ff_100C_1v95 published) that is ss_100C_1v60 (BUF_X1's both edges,
   and falling outputs of INV_X1, INV_X4, NAND2_X1 left out: the path is timed on no edge; OpenSTA
   would call out, rx1, rx3 and rx4 unconstrained) and ff_n40C_1v95 (INV_X1's rising output by kit
   median, its falling output by the held-out search: no edge timed). In CI's sample libraries it is

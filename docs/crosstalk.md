@@ -165,8 +165,8 @@ through it. A corner whose library does not time the bus path on every edge of t
 not signed off (`validate.path.not_signed_off`): its views are left out of what the main job
 publishes and it stands on the unmet list as `<corner>/left_out.<grid>.views`. Where every edge is
 timed, the gate compares OpenSTA's max and min over the design with SPICE's slowest and fastest
-aligned path over every edge (`xtalk.reference(edges=path.EDGES)`). In the main job at 31ca632
-(`partivolt run --corner all`) the full-grid libraries time every edge at tt_025C_1v80, tt_100C_1v80,
+aligned path over every edge (`xtalk.reference(edges=path.EDGES)`). In the main job at 18bf541
+(`partivolt run --corner all`, exit 0; the same figures at 31ca632) the full-grid libraries time every edge at tt_025C_1v80, tt_100C_1v80,
 ss_n40C_1v60 and ff_100C_1v95, and the gate held within -0.32 to +0.70 % there (max 539.5 / 539.2 ps
 at tt, min 263.5 / 261.7 ps at ss_n40C_1v60); ss_100C_1v60 (BUF_X1's both edges left out) and
 ff_n40C_1v95 (INV_X1's both edges left out) time no edge and are not signed off. In CI's sample
