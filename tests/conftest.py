@@ -61,15 +61,22 @@ def cells_at(corner_name):
     return list(CELLS) if corner_name == SPEC.default_corner else list(SPEC.sample["cells"])
 
 
+_JUDGED = {}     # corner name -> Judged: pytest sets a corner's session fixtures up again when a test
+                # parametrises `corner` itself (only_nominal, ...); the library is built once a session
+
+
 @pytest.fixture(scope="session")
 def judged(kit, spec, corner, kit_cells, tmp_path_factory):
     """The corner's Liberty as the project writes it, once a session: characterised (the full grid at
     the default corner, the spec's sample elsewhere), judged, what misses left out, linted
     (partivolt.validate.judge)."""
     from partivolt.validate import judge
-    tmp = tmp_path_factory.mktemp(f"char-{corner.name}")
-    return judge.judged_library(kit, spec, corner, workdir=tmp / "runs", out=tmp / f"partivolt_{corner.name}.lib",
-                                sample=is_sampled(spec, corner), kit_cells=kit_cells)
+    if corner.name not in _JUDGED:
+        tmp = tmp_path_factory.mktemp(f"char-{corner.name}")
+        _JUDGED[corner.name] = judge.judged_library(
+            kit, spec, corner, workdir=tmp / "runs", out=tmp / f"partivolt_{corner.name}.lib",
+            sample=is_sampled(spec, corner), kit_cells=kit_cells)
+    return _JUDGED[corner.name]
 
 
 @pytest.fixture(scope="session")

@@ -14,7 +14,9 @@ largest error inside each of them, per table (delay and transition of each outpu
 3. ROUNDS rounds of a compass search from the best point so far of each (grid cell, table) whose
    best lies from CONTINUE_FROM of the allowance up to the allowance: the four points one step away
    along each axis; the search moves to the best of them, or halves its step when none is better.
-   A table past its allowance has missed already (its edge is left out), so its search stops there.
+   An output edge whose delay or transition table is past its allowance somewhere (at a judged point
+   or one the search visited) has missed already: it is left out, delay and transition together, so
+   neither of its tables is searched further.
 
 Every point of every round is simulated with the held-out deck (val_arc.sp, heldout.simulate_arc),
 one ngspice process an arc a round; the table's value is the draft's bilinear interpolation, the
@@ -77,10 +79,11 @@ class ArcSearch:
         self.simulate = simulate
         self.points, self.sims = [], []          # every search point and its deck's results
         start = ratios(tables, points, sim)
+        self.missed = {ENTRIES[e][0] for e, r in start.items() if r.max() > 1.0}   # output edges out already
         self.targets = {}                        # grid cell -> entries to search there
         for n, p in enumerate(points):
             for entry, r in start.items():
-                if r[n] >= SEARCH_FROM:
+                if r[n] >= SEARCH_FROM and ENTRIES[entry][0] not in self.missed:
                     self.targets.setdefault(grid_cell(self.x, self.y, p), set()).add(entry)
         self.best = {}                           # (grid cell, entry) -> [ratio, u, v, step]
 
@@ -108,7 +111,9 @@ class ArcSearch:
             return self
         self._run([(key, u, v) for key in self.targets for u, v in START], "start")
         for k in range(ROUNDS):
-            live = {pair: b for pair, b in self.best.items() if CONTINUE_FROM <= b[0] <= 1.0}
+            self.missed |= {ENTRIES[e][0] for (_, e), b in self.best.items() if b[0] > 1.0}
+            live = {pair: b for pair, b in self.best.items()
+                    if CONTINUE_FROM <= b[0] <= 1.0 and ENTRIES[pair[1]][0] not in self.missed}
             if not live:
                 break
             visits = []

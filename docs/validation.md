@@ -115,8 +115,9 @@ interval). So the heldout figure of each table is also taken where a search find
    middle) are simulated;
 3. from the best of them, a compass search of 4 rounds (`ROUNDS`): the four points one step away
    along each axis (first step 1/8 of the interval), moving to the best or halving the step, while
-   the best lies from 0.6 (`CONTINUE_FROM`) to 1.0 of the allowance (past 1.0 the table has missed:
-   its edge is left out, the search of it stops).
+   the best lies from 0.6 (`CONTINUE_FROM`) to 1.0 of the allowance. An output edge whose delay or
+   transition table is past 1.0 anywhere (a judged point or a visited one) has missed: it is left
+   out, both tables together, and neither is searched further.
 
 The search's values of the table come from the draft's bilinear interpolation (`libread.Table.at`,
 OpenSTA's rule); the figure itself is OpenSTA's `report_dcalc` at every point judged and visited,
@@ -138,7 +139,8 @@ What the search does not see, stated as a limit of the judge: a grid cell whose 
 err by less than half the allowance while its largest error passes the allowance (on the tables
 searched so far the largest error in a grid cell was at most 1.74 times the error at its centre),
 and a peak narrower than the last step (1/64 of the interval) away from the points visited. On a
-table that misses, the figure is the largest error found, not necessarily the largest there is.
+table that misses, or whose edge's other table misses, the figure is the largest error found, not
+necessarily the largest there is.
 
 The grid (spec.toml `[characterisation]`) was chosen after seeded points of an earlier seed
 (20261216) failed, so those points were no fresh test of it. The seed is now 20261217, drawn after
