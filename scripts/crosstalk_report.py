@@ -41,7 +41,7 @@ def family(rows, corners, pattern):
 
 
 def write(rows, dest, commit="an unknown command and commit"):
-    corners = [c for c in rows if c and "path.xtalk.max" in rows[c]]
+    corners = [c for c in rows if c and any(f.startswith("path.xtalk.case.") for f in rows[c])]
     out = ["# Crosstalk-aware timing of the bus path, and the noise verdict", "",
            "Written by `scripts/crosstalk_report.py` from the figures record of a whole test session "
            f"({commit}; `tests/test_xtalk.py`, `tests/test_noise.py`); the method is in "
@@ -51,9 +51,16 @@ def write(rows, dest, commit="an unknown command and commit"):
            "quiet held low, switching the same way, switching opposite; all inputs arriving together) and both "
            "edges. OpenSTA reads the max SPEF with `read_spef -max` and the min SPEF with `-min`, their coupling "
            "caps scaled by the factors found on the 150 and 600 um calibration buses. Bound 10 %. These hold for "
-           "aligned inputs, the one arrival the SDC admits; offset aggressors: the section after the window study.", "",
+           "aligned inputs, the one arrival the SDC admits; offset aggressors: the section after the window study. "
+           "A corner whose Liberty does not time the path on every edge is not signed off: its views are left "
+           "out and listed (`left_out.<grid>.views`), and that row's measured value stands here.", "",
            "| corner | analysis | OpenSTA against SPICE (factors) | met |", "|---|---|---|---|"]
     for c in corners:
+        if "path.xtalk.max" not in rows[c]:
+            views = [r for f, r in sorted(rows[c].items()) if re.fullmatch(r"left_out\.\w+\.views", f)]
+            out += [f"| {c} | max and min | not signed off: {_cell(r['measured'])} | NO (views left out, "
+                    f"listed) |" for r in views[-1:]] or [f"| {c} | max and min | no figure recorded | NO |"]
+            continue
         for kind in ("max", "min"):
             r = rows[c][f"path.xtalk.{kind}"]
             out.append(f"| {c} | {kind} | {_cell(r['measured'])} | {'yes' if r['ok'] else 'NO'} |")
