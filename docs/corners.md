@@ -67,8 +67,8 @@ those) of the full grid; a coarser grid would fail its own held-out gate, and th
 slews reach 0.015 ns: the spec says why). The main
 job builds the full grid at every corner. Every library is judged as it is written and leaves out
 what misses (docs/validation.md, "Every Liberty written is judged where it is written"); at the corners
-where CI builds the sample, it also builds on the full grid the cells the cases `c-heldout-1` and
-`c-kitmed-1` name there (`tests/test_judge.py`), and the main job checks the rest of its full-grid
+where CI builds the sample, it also builds on the full grid the cells the cases `c-heldout-1`,
+`c-heldout-2` and `c-kitmed-1` name there (`tests/test_judge.py`), and the main job checks the rest of its full-grid
 libraries against the unmet list's `checked_by` rows. `samples/partivolt_<corner>.lib` holds each
 corner's sample as the judge wrote it; a test compares it with the fresh characterisation of its points
 and the same tables left out (`python -m partivolt.char all --sample` refreshes them).

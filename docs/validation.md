@@ -85,7 +85,8 @@ over the design are compared with SPICE's slowest and fastest aligned path over 
 
 Rows of the main job's full grid at the corners where CI builds only the sample carry
 `checked_by` (the main job checks them; CI's stale-row check leaves them to it), except those of
-the cells the cases `c-heldout-1` and `c-kitmed-1` name, which CI builds on the full grid there.
+the cells the cases `c-heldout-1`, `c-heldout-2` and `c-kitmed-1` name, which CI builds on the full
+grid there; the two `left_out.full.views` rows (ss_100C_1v60, ff_n40C_1v95) are the main job's too.
 
 ### Held-out points
 
