@@ -140,6 +140,8 @@ say what they install as they go, and work with an empty `HOME`. A missing kit a
 | `src/partivolt/validate` | the judge every written Liberty goes through (`judge.py`: what misses is left out and listed), held-out points (every grid cell's centre and seeded points; `search.py`: the largest error inside the grid cells that err most there), function and timing sense by simulation, kit reference and the kit's floor (`kitfloor.py`: the kit's cells through our characteriser; `layout/cellext.py` extracts their layouts), saturation currents (`satcurrent.py`), the path's limits (`path.limits`), the SPEF's RC network played back against the full run's bus (`spefread.py`, `spef_playback.py`) |
 | `tests/faults/`, `tests/patched.py` | planted bugs in the code as patch files: each says in its first lines that it is a deliberate test bug, where it would arise and the figure that catches it; the test applies it with `git apply` to a copy of the code and runs the pipeline there in a fresh process, references included. The specification's list: WR-TP coupling sign (`wrtp_coupling_sign_flipped`), metal tc x 1000 (`tc_x1000`, beside `tc_x1_5`, `tc_dropped`), NAND2 pull-down L doubled (`nand2_pulldown_l_doubled`, netlist and table; `_netlist`, the netlist alone), rise/fall swapped (`char_rise_fall_swapped`), wrong timing sense (`char_wrong_timing_sense`), pin capacitance in fF under pF (`writer_pincap_in_ff`); besides them the sweep's (`sweep_*`), the two-level WR-TP correction's (`wrtp_twolevel_*`), the Foster writer's (`fd_writer_nh`), the main job's publish gate (`job_gate_either_list`: the Liberty verdict met when either of the judge's lists is empty, job.gate.liberty.one_written_listed), the SPEF writer's coupling mirrored along the lines (`spef_coupling_mirrored`, views.spef.playback at every corner), INV_X1 driving the bus again (`path_driver_inv_x1`), the bus layout's faults, each drawn by a patched `layout/bus.tcl` at the middle line, the victim, and judged by the gates on what the copy drew (`bus_narrow_width`, `bus_narrow_gap`: one manufacturing-grid step under met1's minimum width or spacing, Magic DRC and KLayout DRC; `bus_short`, `bus_open`: Netgen LVS's "Final result" line; tests/test_layout.py, tests/test_bus12.py), and the RC line's (`fd_rc_chained`: the line written as a chain of kit instances, fd.rc.n_convergence, fd.rc.r_dc and fd.rc.c_lf; `fd_rc_length_in_metres`: the kit reference's lengths in metres, which ngspice refuses, so fd.rc.kit.length_um gets no value and the test takes the refusal as the catch; docs/fd-rc.md). docs/validation.md names each catching figure of the specification's list. Not yet patches: three tests still replace a value or function in the test process: `tests/test_acceptance.py` (a widened bound, which its checks must catch), `tests/test_char.py` (a characteriser returning a model with a negative transition, which the build's lint must refuse) and `tests/test_wrtp_forms.py` (the runaway bound lowered to 0.1 VDD, which the relaxation must stop on); `patched.FAULTS` is the one fixed list of patches CI runs; `tests/liberty_faults.py` edits a finished Liberty for the comparators' own cases |
 | `tests/test_words.py` | issue 34: every git-tracked text file scanned for work given to someone instead of the command or test that did it, the specification called by another name, and absolute paths of this machine (its tmp, work, root, home and opt folders; the kit's folder is written `$PDK_ROOT`); CI fails on a hit |
+| `tests/test_job.py` | issue 39: the main job's publish gate (`job.liberty_verdict`, `job.views_verdict`, `job.conclude`) on CI's real judged library at every corner, each disagreement with the unmet list alone and a figure of another kind not met: exit 10, nothing published; in step: published (or, views left out and listed, not) |
+| `tests/test_search.py` | issue 38: the search for each table's largest error (`validate.search`) on tables with a known hump: found past the allowance above and below, a peak under it reached, the larger of two humps in either order, the search's start on both sides of its threshold |
 | `src/partivolt/decks` | SPICE deck templates (`*.sp`) and the one function that renders them |
 | `docs/` | the equations implemented (WR-TP, wire model) and what each check compares |
 | `src/partivolt/job.py` | the main job at one corner or every corner: steps, timing table, verdict |
