@@ -1,6 +1,6 @@
 # The cell set: devices, figures at the default corner, test faults
 
-Written by `partivolt report` from the figures record of the last test session (`pytest -ra` at commit 5711645) and from `cells.toml`. Figure ids at a corner are `<corner>/<figure>`; the unmet list is `unmet.toml`. The held-out bound is 5 % or 2 ps (the larger) at every point; its value is the worst |error| over that allowance.
+Written by `partivolt report` from the figures record of the last test session (`pytest -ra --durations=25` at commit a85ab60) and from `cells.toml`. Figure ids at a corner are `<corner>/<figure>`; the unmet list is `unmet.toml`. The held-out bound is 5 % or 2 ps (the larger) at every point; its value is the worst |error| over that allowance.
 
 ## Devices (cells.toml)
 
@@ -58,19 +58,19 @@ Every transistor as declared; w is the total over the fingers (um), l in um. The
 
 | cell.arc | worst held-out (5 % or 2 ps): entry, measured | reference (bound) | cell_rise | cell_fall | rise_transition | fall_transition | sense |
 |---|---|---|---|---|---|---|---|
-| INV_X1.A->Y | cell_fall: -3.94 % (-1.83 ps of 46.46 ps) at (0.5126 ns, 0.001414 pF), 0.79 of the allowance | kit sky130_fd_sc_hd__inv_1, median \|error\| (25 %) | 8.69 % (signed +6.63 %); kit floor 19.12 % (+19.12 %) / 26.56 % (+26.56 %) (unmet list) | 10.20 % (signed -10.20 %); kit floor 13.87 % (-13.87 %) / 3.66 % (-3.66 %) | 20.37 % (signed +20.37 %); kit floor 9.71 % (+4.35 %) / 14.87 % (+14.87 %) | 4.59 % (signed -4.59 %); kit floor 7.24 % (-7.24 %) / 3.52 % (+1.46 %) | ok |
-| INV_X4.A->Y | cell_fall: -4.46 % (-1.84 ps of 41.25 ps) at (0.5126 ns, 0.005657 pF), 0.89 of the allowance | kit sky130_fd_sc_hd__inv_4, median \|error\| (25 %) | 11.38 % (signed -11.38 %); kit floor 3.58 % (-0.54 %) / 2.64 % (+2.64 %) | 8.51 % (signed -5.30 %); kit floor 7.35 % (-7.01 %) / 5.27 % (+1.53 %) | 4.69 % (signed +4.42 %); kit floor 4.15 % (-4.15 %) / 1.62 % (+0.83 %) | 6.12 % (signed -6.12 %); kit floor 9.14 % (-9.14 %) / 3.41 % (-2.29 %) | ok |
+| INV_X1.A->Y | cell_fall: -4.00 % (-1.82 ps of 45.65 ps) at (0.5334 ns, 0.001375 pF), 0.80 of the allowance | kit sky130_fd_sc_hd__inv_1, median \|error\| (25 %) | 8.69 % (signed +6.63 %); kit floor 19.12 % (+19.12 %) / 26.56 % (+26.56 %) (unmet list) | 10.20 % (signed -10.20 %); kit floor 13.87 % (-13.87 %) / 3.66 % (-3.66 %) | 20.37 % (signed +20.37 %); kit floor 9.71 % (+4.35 %) / 14.87 % (+14.87 %) | 4.59 % (signed -4.59 %); kit floor 7.24 % (-7.24 %) / 3.52 % (+1.46 %) | ok |
+| INV_X4.A->Y | cell_fall: -4.55 % (-1.83 ps of 40.18 ps) at (0.545 ns, 0.0055 pF), 0.91 of the allowance | kit sky130_fd_sc_hd__inv_4, median \|error\| (25 %) | 11.38 % (signed -11.38 %); kit floor 3.58 % (-0.54 %) / 2.64 % (+2.64 %) | 8.51 % (signed -5.30 %); kit floor 7.35 % (-7.01 %) / 5.27 % (+1.53 %) | 4.69 % (signed +4.42 %); kit floor 4.15 % (-4.15 %) / 1.62 % (+0.83 %) | 6.12 % (signed -6.12 %); kit floor 9.14 % (-9.14 %) / 3.41 % (-2.29 %) | ok |
 | NAND2_X1.A->Y | cell_fall: -3.59 % (-7.93 ps of 220.98 ps) at (0.5126 ns, 0.01308 pF), 0.72 of the allowance | kit sky130_fd_sc_hd__nand2_1, median \|error\| (25 %) | 9.80 % (signed -2.02 %); kit floor 10.44 % (+10.23 %) / 18.26 % (+18.26 %) | 4.53 % (signed -1.52 %); kit floor 5.61 % (-4.49 %) / 6.48 % (+6.28 %) | 14.71 % (signed +14.71 %); kit floor 7.26 % (+1.63 %) / 11.84 % (+11.84 %) | 2.31 % (signed +0.83 %); kit floor 3.91 % (-1.16 %) / 7.72 % (+7.72 %) | ok |
-| NAND2_X1.B->Y | cell_fall: -3.14 % (-6.55 ps of 208.41 ps) at (0.5126 ns, 0.01308 pF), 0.63 of the allowance | kit sky130_fd_sc_hd__nand2_1, median \|error\| (25 %) | 8.03 % (signed +0.23 %); kit floor 10.02 % (+9.92 %) / 18.22 % (+18.22 %) | 4.29 % (signed -4.06 %); kit floor 6.68 % (-6.68 %) / 4.42 % (+4.21 %) | 15.61 % (signed +15.61 %); kit floor 7.02 % (+2.03 %) / 13.55 % (+13.55 %) | 2.09 % (signed +0.13 %); kit floor 4.01 % (-2.15 %) / 6.55 % (+6.55 %) | ok |
+| NAND2_X1.B->Y | cell_fall: -3.16 % (-6.55 ps of 207.13 ps) at (0.5219 ns, 0.01275 pF), 0.63 of the allowance | kit sky130_fd_sc_hd__nand2_1, median \|error\| (25 %) | 8.03 % (signed +0.23 %); kit floor 10.02 % (+9.92 %) / 18.22 % (+18.22 %) | 4.29 % (signed -4.06 %); kit floor 6.68 % (-6.68 %) / 4.42 % (+4.21 %) | 15.61 % (signed +15.61 %); kit floor 7.02 % (+2.03 %) / 13.55 % (+13.55 %) | 2.09 % (signed +0.13 %); kit floor 4.01 % (-2.15 %) / 6.55 % (+6.55 %) | ok |
 | NOR2_X1.A->Y | cell_fall: -3.53 % (-6.51 ps of 184.40 ps) at (0.5126 ns, 0.01308 pF), 0.71 of the allowance | kit sky130_fd_sc_hd__nor2_1, median \|error\| (25 %) | 10.44 % (signed -0.81 %); kit floor 10.99 % (+10.17 %) / 18.96 % (+18.96 %) | 8.17 % (signed -8.17 %); kit floor 9.72 % (-9.72 %) / 1.60 % (-0.54 %) | 19.05 % (signed +19.05 %); kit floor 9.39 % (+5.61 %) / 23.62 % (+23.62 %) | 2.13 % (signed -2.13 %); kit floor 6.31 % (-6.31 %) / 1.63 % (+0.36 %) | ok |
-| NOR2_X1.B->Y | cell_fall: -4.00 % (-2.00 ps of 49.88 ps) at (0.5126 ns, 0.001414 pF), 0.80 of the allowance | kit sky130_fd_sc_hd__nor2_1, median \|error\| (25 %) | 9.19 % (signed +3.70 %); kit floor 12.23 % (+11.71 %) / 22.72 % (+22.72 %) | 6.28 % (signed -6.28 %); kit floor 9.74 % (-9.74 %) / 1.83 % (+0.06 %) | 18.06 % (signed +18.06 %); kit floor 10.83 % (+4.78 %) / 21.48 % (+21.48 %) | 1.99 % (signed -1.99 %); kit floor 5.25 % (-5.25 %) / 2.54 % (+2.02 %) | ok |
+| NOR2_X1.B->Y | cell_fall: -4.07 % (-1.99 ps of 49.03 ps) at (0.5334 ns, 0.001375 pF), 0.81 of the allowance | kit sky130_fd_sc_hd__nor2_1, median \|error\| (25 %) | 9.19 % (signed +3.70 %); kit floor 12.23 % (+11.71 %) / 22.72 % (+22.72 %) | 6.28 % (signed -6.28 %); kit floor 9.74 % (-9.74 %) / 1.83 % (+0.06 %) | 18.06 % (signed +18.06 %); kit floor 10.83 % (+4.78 %) / 21.48 % (+21.48 %) | 1.99 % (signed -1.99 %); kit floor 5.25 % (-5.25 %) / 2.54 % (+2.02 %) | ok |
 | BUF_X1.A->X | cell_rise: -2.06 % (-2.00 ps of 97.13 ps) at (0.5126 ns, 0.0007071 pF), 0.41 of the allowance | kit sky130_fd_sc_hd__buf_1, median \|error\| (25 %) | 11.81 % (signed -8.45 %); kit floor 13.81 % (-13.17 %) / 10.93 % (+10.93 %) | 16.17 % (signed -16.17 %); kit floor 7.24 % (-7.24 %) / 11.72 % (+11.72 %) | 13.32 % (signed +13.32 %); kit floor 11.43 % (+1.75 %) / 15.85 % (+15.85 %) | 7.18 % (signed -7.18 %); kit floor 14.62 % (-14.62 %) / 2.14 % (+2.14 %) | ok |
-| INV_X1_LVT.A->Y | cell_fall: -4.48 % (-5.65 ps of 126.08 ps) at (0.5126 ns, 0.01308 pF), 0.90 of the allowance | svt twin, median lvt / twin (ranges below) | 0.440 (0.368 to 0.501) | median lvt / svt twin 0.801 (82 points, -0.427 to 10.913) | 0.547 (0.483 to 0.861) | 0.942 (0.824 to 1.091) | ok |
-| INV_X4_LVT.A->Y | cell_fall: -4.58 % (-5.70 ps of 124.34 ps) at (0.5126 ns, 0.05231 pF), 0.92 of the allowance | svt twin, median lvt / twin (ranges below) | 0.441 (0.365 to 0.501) | median lvt / svt twin 0.774 (82 points, -1.021 to 2.335) | 0.574 (0.483 to 0.871) | 0.943 (0.842 to 1.118) | ok |
-| NAND2_X1_LVT.A->Y | cell_fall: -3.77 % (-6.43 ps of 170.37 ps) at (0.5126 ns, 0.01308 pF), 0.75 of the allowance | svt twin, median lvt / twin (ranges below) | 0.439 (0.331 to 0.497) | 0.778 (0.432 to 0.833) | 0.564 (0.483 to 0.856) | 0.909 (0.773 to 1.100) | ok |
-| NAND2_X1_LVT.B->Y | cell_fall: -3.74 % (-5.69 ps of 152.25 ps) at (0.5126 ns, 0.01308 pF), 0.75 of the allowance | svt twin, median lvt / twin (ranges below) | 0.435 (0.362 to 0.497) | median lvt / svt twin 0.754 (82 points, -1.245 to 0.822) | 0.541 (0.482 to 0.819) | 0.908 (0.771 to 1.106) | ok |
-| NOR2_X1_LVT.A->Y | cell_fall: -4.12 % (-1.75 ps of 42.58 ps) at (0.5126 ns, 0.001414 pF), 0.82 of the allowance | svt twin, median lvt / twin (ranges below) | 0.410 (0.367 to 0.440) | median lvt / svt twin 0.790 (82 points, -0.276 to 0.955) | 0.516 (0.456 to 0.853) | 1.023 (0.862 to 1.248) | ok |
-| NOR2_X1_LVT.B->Y | cell_fall: -4.71 % (-6.02 ps of 127.69 ps) at (0.5126 ns, 0.01308 pF), 0.94 of the allowance | svt twin, median lvt / twin (ranges below) | 0.424 (0.377 to 0.472) | median lvt / svt twin 0.767 (82 points, -15.858 to 2.692) | 0.517 (0.456 to 0.745) | 0.934 (0.831 to 1.006) | ok |
+| INV_X1_LVT.A->Y | cell_fall: -4.51 % (-5.60 ps of 124.27 ps) at (0.5219 ns, 0.01275 pF), 0.90 of the allowance | svt twin, median lvt / twin (ranges below) | 0.440 (0.368 to 0.501) | median lvt / svt twin 0.801 (82 points, -0.427 to 10.913) | 0.547 (0.483 to 0.861) | 0.942 (0.824 to 1.091) | ok |
+| INV_X4_LVT.A->Y | cell_fall: -4.61 % (-5.64 ps of 122.49 ps) at (0.5219 ns, 0.051 pF), 0.92 of the allowance | svt twin, median lvt / twin (ranges below) | - | median lvt / svt twin 0.774 (82 points, -1.021 to 2.335) | - | 0.943 (0.842 to 1.118) | ok |
+| NAND2_X1_LVT.A->Y | rise_transition: -4.21 % (-2.31 ps of 54.87 ps) at (0.1075 ns, 0.001719 pF), 0.84 of the allowance | svt twin, median lvt / twin (ranges below) | 0.439 (0.331 to 0.497) | 0.778 (0.432 to 0.833) | 0.564 (0.483 to 0.856) | 0.909 (0.773 to 1.100) | ok |
+| NAND2_X1_LVT.B->Y | rise_transition: -4.13 % (-2.15 ps of 52.09 ps) at (0.1075 ns, 0.0009219 pF), 0.83 of the allowance | svt twin, median lvt / twin (ranges below) | 0.435 (0.362 to 0.497) | median lvt / svt twin 0.754 (82 points, -1.245 to 0.822) | 0.541 (0.482 to 0.819) | 0.908 (0.771 to 1.106) | ok |
+| NOR2_X1_LVT.A->Y | cell_fall: -4.26 % (-1.71 ps of 40.17 ps) at (0.545 ns, 0.001313 pF), 0.85 of the allowance | svt twin, median lvt / twin (ranges below) | 0.410 (0.367 to 0.440) | median lvt / svt twin 0.790 (82 points, -0.276 to 0.955) | 0.516 (0.456 to 0.853) | 1.023 (0.862 to 1.248) | ok |
+| NOR2_X1_LVT.B->Y | cell_fall: -4.79 % (-1.93 ps of 40.36 ps) at (0.545 ns, 0.003375 pF), 0.96 of the allowance | svt twin, median lvt / twin (ranges below) | - | median lvt / svt twin 0.767 (82 points, -15.858 to 2.692) | - | 0.934 (0.831 to 1.006) | ok |
 | BUF_X1_LVT.A->X | cell_rise: -2.33 % (-1.63 ps of 69.77 ps) at (0.5126 ns, 0.0007071 pF), 0.47 of the allowance | svt twin, median lvt / twin (ranges below) | 0.471 (0.313 to 0.564) | 0.538 (0.406 to 0.707) | 0.499 (0.490 to 0.801) | 0.809 (0.666 to 0.890) | ok |
 
 The lvt cells' bound, a range of the median lvt / twin an entry type: cell_rise 0.3 to 0.6; cell_fall 0.45 to 1; rise_transition 0.4 to 0.85; fall_transition 0.7 to 1.3 (docs/cells.md).
@@ -95,14 +95,14 @@ Held-out errors a cell: [tt_025C_1v80-heldout.png](cells/tt_025C_1v80-heldout.pn
 | corner | cells | worst held-out (of the allowance) | worst kit median (25 %) | cell figures not met |
 |---|---|---|---|---|
 | tt_100C_1v80 | BUF_X1, INV_X1, INV_X4, NAND2_X1 | INV_X4.A->Y.cell_fall: -3.66 % (-6.40 ps of 174.81 ps) at (0.5126 ns, 0.05231 pF), 0.73 of the allowance | INV_X1.A->Y.rise_transition: 20.38 % (signed median +20.38 %, 81 points); kit floor inv_1: 8.29 % (signed +5.15 %), layout 12.73 % (signed +12.73 %) | 0 |
-| ss_n40C_1v60 | BUF_X1, INV_X1, INV_X4, NAND2_X1 | INV_X4.A->Y.rise_transition: +3.24 % (+8.99 ps of 277.39 ps) at (0.5126 ns, 0.05231 pF), 0.65 of the allowance | BUF_X1.A->X.cell_fall: 23.57 % (signed median -23.57 %, 81 points); kit floor buf_1: 19.90 % (signed -19.90 %), layout 4.89 % (signed -3.98 %) | 0 |
+| ss_n40C_1v60 | BUF_X1, INV_X1, INV_X4, NAND2_X1 | INV_X4.A->Y.rise_transition: +3.28 % (+9.04 ps of 275.25 ps) at (0.5334 ns, 0.051 pF), 0.66 of the allowance | BUF_X1.A->X.cell_fall: 23.57 % (signed median -23.57 %, 81 points); kit floor buf_1: 19.90 % (signed -19.90 %), layout 4.89 % (signed -3.98 %) | 0 |
 | ss_100C_1v60 | BUF_X1, INV_X1, INV_X4, NAND2_X1 | INV_X1.A->Y.cell_fall: -3.25 % (-8.34 ps of 257.10 ps) at (0.5126 ns, 0.01308 pF), 0.65 of the allowance | INV_X1.A->Y.cell_fall: 24.92 % (signed median -24.92 %, 81 points); kit floor inv_1: 27.62 % (signed -27.62 %), layout 20.83 % (signed -20.83 %) | 0 |
-| ff_n40C_1v95 | BUF_X1, INV_X1, INV_X4, NAND2_X1 | INV_X1.A->Y.cell_fall: -4.95 % (-4.87 ps of 98.45 ps) at (1.255 ns, 0.01308 pF), 0.99 of the allowance | NAND2_X1.B->Y.rise_transition: 23.19 % (signed median +23.19 %, 81 points); kit floor nand2_1: 18.89 % (signed +18.89 %), layout 28.75 % (signed +28.75 %) | 0 |
-| ff_100C_1v95 | BUF_X1, INV_X1, INV_X4, NAND2_X1 | INV_X1.A->Y.cell_fall: -4.17 % (-4.97 ps of 119.17 ps) at (0.5126 ns, 0.01308 pF), 0.83 of the allowance | NAND2_X1.B->Y.rise_transition: 21.82 % (signed median +21.82 %, 81 points); kit floor nand2_1: 21.58 % (signed +21.58 %), layout 29.98 % (signed +29.98 %) | 0 |
+| ff_n40C_1v95 | BUF_X1, INV_X4, NAND2_X1 | INV_X4.A->Y.cell_fall: -4.74 % (-5.14 ps of 108.25 ps) at (0.5219 ns, 0.051 pF), 0.95 of the allowance | NAND2_X1.B->Y.rise_transition: 23.19 % (signed median +23.19 %, 81 points); kit floor nand2_1: 18.89 % (signed +18.89 %), layout 28.75 % (signed +28.75 %) | 0 |
+| ff_100C_1v95 | BUF_X1, INV_X1, INV_X4, NAND2_X1 | INV_X1.A->Y.cell_fall: -4.19 % (-4.92 ps of 117.44 ps) at (0.5219 ns, 0.01275 pF), 0.84 of the allowance | NAND2_X1.B->Y.rise_transition: 21.82 % (signed median +21.82 %, 81 points); kit floor nand2_1: 21.58 % (signed +21.58 %), layout 29.98 % (signed +29.98 %) | 0 |
 
 ## Test faults
 
-16 of 16 faults caught (every figure recorded for it outside its bound); the figure is the one that caught it, the value what it measured with the fault.
+17 of 17 faults caught (every figure recorded for it outside its bound); the figure is the one that caught it, the value what it measured with the fault.
 
 Faults put where they would arise (a netlist, the characteriser, the WR-TP update, the wire model, a writer) and run through the pipeline:
 
@@ -112,6 +112,12 @@ Faults put where they would arise (a netlist, the characteriser, the WR-TP updat
 | char_wrong_timing_sense | sense.NAND2_X1.A->Y | simulated negative_unate (output moves -1.800 to -1.800 V for a rising input), Liberty positive_unate; clean run: simulated negative_unate (output moves -1.800 to -1.800 V for a rising input), Liberty negative_unate; also failing: sense.NAND2_X1.B->Y | Liberty timing_sense = simulated direction | yes |
 | nand2_pulldown_l_doubled | sizing.current.NAND2_X1.down | 139.18 uA against nand2_1's 176.03 uA (-20.93 %); clean 176.03 uA (-0.00 %); the Liberty's figures all within bound, kit medians NAND2_X1.A->Y.cell_fall 13.83 % (clean 4.53 %), NAND2_X1.A->Y.fall_transition 14.72 % (clean 2.31 %), NAND2_X1.B->Y.cell_fall 15.76 % (clean 4.29 %), NAND2_X1.B->Y.fall_transition 19.61 % (clean 2.09 %) | 1 % | yes |
 | nand2_pulldown_l_doubled_netlist | devices.NAND2_X1 | XMNB: l = 0.3, declared 0.15 | no mismatch | yes |
+| spef_coupling_mirrored | ff_100C_1v95/views.spef.playback | +1.02 % of VDD at line 4 node u_rcv4:A (place 10), 804 ps, line 3 rising; lines +1.02, +0.823, +0.823, +1.02 %; past the bound: line 1, 2, 3, 4; clean copy: -2.44e-05 % of VDD at line 1 node u_rcv1:A (place 10), 101 ps, line 1 rising; lines -2.44e-05, -6.53e-06, -6.53e-06, -2.44e-05 % | 0.1 % of VDD | yes |
+| spef_coupling_mirrored | ff_n40C_1v95/views.spef.playback | +0.544 % of VDD at line 4 node u_rcv4:A (place 10), 660 ps, line 3 rising; lines +0.544, +0.448, +0.448, +0.544 %; past the bound: line 1, 2, 3, 4; clean copy: -4.64e-05 % of VDD at line 1 node u_rcv1:A (place 10), 101 ps, line 1 rising; lines -4.64e-05, -3.76e-05, -3.76e-05, -4.64e-05 % | 0.1 % of VDD | yes |
+| spef_coupling_mirrored | ss_100C_1v60/views.spef.playback | +3.35 % of VDD at line 4 node u_rcv4:A (place 10), 1512 ps, line 3 rising; lines +3.35, +2.59, +2.59, +3.35 %; past the bound: line 1, 2, 3, 4; clean copy: +1.05e-05 % of VDD at line 1 node bus1:9 (place 9), 103 ps, line 1 rising; lines +1.05e-05, +2.34e-06, +2.34e-06, +1.05e-05 % | 0.1 % of VDD | yes |
+| spef_coupling_mirrored | ss_n40C_1v60/views.spef.playback | +1.92 % of VDD at line 4 node u_rcv4:A (place 10), 1128 ps, line 3 rising; lines +1.92, +1.51, +1.51, +1.92 %; past the bound: line 1, 2, 3, 4; clean copy: +8.96e-06 % of VDD at line 1 node bus1:9 (place 9), 101 ps, line 1 rising; lines +8.96e-06, +1.68e-06, +1.68e-06, +8.96e-06 % | 0.1 % of VDD | yes |
+| spef_coupling_mirrored | tt_025C_1v80/views.spef.playback | +1.27 % of VDD at line 4 node u_rcv4:A (place 10), 881 ps, line 3 rising; lines +1.27, +1.02, +1.02, +1.27 %; past the bound: line 1, 2, 3, 4; clean copy: +1.85e-05 % of VDD at line 4 node bus4:9 (place 9), 1331 ps, line 4 rising; lines +1.85e-05, -7.74e-06, -7.74e-06, +1.85e-05 % | 0.1 % of VDD | yes |
+| spef_coupling_mirrored | tt_100C_1v80/views.spef.playback | +1.68 % of VDD at line 4 node u_rcv4:A (place 10), 997 ps, line 3 rising; lines +1.68, +1.34, +1.34, +1.68 %; past the bound: line 1, 2, 3, 4; clean copy: +2.05e-05 % of VDD at line 4 node bus4:9 (place 9), 1502 ps, line 4 rising; lines +2.05e-05, -8.2e-06, -8.2e-06, +2.05e-05 % | 0.1 % of VDD | yes |
 | sweep_t_reversed | INV_X1.cell.fall.crossover.1v40 | none in -40..125 C (falling); direct: +12.5327 ps over -40.0..42.5 C (+0.1519 ps/C), +11.1525 ps over 42.5..125.0 C (+0.1352 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
 | sweep_t_reversed | INV_X1.cell.fall.crossover.1v60 | none in -40..125 C (falling); direct: +11.6743 ps over -40.0..42.5 C (+0.1415 ps/C), +11.1999 ps over 42.5..125.0 C (+0.1358 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
 | sweep_t_reversed | INV_X1.cell.fall.crossover.1v80 | none in -40..125 C (falling); direct: +10.7761 ps over -40.0..42.5 C (+0.1306 ps/C), +10.8246 ps over 42.5..125.0 C (+0.1312 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
@@ -159,5 +165,5 @@ Edits of a finished Liberty: they test the comparators, not the pipeline:
 | liberty_text_floor_cell_fall_x2 | kitfloor_heldout.nand2_1.B->Y.cell_fall | +99.89 % (+50.44 ps of 50.49 ps) at (0.01895 ns, 0.005572 pF), 19.98 of the allowance | 5 % or 2 ps | yes |
 | liberty_text_pincap_min_for_max | pincap.NAND2_X1.A | -35.45 % (0.00116427 vs 0.00180368) [AC: {'B': 0}: 1.1643 fF, {'B': 1}: 1.8037 fF] | 10 % | yes |
 | liberty_text_rise_fall_swapped | heldout.NAND2_X1.B->Y.cell_fall | +337.59 % (+161.21 ps of 47.76 ps) at (1.255 ns, 0.0007071 pF), 67.52 of the allowance | 5 % or 2 ps | yes |
-| liberty_text_stack_min_for_max | heldout.NAND2_X1.B->Y.cell_rise | -27.19 % (-37.08 ps of 136.37 ps) at (0.5126 ns, 0.0007071 pF), 5.44 of the allowance | 5 % or 2 ps | yes |
+| liberty_text_stack_min_for_max | heldout.NAND2_X1.B->Y.cell_rise | -27.83 % (-35.34 ps of 126.97 ps) at (0.4525 ns, 0.000625 pF), 5.57 of the allowance | 5 % or 2 ps | yes |
 | liberty_text_wrong_timing_sense | sense.BUF_X1.A->X | simulated positive_unate (output moves +1.795 to +1.800 V for a rising input), Liberty negative_unate | Liberty timing_sense = simulated direction | yes |

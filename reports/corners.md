@@ -1,17 +1,17 @@
 # Six named corners: the bus, its SPEF and the cells' Liberty at every corner
 
-Written by `partivolt report` from the figures record of the last test session (`pytest -ra` at commit 5711645). Ids are `<corner>/<figure>`; the unmet list is `unmet.toml`.
+Written by `partivolt report` from the figures record of the last test session (`pytest -ra --durations=25` at commit a85ab60). Ids are `<corner>/<figure>`; the unmet list is `unmet.toml`.
 
 ## Summary
 
 | corner | RC | worst held-out (of allowance) | worst kit median | WR-TP sweeps (single / opposite) | path max | path min |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | nom | NOR2_X1_LVT.B->Y.cell_fall: -4.71 % (-6.02 ps of 127.69 ps), 0.94 of the allowance | INV_X1.A->Y.rise_transition: 20.37 % | 6 / 6 | - | - |
+| tt_025C_1v80 | nom | NOR2_X1_LVT.B->Y.cell_fall: -4.79 % (-1.93 ps of 40.36 ps), 0.96 of the allowance | INV_X1.A->Y.rise_transition: 20.37 % | 6 / 6 | - | - |
 | tt_100C_1v80 | nom | INV_X4.A->Y.cell_fall: -3.66 % (-6.40 ps of 174.81 ps), 0.73 of the allowance | INV_X1.A->Y.rise_transition: 20.38 % | 6 / 6 | - | - |
-| ss_n40C_1v60 | max | INV_X4.A->Y.rise_transition: +3.24 % (+8.99 ps of 277.39 ps), 0.65 of the allowance | BUF_X1.A->X.cell_fall: 23.57 % | 5 / 6 | - | - |
+| ss_n40C_1v60 | max | INV_X4.A->Y.rise_transition: +3.28 % (+9.04 ps of 275.25 ps), 0.66 of the allowance | BUF_X1.A->X.cell_fall: 23.57 % | 5 / 6 | - | - |
 | ss_100C_1v60 | max | INV_X1.A->Y.cell_fall: -3.25 % (-8.34 ps of 257.10 ps), 0.65 of the allowance | INV_X1.A->Y.cell_fall: 24.92 % | 6 / 6 | - | - |
-| ff_n40C_1v95 | min | INV_X1.A->Y.cell_fall: -4.95 % (-4.87 ps of 98.45 ps), 0.99 of the allowance | NAND2_X1.B->Y.rise_transition: 23.19 % | 6 / 7 | - | - |
-| ff_100C_1v95 | min | INV_X1.A->Y.cell_fall: -4.17 % (-4.97 ps of 119.17 ps), 0.83 of the allowance | NAND2_X1.B->Y.rise_transition: 21.82 % | 6 / 6 | - | - |
+| ff_n40C_1v95 | min | INV_X4.A->Y.cell_fall: -4.74 % (-5.14 ps of 108.25 ps), 0.95 of the allowance | NAND2_X1.B->Y.rise_transition: 23.19 % | 6 / 7 | - | - |
+| ff_100C_1v95 | min | INV_X1.A->Y.cell_fall: -4.19 % (-4.92 ps of 117.44 ps), 0.84 of the allowance | NAND2_X1.B->Y.rise_transition: 21.82 % | 6 / 6 | - | - |
 
 ## tt_025C_1v80 (nominal): section tt, 1.8 V, 25 C, RC corner nom
 
@@ -54,7 +54,7 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_tt_025C_1v80.toml`): R at
 
 | errors (signed, %) | points | median | worst | histogram |
 |---|---|---|---|---|
-| held-out (every arc and table) | 4592 | -0.26 % | -203.12 % | [tt_025C_1v80-heldout.png](corners/tt_025C_1v80-heldout.png) |
+| held-out (every arc and table) | 13336 | -1.15 % | -333.87 % | [tt_025C_1v80-heldout.png](corners/tt_025C_1v80-heldout.png) |
 | against the kit's tables | 2520 | -1.07 % (median \|error\| 8.15 %) | -257.72 % | [tt_025C_1v80-kitref.png](corners/tt_025C_1v80-kitref.png) |
 
 | arc | entry | worst held-out (5 % or 2 ps) | median against the kit (25 %) | kit floor: its netlist (signed) | kit floor: its layout (signed) |
@@ -67,60 +67,62 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_tt_025C_1v80.toml`): R at
 | BUF_X1_LVT.A->X | cell_rise | -2.33 % (-1.63 ps of 69.77 ps), 0.47 of the allowance | - | - | - |
 | BUF_X1_LVT.A->X | fall_transition | -2.69 % (-0.52 ps of 19.28 ps), 0.26 of the allowance | - | - | - |
 | BUF_X1_LVT.A->X | rise_transition | -1.38 % (-0.50 ps of 36.39 ps), 0.25 of the allowance | - | - | - |
-| INV_X1.A->Y | cell_fall | -3.94 % (-1.83 ps of 46.46 ps), 0.79 of the allowance | 10.20 % | 13.87 % (-13.87 %) | 3.66 % (-3.66 %) |
+| INV_X1.A->Y | cell_fall | -4.00 % (-1.82 ps of 45.65 ps), 0.80 of the allowance | 10.20 % | 13.87 % (-13.87 %) | 3.66 % (-3.66 %) |
 | INV_X1.A->Y | cell_rise | -3.24 % (-9.81 ps of 302.51 ps), 0.65 of the allowance | 8.69 % | 19.12 % (+19.12 %) | 26.56 % (+26.56 %) (no (unmet list)) |
 | INV_X1.A->Y | fall_transition | -2.52 % (-3.77 ps of 149.45 ps), 0.50 of the allowance | 4.59 % | 7.24 % (-7.24 %) | 3.52 % (+1.46 %) |
 | INV_X1.A->Y | rise_transition | +2.54 % (+4.45 ps of 175.43 ps), 0.51 of the allowance | 20.37 % | 9.71 % (+4.35 %) | 14.87 % (+14.87 %) |
-| INV_X1_LVT.A->Y | cell_fall | -4.48 % (-5.65 ps of 126.08 ps), 0.90 of the allowance | - | - | - |
+| INV_X1_LVT.A->Y | cell_fall | -4.51 % (-5.60 ps of 124.27 ps), 0.90 of the allowance | - | - | - |
 | INV_X1_LVT.A->Y | cell_rise | -2.76 % (-7.74 ps of 280.67 ps), 0.55 of the allowance | - | - | - |
 | INV_X1_LVT.A->Y | fall_transition | +2.62 % (+1.34 ps of 51.19 ps), 0.52 of the allowance | - | - | - |
-| INV_X1_LVT.A->Y | rise_transition | -3.09 % (-1.61 ps of 52.22 ps), 0.62 of the allowance | - | - | - |
-| INV_X4.A->Y | cell_fall | -4.46 % (-1.84 ps of 41.25 ps), 0.89 of the allowance | 8.51 % | 7.35 % (-7.01 %) | 5.27 % (+1.53 %) |
+| INV_X1_LVT.A->Y | rise_transition | -4.36 % (-2.38 ps of 54.61 ps), 0.87 of the allowance | - | - | - |
+| INV_X4.A->Y | cell_fall | -4.55 % (-1.83 ps of 40.18 ps), 0.91 of the allowance | 8.51 % | 7.35 % (-7.01 %) | 5.27 % (+1.53 %) |
 | INV_X4.A->Y | cell_rise | -3.31 % (-9.91 ps of 299.61 ps), 0.66 of the allowance | 11.38 % | 3.58 % (-0.54 %) | 2.64 % (+2.64 %) |
-| INV_X4.A->Y | fall_transition | -2.56 % (-3.80 ps of 148.29 ps), 0.51 of the allowance | 6.12 % | 9.14 % (-9.14 %) | 3.41 % (-2.29 %) |
+| INV_X4.A->Y | fall_transition | -2.56 % (-3.77 ps of 147.28 ps), 0.51 of the allowance | 6.12 % | 9.14 % (-9.14 %) | 3.41 % (-2.29 %) |
 | INV_X4.A->Y | rise_transition | +2.55 % (+4.42 ps of 173.12 ps), 0.51 of the allowance | 4.69 % | 4.15 % (-4.15 %) | 1.62 % (+0.83 %) |
-| INV_X4_LVT.A->Y | cell_fall | -4.58 % (-5.70 ps of 124.34 ps), 0.92 of the allowance | - | - | - |
-| INV_X4_LVT.A->Y | cell_rise | -2.80 % (-7.77 ps of 277.81 ps), 0.56 of the allowance | - | - | - |
+| INV_X4_LVT.A->Y | cell_fall | -4.61 % (-5.64 ps of 122.49 ps), 0.92 of the allowance | - | - | - |
 | INV_X4_LVT.A->Y | fall_transition | +2.71 % (+1.37 ps of 50.39 ps), 0.54 of the allowance | - | - | - |
-| INV_X4_LVT.A->Y | rise_transition | -5.79 % (-1.74 ps of 30.05 ps), 0.87 of the allowance | - | - | - |
 | NAND2_X1.A->Y | cell_fall | -3.59 % (-7.93 ps of 220.98 ps), 0.72 of the allowance | 4.53 % | 5.61 % (-4.49 %) | 6.48 % (+6.28 %) |
 | NAND2_X1.A->Y | cell_rise | -3.25 % (-9.85 ps of 303.18 ps), 0.65 of the allowance | 9.80 % | 10.44 % (+10.23 %) | 18.26 % (+18.26 %) |
 | NAND2_X1.A->Y | fall_transition | +2.43 % (+5.17 ps of 212.35 ps), 0.49 of the allowance | 2.31 % | 3.91 % (-1.16 %) | 7.72 % (+7.72 %) |
 | NAND2_X1.A->Y | rise_transition | +2.57 % (+4.53 ps of 176.20 ps), 0.51 of the allowance | 14.71 % | 7.26 % (+1.63 %) | 11.84 % (+11.84 %) |
-| NAND2_X1.B->Y | cell_fall | -3.14 % (-6.55 ps of 208.41 ps), 0.63 of the allowance | 4.29 % | 6.68 % (-6.68 %) | 4.42 % (+4.21 %) |
+| NAND2_X1.B->Y | cell_fall | -3.16 % (-6.55 ps of 207.13 ps), 0.63 of the allowance | 4.29 % | 6.68 % (-6.68 %) | 4.42 % (+4.21 %) |
 | NAND2_X1.B->Y | cell_rise | -2.95 % (-9.35 ps of 317.40 ps), 0.59 of the allowance | 8.03 % | 10.02 % (+9.92 %) | 18.22 % (+18.22 %) |
 | NAND2_X1.B->Y | fall_transition | +1.59 % (+6.70 ps of 421.04 ps), 0.32 of the allowance | 2.09 % | 4.01 % (-2.15 %) | 6.55 % (+6.55 %) |
 | NAND2_X1.B->Y | rise_transition | +2.42 % (+4.39 ps of 181.95 ps), 0.48 of the allowance | 15.61 % | 7.02 % (+2.03 %) | 13.55 % (+13.55 %) |
-| NAND2_X1_LVT.A->Y | cell_fall | -3.77 % (-6.43 ps of 170.37 ps), 0.75 of the allowance | - | - | - |
+| NAND2_X1_LVT.A->Y | cell_fall | -3.78 % (-6.37 ps of 168.47 ps), 0.76 of the allowance | - | - | - |
 | NAND2_X1_LVT.A->Y | cell_rise | -2.82 % (-7.86 ps of 278.43 ps), 0.56 of the allowance | - | - | - |
 | NAND2_X1_LVT.A->Y | fall_transition | +2.40 % (+2.14 ps of 89.01 ps), 0.48 of the allowance | - | - | - |
-| NAND2_X1_LVT.A->Y | rise_transition | -3.01 % (-1.61 ps of 53.47 ps), 0.60 of the allowance | - | - | - |
-| NAND2_X1_LVT.B->Y | cell_fall | -3.74 % (-5.69 ps of 152.25 ps), 0.75 of the allowance | - | - | - |
+| NAND2_X1_LVT.A->Y | rise_transition | -4.21 % (-2.31 ps of 54.87 ps), 0.84 of the allowance | - | - | - |
+| NAND2_X1_LVT.B->Y | cell_fall | -3.76 % (-5.66 ps of 150.46 ps), 0.75 of the allowance | - | - | - |
 | NAND2_X1_LVT.B->Y | cell_rise | -2.57 % (-7.53 ps of 292.51 ps), 0.51 of the allowance | - | - | - |
 | NAND2_X1_LVT.B->Y | fall_transition | +1.82 % (+1.58 ps of 86.63 ps), 0.36 of the allowance | - | - | - |
-| NAND2_X1_LVT.B->Y | rise_transition | -3.73 % (-2.25 ps of 60.28 ps), 0.75 of the allowance | - | - | - |
+| NAND2_X1_LVT.B->Y | rise_transition | -4.13 % (-2.15 ps of 52.09 ps), 0.83 of the allowance | - | - | - |
 | NOR2_X1.A->Y | cell_fall | -3.53 % (-6.51 ps of 184.40 ps), 0.71 of the allowance | 8.17 % | 9.72 % (-9.72 %) | 1.60 % (-0.54 %) |
-| NOR2_X1.A->Y | cell_rise | -1.38 % (-7.84 ps of 568.78 ps), 0.28 of the allowance | 10.44 % | 10.99 % (+10.17 %) | 18.96 % (+18.96 %) |
+| NOR2_X1.A->Y | cell_rise | -1.39 % (-5.28 ps of 378.37 ps), 0.28 of the allowance | 10.44 % | 10.99 % (+10.17 %) | 18.96 % (+18.96 %) |
 | NOR2_X1.A->Y | fall_transition | +2.46 % (+1.77 ps of 71.91 ps), 0.49 of the allowance | 2.13 % | 6.31 % (-6.31 %) | 1.63 % (+0.36 %) |
 | NOR2_X1.A->Y | rise_transition | +1.90 % (+0.89 ps of 46.60 ps), 0.38 of the allowance | 19.05 % | 9.39 % (+5.61 %) | 23.62 % (+23.62 %) |
-| NOR2_X1.B->Y | cell_fall | -4.00 % (-2.00 ps of 49.88 ps), 0.80 of the allowance | 6.28 % | 9.74 % (-9.74 %) | 1.83 % (+0.06 %) |
-| NOR2_X1.B->Y | cell_rise | -1.92 % (-2.31 ps of 120.36 ps), 0.38 of the allowance | 9.19 % | 12.23 % (+11.71 %) | 22.72 % (+22.72 %) |
+| NOR2_X1.B->Y | cell_fall | -4.07 % (-1.99 ps of 49.03 ps), 0.81 of the allowance | 6.28 % | 9.74 % (-9.74 %) | 1.83 % (+0.06 %) |
+| NOR2_X1.B->Y | cell_rise | -2.09 % (-8.29 ps of 397.23 ps), 0.42 of the allowance | 9.19 % | 12.23 % (+11.71 %) | 22.72 % (+22.72 %) |
 | NOR2_X1.B->Y | fall_transition | +2.45 % (+1.70 ps of 69.41 ps), 0.49 of the allowance | 1.99 % | 5.25 % (-5.25 %) | 2.54 % (+2.02 %) |
 | NOR2_X1.B->Y | rise_transition | -2.22 % (-1.37 ps of 61.71 ps), 0.44 of the allowance | 18.06 % | 10.83 % (+4.78 %) | 21.48 % (+21.48 %) |
-| NOR2_X1_LVT.A->Y | cell_fall | -4.12 % (-1.75 ps of 42.58 ps), 0.82 of the allowance | - | - | - |
-| NOR2_X1_LVT.A->Y | cell_rise | -1.17 % (-4.28 ps of 366.03 ps), 0.23 of the allowance | - | - | - |
+| NOR2_X1_LVT.A->Y | cell_fall | -4.26 % (-1.71 ps of 40.17 ps), 0.85 of the allowance | - | - | - |
+| NOR2_X1_LVT.A->Y | cell_rise | -1.19 % (-4.36 ps of 367.06 ps), 0.24 of the allowance | - | - | - |
 | NOR2_X1_LVT.A->Y | fall_transition | +2.46 % (+5.45 ps of 221.31 ps), 0.49 of the allowance | - | - | - |
-| NOR2_X1_LVT.A->Y | rise_transition | -2.33 % (-3.19 ps of 136.77 ps), 0.47 of the allowance | - | - | - |
-| NOR2_X1_LVT.B->Y | cell_fall | -4.71 % (-6.02 ps of 127.69 ps), 0.94 of the allowance | - | - | - |
-| NOR2_X1_LVT.B->Y | cell_rise | -1.84 % (-7.20 ps of 392.35 ps), 0.37 of the allowance | - | - | - |
+| NOR2_X1_LVT.A->Y | rise_transition | -2.50 % (-2.96 ps of 118.50 ps), 0.50 of the allowance | - | - | - |
+| NOR2_X1_LVT.B->Y | cell_fall | -4.79 % (-1.93 ps of 40.36 ps), 0.96 of the allowance | - | - | - |
 | NOR2_X1_LVT.B->Y | fall_transition | +2.57 % (+5.51 ps of 214.42 ps), 0.51 of the allowance | - | - | - |
-| NOR2_X1_LVT.B->Y | rise_transition | -4.39 % (-6.10 ps of 138.74 ps), 0.88 of the allowance | - | - | - |
 
+
+Left out of the libraries written at this corner (the judge: their figures missed; not in the tables above, each on the unmet list):
+
+- `left_out.full.INV_X4_LVT.A->Y.rise`: heldout.INV_X4_LVT.A->Y.rise_transition -6.34 % (-2.01 ps of 31.76 ps) at (0.0625 ns, 0.003 pF), 1.01 of the allowance (bound 5 % or 2 ps)
+- `left_out.full.NOR2_X1_LVT.B->Y.rise`: heldout.NOR2_X1_LVT.B->Y.rise_transition -5.08 % (-4.33 ps of 85.29 ps) at (0.1525 ns, 0.000625 pF), 1.02 of the allowance (bound 5 % or 2 ps)
+- `left_out.full.views`: the Liberty times every edge
 - the kit's floor tables against held-out simulations (5 % or 2 ps): 56 of 56 met
 - pin capacitance against AC (10 %): 14 of 14 met
 - function by simulation (truth table): 10 of 10 met
 - timing sense by simulation: 14 of 14 met
-- views against the spec and read by OpenSTA: 5 of 5 met
+- views against the spec and read by OpenSTA: 7 of 7 met
 
 ### Path: OpenSTA against transistor level
 
@@ -174,7 +176,7 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_tt_100C_1v80.toml`): R at
 
 | errors (signed, %) | points | median | worst | histogram |
 |---|---|---|---|---|
-| held-out (every arc and table) | 1480 | -0.21 % | -3.66 % | [tt_100C_1v80-heldout.png](corners/tt_100C_1v80-heldout.png) |
+| held-out (every arc and table) | 2440 | -1.01 % | -3.66 % | [tt_100C_1v80-heldout.png](corners/tt_100C_1v80-heldout.png) |
 | against the kit's tables | 1620 | -0.14 % (median \|error\| 7.30 %) | +2171.81 % | [tt_100C_1v80-kitref.png](corners/tt_100C_1v80-kitref.png) |
 
 | arc | entry | worst held-out (5 % or 2 ps) | median against the kit (25 %) | kit floor: its netlist (signed) | kit floor: its layout (signed) |
@@ -186,25 +188,29 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_tt_100C_1v80.toml`): R at
 | INV_X1.A->Y | cell_fall | -3.59 % (-6.35 ps of 176.91 ps), 0.72 of the allowance | 10.19 % | 13.53 % (-13.53 %) | 4.82 % (-4.82 %) |
 | INV_X1.A->Y | cell_rise | -3.26 % (-8.57 ps of 262.82 ps), 0.65 of the allowance | 8.21 % | 19.68 % (+19.68 %) | 25.07 % (+25.07 %) (no (unmet list)) |
 | INV_X1.A->Y | fall_transition | +2.46 % (+1.86 ps of 75.77 ps), 0.49 of the allowance | 5.21 % | 7.71 % (-7.71 %) | 2.78 % (-0.08 %) |
-| INV_X1.A->Y | rise_transition | -2.38 % (-1.12 ps of 46.89 ps), 0.48 of the allowance | 20.38 % | 8.29 % (+5.15 %) | 12.73 % (+12.73 %) |
+| INV_X1.A->Y | rise_transition | -2.42 % (-5.57 ps of 230.29 ps), 0.48 of the allowance | 20.38 % | 8.29 % (+5.15 %) | 12.73 % (+12.73 %) |
 | INV_X4.A->Y | cell_fall | -3.66 % (-6.40 ps of 174.81 ps), 0.73 of the allowance | 7.49 % | 6.78 % (-6.78 %) | 4.06 % (+0.40 %) |
 | INV_X4.A->Y | cell_rise | -3.32 % (-8.63 ps of 259.91 ps), 0.66 of the allowance | 9.59 % | 3.15 % (-1.73 %) | 2.97 % (+2.77 %) |
 | INV_X4.A->Y | fall_transition | +2.49 % (+1.86 ps of 74.77 ps), 0.50 of the allowance | 6.58 % | 8.06 % (-8.06 %) | 3.32 % (-3.32 %) |
-| INV_X4.A->Y | rise_transition | -2.37 % (-1.04 ps of 44.07 ps), 0.47 of the allowance | 4.21 % | 4.78 % (-4.78 %) | 1.69 % (-0.85 %) |
+| INV_X4.A->Y | rise_transition | -2.50 % (-5.69 ps of 227.82 ps), 0.50 of the allowance | 4.21 % | 4.78 % (-4.78 %) | 1.69 % (-0.85 %) |
 | NAND2_X1.A->Y | cell_fall | -3.19 % (-7.40 ps of 232.14 ps), 0.64 of the allowance | 3.31 % | 5.16 % (-4.99 %) | 4.94 % (+4.74 %) |
 | NAND2_X1.A->Y | cell_rise | -3.33 % (-8.74 ps of 262.16 ps), 0.67 of the allowance | 8.96 % | 11.50 % (+11.35 %) | 17.41 % (+17.41 %) |
 | NAND2_X1.A->Y | fall_transition | +2.20 % (+5.35 ps of 243.16 ps), 0.44 of the allowance | 3.12 % | 3.57 % (-1.83 %) | 6.09 % (+6.09 %) |
-| NAND2_X1.A->Y | rise_transition | -2.30 % (-1.10 ps of 47.98 ps), 0.46 of the allowance | 14.89 % | 5.66 % (+2.74 %) | 11.28 % (+11.28 %) |
+| NAND2_X1.A->Y | rise_transition | -2.30 % (-5.37 ps of 233.30 ps), 0.46 of the allowance | 14.89 % | 5.66 % (+2.74 %) | 11.28 % (+11.28 %) |
 | NAND2_X1.B->Y | cell_fall | -2.73 % (-5.80 ps of 212.31 ps), 0.55 of the allowance | 3.57 % | 7.35 % (-7.35 %) | 3.60 % (+3.07 %) |
 | NAND2_X1.B->Y | cell_rise | -3.02 % (-8.34 ps of 276.48 ps), 0.60 of the allowance | 7.50 % | 10.66 % (+10.66 %) | 17.45 % (+17.45 %) |
 | NAND2_X1.B->Y | fall_transition | +1.36 % (+6.60 ps of 484.95 ps), 0.27 of the allowance | 2.88 % | 3.56 % (-2.69 %) | 5.16 % (+5.16 %) |
 | NAND2_X1.B->Y | rise_transition | +2.14 % (+0.81 ps of 37.82 ps), 0.40 of the allowance | 15.28 % | 5.52 % (+3.12 %) | 11.28 % (+11.28 %) |
 
+
+Left out of the libraries written at this corner (the judge: their figures missed; not in the tables above, each on the unmet list):
+
+- `left_out.sample.views`: the Liberty times every edge
 - the kit's floor tables against held-out simulations (5 % or 2 ps): 56 of 56 met
 - pin capacitance against AC (10 %): 5 of 5 met
 - function by simulation (truth table): 4 of 4 met
 - timing sense by simulation: 5 of 5 met
-- views against the spec and read by OpenSTA: 5 of 5 met
+- views against the spec and read by OpenSTA: 6 of 6 met
 
 ### Path: OpenSTA against transistor level
 
@@ -266,7 +272,7 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_ss_n40C_1v60.toml`): R at
 
 | errors (signed, %) | points | median | worst | histogram |
 |---|---|---|---|---|
-| held-out (every arc and table) | 1480 | -0.01 % | +3.28 % | [ss_n40C_1v60-heldout.png](corners/ss_n40C_1v60-heldout.png) |
+| held-out (every arc and table) | 2080 | -0.02 % | +3.28 % | [ss_n40C_1v60-heldout.png](corners/ss_n40C_1v60-heldout.png) |
 | against the kit's tables | 1620 | -15.12 % (median \|error\| 16.28 %) | -52.98 % | [ss_n40C_1v60-kitref.png](corners/ss_n40C_1v60-kitref.png) |
 
 | arc | entry | worst held-out (5 % or 2 ps) | median against the kit (25 %) | kit floor: its netlist (signed) | kit floor: its layout (signed) |
@@ -278,11 +284,11 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_ss_n40C_1v60.toml`): R at
 | INV_X1.A->Y | cell_fall | -2.86 % (-7.49 ps of 261.65 ps), 0.57 of the allowance | 18.98 % | 21.23 % (-21.23 %) | 13.81 % (-13.81 %) |
 | INV_X1.A->Y | cell_rise | -1.78 % (-2.89 ps of 162.19 ps), 0.36 of the allowance | 7.12 % | 13.03 % (+12.84 %) | 19.75 % (+19.75 %) |
 | INV_X1.A->Y | fall_transition | +2.88 % (+4.49 ps of 156.02 ps), 0.58 of the allowance | 9.51 % | 14.74 % (-14.74 %) | 7.80 % (-7.80 %) |
-| INV_X1.A->Y | rise_transition | +3.11 % (+8.88 ps of 285.66 ps), 0.62 of the allowance | 17.47 % | 11.66 % (+0.88 %) | 22.33 % (+22.33 %) |
+| INV_X1.A->Y | rise_transition | +3.16 % (+8.84 ps of 279.81 ps), 0.63 of the allowance | 17.47 % | 11.66 % (+0.88 %) | 22.33 % (+22.33 %) |
 | INV_X4.A->Y | cell_fall | -3.05 % (-7.58 ps of 248.63 ps), 0.61 of the allowance | 21.83 % | 18.94 % (-18.94 %) | 15.67 % (-15.67 %) |
 | INV_X4.A->Y | cell_rise | -1.94 % (-4.66 ps of 240.40 ps), 0.39 of the allowance | 19.67 % | 9.77 % (-9.77 %) | 7.35 % (-6.89 %) |
 | INV_X4.A->Y | fall_transition | +3.03 % (+2.24 ps of 73.78 ps), 0.61 of the allowance | 13.57 % | 14.24 % (-14.24 %) | 10.72 % (-10.72 %) |
-| INV_X4.A->Y | rise_transition | +3.24 % (+8.99 ps of 277.39 ps), 0.65 of the allowance | 14.56 % | 15.58 % (-15.58 %) | 11.62 % (-11.62 %) |
+| INV_X4.A->Y | rise_transition | +3.28 % (+9.04 ps of 275.25 ps), 0.66 of the allowance | 14.56 % | 15.58 % (-15.58 %) | 11.62 % (-11.62 %) |
 | NAND2_X1.A->Y | cell_fall | -2.81 % (-8.83 ps of 313.79 ps), 0.56 of the allowance | 20.76 % | 21.27 % (-21.27 %) | 15.24 % (-15.24 %) |
 | NAND2_X1.A->Y | cell_rise | -1.74 % (-2.86 ps of 164.32 ps), 0.35 of the allowance | 9.23 % | 4.23 % (+2.01 %) | 5.84 % (+5.84 %) |
 | NAND2_X1.A->Y | fall_transition | +2.71 % (+3.80 ps of 140.14 ps), 0.54 of the allowance | 18.10 % | 18.57 % (-18.57 %) | 11.84 % (-11.84 %) |
@@ -292,11 +298,15 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_ss_n40C_1v60.toml`): R at
 | NAND2_X1.B->Y | fall_transition | +1.77 % (+4.82 ps of 272.24 ps), 0.35 of the allowance | 18.11 % | 18.91 % (-18.91 %) | 11.68 % (-11.68 %) |
 | NAND2_X1.B->Y | rise_transition | +2.80 % (+8.24 ps of 294.71 ps), 0.56 of the allowance | 4.47 % | 7.02 % (-7.02 %) | 5.85 % (+5.85 %) |
 
+
+Left out of the libraries written at this corner (the judge: their figures missed; not in the tables above, each on the unmet list):
+
+- `left_out.sample.views`: the Liberty times every edge
 - the kit's floor tables against held-out simulations (5 % or 2 ps): 56 of 56 met
 - pin capacitance against AC (10 %): 5 of 5 met
 - function by simulation (truth table): 4 of 4 met
 - timing sense by simulation: 5 of 5 met
-- views against the spec and read by OpenSTA: 5 of 5 met
+- views against the spec and read by OpenSTA: 6 of 6 met
 - windows settled: 3 of 3 met
 
 ### Path: OpenSTA against transistor level
@@ -359,7 +369,7 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_ss_100C_1v60.toml`): R at
 
 | errors (signed, %) | points | median | worst | histogram |
 |---|---|---|---|---|
-| held-out (every arc and table) | 888 | -0.01 % | -3.25 % | [ss_100C_1v60-heldout.png](corners/ss_100C_1v60-heldout.png) |
+| held-out (every arc and table) | 1322 | -0.02 % | -3.25 % | [ss_100C_1v60-heldout.png](corners/ss_100C_1v60-heldout.png) |
 | against the kit's tables | 972 | -9.20 % (median \|error\| 11.31 %) | -53.05 % | [ss_100C_1v60-kitref.png](corners/ss_100C_1v60-kitref.png) |
 
 | arc | entry | worst held-out (5 % or 2 ps) | median against the kit (25 %) | kit floor: its netlist (signed) | kit floor: its layout (signed) |
@@ -367,13 +377,13 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_ss_100C_1v60.toml`): R at
 | BUF_X1.A->X | cell_rise | -1.44 % (-2.64 ps of 183.85 ps), 0.29 of the allowance | 24.41 % | 25.63 % (-25.63 %) (no (unmet list)) | 7.63 % (-7.63 %) |
 | BUF_X1.A->X | rise_transition | +0.69 % (+0.34 ps of 48.89 ps), 0.14 of the allowance | 3.14 % | 8.91 % (-8.91 %) | 1.62 % (+1.38 %) |
 | INV_X1.A->Y | cell_fall | -3.25 % (-8.34 ps of 257.10 ps), 0.65 of the allowance | 24.92 % | 27.62 % (-27.62 %) (no (unmet list)) | 20.83 % (-20.83 %) |
-| INV_X1.A->Y | cell_rise | -3.04 % (-10.88 ps of 357.73 ps), 0.61 of the allowance | 7.08 % | 14.24 % (+14.03 %) | 18.04 % (+18.04 %) |
+| INV_X1.A->Y | cell_rise | -3.08 % (-11.12 ps of 360.62 ps), 0.62 of the allowance | 7.08 % | 14.24 % (+14.03 %) | 18.04 % (+18.04 %) |
 | INV_X1.A->Y | fall_transition | +2.69 % (+10.42 ps of 386.70 ps), 0.54 of the allowance | 18.41 % | 21.78 % (-21.78 %) | 16.52 % (-16.52 %) |
-| INV_X1.A->Y | rise_transition | +2.90 % (+1.11 ps of 38.30 ps), 0.55 of the allowance | 12.22 % | 8.10 % (-1.66 %) | 12.04 % (+12.04 %) |
-| INV_X4.A->Y | cell_rise | -3.18 % (-11.13 ps of 349.97 ps), 0.64 of the allowance | 20.46 % | 9.62 % (-9.62 %) | 8.59 % (-6.51 %) |
+| INV_X1.A->Y | rise_transition | +2.82 % (+1.13 ps of 40.09 ps), 0.56 of the allowance | 12.22 % | 8.10 % (-1.66 %) | 12.04 % (+12.04 %) |
+| INV_X4.A->Y | cell_rise | -3.20 % (-11.18 ps of 348.88 ps), 0.64 of the allowance | 20.46 % | 9.62 % (-9.62 %) | 8.59 % (-6.51 %) |
 | INV_X4.A->Y | rise_transition | +2.74 % (+5.81 ps of 211.62 ps), 0.55 of the allowance | 10.76 % | 14.11 % (-14.11 %) | 11.37 % (-11.37 %) |
 | NAND2_X1.A->Y | cell_rise | -3.01 % (-10.81 ps of 359.19 ps), 0.60 of the allowance | 11.97 % | 5.39 % (+1.06 %) | 4.19 % (+4.19 %) |
-| NAND2_X1.A->Y | rise_transition | +2.98 % (+1.18 ps of 39.37 ps), 0.59 of the allowance | 4.50 % | 7.36 % (-7.36 %) | 3.20 % (+2.72 %) |
+| NAND2_X1.A->Y | rise_transition | +2.95 % (+1.21 ps of 41.10 ps), 0.59 of the allowance | 4.50 % | 7.36 % (-7.36 %) | 3.20 % (+2.72 %) |
 | NAND2_X1.B->Y | cell_rise | -2.58 % (-9.68 ps of 374.95 ps), 0.52 of the allowance | 9.55 % | 4.98 % (+1.41 %) | 5.31 % (+5.31 %) |
 | NAND2_X1.B->Y | rise_transition | +2.44 % (+10.96 ps of 448.29 ps), 0.49 of the allowance | 4.65 % | 6.37 % (-6.37 %) | 3.93 % (+3.67 %) |
 
@@ -387,11 +397,12 @@ Left out of the libraries written at this corner (the judge: their figures misse
 - `left_out.sample.INV_X4.A->Y.fall`: kitref.INV_X4.A->Y.cell_fall 25.58 % (signed median -25.58 %, 81 points) (bound 25 %)
 - `left_out.sample.NAND2_X1.A->Y.fall`: kitref.NAND2_X1.A->Y.cell_fall 25.70 % (signed median -25.70 %, 81 points) (bound 25 %)
 - `left_out.sample.NAND2_X1.B->Y.fall`: kitref.NAND2_X1.B->Y.cell_fall 26.65 % (signed median -26.65 %, 81 points) (bound 25 %)
+- `left_out.sample.views`: OpenSTA min 285.8 ps on in_fall only; SPICE min over every edge 257.2 ps (same/in_rise), +11.12 %
 - the kit's floor tables against held-out simulations (5 % or 2 ps): 56 of 56 met
 - pin capacitance against AC (10 %): 5 of 5 met
 - function by simulation (truth table): 4 of 4 met
 - timing sense by simulation: 5 of 5 met
-- views against the spec and read by OpenSTA: 5 of 5 met
+- views against the spec and read by OpenSTA: 6 of 6 met
 
 ### Path: OpenSTA against transistor level
 
@@ -401,8 +412,6 @@ Left out of the libraries written at this corner (the judge: their figures misse
 | path.limits.min | driver INV_X4: driver u_drv2 (INV_X4) load 0.0143 pF, max_capacitance 0.32 pF; no violator of max_capacitance or max_transition; every path cell inside its tables | no violator, no extrapolation | yes |
 | path.max.coupling_grounded | OpenSTA 554.3 ps, SPICE 549.7 ps, +0.83 % | 10 % | yes |
 | path.min.coupling_grounded | OpenSTA 551.9 ps, SPICE 549.7 ps, +0.40 % | 10 % | yes |
-| path.xtalk.max | OpenSTA 856.1 ps (k_max 2.193), SPICE 854.6 ps (opposite/in_fall), +0.18 %; calibration 150 um: k_max 2.150, k_min 0.095; 600 um: k_max 2.235, k_min 0.066 | 10 %, inside the tables | yes |
-| path.xtalk.min | OpenSTA 285.8 ps (k_min 0.080), SPICE 284.3 ps (same/in_fall), +0.53 %; calibration 150 um: k_max 2.150, k_min 0.095; 600 um: k_max 2.235, k_min 0.066 | 10 %, inside the tables | yes |
 
 ## ff_n40C_1v95 (cold-high-supply): section ff, 1.95 V, -40 C, RC corner min
 
@@ -453,57 +462,48 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_ff_n40C_1v95.toml`): R at
 
 | errors (signed, %) | points | median | worst | histogram |
 |---|---|---|---|---|
-| held-out (every arc and table) | 1332 | -0.34 % | -180.77 % | [ff_n40C_1v95-heldout.png](corners/ff_n40C_1v95-heldout.png) |
-| against the kit's tables | 1458 | +5.09 % (median \|error\| 10.65 %) | -2636.03 % | [ff_n40C_1v95-kitref.png](corners/ff_n40C_1v95-kitref.png) |
+| held-out (every arc and table) | 4696 | -1.22 % | -410.53 % | [ff_n40C_1v95-heldout.png](corners/ff_n40C_1v95-heldout.png) |
+| against the kit's tables | 1296 | +6.48 % (median \|error\| 11.63 %) | -2636.03 % | [ff_n40C_1v95-kitref.png](corners/ff_n40C_1v95-kitref.png) |
 
 | arc | entry | worst held-out (5 % or 2 ps) | median against the kit (25 %) | kit floor: its netlist (signed) | kit floor: its layout (signed) |
 |---|---|---|---|---|---|
 | BUF_X1.A->X | cell_fall | -1.47 % (-1.07 ps of 72.94 ps), 0.29 of the allowance | 10.75 % | 3.93 % (-3.93 %) | 13.82 % (+13.82 %) |
-| BUF_X1.A->X | cell_rise | -3.31 % (-1.63 ps of 49.37 ps), 0.66 of the allowance | 17.30 % | 21.27 % (+13.39 %) | 35.20 % (+31.07 %) (no (unmet list)) |
+| BUF_X1.A->X | cell_rise | -3.42 % (-1.62 ps of 47.38 ps), 0.68 of the allowance | 17.30 % | 21.27 % (+13.39 %) | 35.20 % (+31.07 %) (no (unmet list)) |
 | BUF_X1.A->X | fall_transition | +1.01 % (+1.22 ps of 120.99 ps), 0.20 of the allowance | 2.42 % | 6.49 % (-6.49 %) | 7.77 % (+7.77 %) |
 | BUF_X1.A->X | rise_transition | -0.86 % (-0.40 ps of 46.25 ps), 0.17 of the allowance | 19.95 % | 16.02 % (+16.02 %) | 29.32 % (+29.32 %) (no (unmet list)) |
-| INV_X1.A->Y | cell_fall | -4.95 % (-4.87 ps of 98.45 ps), 0.99 of the allowance | 12.15 % | 10.62 % (+1.19 %) | 14.90 % (+6.69 %) |
-| INV_X1.A->Y | fall_transition | +2.88 % (+1.29 ps of 44.66 ps), 0.58 of the allowance | 3.32 % | 4.57 % (-4.57 %) | 2.20 % (+1.12 %) |
-| INV_X4.A->Y | cell_fall | -4.73 % (-5.03 ps of 106.29 ps), 0.95 of the allowance | 20.41 % | 15.00 % (-4.08 %) | 21.72 % (+1.00 %) |
+| INV_X4.A->Y | cell_fall | -4.74 % (-5.14 ps of 108.25 ps), 0.95 of the allowance | 20.41 % | 15.00 % (-4.08 %) | 21.72 % (+1.00 %) |
 | INV_X4.A->Y | cell_rise | -3.12 % (-8.06 ps of 258.80 ps), 0.62 of the allowance | 8.14 % | 7.12 % (+4.38 %) | 9.69 % (+9.69 %) |
 | INV_X4.A->Y | fall_transition | +2.94 % (+1.31 ps of 44.67 ps), 0.59 of the allowance | 5.91 % | 7.53 % (-7.53 %) | 2.81 % (-2.81 %) |
-| INV_X4.A->Y | rise_transition | -2.46 % (-5.17 ps of 209.93 ps), 0.49 of the allowance | 12.79 % | 9.50 % (+9.50 %) | 14.80 % (+14.80 %) |
-| NAND2_X1.A->Y | cell_fall | -4.17 % (-5.86 ps of 140.32 ps), 0.83 of the allowance | 21.24 % | 18.91 % (+13.53 %) | 30.26 % (+19.19 %) (no (unmet list)) |
+| INV_X4.A->Y | rise_transition | -2.52 % (-5.35 ps of 212.78 ps), 0.50 of the allowance | 12.79 % | 9.50 % (+9.50 %) | 14.80 % (+14.80 %) |
+| NAND2_X1.A->Y | cell_fall | -4.19 % (-5.79 ps of 138.31 ps), 0.84 of the allowance | 21.24 % | 18.91 % (+13.53 %) | 30.26 % (+19.19 %) (no (unmet list)) |
 | NAND2_X1.A->Y | cell_rise | -3.00 % (-7.77 ps of 259.09 ps), 0.60 of the allowance | 10.65 % | 14.77 % (+14.77 %) | 22.95 % (+22.95 %) |
 | NAND2_X1.A->Y | fall_transition | -2.28 % (-3.56 ps of 156.40 ps), 0.46 of the allowance | 7.27 % | 5.61 % (+4.34 %) | 11.47 % (+11.47 %) |
-| NAND2_X1.A->Y | rise_transition | -2.33 % (-5.01 ps of 214.93 ps), 0.47 of the allowance | 22.51 % | 17.94 % (+17.94 %) | 25.88 % (+25.88 %) (no (unmet list)) |
-| NAND2_X1.B->Y | cell_fall | -4.13 % (-5.63 ps of 136.25 ps), 0.83 of the allowance | 13.45 % | 13.08 % (+10.45 %) | 19.64 % (+13.99 %) |
+| NAND2_X1.A->Y | rise_transition | -2.44 % (-5.23 ps of 214.12 ps), 0.49 of the allowance | 22.51 % | 17.94 % (+17.94 %) | 25.88 % (+25.88 %) (no (unmet list)) |
+| NAND2_X1.B->Y | cell_fall | -4.15 % (-5.58 ps of 134.48 ps), 0.83 of the allowance | 13.45 % | 13.08 % (+10.45 %) | 19.64 % (+13.99 %) |
 | NAND2_X1.B->Y | cell_rise | -2.75 % (-7.46 ps of 271.81 ps), 0.55 of the allowance | 10.08 % | 15.29 % (+15.29 %) | 22.27 % (+22.27 %) |
-| NAND2_X1.B->Y | fall_transition | -1.72 % (-2.30 ps of 133.88 ps), 0.34 of the allowance | 4.78 % | 4.16 % (+1.45 %) | 6.59 % (+6.59 %) |
-| NAND2_X1.B->Y | rise_transition | -2.10 % (-4.57 ps of 218.30 ps), 0.42 of the allowance | 23.19 % | 18.89 % (+18.89 %) | 28.75 % (+28.75 %) (no (unmet list)) |
+| NAND2_X1.B->Y | fall_transition | -1.72 % (-2.30 ps of 133.64 ps), 0.34 of the allowance | 4.78 % | 4.16 % (+1.45 %) | 6.59 % (+6.59 %) |
+| NAND2_X1.B->Y | rise_transition | -2.26 % (-4.93 ps of 217.63 ps), 0.45 of the allowance | 23.19 % | 18.89 % (+18.89 %) | 28.75 % (+28.75 %) (no (unmet list)) |
 
 
 Left out of the libraries written at this corner (the judge: their figures missed; not in the tables above, each on the unmet list):
 
+- `left_out.full.INV_X1.A->Y.fall`: heldout.INV_X1.A->Y.cell_fall -5.15 % (-4.01 ps of 77.94 ps) at (1.387 ns, 0.0115 pF), 1.03 of the allowance (bound 5 % or 2 ps)
+- `left_out.full.INV_X1.A->Y.rise`: kitref.INV_X1.A->Y.rise_transition 26.74 % (signed median +26.74 %, 90 points) (bound 25 %)
 - `left_out.full.NOR2_X1.A->Y.rise`: kitref.NOR2_X1.A->Y.rise_transition 28.91 % (signed median +28.91 %, 90 points) (bound 25 %)
 - `left_out.full.NOR2_X1.B->Y.fall`: heldout.NOR2_X1.B->Y.cell_fall -5.41 % (-5.22 ps of 96.39 ps) at (1.255 ns, 0.01308 pF), 1.08 of the allowance (bound 5 % or 2 ps)
 - `left_out.full.NOR2_X1.B->Y.rise`: kitref.NOR2_X1.B->Y.rise_transition 28.49 % (signed median +28.49 %, 90 points) (bound 25 %)
 - `left_out.full.NOR2_X1_LVT.A->Y.fall`: heldout.NOR2_X1_LVT.A->Y.cell_fall -12.60 % (-3.71 ps of 29.41 ps) at (1.255 ns, 0.01308 pF), 1.85 of the allowance (bound 5 % or 2 ps)
 - `left_out.full.NOR2_X1_LVT.B->Y.fall`: heldout.NOR2_X1_LVT.B->Y.cell_fall -141.90 % (-4.50 ps of 3.17 ps) at (1.255 ns, 0.01308 pF), 2.25 of the allowance (bound 5 % or 2 ps)
 - `left_out.full.NOR2_X1_LVT.B->Y.rise`: heldout.NOR2_X1_LVT.B->Y.rise_transition -7.12 % (-4.35 ps of 61.07 ps) at (0.122 ns, 0.0007071 pF), 1.42 of the allowance (bound 5 % or 2 ps)
+- `left_out.sample.INV_X1.A->Y.fall`: heldout.INV_X1.A->Y.cell_fall -5.15 % (-4.01 ps of 77.94 ps) at (1.387 ns, 0.0115 pF), 1.03 of the allowance (bound 5 % or 2 ps)
 - `left_out.sample.INV_X1.A->Y.rise`: kitref.INV_X1.A->Y.rise_transition 27.64 % (signed median +27.64 %, 81 points) (bound 25 %)
+- `left_out.sample.views`: the Liberty does not time in2 rise and fall (left out: left_out.sample.INV_X1.A->Y.fall, left_out.sample.INV_X1.A->Y.rise); OpenSTA calls rx1, rx3, rx4 unconstrained; SPICE over every edge: max 398.8 ps (opposite/in_fall), min 119.6 ps (same/in_rise); OpenSTA times no path
 - the kit's floor tables against held-out simulations (5 % or 2 ps): 56 of 56 met
 - pin capacitance against AC (10 %): 5 of 5 met
 - function by simulation (truth table): 4 of 4 met
 - timing sense by simulation: 5 of 5 met
-- views against the spec and read by OpenSTA: 5 of 5 met
+- views against the spec and read by OpenSTA: 6 of 6 met
 - windows settled: 3 of 3 met
-
-### Path: OpenSTA against transistor level
-
-| figure | measured | bound | met |
-|---|---|---|---|
-| path.limits.max | driver INV_X4: driver u_drv2 (INV_X4) load 0.1575 pF, max_capacitance 0.32 pF; no violator of max_capacitance or max_transition; every path cell inside its tables | no violator, no extrapolation | yes |
-| path.limits.min | driver INV_X4: driver u_drv2 (INV_X4) load 0.01092 pF, max_capacitance 0.32 pF; no violator of max_capacitance or max_transition; every path cell inside its tables | no violator, no extrapolation | yes |
-| path.max.coupling_grounded | OpenSTA 265.5 ps, SPICE 261.0 ps, +1.72 % | 10 % | yes |
-| path.min.coupling_grounded | OpenSTA 263.8 ps, SPICE 261.0 ps, +1.05 % | 10 % | yes |
-| path.xtalk.max | OpenSTA 396.9 ps (k_max 2.222), SPICE 398.8 ps (opposite/in_fall), -0.49 %; calibration 150 um: k_max 2.112, k_min 0.055; 600 um: k_max 2.332, k_min 0.057 | 10 %, inside the tables | yes |
-| path.xtalk.min | OpenSTA 148.3 ps (k_min 0.056), SPICE 148.1 ps (same/in_fall), +0.13 %; calibration 150 um: k_max 2.112, k_min 0.055; 600 um: k_max 2.332, k_min 0.057 | 10 %, inside the tables | yes |
 
 ## ff_100C_1v95 (hot-high-supply): section ff, 1.95 V, 100 C, RC corner min
 
@@ -554,7 +554,7 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_ff_100C_1v95.toml`): R at
 
 | errors (signed, %) | points | median | worst | histogram |
 |---|---|---|---|---|
-| held-out (every arc and table) | 1332 | -0.32 % | -49.83 % | [ff_100C_1v95-heldout.png](corners/ff_100C_1v95-heldout.png) |
+| held-out (every arc and table) | 3108 | -0.96 % | -49.83 % | [ff_100C_1v95-heldout.png](corners/ff_100C_1v95-heldout.png) |
 | against the kit's tables | 1458 | +6.31 % (median \|error\| 9.97 %) | +35919.66 % | [ff_100C_1v95-kitref.png](corners/ff_100C_1v95-kitref.png) |
 
 | arc | entry | worst held-out (5 % or 2 ps) | median against the kit (25 %) | kit floor: its netlist (signed) | kit floor: its layout (signed) |
@@ -563,36 +563,40 @@ Bus at this corner (wire model, `tests/cases/bus4_met1_ff_100C_1v95.toml`): R at
 | BUF_X1.A->X | cell_rise | -2.35 % (-1.34 ps of 57.27 ps), 0.47 of the allowance | 14.63 % | 14.98 % (+14.89 %) | 35.95 % (+35.94 %) (no (unmet list)) |
 | BUF_X1.A->X | fall_transition | +0.87 % (+0.68 ps of 78.01 ps), 0.17 of the allowance | 4.63 % | 5.00 % (-2.58 %) | 10.50 % (+10.50 %) |
 | BUF_X1.A->X | rise_transition | -1.28 % (-0.46 ps of 35.60 ps), 0.23 of the allowance | 18.62 % | 15.83 % (+15.83 %) | 30.14 % (+30.14 %) (no (unmet list)) |
-| INV_X1.A->Y | cell_fall | -4.17 % (-4.97 ps of 119.17 ps), 0.83 of the allowance | 8.30 % | 7.72 % (-2.77 %) | 9.55 % (+9.27 %) |
+| INV_X1.A->Y | cell_fall | -4.19 % (-4.92 ps of 117.44 ps), 0.84 of the allowance | 8.30 % | 7.72 % (-2.77 %) | 9.55 % (+9.27 %) |
 | INV_X1.A->Y | fall_transition | +2.62 % (+1.42 ps of 54.16 ps), 0.52 of the allowance | 2.96 % | 6.51 % (-6.51 %) | 1.36 % (-0.48 %) |
-| INV_X4.A->Y | cell_fall | -4.07 % (-5.08 ps of 124.86 ps), 0.81 of the allowance | 16.71 % | 14.75 % (-1.61 %) | 18.32 % (+3.72 %) |
+| INV_X4.A->Y | cell_fall | -4.08 % (-5.03 ps of 123.19 ps), 0.82 of the allowance | 16.71 % | 14.75 % (-1.61 %) | 18.32 % (+3.72 %) |
 | INV_X4.A->Y | cell_rise | -2.98 % (-4.67 ps of 156.47 ps), 0.60 of the allowance | 8.16 % | 11.85 % (+9.09 %) | 15.54 % (+15.54 %) |
 | INV_X4.A->Y | fall_transition | +2.65 % (+1.44 ps of 54.28 ps), 0.53 of the allowance | 4.29 % | 7.65 % (-7.65 %) | 3.59 % (-3.59 %) |
 | INV_X4.A->Y | rise_transition | -2.61 % (-5.40 ps of 207.02 ps), 0.52 of the allowance | 10.57 % | 10.62 % (+10.62 %) | 15.19 % (+15.19 %) |
-| NAND2_X1.A->Y | cell_fall | -3.28 % (-5.58 ps of 169.98 ps), 0.66 of the allowance | 17.99 % | 14.73 % (+14.47 %) | 25.24 % (+22.49 %) (no (unmet list)) |
+| NAND2_X1.A->Y | cell_fall | -3.28 % (-5.52 ps of 168.21 ps), 0.66 of the allowance | 17.99 % | 14.73 % (+14.47 %) | 25.24 % (+22.49 %) (no (unmet list)) |
 | NAND2_X1.A->Y | cell_rise | -2.94 % (-4.62 ps of 156.81 ps), 0.59 of the allowance | 12.64 % | 21.69 % (+21.69 %) | 31.25 % (+31.25 %) (no (unmet list)) |
 | NAND2_X1.A->Y | fall_transition | +2.09 % (+2.05 ps of 98.33 ps), 0.42 of the allowance | 8.06 % | 5.59 % (+2.69 %) | 11.06 % (+11.06 %) |
 | NAND2_X1.A->Y | rise_transition | -3.26 % (-0.98 ps of 30.20 ps), 0.49 of the allowance | 21.33 % | 20.74 % (+20.74 %) | 29.63 % (+29.63 %) (no (unmet list)) |
-| NAND2_X1.B->Y | cell_fall | -3.40 % (-5.18 ps of 152.29 ps), 0.68 of the allowance | 14.03 % | 12.43 % (+11.83 %) | 19.17 % (+16.52 %) |
+| NAND2_X1.B->Y | cell_fall | -3.42 % (-5.14 ps of 150.58 ps), 0.68 of the allowance | 14.03 % | 12.43 % (+11.83 %) | 19.17 % (+16.52 %) |
 | NAND2_X1.B->Y | cell_rise | -2.67 % (-8.61 ps of 322.42 ps), 0.53 of the allowance | 11.57 % | 21.56 % (+21.56 %) | 31.25 % (+31.25 %) (no (unmet list)) |
 | NAND2_X1.B->Y | fall_transition | +1.65 % (+3.16 ps of 191.54 ps), 0.33 of the allowance | 5.71 % | 5.88 % (+0.76 %) | 9.39 % (+9.39 %) |
-| NAND2_X1.B->Y | rise_transition | -2.38 % (-5.13 ps of 215.90 ps), 0.48 of the allowance | 21.82 % | 21.58 % (+21.58 %) | 29.98 % (+29.98 %) (no (unmet list)) |
+| NAND2_X1.B->Y | rise_transition | -2.38 % (-5.24 ps of 220.07 ps), 0.48 of the allowance | 21.82 % | 21.58 % (+21.58 %) | 29.98 % (+29.98 %) (no (unmet list)) |
 
 
 Left out of the libraries written at this corner (the judge: their figures missed; not in the tables above, each on the unmet list):
 
 - `left_out.full.INV_X4_LVT.A->Y.fall`: heldout.INV_X4_LVT.A->Y.cell_fall -12.65 % (-4.13 ps of 32.69 ps) at (1.255 ns, 0.05231 pF), 2.07 of the allowance (bound 5 % or 2 ps)
 - `left_out.full.INV_X4_LVT.A->Y.rise`: heldout.INV_X4_LVT.A->Y.rise_transition -7.34 % (-2.13 ps of 28.96 ps) at (0.05831 ns, 0.002828 pF), 1.06 of the allowance (bound 5 % or 2 ps)
+- `left_out.full.NAND2_X1_LVT.A->Y.rise`: heldout.NAND2_X1_LVT.A->Y.rise_transition -6.83 % (-2.25 ps of 32.99 ps) at (0.0625 ns, 0.00075 pF), 1.13 of the allowance (bound 5 % or 2 ps)
+- `left_out.full.NAND2_X1_LVT.B->Y.fall`: heldout.NAND2_X1_LVT.B->Y.cell_fall -7.63 % (-4.20 ps of 54.99 ps) at (1.255 ns, 0.01308 pF), 1.53 of the allowance (bound 5 % or 2 ps)
 - `left_out.full.NOR2_X1.A->Y.rise`: kitref.NOR2_X1.A->Y.rise_transition 27.61 % (signed median +27.61 %, 90 points) (bound 25 %)
 - `left_out.full.NOR2_X1.B->Y.rise`: kitref.NOR2_X1.B->Y.rise_transition 27.76 % (signed median +27.76 %, 90 points) (bound 25 %)
 - `left_out.full.NOR2_X1_LVT.A->Y.fall`: heldout.NOR2_X1_LVT.A->Y.cell_fall -19.39 % (-4.03 ps of 20.81 ps) at (1.255 ns, 0.01308 pF), 2.02 of the allowance (bound 5 % or 2 ps)
 - `left_out.full.NOR2_X1_LVT.B->Y.fall`: heldout.NOR2_X1_LVT.B->Y.cell_fall -97.10 % (-4.75 ps of -4.89 ps) at (1.255 ns, 0.01308 pF), 2.37 of the allowance (bound 5 % or 2 ps)
+- `left_out.full.NOR2_X1_LVT.B->Y.rise`: heldout.NOR2_X1_LVT.B->Y.rise_transition -5.32 % (-4.25 ps of 79.95 ps) at (0.1469 ns, 0.0007813 pF), 1.06 of the allowance (bound 5 % or 2 ps)
 - `left_out.sample.INV_X1.A->Y.rise`: kitref.INV_X1.A->Y.rise_transition 25.56 % (signed median +25.56 %, 81 points) (bound 25 %)
+- `left_out.sample.views`: OpenSTA min 144.1 ps on in_fall only; SPICE min over every edge 130.8 ps (same/in_rise), +10.21 %
 - the kit's floor tables against held-out simulations (5 % or 2 ps): 56 of 56 met
 - pin capacitance against AC (10 %): 5 of 5 met
 - function by simulation (truth table): 4 of 4 met
 - timing sense by simulation: 5 of 5 met
-- views against the spec and read by OpenSTA: 5 of 5 met
+- views against the spec and read by OpenSTA: 6 of 6 met
 - windows settled: 3 of 3 met
 
 ### Path: OpenSTA against transistor level
@@ -603,8 +607,6 @@ Left out of the libraries written at this corner (the judge: their figures misse
 | path.limits.min | driver INV_X4: driver u_drv2 (INV_X4) load 0.01124 pF, max_capacitance 0.32 pF; no violator of max_capacitance or max_transition; every path cell inside its tables | no violator, no extrapolation | yes |
 | path.max.coupling_grounded | OpenSTA 255.5 ps, SPICE 251.2 ps, +1.68 % | 10 % | yes |
 | path.min.coupling_grounded | OpenSTA 253.8 ps, SPICE 251.2 ps, +1.01 % | 10 % | yes |
-| path.xtalk.max | OpenSTA 387.2 ps (k_max 2.287), SPICE 388.4 ps (opposite/in_fall), -0.32 %; calibration 150 um: k_max 2.223, k_min 0.061; 600 um: k_max 2.351, k_min 0.058 | 10 %, inside the tables | yes |
-| path.xtalk.min | OpenSTA 144.1 ps (k_min 0.060), SPICE 143.9 ps (same/in_fall), +0.17 %; calibration 150 um: k_max 2.223, k_min 0.061; 600 um: k_max 2.351, k_min 0.058 | 10 %, inside the tables | yes |
 
 ## Metal R(T) against the kit's resistor in ngspice (docs/metal-r.md)
 
@@ -655,7 +657,7 @@ Faults the tests put into the wire model's resistor (the R(T) the model and the 
 | fd.coupled.met1_2um.n2.z12.mutual_scale | 0.426 | 0.5 | yes |
 | fd.coupled.met1_2um.n2.z22.fit | 0.00328 with 2 sections | 0.01 | yes |
 | fd.coupled.met1_2um.n2.z22.lemma1 | zero first, alternating | RL pattern | yes |
-| fd.coupled.met1_2um.n3.positive_real | min eigenvalue 6.323e+04 ohm/m at 1.78e+03 Hz | >= 0 on 100 .. 1e+12 Hz | yes |
+| fd.coupled.met1_2um.n3.positive_real | min eigenvalue 6.323e+04 ohm/m at 2.21e+03 Hz | >= 0 on 100 .. 1e+12 Hz | yes |
 | fd.coupled.met1_2um.n3.verdicts | {'self_fits': True, 'lemma1': True, 'mutuals': True, 'positive_real': True} | all ok | yes |
 | fd.coupled.met1_2um.n3.z11.fit | 0.00356 with 2 sections | 0.01 | yes |
 | fd.coupled.met1_2um.n3.z11.lemma1 | zero first, alternating | RL pattern | yes |
@@ -681,7 +683,7 @@ Faults the tests put into the wire model's resistor (the R(T) the model and the 
 | fd.coupled.met5_2um.n2.z12.mutual_scale | 0.416 | 0.5 | yes |
 | fd.coupled.met5_2um.n2.z22.fit | 0.00181 with 3 sections | 0.01 | yes |
 | fd.coupled.met5_2um.n2.z22.lemma1 | zero first, alternating | RL pattern | yes |
-| fd.coupled.met5_2um.n3.positive_real | min eigenvalue 1.44e+04 ohm/m at 359 Hz | >= 0 on 100 .. 1e+12 Hz | yes |
+| fd.coupled.met5_2um.n3.positive_real | min eigenvalue 1.44e+04 ohm/m at 275 Hz | >= 0 on 100 .. 1e+12 Hz | yes |
 | fd.coupled.met5_2um.n3.verdicts | {'self_fits': True, 'lemma1': True, 'mutuals': True, 'positive_real': True} | all ok | yes |
 | fd.coupled.met5_2um.n3.z11.fit | 0.00178 with 3 sections | 0.01 | yes |
 | fd.coupled.met5_2um.n3.z11.lemma1 | zero first, alternating | RL pattern | yes |
@@ -711,15 +713,15 @@ Faults the tests put into the wire model's resistor (the R(T) the model and the 
 | fd.ladder.mesh.converged | 0.00058 | 0.001 | yes |
 | fd.ladder.mesh.one_more | 0.00031 | 0.001 | yes |
 | fd.ladder.met1_min.rise_100ghz | +0.0203 % (R + 10 % at none to 1 THz) | +10 % | yes |
-| fd.ladder.r_dc.formula.met1_2um | 5.4e-16 | 0.001 | yes |
-| fd.ladder.r_dc.formula.met1_min | 3.8e-16 | 0.001 | yes |
+| fd.ladder.r_dc.formula.met1_2um | 4.6e-16 | 0.001 | yes |
+| fd.ladder.r_dc.formula.met1_min | 1.3e-16 | 0.001 | yes |
 | fd.ladder.r_dc.formula.met4_2um | 1.2e-15 | 0.001 | yes |
 | fd.ladder.r_dc.formula.met5_10um | 7e-14 | 0.001 | yes |
-| fd.ladder.r_dc.formula.met5_2um | 2e-15 | 0.001 | yes |
-| fd.ladder.r_dc.ngspice.met1_2um | 2.3e-15 | 0.001 | yes |
+| fd.ladder.r_dc.formula.met5_2um | 1.9e-15 | 0.001 | yes |
+| fd.ladder.r_dc.ngspice.met1_2um | 2.9e-15 | 0.001 | yes |
 | fd.ladder.r_dc.ngspice.met1_min | 8.6e-14 | 0.001 | yes |
 | fd.ladder.r_dc.ngspice.met4_2um | 9e-14 | 0.001 | yes |
-| fd.ladder.r_dc.ngspice.met5_10um | 4.9e-14 | 0.001 | yes |
+| fd.ladder.r_dc.ngspice.met5_10um | 5e-14 | 0.001 | yes |
 | fd.ladder.r_dc.ngspice.met5_2um | 1.6e-13 | 0.001 | yes |
 | fd.ladder.r_hf.met4_2um | 0.0668 | 0.1 | yes |
 | fd.ladder.r_hf.met5_10um | 0.055 | 0.1 | yes |
@@ -753,7 +755,7 @@ Faults the tests put into the wire model's resistor (the R(T) the model and the 
 | fd.rc.r_dc | 3.8e-12 | 1e-06 | yes |
 | fd.rc.read_back | 0.000675 | 0.01 | yes |
 | fd.rc.shunt.c.met1_2um | 2.2e-16 | 0.01 | yes |
-| fd.rc.shunt.c.met5_2um | 0 | 0.01 | yes |
+| fd.rc.shunt.c.met5_2um | 2.2e-16 | 0.01 | yes |
 | fd.rc.shunt.kit_dielectric | 0 line(s) in 16 files | none | yes |
 | fd.rc.shunt.mesh.met1_2um | 0.00096 | 0.01 | yes |
 | fd.rc.shunt.mesh.met5_2um | 0.00037 | 0.01 | yes |
@@ -885,7 +887,7 @@ Faults the tests put into the wire model's resistor (the R(T) the model and the 
 
 ## Cases just past a limit (each has to fail its gate)
 
-608 of 608 caught. The tests' faults (in the Liberty text, the pipeline or the extraction) are among them (`fault.*`, `wire.r_t.fault.*`, `*.x2`, `*.half`).
+674 of 674 caught. The tests' faults (in the Liberty text, the pipeline or the extraction) are among them (`fault.*`, `wire.r_t.fault.*`, `*.x2`, `*.half`).
 
 <details><summary>every case, with the value that failed it</summary>
 
@@ -910,10 +912,16 @@ Faults the tests put into the wire model's resistor (the R(T) the model and the 
 | fault.liberty_text_floor_cell_fall_x2.kitfloor_heldout.nand2_1.B->Y.cell_fall | +99.89 % (+50.44 ps of 50.49 ps) at (0.01895 ns, 0.005572 pF), 19.98 of the allowance | 5 % or 2 ps | yes |
 | fault.liberty_text_pincap_min_for_max.pincap.NAND2_X1.A | -35.45 % (0.00116427 vs 0.00180368) [AC: {'B': 0}: 1.1643 fF, {'B': 1}: 1.8037 fF] | 10 % | yes |
 | fault.liberty_text_rise_fall_swapped.heldout.NAND2_X1.B->Y.cell_fall | +337.59 % (+161.21 ps of 47.76 ps) at (1.255 ns, 0.0007071 pF), 67.52 of the allowance | 5 % or 2 ps | yes |
-| fault.liberty_text_stack_min_for_max.heldout.NAND2_X1.B->Y.cell_rise | -27.19 % (-37.08 ps of 136.37 ps) at (0.5126 ns, 0.0007071 pF), 5.44 of the allowance | 5 % or 2 ps | yes |
+| fault.liberty_text_stack_min_for_max.heldout.NAND2_X1.B->Y.cell_rise | -27.83 % (-35.34 ps of 126.97 ps) at (0.4525 ns, 0.000625 pF), 5.57 of the allowance | 5 % or 2 ps | yes |
 | fault.liberty_text_wrong_timing_sense.sense.BUF_X1.A->X | simulated positive_unate (output moves +1.795 to +1.800 V for a rising input), Liberty negative_unate | Liberty timing_sense = simulated direction | yes |
 | fault.nand2_pulldown_l_doubled.sizing.current.NAND2_X1.down | 139.18 uA against nand2_1's 176.03 uA (-20.93 %); clean 176.03 uA (-0.00 %); the Liberty's figures all within bound, kit medians NAND2_X1.A->Y.cell_fall 13.83 % (clean 4.53 %), NAND2_X1.A->Y.fall_transition 14.72 % (clean 2.31 %), NAND2_X1.B->Y.cell_fall 15.76 % (clean 4.29 %), NAND2_X1.B->Y.fall_transition 19.61 % (clean 2.09 %) | 1 % | yes |
 | fault.nand2_pulldown_l_doubled_netlist.devices.NAND2_X1 | XMNB: l = 0.3, declared 0.15 | no mismatch | yes |
+| fault.spef_coupling_mirrored.ff_100C_1v95/views.spef.playback | +1.02 % of VDD at line 4 node u_rcv4:A (place 10), 804 ps, line 3 rising; lines +1.02, +0.823, +0.823, +1.02 %; past the bound: line 1, 2, 3, 4; clean copy: -2.44e-05 % of VDD at line 1 node u_rcv1:A (place 10), 101 ps, line 1 rising; lines -2.44e-05, -6.53e-06, -6.53e-06, -2.44e-05 % | 0.1 % of VDD | yes |
+| fault.spef_coupling_mirrored.ff_n40C_1v95/views.spef.playback | +0.544 % of VDD at line 4 node u_rcv4:A (place 10), 660 ps, line 3 rising; lines +0.544, +0.448, +0.448, +0.544 %; past the bound: line 1, 2, 3, 4; clean copy: -4.64e-05 % of VDD at line 1 node u_rcv1:A (place 10), 101 ps, line 1 rising; lines -4.64e-05, -3.76e-05, -3.76e-05, -4.64e-05 % | 0.1 % of VDD | yes |
+| fault.spef_coupling_mirrored.ss_100C_1v60/views.spef.playback | +3.35 % of VDD at line 4 node u_rcv4:A (place 10), 1512 ps, line 3 rising; lines +3.35, +2.59, +2.59, +3.35 %; past the bound: line 1, 2, 3, 4; clean copy: +1.05e-05 % of VDD at line 1 node bus1:9 (place 9), 103 ps, line 1 rising; lines +1.05e-05, +2.34e-06, +2.34e-06, +1.05e-05 % | 0.1 % of VDD | yes |
+| fault.spef_coupling_mirrored.ss_n40C_1v60/views.spef.playback | +1.92 % of VDD at line 4 node u_rcv4:A (place 10), 1128 ps, line 3 rising; lines +1.92, +1.51, +1.51, +1.92 %; past the bound: line 1, 2, 3, 4; clean copy: +8.96e-06 % of VDD at line 1 node bus1:9 (place 9), 101 ps, line 1 rising; lines +8.96e-06, +1.68e-06, +1.68e-06, +8.96e-06 % | 0.1 % of VDD | yes |
+| fault.spef_coupling_mirrored.tt_025C_1v80/views.spef.playback | +1.27 % of VDD at line 4 node u_rcv4:A (place 10), 881 ps, line 3 rising; lines +1.27, +1.02, +1.02, +1.27 %; past the bound: line 1, 2, 3, 4; clean copy: +1.85e-05 % of VDD at line 4 node bus4:9 (place 9), 1331 ps, line 4 rising; lines +1.85e-05, -7.74e-06, -7.74e-06, +1.85e-05 % | 0.1 % of VDD | yes |
+| fault.spef_coupling_mirrored.tt_100C_1v80/views.spef.playback | +1.68 % of VDD at line 4 node u_rcv4:A (place 10), 997 ps, line 3 rising; lines +1.68, +1.34, +1.34, +1.68 %; past the bound: line 1, 2, 3, 4; clean copy: +2.05e-05 % of VDD at line 4 node bus4:9 (place 9), 1502 ps, line 4 rising; lines +2.05e-05, -8.2e-06, -8.2e-06, +2.05e-05 % | 0.1 % of VDD | yes |
 | fault.sweep_t_reversed.INV_X1.cell.fall.crossover.1v40 | none in -40..125 C (falling); direct: +12.5327 ps over -40.0..42.5 C (+0.1519 ps/C), +11.1525 ps over 42.5..125.0 C (+0.1352 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
 | fault.sweep_t_reversed.INV_X1.cell.fall.crossover.1v60 | none in -40..125 C (falling); direct: +11.6743 ps over -40.0..42.5 C (+0.1415 ps/C), +11.1999 ps over 42.5..125.0 C (+0.1358 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
 | fault.sweep_t_reversed.INV_X1.cell.fall.crossover.1v80 | none in -40..125 C (falling); direct: +10.7761 ps over -40.0..42.5 C (+0.1306 ps/C), +10.8246 ps over 42.5..125.0 C (+0.1312 ps/C); model's signs - - | each side's slope of the model's sign, \|move\| > 0.05 ps (none: one sign) | yes |
@@ -989,7 +997,7 @@ Faults the tests put into the wire model's resistor (the R(T) the model and the 
 | fd.met5_10um.step.line.network.writer_nh | 116.105 %; clean: 0.090 % | 5 % | yes |
 | fd.met5_10um.step.line.no_skin | 50.95 % | 5 % | yes |
 | fd.rc.c_lf.chained | 0.031 | 0.0001 | yes |
-| fd.rc.elements_positive.pole_flipped | C3 = -8.245621922725141e-15 | >= 0 | yes |
+| fd.rc.elements_positive.pole_flipped | C3 = -8.245621922724936e-15 | >= 0 | yes |
 | fd.rc.kit.length_um.metres | ngspice refused the deck (the kit's leff < 0): Error: The internal check of parse tree | 0.001 | yes |
 | fd.rc.lemma1.pole_flipped | pole 8.68433e+08 is in the right half plane; zero 1.87498e+09 is in the right half plane | RC pattern | yes |
 | fd.rc.n_convergence.chained | 0.039 from 16 to 32 instances | 0.001 | yes |
@@ -999,6 +1007,14 @@ Faults the tests put into the wire model's resistor (the R(T) the model and the 
 | fd.rc.shunt.kit_dielectric.planted | 1 line(s) | none | yes |
 | fd.rc.shunt.sections.debye_pole | 1 section(s), 0 poles off by 1 | 0 | yes |
 | fd.step.fft_vs_exact.window_short | 49.92 % | 0.5 % | yes |
+| ff_100C_1v95/job.gate.liberty.one_left_out_unlisted | Liberty judged: 53 of 54 figures met, 1 item(s) left out; left out and not on the unmet list: ff_100C_1v95/left_out.sample.INV_X1.A->Y.rise | not met | yes |
+| ff_100C_1v95/job.gate.liberty.one_written_listed | Liberty judged: 53 of 54 figures met, 1 item(s) left out; on the unmet list but met now: ff_100C_1v95/left_out.sample.INV_X1.A->Y.fall | not met | yes |
+| ff_100C_1v95/job.gate.liberty.one_written_listed.fault.either_list | the patched gate: met (Liberty judged: 53 of 54 figures met, 1 item(s) left out; on the unmet list but met now: ff_100C_1v95/left_out.sample.INV_X1.A->Y.fall) | the figure's test fails on the copy | yes |
+| ff_100C_1v95/job.gate.publish.one_left_out_unlisted | exit 10, 0 file(s) published | exit 10, nothing published | yes |
+| ff_100C_1v95/job.gate.publish.one_written_listed | exit 10, 0 file(s) published | exit 10, nothing published | yes |
+| ff_100C_1v95/job.gate.publish.views_disagree | exit 10, 0 file(s) published | exit 10, nothing published | yes |
+| ff_100C_1v95/job.gate.publish.wrtp_not_met | exit 10, 0 file(s) published | exit 10, nothing published | yes |
+| ff_100C_1v95/job.gate.views_left_out_unlisted | views left out (the Liberty does not time in2 rise (left out: left_out.sample.INV_X1.A->Y.rise); OpenSTA times in2 fall only, with no message) and not on the unmet list as ff_100C_1v95/left_out.sample.views | not met | yes |
 | ff_100C_1v95/noise.glitch_past_margin | 0.8180 V | 0.8172 V | yes |
 | ff_100C_1v95/noise.output_past_margin | 0.5593 V | 0.5588 V | yes |
 | ff_100C_1v95/path.limits.max.fault.path_driver_inv_x1 | driver load not reported (no max path); u_drv2/Y past its max_capacitance 0.08 (0.162015); u_drv3/Y past its max_capacitance 0.08 (0.162015); u_drv1/Y past its max_capacitance 0.08 (0.094972); u_drv4/Y past its max_capacitance 0.08 (0.094972); no max path from in2 to out is timed (a table it needs is not in the Liberty): its slews and loads are not checked; no min path from in2 to out is timed (a table it needs is not in the Liberty): its slews and loads are not checked | no violator, no extrapolation | yes |
@@ -1019,14 +1035,20 @@ Faults the tests put into the wire model's resistor (the R(T) the model and the 
 | ff_100C_1v95/views.spef.r.temperature_plus_1C | SPEF bus1 R 306.817 ohm, ngspice kit resistor at 100 C, rc min 306.012 ohm (+0.263 %, bound 0.1 %) | 0.1 % | yes |
 | ff_100C_1v95/views.spef_header.rc_corner_off | SPEF rc_corner nom, spec pairs ff_100C_1v95 with min | rc_corner min | yes |
 | ff_100C_1v95/views.spef_header.temperature_off | SPEF temperature 25, corner 100.0 | temperature 100.0 | yes |
+| ff_n40C_1v95/job.gate.liberty.one_left_out_unlisted | Liberty judged: 52 of 54 figures met, 2 item(s) left out; left out and not on the unmet list: ff_n40C_1v95/left_out.sample.INV_X1.A->Y.fall | not met | yes |
+| ff_n40C_1v95/job.gate.liberty.one_written_listed | Liberty judged: 52 of 54 figures met, 2 item(s) left out; on the unmet list but met now: ff_n40C_1v95/left_out.sample.INV_X4.A->Y.rise | not met | yes |
+| ff_n40C_1v95/job.gate.liberty.one_written_listed.fault.either_list | the patched gate: met (Liberty judged: 52 of 54 figures met, 2 item(s) left out; on the unmet list but met now: ff_n40C_1v95/left_out.sample.INV_X4.A->Y.rise) | the figure's test fails on the copy | yes |
+| ff_n40C_1v95/job.gate.publish.one_left_out_unlisted | exit 10, 0 file(s) published | exit 10, nothing published | yes |
+| ff_n40C_1v95/job.gate.publish.one_written_listed | exit 10, 0 file(s) published | exit 10, nothing published | yes |
+| ff_n40C_1v95/job.gate.publish.views_disagree | exit 10, 0 file(s) published | exit 10, nothing published | yes |
+| ff_n40C_1v95/job.gate.publish.wrtp_not_met | exit 10, 0 file(s) published | exit 10, nothing published | yes |
+| ff_n40C_1v95/job.gate.views_left_out_unlisted | views left out (the Liberty does not time in2 rise and fall (left out: left_out.sample.INV_X1.A->Y.fall, left_out.sample.INV_X1.A->Y.rise); OpenSTA calls rx1, rx3, rx4 unconstrained) and not on the unmet list as ff_n40C_1v95/left_out.sample.views | not met | yes |
 | ff_n40C_1v95/noise.glitch_past_margin | 0.9120 V | 0.9111 V | yes |
 | ff_n40C_1v95/noise.output_past_margin | 0.6343 V | 0.6336 V | yes |
-| ff_n40C_1v95/path.limits.max.fault.path_driver_inv_x1 | driver load not reported (no max path); u_drv2/Y past its max_capacitance 0.08 (0.157527); u_drv3/Y past its max_capacitance 0.08 (0.157527); u_drv1/Y past its max_capacitance 0.08 (0.092691); u_drv4/Y past its max_capacitance 0.08 (0.092691); no max path from in2 to out is timed (a table it needs is not in the Liberty): its slews and loads are not checked; no min path from in2 to out is timed (a table it needs is not in the Liberty): its slews and loads are not checked | no violator, no extrapolation | yes |
-| ff_n40C_1v95/path.xtalk.fault.min_spef_for_max | OpenSTA max 150.5 ps with the min SPEF, SPICE max 398.8 ps, -62.25 % | 10 % | yes |
 | ff_n40C_1v95/path.xtalk.max.limit.fast | -10.01 % of 398.8 ps | 10 % | yes |
 | ff_n40C_1v95/path.xtalk.max.limit.slow | +10.01 % of 398.8 ps | 10 % | yes |
-| ff_n40C_1v95/path.xtalk.min.limit.fast | -10.01 % of 148.1 ps | 10 % | yes |
-| ff_n40C_1v95/path.xtalk.min.limit.slow | +10.01 % of 148.1 ps | 10 % | yes |
+| ff_n40C_1v95/path.xtalk.min.limit.fast | -10.01 % of 119.6 ps | 10 % | yes |
+| ff_n40C_1v95/path.xtalk.min.limit.slow | +10.01 % of 119.6 ps | 10 % | yes |
 | ff_n40C_1v95/views.liberty_header.operating_voltage_off | Liberty operating_conditions voltage: written 1.5, corner 1.95 | 1.95 V | yes |
 | ff_n40C_1v95/views.liberty_header.rc_corner_off | Liberty comment rc_corner: written nom, spec min | rc_corner min | yes |
 | ff_n40C_1v95/views.liberty_header.reference_liberty_off | Liberty comment reference_liberty: written sky130_fd_sc_hd__tt_025C_1v80.lib, spec sky130_fd_sc_hd__ff_n40C_1v95.lib | reference_liberty sky130_fd_sc_hd__ff_n40C_1v95.lib | yes |
@@ -1202,12 +1224,23 @@ Faults the tests put into the wire model's resistor (the R(T) the model and the 
 | path.limits.input.no_min_path | refused: no max and min path report | refused | yes |
 | path.limits.input.unknown_heading | refused: cannot read the line | refused | yes |
 | path.spef_missing_bus3 | notated and 1 partially unannotated drivers with <test folder>/cut.spef: | every driver annotated | yes |
-| path.views.unconstrained_endpoints.mismatch | 3 wrong expectations refused | exactly the untimed endpoints | yes |
+| path.views.no_edge_timed | the Liberty does not time in2 rise and fall (left out: none named); OpenSTA calls out unconstrained | every edge timed | yes |
+| path.views.one_edge_timed | the Liberty does not time in2 rise (left out: left_out.full.INV_X1.A->Y.rise); OpenSTA times in2 fall only, with no message | every edge timed | yes |
+| path.views.unconstrained_endpoint | OpenSTA read_check.tcl in <test folder>/no_buf: exit 0: Warning: There is 1 unconstrained endpoint. | OpenSTA silent | yes |
+| search.search_from.below | 0.4995 at the centre: not searched | 0.5 of the allowance | yes |
 | sizing.current.fault.INV_X1.pmos_tied_off | pull-up 1.48e-10 A against 0.000134 A | 1 % | yes |
 | sizing.current.fault.NAND2_X1.pmos_kit_widths | pull-up +36.81 % | 1 % | yes |
 | sizing.current.fault.NAND2_X1.pmos_two_steps | pull-up +2.39 % | 1 % | yes |
 | sizing.current.limit.strong | +1.01 % of 133.73 uA | 1 % | yes |
 | sizing.current.limit.weak | -1.01 % of 133.73 uA | 1 % | yes |
+| ss_100C_1v60/job.gate.liberty.one_left_out_unlisted | Liberty judged: 50 of 54 figures met, 4 item(s) left out; left out and not on the unmet list: ss_100C_1v60/left_out.sample.INV_X4.A->Y.fall | not met | yes |
+| ss_100C_1v60/job.gate.liberty.one_written_listed | Liberty judged: 50 of 54 figures met, 4 item(s) left out; on the unmet list but met now: ss_100C_1v60/left_out.sample.INV_X1.A->Y.rise | not met | yes |
+| ss_100C_1v60/job.gate.liberty.one_written_listed.fault.either_list | the patched gate: met (Liberty judged: 50 of 54 figures met, 4 item(s) left out; on the unmet list but met now: ss_100C_1v60/left_out.sample.INV_X1.A->Y.rise) | the figure's test fails on the copy | yes |
+| ss_100C_1v60/job.gate.publish.one_left_out_unlisted | exit 10, 0 file(s) published | exit 10, nothing published | yes |
+| ss_100C_1v60/job.gate.publish.one_written_listed | exit 10, 0 file(s) published | exit 10, nothing published | yes |
+| ss_100C_1v60/job.gate.publish.views_disagree | exit 10, 0 file(s) published | exit 10, nothing published | yes |
+| ss_100C_1v60/job.gate.publish.wrtp_not_met | exit 10, 0 file(s) published | exit 10, nothing published | yes |
+| ss_100C_1v60/job.gate.views_left_out_unlisted | views left out (the Liberty does not time in2 rise (left out: left_out.sample.INV_X4.A->Y.fall, left_out.sample.NAND2_X1.A->Y.fall, left_out.sample.NAND2_X1.B->Y.fall, left_out.sample.BUF_X1.A->X.fall); OpenSTA times in2 fall only, with no message) and not on the unmet list as ss_100C_1v60/left_out.sample.views | not met | yes |
 | ss_100C_1v60/noise.glitch_past_margin | 0.6692 V | 0.6685 V | yes |
 | ss_100C_1v60/noise.output_past_margin | 0.6266 V | 0.6260 V | yes |
 | ss_100C_1v60/path.limits.max.fault.path_driver_inv_x1 | driver u_drv2 (INV_X1) load 0.1845 pF, max_capacitance 0.08 pF; u_rcv2/A past its max_transition 1.5 (2.71729); u_rcv3/A past its max_transition 1.5 (2.71729); u_drv2/Y past its max_transition 1.5 (2.71508); u_drv3/Y past its max_transition 1.5 (2.71508); u_rcv1/A past its max_transition 1.5 (1.59276); u_rcv4/A past its max_transition 1.5 (1.59276); u_drv1/Y past its max_transition 1.5 (1.59146); u_drv4/Y past its max_transition 1.5 (1.59146); u_drv2/Y past its max_capacitance 0.08 (0.184493); u_drv3/Y past its max_capacitance 0.08 (0.184493); u_drv1/Y past its max_capacitance 0.08 (0.107804); u_drv4/Y past its max_capacitance 0.08 (0.107804); max path u_drv2 (INV_X1) load 0.184492 pF outside its table 0.001 to 0.08 pF; max path u_rcv2 (INV_X1) input slew 2.71729 ns outside its table 0.01 to 1.5 ns; min path u_drv2 (INV_X1) load 0.184492 pF outside its table 0.001 to 0.08 pF; min path u_rcv2 (INV_X1) input slew 2.71729 ns outside its table 0.01 to 1.5 ns | no violator, no extrapolation | yes |
@@ -1228,6 +1261,12 @@ Faults the tests put into the wire model's resistor (the R(T) the model and the 
 | ss_100C_1v60/views.spef.r.temperature_plus_1C | SPEF bus1 R 692.761 ohm, ngspice kit resistor at 100 C, rc max 690.942 ohm (+0.263 %, bound 0.1 %) | 0.1 % | yes |
 | ss_100C_1v60/views.spef_header.rc_corner_off | SPEF rc_corner min, spec pairs ss_100C_1v60 with max | rc_corner max | yes |
 | ss_100C_1v60/views.spef_header.temperature_off | SPEF temperature 25, corner 100.0 | temperature 100.0 | yes |
+| ss_n40C_1v60/job.gate.liberty.one_written_listed | Liberty judged: 54 of 54 figures met, 0 item(s) left out; on the unmet list but met now: ss_n40C_1v60/left_out.sample.INV_X1.A->Y.rise | not met | yes |
+| ss_n40C_1v60/job.gate.liberty.one_written_listed.fault.either_list | the patched gate: met (Liberty judged: 54 of 54 figures met, 0 item(s) left out; on the unmet list but met now: ss_n40C_1v60/left_out.sample.INV_X1.A->Y.rise) | the figure's test fails on the copy | yes |
+| ss_n40C_1v60/job.gate.publish.one_written_listed | exit 10, 0 file(s) published | exit 10, nothing published | yes |
+| ss_n40C_1v60/job.gate.publish.views_disagree | exit 10, 0 file(s) published | exit 10, nothing published | yes |
+| ss_n40C_1v60/job.gate.publish.wrtp_not_met | exit 10, 0 file(s) published | exit 10, nothing published | yes |
+| ss_n40C_1v60/job.gate.views_signed_off_listed | ss_n40C_1v60/left_out.sample.views is on the unmet list, but the path is timed on every edge now | not met | yes |
 | ss_n40C_1v60/noise.glitch_past_margin | 0.7788 V | 0.7781 V | yes |
 | ss_n40C_1v60/noise.output_past_margin | 0.6428 V | 0.6421 V | yes |
 | ss_n40C_1v60/path.fault.max_for_min | +69.85 % against SPICE min 411.2 ps | 10 % | yes |
@@ -1302,6 +1341,14 @@ Faults the tests put into the wire model's resistor (the R(T) the model and the 
 | sweep.r_t.fault.tc_dropped | 28.37 % at -40 C, 23.36 % at 125 C | 0.1 % | yes |
 | sweep.settle.bound.fall | 0.009009 V | 0.005 VDD | yes |
 | sweep.settle.bound.rise | 1.790991 V | 0.005 VDD | yes |
+| tt_025C_1v80/job.gate.liberty.one_left_out_unlisted | Liberty judged: 148 of 150 figures met, 2 item(s) left out; left out and not on the unmet list: tt_025C_1v80/left_out.full.INV_X4_LVT.A->Y.rise | not met | yes |
+| tt_025C_1v80/job.gate.liberty.one_written_listed | Liberty judged: 148 of 150 figures met, 2 item(s) left out; on the unmet list but met now: tt_025C_1v80/left_out.full.INV_X1.A->Y.rise | not met | yes |
+| tt_025C_1v80/job.gate.liberty.one_written_listed.fault.either_list | the patched gate: met (Liberty judged: 148 of 150 figures met, 2 item(s) left out; on the unmet list but met now: tt_025C_1v80/left_out.full.INV_X1.A->Y.rise) | the figure's test fails on the copy | yes |
+| tt_025C_1v80/job.gate.publish.one_left_out_unlisted | exit 10, 0 file(s) published | exit 10, nothing published | yes |
+| tt_025C_1v80/job.gate.publish.one_written_listed | exit 10, 0 file(s) published | exit 10, nothing published | yes |
+| tt_025C_1v80/job.gate.publish.views_disagree | exit 10, 0 file(s) published | exit 10, nothing published | yes |
+| tt_025C_1v80/job.gate.publish.wrtp_not_met | exit 10, 0 file(s) published | exit 10, nothing published | yes |
+| tt_025C_1v80/job.gate.views_signed_off_listed | tt_025C_1v80/left_out.full.views is on the unmet list, but the path is timed on every edge now | not met | yes |
 | tt_025C_1v80/noise.glitch_past_margin | 0.8062 V | 0.8054 V | yes |
 | tt_025C_1v80/noise.output_past_margin | 0.6421 V | 0.6415 V | yes |
 | tt_025C_1v80/path.fault.max_for_min | +38.99 % against SPICE min 257.4 ps | 10 % | yes |
@@ -1319,6 +1366,21 @@ Faults the tests put into the wire model's resistor (the R(T) the model and the 
 | tt_025C_1v80/views.liberty_header.temperature_off | Liberty nom_temperature: written 100, expected 25.0; Liberty operating_conditions temperature: written 100, corner 25.0; Liberty comment temperature: written 100, spec 25.0 | temperature 25.0 | yes |
 | tt_025C_1v80/views.liberty_header.vdd_off | Liberty nom_voltage: written 1.95, expected 1.8; Liberty operating_conditions voltage: written 1.95, corner 1.8; Liberty comment vdd: written 1.95, spec 1.8 | vdd 1.8 | yes |
 | tt_025C_1v80/views.spef.c.other_rc | C of RC corner max: SPEF bus1 ground C 17.7097 fF, wire model (nom) 16.8481 fF | C of RC corner nom | yes |
+| tt_025C_1v80/views.spef.playback.bound.high.line1 | +0.101 % of VDD at line 1 node bus1:4 (place 4), 843 ps, line 2 rising; lines +0.101, -7.74e-06, -7.74e-06, +1.85e-05 %; past the bound: line 1 | 0.1 % of VDD | yes |
+| tt_025C_1v80/views.spef.playback.bound.high.line2 | +0.101 % of VDD at line 2 node bus2:4 (place 4), 843 ps, line 2 rising; lines +1.85e-05, +0.101, -7.74e-06, +1.85e-05 %; past the bound: line 2 | 0.1 % of VDD | yes |
+| tt_025C_1v80/views.spef.playback.bound.high.line3 | +0.101 % of VDD at line 3 node bus3:4 (place 4), 843 ps, line 2 rising; lines +1.85e-05, -7.74e-06, +0.101, +1.85e-05 %; past the bound: line 3 | 0.1 % of VDD | yes |
+| tt_025C_1v80/views.spef.playback.bound.high.line4 | +0.101 % of VDD at line 4 node bus4:4 (place 4), 843 ps, line 2 rising; lines +1.85e-05, -7.74e-06, -7.74e-06, +0.101 %; past the bound: line 4 | 0.1 % of VDD | yes |
+| tt_025C_1v80/views.spef.playback.bound.low.line1 | -0.101 % of VDD at line 1 node bus1:4 (place 4), 843 ps, line 2 rising; lines -0.101, -7.74e-06, -7.74e-06, +1.85e-05 %; past the bound: line 1 | 0.1 % of VDD | yes |
+| tt_025C_1v80/views.spef.playback.bound.low.line2 | -0.101 % of VDD at line 2 node bus2:4 (place 4), 843 ps, line 2 rising; lines +1.85e-05, -0.101, -7.74e-06, +1.85e-05 %; past the bound: line 2 | 0.1 % of VDD | yes |
+| tt_025C_1v80/views.spef.playback.bound.low.line3 | -0.101 % of VDD at line 3 node bus3:4 (place 4), 843 ps, line 2 rising; lines +1.85e-05, -7.74e-06, -0.101, +1.85e-05 %; past the bound: line 3 | 0.1 % of VDD | yes |
+| tt_025C_1v80/views.spef.playback.bound.low.line4 | -0.101 % of VDD at line 4 node bus4:4 (place 4), 843 ps, line 2 rising; lines +1.85e-05, -7.74e-06, -7.74e-06, -0.101 %; past the bound: line 4 | 0.1 % of VDD | yes |
+| tt_025C_1v80/views.spef.playback.listed_once | the coupling bus2:1 u_drv1:Y is listed in *D_NET bus1 only | a coupling in both its nets | yes |
+| tt_025C_1v80/views.spef.playback.misplaced.ground_coupling_swapped_node5 | -0.703 % of VDD at line 2 node bus2:5 (place 5), 101 ps, line 1 rising; lines -0.702, -0.703, -0.106, +0.039 %; past the bound: line 1, 2, 3 | 0.1 % of VDD | yes |
+| tt_025C_1v80/views.spef.playback.misplaced.line1_to_line3 | +14.3 % of VDD at line 2 node u_rcv2:A (place 10), 513 ps, line 2 rising; lines -14, +14.3, +12.4, +2.02 %; past the bound: line 1, 2, 3, 4 | 0.1 % of VDD | yes |
+| tt_025C_1v80/views.spef.playback.misplaced.mirrored | +1.27 % of VDD at line 4 node u_rcv4:A (place 10), 881 ps, line 3 rising; lines +1.27, +1.02, +1.02, +1.27 %; past the bound: line 1, 2, 3, 4 | 0.1 % of VDD | yes |
+| tt_025C_1v80/views.spef.playback.misplaced.node_i_plus_1 | -1.74 % of VDD at line 4 node u_rcv4:A (place 10), 1334 ps, line 4 rising; lines -0.462, +1.67, +1.41, -1.74 %; past the bound: line 1, 2, 3, 4 | 0.1 % of VDD | yes |
+| tt_025C_1v80/views.spef.playback.misplaced.res_wrong_nodes_line2 | +2.37 % of VDD at line 2 node bus2:5 (place 5), 511 ps, line 2 rising; lines +0.291, +2.37, +0.261, -0.0799 %; past the bound: line 1, 2, 3 | 0.1 % of VDD | yes |
+| tt_025C_1v80/views.spef.playback.scale_misstated | +0.245 % of VDD at line 2 node u_rcv2:A (place 10), 625 ps, line 2 rising; lines +0.151, +0.245, +0.245, +0.151 %; past the bound: line 1, 2, 3, 4 | 0.1 % of VDD | yes |
 | tt_025C_1v80/views.spef.r.rc_max | SPEF bus1 R 555.506 ohm, ngspice kit resistor at 25 C, rc nom 362.465 ohm (+53.258 %, bound 0.1 %) | 0.1 % | yes |
 | tt_025C_1v80/views.spef.r.temperature_-40C | SPEF bus1 R 286.914 ohm, ngspice kit resistor at 25 C, rc nom 362.465 ohm (-20.844 %, bound 0.1 %) | 0.1 % | yes |
 | tt_025C_1v80/views.spef.r.temperature_plus_1C | SPEF bus1 R 363.635 ohm, ngspice kit resistor at 25 C, rc nom 362.465 ohm (+0.323 %, bound 0.1 %) | 0.1 % | yes |
@@ -1328,6 +1390,12 @@ Faults the tests put into the wire model's resistor (the R(T) the model and the 
 | tt_025C_1v80/wrtp.fixedpoint.rewrite.replay_x0 | 574.718 mV | 3 mV | yes |
 | tt_025C_1v80/wrtp.twolevel.fault.dudt_dropped | 7 sweeps, last change 7.71 mV (stopped: two-level WR-TP of pattern 'single' (split current) did not converge: 7 sweeps (limit 7 sweeps), last change 7.71 mV (tol 1 mV)) | <= 6 sweeps | yes |
 | tt_025C_1v80/wrtp.twolevel.fault.sign_flipped | 7 sweeps, last change 262 mV (stopped: two-level WR-TP of pattern 'single' (split current) did not converge: 7 sweeps (limit 7 sweeps), last change 261.7 mV (tol 1 mV)) | <= 6 sweeps | yes |
+| tt_100C_1v80/job.gate.liberty.one_written_listed | Liberty judged: 54 of 54 figures met, 0 item(s) left out; on the unmet list but met now: tt_100C_1v80/left_out.sample.INV_X1.A->Y.rise | not met | yes |
+| tt_100C_1v80/job.gate.liberty.one_written_listed.fault.either_list | the patched gate: met (Liberty judged: 54 of 54 figures met, 0 item(s) left out; on the unmet list but met now: tt_100C_1v80/left_out.sample.INV_X1.A->Y.rise) | the figure's test fails on the copy | yes |
+| tt_100C_1v80/job.gate.publish.one_written_listed | exit 10, 0 file(s) published | exit 10, nothing published | yes |
+| tt_100C_1v80/job.gate.publish.views_disagree | exit 10, 0 file(s) published | exit 10, nothing published | yes |
+| tt_100C_1v80/job.gate.publish.wrtp_not_met | exit 10, 0 file(s) published | exit 10, nothing published | yes |
+| tt_100C_1v80/job.gate.views_signed_off_listed | tt_100C_1v80/left_out.sample.views is on the unmet list, but the path is timed on every edge now | not met | yes |
 | tt_100C_1v80/noise.glitch_past_margin | 0.7528 V | 0.7520 V | yes |
 | tt_100C_1v80/noise.output_past_margin | 0.6101 V | 0.6095 V | yes |
 | tt_100C_1v80/path.fault.max_for_min | +28.78 % against SPICE min 265.6 ps | 10 % | yes |
@@ -1368,9 +1436,9 @@ Faults the tests put into the wire model's resistor (the R(T) the model and the 
 | views.spef.c.bound.low | C x 0.998990: ['SPEF bus1 ground C 16.8311 fF, wire model (nom) 16.8481 fF'] | 0.1 % | yes |
 | views.spef.r.bound.high | R x 1.001010: ['SPEF bus1 R 362.831 ohm, ngspice 362.465 ohm (+0.101 %, bound 0.1 %)'] | 0.1 % | yes |
 | views.spef.r.bound.low | R x 0.998990: ['SPEF bus1 R 362.099 ohm, ngspice 362.465 ohm (-0.101 %, bound 0.1 %)'] | 0.1 % | yes |
-| views.sta.function_unknown_pin | OpenSTA read_check.tcl in read_check-rso8s4nj: exit -11: Warning 1130: badfn.lib line 258, function references unknown port C. | no OpenSTA message, exit 0 | yes |
+| views.sta.function_unknown_pin | OpenSTA read_check.tcl in read_check-xdlrngvl: exit -11: Warning 1130: badfn.lib line 258, function references unknown port C. | no OpenSTA message, exit 0 | yes |
 | views.sta.one_unannotated_driver | OpenSTA: 1 unannotated and 0 partially unannotated drivers with one.spef: | 0 unannotated drivers | yes |
-| views.sta.short_table_row | OpenSTA read_check.tcl in read_check-jwk1i9e9: exit 0: Warning 1259: short.lib line 84, cell_rise row has 9 columns but axis has 10. | no OpenSTA message | yes |
+| views.sta.short_table_row | OpenSTA read_check.tcl in read_check-7a4bk0zx: exit 0: Warning 1259: short.lib line 84, cell_rise row has 9 columns but axis has 10. | no OpenSTA message | yes |
 | views.yosys.no_area | Yosys: no 'Chip area' in stat -liberty: noarea.lib gives its cells no area (yosys.log) | a known chip area | yes |
 | views.yosys.no_buffer | Yosys mapping onto nobuf2.lib (yosys.log): exit 1: ERROR: ABC failed with status B | no ABC library complaint | yes |
 | windows.bus.settle_tolerance | 9.045 mV below the rest level: bus_full.sp: pattern 'single', line 4 (quiet line back to its rest level), edge rise: not settled at 1.494e-09 s: far end -9.0 mV from its rail (tolerance 9.0 mV, 0.5 % of VDD): window 1.446e-09 s too | 9.000 mV | yes |
@@ -1395,7 +1463,7 @@ Faults the tests put into the wire model's resistor (the R(T) the model and the 
 | wire.c.fieldsolve.line_w1t1h1.sakurai_tamaru.bound.low | 3.252341074739056e-17 | 0.07 | yes |
 | wire.c.fieldsolve.line_w1t1h1.sakurai_tamaru.factor_0.5 | x 0.5 | 0.07 | yes |
 | wire.c.fieldsolve.line_w1t1h1.sakurai_tamaru.factor_2 | x 2 | 0.07 | yes |
-| wire.c.fieldsolve.met1.convergence.bound | 0.010010000000000206 | 0.01 | yes |
+| wire.c.fieldsolve.met1.convergence.bound | 0.010010000000000286 | 0.01 | yes |
 | wire.c.fieldsolve.met1.inner_over_isolated.openrcx_max.bound.high | 0.22736698254751497 | 0.1 | yes |
 | wire.c.fieldsolve.met1.inner_over_isolated.openrcx_max.bound.low | 0.1859899532719832 | 0.1 | yes |
 | wire.c.fieldsolve.met1.inner_over_isolated.openrcx_max.factor_0.5 | x 0.5 | 0.1 | yes |
@@ -1411,12 +1479,12 @@ Faults the tests put into the wire model's resistor (the R(T) the model and the 
 | wire.c.fieldsolve.met1.sign_rules.diagonal_negative | C[1,1] = -2.7e-16 | Maxwell signs | yes |
 | wire.c.fieldsolve.met1.sign_rules.off_diagonal_positive | C[0,3] = 1e-30 | Maxwell signs | yes |
 | wire.c.fieldsolve.met1.sign_rules.row_sum_negative | C[1,1] = 2.55e-16 | Maxwell signs | yes |
-| wire.c.fieldsolve.met1.symmetry.bound | 1.0009996748292487e-09 | 1e-09 | yes |
+| wire.c.fieldsolve.met1.symmetry.bound | 1.0009998573732865e-09 | 1e-09 | yes |
 | wire.c.fieldsolve.strip_w10h.hammerstad_jensen.bound.high | 4.505092488830717e-16 | 0.005 | yes |
 | wire.c.fieldsolve.strip_w10h.hammerstad_jensen.bound.low | 4.460221094346913e-16 | 0.005 | yes |
 | wire.c.fieldsolve.strip_w10h.hammerstad_jensen.factor_0.5 | x 0.5 | 0.005 | yes |
 | wire.c.fieldsolve.strip_w10h.hammerstad_jensen.factor_2 | x 2 | 0.005 | yes |
-| wire.c.magic_style_gate | magic_extract: asked for style ngspice(nokit), runs/20261217-171948-tests-15296-oo87us_q/rc-corners/bad-styl | the .ext header names the style asked for | yes |
+| wire.c.magic_style_gate | magic_extract: asked for style ngspice(nokit), runs/20261218-000537-tests-5325-ib98tedh/rc-corners/bad-style/b | the .ext header names the style asked for | yes |
 | wire.c.max.line1-2.coupling.x0.5 | coupling x 0.5: -32.0 % | 10 % | yes |
 | wire.c.max.line1-2.coupling.x2 | coupling x 2: +171.8 % | 10 % | yes |
 | wire.c.max.line1.ground.x0.5 | ground x 0.5: -41.7 % | 10 % | yes |
@@ -1501,10 +1569,3 @@ Faults the tests put into the wire model's resistor (the R(T) the model and the 
 | wrtp.twolevel.sweeps.n7.c0.99 | 7 sweeps, last change 0.99 mV | <= 6 sweeps | yes |
 
 </details>
-
-## CI
-
-| run | wall time |
-|---|---|
-| clean clone at 5711645, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2 cores: 2338 passed | 38 min 44 s (pytest 37 min 58 s) |
-| the main job, `bash scripts/main.sh --corner all` at 6a21017 on 6 cores, exit 0 | 608 s (sum of its steps) |

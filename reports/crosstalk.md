@@ -1,10 +1,10 @@
 # Crosstalk-aware timing of the bus path, and the noise verdict
 
-Written by `scripts/crosstalk_report.py` from the figures record of a whole test session (`pytest -ra` at commit 5711645; `tests/test_xtalk.py`, `tests/test_noise.py`); the method is in docs/crosstalk.md.
+Written by `scripts/crosstalk_report.py` from the figures record of a whole test session (`pytest -ra --durations=25` at commit a85ab60; `tests/test_xtalk.py`, `tests/test_noise.py`); the method is in docs/crosstalk.md.
 
 ## OpenSTA with the factored SPEFs against SPICE, every corner
 
-SPICE max / min: the largest / smallest path delay over the neighbours' states (quiet held high, quiet held low, switching the same way, switching opposite; all inputs arriving together) and both edges. OpenSTA reads the max SPEF with `read_spef -max` and the min SPEF with `-min`, their coupling caps scaled by the factors found on the 150 and 600 um calibration buses. Bound 10 %. These hold for aligned inputs, the one arrival the SDC admits; offset aggressors: the section after the window study.
+SPICE max / min: the largest / smallest path delay over the neighbours' states (quiet held high, quiet held low, switching the same way, switching opposite; all inputs arriving together) and both edges. OpenSTA reads the max SPEF with `read_spef -max` and the min SPEF with `-min`, their coupling caps scaled by the factors found on the 150 and 600 um calibration buses. Bound 10 %. These hold for aligned inputs, the one arrival the SDC admits; offset aggressors: the section after the window study. A corner whose Liberty does not time the path on every edge is not signed off: its views are left out and listed (`left_out.<grid>.views`), and that row's measured value stands here.
 
 | corner | analysis | OpenSTA against SPICE (factors) | met |
 |---|---|---|---|
@@ -14,12 +14,9 @@ SPICE max / min: the largest / smallest path delay over the neighbours' states (
 | tt_100C_1v80 | min | OpenSTA 176.1 ps (k_min 0.080), SPICE 175.8 ps (same/in_rise), +0.16 %; calibration 150 um: k_max 2.218, k_min 0.088; 600 um: k_max 2.307, k_min 0.072 | yes |
 | ss_n40C_1v60 | max | OpenSTA 1056.4 ps (k_max 2.049), SPICE 1053.0 ps (opposite/in_fall), +0.33 %; calibration 150 um: k_max 1.993, k_min 0.079; 600 um: k_max 2.105, k_min 0.069 | yes |
 | ss_n40C_1v60 | min | OpenSTA 263.5 ps (k_min 0.074), SPICE 261.7 ps (same/in_rise), +0.70 %; calibration 150 um: k_max 1.993, k_min 0.079; 600 um: k_max 2.105, k_min 0.069 | yes |
-| ss_100C_1v60 | max | OpenSTA 856.1 ps (k_max 2.193), SPICE 854.6 ps (opposite/in_fall), +0.18 %; calibration 150 um: k_max 2.150, k_min 0.095; 600 um: k_max 2.235, k_min 0.066 | yes |
-| ss_100C_1v60 | min | OpenSTA 285.8 ps (k_min 0.080), SPICE 284.3 ps (same/in_fall), +0.53 %; calibration 150 um: k_max 2.150, k_min 0.095; 600 um: k_max 2.235, k_min 0.066 | yes |
-| ff_n40C_1v95 | max | OpenSTA 396.9 ps (k_max 2.222), SPICE 398.8 ps (opposite/in_fall), -0.49 %; calibration 150 um: k_max 2.112, k_min 0.055; 600 um: k_max 2.332, k_min 0.057 | yes |
-| ff_n40C_1v95 | min | OpenSTA 148.3 ps (k_min 0.056), SPICE 148.1 ps (same/in_fall), +0.13 %; calibration 150 um: k_max 2.112, k_min 0.055; 600 um: k_max 2.332, k_min 0.057 | yes |
-| ff_100C_1v95 | max | OpenSTA 387.2 ps (k_max 2.287), SPICE 388.4 ps (opposite/in_fall), -0.32 %; calibration 150 um: k_max 2.223, k_min 0.061; 600 um: k_max 2.351, k_min 0.058 | yes |
-| ff_100C_1v95 | min | OpenSTA 144.1 ps (k_min 0.060), SPICE 143.9 ps (same/in_fall), +0.17 %; calibration 150 um: k_max 2.223, k_min 0.061; 600 um: k_max 2.351, k_min 0.058 | yes |
+| ss_100C_1v60 | max and min | not signed off: OpenSTA min 285.8 ps on in_fall only; SPICE min over every edge 257.2 ps (same/in_rise), +11.12 % | NO (views left out, listed) |
+| ff_n40C_1v95 | max and min | not signed off: the Liberty does not time in2 rise and fall (left out: left_out.sample.INV_X1.A->Y.fall, left_out.sample.INV_X1.A->Y.rise); OpenSTA calls rx1, rx3, rx4 unconstrained; SPICE over every edge: max 398.8 ps (opposite/in_fall), min 119.6 ps (same/in_rise); OpenSTA times no path | NO (views left out, listed) |
+| ff_100C_1v95 | max and min | not signed off: OpenSTA min 144.1 ps on in_fall only; SPICE min over every edge 130.8 ps (same/in_rise), +10.21 % | NO (views left out, listed) |
 
 ## The aligned cases (path delay a case and input edge)
 
@@ -204,8 +201,8 @@ The window study's slowest and fastest bounded delay, and case c-xtalk-1's rows,
 | ss_n40C_1v60 | xtalk_window.min | SPICE 229.5 ps (same/in_rise -100 ps), OpenSTA min 263.5 ps, +14.8 %; no false pulse | NO |
 | ss_100C_1v60 | xtalk_window.max | SPICE 924.2 ps (opposite/in_fall +200 ps), OpenSTA max 856.1 ps, -7.4 %; no false pulse | NO |
 | ss_100C_1v60 | xtalk_window.min | SPICE 254.7 ps (same/in_fall -100 ps), OpenSTA min 285.8 ps, +12.2 %; no false pulse | NO |
-| ff_n40C_1v95 | xtalk_window.max | SPICE 450.4 ps (opposite/in_fall +100 ps), OpenSTA max 396.9 ps, -11.9 %; false pulse at opposite/in_fall +150 ps, opposite/in_fall +200 ps | NO |
-| ff_n40C_1v95 | xtalk_window.min | SPICE 126.5 ps (same/in_fall -50 ps), OpenSTA min 148.3 ps, +17.2 %; false pulse at opposite/in_fall +150 ps, opposite/in_fall +200 ps | NO |
+| ff_n40C_1v95 | xtalk_window.max | SPICE 450.4 ps (opposite/in_fall +100 ps); OpenSTA times no path (the corner's views are left out) | NO |
+| ff_n40C_1v95 | xtalk_window.min | SPICE 68.6 ps (same/in_rise -100 ps); OpenSTA times no path (the corner's views are left out) | NO |
 | ff_100C_1v95 | xtalk_offset.in_rise.with.-100ps | SPICE 79.07 ps (same/in_rise, aggressors -100 ps); OpenSTA times no path on in_rise: a stage's table is left out of the Liberty (unmet list) | NO |
 | ff_100C_1v95 | xtalk_window.max | SPICE 428.5 ps (opposite/in_fall +100 ps), OpenSTA max 387.2 ps, -9.6 %; false pulse at opposite/in_fall +150 ps, opposite/in_fall +200 ps | NO |
 | ff_100C_1v95 | xtalk_window.min | SPICE 122.4 ps (same/in_fall -50 ps), OpenSTA min 144.1 ps, +17.7 %; false pulse at opposite/in_fall +150 ps, opposite/in_fall +200 ps | NO |
@@ -270,11 +267,10 @@ The receiver (INV_X1) margins from its DC transfer curve at the unity-gain point
 | ss_100C_1v60/path.xtalk.min.limit.slow | +10.01 % of 284.3 ps | 10 % | yes |
 | ff_n40C_1v95/noise.glitch_past_margin | 0.9120 V | 0.9111 V | yes |
 | ff_n40C_1v95/noise.output_past_margin | 0.6343 V | 0.6336 V | yes |
-| ff_n40C_1v95/path.xtalk.fault.min_spef_for_max | OpenSTA max 150.5 ps with the min SPEF, SPICE max 398.8 ps, -62.25 % | 10 % | yes |
 | ff_n40C_1v95/path.xtalk.max.limit.fast | -10.01 % of 398.8 ps | 10 % | yes |
 | ff_n40C_1v95/path.xtalk.max.limit.slow | +10.01 % of 398.8 ps | 10 % | yes |
-| ff_n40C_1v95/path.xtalk.min.limit.fast | -10.01 % of 148.1 ps | 10 % | yes |
-| ff_n40C_1v95/path.xtalk.min.limit.slow | +10.01 % of 148.1 ps | 10 % | yes |
+| ff_n40C_1v95/path.xtalk.min.limit.fast | -10.01 % of 119.6 ps | 10 % | yes |
+| ff_n40C_1v95/path.xtalk.min.limit.slow | +10.01 % of 119.6 ps | 10 % | yes |
 | ff_100C_1v95/noise.glitch_past_margin | 0.8180 V | 0.8172 V | yes |
 | ff_100C_1v95/noise.output_past_margin | 0.5593 V | 0.5588 V | yes |
 | ff_100C_1v95/path.xtalk.fault.min_spef_for_max | OpenSTA max 146.7 ps with the min SPEF, SPICE max 388.4 ps, -62.24 % | 10 % | yes |
