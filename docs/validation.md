@@ -137,8 +137,9 @@ NOR2_X1_LVT B's rising output at ss_n40C_1v60, out already by its lvt twin, now 
 figure as well (1.09).
 
 What the search does not see, stated as a limit of the judge: a grid cell whose judged points all
-err by less than half the allowance while its largest error passes the allowance (on the tables
-searched so far the largest error in a grid cell was at most 1.74 times the error at its centre),
+err by less than half the allowance while its largest error passes the allowance (of the three
+tables of c-heldout-2, the case's own scan puts the largest error at 1.12 to 1.74 times the error at
+the grid cell's centre; no wider survey of that ratio was run),
 and a peak narrower than the last step (1/64 of the interval) away from the points visited. On a
 table that misses, or whose edge's other table misses, the figure is the largest error found, not
 necessarily the largest there is.
